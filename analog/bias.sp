@@ -1,0 +1,60 @@
+* bias -- ratiometric bias of the hokku-clock PLL (transistor view).
+* Reference current I = vl/Rref = 0.39*vdd/(27.3k*r_spread): the same resistor
+* kind as R_p, so I*R_p carries neither r_spread nor supply. An OTA forces the
+* reference node onto the vl tap of the level ladder; PMOS mirrors source
+* 10 uA into each pump's ib diode. vl/vm/vh come from a resistor ladder of the
+* supply (0.39/0.50/0.61*vdd); vpb = vdd/2 from a low-ohm divider decoupled by
+* 10 pF so the proportional pump's pulses through R_p move it by < 1 mV.
+* en high = on; en low = reference and outputs off (ladders stay on).
+* Budget 0.3 mW (tt): ladder 10 uA, vpb divider 35 uA, ref + 2 outputs 30 uA,
+* OTA 4 uA -> about 55 uW.
+.subckt bias en vl vm vh vpb ib_int ib_prop vdd vss
+* level ladder, 70 kOhm total (10 uA), taps at 0.39/0.50/0.61 of vdd
+Rl1 vss vl {27.3k*r_spread}
+Rl2 vl vm {7.7k*r_spread}
+Rl3 vm vh {7.7k*r_spread}
+Rl4 vh vdd {27.3k*r_spread}
+Cvl vl vss {0.2p*c_spread}   $ quiet the taps against switch kick-back
+Cvm vm vss {0.2p*c_spread}
+Cvh vh vss {0.2p*c_spread}
+* vpb: 2 x 10k divider (5 kOhm Thevenin, 35 uA) plus 10 pF: 6 fC pulses -> 0.6 mV
+Rpb1 vdd vpb {10k*r_spread}
+Rpb2 vpb vss {10k*r_spread}
+Cpb vpb vss {10p*c_spread}
+* enable inverter
+Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ static control, minimum
+Nie_n enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+* OTA tail bias: 2 uA from a PMOS diode into 150k, cut by en
+Nbt_d vbt vbt vdd vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ diode, ~1 uA/fin
+Rbt vbt nbt {150k*r_spread}
+Nbt_s nbt en vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ en switch of the tail bias
+Nbt_off vbt en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: tail gate to vdd
+* OTA: slvt PMOS pair (input at vl = 0.27 V), NMOS mirror load; out = vgp
+Ntail ntl vbt vdd vdd pmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ 2x diode -> ~4 uA tail
+Nin1 na1 nref ntl vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ non-inverting (diode side): reference node
+Nin2 vgp vl ntl vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ inverting: the vl tap
+Nld1 na1 na1 vss vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ mirror load
+Nld2 vgp na1 vss vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ccomp vgp vdd {0.5p*c_spread}   $ dominant pole of the reference loop
+Ngp_off vgp en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: mirrors off
+* reference PMOS and its mirrors (l=40n for output resistance), 10 uA each
+Nref nref vgp vdd vdd pmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ 10 uA into Rref
+Rref nref vss {27.3k*r_spread}
+Nout_i ib_int vgp vdd vdd pmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ 1:1 -> ib_int 10 uA
+Nout_p ib_prop vgp vdd vdd pmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ 1:1 -> ib_prop 10 uA
+* wire loads
+Cw_en en vss {0.15f*wire_scale}
+Cw_enb enb vss {0.15f*wire_scale}
+Cw_vl vl vss {0.15f*wire_scale}
+Cw_vm vm vss {0.15f*wire_scale}
+Cw_vh vh vss {0.15f*wire_scale}
+Cw_vpb vpb vss {0.15f*wire_scale}
+Cw_ib_int ib_int vss {0.15f*wire_scale}
+Cw_ib_prop ib_prop vss {0.15f*wire_scale}
+Cw_vbt vbt vss {0.15f*wire_scale}
+Cw_nbt nbt vss {0.15f*wire_scale}
+Cw_ntl ntl vss {0.15f*wire_scale}
+Cw_na1 na1 vss {0.15f*wire_scale}
+Cw_vgp vgp vss {0.15f*wire_scale}
+Cw_nref nref vss {0.15f*wire_scale}
+.ends bias

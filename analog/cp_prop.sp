@@ -1,0 +1,170 @@
+* cp_prop -- proportional charge pump with a 3-bit current trim (transistor view).
+* Drain-steered sources: each source always conducts (while en is high),
+* into out (up / dn high) or into the internal dump node x, which a
+* self-biased inverter (input = output) holds near vdd/2 like out (= vprop
+* ~ vpb) so the sources see the same drain voltage on and off.
+* Trim: I = I0*1.15^code, code = 4*trim2+2*trim1+trim0: a 60-fin base and 7
+* thermometer segments of 9,9,12,15,15,18,21 fins (3 x the cp_int structure:
+* cumulative 60..159 fins, ideal 60*1.15^k), each switched in its drain by one
+* device gated by s_k = (code >= k), decoded by static CMOS gates. Unit: ib/7 per fin
+* (ib = 10 uA): I0 = 86 uA, code 4 = 150 uA, code 7 = 227 uA. Retune the
+* ratio at the ib diode (Nbd, and Npr_n/Npr_d for the PMOS side).
+* en low: the ib mirror is opened and both gate nets go to their rails, so no
+* current flows at all. Budget 0.2 mW (tt, code 4: ~185 uA).
+.subckt cp_prop up upb dn dnb en trim2 trim1 trim0 out ib vdd vss
+* ---- control inverters (static)
+Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nie_n enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+* ---- trim decode: s_k = (code >= k), s_kb its complement (static CMOS)
+Ndt2p t2b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndt2n t2b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd1pa d1x trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd1pb d1y trim1 d1x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd1pc s1b trim0 d1y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd1na s1b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd1nb s1b trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd1nc s1b trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd2pa d2x trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd2pb s2b trim1 d2x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd2na s2b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd2nb s2b trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd3na s3b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd3nb s3b trim1 d3x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd3nc d3x trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd3pa d3y trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd3pb s3b trim1 d3y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd3pc s3b trim0 d3y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd5pa s5b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd5pb s5b trim1 d5x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd5pc d5x trim0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd5na s5b trim2 d5y vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd5nb d5y trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd5nc d5y trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd6pa s6b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd6pb s6b trim1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd6na s6b trim2 d6x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd6nb d6x trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd7pa s7b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd7pb s7b trim1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd7pc s7b trim0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd7na s7b trim2 d7x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd7nb d7x trim1 d7y vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd7nc d7y trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndi1p s1 s1b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndi1n s1 s1b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndi2p s2 s2b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndi2n s2 s2b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndi3p s3 s3b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndi3n s3 s3b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndi5p s5 s5b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndi5n s5 s5b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndi6p s6 s6b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndi6n s6 s6b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndi7p s7 s7b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndi7n s7 s7b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+* ---- references: ib (10 uA) into a 7-fin diode through the en switch
+Nen_s ib en vbn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ en low opens the mirror; slvt: Vgs is only ~0.33 V
+Nen_g vbn enb vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: N gates to vss
+Nbd vbn vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ 1.43 uA/fin
+Npr_n vbq vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ 10 uA into the PMOS diode
+Npr_d vbq vbq vdd vdd pmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}
+Nen_q vbq en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: P gates to vdd
+* ---- dn sources (rvt l=40n, gate vbn) into dnc
+Nn0 dnc vbn vss vss nmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, I0 = 86 uA
+Nn1 ns1 vbn vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
+Nn2 ns2 vbn vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
+Nn3 ns3 vbn vss vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
+Nn4 ns4 vbn vss vss nmos_rvt l=40n nfin=15 delvtrand={sigvt*agauss(0,1,1)}
+Nn5 ns5 vbn vss vss nmos_rvt l=40n nfin=15 delvtrand={sigvt*agauss(0,1,1)}
+Nn6 ns6 vbn vss vss nmos_rvt l=40n nfin=18 delvtrand={sigvt*agauss(0,1,1)}
+Nn7 ns7 vbn vss vss nmos_rvt l=40n nfin=21 delvtrand={sigvt*agauss(0,1,1)}
+* ---- up sources (rvt l=40n, gate vbq) into upc
+Np0 upc vbq vdd vdd pmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base
+Np1 ps1 vbq vdd vdd pmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
+Np2 ps2 vbq vdd vdd pmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
+Np3 ps3 vbq vdd vdd pmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
+Np4 ps4 vbq vdd vdd pmos_rvt l=40n nfin=15 delvtrand={sigvt*agauss(0,1,1)}
+Np5 ps5 vbq vdd vdd pmos_rvt l=40n nfin=15 delvtrand={sigvt*agauss(0,1,1)}
+Np6 ps6 vbq vdd vdd pmos_rvt l=40n nfin=18 delvtrand={sigvt*agauss(0,1,1)}
+Np7 ps7 vbq vdd vdd pmos_rvt l=40n nfin=21 delvtrand={sigvt*agauss(0,1,1)}
+* ---- one drain switch per segment, gated by the decode (lvt: up to 30 uA at < 15 mV)
+Nk1 ns1 s1 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nk2 ns2 s2 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nk3 ns3 s3 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nk4 ns4 trim2 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nk5 ns5 s5 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nk6 ns6 s6 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nk7 ns7 s7 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nq1 ps1 s1b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+Nq2 ps2 s2b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+Nq3 ps3 s3b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+Nq4 ps4 t2b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+* ---- steering: out when up / dn, else the dump node x
+Nsp_o upc upb pout vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ slvt: 150-230 uA at < 20 mV drop
+Nsp_d upc up x vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}
+Nsn_o dnc dn nout vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}
+Nsn_d dnc dnb x vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}
+Vpup pout out 0   $ current probe: up current into out (pout and out are one net)
+Vpdn out nout 0   $ current probe: dn current out of out (nout and out are one net)
+* dump-node holder: a self-biased inverter (~15 uA) and 0.5 pF
+Nxh_p x x vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ absorbs the up/dn difference
+Nxh_n x x vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+Cx x vss {0.5p*c_spread}   $ one-sided 50 ps pulse: 150 uA -> 15 mV
+* ---- wire loads
+Cw_up up vss {0.15f*wire_scale}
+Cw_upb upb vss {0.15f*wire_scale}
+Cw_dn dn vss {0.15f*wire_scale}
+Cw_dnb dnb vss {0.15f*wire_scale}
+Cw_en en vss {0.15f*wire_scale}
+Cw_trim2 trim2 vss {0.15f*wire_scale}
+Cw_trim1 trim1 vss {0.15f*wire_scale}
+Cw_trim0 trim0 vss {0.15f*wire_scale}
+Cw_out out vss {0.15f*wire_scale}
+Cw_ib ib vss {0.15f*wire_scale}
+Cw_enb enb vss {0.15f*wire_scale}
+Cw_vbn vbn vss {0.15f*wire_scale}
+Cw_vbq vbq vss {0.15f*wire_scale}
+Cw_dnc dnc vss {0.15f*wire_scale}
+Cw_upc upc vss {0.15f*wire_scale}
+Cw_x x vss {0.15f*wire_scale}
+Cw_ns1 ns1 vss {0.15f*wire_scale}
+Cw_ns2 ns2 vss {0.15f*wire_scale}
+Cw_ns3 ns3 vss {0.15f*wire_scale}
+Cw_ns4 ns4 vss {0.15f*wire_scale}
+Cw_ns5 ns5 vss {0.15f*wire_scale}
+Cw_ns6 ns6 vss {0.15f*wire_scale}
+Cw_ns7 ns7 vss {0.15f*wire_scale}
+Cw_ps1 ps1 vss {0.15f*wire_scale}
+Cw_ps2 ps2 vss {0.15f*wire_scale}
+Cw_ps3 ps3 vss {0.15f*wire_scale}
+Cw_ps4 ps4 vss {0.15f*wire_scale}
+Cw_ps5 ps5 vss {0.15f*wire_scale}
+Cw_ps6 ps6 vss {0.15f*wire_scale}
+Cw_ps7 ps7 vss {0.15f*wire_scale}
+Cw_t2b t2b vss {0.15f*wire_scale}
+Cw_d1x d1x vss {0.15f*wire_scale}
+Cw_d1y d1y vss {0.15f*wire_scale}
+Cw_s1b s1b vss {0.15f*wire_scale}
+Cw_d2x d2x vss {0.15f*wire_scale}
+Cw_s2b s2b vss {0.15f*wire_scale}
+Cw_d3x d3x vss {0.15f*wire_scale}
+Cw_d3y d3y vss {0.15f*wire_scale}
+Cw_s3b s3b vss {0.15f*wire_scale}
+Cw_d5x d5x vss {0.15f*wire_scale}
+Cw_d5y d5y vss {0.15f*wire_scale}
+Cw_s5b s5b vss {0.15f*wire_scale}
+Cw_d6x d6x vss {0.15f*wire_scale}
+Cw_s6b s6b vss {0.15f*wire_scale}
+Cw_d7x d7x vss {0.15f*wire_scale}
+Cw_d7y d7y vss {0.15f*wire_scale}
+Cw_s7b s7b vss {0.15f*wire_scale}
+Cw_s1 s1 vss {0.15f*wire_scale}
+Cw_s2 s2 vss {0.15f*wire_scale}
+Cw_s3 s3 vss {0.15f*wire_scale}
+Cw_s5 s5 vss {0.15f*wire_scale}
+Cw_s6 s6 vss {0.15f*wire_scale}
+Cw_s7 s7 vss {0.15f*wire_scale}
+.ends cp_prop

@@ -1,0 +1,120 @@
+* pfd -- tri-state phase-frequency detector (transistor view).
+* Two precharge-type TSPC flip-flops (D = 1) count the rising edges of ref and
+* fb; when both outputs are high a NAND-NAND plus a 4-inverter delay resets
+* them, so the shortest up/dn pulse (the reset delay, ~40-60 ps) exceeds the
+* pumps' turn-on and there is no dead zone. en low gates both clocks low and
+* holds the reset: up = dn = 0, upb = dnb = 1. The clock gate is the same
+* NAND+INV on both inputs, so it adds no ref-to-fb skew. upb/dnb are made
+* from the flop output through a TG (an inverter's delay) and one inverter,
+* matching the two-inverter path of up/dn. Keepers (l = 40n, 1 fin) hold the
+* dynamic nodes through a 1.25 ns half period at ff_hot.
+* Budget 0.1 mW (tt, 400 MHz).
+.subckt pfd ref fb en up upb dn dnb vdd vss
+* ---- clock gates: ck = ref & en, same for fb
+Ngr_p1 ckrb ref vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 ref,en
+Ngr_p2 ckrb en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngr_n1 ckrb ref ngr vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngr_n2 ngr en vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nir_p ckr ckrb vdd vdd pmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ drives 3 gates of the flop
+Nir_n ckr ckrb vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngf_p1 ckfb fb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 fb,en
+Ngf_p2 ckfb en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngf_n1 ckfb fb ngf vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngf_n2 ngf en vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nif_p ckf ckfb vdd vdd pmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nif_n ckf ckfb vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+* ---- up flip-flop: y precharged while ck low; ck rising pulls qb low (q = 1)
+Nu_pc yu ckr vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ precharge; l=40n: little leak onto a low y
+Nu_nr yu rst bu vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset discharges y while ck high
+Nu_nc bu ckr vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nu_ky yu qbu vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ weak keeper of a high y while q = 1
+Nu_p4 qbu yu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ y low -> qb high (reset)
+Nu_n4 qbu ckr cu vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ evaluate on ck rise
+Nu_n5 cu yu vss vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nu_pr qbu rstb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset while ck low
+Nu_kq qbu qu vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ weak keeper of a high qb
+Nu_ip qu qbu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nu_in qu qbu vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+* ---- dn flip-flop (same, clocked by fb)
+Nd_pc yd ckf vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd_nr yd rst bd vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd_nc bd ckf vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd_ky yd qbd vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd_p4 qbd yd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd_n4 qbd ckf cd vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nd_n5 cd yd vss vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nd_pr qbd rstb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd_kq qbd qd vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd_ip qd qbd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd_in qd qbd vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+* ---- reset: rst0 = !(qu & qd) ... = (qu & qd) | !en, then 4 inverters of delay
+Nr1_p1 nd qu vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 qu,qd
+Nr1_p2 nd qd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nr1_n1 nd qu nr1 vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nr1_n2 nr1 qd vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nr2_p1 rst0 nd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 nd,en
+Nr2_p2 rst0 en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nr2_n1 rst0 nd nr2 vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nr2_n2 nr2 en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd1_p r1 rst0 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ delay: l=40n inverters
+Nd1_n r1 rst0 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd2_p r2 r1 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd2_n r2 r1 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd3_p rstb r2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ drives the 2 reset pull-ups
+Nd3_n rstb r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd4_p rst rstb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ drives the 2 y discharges
+Nd4_n rst rstb vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+* ---- outputs: up = 2 inverters from qu, upb = TG + inverter from qu
+Nou1_p xu qu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nou1_n xu qu vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nou2_p up xu vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ drives both pumps' switches
+Nou2_n up xu vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+Ntu_n tu vdd qu vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ always-on TG: one inverter's delay
+Ntu_p tu vss qu vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Noub_p upb tu vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Noub_n upb tu vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+Nod1_p xd qd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nod1_n xd qd vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nod2_p dn xd vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nod2_n dn xd vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+Ntd_n td vdd qd vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ntd_p td vss qd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nodb_p dnb td vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nodb_n dnb td vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+* wire loads
+Cw_ref ref vss {0.15f*wire_scale}
+Cw_fb fb vss {0.15f*wire_scale}
+Cw_en en vss {0.15f*wire_scale}
+Cw_up up vss {0.15f*wire_scale}
+Cw_upb upb vss {0.15f*wire_scale}
+Cw_dn dn vss {0.15f*wire_scale}
+Cw_dnb dnb vss {0.15f*wire_scale}
+Cw_ckrb ckrb vss {0.15f*wire_scale}
+Cw_ngr ngr vss {0.15f*wire_scale}
+Cw_ckr ckr vss {0.15f*wire_scale}
+Cw_ckfb ckfb vss {0.15f*wire_scale}
+Cw_ngf ngf vss {0.15f*wire_scale}
+Cw_ckf ckf vss {0.15f*wire_scale}
+Cw_yu yu vss {0.15f*wire_scale}
+Cw_bu bu vss {0.15f*wire_scale}
+Cw_qbu qbu vss {0.15f*wire_scale}
+Cw_cu cu vss {0.15f*wire_scale}
+Cw_qu qu vss {0.15f*wire_scale}
+Cw_yd yd vss {0.15f*wire_scale}
+Cw_bd bd vss {0.15f*wire_scale}
+Cw_qbd qbd vss {0.15f*wire_scale}
+Cw_cd cd vss {0.15f*wire_scale}
+Cw_qd qd vss {0.15f*wire_scale}
+Cw_nd nd vss {0.15f*wire_scale}
+Cw_nr1 nr1 vss {0.15f*wire_scale}
+Cw_rst0 rst0 vss {0.15f*wire_scale}
+Cw_nr2 nr2 vss {0.15f*wire_scale}
+Cw_r1 r1 vss {0.15f*wire_scale}
+Cw_r2 r2 vss {0.15f*wire_scale}
+Cw_rstb rstb vss {0.15f*wire_scale}
+Cw_rst rst vss {0.15f*wire_scale}
+Cw_xu xu vss {0.15f*wire_scale}
+Cw_tu tu vss {0.15f*wire_scale}
+Cw_xd xd vss {0.15f*wire_scale}
+Cw_td td vss {0.15f*wire_scale}
+.ends pfd

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Ring bench (row 1): the 32 bands of analog/ring.sp, loaded by eight phase_buf
+and 40 fF phase lines, at vprop = vdd/2 and vint = 0.20 V, 0.39 vdd (vl),
+0.61 vdd (vh) and vdd - 0.20 V.
+
+Prints f_low_ghz (band 0, vint 0.20 V), f_high_ghz (band 31, vint vdd - 0.20 V)
+and overlap_min_pct (least overlap of adjacent bands: the span both reach over the
+window, as a share of the narrower band's span). Writes the per-band table
+(frequencies, K_vi = (f(vh) - f(vl)) / (vh - vl), K_vi/f at the window's middle)
+to $SIGNOFF_DIR/ring_table.csv and into the log. Exits non-zero, with no figure,
+when a run fails or a frequency cannot be measured.
+
+Runs under signoff (command bench): $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
+$SIGNOFF_VDD, $SIGNOFF_CORNER, $SIGNOFF_DIR. phase_buf is taken from the netlist
+when listed there, else from analog/phase_buf.sp under $SIGNOFF_ROOT or the
+current folder (signoff starts commands in the project root).
+"""
+import csv
+import os
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model.ringsim import RingSimError, band_overlap_pct, ring_frequencies  # noqa: E402
+
+# Only sets the transient span and step (model/ringsim.py); never a result.
+SPEED = {"tt": 1.0, "ss_hot": 0.7, "ss_cold": 0.76, "ff_hot": 1.24, "ff_cold": 1.35}
+PROCESSES = 2
+
+
+def main():
+    start = time.time()
+    env = os.environ
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    vdd = float(env["SIGNOFF_VDD"])
+    corner = env.get("SIGNOFF_CORNER", "tt")
+    out = Path(env.get("SIGNOFF_DIR", "."))
+    root = Path(env.get("SIGNOFF_ROOT", "."))
+    levels = [0.20, 0.39 * vdd, 0.61 * vdd, vdd - 0.20]
+    vprop = vdd / 2
+    points = [(b, v, vprop) for b in range(32) for v in levels]
+    freqs = ring_frequencies(header, netlist, vdd, points, out / "ring_runs", PROCESSES,
+                             speed=SPEED.get(corner, 1.0), buf_netlist=root / "analog" / "phase_buf.sp")
+    f = {(b, i): freqs[b * 4 + i] for b in range(32) for i in range(4)}
+    vl, vh = levels[1], levels[2]
+    rows = []
+    for b in range(32):
+        kvi = (f[b, 2] - f[b, 1]) / (vh - vl)
+        fmid = 0.5 * (f[b, 1] + f[b, 2])
+        rows.append([b] + [f[b, i] / 1e9 for i in range(4)] + [kvi / 1e9, kvi / fmid])
+    overlaps = []
+    for b in range(31):
+        overlaps.append(band_overlap_pct(f[b, 0], f[b, 3], f[b + 1, 0], f[b + 1, 3]))
+    names = ["band", f"f_{levels[0]:.3f}V_ghz", f"f_{levels[1]:.3f}V_ghz", f"f_{levels[2]:.3f}V_ghz",
+             f"f_{levels[3]:.3f}V_ghz", "kvi_ghz_per_v", "kvi_over_f_per_v", "overlap_next_pct"]
+    with open(out / "ring_table.csv", "w", newline="") as fh:
+        w = csv.writer(fh)
+        w.writerow(names)
+        for b, r in enumerate(rows):
+            w.writerow([r[0]] + [f"{x:.5g}" for x in r[1:]] + [f"{overlaps[b]:.1f}" if b < 31 else ""])
+    # The log's table: no '=' signs, which signoff would read as figures.
+    print(f"ring bench, corner {corner}, vdd {vdd:g} V, vprop {vprop:g} V")
+    print(", ".join(names))
+    for b, r in enumerate(rows):
+        print(f"{r[0]:2d}, " + ", ".join(f"{x:.4f}" for x in r[1:5]) + f", {r[5]:.3f}, {r[6]:.3f}, "
+              + (f"{overlaps[b]:.1f}" if b < 31 else "-"))
+    kf = [r[6] for r in rows]
+    mono = all(f[b + 1, i] > f[b, i] for b in range(31) for i in range(4)) and \
+        all(f[b, i + 1] > f[b, i] for b in range(32) for i in range(3))
+    print(f"K_vi/f over bands: {min(kf):.3f} to {max(kf):.3f} per V (spread {max(kf) / min(kf):.2f}x); "
+          f"monotonic in band and vint: {'yes' if mono else 'NO'}")
+    print(f"run time {time.time() - start:.0f} s, {len(points)} points in {PROCESSES} processes")
+    print(f"f_low_ghz = {f[0, 0] / 1e9:.4f}")
+    print(f"f_high_ghz = {f[31, 3] / 1e9:.4f}")
+    print(f"overlap_min_pct = {min(overlaps):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RingSimError, OSError, KeyError, ValueError) as err:
+        print(f"ring bench failed: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,135 @@
+"""Waveform measurements shared by the benches: edge times, frequency,
+phase error per reference cycle, lock, and mean supply power.
+
+Every function takes plain arrays (time in seconds, volts, amperes) and
+raises MeasureError on input it cannot measure honestly: unequal lengths,
+non-finite samples, time that does not increase, too few edges. It never
+returns a made-up figure.
+
+Definitions (specification, "Definitions used by the rows"):
+- an edge is a crossing of vdd/2, linearly interpolated between samples;
+- phase error of reference cycle k: t_fb,k - t_ref,k, the feedback rising
+  edge paired with reference rising edge k when it lies within half a
+  reference period of it;
+- lock: from closing the loop to the first reference cycle after which the
+  phase error stays within +-tol of its settled value (the mean of the last
+  `tail` cycles, which must themselves stay within tol of it).
+"""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The waveform cannot give the figure asked for."""
+
+
+class NotLocked(MeasureError):
+    """The loop did not settle inside the simulated span."""
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1 or t.size != v.size:
+        raise MeasureError(f"time and signal differ in shape: {t.shape} vs {v.shape}")
+    if t.size < 2:
+        raise MeasureError("fewer than two samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("non-finite sample in the waveform")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase strictly")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses `level` going up (edge='rise') or down
+    (edge='fall'), interpolated linearly between the two samples."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t, v = _checked(t, v)
+    s = v - level
+    if edge == "rise":
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    t0, t1, s0, s1 = t[idx], t[idx + 1], s[idx], s[idx + 1]
+    return t0 + (t1 - t0) * (-s0) / (s1 - s0)
+
+
+def frequency(edges, skip=0, count=None):
+    """Mean frequency from rising-edge times: (n-1)/(t_last - t_first) over the
+    edges after the first `skip`, `count` of them if given."""
+    e = np.asarray(edges, dtype=float)[skip:]
+    if count is not None:
+        if e.size < count:
+            raise MeasureError(f"{e.size} edges after skipping {skip}, {count} needed")
+        e = e[:count]
+    if e.size < 3:
+        raise MeasureError(f"only {e.size} edges: too few for a frequency")
+    if np.any(np.diff(e) <= 0):
+        raise MeasureError("edge times do not increase")
+    return (e.size - 1) / (e[-1] - e[0])
+
+
+def phase_errors(ref_edges, fb_edges, t_from=0.0):
+    """Phase error (s) of each reference cycle from t_from on: the feedback
+    edge within half a reference period of each reference edge, fb minus ref.
+    Returns (t_ref, err). A reference edge with no feedback edge that close,
+    or with two, is an error: the loop has slipped or the divider has failed."""
+    ref = np.asarray(ref_edges, dtype=float)
+    fb = np.asarray(fb_edges, dtype=float)
+    ref = ref[ref >= t_from]
+    if ref.size < 3:
+        raise MeasureError("fewer than three reference edges to compare")
+    if fb.size == 0:
+        raise MeasureError("no feedback edge at all")
+    period = float(np.median(np.diff(ref)))
+    errs = []
+    for tr in ref:
+        near = fb[np.abs(fb - tr) < period / 2]
+        if near.size != 1:
+            raise MeasureError(
+                f"reference edge at {tr * 1e9:.3f} ns has {near.size} feedback edges "
+                "within half a period (slip or divider fault)")
+        errs.append(near[0] - tr)
+    return ref, np.array(errs)
+
+
+def lock_time(t_ref, err, t_close, tol=5e-12, tail=16):
+    """Lock time (s) after t_close and the settled phase error (s).
+
+    The settled value is the mean of the last `tail` cycles; every one of them
+    must lie within tol of it, else the loop has not settled in the span.
+    Lock is the start of the first cycle after which every error stays within
+    tol of the settled value; it must leave at least `tail` cycles after it."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    err = np.asarray(err, dtype=float)
+    if t_ref.size != err.size or t_ref.size < 2 * tail:
+        raise MeasureError(f"{err.size} cycles: at least {2 * tail} needed")
+    if not np.all(np.isfinite(err)):
+        raise MeasureError("non-finite phase error")
+    settled = float(np.mean(err[-tail:]))
+    dev = np.abs(err - settled)
+    if np.max(dev[-tail:]) > tol:
+        raise NotLocked(
+            f"last {tail} cycles wander {np.max(dev[-tail:]) * 1e12:.2f} ps from their "
+            f"mean (limit {tol * 1e12:.1f} ps): not settled in the span")
+    outside = np.nonzero(dev > tol)[0]
+    first_in = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if first_in > err.size - tail:
+        raise NotLocked("settled only within the last cycles of the span")
+    return max(0.0, t_ref[first_in] - t_close), settled
+
+
+def mean_power(t, i_supply, vdd, t_from, t_to):
+    """Mean power (W) drawn from a supply of vdd between t_from and t_to, from
+    the current flowing out of its positive terminal (ngspice's i(vdd) is
+    negative when the source delivers power; pass -i(vdd))."""
+    t, i = _checked(t, i_supply)
+    if not (t[0] <= t_from < t_to <= t[-1]):
+        raise MeasureError("power window outside the simulated span")
+    m = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(m) < 2:
+        raise MeasureError("too few samples in the power window")
+    tt, ii = t[m], i[m]
+    return vdd * np.trapezoid(ii, tt) / (tt[-1] - tt[0])
