@@ -18,12 +18,14 @@
 * TSPC flip-flop (positive edge, output = not d):
 *   S1 P(d)P(ck) / N(d);  S2 P(ck) / N(s1)N(ck);  S3 P(s2) / N(s2)N(ck)
 * The flip-flop inputs are NANDs so that S3 gives the true state.
-* Device flavour: lvt at L = 20 nm on the clocked and mc paths (mc settles
-* within one ck period at 5.5 GHz at ss); rvt for the static decode of the
+* Device flavour: lvt at L = 20 nm on the clocked and mc paths (the divider
+* still divides at 5.5 GHz at ss_hot and ss_cold); rvt for the static decode of the
 * program word. The longest dynamic hold is half a counter clock period: the
 * divider still counts at 0.75 GHz at ff_hot (N = 8 fails at 0.5 GHz).
 * An all-rvt version also counted at 0.5 GHz there; lvt was kept for the
-* faster mc path, since the lowest ring frequency at ff_hot is near 1.5 GHz.
+* faster mc path: the lowest ring frequency at ff_hot is expected near
+* 1.5 GHz (0.8 of a 1.5 GHz tt bottom times the corner probe's 1.24), not
+* yet measured on the ring.
 *
 * run low: the prescaler holds q high; c1 forced 1 (s2 of FF1 low) and c2
 * forced 0 (s2 of FF2 high, s1 of FF2 low), i.e. cycle i0 just begun, which is

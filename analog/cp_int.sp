@@ -2,16 +2,20 @@
 * (transistor view). Drain-steered sources: each source always conducts, into
 * out (up / dn high) or into `hold` (off). `hold` is the replica node: the
 * replica branch (a half-size copy of the base sources and switches) meets
-* there and a rail-to-rail OTA (slvt NMOS and PMOS pairs, outputs tied) sets
-* the PMOS gate vbp so that hold = vint. Equal gate and drain voltages then
+* there and an OTA (slvt NMOS pair, its output vbp high enough for the pair to
+* stay saturated over the window) sets the PMOS gate vbp so that hold = vint. Equal gate and drain voltages then
 * give up current = dn current at out ~ vint (iso closed). With en low both
 * sources are steered into hold (no current to out) while the OTA and replica
-* keep hold at vint (F3). vint is sensed by OTA gates only.
-* Trim: I = I0*1.15^code, code = 4*trim2+2*trim1+trim0, from a 20-fin base
-* and 7 thermometer segments of 3,3,4,5,5,6,7 fins (cumulative 20..53 fins:
-* 20,23,26,30,35,40,46,53 vs ideal 20*1.15^k = 20,23,26.5,30.4,35,40.2,46.3,53.2),
+* keep hold at vint (F3). vint is sensed by OTA gates only. hold receives the
+* opposite of the net charge into out (the off source dumps there), so it is
+* undisturbed in lock, where up and dn overlap.
+* Trim: I = I0*1.15^code, code = 4*trim2+2*trim1+trim0, from a 40-fin base
+* and 7 thermometer segments of 6,7,8,9,11,12,14 fins (cumulative 40,46,53,
+* 61,70,81,93,107 vs ideal 40*1.15^k = 40,46,52.9,60.8,70,80.4,92.5,106.4;
+* rounded up at the top for the switch drops),
 * each switched in its drain by one device gated by s_k = (code >= k),
-* decoded from the trim bits by static CMOS gates. N unit = ib*1/17 per fin (ib = 10 uA): I0 = 11.8 uA, code 4 = 20.6 uA.
+* decoded from the trim bits by static CMOS gates.
+* N unit = ib/34 per fin (ib = 10 uA): I0 = 11.8 uA, code 4 = 20.6 uA (design).
 * Retune the ratio at the ib diode (Nbd nfin). Budget 0.3 mW.
 .subckt cp_int up upb dn dnb en trim2 trim1 trim0 out vint hold ib vdd vss
 * ---- control inverters (static)
@@ -65,66 +69,66 @@ Ndi6n s6 s6b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Ndi7p s7 s7b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Ndi7n s7 s7b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 * ---- NMOS reference: ib (10 uA from bias) into a 17-fin diode
-Nbd ib ib vss vss nmos_rvt l=40n nfin=17 delvtrand={sigvt*agauss(0,1,1)}  $ 0.59 uA/fin, weak inversion: Vdsat ~0.1 V
+Nbd ib ib vss vss nmos_rvt l=40n nfin=34 delvtrand={sigvt*agauss(0,1,1)}  $ 0.29 uA/fin, weak inversion: Vdsat ~0.1 V
 * ---- dn sources (rvt l=40n, gate ib) into dnc
-Nn0 dnc ib vss vss nmos_rvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ base, I0
-Nn1 ns1 ib vss vss nmos_rvt l=40n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1
-Nn2 ns2 ib vss vss nmos_rvt l=40n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nn3 ns3 ib vss vss nmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Nn4 ns4 ib vss vss nmos_rvt l=40n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
-Nn5 ns5 ib vss vss nmos_rvt l=40n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
-Nn6 ns6 ib vss vss nmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nn7 ns7 ib vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7
+Nn0 dnc ib vss vss nmos_rvt l=40n nfin=40 delvtrand={sigvt*agauss(0,1,1)}  $ base, I0
+Nn1 ns1 ib vss vss nmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1
+Nn2 ns2 ib vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}
+Nn3 ns3 ib vss vss nmos_rvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+Nn4 ns4 ib vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
+Nn5 ns5 ib vss vss nmos_rvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}
+Nn6 ns6 ib vss vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
+Nn7 ns7 ib vss vss nmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7
 * ---- up sources (slvt l=40n: low Vsg keeps vbp high for the OTA), gate vbp
-Np0 upc vbp vdd vdd pmos_slvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ base
-Np1 ps1 vbp vdd vdd pmos_slvt l=40n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Np2 ps2 vbp vdd vdd pmos_slvt l=40n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Np3 ps3 vbp vdd vdd pmos_slvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Np4 ps4 vbp vdd vdd pmos_slvt l=40n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
-Np5 ps5 vbp vdd vdd pmos_slvt l=40n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
-Np6 ps6 vbp vdd vdd pmos_slvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Np7 ps7 vbp vdd vdd pmos_slvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}
+Np0 upc vbp vdd vdd pmos_slvt l=40n nfin=40 delvtrand={sigvt*agauss(0,1,1)}  $ base
+Np1 ps1 vbp vdd vdd pmos_slvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Np2 ps2 vbp vdd vdd pmos_slvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}
+Np3 ps3 vbp vdd vdd pmos_slvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+Np4 ps4 vbp vdd vdd pmos_slvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
+Np5 ps5 vbp vdd vdd pmos_slvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}
+Np6 ps6 vbp vdd vdd pmos_slvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
+Np7 ps7 vbp vdd vdd pmos_slvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}
 * ---- one drain switch per segment, gated by the decode (a few uA: drop < 5 mV)
-Nk1 ns1 s1 dnc vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nk2 ns2 s2 dnc vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nk3 ns3 s3 dnc vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nk4 ns4 trim2 dnc vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nk5 ns5 s5 dnc vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nk6 ns6 s6 dnc vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nk7 ns7 s7 dnc vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nq1 ps1 s1b upc vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nq2 ps2 s2b upc vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nq3 ps3 s3b upc vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nq4 ps4 t2b upc vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nq5 ps5 s5b upc vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nq6 ps6 s6b upc vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nq7 ps7 s7b upc vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nk1 ns1 s1 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nk2 ns2 s2 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nk3 ns3 s3 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nk4 ns4 trim2 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nk5 ns5 s5 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nk6 ns6 s6 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nk7 ns7 s7 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nq1 ps1 s1b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nq2 ps2 s2b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nq3 ps3 s3b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nq4 ps4 t2b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
 * ---- steering. up: upc -> out when up (gate upb) and en (gate enb, series);
 * upc -> hold when up low (gate up) or en low (gate en)
-Nsp_o upc upb pmo vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ lvt: strong at mid-rail, 20 uA -> drop ~10 mV
-Nsp_e pmo enb pout vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch
-Nsp_d upc up hold vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ dump into hold
+Nsp_o upc upb pmo vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ lvt, 12 fins: 20 uA at a few mV, headroom for out = vdd - 0.2 at ss
+Nsp_e pmo enb pout vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch
+Nsp_d upc up hold vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ dump into hold
 Nsp_x upc en hold vdd pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ en low: dump
-Nsn_o dnc dn nmo vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ dn switch to out
-Nsn_e nmo en nout vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nsn_d dnc dnb hold vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nsn_o dnc dn nmo vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ dn switch to out
+Nsn_e nmo en nout vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+Nsn_d dnc dnb hold vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
 Nsn_x dnc enb hold vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Vpup pout out 0   $ current probe: up current into out (pout and out are one net)
 Vpdn out nout 0   $ current probe: dn current out of out (nout and out are one net)
-* ---- replica: half-size base sources and on-switches meeting at hold
-Npr rp vbp vdd vdd pmos_slvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ half of the base
-Nrp1 rp vss rp2 vdd pmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsp_o (on)
-Nrp2 rp2 vss hold vdd pmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsp_e (on)
-Nnr rn ib vss vss nmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
-Nrn1 rn vdd rn2 vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsn_o (on)
-Nrn2 rn2 vdd hold vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+* ---- replica: half-size base sources (20 fins) and on-switches meeting at hold
+Npr rp vbp vdd vdd pmos_slvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ half of the base
+Nrp1 rp vss rp2 vdd pmos_lvt l=20n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsp_o (on), same uA/fin at code 4
+Nrp2 rp2 vss hold vdd pmos_lvt l=20n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsp_e (on)
+Nnr rn ib vss vss nmos_rvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}
+Nrn1 rn vdd rn2 vss nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsn_o (on)
+Nrn2 rn2 vdd hold vss nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
 Chold hold vss {0.2p*c_spread}   $ absorbs one-sided pulses' dumped charge
 * ---- OTA: hold (+, diode side) vs vint (-), output vbp. One NMOS-input OTA
 * covers the window because its output vbp sits high (slvt P sources at
 * 0.6 uA/fin need Vsg ~0.2 V): the slvt pair (16 fins, 0.04 uA/fin, Vgs ~0.1 V)
 * keeps Vds > 0.1 V up to vint = vdd - 0.2; at vint = 0.2 V the tail drops into
 * triode, which lowers the OTA's current but not its gain (weak inversion).
-Nont ont ib vss vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ tail 1.2 uA (2/17 of ib)
+Nont ont ib vss vss nmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ tail 1.2 uA (4/34 of ib)
 Non1 na hold ont vss nmos_slvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ non-inverting input
 Non2 vbp vint ont vss nmos_slvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ inverting input: vint, gate only
 Nonl1 na na vdd vdd pmos_slvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ mirror load

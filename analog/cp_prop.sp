@@ -4,10 +4,12 @@
 * self-biased inverter (input = output) holds near vdd/2 like out (= vprop
 * ~ vpb) so the sources see the same drain voltage on and off.
 * Trim: I = I0*1.15^code, code = 4*trim2+2*trim1+trim0: a 60-fin base and 7
-* thermometer segments of 9,9,12,15,15,18,21 fins (3 x the cp_int structure:
-* cumulative 60..159 fins, ideal 60*1.15^k), each switched in its drain by one
+* thermometer segments of 9,10,12,14,16,19,22 fins (cumulative 60,69,79,91,
+* 105,121,140,162 vs ideal 60*1.15^k = 60,69,79.4,91.3,104.9,120.7,138.8,159.6;
+* the top two take a fin more for the switch drops), each switched in its drain by one
 * device gated by s_k = (code >= k), decoded by static CMOS gates. Unit: ib/7 per fin
-* (ib = 10 uA): I0 = 86 uA, code 4 = 150 uA, code 7 = 227 uA. Retune the
+* (ib = 10 uA): I0 = 86 uA, code 4 = 150 uA, code 7 = 231 uA (design; the
+* pfdcp bench measures them). Retune the
 * ratio at the ib diode (Nbd, and Npr_n/Npr_d for the PMOS side).
 * en low: the ib mirror is opened and both gate nets go to their rails, so no
 * current flows at all. Budget 0.2 mW (tt, code 4: ~185 uA).
@@ -72,21 +74,21 @@ Nen_q vbq en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en
 * ---- dn sources (rvt l=40n, gate vbn) into dnc
 Nn0 dnc vbn vss vss nmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, I0 = 86 uA
 Nn1 ns1 vbn vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
-Nn2 ns2 vbn vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
+Nn2 ns2 vbn vss vss nmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
 Nn3 ns3 vbn vss vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
-Nn4 ns4 vbn vss vss nmos_rvt l=40n nfin=15 delvtrand={sigvt*agauss(0,1,1)}
-Nn5 ns5 vbn vss vss nmos_rvt l=40n nfin=15 delvtrand={sigvt*agauss(0,1,1)}
-Nn6 ns6 vbn vss vss nmos_rvt l=40n nfin=18 delvtrand={sigvt*agauss(0,1,1)}
-Nn7 ns7 vbn vss vss nmos_rvt l=40n nfin=21 delvtrand={sigvt*agauss(0,1,1)}
+Nn4 ns4 vbn vss vss nmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}
+Nn5 ns5 vbn vss vss nmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Nn6 ns6 vbn vss vss nmos_rvt l=40n nfin=19 delvtrand={sigvt*agauss(0,1,1)}
+Nn7 ns7 vbn vss vss nmos_rvt l=40n nfin=22 delvtrand={sigvt*agauss(0,1,1)}
 * ---- up sources (rvt l=40n, gate vbq) into upc
 Np0 upc vbq vdd vdd pmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base
 Np1 ps1 vbq vdd vdd pmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
-Np2 ps2 vbq vdd vdd pmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
+Np2 ps2 vbq vdd vdd pmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
 Np3 ps3 vbq vdd vdd pmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
-Np4 ps4 vbq vdd vdd pmos_rvt l=40n nfin=15 delvtrand={sigvt*agauss(0,1,1)}
-Np5 ps5 vbq vdd vdd pmos_rvt l=40n nfin=15 delvtrand={sigvt*agauss(0,1,1)}
-Np6 ps6 vbq vdd vdd pmos_rvt l=40n nfin=18 delvtrand={sigvt*agauss(0,1,1)}
-Np7 ps7 vbq vdd vdd pmos_rvt l=40n nfin=21 delvtrand={sigvt*agauss(0,1,1)}
+Np4 ps4 vbq vdd vdd pmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}
+Np5 ps5 vbq vdd vdd pmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Np6 ps6 vbq vdd vdd pmos_rvt l=40n nfin=19 delvtrand={sigvt*agauss(0,1,1)}
+Np7 ps7 vbq vdd vdd pmos_rvt l=40n nfin=22 delvtrand={sigvt*agauss(0,1,1)}
 * ---- one drain switch per segment, gated by the decode (lvt: up to 30 uA at < 15 mV)
 Nk1 ns1 s1 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
 Nk2 ns2 s2 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}

@@ -25,25 +25,25 @@ Nif_p ckf ckfb vdd vdd pmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
 Nif_n ckf ckfb vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 * ---- up flip-flop: y precharged while ck low; ck rising pulls qb low (q = 1)
 Nu_pc yu ckr vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ precharge; l=40n: little leak onto a low y
-Nu_nr yu rst bu vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset discharges y while ck high
+Nu_nr yu rstu bu vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset discharges y while ck high
 Nu_nc bu ckr vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nu_ky yu qbu vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ weak keeper of a high y while q = 1
 Nu_p4 qbu yu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ y low -> qb high (reset)
 Nu_n4 qbu ckr cu vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ evaluate on ck rise
 Nu_n5 cu yu vss vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nu_pr qbu rstb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset while ck low
+Nu_pr qbu rstbu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset while ck low
 Nu_kq qbu qu vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ weak keeper of a high qb
 Nu_ip qu qbu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nu_in qu qbu vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 * ---- dn flip-flop (same, clocked by fb)
 Nd_pc yd ckf vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd_nr yd rst bd vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd_nr yd rstd bd vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nd_nc bd ckf vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nd_ky yd qbd vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Nd_p4 qbd yd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nd_n4 qbd ckf cd vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
 Nd_n5 cd yd vss vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nd_pr qbd rstb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd_pr qbd rstbd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nd_kq qbd qd vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Nd_ip qd qbd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nd_in qd qbd vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
@@ -60,10 +60,17 @@ Nd1_p r1 rst0 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ d
 Nd1_n r1 rst0 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Nd2_p r2 r1 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Nd2_n r2 r1 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd3_p rstb r2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ drives the 2 reset pull-ups
-Nd3_n rstb r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nd4_p rst rstb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ drives the 2 y discharges
-Nd4_n rst rstb vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+* separate final reset drivers: the up flop's are 1 fin, the dn flop's 2 fins,
+* so up resets a few ps after dn; this offsets the pumps' own up/dn
+* switching asymmetry (net dn charge at zero phase error, seen in pfdcp)
+Nd3u_p rstbu r2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ up flop: reset pull-up
+Nd3u_n rstbu r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd4u_p rstu rstbu vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ up flop: y discharge
+Nd4u_n rstu rstbu vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd3d_p rstbd r2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ dn flop
+Nd3d_n rstbd r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd4d_p rstd rstbd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd4d_n rstd rstbd vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 * ---- outputs: up = 2 inverters from qu, upb = TG + inverter from qu
 Nou1_p xu qu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nou1_n xu qu vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
@@ -111,8 +118,10 @@ Cw_rst0 rst0 vss {0.15f*wire_scale}
 Cw_nr2 nr2 vss {0.15f*wire_scale}
 Cw_r1 r1 vss {0.15f*wire_scale}
 Cw_r2 r2 vss {0.15f*wire_scale}
-Cw_rstb rstb vss {0.15f*wire_scale}
-Cw_rst rst vss {0.15f*wire_scale}
+Cw_rstbu rstbu vss {0.15f*wire_scale}
+Cw_rstu rstu vss {0.15f*wire_scale}
+Cw_rstbd rstbd vss {0.15f*wire_scale}
+Cw_rstd rstd vss {0.15f*wire_scale}
 Cw_xu xu vss {0.15f*wire_scale}
 Cw_tu tu vss {0.15f*wire_scale}
 Cw_xd xd vss {0.15f*wire_scale}

@@ -30,8 +30,9 @@
 * Device flavour: rvt at L = 20 nm. The ratioed stages leave nodes a little
 * off the rails (T5 near 0.6 V while ck is low); with lvt, at ff_hot, the next
 * stage's PMOS then leaks enough to flip qn2 in a long ck half period (the
-* divider failed at 2 GHz). rvt holds to below 1 GHz at ff_hot and still
-* divides at 5.5 GHz at ss_hot. Every node is refreshed every ck half period.
+* divider failed at 2 GHz). With rvt the prescaler divides down to 0.5 GHz at
+* ff_hot (not at 0.3 GHz) and up to 5.5 GHz at ss_hot and ss_cold. Every node
+* is refreshed every ck half period.
 .subckt prescaler ck mc run q vdd vss
 * first flip-flop (paper M1-M6)
 Nm1  t1  ck  vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ weak precharge, loses to M2 (ratioed)

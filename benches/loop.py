@@ -29,6 +29,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -41,6 +43,7 @@ N_DIV = 8
 K_CLOSE = 4            # the reference edge (index) on which the loop closes
 ISO_DELAY = 8          # cycles of proportional-only entry
 SPAN = 400e-9          # simulated span after closing (F9: at most 0.4 us)
+WAVES = ["ref", "fdiv", "vint", "vprop", "idd", "ph0"]
 TMAX = 5e-12           # largest step: 62 steps a 3.2 GHz cycle
 T_EDGE = 10e-12        # reference and control edges
 T_LOGIC = 30e-12       # control levels change this long after a ref edge
@@ -161,6 +164,8 @@ def main():
     ap.add_argument("--corner", default=None, help="hand run at this corner")
     ap.add_argument("--behav", default="", help="blocks to take from behav/")
     ap.add_argument("--out", default=None, help="hand run folder")
+    ap.add_argument("--reuse", action="store_true",
+                    help="hand runs: measure the folder's loop.dat again without simulating")
     a = ap.parse_args()
 
     if os.environ.get("SIGNOFF_DIR") and a.corner is None:
@@ -194,8 +199,11 @@ def main():
     deck = work / "loop.sp"
     t_close, t_stop = write_deck(deck, vdd, band, code, (0, 1, 0), header, netlist)
     try:
-        _, secs = spice.run(deck, expect=["loop.dat"])
-        w = spice.read_wrdata(work / "loop.dat", ["ref", "fdiv", "vint", "vprop", "idd", "ph0"])
+        if a.reuse and (work / "loop.dat").is_file():
+            secs = float("nan")
+        else:
+            _, secs = spice.run(deck, expect=["loop.dat"])
+        w = spice.read_wrdata(work / "loop.dat", WAVES)
     except spice.SimError as e:
         (work / "loop_bench.log").write_text("\n".join(log + [str(e)]) + "\n")
         fail(str(e))
@@ -210,30 +218,47 @@ def main():
     print(f"sim_span_ns = {t_stop * 1e9:.1f}")
     print(f"sim_points = {t.size}")
     print(f"sim_seconds = {secs:.0f}")
+    try:
+        figs, result, trace = analyse(w, vdd, t_close, t_stop)
+    except measure.MeasureError as e:
+        (work / "loop_bench.log").write_text("\n".join(log + [str(e)]) + "\n")
+        fail(f"measurement failed: {e}")
+    for k, v in figs.items():
+        print(f"{k} = {v}")
+    if result != "locked":
+        print(f"loop: {result}".replace("=", ":"))
+    log.append(f"result: {result}; power {figs['power_mw']} mW over the last 100 ns; "
+               f"output {figs['f_out_ghz']} GHz")
+    np.savetxt(work / "phase_error.csv", np.column_stack(trace), delimiter=",",
+               header="t_ref_s,phase_error_s", comments="")
+    (work / "loop_bench.log").write_text("\n".join(log) + "\n")
+    print("\n".join("loop: " + ln.replace("=", ":") for ln in log))
 
+
+def analyse(w, vdd, t_close, t_stop):
+    """Figures of one loop run: lock (when it locks), power, output frequency."""
+    t = w["time"]
     half = vdd / 2
-    power = measure.mean_power(t, w["idd"], vdd, t_stop - 100e-9, t_stop)
+    figs = {}
     ref_e = measure.crossings(t, w["ref"], half)
     fb_e = measure.crossings(t, w["fdiv"], half)
     ph_e = measure.crossings(t, w["ph0"], half)
+    if fb_e.size == 0:
+        raise measure.MeasureError("fdiv never rose: the divider or the ring did not start")
     f_out = measure.frequency(ph_e[ph_e > t_stop - 100e-9])
-    print(f"f_out_ghz = {f_out / 1e9:.5f}")
-    print(f"vint_end_v = {w['vint'][-1]:.4f}")
+    figs["f_out_ghz"] = f"{f_out / 1e9:.5f}"
+    figs["vint_end_v"] = f"{w['vint'][-1]:.4f}"
+    t_ref, err = measure.phase_errors(ref_e, fb_e, t_from=t_close, strict=False)
     result = "locked"
     try:
-        # pair from the first reference edge after the first fdiv edge
-        t_ref, err = measure.phase_errors(ref_e, fb_e, t_from=fb_e[0] - T_REF / 2)
         t_lock, settled = measure.lock_time(t_ref, err, t_close)
-        print(f"lock_ns = {t_lock * 1e9:.1f}")
-        print(f"settled_phase_ps = {settled * 1e12:.2f}")
-    except measure.MeasureError as e:
+        figs["lock_ns"] = f"{t_lock * 1e9:.1f}"
+        figs["settled_phase_ps"] = f"{settled * 1e12:.2f}"
+    except measure.NotLocked as e:
         result = f"no lock: {e}"
-        print(f"loop: {result}".replace("=", ":"))
-    print(f"power_mw = {power * 1e3:.3f}")
-    log.append(f"result: {result}; power {power * 1e3:.3f} mW over the last 100 ns; "
-               f"output {f_out / 1e9:.5f} GHz")
-    (work / "loop_bench.log").write_text("\n".join(log) + "\n")
-    print("\n".join("loop: " + ln.replace("=", ":") for ln in log))
+    power = measure.mean_power(t, w["idd"], vdd, t_stop - 100e-9, t_stop)
+    figs["power_mw"] = f"{power * 1e3:.3f}"
+    return figs, result, (t_ref, err)
 
 
 if __name__ == "__main__":

@@ -23,7 +23,10 @@
 * not the current it delivers.
 .param sigvt=0
 .param toff=0
-*
+* 10 GOhm from every node to ground: without it the operating point of the
+* whole deck fails (NaN in the transient op) at some trim codes though each
+* set converges alone; 35 pA at 0.35 V is 2e-6 of the integral current.
+.option rshunt=1e10
 * ---- a supply per block, for power
 Vdd_b vddb 0 {vdd}
 Vdd_f vddf 0 {vdd}

@@ -21,6 +21,8 @@ Vrun run  0 PWL(0 0 250p 0 270p {vdd})
 * clock inverter (bench part, not the design)
 Nckn ck cki 0   0   nmos_lvt l=20n nfin=4
 Nckp ck cki vdd vdd pmos_lvt l=20n nfin=4
+* wire of the clock net between the two prescalers (follows wire_scale)
+Cw_ck ck 0 {0.15f*wire_scale}
 
 * divide by 3 (mc = 1) and by 4 (mc = 0)
 Xp3 ck vd3 run q3 vd3 0 prescaler

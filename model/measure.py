@@ -71,11 +71,13 @@ def frequency(edges, skip=0, count=None):
     return (e.size - 1) / (e[-1] - e[0])
 
 
-def phase_errors(ref_edges, fb_edges, t_from=0.0):
+def phase_errors(ref_edges, fb_edges, t_from=0.0, strict=True):
     """Phase error (s) of each reference cycle from t_from on: the feedback
     edge within half a reference period of each reference edge, fb minus ref.
     Returns (t_ref, err). A reference edge with no feedback edge that close,
-    or with two, is an error: the loop has slipped or the divider has failed."""
+    or with two, is an error (the loop has slipped or the divider has failed);
+    with strict=False its error is NaN instead, which lock_time counts as a
+    cycle outside any band (acquisition may slip before it locks)."""
     ref = np.asarray(ref_edges, dtype=float)
     fb = np.asarray(fb_edges, dtype=float)
     ref = ref[ref >= t_from]
@@ -87,6 +89,9 @@ def phase_errors(ref_edges, fb_edges, t_from=0.0):
     errs = []
     for tr in ref:
         near = fb[np.abs(fb - tr) < period / 2]
+        if near.size != 1 and not strict:
+            errs.append(np.nan)
+            continue
         if near.size != 1:
             raise MeasureError(
                 f"reference edge at {tr * 1e9:.3f} ns has {near.size} feedback edges "
@@ -106,10 +111,10 @@ def lock_time(t_ref, err, t_close, tol=5e-12, tail=16):
     err = np.asarray(err, dtype=float)
     if t_ref.size != err.size or t_ref.size < 2 * tail:
         raise MeasureError(f"{err.size} cycles: at least {2 * tail} needed")
-    if not np.all(np.isfinite(err)):
-        raise MeasureError("non-finite phase error")
+    if not np.all(np.isfinite(err[-tail:])):
+        raise NotLocked(f"a slip or a missing feedback edge in the last {tail} cycles")
     settled = float(np.mean(err[-tail:]))
-    dev = np.abs(err - settled)
+    dev = np.where(np.isfinite(err), np.abs(err - settled), np.inf)
     if np.max(dev[-tail:]) > tol:
         raise NotLocked(
             f"last {tail} cycles wander {np.max(dev[-tail:]) * 1e12:.2f} ps from their "

@@ -104,7 +104,12 @@ def read_wrdata(path, names):
     a = np.loadtxt(path)
     if a.ndim != 2 or a.shape[1] != 2 * len(names):
         raise SimError(f"{path}: {a.shape} columns, expected {2 * len(names)}")
-    out = {"time": a[:, 0]}
+    t = a[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise SimError(f"{path}: time runs backwards")
+    # ngspice writes a breakpoint twice (equal times): keep the later sample
+    keep = np.append(np.diff(t) > 0, True)
+    out = {"time": t[keep]}
     for k, n in enumerate(names):
-        out[n] = a[:, 2 * k + 1]
+        out[n] = a[keep, 2 * k + 1]
     return out

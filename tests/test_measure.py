@@ -87,6 +87,19 @@ def test_slip_is_an_error():
         m.phase_errors(tr, fb)
 
 
+def test_slip_before_lock_is_outside_the_band():
+    t, e = lock_trace()
+    e[20] = np.nan                       # a slip during acquisition
+    tl, _ = m.lock_time(t, e, t_close=0.0)
+    assert tl == pytest.approx(60 * 2.5e-9)
+    e[-3] = np.nan                       # a slip at the end: not locked
+    with pytest.raises(m.NotLocked):
+        m.lock_time(t, e, t_close=0.0)
+    tr = np.arange(20) * 2.5e-9
+    _, err = m.phase_errors(tr, np.delete(tr + 1e-12, 10), strict=False)
+    assert np.isnan(err[10]) and np.all(np.isfinite(np.delete(err, 10)))
+
+
 @pytest.mark.parametrize("bad", ["nan", "backwards", "short", "shape"])
 def test_garbled_waveform_fails(bad):
     t, v = square(1e9, 0.5, 5e-9)

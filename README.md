@@ -1,0 +1,72 @@
+# hokku-clock
+
+PHY clock IP for a wide stacked-memory interface: an integer-N, dual-path
+charge-pump PLL on ASAP7 FinFETs at 0.7 V that makes 2.4 to 4.0 GHz on eight
+phases (45° apart) from a 400 MHz reference. Its feedback divider is built on
+the 16-transistor E-TSPC divide-by-3/4 prescaler of "A High-Speed Low-Power
+Divide-by-3/4 Prescaler using E-TSPC Logic DFFs" (section 2.3, Figure 3) with
+TSPC program and swallow counters: N = 3·Nc + A gives every N from 6 to 10.
+This is a pre-layout design on the kit's predictive models: hand-written SPICE
+for every analog block, SystemVerilog for the logic (to come), Python for the
+benches and the loop model.
+
+```
+ ref ─┬──────────► PFD(en) ──up/dn──┬─► CP_INT(trim) ─►[iso]─ C_i ─ vint ──┐
+      │             ▲               └─► CP_PROP(trim) ─► R_p‖C_p ─ vprop ──┤
+      │             │ fdiv                                                 ▼
+      │   DIVIDER ◄─┴── tap of phase line 0 ◄─ BUF ×8 ◄─ RING(en): 4 pseudo-diff
+      │   ÷3/4 E-TSPC + TSPC counters (run)      │          stages, latches,
+      ▼      ▲ nc3, a, run                       ▼          5-bit cap bank
+    LOGIC ───┴─ band, trim, frc, iso, enables   40 fF phase lines ph0..ph7
+  (ref clock) ◄── fdiv                          BIAS: iref = k·vdd/R, vl vm vh vpb
+```
+
+## Results
+
+RESULTS-TABLE
+
+## Commands
+
+Set up and run the main job, the whole transistor loop at typical (calibrates
+band and trim on the ring, closes the `pll` at N = 8, prints lock_ns and
+power_mw):
+
+    python3 -m pip install -r requirements.txt && signoff sim signoff/hokku.toml loop --corner tt
+
+Run the tests (this is what CI runs): pytest on the measurement code, then the
+whole sign-off, which prints the pending list:
+
+    make test
+
+`signoff` is a tool this project needs: it is the project's sign-off (on this
+machine at `/usr/local/bin/signoff`). Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on
+`signoff/pending`, the list of what is not met or not built yet, each with its
+reason; `make test` exits 0 on it and fails on SIGNOFF FAIL or ERROR.
+
+Other targets: `make ring|prescaler|divider|pfdcp|loop CORNER=ss_hot` runs one
+bench at one corner; `make loop-behav BEHAV=ring,pfd` closes the loop by hand
+with behavioural views (`behav/`) for the blocks named.
+
+## Layout of the project
+
+| Folder | What |
+|---|---|
+| `analog/` | one `.subckt` a file: `pfd`, `cp_int`, `cp_prop`, `loop_filter`, `ring`, `phase_buf`, `bias`, `prescaler`, `counters`; levels `divider`, `pll` |
+| `behav/` | behavioural views of the leaf blocks, same ports |
+| `benches/` | `ring.py`, `prescaler.sp`, `divider.sp`, `pfdcp.sp`, `loop.py` |
+| `model/` | `measure.py` (edges, frequency, phase error, lock, power), `ringsim.py`, `spice.py`, `loopplan.py` |
+| `signoff/` | `hokku.toml` (benches, cells), the locked `hokku.limits.toml`, `pending` |
+| `docs/` | `failures.md` (design failures: cause and fix), `review.md` (review table F1–F9), `logic.md` (the logic's rules), `datasheet.md` |
+| `doc/` | `design_review.rst` (cases of the second review of the plan) |
+| `tests/` | pytest cases of the measurement code |
+
+## Conventions
+
+ASAP7 BSIM-CMG devices with `N…` instance names and `nfin` widths; every
+transistor line carries `delvtrand={sigvt*agauss(0,1,1)}` (mismatch, 10 mV σ in
+mismatch benches, 0 otherwise); every net has a wire load
+`{0.15f*wire_scale}`; ideal R and C carry `{r_spread}` and `{c_spread}`.
+Corners (locked): tt 0.70 V 27 °C; ss_hot 0.665 V 110 °C; ss_cold 0.665 V 0 °C;
+ff_cold 0.735 V 0 °C; ff_hot 0.735 V 110 °C; passive spread 1.2 at the slow
+corners, 0.8 at the fast ones.
