@@ -7,7 +7,7 @@
 * 10 pF so the proportional pump's pulses through R_p move it by < 1 mV.
 * en high = on; en low = reference and outputs off (ladders stay on).
 * Budget 0.3 mW (tt): ladder 10 uA, vpb divider 35 uA, ref + 2 outputs 30 uA,
-* OTA 4 uA -> about 55 uW.
+* OTA 4 uA -> 57 uW measured (pfdcp, tt).
 .subckt bias en vl vm vh vpb ib_int ib_prop vdd vss
 * level ladder, 70 kOhm total (10 uA), taps at 0.39/0.50/0.61 of vdd
 Rl1 vss vl {27.3k*r_spread}

@@ -16,7 +16,8 @@
 * each switched in its drain by one device gated by s_k = (code >= k),
 * decoded from the trim bits by static CMOS gates.
 * N unit = ib/34 per fin (ib = 10 uA): I0 = 11.8 uA, code 4 = 20.6 uA (design).
-* Retune the ratio at the ib diode (Nbd nfin). Budget 0.3 mW.
+* pfdcp at tt: 11.6 / 20.2 / 30.5 uA at codes 0 / 4 / 7. Retune the ratio at
+* the ib diode (Nbd nfin). Budget 0.3 mW (pfdcp: 19 uW at tt).
 .subckt cp_int up upb dn dnb en trim2 trim1 trim0 out vint hold ib vdd vss
 * ---- control inverters (static)
 Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}

@@ -8,11 +8,12 @@
 * 105,121,140,162 vs ideal 60*1.15^k = 60,69,79.4,91.3,104.9,120.7,138.8,159.6;
 * the top two take a fin more for the switch drops), each switched in its drain by one
 * device gated by s_k = (code >= k), decoded by static CMOS gates. Unit: ib/7 per fin
-* (ib = 10 uA): I0 = 86 uA, code 4 = 150 uA, code 7 = 231 uA (design; the
-* pfdcp bench measures them). Retune the
+* (ib = 10 uA): I0 = 86 uA, code 4 = 150 uA by fin count; pfdcp at tt
+* measures 81 / 140 / 212 uA at codes 0 / 4 / 7 (the mirrors' Vds differ). Retune the
 * ratio at the ib diode (Nbd, and Npr_n/Npr_d for the PMOS side).
 * en low: the ib mirror is opened and both gate nets go to their rails, so no
-* current flows at all. Budget 0.2 mW (tt, code 4: ~185 uA).
+* current flows at all. Budget 0.2 mW (pfdcp, code 4: 114 uW at tt, 184 uW at
+* ff_hot).
 .subckt cp_prop up upb dn dnb en trim2 trim1 trim0 out ib vdd vss
 * ---- control inverters (static)
 Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}

@@ -1,14 +1,14 @@
 * pfd -- tri-state phase-frequency detector (transistor view).
 * Two precharge-type TSPC flip-flops (D = 1) count the rising edges of ref and
 * fb; when both outputs are high a NAND-NAND plus a 4-inverter delay resets
-* them, so the shortest up/dn pulse (the reset delay, ~40-60 ps) exceeds the
-* pumps' turn-on and there is no dead zone. en low gates both clocks low and
+* them, so the shortest up/dn pulse (78-83 ps at tt, 55-65 ps at ff) exceeds
+* the pumps' turn-on and there is no dead zone. en low gates both clocks low and
 * holds the reset: up = dn = 0, upb = dnb = 1. The clock gate is the same
 * NAND+INV on both inputs, so it adds no ref-to-fb skew. upb/dnb are made
 * from the flop output through a TG (an inverter's delay) and one inverter,
 * matching the two-inverter path of up/dn. Keepers (l = 40n, 1 fin) hold the
-* dynamic nodes through a 1.25 ns half period at ff_hot.
-* Budget 0.1 mW (tt, 400 MHz).
+* dynamic nodes through a 1.25 ns half period at ff_hot (pfdcp runs it there
+* at 400 MHz). Budget 0.1 mW (pfdcp: 4.2 uW at tt, 400 MHz).
 .subckt pfd ref fb en up upb dn dnb vdd vss
 * ---- clock gates: ck = ref & en, same for fb
 Ngr_p1 ckrb ref vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 ref,en
@@ -60,17 +60,21 @@ Nd1_p r1 rst0 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ d
 Nd1_n r1 rst0 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Nd2_p r2 r1 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Nd2_n r2 r1 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-* separate final reset drivers: the up flop's are 1 fin, the dn flop's 2 fins,
-* so up resets a few ps after dn; this offsets the pumps' own up/dn
-* switching asymmetry (net dn charge at zero phase error, seen in pfdcp)
-Nd3u_p rstbu r2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ up flop: reset pull-up
-Nd3u_n rstbu r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nd4u_p rstu rstbu vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ up flop: y discharge
+* separate final reset drivers; the up flop's reset passes one always-on TG,
+* so up ends after dn (pfdcp, tt: up 83 ps, dn 78 ps at coincident edges).
+* This offsets the pumps' own net dn charge at zero phase error (about
+* -0.09 fC a cycle at every corner without it: static phase error +4.8 ps
+* at tt, +6.4 ps at ss_hot; with it -3.2 and -4.1 ps).
+Nd3u_p rstbu0 r2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ up flop
+Nd3u_n rstbu0 r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ntr_n rstbu vdd rstbu0 vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ delay TG of the up reset
+Ntr_p rstbu vss rstbu0 vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd4u_p rstu rstbu vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ y discharge
 Nd4u_n rstu rstbu vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Nd3d_p rstbd r2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ dn flop
 Nd3d_n rstbd r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nd4d_p rstd rstbd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nd4d_n rstd rstbd vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd4d_p rstd rstbd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd4d_n rstd rstbd vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 * ---- outputs: up = 2 inverters from qu, upb = TG + inverter from qu
 Nou1_p xu qu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nou1_n xu qu vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
@@ -118,6 +122,7 @@ Cw_rst0 rst0 vss {0.15f*wire_scale}
 Cw_nr2 nr2 vss {0.15f*wire_scale}
 Cw_r1 r1 vss {0.15f*wire_scale}
 Cw_r2 r2 vss {0.15f*wire_scale}
+Cw_rstbu0 rstbu0 vss {0.15f*wire_scale}
 Cw_rstbu rstbu vss {0.15f*wire_scale}
 Cw_rstu rstu vss {0.15f*wire_scale}
 Cw_rstbd rstbd vss {0.15f*wire_scale}

@@ -105,6 +105,9 @@ def write_deck(path, vdd, band, code, ncfg, header, netlist):
         "Xpll ref b4 b3 b2 b1 b0 trim2 trim1 trim0 nc3 a1 a0 run ring_en pfd_en",
         "+ cpi_en cpp_en iso frc1 frc0 bias_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fdiv vdd 0 pll",
         ".options method=trap",
+        # a conductance of 1e-10 S on every node: the operating point of the
+        # pump, filter and bias together does not converge without it (pfdcp)
+        ".option rshunt=1e10",
         f".tran {TMAX:.3e} {t_stop:.6e} 0 {TMAX:.3e}",
         ".control",
         "set num_threads=1",

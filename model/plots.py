@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Datasheet plots (generator of the PNG files under docs/img/; not run by CI).
+
+    python3 model/plots.py tuning RING_TABLE.csv docs/img/tuning_tt.png
+    python3 model/plots.py lock LOOP_RUN_FOLDER docs/img/lock_tt.png
+
+`tuning` reads the ring bench's ring_table.csv (band, f at the four vint
+levels); `lock` reads a loop bench folder's phase_error.csv and loop.dat.
+Each plot's title names the run folder it was drawn from.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import spice  # noqa: E402
+
+
+def tuning(table, out):
+    head = Path(table).read_text().splitlines()[0].split(",")
+    fcols = [k for k, h in enumerate(head) if h.startswith("f_")]
+    levels = [float(head[k][2:].split("V")[0]) for k in fcols]
+    a = np.genfromtxt(table, delimiter=",", skip_header=1)   # last band: no overlap
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for row in a:
+        ax.plot(levels, row[fcols], lw=0.8)
+    ax.axhspan(2.4, 4.0, color="0.9", zorder=0)
+    ax.set_xlabel("vint (V)")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title(f"ring: 32 bands, vprop = vdd/2\n{Path(table).parent}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def lock(folder, out):
+    folder = Path(folder)
+    pe = np.genfromtxt(folder / "phase_error.csv", delimiter=",", names=True)
+    w = spice.read_wrdata(folder / "loop.dat", ["ref", "fdiv", "vint", "vprop", "idd", "ph0"])
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
+    a1.plot(pe["t_ref_s"] * 1e9, pe["phase_error_s"] * 1e12, ".", ms=2)
+    a1.set_ylabel("phase error (ps)")
+    a1.set_ylim(-60, 60)
+    a1.grid(alpha=0.3)
+    a2.plot(w["time"] * 1e9, w["vint"], lw=0.8, label="vint")
+    a2.plot(w["time"] * 1e9, w["vprop"], lw=0.5, label="vprop")
+    a2.set_ylabel("control (V)")
+    a2.set_xlabel("time (ns)")
+    a2.legend(fontsize=8)
+    a1.set_title(f"transistor loop, N = 8\n{folder}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+if __name__ == "__main__":
+    {"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2], sys.argv[3])
