@@ -3,11 +3,15 @@
 * kind as R_p, so I*R_p carries neither r_spread nor supply. An OTA forces the
 * reference node onto the vl tap of the level ladder; PMOS mirrors source
 * 10 uA into each pump's ib diode. vl/vm/vh come from a resistor ladder of the
-* supply (0.39/0.50/0.61*vdd); vpb = vdd/2 from a low-ohm divider decoupled by
-* 10 pF so the proportional pump's pulses through R_p move it by < 1 mV.
-* en high = on; en low = reference and outputs off (ladders stay on).
-* Budget 0.3 mW (tt): ladder 10 uA, vpb divider 35 uA, ref + 2 outputs 30 uA,
-* OTA 4 uA -> 57 uW measured (pfdcp, tt).
+* supply (0.39/0.50/0.61*vdd). vpb = vdd/2 is the vm tap buffered by a
+* two-stage op-amp follower, decoupled by 10 pF: the proportional pump's mean
+* current returns through R_p into vpb, and a divider point there (its first
+* cut: 10k || 10k) added a slow pole to the proportional path that stretched
+* the lock (docs/failures.md). The follower's low-frequency output resistance
+* is a few tens of ohms against R_p = 5 kOhm; the 10 pF takes the pulses.
+* en high = on; en low = reference, outputs and the vpb buffer off (ladder on).
+* Budget 0.3 mW (tt): ladder 10 uA, ref + 2 outputs 30 uA, OTA 4 uA,
+* vpb buffer about 27 uA.
 .subckt bias en vl vm vh vpb ib_int ib_prop vdd vss
 * level ladder, 70 kOhm total (10 uA), taps at 0.39/0.50/0.61 of vdd
 Rl1 vss vl {27.3k*r_spread}
@@ -17,10 +21,23 @@ Rl4 vh vdd {27.3k*r_spread}
 Cvl vl vss {0.2p*c_spread}   $ quiet the taps against switch kick-back
 Cvm vm vss {0.2p*c_spread}
 Cvh vh vss {0.2p*c_spread}
-* vpb: 2 x 10k divider (5 kOhm Thevenin, 35 uA) plus 10 pF: 6 fC pulses -> 0.6 mV
-Rpb1 vdd vpb {10k*r_spread}
-Rpb2 vpb vss {10k*r_spread}
-Cpb vpb vss {10p*c_spread}
+* vpb buffer: follower of vm (0.5 vdd). Stage 1: slvt NMOS pair, vpb on the
+* mirror's diode side (so the two stages together feed back negatively), PMOS
+* mirror load, out o1. Stage 2: PMOS common source into vpb against an NMOS
+* sink of 20 uA. Miller capacitor o1-vpb with the 10 pF load: GBW ~ gm1/Cc
+* ~ 4 MHz below the output pole gm2/Cpb ~ 9 MHz.
+Npbb_p nbn vgp vdd vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ 1/3 of the 10 uA reference: 3.3 uA
+Npbb_n nbn nbn vss vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ NMOS bias diode for the buffer
+Npb_t npt nbn vss vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ stage-1 tail, 3.3 uA
+Npb_a pa1 vpb npt vss nmos_slvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ feedback input (diode side); slvt: tail headroom at vdd/2
+Npb_b po1 vm npt vss nmos_slvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ reference input, the vm tap
+Npb_la pa1 pa1 vdd vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ mirror diode
+Npb_lb po1 pa1 vdd vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ mirror output
+Npb_o vpb po1 vdd vdd pmos_rvt l=40n nfin=96 delvtrand={sigvt*agauss(0,1,1)}  $ stage 2: 48 x the mirror, ~80 uA at balance: gm2 ~ 2 mS
+Npb_s vpb nbn vss vss nmos_rvt l=40n nfin=48 delvtrand={sigvt*agauss(0,1,1)}  $ stage-2 sink, 24 x the diode: 80 uA
+Ccpb po1 vpb {0.5p*c_spread}   $ Miller compensation
+Cpb vpb vss {10p*c_spread}     $ takes the pulse currents of C_p; the output pole
+Npb_off po1 en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: stage 2 off (vgp is at vdd, the sink too)
 * enable inverter
 Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ static control, minimum
 Nie_n enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
@@ -57,4 +74,8 @@ Cw_ntl ntl vss {0.15f*wire_scale}
 Cw_na1 na1 vss {0.15f*wire_scale}
 Cw_vgp vgp vss {0.15f*wire_scale}
 Cw_nref nref vss {0.15f*wire_scale}
+Cw_nbn nbn vss {0.15f*wire_scale}
+Cw_npt npt vss {0.15f*wire_scale}
+Cw_pa1 pa1 vss {0.15f*wire_scale}
+Cw_po1 po1 vss {0.15f*wire_scale}
 .ends bias

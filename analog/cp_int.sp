@@ -116,6 +116,11 @@ Nsn_d dnc dnb hold vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
 Nsn_x dnc enb hold vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Vpup pout out 0   $ current probe: up current into out (pout and out are one net)
 Vpdn out nout 0   $ current probe: dn current out of out (nout and out are one net)
+* ---- park: with en low, out sits on hold (= vint) instead of floating behind the
+* open iso switch, so closing iso on wake shares no charge with C_i (second review,
+* case 3) and the operating point is defined. rvt at 2 L_min: low leakage when open.
+Nkp_n out enb hold vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ park TG, on while en is low
+Nkp_p out en hold vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ park TG, on while en is low
 * ---- replica: half-size base sources (20 fins) and on-switches meeting at hold
 Npr rp vbp vdd vdd pmos_slvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ half of the base
 Nrp1 rp vss rp2 vdd pmos_lvt l=20n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsp_o (on), same uA/fin at code 4

@@ -45,7 +45,8 @@ ISO_DELAY = 8          # cycles of proportional-only entry
 SPAN = 400e-9          # simulated span after closing (F9: at most 0.4 us)
 WAVES = ["ref", "fdiv", "vint", "vprop", "idd", "ph0"]
 TMAX = 5e-12           # largest step: 62 steps a 3.2 GHz cycle
-T_EDGE = 10e-12        # reference and control edges
+T_EDGE = 10e-12        # reference edges
+T_CTRL = 30e-12        # control edges (logic outputs); 10 ps aborted at ff_hot
 T_LOGIC = 30e-12       # control levels change this long after a ref edge
 
 
@@ -63,11 +64,9 @@ def trim_bits(c):
     return [(c >> k) & 1 for k in (2, 1, 0)]
 
 
-def pwl_step(t_on, v0, v1, t_off=None):
-    """A PWL level from v0 to v1 at t_on (and back at t_off)."""
-    pts = [(0.0, v0), (t_on, v0), (t_on + T_EDGE, v1)]
-    if t_off is not None:
-        pts += [(t_off, v1), (t_off + T_EDGE, v0)]
+def pwl_step(t_on, v0, v1):
+    """A PWL control level from v0 to v1, ramping over T_CTRL from t_on."""
+    pts = [(0.0, v0), (t_on, v0), (t_on + T_CTRL, v1)]
     return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in pts) + ")"
 
 
@@ -105,9 +104,11 @@ def write_deck(path, vdd, band, code, ncfg, header, netlist):
         "Xpll ref b4 b3 b2 b1 b0 trim2 trim1 trim0 nc3 a1 a0 run ring_en pfd_en",
         "+ cpi_en cpp_en iso frc1 frc0 bias_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fdiv vdd 0 pll",
         ".options method=trap",
-        # a conductance of 1e-10 S on every node: the operating point of the
-        # pump, filter and bias together does not converge without it (pfdcp)
-        ".option rshunt=1e10",
+        # a conductance of 1e-9 S on every node (0.35 nA at mid-rail, against
+        # 10 uA and more in every branch): the operating point of the pump,
+        # filter and bias together does not converge without one, and at
+        # ss_cold 1e-10 S is not enough (docs/failures.md, the loop)
+        ".option rshunt=1e9",
         f".tran {TMAX:.3e} {t_stop:.6e} 0 {TMAX:.3e}",
         ".control",
         "set num_threads=1",

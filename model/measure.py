@@ -100,13 +100,16 @@ def phase_errors(ref_edges, fb_edges, t_from=0.0, strict=True):
     return ref, np.array(errs)
 
 
-def lock_time(t_ref, err, t_close, tol=5e-12, tail=16):
+def lock_time(t_ref, err, t_close, tol=5e-12, tail=16, drift=1e-12):
     """Lock time (s) after t_close and the settled phase error (s).
 
-    The settled value is the mean of the last `tail` cycles; every one of them
-    must lie within tol of it, else the loop has not settled in the span.
-    Lock is the start of the first cycle after which every error stays within
-    tol of the settled value; it must leave at least `tail` cycles after it."""
+    The settled value is the mean of the last `tail` cycles. The span must
+    show it settled: every one of those cycles within tol of it, and the mean
+    of their second half within `drift` of the mean of their first half (a
+    tail still creeping towards another value is not settled, however flat
+    it looks over `tail` cycles). Lock is the start of the first cycle after
+    which every error stays within tol of the settled value; it must leave at
+    least `tail` cycles after it."""
     t_ref = np.asarray(t_ref, dtype=float)
     err = np.asarray(err, dtype=float)
     if t_ref.size != err.size or t_ref.size < 2 * tail:
@@ -119,6 +122,12 @@ def lock_time(t_ref, err, t_close, tol=5e-12, tail=16):
         raise NotLocked(
             f"last {tail} cycles wander {np.max(dev[-tail:]) * 1e12:.2f} ps from their "
             f"mean (limit {tol * 1e12:.1f} ps): not settled in the span")
+    half = tail // 2
+    creep = float(np.mean(err[-half:]) - np.mean(err[-tail:-half]))
+    if abs(creep) > drift:
+        raise NotLocked(
+            f"the last {tail} cycles still creep {creep * 1e12:.2f} ps between their halves "
+            f"(limit {drift * 1e12:.1f} ps): not settled in the span")
     outside = np.nonzero(dev > tol)[0]
     first_in = 0 if outside.size == 0 else int(outside[-1]) + 1
     if first_in > err.size - tail:

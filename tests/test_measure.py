@@ -80,6 +80,19 @@ def test_not_settled_is_not_a_lock():
         m.lock_time(k * 2.5e-9, e, t_close=0.0)
 
 
+def test_slow_creep_is_not_settled():
+    # a tail creeping 0.25 ps a cycle: within 5 ps over 16 cycles, yet not settled
+    k = np.arange(200)
+    e = -60e-12 + 0.25e-12 * k
+    with pytest.raises(m.NotLocked):
+        m.lock_time(k * 2.5e-9, e, t_close=0.0)
+    # the same creep, stopped 40 cycles before the end, settles
+    e[160:] = e[159]
+    tl, settled = m.lock_time(k * 2.5e-9, e, t_close=0.0)
+    assert settled == pytest.approx(e[159])
+    assert tl == pytest.approx(140 * 2.5e-9)
+
+
 def test_slip_is_an_error():
     tr = np.arange(20) * 2.5e-9
     fb = np.delete(tr + 1e-12, 10)        # one feedback edge missing

@@ -1,0 +1,122 @@
+# Design failures: cause and fix
+
+Each entry: what was seen, in which run, its cause and its fix. Scratch runs
+(hand decks outside the benches) are named as such; they were not kept.
+
+## ring and phase_buf
+
+1. **No tuning.** vint moved the ring by 0.9 % over the whole window (hand runs,
+   tt, band 31). Cause: the tail was so strong that the starved rail vn sat at
+   0.02 V and never starved. Fix: a much weaker tail (rvt 9 fins fixed, slvt 6
+   fins on vint, slvt 2 on vprop).
+2. **Main inverters too slow at 2 L_min**: 7.1 GHz unstarved against 11.3 GHz at
+   L_min (hand runs, tt). Fix: main and latch inverters at L_min; the tail, its
+   replica and the head stay at 2 L_min for flicker noise.
+3. **Band range by current scaling went uneven**: a tail copy switched by b4 added
+   only 52 % current, and K_vi/f came out 1.0 in one half of the bands and 0.6
+   in the other (hand runs, tt). Fix: the band range from capacitors alone.
+4. **Band overlap 19 % at ss_hot** (`signoff sim signoff/hokku.toml ring
+   --corner ss_hot`). Cause: c_spread = 1.2 enlarges only the bank, so the top
+   steps reached about 11 %, with K_vi/f 0.55. Fix: tail 9 + 6 fins (K_vi/f
+   0.77) and a smaller bank unit; 41.9 % after.
+5. **f_low 2.31 GHz at ff_cold**, a thin margin (`--corner ff_cold`). Fix: bank
+   unit 1.15 to 1.2 fF, 2.22 GHz after.
+6. **Simulator abort at en rising**: "timestep too small, trouble with node
+   xr.enb" in band 20 at tt with a linear 10 ps en ramp and a 6.4 ps largest
+   step; a 5 ps largest step passed. Cause not found. Fix: a multi-point en ramp
+   in `model/ringsim.py` and a stronger en inverter; the loop deck steps at 5 ps
+   at most.
+7. **Duty 52.4 % at tt with an 8:6 first buffer stage** (hand deck, tt). Fix:
+   12:6, 50.2 % after.
+8. **Still open: mismatch.** With 10 mV σ on every transistor line, the
+   adjacent phase spacing error reaches about 18 ps (|mean| + 3σ) and duty 46.1
+   to 54.7 % at 3σ (hand decks, tt, 3.2 GHz, 12 seeds), against ±5 ps and
+   50 ± 2 %. Cause: one offset a transistor line whatever its fin count, on
+   starved rails with little overdrive; most of it comes from the main
+   inverters (3.25 ps σ alone). Slvt main devices helped about 20 % only. Fix
+   to come with the phases bench (rows 3 and 4): devices written as parallel
+   fingers (each its own line, so the offset averages) and more overdrive.
+   Also open: duty 47.8 % at ss_hot without mismatch.
+
+## prescaler, counters, divider
+
+1. **First stage wiring gave divide-by-2 and 1 instead of 4 and 3** (hand deck,
+   tt): T3 never went high. Cause: a wrong reading of the stage order and
+   ratios of the paper's flip-flop (its figure is not in the reference text;
+   section 2.3 describes it in words). Fix: every wiring and ratio of the
+   three-stage E-TSPC flip-flop tried as a divide-by-2 at 4.4 and 1.0 GHz, the
+   working one kept.
+2. **First fdiv edge after N - 1 clock edges** with the clock parked high (hand
+   deck, tt). Cause: T2 undefined while parked; on run rising, M6 cleared T3 and
+   the state moved one step ahead. Fix: a parking device holds T2 low; N edges
+   with the clock parked high or low.
+3. **Prescaler bench had no operating point at tt.** Cause: run high from t = 0,
+   and a running divider has no DC solution. Fix: run low at the operating
+   point.
+4. **An lvt prescaler miscounted at ff_hot below about 2 GHz** (hand decks: the
+   divider off by 2 to 5 at 2 GHz, the prescaler alone dividing by 1 and 2 at
+   1 GHz). Cause: ratioed nodes near 0.6 V leave the lvt PMOS M5/M11 partly on,
+   so T3 and qn2 drift in the clock-low half. Fix: an all-rvt prescaler.
+5. **No operating point at the cold corners for five dividers in one deck**
+   (every node NaN; one or two dividers converge). rshunt, gmin and itl did not
+   help; cause not found, it looks numerical. Fix: the prescaler and divider
+   benches ramp the supply from 0 over 50 ps with run low until 250 ps.
+6. **Still open: the divider fails at ff_hot at 0.5 GHz for N = 8** (scratch
+   sweep): counter nodes leak. The ring's lowest reach at ff_hot (2.15 GHz at
+   the window's bottom, ring bench) is far above it, but 0.8 of it is the
+   divider_span row's point, to be measured by the model bench.
+
+## pfd, cp_int, cp_prop, loop_filter, bias
+
+1. **Bias reference dead with en high** (hand deck, tt: ib 0.02 µA). Cause: the
+   en pull-ups were gated by the inverted enable. Fix: gated by en; ib 9.7 µA.
+2. **cp_int op-amp failed at the window ends** (DC sweep: hold 58 mV above vint
+   at 0.20 V). Cause: an NMOS and a PMOS 5-transistor OTA with tied outputs; no
+   single vbp kept both pairs saturated. Fix: one slvt NMOS pair and slvt P
+   sources so vbp sits high; hold tracks vint within 1 to 5 mV.
+3. **cp_int up/dn mismatch 8 %** (operating point at 0.35 V). Cause: 4-fin rvt
+   switches dropped 0.19 V at mid-rail. Fix: lvt 12-fin P and 8-fin N switches
+   with replica switches at the same current per fin; ≤ 0.41 % after, 1.04 % at
+   ss_hot, 0.50 V (pfdcp bench, all corners).
+4. **cp_prop 25 % low** (65 µA at code 0). Cause: a 2-fin rvt enable switch in
+   the ib path limited ib to 7.6 µA, and the steering switches dropped 0.15 V.
+   Fix: slvt 4-fin enable switch, slvt 24-fin steering.
+5. **No operating point** for the pumps, filter and bias together, though each
+   converged alone; floating middle nodes of series trim stacks were one cause
+   (replaced by a static decode and one switch a segment). rshunt of 1e12 or
+   1e11 and KLU did not help; `.option rshunt=1e10` did. The pfdcp bench and the
+   loop deck carry it (35 pA a node at 0.35 V: to be accounted for in the droop
+   bench).
+6. **Static phase error +4.8 ps at tt, +6.4 at ss_hot, +6.0 at ss_cold** (first
+   pfdcp runs). Cause: a net dn charge of about 0.09 fC a cycle; the dn pulse
+   was 1.4 ps longer. Fix: the up flip-flop's reset passes an extra
+   transmission gate so up ends later; it over-corrects to -2.5 to -4.4 ps
+   (pfdcp bench, all corners); re-tuning it is open.
+7. **Trim ratio code 7 / code 0 only 2.58** on both pumps. Fix: segments
+   re-rounded (cp_int base 40 fins); 2.59 to 2.64 after.
+8. **cp_int's output floated in standby** (second review, case 3; the
+   pump-and-filter operating point with en low and iso open did not converge,
+   hand deck at tt). Cause: with en low both sources steer into hold and `out`
+   is held by nothing once iso opens. Fix: cp_int senses vint through its own
+   port for the op-amp, and a transmission gate parks `out` on `hold` while en
+   is low, so closing iso shares no charge with C_i.
+9. **Open: vpb is a 5 kΩ divider point.** The proportional pump's average
+   current returns through R_p into vpb, whose Thevenin resistance (10 kΩ ‖
+   10 kΩ with 10 pF) equals R_p; during acquisition vpb moves with it, adding a
+   slow pole to the proportional path (seen in a behavioural loop run: vprop
+   14.9 mV above 0.35 V at 26 ps of phase error, 2.5 times R_p·I_p·e/T). Fix
+   to come: a low-impedance vpb buffer.
+10. **Open: I·R_p/vdd drifts +8 % at ff_hot and -4 % at ss_cold** (pfdcp bench),
+   more than the plan's ±3 % for mirrors; not traced yet.
+
+## the loop
+
+1. **The whole pll deck had no operating point** (hand run, tt: gmin and source
+   stepping failed). Cause: the pump, filter and bias cluster with the integral
+   pump disabled and iso open (pfdcp failure 5 and entry 8 above). Fix:
+   `.option rshunt=1e10` in the loop deck.
+2. **A loop run stopped on duplicated time points** (hand run, tt, transistor
+   divider in a behavioural loop). Cause: ngspice writes a breakpoint twice;
+   the strict time check of the measurement rightly refused it. Fix: the wrdata
+   reader drops the earlier of two samples at an equal time, and still refuses
+   time that runs backwards.
