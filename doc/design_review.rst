@@ -28,11 +28,13 @@ KVCO accepting a target only between its vl and vh counts (0.154 V apart),
 a target midway between two bands needs vint = vm +- 0.09 V, inside the
 window but outside vl..vh in both bands, and ends in CAL_FAIL.
 
-With the built ring the bands overlap far more than 40 % at tt (57.6 % at the
-least, ring bench at tt), and a sweep of 1601 targets from 2.4 to 4.0 GHz over
-the tt ring table found none rejected by either rule; at ss_hot the least
-overlap is 41.9 % (ring bench at ss_hot), where the case applies as the
-review says.
+With the built ring the bands overlap more than the plan's 40 % (at the least
+57.6 % at tt and 41.8 % at ss_hot, ring bench at each corner), and a sweep of
+1601 targets from 2.4 to 4.0 GHz over each corner's ring table, searched as
+the logic does (nearer of the two bands around the target, then the
+neighbour), found none rejected by either rule at tt or at ss_hot. The other
+three corners were not swept. The case stays a rule because a ring with the
+plan's overlap, or a later one, would meet it.
 
 State: fixed in the calibration that exists, the loop bench's
 (``benches/loop.py``): a band is accepted when the target's vint, extrapolated
