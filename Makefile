@@ -4,10 +4,16 @@ CONFIG  := signoff/hokku.toml
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: test pytest signoff loop loop-behav ring prescaler divider pfdcp lock-copy clean
+.PHONY: test pytest pending signoff loop loop-behav ring prescaler divider pfdcp lock-copy clean
 
-# The README's test command: measurement tests, then the whole sign-off.
-test: pytest signoff
+# The README's test command: measurement tests, the pending list, then the
+# whole sign-off.
+test: pytest pending signoff
+
+# Everything not met or not built yet, with its reason.
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

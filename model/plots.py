@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
 """Datasheet plots (generator of the PNG files under docs/img/; not run by CI).
 
-    python3 model/plots.py tuning RING_TABLE.csv docs/img/tuning_tt.png
-    python3 model/plots.py lock LOOP_RUN_FOLDER docs/img/lock_tt.png
+    python3 model/plots.py tuning RING_TABLE.csv docs/img/tuning_tt.png "RUN"
+    python3 model/plots.py lock LOOP_RUN_FOLDER docs/img/lock_tt.png "RUN"
 
 `tuning` reads the ring bench's ring_table.csv (band, f at the four vint
 levels); `lock` reads a loop bench folder's phase_error.csv and loop.dat.
-Each plot's title names the run folder it was drawn from.
+Each plot's title names the run it was drawn from (the last argument, e.g.
+the command, date and commit; the folder's path when it is left out).
 """
 
 import sys
@@ -21,7 +22,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import spice  # noqa: E402
 
 
-def tuning(table, out):
+def tuning(table, out, run=None):
     head = Path(table).read_text().splitlines()[0].split(",")
     fcols = [k for k, h in enumerate(head) if h.startswith("f_")]
     levels = [float(head[k][2:].split("V")[0]) for k in fcols]
@@ -32,12 +33,12 @@ def tuning(table, out):
     ax.axhspan(2.4, 4.0, color="0.9", zorder=0)
     ax.set_xlabel("vint (V)")
     ax.set_ylabel("frequency (GHz)")
-    ax.set_title(f"ring: 32 bands, vprop = vdd/2\n{Path(table).parent}", fontsize=8)
+    ax.set_title(f"ring: 32 bands, vprop = vdd/2\n{run or Path(table).parent}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 
 
-def lock(folder, out):
+def lock(folder, out, run=None):
     folder = Path(folder)
     pe = np.genfromtxt(folder / "phase_error.csv", delimiter=",", names=True)
     w = spice.read_wrdata(folder / "loop.dat", ["ref", "fdiv", "vint", "vprop", "idd", "ph0"])
@@ -51,10 +52,10 @@ def lock(folder, out):
     a2.set_ylabel("control (V)")
     a2.set_xlabel("time (ns)")
     a2.legend(fontsize=8)
-    a1.set_title(f"transistor loop, N = 8\n{folder}", fontsize=8)
+    a1.set_title(f"transistor loop, N = 8\n{run or folder}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 
 
 if __name__ == "__main__":
-    {"tuning": tuning, "lock": lock}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    {"tuning": tuning, "lock": lock}[sys.argv[1]](*sys.argv[2:5])

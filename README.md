@@ -23,7 +23,30 @@ benches and the loop model.
 
 ## Results
 
-RESULTS-TABLE
+First cut, pre-layout. Runs: **S1** is `signoff run signoff/hokku.toml` at
+commit e42da0a (2026-12-21), all five corners; **C1** is `.ci/run` on a clean
+clone (its time is below). Verdict of S1: SIGNOFF OPEN (9 of 24 binding items
+met; everything else on `signoff/pending`). Per-corner tables:
+`docs/datasheet.md`.
+
+| Row | Limit | Result (worst corner) | Run | State |
+|---|---|---|---|---|
+| Output range, low end | ≤ 2.4 GHz | 2.224 GHz (ff_cold) | S1, ring | met, 5 corners |
+| Output range, high end | ≥ 4.0 GHz | 4.694 GHz (ss_hot) | S1, ring | met, 5 corners |
+| Band overlap | ≥ 10 % | 41.8 % (ss_hot) | S1, ring | met, 5 corners |
+| Prescaler ÷3 at 4.4 GHz | ≤ 0.02 | 0.0034 (ss_hot) | S1, prescaler | met, 5 corners |
+| Prescaler ÷4 at 4.4 GHz | ≤ 0.02 | 0.0032 (ss_hot) | S1, prescaler | met, 5 corners |
+| Divider N = 6 to 10 at 4.4 GHz | ≤ 0.02 | 0.0013 (ss_hot) | S1, divider | met, 5 corners |
+| Power at tt, 3.2 GHz | ≤ 12 mW | 1.129 mW | S1, loop | met |
+| Lock at tt (lock_typical) | ≤ 1000 ns | 162.5 ns | S1, loop | met |
+| Lock, every corner | ≤ 1000 ns | 287.5 ns (ss_cold); 95 to 287.5 | S1, loop | met, 5 corners |
+| Static phase error (stretch) | ±5 ps | −4.35 ps (ss_cold) | S1, pfdcp | met (stretch) |
+| Phase spacing, duty cycle | ±5 ps, 50 ± 2 % | not measured (hand decks at tt: about 18 ps) | — | pending |
+| Bandwidth, margin, relock, jitter, divider span | rows 5–7 | not built (model bench) | — | pending |
+| Step agreement, logic, flow | acceptance | not built | — | pending |
+
+The loop deck (F9): 411.3 ns span, at most 5 ps a step, 84,250 time points,
+226 to 247 s of ngspice a corner (S1, five corners side by side on 8 cores).
 
 ## Commands
 

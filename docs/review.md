@@ -15,4 +15,4 @@ it, and its state here. The second review's cases are in
 | F6 | The divider loads one ring node of eight | `phases` bench with the divider tap | Circuit built: `analog/pll.sp` taps phase line 0 through two inverters, with equal dummy taps on lines 1–7. Bench pending (`phases`, `F6`). |
 | F7 | Band landing and drift push vint out of its window | cocotb band-edge cases; `model` drift_hold_pct; ring bench drift per band | Band choice built in the loop bench's calibration (nearer of the two bands around the target, extrapolated-vint acceptance). Tests pending (`F7`). |
 | F8 | The divider can be driven out of its working range | `model` bench: div_span_err at the ring's extremes, N = 6 and 10 | Pending (`hokku:spec:divider_span`, `F8`). |
-| F9 | The transistor loop deck may not fit the CI budget | the loop deck's log: simulated span, time points, run time | Built: the loop deck's span and largest step are fixed by count (0.4 µs after closing, 5 ps); its log and printed figures carry the span, the number of time points and the ngspice run time. Measured figures: see the README's results table. |
+| F9 | The transistor loop deck may not fit the CI budget | the loop deck's log: simulated span, time points, run time | Built: the loop deck's span and largest step are fixed by count (0.4 µs after closing, 5 ps); its log and printed figures carry the span, the number of time points and the ngspice run time. Measured in run S1 (`signoff run signoff/hokku.toml` at commit e42da0a): 411.3 ns simulated, 84,250 to 84,270 time points, 226 to 247 s of ngspice a corner with the five corners side by side on 8 cores. |
