@@ -2,24 +2,29 @@
 * Frequency by band from the transistor ring's table at tt (benches/ring.py, corner tt,
 * f at the window's middle, mean of the vl and vh columns), times a linear gain:
 * f = f_b * (1 + kf*(vint - vdd/2) + kf/M*(vprop - vdd/2)), kf = 0.777 /V (mean K_vi/f
-* over bands at tt), M = 3. The phase node ph counts cycles on a 1 pF capacitor.
-* en low pulls ph to 0.45 cycle: p0..p3 high, p4..p7 low, the transistor ring's stopped
-* state; en high restarts with p0 falling and p4 rising first, as in the ring, 0.05
-* cycle after en (16 ps at 3.2 GHz; the transistor ring: 10 to 26 ps over the bands, tt).
-* p(k) is high while frac(ph - k/8) < 1/2 (edges about 1 % of a period wide).
+* over bands at tt), M = 3. The phase is the angle theta of a quadrature pair
+* (x, y) = (cos theta, sin theta) on 1 pF capacitors, turning at 2 pi f with a weak
+* amplitude hold (a node that counted cycles grew without bound, and ngspice's
+* relative tolerance on it became phase noise of several ps; docs/failures.md).
+* en low pulls theta to 0.45 cycle: p0..p3 high, p4..p7 low, the transistor ring's
+* stopped state; en high restarts with p0 falling and p4 rising first, as in the ring,
+* 0.05 cycle after en (16 ps at 3.2 GHz; the transistor ring: 10 to 26 ps, tt).
+* p(k) is high while sin(theta - k pi/4) > 0 (edges about 1 % of a period wide).
 .subckt ring vint vprop en b4 b3 b2 b1 b0 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss
 .param kf=0.777 mdiv=3
 Bcode code vss V = (v(b4,vss) > v(vdd,vss)/2)*16 + (v(b3,vss) > v(vdd,vss)/2)*8 + (v(b2,vss) > v(vdd,vss)/2)*4 + (v(b1,vss) > v(vdd,vss)/2)*2 + (v(b0,vss) > v(vdd,vss)/2)
 Bf fr vss V = 1e-9 * pwl(v(code,vss), 0,1.5008e9, 1,1.5343e9, 2,1.5733e9, 3,1.6100e9, 4,1.6580e9, 5,1.6989e9, 6,1.7469e9, 7,1.7923e9, 8,1.8584e9, 9,1.9099e9, 10,1.9707e9, 11,2.0288e9, 12,2.1056e9, 13,2.1721e9, 14,2.2512e9, 15,2.3273e9, 16,2.4516e9, 17,2.5422e9, 18,2.6513e9, 19,2.7576e9, 20,2.9017e9, 21,3.0295e9, 22,3.1860e9, 23,3.3408e9, 24,3.5791e9, 25,3.7757e9, 26,4.0221e9, 27,4.2720e9, 28,4.6287e9, 29,4.9625e9, 30,5.3962e9, 31,5.8532e9) * (1 + kf*(v(vint,vss) - v(vdd,vss)/2) + kf/mdiv*(v(vprop,vss) - v(vdd,vss)/2))
-* phase integrator: 1 pF, I = f[Hz] * 1e-12 A per cycle a second
-Cph ph vss 1p
-Bph vss ph I = (v(en,vss) > v(vdd,vss)/2) ? v(fr,vss)*1e9*1e-12 : (0.45 - v(ph,vss))
-Bp0 p0 vss V = v(vdd,vss)*0.5*(1 + tanh(20*sin(6.283185307*(v(ph,vss) - 0/8))))
-Bp1 p1 vss V = v(vdd,vss)*0.5*(1 + tanh(20*sin(6.283185307*(v(ph,vss) - 1/8))))
-Bp2 p2 vss V = v(vdd,vss)*0.5*(1 + tanh(20*sin(6.283185307*(v(ph,vss) - 2/8))))
-Bp3 p3 vss V = v(vdd,vss)*0.5*(1 + tanh(20*sin(6.283185307*(v(ph,vss) - 3/8))))
-Bp4 p4 vss V = v(vdd,vss)*0.5*(1 + tanh(20*sin(6.283185307*(v(ph,vss) - 4/8))))
-Bp5 p5 vss V = v(vdd,vss)*0.5*(1 + tanh(20*sin(6.283185307*(v(ph,vss) - 5/8))))
-Bp6 p6 vss V = v(vdd,vss)*0.5*(1 + tanh(20*sin(6.283185307*(v(ph,vss) - 6/8))))
-Bp7 p7 vss V = v(vdd,vss)*0.5*(1 + tanh(20*sin(6.283185307*(v(ph,vss) - 7/8))))
+* quadrature pair: C dx/dt = -C w y + hold, C dy/dt = C w x + hold (w = 2 pi f)
+Cx x vss 1p
+Cy y vss 1p
+Bx vss x I = (v(en,vss) > v(vdd,vss)/2) ? 1e-12*(-6.283185307e9*v(fr,vss)*v(y,vss) + 2e9*(1 - v(x,vss)^2 - v(y,vss)^2)*v(x,vss)) : 0.1*(-0.951056516 - v(x,vss))
+By vss y I = (v(en,vss) > v(vdd,vss)/2) ? 1e-12*(6.283185307e9*v(fr,vss)*v(x,vss) + 2e9*(1 - v(x,vss)^2 - v(y,vss)^2)*v(y,vss)) : 0.1*(0.309016994 - v(y,vss))
+Bp0 p0 vss V = v(vdd,vss)*0.5*(1 + tanh(20*(v(y,vss)*1 - v(x,vss)*0)))
+Bp1 p1 vss V = v(vdd,vss)*0.5*(1 + tanh(20*(v(y,vss)*0.707106781 - v(x,vss)*0.707106781)))
+Bp2 p2 vss V = v(vdd,vss)*0.5*(1 + tanh(20*(v(y,vss)*0 - v(x,vss)*1)))
+Bp3 p3 vss V = v(vdd,vss)*0.5*(1 + tanh(20*(v(y,vss)*(-0.707106781) - v(x,vss)*0.707106781)))
+Bp4 p4 vss V = v(vdd,vss)*0.5*(1 + tanh(20*(v(y,vss)*(-1) - v(x,vss)*0)))
+Bp5 p5 vss V = v(vdd,vss)*0.5*(1 + tanh(20*(v(y,vss)*(-0.707106781) + v(x,vss)*0.707106781)))
+Bp6 p6 vss V = v(vdd,vss)*0.5*(1 + tanh(20*(v(y,vss)*0 + v(x,vss)*1)))
+Bp7 p7 vss V = v(vdd,vss)*0.5*(1 + tanh(20*(v(y,vss)*0.707106781 + v(x,vss)*0.707106781)))
 .ends ring

@@ -39,7 +39,7 @@ from model import ringsim  # noqa: E402
 
 F_REF = 400e6
 T_REF = 1.0 / F_REF
-N_DIV = 8
+N_DIV = 8              # the loop rows are at N = 8; --n runs another N by hand
 K_CLOSE = 4            # the reference edge (index) on which the loop closes
 ISO_DELAY = 8          # cycles of proportional-only entry
 SPAN = 400e-9          # simulated span after closing (F9: at most 0.4 us)
@@ -54,6 +54,15 @@ def fail(msg):
     print(f"loop: {msg}", file=sys.stderr)
     print(f"error: {msg}".replace("=", ":"))
     sys.exit(1)
+
+
+def divider_word(n):
+    """(nc3, a1, a0) for N = 3 Nc + A, Nc = 2 + nc3, A <= Nc (architecture)."""
+    if not isinstance(n, int) or not 6 <= n <= 10:
+        raise ValueError(f"N must be an integer from 6 to 10, not {n!r}")
+    nc = 2 if n <= 8 else 3
+    a = n - 3 * nc
+    return nc - 2, a >> 1, a & 1
 
 
 def band_bits(b):
@@ -76,7 +85,8 @@ def write_deck(path, vdd, band, code, ncfg, header, netlist):
     t_stop = t_close + SPAN
     nc3, a1, a0 = ncfg
     lines = [
-        "* hokku-clock loop bench: whole transistor pll, N = 8 (written by benches/loop.py)",
+        f"* hokku-clock loop bench: whole transistor pll, N = {3 * (2 + nc3) + 2 * a1 + a0} "
+        "(written by benches/loop.py)",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/analog/divider.sp",
@@ -125,9 +135,9 @@ def write_deck(path, vdd, band, code, ncfg, header, netlist):
     return t_close, t_stop
 
 
-def calibrate(header, netlist, vdd, corner, work, log):
+def calibrate(header, netlist, vdd, corner, work, log, n):
     """Band search, K_vi and trim, as the logic does. Returns (band, code, info)."""
-    target = N_DIV * F_REF
+    target = n * F_REF
     vl, vm, vh = loopplan.levels(vdd)
     cache = {}
     # span guess only (tool notes, corner probe), never a result
@@ -158,7 +168,7 @@ def calibrate(header, netlist, vdd, corner, work, log):
         v_target = vl + (target - fl) / kvi if kvi > 0 else float("nan")
         tried.append((b, kvi, v_target))
         if loopplan.V_WIN_LO <= v_target <= vdd - loopplan.V_WIN_HI_MARGIN:
-            code = loopplan.trim_code(kvi, N_DIV, vdd)
+            code = loopplan.trim_code(kvi, n, vdd)
             return b, code, dict(kvi=kvi, v_target=v_target, f_vm=f_at(b, vm))
     raise RuntimeError(f"CAL_FAIL: no band holds {target / 1e9:.3f} GHz in the window: {tried}")
 
@@ -168,15 +178,19 @@ def main():
     ap.add_argument("--corner", default=None, help="hand run at this corner")
     ap.add_argument("--behav", default="", help="blocks to take from behav/")
     ap.add_argument("--out", default=None, help="hand run folder")
+    ap.add_argument("--n", type=int, default=N_DIV, help="divide ratio, 6 to 10")
     ap.add_argument("--reuse", action="store_true",
                     help="hand runs: measure the folder's loop.dat again without simulating")
     a = ap.parse_args()
 
     if os.environ.get("SIGNOFF_DIR") and a.corner is None:
+        env = {k: os.environ.get(f"SIGNOFF_{k}", "") for k in ("HEADER", "NETLIST", "VDD")}
+        missing = [k for k, v in env.items() if not v]
+        if missing:
+            fail("signoff did not set " + ", ".join(f"SIGNOFF_{k}" for k in missing))
         work = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist = Path(env["HEADER"]), Path(env["NETLIST"])
+        vdd = float(env["VDD"])
         corner = os.environ.get("SIGNOFF_CORNER", "?")
     else:
         corner = a.corner or "tt"
@@ -186,14 +200,18 @@ def main():
         netlist = work / "cells.spice"
         vdd = spice.hand_header(corner, header)
         spice.hand_netlist(netlist, [b for b in a.behav.split(",") if b])
+    try:
+        ncfg = divider_word(a.n)
+    except ValueError as e:
+        fail(str(e))
     for f in (header, netlist):
         if not f.is_file():
             fail(f"missing {f}")
     work.mkdir(parents=True, exist_ok=True)
-    log = [f"corner {corner}, vdd {vdd} V, N {N_DIV}, target {N_DIV * F_REF / 1e9:.2f} GHz"]
+    log = [f"corner {corner}, vdd {vdd} V, N {a.n}, target {a.n * F_REF / 1e9:.2f} GHz"]
     t0 = time.time()
     try:
-        band, code, info = calibrate(header, netlist, vdd, corner, work, log)
+        band, code, info = calibrate(header, netlist, vdd, corner, work, log, a.n)
     except (RuntimeError, ringsim.RingSimError, spice.SimError) as e:
         (work / "loop_bench.log").write_text("\n".join(log + [str(e)]) + "\n")
         fail(f"calibration failed: {e}")
@@ -201,7 +219,7 @@ def main():
                f"{info['v_target']:.3f} V, trim code {code} ({time.time() - t0:.0f} s)")
 
     deck = work / "loop.sp"
-    t_close, t_stop = write_deck(deck, vdd, band, code, (0, 1, 0), header, netlist)
+    t_close, t_stop = write_deck(deck, vdd, band, code, ncfg, header, netlist)
     try:
         if a.reuse and (work / "loop.dat").is_file():
             secs = float("nan")

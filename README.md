@@ -80,7 +80,7 @@ with behavioural views (`behav/`) for the blocks named.
 | `benches/` | `ring.py`, `prescaler.sp`, `divider.sp`, `pfdcp.sp`, `loop.py` |
 | `model/` | `measure.py` (edges, frequency, phase error, lock, power), `ringsim.py`, `spice.py`, `loopplan.py` |
 | `signoff/` | `hokku.toml` (benches, cells), the locked `hokku.limits.toml`, `pending` |
-| `docs/` | `failures.md` (design failures: cause and fix), `review.md` (review table F1–F9), `logic.md` (the logic's rules), `datasheet.md` |
+| `docs/` | `datasheet.md`, `bringup.md` (the loop closed on behavioural views, then block by block), `failures.md` (design failures: cause and fix), `review.md` (review table F1–F9), `logic.md` (the logic's rules) |
 | `doc/` | `design_review.rst` (cases of the second review of the plan) |
 | `tests/` | pytest cases of the measurement code |
 

@@ -100,12 +100,17 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    is held by nothing once iso opens. Fix: cp_int senses vint through its own
    port for the op-amp, and a transmission gate parks `out` on `hold` while en
    is low, so closing iso shares no charge with C_i.
-9. **Open: vpb is a 5 kΩ divider point.** The proportional pump's average
-   current returns through R_p into vpb, whose Thevenin resistance (10 kΩ ‖
-   10 kΩ with 10 pF) equals R_p; during acquisition vpb moves with it, adding a
-   slow pole to the proportional path (seen in a behavioural loop run: vprop
-   14.9 mV above 0.35 V at 26 ps of phase error, 2.5 times R_p·I_p·e/T). Fix
-   to come: a low-impedance vpb buffer.
+9. **vpb was a 5 kΩ divider point; the lock crept.** The proportional pump's
+   mean current returns through R_p into vpb, whose Thevenin resistance (10 kΩ
+   ‖ 10 kΩ with 10 pF) equalled R_p, so vpb moved with it: a slow pole in the
+   proportional path. Seen in a behavioural loop run with the transistor ring
+   (vprop 14.9 mV above 0.35 V at 26 ps of phase error, 2.5 times
+   R_p·I_p·e/T) and in the transistor loop at tt (the phase error crept from
+   30 to 5 ps over 300 ns, time constant about 135 ns; at ss_cold still -22.7
+   ps and moving at the end of the span). Fix: vpb is the vm tap through a
+   two-stage op-amp follower (20 Ω at 100 kHz, 140 Ω at 3 MHz, 460 Ω at 10
+   MHz at tt, hand AC deck); the transistor loop then locked in 162.5 ns at tt
+   and 287.5 ns at ss_cold (run S1 in the datasheet).
 10. **Open: I·R_p/vdd drifts +8 % at ff_hot and -4 % at ss_cold** (pfdcp bench),
    more than the plan's ±3 % for mirrors; not traced yet.
 
@@ -114,9 +119,34 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
 1. **The whole pll deck had no operating point** (hand run, tt: gmin and source
    stepping failed). Cause: the pump, filter and bias cluster with the integral
    pump disabled and iso open (pfdcp failure 5 and entry 8 above). Fix:
-   `.option rshunt=1e10` in the loop deck.
+   `.option rshunt=1e10` in the loop deck (1e9 since, entry 4).
 2. **A loop run stopped on duplicated time points** (hand run, tt, transistor
    divider in a behavioural loop). Cause: ngspice writes a breakpoint twice;
    the strict time check of the measurement rightly refused it. Fix: the wrdata
    reader drops the earlier of two samples at an equal time, and still refuses
    time that runs backwards.
+
+3. **A slowly creeping tail passed for lock.** At ss_cold the phase error was
+   still moving 0.25 ps a cycle at the end of the span, yet its last 16 cycles
+   lay within 5 ps of their mean, so a lock of 340 ns with a settled value of
+   -22.8 ps was printed (`signoff sim signoff/hokku.toml loop` at five
+   corners, before the vpb fix). Cause: the settled value was taken from the
+   tail without checking that the tail had stopped moving. Fix: the lock
+   measurement also requires the means of the tail's two halves to agree
+   within 1 ps; a pytest case with such a creep now fails to lock.
+4. **The operating point failed at ss_cold and the transient at ff_hot**
+   (same five-corner run): with rshunt 1e10 no DC solution at ss_cold; at
+   ff_hot "timestep too small" on node vl just as the 10 ps control edges
+   switched at closing. Fix: rshunt 1e9 (0.35 nA a node at mid-rail) and 30 ps
+   control edges, the edge of a logic output; hand decks of both corners ran
+   through, and so did all five corners after.
+5. **The behavioural loop read ±5 ps of phase noise** (hand run, `make
+   loop-behav`, after the vpb follower went into the behavioural bias too):
+   no lock, "last 16 cycles wander 5.27 ps". Cause: the behavioural ring kept
+   its phase on a node that counted cycles (over 1,000 V by the end), and
+   ngspice's relative tolerance on that node became several ps of phase
+   error; with 1 or 2 ps steps the run aborted on that node. Fix: the
+   behavioural ring turns a bounded quadrature pair (cos, sin) instead; the
+   behavioural loop then locked in 225.0 ns at tt (hand run, `make
+   loop-behav`). The XSPICE bridges of the behavioural PFD still time edges
+   to a step (up to 5 ps, a single-cycle spike now and then).
