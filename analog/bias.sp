@@ -38,9 +38,6 @@ Npb_s vpb nbn vss vss nmos_rvt l=40n nfin=48 delvtrand={sigvt*agauss(0,1,1)}  $ 
 Ccpb po1 vpb {0.5p*c_spread}   $ Miller compensation
 Cpb vpb vss {10p*c_spread}     $ takes the pulse currents of C_p; the output pole
 Npb_off po1 en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: stage 2 off (vgp is at vdd, the sink too)
-* enable inverter
-Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ static control, minimum
-Nie_n enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 * OTA tail bias: 2 uA from a PMOS diode into 150k, cut by en
 Nbt_d vbt vbt vdd vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ diode, ~1 uA/fin
 Rbt vbt nbt {150k*r_spread}
@@ -51,7 +48,7 @@ Ntail ntl vbt vdd vdd pmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ 2
 Nin1 na1 nref ntl vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ non-inverting (diode side): reference node
 Nin2 vgp vl ntl vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ inverting: the vl tap
 Nld1 na1 na1 vss vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ mirror load
-Nld2 vgp na1 vss vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nld2 vgp na1 vss vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nld1 (mirror load, output side)
 Ccomp vgp vdd {0.5p*c_spread}   $ dominant pole of the reference loop
 Ngp_off vgp en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: mirrors off
 * reference PMOS and its mirrors (l=40n for output resistance), 10 uA each
@@ -61,7 +58,6 @@ Nout_i ib_int vgp vdd vdd pmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)} 
 Nout_p ib_prop vgp vdd vdd pmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ 1:1 -> ib_prop 10 uA
 * wire loads
 Cw_en en vss {0.15f*wire_scale}
-Cw_enb enb vss {0.15f*wire_scale}
 Cw_vl vl vss {0.15f*wire_scale}
 Cw_vm vm vss {0.15f*wire_scale}
 Cw_vh vh vss {0.15f*wire_scale}

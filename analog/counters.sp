@@ -55,50 +55,50 @@ Nf2h  c2   f2b f2m vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ 
 Nf2i  f2m  ck  vss vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ S3 clocked foot
 * ---- state inverters
 Ni1p  c1n  c1  vdd vdd pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ c1n feeds NAND, AOI and fdiv buffer
-Ni1n  c1n  c1  vss vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ni1n  c1n  c1  vss vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ c1n inverter, nmos half; 2 fins as Ni1p
 Ni2p  c2n  c2  vdd vdd pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ c2n feeds the FF1 NAND only
-Ni2n  c2n  c2  vss vss nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ni2n  c2n  c2  vss vss nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ c2n inverter, nmos half; minimum as Ni2p: one NAND input
 * ---- next-state NANDs (one ck-of-the-counter period to settle)
 Ng1a  e1n  c1n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e1n = nand(c1n, c2n)
-Ng1b  e1n  c2n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ng1c  e1n  c1n g1m vss nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ng1d  g1m  c2n vss vss nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ng1b  e1n  c2n vdd vdd pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e1n NAND2 pull-up, c2n; minimum: settles within a counter period
+Ng1c  e1n  c1n g1m vss nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e1n NAND2 series pull-down, c1n; minimum
+Ng1d  g1m  c2n vss vss nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e1n NAND2 series pull-down, c2n; minimum
 Ng2a  e2n  c1  vdd vdd pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e2n = nand(c1, nc3)
-Ng2b  e2n  nc3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ng2c  e2n  c1  g2m vss nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ng2d  g2m  nc3 vss vss nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ng2b  e2n  nc3 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e2n NAND2 pull-up, nc3 (static); minimum
+Ng2c  e2n  c1  g2m vss nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e2n NAND2 series pull-down, c1; minimum
+Ng2d  g2m  nc3 vss vss nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e2n NAND2 series pull-down, nc3; minimum
 * ---- static decode of the program word (not timing-critical): rvt, minimum
 Ns1a  a1n  a1  vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ a1n = not a1
-Ns1b  a1n  a1  vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ns1b  a1n  a1  vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ a1n inverter, nmos half; rvt minimum: static decode
 Ns2a  s2m  a1  vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e0n = nor(a1, a0)
-Ns2b  e0n  a0  s2m vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ns2c  e0n  a1  vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ns2d  e0n  a0  vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ns2b  e0n  a0  s2m vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e0n NOR2 pull-up series, a0; rvt minimum: static decode
+Ns2c  e0n  a1  vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e0n NOR2 pull-down, a1; rvt minimum: static decode
+Ns2d  e0n  a0  vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e0n NOR2 pull-down, a0; rvt minimum: static decode
 Ns3a  e0   e0n vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e0 = a1 + a0
-Ns3b  e0   e0n vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ns3b  e0   e0n vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ e0 inverter, nmos half; rvt minimum: static decode
 Ns4a  s4m  nc3 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ f = nor(nc3, a1n) = a1 and not nc3
-Ns4b  f    a1n s4m vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ns4c  f    nc3 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ns4d  f    a1n vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ns4b  f    a1n s4m vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ f NOR2 pull-up series, a1n; rvt minimum: static decode
+Ns4c  f    nc3 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ f NOR2 pull-down, nc3; rvt minimum: static decode
+Ns4d  f    a1n vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ f NOR2 pull-down, a1n; rvt minimum: static decode
 * ---- mc = AOI222(c1 e0, c2 a1, c1n f): on the prescaler's critical window
 Nma   mc   c1  m1  vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ branch i0
-Nmb   m1   e0  vss vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nmb   m1   e0  vss vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ branch i0, e0 side of the series pair; 2 fins for the 2-high mc stack
 Nmc   mc   c2  m2  vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ branch i1 (nc3 = 1)
-Nmd   m2   a1  vss vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nmd   m2   a1  vss vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ branch i1 (nc3 = 1), a1 side; 2 fins as Nma
 Nme   mc   c1n m3  vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ branch i1 (nc3 = 0)
-Nmf   m3   f   vss vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nmf   m3   f   vss vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ branch i1 (nc3 = 0), f side; 2 fins as Nma
 Nmg   p1   c1  vdd vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ 3-high pull-up stack, 3 fins
-Nmh   p1   e0  vdd vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nmi   p2   c2  p1  vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nmj   p2   a1  p1  vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nmk   mc   c1n p2  vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nml   mc   f   p2  vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nmh   p1   e0  vdd vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ pull-up stack level 1, e0 (parallel with Nmg); 3 fins as Nmg
+Nmi   p2   c2  p1  vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ pull-up stack level 2, c2 (parallel with Nmj); 3 fins as Nmg
+Nmj   p2   a1  p1  vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ pull-up stack level 2, a1 (parallel with Nmi); 3 fins as Nmg
+Nmk   mc   c1n p2  vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ pull-up stack level 3, c1n (parallel with Nml); 3 fins as Nmg
+Nml   mc   f   p2  vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ pull-up stack level 3, f (parallel with Nmk); 3 fins as Nmg
 * ---- fdiv buffer: the PFD and the logic's counter load it
 Nobp  fdiv c1n vdd vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ fdiv = c1; 3 fins for a few fF of load
-Nobn  fdiv c1n vss vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nobn  fdiv c1n vss vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ fdiv buffer, nmos half: 2 fins with the 3-fin pmos
 * ---- parking while run is low (q held high by the prescaler)
 Nr1p  runb run vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ run inverter (static)
-Nr1n  runb run vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nr1n  runb run vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ run inverter, nmos half (static, rvt minimum)
 Nr2   f1b  runb vss vss nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ FF1 S2 low -> c1 = 1
 Nr3   f2b  run  vdd vdd pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ FF2 S2 high -> c2 = 0
 Nr4   f2a  runb vss vss nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ FF2 S1 low: no fight with Nr3

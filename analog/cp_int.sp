@@ -20,90 +20,90 @@
 * the ib diode (Nbd nfin). Budget 0.3 mW (pfdcp: 19 uW at tt).
 .subckt cp_int up upb dn dnb en trim2 trim1 trim0 out vint hold ib vdd vss
 * ---- control inverters (static)
-Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nie_n enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en inverter (enb gates Nsp_e, Nsn_x, Nkp_n); minimum: static control
+Nie_n enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en inverter, nmos half; minimum: static control
 * ---- trim decode: s_k = (code >= k), s_kb its complement (static CMOS)
-Ndt2p t2b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndt2n t2b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd1pa d1x trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd1pb d1y trim1 d1x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd1pc s1b trim0 d1y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd1na s1b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd1nb s1b trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd1nc s1b trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd2pa d2x trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd2pb s2b trim1 d2x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd2na s2b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd2nb s2b trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd3na s3b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd3nb s3b trim1 d3x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd3nc d3x trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd3pa d3y trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd3pb s3b trim1 d3y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd3pc s3b trim0 d3y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd5pa s5b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd5pb s5b trim1 d5x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd5pc d5x trim0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd5na s5b trim2 d5y vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd5nb d5y trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd5nc d5y trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd6pa s6b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd6pb s6b trim1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd6na s6b trim2 d6x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd6nb d6x trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd7pa s7b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd7pb s7b trim1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd7pc s7b trim0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd7na s7b trim2 d7x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd7nb d7x trim1 d7y vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd7nc d7y trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi1p s1 s1b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi1n s1 s1b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi2p s2 s2b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi2n s2 s2b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi3p s3 s3b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi3n s3 s3b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi5p s5 s5b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi5n s5 s5b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi6p s6 s6b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi6n s6 s6b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi7p s7 s7b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi7n s7 s7b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndt2p t2b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ t2b = not trim2, gates Nq4; minimum: static decode, set once per calibration
+Ndt2n t2b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ t2b inverter, nmos half; minimum: static decode
+Nd1pa d1x trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b = nor3(trim2, trim1, trim0): pull-up stack top; minimum, static decode
+Nd1pb d1y trim1 d1x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b NOR3 pull-up stack, middle (trim1); minimum: static decode
+Nd1pc s1b trim0 d1y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b NOR3 pull-up stack, bottom (trim0); minimum: static decode
+Nd1na s1b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b NOR3 pull-down, trim2; minimum: static decode
+Nd1nb s1b trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b NOR3 pull-down, trim1; minimum: static decode
+Nd1nc s1b trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b NOR3 pull-down, trim0; minimum: static decode
+Nd2pa d2x trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s2b = nor2(trim2, trim1): pull-up series, trim2; minimum, static decode
+Nd2pb s2b trim1 d2x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s2b NOR2 pull-up series, trim1; minimum: static decode
+Nd2na s2b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s2b NOR2 pull-down, trim2; minimum: static decode
+Nd2nb s2b trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s2b NOR2 pull-down, trim1; minimum: static decode
+Nd3na s3b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3b = not(trim2 + trim1*trim0), AOI21: pull-down on trim2; minimum, static
+Nd3nb s3b trim1 d3x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3b AOI21 pull-down series pair, trim1; minimum: static decode
+Nd3nc d3x trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3b AOI21 pull-down series pair, trim0; minimum: static decode
+Nd3pa d3y trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3b AOI21 pull-up, trim2 in series with trim1 || trim0; minimum
+Nd3pb s3b trim1 d3y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3b AOI21 pull-up, trim1 (parallel with Nd3pc); minimum
+Nd3pc s3b trim0 d3y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3b AOI21 pull-up, trim0 (parallel with Nd3pb); minimum
+Nd5pa s5b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5b = not(trim2*(trim1 + trim0)), OAI21: pull-up on trim2; minimum, static
+Nd5pb s5b trim1 d5x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5b OAI21 pull-up series pair, trim1; minimum: static decode
+Nd5pc d5x trim0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5b OAI21 pull-up series pair, trim0; minimum: static decode
+Nd5na s5b trim2 d5y vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5b OAI21 pull-down, trim2 in series with trim1 || trim0; minimum
+Nd5nb d5y trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5b OAI21 pull-down, trim1 (parallel with Nd5nc); minimum
+Nd5nc d5y trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5b OAI21 pull-down, trim0 (parallel with Nd5nb); minimum
+Nd6pa s6b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6b = nand2(trim2, trim1): pull-up, trim2; minimum, static decode
+Nd6pb s6b trim1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6b NAND2 pull-up, trim1; minimum: static decode
+Nd6na s6b trim2 d6x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6b NAND2 pull-down series, trim2; minimum: static decode
+Nd6nb d6x trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6b NAND2 pull-down series, trim1; minimum: static decode
+Nd7pa s7b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7b = nand3(trim2, trim1, trim0): pull-up, trim2; minimum, static decode
+Nd7pb s7b trim1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7b NAND3 pull-up, trim1; minimum: static decode
+Nd7pc s7b trim0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7b NAND3 pull-up, trim0; minimum: static decode
+Nd7na s7b trim2 d7x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7b NAND3 pull-down stack top, trim2; minimum: static decode
+Nd7nb d7x trim1 d7y vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7b NAND3 pull-down stack middle, trim1; minimum: static decode
+Nd7nc d7y trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7b NAND3 pull-down stack bottom, trim0; minimum: static decode
+Ndi1p s1 s1b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1 = not s1b, gates Nk1; minimum: static decode
+Ndi1n s1 s1b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1 inverter, nmos half; minimum: static decode
+Ndi2p s2 s2b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s2 = not s2b, gates Nk2; minimum: static decode
+Ndi2n s2 s2b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s2 inverter, nmos half; minimum: static decode
+Ndi3p s3 s3b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3 = not s3b, gates Nk3; minimum: static decode
+Ndi3n s3 s3b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3 inverter, nmos half; minimum: static decode
+Ndi5p s5 s5b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5 = not s5b, gates Nk5; minimum: static decode
+Ndi5n s5 s5b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5 inverter, nmos half; minimum: static decode
+Ndi6p s6 s6b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6 = not s6b, gates Nk6; minimum: static decode
+Ndi6n s6 s6b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6 inverter, nmos half; minimum: static decode
+Ndi7p s7 s7b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7 = not s7b, gates Nk7; minimum: static decode
+Ndi7n s7 s7b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7 inverter, nmos half; minimum: static decode
 * ---- NMOS reference: ib (10 uA from bias) into a 17-fin diode
 Nbd ib ib vss vss nmos_rvt l=40n nfin=34 delvtrand={sigvt*agauss(0,1,1)}  $ 0.29 uA/fin, weak inversion: Vdsat ~0.1 V
 * ---- dn sources (rvt l=40n, gate ib) into dnc
 Nn0 dnc ib vss vss nmos_rvt l=40n nfin=40 delvtrand={sigvt*agauss(0,1,1)}  $ base, I0
 Nn1 ns1 ib vss vss nmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1
-Nn2 ns2 ib vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}
-Nn3 ns3 ib vss vss nmos_rvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nn4 ns4 ib vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
-Nn5 ns5 ib vss vss nmos_rvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}
-Nn6 ns6 ib vss vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
+Nn2 ns2 ib vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, 7 fins: cumulative 53 vs ideal 52.9
+Nn3 ns3 ib vss vss nmos_rvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, 8 fins: cumulative 61 vs ideal 60.8
+Nn4 ns4 ib vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, 9 fins: cumulative 70 vs ideal 70
+Nn5 ns5 ib vss vss nmos_rvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, 11 fins: cumulative 81 vs ideal 80.4
+Nn6 ns6 ib vss vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, 12 fins: cumulative 93 vs ideal 92.5
 Nn7 ns7 ib vss vss nmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7
 * ---- up sources (slvt l=40n: low Vsg keeps vbp high for the OTA), gate vbp
 Np0 upc vbp vdd vdd pmos_slvt l=40n nfin=40 delvtrand={sigvt*agauss(0,1,1)}  $ base
-Np1 ps1 vbp vdd vdd pmos_slvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Np2 ps2 vbp vdd vdd pmos_slvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}
-Np3 ps3 vbp vdd vdd pmos_slvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Np4 ps4 vbp vdd vdd pmos_slvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
-Np5 ps5 vbp vdd vdd pmos_slvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}
-Np6 ps6 vbp vdd vdd pmos_slvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
-Np7 ps7 vbp vdd vdd pmos_slvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}
+Np1 ps1 vbp vdd vdd pmos_slvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1, up side: 6 fins as Nn1, slvt like the base
+Np2 ps2 vbp vdd vdd pmos_slvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, up side: 7 fins as Nn2, slvt like the base
+Np3 ps3 vbp vdd vdd pmos_slvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, up side: 8 fins as Nn3, slvt like the base
+Np4 ps4 vbp vdd vdd pmos_slvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, up side: 9 fins as Nn4, slvt like the base
+Np5 ps5 vbp vdd vdd pmos_slvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, up side: 11 fins as Nn5, slvt like the base
+Np6 ps6 vbp vdd vdd pmos_slvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, up side: 12 fins as Nn6, slvt like the base
+Np7 ps7 vbp vdd vdd pmos_slvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, up side: 14 fins as Nn7, slvt like the base
 * ---- one drain switch per segment, gated by the decode (a few uA: drop < 5 mV)
-Nk1 ns1 s1 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nk2 ns2 s2 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nk3 ns3 s3 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nk4 ns4 trim2 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nk5 ns5 s5 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nk6 ns6 s6 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nk7 ns7 s7 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nq1 ps1 s1b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nq2 ps2 s2b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nq3 ps3 s3b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nq4 ps4 t2b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nk1 ns1 s1 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1 switch, on at code >= 1 (s1); 3 fins lvt: drop < 5 mV
+Nk2 ns2 s2 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2 switch, on at code >= 2 (s2); 3 fins lvt: drop < 5 mV
+Nk3 ns3 s3 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3 switch, on at code >= 3 (s3); 3 fins lvt: drop < 5 mV
+Nk4 ns4 trim2 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4 switch, gate trim2 (code >= 4 is trim2); 3 fins lvt: drop < 5 mV
+Nk5 ns5 s5 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 switch, on at code >= 5 (s5); 3 fins lvt: drop < 5 mV
+Nk6 ns6 s6 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 switch, on at code >= 6 (s6); 3 fins lvt: drop < 5 mV
+Nk7 ns7 s7 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 switch, on at code >= 7 (s7); 3 fins lvt: drop < 5 mV
+Nq1 ps1 s1b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1 up switch, on at code >= 1 (s1b low); 3 fins lvt as Nk1
+Nq2 ps2 s2b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2 up switch, on at code >= 2 (s2b low); 3 fins lvt as Nk2
+Nq3 ps3 s3b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3 up switch, on at code >= 3 (s3b low); 3 fins lvt as Nk3
+Nq4 ps4 t2b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4 up switch, gate t2b (not trim2); 3 fins lvt as Nk4
+Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 up switch, on at code >= 5 (s5b low); 3 fins lvt as Nk5
+Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 up switch, on at code >= 6 (s6b low); 3 fins lvt as Nk6
+Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 up switch, on at code >= 7 (s7b low); 3 fins lvt as Nk7
 * ---- steering. up: upc -> out when up (gate upb) and en (gate enb, series);
 * upc -> hold when up low (gate up) or en low (gate en)
 Nsp_o upc upb pmo vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ lvt, 12 fins: 20 uA at a few mV, headroom for out = vdd - 0.2 at ss
@@ -111,9 +111,9 @@ Nsp_e pmo enb pout vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $
 Nsp_d upc up hold vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ dump into hold
 Nsp_x upc en hold vdd pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ en low: dump
 Nsn_o dnc dn nmo vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ dn switch to out
-Nsn_e nmo en nout vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nsn_d dnc dnb hold vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nsn_x dnc enb hold vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nsn_e nmo en nout vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch, dn side; 8 fins as Nsn_o
+Nsn_d dnc dnb hold vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ dump into hold while dn is low (gate dnb); 8 fins as Nsn_o
+Nsn_x dnc enb hold vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ en low: dump (gate enb); 2 fins as Nsp_x, static
 Vpup pout out 0   $ current probe: up current into out (pout and out are one net)
 Vpdn out nout 0   $ current probe: dn current out of out (nout and out are one net)
 * ---- park: with en low, out sits on hold (= vint) instead of floating behind the
@@ -125,9 +125,9 @@ Nkp_p out en hold vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ p
 Npr rp vbp vdd vdd pmos_slvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ half of the base
 Nrp1 rp vss rp2 vdd pmos_lvt l=20n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsp_o (on), same uA/fin at code 4
 Nrp2 rp2 vss hold vdd pmos_lvt l=20n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsp_e (on)
-Nnr rn ib vss vss nmos_rvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}
+Nnr rn ib vss vss nmos_rvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ replica dn source: half of the 40-fin base, gate ib
 Nrn1 rn vdd rn2 vss nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsn_o (on)
-Nrn2 rn2 vdd hold vss nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Nrn2 rn2 vdd hold vss nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsn_e (on); 5 fins as Nrn1
 Chold hold vss {0.2p*c_spread}   $ absorbs one-sided pulses' dumped charge
 * ---- OTA: hold (+, diode side) vs vint (-), output vbp. One NMOS-input OTA
 * covers the window because its output vbp sits high (slvt P sources at
@@ -138,7 +138,7 @@ Nont ont ib vss vss nmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ tai
 Non1 na hold ont vss nmos_slvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ non-inverting input
 Non2 vbp vint ont vss nmos_slvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ inverting input: vint, gate only
 Nonl1 na na vdd vdd pmos_slvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ mirror load
-Nonl2 vbp na vdd vdd pmos_slvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nonl2 vbp na vdd vdd pmos_slvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nonl1 (mirror load, output side)
 Ccomp vbp vdd {1p*c_spread}   $ dominant pole of the hold loop
 * ---- wire loads
 Cw_up up vss {0.15f*wire_scale}

@@ -16,105 +16,105 @@
 * ff_hot).
 .subckt cp_prop up upb dn dnb en trim2 trim1 trim0 out ib vdd vss
 * ---- control inverters (static)
-Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nie_n enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en inverter (enb gates Nen_g); minimum: static control
+Nie_n enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en inverter, nmos half; minimum: static control
 * ---- trim decode: s_k = (code >= k), s_kb its complement (static CMOS)
-Ndt2p t2b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndt2n t2b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd1pa d1x trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd1pb d1y trim1 d1x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd1pc s1b trim0 d1y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd1na s1b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd1nb s1b trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd1nc s1b trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd2pa d2x trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd2pb s2b trim1 d2x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd2na s2b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd2nb s2b trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd3na s3b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd3nb s3b trim1 d3x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd3nc d3x trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd3pa d3y trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd3pb s3b trim1 d3y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd3pc s3b trim0 d3y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd5pa s5b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd5pb s5b trim1 d5x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd5pc d5x trim0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd5na s5b trim2 d5y vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd5nb d5y trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd5nc d5y trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd6pa s6b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd6pb s6b trim1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd6na s6b trim2 d6x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd6nb d6x trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd7pa s7b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd7pb s7b trim1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd7pc s7b trim0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd7na s7b trim2 d7x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd7nb d7x trim1 d7y vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd7nc d7y trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi1p s1 s1b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi1n s1 s1b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi2p s2 s2b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi2n s2 s2b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi3p s3 s3b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi3n s3 s3b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi5p s5 s5b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi5n s5 s5b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi6p s6 s6b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi6n s6 s6b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi7p s7 s7b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ndi7n s7 s7b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Ndt2p t2b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ t2b = not trim2, gates Nq4; minimum: static decode, set once per calibration
+Ndt2n t2b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ t2b inverter, nmos half; minimum: static decode
+Nd1pa d1x trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b = nor3(trim2, trim1, trim0): pull-up stack top; minimum, static decode
+Nd1pb d1y trim1 d1x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b NOR3 pull-up stack, middle (trim1); minimum: static decode
+Nd1pc s1b trim0 d1y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b NOR3 pull-up stack, bottom (trim0); minimum: static decode
+Nd1na s1b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b NOR3 pull-down, trim2; minimum: static decode
+Nd1nb s1b trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b NOR3 pull-down, trim1; minimum: static decode
+Nd1nc s1b trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b NOR3 pull-down, trim0; minimum: static decode
+Nd2pa d2x trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s2b = nor2(trim2, trim1): pull-up series, trim2; minimum, static decode
+Nd2pb s2b trim1 d2x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s2b NOR2 pull-up series, trim1; minimum: static decode
+Nd2na s2b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s2b NOR2 pull-down, trim2; minimum: static decode
+Nd2nb s2b trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s2b NOR2 pull-down, trim1; minimum: static decode
+Nd3na s3b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3b = not(trim2 + trim1*trim0), AOI21: pull-down on trim2; minimum, static
+Nd3nb s3b trim1 d3x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3b AOI21 pull-down series pair, trim1; minimum: static decode
+Nd3nc d3x trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3b AOI21 pull-down series pair, trim0; minimum: static decode
+Nd3pa d3y trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3b AOI21 pull-up, trim2 in series with trim1 || trim0; minimum
+Nd3pb s3b trim1 d3y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3b AOI21 pull-up, trim1 (parallel with Nd3pc); minimum
+Nd3pc s3b trim0 d3y vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3b AOI21 pull-up, trim0 (parallel with Nd3pb); minimum
+Nd5pa s5b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5b = not(trim2*(trim1 + trim0)), OAI21: pull-up on trim2; minimum, static
+Nd5pb s5b trim1 d5x vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5b OAI21 pull-up series pair, trim1; minimum: static decode
+Nd5pc d5x trim0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5b OAI21 pull-up series pair, trim0; minimum: static decode
+Nd5na s5b trim2 d5y vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5b OAI21 pull-down, trim2 in series with trim1 || trim0; minimum
+Nd5nb d5y trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5b OAI21 pull-down, trim1 (parallel with Nd5nc); minimum
+Nd5nc d5y trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5b OAI21 pull-down, trim0 (parallel with Nd5nb); minimum
+Nd6pa s6b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6b = nand2(trim2, trim1): pull-up, trim2; minimum, static decode
+Nd6pb s6b trim1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6b NAND2 pull-up, trim1; minimum: static decode
+Nd6na s6b trim2 d6x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6b NAND2 pull-down series, trim2; minimum: static decode
+Nd6nb d6x trim1 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6b NAND2 pull-down series, trim1; minimum: static decode
+Nd7pa s7b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7b = nand3(trim2, trim1, trim0): pull-up, trim2; minimum, static decode
+Nd7pb s7b trim1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7b NAND3 pull-up, trim1; minimum: static decode
+Nd7pc s7b trim0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7b NAND3 pull-up, trim0; minimum: static decode
+Nd7na s7b trim2 d7x vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7b NAND3 pull-down stack top, trim2; minimum: static decode
+Nd7nb d7x trim1 d7y vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7b NAND3 pull-down stack middle, trim1; minimum: static decode
+Nd7nc d7y trim0 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7b NAND3 pull-down stack bottom, trim0; minimum: static decode
+Ndi1p s1 s1b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1 = not s1b, gates Nk1; minimum: static decode
+Ndi1n s1 s1b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1 inverter, nmos half; minimum: static decode
+Ndi2p s2 s2b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s2 = not s2b, gates Nk2; minimum: static decode
+Ndi2n s2 s2b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s2 inverter, nmos half; minimum: static decode
+Ndi3p s3 s3b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3 = not s3b, gates Nk3; minimum: static decode
+Ndi3n s3 s3b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s3 inverter, nmos half; minimum: static decode
+Ndi5p s5 s5b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5 = not s5b, gates Nk5; minimum: static decode
+Ndi5n s5 s5b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s5 inverter, nmos half; minimum: static decode
+Ndi6p s6 s6b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6 = not s6b, gates Nk6; minimum: static decode
+Ndi6n s6 s6b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6 inverter, nmos half; minimum: static decode
+Ndi7p s7 s7b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7 = not s7b, gates Nk7; minimum: static decode
+Ndi7n s7 s7b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7 inverter, nmos half; minimum: static decode
 * ---- references: ib (10 uA) into a 7-fin diode through the en switch
 Nen_s ib en vbn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ en low opens the mirror; slvt: Vgs is only ~0.33 V
 Nen_g vbn enb vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: N gates to vss
 Nbd vbn vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ 1.43 uA/fin
 Npr_n vbq vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ 10 uA into the PMOS diode
-Npr_d vbq vbq vdd vdd pmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}
+Npr_d vbq vbq vdd vdd pmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ PMOS diode for vbq: 7 fins as Nbd, ib/7 per fin on the up side too
 Nen_q vbq en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: P gates to vdd
 * ---- dn sources (rvt l=40n, gate vbn) into dnc
 Nn0 dnc vbn vss vss nmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, I0 = 86 uA
-Nn1 ns1 vbn vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
-Nn2 ns2 vbn vss vss nmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
-Nn3 ns3 vbn vss vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
-Nn4 ns4 vbn vss vss nmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}
-Nn5 ns5 vbn vss vss nmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
-Nn6 ns6 vbn vss vss nmos_rvt l=40n nfin=19 delvtrand={sigvt*agauss(0,1,1)}
-Nn7 ns7 vbn vss vss nmos_rvt l=40n nfin=22 delvtrand={sigvt*agauss(0,1,1)}
+Nn1 ns1 vbn vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1, 9 fins: cumulative 69 vs ideal 69
+Nn2 ns2 vbn vss vss nmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, 10 fins: cumulative 79 vs ideal 79.4
+Nn3 ns3 vbn vss vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, 12 fins: cumulative 91 vs ideal 91.3
+Nn4 ns4 vbn vss vss nmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, 14 fins: cumulative 105 vs ideal 104.9
+Nn5 ns5 vbn vss vss nmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, 16 fins: cumulative 121 vs ideal 120.7
+Nn6 ns6 vbn vss vss nmos_rvt l=40n nfin=19 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, 19 fins: a fin more for the switch drop (cumulative 140 vs 138.8)
+Nn7 ns7 vbn vss vss nmos_rvt l=40n nfin=22 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, 22 fins: a fin more for the switch drop (cumulative 162 vs 159.6)
 * ---- up sources (rvt l=40n, gate vbq) into upc
 Np0 upc vbq vdd vdd pmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base
-Np1 ps1 vbq vdd vdd pmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}
-Np2 ps2 vbq vdd vdd pmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
-Np3 ps3 vbq vdd vdd pmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}
-Np4 ps4 vbq vdd vdd pmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}
-Np5 ps5 vbq vdd vdd pmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
-Np6 ps6 vbq vdd vdd pmos_rvt l=40n nfin=19 delvtrand={sigvt*agauss(0,1,1)}
-Np7 ps7 vbq vdd vdd pmos_rvt l=40n nfin=22 delvtrand={sigvt*agauss(0,1,1)}
+Np1 ps1 vbq vdd vdd pmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1, up side: 9 fins as Nn1
+Np2 ps2 vbq vdd vdd pmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, up side: 10 fins as Nn2
+Np3 ps3 vbq vdd vdd pmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, up side: 12 fins as Nn3
+Np4 ps4 vbq vdd vdd pmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, up side: 14 fins as Nn4
+Np5 ps5 vbq vdd vdd pmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, up side: 16 fins as Nn5
+Np6 ps6 vbq vdd vdd pmos_rvt l=40n nfin=19 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, up side: 19 fins as Nn6
+Np7 ps7 vbq vdd vdd pmos_rvt l=40n nfin=22 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, up side: 22 fins as Nn7
 * ---- one drain switch per segment, gated by the decode (lvt: up to 30 uA at < 15 mV)
-Nk1 ns1 s1 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nk2 ns2 s2 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nk3 ns3 s3 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nk4 ns4 trim2 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nk5 ns5 s5 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nk6 ns6 s6 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nk7 ns7 s7 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nq1 ps1 s1b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nq2 ps2 s2b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nq3 ps3 s3b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nq4 ps4 t2b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+Nk1 ns1 s1 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1 switch, on at code >= 1 (s1); 6 fins lvt: < 15 mV
+Nk2 ns2 s2 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2 switch, on at code >= 2 (s2); 6 fins lvt: < 15 mV
+Nk3 ns3 s3 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3 switch, on at code >= 3 (s3); 6 fins lvt: < 15 mV
+Nk4 ns4 trim2 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4 switch, gate trim2 (code >= 4 is trim2); 6 fins lvt: < 15 mV
+Nk5 ns5 s5 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 switch, on at code >= 5 (s5); 6 fins lvt: < 15 mV
+Nk6 ns6 s6 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 switch, on at code >= 6 (s6); 6 fins lvt: < 15 mV
+Nk7 ns7 s7 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 switch, on at code >= 7 (s7); 6 fins lvt: < 15 mV
+Nq1 ps1 s1b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1 up switch, on at code >= 1 (s1b low); 8 fins lvt
+Nq2 ps2 s2b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2 up switch, on at code >= 2 (s2b low); 8 fins lvt
+Nq3 ps3 s3b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3 up switch, on at code >= 3 (s3b low); 8 fins lvt
+Nq4 ps4 t2b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4 up switch, gate t2b (not trim2); 8 fins lvt
+Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 up switch, on at code >= 5 (s5b low); 8 fins lvt
+Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 up switch, on at code >= 6 (s6b low); 8 fins lvt
+Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 up switch, on at code >= 7 (s7b low); 8 fins lvt
 * ---- steering: out when up / dn, else the dump node x
 Nsp_o upc upb pout vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ slvt: 150-230 uA at < 20 mV drop
-Nsp_d upc up x vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}
-Nsn_o dnc dn nout vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}
-Nsn_d dnc dnb x vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}
+Nsp_d upc up x vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dump into x while up is low; 24 fins as Nsp_o: same drop on and off
+Nsn_o dnc dn nout vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dn switch to out: slvt, 24 fins as Nsp_o for a low drop at full current
+Nsn_d dnc dnb x vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dump into x while dn is low (gate dnb); 24 fins as Nsn_o
 Vpup pout out 0   $ current probe: up current into out (pout and out are one net)
 Vpdn out nout 0   $ current probe: dn current out of out (nout and out are one net)
 * dump-node holder: a self-biased inverter (~15 uA) and 0.5 pF
 Nxh_p x x vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ absorbs the up/dn difference
-Nxh_n x x vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
+Nxh_n x x vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ holder, nmos half: with Nxh_p (input = output) holds x near vdd/2
 Cx x vss {0.5p*c_spread}   $ one-sided 50 ps pulse: 150 uA -> 15 mV
 * ---- wire loads
 Cw_up up vss {0.15f*wire_scale}

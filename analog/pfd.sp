@@ -12,86 +12,86 @@
 .subckt pfd ref fb en up upb dn dnb vdd vss
 * ---- clock gates: ck = ref & en, same for fb
 Ngr_p1 ckrb ref vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 ref,en
-Ngr_p2 ckrb en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngr_n1 ckrb ref ngr vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngr_n2 ngr en vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngr_p2 ckrb en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 pull-up on en; 2 fins, the same gate as on fb: no ref-to-fb skew
+Ngr_n1 ckrb ref ngr vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 series pull-down, ref: sets the ref-rise-to-ckr delay; 2 fins
+Ngr_n2 ngr en vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 series pull-down, en: in the ref-rise-to-ckr path; 2 fins as Ngr_n1
 Nir_p ckr ckrb vdd vdd pmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ drives 3 gates of the flop
-Nir_n ckr ckrb vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nir_n ckr ckrb vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ ckr inverter, nmos half: with Nir_p drives the up flop's 3 clock gates
 Ngf_p1 ckfb fb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 fb,en
-Ngf_p2 ckfb en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngf_n1 ckfb fb ngf vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngf_n2 ngf en vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nif_p ckf ckfb vdd vdd pmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nif_n ckf ckfb vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngf_p2 ckfb en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Ngr_p2 (matched clock gate, fb side)
+Ngf_n1 ckfb fb ngf vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Ngr_n1 (matched clock gate, fb side)
+Ngf_n2 ngf en vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Ngr_n2 (matched clock gate, fb side)
+Nif_p ckf ckfb vdd vdd pmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ as Nir_p: ckf drives the dn flop's 3 clock gates
+Nif_n ckf ckfb vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nir_n (matched clock inverter, fb side)
 * ---- up flip-flop: y precharged while ck low; ck rising pulls qb low (q = 1)
 Nu_pc yu ckr vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ precharge; l=40n: little leak onto a low y
 Nu_nr yu rstu bu vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset discharges y while ck high
-Nu_nc bu ckr vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nu_nc bu ckr vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ ck foot of the reset stack: reset acts on y only while ck is high
 Nu_ky yu qbu vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ weak keeper of a high y while q = 1
 Nu_p4 qbu yu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ y low -> qb high (reset)
 Nu_n4 qbu ckr cu vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ evaluate on ck rise
-Nu_n5 cu yu vss vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
+Nu_n5 cu yu vss vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ evaluate stack, y side: 3 fins as Nu_n4 (2-high, overrides keeper Nu_kq)
 Nu_pr qbu rstbu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset while ck low
 Nu_kq qbu qu vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ weak keeper of a high qb
-Nu_ip qu qbu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nu_in qu qbu vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nu_ip qu qbu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ q inverter, pmos: 2 fins drive the reset NAND, the up buffer and the TG
+Nu_in qu qbu vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ q inverter, nmos half: as Nu_ip
 * ---- dn flip-flop (same, clocked by fb)
-Nd_pc yd ckf vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd_nr yd rstd bd vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nd_nc bd ckf vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nd_ky yd qbd vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd_p4 qbd yd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nd_n4 qbd ckf cd vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nd_n5 cd yd vss vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}
-Nd_pr qbd rstbd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nd_kq qbd qd vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd_ip qd qbd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nd_in qd qbd vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd_pc yd ckf vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_pc (dn flop): precharge of yd while ckf is low
+Nd_nr yd rstd bd vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_nr (dn flop): reset discharges yd while ckf is high
+Nd_nc bd ckf vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_nc (dn flop): ck foot of the reset stack
+Nd_ky yd qbd vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_ky (dn flop): weak keeper of a high yd while qd = 1
+Nd_p4 qbd yd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_p4 (dn flop): yd low -> qbd high
+Nd_n4 qbd ckf cd vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_n4 (dn flop): evaluate on the ckf rise
+Nd_n5 cd yd vss vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_n5 (dn flop): evaluate stack, yd side
+Nd_pr qbd rstbd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_pr (dn flop): reset while ckf is low
+Nd_kq qbd qd vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_kq (dn flop): weak keeper of a high qbd
+Nd_ip qd qbd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_ip (dn flop): qd inverter
+Nd_in qd qbd vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_in (dn flop): qd inverter, nmos half
 * ---- reset: rst0 = !(qu & qd) ... = (qu & qd) | !en, then 4 inverters of delay
 Nr1_p1 nd qu vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 qu,qd
-Nr1_p2 nd qd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nr1_n1 nd qu nr1 vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nr1_n2 nr1 qd vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nr1_p2 nd qd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 qu,qd pull-up on qd; minimum: part of the reset delay
+Nr1_n1 nd qu nr1 vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 qu,qd series pull-down, qu; minimum: part of the reset delay
+Nr1_n2 nr1 qd vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 qu,qd series pull-down, qd; minimum
 Nr2_p1 rst0 nd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 nd,en
-Nr2_p2 rst0 en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nr2_n1 rst0 nd nr2 vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nr2_n2 nr2 en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nr2_p2 rst0 en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 nd,en pull-up on en: en low holds rst0 high (reset)
+Nr2_n1 rst0 nd nr2 vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 nd,en series pull-down, nd; minimum: part of the reset delay
+Nr2_n2 nr2 en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 nd,en series pull-down, en; minimum
 Nd1_p r1 rst0 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ delay: l=40n inverters
-Nd1_n r1 rst0 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd2_p r2 r1 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd2_n r2 r1 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd1_n r1 rst0 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ delay inverter 1, nmos half: l=40n, minimum width, for delay
+Nd2_p r2 r1 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ delay inverter 2: l=40n, minimum width, for delay
+Nd2_n r2 r1 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ delay inverter 2, nmos half: l=40n, minimum width, for delay
 * separate final reset drivers; the up flop's reset passes one always-on TG,
 * so up ends after dn (pfdcp, tt: up 83 ps, dn 78 ps at coincident edges).
 * This offsets the pumps' own net dn charge at zero phase error (about
 * -0.09 fC a cycle at every corner without it: static phase error +4.8 ps
 * at tt, +6.4 ps at ss_hot; with it -3.2 and -4.1 ps).
 Nd3u_p rstbu0 r2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ up flop
-Nd3u_n rstbu0 r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nd3u_n rstbu0 r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 3 (up flop), nmos half; 2 fins drive the TG to rstbu
 Ntr_n rstbu vdd rstbu0 vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ delay TG of the up reset
-Ntr_p rstbu vss rstbu0 vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ntr_p rstbu vss rstbu0 vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ delay TG of the up reset, pmos half: always on (gate vss)
 Nd4u_p rstu rstbu vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ y discharge
-Nd4u_n rstu rstbu vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd4u_n rstu rstbu vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 4 (up), nmos half: rstu to Nu_nr; minimum, one gate load
 Nd3d_p rstbd r2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ dn flop
-Nd3d_n rstbd r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nd4d_p rstd rstbd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Nd4d_n rstd rstbd vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nd3d_n rstbd r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 3 (dn flop), nmos half; 2 fins as Nd3u_n, no TG after it
+Nd4d_p rstd rstbd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 4 (dn): rstd to Nd_nr; minimum, one gate load
+Nd4d_n rstd rstbd vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 4 (dn), nmos half; minimum, one gate load
 * ---- outputs: up = 2 inverters from qu, upb = TG + inverter from qu
-Nou1_p xu qu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nou1_n xu qu vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nou1_p xu qu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ up buffer stage 1: 2 fins drive the 6/4-fin output stage
+Nou1_n xu qu vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ up buffer stage 1, nmos half; 2 fins as Nou1_p
 Nou2_p up xu vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ drives both pumps' switches
-Nou2_n up xu vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+Nou2_n up xu vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ up driver, nmos half: 4 fins with the 6-fin pmos, drives both pumps
 Ntu_n tu vdd qu vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ always-on TG: one inverter's delay
-Ntu_p tu vss qu vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Noub_p upb tu vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Noub_n upb tu vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Nod1_p xd qd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nod1_n xd qd vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nod2_p dn xd vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nod2_n dn xd vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Ntd_n td vdd qd vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ntd_p td vss qd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nodb_p dnb td vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
-Nodb_n dnb td vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
+Ntu_p tu vss qu vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ always-on TG, pmos half (gate vss): one inverter's delay
+Noub_p upb tu vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ upb driver: 6 fins as Nou2_p, drives both pumps' upb gates
+Noub_n upb tu vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ upb driver, nmos half: 4 fins as Nou2_n
+Nod1_p xd qd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nou1_p (dn buffer stage 1)
+Nod1_n xd qd vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nou1_n (dn buffer stage 1)
+Nod2_p dn xd vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ as Nou2_p: dn driver, drives both pumps' dn switches
+Nod2_n dn xd vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Nou2_n (dn driver, nmos half)
+Ntd_n td vdd qd vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Ntu_n: always-on TG on the dnb path, one inverter's delay
+Ntd_p td vss qd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Ntu_p (always-on TG, pmos half)
+Nodb_p dnb td vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ as Noub_p: dnb driver, drives both pumps' dnb gates
+Nodb_n dnb td vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Noub_n (dnb driver, nmos half)
 * wire loads
 Cw_ref ref vss {0.15f*wire_scale}
 Cw_fb fb vss {0.15f*wire_scale}

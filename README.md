@@ -47,6 +47,11 @@ met; everything else on `signoff/pending`). Per-corner tables:
 
 The loop deck (F9): 411.3 ns span, at most 5 ps a step, 84,250 time points,
 226 to 247 s of ngspice a corner (S1, five corners side by side on 8 cores).
+CI (run C1, `bash .ci/run` on a clean clone of commit ea0f4fe with an empty
+HOME, 8 cores, 2026-12-21): `make test` took 2,303 s, the spec checks 2,301 s
+of it, with the same figures as S1; the loop decks took 1,482 to 1,607 s of
+ngspice each there, the machine running eight simulations at once for most
+of the run.
 
 ## Commands
 
@@ -86,7 +91,9 @@ with behavioural views (`behav/`) for the blocks named.
 
 ## Conventions
 
-ASAP7 BSIM-CMG devices with `N…` instance names and `nfin` widths; every
+Block ports are the architecture's, with one addition: `cp_int` has a `vint`
+port, a gate-only sense of the integral capacitor for its op-amp (second review
+of the plan, case 3: `doc/design_review.rst`). ASAP7 BSIM-CMG devices with `N…` instance names and `nfin` widths; every
 transistor line carries `delvtrand={sigvt*agauss(0,1,1)}` (mismatch, 10 mV σ in
 mismatch benches, 0 otherwise); every net has a wire load
 `{0.15f*wire_scale}`; ideal R and C carry `{r_spread}` and `{c_spread}`.
