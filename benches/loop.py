@@ -140,8 +140,7 @@ def calibrate(header, netlist, vdd, corner, work, log, n):
     target = n * F_REF
     vl, vm, vh = loopplan.levels(vdd)
     cache = {}
-    # span guess only (tool notes, corner probe), never a result
-    f_ratio = {"ss_hot": 0.70, "ss_cold": 0.76, "ff_hot": 1.24, "ff_cold": 1.35}.get(corner, 1.0)
+    f_ratio = ringsim.SPEED.get(corner, 1.0)   # span guess only, never a result
 
     def f_at(band, v):
         key = (band, round(v, 6))

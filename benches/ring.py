@@ -22,10 +22,8 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.ringsim import RingSimError, band_overlap_pct, ring_frequencies  # noqa: E402
+from model.ringsim import SPEED, RingSimError, band_overlap_pct, ring_frequencies  # noqa: E402
 
-# Only sets the transient span and step (model/ringsim.py); never a result.
-SPEED = {"tt": 1.0, "ss_hot": 0.7, "ss_cold": 0.76, "ff_hot": 1.24, "ff_cold": 1.35}
 PROCESSES = 2
 
 

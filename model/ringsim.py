@@ -55,6 +55,11 @@ BANDS_PER_DECK = 4
 RAMP = 10e-12
 
 
+# The ring's speed at each corner relative to tt (tool notes, corner probe of a
+# bare inverter ring): sets only the transient span and step, never a result.
+SPEED = {"tt": 1.0, "ss_hot": 0.70, "ss_cold": 0.76, "ff_hot": 1.24, "ff_cold": 1.35}
+
+
 class RingSimError(RuntimeError):
     pass
 
