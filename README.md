@@ -51,7 +51,9 @@ CI (run C1, `bash .ci/run` on a clean clone of commit ea0f4fe with an empty
 HOME, 8 cores, 2026-12-21): `make test` took 2,303 s, the spec checks 2,301 s
 of it, with the same figures as S1; the loop decks took 1,482 to 1,607 s of
 ngspice each there, the machine running eight simulations at once for most
-of the run.
+of the run. Run C2, the same on a clean clone of commit 4d7bdcf beside the
+shared folder (so the lock check ran and passed): `make test` 2,164 s,
+SIGNOFF OPEN, the same figures, loop decks 1,398 to 1,535 s each.
 
 ## Commands
 
