@@ -18,8 +18,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 from model import spice  # noqa: E402
+from loop import WAVES  # noqa: E402  (the vectors the loop bench writes)
 
 
 def tuning(table, out, run=None):
@@ -41,7 +44,7 @@ def tuning(table, out, run=None):
 def lock(folder, out, run=None):
     folder = Path(folder)
     pe = np.genfromtxt(folder / "phase_error.csv", delimiter=",", names=True)
-    w = spice.read_wrdata(folder / "loop.dat", ["ref", "fdiv", "vint", "vprop", "idd", "ph0"])
+    w = spice.read_wrdata(folder / "loop.dat", WAVES)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(pe["t_ref_s"] * 1e9, pe["phase_error_s"] * 1e12, ".", ms=2)
     a1.set_ylabel("phase error (ps)")
