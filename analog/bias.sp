@@ -7,7 +7,7 @@
 * two-stage op-amp follower, decoupled by 10 pF: the proportional pump's mean
 * current returns through R_p into vpb, and a divider point there (its first
 * cut: 10k || 10k) added a slow pole to the proportional path that stretched
-* the lock (docs/failures.md). The follower's low-frequency output resistance
+* the lock (doc/failures.md). The follower's low-frequency output resistance
 * is a few tens of ohms against R_p = 5 kOhm; the 10 pF takes the pulses.
 * en high = on; en low = reference, outputs and the vpb buffer off (ladder on).
 * Budget 0.3 mW (tt): ladder 10 uA, ref + 2 outputs 30 uA, OTA 4 uA,

@@ -5,7 +5,7 @@
 * over bands at tt), M = 3. The phase is the angle theta of a quadrature pair
 * (x, y) = (cos theta, sin theta) on 1 pF capacitors, turning at 2 pi f with a weak
 * amplitude hold (a node that counted cycles grew without bound, and ngspice's
-* relative tolerance on it became phase noise of several ps; docs/failures.md).
+* relative tolerance on it became phase noise of several ps; doc/failures.md).
 * en low pulls theta to 0.45 cycle: p0..p3 high, p4..p7 low, the transistor ring's
 * stopped state; en high restarts with p0 falling and p4 rising first, as in the ring,
 * 0.05 cycle after en (16 ps at 3.2 GHz; the transistor ring: 10 to 26 ps, tt).

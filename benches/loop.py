@@ -117,7 +117,7 @@ def write_deck(path, vdd, band, code, ncfg, header, netlist):
         # a conductance of 1e-9 S on every node (0.35 nA at mid-rail, against
         # 10 uA and more in every branch): the operating point of the pump,
         # filter and bias together does not converge without one, and at
-        # ss_cold 1e-10 S is not enough (docs/failures.md, the loop)
+        # ss_cold 1e-10 S is not enough (doc/failures.md, the loop)
         ".option rshunt=1e9",
         f".tran {TMAX:.3e} {t_stop:.6e} 0 {TMAX:.3e}",
         ".control",

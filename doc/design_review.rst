@@ -4,7 +4,7 @@ Design review: cases of the second review of the plan
 The second review read the plan and the specification and simulated nothing.
 Each case below was checked against the plan's numbers and, where a circuit
 exists, against the first-cut blocks; each that held is entered here with
-what was done. The first review's findings F1 to F9 are in ``docs/review.md``.
+what was done. The first review's findings F1 to F9 are in ``doc/design_review.rst``.
 
 Case 1: LOCK_WAIT has no exit when the kept band cannot reach the target
 --------------------------------------------------------------------------
@@ -15,7 +15,7 @@ reach 4.0 GHz: with the built ring's K_vi/f of 0.74 to 0.79 per volt at tt
 (ring bench, tt), even vint at vdd gives about +27 %, near 3.05 GHz. The logic
 would wait forever with vint at the rail.
 
-State: not built yet (the logic). The rule is in ``docs/logic.md`` (rule 5: a
+State: not built yet (the logic). The rule is in ``doc/logic.md`` (rule 5: a
 LOCK_WAIT timeout that restarts BAND_SEARCH in auto mode and sets a failure
 bit in manual mode); the case stands on ``signoff/pending`` as
 ``review2-case1`` until the cocotb bench runs it.
@@ -39,7 +39,7 @@ plan's overlap, or a later one, would meet it.
 State: fixed in the calibration that exists, the loop bench's
 (``benches/loop.py``): a band is accepted when the target's vint, extrapolated
 from the vl and vh points, lies in the integral-node window. The same rule is
-rule 2 of ``docs/logic.md`` for the logic, not built yet; its cocotb case (a
+rule 2 of ``doc/logic.md`` for the logic, not built yet; its cocotb case (a
 miss on a reachable target fails the bench) stands on the pending list as
 ``review2-case2``.
 
@@ -65,7 +65,7 @@ Held: nothing in the plan recalibrates on a new N when no loss is seen, and
 the trim stays set for the old N, scaling the bandwidth by the ratio of the
 two N.
 
-State: not built yet (the logic). Rule 6 of ``docs/logic.md``: in auto mode
+State: not built yet (the logic). Rule 6 of ``doc/logic.md``: in auto mode
 every accepted write of N restarts BAND_SEARCH, at once when running and on
 wake when written in standby. ``review2-case4`` is on the pending list.
 
@@ -75,6 +75,6 @@ Case 5: loss detection never sees a steady frequency error below 0.78 %
 Held: at 0.5 % the divider loses one count every 200 reference cycles, so
 bad 64-cycle windows are never adjacent, and loss needs two adjacent ones.
 
-State: not built yet (the logic). Rule 7 of ``docs/logic.md`` adds a running
+State: not built yet (the logic). Rule 7 of ``doc/logic.md`` adds a running
 difference of the fdiv and ref counts from the entry to LOCKED, with loss at
 +-2. ``review2-case5`` is on the pending list.

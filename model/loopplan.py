@@ -1,37 +1,91 @@
-"""The loop plan's numbers and laws (architecture, "Loop plan"), as the logic
-and the benches use them.
+"""The loop plan's constants and the trim law, as the logic and the benches use them.
 
-f_c = K_vp * I_p * R_p / (2 pi N), K_vp = K_vi / M (the ring's vprop device is
-a 1/M replica of its vint device), I_p = I_p0 * R_TRIM**code. The bias makes
-I_p0 = k * vdd / R with R of R_p's kind, so I_p0 * R_p = G_P * vdd carries no
-resistor spread; the logic holds G_P as a constant and sets the code from the
-measured K_vi and N.
+The logic counts fdiv over COUNT_CYCLES reference cycles with vint forced to
+vl and to vh. The difference of the two counts is
+
+    dcount = COUNT_CYCLES * K_vi (vh - vl) / (N f_ref),   vh - vl = 0.22 vdd,
+
+so K_vi / N = dcount f_ref / (COUNT_CYCLES 0.22 vdd). The proportional gain
+K_vp I_p R_p / N = RHO (K_vi / N) G_P vdd R_TRIM**code then carries no vdd and no
+N: the code follows from dcount alone. The law picks the code whose sampled
+loop (model/loopsim.py) crosses unity nearest F_C_TARGET, the integral zero
+included (R5).
 """
 
+import functools
 import math
 
+from model.loopsim import LoopParams, margins
+
+F_REF = 400e6
 F_C_TARGET = 9.8e6      # Hz, geometric centre of the 8..12 MHz row
-R_TRIM = 1.15           # ratio between adjacent trim codes
+R_TRIM = 1.10           # ratio between adjacent trim codes, both pumps
 CODES = range(8)
-M_PROP = 3              # ring: vint device / vprop device
-G_P = 0.614           # I_p0 * R_p / vdd: 86 uA * 5 kOhm at 0.7 V (cp_prop and loop_filter design values)
+COUNT_CYCLES = 8192     # KVCO counts
+SEARCH_CYCLES = 256     # band-search counts
+LEVELS = (0.39, 0.50, 0.61)
 V_WIN_LO = 0.20         # integral-node window: 0.20 V to vdd - 0.20 V
 V_WIN_HI_MARGIN = 0.20
 
+# Measured design constants the law holds (pfdcp and ring benches at tt)
+G_P = 0.578             # I_p0 * R_p / vdd, proportional pump at code 0
+RHO = 1 / 3             # K_vp / K_vi of the ring
+I_RATIO = 1 / 6.9       # I_i / I_p, both pumps at one code
+C_I = 5e-12
+R_P = 5e3
+C_P = 0.4e-12
+
 
 def levels(vdd):
-    """Force levels vl, vm, vh (bias): 0.39, 0.50, 0.61 of vdd."""
-    return 0.39 * vdd, 0.50 * vdd, 0.61 * vdd
+    """Force levels vl, vm, vh: 0.39, 0.50, 0.61 of vdd."""
+    return tuple(k * vdd for k in LEVELS)
 
 
-def f_c(kvi, code, n, vdd):
-    """Unity-gain bandwidth (Hz) of the proportional path."""
-    return (kvi / M_PROP) * G_P * vdd * R_TRIM ** code / (2 * math.pi * n)
+def counts(f_hz, n, cycles=COUNT_CYCLES):
+    """fdiv count over `cycles` reference cycles at output frequency f_hz."""
+    return math.floor(cycles * f_hz / (n * F_REF))
 
 
-def trim_code(kvi, n, vdd):
-    """The code whose f_c is nearest F_C_TARGET in ratio, clamped to 0..7."""
-    if kvi <= 0 or G_P <= 0:
-        raise ValueError(f"trim law needs K_vi > 0 and G_P > 0 (K_vi {kvi}, G_P {G_P})")
-    ideal = math.log(F_C_TARGET / f_c(kvi, 0, n, vdd)) / math.log(R_TRIM)
-    return min(max(round(ideal), CODES[0]), CODES[-1])
+def crossover(dcount, code):
+    """Unity-gain frequency (Hz) of the nominal loop for a count difference and a code."""
+    if dcount <= 0:
+        raise ValueError(f"the count difference must be positive, not {dcount}")
+    vdd, n = 1.0, 1                       # both cancel: K_vi / N comes from dcount
+    kvi = dcount * F_REF / (COUNT_CYCLES * (LEVELS[2] - LEVELS[0]) * vdd) * n
+    i_p = G_P * vdd / R_P * R_TRIM ** code
+    p = LoopParams(vdd=vdd, n=n, ring=lambda vi, vp: 0.0, kvi=kvi, kvp=RHO * kvi, vpb=0.5,
+                   ii_up=I_RATIO * i_p, ii_dn=I_RATIO * i_p, ip_up=i_p, ip_dn=i_p,
+                   c_i=C_I, r_p=R_P, c_p=C_P, f_ref=F_REF)
+    return margins(p)[0]
+
+
+def _best_code(dcount):
+    return min(CODES, key=lambda c: abs(math.log(crossover(dcount, c) / F_C_TARGET)))
+
+
+@functools.lru_cache(maxsize=None)
+def trim_thresholds():
+    """The seven count differences at which the code steps down: code k is
+    chosen for thresholds[k] > dcount >= thresholds[k + 1] (thresholds[0] = inf
+    is not listed); the list is falling."""
+    out = []
+    for k in range(1, len(CODES)):
+        # the dcount where codes k - 1 and k give equal distance from the target
+        lo, hi = 1.0, 1e5
+        for _ in range(80):
+            mid = math.sqrt(lo * hi)
+            d_prev = abs(math.log(crossover(mid, k - 1) / F_C_TARGET))
+            d_this = abs(math.log(crossover(mid, k) / F_C_TARGET))
+            if d_this < d_prev:
+                lo = mid
+            else:
+                hi = mid
+        out.append(math.ceil(hi))
+    return tuple(out)
+
+
+def trim_code(dcount):
+    """Trim code 0..7 from the difference of the two 8192-cycle counts (vh - vl)."""
+    if dcount <= 0:
+        raise ValueError(f"the count difference must be positive, not {dcount}")
+    return sum(1 for th in trim_thresholds() if dcount < th)

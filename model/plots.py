@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots (generator of the PNG files under docs/img/; not run by CI).
+"""Datasheet plots (generator of the PNG files under doc/img/; not run by CI).
 
-    python3 model/plots.py tuning RING_TABLE.csv docs/img/tuning_tt.png "RUN"
-    python3 model/plots.py lock LOOP_RUN_FOLDER docs/img/lock_tt.png "RUN"
+    python3 model/plots.py tuning RING_TABLE.csv doc/img/tuning_tt.png "RUN"
+    python3 model/plots.py lock LOOP_RUN_FOLDER doc/img/lock_tt.png "RUN"
 
 `tuning` reads the ring bench's ring_table.csv (band, f at the four vint
 levels); `lock` reads a loop bench folder's phase_error.csv and loop.dat.

@@ -1,0 +1,287 @@
+"""Sampled model of the dual-path charge-pump loop.
+
+Two views of the same loop:
+
+- LoopSim, cycle by cycle: the PFD sets `up` on a reference edge and `dn` on
+  an fdiv edge and clears both t_on after the later one; between events the
+  pump currents are constant, so C_i charges linearly and R_p || C_p moves
+  exponentially towards i_p * R_p, and the ring's phase is their integral.
+  fdiv rises each N ring cycles, t_div after the ring's N-th cycle.
+- open_loop and margins: the same loop linearised and sampled once a
+  reference cycle. A charge q = I * e delivered at a reference edge (e the
+  phase error in seconds) moves the ring's phase by
+
+      h(t) = e * (K_vi I_i t / C_i  +  K_vp I_p R_p (1 - exp(-t / tau)))   cycles,
+
+  tau = R_p C_p, and the next fdiv edges by -T_ref h(t) / N, so
+
+      L(z) = (T/N) [ A T z^-1 / (1 - z^-1)^2  +  B (z^-1 / (1 - z^-1) - a z^-1 / (1 - a z^-1)) ],
+
+  A = K_vi I_i / C_i, B = K_vp I_p R_p, a = exp(-T / tau), with I the mean
+  of the up and down currents. For f << f_ref this is
+  L(s) = (B / (N s)) (1 / (1 + s tau) + w_z / s), w_z = A / B.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, replace
+from typing import Callable
+
+import numpy as np
+
+NEWTON_STEPS = 40
+
+
+@dataclass
+class LoopParams:
+    vdd: float
+    n: int
+    ring: Callable[[float, float], float]   # f_out (Hz) at absolute vint, vprop
+    kvi: float                              # Hz/V
+    kvp: float                              # Hz/V
+    vpb: float
+    ii_up: float
+    ii_dn: float
+    ip_up: float
+    ip_dn: float
+    c_i: float
+    r_p: float
+    c_p: float
+    t_on: float = 0.0
+    t_div: float = 0.0
+    i_leak: float = 0.0
+    f_ref: float = 400e6
+
+    @property
+    def t_ref(self):
+        return 1.0 / self.f_ref
+
+    @property
+    def tau(self):
+        return self.r_p * self.c_p
+
+    @property
+    def i_int(self):
+        return 0.5 * (self.ii_up + self.ii_dn)
+
+    @property
+    def i_prop(self):
+        return 0.5 * (self.ip_up + self.ip_dn)
+
+    def with_(self, **changes):
+        return replace(self, **changes)
+
+
+def linear_ring(f0, v0, kvi, kvp, vpb):
+    """Ring frequency linear about (v0, vpb): f0 + kvi (vint - v0) + kvp (vprop - vpb)."""
+    return lambda vint, vprop: f0 + kvi * (vint - v0) + kvp * (vprop - vpb)
+
+
+# LINEARISED, SAMPLED
+
+def open_loop(p: LoopParams, f):
+    """Open-loop gain L(exp(j 2 pi f T)) of the sampled loop (complex, array-like f)."""
+    f = np.asarray(f, dtype=float)
+    t = p.t_ref
+    zi = np.exp(-2j * np.pi * f * t)
+    a_int = p.kvi * p.i_int / p.c_i
+    b_prop = p.kvp * p.i_prop * p.r_p
+    a = math.exp(-t / p.tau)
+    integral = a_int * t * zi / (1 - zi) ** 2
+    proportional = b_prop * (zi / (1 - zi) - a * zi / (1 - a * zi))
+    return (t / p.n) * (integral + proportional)
+
+
+def margins(p: LoopParams, points=2000):
+    """Unity-gain frequency (Hz) and phase margin (deg) of the sampled loop.
+
+    Raises ValueError when |L| does not cross 1 between 10 kHz and f_ref / 2."""
+    f = np.logspace(4, math.log10(0.499 * p.f_ref), points)
+    mag = np.abs(open_loop(p, f))
+    below = np.nonzero(mag < 1.0)[0]
+    if below.size == 0 or below[0] == 0:
+        raise ValueError("the open-loop gain does not cross unity between 10 kHz and f_ref/2")
+    k = below[0]
+    lo, hi = f[k - 1], f[k]
+    for _ in range(60):
+        mid = math.sqrt(lo * hi)
+        if abs(open_loop(p, mid)) >= 1.0:
+            lo = mid
+        else:
+            hi = mid
+    f_c = math.sqrt(lo * hi)
+    phase = np.unwrap(np.angle(open_loop(p, np.append(f[:k], f_c))))
+    return f_c, 180.0 + math.degrees(phase[-1])
+
+
+def closed_loop(p: LoopParams, f):
+    """Closed-loop transfer from reference phase to fdiv phase, L / (1 + L)."""
+    loop = open_loop(p, f)
+    return loop / (1 + loop)
+
+
+# CYCLE BY CYCLE
+
+class LoopSim:
+    """Event-driven loop: PFD, both pumps, C_i, R_p || C_p, ring and divider."""
+
+    def __init__(self, p: LoopParams, vint: float, vprop: float | None = None, t0: float = 0.0):
+        self.p = p
+        self.t = t0
+        self.vint = vint
+        self.vp = 0.0 if vprop is None else vprop - p.vpb    # across R_p || C_p
+        self.phase = 0.0
+        self.next_count = float(p.n)
+        self.delayed = []
+        self.up = self.dn = False
+        self.reset_at = None
+        self.ring_en = self.run = self.pfd_en = self.cpi_en = self.cpp_en = 1
+        self.iso = 0
+        self.frc = None
+
+    @property
+    def vprop(self):
+        return self.p.vpb + self.vp
+
+    def start(self, t):
+        """Ring and divider restart from their defined state at t."""
+        self.t = max(self.t, t)
+        self.phase = 0.0
+        self.next_count = float(self.p.n)
+        self.delayed = []
+
+    def set_phase_error(self, e, t_ref_next=None):
+        """Place the next fdiv edge e seconds after the reference edge t_ref_next
+        (default: the next multiple of T_ref after now), at today's frequency."""
+        p = self.p
+        if t_ref_next is None:
+            t_ref_next = (math.floor(self.t * p.f_ref + 1e-9) + 1) * p.t_ref
+        f = max(p.ring(self.vint, self.vprop), 1.0)
+        self.delayed = []
+        self.next_count = math.floor(self.phase) + p.n
+        self.phase = self.next_count - f * (t_ref_next + e - p.t_div - self.t)
+
+    # pump currents into C_i and into R_p || C_p
+    def _currents(self):
+        p = self.p
+        up = self.up and self.pfd_en
+        dn = self.dn and self.pfd_en
+        if self.frc is not None:
+            i_int = 0.0
+        elif self.iso or not self.cpi_en:
+            i_int = -p.i_leak if self.iso else 0.0
+        else:
+            i_int = up * p.ii_up - dn * p.ii_dn
+        i_prop = (up * p.ip_up - dn * p.ip_dn) if self.cpp_en else 0.0
+        return i_int, i_prop
+
+    def _phase_gain(self, s, f0, slope, vp_target):
+        """Ring cycles gained over s seconds from now, and the frequency at s."""
+        p = self.p
+        tau = p.tau
+        decay = math.exp(-s / tau)
+        dvp = vp_target - self.vp
+        cycles = f0 * s + 0.5 * p.kvi * slope * s * s + p.kvp * dvp * (s - tau * (1 - decay))
+        freq = f0 + p.kvi * slope * s + p.kvp * dvp * (1 - decay)
+        return cycles, freq
+
+    def _crossing(self, h, need, f0, slope, vp_target):
+        """Time within (0, h] at which the ring gains `need` cycles, or None."""
+        got, _ = self._phase_gain(h, f0, slope, vp_target)
+        if got < need:
+            return None
+        lo, hi = 0.0, h
+        s = min(max(need / max(f0, 1.0), 0.0), h)
+        for _ in range(NEWTON_STEPS):
+            val, freq = self._phase_gain(s, f0, slope, vp_target)
+            if val < need:
+                lo = s
+            else:
+                hi = s
+            if hi - lo < 1e-16:
+                break
+            s_new = s - (val - need) / freq if freq > 0 else 0.5 * (lo + hi)
+            s = s_new if lo < s_new < hi else 0.5 * (lo + hi)
+        return hi
+
+    def _integrate(self, h, i_int, i_prop, f0, running):
+        p = self.p
+        slope = i_int / p.c_i
+        vp_target = i_prop * p.r_p
+        if running:
+            cycles, _ = self._phase_gain(h, f0, slope, vp_target)
+            self.phase += cycles
+        self.vint = min(max(self.vint + slope * h, 0.0), p.vdd)
+        if self.frc is not None:
+            self.vint = self.frc
+        self.vp = vp_target + (self.vp - vp_target) * math.exp(-h / p.tau)
+        self.t += h
+
+    def advance(self, t_end, ref_edges=()):
+        """Run to t_end; ref_edges are the reference rising edges in (t, t_end].
+        Returns the fdiv rising edges in that span."""
+        p = self.p
+        refs = sorted(float(r) for r in ref_edges if self.t < r <= t_end)
+        k = 0
+        out = []
+        if self.frc is not None:
+            self.vint = self.frc
+        while True:
+            running = bool(self.ring_en and self.run)
+            if not self.pfd_en:
+                self.up = self.dn = False
+                self.reset_at = None
+            t_ref = refs[k] if k < len(refs) else math.inf
+            t_del = self.delayed[0] if self.delayed else math.inf
+            t_rst = self.reset_at if self.reset_at is not None else math.inf
+            t_next = min(t_ref, t_del, t_rst, t_end)
+            h = max(t_next - self.t, 0.0)
+            i_int, i_prop = self._currents()
+            f0 = max(p.ring(self.vint, self.vprop), 1.0)
+            if running and h > 0:
+                s = self._crossing(h, self.next_count - self.phase, f0, i_int / p.c_i,
+                                   i_prop * p.r_p)
+                if s is not None and s < h:
+                    self._integrate(s, i_int, i_prop, f0, running)
+                    self.phase = self.next_count
+                    self.next_count += p.n
+                    self.delayed.append(self.t + p.t_div)
+                    continue
+            self._integrate(h, i_int, i_prop, f0, running)
+            if running and self.phase >= self.next_count:
+                self.phase = self.next_count
+                self.next_count += p.n
+                self.delayed.append(self.t + p.t_div)
+            if t_next == t_rst:
+                self.up = self.dn = False
+                self.reset_at = None
+            elif t_next == t_del:
+                self.delayed.pop(0)
+                out.append(self.t)
+                if self.pfd_en:
+                    self.dn = True
+            elif t_next == t_ref:
+                k += 1
+                if self.pfd_en:
+                    self.up = True
+            else:
+                return out
+            if self.up and self.dn and self.reset_at is None:
+                self.reset_at = self.t + p.t_on
+
+    def phase_errors(self, ref_edges):
+        """Advance over all ref_edges (and half a period beyond); return the ref
+        edges and, for each, fdiv - ref (s) of the fdiv edge nearest to it
+        (NaN where none lies within half a reference period)."""
+        ref = np.asarray(sorted(ref_edges), dtype=float)
+        fb = np.asarray(self.advance(ref[-1] + 0.5 * self.p.t_ref, ref), dtype=float)
+        err = np.full(ref.size, np.nan)
+        if fb.size:
+            idx = np.clip(np.searchsorted(fb, ref), 1, fb.size) - 1
+            for j, r in enumerate(ref):
+                cands = [fb[i] for i in (idx[j], idx[j] + 1) if 0 <= i < fb.size]
+                best = min(cands, key=lambda x: abs(x - r))
+                if abs(best - r) <= 0.5 * self.p.t_ref:
+                    err[j] = best - r
+        return ref, err

@@ -1,0 +1,156 @@
+import math
+
+import numpy as np
+import pytest
+
+from model import loopplan
+from model.loopsim import LoopParams, LoopSim, linear_ring, margins, open_loop
+
+
+def params(**kw):
+    i_p = 100e-6
+    base = dict(vdd=0.7, n=8, ring=linear_ring(3.2e9, 0.35, 2.4e9, 0.8e9, 0.35),
+                kvi=2.4e9, kvp=0.8e9, vpb=0.35, ii_up=i_p / 7, ii_dn=i_p / 7,
+                ip_up=i_p, ip_dn=i_p, c_i=5e-12, r_p=5e3, c_p=0.4e-12,
+                t_on=40e-12, t_div=100e-12)
+    base.update(kw)
+    return LoopParams(**base)
+
+
+def sampled_response(p, e0, cycles):
+    """Phase error after a start error e0, by the sampled loop's own recursion."""
+    def h(t):
+        return (p.kvi * p.i_int * t / p.c_i
+                + p.kvp * p.i_prop * p.r_p * (1 - math.exp(-t / p.tau)))
+    e = [e0]
+    for n in range(1, cycles):
+        e.append(e0 - sum(p.t_ref / p.n * h((n - m) * p.t_ref) * e[m] for m in range(n)))
+    return np.array(e)
+
+
+# LINEARISED LOOP
+
+def test_proportional_crossover_matches_hand_formula():
+    # integral path off, pole far out: f_c = K_vp I_p R_p / (2 pi N)
+    p = params(ii_up=1e-15, ii_dn=1e-15, c_p=1e-16)
+    f_c, pm = margins(p)
+    hand = p.kvp * p.ip_up * p.r_p / (2 * math.pi * p.n)
+    assert f_c == pytest.approx(hand, rel=0.03)
+    assert 80 < pm < 95
+
+
+def test_crossover_scales_with_pump_current_and_n():
+    f1, _ = margins(params())
+    f2, _ = margins(params(ip_up=200e-6, ip_dn=200e-6, ii_up=200e-6 / 7, ii_dn=200e-6 / 7))
+    f3, _ = margins(params(n=16))
+    assert 1.7 < f2 / f1 < 2.2
+    assert 0.4 < f3 / f1 < 0.6
+
+
+def test_integral_zero_costs_margin():
+    _, pm_weak = margins(params(ii_up=100e-6 / 30, ii_dn=100e-6 / 30))
+    _, pm_strong = margins(params(ii_up=100e-6 / 3, ii_dn=100e-6 / 3))
+    assert pm_strong < pm_weak - 10
+
+
+def test_no_crossing_raises():
+    with pytest.raises(ValueError):
+        margins(params(ip_up=1e-12, ip_dn=1e-12, ii_up=1e-15, ii_dn=1e-15))
+
+
+def test_open_loop_is_vectorised():
+    f = np.array([1e6, 1e7])
+    loop = open_loop(params(), f)
+    assert loop.shape == (2,) and abs(loop[0]) > abs(loop[1])
+
+
+# CYCLE BY CYCLE
+
+def test_event_model_follows_the_sampled_recursion():
+    p = params(t_on=0.0)
+    sim = LoopSim(p, vint=0.35)
+    sim.set_phase_error(30e-12, t_ref_next=p.t_ref)
+    _, err = sim.phase_errors(np.arange(1, 31) * p.t_ref)
+    assert np.allclose(err, sampled_response(p, 30e-12, 30), atol=0.3e-12)
+
+
+def test_phase_error_sign_follows_frequency():
+    p = params()
+    fast = LoopSim(p, vint=0.36)        # ring above target: fdiv early
+    fast.set_phase_error(0.0, t_ref_next=p.t_ref)
+    _, err = fast.phase_errors(np.arange(1, 11) * p.t_ref)
+    assert err[5] < -20e-12
+    slow = LoopSim(p, vint=0.34)
+    slow.set_phase_error(0.0, t_ref_next=p.t_ref)
+    _, err = slow.phase_errors(np.arange(1, 11) * p.t_ref)
+    assert err[5] > 20e-12
+
+
+def test_locks_and_settles_from_a_frequency_error():
+    p = params()
+    sim = LoopSim(p, vint=0.36)
+    sim.set_phase_error(0.0, t_ref_next=p.t_ref)
+    _, err = sim.phase_errors(np.arange(1, 401) * p.t_ref)
+    assert abs(err[-1]) < 0.5e-12
+    assert sim.vint == pytest.approx(0.35, abs=1e-3)
+
+
+def test_up_down_mismatch_gives_static_offset_of_right_sign():
+    # up stronger than down: the loop settles with fdiv leading (negative error)
+    p = params(ip_up=105e-6, ip_dn=95e-6, ii_up=105e-6 / 7, ii_dn=95e-6 / 7, t_on=40e-12)
+    sim = LoopSim(p, vint=0.35)
+    sim.set_phase_error(0.0, t_ref_next=p.t_ref)
+    _, err = sim.phase_errors(np.arange(1, 801) * p.t_ref)
+    assert -6e-12 < err[-1] < -2e-12
+
+
+def test_standby_droop_and_stopped_divider():
+    p = params(i_leak=1e-9)
+    sim = LoopSim(p, vint=0.35)
+    sim.ring_en = sim.run = sim.pfd_en = sim.cpi_en = sim.cpp_en = 0
+    sim.iso = 1
+    edges = sim.advance(10e-6, np.arange(1, 4001) * p.t_ref)
+    assert edges == []
+    assert sim.vint == pytest.approx(0.35 - 1e-9 * 10e-6 / 5e-12, abs=1e-6)
+
+
+def test_restart_gives_first_edge_after_n_cycles_and_latency():
+    p = params()
+    sim = LoopSim(p, vint=0.35)
+    sim.pfd_en = sim.cpi_en = sim.cpp_en = 0
+    sim.start(1e-9)
+    edges = sim.advance(10e-9)
+    assert edges[0] == pytest.approx(1e-9 + 8 / 3.2e9 + 100e-12, rel=1e-6)
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, 2.5e-9), rel=1e-6)
+
+
+def test_force_holds_vint():
+    sim = LoopSim(params(), vint=0.2)
+    sim.frc = 0.427
+    sim.advance(5e-9, np.arange(1, 3) * 2.5e-9)
+    assert sim.vint == 0.427
+
+
+# TRIM LAW
+
+def test_trim_thresholds_fall_and_codes_step_once_each():
+    th = loopplan.trim_thresholds()
+    assert len(th) == 7 and all(a > b for a, b in zip(th, th[1:]))
+    codes = [loopplan.trim_code(d) for d in range(th[-1] - 50, th[0] + 50)]
+    assert codes[0] == 7 and codes[-1] == 0
+    assert all(a >= b for a, b in zip(codes, codes[1:]))
+
+
+def test_trim_code_lands_near_target():
+    for d in range(loopplan.trim_thresholds()[-1], loopplan.trim_thresholds()[0]):
+        f_c = loopplan.crossover(d, loopplan.trim_code(d))
+        assert abs(math.log(f_c / loopplan.F_C_TARGET)) <= math.log(loopplan.R_TRIM) / 2 + 0.01
+
+
+def test_counts_and_bad_count_difference():
+    assert loopplan.counts(3.2e9, 8) == 8192
+    assert loopplan.counts(3.2e9, 8, cycles=256) == 256
+    with pytest.raises(ValueError):
+        loopplan.trim_code(0)
+    with pytest.raises(ValueError):
+        loopplan.trim_code(-5)

@@ -27,7 +27,7 @@ First cut, pre-layout. Runs: **S1** is `signoff run signoff/hokku.toml` at
 commit e42da0a (2026-12-21), all five corners; **C1** is `.ci/run` on a clean
 clone (its time is below). Verdict of S1: SIGNOFF OPEN (9 of 24 binding items
 met; everything else on `signoff/pending`). Per-corner tables:
-`docs/datasheet.md`.
+`doc/datasheet.md`.
 
 | Row | Limit | Result (worst corner) | Run | State |
 |---|---|---|---|---|
@@ -87,7 +87,7 @@ with behavioural views (`behav/`) for the blocks named.
 | `benches/` | `ring.py`, `prescaler.sp`, `divider.sp`, `pfdcp.sp`, `loop.py` |
 | `model/` | `measure.py` (edges, frequency, phase error, lock, power), `ringsim.py`, `spice.py`, `loopplan.py` |
 | `signoff/` | `hokku.toml` (benches, cells), the locked `hokku.limits.toml`, `pending` |
-| `docs/` | `datasheet.md`, `bringup.md` (the loop closed on behavioural views, then block by block), `failures.md` (design failures: cause and fix), `review.md` (review table F1–F9), `logic.md` (the logic's rules) |
+| `doc/` | `datasheet.md`, `bringup.md` (the loop closed on behavioural views, then block by block), `failures.md` (design failures: cause and fix), `review.md` (review table F1–F9), `logic.md` (the logic's rules) |
 | `doc/` | `design_review.rst` (cases of the second review of the plan) |
 | `tests/` | pytest cases of the measurement code |
 

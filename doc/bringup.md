@@ -6,7 +6,7 @@ whole. Every run is a hand run of the loop bench,
 `python3 benches/loop.py --corner tt --behav LIST --out DIR` (the same
 calibration, deck, span and step as the `loop` bench), on 2026-12-21. Runs 1
 to 5 used the first-cut bias (and its view), whose vpb was a 10 kΩ ‖ 10 kΩ
-divider; runs 6 and 7 have the vpb follower (`docs/failures.md`, pumps 9).
+divider; runs 6 and 7 have the vpb follower (`doc/failures.md`, pumps 9).
 
 | # | Transistor blocks | Lock (ns) | Settled phase (ps) | Power (mW) | ngspice (s) |
 |---|---|---|---|---|---|
@@ -20,7 +20,7 @@ divider; runs 6 and 7 have the vpb follower (`docs/failures.md`, pumps 9).
 
 Power counts only the transistor blocks (behavioural views draw none). The
 ngspice time of run 4 was not recorded (its figures were measured again from
-its waveforms after a reader fix, `docs/failures.md`, the loop 2). Between runs
-5 and 6 the pumps, bias and filter took the changes of `docs/failures.md`
+its waveforms after a reader fix, `doc/failures.md`, the loop 2). Between runs
+5 and 6 the pumps, bias and filter took the changes of `doc/failures.md`
 (pumps 8 and 9, the loop 3 and 4). A behavioural loop run with the
 first-cut ring view after the vpb follower did not lock (the loop 5).
