@@ -3,14 +3,14 @@
 CONFIG  := signoff/hokku.toml
 CORNER  ?= tt
 PYTHON  ?= python3
+BENCHES := ring prescaler divider pfdcp phases model loop logic
 
-.PHONY: test pytest pending signoff loop loop-behav ring prescaler divider pfdcp lock-copy clean
+.PHONY: test pytest pending signoff $(BENCHES) loop-behav crossings logic-synth lock-copy clean
 
-# The README's test command: measurement tests, the pending list, then the
-# whole sign-off.
+# The README's test command: unit tests (with the logic's reset test), the
+# pending list, then the whole sign-off.
 test: pytest pending signoff
 
-# Everything not met or not built yet, with its reason.
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
@@ -22,14 +22,31 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-# One bench at one corner while designing: make ring CORNER=ss_hot
-ring prescaler divider pfdcp loop:
+# One bench at one corner while designing: make phases CORNER=ss_hot
+$(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The loop by hand, behavioural views for the blocks named: make loop-behav BEHAV=ring,pfd
 BEHAV ?= pfd,cp_int,cp_prop,loop_filter,ring,phase_buf,bias,prescaler,counters
 loop-behav:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --behav $(BEHAV) --out build/loop-behav/$(CORNER)
+
+# Each block's shortest bench at the crossings the ranges allow (not in CI):
+# fast devices hot at the low supply, and passives against transistors.
+CROSS_BENCHES ?= prescaler divider pfdcp phases
+crossings:
+	mkdir -p build/crossings
+	for b in $(CROSS_BENCHES); do \
+	  signoff sim $(CONFIG) $$b --corner ff_hot --at vdd=0.665 --out build/crossings/$$b-ff_hot-lowvdd; \
+	  signoff sim $(CONFIG) $$b --corner ss_hot --at r_spread=0.8 --at c_spread=0.8 --out build/crossings/$$b-ss_hot-rc08; \
+	  signoff sim $(CONFIG) $$b --corner ff_cold --at r_spread=1.2 --at c_spread=1.2 --out build/crossings/$$b-ff_cold-rc12; \
+	done 2>&1 | tee build/crossings/crossings.log
+
+# The logic through Yosys: fails on any latch, prints the cell count.
+logic-synth:
+	mkdir -p build
+	yosys -q -p 'read_slang rtl/*.sv; synth -top pll_control; select -assert-none t:$$_DLATCH* t:$$dlatch* t:$$_SR_* t:$$sr; tee -q -o build/logic-synth.txt stat'
+	grep -E "cells|DFF" build/logic-synth.txt
 
 # Refresh the project's copy of the locked limits.
 lock-copy:

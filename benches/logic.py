@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import json
+import pathlib
+import shutil
+import sys
+import time
+from collections import defaultdict
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCENARIOS = ["calibration_tt", "calibration_ss_hot", "calibration_ss_cold", "calibration_ff_cold",
+             "calibration_ff_hot", "cal_fail", "trim_f4", "lock_f5", "standby", "review4",
+             "band_edges_f7"]
+SEED = 20261221
+
+
+def fail(message):
+    print(f"error: {message}".replace("=", ":"), flush=True)
+    sys.exit(2)
+
+
+def simulate(work, tables, scenarios, log):
+    """Builds the RTL with the testbench top in Icarus and runs the cocotb scenarios."""
+    from cocotb_tools.runner import get_runner
+
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "tests" / "logic" / "logic_bench.sv"]
+    runner = get_runner("icarus")
+    runner.build(sources=sources, includes=[ROOT / "rtl"], hdl_toplevel="logic_bench",
+                 build_dir=work / f"sim_{log}", build_args=["-g2012"], timescale=("1ps", "1fs"),
+                 always=True, log_file=work / f"build_{log}.log")
+    runner.test(test_module="logic_cases", hdl_toplevel="logic_bench", build_dir=work / f"sim_{log}",
+                test_dir=work, testcase=scenarios, seed=SEED, results_xml=f"results_{log}.xml",
+                extra_env={"LOGIC_RESULTS": str(work / "results"),
+                           "LOGIC_TABLES": str(tables),
+                           "COCOTB_LOG_LEVEL": "WARNING"},
+                log_file=work / f"sim_{log}.log")
+
+
+def report(work, scenarios):
+    failures = 0
+    groups = defaultdict(lambda: [set(), 0, 0])     # cases, failed checks, misses
+    for name in scenarios:
+        path = work / "results" / f"{name}.json"
+        if not path.exists():
+            print(f"scenario {name}: no results, it did not run")
+            failures += 1
+            continue
+        data = json.loads(path.read_text())
+        if not data["completed"]:
+            last = data["error"].strip().splitlines()[-1] if data["error"].strip() else "unknown"
+            print(f"scenario {name}: crashed before its end ({last})".replace("=", ":"))
+            failures += 1
+        cases = defaultdict(list)
+        for row in data["rows"]:
+            cases[(row["group"], row["case"])].append(row)
+        for (group, case), rows in cases.items():
+            checks = [r for r in rows if r["kind"] == "check"]
+            failed = [r for r in checks if not r["ok"]]
+            misses = [r for r in rows if r["kind"] == "miss"]
+            notes = [r for r in rows if r["kind"] == "note"]
+            groups[group][0].add(case)
+            groups[group][1] += len(failed)
+            groups[group][2] += len(misses)
+            failures += len(failed)
+            verdict = "FAIL" if failed else ("miss" if misses else "pass")
+            detail = "; ".join(r["what"] for r in failed + misses + notes) or f"{len(checks)} checks"
+            print(f"case {group} / {case}: {verdict} ({detail})".replace("=", ":"))
+    for group, (cases, failed, misses) in sorted(groups.items()):
+        print(f"group {group}: {len(cases)} cases, {failed} failed checks, {misses} calibration misses")
+    return failures
+
+
+def main():
+    parser = argparse.ArgumentParser(description="cocotb bench of the logic around the loop model")
+    parser.add_argument("--work", default=str(ROOT / "build" / "logic" / "bench"))
+    parser.add_argument("--tables", default=str(ROOT / "tests" / "cases"),
+                        help="folder of the ring_table_<corner>.csv band tables")
+    parser.add_argument("--scenario", action="append", choices=SCENARIOS,
+                        help="run these scenarios only (default: all)")
+    args = parser.parse_args()
+    scenarios = args.scenario or SCENARIOS
+
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            fail(f"{tool} is not on PATH")
+    try:
+        import cocotb_tools.runner  # noqa: F401
+    except ImportError as exc:
+        fail(f"cocotb is not installed: {exc}")
+
+    work = pathlib.Path(args.work).resolve()
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    print(f"logic bench: {len(scenarios)} scenarios in Icarus, work folder {work}", flush=True)
+    start = time.time()
+    # the runner hands its own sys.path to the simulator's Python
+    sys.path[:0] = [str(ROOT / "tests" / "logic"), str(ROOT)]
+    # Two simulator processes: the corner calibrations in one, the other scenarios in the other.
+    parts = [[s for s in scenarios if s.startswith("calibration_")],
+             [s for s in scenarios if not s.startswith("calibration_")]]
+    parts = [part for part in parts if part]
+    with concurrent.futures.ThreadPoolExecutor(len(parts)) as pool:
+        runs = [pool.submit(simulate, work, pathlib.Path(args.tables).resolve(), part, i) for i, part in enumerate(parts)]
+        for i, run in enumerate(runs):
+            try:
+                run.result()
+            except Exception as exc:    # a build or simulator failure: the bench cannot run
+                fail(f"simulation did not run: {exc}; see {work}/build_{i}.log and {work}/sim_{i}.log")
+    print(f"logic bench: simulated in {time.time() - start:.0f} s", flush=True)
+    failures = report(work, scenarios)
+    if args.scenario is None and failures == 0 and len(list((work / "results").glob("*.json"))) != len(SCENARIOS):
+        fail("results are missing for some scenarios")
+    print(f"failures = {failures}", flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -150,3 +150,22 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    behavioural loop then locked in 225.0 ns at tt (hand run, `make
    loop-behav`). The XSPICE bridges of the behavioural PFD still time edges
    to a step (up to 5 ps, a single-cycle spike now and then).
+
+## logic
+
+1. **A 0.5 % slow fdiv was declared lost after 107 cycles instead of about 300**
+   (scratch run of the logic bench, case lock_f5). The cause was in the bench.
+   Forced fdiv edges later than their reference cycle's end were clamped to it,
+   and the switch from the model's edges to forced ones dropped the model's
+   edge on the cycle boundary, a slip that the running difference counted. The
+   fix carries such edges to the next cycle, keeps the model's edges up to half
+   a period before a forced source's first one, and drops and counts switching
+   artefacts closer than a quarter period.
+2. **The LOCK_WAIT timeout case locked** (scratch run, standby scenario). A ring
+   slowed so that the kept band fell 10 % short with vint at vdd still locked,
+   with vprop making up the rest. The case now slows it 20 % short. The CAL_FAIL
+   case at N = 6 (tt table scaled by 1.8) calibrated too, correctly: the
+   extrapolated vint was 0.209 V, inside the window. It now scales by 2.0.
+3. **Icarus 13 limits.** `$isunknown` of a concatenation returns 1 on known
+   bits, and parameter arrays are refused. The reset bench gathers the outputs
+   into one vector first, and the trim thresholds are one 112-bit localparam.

@@ -1,61 +1,305 @@
-# The logic: what it must do (not built yet)
+# The logic
 
-The calibration, sequencing and standby logic is SystemVerilog clocked from the
-reference; it is not built yet (it stands on `signoff/pending` under `logic`).
-This page is its description: the architecture's sequencer ("Digital
-interface") with the rules that the project's reviews added. The cocotb bench
-that comes with it must check every rule below, and each case named here is a
-case of that bench.
+The calibration, sequencing and standby logic is one synthesisable SystemVerilog
+block, `pll_control` in `rtl/`, clocked from the 400 MHz reference. It brings the
+PLL up from reset, picks the band and the pump trim by counting fdiv against the
+reference, closes the loop in the order the wake sequence needs (F2), watches lock,
+and holds the register block. It runs on the reference clock with one
+asynchronous reset; fdiv clocks a 4-bit Gray counter and nothing else.
 
-## Outputs and inputs
-Static levels, changed right after a reference rising edge:
-`b[4:0] trim[2:0] nc3 a[1:0] run ring_en pfd_en cpi_en cpp_en iso frc[1:0] bias_en`.
-Inputs: `ref` (the clock) and `fdiv`, counted in an fdiv-clocked Gray counter
-sampled on ref's falling edge (review fix F5).
+| File | Module | Contents |
+|---|---|---|
+| `rtl/pll_control.sv` | `pll_control` | top: reset release, divider word, instances |
+| `rtl/sequencer.sv` | `sequencer` | state machine, band search, Kvco counts and acceptance, trim, output levels |
+| `rtl/lock_detector.sv` | `lock_detector` | 64-cycle windows, lock, loss |
+| `rtl/fdiv_counter.sv` | `fdiv_counter` | fdiv-clocked Gray counter and its crossing into the reference clock |
+| `rtl/control_registers.sv` | `control_registers` | write port, read port, status flags |
+| `rtl/trim_thresholds.svh` | | the trim law's seven thresholds, generated |
+| `rtl/make_trim_thresholds.py` | | writes `trim_thresholds.svh` from `model/loopplan.py` |
 
-Band code: the ring's frequency rises with `b` (0 slowest, 31 fastest). Trim
-code: `I = I0 * 1.15^trim` for both pumps (F1).
+## Ports
+
+The analog outputs are static levels, every one a flip-flop output that changes
+right after a reference rising edge.
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| `ref_clock` | in | 1 | the architecture's `ref`, renamed because `ref` is a SystemVerilog keyword |
+| `reset_n` | in | 1 | asynchronous reset, low active; released through two reference flip-flops |
+| `fdiv` | in | 1 | divided clock from the divider |
+| `addr` | in | 3 | register address, for writes and reads |
+| `wdata` | in | 8 | write data |
+| `we` | in | 1 | write enable, sampled on the reference rising edge |
+| `rdata` | out | 16 | read data of `addr`, combinational |
+| `b` | out | 5 | band, frequency rises with the code |
+| `trim` | out | 3 | pump trim, both pumps at 1.10^code |
+| `nc3`, `a` | out | 1, 2 | divider word: N = 3·(2 + nc3) + a with a ≤ 2 + nc3 |
+| `run`, `ring_en` | out | 1, 1 | divider and ring enables, always equal |
+| `pfd_en`, `cpp_en`, `cpi_en` | out | 1 each | PFD, proportional and integral pump enables |
+| `iso` | out | 1 | high: C_i isolated from the integral pump |
+| `frc` | out | 2 | force vint: 00 off, 01 vl, 10 vm, 11 vh |
+| `bias_en` | out | 1 | bias on |
+
+## Registers
+
+Writes take effect on the reference edge that samples `we`. A refused write
+changes nothing but its status flag.
+
+| Addr | Name | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0 | CTRL | 0 auto, 1 standby, 2 start | R/W, start reads 0 | auto 1, standby 0 | auto: the logic calibrates band and trim; manual: BAND and TRIM are the software's. start: (re)start the sequence. standby: enter or leave STANDBY |
+| 1 | N | 3:0 | R/W | 8 | divide ratio 6 to 10; any other value is refused and sets n_refused |
+| 2 | BAND | 4:0 | R/W in manual mode | 16 | band in use; the calibration's in auto mode |
+| 3 | TRIM | 2:0 | R/W in manual mode | 3 | trim in use; the calibration's in auto mode |
+| 4 | STATUS | see below | R, write 1 to clear bits 5:2 | 0 | |
+| 5 | KV_LO | 15:0 | R | 0 | last 8192-cycle count at vl |
+| 6 | KV_HI | 15:0 | R | 0 | last 8192-cycle count at vh |
+| 7 | | | | | unknown: refused, sets write_refused |
+
+STATUS bits: 0 locked (state LOCKED), 1 cal_fail (state CAL_FAIL), 2 loss (sticky),
+3 timeout (sticky), 4 n_refused (sticky), 5 write_refused (sticky), 6 standby
+(state STANDBY), 11:8 the state code of the table below. A write to KV_LO, KV_HI
+or address 7, a BAND or TRIM write in auto mode, and a BAND above 31 or a TRIM
+above 7 are refused and set write_refused.
 
 ## Sequencer
-`RESET -> BIAS_WAIT (1 us) -> BAND_SEARCH -> KVCO -> CLOSE -> LOCK_WAIT -> LOCKED`,
-`STANDBY` and `CAL_FAIL` as in the architecture, with these rules:
 
-1. **BAND_SEARCH** (frc = vm): binary search of the 32 bands with 256-cycle
-   counts, then the two bands around the target compared and the nearer kept
-   (F7).
-2. **KVCO acceptance** (second review, case 2): 8192-cycle counts at vl and vh
-   give K_vi. A band is accepted when the target's integral-node voltage,
-   extrapolated linearly from the two counts, lies inside the integral-node
-   window (0.20 V to vdd - 0.20 V), not only when the target lies between the
-   two counts; else the neighbour band towards the target is tried; else
-   CAL_FAIL. A target that some band reaches inside the window must never end
-   in CAL_FAIL. The `loop` bench's calibration (`benches/loop.py`) already
-   uses this rule.
-3. **Trim** from the counts and N by the trim law (`model/loopplan.py`).
-4. **CLOSE and wake** are one sequence: a running ring is stopped first; on one
-   ref edge ring_en, run, pfd_en and cpp_en rise together (frc off); 8 cycles
-   later iso falls and cpi_en rises (F2).
-5. **LOCK_WAIT timeout** (second review, case 1): LOCK_WAIT ends after a fixed
-   count of reference cycles without lock. In auto mode it restarts
-   BAND_SEARCH (and sets the sticky loss bit); in manual mode it sets a
-   failure status bit and holds. Case: auto mode, LOCKED at N = 6, standby,
-   write N = 10, wake: the kept band cannot reach 4.0 GHz, so the logic must
-   recalibrate or report, never wait forever.
-6. **A new N recalibrates** (second review, case 4): in auto mode every
-   accepted write of N restarts BAND_SEARCH, at once when running and on wake
-   when written in standby, since the kept trim was set for the old N. Cases:
-   adjacent N values, 9 -> 10 and 10 -> 9, written while LOCKED and in standby.
-7. **Lock and loss**: lock is four consecutive 64-cycle windows with fdiv's
-   count equal to ref's. Loss, judged in LOCKED only, is either two
-   consecutive windows off by one or more, or (second review, case 5) a running
-   difference between the fdiv and ref counts, kept from the entry to LOCKED,
-   reaching +-2; either restarts the band search in auto mode and sets the
-   sticky bit. Case: a steady 0.5 % frequency error (one count lost every 200
-   cycles) must be declared lost; a locked fdiv at +-200 ps offsets with 3 ps
-   rms jitter must not (F5).
-8. **STANDBY**: ring_en, run, pfd_en, cpi_en, cpp_en low, iso high; bias and
-   the integral pump's op-amp stay on (so `hold` follows vint through cp_int's
-   `vint` sense port, second review case 3); band and trim kept.
-9. **Registers**: CTRL (auto/manual, standby, start), N (6 to 10; any other
-   write refused and flagged, the old N kept), BAND, TRIM, STATUS, KV_LO/KV_HI
-   (16 bits).
+After reset the logic waits in RESET with everything off until software writes
+start. In auto mode it then calibrates and closes the loop; in manual mode it
+closes the loop on the BAND and TRIM registers.
+
+| Code | State | bias_en | ring_en, run | pfd_en, cpp_en | cpi_en | iso | frc | Leaves for |
+|---|---|---|---|---|---|---|---|---|
+| 0 | RESET | 0 | 0 | 0 | 0 | 1 | off | BIAS_WAIT on start |
+| 1 | BIAS_WAIT | 1 | 0 | 0 | 0 | 1 | vm | BAND_SEARCH (auto) or PRESET (manual) after 1 µs |
+| 2 | BAND_SEARCH | 1 | 1 | 0 | 0 | 1 | vm | KVCO |
+| 3 | KVCO | 1 | 1 | 0 | 0 | 1 | vl, then vh | PRESET, or CAL_FAIL |
+| 4 | PRESET | 1 | 1 | 0 | 0 | 1 | vm | CLOSE after 48 cycles |
+| 5 | CLOSE | 1 | 0 for 4 cycles, then 1 | 0, then 1 | 0 | 1 | vm, then off | LOCK_WAIT 8 cycles after the start edge |
+| 6 | LOCK_WAIT | 1 | 1 | 1 | 1 | 0 | off | LOCKED on lock; on timeout BAND_SEARCH (auto) or stays (manual) |
+| 7 | LOCKED | 1 | 1 | 1 | 1 | 0 | off | BAND_SEARCH (auto) or LOCK_WAIT (manual) on loss |
+| 8 | STANDBY | 1 | 0 | 0 | 0 | 1 | off | CLOSE, or BAND_SEARCH when a calibration is due |
+| 9 | CAL_FAIL | 1 | 1 | 0 | 0 | 1 | vm | BAND_SEARCH or PRESET on start, BAND_SEARCH on an N write in auto mode |
+
+| Constant | Cycles | Time |
+|---|---|---|
+| BIAS_WAIT | 400 | 1 µs |
+| settle before each count (band or force change) | 64 | 160 ns |
+| band-search count | 256 | 640 ns |
+| Kvco count | 8192 | 20.5 µs |
+| PRESET (vm forced) | 48 | 120 ns |
+| CLOSE, ring stopped | 4 | 10 ns |
+| proportional path alone after the start edge | 8 | 20 ns |
+| LOCK_WAIT timeout | 4096 | 10.2 µs |
+
+A calibration from an N write to LOCKED takes 18,760 cycles (46.9 µs) when the
+first band is accepted and the loop locks within its first four windows, and
+about 35,300 when the neighbour is needed.
+
+### Band search
+
+With vint forced to vm, the search counts fdiv over 256 reference cycles in each
+probed band. The count is 256 when the ring runs at N·f_ref, whatever N is, so
+the target is the same constant for every N. A binary search finds the
+fastest band whose count is at most 256 in five probes, starting at band 16. That
+band is counted once more, and it is compared with the band above it, whose count
+the search already holds; the one whose count lies nearer 256 is kept, the lower
+on a tie.
+
+### Kvco and trim
+
+The kept band is counted over 8192 cycles at vl and then at vh (KV_LO, KV_HI).
+The target's vint, extrapolated along the line through the two counts, is
+
+    vint / vdd = 0.50 + 0.11 · s / dcount,   s = 16384 − KV_LO − KV_HI,   dcount = KV_HI − KV_LO.
+
+The window of 0.20 V to vdd − 0.20 V is taken as fractions of vdd at the nominal
+0.7 V, 0.2857 to 0.7143, because the logic does not know vdd. That is 0.50 ± 3/14
+of vdd, so the band is accepted when dcount > 0 and 77·|s| ≤ 150·dcount. At
+0.665 V the window this gives is 0.190 to 0.475 V, and at 0.735 V 0.210 to 0.525 V,
+against 0.200 to 0.465 V and 0.200 to 0.535 V in volts; `model/calib.py` judges in
+volts, so a target within about 10 mV of a window end can be judged differently by
+the two at the slow and fast supplies.
+
+If the band is refused, its neighbour towards the target (the faster one when
+s > 0) is counted and judged once. If that is refused too, or there is no
+neighbour, the logic goes to CAL_FAIL.
+
+On acceptance, trim is the number of the seven thresholds of
+`rtl/trim_thresholds.svh` that lie above dcount. dcount is proportional to
+K_vi/N, so the law needs no N of its own. The thresholds come from
+`trim_thresholds()` in `model/loopplan.py` through `rtl/make_trim_thresholds.py`;
+`--check` compares the committed include with the model.
+
+### Closing and wake
+
+Closing from calibration and waking from standby are the same sequence. A running
+ring is first stopped for 4 cycles with vm still forced, which with PRESET gives
+vint at least 52 cycles (0.13 µs) at vm before the loop closes (R10). Then on one
+reference edge ring_en, run, pfd_en and cpp_en rise together and frc goes off.
+Eight cycles later, on one edge, iso falls and cpi_en rises, so the loop enters
+through the proportional path (F2). A wake skips the stop, since the ring is
+already off, and does not force vint.
+
+### Lock and loss
+
+fdiv's rising edges are counted in 64-cycle windows of the reference while the
+loop is closed. Lock is four consecutive windows with exactly 64 edges. In LOCKED
+only, loss is either two consecutive windows off by one or more, or a running
+difference of fdiv's count less the reference's, kept from the entry to LOCKED,
+reaching ±2. A steady error of 0.5 % slips one count in 200 cycles, so windows
+alone would never see two bad ones in a row, while the running difference reaches
+2 after about 300 cycles (307 in run L1).
+
+### Crossing of the fdiv count (F5)
+
+The Gray counter advances on fdiv's rising edge. Its value is taken on the
+reference's falling edge into two flip-flops, half a period from any locked fdiv
+edge, and converted back to binary after the second; the difference of successive
+samples gives the edges of each reference cycle. A sample caught while the code
+changes reads the old or the new value, so no count is lost, only moved by one
+cycle. Four bits hold up to 15 edges a cycle, and fdiv stays below about 1.52 GHz
+(3.8 a cycle) even in the top band of the ff_cold table with vint at the rail.
+The fdiv counter is reset asynchronously. Its release is safe because fdiv is
+parked while run is low, which it is from reset until the ring first starts.
+
+### Standby
+
+Writing standby moves every state from BAND_SEARCH on to STANDBY; one written
+earlier is taken when BIAS_WAIT ends. In STANDBY the ring, divider, PFD and both
+pumps are off, iso is high and frc off. Bias and the integral pump's op-amp stay on, so the
+T-switches stay guarded, and band and trim are kept. Clearing standby wakes
+through CLOSE, or through BAND_SEARCH when a calibration is due (an N written in
+standby, or a calibration interrupted by standby).
+
+## Rules
+
+These are the rules the reviews added; each names the bench group that checks it.
+
+1. **Band search** (F7) as above: binary search at vm with 256-cycle counts, then
+   the nearer of the two bands around the target. Groups `calibration`, `f7`.
+2. **Kvco acceptance** (second review, case 2): by the extrapolated vint in the
+   window, else the neighbour towards the target, else CAL_FAIL. A target that a
+   band reaches inside the window must never end in CAL_FAIL. Groups
+   `calibration`, `review2`, `cal_fail`, `f7`.
+3. **Trim** from dcount by the law's thresholds. Groups `calibration` (the code
+   equals `trim_code()` of the read counts) and `f4`.
+4. **Close and wake** as above (F2, R10). Groups `close`, `r10`.
+5. **LOCK_WAIT timeout** (second review, case 1): 4096 cycles without lock. In auto
+   mode the logic sets the loss and timeout bits and restarts BAND_SEARCH; in
+   manual mode it sets the timeout bit and holds the loop closed in LOCK_WAIT.
+   Group `review1`.
+6. **A new N recalibrates** (second review, case 4): in auto mode every accepted
+   N write restarts BAND_SEARCH at once when running (CAL_FAIL included) and on
+   wake when written in standby. In manual mode the new N goes straight to the
+   divider. Groups `review4`, `review1`.
+7. **Lock and loss** as above (F5, second review, case 5). Groups `f5`,
+   `review5`.
+8. **Standby** as above. Group `standby`.
+9. **Registers**: bad N values and unknown or read-only addresses are refused and
+   flagged, and nothing else changes. Group `bad_writes`.
+
+In manual mode a loss sets the loss bit and returns to LOCK_WAIT. A start in any
+state but RESET, BIAS_WAIT and STANDBY restarts the sequence at BAND_SEARCH
+(auto) or PRESET (manual); in STANDBY a start is ignored. The mode is read when a
+decision needs it (start, wake, timeout, loss, an N write); switching it never
+restarts anything by itself.
+
+## Verification
+
+**cocotb bench** (`benches/logic.py`, the `logic` bench). Icarus runs
+`pll_control` under `tests/logic/logic_bench.sv`, and `tests/logic/bench.py` drives
+it cycle by cycle. Each reference cycle the bench reads the logic's levels right
+after the rising edge, hands them to `model/plant.py` (the loop model
+`model/loopsim.py` with the ring of a corner's band table, the pumps and filter at
+the trim law's design values with the corner's passive spread, PFD reset 80 ps,
+divider latency 50.4 ps, 0.5 nA of standby leakage), and places fdiv's rising
+edges at the times the model returns. The ring starts at a random phase (seeded)
+whenever it starts under a force, so every count has a random count phase. Some
+cases replace the model's fdiv with forced edges: fixed offsets with Gaussian
+jitter, or a fixed frequency ratio. Counts run at their real lengths. Expected
+bands and codes come from `model/calib.py` on the same table. A case whose band
+or trim differs from it is listed as a calibration miss and is not a failure;
+every other check that fails counts in `failures`, and so does a scenario that
+crashes or a band table that is missing.
+
+| Group | Cases |
+|---|---|
+| calibration | N = 6 to 10 on each of the five corners' band tables, chained by N writes: LOCKED, counts within one of the table's, trim = `trim_code()` of the counts, extrapolated vint in the window, model vint at lock in the window, no loss for four windows |
+| close, r10 | every closing and wake: enables together, frc off, iso and cpi_en 8 cycles later; vm forced ≥ 40 cycles before CLOSE with the ring stopped first |
+| cal_fail | tt table × 0.55 at N = 10 and × 2.0 at N = 6: CAL_FAIL, flagged, loop open at vm for 2000 cycles, a start leaves it |
+| f4 | a linear ring with K_vi set so that dcount sits on or between thresholds, five seeds: trim within one code of `trim_code()` of the exact dcount |
+| f5 | manual lock at N = 8; fdiv swept −200 to +200 ps and back in 1 ps steps with 3 ps rms jitter, then held at both ends: no loss; 1 % fast and slow: loss within four windows; in auto mode the loss restarts BAND_SEARCH |
+| review5 | 0.5 % fast and slow: loss within 12 windows |
+| standby | 10 µs standby: levels, band and trim kept, status; wake without a band search, relock |
+| review1 | LOCKED at N = 6, standby, N = 10, wake: recalibrates and locks; a ring slowed in standby so the kept band falls 20 % short: timeout after 4096 cycles, recalibration; manual band 0 at N = 10: timeout flagged, loop held closed |
+| review4 | N 9 → 10 and 10 → 9 while LOCKED and in standby |
+| review2 | a ring with the plan's band spacing, target 0.09 V from vm in both neighbouring bands: accepted and locked |
+| f7 | tt table scaled so the target sits between bands 22 and 23, 0.01 V inside and 0.01 V outside the window at band 0 and at band 31 |
+| bad_writes | N = 5, 11, 0, 255; address 7; KV_LO; BAND in auto mode, all while LOCKED |
+
+**Reset test** (`tests/test_rtl_reset.py`, pytest). Icarus runs
+`tests/logic/reset_bench.sv`: reset for 10 cycles, release, a start in auto mode,
+3000 more cycles with a free-running fdiv, every output and every read address
+checked for X or Z each cycle. A second case applies
+`tests/faults/logic_undriven_frc.patch` to a copy, which leaves frc unconnected,
+and requires the bench to see unknown outputs on every cycle.
+
+**Planted fault** (`tests/faults/logic_loss_fast_only.patch`): the running
+difference is checked on its positive side only. The bench catches it in `f5`
+(1 % slow) and `review5` (0.5 % slow).
+
+**Synthesis.** `yosys -p 'read_slang rtl/*.sv; synth -top pll_control;
+select -assert-none t:$_DLATCH* t:$dlatch* t:$_SR_* t:$sr; stat'` maps the logic
+and fails on any latch; the assertion was seen to fail on a one-latch module.
+
+## Results
+
+- **L1**: `signoff sim signoff/hokku.toml logic --corner tt` (which runs
+  `python3 benches/logic.py`) on the five band tables in `tests/cases/`,
+  2026-12-21: 124 s in two Icarus processes on a loaded 8-core machine.
+- **L2**: `python3 benches/logic.py` on a copy of the project with
+  `tests/faults/logic_loss_fast_only.patch` applied, 2026-12-21.
+- **Y1**: the Yosys command above, 2026-12-21.
+
+Calibration at every corner (L1). dcount is KV_HI − KV_LO. Every case took its
+first band and locked at the first chance, four windows after LOCK_WAIT began:
+18,760 cycles (46.9 µs) from an N write to LOCKED, 19,162 from start.
+
+| Corner | N = 6 band, trim | 7 | 8 | 9 | 10 | dcount range |
+|---|---|---|---|---|---|---|
+| tt | 16, 3 | 19, 3 | 22, 3 | 24, 3 | 26, 3 | 965–1006 |
+| ss_hot | 24, 4 | 26, 5 | 28, 4 | 29, 5 | 30, 5 | 843–888 |
+| ss_cold | 24, 2 | 26, 2 | 28, 2 | 29, 2 | 30, 2 | 1072–1121 |
+| ff_cold | 0, 3 | 6, 3 | 11, 3 | 14, 3 (miss) | 17, 4 | 962–1022 |
+| ff_hot | 1, 5 | 7, 6 | 12, 6 | 16, 5 | 19, 6 | 787–808 |
+
+| Group | Cases | Failed checks | Calibration misses (L1) |
+|---|---|---|---|
+| calibration | 25 and the five tables' presence | 0 | 1: ff_cold N = 9 takes band 14, `model/calib.py` band 15 |
+| close, r10 | 37, 36 closings | 0 | 0 |
+| cal_fail | 2 | 0 | 0 |
+| f4 | 5 | 0 | 0 |
+| f5, review5 | 5, 2 | 0 | 0 |
+| standby, review1, review4 | 2, 4, 26 | 0 | 0 |
+| review2 | 1 | 0 | 0 |
+| f7 | 5 | 0 | 3 |
+| bad_writes | 7 | 0 | 0 |
+
+L1 prints `failures = 0`. The four misses stay in the bench as listed cases:
+
+- ff_cold, N = 9, and f7 between bands 22 and 23: the two bands around the target
+  lie almost equally far from it, and a count of 256 cycles, ±1 by its random
+  phase, picks the other one than the model's exact count. Both bands hold the
+  target in the window.
+- f7, 0.01 V outside the window at band 0 and at band 31: the vint extrapolated
+  from the vl and vh counts (0.225 V and 0.489 V) lies inside the window, so the
+  rule accepts the band as `model/calib.py` does, and the model's loop then locks
+  at 0.190 V and 0.510 V, where the table bends away from the line through vl and
+  vh. This is the accuracy of rule 2, not a fault of the logic.
+
+L2 prints `failures = 2`: `f5` 1 % slow and `review5` 0.5 % slow stay LOCKED.
+
+Y1 maps the logic to 2,224 generic cells, 176 of them flip-flops (8 on the
+reference's falling edge), with no latch. The ORFS flow on ASAP7 and the logic
+driving the transistor loop have not been run.
