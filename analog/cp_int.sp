@@ -1,28 +1,9 @@
-* cp_int -- integral charge pump with a replica branch held by an op-amp
-* (transistor view). Drain-steered sources: each source always conducts, into
-* out (up / dn high) or into `hold` (off). `hold` is the replica node: the
-* replica branch (a half-size copy of the base sources and switches) meets
-* there and an OTA (slvt NMOS pair, its output vbp high enough for the pair to
-* stay saturated over the window) sets the PMOS gate vbp so that hold = vint. Equal gate and drain voltages then
-* give up current = dn current at out ~ vint (iso closed). With en low both
-* sources are steered into hold (no current to out) while the OTA and replica
-* keep hold at vint (F3). vint is sensed by OTA gates only. hold receives the
-* opposite of the net charge into out (the off source dumps there), so it is
-* undisturbed in lock, where up and dn overlap.
-* Trim: I = I0*1.15^code, code = 4*trim2+2*trim1+trim0, from a 40-fin base
-* and 7 thermometer segments of 6,7,8,9,11,12,14 fins (cumulative 40,46,53,
-* 61,70,81,93,107 vs ideal 40*1.15^k = 40,46,52.9,60.8,70,80.4,92.5,106.4;
-* rounded up at the top for the switch drops),
-* each switched in its drain by one device gated by s_k = (code >= k),
-* decoded from the trim bits by static CMOS gates.
-* N unit = ib/34 per fin (ib = 10 uA): I0 = 11.8 uA, code 4 = 20.6 uA (design).
-* pfdcp at tt: 11.6 / 20.2 / 30.5 uA at codes 0 / 4 / 7. Retune the ratio at
-* the ib diode (Nbd nfin). Budget 0.3 mW (pfdcp: 19 uW at tt).
+* cp_int -- integral charge pump with a replica branch held by an op-amp (transistor view)
 .subckt cp_int up upb dn dnb en trim2 trim1 trim0 out vint hold ib vdd vss
-* ---- control inverters (static)
+* CONTROL INVERTERS
 Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en inverter (enb gates Nsp_e, Nsn_x, Nkp_n); minimum: static control
 Nie_n enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en inverter, nmos half; minimum: static control
-* ---- trim decode: s_k = (code >= k), s_kb its complement (static CMOS)
+* TRIM DECODE: S_K = (CODE >= K), S_KB ITS COMPLEMENT
 Ndt2p t2b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ t2b = not trim2, gates Nq4; minimum: static decode, set once per calibration
 Ndt2n t2b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ t2b inverter, nmos half; minimum: static decode
 Nd1pa d1x trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b = nor3(trim2, trim1, trim0): pull-up stack top; minimum, static decode
@@ -69,27 +50,28 @@ Ndi6p s6 s6b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6
 Ndi6n s6 s6b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6 inverter, nmos half; minimum: static decode
 Ndi7p s7 s7b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7 = not s7b, gates Nk7; minimum: static decode
 Ndi7n s7 s7b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7 inverter, nmos half; minimum: static decode
-* ---- NMOS reference: ib (10 uA from bias) into a 17-fin diode
-Nbd ib ib vss vss nmos_rvt l=40n nfin=34 delvtrand={sigvt*agauss(0,1,1)}  $ 0.29 uA/fin, weak inversion: Vdsat ~0.1 V
-* ---- dn sources (rvt l=40n, gate ib) into dnc
-Nn0 dnc ib vss vss nmos_rvt l=40n nfin=40 delvtrand={sigvt*agauss(0,1,1)}  $ base, I0
-Nn1 ns1 ib vss vss nmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1
-Nn2 ns2 ib vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, 7 fins: cumulative 53 vs ideal 52.9
-Nn3 ns3 ib vss vss nmos_rvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, 8 fins: cumulative 61 vs ideal 60.8
-Nn4 ns4 ib vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, 9 fins: cumulative 70 vs ideal 70
-Nn5 ns5 ib vss vss nmos_rvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, 11 fins: cumulative 81 vs ideal 80.4
-Nn6 ns6 ib vss vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, 12 fins: cumulative 93 vs ideal 92.5
-Nn7 ns7 ib vss vss nmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7
-* ---- up sources (slvt l=40n: low Vsg keeps vbp high for the OTA), gate vbp
-Np0 upc vbp vdd vdd pmos_slvt l=40n nfin=40 delvtrand={sigvt*agauss(0,1,1)}  $ base
+* NMOS REFERENCE
+Nbd ib ib vss vss nmos_rvt l=40n nfin=51 delvtrand={sigvt*agauss(0,1,1)}  $ ib/51 a fin (0.2 uA), weak inversion: base of 60 fins gives I_i0 = 1.18 ib
+* DN SOURCES
+Nn0 dnc ib vss vss nmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, I_i0; 60 fins as cp_prop's base, so both trims step alike
+Nn1 ns1 ib vss vss nmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1: cumulative 66 fins, ideal 66.0
+Nn2 ns2 ib vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2: cumulative 73 fins, ideal 72.6
+Nn3 ns3 ib vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3: cumulative 80 fins, ideal 79.9
+Nn4 ns4 ib vss vss nmos_rvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4: cumulative 88 fins, ideal 87.8
+Nn5 ns5 ib vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5: cumulative 97 fins, ideal 96.6
+Nn6 ns6 ib vss vss nmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6: cumulative 107 fins, ideal 106.3
+Nn7 ns7 ib vss vss nmos_rvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7: cumulative 118 fins, ideal 116.9
+* UP SOURCES
+* slvt: their low Vsg keeps vbp high enough for the OTA's NMOS pair.
+Np0 upc vbp vdd vdd pmos_slvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, 60 fins as Nn0
 Np1 ps1 vbp vdd vdd pmos_slvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1, up side: 6 fins as Nn1, slvt like the base
 Np2 ps2 vbp vdd vdd pmos_slvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, up side: 7 fins as Nn2, slvt like the base
-Np3 ps3 vbp vdd vdd pmos_slvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, up side: 8 fins as Nn3, slvt like the base
-Np4 ps4 vbp vdd vdd pmos_slvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, up side: 9 fins as Nn4, slvt like the base
-Np5 ps5 vbp vdd vdd pmos_slvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, up side: 11 fins as Nn5, slvt like the base
-Np6 ps6 vbp vdd vdd pmos_slvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, up side: 12 fins as Nn6, slvt like the base
-Np7 ps7 vbp vdd vdd pmos_slvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, up side: 14 fins as Nn7, slvt like the base
-* ---- one drain switch per segment, gated by the decode (a few uA: drop < 5 mV)
+Np3 ps3 vbp vdd vdd pmos_slvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, up side: 7 fins as Nn3, slvt like the base
+Np4 ps4 vbp vdd vdd pmos_slvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, up side: 8 fins as Nn4, slvt like the base
+Np5 ps5 vbp vdd vdd pmos_slvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, up side: 9 fins as Nn5, slvt like the base
+Np6 ps6 vbp vdd vdd pmos_slvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, up side: 10 fins as Nn6, slvt like the base
+Np7 ps7 vbp vdd vdd pmos_slvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, up side: 11 fins as Nn7, slvt like the base
+* SEGMENT SWITCHES, ONE IN EACH SEGMENT'S DRAIN
 Nk1 ns1 s1 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1 switch, on at code >= 1 (s1); 3 fins lvt: drop < 5 mV
 Nk2 ns2 s2 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2 switch, on at code >= 2 (s2); 3 fins lvt: drop < 5 mV
 Nk3 ns3 s3 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3 switch, on at code >= 3 (s3); 3 fins lvt: drop < 5 mV
@@ -104,8 +86,7 @@ Nq4 ps4 t2b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ seg
 Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 up switch, on at code >= 5 (s5b low); 3 fins lvt as Nk5
 Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 up switch, on at code >= 6 (s6b low); 3 fins lvt as Nk6
 Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 up switch, on at code >= 7 (s7b low); 3 fins lvt as Nk7
-* ---- steering. up: upc -> out when up (gate upb) and en (gate enb, series);
-* upc -> hold when up low (gate up) or en low (gate en)
+* STEERING: TO OUT, ELSE INTO HOLD
 Nsp_o upc upb pmo vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ lvt, 12 fins: 20 uA at a few mV, headroom for out = vdd - 0.2 at ss
 Nsp_e pmo enb pout vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch
 Nsp_d upc up hold vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ dump into hold
@@ -116,31 +97,29 @@ Nsn_d dnc dnb hold vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ 
 Nsn_x dnc enb hold vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ en low: dump (gate enb); 2 fins as Nsp_x, static
 Vpup pout out 0   $ current probe: up current into out (pout and out are one net)
 Vpdn out nout 0   $ current probe: dn current out of out (nout and out are one net)
-* ---- park: with en low, out sits on hold (= vint) instead of floating behind the
-* open iso switch, so closing iso on wake shares no charge with C_i (second review,
-* case 3) and the operating point is defined. rvt at 2 L_min: low leakage when open.
+* PARK
+* With en low, out sits on hold (= vint) rather than floating behind the open
+* iso switch, so closing iso on wake shares no charge with C_i.
 Nkp_n out enb hold vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ park TG, on while en is low
 Nkp_p out en hold vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ park TG, on while en is low
-* ---- replica: half-size base sources (20 fins) and on-switches meeting at hold
-Npr rp vbp vdd vdd pmos_slvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ half of the base
+* REPLICA: HALF-SIZE BASE SOURCES AND ON-SWITCHES MEETING AT HOLD
+Npr rp vbp vdd vdd pmos_slvt l=40n nfin=30 delvtrand={sigvt*agauss(0,1,1)}  $ half of the base
 Nrp1 rp vss rp2 vdd pmos_lvt l=20n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsp_o (on), same uA/fin at code 4
 Nrp2 rp2 vss hold vdd pmos_lvt l=20n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsp_e (on)
-Nnr rn ib vss vss nmos_rvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ replica dn source: half of the 40-fin base, gate ib
+Nnr rn ib vss vss nmos_rvt l=40n nfin=30 delvtrand={sigvt*agauss(0,1,1)}  $ replica dn source: half of the 60-fin base, gate ib
 Nrn1 rn vdd rn2 vss nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsn_o (on)
 Nrn2 rn2 vdd hold vss nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsn_e (on); 5 fins as Nrn1
 Chold hold vss {0.2p*c_spread}   $ absorbs one-sided pulses' dumped charge
-* ---- OTA: hold (+, diode side) vs vint (-), output vbp. One NMOS-input OTA
-* covers the window because its output vbp sits high (slvt P sources at
-* 0.6 uA/fin need Vsg ~0.2 V): the slvt pair (16 fins, 0.04 uA/fin, Vgs ~0.1 V)
-* keeps Vds > 0.1 V up to vint = vdd - 0.2; at vint = 0.2 V the tail drops into
-* triode, which lowers the OTA's current but not its gain (weak inversion).
-Nont ont ib vss vss nmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ tail 1.2 uA (4/34 of ib)
+* OTA: HOLD (+) AGAINST VINT (-), OUTPUT VBP
+* At vint = 0.2 V the tail drops into triode; that lowers the OTA's current,
+* not its gain (the pair is in weak inversion).
+Nont ont ib vss vss nmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ tail 1.2 uA (6/51 of ib)
 Non1 na hold ont vss nmos_slvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ non-inverting input
 Non2 vbp vint ont vss nmos_slvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ inverting input: vint, gate only
 Nonl1 na na vdd vdd pmos_slvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ mirror load
 Nonl2 vbp na vdd vdd pmos_slvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nonl1 (mirror load, output side)
 Ccomp vbp vdd {1p*c_spread}   $ dominant pole of the hold loop
-* ---- wire loads
+* WIRE LOADS
 Cw_up up vss {0.15f*wire_scale}
 Cw_upb upb vss {0.15f*wire_scale}
 Cw_dn dn vss {0.15f*wire_scale}

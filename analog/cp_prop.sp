@@ -1,24 +1,9 @@
-* cp_prop -- proportional charge pump with a 3-bit current trim (transistor view).
-* Drain-steered sources: each source always conducts (while en is high),
-* into out (up / dn high) or into the internal dump node x, which a
-* self-biased inverter (input = output) holds near vdd/2 like out (= vprop
-* ~ vpb) so the sources see the same drain voltage on and off.
-* Trim: I = I0*1.15^code, code = 4*trim2+2*trim1+trim0: a 60-fin base and 7
-* thermometer segments of 9,10,12,14,16,19,22 fins (cumulative 60,69,79,91,
-* 105,121,140,162 vs ideal 60*1.15^k = 60,69,79.4,91.3,104.9,120.7,138.8,159.6;
-* the top two take a fin more for the switch drops), each switched in its drain by one
-* device gated by s_k = (code >= k), decoded by static CMOS gates. Unit: ib/7 per fin
-* (ib = 10 uA): I0 = 86 uA, code 4 = 150 uA by fin count; pfdcp at tt
-* measures 81 / 140 / 212 uA at codes 0 / 4 / 7 (the mirrors' Vds differ). Retune the
-* ratio at the ib diode (Nbd, and Npr_n/Npr_d for the PMOS side).
-* en low: the ib mirror is opened and both gate nets go to their rails, so no
-* current flows at all. Budget 0.2 mW (pfdcp, code 4: 114 uW at tt, 184 uW at
-* ff_hot).
+* cp_prop -- proportional charge pump with a 3-bit current trim (transistor view)
 .subckt cp_prop up upb dn dnb en trim2 trim1 trim0 out ib vdd vss
-* ---- control inverters (static)
+* CONTROL INVERTERS
 Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en inverter (enb gates Nen_g); minimum: static control
 Nie_n enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en inverter, nmos half; minimum: static control
-* ---- trim decode: s_k = (code >= k), s_kb its complement (static CMOS)
+* TRIM DECODE: S_K = (CODE >= K), S_KB ITS COMPLEMENT
 Ndt2p t2b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ t2b = not trim2, gates Nq4; minimum: static decode, set once per calibration
 Ndt2n t2b trim2 vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ t2b inverter, nmos half; minimum: static decode
 Nd1pa d1x trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s1b = nor3(trim2, trim1, trim0): pull-up stack top; minimum, static decode
@@ -65,32 +50,32 @@ Ndi6p s6 s6b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6
 Ndi6n s6 s6b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6 inverter, nmos half; minimum: static decode
 Ndi7p s7 s7b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7 = not s7b, gates Nk7; minimum: static decode
 Ndi7n s7 s7b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7 inverter, nmos half; minimum: static decode
-* ---- references: ib (10 uA) into a 7-fin diode through the en switch
+* REFERENCES
 Nen_s ib en vbn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ en low opens the mirror; slvt: Vgs is only ~0.33 V
 Nen_g vbn enb vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: N gates to vss
 Nbd vbn vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ 1.43 uA/fin
 Npr_n vbq vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ 10 uA into the PMOS diode
 Npr_d vbq vbq vdd vdd pmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ PMOS diode for vbq: 7 fins as Nbd, ib/7 per fin on the up side too
 Nen_q vbq en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: P gates to vdd
-* ---- dn sources (rvt l=40n, gate vbn) into dnc
+* DN SOURCES
 Nn0 dnc vbn vss vss nmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, I0 = 86 uA
-Nn1 ns1 vbn vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1, 9 fins: cumulative 69 vs ideal 69
-Nn2 ns2 vbn vss vss nmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, 10 fins: cumulative 79 vs ideal 79.4
-Nn3 ns3 vbn vss vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, 12 fins: cumulative 91 vs ideal 91.3
-Nn4 ns4 vbn vss vss nmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, 14 fins: cumulative 105 vs ideal 104.9
-Nn5 ns5 vbn vss vss nmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, 16 fins: cumulative 121 vs ideal 120.7
-Nn6 ns6 vbn vss vss nmos_rvt l=40n nfin=19 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, 19 fins: a fin more for the switch drop (cumulative 140 vs 138.8)
-Nn7 ns7 vbn vss vss nmos_rvt l=40n nfin=22 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, 22 fins: a fin more for the switch drop (cumulative 162 vs 159.6)
-* ---- up sources (rvt l=40n, gate vbq) into upc
+Nn1 ns1 vbn vss vss nmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1: cumulative 66 fins, ideal 66.0
+Nn2 ns2 vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2: cumulative 73 fins, ideal 72.6
+Nn3 ns3 vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3: cumulative 80 fins, ideal 79.9
+Nn4 ns4 vbn vss vss nmos_rvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4: cumulative 88 fins, ideal 87.8
+Nn5 ns5 vbn vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5: cumulative 97 fins, ideal 96.6
+Nn6 ns6 vbn vss vss nmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6: cumulative 107 fins, ideal 106.3
+Nn7 ns7 vbn vss vss nmos_rvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7: cumulative 118 fins, ideal 116.9
+* UP SOURCES
 Np0 upc vbq vdd vdd pmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base
-Np1 ps1 vbq vdd vdd pmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1, up side: 9 fins as Nn1
-Np2 ps2 vbq vdd vdd pmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, up side: 10 fins as Nn2
-Np3 ps3 vbq vdd vdd pmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, up side: 12 fins as Nn3
-Np4 ps4 vbq vdd vdd pmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, up side: 14 fins as Nn4
-Np5 ps5 vbq vdd vdd pmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, up side: 16 fins as Nn5
-Np6 ps6 vbq vdd vdd pmos_rvt l=40n nfin=19 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, up side: 19 fins as Nn6
-Np7 ps7 vbq vdd vdd pmos_rvt l=40n nfin=22 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, up side: 22 fins as Nn7
-* ---- one drain switch per segment, gated by the decode (lvt: up to 30 uA at < 15 mV)
+Np1 ps1 vbq vdd vdd pmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1, up side: 6 fins as Nn1
+Np2 ps2 vbq vdd vdd pmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, up side: 7 fins as Nn2
+Np3 ps3 vbq vdd vdd pmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, up side: 7 fins as Nn3
+Np4 ps4 vbq vdd vdd pmos_rvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, up side: 8 fins as Nn4
+Np5 ps5 vbq vdd vdd pmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, up side: 9 fins as Nn5
+Np6 ps6 vbq vdd vdd pmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, up side: 10 fins as Nn6
+Np7 ps7 vbq vdd vdd pmos_rvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, up side: 11 fins as Nn7
+* SEGMENT SWITCHES, ONE IN EACH SEGMENT'S DRAIN
 Nk1 ns1 s1 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1 switch, on at code >= 1 (s1); 6 fins lvt: < 15 mV
 Nk2 ns2 s2 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2 switch, on at code >= 2 (s2); 6 fins lvt: < 15 mV
 Nk3 ns3 s3 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3 switch, on at code >= 3 (s3); 6 fins lvt: < 15 mV
@@ -105,18 +90,18 @@ Nq4 ps4 t2b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ seg
 Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 up switch, on at code >= 5 (s5b low); 8 fins lvt
 Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 up switch, on at code >= 6 (s6b low); 8 fins lvt
 Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 up switch, on at code >= 7 (s7b low); 8 fins lvt
-* ---- steering: out when up / dn, else the dump node x
+* STEERING: TO OUT, ELSE THE DUMP NODE X
 Nsp_o upc upb pout vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ slvt: 150-230 uA at < 20 mV drop
 Nsp_d upc up x vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dump into x while up is low; 24 fins as Nsp_o: same drop on and off
 Nsn_o dnc dn nout vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dn switch to out: slvt, 24 fins as Nsp_o for a low drop at full current
 Nsn_d dnc dnb x vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dump into x while dn is low (gate dnb); 24 fins as Nsn_o
 Vpup pout out 0   $ current probe: up current into out (pout and out are one net)
 Vpdn out nout 0   $ current probe: dn current out of out (nout and out are one net)
-* dump-node holder: a self-biased inverter (~15 uA) and 0.5 pF
+* DUMP-NODE HOLDER
 Nxh_p x x vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ absorbs the up/dn difference
 Nxh_n x x vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ holder, nmos half: with Nxh_p (input = output) holds x near vdd/2
 Cx x vss {0.5p*c_spread}   $ one-sided 50 ps pulse: 150 uA -> 15 mV
-* ---- wire loads
+* WIRE LOADS
 Cw_up up vss {0.15f*wire_scale}
 Cw_upb upb vss {0.15f*wire_scale}
 Cw_dn dn vss {0.15f*wire_scale}

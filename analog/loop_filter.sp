@@ -1,19 +1,11 @@
-* loop_filter -- dual-path loop filter with isolating and forcing T-switches
-* (transistor view). C_i = 5 pF from vint to vss; R_p = 5k and C_p = 0.4 pF
-* in parallel from vprop to vpb (1/(R_p C_p) = 500 Mrad/s, 8 w_c); pcp (the
-* proportional pump output) joins vprop through the 0 V probe Vpcp.
-* iso (high = open) and frc[1:0] (00 none, 01 vl, 10 vm, 11 vh) are T-switches:
-* two series transmission gates whose middle node, while open, is tied to
-* hold (= vint, driven by the cp_int op-amp) by a third gate, so the gate next
-* to vint sees ~0 V and leaks ~nothing (F3). rvt at l = 40n (2 L_min) for low
-* leakage; both polarities because every level sits mid-supply. The frc
-* decode is three NOR2 gates. No budget of its own (static; gates only).
+* loop_filter -- dual-path loop filter with isolating and forcing T-switches (transistor view)
+* iso high opens C_i from the integral pump; frc 00 off, 01 vl, 10 vm, 11 vh.
 .subckt loop_filter icp vint hold pcp vprop vl vm vh vpb iso frc1 frc0 vdd vss
-Ci vint vss {5p*c_spread}
+Ci vint vss {5p*c_spread}   $ C_i: with I_i/I_p it sets the integral zero near w_c/4
 Vpcp pcp vprop 0   $ current probe of the proportional pump
-Rp vprop vpb {5k*r_spread}
-Cp vprop vpb {0.4p*c_spread}
-* ---- control: isob, and the frc decode (sl = 01, sm = 10, sh = 11)
+Rp vprop vpb {5k*r_spread}   $ R_p: I_p*R_p sets the proportional gain
+Cp vprop vpb {0.4p*c_spread}   $ 1/(R_p C_p) near 8 w_c
+* CONTROL: ISOB AND THE FRC DECODE
 Niiso_p isob iso vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ isob = not iso, gates the iso T-switch; minimum: static control
 Niiso_n isob iso vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ isob inverter, nmos half; minimum: static control
 Nif1_p f1b frc1 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ f1b = not frc1; minimum: static frc decode
@@ -38,35 +30,35 @@ Nism_p smb sm vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s
 Nism_n smb sm vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ smb inverter, nmos half; minimum, static
 Nish_p shb sh vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ shb = not sh: complement gate for the vh T-switch; minimum, static
 Nish_n shb sh vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ shb inverter, nmos half; minimum, static
-* ---- iso T-switch: icp - mi - vint, closed when iso is low; mi to hold when open
+* ISO T-SWITCH
 Nta_n icp isob mi vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ carries the integral pump (<= 30 uA): ~1.5 kOhm mid-rail
 Nta_p icp iso mi vdd pmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ iso T-switch outer gate, pmos half: as Nta_n, for mid-rail levels
 Ntb_n mi isob vint vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ iso T-switch inner gate (vint side): 12 fins as Nta_n, in series with it
 Ntb_p mi iso vint vdd pmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ iso T-switch inner gate, pmos half: as Ntb_n, for mid-rail levels
 Ntc_n mi iso hold vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ tie to hold: leakage only
 Ntc_p mi isob hold vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ tie of mi to hold, pmos half (gate isob): leakage only, 2 fins
-* ---- frc T-switch to vl
+* FRC T-SWITCH TO VL
 Nfla_n vl sl ml vss nmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ forces 5 pF within ~0.1 us
 Nfla_p vl slb ml vdd pmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ vl T-switch outer gate, pmos half: as Nfla_n, for mid-rail levels
 Nflb_n ml sl vint vss nmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ vl T-switch inner gate (vint side): 4 fins as Nfla_n, in series with it
 Nflb_p ml slb vint vdd pmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ vl T-switch inner gate, pmos half: as Nflb_n
 Nflc_n ml slb hold vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ tie of ml to hold while open (gate slb): leakage only, 2 fins
 Nflc_p ml sl hold vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ tie of ml to hold, pmos half (gate sl): leakage only, 2 fins
-* ---- frc T-switch to vm
+* FRC T-SWITCH TO VM
 Nfma_n vm sm mm vss nmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Nfla_n: vm T-switch outer gate, forces 5 pF
 Nfma_p vm smb mm vdd pmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Nfla_p (vm T-switch outer gate, pmos half)
 Nfmb_n mm sm vint vss nmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Nflb_n (vm T-switch inner gate, vint side)
 Nfmb_p mm smb vint vdd pmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Nflb_p (vm T-switch inner gate, pmos half)
 Nfmc_n mm smb hold vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nflc_n: tie of mm to hold while open, leakage only
 Nfmc_p mm sm hold vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nflc_p (tie of mm to hold, pmos half)
-* ---- frc T-switch to vh
+* FRC T-SWITCH TO VH
 Nfha_n vh sh mh vss nmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Nfla_n: vh T-switch outer gate, forces 5 pF
 Nfha_p vh shb mh vdd pmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Nfla_p (vh T-switch outer gate, pmos half)
 Nfhb_n mh sh vint vss nmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Nflb_n (vh T-switch inner gate, vint side)
 Nfhb_p mh shb vint vdd pmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Nflb_p (vh T-switch inner gate, pmos half)
 Nfhc_n mh shb hold vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nflc_n: tie of mh to hold while open, leakage only
 Nfhc_p mh sh hold vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nflc_p (tie of mh to hold, pmos half)
-* ---- wire loads
+* WIRE LOADS
 Cw_icp icp vss {0.15f*wire_scale}
 Cw_vint vint vss {0.15f*wire_scale}
 Cw_hold hold vss {0.15f*wire_scale}

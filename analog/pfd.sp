@@ -1,16 +1,6 @@
-* pfd -- tri-state phase-frequency detector (transistor view).
-* Two precharge-type TSPC flip-flops (D = 1) count the rising edges of ref and
-* fb; when both outputs are high a NAND-NAND plus a 4-inverter delay resets
-* them, so the shortest up/dn pulse (78-83 ps at tt, 55-65 ps at ff) exceeds
-* the pumps' turn-on and there is no dead zone. en low gates both clocks low and
-* holds the reset: up = dn = 0, upb = dnb = 1. The clock gate is the same
-* NAND+INV on both inputs, so it adds no ref-to-fb skew. upb/dnb are made
-* from the flop output through a TG (an inverter's delay) and one inverter,
-* matching the two-inverter path of up/dn. Keepers (l = 40n, 1 fin) hold the
-* dynamic nodes through a 1.25 ns half period at ff_hot (pfdcp runs it there
-* at 400 MHz). Budget 0.1 mW (pfdcp: 4.2 uW at tt, 400 MHz).
+* pfd -- tri-state phase-frequency detector (transistor view)
 .subckt pfd ref fb en up upb dn dnb vdd vss
-* ---- clock gates: ck = ref & en, same for fb
+* CLOCK GATES: CK = REF AND EN, THE SAME FOR FB
 Ngr_p1 ckrb ref vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 ref,en
 Ngr_p2 ckrb en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 pull-up on en; 2 fins, the same gate as on fb: no ref-to-fb skew
 Ngr_n1 ckrb ref ngr vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 series pull-down, ref: sets the ref-rise-to-ckr delay; 2 fins
@@ -23,7 +13,7 @@ Ngf_n1 ckfb fb ngf vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ 
 Ngf_n2 ngf en vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Ngr_n2 (matched clock gate, fb side)
 Nif_p ckf ckfb vdd vdd pmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ as Nir_p: ckf drives the dn flop's 3 clock gates
 Nif_n ckf ckfb vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nir_n (matched clock inverter, fb side)
-* ---- up flip-flop: y precharged while ck low; ck rising pulls qb low (q = 1)
+* UP FLIP-FLOP
 Nu_pc yu ckr vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ precharge; l=40n: little leak onto a low y
 Nu_nr yu rstu bu vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset discharges y while ck high
 Nu_nc bu ckr vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ ck foot of the reset stack: reset acts on y only while ck is high
@@ -35,7 +25,7 @@ Nu_pr qbu rstbu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $
 Nu_kq qbu qu vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ weak keeper of a high qb
 Nu_ip qu qbu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ q inverter, pmos: 2 fins drive the reset NAND, the up buffer and the TG
 Nu_in qu qbu vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ q inverter, nmos half: as Nu_ip
-* ---- dn flip-flop (same, clocked by fb)
+* DN FLIP-FLOP
 Nd_pc yd ckf vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_pc (dn flop): precharge of yd while ckf is low
 Nd_nr yd rstd bd vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_nr (dn flop): reset discharges yd while ckf is high
 Nd_nc bd ckf vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_nc (dn flop): ck foot of the reset stack
@@ -47,7 +37,7 @@ Nd_pr qbd rstbd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $
 Nd_kq qbd qd vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_kq (dn flop): weak keeper of a high qbd
 Nd_ip qd qbd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_ip (dn flop): qd inverter
 Nd_in qd qbd vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_in (dn flop): qd inverter, nmos half
-* ---- reset: rst0 = !(qu & qd) ... = (qu & qd) | !en, then 4 inverters of delay
+* RESET: (QU AND QD) OR NOT EN, THEN FOUR INVERTERS OF DELAY
 Nr1_p1 nd qu vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 qu,qd
 Nr1_p2 nd qd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 qu,qd pull-up on qd; minimum: part of the reset delay
 Nr1_n1 nd qu nr1 vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 qu,qd series pull-down, qu; minimum: part of the reset delay
@@ -60,11 +50,8 @@ Nd1_p r1 rst0 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ d
 Nd1_n r1 rst0 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ delay inverter 1, nmos half: l=40n, minimum width, for delay
 Nd2_p r2 r1 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ delay inverter 2: l=40n, minimum width, for delay
 Nd2_n r2 r1 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ delay inverter 2, nmos half: l=40n, minimum width, for delay
-* separate final reset drivers; the up flop's reset passes one always-on TG,
-* so up ends after dn (pfdcp, tt: up 83 ps, dn 78 ps at coincident edges).
-* This offsets the pumps' own net dn charge at zero phase error (about
-* -0.09 fC a cycle at every corner without it: static phase error +4.8 ps
-* at tt, +6.4 ps at ss_hot; with it -3.2 and -4.1 ps).
+* The up flop's reset passes one always-on TG, so up ends a few ps after dn.
+* That offsets the pumps' own net dn charge at zero phase error.
 Nd3u_p rstbu0 r2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ up flop
 Nd3u_n rstbu0 r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 3 (up flop), nmos half; 2 fins drive the TG to rstbu
 Ntr_n rstbu vdd rstbu0 vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ delay TG of the up reset
@@ -75,7 +62,7 @@ Nd3d_p rstbd r2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $
 Nd3d_n rstbd r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 3 (dn flop), nmos half; 2 fins as Nd3u_n, no TG after it
 Nd4d_p rstd rstbd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 4 (dn): rstd to Nd_nr; minimum, one gate load
 Nd4d_n rstd rstbd vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 4 (dn), nmos half; minimum, one gate load
-* ---- outputs: up = 2 inverters from qu, upb = TG + inverter from qu
+* OUTPUTS: UP BY TWO INVERTERS, UPB BY A TG AND AN INVERTER
 Nou1_p xu qu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ up buffer stage 1: 2 fins drive the 6/4-fin output stage
 Nou1_n xu qu vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ up buffer stage 1, nmos half; 2 fins as Nou1_p
 Nou2_p up xu vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ drives both pumps' switches
@@ -92,7 +79,7 @@ Ntd_n td vdd qd vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as 
 Ntd_p td vss qd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Ntu_p (always-on TG, pmos half)
 Nodb_p dnb td vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ as Noub_p: dnb driver, drives both pumps' dnb gates
 Nodb_n dnb td vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Noub_n (dnb driver, nmos half)
-* wire loads
+* WIRE LOADS
 Cw_ref ref vss {0.15f*wire_scale}
 Cw_fb fb vss {0.15f*wire_scale}
 Cw_en en vss {0.15f*wire_scale}

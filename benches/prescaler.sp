@@ -1,38 +1,74 @@
-* prescaler bench: row 2, the E-TSPC divide-by-3/4 at 4.4 GHz in both modes
-* Two prescalers side by side on one clock, mc held at 1 (divide by 3) and 0
-* (divide by 4), run high from 270 ps, each q loaded by a counters instance (its mc output
-* left open). Prints div3_err and div4_err: the largest |T_out/T_in - 3| (4)
-* over 16 output periods, from the 5th q rising edge after 300 ps on (vdd/2 crossings),
-* and each block's supply power.
-* Clock: an ideal 4.4 GHz pulse with 20 ps ramps through one inverter.
+* prescaler -- the E-TSPC divide-by-3/4 at 4.4 GHz in both modes, clocked through the pll's phase line and tap
+.include $ROOT/analog/pll.sp
 .param sigvt=0
 .param fck=4.4g
 .param tck={1/fck}
 
-* Supplies ramp up in 50 ps from 0 V (the operating point is then all zero,
-* which converges at every corner); run stays low until 250 ps, so both blocks
-* power up parked, and rises before the first clock edge at 350 ps.
+* BENCH DRIVERS
+* The logic's levels come through an inverter sized as the kit's INVx1; mc
+* through one as strong as the counters' AOI222 stacks (1 fin lvt a side);
+* the ring node is stood for by a buffer sized as the kit's BUFx2.
+.subckt drv_inv a y vdd vss
+Nn y a vss vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ INVx1
+Np y a vdd vdd pmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ INVx1
+Cw_y y vss {0.15f*wire_scale}
+.ends drv_inv
+.subckt drv_mc a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ as two 2-fin lvt in series
+Np y a vdd vdd pmos_lvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ as three 3-fin lvt in series
+Cw_y y vss {0.15f*wire_scale}
+.ends drv_mc
+.subckt drv_buf a y vdd vss
+Nn1 m a vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ BUFx2, first stage
+Np1 m a vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ BUFx2, first stage
+Nn2 y m vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ BUFx2, output stage
+Np2 y m vdd vdd pmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ BUFx2, output stage
+Cw_m m vss {0.15f*wire_scale}
+Cw_y y vss {0.15f*wire_scale}
+.ends drv_buf
+* Clock path of the pll: phase buffer, 40 fF phase line, divider tap
+.subckt ck_path in dck vdd vss
+Xd in p vdd vss drv_buf
+Xb p ph vdd vss phase_buf
+Cl ph vss {40f*c_spread}
+Xt ph dck vdd vss phase_tap
+Cw_p p vss {0.15f*wire_scale}
+Cw_ph ph vss {0.15f*wire_scale}
+.ends ck_path
+
+* SUPPLIES
+* They ramp up in 50 ps from 0 V, so the operating point is all zero, which
+* converges at every corner; run stays low until 270 ps, so both blocks
+* power up parked.
 Vdd  vdd  0 PWL(0 0 50p {vdd})
 Vd3  vd3  0 PWL(0 0 50p {vdd})
 Vd4  vd4  0 PWL(0 0 50p {vdd})
 Vdc  vdc  0 PWL(0 0 50p {vdd})
-Vck  cki  0 PULSE(0 {vdd} 350p 20p 20p {tck/2-20p} {tck})
-Vrun run  0 PWL(0 0 250p 0 270p {vdd})
-* clock inverter (bench part, not the design)
-Nckn ck cki 0   0   nmos_lvt l=20n nfin=4
-Nckp ck cki vdd vdd pmos_lvt l=20n nfin=4
-* wire of the clock net between the two prescalers (follows wire_scale)
-Cw_ck ck 0 {0.15f*wire_scale}
 
-* divide by 3 (mc = 1) and by 4 (mc = 0)
-Xp3 ck vd3 run q3 vd3 0 prescaler
-Xp4 ck 0   run q4 vd4 0 prescaler
-* counters as the load on q (N = 8 word; mc and fdiv left open)
-Xc3 q3 0 vdc 0 run mco3 fdo3 vdc 0 counters
-Xc4 q4 0 vdc 0 run mco4 fdo4 vdc 0 counters
+* LEVELS AND CLOCK (sources are complements of the levels)
+Vrun runn 0 PWL(0 {vdd} 250p {vdd} 280p 0)
+Vm3 m3n 0 0
+Vm4 m4n 0 {vdd}
+Vlo lon 0 {vdd}
+Vhi hin 0 0
+Xdrun runn run vdd 0 drv_inv
+Xdm3 m3n mc3 vdd 0 drv_mc
+Xdm4 m4n mc4 vdd 0 drv_mc
+Xdlo lon lo vdd 0 drv_inv
+Xdhi hin hi vdd 0 drv_inv
+Vck cki 0 PULSE(0 {vdd} 350p 20p 20p {tck/2-20p} {tck})
+Xk3 cki ck3 vdd 0 ck_path
+Xk4 cki ck4 vdd 0 ck_path
 
-* 22 divide-by-4 periods and a margin: 20.5 ns, at most 1 ps a step
-.tran 1p 20.5n 0 1p
+* DIVIDE BY 3 (MC = 1) AND BY 4 (MC = 0)
+Xp3 ck3 mc3 run q3 vd3 0 prescaler
+Xp4 ck4 mc4 run q4 vd4 0 prescaler
+* counters as the load on q (N = 8 word; their mc and fdiv left open)
+Xc3 q3 lo hi lo run mco3 fdo3 vdc 0 counters
+Xc4 q4 lo hi lo run mco4 fdo4 vdc 0 counters
+
+* 22 divide-by-4 periods and a margin
+.tran 2p 20.5n 0 2p
 
 .control
 set num_threads=1

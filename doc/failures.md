@@ -61,10 +61,21 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    (every node NaN; one or two dividers converge). rshunt, gmin and itl did not
    help; cause not found, it looks numerical. Fix: the prescaler and divider
    benches ramp the supply from 0 over 50 ps with run low until 250 ps.
-6. **Still open: the divider fails at ff_hot at 0.5 GHz for N = 8** (scratch
-   sweep): counter nodes leak. The ring's lowest reach at ff_hot (2.15 GHz at
-   the window's bottom, ring bench) is far above it, but 0.8 of it is the
-   divider_span row's point, to be measured by the model bench.
+6. **N = 8 miscounted at ff_hot below 1.0 GHz** (hand sweep through the pll's
+   tap: off by 2.07 at 0.7 GHz, by 4 at 0.5 GHz; N = 6 and 10 divided down to
+   0.5 GHz). At divide-by-4 in every prescaler cycle, each counter flip-flop's
+   second-stage node floats for a whole q-high half and its state for a whole
+   q-low half (4 ns at 0.5 GHz), and the lvt devices leak both away at ff_hot.
+   Weak keepers (1 fin rvt, 2 L_min) fix it: a PMOS on the precharged node and a
+   feedback inverter on the state. After the fix every N divides at 0.5 GHz at
+   ff_hot, 8.5 GHz at ss_hot and 7.0 GHz at ss_cold (hand sweep), and the
+   prescaler and divider rows are met at five corners (runs in
+   `doc/pumps_divider.md`). The keepers add about 10 ps to the ck-to-fdiv delay.
+7. **A first keeper froze the counters** (hand deck, tt, 4.4 GHz). An NMOS
+   keeper of the low second-stage node, gated by the old state, held the node
+   at 0.43 V against the precharge; put on the clocked foot, it discharged a
+   node that had to stay high. The low node has no keeper now; the evaluation
+   stack drives it.
 
 ## pfd, cp_int, cp_prop, loop_filter, bias
 
@@ -111,8 +122,18 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    two-stage op-amp follower (20 Ω at 100 kHz, 140 Ω at 3 MHz, 460 Ω at 10
    MHz at tt, hand AC deck); the transistor loop then locked in 162.5 ns at tt
    and 287.5 ns at ss_cold (run S1 in the datasheet).
-10. **Open: I·R_p/vdd drifts +8 % at ff_hot and -4 % at ss_cold** (pfdcp bench),
-   more than the plan's ±3 % for mirrors; not traced yet.
+10. **I·R_p/vdd drifted -4 to +9 % of tt** (pfdcp at five corners, trim ratio
+   1.10: -4.1 % ss_cold, +9.2 % ff_hot). The main cause was the bias reference
+   OTA, whose slvt PMOS pair left saturation at ff_hot (64 mV across the input
+   device on its output side), an offset from -7.1 to +12.6 mV. An NMOS pair
+   with a load diode at the reference's current per fin and the reference at vm
+   (Rref 35k) bring the offset to -0.9 to -2.3 mV and the drift to -3.5 to
+   +3.8 %. Still open: the drain voltages of the bias and pump mirrors
+   (`doc/pumps_divider.md`).
+11. **pfdcp without rshunt** (pfdcp at tt): most operating points fell back to
+   source stepping or a transient operating point, minutes each.
+   `.option rshunt=1e10` stays in pfdcp only, where no droop or leakage is
+   measured (its current is 3e-6 of I_i); the droop decks run without it.
 
 ## the loop
 

@@ -1,0 +1,326 @@
+# Pumps, bias, PFD, loop filter and divider
+
+This note covers the blocks around the ring: the PFD, the two charge pumps,
+the loop filter, the bias and the feedback divider. It gives their topology,
+their budgets and the figures measured on them, each with its run. Device
+sizes and their reasons stand beside the devices in `analog/`.
+
+## Runs named here
+
+| Run | Command (from the project root) | Date |
+|---|---|---|
+| P1 | `signoff sim signoff/hokku.toml pfdcp --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/pumps/pfdcp_all1 -j 2`, trim ratio 1.10, the first bias OTA | 2026-12-21 |
+| P3 | the same at the five corners with `--out build/pumps/pfdcp_all3 -j 1`, the blocks as committed | 2026-12-22 |
+| S2 | `signoff sim signoff/hokku.toml prescaler --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/pumps/prescaler_all2 -j 1`, counters with keepers | 2026-12-22 |
+| D2 | `signoff sim signoff/hokku.toml divider --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/pumps/divider_all2 -j 1`, counters with keepers | 2026-12-22 |
+| H1 | hand decks (scratch, not kept): the standby droop, below | 2026-12-22 |
+| H2 | hand decks (scratch, not kept): the divider through the tap at other clocks | 2026-12-22 |
+
+Run times are ngspice seconds a corner on one core while other helpers'
+simulations shared the machine.
+
+## PFD
+
+Two precharge-type TSPC flip-flops (D = 1) count the rising edges of ref and
+fb. When both are high, a NAND pair and four inverters of delay reset them,
+so the shortest pulse is longer than the pumps' turn-on and there is no dead
+zone. The clock gates (NAND with `en`, then an inverter) are the same on both
+inputs, so they add no skew between ref and fb. With `en` low both clocks are
+held low and the reset is held, so up = dn = 0 (F2). Weak keepers (one fin at
+2 L_min) hold the dynamic nodes through the 1.25 ns half period at ff_hot.
+
+The up flip-flop's reset passes one always-on transmission gate, so up ends a
+few picoseconds after dn. Without it the pumps gave a net dn charge of about
+0.09 fC a cycle at zero phase error, a static phase error of +4.8 ps at tt and
++6.4 ps at ss_hot (first pfdcp runs, `doc/failures.md`).
+
+| Corner | shortest up pulse (ps) | shortest dn pulse (ps) | static phase error (ps) | power (µW) |
+|---|---|---|---|---|
+| tt | 82.2 | 76.3 | −3.44 | 4.2 |
+| ss_hot | 114.6 | 106.8 | −4.69 | 3.6 |
+| ss_cold | 104.8 | 96.5 | −4.67 | 3.4 |
+| ff_cold | 62.9 | 58.7 | −2.63 | 5.1 |
+| ff_hot | 69.9 | 65.9 | −3.28 | 5.3 |
+
+Run P3. The static phase error is the fb − ref offset at which cp_int's net
+charge a cycle is zero, interpolated between offsets of −4 and +4 ps. The
+stretch row asks ±5 ps; ss_hot keeps 0.3 ps of it.
+
+## Charge pumps
+
+Both pumps use drain-steered sources: every source conducts all the time,
+into `out` while up (or dn) is high and into a dump node otherwise, so a
+source never leaves saturation and switching moves little charge.
+
+- `cp_int` dumps into `hold`. A replica branch (half the base sources and a
+  copy of each on-switch) meets at `hold`, and an OTA (slvt NMOS pair,
+  compensated at its output vbp) sets the PMOS gate so that `hold` equals
+  vint, sensed by gates only. Up and dn then see equal drain voltages at
+  `out`. With `en` low both sources steer into `hold` and a transmission gate
+  parks `out` on `hold`, while the OTA stays on and keeps `hold` at vint (F3).
+- `cp_prop` dumps into node x, which a self-biased inverter and 0.5 pF hold
+  near vdd/2, where `out` (vprop, near vpb) sits. With `en` low its reference
+  mirror is opened and both gate nets go to their rails.
+
+### Trim
+
+One 3-bit code sets both pumps: I = I0 · 1.10^code (R5). Each pump has a
+60-fin base and seven thermometer segments, switched in their drains by one
+device each, gated by a static decode s_k = (code ≥ k). The segments are the
+same in both pumps, so I_i/I_p is fixed over the codes by fin count (F1).
+cp_int's reference diode is 51 fins against cp_prop's 7, which sets
+I_i0/I_p0 near 1/6.9.
+
+| Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| segment fins | base 60 | 6 | 7 | 7 | 8 | 9 | 10 | 11 |
+| cumulative fins | 60 | 66 | 73 | 80 | 88 | 97 | 107 | 118 |
+| 60 · 1.10^code | 60 | 66.0 | 72.6 | 79.9 | 87.8 | 96.6 | 106.3 | 116.9 |
+
+The top segments take about one fin more than the law because the measured
+current falls a little behind the fin count at high codes (switch drops and
+the mirrors' drain voltages).
+
+### Measured currents
+
+Currents are read with up and dn both on, at the pumps' own 0 V probes,
+cp_int's output at vdd/2 and cp_prop's at vpb. The up/dn mismatch is
+(up − dn)/mean.
+
+| Corner | I_p code 0 / 4 / 7 (µA) | I_i code 0 / 4 / 7 (µA) | I_p up/dn, codes 0 / 4 / 7 (%) | I_i up/dn, codes 0 / 4 / 7 (%) |
+|---|---|---|---|---|
+| tt | 82.7 / 120.5 / 160.4 | 12.00 / 17.50 / 23.35 | −1.77 / −2.04 / −2.35 | +0.07 / −0.01 / −0.07 |
+| ss_hot | 65.0 / 94.3 / 125.1 | 9.59 / 13.93 / 18.55 | −1.16 / −1.85 / −2.60 | +0.50 / +0.22 / +0.09 |
+| ss_cold | 63.2 / 92.1 / 122.6 | 9.27 / 13.51 / 18.02 | −3.23 / −3.46 / −3.73 | +0.08 / +0.03 / +0.01 |
+| ff_cold | 110.0 / 160.3 / 213.6 | 15.85 / 23.13 / 30.86 | −1.38 / −1.57 / −1.78 | +0.05 / −0.06 / −0.15 |
+| ff_hot | 112.7 / 163.8 / 217.6 | 16.35 / 23.78 / 31.68 | +0.70 / +0.21 / −0.30 | +0.36 / +0.13 / +0.01 |
+
+| Corner | I_p ratio 7/0 | I_i ratio 7/0 | I_p step, least / greatest | I_i step, least / greatest | I_p/I_i spread over codes | cp_int mismatch over the window, code 4 |
+|---|---|---|---|---|---|---|
+| tt | 1.939 | 1.946 | 1.094 / 1.104 | 1.094 / 1.105 | 0.35 % | 0.28 % |
+| ss_hot | 1.924 | 1.935 | 1.093 / 1.103 | 1.094 / 1.103 | 0.56 % | 0.28 % |
+| ss_cold | 1.939 | 1.945 | 1.094 / 1.104 | 1.094 / 1.105 | 0.32 % | 0.34 % |
+| ff_cold | 1.942 | 1.947 | 1.094 / 1.104 | 1.095 / 1.105 | 0.23 % | 0.38 % |
+| ff_hot | 1.931 | 1.937 | 1.093 / 1.103 | 1.094 / 1.104 | 0.31 % | 0.21 % |
+
+Run P3. The ideal ratio 7/0 is 1.10^7 = 1.949. The window is 0.20 V to
+vdd − 0.20 V. Every code's figures are printed by the bench
+(`ip_ua_cK`, `ii_ua_cK`, `ip_updn_pct_cK`, `ii_updn_pct_cK`, `ip_step_cK`,
+`ip_over_ii_cK`).
+
+cp_prop's up/dn mismatch (−3.7 % at ss_cold) is not servoed as cp_int's is:
+its up side goes through one more mirror (Npr_n into the PMOS diode), whose
+drain voltage differs from the reference diode's. It feeds the static phase
+error and the reference spur, not the bandwidth.
+
+## Bias
+
+The reference current is vm/Rref. An OTA (slvt NMOS pair, PMOS mirror load)
+forces the reference node onto the vm tap of a resistor ladder of the supply,
+and PMOS mirrors source 10 µA into each pump's reference diode. Rref is the
+same kind of resistor as R_p, so I_p · R_p carries neither the passive spread
+nor the supply, and the model holds the constant I_p0 · R_p / vdd. The levels
+vl, vm and vh are 0.39, 0.50 and 0.61 of vdd from the same ladder. vpb is the
+vm tap behind a two-stage op-amp follower decoupled by 10 pF. A divider point
+there (the first cut) put a slow pole into the proportional path
+(`doc/failures.md`).
+
+### Drift of I_p0 · R_p / vdd (R5)
+
+The review measured this constant from −4 to +8 % of tt. The pfdcp bench now
+prints it (`ip0_rp_over_vdd`) with its two factors: the bias output
+(`ibp_rref_over_vdd`, ideally 0.5) and the pump's mirror gain
+(`ip0_over_ibp`, ideally 60/7 = 8.571).
+
+| Corner | P1: I_p0·R_p/vdd | P1: nref − vl (mV) | P3: I_p0·R_p/vdd | P3: nref − vm (mV) | P3: bias output I·Rref/vdd | P3: pump mirror gain |
+|---|---|---|---|---|---|---|
+| tt | 0.5766 | −2.6 | 0.5907 | −1.2 | 0.4924 | 8.397 |
+| ss_hot | 0.5637 (−2.2 %) | −7.1 | 0.5863 (−0.7 %) | −2.3 | 0.4880 | 8.409 |
+| ss_cold | 0.5532 (−4.1 %) | −5.2 | 0.5703 (−3.5 %) | −2.0 | 0.4831 | 8.263 |
+| ff_cold | 0.5871 (+1.8 %) | −0.8 | 0.5985 (+1.3 %) | −0.9 | 0.4959 | 8.449 |
+| ff_hot | 0.6295 (+9.2 %) | +12.6 | 0.6133 (+3.8 %) | −1.3 | 0.4990 | 8.602 |
+
+We found three causes.
+
+1. **The reference OTA's offset** (fixed). The first OTA had a slvt PMOS
+   pair whose tail sat near 0.45 V, so the input device on its output side
+   kept only 64 mV across it at ff_hot and left saturation. Its offset then ran from −7.1 to
+   +12.6 mV, +4.4 % of the current at ff_hot. An NMOS pair with a PMOS mirror
+   load keeps every device saturated, and its load diode runs at about the
+   reference PMOS's current per fin, so the two sides sit at nearly the same
+   drain voltage. The offset is now −0.9 to −2.3 mV at every corner. The
+   reference moved from vl to vm at the same time (Rref 27.3k to 35k, the
+   same 10 µA at tt), which gives the pair's tail 0.16 to 0.23 V of headroom.
+2. **The bias mirrors' drain voltages** (open). The reference PMOS's drain is
+   at vm (0.33 to 0.37 V), while the outputs' drains sit at the pumps' diode
+   inputs (0.36 to 0.41 V for cp_prop). The output current is 1.5 to 3.5 %
+   low, and that share moves from −1.9 % (ss_cold) to +1.3 % (ff_hot) of tt.
+3. **The pumps' mirrors' drain voltages** (open). Each pump's reference
+   diode sits at its Vgs (0.34 V at ff_hot to 0.37 V at ss_cold), while the
+   sources' drains sit near out = vdd/2 (0.30 to 0.33 V). At ss_cold the
+   sources see 70 mV less than the diode, at ff_hot 6 mV. The mirror gain
+   moves from −1.6 % (ss_cold) to +2.4 % (ff_hot) of tt. Because the output
+   sits below the diode's voltage at the slow corners, a cascode cannot match
+   the two; a replica loop that holds the diode's drain at out, as cp_int's
+   OTA does for its up side, would.
+
+With the OTA mended the constant spans −3.5 % to +3.8 % of tt (P3), against
+−4.1 % to +9.2 % before (P1) and the plan's ±3 % for mirrors. The model uses
+the measured value at each corner. The logic's trim law holds one value, so
+what remains enters the bandwidth spread.
+
+### Power
+
+| Block | Budget (µW, tt) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| bias | 300 | 91.9 | 68.6 | 66.5 | 128.0 | 129.9 |
+| pfd (400 MHz) | 100 | 4.2 | 3.6 | 3.4 | 5.1 | 5.3 |
+| cp_int (code 4) | 300 | 17.4 | 13.2 | 12.8 | 24.1 | 24.8 |
+| cp_prop (code 4) | 200 | 100.9 | 76.3 | 69.6 | 143.8 | 158.1 |
+
+Run P3: vdd times the mean supply current of each block over four reference
+cycles, fb 4 ps early.
+
+## Loop filter
+
+C_i = 5 pF from vint to ground; R_p = 5 kΩ and C_p = 0.4 pF in parallel from
+vprop to vpb (1/(R_p C_p) near 8 ω_c). `iso` (high opens C_i from the integral
+pump) and `frc` (00 off, 01 vl, 10 vm, 11 vh) are T-switches: two transmission
+gates in series, whose middle node is tied to `hold` while open, so the gate
+next to vint sees only the OTA's offset across it. They are rvt at 2 L_min.
+
+### Standby droop (F3, R4)
+
+Hand decks H1, with the blocks as committed: bias on; cp_int with en low and the PFD's standby levels on
+up, dn, upb and dnb; cp_prop with en low; loop_filter with iso high and frc
+00. Every level comes through a kit-sized inverter. vint starts from `.ic` at
+each level and the deck runs 10 µs at a 10 ns largest step, with no
+`.option rshunt`. Each run took about 3 s.
+
+| Corner | from 0.20 V | from 0.35 V | from 0.50 V | hold − vint |
+|---|---|---|---|---|
+| tt | −0.006 mV | −0.028 mV | −0.104 mV | 0.5 to 0.7 mV |
+| ff_hot | −0.001 mV | −0.052 mV | −0.194 mV | 1.7 to 1.9 mV |
+
+The budget is 2 mV in 10 µs at ff_hot (0.8 nA off C_i). The worst figure,
+0.194 mV from 0.50 V at ff_hot, is 0.078 nA on C_i = 4 pF, so the switches
+and the op-amp need no change. The droop was not run at the other corners by
+hand; the `model` bench measures it at every corner.
+
+## Divider
+
+The divider is the E-TSPC divide-by-3/4 prescaler of "A High-Speed Low-Power
+Divide-by-3/4 Prescaler using E-TSPC Logic DFFs" (section 2.3, Figure 3)
+followed by TSPC program and swallow counters, with N = 3 · (2 + nc3) + A and
+A = 2 · a1 + a0 ≤ 2.
+
+### Prescaler
+
+Each E-TSPC flip-flop is three ratioed single-clock stages:
+
+| Stage | Pull-up / pull-down | While ck is low | While ck is high |
+|---|---|---|---|
+| 1 | P(ck) / N(d), strong N | not d | can only fall |
+| 2 | P(ck) / N(s1), strong P | precharged high | not s1 |
+| 3 | P(s2) / N(ck), strong P | holds | not s2 |
+
+The flip-flop samples d on ck's rising edge. With the state (x1, x2) =
+(not T3, q), x1' = x2 and x2' = not x1, which divides by 4 (01 11 10 00). With
+mc = 1, M15 and M16 also discharge T5 while T2 is high, so x2' = not x1 and
+not x2, which divides by 3 (01 10 00). The prescaler reads mc on the first ck
+rising edge after q rises.
+
+While `run` is low, added devices force T3 and T5 high and T2 and qn2 low:
+the state just after a q rising edge, held for either level of ck. After `run`
+rises, the first q rising edge comes 3 or 4 ck edges later, as in steady
+state.
+
+The devices are rvt at L_min. The ratioed stages leave nodes off the rails
+(T5 near 0.6 V while ck is low). With lvt, at ff_hot, the next stage's PMOS
+then leaked enough to flip qn2 in a long ck half period, and the divider
+failed at 2 GHz.
+
+### Counters
+
+Two TSPC flip-flops hold the state (c1, c2), with c1' = not (c1 or c2) and
+c2' = c1 and nc3. With nc3 = 1 the cycle is 10, 01, 00 (three prescaler
+cycles), with nc3 = 0 it is 10, 00. fdiv is c1, buffered. For the first A
+prescaler cycles of each fdiv period mc = 0 (divide by 4), then mc = 1:
+
+    mc = not (c1 · (a1 + a0) + c2 · a1 + (not c1) · a1 · (not nc3))
+
+The q edge, the TSPC clock-to-output and this AOI222 must settle within one ck
+period (227 ps at 4.4 GHz). While `run` is low, c1 is forced to 1 and c2 to 0,
+the start of a period, where the prescaler is parked too, so the first fdiv
+rising edge comes on the N-th ck rising edge after `run` rises. The clocked
+and mc paths are lvt, the static decode of the program word rvt.
+
+Each TSPC flip-flop has two weak keepers (rvt, 2 L_min, one fin). A PMOS
+gated by the state holds the precharged second-stage node high, and a weak
+inverter from the state's complement holds the state itself. Without them,
+at N = 8 (divide by 4 in every prescaler cycle) the second-stage node floats
+for a whole q-high half and the state for a whole q-low half, 4 ns each at a
+0.5 GHz clock. At ff_hot the lvt devices lost both, and N = 8 miscounted at
+0.7 GHz (H2). A low second-stage node is not kept: an NMOS keeper gated by
+the old state fought the precharge, and on the clocked foot it fought a
+correct evaluation, so the state never changed (hand decks at tt, 4.4 GHz).
+
+### Benches
+
+The prescaler and divider benches clock each prescaler as `analog/pll.sp`
+does: a phase buffer drives a 40 fF phase line, and the divider tap
+(`phase_tap` in `pll.sp`: two inverters, 1 then 2 fins rvt) drives the
+prescaler. The ring node is stood for by a buffer sized as the kit's BUFx2.
+`run`, the program word and, in the prescaler bench, each prescaler's mc come
+through inverters of kit devices: INVx1's size for the logic's levels, and one
+as strong as the counters' AOI222 stacks for mc. Each prescaler or divider has
+its own phase line and tap, so each line carries one tap, as in the `pll`.
+
+| Corner | div3_err | div4_err | n_err (N = 6 to 10) | first fdiv edge after run | its delay, first / steady (ps) | prescaler ÷3 / ÷4 (µW) | divider, mean of N (µW) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0024 | 0.0025 | 0.00005 | N-th ck edge | 60.40 / 60.40 | 48.4 / 34.3 | 45.2 |
+| ss_hot | 0.0027 | 0.0026 | 0.00004 | N-th | 70.82 / 70.83 | 29.7 / 21.2 | 28.5 |
+| ss_cold | 0.0026 | 0.0025 | 0.00004 | N-th | 67.65 / 67.65 | 31.6 / 22.5 | 30.1 |
+| ff_cold | 0.0020 | 0.0020 | 0.00004 | N-th | 49.47 / 49.47 | 75.7 / 53.5 | 69.8 |
+| ff_hot | 0.0025 | 0.0025 | 0.00004 | N-th | 53.40 / 53.40 | 69.3 / 48.9 | 64.3 |
+
+Runs S2 and D2, at 4.4 GHz; the limit of every ratio error is 0.02. The
+divider's budget is 500 µW at tt. The keepers added about 10 ps to the delay
+from ck to fdiv (50.58 ps at tt before them, same bench); that delay is a
+fixed part of the restart offset on wake.
+
+### Working range (F8)
+
+Hand decks H2 run the divider bench's circuit, clock path and tap included,
+at other clock frequencies, with a 2 ps largest step and 4 fdiv periods
+measured after the third. A failure is any period off by more than 0.02 of
+N. With the counters as committed (keepers):
+
+| Corner | lowest clock that divided | highest clock that divided | what failed |
+|---|---|---|---|
+| ss_hot | 0.5 GHz, N = 6 and 10 (lowest tried since the keepers) | 8.5 GHz, N = 6 to 10 | 9.0 GHz: no fdiv edges |
+| ss_cold | 0.5 GHz, N = 6 and 10 (lowest tried) | 7.0 GHz, N = 6 to 10 | 8.0 GHz, before the keepers: no fdiv edges |
+| ff_hot | 0.5 GHz, N = 6 to 10 | 16 GHz, N = 6 and 10 (highest tried) | 0.35 GHz, N = 6 and 10: periods off by 5 and 6 |
+
+Before the keepers (same decks): ss_hot divided N = 6 and 10 from 0.35 GHz to
+9.0 GHz; ff_hot divided N = 6 and 10 down to 0.5 GHz but N = 8 only down to
+1.0 GHz (off by 2.07 at 0.7 GHz, by 4 at 0.5 GHz), the failure the first
+loop's scratch sweep had seen. The ring reaches about 1.1 to 1.9 GHz at 0.8
+of its lowest band's window bottom and 6 to 9 GHz at its top band with vint at
+vdd, depending on the corner. The divider covers that at ff_hot with a
+factor of 2 to spare at the low end. At the slow corners the top is closer:
+8.5 GHz at ss_hot and 7.0 GHz at ss_cold against a ring top near 6 GHz. The
+other corners were not swept. The `model` bench measures `div_span_err` at
+the ring's own extremes at every corner.
+
+## Bench cost
+
+| Bench | ngspice seconds a corner | what sets it |
+|---|---|---|
+| pfdcp | 170 to 200 (400 before) | 13 operating points and two 21.5 ns transients at a 2 ps largest step (three at 1 ps before) |
+| prescaler | about 37 | 20.5 ns at a 2 ps largest step |
+| divider | about 150 | five dividers with their clock paths, 30.6 ns at a 2 ps largest step (44.2 ns at 1 ps before) |
+
+Runs P3 (996 s for five corners), S2 (184 s) and D2 (740 s); the pfdcp figure
+before is its first run at tt on 2026-12-21. The three benches took about
+1,920 core-seconds at five corners here.
