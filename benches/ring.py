@@ -1,22 +1,8 @@
 #!/usr/bin/env python3
-"""Ring bench (row 1): the 32 bands of analog/ring.sp, loaded by eight phase_buf
-and 40 fF phase lines, at vprop = vdd/2 and vint = 0.20 V, 0.39 vdd (vl),
-0.61 vdd (vh) and vdd - 0.20 V.
-
-Prints f_low_ghz (band 0, vint 0.20 V), f_high_ghz (band 31, vint vdd - 0.20 V)
-and overlap_min_pct (least overlap of adjacent bands: the span both reach over the
-window, as a share of the narrower band's span). Writes the per-band table
-(frequencies, K_vi = (f(vh) - f(vl)) / (vh - vl), K_vi/f at the window's middle)
-to $SIGNOFF_DIR/ring_table.csv and into the log. Exits non-zero, with no figure,
-when a run fails or a frequency cannot be measured.
-
-Runs under signoff (command bench): $SIGNOFF_HEADER, $SIGNOFF_NETLIST,
-$SIGNOFF_VDD, $SIGNOFF_CORNER, $SIGNOFF_DIR. phase_buf is taken from the netlist
-when listed there, else from analog/phase_buf.sp under $SIGNOFF_ROOT or the
-current folder (signoff starts commands in the project root).
-"""
+"""Ring bench (row 1): the 32 bands at the integral-node window's ends and at vl and vh."""
 import csv
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -25,10 +11,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.ringsim import SPEED, RingSimError, band_overlap_pct, ring_frequencies  # noqa: E402
 
 PROCESSES = 2
+# periods skipped after each vint step, periods averaged
+SETTLE, COUNT = 1, 2
 
 
 def main():
     start = time.time()
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     env = os.environ
     header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     vdd = float(env["SIGNOFF_VDD"])
@@ -39,7 +28,10 @@ def main():
     vprop = vdd / 2
     points = [(b, v, vprop) for b in range(32) for v in levels]
     freqs = ring_frequencies(header, netlist, vdd, points, out / "ring_runs", PROCESSES,
-                             speed=SPEED.get(corner, 1.0), buf_netlist=root / "analog" / "phase_buf.sp")
+                             speed=SPEED.get(corner, 1.0), settle=SETTLE, count=COUNT,
+                             buf_netlist=root / "analog" / "phase_buf.sp")
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    core_s = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
     f = {(b, i): freqs[b * 4 + i] for b in range(32) for i in range(4)}
     vl, vh = levels[1], levels[2]
     rows = []
@@ -68,7 +60,8 @@ def main():
         all(f[b, i + 1] > f[b, i] for b in range(32) for i in range(3))
     print(f"K_vi/f over bands: {min(kf):.3f} to {max(kf):.3f} per V (spread {max(kf) / min(kf):.2f}x); "
           f"monotonic in band and vint: {'yes' if mono else 'NO'}")
-    print(f"run time {time.time() - start:.0f} s, {len(points)} points in {PROCESSES} processes")
+    print(f"run time {time.time() - start:.0f} s, {len(points)} points in {PROCESSES} processes, "
+          f"{core_s:.0f} ngspice core-seconds")
     print(f"f_low_ghz = {f[0, 0] / 1e9:.4f}")
     print(f"f_high_ghz = {f[31, 3] / 1e9:.4f}")
     print(f"overlap_min_pct = {min(overlaps):.2f}")

@@ -147,3 +147,87 @@ def mean_power(t, i_supply, vdd, t_from, t_to):
         raise MeasureError("too few samples in the power window")
     tt, ii = t[m], i[m]
     return vdd * np.trapezoid(ii, tt) / (tt[-1] - tt[0])
+
+
+def duty_cycles(t, v, level):
+    """High time over period of every whole cycle of v: for each pair of
+    consecutive rising crossings of `level`, the falling crossing between them
+    less the first, over their distance. A cycle with no falling crossing, or
+    with more than one, or a period more than 25 % from the median, is an
+    error (a glitch or a stopped clock)."""
+    rise = crossings(t, v, level, "rise")
+    fall = crossings(t, v, level, "fall")
+    if rise.size < 2:
+        raise MeasureError(f"{rise.size} rising edges: no whole cycle")
+    periods = np.diff(rise)
+    if np.any(np.abs(periods / np.median(periods) - 1.0) > 0.25):
+        raise MeasureError("a period more than 25 % from the median: a glitch or a missed edge")
+    duty = []
+    for r0, r1 in zip(rise[:-1], rise[1:]):
+        inside = fall[(fall > r0) & (fall < r1)]
+        if inside.size != 1:
+            raise MeasureError(
+                f"cycle from {r0 * 1e9:.4f} ns has {inside.size} falling edges")
+        duty.append((inside[0] - r0) / (r1 - r0))
+    return np.array(duty)
+
+
+def adjacent_spacing(rises, period, count, t_from=0.0):
+    """Adjacent phase spacing errors (s) of a multiphase clock.
+
+    rises: rising-edge times of phases 0..n-1, phase k+1 lagging phase k by
+    period/n. For each pair (k, k+1), the last pair being (n-1, 0), and each
+    of the first `count` rising edges of phase k from t_from on: the first
+    rising edge of the next phase after it, less that edge, less period/n.
+    Returns an array (pairs, count). The next edge must come within half a
+    period, or the phases are out of order or an edge is missing."""
+    n = len(rises)
+    if n < 2:
+        raise MeasureError("fewer than two phases")
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError(f"bad period {period}")
+    edges = []
+    for k, r in enumerate(rises):
+        r = np.asarray(r, dtype=float)
+        if r.ndim != 1 or not np.all(np.isfinite(r)) or np.any(np.diff(r) <= 0):
+            raise MeasureError(f"phase {k}: edge times not finite and increasing")
+        edges.append(r)
+    err = np.empty((n, count))
+    for k in range(n):
+        own = edges[k][edges[k] >= t_from]
+        if own.size < count:
+            raise MeasureError(f"phase {k}: {own.size} edges from t_from, {count} needed")
+        nxt = edges[(k + 1) % n]
+        for i, t0 in enumerate(own[:count]):
+            later = nxt[nxt > t0]
+            if later.size == 0 or later[0] - t0 > period / 2:
+                raise MeasureError(
+                    f"phase {(k + 1) % n} has no rising edge within half a period after "
+                    f"phase {k}'s at {t0 * 1e9:.4f} ns")
+            err[k, i] = later[0] - t0 - period / n
+    return err
+
+
+def worst_spacing(err):
+    """Row statistic of adjacent spacing errors, err (draws, pairs): for each
+    pair |mean| + 3 sigma over the draws; returns (largest, its pair)."""
+    err = np.asarray(err, dtype=float)
+    if err.ndim != 2 or err.shape[0] < 2 or not np.all(np.isfinite(err)):
+        raise MeasureError(f"spacing errors: need finite (draws >= 2, pairs), got {err.shape}")
+    stat = np.abs(err.mean(axis=0)) + 3.0 * err.std(axis=0, ddof=1)
+    k = int(np.argmax(stat))
+    return float(stat[k]), k
+
+
+def duty_bounds(duty):
+    """Row statistics of duty cycles, duty (draws, phases): the least
+    mean - 3 sigma and the greatest mean + 3 sigma over the phases, each
+    phase's mean and sigma taken over the draws. Returns (low, its phase,
+    high, its phase)."""
+    duty = np.asarray(duty, dtype=float)
+    if duty.ndim != 2 or duty.shape[0] < 2 or not np.all(np.isfinite(duty)):
+        raise MeasureError(f"duty cycles: need finite (draws >= 2, phases), got {duty.shape}")
+    mean, sigma = duty.mean(axis=0), duty.std(axis=0, ddof=1)
+    lo, hi = mean - 3.0 * sigma, mean + 3.0 * sigma
+    klo, khi = int(np.argmin(lo)), int(np.argmax(hi))
+    return float(lo[klo]), klo, float(hi[khi]), khi

@@ -1,41 +1,4 @@
-"""Ring oscillator frequency measurement in ngspice (transistor ring, eight phase
-buffers, 40 fF phase lines).
-
-    ring_frequencies(header, netlist, vdd, points, workdir, processes=2, *,
-                     speed=1.0, settle=3, count=4, sigvt=0.0, buf_netlist=None,
-                     timeout_s=600, keep=False) -> list[float]
-
-header      corner header file (models, .temp, .param vdd r_spread c_spread
-            wire_scale), e.g. $SIGNOFF_HEADER.
-netlist     cell netlist holding `.subckt ring` (and `phase_buf` if listed),
-            e.g. $SIGNOFF_NETLIST.
-vdd         supply in volts; the band bits are driven to vdd or 0.
-points      list of (band, vint, vprop): band 0..31, voltages in volts.
-workdir     folder for the decks, waveforms and logs (created).
-processes   ngspice processes at once (at most 2 on the shared machine).
-speed       expected frequency relative to tt (about 0.7 at ss_hot, 1.35 at
-            ff_cold); only sets the transient span and step, never a result.
-settle      periods skipped after each vint/vprop change (and after en rises).
-count       periods averaged: f = count / (t[settle+count] - t[settle]).
-sigvt       threshold mismatch sigma in volts (0: none); seeds come from the header.
-buf_netlist file with `.subckt phase_buf`, included only when `netlist` lacks it.
-timeout_s   limit on one ngspice run.
-keep        keep the waveform files (v(p0) - v(p4) a band); else each is deleted
-            once measured. Decks and logs are always kept.
-
-Returns the frequencies in Hz, in the order of `points`. Raises RingSimError
-when a run fails (ngspice error, no end of analysis) or a segment lacks
-settle + count full periods.
-
-Method: points are grouped by band; each band is one transient in which vint
-and vprop step through that band's points (10 ps ramps). The ring starts from
-its stopped state (en low at the operating point, en rising at 20 to 30 ps).
-Each segment lasts SEG_PERIODS / SPAN_MARGIN guessed periods (guess_hz times
-speed), with a maximum step of a 64th of the guessed period. The frequency comes
-from the rising zero crossings of v(p0) - v(p4) (ring nodes), linearly interpolated. Bands
-are shared over decks of BANDS_PER_DECK bands (alterparam + reset), and the
-decks over a process pool.
-"""
+"""Ring frequencies in ngspice, on the pll's own ring, buffers, lines and taps."""
 from __future__ import annotations
 
 import math
@@ -47,17 +10,24 @@ import numpy as np
 
 from model import measure, spice
 
-SEG_PERIODS = 9          # guessed periods in a segment
-SPAN_MARGIN = 0.75       # the segment still holds settle + count periods at 0.75x the guess
-STEPS_PER_PERIOD = 64    # maximum step = guessed period / 64 (at 1.3x the guess still 50 a cycle)
-START_PERIODS = 3        # extra guessed periods before the first segment (start-up from en)
+SEG_EXTRA = 1            # guessed periods in a segment beyond settle + count
+SPAN_MARGIN = 0.8        # the segment still holds settle + count periods at 0.8x the guess
+STEPS_PER_PERIOD = 50    # maximum step = guessed period / 50
+START_PERIODS = 2        # extra guessed periods before the first segment (start-up from en)
 BANDS_PER_DECK = 4
-RAMP = 10e-12
+RAMP = 20e-12
+# ASAP7 runs abort ("timestep too small") at en or the band bits with larger steps;
+# a deck that aborts so is run once more at half the step
+MAX_STEP = 5e-12
+# Each transient starts from zero node voltages (uic) and raises en after 150 ps,
+# once the stopped ring has settled: its operating point failed to converge at
+# ss_cold (bands 16 to 19).
+EN_DONE = 160e-12
 
 
-# The ring's speed at each corner relative to tt (tool notes, corner probe of a
-# bare inverter ring): sets only the transient span and step, never a result.
-SPEED = {"tt": 1.0, "ss_hot": 0.70, "ss_cold": 0.76, "ff_hot": 1.24, "ff_cold": 1.35}
+# The ring's speed at each corner relative to tt, on the low side of the ring
+# bench's own runs: sets only the transient span and step, never a result.
+SPEED = {"tt": 1.0, "ss_hot": 0.60, "ss_cold": 0.64, "ff_hot": 1.20, "ff_cold": 1.40}
 
 
 class RingSimError(RuntimeError):
@@ -65,13 +35,13 @@ class RingSimError(RuntimeError):
 
 
 def guess_hz(band: int, speed: float = 1.0) -> float:
-    """Tuning law of the band at mid window, tt (hand runs of analog/ring.sp): the
+    """Tuning law of the band at mid window, tt (ring bench at tt, 2026-12-22): the
     bank adds a fixed capacitance a code step, so f = F31 / (1 + K (31 - b))."""
-    f31, k = 5.7e9, 0.12
+    f31, k = 5.35e9, 0.087
     return speed * f31 / (1.0 + k * (31 - band))
 
 
-def _deck(header, netlist, buf_netlist, vdd, bands, sigvt, speed, settle, count):
+def _deck(header, netlist, buf_netlist, vdd, bands, sigvt, speed, settle, count, max_step=MAX_STEP):
     """One deck for several bands; returns (text, {band: (times of segment starts, span, tmax)})."""
     lines = [f"* ring frequency deck, bands {bands[0][0]}..{bands[-1][0]}",
              f".include {header}", f".include {netlist}"]
@@ -80,29 +50,40 @@ def _deck(header, netlist, buf_netlist, vdd, bands, sigvt, speed, settle, count)
     lines += [f".param sigvt={sigvt}",
               ".param bb0=0 bb1=0 bb2=0 bb3=0 bb4=0",
               "Vdd vdd 0 {vdd}",
-              "Ven en 0 PWL(0 0 20p 0 22p {0.05*vdd} 25p {0.5*vdd} 28p {0.95*vdd} 30p {vdd})"]
+              # en and the band bits through kit inverters, as the logic drives them
+              ".subckt drv in out vdd vss",
+              "Nn out in vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}",
+              "Np out in vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}",
+              "Cw_out out vss {0.15f*wire_scale}",
+              ".ends drv",
+              "Ven enb 0 PWL(0 {vdd} 150p {vdd} 160p 0)",
+              "Xen enb en vdd 0 drv"]
     for i in range(5):
-        lines.append(f"Vb{i} b{i} 0 {{vdd*bb{i}}}")
-    lines.append("Xr vint vprop en b4 b3 b2 b1 b0 p0 p1 p2 p3 p4 p5 p6 p7 vdd 0 ring")
-    for k in range(8):
-        lines.append(f"Xb{k} p{k} o{k} vdd 0 phase_buf")
-        lines.append(f"Cl{k} o{k} 0 {{40f*c_spread}}")
+        lines += [f"Vb{i} bn{i} 0 {{vdd*(1-bb{i})}}", f"Xb{i} bn{i} b{i} vdd 0 drv"]
+    # the pll's own ring, buffers, lines and taps; the divider's clock input as a dummy's load
+    lines += [f".include {spice.ROOT / 'analog' / 'pll.sp'}",
+              "Xout vint vprop en b4 b3 b2 b1 b0 o0 o1 o2 o3 o4 o5 o6 o7 dck vdd 0 phase_out",
+              "Cdck dck 0 0.3f"]
     plan = {}
     ctl = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     first = True
     for band, pts in bands:
         tg = 1.0 / guess_hz(band, speed)
-        seg = SEG_PERIODS * tg / SPAN_MARGIN
-        t0 = 30e-12 + START_PERIODS * tg / SPAN_MARGIN
+        seg = (settle + count + SEG_EXTRA) * tg / SPAN_MARGIN
+        t0 = EN_DONE + START_PERIODS * tg / SPAN_MARGIN
         starts = [t0 + i * seg for i in range(len(pts))]
         span = starts[-1] + seg
-        tmax = tg / STEPS_PER_PERIOD
+        tmax = min(tg / STEPS_PER_PERIOD, max_step)
         vi = [f"0 {pts[0][1]:.6g}"]
         vp = [f"0 {pts[0][2]:.6g}"]
         for i in range(1, len(pts)):
+            # a breakpoint only where a level changes: each one is a chance to abort
             ts = starts[i] - RAMP
-            vi += [f"{ts:.6g} {pts[i-1][1]:.6g}", f"{starts[i]:.6g} {pts[i][1]:.6g}"]
-            vp += [f"{ts:.6g} {pts[i-1][2]:.6g}", f"{starts[i]:.6g} {pts[i][2]:.6g}"]
+            for wave, col in ((vi, 1), (vp, 2)):
+                if pts[i][col] != pts[i - 1][col]:
+                    wave += [f"{ts:.6g} {pts[i-1][col]:.6g}", f"{starts[i]:.6g} {pts[i][col]:.6g}"]
+        vi.append(f"{span:.6g} {pts[-1][1]:.6g}")
+        vp.append(f"{span:.6g} {pts[-1][2]:.6g}")
         plan[band] = (starts, span)
         if first:
             lines.append(f"Vi vint 0 PWL({' '.join(vi)})")
@@ -114,9 +95,9 @@ def _deck(header, netlist, buf_netlist, vdd, bands, sigvt, speed, settle, count)
             ctl.append(f"alter @Vi[pwl] = [ {' '.join(vi)} ]")
             ctl.append(f"alter @Vp[pwl] = [ {' '.join(vp)} ]")
         first = False
-        ctl.append(f"tran {tmax:.4g} {span:.6g} 0 {tmax:.4g}")
+        ctl.append(f"tran {tmax:.4g} {span:.6g} 0 {tmax:.4g} uic")
         ctl.append(f"echo RINGSIM_DONE {band}")
-        ctl.append("let dif = v(p0) - v(p4)")
+        ctl.append("let dif = v(o0) - v(o4)")
         ctl.append(f"wrdata band{band}.dat dif")
         ctl.append("destroy all")
     ctl += ["quit", ".endc"]
@@ -164,7 +145,17 @@ def _run(workdir: Path, name: str, text: str, timeout_s: float):
 
 def ring_frequencies(header, netlist, vdd, points, workdir, processes=2, *, speed=1.0, settle=3, count=4,
                      sigvt=0.0, buf_netlist=None, timeout_s=600, keep=False):
-    """See the module docstring. Returns a list of frequencies in Hz."""
+    """Frequencies (Hz) of the ring in `netlist` at each (band, vint, vprop) of
+    `points`, at the corner of `header`, in the order of `points`.
+
+    speed is the expected frequency relative to tt (SPEED); it sets only the
+    transient's span and step. Each band is one transient from the stopped
+    state (en rising after 150 ps, from zero node voltages) in which vint and vprop step through that
+    band's points with 10 ps ramps; a segment skips `settle` periods and
+    averages `count`, from the rising zero crossings of line 0 less line 4.
+    Bands share decks (BANDS_PER_DECK, alterparam and reset), decks share at
+    most two processes. phase_buf comes from `netlist`, else from buf_netlist.
+    Raises RingSimError when a run fails or a segment lacks its periods."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
@@ -188,7 +179,14 @@ def ring_frequencies(header, netlist, vdd, points, workdir, processes=2, *, spee
 
     def one(job):
         name, text, plan, group = job
-        out, secs = _run(workdir, name, text, timeout_s)
+        try:
+            out, secs = _run(workdir, name, text, timeout_s)
+        except RingSimError as err:
+            if "timestep too small" not in str(err).lower():
+                raise
+            text, plan = _deck(header, netlist, buf_netlist, vdd, group, sigvt, speed, settle, count,
+                               max_step=MAX_STEP / 2)
+            out, secs = _run(workdir, name + "_half_step", text, timeout_s)
         result = {}
         for band, pts in group:
             if f"RINGSIM_DONE {band}" not in out:

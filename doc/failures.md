@@ -28,15 +28,53 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    at most.
 7. **Duty 52.4 % at tt with an 8:6 first buffer stage** (hand deck, tt). Fix:
    12:6, 50.2 % after.
-8. **Still open: mismatch.** With 10 mV σ on every transistor line, the
-   adjacent phase spacing error reaches about 18 ps (|mean| + 3σ) and duty 46.1
-   to 54.7 % at 3σ (hand decks, tt, 3.2 GHz, 12 seeds), against ±5 ps and
-   50 ± 2 %. Cause: one offset a transistor line whatever its fin count, on
-   starved rails with little overdrive; most of it comes from the main
-   inverters (3.25 ps σ alone). Slvt main devices helped about 20 % only. Fix
-   to come with the phases bench (rows 3 and 4): devices written as parallel
-   fingers (each its own line, so the offset averages) and more overdrive.
-   Also open: duty 47.8 % at ss_hot without mismatch.
+8. **Rows 3 and 4 missed by the first ring.** On the phases bench (hand run,
+   tt, 50 seeds at 10 mV, the first ring with one buffer a line, 2026-12-22)
+   the adjacent spacing error reached 13.25 ps (|mean| + 3σ, σ 3.3 to 4.3 ps a
+   pair) and the duty 44.8 to 55.3 %. The cause is review finding R2: the
+   starved swing (0.18 to 0.55 V) leaves the main devices near threshold, and
+   each buffer's first stage reads the slow starved edge through its own
+   threshold. Attempts 9 to 11 follow.
+9. **Attempt 1: wide swing and an averaging output stage** (hand runs, tt, 20
+   seeds). An slvt core with a lightly starved tail, each output the average of
+   three core nodes and one two-stage buffer a line gave 6.3 ps and duty 45.8
+   to 50.8 %. Splitting the mismatch by block gave about 1.0 ps σ each to the
+   core, the output stage and the buffers: each stage that reads a slow edge
+   through one inverter's threshold adds about 1 ps an edge, whatever its size.
+   A light tail gave K_vi/f of 0.15 /V only.
+10. **Attempt 2: latched outputs and interpolating line drivers** (hand runs,
+   tt, 20 seeds). With p(k) latched to p(k+4) and each line driven by three
+   one-stage inverters from adjacent outputs, the spacing came to 3.6 to 5.0
+   ps, the line drivers still 0.8 to 1.0 ps σ, duty σ 0.6 %. A feed-forward
+   path from r(k+2) raised σ to 1.5 ps and a strong output latch raised the
+   spacing, so both were dropped.
+11. **Attempt 3, the present design** (`signoff sim signoff/hokku.toml phases
+   --corner C`, five corners, 50 seeds, 2026-12-22): two-stage buffers, three a
+   line. Spacing 4.92 tt, 5.40 ss_hot, 5.73 ss_cold, 4.82 ff_hot, 4.57 ff_cold
+   ps; duty 48.43-53.16, 46.24-51.62, 47.91-53.33, 47.59-52.29, 48.40-52.70 %.
+   Row 3 is missed at the slow corners and row 4 at every corner. The duty σ
+   is 0.6 to 0.9 %, and its mean moves from 48.9 to 50.8 % with corner: the
+   three staggered line drivers fight until two have switched, and the outcome
+   follows the P:N ratio. Still open.
+12. **Every seed the same draw** (first `signoff sim ... phases --corner tt`):
+   6.92 ps with σ 0. The corner header's `.option seed=1` is read again by
+   `mc_source`, so `setseed` had no effect. Each seed is now its own circuit
+   file with `.option seed=N` ahead of the header (the first seed option read
+   wins), read by `source`, and the bench fails if two seeds give the same
+   spacings.
+13. **No operating point with the ring stopped** (phases bench with mismatch
+   at ff_cold; ring bench at ss_cold, bands 16 to 19, no mismatch). The stopped
+   interpolating stages fight two against one, and gmin and source stepping
+   fail. Both benches start from zero node voltages (uic) and raise en after
+   150 ps.
+14. **Timestep too small at vint steps** (ring bench, tt, bands 4 to 7,
+   "vp#branch", then "vi#branch"). Breakpoints now stand only where a level
+   changes, with 20 ps ramps, and a deck that aborts is run once more at half
+   the largest step.
+15. **Still open: the stopped ring draws current.** With en low the ring and
+   its interpolating buffers draw about 2.5 mW (ring 1.2 mW, buffers 1.3 mW;
+   hand deck, tt, 2026-12-22): in the stopped state the interpolating stages
+   drive two against one at p0, p3, p4, p7 and lines 0, 3, 4, 7.
 
 ## prescaler, counters, divider
 

@@ -1,0 +1,112 @@
+# Ring oscillator and phase buffers
+
+This note covers `analog/ring.sp`, `analog/phase_buf.sp` and the block `phase_out`
+in `analog/pll.sp`, which holds the ring, its 24 phase buffers, the eight 40 fF
+phase lines and the divider tap with its seven dummies. The ring and phases
+benches instantiate `phase_out` itself, so they measure the circuit the `pll`
+contains.
+
+## Design
+
+The core is a four-stage pseudo-differential ring of eight nodes r0..r7. Node
+r(k) is driven by a main inverter from r(k+3) and held against r(k+4) by a latch
+half of half its size, so r(k+1) lags r(k) by T/8. Every core device is slvt at
+L_min: slvt gives the most drive for a given gate swing, and the delay's
+sensitivity to a 10 mV offset falls with overdrive (at full gate drive the
+current moves 1.9 % for 10 mV in slvt, 2.3 % in lvt, 3.0 % in rvt; hand DC
+sweep at tt, 2026-12-21).
+
+The core sits between two shared rails. The tail `vn` is a fixed rvt device at
+vdd in parallel with the integral device on vint and the proportional device on
+vprop, a 1/3 copy of it (M = 3, so K_vp = K_vi/3 by ratio). A replica of the tail
+feeds a PMOS diode, and the head `vp` is twice the diode, so the tail sets the
+current. The fixed share keeps the core swing wide (about 0.08 to 0.63 V at tt,
+3.2 GHz, hand deck) while vint still tunes the ring (K_vi/f 0.62 to 0.65 /V at tt). Tail,
+replica and head are at 2 L_min. Each core node carries the 5-bit bank, binary
+units of 0.5 fF behind PMOS switches to vdd; a bit at 0 connects its capacitor,
+so the band code raises the frequency.
+
+The ring's outputs p0..p7 are not core nodes. Each p(k) is driven by three
+inverters on full rails from r(k+3), r(k+4) and r(k+5), which are centred on the
+complement of r(k), so p(k) follows r(k); p(k) and p(k+4) share a weak latch. Each line ph(k) is driven by
+three non-inverting `phase_buf` (two slvt inverters each) from p(k-1), p(k) and
+p(k+1). A timing error of one core node, of one output inverter or of one buffer
+thus reaches a line with a third of its weight, and adjacent lines share two of
+their three sources, so their spacing error is smaller again. Each tap device
+is a separate device with its own input, so its offset is its own; no device is
+written as parallel lines.
+
+The ring stops with en low: Nfp0 holds r0 high and Nfn4 holds r4 low, and the
+core settles in r0..r3 = 1, r4..r7 = 0, so p0..p3 = 1, p4..p7 = 0 and the lines
+ph0..ph3 high, ph4..ph7 low, as before. With en high, r0 falls and r4 rises
+first, so p0 falls and p4 rises first (the model bench's restart runs measure
+the offset that follows). Every node carries an equal
+off hold device of each type, so the eight nodes load alike.
+
+## Ports
+
+The ports and their order are those of the first design.
+
+| Port | Meaning |
+|---|---|
+| vint, vprop | integral and proportional control, window 0.20 V to vdd - 0.20 V |
+| en | high runs the ring; low stops it in the state above |
+| b4..b0 | band, b = 16·b4 + ... + b0, b = 0 slowest |
+| p0..p7 | phases, p(k+1) lags p(k) by T/8, p4 = not p0 |
+
+`phase_buf` keeps `in out vdd vss`. In `phase_out` there are three of them on
+each line (24 in all) where there were eight.
+
+## Budgets and measured figures
+
+| | Budget (architecture) | Measured | Run |
+|---|---|---|---|
+| ring power, tt, 3.2 GHz | 2.5 mW | 1.02 mW | P1 |
+| 24 phase buffers and 8 taps, tt, 3.2 GHz | 1.5 mW | 1.52 mW | P1 |
+| K_vi/f over bands and corners | 0.5 to 1.2 /V | 0.42 (ff_hot) to 0.91 (ss_cold) /V | R-tt to R-ff_cold |
+| tt span | about 1.5 to 6.0 GHz | 1.31 to 5.85 GHz | R-tt |
+
+Row 1 (ring bench, runs R-corner, `signoff sim signoff/hokku.toml ring --corner <corner>`,
+2026-12-22) and rows 3 and 4 (phases bench, runs Q-corner, `signoff sim
+signoff/hokku.toml phases --corner <corner>`, 2026-12-22, 50 seeds at 10 mV):
+
+| Corner | f_low (GHz) | f_high (GHz) | overlap (%) | K_vi/f (/V) | setting at 3.2 GHz | spacing (ps) | duty (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.307 | 5.851 | 52.9 | 0.62 to 0.65 | band 22, vint 0.389 V | 4.92 | 48.43 to 53.16 |
+| ss_hot | 0.805 | 4.386 | 39.0 | 0.62 to 0.66 | band 28, vint 0.318 V | 5.40 | 46.24 to 51.62 |
+| ss_cold | 0.856 | 4.946 | 50.5 | 0.86 to 0.91 | band 27, vint 0.332 V | 5.73 | 47.91 to 53.33 |
+| ff_hot | 1.904 | 6.374 | 53.4 | 0.42 to 0.43 | band 16, vint 0.326 V | 4.82 | 47.59 to 52.29 |
+| ff_cold | 2.072 | 7.166 | 59.6 | 0.53 to 0.54 | band 13, vint 0.357 V | 4.57 | 48.40 to 52.70 |
+
+Rows 3 and 4 are not met: the spacing holds at tt, ff_hot and ff_cold only, and
+the duty cycle at no corner. The per-pair sigma is 1.0 to 1.9 ps and the duty
+sigma 0.6 to 0.9 %; the mean spacing errors are all below 0.3 ps, so the tap and
+its dummies add no visible skew. The first ring gave 13.25 ps and 44.8 to
+55.3 % on the same bench (hand run, tt, 50 seeds, 2026-12-22).
+
+Power P1 is a hand deck at tt, band 22, vint 0.389 V, 3.20 GHz, every logic
+level through a kit inverter, 2026-12-22.
+
+## Known limits
+
+- In the stopped state the interpolating stages disagree where the stopped
+  wave front lies (p0, p3, p4, p7 and lines 0, 3, 4, 7 are driven two against
+  one), so the block draws static current in standby (1.2 mW in the ring and 1.3 mW in the buffers, hand deck P1 with en low).
+- The mean duty cycle moves with corner by about 2 % (means over the 50 draws:
+  50.8 % tt, 48.9 % ss_hot, 50.7 % ss_cold, 50.0 % ff_hot, 50.6 % ff_cold,
+  phases bench). Hand decks without mismatch put most of it in the line stage:
+  its three staggered drivers fight until two of them have switched, and the
+  fight's outcome follows the P:N ratio.
+- K_vi/f spans 0.42 to 0.91 /V over the corners (2.2x), more than the trim's
+  1.95x range; ff_hot sits below the plan's 0.5 /V.
+
+## Bench cost
+
+Both benches log their ngspice core-seconds (runs of 2026-12-22, on a shared
+8-core machine under load). The ring bench took 401 (tt), 654 (ss_hot), 511
+(ss_cold), 286 (ff_hot) and 278 (ff_cold) core-seconds: each run now carries the
+pll's own `phase_out` (24 buffers and 8 taps) and the slow bands need steps of
+5 ps at most, so the shorter segments (one period settled, two averaged) did not
+make it cheaper than the first ring's bench. The phases bench took 253 (tt),
+273 (ss_hot), 301 (ss_cold), 283 (ff_hot) and 279 (ff_cold), of which the band
+and vint search is 29 to 62.
