@@ -1,0 +1,128 @@
+"""Band search, K_vi and trim as the logic does them (doc/logic.md, rules 1 to 3).
+
+The logic sees the ring only through fdiv counts over a fixed number of
+reference cycles: 256-cycle counts with vint forced to vm for the band search,
+8192-cycle counts at vl and at vh for K_vi. The same counts are taken here from
+ring frequencies, so the model calibrates from the same integers as the logic.
+Several N are calibrated in lockstep, so that each round of probes is one batch
+of ring runs.
+"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from model import loopplan
+
+BANDS = range(32)
+
+
+class CalFail(RuntimeError):
+    """No band holds the target inside the integral-node window (CAL_FAIL)."""
+
+
+@dataclass
+class Calibration:
+    n: int
+    band: int
+    code: int
+    count_lo: int            # 8192-cycle count at vl
+    count_hi: int            # 8192-cycle count at vh
+    v_target: float          # target's vint, extrapolated from the two counts
+    f_lo: float              # ring frequency at vl (Hz)
+    f_hi: float              # ring frequency at vh (Hz)
+    kvi: float               # (f_hi - f_lo) / (vh - vl), Hz/V
+    search: list = field(default_factory=list)    # (band, 256-cycle count) probes
+    tried: list = field(default_factory=list)     # (band, v_target) of each KVCO step
+
+    @property
+    def dcount(self):
+        return self.count_hi - self.count_lo
+
+
+def window(vdd):
+    return loopplan.V_WIN_LO, vdd - loopplan.V_WIN_HI_MARGIN
+
+
+def extrapolated_vint(count_lo, count_hi, vl, vh):
+    """vint at which the count would equal COUNT_CYCLES, on the line through
+    (vl, count_lo) and (vh, count_hi); None when the counts do not rise."""
+    if count_hi <= count_lo:
+        return None
+    return vl + (loopplan.COUNT_CYCLES - count_lo) * (vh - vl) / (count_hi - count_lo)
+
+
+def calibrate(ring, vdd, ns, extra=lambda band: (), log=print):
+    """Calibrate every N in `ns`. ring(points) gives the frequencies (Hz) of a
+    list of (band, vint, vprop); extra(band) lists points to measure in the
+    same batch as a band's KVCO counts. Returns {n: Calibration}; raises
+    CalFail for the first N that no band can hold."""
+    vl, vm, vh = loopplan.levels(vdd)
+    vprop = vdd / 2
+    w_lo, w_hi = window(vdd)
+    ns = list(ns)
+
+    def search_count(band, n, f):
+        return loopplan.counts(f, n, loopplan.SEARCH_CYCLES)
+
+    # BINARY SEARCH: highest band whose 256-cycle count at vm does not exceed the target
+    span = {n: [BANDS[0], BANDS[-1]] for n in ns}
+    probes = {n: [] for n in ns}
+    while any(lo < hi for lo, hi in span.values()):
+        active = [n for n in ns if span[n][0] < span[n][1]]
+        mids = {n: (span[n][0] + span[n][1] + 1) // 2 for n in active}
+        freqs = ring([(mids[n], vm, vprop) for n in active])
+        for n, f in zip(active, freqs):
+            c = search_count(mids[n], n, f)
+            probes[n].append((mids[n], c))
+            if c <= loopplan.SEARCH_CYCLES:
+                span[n][0] = mids[n]
+            else:
+                span[n][1] = mids[n] - 1
+
+    # NEARER OF THE TWO BANDS AROUND THE TARGET
+    chosen = {}
+    pairs = {n: [b for b in (span[n][0], span[n][0] + 1) if b in BANDS] for n in ns}
+    flat = [(b, vm, vprop) for n in ns for b in pairs[n]]
+    freqs = dict(zip(flat, ring(flat)))
+    for n in ns:
+        scored = [(abs(search_count(b, n, freqs[(b, vm, vprop)]) - loopplan.SEARCH_CYCLES), b)
+                  for b in pairs[n]]
+        chosen[n] = min(scored)[1]       # a tie keeps the lower band, as the search found it
+        log(f"calibration N {n}: search probes {probes[n]}, band {chosen[n]}")
+
+    # KVCO: counts at vl and vh, acceptance by the extrapolated vint
+    result = {}
+    pending = {n: chosen[n] for n in ns}
+    tried = {n: [] for n in ns}
+    while pending:
+        points = []
+        for band in sorted(set(pending.values())):
+            points += [(band, vl, vprop), (band, vh, vprop)] + list(extra(band))
+        freqs = dict(zip(points, ring(points)))
+        retry = {}
+        for n, band in pending.items():
+            f_lo, f_hi = freqs[(band, vl, vprop)], freqs[(band, vh, vprop)]
+            c_lo, c_hi = loopplan.counts(f_lo, n), loopplan.counts(f_hi, n)
+            v = extrapolated_vint(c_lo, c_hi, vl, vh)
+            tried[n].append((band, v))
+            log(f"calibration N {n}: band {band}, counts {c_lo} at vl and {c_hi} at vh, "
+                f"target vint {'none' if v is None else f'{v:.4f} V'}")
+            if v is not None and w_lo <= v <= w_hi:
+                result[n] = Calibration(
+                    n=n, band=band, code=loopplan.trim_code(c_hi - c_lo), count_lo=c_lo,
+                    count_hi=c_hi, v_target=v, f_lo=f_lo, f_hi=f_hi,
+                    kvi=(f_hi - f_lo) / (vh - vl), search=probes[n], tried=tried[n])
+                continue
+            # the neighbour towards the target, once
+            if v is None:
+                step = 1 if c_hi < loopplan.COUNT_CYCLES else -1
+            else:
+                step = 1 if v > w_hi else -1
+            nxt = band + step
+            if len(tried[n]) > 1 or nxt not in BANDS:
+                raise CalFail(f"N {n}: no band holds {n * loopplan.F_REF / 1e9:.2f} GHz inside "
+                              f"the window {w_lo:.3f} to {w_hi:.3f} V (tried {tried[n]})")
+            retry[n] = nxt
+        pending = retry
+    return result

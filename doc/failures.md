@@ -228,3 +228,26 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
 3. **Icarus 13 limits.** `$isunknown` of a concatenation returns 1 on known
    bits, and parameter arrays are refused. The reset bench gathers the outputs
    into one vector first, and the trim thresholds are one 112-bit localparam.
+
+## the model bench
+
+1. **PFD deck stopped with "timestep too small"** where fb's PWL edge lay 5 ps
+   before ref's (hand run, tt, 2026-12-21); 1 ps steps passed at four times the
+   cost. Smooth clock sources (tanh of a sine) ahead of the kit buffers fixed it.
+2. **Droop deck without an operating point** (hand run, tt). Bias, the disabled
+   cp_int and loop_filter need a shunt (1e12 Ω was not enough), and R4 keeps
+   rshunt out of droop decks. An operating-point-only deck lists the nodes, and
+   the droop deck puts 1 GΩ on every node except vint, hold, the pump output
+   and the loop filter's own nodes; at tt this moved the droop by 0.6 %
+   against shunts on every node but vint.
+3. **Restart time came out negative** (t_div of -80 ps, hand run, tt). It was
+   measured from the control edge, but the ring's first rising edge on line 0
+   comes about half a period after en. The model's ring now starts one period
+   before that edge, and t_div runs from the N-th rising edge. The deck also
+   ran at the calibration's vint (1 % fast, 25 ps on the first edge); it now
+   runs at the vint of N × 400 MHz.
+4. **Divider span deck**: no operating point at ss_cold with a disabled PFD as
+   fdiv's load; at ff_hot, from an operating point with run low, both dividers
+   stayed parked; "timestep too small" at the run net with 4 ps steps (ss_cold,
+   ff_hot) and 3 ps (ss_hot, ff_hot). A 2 + 2 fin gate as the load, the supply
+   ramped from 0 V, 3 ps steps and a rerun at 1.5 ps fixed it.

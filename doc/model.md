@@ -1,0 +1,196 @@
+# The loop model and its bench
+
+The `model` bench measures, at one corner, every block figure that the sampled
+loop model needs, and then computes the model's rows from them: bandwidth and
+phase margin (row 5), relock after standby (row 6), the divider over the ring's
+whole range (a project row, F8) and the drift headroom (stretch, F7). The
+`loop` bench is the same script's second stage: it makes the block runs that
+the transistor loop needs, calibrates N = 8 and hands everything to the loop
+deck (`model/loopdeck.py`).
+
+The script is `benches/model.py`; by hand, `python3 benches/model.py --stage
+model --corner tt` writes its own corner header and netlist under
+`build/model/tt`. The block runs are in `model/blocks.py`,
+the calibration in `model/calib.py` and the rows in `model/rows.py`; the loop
+model itself (`model/loopsim.py`) and the trim law (`model/loopplan.py`) are
+shared with the logic's bench. Every block run goes through the corner's
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the corner's own passive spread
+and wire load are in every figure. Nothing is cached between benches or runs.
+
+## Block runs
+
+Each deck is written into its own folder under `$SIGNOFF_DIR`, and its start
+(span, largest step, point count) and its ngspice seconds go to the log as it
+runs. At most two ngspice processes run at once. The bench prints the total
+ngspice CPU as `core_seconds`.
+
+| Run | Circuit | Figures |
+|---|---|---|
+| ring | `ringsim.ring_frequencies` (ring, buffers, lines, taps) | band search probes, counts at vl and vh, per kept band f at 0.20 V, vl, vm, vh and vdd − 0.20 V, K_vp |
+| pumps | bias, cp_int, cp_prop; up and dn both on, outputs held | I_i and I_p up and down by trim code at each N's vint, up/dn mismatch over the window |
+| PFD | kit-buffered ref and fb into the PFD, both pumps as its load | t_on, pulse-width gain, dead zone |
+| droop | bias, cp_int disabled, loop_filter with iso open, three copies | droop over 10 µs from 0.20 V, vdd/2 and vdd − 0.20 V, equivalent i_leak |
+| restart | ring, buffers, lines, tap and dummy taps (`phase_out`), divider, PFD and pumps, all stopped | first fdiv edge against its ref edge at N = 6, 8, 10; t_div; the ring's start |
+| divider span | phase_buf, 40 fF line, the pll's `phase_tap`, divider, a gate like the PFD's fb input as the load of fdiv | worst \|T_out/T_in − N\| at N = 6 and 10 |
+| drift | ring at the other temperature extreme | the target's vint in the kept band |
+
+Notes on the decks:
+
+- Clocks and logic levels reach every block through kit-device inverters.
+  The clock sources ahead of them are smooth (`tanh` of a sine, edges of
+  about 30 ps), because PWL edges a few picoseconds from another source's
+  breakpoints stop ngspice with "timestep too small".
+- The pump currents are read with up and dn both on, from each pump's own
+  0 V probes (`Vpup`, `Vpdn`), with cp_int's output and its `vint` sense at the
+  operating voltage. With one side alone on, cp_int's other source dumps into
+  `hold` and the replica op-amp answers it, which is not the current that the
+  loop sees in a short pulse.
+- The PFD run sweeps fb − ref from −16 to +16 ps in 4 ps steps, one offset a
+  reference cycle. t_on is the mean width of the lagging pulse; the gain is
+  the slope of w_up − w_dn against the offset; the dead zone is the largest
+  offset whose width difference falls short of half of it.
+- The droop deck carries no `.option rshunt` (R4). The operating point of
+  bias, pump and filter does not converge without some shunt, so a first
+  deck (operating point only, rshunt, vint held by sources) lists the nodes,
+  and the droop deck puts 1 GΩ on every node except vint, `hold`, the pump's
+  output and every node of the loop filter (the switches' middle nodes). No
+  shunt current reaches the held node or the switches beside it. At tt the
+  droop from 0.50 V moved by 0.6 % between this and a shunt on every node but
+  vint. vint starts from `.ic`; the droop is timed from 0.5 µs to 10.5 µs,
+  and the run fails if `hold` is then more than 5 mV from vint.
+- The restart deck starts in standby: ring_en, run, pfd_en and cpp_en low,
+  vint held where the band runs at exactly N · 400 MHz (from the ring table;
+  the calibration's extrapolated target is off by up to about 1 %, which moves
+  the first edge by some 25 ps), vprop at vdd/2. The four controls
+  rise 30 ps after a reference edge. Its operating point needs rshunt; the
+  deck times edges only, with vint on a source.
+- The divider span and restart decks step at 3 ps at most: at 4 ps the slow
+  divider deck stopped with "timestep too small" at ss_cold and ff_hot, and
+  the N = 6 restart deck at 6.5 ps at ff_hot. The divider decks start from
+  an all-zero operating point (the supply ramps up in 50 ps, run low): at
+  ff_hot an operating point taken with run low left both dividers parked for
+  good. fdiv drives one gate of 2 + 2 fins, as the PFD's fb input does; a
+  disabled PFD as the load left the deck with no operating point at ss_cold.
+  The divider is judged over 3 output periods after the first.
+- The ring runs size their segments from ringsim's guess of the frequency.
+  The bench corrects that guess by the ratio of the nearest band already
+  measured at vm (20 % lower for points below vm) and repeats a run once at
+  0.6 of its guess when the ring still ran slower.
+- The PFD and pump decks carry `.option rshunt=1e10` (35 pA at mid-rail
+  against pump currents of 10 µA and more): at ss_cold, and at some trim
+  codes, their operating points fail without it.
+
+## Calibration
+
+`model/calib.py` calibrates as the logic does, from the same integer counts
+(`loopplan.counts`): a binary search of the 32 bands with 256-cycle counts at
+vm, the nearer of the two bands around the target, then 8192-cycle counts at
+vl and vh. The band is kept when the target's vint, extrapolated from the two
+counts, lies in the window (0.20 V to vdd − 0.20 V); else the neighbour band
+towards the target is tried once; else the run fails with CAL_FAIL. The trim
+code is `loopplan.trim_code(count_hi − count_lo)`. All N are calibrated in
+lockstep, so each search round is one ring deck.
+
+## Loop parameters
+
+For each N, `rows.loop_params` builds the `LoopParams` of its band and code:
+
+- the ring's f(vint) is a monotone cubic through the five measured points at
+  vprop = vdd/2, plus K_vp (vprop − vdd/2); K_vi is its slope at the lock
+  vint, where f = N · 400 MHz;
+- the pump currents are those measured at the N's vint and code; vpb is the
+  bias's measured output;
+- t_on from the PFD run, t_div from the restart run (N = 7 and 9 interpolated),
+  i_leak from the droop run, interpolated at the lock vint;
+- C_i, R_p and C_p are read from `loop_filter` in the netlist (nominal values,
+  the spread parameter stripped) and multiplied by the factor of the case.
+
+The bias makes every pump current k · vdd / R with R of R_p's kind, so a
+resistor factor s multiplies R_p by s and the measured currents by
+r_spread / s, where r_spread is the corner's own (the block runs were made at
+it). I_p · R_p is then the same in every case.
+
+## Rows
+
+- `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg`: `loopsim.margins` for N = 6 to 10
+  at the calibrated band and code, with R_p, C_i and C_p each at 0.8, 1.0 and
+  1.2 of nominal (27 cases a N). The log gives each N's bandwidth at the
+  corner's own passives, its error from 9.8 MHz and the case of each extreme.
+- `relock_cycles`: for N = 6, 8 and 10 the cycle model (`LoopSim`) is locked
+  for 400 reference cycles, put in standby for 10 µs (vint droops by i_leak/C_i),
+  and woken on a reference edge. The ring restarts from phase 0 at the
+  measured start, one of its periods before its first rising edge on phase line
+  0, and fdiv follows its N-th rising edge by the measured t_div, so the
+  model's first fdiv edge lands where the transistors' did. The PFD and the
+  proportional pump start at the measured control delay; iso falls and the
+  integral pump starts 8 cycles later. The count runs from the wake's
+  reference edge to the first cycle after which the phase error stays within
+  ±5 ps of its value before standby. The row takes the worst N. A run that
+  has not relocked within 400 cycles prints 400, a lower bound, and says so.
+- `div_span_err`: the worst of the two divider decks, at the top band with
+  vint = vdd and at 0.8 of band 0's frequency at vint = 0.20 V. An output that
+  stops counts as N.
+- `drift_hold_pct` (stretch): the kept bands of N = 6, 8 and 10 at the other
+  temperature extreme (0 °C for a hot corner, 110 °C for a cold one, 110 °C
+  for tt), the target's vint from f at vl and vh; the headroom to the nearer
+  window edge as a share of the window, worst N.
+
+The bench also prints the datasheet's block figures: band, code, K_vi and K_vp
+by N, pump currents at codes 0, 4 and 7, the measured I_p0 · R_p / vdd
+(`gp_measured`) and K_vp/K_vi, mismatch, t_on, droop, the restart offsets and
+t_div by N. A run or a figure that fails stops the bench with no figure;
+`jitter_ps` comes with the next issue's noise budget.
+
+## Results
+
+Runs M1: `signoff sim signoff/hokku.toml model --corner CORNER --out build/model/...`
+on the working tree of 2026-12-22, one corner after another from 00:51 to
+01:22 (ss_cold, tt, ff_cold, ss_hot, ff_hot), with the ring, pumps and divider
+as they stood in the tree then, while they were being reworked. All figures
+are from the model on schematic block runs.
+
+| Corner | bw_min_mhz | bw_max_mhz | pm_min_deg | relock_cycles | div_span_err | drift_hold_pct | core-seconds |
+|---|---|---|---|---|---|---|---|
+| tt | 8.219 | 10.218 | **50.90** | 16 | 0.00031 | −18.2 | 441 |
+| ss_hot | 8.282 | 9.746 | **54.76** | 20 | 0.00037 | 13.5 | 417 |
+| ss_cold | 8.386 | 10.033 | 58.68 | 18 | 0.00037 | −43.4 | 503 |
+| ff_hot | **6.996** | 9.110 | **49.07** | 17 | 0.00027 | −8.3 | 436 |
+| ff_cold | **7.973** | 10.205 | **51.55** | 15 | 0.00021 | −43.0 | 361 |
+
+Limits: 8 to 12 MHz, 55° at least, 100 cycles at most, 0.02 at most; the
+drift row is a stretch row (0 % at least). Misses are in bold.
+
+Block figures of the same runs:
+
+| Corner | t_on ps | droop mV (i_leak nA), from vdd − 0.2 V | restart ps, N = 6 / 8 / 10 | t_div ps (N = 8) | I_p0·R_p/vdd | I_p/I_i | mismatch % int / prop |
+|---|---|---|---|---|---|---|---|
+| tt | 79.3 | 0.104 (0.052) | −22.2 / +21.4 / +44.4 | 84.5 | 0.591 | 6.82 | 0.37 / 2.35 |
+| ss_hot | 109.9 | 0.056 (0.033) | +59.4 / +95.9 / +111.3 | 111.1 | 0.586 | 6.78 | 0.61 / 2.60 |
+| ss_cold | 100.1 | 0.048 (0.029) | +12.2 / +53.0 / +71.8 | 103.7 | 0.570 | 6.80 | 0.38 / 3.73 |
+| ff_hot | 68.4 | 0.243 (0.097) | −39.9 / +12.6 / +39.0 | 70.2 | 0.613 | 6.93 | 0.54 / 0.71 |
+| ff_cold | 61.5 | 0.229 (0.092) | −51.0 / −5.8 / +18.0 | 65.8 | 0.599 | 6.91 | 0.54 / 1.78 |
+
+What the misses come from, as the log shows them:
+
+- Phase margin. Every worst case is R_p and C_i at 0.8 with C_p at 1.2, and
+  the low margins go with a low K_vp/K_vi at the lock point: 0.21 to 0.60
+  over the corners, against the 1/3 that the plan and the trim law assume.
+  The ring of these runs bends strongly over the window (at ff_hot, band 16:
+  2.2 GHz/V near 0.2 V, 0.56 GHz/V near 0.5 V), so its slope at the lock
+  point differs from the vl-to-vh secant that the logic counts by −49 % to
+  +38 % (`kvi_ghz_v_nN` against `kvi_secant_ghz_v_nN`); at ss_hot, N = 10,
+  1.25 against 2.45 GHz/V.
+- Bandwidth. The codes land between 2 (ss_cold) and 7, and sit at 7 for every
+  N at ff_hot and for four of five at ff_cold, so the trim has no room left
+  there; the low ends (N = 9 at ff_hot and ff_cold) have R_p and C_i at 1.2.
+- Drift. The kept band moves the target's vint by 0.1 to 0.26 V between 0 and
+  110 °C, up to three quarters of the window.
+
+The bench took 361 to 503 core-seconds a corner, over the 300 it aims at.
+The largest decks are the ring table of the five kept bands (105 to 115 s),
+the three restart decks (about 30 s each at 3 ps steps) and the slow divider
+deck (38 to 57 s, and more where it is made again at 1.5 ps).
+
+Not done here: `jitter_ps` (the next issue's noise budget), and a run of the
+`loop` stage (the loop deck is `model/loopdeck.py`; the stage is tested with a
+stand-in for it).
