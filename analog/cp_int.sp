@@ -51,7 +51,7 @@ Ndi6n s6 s6b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6
 Ndi7p s7 s7b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7 = not s7b, gates Nk7; minimum: static decode
 Ndi7n s7 s7b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7 inverter, nmos half; minimum: static decode
 * NMOS REFERENCE
-Nbd ib ib vss vss nmos_rvt l=40n nfin=51 delvtrand={sigvt*agauss(0,1,1)}  $ ib/51 a fin (0.2 uA), weak inversion: base of 60 fins gives I_i0 = 1.18 ib
+Nbd ib ib vss vss nmos_rvt l=40n nfin=57 delvtrand={sigvt*agauss(0,1,1)}  $ ib/57 a fin (0.18 uA), weak inversion: I_i0 = 1.05 ib; I_p/I_i near 10.5 keeps the zero below f_c/3 with R_p = C_i = 0.8
 * DN SOURCES
 Nn0 dnc ib vss vss nmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, I_i0; 60 fins as cp_prop's base, so both trims step alike
 Nn1 ns1 ib vss vss nmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1: cumulative 66 fins, ideal 66.0

@@ -53,12 +53,12 @@ Ndi7n s7 s7b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7
 * REFERENCES
 Nen_s ib en vbn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ en low opens the mirror; slvt: Vgs is only ~0.33 V
 Nen_g vbn enb vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: N gates to vss
-Nbd vbn vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ 1.43 uA/fin
-Npr_n vbq vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ 10 uA into the PMOS diode
-Npr_d vbq vbq vdd vdd pmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ PMOS diode for vbq: 7 fins as Nbd, ib/7 per fin on the up side too
+Nbd vbn vbn vss vss nmos_rvt l=40n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ 2 uA/fin: I_p0 near 115 uA centres the codes in use (ss_cold low, ff_hot high; K_vi/f 0.91 to 0.42 /V)
+Npr_n vbq vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ 14 uA into the PMOS diode
+Npr_d vbq vbq vdd vdd pmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ PMOS diode for vbq: ib/5 per fin on the up side too
 Nen_q vbq en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: P gates to vdd
 * DN SOURCES
-Nn0 dnc vbn vss vss nmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, I0 = 86 uA
+Nn0 dnc vbn vss vss nmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, I0 = 120 uA by fin count
 Nn1 ns1 vbn vss vss nmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1: cumulative 66 fins, ideal 66.0
 Nn2 ns2 vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2: cumulative 73 fins, ideal 72.6
 Nn3 ns3 vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3: cumulative 80 fins, ideal 79.9

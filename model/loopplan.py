@@ -28,9 +28,9 @@ V_WIN_LO = 0.20         # integral-node window: 0.20 V to vdd - 0.20 V
 V_WIN_HI_MARGIN = 0.20
 
 # Measured design constants the law holds (pfdcp and ring benches at tt)
-G_P = 0.5907            # I_p0 * R_p / vdd, proportional pump at code 0 (pfdcp, tt)
-RHO = 1 / 3             # K_vp / K_vi of the ring
-I_RATIO = 1 / 6.89       # I_i / I_p, both pumps at one code (pfdcp, tt)
+G_P = 0.8094            # I_p0 * R_p / vdd, proportional pump at code 0 (pfdcp, tt)
+RHO = 0.293             # K_vp at lock over the counted secant K_vi (model bench, tt, every N)
+I_RATIO = 1 / 10.53      # I_i / I_p, both pumps at one code (pfdcp, tt)
 C_I = 5e-12
 R_P = 5e3
 C_P = 0.4e-12

@@ -251,3 +251,30 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    stayed parked; "timestep too small" at the run net with 4 ps steps (ss_cold,
    ff_hot) and 3 ps (ss_hot, ff_hot). A 2 + 2 fin gate as the load, the supply
    ramped from 0 V, 3 ps steps and a rerun at 1.5 ps fixed it.
+
+## the loop rows: bandwidth and phase margin
+
+1. **Attempt 1** (run M1: the model bench at five corners, 2026-12-22; pumps at
+   I_p0 = 83 µA and I_p/I_i = 6.9, trim law holding K_vp/K_vi = 1/3 and
+   I_p0·R_p/vdd = 0.578). bw_min 6.996 MHz at ff_hot and 7.973 at ff_cold;
+   pm_min 50.90° at tt, 54.76 at ss_hot, 49.07 at ff_hot, 51.55 at ff_cold. The
+   ring gives K_vp at lock over the counted secant K_vi of 0.275 to 0.315 at
+   every corner and N, not 1/3, so the law set the codes about 1.4 steps low and
+   every bandwidth sat about 13 % under 9.8 MHz. The zero sat near f_c/2 at
+   R_p = C_i = 0.8, and ff_hot ran out of trim at code 7.
+2. **Attempt 2** (run M2, `signoff sim signoff/hokku.toml model --corner
+   tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/lead/model`, 2026-12-22).
+   cp_prop's reference diode went from 7 to 6 fins (I_p0 96 µA), cp_int's from
+   51 to 68 (I_p/I_i 10.55), and the law took K_vp/K_vi = 0.293 and the pumps'
+   measured I_p0·R_p/vdd = 0.683 (pfdcp, run P2). The phase margin came to 58.7
+   to 66.6° at every corner and the bandwidth to 9.19 to 10.67 MHz, except
+   ff_hot at 7.83 MHz with code 7 at every N.
+3. **Attempt 3, the present design** (run M3, the same command with `--out
+   build/lead/model3`, 2026-12-22). cp_prop's diode went to 5 fins (I_p0 113
+   µA at tt) and cp_int's to 57 (I_p/I_i 10.53), so the codes in use centre on
+   the trim range (1 at ss_cold to 7 at ff_hot); the law holds
+   I_p0·R_p/vdd = 0.809 (pfdcp, run P3). Bandwidth 9.10 to 10.86 MHz and phase
+   margin 59.99° or more at every corner, N and passive spread: both rows met.
+   The larger proportional current raised cp_prop's up/dn mismatch to -6.1 %
+   at ss_hot, code 7 (pfdcp, run P3), within the static phase error's stretch
+   limit (-4.65 ps at ss_hot).
