@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots (generator of the PNG files under doc/img/; not run by CI).
-
-    python3 model/plots.py tuning RING_TABLE.csv doc/img/tuning_tt.png "RUN"
-    python3 model/plots.py lock LOOP_RUN_FOLDER doc/img/lock_tt.png "RUN"
-
-`tuning` reads the ring bench's ring_table.csv (band, f at the four vint
-levels); `lock` reads a loop bench folder's phase_error.csv and loop.dat.
-Each plot's title names the run it was drawn from (the last argument, e.g.
-the command, date and commit; the folder's path when it is left out).
-"""
+# Datasheet plots for doc/img/, not run by CI; each title names its run.
 
 import sys
 from pathlib import Path
@@ -20,9 +11,8 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 from model import spice  # noqa: E402
-from loop import WAVES  # noqa: E402  (the vectors the loop bench writes)
+from model.loopdeck import WAVES  # noqa: E402
 
 
 def tuning(table, out, run=None):
@@ -60,5 +50,22 @@ def lock(folder, out, run=None):
     fig.savefig(out)
 
 
+def steps(folder, out, run=None):
+    folder = Path(folder)
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.5), dpi=100)
+    for ax, name, title in zip(axes, ("phase", "freq"), ("50 ps phase step", "1 % frequency step")):
+        r = np.genfromtxt(folder / f"{name}_step.csv", delimiter=",", names=True)
+        ax.plot(r["cycle"], r["phi_transistor_s"] * 1e12, ".", ms=3, label="transistors")
+        ax.plot(r["cycle"], r["phi_model_s"] * 1e12, lw=1, label="model")
+        ax.set_xlabel("reference cycles after the step")
+        ax.set_title(title, fontsize=9)
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("phase error less settled (ps)")
+    axes[0].legend(fontsize=8)
+    fig.suptitle(f"loop step responses, N = 8\n{run or folder}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 if __name__ == "__main__":
-    {"tuning": tuning, "lock": lock}[sys.argv[1]](*sys.argv[2:5])
+    {"tuning": tuning, "lock": lock, "steps": steps}[sys.argv[1]](*sys.argv[2:5])

@@ -109,3 +109,13 @@ def test_wrdata_backwards_time_is_an_error(tmp_path):
     f.write_text("0 0.1\n1e-12 0.2\n1e-12 0.25\n2e-12 0.3\n")   # a breakpoint written twice
     w = spice.read_wrdata(f, ["x"])
     assert list(w["time"]) == [0, 1e-12, 2e-12] and w["x"][1] == 0.25
+
+
+@pytest.mark.parametrize("args,why", [(["--n", "6"], "only at N 8"),
+                                      (["--steps-per-ref", "40"], "outside"),
+                                      (["--corner", "nokit"], "unknown corner")])
+def test_hand_run_refuses_without_figure(tmp_path, args, why):
+    p = run_loop(["--out", str(tmp_path / "r"), *args], {}, tmp_path)
+    assert p.returncode != 0
+    assert why in p.stdout + p.stderr
+    assert figures(p.stdout) == []

@@ -1,0 +1,460 @@
+"""The corner's transistor loop deck and its comparison with the sampled model."""
+
+import math
+import re
+import resource
+import threading
+import time
+from pathlib import Path
+
+import numpy as np
+
+from model import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+F_REF = 400e6
+T_REF = 1.0 / F_REF
+N_DIV = 8
+WORD_N8 = {"nc3": 0, "a1": 1, "a0": 0}      # N = 3 (2 + nc3) + 2 a1 + a0
+
+# SEQUENCE, in reference cycles (rising edge k of the source at T/2 + k T), as
+# rtl/sequencer.sv steps it: KVCO's count at vh, PRESET, CLOSE
+K_RING = 1              # the ring runs for KVCO's count at vh
+K_VM = 2                # PRESET: vm forced, the ring still running
+K_STOP = K_VM + 48      # CLOSE: the ring stopped, vm still forced
+K_CLOSE = K_STOP + 4    # the start edge
+ISO_DELAY = 8           # proportional-only entry
+SETTLE = 120            # cycles from CLOSE to the phase step
+STEP_CYCLES = 100       # cycles compared after each step
+K_PHASE = K_CLOSE + SETTLE
+K_FREQ = K_PHASE + STEP_CYCLES
+K_LAST = K_FREQ + STEP_CYCLES     # the deck stops half a cycle after this edge
+PHASE_STEP = 50e-12
+FREQ_STEP = 0.01
+POWER_CYCLES = 40       # locked stretch just before the phase step
+
+# DRIVERS AND EDGES
+T_SRC_EDGE = 20e-12     # source ramps; the kit inverters make the edges the pll sees
+T_LOGIC = 30e-12        # a logic level changes this long after a ref rising edge
+STEPS_PER_REF = 500     # largest time step: T_REF / 500 = 5 ps, 62 a 3.2 GHz cycle (doc/loop.md)
+REF_BUFFER = (2, 12)    # BUFx4 fin counts, stage 1 and 2 (asap7sc7p5t R netlist)
+LEVEL_FINS = 3          # INVx1, and the QN stage of DFFHQNx1 that drives a logic output
+
+WAVES = ["ref", "fdiv", "vint", "vprop", "idd", "ph0"]
+TIMEOUT_S = 5400        # a guard on a hung run, never a span
+
+
+class LoopDeckError(spice.SimError):
+    """The deck could not be written or run as the IP stands."""
+
+
+# REFERENCE SCHEDULE
+
+def ref_edges_ideal(k_phase=K_PHASE, k_freq=K_FREQ, k_last=K_LAST, step=PHASE_STEP,
+                    dfreq=FREQ_STEP, period=T_REF):
+    """Rising-edge times of the reference source, edges 0..k_last: T/2 + k T,
+    every edge from k_phase on `step` later, and from k_freq on the period
+    divided by 1 + dfreq. Also returns each cycle's period (to place the falling
+    edges)."""
+    if not 0 < k_phase < k_freq <= k_last:
+        raise LoopDeckError(f"step edges out of order: {k_phase}, {k_freq}, {k_last}")
+    edges = np.empty(k_last + 1)
+    periods = np.empty(k_last + 1)
+    t = period / 2
+    for k in range(k_last + 1):
+        p = period / (1 + dfreq) if k >= k_freq else period
+        edges[k] = t + (step if k == k_phase else 0.0)
+        if k == k_phase:
+            t += step
+        periods[k] = p
+        t += p
+    return edges, periods
+
+
+def ref_pwl(edges, periods, vdd, edge=T_SRC_EDGE):
+    """PWL points of the reference source: 50 % crossings at the rising edges
+    and half a period after each."""
+    pts = [(0.0, 0.0)]
+    for tr, p in zip(edges, periods):
+        tf = tr + p / 2
+        pts += [(tr - edge / 2, 0.0), (tr + edge / 2, vdd), (tf - edge / 2, vdd), (tf + edge / 2, 0.0)]
+    return pts
+
+
+def level_schedule(band, code, edges):
+    """Each logic output as a list of (time, bit), the first at t = 0: static
+    codes; KVCO's count at vh (frc = 11, the ring started on edge K_RING
+    because the operating point is solved with it stopped); vm from K_VM; the
+    ring stopped from K_STOP; the start on K_CLOSE; iso and cpi_en ISO_DELAY
+    cycles later."""
+    if not 0 <= band <= 31 or not 0 <= code <= 7:
+        raise LoopDeckError(f"band {band} or trim code {code} out of range")
+    at = lambda k: float(edges[k] + T_LOGIC)   # noqa: E731
+    s = {f"b{i}": [(0.0, (band >> i) & 1)] for i in range(5)}
+    s.update({f"trim{i}": [(0.0, (code >> i) & 1)] for i in range(3)})
+    s.update({k: [(0.0, v)] for k, v in WORD_N8.items()})
+    s["bias_en"] = [(0.0, 1)]
+    for name in ("ring_en", "run"):
+        s[name] = [(0.0, 0), (at(K_RING), 1), (at(K_STOP), 0), (at(K_CLOSE), 1)]
+    for name in ("pfd_en", "cpp_en"):
+        s[name] = [(0.0, 0), (at(K_CLOSE), 1)]
+    s["cpi_en"] = [(0.0, 0), (at(K_CLOSE + ISO_DELAY), 1)]
+    s["iso"] = [(0.0, 1), (at(K_CLOSE + ISO_DELAY), 0)]
+    s["frc1"] = [(0.0, 1), (at(K_CLOSE), 0)]
+    s["frc0"] = [(0.0, 1), (at(K_VM), 0)]
+    return s
+
+
+# DECK
+
+def pll_ports(pll_sp):
+    """Port list of `.subckt pll` (continuation lines joined)."""
+    text = Path(pll_sp).read_text()
+    m = re.search(r"^\.subckt\s+pll\s+(.*?)(?=^[^+])", text, re.M | re.S | re.I)
+    if not m:
+        raise LoopDeckError(f"{pll_sp}: no .subckt pll")
+    return m.group(1).replace("\n+", " ").split()
+
+
+def _pwl(pts):
+    body = " ".join(f"{t:.7e} {v:.6g}" for t, v in pts)
+    lines, line = [], []
+    for tok in body.split(" "):
+        line.append(tok)
+        if len(line) == 16:
+            lines.append(" ".join(line))
+            line = []
+    if line:
+        lines.append(" ".join(line))
+    return "PWL(\n+ " + "\n+ ".join(lines) + ")"
+
+
+def _inverter(name, out, inp, fins, supply, note):
+    mm = "delvtrand={sigvt*agauss(0,1,1)}"
+    return [f"N{name}n {out} {inp} 0 0 nmos_rvt l=20n nfin={fins} {mm} $ {note}",
+            f"N{name}p {out} {inp} {supply} {supply} pmos_rvt l=20n nfin={fins} {mm} $ {note}"]
+
+
+def write_deck(path, header, netlist, vdd, band, code, corner="?", pll_sp=ROOT / "analog" / "pll.sp",
+               divider_sp=ROOT / "analog" / "divider.sp"):
+    """The deck; returns its timing (dict of seconds and counts)."""
+    edges, periods = ref_edges_ideal()
+    sched = level_schedule(band, code, edges)
+    ports = pll_ports(pll_sp)
+    t_stop = float(edges[K_LAST] + periods[K_LAST] / 2)
+    t_max = T_REF / STEPS_PER_REF
+
+    known = set(sched) | {"ref", "fdiv", "vdd", "vss"} | {f"ph{i}" for i in range(8)}
+    unknown = [p for p in ports if p not in known]
+    if unknown:
+        raise LoopDeckError(f"pll ports with no driver in the loop deck: {unknown}")
+    undriven = [p for p in sched if p not in ports]
+    if undriven:
+        raise LoopDeckError(f"logic outputs the pll no longer has: {undriven}")
+
+    L = [f"* hokku-clock loop deck: whole transistor pll at {corner}, N = {N_DIV}, "
+         f"band {band}, trim {code} (model/loopdeck.py)",
+         f".include {header}",
+         f".include {netlist}",
+         f".include {divider_sp}",
+         f".include {pll_sp}",
+         ".param sigvt=0",
+         "",
+         "* SUPPLIES",
+         f"Vddpll vddpll 0 {vdd:.6g}",
+         f"Vdddrv vdddrv 0 {vdd:.6g}",
+         "",
+         "* REFERENCE: the steps ride on the source; a BUFx4 of kit devices drives the pll",
+         f"Vrefsrc refsrc 0 {_pwl(ref_pwl(edges, periods, vdd))}"]
+    L += _inverter("rb1", "refb", "refsrc", REF_BUFFER[0], "vdddrv", "BUFx4 input stage")
+    L += _inverter("rb2", "ref", "refb", REF_BUFFER[1], "vdddrv", "BUFx4 output stage")
+    L += ["Cw_refb refb 0 {0.15f*wire_scale}", "", "* LOGIC OUTPUTS: each through an INVx1"]
+    for name in sorted(sched):
+        pts = []
+        for t, bit in sched[name]:
+            v = vdd * (1 - bit)         # the inverter's input
+            if t == 0.0:
+                pts.append((0.0, v))
+            else:
+                pts += [(t, pts[-1][1]), (t + T_SRC_EDGE, v)]
+        src = f"{pts[0][1]:.6g}" if len(pts) == 1 else \
+            "PWL(" + " ".join(f"{t:.7e} {v:.6g}" for t, v in pts) + ")"
+        L.append(f"V{name}_in {name}_in 0 {src}")
+        L += _inverter(name, name, f"{name}_in", LEVEL_FINS, "vdddrv", "INVx1")
+    conn = ["vddpll" if p == "vdd" else "0" if p == "vss" else p for p in ports]
+    L += ["", "* THE IP",
+          "Xpll " + " ".join(conn[:15]),
+          "+ " + " ".join(conn[15:]) + " pll",
+          "",
+          ".options method=trap",
+          # 1 nS on every node (0.35 nA at mid-rail, against 10 uA and more in
+          # every branch): the pump, filter and bias cluster has no operating
+          # point without it (doc/failures.md, the loop 1 and 4). This deck has
+          # no standby, so no droop is measured here.
+          ".option rshunt=1e9",
+          f".tran {t_max:.4e} {t_stop:.7e} 0 {t_max:.4e}",
+          ".save v(ref) v(fdiv) v(xpll.vint) v(xpll.vprop) i(vddpll) v(ph0)",
+          ".control",
+          "set num_threads=1",
+          "run",
+          "let vint = v(xpll.vint)",
+          "let vprop = v(xpll.vprop)",
+          "let idd = -i(vddpll)",
+          "wrdata loop.dat v(ref) v(fdiv) vint vprop idd v(ph0)",
+          "echo hokku-run-complete",
+          ".endc",
+          ".end"]
+    Path(path).write_text("\n".join(L) + "\n")
+    return dict(edges=edges, periods=periods, t_stop=t_stop, t_max=t_max,
+                t_close=float(edges[K_CLOSE] + T_LOGIC),
+                points_min=int(math.ceil(t_stop / t_max)))
+
+
+def _circuit(text):
+    """A deck's lines less its includes (a hand run's re-measure compares them)."""
+    return [ln for ln in text.splitlines() if not ln.lower().startswith(".include")]
+
+
+def run_deck(deck, log, heartbeat_s=120):
+    """Run the deck; returns (wall seconds, ngspice CPU seconds). Prints an
+    elapsed-time line every heartbeat_s while ngspice runs."""
+    done = threading.Event()
+    t0 = time.time()
+
+    def beat():
+        while not done.wait(heartbeat_s):
+            log(f"ngspice running, {time.time() - t0:.0f} s")
+
+    threading.Thread(target=beat, daemon=True).start()
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        _, wall = spice.run(deck, expect=["loop.dat"], timeout=TIMEOUT_S)
+    finally:
+        done.set()
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
+    return wall, cpu
+
+
+# MEASUREMENT
+
+def match_ref_edges(measured, scheduled, spread=3e-12):
+    """Pair the reference edges seen at the pll's pin with the source's
+    schedule: the same count, one buffer delay for all within `spread`.
+    Returns the measured edges and the delay (s)."""
+    measured = np.asarray(measured, dtype=float)
+    scheduled = np.asarray(scheduled, dtype=float)
+    if measured.size != scheduled.size:
+        raise measure.MeasureError(
+            f"{measured.size} reference edges at the pll, {scheduled.size} scheduled")
+    d = measured - scheduled
+    if not np.all(np.isfinite(d)) or np.ptp(d) > spread or not 0 < np.median(d) < 100e-12:
+        raise measure.MeasureError(
+            f"reference buffer delay {np.min(d) * 1e12:.2f} to {np.max(d) * 1e12:.2f} ps: "
+            "the edges do not follow the schedule")
+    return measured, float(np.median(d))
+
+
+def sample(t, v, at):
+    """v at the times `at`, linearly interpolated; times outside t fail."""
+    t = np.asarray(t, dtype=float)
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if at.size == 0 or np.min(at) < t[0] or np.max(at) > t[-1]:
+        raise measure.MeasureError("sample time outside the waveform")
+    return np.interp(at, t, v)
+
+
+def step_window(err, k_step, count=STEP_CYCLES, origin=0.0):
+    """The `count` phase errors from index k_step on, less `origin`."""
+    err = np.asarray(err, dtype=float)
+    if k_step < 1 or k_step + count > err.size:
+        raise measure.MeasureError(
+            f"{err.size} cycles: no {count} after index {k_step} with one before it")
+    w = err[k_step:k_step + count] - origin
+    if not np.all(np.isfinite(w)):
+        raise measure.MeasureError("a slip or a missing feedback edge inside the step window")
+    return w
+
+
+def step_error_pct(phi_transistor, phi_model):
+    """100 ||phi_t - phi_m||_2 / ||phi_m||_2 over equal-length series."""
+    a = np.asarray(phi_transistor, dtype=float)
+    b = np.asarray(phi_model, dtype=float)
+    if a.ndim != 1 or a.shape != b.shape or a.size < 2:
+        raise measure.MeasureError(f"step series differ in shape: {a.shape} vs {b.shape}")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise measure.MeasureError("non-finite value in a step series")
+    norm = float(np.linalg.norm(b))
+    if norm == 0.0:
+        raise measure.MeasureError("the model's step response is zero")
+    return 100.0 * float(np.linalg.norm(a - b)) / norm
+
+
+# THE MODEL BESIDE THE TRANSISTORS
+
+MODEL_SETTLE_CYCLES = 400
+
+
+def _closed(sim):
+    sim.ring_en = sim.run = sim.pfd_en = sim.cpi_en = sim.cpp_en = 1
+    sim.iso = 0
+    sim.frc = None
+    return sim
+
+
+def model_settled(params, vint, vprop, e0, t0, t_next):
+    """The model run locked from a transistor state on an unstepped reference
+    (edges t_next + k T), MODEL_SETTLE_CYCLES cycles; returns its settled
+    phase error and its state (vint, vprop) half a period before its last edge."""
+    from model.loopsim import LoopSim
+    sim = _closed(LoopSim(params, vint=vint, vprop=vprop, t0=t0))
+    sim.set_phase_error(e0, t_ref_next=t_next)
+    _, err = sim.phase_errors(t_next + T_REF * np.arange(MODEL_SETTLE_CYCLES))
+    tail = err[-16:]
+    if not np.all(np.isfinite(tail)) or np.ptp(tail) > 0.5e-12:
+        raise measure.MeasureError(
+            f"the model did not settle in {MODEL_SETTLE_CYCLES} cycles from the "
+            "transistors' state")
+    return float(np.mean(tail)), sim.vint, sim.vprop
+
+
+def model_response(params, vint, vprop, e0, t0, ref_edges):
+    """Phase errors of the model started at t0 in the given state, its next
+    fdiv edge e0 after ref_edges[0], over ref_edges."""
+    from model.loopsim import LoopSim
+    sim = _closed(LoopSim(params, vint=vint, vprop=vprop, t0=t0))
+    sim.set_phase_error(e0, t_ref_next=float(ref_edges[0]))
+    t_ref, err = sim.phase_errors(ref_edges)
+    if t_ref.size != len(ref_edges):
+        raise measure.MeasureError("the model paired a different number of edges")
+    return np.asarray(err, dtype=float)
+
+
+# RUN
+
+def run(ctx):
+    """Write, run and measure the corner's loop deck; return its figures."""
+    log = ctx["log"]
+    work = Path(ctx["work"])
+    work.mkdir(parents=True, exist_ok=True)
+    vdd = float(ctx["vdd"])
+    cal = ctx["cal"]
+    band, code = int(cal["band"]), int(cal["code"])
+    deck = work / "loop.sp"
+    reuse = bool(ctx.get("reuse")) and (work / "loop.dat").is_file() and deck.is_file()
+    before = _circuit(deck.read_text()) if reuse else None
+    levels = {k: ctx[k] for k in ("pll_sp", "divider_sp") if ctx.get(k)}
+    d = write_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code, ctx.get("corner", "?"),
+                   **levels)
+    log(f"deck {deck}: band {band}, trim {code}, span {d['t_stop'] * 1e9:.1f} ns, "
+        f"largest step {d['t_max'] * 1e12:.1f} ps, at least {d['points_min']} time points")
+    log(f"sequence: vh to vm at {d['edges'][K_VM] * 1e9:.1f} ns, ring stopped "
+        f"{d['edges'][K_STOP] * 1e9:.1f} ns, start {d['t_close'] * 1e9:.1f} ns, "
+        f"phase step {d['edges'][K_PHASE] * 1e9:.1f} ns, frequency step "
+        f"{d['edges'][K_FREQ] * 1e9:.1f} ns")
+    if reuse:
+        if _circuit(deck.read_text()) != before:
+            raise LoopDeckError(f"{deck} now differs from the deck that wrote loop.dat")
+        log("reusing the folder's loop.dat (hand run): no simulation")
+        wall = cpu = float("nan")
+    else:
+        wall, cpu = run_deck(deck, log)
+    w = spice.read_wrdata(work / "loop.dat", WAVES)
+    t = w["time"]
+    if t[-1] < d["t_stop"] * (1 - 1e-6):
+        raise LoopDeckError(f"the transient stopped at {t[-1] * 1e9:.2f} ns")
+    log(f"deck done: {t.size} time points, {wall:.0f} s wall, {cpu:.0f} s ngspice CPU")
+    figs = {"sim_span_ns": round(d["t_stop"] * 1e9, 1), "sim_points": int(t.size),
+            "sim_seconds": round(cpu, 0)}
+    figs.update(measure_run(w, d, vdd, ctx.get("params"), work, log))
+    return figs
+
+
+def measure_run(w, d, vdd, params, work, log):
+    work = Path(work)
+    t = w["time"]
+    half = vdd / 2
+    ref, delay = match_ref_edges(measure.crossings(t, w["ref"], half), d["edges"])
+    fb = measure.crossings(t, w["fdiv"], half)
+    log(f"reference buffer delay {delay * 1e12:.2f} ps; {fb.size} fdiv edges")
+    if fb.size == 0:
+        raise measure.MeasureError("fdiv never rose: the divider or the ring did not start")
+
+    v_close = [float(sample(t, w[x], d["t_close"])[0]) for x in ("vint", "vprop")]
+    log(f"at CLOSE: vint {v_close[0]:.4f} V, vprop {v_close[1]:.4f} V (vm and vpb "
+        f"nominally {vdd / 2:.4f} V)")
+
+    # phase error of every reference cycle from CLOSE on
+    k0 = K_CLOSE + 1
+    _, err = measure.phase_errors(ref[k0:], fb, strict=False)
+    err = np.concatenate([np.full(k0, np.nan), err])
+    np.savetxt(work / "phase_error.csv", np.column_stack([ref[k0:], err[k0:]]),
+               delimiter=",", header="t_ref_s,phase_error_s", comments="")
+
+    figs = {}
+    t_close = d["t_close"]
+    try:
+        t_lock, settled = measure.lock_time(ref[k0:K_PHASE], err[k0:K_PHASE], t_close)
+        figs["lock_ns"] = round(float(t_lock) * 1e9, 1)
+        log(f"lock {t_lock * 1e9:.1f} ns after CLOSE, settled phase error {settled * 1e12:.2f} ps")
+    except measure.NotLocked as e:
+        # no lock_ns; the rest is still measured, against the last 16 cycles
+        settled = float(np.mean(err[K_PHASE - 16:K_PHASE]))
+        log(f"no lock before the phase step: {e}")
+    if not np.isfinite(settled):
+        raise measure.MeasureError("no phase error in the 16 cycles before the phase step")
+    figs["settled_phase_ps"] = round(settled * 1e12, 2)
+
+    t_pw = ref[K_PHASE - 1]
+    power = measure.mean_power(t, w["idd"], vdd, t_pw - POWER_CYCLES * T_REF, t_pw)
+    figs["power_mw"] = round(float(power) * 1e3, 3)
+    ph = measure.crossings(t, w["ph0"], half)
+    f_out = measure.frequency(ph[(ph > t_pw - POWER_CYCLES * T_REF) & (ph < t_pw)])
+    log(f"power {power * 1e3:.3f} mW over the {POWER_CYCLES} cycles before the phase step; "
+        f"output {f_out / 1e9:.5f} GHz")
+
+    # state half a period before the last edge ahead of each step
+    before = {}
+    for name, k in (("phase", K_PHASE), ("freq", K_FREQ)):
+        t0 = ref[k - 1] - T_REF / 2
+        vint, vprop = (float(sample(t, w[x], t0)[0]) for x in ("vint", "vprop"))
+        before[name] = dict(k=k, t0=t0, vint=vint, vprop=vprop, e0=float(err[k - 1]))
+        log(f"before the {name} step: vint {vint:.4f} V, vprop {vprop:.4f} V, "
+            f"phase error {err[k - 1] * 1e12:.2f} ps")
+    if params is None:
+        log("no loop model given: the step comparison is not made")
+        return figs
+
+    # the model settled on the pre-step reference, from the transistors' state
+    b = before["phase"]
+    e_m, vint_m, vprop_m = model_settled(params, b["vint"], b["vprop"], b["e0"], b["t0"],
+                                         float(ref[b["k"] - 1]))
+    log(f"settled: transistors {settled * 1e12:.2f} ps at vint {b['vint']:.4f} V; "
+        f"model {e_m * 1e12:.2f} ps at vint {vint_m:.4f} V")
+
+    # each step: both as deviations from their own settled state
+    for name, label in (("phase", "phase_step_err_pct"), ("freq", "freq_step_err_pct")):
+        s = before[name]
+        k = s["k"]
+        edges = ref[k - 1:k + STEP_CYCLES]
+        e_model = model_response(params, vint_m + s["vint"] - b["vint"],
+                                 vprop_m + s["vprop"] - b["vprop"],
+                                 e_m + s["e0"] - settled, s["t0"], edges)
+        phi_t = step_window(err, k, origin=settled)
+        phi_m = e_model[1:] - e_m
+        pct = step_error_pct(phi_t, phi_m)
+        figs[label] = round(pct, 2)
+        np.savetxt(work / f"{name}_step.csv",
+                   np.column_stack([np.arange(1, STEP_CYCLES + 1), ref[k:k + STEP_CYCLES],
+                                    phi_t, phi_m]),
+                   delimiter=",", header="cycle,t_ref_s,phi_transistor_s,phi_model_s",
+                   comments="")
+        # literal start, for diagnosis only: the model in the transistors'
+        # absolute state, both less their value at the last edge before the step
+        e_lit = model_response(params, s["vint"], s["vprop"], s["e0"], s["t0"], edges)
+        lit = step_error_pct(err[k:k + STEP_CYCLES] - s["e0"], e_lit[1:] - e_lit[0])
+        log(f"{name} step: {pct:.2f} % (deviations from settled), {lit:.2f} % from the "
+            f"absolute state; peak transistor {np.max(np.abs(phi_t)) * 1e12:.1f} ps, "
+            f"model {np.max(np.abs(phi_m)) * 1e12:.1f} ps")
+    return figs

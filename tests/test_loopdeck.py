@@ -1,0 +1,315 @@
+"""Known-answer, ordering and garbled-input cases for the loop deck's schedule
+and measurements (model/loopdeck.py)."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import loopdeck as ld
+from model import measure
+from model.loopsim import LoopParams, LoopSim, linear_ring
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+T = ld.T_REF
+
+
+# REFERENCE SCHEDULE
+
+def test_phase_step_is_50_ps_later_once():
+    e, p = ld.ref_edges_ideal()
+    d = np.diff(e)
+    assert e[0] == pytest.approx(T / 2)
+    assert d[ld.K_PHASE - 1] == pytest.approx(T + 50e-12, abs=1e-16)   # not earlier, not 100 ps
+    assert np.allclose(d[:ld.K_PHASE - 1], T, atol=1e-16)
+    assert np.allclose(d[ld.K_PHASE:ld.K_FREQ - 1], T, atol=1e-16)
+
+
+def test_frequency_step_raises_the_reference_by_one_percent():
+    e, p = ld.ref_edges_ideal()
+    d = np.diff(e)
+    assert np.allclose(d[ld.K_FREQ:], T / 1.01, atol=1e-16)          # 404 MHz, not 396 or 408
+    assert d[ld.K_FREQ - 1] == pytest.approx(T, abs=1e-16)
+    assert e.size == ld.K_LAST + 1
+
+
+def test_schedule_refuses_steps_out_of_order():
+    with pytest.raises(ld.LoopDeckError):
+        ld.ref_edges_ideal(k_phase=50, k_freq=40)
+
+
+def test_reference_pwl_crosses_half_supply_at_the_edges():
+    e, p = ld.ref_edges_ideal()
+    pts = np.array(ld.ref_pwl(e[:5], p[:5], VDD))
+    t, v = pts[:, 0], pts[:, 1]
+    assert np.all(np.diff(t) > 0)
+    rise = measure.crossings(t, v, VDD / 2, "rise")
+    fall = measure.crossings(t, v, VDD / 2, "fall")
+    assert np.allclose(rise, e[:5], atol=1e-15)
+    assert np.allclose(fall, e[:5] + T / 2, atol=1e-15)
+
+
+# LOGIC SEQUENCE
+
+def test_close_sequence_order():
+    e, _ = ld.ref_edges_ideal()
+    s = ld.level_schedule(22, 3, e)
+    t_close = e[ld.K_CLOSE] + ld.T_LOGIC
+    for name in ("pfd_en", "cpp_en"):
+        assert s[name] == [(0.0, 0), (pytest.approx(t_close), 1)]
+    # the ring runs through KVCO's count and PRESET, stops 4 cycles, restarts at CLOSE
+    t_stop = e[ld.K_CLOSE - 4] + ld.T_LOGIC
+    for name in ("ring_en", "run"):
+        assert [b for _, b in s[name]] == [0, 1, 0, 1]
+        assert s[name][2][0] == pytest.approx(t_stop) and s[name][3][0] == pytest.approx(t_close)
+        assert s[name][1][0] < s["frc0"][1][0]
+    t_iso = e[ld.K_CLOSE + 8] + ld.T_LOGIC
+    assert s["iso"] == [(0.0, 1), (pytest.approx(t_iso), 0)]
+    assert s["cpi_en"] == [(0.0, 0), (pytest.approx(t_iso), 1)]
+    # frc: 11 (vh) at the start, 10 (vm) for over 0.1 us, 00 at CLOSE
+    assert s["frc1"] == [(0.0, 1), (pytest.approx(t_close), 0)]
+    assert s["frc0"][0] == (0.0, 1)
+    assert t_stop - s["frc0"][1][0] >= 0.1e-6
+    assert s["frc0"][1][1] == 0
+
+
+@pytest.mark.parametrize("band,code", [(22, 3), (9, 6)])
+def test_band_and_trim_bits_not_reversed(band, code):
+    e, _ = ld.ref_edges_ideal()
+    s = ld.level_schedule(band, code, e)
+    assert sum(s[f"b{i}"][0][1] << i for i in range(5)) == band
+    assert sum(s[f"trim{i}"][0][1] << i for i in range(3)) == code
+    word = s["nc3"][0][1], s["a1"][0][1], s["a0"][0][1]
+    assert 3 * (2 + word[0]) + 2 * word[1] + word[2] == 8
+
+
+@pytest.mark.parametrize("band,code", [(32, 0), (-1, 0), (5, 8)])
+def test_schedule_refuses_codes_out_of_range(band, code):
+    e, _ = ld.ref_edges_ideal()
+    with pytest.raises(ld.LoopDeckError):
+        ld.level_schedule(band, code, e)
+
+
+# DECK
+
+def test_deck_drives_every_port_through_an_inverter(tmp_path):
+    d = ld.write_deck(tmp_path / "loop.sp", "h.spice", "c.spice", VDD, 22, 3, "tt",
+                      pll_sp=CASES / "pll_ports.sp")
+    text = (tmp_path / "loop.sp").read_text()
+    assert "Vddpll vddpll 0" in text and "i(vddpll)" in text
+    # band 22 sets b4: its inverter's input sits low; b3 is clear: input high
+    assert "Vb4_in b4_in 0 0\n" in text and "Vb3_in b3_in 0 0.7\n" in text
+    for name in ("b4", "ring_en", "iso", "frc1"):
+        assert f"N{name}n {name} {name}_in 0 0 nmos_rvt l=20n nfin=3" in text
+    assert "Nrb2n ref refb 0 0 nmos_rvt l=20n nfin=12" in text
+    assert not any(ln.startswith(("Vref ", "Vring_en ")) for ln in text.splitlines())
+    assert d["t_max"] == pytest.approx(T / ld.STEPS_PER_REF)
+    assert d["t_stop"] > d["t_close"] + 0.7e-6
+
+
+def test_deck_refuses_a_port_it_does_not_drive(tmp_path):
+    with pytest.raises(ld.LoopDeckError, match="dly_en"):
+        ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3, pll_sp=CASES / "pll_extra_port.sp")
+
+
+def test_deck_refuses_a_file_without_pll(tmp_path):
+    f = tmp_path / "x.sp"
+    f.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(ld.LoopDeckError):
+        ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3, pll_sp=f)
+
+
+# EDGE PAIRING AND THE NORM
+
+def test_reference_edges_pair_with_one_delay():
+    e, _ = ld.ref_edges_ideal()
+    got, delay = ld.match_ref_edges(e + 9e-12, e)
+    assert delay == pytest.approx(9e-12)
+
+
+@pytest.mark.parametrize("garble", ["missing", "extra", "jump", "early"])
+def test_reference_edges_garbled_fail(garble):
+    e, _ = ld.ref_edges_ideal()
+    m = e + 9e-12
+    if garble == "missing":
+        m = np.delete(m, 100)
+    elif garble == "extra":
+        m = np.sort(np.append(m, 1e-9))
+    elif garble == "jump":
+        m[200:] += 10e-12
+    else:
+        m = e - 5e-12
+    with pytest.raises(measure.MeasureError):
+        ld.match_ref_edges(m, e)
+
+
+def test_step_window_known_answer_and_bad_input():
+    err = np.arange(10.0)
+    assert list(ld.step_window(err, 3, count=4, origin=1.0)) == [2.0, 3.0, 4.0, 5.0]
+    with pytest.raises(measure.MeasureError):
+        ld.step_window(err, 8, count=4)
+    with pytest.raises(measure.MeasureError):
+        ld.step_window(err, 0, count=4)
+    err[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        ld.step_window(err, 3, count=4)
+
+
+def test_step_error_known_answers():
+    m = -50e-12 * np.exp(-np.arange(100) / 20.0)
+    assert ld.step_error_pct(m, m) == pytest.approx(0.0)
+    assert ld.step_error_pct(2 * m, m) == pytest.approx(100.0)      # factor of 2
+    assert ld.step_error_pct(-m, m) == pytest.approx(200.0)         # sign
+    assert ld.step_error_pct(m, 2 * m) == pytest.approx(50.0)       # the model is the norm
+
+
+@pytest.mark.parametrize("a,b", [(np.ones(5), np.ones(4)), (np.ones(5), np.zeros(5)),
+                                 (np.array([1.0, np.nan]), np.ones(2)), (np.ones(1), np.ones(1))])
+def test_step_error_bad_input(a, b):
+    with pytest.raises(measure.MeasureError):
+        ld.step_error_pct(a, b)
+
+
+def test_sample_interpolates_and_refuses_outside():
+    t = np.array([0.0, 1.0, 2.0])
+    assert ld.sample(t, np.array([0.0, 1.0, 4.0]), 1.5)[0] == pytest.approx(2.5)
+    with pytest.raises(measure.MeasureError):
+        ld.sample(t, t, 2.5)
+
+
+# THE MODEL BESIDE THE TRANSISTORS
+
+def params(**kw):
+    base = dict(vdd=VDD, n=8, ring=linear_ring(3.2e9, 0.35, 2.4e9, 0.8e9, 0.35),
+                kvi=2.4e9, kvp=0.8e9, vpb=0.35, ii_up=14e-6, ii_dn=14e-6,
+                ip_up=100e-6, ip_dn=100e-6, c_i=5e-12, r_p=5e3, c_p=0.4e-12,
+                t_on=80e-12, t_div=60e-12)
+    base.update(kw)
+    return LoopParams(**base)
+
+
+def test_model_start_keeps_the_phase_error_sign():
+    # open loop at exactly N f_ref: the error stays e0; the 50 ps later
+    # reference edges make fdiv - ref 50 ps smaller
+    p = params(ii_up=0.0, ii_dn=0.0, ip_up=0.0, ip_dn=0.0)
+    edges = 100e-9 + T * np.arange(6)
+    edges[3:] += 50e-12
+    err = ld.model_response(p, 0.35, 0.35, 10e-12, edges[0] - T / 2, edges)
+    assert np.allclose(err[:3], 10e-12, atol=0.01e-12)
+    assert np.allclose(err[3:], -40e-12, atol=0.01e-12)
+
+
+def test_model_settles_to_its_own_state():
+    e_m, vint, vprop = ld.model_settled(params(), 0.352, 0.35, 20e-12, 100e-9 - T / 2, 100e-9)
+    assert abs(e_m) < 1e-12
+    assert vint == pytest.approx(0.35, abs=1e-3)
+
+
+# THE WHOLE MEASUREMENT ON WAVEFORMS WITH A KNOWN ANSWER
+
+def clock(rises, high, t_end, ramp=10e-12):
+    pts = [(0.0, 0.0)]
+    for r in rises:
+        pts += [(r - ramp / 2, 0.0), (r + ramp / 2, VDD), (r + high - ramp / 2, VDD),
+                (r + high + ramp / 2, 0.0)]
+    pts.append((t_end, 0.0))
+    a = np.array(pts)
+    return a[:, 0], a[:, 1]
+
+
+def synthetic_run(scale_phase=1.0, delay=8e-12, idd=1.0e-3):
+    """Waveforms of a 'transistor' loop that is the model itself: LoopSim run
+    from just after CLOSE over the deck's reference edges; the phase-step
+    response of fdiv optionally scaled about the settled value."""
+    e, per = ld.ref_edges_ideal()
+    ref = e + delay
+    t_close = e[ld.K_CLOSE] + ld.T_LOGIC
+    d = dict(edges=e, periods=per, t_stop=float(e[-1] + per[-1] / 2), t_close=t_close)
+    p = params()
+    sim = ld._closed(LoopSim(p, vint=0.351, vprop=0.35, t0=ref[ld.K_CLOSE]))
+    sim.set_phase_error(15e-12, t_ref_next=ref[ld.K_CLOSE + 1])
+    fb, states = [], []
+    for j in range(ld.K_CLOSE + 1, ld.K_LAST + 1):
+        fb += sim.advance(ref[j] + per[j] / 2, [ref[j]])
+        states.append((sim.t, sim.vint, sim.vprop))
+    fb = np.array(fb)
+    k0 = ld.K_CLOSE + 1
+    _, err = measure.phase_errors(ref[k0:], fb)
+    settled = np.mean(err[ld.K_PHASE - 16 - k0:ld.K_PHASE - k0])
+    if scale_phase != 1.0:
+        for k in range(ld.K_PHASE, ld.K_PHASE + ld.STEP_CYCLES):
+            j = np.argmin(np.abs(fb - ref[k]))
+            fb[j] = ref[k] + settled + scale_phase * (fb[j] - ref[k] - settled)
+    t_end = d["t_stop"]
+    tr, vr = clock(ref, T / 2, t_end)
+    tf, vf = clock(fb, T / 2, t_end)
+    ph_rises = np.arange(1e-9, t_end - 1e-9, 1 / 3.2e9)
+    tp, vp = clock(ph_rises, 0.5 / 3.2e9, t_end)
+    st = np.array(states)
+    t = np.unique(np.concatenate([tr, tf, tp, st[:, 0], np.linspace(0, t_end, 2000)]))
+    t = t[t <= t_end]
+    w = {"time": t, "ref": np.interp(t, tr, vr), "fdiv": np.interp(t, tf, vf),
+         "vint": np.interp(t, st[:, 0], st[:, 1]), "vprop": np.interp(t, st[:, 0], st[:, 2]),
+         "idd": np.full(t.size, idd), "ph0": np.interp(t, tp, vp)}
+    return w, d, p, settled
+
+
+def test_measure_run_model_against_itself(tmp_path):
+    w, d, p, settled = synthetic_run()
+    lines = []
+    figs = ld.measure_run(w, d, VDD, p, tmp_path, lines.append)
+    assert figs["power_mw"] == pytest.approx(0.700, abs=1e-3)
+    assert figs["settled_phase_ps"] == pytest.approx(settled * 1e12, abs=0.05)
+    assert 0 < figs["lock_ns"] < 300
+    assert figs["phase_step_err_pct"] < 1.0
+    assert figs["freq_step_err_pct"] < 1.0
+    rows = np.genfromtxt(tmp_path / "phase_step.csv", delimiter=",", names=True)
+    assert rows.size == ld.STEP_CYCLES
+    # the first cycle after a 50 ps later reference reads about -50 ps
+    assert rows["phi_transistor_s"][0] == pytest.approx(-50e-12, abs=5e-12)
+    assert any("buffer delay 8.00 ps" in ln for ln in lines)
+
+
+@pytest.mark.parametrize("scale,pct", [(2.0, 100.0), (-1.0, 200.0)])
+def test_measure_run_catches_a_scaled_or_inverted_response(tmp_path, scale, pct):
+    w, d, p, _ = synthetic_run(scale_phase=scale)
+    figs = ld.measure_run(w, d, VDD, p, tmp_path, lambda s: None)
+    assert figs["phase_step_err_pct"] == pytest.approx(pct, rel=0.03)
+    assert figs["freq_step_err_pct"] < 5.0
+
+
+def test_measure_run_without_fdiv_fails(tmp_path):
+    w, d, p, _ = synthetic_run()
+    w["fdiv"] = np.zeros_like(w["fdiv"])
+    with pytest.raises(measure.MeasureError):
+        ld.measure_run(w, d, VDD, p, tmp_path, lambda s: None)
+
+
+def test_measure_run_without_lock_gives_no_lock_figure(tmp_path):
+    # a 12 ps wander every other cycle before the phase step: never settled
+    w, d, p, _ = synthetic_run()
+    e = ld.ref_edges_ideal()[0] + 8e-12
+    fd = measure.crossings(w["time"], w["fdiv"], VDD / 2)
+    for k in range(ld.K_PHASE - 30, ld.K_PHASE, 2):
+        j = np.argmin(np.abs(fd - e[k]))
+        fd[j] += 12e-12
+    tf, vf = clock(fd, T / 2, d["t_stop"])
+    t = np.unique(np.concatenate([w["time"], tf]))
+    w = {k: np.interp(t, w["time"], v) for k, v in w.items() if k != "time"} | {"time": t}
+    w["fdiv"] = np.interp(t, tf, vf)
+    lines = []
+    figs = ld.measure_run(w, d, VDD, p, tmp_path, lines.append)
+    assert "lock_ns" not in figs
+    assert figs["power_mw"] == pytest.approx(0.700, abs=1e-3)
+    assert any("no lock" in ln for ln in lines)
+
+
+def test_reuse_refuses_a_deck_that_changed(tmp_path):
+    ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3)
+    (tmp_path / "loop.dat").write_text("0 0\n")
+    ctx = dict(header="h", netlist="c", vdd=VDD, corner="tt", work=tmp_path, log=lambda s: None,
+               cal=dict(band=23, code=3), params=None, reuse=True)
+    with pytest.raises(ld.LoopDeckError, match="differs"):
+        ld.run(ctx)

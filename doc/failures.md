@@ -210,6 +210,22 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    loop-behav`). The XSPICE bridges of the behavioural PFD still time edges
    to a step (up to 5 ps, a single-cycle spike now and then).
 
+6. **A 6.25 ps largest step distorted the phase-step response** (hand runs L3
+   and L4, `python3 benches/loop.py --corner tt --steps-per-ref 400|500`,
+   2026-12-22, same netlist): 26.5 % against 10.3 % at 5 ps, the response
+   flattened between cycles 9 and 20. Fifty steps a 3.2 GHz cycle are too coarse
+   for the loop's phase at the ps level, so the loop deck keeps 5 ps (500 steps
+   a reference period, about 187,000 points).
+7. **The model started in the transistors' absolute state missed the steps by
+   55 to 94 %** (hand runs L1 to L5). The model's ring reaches N·f_ref a few mV
+   of vint away from the transistors' (0.3563 against 0.3633 V in L1), so it
+   started off frequency. Both responses are now compared as deviations from
+   their own settled state (`doc/loop.md`).
+8. **Still open: the vm force lifts vm and vpb** (probe of the loop deck's
+   sequence at tt, 2026-12-22). C_i's discharge through the force switch lifts
+   the ladder's vm tap from 0.350 to 0.384 V within 40 ns, and vpb follows it;
+   vint is 0.384 V at the start edge, about 3 % off target.
+
 ## logic
 
 1. **A 0.5 % slow fdiv was declared lost after 107 cycles instead of about 300**

@@ -1,0 +1,199 @@
+# The transistor loop deck
+
+One deck a corner runs the whole `pll` in transistors at N = 8: it closes the
+loop from the logic's own output sequence, settles, and then takes a 50 ps
+reference phase step and a 1 % reference frequency step. The lock time, the
+power and both step responses come from this one run, and each step response
+is compared with the sampled model (`model/loopsim.py`) started from the
+transistors' own state. `model/loopdeck.py` writes, runs and measures the deck;
+under signoff it is the `loop` stage of `benches/model.py`, and by hand it runs
+from `benches/loop.py`.
+
+## What the deck holds
+
+The deck includes the corner header, the leaf cells, `analog/divider.sp` and
+`analog/pll.sp`, and drives every input of `pll` from kit devices:
+
+| Input | Driver | Why this size |
+|---|---|---|
+| `ref` | a PWL source into a BUFx4 of kit devices (2:2 then 12:12 fins, rvt) | a clock buffer of the library; the steps ride on the source's edge times |
+| each logic output (`b`, `trim`, `nc3`, `a`, `run`, `ring_en`, `pfd_en`, `cpi_en`, `cpp_en`, `iso`, `frc`, `bias_en`) | a source at the inverted level into an inverter of 3:3 fins, rvt | INVx1, the QN stage of the DFFHQNx1 that holds a logic output |
+
+The deck reads the port list of `.subckt pll` and refuses to run when a port
+has no driver, so a new control input cannot be left floating. The pll has its
+own supply source (`Vddpll`); the reference buffer and the level inverters sit
+on a second one, so `power_mw` is the pll's alone. `.option rshunt=1e9` stays in
+this deck because the pump, filter and bias cluster has no operating point
+without it (`doc/failures.md`, the loop 1 and 4); the deck has no standby, so no
+droop is measured in it.
+
+## Sequence
+
+Levels change 30 ps after a reference rising edge, as the logic's flip-flops
+would, in the order that `rtl/sequencer.sv` steps them. Edge k of the source
+rises at T/2 + kT, T = 2.5 ns.
+
+| Edge | Logic outputs | Time (ns) |
+|---|---|---|
+| start | KVCO's count at vh: frc = 11, ring and divider stopped, pumps and PFD off, iso high | 0 |
+| 1 | ring_en and run rise (the count at vh runs) | 3.8 |
+| 2 | PRESET: frc = 10 (vm), the ring still running | 6.3 |
+| 50 | CLOSE: ring_en and run fall, vm still forced | 126.3 |
+| 54 | start: ring_en, run, pfd_en and cpp_en rise, frc = 00 | 136.3 |
+| 62 | iso falls, cpi_en rises | 156.3 |
+| 174 | reference edges 50 ps later from here on | 436.3 |
+| 274 | reference period T / 1.01 from here on | 686.3 |
+| 374 | end, half a period later | 935.1 |
+
+The operating point is solved with vint forced to vh and the ring stopped
+(a running ring has no operating point), so the ring starts one edge later,
+and vint then moves to vm through the force switches and C_i as the
+transistors make it.
+
+Runs L1 to L5 below used an earlier sequence, 11 cycles shorter before the
+start: the ring stopped from the first edge, vm forced from edge 2 for 102.5
+ns, and the start on edge 43 (108.8 ns), the steps 28 ns earlier than in the
+table. The present sequence has run only as the 160 ns probe below, not whole.
+
+## Step size and cost
+
+The span is fixed by the counts of cycles above, and the largest step by a
+count a reference period (`STEPS_PER_REF`, 500: 5 ps, 62 steps a 3.2 GHz
+cycle). The deck is bound by the largest step everywhere: run L1 took 1.02
+time points a largest step in each of its four segments (before the start,
+settle, phase step, frequency step), so the point count is the span over the
+step, 187,000 for the present sequence. The span before the start costs as
+much a point as the rest.
+
+A 6.25 ps step (50 a cycle, 20 % fewer points) is not accurate enough. On the
+same netlist and with the same model parameters (runs L3 and L4), it flattens
+the transistors' phase-step response between cycles 9 and 20 (3.4 ps at cycle
+18 against 6.6 ps at 5 ps, the model giving 7.3 ps) and moves the phase-step
+figure from 10.3 to 26.5 %; lock, power and the frequency step move little.
+Whether 5 ps is itself close enough has not been checked against a smaller step.
+
+A point costs what the machine gives it. Runs L1 to L5 shared 8 cores with
+seven to nine other simulations (load average 6 to 9) and took 10.7 to 15.7
+ms a point; the first loop deck took 2.9 ms a point on a quiet machine (242 s
+for 84,250 points, tool notes). At that rate the deck would take about 540 s;
+on this machine under load it took 2,000 to 2,450 s.
+
+## Measurements
+
+- **Reference edges** are taken at the pll's `ref` pin (after the buffer) and
+  paired one for one with the source's schedule; the buffer delay must be the
+  same for every edge within 3 ps, else the run fails.
+- **Phase error** of reference cycle k is fdiv − ref for the fdiv rising edge
+  within half a period of ref edge k (`model/measure.py`), from the first edge
+  after CLOSE.
+- **lock_ns** is `measure.lock_time` over the cycles from CLOSE to the phase
+  step: the settled value is the mean of the last 16 cycles before the step,
+  and lock is the first cycle after which every error stays within ±5 ps of
+  it.
+- **power_mw** is the mean of vdd · i(Vddpll) over the 40 cycles before the
+  phase step.
+- **phase_step_err_pct** and **freq_step_err_pct** are
+  100 · ‖φ_transistor − φ_model‖₂ / ‖φ_model‖₂ over the 100 reference cycles
+  from the first stepped edge.
+
+### How the model is started and aligned
+
+The transistors' state is read half a period before the last edge ahead of
+each step: vint and vprop from the waveforms, and the phase error of that
+edge. The model and the transistors are compared as deviations from their own
+settled state:
+
+1. The model runs 400 cycles on the unstepped reference from the transistors'
+   state before the phase step, and its settled phase error, vint and vprop
+   are taken at the same point of the cycle.
+2. For each step the model starts from its settled state plus the transistors'
+   deviation from theirs (vint, vprop and phase error, the transistors'
+   settled state being the one before the phase step), its next fdiv edge
+   placed by that phase error after the last edge ahead of the step, and runs
+   on the measured reference edges.
+3. φ_transistor is the measured phase error less the transistors' settled
+   value, φ_model the model's less its own.
+
+Starting the model in the transistors' absolute state instead is printed as a
+diagnosis only. It fails because the model's ring reaches N·f_ref at a vint
+some millivolts away from the transistors', so the model starts off frequency
+and drifts through the whole window.
+
+The per-cycle phase errors are written to `phase_error.csv` (every cycle from
+CLOSE), `phase_step.csv` and `freq_step.csv` (cycle, ref edge, transistor,
+model) in the run folder. The datasheet's plots are drawn from a run folder
+with a title that names the run:
+
+    python3 model/plots.py lock build/loop/tt doc/img/lock_tt.png "RUN"
+    python3 model/plots.py steps build/loop/tt doc/img/steps_tt.png "RUN"
+
+## Hand runs
+
+`python3 benches/loop.py --corner tt --out build/loop/tt` builds the corner
+header and the netlist in the folder (the leaf cells and copies of
+`analog/pll.sp` and `analog/divider.sp`), calibrates on ring runs through
+`model/calib.py`, and runs the deck. `--reuse` measures the folder's
+waveforms again and refuses when the deck it would write differs from the one
+that made them; `--steps-per-ref` sets the largest step for a step-size
+check; `--behav ring,pfd` takes those blocks from `behav/`.
+
+## Runs
+
+Every run is a hand run of `python3 benches/loop.py --corner CORNER --out
+build/loop/FOLDER` on 2026-12-21 and 22, on the tree of its start time while
+the ring and the pumps were being redesigned. The step figures of these runs
+use the hand model parameters of `benches/loop.py` (the ring linear between
+the calibration's points, the pumps from the trim law's constants with run
+S1's up/dn mismatch, the PFD and divider delays at tt), not the block figures
+of the model bench; under signoff the `loop` stage takes the model bench's.
+
+| Run | Corner, start | Largest step | Points | ngspice CPU (s) | Lock (ns) | Settled phase (ps) | Power (mW) | Phase step (%) | Frequency step (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| L1 | tt, 12-21 23:26 (first-cut ring and pumps) | 5 ps | 186,205 | 1,985 | 150.0 | −1.71 | 1.141 | 10.86 | 13.27 |
+| L2 | ss_cold, 12-22 00:03 | 6.25 ps | 149,601 | 2,074 | 202.5 | −4.43 | 2.020 | 12.84 | 12.93 |
+| L3 | tt, 12-22 00:04 | 6.25 ps | 149,601 | 2,086 | 157.5 | −1.17 | 2.844 | 26.53 | 13.29 |
+| L4 | tt, 12-22 00:40, L3's netlist | 5 ps | 186,209 | 2,441 | 152.5 | −2.06 | 2.846 | 8.38 | 9.02 |
+| L5 | tt, 12-22 00:40 | 6.25 ps | 149,597 | 2,352 | 132.5 | −4.82 | 2.811 | 34.13 | 57.89 |
+
+L2's step figures were measured again from its waveforms (`--reuse`) after a
+fix to the hand parameters, whose pump currents had missed the passive spread
+(29.14 % and 37.59 % before). Started in the transistors' absolute state, the
+model gave 55 to 94 % on the phase step.
+
+## Findings
+
+- **The vm force does not reach vm in 0.1 µs.** From vh, 102.5 ns of frc = 10
+  leaves vint at 0.390 V against a nominal vm of 0.350 V at tt (L1, L3) and
+  at 0.383 V against 0.333 V at ss_cold (L2); the present sequence's 130 ns
+  leaves 0.384 V at tt (probe below). The loop closes about 100 MHz (3 %)
+  off target. Part of it is the switches' time constant into C_i (about
+  150 ns), part the vm level giving way (next item).
+- **The force lifts vm itself, and vpb with it.** A 160 ns probe of the
+  present sequence at tt (`build/loop/probe_seq`, L5's netlist, 2026-12-22
+  01:48, 32,809 points, 469 s), with vm and vpb saved, shows C_i's discharge
+  through the vm switch raising the bias's vm from 0.350 to 0.384 V within
+  40 ns and vpb following it exactly (vprop = vpb while the proportional pump
+  is off); at the start edge vm is still 0.369 V and vint 0.384 V. The same
+  probe shows the ring running through PRESET (3.23 GHz at vint 0.39 V),
+  stopped for the 4 cycles of CLOSE, and the first fdiv edge 9.8 ps after its
+  reference edge.
+- **The loop is still creeping at the phase step.** Over the 40 cycles before
+  the step the phase error moves from −0.2 to −2.5 ps at tt (L4) and by 0.2
+  ps a cycle at ss_cold (L2), although both pass the lock test, and the creep
+  goes on through the step windows. The model, settled by construction, has
+  no such mode, so the creep counts against the step figures: about 1 ps in
+  the last 20 cycles of L4's phase step, half of its 8.4 %.
+- **K_vp inside the loop is 11 to 16 % below the calibration's.** A fit of
+  each ring period's frequency to its mean vint and vprop over the step
+  windows gives K_vp = 0.81 GHz/V at tt (L3) against 0.91 from a +50 mV step
+  of vprop at vm, and 0.95 to 0.97 against 1.07 to 1.14 at ss_cold (L2); K_vi
+  agrees within 2 to 10 %. With the fitted K_vi and K_vp, L2's figures fall to
+  11.9 and 6.5 %, while L3's phase step stays at 27.9 % (its step size, above).
+- **The redesigned ring is strongly concave in vint.** In L5's band 22 it
+  gains 2.56 GHz/V from vl to vm and 1.41 GHz/V from vm to vh, and the fit in
+  the loop gives K_vi = 1.19 to 1.41 GHz/V at the locked vint of 0.389 V,
+  against the hand model's chord of 1.99 GHz/V. That chord is most of L5's
+  34 and 58 %; with the fitted K_vi and K_vp (1.30 and 0.47 GHz/V) they fall
+  to 17.1 and 14.8 %, still at the 6.25 ps step. The model bench's
+  parameters take K_vi as the local slope of the band's table at the locked
+  vint, which this case needs.
