@@ -32,15 +32,17 @@ loop-behav:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --behav $(BEHAV) --out build/loop-behav/$(CORNER)
 
 # Each block's shortest bench at the crossings the ranges allow (not in CI):
-# fast devices hot at the low supply, and passives against transistors.
+# fast devices hot at the low supply, and passives against transistors (slow
+# devices with passives at 0.8, fast ones at 1.2): the resistors for pfdcp,
+# the 40 fF lines for the others. Three streams, one a crossing.
 CROSS_BENCHES ?= prescaler divider pfdcp phases
 crossings:
 	mkdir -p build/crossings
-	for b in $(CROSS_BENCHES); do \
-	  signoff sim $(CONFIG) $$b --corner ff_hot --at vdd=0.665 --out build/crossings/$$b-ff_hot-lowvdd; \
-	  signoff sim $(CONFIG) $$b --corner ss_hot --at r_spread=0.8 --at c_spread=0.8 --out build/crossings/$$b-ss_hot-rc08; \
-	  signoff sim $(CONFIG) $$b --corner ff_cold --at r_spread=1.2 --at c_spread=1.2 --out build/crossings/$$b-ff_cold-rc12; \
-	done 2>&1 | tee build/crossings/crossings.log
+	( for b in $(CROSS_BENCHES); do signoff sim $(CONFIG) $$b --corner ff_hot --at vdd=0.665 --out build/crossings/$$b-ff_hot-lowvdd; done > build/crossings/ff_hot-lowvdd.log 2>&1 ) & \
+	( for b in $(CROSS_BENCHES); do signoff sim $(CONFIG) $$b --corner ss_hot $$( [ $$b = pfdcp ] && echo --at r_spread=0.8 || echo --at c_spread=0.8 ) --out build/crossings/$$b-ss_hot-rc08; done > build/crossings/ss_hot-rc08.log 2>&1 ) & \
+	( for b in $(CROSS_BENCHES); do signoff sim $(CONFIG) $$b --corner ff_cold $$( [ $$b = pfdcp ] && echo --at r_spread=1.2 || echo --at c_spread=1.2 ) --out build/crossings/$$b-ff_cold-rc12; done > build/crossings/ff_cold-rc12.log 2>&1 ) & \
+	wait
+	grep -h "^row " build/crossings/*.log
 
 # The logic through Yosys: fails on any latch, prints the cell count.
 logic-synth:

@@ -1,80 +1,179 @@
-Design review: cases of the second review of the plan
-======================================================
+Design review record
+====================
 
-The second review read the plan and the specification and simulated nothing.
-Each case below was checked against the plan's numbers and, where a circuit
-exists, against the first-cut blocks; each that held is entered here with
-what was done. The first review's findings F1 to F9 are in ``doc/design_review.rst``.
+One table for every finding of the design reviews: the plan's review (F1 to
+F9), the second review of the plan (cases 1 to 5) and the review of the first
+transistor loop (R1 to R11). Severity is *high* where a binding row fails
+without the fix, *medium* where a row's margin or a test's reach suffers, and
+*low* for the record and the documents. The runs named in the last two columns
+are listed under the table.
 
-Case 1: LOCK_WAIT has no exit when the kept band cannot reach the target
---------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 26 20 18
 
-Held. The sequencer leaves LOCK_WAIT only by lock, and loss is judged in
-LOCKED only. Waking at N = 10 in the band kept from N = 6 (2.4 GHz) cannot
-reach 4.0 GHz: with the built ring's K_vi/f of 0.74 to 0.79 per volt at tt
-(ring bench, tt), even vint at vdd gives about +27 %, near 3.05 GHz. The logic
-would wait forever with vint at the rail.
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - State
+   * - F1
+     - Trimming I_p alone moves the integral zero; phase margin falls below 55° (46.9° at code 0)
+     - high
+     - One 3-bit trim scales both pumps from the same seven thermometer segments, so I_i/I_p stays fixed; ratio 1.10 a code (R5); I_p/I_i 10.5 keeps the zero below f_c/3 at R_p = C_i = 0.8
+     - model bench: pm_min_deg over N 6-10, the bands used and R_p, C_p, C_i at 0.8/1.0/1.2 (27 cases), after trim
+     - Closed: 59.99° or more at five corners (run M3)
+   * - F2
+     - The wake sequence cannot relock in 100 cycles (stale PFD state, free-running prescaler, random first edge)
+     - high
+     - The ring stops in one state and restarts with the same first edge; ring_en, run, pfd_en and cpp_en rise on one ref edge; iso falls and cpi_en rises 8 cycles later
+     - model bench: restart offset in transistors at N = 6, 8, 10 feeding relock_cycles; logic bench groups close and standby (wake order)
+     - Closed: relock 19 cycles or fewer (M3); logic bench 0 failures (L3)
+   * - F3
+     - Standby droop is set by switch leakage at ff_hot
+     - high
+     - iso and frc are T-switches whose middle nodes sit on hold, driven to vint by cp_int's op-amp, which stays on in standby; rvt at 2 L_min
+     - model bench: droop of cp_int, loop_filter and bias together over 10 µs at every corner (no shunt on the held nodes, R4)
+     - Closed: 0.24 mV in 10 µs at most (ff_hot, M1), against the 2 mV budget
+   * - F4
+     - 256-cycle Kvco counts set the trim up to ±17 % wrong
+     - high
+     - 8192-cycle counts at vl and vh, 16-bit KV_LO/KV_HI; the trim code from the count difference
+     - logic bench group f4: known K_vi, random count phase, trim within one code of the ideal
+     - Closed (L3)
+   * - F5
+     - The lock detector reports loss on a locked loop, and in standby
+     - high
+     - fdiv counted in its own domain in Gray code, sampled on ref's falling edge; loss judged in LOCKED only
+     - logic bench groups f5 (±200 ps offsets with 3 ps rms jitter, standby and wake, 1 % offset) and review5
+     - Closed (L3)
+   * - F6
+     - The divider loads one ring node of eight
+     - medium
+     - The divider is clocked from phase line 0 through a tap, with equal dummy taps on the other seven lines (phase_out in analog/pll.sp)
+     - phases bench, which includes the tap and its dummies
+     - Closed: mean spacing errors under 0.3 ps (phases bench, five corners)
+   * - F7
+     - Band landing and temperature drift push vint out of its window
+     - medium
+     - After the search the two bands around the target are compared and the nearer kept; KVCO accepts by extrapolated vint in the window, else the neighbour, else CAL_FAIL
+     - logic bench groups f7 and calibration; model bench drift_hold_pct (stretch)
+     - Landing closed (L3). Drift open as a stretch figure: the kept band misses the window after a 110 °C swing at the cold corners (-43.4 %, M3)
+   * - F8
+     - The divider can be driven out of its working range
+     - high
+     - Weak keepers on the counters' dynamic nodes, so every N divides from 0.5 GHz at ff_hot to 7.0 GHz at ss_cold
+     - model bench: div_span_err at the ring's extremes, N = 6 and 10
+     - Closed: 0.00037 at most (M3)
+   * - F9
+     - The transistor loop deck may not fit the CI budget
+     - medium
+     - One deck a corner (R9), span and step fixed by count, its points and ngspice seconds logged
+     - loop bench log: span, time points, ngspice seconds
+     - Open under R6: about 187,000 points and 2,000 to 2,450 s of ngspice a corner under load (doc/loop.md)
+   * - Case 1
+     - LOCK_WAIT has no exit when the kept band cannot reach the target
+     - high
+     - LOCK_WAIT ends after 4096 reference cycles without lock: BAND_SEARCH again in auto mode, a status bit in manual mode
+     - logic bench group review1
+     - Closed (L3)
+   * - Case 2
+     - Calibration rejects reachable targets when bands overlap by 40 %
+     - high
+     - A band is accepted when the target's vint, extrapolated from the vl and vh counts, lies in the window
+     - logic bench groups review2, calibration and cal_fail; model/calib.py uses the same rule
+     - Closed (L3, M3)
+   * - Case 3
+     - The standby guard cannot follow vint
+     - high
+     - cp_int senses vint through its own gate-only port; a transmission gate parks the pump output on hold while it is disabled
+     - model bench: droop with both real blocks over 10 µs
+     - Closed (M1, M3)
+   * - Case 4
+     - A new N written while LOCKED relocks on the old band and trim
+     - medium
+     - In auto mode every accepted write of N restarts BAND_SEARCH, at once when running and on wake when written in standby
+     - logic bench group review4 (9 to 10 and 10 to 9, LOCKED and in standby)
+     - Closed (L3)
+   * - Case 5
+     - Loss detection never sees a steady frequency error below 0.78 %
+     - medium
+     - A running difference of the fdiv and ref counts from the entry to LOCKED, with loss at ±2
+     - logic bench group review5 (0.5 % error declared lost)
+     - Closed (L3)
+   * - R1
+     - Splitting a device into parallel lines would dilute its offset
+     - high
+     - The specification counts a device once; every device is one instance line
+     - phases bench at 50 seeds, every corner, on the circuit as drawn
+     - Rows 3 and 4 missed after three recorded attempts (doc/failures.md, ring 8 to 11); listed
+   * - R2
+     - The ring's starved swing sets both the spacing error and the duty drift
+     - high
+     - Wide-swing slvt core lightly starved, latched outputs, three interpolating two-stage buffers a line
+     - phases bench at five corners
+     - Spacing met at tt, ff_hot, ff_cold (4.57 to 4.92 ps), missed at ss_hot and ss_cold (5.40, 5.73 ps); duty missed at every corner (46.24 to 53.33 %); listed
+   * - R3
+     - Benches drive the IP from ideal sources
+     - high
+     - The reference through a kit buffer and every logic level through an inverter sized like its cell, in the pfdcp, prescaler, divider, model and loop decks; the prescaler and divider clocked through the pll's own tap
+     - the same rows, rerun
+     - Closed: the prescaler and divider rows hold at five corners (pumps runs, doc/pumps_divider.md)
+   * - R4
+     - The loop deck's shunt would hide standby leakage
+     - medium
+     - No shunt on the held nodes in the droop deck; 1 GΩ on the other nodes for the operating point
+     - model bench droop run
+     - Closed: the other nodes' shunts moved the droop by 0.6 % at tt (doc/model.md)
+   * - R5
+     - The trim law cannot hold 8 to 12 MHz
+     - high
+     - Ratio 1.10 in both pumps; the law picks the code whose sampled loop crosses unity nearest 9.8 MHz, the zero included; it holds the measured I_p0·R_p/vdd (0.809) and K_vp over the counted K_vi (0.293); the bias drift is traced
+     - model bench bw_min_mhz, bw_max_mhz, pm_min_deg
+     - Closed: 9.10 to 10.86 MHz at five corners (M3); drift of I_p0·R_p/vdd -3.9 to +3.5 % listed
+   * - R6
+     - The benches do not fit CI on a small machine
+     - high
+     - Each bench logs its ngspice seconds, .ci/run prints the CPU of the whole sign-off
+     - the CI run's CPU line, recorded in the README
+     - Open: see the README's CPU figure; the loop deck and the ring bench grew with the new ring
+   * - R7
+     - Two documentation folders and two review tables
+     - low
+     - One folder, doc/, and this one table
+     - this file
+     - Closed
+   * - R8
+     - Figures do not say where they come from
+     - low
+     - The README's results table has a source column (model or schematic)
+     - README
+     - Closed
+   * - R9
+     - The phase-step agreement cannot be measured in a 0.4 µs deck
+     - high
+     - One deck a corner: close, settle, the 50 ps phase step, 100 cycles, the 1 % frequency step, 100 cycles; the model started from the transistors' state before each step
+     - loop bench phase_step_err_pct and freq_step_err_pct
+     - See the README's results table (run C3)
+   * - R10
+     - CLOSE after KVCO starts from vh, not vm
+     - high
+     - The logic forces vm for 52 cycles (130 ns) before CLOSE; the loop deck drives the transistors with that sequence
+     - logic bench group r10; loop bench
+     - Logic closed (L3). The force itself lifts vm by about 34 mV (doc/failures.md, the loop 8); listed
+   * - R11
+     - The restart offset moves with N
+     - high
+     - Offsets measured at N = 6, 8 and 10 at every corner, relock run at the worst
+     - model bench relock_cycles
+     - Closed: worst offset +111 ps (ss_hot, N = 10, M1) and relock in 19 cycles or fewer (M3)
 
-State: not built yet (the logic). The rule is in ``doc/logic.md`` (rule 5: a
-LOCK_WAIT timeout that restarts BAND_SEARCH in auto mode and sets a failure
-bit in manual mode); the case stands on ``signoff/pending`` as
-``review2-case1`` until the cocotb bench runs it.
+Runs
+----
 
-Case 2: calibration rejects reachable targets when bands overlap by 40 %
---------------------------------------------------------------------------
-
-Held for the plan. With adjacent bands 0.18 V apart referred to vint and
-KVCO accepting a target only between its vl and vh counts (0.154 V apart),
-a target midway between two bands needs vint = vm +- 0.09 V, inside the
-window but outside vl..vh in both bands, and ends in CAL_FAIL.
-
-With the built ring the bands overlap more than the plan's 40 % (at the least
-57.6 % at tt and 41.8 % at ss_hot, ring bench at each corner), and a sweep of
-1601 targets from 2.4 to 4.0 GHz over each corner's ring table, searched as
-the logic does (nearer of the two bands around the target, then the
-neighbour), found none rejected by either rule at tt or at ss_hot. The other
-three corners were not swept. The case stays a rule because a ring with the
-plan's overlap, or a later one, would meet it.
-
-State: fixed in the calibration that exists, the loop bench's
-(``benches/loop.py``): a band is accepted when the target's vint, extrapolated
-from the vl and vh points, lies in the integral-node window. The same rule is
-rule 2 of ``doc/logic.md`` for the logic, not built yet; its cocotb case (a
-miss on a reachable target fails the bench) stands on the pending list as
-``review2-case2``.
-
-Case 3: the standby guard cannot follow vint
----------------------------------------------
-
-Held. With the op-amp's only sense on ``out``, which floats once iso opens,
-``hold`` follows a drifting node. The first cut showed the floating ``out``
-in another way: the pump, filter and bias with the integral pump disabled and
-iso open had no operating point (hand deck at tt).
-
-State: fixed in the circuit. ``cp_int`` has a ``vint`` port, a gate-only
-sense of the C_i side of iso, and its op-amp holds the replica node ``hold``
-at that vint; a transmission gate parks ``out`` on ``hold`` while the pump is
-disabled, so closing iso shares no charge with C_i. The droop of both real
-blocks together over 10 us at every corner is measured by the model bench,
-not built yet (``review2-case3`` on the pending list).
-
-Case 4: a new N written while LOCKED can relock on the old band and trim
---------------------------------------------------------------------------
-
-Held: nothing in the plan recalibrates on a new N when no loss is seen, and
-the trim stays set for the old N, scaling the bandwidth by the ratio of the
-two N.
-
-State: not built yet (the logic). Rule 6 of ``doc/logic.md``: in auto mode
-every accepted write of N restarts BAND_SEARCH, at once when running and on
-wake when written in standby. ``review2-case4`` is on the pending list.
-
-Case 5: loss detection never sees a steady frequency error below 0.78 %
--------------------------------------------------------------------------
-
-Held: at 0.5 % the divider loses one count every 200 reference cycles, so
-bad 64-cycle windows are never adjacent, and loss needs two adjacent ones.
-
-State: not built yet (the logic). Rule 7 of ``doc/logic.md`` adds a running
-difference of the fdiv and ref counts from the entry to LOCKED, with loss at
-+-2. ``review2-case5`` is on the pending list.
+- **M1**: `signoff sim signoff/hokku.toml model --corner C` at each corner, 2026-12-22, on the blocks before the pumps' last change (doc/model.md).
+- **M3**: `signoff sim signoff/hokku.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-22, on the blocks as committed (doc/failures.md, the loop rows).
+- **L3**: `signoff sim signoff/hokku.toml logic --corner tt`, 2026-12-22, on the RTL and trim thresholds as committed.
+- **C3**: the clean-clone CI run recorded in the README.
+- The phases, ring, pfdcp, prescaler and divider runs are named in doc/ring.md and doc/pumps_divider.md.

@@ -1,26 +1,4 @@
-"""Sampled model of the dual-path charge-pump loop.
-
-Two views of the same loop:
-
-- LoopSim, cycle by cycle: the PFD sets `up` on a reference edge and `dn` on
-  an fdiv edge and clears both t_on after the later one; between events the
-  pump currents are constant, so C_i charges linearly and R_p || C_p moves
-  exponentially towards i_p * R_p, and the ring's phase is their integral.
-  fdiv rises each N ring cycles, t_div after the ring's N-th cycle.
-- open_loop and margins: the same loop linearised and sampled once a
-  reference cycle. A charge q = I * e delivered at a reference edge (e the
-  phase error in seconds) moves the ring's phase by
-
-      h(t) = e * (K_vi I_i t / C_i  +  K_vp I_p R_p (1 - exp(-t / tau)))   cycles,
-
-  tau = R_p C_p, and the next fdiv edges by -T_ref h(t) / N, so
-
-      L(z) = (T/N) [ A T z^-1 / (1 - z^-1)^2  +  B (z^-1 / (1 - z^-1) - a z^-1 / (1 - a z^-1)) ],
-
-  A = K_vi I_i / C_i, B = K_vp I_p R_p, a = exp(-T / tau), with I the mean
-  of the up and down currents. For f << f_ref this is
-  L(s) = (B / (N s)) (1 / (1 + s tau) + w_z / s), w_z = A / B.
-"""
+"""Sampled model of the dual-path charge-pump loop: cycle by cycle, and linearised (doc/model.md)."""
 
 from __future__ import annotations
 

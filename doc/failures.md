@@ -282,15 +282,16 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/lead/model`, 2026-12-22).
    cp_prop's reference diode went from 7 to 6 fins (I_p0 96 µA), cp_int's from
    51 to 68 (I_p/I_i 10.55), and the law took K_vp/K_vi = 0.293 and the pumps'
-   measured I_p0·R_p/vdd = 0.683 (pfdcp, run P2). The phase margin came to 58.7
+   measured I_p0·R_p/vdd = 0.683 (run PA, the same command for `pfdcp`
+   with `--out build/lead/pfdcp`). The phase margin came to 58.7
    to 66.6° at every corner and the bandwidth to 9.19 to 10.67 MHz, except
    ff_hot at 7.83 MHz with code 7 at every N.
 3. **Attempt 3, the present design** (run M3, the same command with `--out
    build/lead/model3`, 2026-12-22). cp_prop's diode went to 5 fins (I_p0 113
    µA at tt) and cp_int's to 57 (I_p/I_i 10.53), so the codes in use centre on
    the trim range (1 at ss_cold to 7 at ff_hot); the law holds
-   I_p0·R_p/vdd = 0.809 (pfdcp, run P3). Bandwidth 9.10 to 10.86 MHz and phase
+   I_p0·R_p/vdd = 0.809 (run PB, `pfdcp` with `--out build/lead/pfdcp2`). Bandwidth 9.10 to 10.86 MHz and phase
    margin 59.99° or more at every corner, N and passive spread: both rows met.
    The larger proportional current raised cp_prop's up/dn mismatch to -6.1 %
-   at ss_hot, code 7 (pfdcp, run P3), within the static phase error's stretch
+   at ss_hot, code 7 (pfdcp, run PB), within the static phase error's stretch
    limit (-4.65 ps at ss_hot).

@@ -17,6 +17,40 @@ shared with the logic's bench. Every block run goes through the corner's
 `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the corner's own passive spread
 and wire load are in every figure. Nothing is cached between benches or runs.
 
+## The equations
+
+The model has two views of the same loop (`model/loopsim.py`). `LoopSim` runs
+it cycle by cycle. The PFD sets up on a reference edge and dn on an fdiv edge
+and clears both t_on after the later one. Between events the pump currents are
+constant, so C_i charges linearly and R_p ‖ C_p moves exponentially towards
+i_p·R_p, and the ring's phase is their integral; fdiv rises every N ring
+cycles, t_div after the N-th.
+
+`open_loop` and `margins` linearise the same loop and sample it once a
+reference cycle. A charge q = I·e delivered at a reference edge, e being the
+phase error in seconds, moves the ring's phase by
+
+    h(t) = e · (K_vi·I_i·t / C_i + K_vp·I_p·R_p·(1 − exp(−t/τ)))   cycles,   τ = R_p·C_p,
+
+and the later fdiv edges by −T_ref·h(t)/N, so
+
+    L(z) = (T/N) · [A·T·z⁻¹/(1 − z⁻¹)² + B·(z⁻¹/(1 − z⁻¹) − a·z⁻¹/(1 − a·z⁻¹))],
+
+with A = K_vi·I_i/C_i, B = K_vp·I_p·R_p, a = exp(−T/τ) and I the mean of the up
+and down currents. Well below f_ref this is L(s) = (B/(N·s))·(1/(1 + s·τ) +
+ω_z/s), ω_z = A/B. The unity-gain frequency and the phase margin come from
+L(exp(j·2π·f·T)); the pytest cases check the event model against the sampled
+recursion to 0.3 ps and the crossover against B/(2π·N).
+
+The trim law (`model/loopplan.py`) sees only the two 8192-cycle counts. Their
+difference is dcount = 8192·K_vi·(vh − vl)/(N·f_ref) with vh − vl = 0.22·vdd,
+so K_vp·I_p·R_p/N = ρ·(K_vi/N)·G_P·vdd·1.10^code carries neither vdd nor N,
+and the code follows from dcount alone: the one whose sampled loop crosses
+unity nearest 9.8 MHz, the zero included. The law holds three measured
+constants, G_P = I_p0·R_p/vdd, ρ = K_vp at lock over the counted K_vi, and
+I_i/I_p; the logic compares dcount against the seven thresholds that
+`rtl/make_trim_thresholds.py` writes from the law.
+
 ## Block runs
 
 Each deck is written into its own folder under `$SIGNOFF_DIR`, and its start
@@ -141,7 +175,34 @@ by N, pump currents at codes 0, 4 and 7, the measured I_p0 · R_p / vdd
 t_div by N. A run or a figure that fails stops the bench with no figure;
 `jitter_ps` comes with the next issue's noise budget.
 
-## Results
+## Results on the committed blocks
+
+Runs M3: `signoff sim signoff/hokku.toml model --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/lead/model3`, 2026-12-22, on
+the ring, pumps and trim law as committed (the pumps' third attempt,
+`doc/failures.md`, the loop rows). Every row is met at every corner; the drift
+row is a stretch row.
+
+| Corner | bw_min_mhz | bw_max_mhz | pm_min_deg | relock_cycles | div_span_err | drift_hold_pct | core-seconds |
+|---|---|---|---|---|---|---|---|
+| tt | 9.160 | 10.375 | 59.99 | 15 | 0.00031 | -18.2 | 432 |
+| ss_hot | 9.124 | 10.864 | 63.79 | 19 | 0.00037 | 13.5 | 450 |
+| ss_cold | 9.442 | 10.656 | 66.39 | 16 | 0.00037 | -43.4 | 458 |
+| ff_hot | 9.158 | 10.665 | 60.32 | 15 | 0.00027 | -8.3 | 450 |
+| ff_cold | 9.099 | 10.369 | 60.57 | 14 | 0.00021 | -43.0 | 423 |
+
+| Corner | t_on ps | droop mV in 10 µs | restart ps, N = 6 / 8 / 10 | t_div ps (N = 8) | I_p0·R_p/vdd | I_p/I_i | K_vp/K_vi at lock |
+|---|---|---|---|---|---|---|---|
+| tt | 79.3 | 0.104 | -22.2 / +21.4 / +44.4 | 84.5 | 0.809 | 10.41 | 0.213 to 0.405 |
+| ss_hot | 109.9 | 0.056 | +59.4 / +95.9 / +111.3 | 111.1 | 0.796 | 10.24 | 0.268 to 0.596 |
+| ss_cold | 100.1 | 0.048 | +12.2 / +53.0 / +71.8 | 103.7 | 0.778 | 10.33 | 0.328 to 0.496 |
+| ff_hot | 68.5 | 0.244 | -39.9 / +12.6 / +39.0 | 70.2 | 0.837 | 10.54 | 0.216 to 0.369 |
+| ff_cold | 61.6 | 0.229 | -51.0 / -5.8 / +18.0 | 65.8 | 0.823 | 10.59 | 0.219 to 0.356 |
+
+The codes in use run from 0 and 1 at ss_cold to 7 at ff_hot, so the trim range
+is spent from end to end (pending row `ring-kvi-spread`).
+
+## Results of the first runs
 
 Runs M1: `signoff sim signoff/hokku.toml model --corner CORNER --out build/model/...`
 on the working tree of 2026-12-22, one corner after another from 00:51 to

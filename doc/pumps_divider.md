@@ -81,6 +81,14 @@ The top segments take about one fin more than the law because the measured
 current falls a little behind the fin count at high codes (switch drops and
 the mirrors' drain voltages).
 
+### Later change of the reference diodes
+
+After the runs below, the loop rows' third attempt (`doc/failures.md`, the
+loop rows) took cp_prop's reference diode from 7 to 5 fins and cp_int's from
+51 to 57, so I_p0 is 113 µA at tt and I_p/I_i is 10.5. The figures in the
+tables below are those of run P3, before that change; the present ones are
+those of run PB in `doc/datasheet.md`.
+
 ### Measured currents
 
 Currents are read with up and dn both on, at the pumps' own 0 V probes,
