@@ -71,7 +71,7 @@ are listed under the table.
      - medium
      - One deck a corner (R9), span and step fixed by count, its points and ngspice seconds logged
      - loop bench log: span, time points, ngspice seconds
-     - Open under R6: about 187,000 points and 2,000 to 2,450 s of ngspice a corner under load (doc/loop.md)
+     - Open under R6: about 191,900 points and 3,400 to 3,520 s of ngspice a corner under load (run LP)
    * - Case 1
      - LOCK_WAIT has no exit when the kept band cannot reach the target
      - high
@@ -137,7 +137,7 @@ are listed under the table.
      - high
      - Each bench logs its ngspice seconds, .ci/run prints the CPU of the whole sign-off
      - the CI run's CPU line, recorded in the README
-     - Open: see the README's CPU figure; the loop deck and the ring bench grew with the new ring
+     - Open: the loop deck alone takes 3,400 to 3,520 s of ngspice a corner under load and the ring bench 280 to 650 s (runs LP, RG), so the whole sign-off is over 14,400 core-seconds; listed
    * - R7
      - Two documentation folders and two review tables
      - low
@@ -155,13 +155,13 @@ are listed under the table.
      - high
      - One deck a corner: close, settle, the 50 ps phase step, 100 cycles, the 1 % frequency step, 100 cycles; the model started from the transistors' state before each step
      - loop bench phase_step_err_pct and freq_step_err_pct
-     - See the README's results table (run C3)
+     - Built; where locked the phase step agrees to 19.0 % (tt) and 21.6 % (ff_hot) and the frequency step to 7.5 to 28.3 %; void at ss_hot and ss_cold, which do not settle before the step, and no figure at ff_cold (run LP); listed
    * - R10
      - CLOSE after KVCO starts from vh, not vm
      - high
      - The logic forces vm for 52 cycles (130 ns) before CLOSE; the loop deck drives the transistors with that sequence
      - logic bench group r10; loop bench
-     - Logic closed (L3). The force itself lifts vm by about 34 mV (doc/failures.md, the loop 8); listed
+     - Logic closed (L3). The force itself lifts vm, and vint is 42 to 45 mV above the lock point at CLOSE at the slow corners, which then do not lock in the span (run LP; doc/failures.md, the loop 8 and 9); listed
    * - R11
      - The restart offset moves with N
      - high
@@ -175,5 +175,5 @@ Runs
 - **M1**: `signoff sim signoff/hokku.toml model --corner C` at each corner, 2026-12-22, on the blocks before the pumps' last change (doc/model.md).
 - **M3**: `signoff sim signoff/hokku.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-22, on the blocks as committed (doc/failures.md, the loop rows).
 - **L3**: `signoff sim signoff/hokku.toml logic --corner tt`, 2026-12-22, on the RTL and trim thresholds as committed.
-- **C3**: the clean-clone CI run recorded in the README.
+- **LP**: `signoff sim signoff/hokku.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-22.
 - The phases, ring, pfdcp, prescaler and divider runs are named in doc/ring.md and doc/pumps_divider.md.

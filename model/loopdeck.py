@@ -42,7 +42,7 @@ REF_BUFFER = (2, 12)    # BUFx4 fin counts, stage 1 and 2 (asap7sc7p5t R netlist
 LEVEL_FINS = 3          # INVx1, and the QN stage of DFFHQNx1 that drives a logic output
 
 WAVES = ["ref", "fdiv", "vint", "vprop", "idd", "ph0"]
-TIMEOUT_S = 5400        # a guard on a hung run, never a span
+TIMEOUT_S = 6300        # a guard on a hung run, never a span
 
 
 class LoopDeckError(spice.SimError):

@@ -7,64 +7,80 @@ the 16-transistor E-TSPC divide-by-3/4 prescaler of "A High-Speed Low-Power
 Divide-by-3/4 Prescaler using E-TSPC Logic DFFs" (section 2.3, Figure 3) with
 TSPC program and swallow counters: N = 3·Nc + A gives every N from 6 to 10.
 This is a pre-layout design on the kit's predictive models: hand-written SPICE
-for every analog block, SystemVerilog for the logic (to come), Python for the
-benches and the loop model.
+for every analog block, SystemVerilog for the logic, Python for the benches and the
+sampled loop model.
 
 ```
  ref ─┬──────────► PFD(en) ──up/dn──┬─► CP_INT(trim) ─►[iso]─ C_i ─ vint ──┐
       │             ▲               └─► CP_PROP(trim) ─► R_p‖C_p ─ vprop ──┤
       │             │ fdiv                                                 ▼
-      │   DIVIDER ◄─┴── tap of phase line 0 ◄─ BUF ×8 ◄─ RING(en): 4 pseudo-diff
-      │   ÷3/4 E-TSPC + TSPC counters (run)      │          stages, latches,
-      ▼      ▲ nc3, a, run                       ▼          5-bit cap bank
+      │   DIVIDER ◄─┴── tap of phase line 0 ◄─ BUF ×24 ◄── RING(en): 4 pseudo-diff
+      │   ÷3/4 E-TSPC + TSPC counters (run)      │ (3 a line)   stages, latches,
+      ▼      ▲ nc3, a, run                       ▼              5-bit cap bank
     LOGIC ───┴─ band, trim, frc, iso, enables   40 fF phase lines ph0..ph7
   (ref clock) ◄── fdiv                          BIAS: iref = k·vdd/R, vl vm vh vpb
 ```
 
 ## Results
 
-First cut, pre-layout. Runs: **S1** is `signoff run signoff/hokku.toml` at
-commit e42da0a (2026-12-21), all five corners; **C1** is `.ci/run` on a clean
-clone (its time is below). Verdict of S1: SIGNOFF OPEN (9 of 24 binding items
-met; everything else on `signoff/pending`). Per-corner tables:
-`doc/datasheet.md`.
+Second cut, pre-layout. Every figure below is simulated, and the last column
+says whether it comes from the transistor schematics (ngspice on the hand
+netlists, no layout) or from the sampled loop model fed by block runs on those
+schematics. The runs are named in the table and listed under it; per-corner
+tables are in `doc/datasheet.md`.
 
-| Row | Limit | Result (worst corner) | Run | State |
-|---|---|---|---|---|
-| Output range, low end | ≤ 2.4 GHz | 2.224 GHz (ff_cold) | S1, ring | met, 5 corners |
-| Output range, high end | ≥ 4.0 GHz | 4.694 GHz (ss_hot) | S1, ring | met, 5 corners |
-| Band overlap | ≥ 10 % | 41.8 % (ss_hot) | S1, ring | met, 5 corners |
-| Prescaler ÷3 at 4.4 GHz | ≤ 0.02 | 0.0034 (ss_hot) | S1, prescaler | met, 5 corners |
-| Prescaler ÷4 at 4.4 GHz | ≤ 0.02 | 0.0032 (ss_hot) | S1, prescaler | met, 5 corners |
-| Divider N = 6 to 10 at 4.4 GHz | ≤ 0.02 | 0.0013 (ss_hot) | S1, divider | met, 5 corners |
-| Power at tt, 3.2 GHz | ≤ 12 mW | 1.129 mW | S1, loop | met |
-| Lock at tt (lock_typical) | ≤ 1000 ns | 162.5 ns | S1, loop | met |
-| Lock, every corner | ≤ 1000 ns | 287.5 ns (ss_cold); 95 to 287.5 | S1, loop | met, 5 corners |
-| Static phase error (stretch) | ±5 ps | −4.35 ps (ss_cold) | S1, pfdcp | met (stretch) |
-| Phase spacing, duty cycle | ±5 ps, 50 ± 2 % | not measured (hand decks at tt: about 18 ps) | — | pending |
-| Bandwidth, margin, relock, jitter, divider span | rows 5–7 | not built (model bench) | — | pending |
-| Step agreement, logic, flow | acceptance | not built | — | pending |
+| Row | Limit | Result (worst corner) | Run | Source | State |
+|---|---|---|---|---|---|
+| Output range, low end | ≤ 2.4 GHz | 2.072 GHz (ff_cold) | RG | schematic | met, 5 corners |
+| Output range, high end | ≥ 4.0 GHz | 4.386 GHz (ss_hot) | RG | schematic | met, 5 corners |
+| Band overlap | ≥ 10 % | 39.0 % (ss_hot) | RG | schematic | met, 5 corners |
+| Prescaler ÷3 / ÷4 at 4.4 GHz | ≤ 0.02 | 0.0027 / 0.0026 (ss_hot) | PD | schematic | met, 5 corners |
+| Divider, N = 6 to 10 at 4.4 GHz | ≤ 0.02 | 5.2e-5 (tt) | PD | schematic | met, 5 corners |
+| Divider over the ring's range | ≤ 0.02 | 0.00037 (ss_cold) | M3 | schematic | met, 5 corners |
+| Phase spacing, 3σ, 50 seeds | ±5 ps | 5.73 ps (ss_cold); 4.57 to 4.92 at tt, ff | PH | schematic | missed at ss_hot, ss_cold (3 attempts) |
+| Duty cycle, 3σ, 50 seeds | 48 to 52 % | 46.24 (ss_hot) to 53.33 % (ss_cold) | PH | schematic | missed (3 attempts) |
+| Bandwidth, every N, band and spread | 8 to 12 MHz | 9.10 (ff_cold) to 10.86 MHz (ss_hot) | M3 | model | met, 5 corners |
+| Phase margin | ≥ 55° | 59.99° (tt) | M3 | model | met, 5 corners |
+| Relock after 10 µs of standby | ≤ 100 cycles | 19 (ss_hot) | M3 | model | met, 5 corners |
+| Integrated jitter | ≤ 5 ps | not built (next issue) | — | — | pending |
+| Lock at tt (lock_typical) | ≤ 1000 ns | 187.5 ns | LP | schematic | met |
+| Lock, every corner | ≤ 1000 ns | 157.5 (ff_hot), 187.5 ns (tt); no lock in the span at ss_hot, ss_cold; no figure at ff_cold | LP | schematic | missed (listed) |
+| Power at tt, 3.2 GHz | ≤ 12 mW | 2.824 mW | LP | schematic | met |
+| Phase-step agreement | ≤ 20 % | 19.0 (tt), 21.6 % (ff_hot); void where unlocked | LP | schematic and model | missed (listed) |
+| Frequency-step agreement | ≤ 20 % | 7.5 (ff_hot) to 28.3 % (tt) | LP | schematic and model | missed (listed) |
+| Logic bench | 0 failures | 0 failures, 5 listed calibration misses | L3 | model and RTL | met |
+| Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | not built | — | — | pending |
+| Static phase error (stretch) | ±5 ps | −4.65 ps (ss_hot) | PB | schematic | met (stretch) |
+| Reference spur (stretch) | ≤ −35 dBc | not built | — | — | pending |
+| Drift headroom (stretch) | ≥ 0 % | −43.4 % (ss_cold) | M3 | model | missed (stretch) |
 
-The loop deck (F9): 411.3 ns span, at most 5 ps a step, 84,250 time points,
-226 to 247 s of ngspice a corner (S1, five corners side by side on 8 cores).
-CI (run C1, `bash .ci/run` on a clean clone of commit ea0f4fe with an empty
-HOME, 8 cores, 2026-12-21): `make test` took 2,303 s, the spec checks 2,301 s
-of it, with the same figures as S1; the loop decks took 1,482 to 1,607 s of
-ngspice each there, the machine running eight simulations at once for most
-of the run. Run C2, the same on a clean clone of commit 4d7bdcf beside the
-shared folder (so the lock check ran and passed): `make test` 2,164 s,
-SIGNOFF OPEN, the same figures, loop decks 1,398 to 1,535 s each.
+Runs, all on 2026-12-22 on the design as committed unless said:
+
+- **RG**, **PH**: `signoff sim signoff/hokku.toml ring --corner C` and the same
+  for `phases`, each corner (`doc/ring.md`).
+- **PD**: `signoff sim signoff/hokku.toml prescaler` and `divider`, five
+  corners (`doc/pumps_divider.md`).
+- **PB**: `signoff sim signoff/hokku.toml pfdcp --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`.
+- **M3**: the same for `model` (`doc/model.md`).
+- **LP**: the same for `loop` (`doc/loop.md`). Each deck spans 935.1 ns at
+  most 5 ps a step: about 191,900 time points and 3,400 to 3,520 s of ngspice
+  a corner, five decks side by side with a sign-off running beside them.
+- **L3**: `signoff sim signoff/hokku.toml logic --corner tt` (`doc/logic.md`).
+- **C3**: `bash .ci/run` on a clean clone: started from commit 7051eee with an empty HOME and a copy of the shared folder beside it (2026-12-22, 02:36). By the end of this work it had passed pytest (157 cases) and the lock check, and its ring, phases, model, prescaler, divider and logic runs had printed the same figures as RG, PH, M3, PD and L3 above. Its loop decks and faults were still running, so it has no verdict or time here; the landing's own CI run gives them.
 
 ## Commands
 
 Set up and run the main job, the whole transistor loop at typical (calibrates
-band and trim on the ring, closes the `pll` at N = 8, prints lock_ns and
-power_mw):
+band and trim as the logic does, closes the `pll` at N = 8 with the logic's
+sequence, steps the reference, and prints lock_ns, power_mw and the step
+agreement with the model):
 
     python3 -m pip install -r requirements.txt && signoff sim signoff/hokku.toml loop --corner tt
 
-Run the tests (this is what CI runs): pytest on the measurement code, then the
-whole sign-off, which prints the pending list:
+Run the tests (this is what CI runs): pytest on the measurement code, the model
+and the logic's reset test in Icarus, then the whole sign-off, which prints the
+pending list:
 
     make test
 
@@ -74,28 +90,35 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on
 `signoff/pending`, the list of what is not met or not built yet, each with its
 reason; `make test` exits 0 on it and fails on SIGNOFF FAIL or ERROR.
 
-Other targets: `make ring|prescaler|divider|pfdcp|loop CORNER=ss_hot` runs one
-bench at one corner; `make loop-behav BEHAV=ring,pfd` closes the loop by hand
-with behavioural views (`behav/`) for the blocks named.
+Other targets: `make ring|prescaler|divider|pfdcp|phases|model|loop|logic
+CORNER=ss_hot` runs one bench at one corner; `make loop-behav BEHAV=ring,pfd`
+closes the loop by hand with behavioural views (`behav/`) for the blocks named;
+`make logic-synth` synthesises the logic with Yosys and fails on a latch;
+`make crossings` runs the short benches at the crossings of the corners (not
+in CI).
 
 ## Layout of the project
 
 | Folder | What |
 |---|---|
-| `analog/` | one `.subckt` a file: `pfd`, `cp_int`, `cp_prop`, `loop_filter`, `ring`, `phase_buf`, `bias`, `prescaler`, `counters`; levels `divider`, `pll` |
+| `analog/` | one `.subckt` a file: `pfd`, `cp_int`, `cp_prop`, `loop_filter`, `ring`, `phase_buf`, `bias`, `prescaler`, `counters`; levels `divider`, `pll` (with `phase_out`: ring, 24 buffers, lines and taps) |
 | `behav/` | behavioural views of the leaf blocks, same ports |
-| `benches/` | `ring.py`, `prescaler.sp`, `divider.sp`, `pfdcp.sp`, `loop.py` |
-| `model/` | `measure.py` (edges, frequency, phase error, lock, power), `ringsim.py`, `spice.py`, `loopplan.py` |
-| `signoff/` | `hokku.toml` (benches, cells), the locked `hokku.limits.toml`, `pending` |
-| `doc/` | `datasheet.md`, `bringup.md` (the loop closed on behavioural views, then block by block), `failures.md` (design failures: cause and fix), `review.md` (review table F1–F9), `logic.md` (the logic's rules) |
-| `doc/` | `design_review.rst` (cases of the second review of the plan) |
-| `tests/` | pytest cases of the measurement code |
+| `rtl/` | the controller in SystemVerilog (`pll_control` and its modules) and the generator of its trim thresholds |
+| `benches/` | `ring.py`, `phases.py`, `prescaler.sp`, `divider.sp`, `pfdcp.sp`, `model.py` (the model and loop benches), `loop.py` (hand runs of the loop), `logic.py` |
+| `model/` | `loopsim.py` (the sampled loop), `loopplan.py` (plan constants, trim law), `blocks.py`, `calib.py`, `rows.py` (the model bench), `loopdeck.py` (the transistor loop deck), `plant.py` (the loop as the logic bench sees it), `measure.py`, `ringsim.py`, `spice.py`, `plots.py` |
+| `signoff/` | `hokku.toml` (benches, cells, faults), the locked `hokku.limits.toml`, `pending` |
+| `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md` (design failures: cause and fix), `ring.md`, `pumps_divider.md`, `model.md`, `loop.md`, `logic.md`, `bringup.md` |
+| `tests/` | pytest cases; `logic/` (the cocotb bench), `faults/` (planted bugs), `cases/` (inputs the project writes) |
 
 ## Conventions
 
 Block ports are the architecture's, with one addition: `cp_int` has a `vint`
 port, a gate-only sense of the integral capacitor for its op-amp (second review
-of the plan, case 3: `doc/design_review.rst`). ASAP7 BSIM-CMG devices with `N…` instance names and `nfin` widths; every
+of the plan, case 3: `doc/design_review.rst`). `analog/pll.sp` holds
+`phase_out` (the ring, three `phase_buf` a line, the 40 fF lines, the tap on
+line 0 and seven dummy taps), which `pll`, the ring bench and the phases bench
+all instantiate. The logic's clock port is `ref_clock` (`ref` is a keyword in
+SystemVerilog). ASAP7 BSIM-CMG devices with `N…` instance names and `nfin` widths; every
 transistor line carries `delvtrand={sigvt*agauss(0,1,1)}` (mismatch, 10 mV σ in
 mismatch benches, 0 otherwise); every net has a wire load
 `{0.15f*wire_scale}`; ideal R and C carry `{r_spread}` and `{c_spread}`.

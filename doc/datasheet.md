@@ -1,18 +1,15 @@
-# hokku-clock datasheet (first cut, pre-layout)
+# hokku-clock datasheet (second cut, pre-layout)
 
-Integer-N dual-path charge-pump PLL, ASAP7 FinFETs, 0.7 V ± 5 %, 0 to 110 °C.
-400 MHz reference; 2.4 to 4.0 GHz on eight phases (N = 6 to 10). Every figure
-here is simulated on the hand-written SPICE netlists with the kit's models and
-no layout; each names its run:
+Integer-N dual-path charge-pump PLL on ASAP7 FinFETs, 0.7 V ± 5 %, 0 to 110 °C.
+A 400 MHz reference gives 2.4 to 4.0 GHz on eight phases (N = 6 to 10). Every
+figure here is simulated on the hand-written SPICE netlists with the kit's
+models and no layout, or computed by the sampled loop model from block runs on
+those netlists; each table says which and names its run. The runs are listed
+in the README (RG, PH, PD, PB, M3, LP, L3, all on 2026-12-22).
 
-- **S1**: `signoff run signoff/hokku.toml` at commit e42da0a, 2026-12-21, the
-  whole sign-off at the five corners (426 s for its spec checks on 8 cores).
-- **B1**: the block workers' hand decks at tt (scratch, not kept), named where
-  used.
-
-The phase/duty-versus-corner table, the standby droop, the reference spur and
-the area are not measured yet (`signoff/pending`: `datasheet`, `phases`,
-`model`).
+Not on this sheet yet: the integrated jitter and the phase noise by source
+(the next issue's noise budget), the reference spur, the margins at doubled
+wire loads, and the logic's area (its flow is not built).
 
 ## Ports of the `pll` level (`analog/pll.sp`)
 
@@ -20,7 +17,7 @@ the area are not measured yet (`signoff/pending`: `datasheet`, `phases`,
 |---|---|---|
 | ref | in | 400 MHz reference |
 | b4..b0 | in | band code, 0 slowest, 31 fastest |
-| trim2..trim0 | in | pump trim code, I = I0·1.15^code for both pumps |
+| trim2..trim0 | in | pump trim code, I = I0·1.10^code for both pumps |
 | nc3, a1, a0 | in | divider: N = 3·(2 + nc3) + (2·a1 + a0), A ≤ Nc |
 | run, ring_en, pfd_en, cpi_en, cpp_en | in | enables (closing and wake sequence) |
 | iso | in | high: C_i isolated from the integral pump (T-switch) |
@@ -29,71 +26,136 @@ the area are not measured yet (`signoff/pending`: `datasheet`, `phases`,
 | ph0..ph7 | out | eight phases, 45° apart, each on a 40 fF line |
 | fdiv | out | divided clock, to the logic's counter |
 
-## Output range and bands (row 1, ring bench, run S1)
+The logic (`rtl/pll_control.sv`) drives every input but `ref`; its ports and
+registers are in `doc/logic.md`.
 
-| Corner | f_low (band 0, vint 0.20 V) | f_high (band 31, vint vdd − 0.20 V) | least band overlap |
-|---|---|---|---|
-| tt | 1.359 GHz | 6.419 GHz | 57.6 % |
-| ss_hot | 0.840 | 4.694 | 41.8 |
-| ss_cold | 0.841 | 4.999 | 47.6 |
-| ff_cold | 2.224 | 8.396 | 68.7 |
-| ff_hot | 2.154 | 7.717 | 64.3 |
+## Output range and bands (row 1, ring bench, run RG, schematic)
 
-Limits: f_low ≤ 2.4 GHz, f_high ≥ 4.0 GHz, overlap ≥ 10 %. K_vi/f at tt is
-0.735 to 0.791 per volt over the bands (ring bench at tt); K_vp = K_vi/3.
+| Corner | f_low (band 0, vint 0.20 V) | f_high (band 31, vint vdd − 0.20 V) | least band overlap | K_vi/f over the bands |
+|---|---|---|---|---|
+| tt | 1.307 GHz | 5.851 GHz | 52.9 % | 0.621 to 0.646 /V |
+| ss_hot | 0.805 | 4.386 | 39.0 | 0.621 to 0.663 |
+| ss_cold | 0.856 | 4.946 | 50.5 | 0.861 to 0.908 |
+| ff_cold | 2.072 | 7.166 | 59.6 | 0.530 to 0.544 |
+| ff_hot | 1.904 | 6.374 | 53.4 | 0.420 to 0.433 |
+
+Limits: f_low ≤ 2.4 GHz, f_high ≥ 4.0 GHz, overlap ≥ 10 %. K_vp is a third of
+the vint device's gain by device ratio; measured against the counted secant
+K_vi it is 0.275 to 0.315 at the lock points (model bench, run M3).
 
 ![tuning curves at tt](img/tuning_tt.png)
 
-## Divider (row 2 and the divider row, run S1)
+## Phase spacing and duty cycle versus corner (rows 3 and 4, phases bench, run PH, schematic)
 
-Worst |T_out/T_in − ratio| at 4.4 GHz over the five corners: divide-by-3
-0.0034, divide-by-4 0.0032, N = 6 to 10 0.0013 (ss_hot worst in each; limit
-0.02). From `run` rising, the first fdiv edge comes on the N-th clock edge,
-50.4 ps after it at tt (divider bench at tt, B1).
+Ring, 24 buffers, eight 40 fF lines and the divider tap with its dummies, set
+to 3.2 GHz with no mismatch, then 50 seeds at 10 mV σ on every device.
 
-## Transistor loop at N = 8, 3.2 GHz (loop bench, run S1)
+| Corner | setting | spacing, largest \|mean\| + 3σ | duty, least mean − 3σ | duty, greatest mean + 3σ |
+|---|---|---|---|---|
+| tt | band 22, vint 0.3885 V, 3.2032 GHz | 4.92 ps | 48.43 % | 53.16 % |
+| ss_hot | band 28, 0.3184 V, 3.2038 GHz | 5.40 | 46.24 | 51.62 |
+| ss_cold | band 27, 0.3315 V, 3.2002 GHz | 5.73 | 47.91 | 53.33 |
+| ff_cold | band 13, 0.3565 V, 3.2035 GHz | 4.57 | 48.40 | 52.70 |
+| ff_hot | band 16, 0.3261 V, 3.2023 GHz | 4.82 | 47.59 | 52.29 |
 
-Calibration as the logic does (band search at vm, K_vi from vl and vh, trim by
-the law); then the whole `pll` closes from vint = vm, on one reference edge,
-with iso released 8 cycles later. Span 411.3 ns at most 5 ps a step.
+Limits ±5 ps and 48 to 52 %: spacing is missed at ss_hot and ss_cold, duty at
+every corner, after three recorded attempts (`doc/failures.md`, ring 8 to 11).
+The mean spacing errors are under 0.3 ps, so the divider tap adds no visible
+skew.
 
-| Corner | band | K_vi (GHz/V) | trim | lock (ns) | settled phase (ps) | vint locked (V) | power (mW) | ngspice (s) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 22 | 2.459 | 2 | 162.5 | −2.59 | 0.363 | 1.129 | 242 |
-| ss_hot | 28 | 2.354 | 3 | 117.5 | −3.57 | 0.335 | 0.978 | 226 |
-| ss_cold | 28 | 2.985 | 1 | 287.5 | −4.24 | 0.307 | 0.958 | 227 |
-| ff_cold | 11 | 2.397 | 2 | 102.5 | −2.22 | 0.358 | 1.359 | 247 |
-| ff_hot | 12 | 1.905 | 4 | 95.0 | −2.01 | 0.376 | 1.414 | 245 |
+## Divider (row 2 and the divider rows, runs PD and M3, schematic)
 
-Lock limit 1000 ns; power limit 12 mW at tt. Power is the whole `pll` (no
-logic) over the last 100 ns. The time points were 84,250 to 84,270 a deck.
+| Corner | ÷3 at 4.4 GHz | ÷4 at 4.4 GHz | N = 6 to 10 at 4.4 GHz | ring's extremes, N = 6 and 10 |
+|---|---|---|---|---|
+| tt | 0.0024 | 0.0025 | 5.2e-5 | 0.00031 |
+| ss_hot | 0.0027 | 0.0026 | 4e-5 | 0.00037 |
+| ss_cold | 0.0026 | 0.0025 | 4e-5 | 0.00037 |
+| ff_cold | 0.0020 | 0.0020 | 4e-5 | 0.00021 |
+| ff_hot | 0.0025 | 0.0025 | 4e-5 | 0.00027 |
+
+Each figure is the worst |T_out/T_in − ratio|; the limit is 0.02. Every N
+divides from 0.5 GHz at ff_hot up to 8.5 GHz at ss_hot and 7.0 GHz at ss_cold
+(hand sweep through the pll's tap, `doc/pumps_divider.md`).
+
+## Pumps, PFD and bias (pfdcp bench, run PB, schematic)
+
+| Corner | I_p, codes 0 / 4 / 7 (µA) | I_i, codes 0 / 4 / 7 (µA) | I_p up/dn, codes 0 / 7 | I_i up/dn, codes 0 / 7 | I_p0·R_p/vdd | static phase error | vpb |
+|---|---|---|---|---|---|---|---|
+| tt | 113.3 / 164.5 / 218.1 | 10.76 / 15.71 / 20.96 | −3.29 / −4.39 % | +0.07 / −0.08 % | 0.809 | −3.40 ps | 0.350 V |
+| ss_hot | 88.2 / 127.3 / 167.6 | 8.61 / 12.52 / 16.68 | −3.44 / −6.08 | +0.54 / +0.08 | 0.796 | −4.65 | 0.332 |
+| ss_cold | 86.2 / 125.2 / 166.0 | 8.31 / 12.13 / 16.19 | −4.72 / −5.73 | +0.07 / −0.02 | 0.778 | −4.64 | 0.332 |
+| ff_cold | 151.2 / 219.7 / 291.8 | 14.22 / 20.76 / 27.71 | −2.64 / −3.38 | +0.04 / −0.17 | 0.823 | −2.62 | 0.367 |
+| ff_hot | 153.9 / 222.7 / 294.2 | 14.69 / 21.36 / 28.47 | −1.16 / −2.97 | +0.39 / +0.00 | 0.837 | −3.26 | 0.367 |
+
+The static phase error is a stretch row (±5 ps). I_p0·R_p/vdd is the trim
+law's constant (0.809 at tt).
+
+## Loop dynamics (rows 5 and 6, model bench, run M3, model)
+
+| Corner | bandwidth, least | bandwidth, greatest | phase margin, least | relock after 10 µs | drift headroom (stretch) |
+|---|---|---|---|---|---|
+| tt | 9.160 MHz | 10.375 MHz | 59.99° | 15 cycles | −18.2 % |
+| ss_hot | 9.124 | 10.864 | 63.79 | 19 | 13.5 |
+| ss_cold | 9.442 | 10.656 | 66.39 | 16 | −43.4 |
+| ff_cold | 9.099 | 10.369 | 60.57 | 14 | −43.0 |
+| ff_hot | 9.158 | 10.665 | 60.32 | 15 | −8.3 |
+
+Over every N from 6 to 10 and band used, with R_p, C_p and C_i each at 0.8, 1.0
+and 1.2, after trim. Limits: 8 to 12 MHz, 55° at least, 100 cycles at most.
+
+## Standby droop and wake (model bench, run M3, schematic)
+
+| Corner | droop of vint in 10 µs | restart offset, N = 6 / 8 / 10 | PFD reset pulse |
+|---|---|---|---|
+| tt | 0.104 mV | −22.2 / +21.4 / +44.4 ps | 79.3 ps |
+| ss_hot | 0.056 | +59.4 / +95.9 / +111.3 | 109.9 |
+| ss_cold | 0.048 | +12.2 / +53.0 / +71.8 | 100.1 |
+| ff_cold | 0.229 | −51.0 / −5.8 / +18.0 | 61.6 |
+| ff_hot | 0.244 | −39.9 / +12.6 / +39.0 | 68.5 |
+
+The droop is that of cp_int, loop_filter and bias together in standby, from
+vdd − 0.2 V; the budget is 2 mV.
+
+## Transistor loop at N = 8, 3.2 GHz (loop bench, run LP, schematic)
+
+Band and trim by the logic's calibration; the whole `pll` driven through kit
+inverters by the logic's own sequence: vint forced to vh, then vm for 52
+cycles, then CLOSE, then 120 cycles, a 50 ps reference phase step, 100 cycles,
+a 1 % frequency step and 100 cycles. The step errors compare the transistors'
+phase error with the model's (`doc/loop.md`).
+
+| Corner | band | trim | lock | settled phase error | power | phase step | frequency step |
+|---|---|---|---|---|---|---|---|
+| tt | 22 | 4 | 187.5 ns | −1.22 ps | 2.824 mW | 19.0 % | 28.3 % |
+| ss_hot | 28 | 4 | none in the span | −29.6 ps, still creeping | 1.998 | 210 % | 26.4 % |
+| ss_cold | 27 | 0 | none in the span | −38.7 ps, still creeping | 2.029 | 289 % | 23.9 % |
+| ff_cold | 13 | 5 | no figure: the deck stopped | — | — | — | — |
+| ff_hot | 16 | 7 | 157.5 ns | −2.10 ps | 3.926 | 21.6 % | 7.5 % |
+
+Limits: lock within 1000 ns, power 12 mW at tt, step agreement within 20 %.
+At the slow corners the vm force leaves vint 42 to 45 mV above the lock point
+at CLOSE, and the loop is still creeping when the phase step comes; at
+ff_cold the deck stops on "timestep too small" at the reference buffer's inner
+node (`doc/failures.md`, the loop 8 to 10). Power is the `pll`'s own supply
+over the 40 cycles before the phase step.
 
 ![lock transient at tt](img/lock_tt.png)
-![lock transient at ss_cold](img/lock_ss_cold.png)
-
-## Pumps, PFD, bias (pfdcp bench, run S1)
-
-| Corner | I_p code 4 (µA) | I_i code 4 (µA) | I_i up/dn mismatch | I_p up/dn mismatch | static phase error (ps) | vpb (V) |
-|---|---|---|---|---|---|---|
-| tt | 139.6 | 20.16 | 0.29 % | 2.10 % | −3.17 | 0.350 |
-| ss_hot | 107.4 | 15.79 | 1.04 % | 1.99 % | −4.05 | 0.332 |
-| ss_cold | 106.0 | 15.52 | 0.28 % | 3.42 % | −4.35 | 0.332 |
-| ff_cold | 186.8 | 26.68 | 0.41 % | 1.61 % | −2.55 | 0.367 |
-| ff_hot | 199.2 | 28.66 | 0.31 % | 0.29 % | −2.78 | 0.367 |
-
-Trim ratio code 7 / code 0 at tt: 2.630 (I_p), 2.629 (I_i); ideal 1.15^7 =
-2.660. Shortest PFD pulse at tt: 83 ps (up), 78 ps (dn).
+![step responses at tt](img/steps_tt.png)
 
 ## Power by block at tt
 
 | Block | Power | Run |
 |---|---|---|
-| bias | 90 µW | S1, pfdcp at tt |
-| pfd | 4 µW | S1, pfdcp at tt |
-| cp_int | 19 µW | S1, pfdcp at tt |
-| cp_prop | 114 µW | S1, pfdcp at tt |
-| loop_filter | 0.002 µW | S1, pfdcp at tt |
-| ring (3.19 GHz) | 0.31 mW | B1, ring hand deck at tt, band 22 |
-| eight phase_buf with 40 fF lines | 0.56 mW | B1, same deck |
-| divider (4.4 GHz, mean of N = 6 to 10) | 0.046 mW | B1, divider hand deck at tt |
-| whole pll, locked at 3.2 GHz | 1.129 mW | S1, loop at tt |
+| bias | 92 µW | PB |
+| pfd | 4 µW | PB |
+| cp_int | 16 µW | PB |
+| cp_prop | 134 µW | PB |
+| loop_filter | 0.002 µW | PB |
+| ring at 3.20 GHz | 1.02 mW | hand deck at tt, band 22 (`doc/ring.md`) |
+| 24 phase_buf and 8 taps with the 40 fF lines | 1.52 mW | same deck |
+| divider at 4.4 GHz, mean of N = 6 to 10 | 0.045 mW | PD, divider at tt |
+| whole pll, locked at 3.2 GHz | 2.824 mW | LP, loop at tt |
+
+In standby the ring and its buffers still draw about 2.5 mW at tt, since the
+stopped interpolating stages drive against each other (`doc/failures.md`,
+ring 15); the item stands on the pending list.

@@ -226,6 +226,25 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    the ladder's vm tap from 0.350 to 0.384 V within 40 ns, and vpb follows it;
    vint is 0.384 V at the start edge, about 3 % off target.
 
+9. **The lock row missed at the slow corners** (run LP: `signoff sim
+   signoff/hokku.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out
+   build/lead/loop`, 2026-12-22). With the logic's own sequence (vh, then vm
+   forced for 52 cycles, then CLOSE) vint sits 42 to 45 mV above the lock point
+   at CLOSE at ss_hot and ss_cold, since the force lifts the ladder's vm tap
+   (the loop 8). The integral path, cut to I_p/I_i = 10.5 for the phase margin
+   (the loop rows, attempt 3), then slews it slowly, and the phase error still
+   creeps 5 to 7 ps 300 ns after CLOSE, so no lock is declared before the
+   phase step; the step comparisons there are void (210 and 289 %). tt locks in
+   187.5 ns and ff_hot in 157.5 ns. The fix to try is a stiffer force (a
+   lower-impedance vm tap or a longer force), not a faster integral path, which
+   would cost the margin. Still open.
+10. **The loop deck stops at ff_cold** (run LP). Trapezoidal integration stops
+   on "timestep too small" at the kit reference buffer's inner node at 249.6
+   ns; a hand rerun with Gear integration stopped at 6.1 ns and one with 40 ps
+   source ramps at 31.2 ns. A rerun at half the largest step passed 11 minutes
+   of CPU before it was ended for time, so its outcome is not known. Still
+   open.
+
 ## logic
 
 1. **A 0.5 % slow fdiv was declared lost after 107 cycles instead of about 300**
