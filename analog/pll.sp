@@ -1,12 +1,4 @@
-* hokku-clock: the whole PLL IP (a level above the leaf blocks; benches .include it).
-* Integer-N dual-path charge-pump PLL: 400 MHz reference in, 2.4 to 4.0 GHz out on
-* eight 40 fF phase lines ph0..ph7. The control inputs are the logic's static levels
-* (architecture, "Digital interface"); fdiv goes back to the logic's Gray counter.
-*
-* Blocks: bias -> pumps; pfd -> cp_int (through iso onto C_i = vint) and cp_prop
-* (into R_p||C_p at vprop); ring (vint, vprop, band b4..b0) -> 24 phase_buf, three a line -> 40 fF
-* lines; divider clocked from phase line 0 through a tap, with equal dummy taps on
-* lines 1..7 so that every line carries the same load (review fix F6).
+* pll -- the whole PLL level: leaf blocks, phase_out and the divider
 .subckt pll ref b4 b3 b2 b1 b0 trim2 trim1 trim0 nc3 a1 a0 run ring_en pfd_en
 + cpi_en cpp_en iso frc1 frc0 bias_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fdiv vdd vss
 
