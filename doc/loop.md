@@ -160,6 +160,23 @@ fix to the hand parameters, whose pump currents had missed the passive spread
 (29.14 % and 37.59 % before). Started in the transistors' absolute state, the
 model gave 55 to 94 % on the phase step.
 
+## Runs at five corners through the sign-off
+
+Run LP (`signoff sim signoff/hokku.toml loop --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/lead/loop`, 2026-12-22) ran
+the `loop` bench on the committed blocks, with the model bench's block figures
+in the model (local K_vi and K_vp at the lock point, measured pump currents,
+t_on and t_div). The figures are in `doc/datasheet.md`. tt locks in 187.5 ns
+at 2.824 mW, and its phase step agrees with the model to 19.0 %. ff_hot locks
+in 157.5 ns. At ss_hot and ss_cold vint is 42 to 45 mV above the lock point at
+CLOSE, and the loop still creeps when the phase step comes, so no lock is
+declared and the step comparisons there are void. At ff_cold the deck stopped
+on "timestep too small" at the reference buffer's inner node. The frequency
+step shows the model's peak low at tt (136 against 170 ps), which points at
+the integral path's gain in the model at the locked vint. Each deck took
+3,400 to 3,520 s of ngspice, with about 191,900 time points, five decks side
+by side and a sign-off running beside them.
+
 ## Findings
 
 - **The vm force does not reach vm in 0.1 µs.** From vh, 102.5 ns of frc = 10
