@@ -9,11 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, spice
+from model import loopplan, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
-F_REF = 400e6
+F_REF = loopplan.F_REF
 T_REF = 1.0 / F_REF
 N_DIV = 8
 WORD_N8 = {"nc3": 0, "a1": 1, "a0": 0}      # N = 3 (2 + nc3) + 2 a1 + a0
