@@ -5,7 +5,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := ring prescaler divider pfdcp phases model loop logic
 
-.PHONY: test pytest pending signoff $(BENCHES) loop-behav crossings logic-synth lock-copy clean
+.PHONY: test pytest pending signoff $(BENCHES) loop-behav crossings margins noise logic-synth lock-copy clean
 
 # The README's test command: unit tests (with the logic's reset test), the
 # pending list, then the whole sign-off.
@@ -43,6 +43,33 @@ crossings:
 	( for b in $(CROSS_BENCHES); do signoff sim $(CONFIG) $$b --corner ff_cold $$( [ $$b = pfdcp ] && echo --at r_spread=1.2 || echo --at c_spread=1.2 ) --out build/crossings/$$b-ff_cold-rc12; done > build/crossings/ff_cold-rc12.log 2>&1 ) & \
 	wait
 	grep -h "^row " build/crossings/*.log
+
+# Every bench of the sign-off at every corner with the wire loads doubled,
+# prescaler first, and the prescaler and divider clocked up to 10 GHz at ss_hot
+# at 1x and 2x; doc/margins.md from these and the last whole sign-off
+# (ONE: its spec folder; ONE_RUN, TWO_RUN, SWEEP_RUN: how the runs are named).
+MARGIN_BENCHES ?= prescaler divider ring pfdcp phases model loop
+ALL_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+FCK   ?= 4.4g,5g,5.5g,6g,6.5g,7g,7.5g,8g,8.5g,9g,10g
+JOBS  ?= 8
+ONE   ?= build/signoff/hokku/spec
+ONE_RUN   ?= the last signoff run in build/signoff
+TWO_RUN   ?= make margins, build/margins/x2
+SWEEP_RUN ?= make margins, build/margins/fck
+NOISE_RUN ?= make noise, build/noise
+margins:
+	signoff sim $(CONFIG) $(MARGIN_BENCHES) --corner $(ALL_CORNERS) --at wire_scale=2 -j $(JOBS) --out build/margins/x2
+	signoff sim $(CONFIG) prescaler divider --corner ss_hot --at wire_scale=1,2 --at fck=$(FCK) -j $(JOBS) --out build/margins/fck
+	$(PYTHON) benches/margins.py --one $(ONE) --one-run "$(ONE_RUN)" --two build/margins/x2/spec \
+	  --two-run "$(TWO_RUN)" --sweep build/margins/fck/spec --sweep-run "$(SWEEP_RUN)" > doc/margins.md
+
+# The model bench at every corner, then each noise source alone through the
+# loop: the phase noise by source at tt (doc/img/noise_tt.png) and the
+# integrated jitter of each source at each corner (build/noise/sources.md).
+noise:
+	signoff sim $(CONFIG) model --corner $(ALL_CORNERS) -j 5 --out build/noise
+	$(PYTHON) model/plots.py noise build/noise/spec/model/tt/noise.json doc/img/noise_tt.png "$(NOISE_RUN)"
+	$(PYTHON) -m model.noise $(foreach c,tt ss_hot ss_cold ff_cold ff_hot,build/noise/spec/model/$(c)/noise.json) | tee build/noise/sources.md
 
 # The logic through Yosys: fails on any latch, prints the cell count.
 logic-synth:

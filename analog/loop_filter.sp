@@ -45,10 +45,13 @@ Nflb_p ml slb vint vdd pmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ 
 Nflc_n ml slb hold vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ tie of ml to hold while open (gate slb): leakage only, 2 fins
 Nflc_p ml sl hold vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ tie of ml to hold, pmos half (gate sl): leakage only, 2 fins
 * FRC T-SWITCH TO VM
-Nfma_n vm sm mm vss nmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Nfla_n: vm T-switch outer gate, forces 5 pF
-Nfma_p vm smb mm vdd pmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Nfla_p (vm T-switch outer gate, pmos half)
-Nfmb_n mm sm vint vss nmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Nflb_n (vm T-switch inner gate, vint side)
-Nfmb_p mm smb vint vdd pmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ as Nflb_p (vm T-switch inner gate, pmos half)
+* The vm force takes vpb, the vm tap behind the bias's follower: through the
+* ladder's 17.5 kOhm tap C_i's charge lifted vm itself, and vint reached CLOSE
+* 20 to 46 mV above vm (doc/failures.md, the loop 8). The vm pin only loads its wire.
+Nfma_n vpb sm mm vss nmos_rvt l=40n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ vm T-switch outer gate: 24 fins bring C_i within 1 mV of vpb in the 130 ns of PRESET at ss_cold
+Nfma_p vpb smb mm vdd pmos_rvt l=40n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ as Nfma_n (vm T-switch outer gate, pmos half)
+Nfmb_n mm sm vint vss nmos_rvt l=40n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ as Nfma_n (vm T-switch inner gate, vint side)
+Nfmb_p mm smb vint vdd pmos_rvt l=40n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ as Nfma_n (vm T-switch inner gate, pmos half)
 Nfmc_n mm smb hold vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nflc_n: tie of mm to hold while open, leakage only
 Nfmc_p mm sm hold vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nflc_p (tie of mm to hold, pmos half)
 * FRC T-SWITCH TO VH

@@ -78,9 +78,20 @@ if tend < 30.5e-9
   quit 1
 end
 let vh = v(vdd)[length(time)-1]/2
-let fin = 4.4e9
-let tin = 1/fin
+* the clock period from the source itself, so a swept fck is judged at its own period
+let tk0 = -1
+let tk1 = -1
+meas tran tk0 when v(cki)=$&vh rise=2
+meas tran tk1 when v(cki)=$&vh rise=42
+let tin = (tk1 - tk0)/40
+let fin = 1/tin
 let ok = 1
+if tk0 < 0
+  let ok = 0
+end
+if tk1 < 0
+  let ok = 0
+end
 * the first clock edge at the prescaler after run rises
 let tc1 = -1
 meas tran tc1 when v(ck8)=$&vh td=300p rise=1

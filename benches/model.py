@@ -3,6 +3,7 @@
 
 import argparse
 import importlib
+import json
 import math
 import os
 import sys
@@ -99,6 +100,9 @@ def main():
         print(f"model: core seconds {blocks.child_cpu_seconds() - cpu0:.0f}", flush=True)
         return 1
     figs = dict(figs)
+    if "noise_record" in found:
+        # the noise budget's inputs, for the phase-noise plot (make noise)
+        (ctx.work / "noise.json").write_text(json.dumps(found["noise_record"], indent=1) + "\n")
     figs["core_seconds"] = blocks.child_cpu_seconds() - cpu0
     bad = [k for k, v in figs.items() if not isinstance(v, (int, float)) or not math.isfinite(v)]
     if bad:

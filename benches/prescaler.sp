@@ -80,8 +80,19 @@ if tend < 20.4e-9
   quit 1
 end
 let vh = v(vdd)[length(time)-1]/2
-let fin = 4.4e9
+* the clock period from the source itself, so a swept fck is judged at its own period
+let tk0 = -1
+let tk1 = -1
+meas tran tk0 when v(cki)=$&vh rise=2
+meas tran tk1 when v(cki)=$&vh rise=42
+let fin = 40/(tk1 - tk0)
 let ok = 1
+if tk0 < 0
+  let ok = 0
+end
+if tk1 < 0
+  let ok = 0
+end
 let tq3 = vector(17)
 let tq4 = vector(17)
 let k = 0

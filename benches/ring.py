@@ -13,6 +13,7 @@ from model.ringsim import SPEED, RingSimError, band_overlap_pct, ring_frequencie
 PROCESSES = 2
 # periods skipped after each vint step, periods averaged
 SETTLE, COUNT = 1, 2
+RETRY_SPEED = 0.6
 
 
 def main():
@@ -27,9 +28,20 @@ def main():
     levels = [0.20, 0.39 * vdd, 0.61 * vdd, vdd - 0.20]
     vprop = vdd / 2
     points = [(b, v, vprop) for b in range(32) for v in levels]
-    freqs = ring_frequencies(header, netlist, vdd, points, out / "ring_runs", PROCESSES,
-                             speed=SPEED.get(corner, 1.0), settle=SETTLE, count=COUNT,
-                             buf_netlist=root / "analog" / "phase_buf.sp")
+    speed = SPEED.get(corner, 1.0)
+    try:
+        freqs = ring_frequencies(header, netlist, vdd, points, out / "ring_runs", PROCESSES,
+                                 speed=speed, settle=SETTLE, count=COUNT,
+                                 buf_netlist=root / "analog" / "phase_buf.sp")
+    except RingSimError as err:
+        # The span and step follow a guessed speed; a ring slower than the
+        # guess (doubled wire loads) is run once more with a longer span.
+        if "slower than guessed" not in str(err):
+            raise
+        print(f"ring slower than the guess ({err}); again at {RETRY_SPEED} of the guessed speed", flush=True)
+        freqs = ring_frequencies(header, netlist, vdd, points, out / "ring_runs_slow", PROCESSES,
+                                 speed=RETRY_SPEED * speed, settle=SETTLE, count=COUNT,
+                                 buf_netlist=root / "analog" / "phase_buf.sp")
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     core_s = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
     f = {(b, i): freqs[b * 4 + i] for b in range(32) for i in range(4)}

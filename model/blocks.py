@@ -312,11 +312,21 @@ def ring_curve(table):
     return curve, curve.derivative()
 
 
-def lock_vint(curve, target, lo, hi):
-    """vint at which the ring runs at `target` (Hz), searched in [lo, hi]."""
-    if (curve(lo) - target) * (curve(hi) - target) > 0:
+def lock_vint(curve, target, lo, hi, points=201):
+    """The lowest vint in [lo, hi] at which the ring runs at `target` (Hz).
+
+    The curve is extrapolated past the measured points, where a compressed top
+    of the tuning curve can bend back down, so the ends alone do not bracket
+    the root: the first crossing on a grid is taken."""
+    grid = np.linspace(lo, hi, points)
+    err = np.asarray(curve(grid), float) - target
+    cross = np.nonzero(np.sign(err[:-1]) * np.sign(err[1:]) <= 0)[0]
+    if cross.size == 0:
         raise BlockError(f"the band does not reach {target / 1e9:.4f} GHz between {lo:.3f} and {hi:.3f} V")
-    return brentq(lambda v: float(curve(v)) - target, lo, hi, xtol=1e-7)
+    k = int(cross[0])
+    if err[k] == 0:
+        return float(grid[k])
+    return brentq(lambda v: float(curve(v)) - target, grid[k], grid[k + 1], xtol=1e-7)
 
 
 def lock_point(table, n, vdd):
@@ -786,6 +796,7 @@ def span_run(ctx, name, f_in):
 
 def run_blocks(ctx, stage):
     """Every block figure the stage needs, in one dict (SI units)."""
+    from model import noise_blocks, noise_ring   # they build on this module's decks
     if stage not in ("model", "loop"):
         raise BlockError(f"unknown stage {stage!r}")
     vdd = ctx.vdd
@@ -812,6 +823,10 @@ def run_blocks(ctx, stage):
             later[f"restart{n}"] = pool.submit(restart_run, ctx, n, cal[n].band, cal[n].code, v_lock)
         if stage == "model":
             later["drift"] = pool.submit(drift_run, ctx, cal)
+            # row 7 at N = 8: the ring at its lock point, vprop at the table's own
+            table = blocks["ring"][cal[8].band]
+            later["ring_noise"] = pool.submit(noise_ring.ring_noise, ctx, cal[8].band,
+                                              lock_point(table, 8, vdd), table["vprop0"])
         results = {k: job.result() for k, job in {**side, **later}.items()}
 
     blocks["pfd"] = results["pfd"]
@@ -821,8 +836,27 @@ def run_blocks(ctx, stage):
         blocks["droop"] = results["droop"]
         blocks["span"] = results["span"]
         blocks["drift"] = results["drift"]
+        blocks["ring_noise"] = ring_terms(results["ring_noise"])
+        # the pumps' noise at N = 8's code and lock point, vprop at the bias's vpb
+        v8 = lock_point(blocks["ring"][cal[8].band], 8, vdd)
+        blocks["block_noise"] = block_terms(noise_blocks.block_noise(ctx, cal[8].code, v8, None))
     check_finite(blocks)
     return blocks
+
+
+def ring_terms(found):
+    """The ring's noise as the budget reads it (model/noise.py sources)."""
+    return dict(f0=found["f0"], thermal_core=found["core"]["thermal"], flicker_core=found["core"]["flicker"],
+                thermal_shared=found["shared"]["thermal"], flicker_shared=found["shared"]["flicker"])
+
+
+def block_terms(found):
+    """The other blocks' noise as the budget reads it: the pumps and vpb as
+    their simulated spectra, the PFD as white timing noise."""
+    def table(tag):
+        f, s = found["spectra"][tag]
+        return dict(f=[float(x) for x in f], s=[float(x) for x in s])
+    return dict(cp_int=table("int_on"), cp_prop=table("prop_on"), bias_vpb=table("vpb"), pfd=float(found["pfd"]))
 
 
 def pumps_run(ctx, cal):

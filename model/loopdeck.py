@@ -25,7 +25,7 @@ K_VM = 2                # PRESET: vm forced, the ring still running
 K_STOP = K_VM + 48      # CLOSE: the ring stopped, vm still forced
 K_CLOSE = K_STOP + 4    # the start edge
 ISO_DELAY = 8           # proportional-only entry
-SETTLE = 120            # cycles from CLOSE to the phase step
+SETTLE = 240            # cycles from CLOSE to the phase step; lock takes 375 ns at ss_hot
 STEP_CYCLES = 100       # cycles compared after each step
 K_PHASE = K_CLOSE + SETTLE
 K_FREQ = K_PHASE + STEP_CYCLES
@@ -187,7 +187,10 @@ def write_deck(path, header, netlist, vdd, band, code, corner="?", pll_sp=ROOT /
           "Xpll " + " ".join(conn[:15]),
           "+ " + " ".join(conn[15:]) + " pll",
           "",
-          ".options method=trap",
+          # KLU: Sparse 1.3 stopped ff_cold decks on "timestep too small" at
+          # refb, and the same deck reordered ran on: a pivot-order failure
+          # (doc/failures.md, the loop 10)
+          ".options method=trap klu",
           # 1 nS on every node (0.35 nA at mid-rail, against 10 uA and more in
           # every branch): the pump, filter and bias cluster has no operating
           # point without it (doc/failures.md, the loop 1 and 4). This deck has

@@ -67,5 +67,31 @@ def steps(folder, out, run=None):
     fig.savefig(out)
 
 
+def noise_sources(record, out, run=None):
+    import json
+    from model import noise
+    rec = json.loads(Path(record).read_text())
+    p, srcs = noise.from_record(rec)
+    f = noise.grid(1e4, noise.F_HI, 400)
+    b = noise.budget(p, srcs, f)
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for name, s in b["psd"].items():
+        if np.max(s) > 0:
+            ax.semilogx(f, noise.phase_noise_dbc(p, np.maximum(s, 1e-300)), lw=0.9, label=name)
+    ax.semilogx(f, noise.phase_noise_dbc(p, b["total_psd"]), "k", lw=1.6, label="total")
+    ax.axvspan(noise.F_LO, noise.F_HI, color="0.95", zorder=0)
+    ax.set_ylim(-170, -70)
+    ax.set_xlabel("offset frequency (Hz)")
+    ax.set_ylabel("L(f) at the output (dBc/Hz)")
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7, ncol=2)
+    sigma = noise.integrated(noise.grid(), sum(noise.output_psd(p, s, noise.grid()) for s in srcs))
+    ax.set_title(f"phase noise by source, N = {p.n}, {rec['corner']}: {sigma * 1e12:.3f} ps rms "
+                 f"(100 kHz to 200 MHz), an estimate\nfrom .noise and ISF sensitivities; "
+                 f"{run or Path(record).parent}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 if __name__ == "__main__":
-    {"tuning": tuning, "lock": lock, "steps": steps}[sys.argv[1]](*sys.argv[2:5])
+    {"tuning": tuning, "lock": lock, "steps": steps, "noise": noise_sources}[sys.argv[1]](*sys.argv[2:5])

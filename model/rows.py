@@ -13,7 +13,7 @@ import math
 
 import numpy as np
 
-from model import blocks, calib, loopplan, measure
+from model import blocks, calib, loopplan, measure, noise
 from model.blocks import NS, RESTART_NS
 from model.loopsim import LoopParams, LoopSim, margins
 
@@ -176,6 +176,31 @@ def relock(blocks, n):
     return dict(cycles=cycles, before=before, droop=v_awake - v_asleep, first=first, err=err)
 
 
+# ROW 7: JITTER
+
+JITTER_N = 8
+
+
+def slug(name):
+    return "".join(ch if ch.isalnum() else "_" for ch in name.lower()).strip("_")
+
+
+def jitter(blocks):
+    """The noise budget at N = 8 on the corner's passives: every source's and the
+    total integrated jitter (s), the reference floor's, and the record for the plots."""
+    p, _ = loop_params(blocks, JITTER_N)
+    ring, other = blocks["ring_noise"], blocks["block_noise"]
+    srcs = noise.sources(p, ring, other, blocks["temp"])
+    b = noise.budget(p, srcs)
+    ref = noise.budget(p, [noise.Source("reference floor", "input", noise.ref_floor_psd(p))])
+    at = np.array([1e6, 1e7])
+    total_at = sum(noise.output_psd(p, s, at) for s in srcs)
+    ring_open = sum(ring[f"thermal_{k}"] / at ** 2 + ring[f"flicker_{k}"] / at ** 3 for k in ("core", "shared"))
+    return dict(total=b["total"], parts=b["jitter"], ref_floor=ref["total"],
+                pn_dbc=noise.phase_noise_dbc(p, total_at), ring_open_dbc=noise.phase_noise_dbc(p, ring_open),
+                record=noise.record(p, ring, other, blocks["temp"], blocks["corner"]))
+
+
 # STRETCH: DRIFT
 
 def headroom_pct(v, vdd):
@@ -222,6 +247,18 @@ def figures(blocks, log=print):
                 heads.append(headroom_pct(by_n[n], vdd))
                 figs[f"drift_vint_n{n}_{temp:g}c"] = by_n[n]
         figs["drift_hold_pct"] = min(heads)
+
+        jit = jitter(blocks)
+        figs["jitter_ps"] = jit["total"] * 1e12
+        for name, value in jit["parts"].items():
+            figs[f"jitter_{slug(name)}_fs"] = value * 1e15
+        figs["jitter_ref_floor_fs"] = jit["ref_floor"] * 1e15
+        figs["pn_1mhz_dbc"], figs["pn_10mhz_dbc"] = (float(x) for x in jit["pn_dbc"])
+        figs["ring_open_pn_1mhz_dbc"], figs["ring_open_pn_10mhz_dbc"] = (float(x) for x in jit["ring_open_dbc"])
+        blocks["noise_record"] = jit["record"]
+        log(f"jitter N {JITTER_N}: {jit['total'] * 1e12:.3f} ps rms, 100 kHz to 200 MHz; "
+            + ", ".join(f"{k} {v * 1e15:.1f} fs" for k, v in jit["parts"].items())
+            + f"; reference floor at {noise.REF_FLOOR_DBC:g} dBc/Hz adds {jit['ref_floor'] * 1e15:.1f} fs")
 
     # block figures for the datasheet and the trim law
     for n, b in bw.items():

@@ -45,6 +45,17 @@ def test_ring_curve_and_lock_vint():
         rows.lock_vint(curve, 4.0e9, 0.1, 0.6)
 
 
+def test_lock_vint_on_a_compressed_top():
+    # band 23 at tt with doubled wire loads (make margins, 2026-12-22): the
+    # extrapolated curve bends back below 3.2 GHz past 0.5 V
+    table = dict(vint=[0.2, 0.273, 0.35, 0.427, 0.5], f=[2.7082e9, 2.8783e9, 3.0674e9, 3.1760e9, 3.2304e9],
+                 vprop0=0.35, kvp=0.6e9)
+    curve, _ = rows.ring_curve(table)
+    v = rows.lock_vint(curve, 3.2e9, 0.1, 0.6)
+    assert 0.427 < v < 0.5
+    assert float(curve(v)) == pytest.approx(3.2e9, rel=1e-6)
+
+
 def test_ring_curve_garbled_fails():
     with pytest.raises(rows.RowError):
         rows.ring_curve(dict(vint=[0.2, 0.35, 0.5], f=[3e9, 2.9e9, 3.1e9]))
@@ -84,7 +95,11 @@ def made_up_blocks(kvi=2.0e9, kvp=0.7e9, ip=100e-6, ii=15e-6, stage="model"):
                 droop=[dict(level=v, droop=1e-4, i_leak=0.05e-9) for v in (0.2, 0.35, 0.5)],
                 span=dict(f_top=5.5e9, f_slow=1.0e9, fast={6: 1e-4, 10: 2e-4}, slow={6: 3e-5, 10: 1e-5},
                           div_span_err=2e-4),
-                drift={110.0: {6: 0.38, 8: 0.42, 10: 0.43}})
+                drift={110.0: {6: 0.38, 8: 0.42, 10: 0.43}},
+                ring_noise=dict(f0=3.2e9, thermal_core=1e-13, flicker_core=1e-8, thermal_shared=1e-14,
+                                flicker_shared=1e-8),
+                block_noise=dict(cp_int=(2e-23, 0.0), cp_prop=(5e-22, 1e-16), bias_vpb=(1e-15, 3e-11),
+                                 pfd=1.3e-34))
 
 
 def test_proportional_bandwidth_known_answer():
@@ -115,6 +130,8 @@ def test_figures_of_a_whole_block_dict():
     assert figs["drift_hold_pct"] == pytest.approx(rows.headroom_pct(0.43, VDD))
     assert figs["div_span_err"] == pytest.approx(2e-4)
     assert figs["gp_measured"] == pytest.approx(100e-6 * 5e3 / VDD)
+    parts = [v for k, v in figs.items() if k.startswith("jitter_") and k.endswith("_fs") and "ref_floor" not in k]
+    assert figs["jitter_ps"] == pytest.approx(1e-3 * np.sqrt(np.sum(np.square(parts))), rel=1e-6)
 
 
 def test_later_restart_takes_longer():

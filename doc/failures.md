@@ -76,6 +76,50 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    hand deck, tt, 2026-12-22): in the stopped state the interpolating stages
    drive two against one at p0, p3, p4, p7 and lines 0, 3, 4, 7.
 
+16. **Top band 3.80 GHz at ss_hot with doubled wire loads** (run X2, `signoff
+   sim signoff/hokku.toml prescaler divider ring pfdcp phases model --corner
+   tt,ss_hot,ss_cold,ff_cold,ff_hot --at wire_scale=2 -j 8 --out
+   build/margins/x2`, 2026-12-22), against 4.386 GHz at 1×: row 1 fails at 2×.
+   Doubling the wire loads cost 13 % of the top band. Cause: at band 31 each
+   off bank unit leaves its floating bottom plate, with its own 0.15 fF wire
+   load and the off switch's junction, in series with the unit's capacitor;
+   the five units put about 1.0 fF on each core node at 1× and 1.6 fF at 2×
+   (AC probe at ss_hot). With those plate wires removed as a test the top band
+   reached 4.93 GHz. Attempts, each f_high at ss_hot 2× and f_low at ff_cold 1×
+   from hand probes of bands 31 and 0 through the ring bench's own runs:
+   - Attempt 1: hold devices from 8 to 2 fins, 3.89 GHz; plate switches
+     halved, 3.90; output inverters from 8 to 6 fins, 4.30, not kept because
+     rows 3 and 4 are measured through them.
+   - Attempt 2: every unit behind a transmission gate from the node to its
+     plate, the capacitor from plate to ground: 4.91 / 1.82 GHz, but the bands
+     lost their order at ff_hot (band 15 above band 16), because an on gate
+     adds its plate's wire to its unit and breaks the binary ratio.
+   - Attempt 3: gates on the three coarse units only, binary sizes: 4.47 /
+     1.87 GHz, in order, but the overlap fell to 15.8 % at ff_hot (bands 27 and
+     28, 1×), since a gated unit gains its plate's wire while an off fine unit
+     still loads the node.
+   - Attempt 4 and 5: the coarse units sized so that each carry of the code is
+     about one fine step at 1× and 2× (0.6, 1.2, 1.5, 3.2 and 6.8 fF): row 1
+     met with margin at both loads (f_high 4.445 GHz at ss_hot 2×, f_low 2.050
+     at ff_cold 1×, least overlap 28.7 %; `signoff sim signoff/hokku.toml ring
+     --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 3 --out build/lead/ringB`,
+     and 2× hand runs). The model bench on that ring (`model --corner
+     tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/lead/modelA`) then
+     missed row 5 at ff_hot: 12.49 MHz at N = 9 with trim code 7 at every N,
+     because K_vp at the new lock points rose to 0.48 GHz/V against 0.40 with
+     K_vi unchanged (K_vp/K_vi 0.26 to 0.44), which the trim law, holding
+     K_vp/K_vi = 0.293, cannot see. The phases bench also read 5.62 ps at tt
+     (4.92 before), 5.08 ps with the old draws kept. A met binding row at 1×
+     outweighs row 1 at 2×, so the ring stays as it was, and row 1 at 2× stays
+     listed after these attempts. The fix to try next is a trim law that sees
+     K_vp (a count with vprop stepped) together with this bank.
+17. **The ring bench ran out of periods at doubled wire loads** (run X2,
+   ff_cold and ff_hot). Its span and step follow a guessed speed, and the top
+   bands ran more than the span allows below the guess. The bench now runs
+   once more at 0.6 of the guessed speed when a segment lacks its periods, as
+   the model's ring runs already did; both corners then gave their figures
+   (`--corner ff_hot,ff_cold --at wire_scale=2 --out build/margins/x2ringff`).
+
 ## prescaler, counters, divider
 
 1. **First stage wiring gave divide-by-2 and 1 instead of 4 and 3** (hand deck,
@@ -114,6 +158,13 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    at 0.43 V against the precharge; put on the clocked foot, it discharged a
    node that had to stay high. The low node has no keeper now; the evaluation
    stack drives it.
+
+8. **The clock sweep judged every clock as 4.4 GHz** (`make margins`,
+   2026-12-22). Both decks compared the output period with a typed 4.4 GHz, so
+   at `--at fck=5g` they printed errors of 0.36 and 0.48 for a divider that
+   counted right. The decks now take the input period from their own clock
+   source over 40 periods; at 4.4 GHz the figures are unchanged to the printed
+   digit (div3_err 0.002676 at ss_hot before and after).
 
 ## pfd, cp_int, cp_prop, loop_filter, bias
 
@@ -287,6 +338,16 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    ff_hot) and 3 ps (ss_hot, ff_hot). A 2 + 2 fin gate as the load, the supply
    ramped from 0 V, 3 ps steps and a rerun at 1.5 ps fixed it.
 
+5. **The lock point was lost on a compressed band** (run X2, `signoff sim
+   signoff/hokku.toml prescaler divider ring pfdcp phases model --corner
+   tt,ss_hot,ss_cold,ff_cold,ff_hot --at wire_scale=2 -j 8 --out
+   build/margins/x2`, 2026-12-22). At tt with doubled wire loads, N = 8 took
+   band 23, whose tuning flattens above vh (3.176 GHz at 0.427 V, 3.230 at
+   0.500 V). The monotone cubic through the points, extrapolated to 0.6 V,
+   bends back to 3.197 GHz, so a root search bracketed by the ends of 0.1 to
+   0.6 V found no sign change and the bench stopped. The search now takes the
+   first crossing on a grid over the same span; a pytest case holds these
+   points.
 ## the loop rows: bandwidth and phase margin
 
 1. **Attempt 1** (run M1: the model bench at five corners, 2026-12-22; pumps at

@@ -6,3 +6,12 @@
   copied from `build/signoff/hokku.sim.ring/spec/ring/<corner>/ring_table.csv`.
   The logic's cocotb bench calibrates on them. Rerun and copy them again when
   the ring changes.
+- `noise_spectrum_<case>.dat`: ngspice `wrdata` files of a noise density
+  (frequency, V/sqrt(Hz)) from 10 kHz to 10 MHz, typed by hand for
+  tests/test_noise_blocks.py: a good one, and one each with the last line
+  missing, a nan, a negative value and an error line in place of a row.
+- `ring_noise_ring.sp`: a reduced ring subcircuit, written by hand, for the
+  lists of noise sources on each node in tests/test_noise_ring.py.
+- `ring_noise_core.dat`: a `wrdata` file of noise densities written by hand
+  (the total and two devices, d1 = 1e-23 + 1e-17/f and d2 = 2e-23) for the
+  per-device fits in tests/test_noise_ring.py.

@@ -1,0 +1,110 @@
+# Noise budget and jitter
+
+Row 7 asks for the integrated jitter from 100 kHz to 200 MHz at the worst
+corner, from `.noise` and ISF sensitivities. ngspice has no periodic noise
+analysis and its devices are silent in a transient, so every figure here is an
+estimate. We take each block's device noise from `.noise` at its operating
+points, weight the ring's by its measured impulse sensitivity, and shape every
+source by the sampled loop model's closed-loop transfer from its point of
+entry. The model bench does this at each corner (`model.jitter_ps`), at
+N = 8 and 3.2 GHz with the band and trim code that the calibration picks and
+the corner's own passive spread.
+
+## Sources and where they enter
+
+We work in output timing (seconds): a phase φ at 3.2 GHz is a timing error
+φ / (2π f0), and the divider passes timing unchanged, so the loop's transfers
+are those of `model/loopsim.py` between timings. With L(f) the sampled open
+loop and L_int, L_prop its integral and proportional parts (L = L_int +
+L_prop):
+
+| Source | Enters as | Transfer to the output |
+|---|---|---|
+| ring devices (core nodes and shared tail and head) | free-running timing S_ring | 1 / (1 + L) |
+| integral pump while on | charge a cycle, q / I_i of timing | L_int / (1 + L) · T_ref / I_i |
+| proportional pump while on | charge a cycle, q / I_p of timing | L_prop / (1 + L) · T_ref / I_p |
+| bias, at vpb | voltage on the ring's proportional input | (K_vp / f0) / (j2πf) / (1 + L) |
+| loop filter, R_p's thermal noise | voltage on vprop, through R_p ‖ C_p | as the bias |
+| PFD | reference-side timing | L / (1 + L) |
+| reference floor (datasheet only) | reference-side timing | L / (1 + L) |
+
+The pumps are on only during the PFD's reset pulse t_on in lock. Their white
+noise therefore counts with the duty t_on / T_ref and their flicker, slow
+against the cycle, with its square. The reference is ideal in row 7; the
+datasheet adds what a flat −150 dBc/Hz floor on the 400 MHz reference would
+give.
+
+The ring's noise comes from `model/noise_ring.py`, the other blocks' from
+`model/noise_blocks.py`, and the budget from `model/noise.py`. The bench writes
+the budget's inputs to `noise.json` beside its log, and `make noise` draws the
+phase noise by source from them and tabulates each source's jitter by corner.
+
+## The ring
+
+The ring's impulse sensitivity comes from kicks. One transient of `phase_out`
+at 3.2 GHz (the band and vint of N = 8's lock point) takes 24 charge kicks
+into core node r0, 1.5 % of the node's charge swing each, spaced 3 1/24
+periods apart so that each lands 1/24 of a cycle later than the one before
+and its amplitude disturbance has died before the next. A second run kicks
+with the opposite sign, and the shift of the output edges between the two
+runs over twice the charge gives h(φ), the timing shift per coulomb at each
+kick's phase, the phase read from the waveform itself. Kicking r4, r0's
+complement, gave the same h within 4.3 % rms (2.85 against 2.80 ps/fC rms,
+tt), so every core node is taken to carry h shifted by T/8.
+
+The device noise comes from `.noise` at 24 instants of one cycle. At each,
+the bare ring has r0..r7, p0..p7 held at their voltages from a noiseless
+transient, and `.noise` gives every device's noise current into r0 from
+10 kHz up, fitted as A + B/f. Each device is a source of its own. Its white
+part adds ⟨h²A⟩ over the cycle, and its flicker part, slow against the
+cycle, adds ⟨h√B⟩² (only the cycle mean of the effective sensitivity carries
+flicker up). A device between r0 and a shared rail acts through h less the
+rail's own mean sensitivity. With eight nodes,
+
+  S_ring(f) = 8 Σ_d ⟨h²A_d⟩ / (2πf)² + 8 Σ_d ⟨h√B_d⟩² / (f (2πf)²) + shared terms.
+
+The shared tail (vn) and head with its replica (vp) act on every stage at
+once. Their sensitivity is the frequency's response to a small current
+injected into each, K_vn and K_vp in Hz/A, and their noise current comes from
+`.noise` with the node held at its cycle mean, so they add
+(K/f0)² S_i(f) / (2πf)².
+
+Checks that stop the bench: a 10 kΩ reference resistor in every noise deck
+must read 4kT/R within 1 %, the devices listed must make up r0's total noise
+within 2 % up to 200 MHz, every fit must hold within 5 %, and any nan or
+negative spectrum, any unpaired edge between the two kick runs, or a
+frequency that does not respond linearly to the injected current fails.
+
+## The other blocks
+
+`model/noise_blocks.py` runs three decks at the corner. The pumps sit with up
+and dn both on, their outputs held at the lock vint and at vpb and sensed by
+current-controlled sources, so the spectra are the noise currents they put
+out during the reset pulse. The bias runs as in lock, with vpb loaded by the
+loop filter and both pumps off; its vpb spectrum is what reaches vprop from
+the follower and the ladder. R_p's own noise is computed (4kT·R_p through
+R_p ‖ C_p), and the deck checks it against `.noise` of the loop filter
+within 5 %. The PFD's input stages are held at their trip points; their
+output noise over the node's band, over the slew of a real edge, gives a
+timing σ per edge, an upper bound because a real edge crosses in about 10 ps.
+
+A pump's spectrum counts through the cycle in two parts. Its white floor
+(its least value from 200 MHz up) counts with the duty t_on/T_ref, and the
+excess over the floor, flicker and the peak of cp_int's hold loop, slow
+against the cycle, counts with the duty squared. The pumps' off-state noise
+was measured too, about 1e-28 A²/Hz, four decades under the on-state noise
+times the duty, and is left out.
+
+## What is left out
+
+- The phase buffers', lines' and taps' own noise, added after the ring.
+- The reference, ideal in row 7; the datasheet gives what a −150 dBc/Hz
+  floor adds.
+- The supply's noise, and mismatch.
+- The PFD stages after the input gates, and the divider's other stages.
+- The ripple of the shared rails' sensitivity over the cycle (its mean is
+  used).
+- The sampled loop's aliasing of ring noise above f_ref/2: the transfers are
+  evaluated up to 200 MHz, the band of row 7.
+
+## Results
