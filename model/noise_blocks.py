@@ -20,6 +20,7 @@ EDGE_F_STOP = 10e12         # ... to well past the node's own pole
 EDGE_TAIL = 0.02            # the last decade may hold this share of a node's variance
 FIT_STOP = 200e6            # the row's top: the fits need not hold above it
 FILTER_TOLERANCE = 0.05
+LP_SLACK = 1e-4             # the fit's solver tolerance, relative
 SUM_TOLERANCE = 0.25        # vprop in lock against vpb + R_p: more means a wiring error
 K_BOLTZMANN = 1.380649e-23
 SWEEP_STEP = 1e-3           # V, DC sweeps for trip points
@@ -71,8 +72,12 @@ def fit_white_flicker(f, s, f_stop=FIT_STOP):
         raise BlockError(f"fit: {result.message}")
     a, b = float(result.x[0]) * s_top, float(result.x[1]) * s_top * f_low
     over = (a + b / f) / s
-    if np.min(over) < 1 - 1e-6:
+    if np.min(over) < 1 - LP_SLACK:
         raise BlockError(f"fit: the envelope falls {100 * (1 - np.min(over)):.2g} % below the spectrum")
+    # the solver meets its constraints only to its own tolerance: lift the
+    # envelope by that much so it is never below the simulation
+    lift = max(1.0, 1.0 / float(np.min(over)))
+    a, b, over = a * lift, b * lift, over * lift
     return a, b, float(np.max(over))
 
 

@@ -195,3 +195,11 @@ def test_stage_that_is_not_a_gate_raises():
         nb.stage_subckt(text, "cell", "y", "s")
     with pytest.raises(BlockError):
         nb.stage_subckt(text, "other", "y", "s")
+
+
+def test_envelope_never_below_the_spectrum_on_a_sharp_peak():
+    f = np.logspace(4, 9, 201)
+    s = 1e-23 + 1e-17 / f + 3e-21 / (1 + ((f - 1.9e7) / 1e6) ** 2)
+    a, b, _ = nb.fit_white_flicker(f, s)
+    keep = f <= nb.FIT_STOP * (1 + 1e-9)
+    assert np.all(a + b / f[keep] >= s[keep])

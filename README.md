@@ -67,7 +67,17 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   most 5 ps a step: about 191,900 time points and 3,400 to 3,520 s of ngspice
   a corner, five decks side by side with a sign-off running beside them.
 - **L3**: `signoff sim signoff/hokku.toml logic --corner tt` (`doc/logic.md`).
-- **C3**: `bash .ci/run` on a clean clone: started from commit 7051eee with an empty HOME and a copy of the shared folder beside it (2026-12-22, 02:36). By the end of this work it had passed pytest (157 cases) and the lock check, and its ring, phases, model, prescaler, divider and logic runs had printed the same figures as RG, PH, M3, PD and L3 above. Its loop decks and faults were still running, so it has no verdict or time here; the landing's own CI run gives them.
+- **X2**: `signoff sim signoff/hokku.toml prescaler divider ring pfdcp phases
+  model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at wire_scale=2 -j 8`,
+  the wire loads doubled (commit 7651abb); **X2F** the ring bench again at
+  ff_cold and ff_hot after its retry at a slower guess; **X2M** the model bench
+  at 2× on the circuits of commit 0e6516b, with the lock-point fix and the
+  noise budget (`doc/margins.md`).
+- **FCK**: `signoff sim signoff/hokku.toml prescaler divider --corner ss_hot
+  --at wire_scale=1,2 --at fck=4.4g,...,10g` (`doc/margins.md`).
+- **C4**: `bash .ci/run` on a clean clone of commit 0e6516b with an empty
+  HOME: pytest and the whole sign-off, the source of the 1× figures of this
+  issue (loop, model with the jitter row, and every bench).
 
 ## Commands
 

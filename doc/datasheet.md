@@ -7,9 +7,11 @@ models and no layout, or computed by the sampled loop model from block runs on
 those netlists; each table says which and names its run. The runs are listed
 in the README (RG, PH, PD, PB, M3, LP, L3, all on 2026-12-22).
 
-Not on this sheet yet: the integrated jitter and the phase noise by source
-(the next issue's noise budget), the reference spur, the margins at doubled
-wire loads, and the logic's area (its flow is not built).
+Not on this sheet yet: the reference spur and the logic's area (its flow is
+not built). The layout stage of this IP is the doubled wire load
+(`wire_scale = 2`, 0.30 fF on every net); `doc/margins.md` gives every row's
+margin at 1× and 2×, and the tables below add the 2× figures where the
+specification asks for a view versus corner.
 
 ## Ports of the `pll` level (`analog/pll.sp`)
 
@@ -29,39 +31,49 @@ wire loads, and the logic's area (its flow is not built).
 The logic (`rtl/pll_control.sv`) drives every input but `ref`; its ports and
 registers are in `doc/logic.md`.
 
-## Output range and bands (row 1, ring bench, run RG, schematic)
+## Output range and bands (row 1, ring bench, runs RG, X2 and X2F, schematic)
 
-| Corner | f_low (band 0, vint 0.20 V) | f_high (band 31, vint vdd − 0.20 V) | least band overlap | K_vi/f over the bands |
-|---|---|---|---|---|
-| tt | 1.307 GHz | 5.851 GHz | 52.9 % | 0.621 to 0.646 /V |
-| ss_hot | 0.805 | 4.386 | 39.0 | 0.621 to 0.663 |
-| ss_cold | 0.856 | 4.946 | 50.5 | 0.861 to 0.908 |
-| ff_cold | 2.072 | 7.166 | 59.6 | 0.530 to 0.544 |
-| ff_hot | 1.904 | 6.374 | 53.4 | 0.420 to 0.433 |
+| Corner | f_low 1× (band 0, vint 0.20 V) | f_low 2× | f_high 1× (band 31, vint vdd − 0.20 V) | f_high 2× | least band overlap 1× / 2× | K_vi/f over the bands (1×) |
+|---|---|---|---|---|---|---|
+| tt | 1.307 GHz | 1.297 | 5.851 GHz | 5.146 | 52.9 / 46.7 % | 0.621 to 0.646 /V |
+| ss_hot | 0.805 | 0.799 | 4.386 | **3.803** | 39.0 / 35.4 | 0.621 to 0.663 |
+| ss_cold | 0.856 | 0.850 | 4.946 | 4.272 | 50.5 / 48.2 | 0.861 to 0.908 |
+| ff_cold | 2.072 | 2.054 | 7.166 | 6.408 | 59.6 / 52.3 | 0.530 to 0.544 |
+| ff_hot | 1.904 | 1.887 | 6.374 | 5.711 | 53.4 / 44.5 | 0.420 to 0.433 |
 
 Limits: f_low ≤ 2.4 GHz, f_high ≥ 4.0 GHz, overlap ≥ 10 %. K_vp is a third of
 the vint device's gain by device ratio; measured against the counted secant
 K_vi it is 0.275 to 0.315 at the lock points (model bench, run M3).
+With the wire loads doubled the top band falls 12 to 13 %, and at ss_hot it
+misses row 1 (3.803 GHz). The off bank units' floating plates, each with its
+own wire load, are most of the loss; a bank with its coarse units behind
+transmission gates met row 1 at 2× (4.445 GHz at ss_hot) but moved row 5 at
+ff_hot past its limit, so the ring stays as it is and the 2× miss is listed
+(`doc/failures.md`, ring 16).
 
 ![tuning curves at tt](img/tuning_tt.png)
 
-## Phase spacing and duty cycle versus corner (rows 3 and 4, phases bench, run PH, schematic)
+## Phase spacing and duty cycle versus corner (rows 3 and 4, phases bench, runs PH and X2, schematic)
 
 Ring, 24 buffers, eight 40 fF lines and the divider tap with its dummies, set
-to 3.2 GHz with no mismatch, then 50 seeds at 10 mV σ on every device.
+to 3.2 GHz with no mismatch, then 50 seeds at 10 mV σ on every device. Run PH
+has the wire loads at 1×, run X2 at 2×.
 
-| Corner | setting | spacing, largest \|mean\| + 3σ | duty, least mean − 3σ | duty, greatest mean + 3σ |
-|---|---|---|---|---|
-| tt | band 22, vint 0.3885 V, 3.2032 GHz | 4.92 ps | 48.43 % | 53.16 % |
-| ss_hot | band 28, 0.3184 V, 3.2038 GHz | 5.40 | 46.24 | 51.62 |
-| ss_cold | band 27, 0.3315 V, 3.2002 GHz | 5.73 | 47.91 | 53.33 |
-| ff_cold | band 13, 0.3565 V, 3.2035 GHz | 4.57 | 48.40 | 52.70 |
-| ff_hot | band 16, 0.3261 V, 3.2023 GHz | 4.82 | 47.59 | 52.29 |
+| Corner | setting 1× | spacing 1× | spacing 2× | duty low 1× | duty low 2× | duty high 1× | duty high 2× |
+|---|---|---|---|---|---|---|---|
+| tt | band 22, vint 0.3885 V, 3.2032 GHz | 4.92 ps | 4.86 ps | 48.43 % | 48.71 % | 53.16 % | 53.33 % |
+| ss_hot | band 28, 0.3184 V, 3.2038 GHz | 5.40 | 5.24 | 46.24 | 46.79 | 51.62 | 51.86 |
+| ss_cold | band 27, 0.3315 V, 3.2002 GHz | 5.73 | 5.73 | 47.91 | 47.59 | 53.33 | 53.08 |
+| ff_cold | band 13, 0.3565 V, 3.2035 GHz | 4.57 | 4.56 | 48.40 | 48.52 | 52.70 | 52.77 |
+| ff_hot | band 16, 0.3261 V, 3.2023 GHz | 4.82 | 4.81 | 47.59 | 48.05 | 52.29 | 52.58 |
 
+Spacing is the largest |mean| + 3σ over the eight pairs; duty low and high
+are the least mean − 3σ and the greatest mean + 3σ over the eight lines.
 Limits ±5 ps and 48 to 52 %: spacing is missed at ss_hot and ss_cold, duty at
 every corner, after three recorded attempts (`doc/failures.md`, ring 8 to 11).
-The mean spacing errors are under 0.3 ps, so the divider tap adds no visible
-skew.
+At 2× the ring takes one band higher for 3.2 GHz and the figures move by
+0.5 ps and 0.6 % at most. The mean spacing errors are under 0.3 ps, so the
+divider tap adds no visible skew.
 
 ## Divider (row 2 and the divider rows, runs PD and M3, schematic)
 
@@ -75,7 +87,12 @@ skew.
 
 Each figure is the worst |T_out/T_in − ratio|; the limit is 0.02. Every N
 divides from 0.5 GHz at ff_hot up to 8.5 GHz at ss_hot and 7.0 GHz at ss_cold
-(hand sweep through the pll's tap, `doc/pumps_divider.md`).
+(hand sweep through the pll's tap, `doc/pumps_divider.md`). Clocked through
+the pll's own phase buffer, line and tap at ss_hot, the prescaler in both
+modes and the whole divider at N = 6 to 10 work up to 8.5 GHz with the wire
+loads at 1× and up to 7.0 GHz at 2×, the next clock of the sweep failing
+(run FCK, `doc/margins.md`): the E-TSPC divider runs 59 % past 4.4 GHz at
+the layout stage.
 
 ## Pumps, PFD and bias (pfdcp bench, run PB, schematic)
 
@@ -89,6 +106,16 @@ divides from 0.5 GHz at ff_hot up to 8.5 GHz at ss_hot and 7.0 GHz at ss_cold
 
 The static phase error is a stretch row (±5 ps). I_p0·R_p/vdd is the trim
 law's constant (0.809 at tt).
+
+Static phase error versus corner, with the wire loads at 1× (run PB) and 2×
+(run X2):
+
+| Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 1× | −3.40 ps | −4.65 | −4.64 | −2.62 | −3.26 |
+| 2× | −4.11 | −5.81 | −5.81 | −3.25 | −3.87 |
+
+At 2× the stretch limit is missed by 0.81 ps at both slow corners.
 
 ## Loop dynamics (rows 5 and 6, model bench, run M3, model)
 

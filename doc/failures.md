@@ -272,29 +272,50 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    of vint away from the transistors' (0.3563 against 0.3633 V in L1), so it
    started off frequency. Both responses are now compared as deviations from
    their own settled state (`doc/loop.md`).
-8. **Still open: the vm force lifts vm and vpb** (probe of the loop deck's
-   sequence at tt, 2026-12-22). C_i's discharge through the force switch lifts
-   the ladder's vm tap from 0.350 to 0.384 V within 40 ns, and vpb follows it;
-   vint is 0.384 V at the start edge, about 3 % off target.
+8. **The vm force lifted vm and vpb** (probe of the loop deck's sequence at
+   tt, 2026-12-22). C_i's discharge through the force switch lifts the
+   ladder's vm tap from 0.350 to 0.384 V within 40 ns, and vpb follows it;
+   vint is 0.384 V at the start edge, about 3 % off target. Fix: the force
+   takes vpb, behind the bias's follower, through 24-fin T-switches. In a deck
+   of bias and loop filter over the 130 ns of PRESET (`/tmp/looplock/force`,
+   within 1 mV of the whole deck's vint before the change), vint at the start
+   edge is 0.3499 V at tt, 0.3316 at ss_hot and 0.3326 at ss_cold, where it was
+   0.3836, 0.3745 and 0.3783; 4 fins from vpb left 0.3613 at tt, and 12 fins
+   from the ladder 0.3739. The larger switches leak more into the held C_i:
+   the droop at ff_hot from 0.535 V grows from 0.24 to 0.45 mV in 10 µs (the
+   model bench's droop deck by hand), against 2 mV. The pfdcp bench at ss_hot
+   and ss_cold agrees with run PB within 0.1 % in every figure.
 
 9. **The lock row missed at the slow corners** (run LP: `signoff sim
    signoff/hokku.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out
    build/lead/loop`, 2026-12-22). With the logic's own sequence (vh, then vm
-   forced for 52 cycles, then CLOSE) vint sits 42 to 45 mV above the lock point
-   at CLOSE at ss_hot and ss_cold, since the force lifts the ladder's vm tap
-   (the loop 8). The integral path, cut to I_p/I_i = 10.5 for the phase margin
-   (the loop rows, attempt 3), then slews it slowly, and the phase error still
-   creeps 5 to 7 ps 300 ns after CLOSE, so no lock is declared before the
-   phase step; the step comparisons there are void (210 and 289 %). tt locks in
-   187.5 ns and ff_hot in 157.5 ns. The fix to try is a stiffer force (a
-   lower-impedance vm tap or a longer force), not a faster integral path, which
-   would cost the margin. Still open.
-10. **The loop deck stops at ff_cold** (run LP). Trapezoidal integration stops
-   on "timestep too small" at the kit reference buffer's inner node at 249.6
-   ns; a hand rerun with Gear integration stopped at 6.1 ns and one with 40 ps
-   source ramps at 31.2 ns. A rerun at half the largest step passed 11 minutes
-   of CPU before it was ended for time, so its outcome is not known. Still
-   open.
+   forced for 52 cycles, then CLOSE) vint sat 42 to 45 mV above the lock point
+   at CLOSE at ss_hot and ss_cold (the loop 8), and the phase error still
+   crept 5 to 7 ps 300 ns after CLOSE, so no lock was declared before the
+   phase step; the step comparisons there were void (210 and 289 %).
+   - Attempt 1, analysis of LP's records: the phase error decays at the slow
+     corners with 100 to 125 ns, the closed loop's slow pole near the integral
+     zero, longer than at tt since the passives sit at 1.2 there. Even a
+     perfect preset leaves about 15 mV at ss_hot (vm 0.3325 V, lock point
+     0.3169 V), which takes about 375 ns to settle, so no force alone can show
+     a lock inside the 120-cycle (300 ns) settle.
+   - Attempt 2: the force from vpb (the loop 8) and a 240-cycle settle. Decks
+     of the loop's own sequence stopped two cycles after the phase step
+     (`/tmp/looplock/probe`, 2026-12-22): lock 375.0 ns at ss_hot (settled
+     −4.51 ps), 142.5 ns at ss_cold (−3.17 ps) and 235.0 ns at tt (−3.29 ps;
+     it now starts 37 mV below its lock point rather than 3.7 mV above). The
+     longer settle adds 32 % to each deck (247,000 points). The five corners
+     of the whole bench are run C4's.
+10. **The loop deck stopped at ff_cold** (run LP). Trapezoidal integration
+   stopped on "timestep too small" at the kit reference buffer's inner node
+   at 249.6 ns; Gear stopped at 6.1 ns and 40 ps source ramps at 31.2 ns.
+   Cause: ngspice's default sparse solver and its pivot order. Eight-nanosecond
+   Gear decks of the same netlist (`/tmp/looplock`, 2026-12-22) stopped at
+   6.15 ns as written, and ran through with the pll placed before the buffer
+   or with KLU; with 40 ps ramps the default solver stopped at 31.17 ns and
+   KLU ran through. Fix: `.options klu`. The whole ff_cold deck then ran (run
+   FK, HEAD with KLU alone, 3,058 s of ngspice): lock 175.0 ns, settled −2.17
+   ps, power 4.032 mW, phase step 15.65 %, frequency step 9.76 %.
 
 ## logic
 
@@ -348,6 +369,29 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    0.6 V found no sign change and the bench stopped. The search now takes the
    first crossing on a grid over the same span; a pytest case holds these
    points.
+6. **The noise decks' operating points** (hand runs of `model/noise_ring.py`
+   and `model/noise_blocks.py`, tt, 2026-12-22). The ring's noise deck, with
+   `phase_out` and only the core nodes held, had no operating point at some
+   instants of the cycle (floating bank plates); it now holds the bare ring's
+   outputs as well, with a 10 GΩ shunt. `.noise` of the loop filter stopped
+   on "too many iterations" at the open T-switches' middle nodes; the same
+   shunt fixed it, and R_p's noise still matches 4kT·R_p within 0.15 %. A
+   whole PFD has no operating point with a clock at mid-rail, so its input
+   stages run alone for their noise.
+7. **ngspice's noise output is easy to misread.** The per-device noise
+   vectors appear only when `noise` is given its last argument, the points
+   per summary; the per-device integrated totals of the OSDI devices in the
+   summary plot came out 1e10 too large in their flicker part while the
+   spectra were right; and the numbers of the plots (op1, noise2, ...) depend
+   on what ran before. The decks read spectra only, echo and check the name
+   of each plot, and a reference resistor in every noise deck must read
+   4kT/R within 1 %.
+8. **The ISF runs disagreed on edge counts** (ring noise at ss_cold). One kick
+   run had an edge just before its end that the other run reached just after
+   it; both runs are now cut at a common time. f0 taken over the edges of
+   all eight lines merged was 0.05 % off; it is now taken from each line's
+   own edges.
+
 ## the loop rows: bandwidth and phase margin
 
 1. **Attempt 1** (run M1: the model bench at five corners, 2026-12-22; pumps at

@@ -41,9 +41,9 @@ rises at T/2 + kT, T = 2.5 ns.
 | 50 | CLOSE: ring_en and run fall, vm still forced | 126.3 |
 | 54 | start: ring_en, run, pfd_en and cpp_en rise, frc = 00 | 136.3 |
 | 62 | iso falls, cpi_en rises | 156.3 |
-| 174 | reference edges 50 ps later from here on | 436.3 |
-| 274 | reference period T / 1.01 from here on | 686.3 |
-| 374 | end, half a period later | 935.1 |
+| 294 | reference edges 50 ps later from here on | 736.3 |
+| 394 | reference period T / 1.01 from here on | 986.3 |
+| 494 | end, half a period later | 1235.1 |
 
 The operating point is solved with vint forced to vh and the ring stopped
 (a running ring has no operating point), so the ring starts one edge later,
@@ -52,8 +52,8 @@ transistors make it.
 
 Runs L1 to L5 below used an earlier sequence, 11 cycles shorter before the
 start: the ring stopped from the first edge, vm forced from edge 2 for 102.5
-ns, and the start on edge 43 (108.8 ns), the steps 28 ns earlier than in the
-table. The present sequence has run only as the 160 ns probe below, not whole.
+ns, the start on edge 43 (108.8 ns) and a 120-cycle settle. The whole present
+sequence ran in the sign-off of run C4.
 
 ## Step size and cost
 
@@ -62,8 +62,12 @@ count a reference period (`STEPS_PER_REF`, 500: 5 ps, 62 steps a 3.2 GHz
 cycle). The deck is bound by the largest step everywhere: run L1 took 1.02
 time points a largest step in each of its four segments (before the start,
 settle, phase step, frequency step), so the point count is the span over the
-step, 187,000 for the present sequence. The span before the start costs as
-much a point as the rest.
+step, about 247,000 for the present sequence. The span before the start
+costs as much a point as the rest. The settle from the start to the phase step
+is 240 cycles: at ss_hot the loop locks 375 ns after the start, since its slow
+closed-loop pole near the integral zero decays with 100 to 125 ns there (the
+slow corners' passives are at 1.2), and the lock test needs its settled tail
+after that (`doc/failures.md`, the loop 9).
 
 A 6.25 ps step (50 a cycle, 20 % fewer points) is not accurate enough. On the
 same netlist and with the same model parameters (runs L3 and L4), it flattens
@@ -177,7 +181,23 @@ the integral path's gain in the model at the locked vint. Each deck took
 3,400 to 3,520 s of ngspice, with about 191,900 time points, five decks side
 by side and a sign-off running beside them.
 
+## Force and solver
+
+The vm force takes vpb, the vm tap behind the bias's follower, through 24-fin
+T-switches. Through the ladder's own tap, C_i's charge lifted vm by 34 mV and
+vint was still 42 to 50 mV above vm at the start edge (findings below). With
+vpb, vint reaches 0.3499 V at tt, 0.3316 V at ss_hot and 0.3326 V at ss_cold
+in the 130 ns of PRESET (a bias and loop filter deck of the PRESET alone,
+within 1 mV of the whole deck's figures before the change). The deck solves
+with KLU: ngspice's default sparse solver stopped the ff_cold deck on
+"timestep too small" at the reference buffer's inner node, and the same deck
+with its elements reordered, or with KLU, ran through (`doc/failures.md`, the
+loop 10).
+
 ## Findings
+
+The findings below were made with the ladder's vm tap as the force and the
+120-cycle settle.
 
 - **The vm force does not reach vm in 0.1 µs.** From vh, 102.5 ns of frc = 10
   leaves vint at 0.390 V against a nominal vm of 0.350 V at tt (L1, L3) and
