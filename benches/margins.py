@@ -158,15 +158,19 @@ def fmt_margin(row, v):
     return f"{100 * m:+.1f} %"
 
 
+def both(rows, one, two):
+    """(row, corner -> 1x value, corner -> 2x value) for every row run at either load."""
+    two_key = frozenset({("wire_scale", "2.0")})
+    for row in rows:
+        v1, v2 = values(one, row), values(two, row, two_key)
+        if v1 or v2:
+            yield row, v1, v2
+
+
 def row_table(rows, one, two):
     lines = ["| Row | Limit | 1× worst | at | margin 1× | 2× worst | at | margin 2× | runs without a figure (2×) |",
              "|---|---|---|---|---|---|---|---|---|"]
-    two_key = frozenset({("wire_scale", "2.0")})
-    for row in rows:
-        v1 = values(one, row)
-        v2 = values(two, row, two_key)
-        if not v1 and not v2:
-            continue
+    for row, v1, v2 in both(rows, one, two):
         c1, w1 = worst(row, v1)
         c2, w2 = worst(row, v2)
         missing = [c for c, v in v2.items() if v is None]
@@ -183,12 +187,7 @@ def row_table(rows, one, two):
 def corner_table(rows, one, two):
     head = "| Row | " + " | ".join(f"{c} 1× | {c} 2×" for c in CORNERS) + " |"
     lines = [head, "|---|" + "---|" * (2 * len(CORNERS))]
-    two_key = frozenset({("wire_scale", "2.0")})
-    for row in rows:
-        v1 = values(one, row)
-        v2 = values(two, row, two_key)
-        if not v1 and not v2:
-            continue
+    for row, v1, v2 in both(rows, one, two):
         cells = []
         for c in CORNERS:
             cells.append(fmt(v1[c]) if c in v1 else "–")

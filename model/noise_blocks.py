@@ -31,17 +31,23 @@ SHUNT = 1e10                # 10 GOhm on every node, as the pump deck: the opera
 
 # SPECTRA
 
-def read_spectrum(path, f_start=F_START, f_stop=F_STOP):
-    """(f, S) from a wrdata file of onoise_spectrum (V/sqrt(Hz)), S in V^2/Hz.
-    The grid must run from f_start to f_stop. A non-finite or negative value
-    raises, as does an all-zero spectrum: .noise through fully-on switches
-    can give them, and none may be dropped."""
+def two_columns(path, expected):
+    """A wrdata file of two columns and 3 rows or more, as an array."""
     try:
         a = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as err:
         raise BlockError(f"{path}: {err}") from None
     if a.shape[1] != 2 or a.shape[0] < 3:
-        raise BlockError(f"{path}: {a.shape}, expected 3 or more rows of frequency and density")
+        raise BlockError(f"{path}: {a.shape}, expected {expected}")
+    return a
+
+
+def read_spectrum(path, f_start=F_START, f_stop=F_STOP):
+    """(f, S) from a wrdata file of onoise_spectrum (V/sqrt(Hz)), S in V^2/Hz.
+    The grid must run from f_start to f_stop. A non-finite or negative value
+    raises, as does an all-zero spectrum: .noise through fully-on switches
+    can give them, and none may be dropped."""
+    a = two_columns(path, "3 or more rows of frequency and density")
     f, d = a[:, 0], a[:, 1]
     if not (np.all(np.isfinite(a)) and np.all(np.diff(f) > 0)):
         raise BlockError(f"{path}: non-finite values or frequencies that do not rise")
@@ -396,12 +402,7 @@ PFD_EDGES = {"ref": ("ckrb", "fall"), "fb": ("ckfb", "fall"), "gate": ("fdiv", "
 
 def read_sweep(path):
     """(input, output) columns of a wrdata DC sweep."""
-    try:
-        a = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as err:
-        raise BlockError(f"{path}: {err}") from None
-    if a.shape[1] != 2 or a.shape[0] < 3:
-        raise BlockError(f"{path}: {a.shape}, expected a sweep of input and output")
+    a = two_columns(path, "a sweep of input and output")
     return a[:, 0], a[:, 1]
 
 
