@@ -65,11 +65,15 @@ margins:
 
 # The model bench at every corner, then each noise source alone through the
 # loop: the phase noise by source at tt (doc/img/noise_tt.png) and the
-# integrated jitter of each source at each corner (build/noise/sources.md).
+# integrated jitter of each source at each corner (build/noise/sources.md),
+# with the figure of merit where the last whole sign-off's loop bench gave the
+# corner's power (NOISE_LOOP).
+NOISE_LOOP ?= build/signoff/hokku/spec/loop
 noise:
 	signoff sim $(CONFIG) model --corner $(ALL_CORNERS) -j 5 --out build/noise
 	$(PYTHON) model/plots.py noise build/noise/spec/model/tt/noise.json doc/img/noise_tt.png "$(NOISE_RUN)"
-	$(PYTHON) -m model.noise $(foreach c,tt ss_hot ss_cold ff_cold ff_hot,build/noise/spec/model/$(c)/noise.json) | tee build/noise/sources.md
+	$(PYTHON) -m model.noise $(foreach c,tt ss_hot ss_cold ff_cold ff_hot,build/noise/spec/model/$(c)/noise.json) \
+	  --loop $(NOISE_LOOP) | tee build/noise/sources.md
 
 # The logic through Yosys: fails on any latch, prints the cell count.
 logic-synth:

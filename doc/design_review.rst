@@ -23,19 +23,19 @@ are listed under the table.
      - high
      - One 3-bit trim scales both pumps from the same seven thermometer segments, so I_i/I_p stays fixed; ratio 1.10 a code (R5); I_p/I_i 10.5 keeps the zero below f_c/3 at R_p = C_i = 0.8
      - model bench: pm_min_deg over N 6-10, the bands used and R_p, C_p, C_i at 0.8/1.0/1.2 (27 cases), after trim
-     - Closed: 59.99° or more at five corners (run M3)
+     - Closed: 59.99° or more at five corners (runs M3 and C5)
    * - F2
      - The wake sequence cannot relock in 100 cycles (stale PFD state, free-running prescaler, random first edge)
      - high
      - The ring stops in one state and restarts with the same first edge; ring_en, run, pfd_en and cpp_en rise on one ref edge; iso falls and cpi_en rises 8 cycles later
      - model bench: restart offset in transistors at N = 6, 8, 10 feeding relock_cycles; logic bench groups close and standby (wake order)
-     - Closed: relock 19 cycles or fewer (M3); logic bench 0 failures (L3)
+     - Closed: relock 19 cycles or fewer (M3, C5); logic bench 0 failures (L3, C5)
    * - F3
      - Standby droop is set by switch leakage at ff_hot
      - high
      - iso and frc are T-switches whose middle nodes sit on hold, driven to vint by cp_int's op-amp, which stays on in standby; rvt at 2 L_min
      - model bench: droop of cp_int, loop_filter and bias together over 10 µs at every corner (no shunt on the held nodes, R4)
-     - Closed: 0.24 mV in 10 µs at most (ff_hot, M1), against the 2 mV budget
+     - Closed: 0.45 mV in 10 µs at most (ff_hot, from the top of the window, C5), against the 2 mV budget; 0.24 mV before the vm force's larger switches (M1)
    * - F4
      - 256-cycle Kvco counts set the trim up to ±17 % wrong
      - high
@@ -59,19 +59,19 @@ are listed under the table.
      - medium
      - After the search the two bands around the target are compared and the nearer kept; KVCO accepts by extrapolated vint in the window, else the neighbour, else CAL_FAIL
      - logic bench groups f7 and calibration; model bench drift_hold_pct (stretch)
-     - Landing closed (L3). Drift open as a stretch figure: the kept band misses the window after a 110 °C swing at the cold corners (-43.4 %, M3)
+     - Landing closed (L3). Drift open as a stretch figure: the kept band misses the window after a 110 °C swing at the cold corners (-43.4 %, M3 and C5)
    * - F8
      - The divider can be driven out of its working range
      - high
      - Weak keepers on the counters' dynamic nodes, so every N divides from 0.5 GHz at ff_hot to 7.0 GHz at ss_cold
      - model bench: div_span_err at the ring's extremes, N = 6 and 10
-     - Closed: 0.00037 at most (M3)
+     - Closed: 0.00037 at most (M3, C5)
    * - F9
      - The transistor loop deck may not fit the CI budget
      - medium
      - One deck a corner (R9), span and step fixed by count, its points and ngspice seconds logged
      - loop bench log: span, time points, ngspice seconds
-     - Open under R6: about 191,900 points and 3,400 to 3,520 s of ngspice a corner under load (run LP)
+     - Open under R6: the deck now spans 1235.1 ns, about 253,000 points and 3,071 to 3,225 s of ngspice a corner (run C5); the whole CI run took 5,331 s
    * - Case 1
      - LOCK_WAIT has no exit when the kept band cannot reach the target
      - high
@@ -131,13 +131,13 @@ are listed under the table.
      - high
      - Ratio 1.10 in both pumps; the law picks the code whose sampled loop crosses unity nearest 9.8 MHz, the zero included; it holds the measured I_p0·R_p/vdd (0.809) and K_vp over the counted K_vi (0.293); the bias drift is traced
      - model bench bw_min_mhz, bw_max_mhz, pm_min_deg
-     - Closed: 9.10 to 10.86 MHz at five corners (M3); drift of I_p0·R_p/vdd -3.9 to +3.5 % listed
+     - Closed: 9.10 to 10.86 MHz at five corners (M3, C5); drift of I_p0·R_p/vdd -3.9 to +3.5 % listed
    * - R6
      - The benches do not fit CI on a small machine
      - high
      - Each bench logs its ngspice seconds, .ci/run prints the CPU of the whole sign-off
      - the CI run's CPU line, recorded in the README
-     - Open: the loop deck alone takes 3,400 to 3,520 s of ngspice a corner under load and the ring bench 280 to 650 s (runs LP, RG), so the whole sign-off is over 14,400 core-seconds; listed
+     - Open: the loop deck alone takes 3,071 to 3,225 s of ngspice a corner, and the whole sign-off with its faults 25,871 core-seconds and 5,331 s on eight cores (run C5), over 14,400; listed
    * - R7
      - Two documentation folders and two review tables
      - low
@@ -155,13 +155,13 @@ are listed under the table.
      - high
      - One deck a corner: close, settle, the 50 ps phase step, 100 cycles, the 1 % frequency step, 100 cycles; the model started from the transistors' state before each step
      - loop bench phase_step_err_pct and freq_step_err_pct
-     - Built; where locked the phase step agrees to 19.0 % (tt) and 21.6 % (ff_hot) and the frequency step to 7.5 to 28.3 %; void at ss_hot and ss_cold, which do not settle before the step, and no figure at ff_cold (run LP); listed
+     - Built; with a 240-cycle settle every corner but ff_cold locks before the steps: the phase step agrees to 7.6 to 15.7 %, and 21.6 % at ff_hot, the frequency step to 4.2 to 7.4 %, and 28.7 % at tt; no figure at ff_cold, where the deck stops (run C5; doc/failures.md, the loop 11); listed
    * - R10
      - CLOSE after KVCO starts from vh, not vm
      - high
      - The logic forces vm for 52 cycles (130 ns) before CLOSE; the loop deck drives the transistors with that sequence
      - logic bench group r10; loop bench
-     - Logic closed (L3). The force itself lifts vm, and vint is 42 to 45 mV above the lock point at CLOSE at the slow corners, which then do not lock in the span (run LP; doc/failures.md, the loop 8 and 9); listed
+     - Closed in the logic (L3) and in transistors: the force now takes vpb through 24-fin T-switches (doc/failures.md, the loop 8), and the loop locks in 142.5 to 375.0 ns at tt, ss_hot, ss_cold and ff_hot (run C5); ff_cold has no figure (the loop 11)
    * - R11
      - The restart offset moves with N
      - high
@@ -176,4 +176,5 @@ Runs
 - **M3**: `signoff sim signoff/hokku.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-22, on the blocks as committed (doc/failures.md, the loop rows).
 - **L3**: `signoff sim signoff/hokku.toml logic --corner tt`, 2026-12-22, on the RTL and trim thresholds as committed.
 - **LP**: `signoff sim signoff/hokku.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-22.
+- **C5**: `bash .ci/run` on a clean clone of commit 5753a20 with an empty HOME, 2026-12-22: pytest and the whole sign-off (README).
 - The phases, ring, pfdcp, prescaler and divider runs are named in doc/ring.md and doc/pumps_divider.md.

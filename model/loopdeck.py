@@ -189,8 +189,11 @@ def write_deck(path, header, netlist, vdd, band, code, corner="?", pll_sp=ROOT /
           "",
           # KLU: Sparse 1.3 stopped ff_cold decks on "timestep too small" at
           # refb, and the same deck reordered ran on: a pivot-order failure
-          # (doc/failures.md, the loop 10)
-          ".options method=trap klu",
+          # (doc/failures.md, the loop 10). KLU with the default pivot
+          # threshold (pivrel 1e-3) still stopped ff_cold at 789.7 ns with the
+          # matrix singular at unrelated nodes; 0.1 pivots for size more often
+          # and ran the same deck through (the loop 11)
+          ".options method=trap klu pivrel=0.1",
           # 1 nS on every node (0.35 nA at mid-rail, against 10 uA and more in
           # every branch): the pump, filter and bias cluster has no operating
           # point without it (doc/failures.md, the loop 1 and 4). This deck has

@@ -3,7 +3,9 @@
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass
+from pathlib import Path
 from typing import Callable
 
 import numpy as np
@@ -236,8 +238,10 @@ def from_record(rec):
     return p, sources(p, rec["ring"], rec["blocks"], rec["temp_c"])
 
 
-def table(records):
-    """Markdown: each source alone, integrated 100 kHz to 200 MHz (fs rms), by corner."""
+def table(records, power_mw=None):
+    """Markdown: each source alone, integrated 100 kHz to 200 MHz (fs rms), by corner;
+    with power_mw ({corner: mW of the locked loop}), the loop's power and the
+    figure of merit 10 log10(sigma^2 P / 1 mW) under them."""
     runs = []
     for rec in records:
         p, srcs = from_record(rec)
@@ -255,11 +259,44 @@ def table(records):
                  + " | ".join(f"{r[2] * 1e15:.1f}" for r in runs) + " |")
     lines.append("| L(1 MHz), dBc/Hz | " + " | ".join(f"{r[3][0]:.1f}" for r in runs) + " |")
     lines.append("| L(10 MHz), dBc/Hz | " + " | ".join(f"{r[3][1]:.1f}" for r in runs) + " |")
+    if power_mw is not None:
+        pw = [power_mw.get(r[0]) for r in runs]
+        lines.append("| loop power, mW | " + " | ".join("no figure" if w is None else f"{w:.3f}"
+                                                        for w in pw) + " |")
+        lines.append("| figure of merit, dB | " + " | ".join(
+            "no figure" if w is None else f"{figure_of_merit(r[1]['total'], w * 1e-3):.1f}"
+            for r, w in zip(runs, pw)) + " |")
     return "\n".join(lines)
 
 
+POWER_LINE = re.compile(r"^power_mw = ([-+0-9.eE]+)\s*$")
+
+
+def loop_power(loop_dir, corners):
+    """{corner: mW} from the `power_mw = x` line of each corner's loop-bench log
+    under loop_dir (a sign-off's spec/loop folder); a corner whose deck printed
+    none is left out, and a garbled line fails."""
+    out = {}
+    for corner in corners:
+        log = Path(loop_dir) / corner / "command.log"
+        if not log.is_file():
+            continue
+        for line in log.read_text(errors="replace").splitlines():
+            if line.startswith("power_mw"):
+                m = POWER_LINE.match(line.strip())
+                if not m:
+                    raise NoiseError(f"{log}: cannot read {line!r}")
+                out[corner] = float(m.group(1))
+    return out
+
+
 if __name__ == "__main__":
+    import argparse
     import json
-    import sys
-    from pathlib import Path
-    print(table([json.loads(Path(a).read_text()) for a in sys.argv[1:]]))
+    ap = argparse.ArgumentParser(description="each noise source's jitter by corner, from noise.json records")
+    ap.add_argument("records", nargs="+")
+    ap.add_argument("--loop", help="a sign-off's spec/loop folder: adds the loop's power and the figure of merit")
+    a = ap.parse_args()
+    recs = [json.loads(Path(r).read_text()) for r in a.records]
+    power = loop_power(a.loop, [r["corner"] for r in recs]) if a.loop else None
+    print(table(recs, power))

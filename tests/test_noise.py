@@ -195,3 +195,25 @@ def test_record_keeps_spectra():
     direct = noise.budget(p, noise.sources(p, ring, blocks, 27.0))
     again = noise.budget(*noise.from_record(noise.record(p, ring, blocks, 27.0, "tt")))
     assert again["total"] == pytest.approx(direct["total"], rel=1e-12)
+
+
+def test_loop_power_reads_each_corner_and_refuses_a_garbled_line(tmp_path):
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "command.log").write_text("model: power 2.8 mW\npower_mw = 2.824\n")
+    (tmp_path / "ss_hot").mkdir()
+    (tmp_path / "ss_hot" / "command.log").write_text("lock_ns = 375\n")
+    assert noise.loop_power(tmp_path, ["tt", "ss_hot", "ff_cold"]) == {"tt": 2.824}
+    (tmp_path / "tt" / "command.log").write_text("power_mw = 2.8 mW\n")
+    with pytest.raises(noise.NoiseError):
+        noise.loop_power(tmp_path, ["tt"])
+
+
+def test_table_gives_the_figure_of_merit_where_a_power_is_known():
+    p = params()
+    blocks = dict(cp_int=(1e-23, 1e-17), cp_prop=(1e-22, 0.0), bias_vpb=(1e-16, 1e-11), pfd=1e-26)
+    rec = noise.record(p, ring_data(1e-12, 1e-8), blocks, 27.0, "tt")
+    sigma = noise.budget(*noise.from_record(rec))["total"]
+    text = noise.table([rec, dict(rec, corner="ss_hot")], {"tt": 2.0})
+    row = next(ln for ln in text.splitlines() if ln.startswith("| figure of merit"))
+    assert row.split("|")[2].strip() == f"{noise.figure_of_merit(sigma, 2e-3):.1f}"
+    assert row.split("|")[3].strip() == "no figure"

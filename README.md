@@ -31,28 +31,31 @@ tables are in `doc/datasheet.md`.
 
 | Row | Limit | Result (worst corner) | Run | Source | State |
 |---|---|---|---|---|---|
-| Output range, low end | ≤ 2.4 GHz | 2.072 GHz (ff_cold) | RG | schematic | met, 5 corners |
-| Output range, high end | ≥ 4.0 GHz | 4.386 GHz (ss_hot) | RG | schematic | met, 5 corners |
-| Band overlap | ≥ 10 % | 39.0 % (ss_hot) | RG | schematic | met, 5 corners |
-| Prescaler ÷3 / ÷4 at 4.4 GHz | ≤ 0.02 | 0.0027 / 0.0026 (ss_hot) | PD | schematic | met, 5 corners |
-| Divider, N = 6 to 10 at 4.4 GHz | ≤ 0.02 | 5.2e-5 (tt) | PD | schematic | met, 5 corners |
-| Divider over the ring's range | ≤ 0.02 | 0.00037 (ss_cold) | M3 | schematic | met, 5 corners |
-| Phase spacing, 3σ, 50 seeds | ±5 ps | 5.73 ps (ss_cold); 4.57 to 4.92 at tt, ff | PH | schematic | missed at ss_hot, ss_cold (3 attempts) |
-| Duty cycle, 3σ, 50 seeds | 48 to 52 % | 46.24 (ss_hot) to 53.33 % (ss_cold) | PH | schematic | missed (3 attempts) |
-| Bandwidth, every N, band and spread | 8 to 12 MHz | 9.10 (ff_cold) to 10.86 MHz (ss_hot) | M3 | model | met, 5 corners |
-| Phase margin | ≥ 55° | 59.99° (tt) | M3 | model | met, 5 corners |
-| Relock after 10 µs of standby | ≤ 100 cycles | 19 (ss_hot) | M3 | model | met, 5 corners |
-| Integrated jitter | ≤ 5 ps | not built (next issue) | — | — | pending |
-| Lock at tt (lock_typical) | ≤ 1000 ns | 187.5 ns | LP | schematic | met |
-| Lock, every corner | ≤ 1000 ns | 157.5 (ff_hot), 187.5 ns (tt); no lock in the span at ss_hot, ss_cold; no figure at ff_cold | LP | schematic | missed (listed) |
-| Power at tt, 3.2 GHz | ≤ 12 mW | 2.824 mW | LP | schematic | met |
-| Phase-step agreement | ≤ 20 % | 19.0 (tt), 21.6 % (ff_hot); void where unlocked | LP | schematic and model | missed (listed) |
-| Frequency-step agreement | ≤ 20 % | 7.5 (ff_hot) to 28.3 % (tt) | LP | schematic and model | missed (listed) |
-| Logic bench | 0 failures | 0 failures, 5 listed calibration misses | L3 | model and RTL | met |
+| Output range, low end | ≤ 2.4 GHz | 2.072 GHz (ff_cold) | C5 | schematic | met, 5 corners |
+| Output range, high end | ≥ 4.0 GHz | 4.386 GHz (ss_hot) | C5 | schematic | met, 5 corners |
+| Band overlap | ≥ 10 % | 39.0 % (ss_hot) | C5 | schematic | met, 5 corners |
+| Prescaler ÷3 / ÷4 at 4.4 GHz | ≤ 0.02 | 0.0027 / 0.0026 (ss_hot) | C5 | schematic | met, 5 corners |
+| Divider, N = 6 to 10 at 4.4 GHz | ≤ 0.02 | 5.2e-5 (tt) | C5 | schematic | met, 5 corners |
+| Divider over the ring's range | ≤ 0.02 | 0.00037 (ss_cold) | C5 | schematic | met, 5 corners |
+| Phase spacing, 3σ, 50 seeds | ±5 ps | 5.73 ps (ss_cold); 4.57 to 4.92 at tt, ff | C5 | schematic | missed at ss_hot, ss_cold (3 attempts) |
+| Duty cycle, 3σ, 50 seeds | 48 to 52 % | 46.24 (ss_hot) to 53.33 % (ss_cold) | C5 | schematic | missed (3 attempts) |
+| Bandwidth, every N, band and spread | 8 to 12 MHz | 9.10 (ff_cold) to 10.86 MHz (ss_hot) | C5 | model | met, 5 corners, with K_vp as the model's chord at vm; at the lock point's K_vp f_c at ff_hot is 13.99 MHz (listed: `ring-kvp-at-lock`) |
+| Phase margin | ≥ 55° | 59.99° (tt) | C5 | model | met, 5 corners |
+| Relock after 10 µs of standby | ≤ 100 cycles | 19 (ss_hot) | C5 | model | met, 5 corners |
+| Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.69 ps (ss_hot); 1.47 to 2.26 elsewhere | C5 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
+| Lock at tt (lock_typical) | ≤ 1000 ns | 235.0 ns | C5 | schematic | met |
+| Lock, every corner | ≤ 1000 ns | 375.0 ns (ss_hot), 142.5 to 235.0 elsewhere (C5); 155.0 ns at ff_cold (FFC, the deck with the present solver option) | C5, FFC | schematic | met, 5 corners |
+| Power at tt, 3.2 GHz | ≤ 12 mW | 2.824 mW | C5 | schematic | met |
+| Phase-step agreement | ≤ 20 % | 21.6 % (ff_hot); 7.6 to 15.7 elsewhere | C5, FFC | schematic and model | missed at ff_hot (listed) |
+| Frequency-step agreement | ≤ 20 % | 28.7 % (tt); 4.2 to 9.7 elsewhere | C5, FFC | schematic and model | missed at tt (listed) |
+| Logic bench | 0 failures | 0 failures, 5 listed calibration misses | C5 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | not built | — | — | pending |
-| Static phase error (stretch) | ±5 ps | −4.65 ps (ss_hot) | PB | schematic | met (stretch) |
+| Static phase error (stretch) | ±5 ps | −4.65 ps (ss_hot) | C5 | schematic | met (stretch) |
 | Reference spur (stretch) | ≤ −35 dBc | not built | — | — | pending |
-| Drift headroom (stretch) | ≥ 0 % | −43.4 % (ss_cold) | M3 | model | missed (stretch) |
+| Drift headroom (stretch) | ≥ 0 % | −43.4 % (ss_cold) | C5 | model | missed (stretch) |
+
+Every row's margin with the wire loads at 1× and doubled (the layout stage of
+this IP) is in `doc/margins.md`.
 
 Runs, all on 2026-12-22 on the design as committed unless said:
 
@@ -76,8 +79,23 @@ Runs, all on 2026-12-22 on the design as committed unless said:
 - **FCK**: `signoff sim signoff/hokku.toml prescaler divider --corner ss_hot
   --at wire_scale=1,2 --at fck=4.4g,...,10g` (`doc/margins.md`).
 - **C4**: `bash .ci/run` on a clean clone of commit 0e6516b with an empty
-  HOME: pytest and the whole sign-off, the source of the 1× figures of this
-  issue (loop, model with the jitter row, and every bench).
+  HOME: pytest and the whole sign-off (loop, model with the jitter row, and
+  every bench).
+- **C5**: the same on a clean clone of commit 5753a20, the source of the
+  results table and of the 1× figures: SIGNOFF OPEN, `make test` 5,331 s,
+  CPU 25,807 s user + 64 s system, with the runs X3, X3L and FFC going beside
+  it at a lower priority. Each loop deck spans 1235.1 ns at most 5 ps a step:
+  about 253,000 time points and 3,071 to 3,225 s of ngspice a corner.
+- **X3**: `signoff sim signoff/hokku.toml prescaler divider ring pfdcp phases
+  model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at wire_scale=2 -j 3` on
+  commit 5753a20, the wire loads doubled; **X3L** the same for `loop` with
+  `-j 5`; **FC2** the clock sweep of `make margins` (`--corner ss_hot --at
+  wire_scale=1,2 --at fck=4.4g,...,10g`) on the same commit
+  (`doc/margins.md`).
+- **FFC**: run C5's ff_cold loop deck by hand with one ngspice option changed
+  at a time, on commit 5753a20; the deck with `pivrel=0.1`, the loop deck's
+  present option, measured by the bench's own `loopdeck.measure_run` with run
+  C5's block figures (`doc/failures.md`, the loop 11).
 
 ## Commands
 
@@ -93,6 +111,10 @@ and the logic's reset test in Icarus, then the whole sign-off, which prints the
 pending list:
 
     make test
+
+It takes about 90 minutes on this eight-core machine (run C5: 5,331 s, and
+25,871 core-seconds of CPU); the five loop decks, about 3,100 s of ngspice
+each, are most of it.
 
 `signoff` is a tool this project needs: it is the project's sign-off (on this
 machine at `/usr/local/bin/signoff`). Its last line is the verdict, and only

@@ -5,7 +5,8 @@ A 400 MHz reference gives 2.4 to 4.0 GHz on eight phases (N = 6 to 10). Every
 figure here is simulated on the hand-written SPICE netlists with the kit's
 models and no layout, or computed by the sampled loop model from block runs on
 those netlists; each table says which and names its run. The runs are listed
-in the README (RG, PH, PD, PB, M3, LP, L3, all on 2026-12-22).
+in the README (RG, PH, PD, PB, L3, X3, X3L, FC2 and C5, all on 2026-12-22;
+C5 is the whole sign-off of commit 5753a20 on a clean clone).
 
 Not on this sheet yet: the reference spur and the logic's area (its flow is
 not built). The layout stage of this IP is the doubled wire load
@@ -117,57 +118,97 @@ Static phase error versus corner, with the wire loads at 1× (run PB) and 2×
 
 At 2× the stretch limit is missed by 0.81 ps at both slow corners.
 
-## Loop dynamics (rows 5 and 6, model bench, run M3, model)
+## Loop dynamics (rows 5 and 6, model bench, run C5, model)
 
 | Corner | bandwidth, least | bandwidth, greatest | phase margin, least | relock after 10 µs | drift headroom (stretch) |
 |---|---|---|---|---|---|
 | tt | 9.160 MHz | 10.375 MHz | 59.99° | 15 cycles | −18.2 % |
 | ss_hot | 9.124 | 10.864 | 63.79 | 19 | 13.5 |
-| ss_cold | 9.442 | 10.656 | 66.39 | 16 | −43.4 |
+| ss_cold | 9.442 | 10.656 | 66.39 | 17 | −43.4 |
 | ff_cold | 9.099 | 10.369 | 60.57 | 14 | −43.0 |
-| ff_hot | 9.158 | 10.665 | 60.32 | 15 | −8.3 |
+| ff_hot | 9.158 | 10.666 | 60.32 | 15 | −8.3 |
 
 Over every N from 6 to 10 and band used, with R_p, C_p and C_i each at 0.8, 1.0
 and 1.2, after trim. Limits: 8 to 12 MHz, 55° at least, 100 cycles at most.
+The model takes the ring's K_vp as its chord at vint = vm. At the lock point
+the ring's K_vp is 14 % lower at tt and 45 % higher at ff_hot, where the
+same model with the local K_vp puts N = 8's crossover at 13.99 MHz, over the
+limit (run C5's waveforms, `doc/failures.md`, the loop 12): the bandwidth
+figures here are the chord's until the trim law takes K_vp at the lock
+point.
 
-## Standby droop and wake (model bench, run M3, schematic)
+## Standby droop and wake versus corner (model bench, run C5, schematic)
 
-| Corner | droop of vint in 10 µs | restart offset, N = 6 / 8 / 10 | PFD reset pulse |
-|---|---|---|---|
-| tt | 0.104 mV | −22.2 / +21.4 / +44.4 ps | 79.3 ps |
-| ss_hot | 0.056 | +59.4 / +95.9 / +111.3 | 109.9 |
-| ss_cold | 0.048 | +12.2 / +53.0 / +71.8 | 100.1 |
-| ff_cold | 0.229 | −51.0 / −5.8 / +18.0 | 61.6 |
-| ff_hot | 0.244 | −39.9 / +12.6 / +39.0 | 68.5 |
+| Corner | droop of vint in 10 µs from 0.20 V / mid-window / vdd − 0.20 V | leak on C_i at the top | restart offset, N = 6 / 8 / 10 | PFD reset pulse |
+|---|---|---|---|---|
+| tt | +0.005 / +0.051 / +0.190 mV | 0.095 nA | −22.2 / +21.4 / +44.4 ps | 79.3 ps |
+| ss_hot | +0.003 / +0.030 / +0.101 | 0.061 | +59.4 / +95.9 / +111.3 | 109.9 |
+| ss_cold | +0.003 / +0.025 / +0.089 | 0.053 | +12.2 / +53.0 / +71.8 | 100.1 |
+| ff_cold | +0.008 / +0.106 / +0.420 | 0.168 | −51.0 / −5.8 / +18.0 | 61.6 |
+| ff_hot | +0.005 / +0.119 / +0.445 | 0.178 | −39.9 / +12.6 / +39.0 | 68.5 |
 
-The droop is that of cp_int, loop_filter and bias together in standby, from
-vdd − 0.2 V; the budget is 2 mV.
+The droop is that of cp_int, loop_filter and bias together in standby, with
+no shunt on the held nodes, over 10 µs from three starting points of vint
+(the window's ends and its middle); the budget is 2 mV. The worst, 0.445 mV
+at ff_hot from the top of the window, leaves 78 % of the budget. It is about
+twice run M3's (0.244 mV): the 24-fin T-switches of the vm force from vpb
+leak more into the held C_i (`doc/failures.md`, the loop 8).
 
-## Transistor loop at N = 8, 3.2 GHz (loop bench, run LP, schematic)
+## Transistor loop at N = 8, 3.2 GHz (loop bench, run C5, schematic)
 
 Band and trim by the logic's calibration; the whole `pll` driven through kit
-inverters by the logic's own sequence: vint forced to vh, then vm for 52
-cycles, then CLOSE, then 120 cycles, a 50 ps reference phase step, 100 cycles,
-a 1 % frequency step and 100 cycles. The step errors compare the transistors'
-phase error with the model's (`doc/loop.md`).
+inverters by the logic's own sequence: vint forced to vh, then vm (from vpb)
+for 52 cycles, then CLOSE, then 240 cycles, a 50 ps reference phase step, 100
+cycles, a 1 % frequency step and 100 cycles. The step errors compare the
+transistors' phase error with the model's (`doc/loop.md`).
 
 | Corner | band | trim | lock | settled phase error | power | phase step | frequency step |
 |---|---|---|---|---|---|---|---|
-| tt | 22 | 4 | 187.5 ns | −1.22 ps | 2.824 mW | 19.0 % | 28.3 % |
-| ss_hot | 28 | 4 | none in the span | −29.6 ps, still creeping | 1.998 | 210 % | 26.4 % |
-| ss_cold | 27 | 0 | none in the span | −38.7 ps, still creeping | 2.029 | 289 % | 23.9 % |
-| ff_cold | 13 | 5 | no figure: the deck stopped | — | — | — | — |
-| ff_hot | 16 | 7 | 157.5 ns | −2.10 ps | 3.926 | 21.6 % | 7.5 % |
+| tt | 22 | 4 | 235.0 ns | −3.29 ps | 2.824 mW | 12.8 % | 28.7 % |
+| ss_hot | 28 | 4 | 375.0 | −4.51 | 1.998 | 15.7 | 6.0 |
+| ss_cold | 27 | 0 | 142.5 | −3.17 | 2.029 | 7.6 | 4.2 |
+| ff_cold | 13 | 5 | 155.0 (run FFC) | −1.86 | 4.032 | 14.4 | 9.7 |
+| ff_hot | 16 | 7 | 157.5 | −2.00 | 3.926 | 21.6 | 7.4 |
 
 Limits: lock within 1000 ns, power 12 mW at tt, step agreement within 20 %.
-At the slow corners the vm force leaves vint 42 to 45 mV above the lock point
-at CLOSE, and the loop is still creeping when the phase step comes; at
-ff_cold the deck stops on "timestep too small" at the reference buffer's inner
-node (`doc/failures.md`, the loop 8 to 10). Power is the `pll`'s own supply
-over the 40 cycles before the phase step.
+The lock is met at every corner. In run C5 the ff_cold deck stopped on
+"timestep too small" 789.7 ns in, with the matrix singular at unrelated
+nodes; the same deck with KLU's pivot threshold at 0.1 ran through (run FFC,
+measured by the bench's own code with C5's block figures), and the deck now
+solves that way (`doc/failures.md`, the loop 10 and 11). Power is the
+`pll`'s own supply over the 40 cycles before the phase step.
 
 ![lock transient at tt](img/lock_tt.png)
 ![step responses at tt](img/steps_tt.png)
+
+## Phase noise and jitter versus corner (row 7, model bench, run C5, model)
+
+The integrated jitter is an **estimate**: ngspice has no periodic noise
+analysis, so each block's device noise comes from `.noise` at its operating
+points and the ring's from `.noise` at 24 instants of its cycle weighted by
+its impulse sensitivity, measured with charge kicks in a transient; each
+source is shaped by the sampled loop model's transfer from its point of entry
+and integrated from 100 kHz to 200 MHz (`doc/noise.md`). It is not taken from
+a noiseless transient. N = 8, 3.2 GHz, with the band and trim that the
+calibration picks at the corner.
+
+| Corner | jitter, 100 kHz to 200 MHz | L(1 MHz) | L(10 MHz) | ring alone, L(1 MHz) | loop power (loop bench) | figure of merit |
+|---|---|---|---|---|---|---|
+| tt | 1.860 ps | −106.6 dBc/Hz | −105.7 dBc/Hz | −82.9 dBc/Hz | 2.824 mW | −230.1 dB |
+| ss_hot | **2.689** | −104.7 | −102.3 | −80.3 | 1.998 | −228.4 |
+| ss_cold | 2.258 | −104.1 | −104.0 | −81.7 | 2.029 | −229.9 |
+| ff_cold | 1.475 | −113.6 | −106.8 | −84.7 | 4.032 (run FFC) | −230.6 (with FFC's power) |
+| ff_hot | 1.836 | −113.6 | −104.7 | −83.5 | 3.926 | −228.8 |
+
+Limit 5 ps at the worst corner: met with 46 % margin (ss_hot). The figure of
+merit is 10·log10(σ²·P / 1 mW) with σ the integrated jitter and P the whole
+`pll`'s supply in lock from the same run's loop bench (`python -m model.noise
+--loop`). A flat −150 dBc/Hz floor on the 400 MHz reference, left out of row
+7, would add 75 to 87 fs rms in quadrature. Each source's part at each corner
+is in `doc/noise.md`; the ring's own thermal noise is 75 to 86 % of the
+variance.
+
+![phase noise by source at tt](img/noise_tt.png)
 
 ## Power by block at tt
 

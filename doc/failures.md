@@ -316,6 +316,55 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    KLU ran through. Fix: `.options klu`. The whole ff_cold deck then ran (run
    FK, HEAD with KLU alone, 3,058 s of ngspice): lock 175.0 ns, settled −2.17
    ps, power 4.032 mW, phase step 15.65 %, frequency step 9.76 %.
+11. **The ff_cold deck still stopped with KLU** (run C4 and run C5, the whole
+   sign-off of commits 0e6516b and 5753a20): "timestep too small" at refb at
+   789.718 ns, after the phase step, with the matrix reported singular at
+   unrelated nodes just before (a logic source's branch, a counter device's
+   internal node, the PFD's upb). The deck ran through before the vm force's
+   change (run FK), so the stop follows the trajectory, not one block.
+   Attempts on run C5's own deck, one option changed at a time (run FFC,
+   `ngspice -b loop.sp` by hand, 2026-12-22):
+   - `itl4=100` (ten times the Newton iterations a time point): stopped at
+     the same 789.718 ns, the trajectory identical up to there, so the stop
+     is no iteration limit; a step cut to 6.25e-24 s still fails, which
+     points to a device evaluation that breaks down at that state.
+   - Gear with KLU: stopped at 10.70 ns, at node ref.
+   - Trapezoidal with `xmu=0.45` (a little damping): stopped at 68.78 ns at
+     refb, the matrix singular at an internal node of the prescaler's M3.
+   - `rshunt=1e8` (10 nS a node in place of 1 nS): ran past 789.7 ns and
+     stopped at 1124.6 ns, at node ref.
+   - `pivrel=0.1` (KLU pivots for size where the diagonal is under a tenth of
+     its column's largest entry, against 1e-3): ran through, 253,241 points.
+     Measured by the bench's own `measure_run` with run C5's block figures:
+     lock 155.0 ns, settled −1.86 ps, power 4.032 mW, phase step 14.36 %,
+     frequency step 9.73 %, all met (run FFC; run FK gave 175.0 ns, 15.65 and
+     9.76 % on the circuits before the vm force's change).
+   Fix: `.options method=trap klu pivrel=0.1` in the loop deck. The other
+   four corners had run through with the default threshold; the whole
+   sign-off after the change is the check at five corners.
+12. **The step rows miss on the model's K_vp** (freq_step_match 28.7 % at tt,
+   phase_step_match 21.6 % at ff_hot, run C5). Analysis of run C5's own
+   waveforms at tt and ff_hot, the comparison rerun offline with
+   `loopdeck.measure_run` (12.74/28.61 % and 21.58/7.49 % as the baseline,
+   against C5's 12.80/28.69 and 21.56/7.40), with six 3.5 ns ring decks and
+   two `.op` sweeps of cp_prop by hand (2026-12-22). Cause: the model holds
+   K_vp as one chord at vint = vm, 0.58 GHz/V at tt and 0.40 at ff_hot, but
+   the vint and vprop devices share the ring's tail, so K_vp falls as vint
+   and vprop rise. At the lock vint it is 0.50 at tt (37 mV above vm) and 0.58
+   at ff_hot (below vm), and 0.35 at tt with vprop 85 mV up, as in the 1 %
+   step. A fit to the transistors' own periods agrees (0.52 and 0.42 GHz/V in
+   tt's two windows, 0.60 and 0.48 at ff_hot). The up current of cp_prop also
+   falls with vprop (161.4 to 155.8 µA at tt, code 4, from vpb to 0.43 V),
+   a second-order part. With the ring's measured surface f(vint, vprop) and
+   the pump's current at the present vprop in the model, the step figures
+   become 8.40/3.25 % at tt and 10.22/9.60 % at ff_hot; K_vp at the lock
+   point alone gives 8.1/17.9 and 10.7/26.3. The change is measured data,
+   not a fit, and is kept on the branch `model-kvp-surface` (commit 04732a3,
+   with its tests), not merged: the same local K_vp moves the linear rows at
+   N = 8 and the same trim, f_c from 9.75 to 8.42 MHz at tt and from 10.48 to
+   13.99 MHz at ff_hot, past row 5's 12 MHz, so the trim law's K_vp/K_vi must
+   be taken at the lock point before the bandwidth rows can be judged on it.
+   ss_hot and ss_cold were not analysed. Listed (`ring-kvp-at-lock`).
 
 ## logic
 

@@ -53,7 +53,7 @@ transistors make it.
 Runs L1 to L5 below used an earlier sequence, 11 cycles shorter before the
 start: the ring stopped from the first edge, vm forced from edge 2 for 102.5
 ns, the start on edge 43 (108.8 ns) and a 120-cycle settle. The whole present
-sequence ran in the sign-off of run C4.
+sequence ran in the sign-offs of runs C4 and C5.
 
 ## Step size and cost
 
@@ -181,6 +181,18 @@ the integral path's gain in the model at the locked vint. Each deck took
 3,400 to 3,520 s of ngspice, with about 191,900 time points, five decks side
 by side and a sign-off running beside them.
 
+Run C5, the whole sign-off of commit 5753a20 on a clean clone (README), ran
+the present sequence (the force from vpb, the 240-cycle settle, KLU) at five
+corners. tt locks in 235.0 ns at 2.824 mW, ss_hot in 375.0 ns, ss_cold in
+142.5 ns and ff_hot in 157.5 ns, each settled within 4.6 ps. The phase step
+agrees with the model to 12.8 % (tt), 15.7 % (ss_hot), 7.6 % (ss_cold) and
+21.6 % (ff_hot), the frequency step to 28.7, 6.0, 4.2 and 7.4 %. The
+frequency step at tt still peaks higher in transistors than in the model (172
+against 137 ps, `doc/img/steps_tt.png`), while vprop swings about 85 mV above
+its locked level. At ff_cold the deck stopped at 789.7 ns, as in run C4
+(`doc/failures.md`, the loop 11). Each deck took 3,071 to 3,225 s of ngspice
+for about 253,000 time points.
+
 ## Force and solver
 
 The vm force takes vpb, the vm tap behind the bias's follower, through 24-fin
@@ -192,7 +204,9 @@ within 1 mV of the whole deck's figures before the change). The deck solves
 with KLU: ngspice's default sparse solver stopped the ff_cold deck on
 "timestep too small" at the reference buffer's inner node, and the same deck
 with its elements reordered, or with KLU, ran through (`doc/failures.md`, the
-loop 10).
+loop 10). KLU with its default pivot threshold then stopped the ff_cold deck of
+run C5 at 789.7 ns; with `pivrel=0.1` the same deck ran through and locked in
+155.0 ns (run FFC, the loop 11), and the deck now solves that way.
 
 ## Findings
 

@@ -108,3 +108,37 @@ times the duty, and is left out.
   evaluated up to 200 MHz, the band of row 7.
 
 ## Results
+
+Run C5 (the whole sign-off of commit 5753a20 on a clean clone, README):
+each source alone through the loop, integrated from 100 kHz to 200 MHz, in fs
+rms, at N = 8 and 3.2 GHz, printed by `python -m model.noise` from the model
+bench's `noise.json` at each corner. Every figure is an estimate from `.noise`
+and the ring's measured impulse sensitivity, not from a transient.
+
+| Source | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ring core thermal | 1668.5 | 2450.7 | 1953.7 | 1326.9 | 1705.8 |
+| ring core flicker | 488.2 | 490.7 | 564.2 | 357.2 | 297.7 |
+| ring shared thermal | 438.9 | 726.2 | 666.1 | 349.3 | 426.3 |
+| ring shared flicker | 106.5 | 149.0 | 181.3 | 82.1 | 75.7 |
+| cp_int | 181.4 | 262.0 | 235.8 | 220.9 | 247.3 |
+| cp_prop | 262.7 | 351.7 | 334.4 | 199.3 | 209.8 |
+| bias vpb | 343.9 | 459.2 | 534.0 | 247.9 | 266.8 |
+| loop filter R_p | 107.7 | 146.4 | 176.1 | 77.0 | 76.0 |
+| pfd | 48.9 | 86.2 | 59.6 | 36.7 | 51.1 |
+| **total (row 7)** | **1860.2** | **2688.6** | **2258.1** | **1474.6** | **1835.9** |
+| reference floor at -150 dBc/Hz (not in row 7) | 76.6 | 78.7 | 74.8 | 84.3 | 87.3 |
+| L(1 MHz), dBc/Hz | -106.6 | -104.7 | -104.1 | -113.6 | -113.6 |
+| L(10 MHz), dBc/Hz | -105.7 | -102.3 | -104.0 | -106.8 | -104.7 |
+
+Row 7 is met at every corner, worst at ss_hot with 2.69 ps against 5 ps. The
+ring's own thermal noise is 75 % (ss_cold) to 86 % (ff_hot) of the variance:
+the loop suppresses the ring's free-running noise (−82.9 dBc/Hz at 1 MHz at
+tt, from the same run's log) only well below its bandwidth of about 10 MHz,
+so the ring's noise from about 1 MHz to a few tens of MHz carries most of the
+integral (`doc/img/noise_tt.png`, where the total peaks near 4 MHz). Of the loop's
+own blocks the bias's noise at vpb, which reaches the ring's proportional
+input directly, is the largest. A wider loop would suppress more of the ring
+but leave row 5's window, so the margin on row 7 comes from the ring.
+
+![phase noise by source at tt](img/noise_tt.png)
