@@ -71,7 +71,7 @@ are listed under the table.
      - medium
      - One deck a corner (R9), span and step fixed by count, its points and ngspice seconds logged
      - loop bench log: span, time points, ngspice seconds
-     - Open under R6: the deck now spans 1235.1 ns, about 253,000 points and 3,071 to 3,225 s of ngspice a corner (run C5); the whole CI run took 5,331 s
+     - Open under R6: the deck now spans 1235.1 ns, about 253,000 points and 3,071 to 3,225 s of ngspice a corner (run C5), 4,047 to 4,362 s with the stricter KLU pivot and other runs beside it (C6); the whole CI run took 5,331 s (C5)
    * - Case 1
      - LOCK_WAIT has no exit when the kept band cannot reach the target
      - high
@@ -155,13 +155,13 @@ are listed under the table.
      - high
      - One deck a corner: close, settle, the 50 ps phase step, 100 cycles, the 1 % frequency step, 100 cycles; the model started from the transistors' state before each step
      - loop bench phase_step_err_pct and freq_step_err_pct
-     - Built; with a 240-cycle settle every corner but ff_cold locks before the steps: the phase step agrees to 7.6 to 15.7 %, and 21.6 % at ff_hot, the frequency step to 4.2 to 7.4 %, and 28.7 % at tt; no figure at ff_cold, where the deck stops (run C5; doc/failures.md, the loop 11); listed
+     - Built; with a 240-cycle settle every corner locks before the steps: the phase step agrees to 7.6 to 15.7 %, and 21.6 % at ff_hot, the frequency step to 4.2 to 9.7 %, and 28.7 % at tt (run C6); the model's K_vp, a chord at vm, is the cause (doc/failures.md, the loop 12); listed
    * - R10
      - CLOSE after KVCO starts from vh, not vm
      - high
      - The logic forces vm for 52 cycles (130 ns) before CLOSE; the loop deck drives the transistors with that sequence
      - logic bench group r10; loop bench
-     - Closed in the logic (L3) and in transistors: the force now takes vpb through 24-fin T-switches (doc/failures.md, the loop 8), and the loop locks in 142.5 to 375.0 ns at tt, ss_hot, ss_cold and ff_hot (run C5); ff_cold has no figure (the loop 11)
+     - Closed in the logic (L3) and in transistors: the force now takes vpb through 24-fin T-switches (doc/failures.md, the loop 8), and the loop locks in 142.5 to 375.0 ns at every corner (runs C5 and C6; ff_cold after the loop 11)
    * - R11
      - The restart offset moves with N
      - high
@@ -177,4 +177,5 @@ Runs
 - **L3**: `signoff sim signoff/hokku.toml logic --corner tt`, 2026-12-22, on the RTL and trim thresholds as committed.
 - **LP**: `signoff sim signoff/hokku.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-22.
 - **C5**: `bash .ci/run` on a clean clone of commit 5753a20 with an empty HOME, 2026-12-22: pytest and the whole sign-off (README).
+- **C6**: the same on commit c3bfab3, with the loop deck's stricter pivot (README).
 - The phases, ring, pfdcp, prescaler and divider runs are named in doc/ring.md and doc/pumps_divider.md.

@@ -44,10 +44,10 @@ tables are in `doc/datasheet.md`.
 | Relock after 10 µs of standby | ≤ 100 cycles | 19 (ss_hot) | C5 | model | met, 5 corners |
 | Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.69 ps (ss_hot); 1.47 to 2.26 elsewhere | C5 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
 | Lock at tt (lock_typical) | ≤ 1000 ns | 235.0 ns | C5 | schematic | met |
-| Lock, every corner | ≤ 1000 ns | 375.0 ns (ss_hot), 142.5 to 235.0 elsewhere (C5); 155.0 ns at ff_cold (FFC, the deck with the present solver option) | C5, FFC | schematic | met, 5 corners |
+| Lock, every corner | ≤ 1000 ns | 375.0 ns (ss_hot); 142.5 to 235.0 elsewhere | C6 | schematic | met, 5 corners |
 | Power at tt, 3.2 GHz | ≤ 12 mW | 2.824 mW | C5 | schematic | met |
-| Phase-step agreement | ≤ 20 % | 21.6 % (ff_hot); 7.6 to 15.7 elsewhere | C5, FFC | schematic and model | missed at ff_hot (listed) |
-| Frequency-step agreement | ≤ 20 % | 28.7 % (tt); 4.2 to 9.7 elsewhere | C5, FFC | schematic and model | missed at tt (listed) |
+| Phase-step agreement | ≤ 20 % | 21.6 % (ff_hot); 7.6 to 15.7 elsewhere | C6 | schematic and model | missed at ff_hot (listed) |
+| Frequency-step agreement | ≤ 20 % | 28.7 % (tt); 4.2 to 9.7 elsewhere | C6 | schematic and model | missed at tt (listed) |
 | Logic bench | 0 failures | 0 failures, 5 listed calibration misses | C5 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | not built | — | — | pending |
 | Static phase error (stretch) | ±5 ps | −4.65 ps (ss_hot) | C5 | schematic | met (stretch) |
@@ -88,10 +88,19 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   about 253,000 time points and 3,071 to 3,225 s of ngspice a corner.
 - **X3**: `signoff sim signoff/hokku.toml prescaler divider ring pfdcp phases
   model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at wire_scale=2 -j 3` on
-  commit 5753a20, the wire loads doubled; **X3L** the same for `loop` with
-  `-j 5`; **FC2** the clock sweep of `make margins` (`--corner ss_hot --at
-  wire_scale=1,2 --at fck=4.4g,...,10g`) on the same commit
-  (`doc/margins.md`).
+  commit 5753a20, the wire loads doubled, at a lower priority beside run C5;
+  its ring bench at ss_hot ran past its 600 s guard there and was run again
+  alone (**X3R**). **X3L** the same for `loop` with `-j 5`. **FC2** the clock
+  sweep of `make margins` (`--corner ss_hot --at wire_scale=1,2 --at
+  fck=4.4g,...,10g`) on the same commit; its divider at 7 GHz and 2× ran
+  past 30 minutes at the lower priority and was run again alone, and that
+  run's folder replaced it (`doc/margins.md`).
+- **C6**: `bash .ci/run` on a clean clone of commit c3bfab3 (the loop deck
+  with KLU's pivot threshold at 0.1): SIGNOFF OPEN with 16 of 24 spec items
+  met, every figure as in run C5 but ff_cold's loop (lock 155.0 ns, steps
+  14.36 and 9.68 %). Its loop decks took 4,047 to 4,362 s of ngspice, with
+  run X3L's five decks beside them for their first 35 minutes, and its spec
+  stage 6,172 s.
 - **FFC**: run C5's ff_cold loop deck by hand with one ngspice option changed
   at a time, on commit 5753a20; the deck with `pivrel=0.1`, the loop deck's
   present option, measured by the bench's own `loopdeck.measure_run` with run

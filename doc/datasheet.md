@@ -5,7 +5,7 @@ A 400 MHz reference gives 2.4 to 4.0 GHz on eight phases (N = 6 to 10). Every
 figure here is simulated on the hand-written SPICE netlists with the kit's
 models and no layout, or computed by the sampled loop model from block runs on
 those netlists; each table says which and names its run. The runs are listed
-in the README (RG, PH, PD, PB, L3, X3, X3L, FC2 and C5, all on 2026-12-22;
+in the README (RG, PH, PD, PB, L3, X3, X3R, X3L, FC2, FFC and C5, all on 2026-12-22;
 C5 is the whole sign-off of commit 5753a20 on a clean clone).
 
 Not on this sheet yet: the reference spur and the logic's area (its flow is
@@ -32,7 +32,7 @@ specification asks for a view versus corner.
 The logic (`rtl/pll_control.sv`) drives every input but `ref`; its ports and
 registers are in `doc/logic.md`.
 
-## Output range and bands (row 1, ring bench, runs RG, X2 and X2F, schematic)
+## Output range and bands (row 1, ring bench, runs C5, X3 and X3R, schematic)
 
 | Corner | f_low 1× (band 0, vint 0.20 V) | f_low 2× | f_high 1× (band 31, vint vdd − 0.20 V) | f_high 2× | least band overlap 1× / 2× | K_vi/f over the bands (1×) |
 |---|---|---|---|---|---|---|
@@ -54,11 +54,11 @@ ff_hot past its limit, so the ring stays as it is and the 2× miss is listed
 
 ![tuning curves at tt](img/tuning_tt.png)
 
-## Phase spacing and duty cycle versus corner (rows 3 and 4, phases bench, runs PH and X2, schematic)
+## Phase spacing and duty cycle versus corner (rows 3 and 4, phases bench, runs C5 and X3, schematic)
 
 Ring, 24 buffers, eight 40 fF lines and the divider tap with its dummies, set
-to 3.2 GHz with no mismatch, then 50 seeds at 10 mV σ on every device. Run PH
-has the wire loads at 1×, run X2 at 2×.
+to 3.2 GHz with no mismatch, then 50 seeds at 10 mV σ on every device. Runs PH
+and C5 have the wire loads at 1× (the same figures), run X3 at 2×.
 
 | Corner | setting 1× | spacing 1× | spacing 2× | duty low 1× | duty low 2× | duty high 1× | duty high 2× |
 |---|---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ divides from 0.5 GHz at ff_hot up to 8.5 GHz at ss_hot and 7.0 GHz at ss_cold
 the pll's own phase buffer, line and tap at ss_hot, the prescaler in both
 modes and the whole divider at N = 6 to 10 work up to 8.5 GHz with the wire
 loads at 1× and up to 7.0 GHz at 2×, the next clock of the sweep failing
-(run FCK, `doc/margins.md`): the E-TSPC divider runs 59 % past 4.4 GHz at
+(run FC2, `doc/margins.md`): the E-TSPC divider runs 59 % past 4.4 GHz at
 the layout stage.
 
 ## Pumps, PFD and bias (pfdcp bench, run PB, schematic)
@@ -108,15 +108,15 @@ the layout stage.
 The static phase error is a stretch row (±5 ps). I_p0·R_p/vdd is the trim
 law's constant (0.809 at tt).
 
-Static phase error versus corner, with the wire loads at 1× (run PB) and 2×
-(run X2):
+Static phase error versus corner, with the wire loads at 1× (runs PB and C5)
+and 2× (run X3):
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | 1× | −3.40 ps | −4.65 | −4.64 | −2.62 | −3.26 |
-| 2× | −4.11 | −5.81 | −5.81 | −3.25 | −3.87 |
+| 2× | −4.11 | −5.80 | −5.81 | −3.25 | −3.86 |
 
-At 2× the stretch limit is missed by 0.81 ps at both slow corners.
+At 2× the stretch limit is missed by 0.80 and 0.81 ps at the slow corners.
 
 ## Loop dynamics (rows 5 and 6, model bench, run C5, model)
 
@@ -154,7 +154,7 @@ at ff_hot from the top of the window, leaves 78 % of the budget. It is about
 twice run M3's (0.244 mV): the 24-fin T-switches of the vm force from vpb
 leak more into the held C_i (`doc/failures.md`, the loop 8).
 
-## Transistor loop at N = 8, 3.2 GHz (loop bench, run C5, schematic)
+## Transistor loop at N = 8, 3.2 GHz (loop bench, runs C5 and C6, schematic)
 
 Band and trim by the logic's calibration; the whole `pll` driven through kit
 inverters by the logic's own sequence: vint forced to vh, then vm (from vpb)
@@ -167,16 +167,31 @@ transistors' phase error with the model's (`doc/loop.md`).
 | tt | 22 | 4 | 235.0 ns | −3.29 ps | 2.824 mW | 12.8 % | 28.7 % |
 | ss_hot | 28 | 4 | 375.0 | −4.51 | 1.998 | 15.7 | 6.0 |
 | ss_cold | 27 | 0 | 142.5 | −3.17 | 2.029 | 7.6 | 4.2 |
-| ff_cold | 13 | 5 | 155.0 (run FFC) | −1.86 | 4.032 | 14.4 | 9.7 |
+| ff_cold | 13 | 5 | 155.0 (run C6) | −1.86 | 4.032 | 14.4 | 9.7 |
 | ff_hot | 16 | 7 | 157.5 | −2.00 | 3.926 | 21.6 | 7.4 |
 
 Limits: lock within 1000 ns, power 12 mW at tt, step agreement within 20 %.
 The lock is met at every corner. In run C5 the ff_cold deck stopped on
 "timestep too small" 789.7 ns in, with the matrix singular at unrelated
-nodes; the same deck with KLU's pivot threshold at 0.1 ran through (run FFC,
-measured by the bench's own code with C5's block figures), and the deck now
-solves that way (`doc/failures.md`, the loop 10 and 11). Power is the
+nodes; the same deck with KLU's pivot threshold at 0.1 ran through (run
+FFC), and the deck now solves that way, which run C6 repeated at every
+corner with the other four corners' figures unchanged (`doc/failures.md`, the loop 10 and 11). Power is the
 `pll`'s own supply over the 40 cycles before the phase step.
+
+With the wire loads doubled (run X3L, the loop bench at `wire_scale = 2` on
+commit 5753a20, its model fed by its own 2× block runs):
+
+| Corner | lock | settled phase error | power | phase step | frequency step |
+|---|---|---|---|---|---|
+| tt | 482.5 ns | −7.81 ps | 2.863 mW | 45.3 % | 63.6 % |
+| ss_hot | 345.0 | −6.94 | 2.028 | 15.7 | 28.4 |
+| ss_cold | 440.0 | −6.52 | 2.033 | 20.5 | 12.4 |
+| ff_cold | 130.0 | −4.51 | 4.060 | 16.7 | 16.4 |
+| ff_hot | 125.0 | −4.24 | 3.967 | 8.1 | 28.7 |
+
+Lock and power hold at 2× at every corner; the step agreement falls further
+at tt and ss_hot, not analysed at 2× (`doc/failures.md`, the loop 12, gives
+the 1× cause).
 
 ![lock transient at tt](img/lock_tt.png)
 ![step responses at tt](img/steps_tt.png)
@@ -197,7 +212,7 @@ calibration picks at the corner.
 | tt | 1.860 ps | −106.6 dBc/Hz | −105.7 dBc/Hz | −82.9 dBc/Hz | 2.824 mW | −230.1 dB |
 | ss_hot | **2.689** | −104.7 | −102.3 | −80.3 | 1.998 | −228.4 |
 | ss_cold | 2.258 | −104.1 | −104.0 | −81.7 | 2.029 | −229.9 |
-| ff_cold | 1.475 | −113.6 | −106.8 | −84.7 | 4.032 (run FFC) | −230.6 (with FFC's power) |
+| ff_cold | 1.475 | −113.6 | −106.8 | −84.7 | 4.032 (run C6) | −230.6 (C6's power) |
 | ff_hot | 1.836 | −113.6 | −104.7 | −83.5 | 3.926 | −228.8 |
 
 Limit 5 ps at the worst corner: met with 46 % margin (ss_hot). The figure of

@@ -339,9 +339,12 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
      lock 155.0 ns, settled −1.86 ps, power 4.032 mW, phase step 14.36 %,
      frequency step 9.73 %, all met (run FFC; run FK gave 175.0 ns, 15.65 and
      9.76 % on the circuits before the vm force's change).
-   Fix: `.options method=trap klu pivrel=0.1` in the loop deck. The other
-   four corners had run through with the default threshold; the whole
-   sign-off after the change is the check at five corners.
+   Fix: `.options method=trap klu pivrel=0.1` in the loop deck. Run C6, the
+   whole sign-off after the change, ran all five decks through: ff_cold locks
+   in 155.0 ns (steps 14.36 and 9.68 %), and the other four corners give run
+   C5's figures to the last digit printed. The decks took 4,047 to 4,362 s of
+   ngspice against C5's 3,071 to 3,225, with run X3L's decks beside them for
+   35 minutes, so how much the stricter pivot costs is not yet separated.
 12. **The step rows miss on the model's K_vp** (freq_step_match 28.7 % at tt,
    phase_step_match 21.6 % at ff_hot, run C5). Analysis of run C5's own
    waveforms at tt and ff_hot, the comparison rerun offline with
