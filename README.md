@@ -100,7 +100,8 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   met, every figure as in run C5 but ff_cold's loop (lock 155.0 ns, steps
   14.36 and 9.68 %). Its loop decks took 4,047 to 4,362 s of ngspice, with
   run X3L's five decks beside them for their first 35 minutes, and its spec
-  stage 6,172 s.
+  stage 6,172 s; `make test` took 7,232 s and 34,913 core-seconds under that
+  load.
 - **FFC**: run C5's ff_cold loop deck by hand with one ngspice option changed
   at a time, on commit 5753a20; the deck with `pivrel=0.1`, the loop deck's
   present option, measured by the bench's own `loopdeck.measure_run` with run
