@@ -122,9 +122,10 @@ pending list:
 
     make test
 
-It takes about 90 minutes on this eight-core machine (run C5: 5,331 s, and
-25,871 core-seconds of CPU); the five loop decks, about 3,100 s of ngspice
-each, are most of it.
+On this eight-core machine it took 5,331 s and 25,871 core-seconds in run C5,
+whose loop decks took 3,071 to 3,225 s of ngspice each, and 7,232 s in run
+C6, with the loop deck's stricter KLU pivot (4,047 to 4,362 s a deck) and
+other runs beside it; the five loop decks are most of it.
 
 `signoff` is a tool this project needs: it is the project's sign-off (on this
 machine at `/usr/local/bin/signoff`). Its last line is the verdict, and only
