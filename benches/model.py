@@ -80,7 +80,17 @@ def main():
     ap.add_argument("--stage", choices=["model", "loop"], required=True)
     ap.add_argument("--corner", help="a hand run at this corner, outside signoff")
     ap.add_argument("--out", help="folder of a hand run")
+    ap.add_argument("--steps-per-ref", type=int, help="hand run: the loop deck's largest step as a "
+                    "count a reference period (step-size checks)")
+    ap.add_argument("--trtol", type=float, help="hand run: ngspice's truncation tolerance in the loop deck")
     a = ap.parse_args()
+    if (a.steps_per_ref or a.trtol) and not a.corner:
+        print("model: --steps-per-ref and --trtol are for hand runs (--corner)", file=sys.stderr)
+        return 1
+    if a.steps_per_ref:
+        importlib.import_module("model.loopdeck").STEPS_PER_REF = a.steps_per_ref
+    if a.trtol:
+        importlib.import_module("model.loopdeck").TRTOL = a.trtol
     try:
         where = hand_corner(a.corner, a.out) if a.corner else signoff_corner()
     except (ValueError, OSError) as err:

@@ -38,6 +38,7 @@ POWER_CYCLES = 40       # locked stretch just before the phase step
 T_SRC_EDGE = 20e-12     # source ramps; the kit inverters make the edges the pll sees
 T_LOGIC = 30e-12        # a logic level changes this long after a ref rising edge
 STEPS_PER_REF = 500     # largest time step: T_REF / 500 = 5 ps, 62 a 3.2 GHz cycle (doc/loop.md)
+TRTOL = None            # ngspice's truncation tolerance; None keeps its default (7)
 REF_BUFFER = (2, 12)    # BUFx4 fin counts, stage 1 and 2 (asap7sc7p5t R netlist)
 LEVEL_FINS = 3          # INVx1, and the QN stage of DFFHQNx1 that drives a logic output
 
@@ -193,7 +194,7 @@ def write_deck(path, header, netlist, vdd, band, code, corner="?", pll_sp=ROOT /
           # threshold (pivrel 1e-3) still stopped ff_cold at 789.7 ns with the
           # matrix singular at unrelated nodes; 0.1 pivots for size more often
           # and ran the same deck through (the loop 11)
-          ".options method=trap klu pivrel=0.1",
+          ".options method=trap klu pivrel=0.1" + (f" trtol={TRTOL:g}" if TRTOL else ""),
           # 1 nS on every node (0.35 nA at mid-rail, against 10 uA and more in
           # every branch): the pump, filter and bias cluster has no operating
           # point without it (doc/failures.md, the loop 1 and 4). This deck has
@@ -235,7 +236,8 @@ def run_deck(deck, log, heartbeat_s=120):
     threading.Thread(target=beat, daemon=True).start()
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        _, wall = spice.run(deck, expect=["loop.dat"], timeout=TIMEOUT_S)
+        _, wall = spice.run(deck, expect=["loop.dat"],
+                            timeout=TIMEOUT_S * max(1.0, STEPS_PER_REF / 500))
     finally:
         done.set()
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
