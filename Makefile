@@ -5,7 +5,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := ring prescaler divider pfdcp phases model loop logic
 
-.PHONY: test pytest pending signoff $(BENCHES) loop-behav crossings margins noise logic-synth lock-copy clean
+.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge loop-behav crossings margins noise logic-synth lock-copy clean
 
 # The README's test command: unit tests (with the logic's reset test), the
 # pending list, then the whole sign-off.
@@ -25,6 +25,32 @@ signoff:
 # One bench at one corner while designing: make phases CORNER=ss_hot
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Part (c) of the loop bench, outside CI: the 50 ps phase step and the 1 %
+# frequency step on the whole transistor pll, five corners side by side, each a
+# hand run of the model bench's steps stage (about an hour of ngspice a corner).
+STEP_CORNERS ?= tt ss_hot ss_cold ff_cold ff_hot
+loop-steps:
+	mkdir -p build/loop-steps
+	fail=0; for c in $(STEP_CORNERS); do \
+	  $(PYTHON) benches/model.py --stage steps --corner $$c --out build/loop-steps/$$c > build/loop-steps/$$c.log 2>&1 & \
+	done; for job in $$(jobs -p); do wait $$job || fail=1; done; \
+	grep -H -E "^(lock_ns|power_mw|phase_step_err_pct|freq_step_err_pct|sim_seconds) =" build/loop-steps/*.log; \
+	exit $$fail
+
+# Convergence of the step figures in time step at tt (doc/loop.md): part (b)
+# at three largest steps and once with a tighter truncation tolerance, side by
+# side; part (c) the same way by hand (--stage steps).
+VIEW_STEPS ?= 100 200 400
+loop-converge:
+	mkdir -p build/loop-converge
+	fail=0; for s in $(VIEW_STEPS); do \
+	  $(PYTHON) benches/model.py --stage view --corner tt --steps-per-ref $$s --out build/loop-converge/view$$s > build/loop-converge/view$$s.log 2>&1 & \
+	done; \
+	$(PYTHON) benches/model.py --stage view --corner tt --trtol 1 --out build/loop-converge/view_trtol1 > build/loop-converge/view_trtol1.log 2>&1 & \
+	for job in $$(jobs -p); do wait $$job || fail=1; done; \
+	grep -H -E "^(phase_step_err_pct|freq_step_err_pct|sim_points|sim_seconds) =" build/loop-converge/*.log; \
+	exit $$fail
 
 # The loop by hand, behavioural views for the blocks named: make loop-behav BEHAV=ring,pfd
 BEHAV ?= pfd,cp_int,cp_prop,loop_filter,ring,phase_buf,bias,prescaler,counters

@@ -9,6 +9,7 @@ import os
 import sys
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,33 +63,95 @@ def hand_corner(corner, out):
                 r_spread=spread, c_spread=spread, wire_scale=1.0, work=work)
 
 
-def loop_stage(ctx, found, log):
+def view_params(ctx, found, band, v_lock, log):
+    """The phase-domain view fitted to the corner's runs: the ring's
+    f(vint, vprop) as a quadratic surface about the lock point, measured now
+    in two ring decks side by side, and the latency from the wake's control
+    edge to fdiv of the N = 8 restart run."""
+    loopdeck = importlib.import_module("model.loopdeck")
+    vp0 = found["ring"][band]["vprop0"]
+    points = loopdeck.surface_points(v_lock, vp0)
+    half = len(points) // 2
+    groups = [points[:half], points[half:]]
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        runs = [pool.submit(blocks.Ring(ctx, tag=f"surface{k}_"), [(band, vi, vp) for vi, vp in g])
+                for k, g in enumerate(groups)]
+        freqs = [f for job in runs for f in job.result()]
+    fit, resid = loopdeck.fit_surface(points, freqs, v_lock, vp0)
+    if resid > loopdeck.SURFACE_RESIDUAL:
+        raise rows.RowError(f"the ring's surface misses a point by {resid * 100:.2f} % of f: "
+                            "the quadratic view does not hold there")
+    r = found["restart"][8]
+    lat = r["t_div"] + r["start_delay"] - r["ctrl_delay"]
+    view = dict(fit, vi0=v_lock, vp0=vp0, ndiv=8, lat=lat)
+    log(f"view: f {fit['f0'] / 1e9:.4f} GHz at vint {v_lock:.4f} V, vprop {vp0:.4f} V; K_vi "
+        f"{fit['ki1'] / 1e9:.3f} GHz/V ({fit['ki2'] / 1e9:+.2f} GHz/V2), K_vp {fit['kp1'] / 1e9:.3f} GHz/V "
+        f"({fit['kp2'] / 1e9:+.2f} GHz/V2), cross {fit['kx'] / 1e9:+.2f} GHz/V2; largest misfit "
+        f"{resid * 100:.3f} %; latency {lat * 1e12:.1f} ps")
+    return view, resid
+
+
+def loop_stage(ctx, found, log, stage):
+    """loop: part (a), the lock deck, beside part (b), the step deck on the
+    phase-domain view. steps: part (c), the step deck on the whole transistor pll."""
     loopdeck = importlib.import_module("model.loopdeck")
     cal = found["cal"][8]
     params, v_lock = rows.loop_params(found, 8)
+    offset = found["restart"][8]["offset"]
     deck_ctx = dict(header=ctx.header, netlist=ctx.netlist, vdd=ctx.vdd, corner=ctx.corner,
                     work=ctx.work, log=log, blocks=found,
                     cal=dict(band=cal.band, code=cal.code, kvi=params.kvi, kvp=params.kvp,
-                             v_target=cal.v_target),
-                    params=params)
-    log(f"loop deck: N 8, band {cal.band}, code {cal.code}, model lock vint {v_lock:.4f} V")
-    return loopdeck.run(deck_ctx)
+                             v_target=cal.v_target, v_preset=v_lock),
+                    params=params, shift=-math.copysign(loopdeck.LOCK_ERROR, offset))
+    log(f"loop decks: N 8, band {cal.band}, code {cal.code}, model lock vint {v_lock:.4f} V, "
+        f"restart offset {offset * 1e12:+.1f} ps")
+    if stage == "steps":
+        return loopdeck.run(deck_ctx, "steps")
+    if stage == "view":
+        view, _ = view_params(ctx, found, cal.band, v_lock, log)
+        return loopdeck.run(dict(deck_ctx, view=view), "view")
+    figs = {}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lock = pool.submit(loopdeck.run, deck_ctx, "lock")
+        view, resid = view_params(ctx, found, cal.band, v_lock, log)
+        steps = loopdeck.run(dict(deck_ctx, view=view), "view")
+        a = lock.result()
+    for k, v in a.items():
+        figs[k.replace("sim_", "lock_deck_")] = v
+    figs["view_surface_misfit_pct"] = round(resid * 100, 3)
+    for k, v in steps.items():
+        if k.startswith("sim_"):
+            figs[k.replace("sim_", "view_deck_")] = v
+        elif k in ("lock_ns", "settled_phase_ps"):
+            figs[f"view_{k}"] = v
+        else:
+            figs[k] = v
+    return figs
 
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--stage", choices=["model", "loop"], required=True)
+    ap.add_argument("--stage", choices=["model", "loop", "view", "steps"], required=True,
+                    help="model: block runs and the model's rows; loop: the lock deck (a) and the "
+                    "step deck on the phase-domain view (b); view: (b) alone, by hand; steps: the "
+                    "step deck on the whole transistor pll (c), by hand")
     ap.add_argument("--corner", help="a hand run at this corner, outside signoff")
     ap.add_argument("--out", help="folder of a hand run")
     ap.add_argument("--steps-per-ref", type=int, help="hand run: the loop deck's largest step as a "
                     "count a reference period (step-size checks)")
     ap.add_argument("--trtol", type=float, help="hand run: ngspice's truncation tolerance in the loop deck")
     a = ap.parse_args()
-    if (a.steps_per_ref or a.trtol) and not a.corner:
-        print("model: --steps-per-ref and --trtol are for hand runs (--corner)", file=sys.stderr)
+    if (a.steps_per_ref or a.trtol or a.stage in ("view", "steps")) and not a.corner:
+        print("model: --steps-per-ref, --trtol and the stages view and steps are for hand runs (--corner)",
+              file=sys.stderr)
         return 1
     if a.steps_per_ref:
-        importlib.import_module("model.loopdeck").STEPS_PER_REF = a.steps_per_ref
+        deck = importlib.import_module("model.loopdeck")
+        name = {"steps": "STEPS_PER_REF", "view": "PHASE_STEPS_PER_REF"}.get(a.stage)
+        if name is None:
+            print("model: --steps-per-ref is for the stages view and steps", file=sys.stderr)
+            return 1
+        setattr(deck, name, a.steps_per_ref)
     if a.trtol:
         importlib.import_module("model.loopdeck").TRTOL = a.trtol
     try:
@@ -103,8 +166,8 @@ def main():
         f"c_spread {ctx.c_spread}, wire_scale {ctx.wire_scale}")
     cpu0 = blocks.child_cpu_seconds()
     try:
-        found = blocks.run_blocks(ctx, a.stage)
-        figs = rows.figures(found, log) if a.stage == "model" else loop_stage(ctx, found, log)
+        found = blocks.run_blocks(ctx, "model" if a.stage == "model" else "loop")
+        figs = rows.figures(found, log) if a.stage == "model" else loop_stage(ctx, found, log, a.stage)
     except FAILURES as err:
         log(f"FAILED, no figure: {type(err).__name__}: {err}")
         print(f"model: core seconds {blocks.child_cpu_seconds() - cpu0:.0f}", flush=True)

@@ -46,6 +46,7 @@ SUPPLY_RAMP = 50e-12
 SLOW_FACTOR = 0.8        # of the lowest band's window bottom (F8)
 HOLD_GAP_MAX = 5e-3       # hold must follow vint this closely when the droop is timed
 PLL_LEVELS = [ROOT / "analog" / "divider.sp", ROOT / "analog" / "pll.sp"]
+BLOCK_WORKERS = 6        # block runs at once
 
 
 class BlockError(RuntimeError):
@@ -807,7 +808,10 @@ def run_blocks(ctx, stage):
     blocks = dict(corner=ctx.corner, vdd=vdd, temp=ctx.temp, r_spread=ctx.r_spread,
                   c_spread=ctx.c_spread, wire_scale=ctx.wire_scale, design=design, stage=stage)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # block runs side by side, one thread an ngspice run: the calibration's ring
+    # decks beside the PFD, droop and span runs, then every run that needs the
+    # calibrated codes at once
+    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
         cal_job = pool.submit(calib.calibrate, ring, vdd, ns, table_points(vdd), ctx.log)
         side = {"pfd": pool.submit(pfd_run, ctx)}
         if stage == "model":
@@ -827,6 +831,9 @@ def run_blocks(ctx, stage):
             table = blocks["ring"][cal[8].band]
             later["ring_noise"] = pool.submit(noise_ring.ring_noise, ctx, cal[8].band,
                                               lock_point(table, 8, vdd), table["vprop0"])
+            # the pumps' noise at N = 8's code and lock point, vprop at the bias's vpb
+            later["block_noise"] = pool.submit(noise_blocks.block_noise, ctx, cal[8].code,
+                                               lock_point(table, 8, vdd), None)
         results = {k: job.result() for k, job in {**side, **later}.items()}
 
     blocks["pfd"] = results["pfd"]
@@ -837,9 +844,7 @@ def run_blocks(ctx, stage):
         blocks["span"] = results["span"]
         blocks["drift"] = results["drift"]
         blocks["ring_noise"] = ring_terms(results["ring_noise"])
-        # the pumps' noise at N = 8's code and lock point, vprop at the bias's vpb
-        v8 = lock_point(blocks["ring"][cal[8].band], 8, vdd)
-        blocks["block_noise"] = block_terms(noise_blocks.block_noise(ctx, cal[8].code, v8, None))
+        blocks["block_noise"] = block_terms(results["block_noise"])
     check_finite(blocks)
     return blocks
 

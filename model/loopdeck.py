@@ -2,7 +2,6 @@
 
 import math
 import re
-import resource
 import threading
 import time
 from pathlib import Path
@@ -43,6 +42,21 @@ REF_BUFFER = (2, 12)    # BUFx4 fin counts, stage 1 and 2 (asap7sc7p5t R netlist
 LEVEL_FINS = 3          # INVx1, and the QN stage of DFFHQNx1 that drives a logic output
 
 WAVES = ["ref", "fdiv", "vint", "vprop", "idd", "ph0"]
+VIEW_WAVES = ["ref", "fdiv", "vint", "vprop"]
+
+# PART (a): the lock deck, from preset codes and voltages
+K_WAKE = 2              # the wake edge: ring_en, run, pfd_en and cpp_en rise together
+LOCK_CYCLES = 160       # reference cycles simulated after the wake edge
+LOCK_ERROR = 100e-12    # least phase error at the first compared edge
+FIRST_CYCLES = 10       # cycles near lock judged for the count and the sign of the correction
+LOCK_STEPS_PER_REF = 500    # 5 ps, as the step deck
+
+# PART (b): the step deck on the phase-domain view of ring and divider
+PHASE_STEPS_PER_REF = 100   # largest step 25 ps (doc/loop.md, convergence)
+SURFACE_VINT = (-0.04, 0.0, 0.04)           # V about the lock point
+SURFACE_VPROP = (-0.04, 0.0, 0.04, 0.08)    # V about vprop's bias: the frequency step lifts it 85 mV
+SURFACE_RESIDUAL = 0.005                    # largest misfit of the surface, share of f
+VIEW_KEYS = ("f0", "vi0", "vp0", "ki1", "ki2", "kp1", "kp2", "kx", "ndiv", "lat")
 TIMEOUT_S = 6300        # a guard on a hung run, never a span
 
 
@@ -83,19 +97,25 @@ def ref_pwl(edges, periods, vdd, edge=T_SRC_EDGE):
     return pts
 
 
+def static_levels(band, code):
+    """Band, trim and divider word, and the bias on, from t = 0."""
+    if not 0 <= band <= 31 or not 0 <= code <= 7:
+        raise LoopDeckError(f"band {band} or trim code {code} out of range")
+    s = {f"b{i}": [(0.0, (band >> i) & 1)] for i in range(5)}
+    s.update({f"trim{i}": [(0.0, (code >> i) & 1)] for i in range(3)})
+    s.update({k: [(0.0, v)] for k, v in WORD_N8.items()})
+    s["bias_en"] = [(0.0, 1)]
+    return s
+
+
 def level_schedule(band, code, edges):
     """Each logic output as a list of (time, bit), the first at t = 0: static
     codes; KVCO's count at vh (frc = 11, the ring started on edge K_RING
     because the operating point is solved with it stopped); vm from K_VM; the
     ring stopped from K_STOP; the start on K_CLOSE; iso and cpi_en ISO_DELAY
     cycles later."""
-    if not 0 <= band <= 31 or not 0 <= code <= 7:
-        raise LoopDeckError(f"band {band} or trim code {code} out of range")
     at = lambda k: float(edges[k] + T_LOGIC)   # noqa: E731
-    s = {f"b{i}": [(0.0, (band >> i) & 1)] for i in range(5)}
-    s.update({f"trim{i}": [(0.0, (code >> i) & 1)] for i in range(3)})
-    s.update({k: [(0.0, v)] for k, v in WORD_N8.items()})
-    s["bias_en"] = [(0.0, 1)]
+    s = static_levels(band, code)
     for name in ("ring_en", "run"):
         s[name] = [(0.0, 0), (at(K_RING), 1), (at(K_STOP), 0), (at(K_CLOSE), 1)]
     for name in ("pfd_en", "cpp_en"):
@@ -137,15 +157,7 @@ def _inverter(name, out, inp, fins, supply, note):
             f"N{name}p {out} {inp} {supply} {supply} pmos_rvt l=20n nfin={fins} {mm} $ {note}"]
 
 
-def write_deck(path, header, netlist, vdd, band, code, corner="?", pll_sp=ROOT / "analog" / "pll.sp",
-               divider_sp=ROOT / "analog" / "divider.sp"):
-    """The deck; returns its timing (dict of seconds and counts)."""
-    edges, periods = ref_edges_ideal()
-    sched = level_schedule(band, code, edges)
-    ports = pll_ports(pll_sp)
-    t_stop = float(edges[K_LAST] + periods[K_LAST] / 2)
-    t_max = T_REF / STEPS_PER_REF
-
+def _check_ports(ports, sched):
     known = set(sched) | {"ref", "fdiv", "vdd", "vss"} | {f"ph{i}" for i in range(8)}
     unknown = [p for p in ports if p not in known]
     if unknown:
@@ -154,12 +166,13 @@ def write_deck(path, header, netlist, vdd, band, code, corner="?", pll_sp=ROOT /
     if undriven:
         raise LoopDeckError(f"logic outputs the pll no longer has: {undriven}")
 
-    L = [f"* hokku-clock loop deck: whole transistor pll at {corner}, N = {N_DIV}, "
-         f"band {band}, trim {code} (model/loopdeck.py)",
-         f".include {header}",
-         f".include {netlist}",
-         f".include {divider_sp}",
-         f".include {pll_sp}",
+
+def _deck_lines(title, includes, vdd, edges, periods, sched, ports, t_stop, t_max, waves, ics=()):
+    """The deck around `pll`: supplies, the reference through a BUFx4, every
+    logic output through an INVx1, the solver options, the transient and the
+    waveforms written to loop.dat."""
+    _check_ports(ports, sched)
+    L = [title] + [f".include {f}" for f in includes] + [
          ".param sigvt=0",
          "",
          "* SUPPLIES",
@@ -184,10 +197,15 @@ def write_deck(path, header, netlist, vdd, band, code, corner="?", pll_sp=ROOT /
         L.append(f"V{name}_in {name}_in 0 {src}")
         L += _inverter(name, name, f"{name}_in", LEVEL_FINS, "vdddrv", "INVx1")
     conn = ["vddpll" if p == "vdd" else "0" if p == "vss" else p for p in ports]
+    saves = {"ref": "v(ref)", "fdiv": "v(fdiv)", "vint": "v(xpll.vint)", "vprop": "v(xpll.vprop)",
+             "idd": "i(vddpll)", "ph0": "v(ph0)"}
     L += ["", "* THE IP",
           "Xpll " + " ".join(conn[:15]),
           "+ " + " ".join(conn[15:]) + " pll",
-          "",
+          ""]
+    if ics:
+        L += [".ic " + " ".join(f"v({node})={v:.6g}" for node, v in ics)]
+    L += [
           # KLU: Sparse 1.3 stopped ff_cold decks on "timestep too small" at
           # refb, and the same deck reordered ran on: a pivot-order failure
           # (doc/failures.md, the loop 10). KLU with the default pivot
@@ -201,21 +219,152 @@ def write_deck(path, header, netlist, vdd, band, code, corner="?", pll_sp=ROOT /
           # no standby, so no droop is measured here.
           ".option rshunt=1e9",
           f".tran {t_max:.4e} {t_stop:.7e} 0 {t_max:.4e}",
-          ".save v(ref) v(fdiv) v(xpll.vint) v(xpll.vprop) i(vddpll) v(ph0)",
+          ".save " + " ".join(saves[w] for w in waves),
           ".control",
           "set num_threads=1",
           "run",
           "let vint = v(xpll.vint)",
           "let vprop = v(xpll.vprop)",
           "let idd = -i(vddpll)",
-          "wrdata loop.dat v(ref) v(fdiv) vint vprop idd v(ph0)",
+          "wrdata loop.dat " + " ".join(w if w in ("vint", "vprop", "idd") else saves[w] for w in waves),
           "echo hokku-run-complete",
           ".endc",
           ".end"]
+    return L
+
+
+def write_deck(path, header, netlist, vdd, band, code, corner="?", pll_sp=ROOT / "analog" / "pll.sp",
+               divider_sp=ROOT / "analog" / "divider.sp"):
+    """The step deck on the whole transistor pll (part c); returns its timing
+    (dict of seconds and counts)."""
+    edges, periods = ref_edges_ideal()
+    sched = level_schedule(band, code, edges)
+    t_stop = float(edges[K_LAST] + periods[K_LAST] / 2)
+    t_max = T_REF / STEPS_PER_REF
+    title = (f"* hokku-clock loop deck: whole transistor pll at {corner}, N = {N_DIV}, "
+             f"band {band}, trim {code} (model/loopdeck.py)")
+    L = _deck_lines(title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods, sched,
+                    pll_ports(pll_sp), t_stop, t_max, WAVES)
     Path(path).write_text("\n".join(L) + "\n")
     return dict(edges=edges, periods=periods, t_stop=t_stop, t_max=t_max,
                 t_close=float(edges[K_CLOSE] + T_LOGIC),
                 points_min=int(math.ceil(t_stop / t_max)))
+
+
+# PART (a): LOCK FROM PRESET CODES AND VOLTAGES
+
+def lock_ref_edges(shift, k_last=K_WAKE + LOCK_CYCLES, period=T_REF):
+    """Rising edges of the lock deck's reference, every edge after the wake
+    edge `shift` later; and each cycle's period."""
+    if k_last <= K_WAKE + 2 * 16:
+        raise LoopDeckError(f"lock deck of {k_last} edges: too short to settle and hold")
+    edges = period / 2 + period * np.arange(k_last + 1)
+    edges[K_WAKE + 1:] += shift
+    return edges, np.full(k_last + 1, period)
+
+
+def wake_schedule(band, code, edges):
+    """Preset codes, the bias on, no force, C_i isolated holding its preset
+    vint; on K_WAKE ring_en, run, pfd_en and cpp_en rise together, and
+    ISO_DELAY cycles later iso falls and cpi_en rises (the wake sequence)."""
+    at = lambda k: float(edges[k] + T_LOGIC)   # noqa: E731
+    s = static_levels(band, code)
+    for name in ("ring_en", "run", "pfd_en", "cpp_en"):
+        s[name] = [(0.0, 0), (at(K_WAKE), 1)]
+    s["cpi_en"] = [(0.0, 0), (at(K_WAKE + ISO_DELAY), 1)]
+    s["iso"] = [(0.0, 1), (at(K_WAKE + ISO_DELAY), 0)]
+    s["frc1"] = [(0.0, 0)]
+    s["frc0"] = [(0.0, 0)]
+    return s
+
+
+def write_lock_deck(path, header, netlist, vdd, band, code, v_preset, shift, corner="?",
+                    pll_sp=ROOT / "analog" / "pll.sp", divider_sp=ROOT / "analog" / "divider.sp"):
+    """Part (a): the whole transistor pll from preset codes, vint preset at
+    v_preset, a reference `shift` off its restart; returns its timing."""
+    edges, periods = lock_ref_edges(shift)
+    sched = wake_schedule(band, code, edges)
+    t_stop = float(edges[-1] + periods[-1] / 2)
+    t_max = T_REF / LOCK_STEPS_PER_REF
+    title = (f"* hokku-clock lock deck: whole transistor pll at {corner}, N = {N_DIV}, band {band}, "
+             f"trim {code}, vint preset {v_preset:.4f} V (model/loopdeck.py)")
+    L = _deck_lines(title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods, sched,
+                    pll_ports(pll_sp), t_stop, t_max, WAVES, ics=[("xpll.vint", v_preset)])
+    Path(path).write_text("\n".join(L) + "\n")
+    return dict(edges=edges, periods=periods, t_stop=t_stop, t_max=t_max,
+                t_close=float(edges[K_WAKE] + T_LOGIC), points_min=int(math.ceil(t_stop / t_max)))
+
+
+# PART (b): STEPS ON THE PHASE-DOMAIN VIEW
+
+def fit_surface(points, freqs, vi0, vp0):
+    """Least-squares quadratic surface f = f0 + ki1 x + ki2 x^2 + kp1 y +
+    kp2 y^2 + kx x y, x = vint - vi0, y = vprop - vp0, through the ring's
+    measured points (vint, vprop); returns its coefficients and the largest
+    residual over f."""
+    pts = np.asarray(points, dtype=float)
+    f = np.asarray(freqs, dtype=float)
+    if pts.ndim != 2 or pts.shape[1] != 2 or pts.shape[0] != f.size or f.size < 8:
+        raise LoopDeckError(f"surface fit needs at least 8 (vint, vprop) points with a frequency each")
+    if not (np.all(np.isfinite(pts)) and np.all(np.isfinite(f)) and np.all(f > 0)):
+        raise LoopDeckError("surface fit: a point or a frequency is not a finite positive number")
+    x, y = pts[:, 0] - vi0, pts[:, 1] - vp0
+    a = np.column_stack([np.ones_like(x), x, x * x, y, y * y, x * y])
+    if np.linalg.matrix_rank(a) < 6:
+        raise LoopDeckError("surface fit: the points do not span three levels of both inputs")
+    c, *_ = np.linalg.lstsq(a, f, rcond=None)
+    resid = float(np.max(np.abs(a @ c - f) / f))
+    return dict(zip(("f0", "ki1", "ki2", "kp1", "kp2", "kx"), (float(v) for v in c))), resid
+
+
+def surface_points(v_lock, vp0):
+    """(vint, vprop) about the lock point: the span a step's settling visits."""
+    return [(v_lock + dx, vp0 + dy) for dx in SURFACE_VINT for dy in SURFACE_VPROP]
+
+
+def view_level(pll_sp, view):
+    """`.subckt pll` of pll_sp with its ring, buffers, lines and divider
+    (Xout, Xdiv) replaced by the phase-domain view (behav/vco_div.sp)."""
+    text = Path(pll_sp).read_text()
+    m = re.search(r"^\.subckt\s+pll\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not m:
+        raise LoopDeckError(f"{pll_sp}: no .subckt pll")
+    keep, dropped = [], []
+    for ln in m.group(0).splitlines():
+        w = ln.split()
+        if w and w[0].lower() in ("xout", "xdiv"):
+            dropped.append(w[0].lower())
+            continue
+        keep.append(ln)
+    if sorted(dropped) != ["xdiv", "xout"]:
+        raise LoopDeckError(f"{pll_sp}: pll has no single Xout and Xdiv to replace ({dropped})")
+    params = " ".join(f"{k}={view[k]:.9g}" for k in VIEW_KEYS)
+    keep[-1:-1] = ["* ring, buffers, lines and divider as one phase-domain view (behav/vco_div.sp)",
+                   f"Xvco vint vprop ring_en run b4 b3 b2 b1 b0 nc3 a1 a0 fdiv vdd vss vco_div",
+                   f"+ {params}"]
+    return "* pll with the phase-domain view (model/loopdeck.py)\n" + "\n".join(keep) + "\n"
+
+
+def write_phase_deck(path, header, netlist, vdd, band, code, view, corner="?",
+                     pll_sp=ROOT / "analog" / "pll.sp", view_sp=ROOT / "behav" / "vco_div.sp"):
+    """Part (b): the logic's sequence and both steps on the transistor PFD,
+    pumps, filter and bias with the phase-domain view; returns its timing."""
+    missing = [k for k in VIEW_KEYS if k not in view]
+    if missing:
+        raise LoopDeckError(f"phase-domain view without {missing}")
+    level = Path(path).with_name("pll_view.sp")
+    level.write_text(view_level(pll_sp, view))
+    edges, periods = ref_edges_ideal()
+    sched = level_schedule(band, code, edges)
+    t_stop = float(edges[K_LAST] + periods[K_LAST] / 2)
+    t_max = T_REF / PHASE_STEPS_PER_REF
+    title = (f"* hokku-clock step deck: transistor PFD, pumps, filter and bias with the phase-domain "
+             f"view at {corner}, N = {N_DIV}, band {band}, trim {code} (model/loopdeck.py)")
+    L = _deck_lines(title, [header, netlist, view_sp, level], vdd, edges, periods, sched,
+                    pll_ports(pll_sp), t_stop, t_max, VIEW_WAVES)
+    Path(path).write_text("\n".join(L) + "\n")
+    return dict(edges=edges, periods=periods, t_stop=t_stop, t_max=t_max,
+                t_close=float(edges[K_CLOSE] + T_LOGIC), points_min=int(math.ceil(t_stop / t_max)))
 
 
 def _circuit(text):
@@ -223,7 +372,7 @@ def _circuit(text):
     return [ln for ln in text.splitlines() if not ln.lower().startswith(".include")]
 
 
-def run_deck(deck, log, heartbeat_s=120):
+def run_deck(deck, log, heartbeat_s=120, timeout=TIMEOUT_S):
     """Run the deck; returns (wall seconds, ngspice CPU seconds). Prints an
     elapsed-time line every heartbeat_s while ngspice runs."""
     done = threading.Event()
@@ -234,14 +383,12 @@ def run_deck(deck, log, heartbeat_s=120):
             log(f"ngspice running, {time.time() - t0:.0f} s")
 
     threading.Thread(target=beat, daemon=True).start()
-    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    usage = {}
     try:
-        _, wall = spice.run(deck, expect=["loop.dat"],
-                            timeout=TIMEOUT_S * max(1.0, STEPS_PER_REF / 500))
+        _, wall = spice.run(deck, expect=["loop.dat"], timeout=timeout, usage=usage)
     finally:
         done.set()
-    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
+    cpu = usage.get("cpu", float("nan"))
     return wall, cpu
 
 
@@ -341,46 +488,75 @@ def model_response(params, vint, vprop, e0, t0, ref_edges):
 
 # RUN
 
-def run(ctx):
-    """Write, run and measure the corner's loop deck; return its figures."""
-    log = ctx["log"]
-    work = Path(ctx["work"])
+PARTS = {   # folder under the bench's own, deck, largest wall time of ngspice (a guard, never a span)
+    "steps": ("", "loop.sp", TIMEOUT_S),
+    "lock": ("lock", "lock.sp", 3600),
+    "view": ("view", "view.sp", 1800),
+}
+
+
+def run(ctx, part="steps"):
+    """Write, run and measure one of the corner's loop decks; return its
+    figures. part: "lock" (a), "view" (b), "steps" (c)."""
+    if part not in PARTS:
+        raise LoopDeckError(f"unknown loop deck {part!r}")
+    sub, deck_name, timeout = PARTS[part]
+    log = ctx["log"] if part == "steps" else (lambda m, log=ctx["log"]: log(f"{part}: {m}"))
+    work = Path(ctx["work"]) / sub
     work.mkdir(parents=True, exist_ok=True)
     vdd = float(ctx["vdd"])
     cal = ctx["cal"]
     band, code = int(cal["band"]), int(cal["code"])
-    deck = work / "loop.sp"
+    deck = work / deck_name
     reuse = bool(ctx.get("reuse")) and (work / "loop.dat").is_file() and deck.is_file()
     before = _circuit(deck.read_text()) if reuse else None
     levels = {k: ctx[k] for k in ("pll_sp", "divider_sp") if ctx.get(k)}
-    d = write_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code, ctx.get("corner", "?"),
-                   **levels)
+    corner = ctx.get("corner", "?")
+    if part == "steps":
+        d = write_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code, corner, **levels)
+        waves = WAVES
+    elif part == "lock":
+        d = write_lock_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code, cal["v_preset"],
+                            ctx["shift"], corner, **levels)
+        waves = WAVES
+    else:
+        d = write_phase_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code, ctx["view"], corner,
+                             **{k: v for k, v in levels.items() if k == "pll_sp"})
+        waves = VIEW_WAVES
     log(f"deck {deck}: band {band}, trim {code}, span {d['t_stop'] * 1e9:.1f} ns, "
-        f"largest step {d['t_max'] * 1e12:.1f} ps, at least {d['points_min']} time points")
-    log(f"sequence: vh to vm at {d['edges'][K_VM] * 1e9:.1f} ns, ring stopped "
-        f"{d['edges'][K_STOP] * 1e9:.1f} ns, start {d['t_close'] * 1e9:.1f} ns, "
-        f"phase step {d['edges'][K_PHASE] * 1e9:.1f} ns, frequency step "
-        f"{d['edges'][K_FREQ] * 1e9:.1f} ns")
+        f"largest step {d['t_max'] * 1e12:.2f} ps, at least {d['points_min']} time points")
+    if part == "lock":
+        log(f"wake {d['t_close'] * 1e9:.1f} ns, vint preset {cal['v_preset']:.4f} V, reference "
+            f"{ctx['shift'] * 1e12:+.1f} ps off its restart from edge {K_WAKE + 1}")
+    else:
+        log(f"sequence: vh to vm at {d['edges'][K_VM] * 1e9:.1f} ns, ring stopped "
+            f"{d['edges'][K_STOP] * 1e9:.1f} ns, start {d['t_close'] * 1e9:.1f} ns, "
+            f"phase step {d['edges'][K_PHASE] * 1e9:.1f} ns, frequency step "
+            f"{d['edges'][K_FREQ] * 1e9:.1f} ns")
     if reuse:
         if _circuit(deck.read_text()) != before:
             raise LoopDeckError(f"{deck} now differs from the deck that wrote loop.dat")
         log("reusing the folder's loop.dat (hand run): no simulation")
         wall = cpu = float("nan")
     else:
-        wall, cpu = run_deck(deck, log)
-    w = spice.read_wrdata(work / "loop.dat", WAVES)
+        wall, cpu = run_deck(deck, log, timeout=timeout * max(1.0, d["t_max"] ** -1 * T_REF / 500))
+    w = spice.read_wrdata(work / "loop.dat", waves)
     t = w["time"]
     if t[-1] < d["t_stop"] * (1 - 1e-6):
         raise LoopDeckError(f"the transient stopped at {t[-1] * 1e9:.2f} ns")
     log(f"deck done: {t.size} time points, {wall:.0f} s wall, {cpu:.0f} s ngspice CPU")
     figs = {"sim_span_ns": round(d["t_stop"] * 1e9, 1), "sim_points": int(t.size),
             "sim_seconds": round(cpu, 0)}
-    figs.update(measure_run(w, d, vdd, ctx.get("params"), work, log))
+    if part == "lock":
+        figs.update(measure_lock(w, d, vdd, work, log))
+    else:
+        figs.update(measure_run(w, d, vdd, ctx.get("params"), work, log, power=part == "steps"))
     return figs
 
 
-def measure_run(w, d, vdd, params, work, log):
-    work = Path(work)
+def edges_and_errors(w, d, vdd, k0, log):
+    """Reference edges at the pll's pin, fdiv's rising edges, and the phase
+    error of every reference cycle from index k0 on (NaN before it)."""
     t = w["time"]
     half = vdd / 2
     ref, delay = match_ref_edges(measure.crossings(t, w["ref"], half), d["edges"])
@@ -388,15 +564,73 @@ def measure_run(w, d, vdd, params, work, log):
     log(f"reference buffer delay {delay * 1e12:.2f} ps; {fb.size} fdiv edges")
     if fb.size == 0:
         raise measure.MeasureError("fdiv never rose: the divider or the ring did not start")
+    _, err = measure.phase_errors(ref[k0:], fb, strict=False)
+    return ref, fb, np.concatenate([np.full(k0, np.nan), err])
+
+
+def measure_lock(w, d, vdd, work, log, n=N_DIV):
+    """Part (a): the first cycles after the wake (fdiv's count of ring cycles
+    and the sign of the correction), lock_ns, the settled phase error and
+    power_mw over the last POWER_CYCLES cycles. lock_ns is given only when
+    the count is N in each of the first FIRST_CYCLES periods and the phase
+    error has moved towards zero over them."""
+    t = w["time"]
+    k0 = K_WAKE + 1
+    ref, fb, err = edges_and_errors(w, d, vdd, k0, log)
+    np.savetxt(Path(work) / "lock_error.csv", np.column_stack([ref[k0:], err[k0:]]),
+               delimiter=",", header="t_ref_s,phase_error_s", comments="")
+    first = err[k0:k0 + FIRST_CYCLES + 1]
+    if first.size < FIRST_CYCLES + 1 or not np.all(np.isfinite(first)):
+        raise measure.MeasureError(f"a slip or a missing fdiv edge in the first {FIRST_CYCLES} cycles")
+    e0, e_last = float(first[0]), float(first[-1])
+    fb_first = fb[np.argmin(np.abs(fb - (ref[k0] + e0))):][:FIRST_CYCLES + 1]
+    ph = measure.crossings(t, w["ph0"], vdd / 2)
+    counts = [int(np.count_nonzero((ph > a) & (ph <= b))) for a, b in zip(fb_first[:-1], fb_first[1:])]
+    correction = 100.0 * (e0 - e_last) / e0 if e0 != 0 else 0.0
+    figs = {"first_error_ps": round(e0 * 1e12, 2), "first_count_min": min(counts),
+            "first_count_max": max(counts), "first_correction_pct": round(correction, 2)}
+    log(f"first {FIRST_CYCLES} cycles: phase error {e0 * 1e12:+.2f} to {e_last * 1e12:+.2f} ps "
+        f"({correction:.1f} % corrected), ring cycles per fdiv period {counts}")
+    right = len(counts) == FIRST_CYCLES and all(c == n for c in counts) and correction > 0
+    if abs(e0) < LOCK_ERROR * 0.9:
+        log(f"the first phase error {e0 * 1e12:+.2f} ps is under {LOCK_ERROR * 1e12:.0f} ps: the deck "
+            "did not start as planned")
+        right = False
+
+    t_close = d["t_close"]
+    try:
+        t_lock, settled = measure.lock_time(ref[k0:], err[k0:], t_close)
+        if right:
+            figs["lock_ns"] = round(float(t_lock) * 1e9, 1)
+        else:
+            log("no lock figure: the first cycles show a wrong count or a correction of the wrong sign")
+        log(f"lock {t_lock * 1e9:.1f} ns after the wake, settled phase error {settled * 1e12:.2f} ps")
+    except measure.NotLocked as e:
+        settled = float(np.mean(err[-16:]))
+        log(f"no lock in the span: {e}")
+    figs["settled_phase_ps"] = round(settled * 1e12, 2)
+    t_end = ref[-1]
+    power = measure.mean_power(t, w["idd"], vdd, t_end - POWER_CYCLES * T_REF, t_end)
+    figs["power_mw"] = round(float(power) * 1e3, 3)
+    f_out = measure.frequency(ph[(ph > t_end - POWER_CYCLES * T_REF) & (ph < t_end)])
+    log(f"power {power * 1e3:.3f} mW over the last {POWER_CYCLES} cycles; output {f_out / 1e9:.5f} GHz")
+    return figs
+
+
+def measure_run(w, d, vdd, params, work, log, power=True):
+    """The step deck's figures: lock from CLOSE, the settled phase error, the
+    power before the phase step (power=False: a deck without the ring's
+    supply current) and both step comparisons with the model."""
+    work = Path(work)
+    t = w["time"]
+    half = vdd / 2
+    k0 = K_CLOSE + 1
+    ref, fb, err = edges_and_errors(w, d, vdd, k0, log)
 
     v_close = [float(sample(t, w[x], d["t_close"])[0]) for x in ("vint", "vprop")]
     log(f"at CLOSE: vint {v_close[0]:.4f} V, vprop {v_close[1]:.4f} V (vm and vpb "
         f"nominally {vdd / 2:.4f} V)")
 
-    # phase error of every reference cycle from CLOSE on
-    k0 = K_CLOSE + 1
-    _, err = measure.phase_errors(ref[k0:], fb, strict=False)
-    err = np.concatenate([np.full(k0, np.nan), err])
     np.savetxt(work / "phase_error.csv", np.column_stack([ref[k0:], err[k0:]]),
                delimiter=",", header="t_ref_s,phase_error_s", comments="")
 
@@ -414,13 +648,14 @@ def measure_run(w, d, vdd, params, work, log):
         raise measure.MeasureError("no phase error in the 16 cycles before the phase step")
     figs["settled_phase_ps"] = round(settled * 1e12, 2)
 
-    t_pw = ref[K_PHASE - 1]
-    power = measure.mean_power(t, w["idd"], vdd, t_pw - POWER_CYCLES * T_REF, t_pw)
-    figs["power_mw"] = round(float(power) * 1e3, 3)
-    ph = measure.crossings(t, w["ph0"], half)
-    f_out = measure.frequency(ph[(ph > t_pw - POWER_CYCLES * T_REF) & (ph < t_pw)])
-    log(f"power {power * 1e3:.3f} mW over the {POWER_CYCLES} cycles before the phase step; "
-        f"output {f_out / 1e9:.5f} GHz")
+    if power:
+        t_pw = ref[K_PHASE - 1]
+        p_mean = measure.mean_power(t, w["idd"], vdd, t_pw - POWER_CYCLES * T_REF, t_pw)
+        figs["power_mw"] = round(float(p_mean) * 1e3, 3)
+        ph = measure.crossings(t, w["ph0"], half)
+        f_out = measure.frequency(ph[(ph > t_pw - POWER_CYCLES * T_REF) & (ph < t_pw)])
+        log(f"power {p_mean * 1e3:.3f} mW over the {POWER_CYCLES} cycles before the phase step; "
+            f"output {f_out / 1e9:.5f} GHz")
 
     # state half a period before the last edge ahead of each step
     before = {}

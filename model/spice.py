@@ -8,6 +8,7 @@ runs can abort with exit code 0, so the exit code alone proves nothing.
 import os
 import re
 import subprocess
+import threading
 import time
 from pathlib import Path
 
@@ -67,35 +68,44 @@ def spice_env(workdir):
     return env
 
 
-def run(deck_path, expect=(), timeout=3600, done_marker="hokku-run-complete"):
+def run(deck_path, expect=(), timeout=3600, done_marker="hokku-run-complete", usage=None):
     """Run one deck in its own folder; return (log text, seconds). The deck
-    echoes done_marker after its last analysis (None: the caller checks)."""
+    echoes done_marker after its last analysis (None: the caller checks).
+    usage, a dict, gets this ngspice process's own CPU seconds ("cpu"), which
+    stay its own when other runs go on beside it."""
     deck_path = Path(deck_path)
     log_path = deck_path.with_suffix(".log")
     t0 = time.time()
-    try:
-        p = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                           env=spice_env(deck_path.parent),
-                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                           text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as e:
-        raise SimError(f"{deck_path.name}: ngspice ran past {timeout} s") from e
+    with open(log_path, "w") as log:
+        p = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                             env=spice_env(deck_path.parent), stdout=log, stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout, p.kill)
+        timer.start()
+        try:
+            _, status, rusage = os.wait4(p.pid, 0)
+        finally:
+            timer.cancel()
+    p.returncode = os.waitstatus_to_exitcode(status)
     secs = time.time() - t0
-    log_path.write_text(p.stdout)
+    if usage is not None:
+        usage["cpu"] = rusage.ru_utime + rusage.ru_stime
+    stdout = log_path.read_text(errors="replace")
+    if secs >= timeout:
+        raise SimError(f"{deck_path.name}: ngspice ran past {timeout} s")
     if p.returncode != 0:
         raise SimError(f"{deck_path.name}: ngspice exit code {p.returncode}; see {log_path}")
-    bad = [ln for ln in p.stdout.splitlines()
+    bad = [ln for ln in stdout.splitlines()
            if re.search(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
                         r"timestep too small|no such command|unable to open|undefined parameter",
                         ln, re.I)]
     if bad:
         raise SimError(f"{deck_path.name}: {bad[0].strip()}; see {log_path}")
-    if done_marker and done_marker not in p.stdout:
+    if done_marker and done_marker not in stdout:
         raise SimError(f"{deck_path.name}: the analysis did not reach its end; see {log_path}")
     for f in expect:
         if not (deck_path.parent / f).is_file():
             raise SimError(f"{deck_path.name}: {f} was not written; see {log_path}")
-    return p.stdout, secs
+    return stdout, secs
 
 
 def read_wrdata(path, names):

@@ -11,7 +11,8 @@ from model import loopdeck as ld
 from model import measure
 from model.loopsim import LoopParams, LoopSim, linear_ring
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 VDD = 0.7
 T = ld.T_REF
 
@@ -313,3 +314,190 @@ def test_reuse_refuses_a_deck_that_changed(tmp_path):
                cal=dict(band=23, code=3), params=None, reuse=True)
     with pytest.raises(ld.LoopDeckError, match="differs"):
         ld.run(ctx)
+
+
+# PART (a): THE LOCK DECK
+
+def test_lock_reference_moves_every_edge_after_the_wake_once():
+    e, p = ld.lock_ref_edges(-100e-12)
+    d = np.diff(e)
+    assert d[ld.K_WAKE] == pytest.approx(T - 100e-12, abs=1e-16)     # earlier, not later
+    assert np.allclose(np.delete(d, ld.K_WAKE), T, atol=1e-16)
+    assert e.size == ld.K_WAKE + ld.LOCK_CYCLES + 1
+    with pytest.raises(ld.LoopDeckError):
+        ld.lock_ref_edges(0.0, k_last=ld.K_WAKE + 10)
+
+
+def test_wake_sequence_order():
+    e, _ = ld.lock_ref_edges(100e-12)
+    s = ld.wake_schedule(22, 3, e)
+    t_wake = e[ld.K_WAKE] + ld.T_LOGIC
+    for name in ("ring_en", "run", "pfd_en", "cpp_en"):
+        assert s[name] == [(0.0, 0), (pytest.approx(t_wake), 1)]
+    t_iso = e[ld.K_WAKE + ld.ISO_DELAY] + ld.T_LOGIC
+    assert s["iso"] == [(0.0, 1), (pytest.approx(t_iso), 0)]
+    assert s["cpi_en"] == [(0.0, 0), (pytest.approx(t_iso), 1)]
+    assert s["frc1"] == [(0.0, 0)] and s["frc0"] == [(0.0, 0)]
+    assert sum(s[f"b{i}"][0][1] << i for i in range(5)) == 22
+
+
+def test_lock_deck_presets_vint_and_drives_every_port(tmp_path):
+    d = ld.write_lock_deck(tmp_path / "lock.sp", "h", "c", VDD, 22, 3, 0.3712, -100e-12, "tt",
+                           pll_sp=CASES / "pll_ports.sp")
+    text = (tmp_path / "lock.sp").read_text()
+    assert ".ic v(xpll.vint)=0.3712" in text
+    assert "Nring_enn ring_en ring_en_in 0 0 nmos_rvt l=20n nfin=3" in text
+    assert d["t_stop"] == pytest.approx(d["edges"][-1] + T / 2)
+    with pytest.raises(ld.LoopDeckError, match="dly_en"):
+        ld.write_lock_deck(tmp_path / "x.sp", "h", "c", VDD, 22, 3, 0.37, 0.0,
+                           pll_sp=CASES / "pll_extra_port.sp")
+
+
+def lock_waves(err, n=8, f_ref=400e6, delay=8e-12, miss_ring_edge=None, idd=1e-3):
+    """Reference, fdiv and a phase line whose fdiv edges sit err[k] after
+    reference edge K_WAKE + 1 + k; the ring makes n edges a period."""
+    e, p = ld.lock_ref_edges(-100e-12)
+    ref = e + delay
+    k0 = ld.K_WAKE + 1
+    fb = ref[k0:k0 + len(err)] + np.asarray(err)
+    ph = []
+    for a, b in zip(np.append(fb[0] - T, fb[:-1]), fb):
+        ph += list(a + (b - a) * np.arange(1, n + 1) / n - 30e-12)
+    ph = np.array(ph)
+    if miss_ring_edge is not None:
+        ph = np.delete(ph, miss_ring_edge)
+    t_end = float(e[-1] + p[-1] / 2)
+    tr, vr = clock(ref, T / 2, t_end)
+    tf, vf = clock(fb, T / 2, t_end)
+    tp, vp = clock(ph, 0.4 / (n * f_ref), t_end, ramp=5e-12)
+    t = np.unique(np.concatenate([tr, tf, tp]))
+    w = {"time": t, "ref": np.interp(t, tr, vr), "fdiv": np.interp(t, tf, vf),
+         "vint": np.full(t.size, 0.37), "vprop": np.full(t.size, 0.35),
+         "idd": np.full(t.size, idd), "ph0": np.interp(t, tp, vp)}
+    d = dict(edges=e, periods=p, t_stop=t_end, t_close=float(e[ld.K_WAKE] + ld.T_LOGIC))
+    return w, d
+
+
+def decaying(e0, cycles=ld.LOCK_CYCLES, tau=12.0, settled=-1.5e-12):
+    k = np.arange(cycles)
+    return settled + (e0 - settled) * np.exp(-k / tau)
+
+
+def test_lock_known_answer(tmp_path):
+    err = decaying(130e-12)
+    w, d = lock_waves(err)
+    lines = []
+    figs = ld.measure_lock(w, d, VDD, tmp_path, lines.append)
+    assert figs["first_error_ps"] == pytest.approx(130.0, abs=0.1)
+    assert figs["first_count_min"] == figs["first_count_max"] == 8
+    assert figs["first_correction_pct"] == pytest.approx(100 * (1 - np.exp(-10 / 12.0)), rel=0.02)
+    assert figs["settled_phase_ps"] == pytest.approx(-1.5, abs=0.05)
+    # within 5 ps of -1.5 ps from cycle k with 131.5 exp(-k/12) <= 5: k = 40
+    k_in = int(np.ceil(12.0 * np.log(131.5 / 5.0)))
+    assert figs["lock_ns"] == pytest.approx((d["edges"][ld.K_WAKE + 1 + k_in] + 8e-12 - d["t_close"]) * 1e9,
+                                            abs=0.05)
+    assert figs["power_mw"] == pytest.approx(0.7, abs=1e-3)
+
+
+def test_lock_refuses_a_correction_of_the_wrong_sign(tmp_path):
+    err = decaying(-120e-12)
+    err[:11] = -120e-12 - 2e-12 * np.arange(11)      # moving away from zero first
+    w, d = lock_waves(err)
+    lines = []
+    figs = ld.measure_lock(w, d, VDD, tmp_path, lines.append)
+    assert figs["first_correction_pct"] < 0
+    assert "lock_ns" not in figs
+    assert any("wrong sign" in ln for ln in lines)
+
+
+def test_lock_refuses_a_wrong_count(tmp_path):
+    w, d = lock_waves(decaying(120e-12), miss_ring_edge=20)
+    figs = ld.measure_lock(w, d, VDD, tmp_path, lambda s: None)
+    assert figs["first_count_min"] == 7 and figs["first_count_max"] == 8
+    assert "lock_ns" not in figs
+
+
+def test_lock_refuses_a_small_first_error(tmp_path):
+    w, d = lock_waves(decaying(40e-12))
+    assert "lock_ns" not in ld.measure_lock(w, d, VDD, tmp_path, lambda s: None)
+
+
+def test_lock_without_fdiv_fails(tmp_path):
+    w, d = lock_waves(decaying(120e-12))
+    w["fdiv"] = np.zeros_like(w["fdiv"])
+    with pytest.raises(measure.MeasureError):
+        ld.measure_lock(w, d, VDD, tmp_path, lambda s: None)
+
+
+# PART (b): THE PHASE-DOMAIN VIEW
+
+def surface(vi, vp):
+    x, y = vi - 0.37, vp - 0.35
+    return 3.2e9 + 1.3e9 * x - 4e9 * x * x + 0.5e9 * y - 1.5e9 * y * y + 0.7e9 * x * y
+
+
+def test_surface_fit_known_answer():
+    pts = ld.surface_points(0.37, 0.35)
+    fit, resid = ld.fit_surface(pts, [surface(*p) for p in pts], 0.37, 0.35)
+    want = dict(f0=3.2e9, ki1=1.3e9, ki2=-4e9, kp1=0.5e9, kp2=-1.5e9, kx=0.7e9)
+    for k, v in want.items():
+        assert fit[k] == pytest.approx(v, rel=1e-6, abs=1e-3), k
+    assert resid < 1e-9
+    # centred elsewhere, the same surface gives other first-order terms
+    fit2, _ = ld.fit_surface(pts, [surface(*p) for p in pts], 0.33, 0.35)
+    assert fit2["ki1"] == pytest.approx(1.3e9 + 2 * 4e9 * 0.04, rel=1e-6)
+
+
+def test_surface_fit_reports_a_bent_surface():
+    pts = ld.surface_points(0.37, 0.35)
+    # three levels of vint fit any bend exactly; four of vprop show a cubic one
+    f = [surface(*p) + 5e11 * (p[1] - 0.35) ** 3 for p in pts]
+    _, resid = ld.fit_surface(pts, f, 0.37, 0.35)
+    assert resid > ld.SURFACE_RESIDUAL
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "flat", "negative"])
+def test_surface_fit_bad_input(garble):
+    pts = ld.surface_points(0.37, 0.35)
+    f = [surface(*p) for p in pts]
+    if garble == "short":
+        pts, f = pts[:6], f[:6]
+    elif garble == "nan":
+        f[3] = float("nan")
+    elif garble == "flat":
+        pts = [(0.37, vp) for _, vp in pts]
+    else:
+        f[0] = -1.0
+    with pytest.raises(ld.LoopDeckError):
+        ld.fit_surface(pts, f, 0.37, 0.35)
+
+
+VIEW = dict(f0=3.2e9, vi0=0.37, vp0=0.35, ki1=1.3e9, ki2=-4e9, kp1=0.5e9, kp2=-1.5e9, kx=0.7e9,
+            ndiv=8, lat=45e-12)
+
+
+def test_view_level_replaces_ring_and_divider_only():
+    text = ld.view_level(ROOT / "analog" / "pll.sp", VIEW)
+    lines = text.splitlines()
+    names = [ln.split()[0] for ln in lines if ln.strip() and not ln.startswith(("*", "+"))]
+    assert "Xout" not in names and "Xdiv" not in names
+    for keep in ("Xbias", "Xpfd", "Xcpi", "Xcpp", "Xlf", "Cw_fdiv", ".ends"):
+        assert keep in names
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("Xvco"))
+    vco = lines[k] + lines[k + 1][1:]
+    assert vco.split()[1:16] == ["vint", "vprop", "ring_en", "run", "b4", "b3", "b2", "b1", "b0",
+                                 "nc3", "a1", "a0", "fdiv", "vdd", "vss"]
+    assert "lat=4.5e-11" in vco and "kx=700000000" in vco
+    assert ".subckt phase_out" not in text
+    assert names.index("Xvco") < names.index(".ends")
+
+
+def test_view_level_refuses_a_pll_without_its_ring(tmp_path):
+    with pytest.raises(ld.LoopDeckError):
+        ld.view_level(CASES / "pll_ports.sp", VIEW)
+
+
+def test_phase_deck_needs_every_view_parameter(tmp_path):
+    with pytest.raises(ld.LoopDeckError, match="lat"):
+        ld.write_phase_deck(tmp_path / "view.sp", "h", "c", VDD, 22, 3,
+                            {k: v for k, v in VIEW.items() if k != "lat"})

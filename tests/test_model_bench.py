@@ -63,20 +63,33 @@ def test_missing_signoff_variable_fails(corner_env, monkeypatch, capsys):
     assert figures_printed(capsys.readouterr().out) == {}
 
 
-def test_loop_stage_hands_the_calibration_to_the_loop_deck(corner_env, monkeypatch, capsys):
+def test_loop_stage_hands_the_calibration_to_both_loop_decks(corner_env, monkeypatch, capsys):
     mod = bench()
     seen = {}
 
-    def run(ctx):
-        seen.update(ctx)
-        ctx["log"]("loop deck stand-in")
-        return {"lock_ns": 150.0}
-    monkeypatch.setitem(sys.modules, "model.loopdeck", types.SimpleNamespace(run=run))
+    def run(ctx, part):
+        seen[part] = ctx
+        ctx["log"](f"{part} deck stand-in")
+        if part == "lock":
+            return {"lock_ns": 150.0, "power_mw": 2.8, "sim_seconds": 900.0}
+        return {"lock_ns": 170.0, "phase_step_err_pct": 9.5, "freq_step_err_pct": 12.25,
+                "sim_seconds": 300.0}
+    monkeypatch.setitem(sys.modules, "model.loopdeck", types.SimpleNamespace(run=run, LOCK_ERROR=100e-12))
+    monkeypatch.setattr(mod, "view_params", lambda ctx, found, band, v_lock, log: ({"f0": 3.2e9}, 2e-4))
     monkeypatch.setattr(sys, "argv", ["model.py", "--stage", "loop"])
     monkeypatch.setattr(mod.blocks, "run_blocks", lambda ctx, stage: made_up_blocks(stage=stage))
     assert mod.main() == 0
     figs = figures_printed(capsys.readouterr().out)
-    assert figs["lock_ns"] == "150" and "core_seconds" in figs
-    assert seen["cal"]["band"] == 24 and seen["cal"]["code"] == 3
-    assert seen["params"].n == 8
-    assert seen["cal"]["kvi"] == pytest.approx(2.0e9, rel=1e-3)
+    # lock and power from part (a), the step figures from part (b), each deck's cost apart
+    assert figs["lock_ns"] == "150" and figs["power_mw"] == "2.8"
+    assert figs["view_lock_ns"] == "170" and figs["phase_step_err_pct"] == "9.5"
+    assert figs["lock_deck_seconds"] == "900" and figs["view_deck_seconds"] == "300"
+    assert "core_seconds" in figs
+    for part in ("lock", "view"):
+        assert seen[part]["cal"]["band"] == 24 and seen[part]["cal"]["code"] == 3
+        assert seen[part]["params"].n == 8
+    assert seen["view"]["view"] == {"f0": 3.2e9}
+    # the phase error at the start adds 100 ps to the restart offset, on its side
+    offset = made_up_blocks(stage="loop")["restart"][8]["offset"]
+    assert seen["lock"]["shift"] == pytest.approx(-100e-12 if offset >= 0 else 100e-12)
+    assert seen["lock"]["cal"]["v_preset"] == pytest.approx(seen["lock"]["cal"]["v_target"], abs=0.05)
