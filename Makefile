@@ -41,13 +41,13 @@ loop-steps:
 # Convergence of the step figures in time step at tt (doc/loop.md): part (b)
 # at three largest steps and once with a tighter truncation tolerance, side by
 # side; part (c) the same way by hand (--stage steps).
-VIEW_STEPS ?= 100 200 400
+VIEW_STEPS ?= 400 500 714 1000
 loop-converge:
 	mkdir -p build/loop-converge
 	fail=0; for s in $(VIEW_STEPS); do \
 	  $(PYTHON) benches/model.py --stage view --corner tt --steps-per-ref $$s --out build/loop-converge/view$$s > build/loop-converge/view$$s.log 2>&1 & \
 	done; \
-	$(PYTHON) benches/model.py --stage view --corner tt --trtol 1 --out build/loop-converge/view_trtol1 > build/loop-converge/view_trtol1.log 2>&1 & \
+	$(PYTHON) benches/model.py --stage view --corner tt --steps-per-ref 500 --trtol 1 --out build/loop-converge/view_trtol1 > build/loop-converge/view_trtol1.log 2>&1 & \
 	for job in $$(jobs -p); do wait $$job || fail=1; done; \
 	grep -H -E "^(phase_step_err_pct|freq_step_err_pct|sim_points|sim_seconds) =" build/loop-converge/*.log; \
 	exit $$fail

@@ -52,7 +52,7 @@ FIRST_CYCLES = 10       # cycles near lock judged for the count and the sign of 
 LOCK_STEPS_PER_REF = 500    # 5 ps, as the step deck
 
 # PART (b): the step deck on the phase-domain view of ring and divider
-PHASE_STEPS_PER_REF = 100   # largest step 25 ps (doc/loop.md, convergence)
+PHASE_STEPS_PER_REF = 500   # largest step 5 ps (doc/loop.md, convergence)
 SURFACE_VINT = (-0.04, 0.0, 0.04)           # V about the lock point
 SURFACE_VPROP = (-0.04, 0.0, 0.04, 0.08)    # V about vprop's bias: the frequency step lifts it 85 mV
 SURFACE_RESIDUAL = 0.005                    # largest misfit of the surface, share of f
@@ -490,8 +490,8 @@ def model_response(params, vint, vprop, e0, t0, ref_edges):
 
 PARTS = {   # folder under the bench's own, deck, largest wall time of ngspice (a guard, never a span)
     "steps": ("", "loop.sp", TIMEOUT_S),
-    "lock": ("lock", "lock.sp", 3600),
-    "view": ("view", "view.sp", 1800),
+    "lock": ("lock", "lock.sp", 5400),
+    "view": ("view", "view.sp", 5400),
 }
 
 
