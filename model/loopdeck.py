@@ -233,22 +233,25 @@ def _deck_lines(title, includes, vdd, edges, periods, sched, ports, t_stop, t_ma
     return L
 
 
-def write_deck(path, header, netlist, vdd, band, code, corner="?", pll_sp=ROOT / "analog" / "pll.sp",
-               divider_sp=ROOT / "analog" / "divider.sp"):
-    """The step deck on the whole transistor pll (part c); returns its timing
-    (dict of seconds and counts)."""
-    edges, periods = ref_edges_ideal()
-    sched = level_schedule(band, code, edges)
-    t_stop = float(edges[K_LAST] + periods[K_LAST] / 2)
-    t_max = T_REF / STEPS_PER_REF
-    title = (f"* hokku-clock loop deck: whole transistor pll at {corner}, N = {N_DIV}, "
-             f"band {band}, trim {code} (model/loopdeck.py)")
-    L = _deck_lines(title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods, sched,
-                    pll_ports(pll_sp), t_stop, t_max, WAVES)
+def _write(path, title, includes, vdd, edges, periods, sched, ports, steps_per_ref, waves, k_start,
+           ics=()):
+    """Write a deck over the whole schedule; returns its timing (seconds and counts)."""
+    t_stop = float(edges[-1] + periods[-1] / 2)
+    t_max = T_REF / steps_per_ref
+    L = _deck_lines(title, includes, vdd, edges, periods, sched, ports, t_stop, t_max, waves, ics)
     Path(path).write_text("\n".join(L) + "\n")
     return dict(edges=edges, periods=periods, t_stop=t_stop, t_max=t_max,
-                t_close=float(edges[K_CLOSE] + T_LOGIC),
-                points_min=int(math.ceil(t_stop / t_max)))
+                t_close=float(edges[k_start] + T_LOGIC), points_min=int(math.ceil(t_stop / t_max)))
+
+
+def write_deck(path, header, netlist, vdd, band, code, corner="?", pll_sp=ROOT / "analog" / "pll.sp",
+               divider_sp=ROOT / "analog" / "divider.sp"):
+    """The step deck on the whole transistor pll (part c); returns its timing."""
+    edges, periods = ref_edges_ideal()
+    title = (f"* hokku-clock loop deck: whole transistor pll at {corner}, N = {N_DIV}, "
+             f"band {band}, trim {code} (model/loopdeck.py)")
+    return _write(path, title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods,
+                  level_schedule(band, code, edges), pll_ports(pll_sp), STEPS_PER_REF, WAVES, K_CLOSE)
 
 
 # PART (a): LOCK FROM PRESET CODES AND VOLTAGES
@@ -283,16 +286,11 @@ def write_lock_deck(path, header, netlist, vdd, band, code, v_preset, shift, cor
     """Part (a): the whole transistor pll from preset codes, vint preset at
     v_preset, a reference `shift` off its restart; returns its timing."""
     edges, periods = lock_ref_edges(shift)
-    sched = wake_schedule(band, code, edges)
-    t_stop = float(edges[-1] + periods[-1] / 2)
-    t_max = T_REF / LOCK_STEPS_PER_REF
     title = (f"* hokku-clock lock deck: whole transistor pll at {corner}, N = {N_DIV}, band {band}, "
              f"trim {code}, vint preset {v_preset:.4f} V (model/loopdeck.py)")
-    L = _deck_lines(title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods, sched,
-                    pll_ports(pll_sp), t_stop, t_max, WAVES, ics=[("xpll.vint", v_preset)])
-    Path(path).write_text("\n".join(L) + "\n")
-    return dict(edges=edges, periods=periods, t_stop=t_stop, t_max=t_max,
-                t_close=float(edges[K_WAKE] + T_LOGIC), points_min=int(math.ceil(t_stop / t_max)))
+    return _write(path, title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods,
+                  wake_schedule(band, code, edges), pll_ports(pll_sp), LOCK_STEPS_PER_REF, WAVES,
+                  K_WAKE, ics=[("xpll.vint", v_preset)])
 
 
 # PART (b): STEPS ON THE PHASE-DOMAIN VIEW
@@ -355,16 +353,11 @@ def write_phase_deck(path, header, netlist, vdd, band, code, view, corner="?",
     level = Path(path).with_name("pll_view.sp")
     level.write_text(view_level(pll_sp, view))
     edges, periods = ref_edges_ideal()
-    sched = level_schedule(band, code, edges)
-    t_stop = float(edges[K_LAST] + periods[K_LAST] / 2)
-    t_max = T_REF / PHASE_STEPS_PER_REF
     title = (f"* hokku-clock step deck: transistor PFD, pumps, filter and bias with the phase-domain "
              f"view at {corner}, N = {N_DIV}, band {band}, trim {code} (model/loopdeck.py)")
-    L = _deck_lines(title, [header, netlist, view_sp, level], vdd, edges, periods, sched,
-                    pll_ports(pll_sp), t_stop, t_max, VIEW_WAVES)
-    Path(path).write_text("\n".join(L) + "\n")
-    return dict(edges=edges, periods=periods, t_stop=t_stop, t_max=t_max,
-                t_close=float(edges[K_CLOSE] + T_LOGIC), points_min=int(math.ceil(t_stop / t_max)))
+    return _write(path, title, [header, netlist, view_sp, level], vdd, edges, periods,
+                  level_schedule(band, code, edges), pll_ports(pll_sp), PHASE_STEPS_PER_REF,
+                  VIEW_WAVES, K_CLOSE)
 
 
 def _circuit(text):

@@ -32,13 +32,16 @@ def tuning(table, out, run=None):
 
 
 def lock(folder, out, run=None):
+    """A step deck's folder (phase_error.csv) or the lock deck's (lock_error.csv)."""
     folder = Path(folder)
-    pe = np.genfromtxt(folder / "phase_error.csv", delimiter=",", names=True)
+    errors = folder / "lock_error.csv"
+    pe = np.genfromtxt(errors if errors.is_file() else folder / "phase_error.csv", delimiter=",",
+                       names=True)
     w = spice.read_wrdata(folder / "loop.dat", WAVES)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(pe["t_ref_s"] * 1e9, pe["phase_error_s"] * 1e12, ".", ms=2)
     a1.set_ylabel("phase error (ps)")
-    a1.set_ylim(-60, 60)
+    a1.set_ylim(*((-150, 150) if errors.is_file() else (-60, 60)))
     a1.grid(alpha=0.3)
     a2.plot(w["time"] * 1e9, w["vint"], lw=0.8, label="vint")
     a2.plot(w["time"] * 1e9, w["vprop"], lw=0.5, label="vprop")

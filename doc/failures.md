@@ -368,6 +368,38 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    13.99 MHz at ff_hot, past row 5's 12 MHz, so the trim law's K_vp/K_vi must
    be taken at the lock point before the bandwidth rows can be judged on it.
    ss_hot and ss_cold were not analysed. Listed (`ring-kvp-at-lock`).
+13. **The step deck on the phase-domain view stops at a 25 ps largest
+   step** (hand runs of part (b)'s deck at tt, 2026-12-23, on the view as
+   first drawn and on the committed one). Three faults came one after the
+   other.
+   - The view's ring inputs were left bare: with the ring and the divider
+     gone, run, ring_en, b4..b0, nc3, a1 and a0 were driven by their INVx1
+     into 0.15 fF or less, and ngspice stopped at the first logic edge
+     (3.79 ns). Fix: each input of the view carries the gate load of the
+     devices it drove (0.042 fF a fin at 20 nm, 0.076 at 40 nm, from the gate
+     charge of one nmos at tt).
+   - The phase node was reset by a 20 ps discharge when the ring stopped:
+     from 49 cycles that drew amperes and ran fdiv through 49 cycles in well
+     under a nanosecond, and the deck stopped at the stop (126.5 ns). Fix:
+     the phase is held and an origin node follows it while stopped, fdiv is
+     parked high while stopped, and the phase is kept in thousands of cycles
+     on 100 pF, so the deck's 1 nS shunt draws under 1e-5 of its charging
+     current.
+   - At a 25 ps largest step the deck still stops when the PFD first fires
+     after the start (136.31 ns), "trouble with node refb", with the matrix
+     singular at internal drain nodes of PFD, pump and filter devices, and
+     the step cut to 3e-23 s without converging. The view is not the cause:
+     the deck with the view removed and fdiv tied high stops at the same
+     instant, with pfd_en held low it runs through, and part (c)'s whole
+     transistor deck stops the same way at 10 and 25 ps (6.2 and 3.8 ns).
+     Tried on the view deck, each still stopping: Gear, xmu 0.1 and 0.3,
+     pivrel 0.01 and 0.5, pivtol 1e-20, Sparse in place of KLU, rshunt 1e8
+     and 1e10, gmin 1e-10, reltol 1e-4, itl4 100, fdiv parked low, chgtol
+     1e-16 and 1e-17 (past the start, then 140.1 and 142.6 ns), and
+     breakpoints every 10 ps around each reference edge (22.5 ns). At 5 ps
+     it runs through. Fix: the view's deck keeps part (c)'s largest step,
+     chosen by the convergence runs (`doc/loop.md`), so part (b) saves only
+     the ring's, buffers' and divider's devices at each point, not points.
 
 ## logic
 

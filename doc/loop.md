@@ -1,15 +1,89 @@
-# The transistor loop deck
+# The transistor loop
 
-One deck a corner runs the whole `pll` in transistors at N = 8: it closes the
-loop from the logic's own output sequence, settles, and then takes a 50 ps
-reference phase step and a 1 % reference frequency step. The lock time, the
-power and both step responses come from this one run, and each step response
-is compared with the sampled model (`model/loopsim.py`) started from the
-transistors' own state. `model/loopdeck.py` writes, runs and measures the deck;
-under signoff it is the `loop` stage of `benches/model.py`, and by hand it runs
-from `benches/loop.py`.
+The loop bench judges the closed loop at N = 8 in three parts, because the
+whole transistor `pll` through the logic's sequence and both steps took 3,100
+to 4,300 s of ngspice a corner (runs C5 and C6), over the 30 minutes a corner
+that the sign-off allows for one transistor run.
 
-## What the deck holds
+| Part | Circuit | Span | Prints | Where |
+|---|---|---|---|---|
+| (a) lock | the whole transistor `pll`, from preset codes and a preset vint, with a phase error of at least 100 ps | 160 reference cycles after the wake | lock_ns, power_mw, settled_phase_ps, the first ten cycles' count and correction | `loop` bench, every corner |
+| (b) steps | transistor PFD, pumps, loop filter and bias, with the ring, its buffers and the divider as one phase-domain view fitted to the corner's runs | the logic's sequence from vh and vm, a 240-cycle settle, both steps (494 cycles) | phase_step_err_pct, freq_step_err_pct | `loop` bench, every corner |
+| (c) steps | the whole transistor `pll` | as (b) | lock, power and both step figures | `make loop-steps`, outside CI |
+
+Parts (a) and (b) run side by side under the `loop` stage of
+`benches/model.py`, after the block runs that calibrate band and trim at the
+corner; `model/loopdeck.py` writes, runs and measures all three decks. Every
+figure the bench prints carries its part in its name where both parts make
+one (`lock_deck_seconds`, `view_lock_ns`, `view_deck_points`).
+
+## Part (a): lock from a preset state
+
+The deck holds the whole `pll` with the drivers of part (c) below. The
+operating point is solved with the ring stopped, C_i isolated and vint held
+by `.ic` at the lock point that the model bench's ring table gives for N = 8
+(the vint at which the calibrated band runs at 3.2 GHz with vprop at vdd/2),
+so the deck starts from the calibrated voltages and codes. On reference edge 2
+the wake sequence starts: ring_en, run, pfd_en and cpp_en rise together, and 8
+cycles later iso falls and cpi_en rises. Every reference edge after the wake
+edge is moved 100 ps against the corner's measured restart offset, so the
+first phase error is the restart offset plus 100 ps on its own side.
+
+The measurement takes the phase error of every cycle after the wake and
+prints:
+
+- **first_error_ps**, the phase error at the first compared edge; under 90 ps
+  the deck did not start as planned and no lock figure is given;
+- **first_count_min** and **first_count_max**, the rising edges of phase line
+  0 in each of the first ten fdiv periods, which must all be 8;
+- **first_correction_pct**, how much of the first error the first ten cycles
+  remove, which must be positive (a correction of the right sign);
+- **lock_ns** from the wake, by the same rule as the step deck (settled value
+  the mean of the last 16 cycles, every later error within ±5 ps of it, the
+  last 16 cycles not creeping), given only when the count and the sign are
+  right;
+- **power_mw**, the `pll`'s own supply over the last 40 cycles, in lock.
+
+These are the specification's ten transistor cycles started in lock, run on
+until the loop has settled and held. The span is 160 cycles at a 5 ps largest
+step, about 81,500 time points.
+
+## Part (b): steps on the phase-domain view
+
+`behav/vco_div.sp` replaces the ring, its 24 buffers, the lines, the taps and
+the divider with one view that makes only fdiv's edges. The ring's frequency
+is a quadratic surface in vint and vprop about the lock point, the phase in
+fdiv cycles is integrated from it over N on a capacitor, and fdiv rises where
+that phase less the divider's latency crosses a whole cycle, with 20 ps edges.
+With run or ring_en low the view parks fdiv high and holds its origin on the
+phase, so each start gives the first fdiv edge N ring cycles and the latency
+after the start, as the transistor divider does. Each input carries the gate
+load of the devices it drove in the ring and the divider.
+
+The deck writes a `pll` level (`pll_view.sp` in the run folder) from
+`analog/pll.sp` with `Xout` and `Xdiv` replaced by the view, so the
+transistor PFD, pumps, filter and bias and their wiring are the `pll`'s own,
+and it refuses a `pll` without exactly those two instances. The view is fitted
+at the corner from runs the bench makes:
+
+- the surface from 12 ring points of the calibrated band (vint at the lock
+  point and ±40 mV, vprop at vdd/2 − 40, +0, +40 and +80 mV, since the 1 %
+  step lifts vprop by about 85 mV), least squares, refused when a point
+  misses the surface by more than 0.5 % of f;
+- the latency from the N = 8 restart run: the divider's t_div plus the ring's
+  start after the wake's control edge.
+
+The deck runs the logic's sequence of part (c) from vh and vm, the 240-cycle
+settle and both steps, and the step figures are measured and compared with
+the model exactly as in part (c).
+
+## Part (c): the whole transistor pll, and the deck all parts share
+
+`make loop-steps` runs part (c) at the five corners side by side, each a hand
+run of `benches/model.py --stage steps`. The rest of this page describes its
+deck, whose drivers, sequence and measurements parts (a) and (b) share.
+
+### What the deck holds
 
 The deck includes the corner header, the leaf cells, `analog/divider.sp` and
 `analog/pll.sp`, and drives every input of `pll` from kit devices:
@@ -27,7 +101,7 @@ this deck because the pump, filter and bias cluster has no operating point
 without it (`doc/failures.md`, the loop 1 and 4); the deck has no standby, so no
 droop is measured in it.
 
-## Sequence
+### Sequence
 
 Levels change 30 ps after a reference rising edge, as the logic's flip-flops
 would, in the order that `rtl/sequencer.sv` steps them. Edge k of the source
@@ -55,7 +129,7 @@ start: the ring stopped from the first edge, vm forced from edge 2 for 102.5
 ns, the start on edge 43 (108.8 ns) and a 120-cycle settle. The whole present
 sequence ran in the sign-offs of runs C4 and C5.
 
-## Step size and cost
+### Step size and cost
 
 The span is fixed by the counts of cycles above, and the largest step by a
 count a reference period (`STEPS_PER_REF`, 500: 5 ps, 62 steps a 3.2 GHz
@@ -82,7 +156,7 @@ ms a point; the first loop deck took 2.9 ms a point on a quiet machine (242 s
 for 84,250 points, tool notes). At that rate the deck would take about 540 s;
 on this machine under load it took 2,000 to 2,450 s.
 
-## Measurements
+### Measurements
 
 - **Reference edges** are taken at the pll's `ref` pin (after the buffer) and
   paired one for one with the source's schedule; the buffer delay must be the
@@ -100,7 +174,7 @@ on this machine under load it took 2,000 to 2,450 s.
   100 · ‖φ_transistor − φ_model‖₂ / ‖φ_model‖₂ over the 100 reference cycles
   from the first stepped edge.
 
-### How the model is started and aligned
+#### How the model is started and aligned
 
 The transistors' state is read half a period before the last edge ahead of
 each step: vint and vprop from the waveforms, and the phase error of that
