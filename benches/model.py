@@ -91,7 +91,7 @@ def view_params(ctx, found, band, v_lock, log):
     return view, resid
 
 
-def loop_stage(ctx, found, log, stage):
+def loop_stage(ctx, found, log, stage, reuse=False):
     """loop: part (a), the lock deck, beside part (b), the step deck on the
     phase-domain view. steps: part (c), the step deck on the whole transistor pll."""
     loopdeck = importlib.import_module("model.loopdeck")
@@ -102,7 +102,7 @@ def loop_stage(ctx, found, log, stage):
                     work=ctx.work, log=log, blocks=found,
                     cal=dict(band=cal.band, code=cal.code, kvi=params.kvi, kvp=params.kvp,
                              v_target=cal.v_target, v_preset=v_lock),
-                    params=params, shift=-math.copysign(loopdeck.LOCK_ERROR, offset))
+                    params=params, shift=-math.copysign(loopdeck.LOCK_ERROR, offset), reuse=reuse)
     log(f"loop decks: N 8, band {cal.band}, code {cal.code}, model lock vint {v_lock:.4f} V, "
         f"restart offset {offset * 1e12:+.1f} ps")
     if stage == "steps":
@@ -140,8 +140,10 @@ def main():
     ap.add_argument("--steps-per-ref", type=int, help="hand run: the loop deck's largest step as a "
                     "count a reference period (step-size checks)")
     ap.add_argument("--trtol", type=float, help="hand run: ngspice's truncation tolerance in the loop deck")
+    ap.add_argument("--reuse", action="store_true", help="hand run: measure the folder's loop deck "
+                    "waveforms again, refused where the deck it would write differs")
     a = ap.parse_args()
-    if (a.steps_per_ref or a.trtol or a.stage in ("view", "steps")) and not a.corner:
+    if (a.steps_per_ref or a.trtol or a.reuse or a.stage in ("view", "steps")) and not a.corner:
         print("model: --steps-per-ref, --trtol and the stages view and steps are for hand runs (--corner)",
               file=sys.stderr)
         return 1
@@ -167,7 +169,8 @@ def main():
     cpu0 = blocks.child_cpu_seconds()
     try:
         found = blocks.run_blocks(ctx, "model" if a.stage == "model" else "loop")
-        figs = rows.figures(found, log) if a.stage == "model" else loop_stage(ctx, found, log, a.stage)
+        figs = rows.figures(found, log) if a.stage == "model" else loop_stage(ctx, found, log, a.stage,
+                                                                               reuse=a.reuse)
     except FAILURES as err:
         log(f"FAILED, no figure: {type(err).__name__}: {err}")
         print(f"model: core seconds {blocks.child_cpu_seconds() - cpu0:.0f}", flush=True)

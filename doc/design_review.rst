@@ -3,7 +3,8 @@ Design review record
 
 One table for every finding of the design reviews: the plan's review (F1 to
 F9), the second review of the plan (cases 1 to 5) and the review of the first
-transistor loop (R1 to R11). Severity is *high* where a binding row fails
+transistor loop (R1 to R11), and the review of the built design (R14 and R15
+so far). Severity is *high* where a binding row fails
 without the fix, *medium* where a row's margin or a test's reach suffers, and
 *low* for the record and the documents. The runs named in the last two columns
 are listed under the table.
@@ -168,6 +169,18 @@ are listed under the table.
      - Offsets measured at N = 6, 8 and 10 at every corner, relock run at the worst
      - model bench relock_cycles
      - Closed: worst offset +111 ps (ss_hot, N = 10, M1) and relock in 19 cycles or fewer (M3)
+   * - R14
+     - The step figures are not converged in time step (26.5 % at a 6.25 ps largest step against 8.4 % at 5 ps on one netlist)
+     - medium
+     - The step decks of parts (b) and (c) run at tt at three largest steps and with a tighter truncation tolerance; the step is kept where two settings agree within 2 points
+     - make loop-converge (part (b)); hand runs of part (c) (doc/loop.md)
+     - @R14@
+   * - R15
+     - The loop bench costs 3,100 to 4,300 s a corner, and CI 26,000 to 35,000 core-seconds
+     - high
+     - The loop bench in three parts: (a) lock from a preset state on the whole transistor pll, (b) the steps on transistor PFD, pumps, filter and bias with a phase-domain view of ring and divider fitted at the corner, (c) the steps on the whole transistor pll as make loop-steps; the model bench's block runs side by side
+     - loop bench at five corners; make loop-steps; .ci/run
+     - @R15@
 
 Runs
 ----
