@@ -222,11 +222,10 @@ def _deck_lines(title, includes, vdd, edges, periods, sched, ports, t_stop, t_ma
           ".save " + " ".join(saves[w] for w in waves),
           ".control",
           "set num_threads=1",
-          "run",
-          "let vint = v(xpll.vint)",
-          "let vprop = v(xpll.vprop)",
-          "let idd = -i(vddpll)",
-          "wrdata loop.dat " + " ".join(w if w in ("vint", "vprop", "idd") else saves[w] for w in waves),
+          "run"]
+    lets = {"vint": "v(xpll.vint)", "vprop": "v(xpll.vprop)", "idd": "-i(vddpll)"}
+    L += [f"let {w} = {lets[w]}" for w in waves if w in lets]
+    L += ["wrdata loop.dat " + " ".join(w if w in ("vint", "vprop", "idd") else saves[w] for w in waves),
           "echo hokku-run-complete",
           ".endc",
           ".end"]
@@ -361,8 +360,11 @@ def write_phase_deck(path, header, netlist, vdd, band, code, view, corner="?",
 
 
 def _circuit(text):
-    """A deck's lines less its includes (a hand run's re-measure compares them)."""
-    return [ln for ln in text.splitlines() if not ln.lower().startswith(".include")]
+    """A deck's circuit and analysis: its lines up to the control block, less
+    its includes (a hand run's re-measure compares them)."""
+    lines = text.splitlines()
+    end = next((k for k, ln in enumerate(lines) if ln.strip().lower() == ".control"), len(lines))
+    return [ln for ln in lines[:end] if not ln.lower().startswith(".include")]
 
 
 def run_deck(deck, log, heartbeat_s=120, timeout=TIMEOUT_S):

@@ -501,3 +501,11 @@ def test_phase_deck_needs_every_view_parameter(tmp_path):
     with pytest.raises(ld.LoopDeckError, match="lat"):
         ld.write_phase_deck(tmp_path / "view.sp", "h", "c", VDD, 22, 3,
                             {k: v for k, v in VIEW.items() if k != "lat"})
+
+
+def test_phase_deck_computes_only_what_it_saved(tmp_path):
+    ld.write_phase_deck(tmp_path / "view.sp", "h", "c", VDD, 22, 3, VIEW)
+    text = (tmp_path / "view.sp").read_text()
+    # no supply current is saved in the view deck: computing it stops ngspice's control block
+    assert "i(vddpll)" not in text
+    assert "let vint = v(xpll.vint)" in text and "wrdata loop.dat v(ref) v(fdiv) vint vprop\n" in text
