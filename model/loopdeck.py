@@ -540,8 +540,9 @@ def run(ctx, part="steps"):
     if t[-1] < d["t_stop"] * (1 - 1e-6):
         raise LoopDeckError(f"the transient stopped at {t[-1] * 1e9:.2f} ns")
     log(f"deck done: {t.size} time points, {wall:.0f} s wall, {cpu:.0f} s ngspice CPU")
-    figs = {"sim_span_ns": round(d["t_stop"] * 1e9, 1), "sim_points": int(t.size),
-            "sim_seconds": round(cpu, 0)}
+    figs = {"sim_span_ns": round(d["t_stop"] * 1e9, 1), "sim_points": int(t.size)}
+    if not reuse:
+        figs["sim_seconds"] = round(cpu, 0)
     if part == "lock":
         figs.update(measure_lock(w, d, vdd, work, log))
     else:
