@@ -58,7 +58,7 @@ def steps(folder, out, run=None):
     fig, axes = plt.subplots(1, 2, figsize=(8, 3.5), dpi=100)
     for ax, name, title in zip(axes, ("phase", "freq"), ("50 ps phase step", "1 % frequency step")):
         r = np.genfromtxt(folder / f"{name}_step.csv", delimiter=",", names=True)
-        ax.plot(r["cycle"], r["phi_transistor_s"] * 1e12, ".", ms=3, label="transistors")
+        ax.plot(r["cycle"], r["phi_transistor_s"] * 1e12, ".", ms=3, label="loop deck")
         ax.plot(r["cycle"], r["phi_model_s"] * 1e12, lw=1, label="model")
         ax.set_xlabel("reference cycles after the step")
         ax.set_title(title, fontsize=9)

@@ -43,11 +43,11 @@ tables are in `doc/datasheet.md`.
 | Phase margin | ≥ 55° | 59.99° (tt) | C5 | model | met, 5 corners |
 | Relock after 10 µs of standby | ≤ 100 cycles | 19 (ss_hot) | C5 | model | met, 5 corners |
 | Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.69 ps (ss_hot); 1.47 to 2.26 elsewhere | C5 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
-| Lock at tt (lock_typical) | ≤ 1000 ns | 235.0 ns | C5 | schematic | met |
-| Lock, every corner | ≤ 1000 ns | 375.0 ns (ss_hot); 142.5 to 235.0 elsewhere | C6 | schematic | met, 5 corners |
-| Power at tt, 3.2 GHz | ≤ 12 mW | 2.824 mW | C5 | schematic | met |
-| Phase-step agreement | ≤ 20 % | 21.6 % (ff_hot); 7.6 to 15.7 elsewhere | C6 | schematic and model | missed at ff_hot (listed) |
-| Frequency-step agreement | ≤ 20 % | 28.7 % (tt); 4.2 to 9.7 elsewhere | C6 | schematic and model | missed at tt (listed) |
+| Lock at tt (lock_typical) | ≤ 1000 ns | 142.4 ns | LQ | schematic, loop part (a) | met |
+| Lock, every corner | ≤ 1000 ns | 142.4 ns (tt); 37.6 to 104.9 elsewhere, from a preset vint 100 ps off | LQ | schematic, loop part (a) | met, 5 corners |
+| Power at tt, 3.2 GHz | ≤ 12 mW | 2.824 mW | LQ | schematic, loop part (a) | met |
+| Phase-step agreement | ≤ 20 % | 23.11 % (ff_hot); 11.02 to 18.04 elsewhere | LQR, LQV, C7 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model | missed at ff_hot (listed) |
+| Frequency-step agreement | ≤ 20 % | 25.35 % (tt); 6.53 to 8.28 elsewhere | LQR, LQV, C7 | loop part (b), as above | missed at tt (listed) |
 | Logic bench | 0 failures | 0 failures, 5 listed calibration misses | C5 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | not built | — | — | pending |
 | Static phase error (stretch) | ±5 ps | −4.65 ps (ss_hot) | C5 | schematic | met (stretch) |
@@ -102,6 +102,16 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   run X3L's five decks beside them for their first 35 minutes, and its spec
   stage 6,172 s; `make test` took 7,232 s and 34,913 core-seconds under that
   load.
+- **LQ**, **LQR**, **LQV** (2026-12-23): the loop bench in its three parts
+  (`doc/loop.md`): LQ is `signoff sim signoff/hokku.toml loop` at five
+  corners on commit deaa3de, the source of the lock and power rows (part (a));
+  LQR measured LQ's part (b) decks again after a fault in their control block
+  (tt, ss_hot, ff_cold), and LQV ran part (b) at ff_hot by hand. Part (c), the
+  whole transistor `pll` through both steps, is run C6's loop deck (`make
+  loop-steps` writes the same deck); at tt it was run again at a 3.5 ps
+  largest step (**CT**): 13.15 and 27.13 % against 12.80 and 28.69 at 5 ps.
+- **C7**: `bash .ci/run` on a clean clone of commit 8c2553e with an empty
+  HOME, the loop bench in parts (a) and (b): @C7@
 - **FFC**: run C5's ff_cold loop deck by hand with one ngspice option changed
   at a time, on commit 5753a20; the deck with `pivrel=0.1`, the loop deck's
   present option, measured by the bench's own `loopdeck.measure_run` with run
@@ -109,10 +119,11 @@ Runs, all on 2026-12-22 on the design as committed unless said:
 
 ## Commands
 
-Set up and run the main job, the whole transistor loop at typical (calibrates
-band and trim as the logic does, closes the `pll` at N = 8 with the logic's
-sequence, steps the reference, and prints lock_ns, power_mw and the step
-agreement with the model):
+Set up and run the main job, the transistor loop at typical (calibrates band
+and trim as the logic does, locks the whole `pll` at N = 8 from the calibrated
+state and prints lock_ns and power_mw, and steps the reference on the loop
+with a phase-domain ring and divider, printing the step agreement with the
+model):
 
     python3 -m pip install -r requirements.txt && signoff sim signoff/hokku.toml loop --corner tt
 
@@ -122,10 +133,9 @@ pending list:
 
     make test
 
-On this eight-core machine it took 5,331 s and 25,871 core-seconds in run C5,
-whose loop decks took 3,071 to 3,225 s of ngspice each, and 7,232 s in run
-C6, with the loop deck's stricter KLU pivot (4,047 to 4,362 s a deck) and
-other runs beside it; the five loop decks are most of it.
+On this eight-core machine it took @C7TIME@ in run C7, with the loop bench
+in parts (a) and (b); with the whole transistor loop deck in its place it took
+5,331 s and 25,871 core-seconds (run C5) and 7,232 s (run C6).
 
 `signoff` is a tool this project needs: it is the project's sign-off (on this
 machine at `/usr/local/bin/signoff`). Its last line is the verdict, and only
@@ -134,7 +144,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on
 reason; `make test` exits 0 on it and fails on SIGNOFF FAIL or ERROR.
 
 Other targets: `make ring|prescaler|divider|pfdcp|phases|model|loop|logic
-CORNER=ss_hot` runs one bench at one corner; `make loop-behav BEHAV=ring,pfd`
+CORNER=ss_hot` runs one bench at one corner; `make loop-steps` runs the loop
+bench's part (c), both steps on the whole transistor `pll`, at five corners,
+and `make loop-converge` part (b) at tt at three largest steps and a tighter
+truncation tolerance (neither in CI); `make loop-behav BEHAV=ring,pfd`
 closes the loop by hand with behavioural views (`behav/`) for the blocks named;
 `make logic-synth` synthesises the logic with Yosys and fails on a latch;
 `make crossings` runs the short benches at the crossings of the corners (not

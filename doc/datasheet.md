@@ -154,29 +154,33 @@ at ff_hot from the top of the window, leaves 78 % of the budget. It is about
 twice run M3's (0.244 mV): the 24-fin T-switches of the vm force from vpb
 leak more into the held C_i (`doc/failures.md`, the loop 8).
 
-## Transistor loop at N = 8, 3.2 GHz (loop bench, runs C5 and C6, schematic)
+## Transistor loop at N = 8, 3.2 GHz (loop bench, schematic)
 
-Band and trim by the logic's calibration; the whole `pll` driven through kit
-inverters by the logic's own sequence: vint forced to vh, then vm (from vpb)
-for 52 cycles, then CLOSE, then 240 cycles, a 50 ps reference phase step, 100
-cycles, a 1 % frequency step and 100 cycles. The step errors compare the
-transistors' phase error with the model's (`doc/loop.md`).
+Band and trim come from the logic's calibration at the corner. The loop bench
+has three parts (`doc/loop.md`): (a) the whole transistor `pll` from preset
+codes and the calibrated vint, with the reference 100 ps off its restart,
+run until locked and held; (b) the logic's own sequence (vh, then vm for 52
+cycles, CLOSE, 240 cycles), the 50 ps phase step and the 1 % frequency step
+on transistor PFD, pumps, filter and bias with a phase-domain view of the
+ring and divider fitted at the corner; (c) the same steps on the whole
+transistor `pll`, outside CI. Power is the `pll`'s own supply in lock.
 
-| Corner | band | trim | lock | settled phase error | power | phase step | frequency step |
-|---|---|---|---|---|---|---|---|
-| tt | 22 | 4 | 235.0 ns | −3.29 ps | 2.824 mW | 12.8 % | 28.7 % |
-| ss_hot | 28 | 4 | 375.0 | −4.51 | 1.998 | 15.7 | 6.0 |
-| ss_cold | 27 | 0 | 142.5 | −3.17 | 2.029 | 7.6 | 4.2 |
-| ff_cold | 13 | 5 | 155.0 (run C6) | −1.86 | 4.032 | 14.4 | 9.7 |
-| ff_hot | 16 | 7 | 157.5 | −2.00 | 3.926 | 21.6 | 7.4 |
+| Corner | band | trim | lock (a) | settled phase error (a) | power (a) | phase step (b) | frequency step (b) | phase step (c) | frequency step (c) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 22 | 4 | 142.4 ns | −3.94 ps | 2.824 mW | 11.02 % | 25.35 % | 12.8 % | 28.7 % |
+| ss_hot | 28 | 4 | 67.4 | −3.86 | 1.998 | 18.04 | 6.53 | 15.7 | 6.0 |
+| ss_cold | 27 | 0 | 59.9 | −3.18 | 2.029 | @SSC@ | | 7.6 | 4.2 |
+| ff_cold | 13 | 5 | 37.6 | −1.86 | 4.032 | 15.49 | 6.86 | 14.4 | 9.7 |
+| ff_hot | 16 | 7 | 104.9 | −2.00 | 3.926 | 23.11 | 8.28 | 21.6 | 7.4 |
 
-Limits: lock within 1000 ns, power 12 mW at tt, step agreement within 20 %.
-The lock is met at every corner. In run C5 the ff_cold deck stopped on
-"timestep too small" 789.7 ns in, with the matrix singular at unrelated
-nodes; the same deck with KLU's pivot threshold at 0.1 ran through (run
-FFC), and the deck now solves that way, which run C6 repeated at every
-corner with the other four corners' figures unchanged (`doc/failures.md`, the loop 10 and 11). Power is the
-`pll`'s own supply over the 40 cycles before the phase step.
+Runs: part (a) LQ, part (b) LQ and LQR (ff_hot LQV, ss_cold C7), part (c) C6
+(its lock from vm at CLOSE: 235.0, 375.0, 142.5, 155.0 and 157.5 ns), all
+named in `doc/loop.md` and the README. Limits: lock within 1000 ns, power
+12 mW at tt, step agreement within 20 %. Lock and power are met at every
+corner; the frequency step misses at tt and the phase step at ff_hot, in
+part (b) as in part (c), on the model's K_vp (`doc/failures.md`, the loop 12).
+In part (a) every one of the first ten fdiv periods counts 8 ring cycles and
+the first ten cycles remove 75 to 94 % of the first phase error.
 
 With the wire loads doubled (run X3L, the loop bench at `wire_scale = 2` on
 commit 5753a20, its model fed by its own 2× block runs):
@@ -193,8 +197,8 @@ Lock and power hold at 2× at every corner; the step agreement falls further
 at tt and ss_hot, not analysed at 2× (`doc/failures.md`, the loop 12, gives
 the 1× cause).
 
-![lock transient at tt](img/lock_tt.png)
-![step responses at tt](img/steps_tt.png)
+![lock transient at tt, part (a)](img/lock_tt.png)
+![step responses at tt, part (b)](img/steps_tt.png)
 
 ## Phase noise and jitter versus corner (row 7, model bench, run C5, model)
 

@@ -205,6 +205,84 @@ with a title that names the run:
     python3 model/plots.py lock build/loop/tt doc/img/lock_tt.png "RUN"
     python3 model/plots.py steps build/loop/tt doc/img/steps_tt.png "RUN"
 
+## Runs of the three parts
+
+All on 2026-12-23, on the circuits of commit c3bfab3 (nothing under
+`analog/` has changed since), with the model bench's block figures in the
+model as the sign-off makes them.
+
+- **LQ**: `signoff sim signoff/hokku.toml loop --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5` on commit deaa3de, beside 10 to 15
+  other ngspice runs of this page. Part (a) ran at five corners. Part (b)'s
+  decks ran through at tt, ss_hot and ff_cold, and the bench then stopped on
+  its own control block, which computed the supply current that the view deck
+  does not save (fixed in commit 81227a8, with a test). At ss_cold
+  and ff_hot part (b)'s surface ring runs passed their 600 s guard while the
+  whole run was held stopped for a few minutes, so part (b) made no deck there.
+- **LQR**: `python3 benches/model.py --stage view --corner C --out FOLDER
+  --reuse` on each of LQ's folders with a view deck, on commit 8c2553e: the
+  block runs and the surface again, the same deck (compared line by line up to
+  its control block), and LQ's waveforms measured.
+- **LQV**: part (b) alone at ff_hot by hand (`--stage view --corner ff_hot`)
+  on commit deaa3de, measured the same way.
+- **C6**: part (c) at five corners is the loop deck of the whole sign-off of
+  commit c3bfab3 (README), the deck that `make loop-steps` writes. A fresh run
+  of it at five corners on this session's first commit was ended at 6,400 s,
+  before it finished, and has no figures.
+- **CT**: part (c) at tt by hand at a 3.5 ps largest step (`--stage loop
+  --steps-per-ref 714` on commit b2aaa53, whose `loop` stage was part (c)),
+  re-measured with `--stage steps --reuse`; and at 2.5 ps (`1000`).
+
+### Part (a), lock from a preset state (run LQ)
+
+| Corner | band | trim | first error | first ten cycles | count | lock | settled phase error | power | points | ngspice CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 22 | 4 | +113.31 ps | 74.7 % corrected | 8 every period | 142.4 ns | −3.94 ps | 2.824 mW | 83,465 | 2,095 s |
+| ss_hot | 28 | 4 | +186.75 | 87.5 % | 8 | 67.4 | −3.86 | 1.998 | 83,453 | 1,995 |
+| ss_cold | 27 | 0 | +143.71 | 83.0 % | 8 | 59.9 | −3.18 | 2.029 | 83,453 | 1,995 |
+| ff_cold | 13 | 5 | −113.96 | 85.3 % | 8 | 37.6 | −1.86 | 4.032 | 83,493 | 2,140 |
+| ff_hot | 16 | 7 | +104.33 | 94.1 % | 8 | 104.9 | −2.00 | 3.926 | 83,463 | 2,052 |
+
+Every corner locks and holds, every one of the first ten fdiv periods counts
+8 ring cycles, and the first ten cycles remove 75 to 94 % of the first error.
+The power and the settled phase error are those of part (c) in run C6 within
+0.001 mW and 0.7 ps. Lock from the preset state is shorter than from vm (37.6
+to 142.4 ns against 142.5 to 375.0 in run C6), since the integral path starts
+at the lock point. The decks ran 1,995 to 2,140 s of ngspice beside 10 to 15
+other runs, over the 30 minutes a corner that the part was planned for; the
+whole sign-off's figures are in the README (run C7).
+
+### Part (b), steps on the phase-domain view (runs LQ, LQR, LQV)
+
+| Corner | surface misfit | latency | lock from CLOSE | settled phase error | phase step | frequency step |
+|---|---|---|---|---|---|---|
+| tt | 0.038 % | −23.1 ps | 247.5 ns | −5.94 ps | 11.02 % | 25.35 % |
+| ss_hot | 0.055 | +52.1 | 377.5 | −6.85 | 18.04 | 6.53 |
+| ff_cold | 0.052 | −50.2 | 157.5 | −4.62 | 15.49 | 6.86 |
+| ff_hot (LQV) | 0.032 | −30.1 | 182.5 | −4.26 | 23.11 | 8.28 |
+
+ss_cold's figures come from the sign-off (README, run C7). Part (b) follows
+part (c) closely: the frequency step at tt peaks at 167 ps against 170 in
+transistors and 137 in the model, and the step figures sit within 3.7 points
+of part (c)'s (run C6: 12.8/28.7 % tt, 15.7/6.0 ss_hot, 14.4/9.7 ff_cold,
+21.6/7.4 ff_hot). The misses are the model's, as in part (c): its K_vp is a
+chord at vm (`doc/failures.md`, the loop 12).
+
+### Convergence in time step (R14)
+
+| Part | Largest step | Run | lock | phase step | frequency step |
+|---|---|---|---|---|---|
+| (c) | 5 ps | C6 (and C5) | 235.0 ns | 12.80 % | 28.69 % |
+| (c) | 3.5 ps | CT | 245.0 | 13.15 | 27.13 |
+| (c) | 2.5 ps | CT | @CT25@ | | |
+| (b) | 5 ps | LQ, LQR | 247.5 | 11.02 | 25.35 |
+| (b) | 3.5 ps, 2.5 ps, and 5 ps with trtol 1 | `make loop-converge` | @CV@ | | |
+
+Part (c) at 5 and 3.5 ps agrees within 0.35 points on the phase step and
+1.56 on the frequency step, so its 5 ps step is kept. Part (b) cannot take
+a step over about 6 ps (`doc/failures.md`, the loop 13), so it runs at
+part (c)'s 5 ps.
+
 ## Hand runs
 
 `python3 benches/loop.py --corner tt --out build/loop/tt` builds the corner
@@ -215,7 +293,7 @@ waveforms again and refuses when the deck it would write differs from the one
 that made them; `--steps-per-ref` sets the largest step for a step-size
 check; `--behav ring,pfd` takes those blocks from `behav/`.
 
-## Runs
+## Earlier runs
 
 Every run is a hand run of `python3 benches/loop.py --corner CORNER --out
 build/loop/FOLDER` on 2026-12-21 and 22, on the tree of its start time while
