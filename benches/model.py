@@ -144,8 +144,8 @@ def main():
                     "waveforms again, refused where the deck it would write differs")
     a = ap.parse_args()
     if (a.steps_per_ref or a.trtol or a.reuse or a.stage in ("view", "steps")) and not a.corner:
-        print("model: --steps-per-ref, --trtol, --reuse and the stages view and steps are for hand runs (--corner)",
-              file=sys.stderr)
+        print("model: --steps-per-ref, --trtol, --reuse and the stages view and steps are for hand "
+              "runs (--corner)", file=sys.stderr)
         return 1
     if a.steps_per_ref:
         deck = importlib.import_module("model.loopdeck")
