@@ -174,13 +174,13 @@ are listed under the table.
      - medium
      - The step decks of parts (b) and (c) run at tt at three largest steps and with a tighter truncation tolerance; the step is kept where two settings agree within 2 points
      - make loop-converge (part (b)); hand runs of part (c) (doc/loop.md)
-     - Part (c) at tt agrees within 0.35 points (phase step) and 1.56 (frequency step) between 5 and 3.5 ps (runs C6 and CT), so its 5 ps step stands; part (b) stops at steps over about 6 ps (doc/failures.md, the loop 13) and runs at 5 ps; part (b) at 3.5 and 2.5 ps and with trtol 1, and part (c) at 2.5 ps, were started and had not finished when this table was written (doc/loop.md); open
+     - Part (c) at tt agrees within 0.35 points (phase step) and 1.56 (frequency step) between 5 and 3.5 ps, and within 0.6 between 3.5 and 2.5 ps (runs C6 and CT), so its 5 ps step stands; part (b) stops at steps over about 6 ps (doc/failures.md, the loop 13), and at 5 and 3.5 ps agrees within 1.55 and 0.03 points (runs LQ and CV), so it runs at 5 ps; the runs with a tighter truncation tolerance did not finish (doc/loop.md); closed but for that run
    * - R15
      - The loop bench costs 3,100 to 4,300 s a corner, and CI 26,000 to 35,000 core-seconds
      - high
      - The loop bench in three parts: (a) lock from a preset state on the whole transistor pll, (b) the steps on transistor PFD, pumps, filter and bias with a phase-domain view of ring and divider fitted at the corner, (c) the steps on the whole transistor pll as make loop-steps; the model bench's block runs side by side
      - loop bench at five corners; make loop-steps; .ci/run
-     - Built: lock and power from part (a) at five corners (run LQ: 37.6 to 142.4 ns, 2.824 mW at tt), the step figures from part (b) (runs LQR, LQV and C7), part (c) from run C6; part (b) keeps part (c)'s 5 ps step, so the bench saves little CPU, and CI stays over 14,400 core-seconds (README, run C7); listed (ci-cpu-budget)
+     - Built: lock and power from part (a) at five corners (run LQ: 37.6 to 142.4 ns, 2.824 mW at tt), the step figures from part (b) (runs LQR, LQV and LQV2), part (c) from run C6; part (b) keeps part (c)'s 5 ps step, so the bench saves little CPU, and CI stays over 14,400 core-seconds (README, run C7); listed (ci-cpu-budget)
 
 Runs
 ----
@@ -191,6 +191,6 @@ Runs
 - **LP**: `signoff sim signoff/hokku.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-22.
 - **C5**: `bash .ci/run` on a clean clone of commit 5753a20 with an empty HOME, 2026-12-22: pytest and the whole sign-off (README).
 - **C6**: the same on commit c3bfab3, with the loop deck's stricter pivot (README).
-- **LQ**, **LQR**, **LQV**, **CT**: the loop bench's parts and the step-size runs, 2026-12-23 (doc/loop.md).
+- **LQ**, **LQR**, **LQV**, **LQV2**, **CT**, **CV**: the loop bench's parts and the step-size runs, 2026-12-23 (doc/loop.md).
 - **C7**: `bash .ci/run` on a clean clone of commit 8c2553e (README).
 - The phases, ring, pfdcp, prescaler and divider runs are named in doc/ring.md and doc/pumps_divider.md.

@@ -46,8 +46,8 @@ tables are in `doc/datasheet.md`.
 | Lock at tt (lock_typical) | ≤ 1000 ns | 142.4 ns | LQ | schematic, loop part (a) | met |
 | Lock, every corner | ≤ 1000 ns | 142.4 ns (tt); 37.6 to 104.9 elsewhere, from a preset vint 100 ps off | LQ | schematic, loop part (a) | met, 5 corners |
 | Power at tt, 3.2 GHz | ≤ 12 mW | 2.824 mW | LQ | schematic, loop part (a) | met |
-| Phase-step agreement | ≤ 20 % | 23.11 % (ff_hot); 11.02 to 18.04 elsewhere | LQR, LQV, C7 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model | missed at ff_hot (listed) |
-| Frequency-step agreement | ≤ 20 % | 25.35 % (tt); 6.53 to 8.28 elsewhere | LQR, LQV, C7 | loop part (b), as above | missed at tt (listed) |
+| Phase-step agreement | ≤ 20 % | 23.11 % (ff_hot); 11.02 to 18.04 elsewhere | LQR, LQV, LQV2 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model | missed at ff_hot (listed) |
+| Frequency-step agreement | ≤ 20 % | 25.35 % (tt); 5.40 to 8.28 elsewhere | LQR, LQV, LQV2 | loop part (b), as above | missed at tt (listed) |
 | Logic bench | 0 failures | 0 failures, 5 listed calibration misses | C5 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | not built | — | — | pending |
 | Static phase error (stretch) | ±5 ps | −4.65 ps (ss_hot) | C5 | schematic | met (stretch) |
@@ -106,12 +106,17 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   (`doc/loop.md`): LQ is `signoff sim signoff/hokku.toml loop` at five
   corners on commit deaa3de, the source of the lock and power rows (part (a));
   LQR measured LQ's part (b) decks again after a fault in their control block
-  (tt, ss_hot, ff_cold), and LQV ran part (b) at ff_hot by hand. Part (c), the
+  (tt, ss_hot, ff_cold), and LQV and LQV2 ran part (b) at ff_hot and ss_cold by
+  hand. Part (c), the
   whole transistor `pll` through both steps, is run C6's loop deck (`make
   loop-steps` writes the same deck); at tt it was run again at a 3.5 ps
-  largest step (**CT**): 13.15 and 27.13 % against 12.80 and 28.69 at 5 ps.
+  largest step (**CT**): 13.15 and 27.13 % against 12.80 and 28.69 at 5 ps,
+  and part (b) at 3.5 ps (**CV**): 12.57 and 25.38 % against 11.02 and 25.35.
 - **C7**: `bash .ci/run` on a clean clone of commit 8c2553e with an empty
-  HOME, the loop bench in parts (a) and (b): @C7@
+  HOME, the loop bench in parts (a) and (b), started at 02:36 beside the
+  runs above; its loop bench had not finished at 04:05, an hour into its
+  decks, when these notes were written, so no time or verdict is recorded
+  from it.
 - **FFC**: run C5's ff_cold loop deck by hand with one ngspice option changed
   at a time, on commit 5753a20; the deck with `pivrel=0.1`, the loop deck's
   present option, measured by the bench's own `loopdeck.measure_run` with run
@@ -133,9 +138,11 @@ pending list:
 
     make test
 
-On this eight-core machine it took @C7TIME@ in run C7, with the loop bench
-in parts (a) and (b); with the whole transistor loop deck in its place it took
-5,331 s and 25,871 core-seconds (run C5) and 7,232 s (run C6).
+On this eight-core machine it took 5,331 s and 25,871 core-seconds with the
+whole transistor loop deck (run C5), and 7,232 s in run C6. With the loop
+bench in parts (a) and (b) no whole run has finished yet (run C7); part (b)
+keeps a 5 ps step (`doc/failures.md`, the loop 13), so its decks cost about
+what the old deck did (1,963 s of ngspice at ss_cold in run LQV2).
 
 `signoff` is a tool this project needs: it is the project's sign-off (on this
 machine at `/usr/local/bin/signoff`). Its last line is the verdict, and only

@@ -169,11 +169,11 @@ transistor `pll`, outside CI. Power is the `pll`'s own supply in lock.
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 22 | 4 | 142.4 ns | −3.94 ps | 2.824 mW | 11.02 % | 25.35 % | 12.8 % | 28.7 % |
 | ss_hot | 28 | 4 | 67.4 | −3.86 | 1.998 | 18.04 | 6.53 | 15.7 | 6.0 |
-| ss_cold | 27 | 0 | 59.9 | −3.18 | 2.029 | @SSC@ | | 7.6 | 4.2 |
+| ss_cold | 27 | 0 | 59.9 | −3.18 | 2.029 | 11.45 | 5.40 | 7.6 | 4.2 |
 | ff_cold | 13 | 5 | 37.6 | −1.86 | 4.032 | 15.49 | 6.86 | 14.4 | 9.7 |
 | ff_hot | 16 | 7 | 104.9 | −2.00 | 3.926 | 23.11 | 8.28 | 21.6 | 7.4 |
 
-Runs: part (a) LQ, part (b) LQ and LQR (ff_hot LQV, ss_cold C7), part (c) C6
+Runs: part (a) LQ, part (b) LQ and LQR (ff_hot LQV, ss_cold LQV2), part (c) C6
 (its lock from vm at CLOSE: 235.0, 375.0, 142.5, 155.0 and 157.5 ns), all
 named in `doc/loop.md` and the README. Limits: lock within 1000 ns, power
 12 mW at tt, step agreement within 20 %. Lock and power are met at every

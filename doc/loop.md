@@ -224,14 +224,17 @@ model as the sign-off makes them.
   block runs and the surface again, the same deck (compared line by line up to
   its control block), and LQ's waveforms measured.
 - **LQV**: part (b) alone at ff_hot by hand (`--stage view --corner ff_hot`)
-  on commit deaa3de, measured the same way.
+  on commit deaa3de, measured the same way; **LQV2** the same at ss_cold on
+  commit 8c2553e.
 - **C6**: part (c) at five corners is the loop deck of the whole sign-off of
   commit c3bfab3 (README), the deck that `make loop-steps` writes. A fresh run
   of it at five corners on this session's first commit was ended at 6,400 s,
   before it finished, and has no figures.
 - **CT**: part (c) at tt by hand at a 3.5 ps largest step (`--stage loop
   --steps-per-ref 714` on commit b2aaa53, whose `loop` stage was part (c)),
-  re-measured with `--stage steps --reuse`; and at 2.5 ps (`1000`).
+  and at 2.5 ps (`1000`), both re-measured with `--stage steps --reuse`
+  after their guards had been held off (their decks ran 2 h 25 min and 3 h
+  of ngspice beside the other runs).
 
 ### Part (a), lock from a preset state (run LQ)
 
@@ -259,9 +262,11 @@ whole sign-off's figures are in the README (run C7).
 | tt | 0.038 % | −23.1 ps | 247.5 ns | −5.94 ps | 11.02 % | 25.35 % |
 | ss_hot | 0.055 | +52.1 | 377.5 | −6.85 | 18.04 | 6.53 |
 | ff_cold | 0.052 | −50.2 | 157.5 | −4.62 | 15.49 | 6.86 |
+| ss_cold (LQV2) | 0.083 | +8.9 | 110.0 | −6.01 | 11.45 | 5.40 |
 | ff_hot (LQV) | 0.032 | −30.1 | 182.5 | −4.26 | 23.11 | 8.28 |
 
-ss_cold's figures come from the sign-off (README, run C7). Part (b) follows
+LQV2 is part (b) alone at ss_cold by hand on commit 8c2553e (253,239 time
+points, 1,963 s of ngspice beside the sign-off of run C7). Part (b) follows
 part (c) closely: the frequency step at tt peaks at 167 ps against 170 in
 transistors and 137 in the model, and the step figures sit within 3.7 points
 of part (c)'s (run C6: 12.8/28.7 % tt, 15.7/6.0 ss_hot, 14.4/9.7 ff_cold,
@@ -274,14 +279,20 @@ chord at vm (`doc/failures.md`, the loop 12).
 |---|---|---|---|---|---|
 | (c) | 5 ps | C6 (and C5) | 235.0 ns | 12.80 % | 28.69 % |
 | (c) | 3.5 ps | CT | 245.0 | 13.15 | 27.13 |
-| (c) | 2.5 ps | CT | @CT25@ | | |
+| (c) | 2.5 ps | CT | 247.5 | 12.61 | 26.56 |
 | (b) | 5 ps | LQ, LQR | 247.5 | 11.02 | 25.35 |
-| (b) | 3.5 ps, 2.5 ps, and 5 ps with trtol 1 | `make loop-converge` | @CV@ | | |
+| (b) | 3.5 ps | CV | 252.5 | 12.57 | 25.38 |
 
 Part (c) at 5 and 3.5 ps agrees within 0.35 points on the phase step and
-1.56 on the frequency step, so its 5 ps step is kept. Part (b) cannot take
+1.56 on the frequency step, so its 5 ps step is kept; 3.5 and 2.5 ps agree
+within 0.6 points on both, and 5 against 2.5 ps differ by 0.19 and 2.13. Part (b) cannot take
 a step over about 6 ps (`doc/failures.md`, the loop 13), so it runs at
-part (c)'s 5 ps.
+part (c)'s 5 ps, and at 5 and 3.5 ps it agrees within 1.55 points (phase
+step) and 0.03 (frequency step). Run CV is `make loop-converge` on commit
+deaa3de, measured again with `--reuse` after the fault of the loop 13's
+control block; its runs at 2.5 ps and at 5 ps with `trtol=1` were ended by
+their guards (at 43 % and 82 % of the span) beside the other runs and have
+no figures.
 
 ## Hand runs
 
