@@ -114,9 +114,11 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   and part (b) at 3.5 ps (**CV**): 12.57 and 25.38 % against 11.02 and 25.35.
 - **C7**: `bash .ci/run` on a clean clone of commit 8c2553e with an empty
   HOME, the loop bench in parts (a) and (b), started at 02:36 beside the
-  runs above; its loop bench had not finished at 04:05, an hour into its
-  decks, when these notes were written, so no time or verdict is recorded
-  from it.
+  runs above. Its spec stage ended OPEN, 16 of 24 items met, in 5,706 s:
+  lock and power met at every corner and every loop figure equal to those of
+  runs LQ, LQR, LQV and LQV2. Its fault stage was still running at 04:17,
+  when these notes were written, so no whole time, CPU line or verdict is
+  recorded from it.
 - **FFC**: run C5's ff_cold loop deck by hand with one ngspice option changed
   at a time, on commit 5753a20; the deck with `pivrel=0.1`, the loop deck's
   present option, measured by the bench's own `loopdeck.measure_run` with run
@@ -140,7 +142,8 @@ pending list:
 
 On this eight-core machine it took 5,331 s and 25,871 core-seconds with the
 whole transistor loop deck (run C5), and 7,232 s in run C6. With the loop
-bench in parts (a) and (b) no whole run has finished yet (run C7); part (b)
+bench in parts (a) and (b) the spec stage took 5,706 s beside other runs and
+no whole run has been timed to its end yet (run C7); part (b)
 keeps a 5 ps step (`doc/failures.md`, the loop 13), so its decks cost about
 what the old deck did (1,963 s of ngspice at ss_cold in run LQV2).
 
