@@ -225,7 +225,7 @@ def _deck_lines(title, includes, vdd, edges, periods, sched, ports, t_stop, t_ma
           "run"]
     lets = {"vint": "v(xpll.vint)", "vprop": "v(xpll.vprop)", "idd": "-i(vddpll)"}
     L += [f"let {w} = {lets[w]}" for w in waves if w in lets]
-    L += ["wrdata loop.dat " + " ".join(w if w in ("vint", "vprop", "idd") else saves[w] for w in waves),
+    L += ["wrdata loop.dat " + " ".join(w if w in lets else saves[w] for w in waves),
           "echo hokku-run-complete",
           ".endc",
           ".end"]
@@ -302,7 +302,7 @@ def fit_surface(points, freqs, vi0, vp0):
     pts = np.asarray(points, dtype=float)
     f = np.asarray(freqs, dtype=float)
     if pts.ndim != 2 or pts.shape[1] != 2 or pts.shape[0] != f.size or f.size < 8:
-        raise LoopDeckError(f"surface fit needs at least 8 (vint, vprop) points with a frequency each")
+        raise LoopDeckError("surface fit needs at least 8 (vint, vprop) points with a frequency each")
     if not (np.all(np.isfinite(pts)) and np.all(np.isfinite(f)) and np.all(f > 0)):
         raise LoopDeckError("surface fit: a point or a frequency is not a finite positive number")
     x, y = pts[:, 0] - vi0, pts[:, 1] - vp0
@@ -534,7 +534,7 @@ def run(ctx, part="steps"):
         log("reusing the folder's loop.dat (hand run): no simulation")
         wall = cpu = float("nan")
     else:
-        wall, cpu = run_deck(deck, log, timeout=timeout * max(1.0, d["t_max"] ** -1 * T_REF / 500))
+        wall, cpu = run_deck(deck, log, timeout=timeout * max(1.0, T_REF / d["t_max"] / 500))
     w = spice.read_wrdata(work / "loop.dat", waves)
     t = w["time"]
     if t[-1] < d["t_stop"] * (1 - 1e-6):
@@ -562,6 +562,18 @@ def edges_and_errors(w, d, vdd, k0, log):
         raise measure.MeasureError("fdiv never rose: the divider or the ring did not start")
     _, err = measure.phase_errors(ref[k0:], fb, strict=False)
     return ref, fb, np.concatenate([np.full(k0, np.nan), err])
+
+
+def locked_power(w, vdd, t_end, log, where):
+    """The pll's mean supply power (mW) over the POWER_CYCLES cycles up to
+    t_end, logged with the output frequency on phase line 0."""
+    t = w["time"]
+    t_from = t_end - POWER_CYCLES * T_REF
+    power = measure.mean_power(t, w["idd"], vdd, t_from, t_end)
+    ph = measure.crossings(t, w["ph0"], vdd / 2)
+    f_out = measure.frequency(ph[(ph > t_from) & (ph < t_end)])
+    log(f"power {power * 1e3:.3f} mW over {where} {POWER_CYCLES} cycles; output {f_out / 1e9:.5f} GHz")
+    return round(float(power) * 1e3, 3)
 
 
 def measure_lock(w, d, vdd, work, log, n=N_DIV):
@@ -605,11 +617,7 @@ def measure_lock(w, d, vdd, work, log, n=N_DIV):
         settled = float(np.mean(err[-16:]))
         log(f"no lock in the span: {e}")
     figs["settled_phase_ps"] = round(settled * 1e12, 2)
-    t_end = ref[-1]
-    power = measure.mean_power(t, w["idd"], vdd, t_end - POWER_CYCLES * T_REF, t_end)
-    figs["power_mw"] = round(float(power) * 1e3, 3)
-    f_out = measure.frequency(ph[(ph > t_end - POWER_CYCLES * T_REF) & (ph < t_end)])
-    log(f"power {power * 1e3:.3f} mW over the last {POWER_CYCLES} cycles; output {f_out / 1e9:.5f} GHz")
+    figs["power_mw"] = locked_power(w, vdd, ref[-1], log, "the last")
     return figs
 
 
@@ -619,7 +627,6 @@ def measure_run(w, d, vdd, params, work, log, power=True):
     supply current) and both step comparisons with the model."""
     work = Path(work)
     t = w["time"]
-    half = vdd / 2
     k0 = K_CLOSE + 1
     ref, fb, err = edges_and_errors(w, d, vdd, k0, log)
 
@@ -645,13 +652,7 @@ def measure_run(w, d, vdd, params, work, log, power=True):
     figs["settled_phase_ps"] = round(settled * 1e12, 2)
 
     if power:
-        t_pw = ref[K_PHASE - 1]
-        p_mean = measure.mean_power(t, w["idd"], vdd, t_pw - POWER_CYCLES * T_REF, t_pw)
-        figs["power_mw"] = round(float(p_mean) * 1e3, 3)
-        ph = measure.crossings(t, w["ph0"], half)
-        f_out = measure.frequency(ph[(ph > t_pw - POWER_CYCLES * T_REF) & (ph < t_pw)])
-        log(f"power {p_mean * 1e3:.3f} mW over the {POWER_CYCLES} cycles before the phase step; "
-            f"output {f_out / 1e9:.5f} GHz")
+        figs["power_mw"] = locked_power(w, vdd, ref[K_PHASE - 1], log, "before the phase step, the")
 
     # state half a period before the last edge ahead of each step
     before = {}
