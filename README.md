@@ -116,9 +116,12 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   HOME, the loop bench in parts (a) and (b), started at 02:36 beside the
   runs above. Its spec stage ended OPEN, 16 of 24 items met, in 5,706 s:
   lock and power met at every corner and every loop figure equal to those of
-  runs LQ, LQR, LQV and LQV2. Its fault stage was still running at 04:17,
-  when these notes were written, so no whole time, CPU line or verdict is
-  recorded from it.
+  runs LQ, LQR, LQV and LQV2. Its command benches took 34,061 core-seconds
+  by their own counts (loop 4,368 to 4,489 a corner, model 1,056 to 1,139,
+  ring 483 to 1,225, phases 487 to 536). The run was ended with the session
+  in its fault stage, so it has no whole time, CPU line or verdict.
+- **Landing of d81782c**: the project's CI on the landing of commit d81782c
+  passed in 6,148 s; its CPU line is not on record here.
 - **FFC**: run C5's ff_cold loop deck by hand with one ngspice option changed
   at a time, on commit 5753a20; the deck with `pivrel=0.1`, the loop deck's
   present option, measured by the bench's own `loopdeck.measure_run` with run
@@ -142,10 +145,11 @@ pending list:
 
 On this eight-core machine it took 5,331 s and 25,871 core-seconds with the
 whole transistor loop deck (run C5), and 7,232 s in run C6. With the loop
-bench in parts (a) and (b) the spec stage took 5,706 s beside other runs and
-no whole run has been timed to its end yet (run C7); part (b)
-keeps a 5 ps step (`doc/failures.md`, the loop 13), so its decks cost about
-what the old deck did (1,963 s of ngspice at ss_cold in run LQV2).
+bench in parts (a) and (b), CI passed in 6,148 s on the landing of commit
+d81782c, and run C7's spec stage took 5,706 s beside other runs. Both are
+over CI's 30 minutes and 14,400 core-seconds (`ci-cpu-budget` is listed):
+part (b) keeps a 5 ps step, since ngspice's OSDI devices cannot recover from
+a failed Newton step (`doc/failures.md`, the loop 13).
 
 `signoff` is a tool this project needs: it is the project's sign-off (on this
 machine at `/usr/local/bin/signoff`). Its last line is the verdict, and only

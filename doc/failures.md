@@ -400,6 +400,29 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
      it runs through. Fix: the view's deck keeps part (c)'s largest step,
      chosen by the convergence runs (`doc/loop.md`), so part (b) saves only
      the ring's, buffers' and divider's devices at each point, not points.
+   - The cause is in the simulator, not in the decks (hand decks at tt,
+     2026-12-23). Two kit inverters alone, the reference buffer of the decks
+     (2 fins, then 12), driven by a smooth 400 MHz source
+     (`0.35 + 0.35·tanh(12·sin(2π·400 MHz·t))`, no breakpoints) and run with
+     `.options method=trap` and nothing else, run through 100 ns at largest
+     steps of 5, 6.25 and 10 ps and stop with "timestep too small" at 6.27
+     ns at 25 ps. With the decks' `rshunt` and KLU they stop at 16 ps. The
+     same pair with the PFD behind it stops at 16 ps with Gear too, and part
+     (b)'s deck with pfd_en moved 1 ns later stops 11 ps after that edge.
+     Where a deck stops depends on the step and option in a way that looks
+     random, so the options that let one deck through (chgtol, no KLU, no
+     rshunt, reltol 3e-3) did not help the others. Reading ngspice's source
+     gives a likely cause. After a time step that does not converge,
+     ngspice cuts the step by 8 and solves again. It does not restore the
+     node voltages; it flags the devices to predict their own bias from
+     their stored states instead. The OSDI devices ignore that flag and
+     start from the last failed Newton iterate, and the kit's BSIM-CMG has
+     no voltage limiting. So once Newton fails on a step, every shorter step
+     after it fails as well, down to the smallest step. The largest step
+     must be short enough that Newton never fails on a logic edge: 5 ps
+     here. No deck option lifts this, and the simulator is not the project's
+     to change, so part (b)'s points stay and `ci-cpu-budget` stays listed
+     with this cause.
 
 ## logic
 

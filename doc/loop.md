@@ -286,8 +286,9 @@ chord at vm (`doc/failures.md`, the loop 12).
 Part (c) at 5 and 3.5 ps agrees within 0.35 points on the phase step and
 1.56 on the frequency step, so its 5 ps step is kept; 3.5 and 2.5 ps agree
 within 0.6 points on both, and 5 against 2.5 ps differ by 0.19 and 2.13. Part (b) cannot take
-a step over about 6 ps (`doc/failures.md`, the loop 13), so it runs at
-part (c)'s 5 ps, and at 5 and 3.5 ps it agrees within 1.55 points (phase
+a step over about 6 ps, since ngspice's OSDI devices do not recover from a
+Newton step that fails at a logic edge (`doc/failures.md`, the loop 13), so
+it runs at part (c)'s 5 ps, and at 5 and 3.5 ps it agrees within 1.55 points (phase
 step) and 0.03 (frequency step). Run CV is `make loop-converge` on commit
 deaa3de, measured again with `--reuse` after the fault of the loop 13's
 control block; its runs at 2.5 ps and at 5 ps with `trtol=1` were ended by
