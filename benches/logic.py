@@ -11,7 +11,8 @@ from collections import defaultdict
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCENARIOS = ["calibration_tt", "calibration_ss_hot", "calibration_ss_cold", "calibration_ff_cold",
              "calibration_ff_hot", "cal_fail", "trim_f4", "lock_f5", "standby", "review4",
-             "band_edges_f7"]
+             "band_edges_f7", "standby_r17", "timeouts_r18"]
+MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 SEED = 20261221
 
 
@@ -37,8 +38,25 @@ def simulate(work, tables, scenarios, log):
                 log_file=work / f"sim_{log}.log")
 
 
-def report(work, scenarios):
+def expected_misses(path):
+    """The calibration misses the bench expects: {(scenario, group, case): why}.
+    A line is `scenario | group / case | why`; # starts a comment."""
+    out = {}
+    for number, line in enumerate(pathlib.Path(path).read_text().splitlines(), start=1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        parts = [p.strip() for p in line.split("|")]
+        if len(parts) != 3 or " / " not in parts[1] or parts[0] not in SCENARIOS or not parts[2]:
+            fail(f"{path}:{number}: expected 'scenario | group / case | why', got {line!r}")
+        group, case = parts[1].split(" / ", 1)
+        out[(parts[0], group, case)] = parts[2]
+    return out
+
+
+def report(work, scenarios, listed):
     failures = 0
+    seen = set()
     groups = defaultdict(lambda: [set(), 0, 0])     # cases, failed checks, misses
     for name in scenarios:
         path = work / "results" / f"{name}.json"
@@ -59,6 +77,11 @@ def report(work, scenarios):
             failed = [r for r in checks if not r["ok"]]
             misses = [r for r in rows if r["kind"] == "miss"]
             notes = [r for r in rows if r["kind"] == "note"]
+            if misses:
+                seen.add((name, group, case))
+                if (name, group, case) not in listed:
+                    # R16: a miss is a failure unless tests/cases/logic_misses.txt expects it
+                    failed = failed + [dict(what="a calibration miss that logic_misses.txt does not list")]
             groups[group][0].add(case)
             groups[group][1] += len(failed)
             groups[group][2] += len(misses)
@@ -66,6 +89,10 @@ def report(work, scenarios):
             verdict = "FAIL" if failed else ("miss" if misses else "pass")
             detail = "; ".join(r["what"] for r in failed + misses + notes) or f"{len(checks)} checks"
             print(f"case {group} / {case}: {verdict} ({detail})".replace("=", ":"))
+    for key in sorted(k for k in listed if k[0] in scenarios and k not in seen):
+        print(f"case {key[1]} / {key[2]}: FAIL (listed as a calibration miss in {MISSES.name}, "
+              "but it did not miss)".replace("=", ":"))
+        failures += 1
     for group, (cases, failed, misses) in sorted(groups.items()):
         print(f"group {group}: {len(cases)} cases, {failed} failed checks, {misses} calibration misses")
     return failures
@@ -97,9 +124,12 @@ def main():
     start = time.time()
     # the runner hands its own sys.path to the simulator's Python
     sys.path[:0] = [str(ROOT / "tests" / "logic"), str(ROOT)]
-    # Two simulator processes: the corner calibrations in one, the other scenarios in the other.
+    # Three simulator processes: the corner calibrations, the review's standby and
+    # timeout cases (R17, R18), and the other scenarios.
+    review = ("standby_r17", "timeouts_r18")
     parts = [[s for s in scenarios if s.startswith("calibration_")],
-             [s for s in scenarios if not s.startswith("calibration_")]]
+             [s for s in scenarios if s in review],
+             [s for s in scenarios if not s.startswith("calibration_") and s not in review]]
     parts = [part for part in parts if part]
     with concurrent.futures.ThreadPoolExecutor(len(parts)) as pool:
         runs = [pool.submit(simulate, work, pathlib.Path(args.tables).resolve(), part, i) for i, part in enumerate(parts)]
@@ -109,7 +139,9 @@ def main():
             except Exception as exc:    # a build or simulator failure: the bench cannot run
                 fail(f"simulation did not run: {exc}; see {work}/build_{i}.log and {work}/sim_{i}.log")
     print(f"logic bench: simulated in {time.time() - start:.0f} s", flush=True)
-    failures = report(work, scenarios)
+    if not MISSES.is_file():
+        fail(f"{MISSES} is missing: the bench cannot tell expected calibration misses")
+    failures = report(work, scenarios, expected_misses(MISSES))
     if args.scenario is None and failures == 0 and len(list((work / "results").glob("*.json"))) != len(SCENARIOS):
         fail("results are missing for some scenarios")
     print(f"failures = {failures}", flush=True)

@@ -3,7 +3,7 @@ Design review record
 
 One table for every finding of the design reviews: the plan's review (F1 to
 F9), the second review of the plan (cases 1 to 5) and the review of the first
-transistor loop (R1 to R11), and the review of the built design (R14 and R15
+transistor loop (R1 to R11), and the review of the built design (R14 to R18
 so far). Severity is *high* where a binding row fails
 without the fix, *medium* where a row's margin or a test's reach suffers, and
 *low* for the record and the documents. The runs named in the last two columns
@@ -181,6 +181,24 @@ are listed under the table.
      - The loop bench in three parts: (a) lock from a preset state on the whole transistor pll, (b) the steps on transistor PFD, pumps, filter and bias with a phase-domain view of ring and divider fitted at the corner, (c) the steps on the whole transistor pll as make loop-steps; the model bench's block runs side by side
      - loop bench at five corners; make loop-steps; .ci/run
      - Built: lock and power from part (a) at five corners (run LQ: 37.6 to 142.4 ns, 2.824 mW at tt), the step figures from part (b) (runs LQR, LQV and LQV2), part (c) from run C6; part (b) keeps part (c)'s 5 ps step, so the bench saves little CPU, and CI stays over 14,400 core-seconds (README, run C7); listed (ci-cpu-budget)
+   * - R16
+     - A wrong band choice cannot fail the logic bench: a band other than the model's is a listed miss, and misses are never counted
+     - high
+     - The bench keeps the misses it expects in tests/cases/logic_misses.txt, each with its reason, and fails on any other miss and on a listed case that did not miss; wherever a band is chosen, its exact 256-cycle count at vm must lie at most one count farther from 256 than the model's band's
+     - logic bench (L4); the [[fault]] logic_band_compare_reversed (the nearer-band compare turned round, run L6 on a copy); tests/test_logic_report.py
+     - Closed: L4 fails nothing with six listed misses, each within the band-distance check; with the compare turned round the bench fails ten checks (L6)
+   * - R17
+     - A standby written in PRESET or CLOSE wakes straight into the start edge, with no vm force
+     - high
+     - The sequencer keeps whether the loop reached LOCK_WAIT since vm was last forced; a wake from a standby that cut into PRESET or CLOSE (or came before the first closing) goes through PRESET, in auto and in manual mode
+     - logic bench group r17: standby in BAND_SEARCH, KVCO, PRESET and CLOSE, auto and manual
+     - Closed: every case wakes with vm forced 52 cycles before the start edge (L4); on the sequencer before the fix five of the seven cases fail (L5)
+   * - R18
+     - A loop that never locks never reaches CAL_FAIL; in manual mode the timeout bit is set every cycle and cannot be cleared
+     - high
+     - A timeout is a one-cycle event (manual mode restarts the wait), and the third timeout in a row ends in CAL_FAIL with the loop held open at vm; LOCKED, a start or an N write clears the tally
+     - logic bench group r18: fdiv 5 % fast in LOCK_WAIT, auto and manual
+     - Closed: both modes end in CAL_FAIL after three timeouts, and the cleared bit stays clear (L4); both cases fail on the sequencer before the fix (L5)
 
 Runs
 ----
@@ -193,4 +211,5 @@ Runs
 - **C6**: the same on commit c3bfab3, with the loop deck's stricter pivot (README).
 - **LQ**, **LQR**, **LQV**, **LQV2**, **CT**, **CV**: the loop bench's parts and the step-size runs, 2026-12-23 (doc/loop.md).
 - **C7**: `bash .ci/run` on a clean clone of commit 8c2553e (README).
+- **L4**, **L5**, **L6**: the logic bench on the RTL with the R17 and R18 fixes, on the sequencer before them, and with the reversed band compare, 2026-12-23 (doc/logic.md).
 - The phases, ring, pfdcp, prescaler and divider runs are named in doc/ring.md and doc/pumps_divider.md.

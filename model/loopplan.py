@@ -14,6 +14,8 @@ included (R5).
 
 import functools
 import math
+import re
+from pathlib import Path
 
 from model.loopsim import LoopParams, margins
 
@@ -34,6 +36,24 @@ I_RATIO = 1 / 10.53      # I_i / I_p, both pumps at one code (pfdcp, tt)
 C_I = 5e-12
 R_P = 5e3
 C_P = 0.4e-12
+
+
+SEQUENCER_SV = Path(__file__).resolve().parent.parent / "rtl" / "sequencer.sv"
+SEQUENCER_NAMES = ("BIAS_CYCLES", "SETTLE_CYCLES", "SEARCH_CYCLES", "KVCO_CYCLES", "PRESET_CYCLES",
+                   "STOP_CYCLES", "ISO_CYCLES", "TIMEOUT_CYCLES", "TIMEOUT_LIMIT")
+
+
+@functools.lru_cache(maxsize=None)
+def sequencer_parameters(path=SEQUENCER_SV):
+    """The sequencer's cycle counts as rtl/sequencer.sv sets them (pll_control
+    overrides none), so the benches' sequences follow the RTL."""
+    text = Path(path).read_text()
+    found = {m.group(1): int(m.group(2))
+             for m in re.finditer(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)\b", text)}
+    missing = [k for k in SEQUENCER_NAMES if k not in found]
+    if missing:
+        raise ValueError(f"{path}: no parameter {', '.join(missing)}")
+    return {k: found[k] for k in SEQUENCER_NAMES}
 
 
 def levels(vdd):

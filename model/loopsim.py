@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass, replace
 from typing import Callable
 
+import control
 import numpy as np
 
 NEWTON_STEPS = 40
@@ -57,46 +58,78 @@ def linear_ring(f0, v0, kvi, kvp, vpb):
 
 
 # LINEARISED, SAMPLED
+#
+# A time error e_k at reference edge k puts a charge on each path; over the
+# next period the ring's frequency moves by K_vi I_i e_k t / C_i (a ramp) and
+# by K_vp I_p R_p e_k (1 - exp(-t / tau)) (R_p || C_p), and the divider
+# integrates it over N. Sampled at the reference edges:
+#
+#   L(z) = (T / N) [ K_vi I_i T / C_i * z / (z - 1)^2
+#                    + K_vp I_p R_p * (1 / (z - 1) - a / (z - a)) ],   a = exp(-T / tau)
 
-def open_loop(p: LoopParams, f):
-    """Open-loop gain L(exp(j 2 pi f T)) of the sampled loop (complex, array-like f)."""
-    f = np.asarray(f, dtype=float)
+def loop_paths(p: LoopParams):
+    """The integral and proportional parts of the sampled open loop L(z), as
+    python-control transfer functions with the reference period as sample time."""
     t = p.t_ref
-    zi = np.exp(-2j * np.pi * f * t)
+    a = math.exp(-t / p.tau)
     a_int = p.kvi * p.i_int / p.c_i
     b_prop = p.kvp * p.i_prop * p.r_p
+    integral = control.tf([t / p.n * a_int * t, 0.0], [1.0, -2.0, 1.0], t)
+    # 1/(z - 1) - a/(z - a) = (1 - a) z / ((z - 1)(z - a))
+    proportional = control.tf([t / p.n * b_prop * (1.0 - a), 0.0], [1.0, -(1.0 + a), a], t)
+    return integral, proportional
+
+
+def loop_tf(p: LoopParams):
+    """The sampled open loop L(z) (python-control, sample time T_ref), over the
+    common denominator (z - 1)^2 (z - a), with no pole repeated by the sum."""
+    t = p.t_ref
     a = math.exp(-t / p.tau)
-    integral = a_int * t * zi / (1 - zi) ** 2
-    proportional = b_prop * (zi / (1 - zi) - a * zi / (1 - a * zi))
-    return (t / p.n) * (integral + proportional)
+    g_int = t / p.n * p.kvi * p.i_int / p.c_i * t
+    g_prop = t / p.n * p.kvp * p.i_prop * p.r_p * (1.0 - a)
+    num = [g_int + g_prop, -(g_int * a + g_prop), 0.0]
+    den = np.polymul([1.0, -2.0, 1.0], [1.0, -a])
+    return control.tf(num, den, t)
 
 
-def margins(p: LoopParams, points=2000):
+def on_unit_circle(system, f, t_ref):
+    """A discrete system's response at frequencies f (Hz), z = exp(j 2 pi f T)."""
+    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) * t_ref)
+    return np.asarray(system(z), dtype=complex)
+
+
+def open_loop(p: LoopParams, f):
+    """Open-loop gain L(exp(j 2 pi f T)) of the sampled loop (complex, array-like f),
+    the two paths evaluated apart, so that near z = 1 nothing cancels."""
+    integral, proportional = loop_paths(p)
+    return on_unit_circle(integral, f, p.t_ref) + on_unit_circle(proportional, f, p.t_ref)
+
+
+def crossover(system, f_lo, f_hi):
+    """Unity-gain frequency (Hz) and phase margin (deg) of an open loop, by
+    python-control's stability_margins; the crossing must lie in (f_lo, f_hi).
+
+    Raises ValueError when there is none, or more than one, there."""
+    _, pm, _, _, wgc, _ = control.stability_margins(system, returnall=True)
+    pm, wgc = np.atleast_1d(pm), np.atleast_1d(wgc)
+    f = wgc / (2 * math.pi)
+    inside = [(fc, m) for fc, m in zip(f, pm) if f_lo < fc < f_hi and math.isfinite(m)]
+    if len(inside) != 1:
+        raise ValueError(f"the open-loop gain crosses unity {len(inside)} times between "
+                         f"{f_lo:.3g} and {f_hi:.3g} Hz (at {sorted(f.tolist())} Hz), not once")
+    return inside[0]
+
+
+def margins(p: LoopParams):
     """Unity-gain frequency (Hz) and phase margin (deg) of the sampled loop.
 
-    Raises ValueError when |L| does not cross 1 between 10 kHz and f_ref / 2."""
-    f = np.logspace(4, math.log10(0.499 * p.f_ref), points)
-    mag = np.abs(open_loop(p, f))
-    below = np.nonzero(mag < 1.0)[0]
-    if below.size == 0 or below[0] == 0:
-        raise ValueError("the open-loop gain does not cross unity between 10 kHz and f_ref/2")
-    k = below[0]
-    lo, hi = f[k - 1], f[k]
-    for _ in range(60):
-        mid = math.sqrt(lo * hi)
-        if abs(open_loop(p, mid)) >= 1.0:
-            lo = mid
-        else:
-            hi = mid
-    f_c = math.sqrt(lo * hi)
-    phase = np.unwrap(np.angle(open_loop(p, np.append(f[:k], f_c))))
-    return f_c, 180.0 + math.degrees(phase[-1])
+    Raises ValueError when |L| does not cross 1 once between 10 kHz and f_ref / 2."""
+    return crossover(loop_tf(p), 1e4, 0.499 * p.f_ref)
 
 
 def closed_loop(p: LoopParams, f):
     """Closed-loop transfer from reference phase to fdiv phase, L / (1 + L)."""
-    loop = open_loop(p, f)
-    return loop / (1 + loop)
+    return on_unit_circle(control.feedback(loop_tf(p), 1), f, p.t_ref)
 
 
 # CYCLE BY CYCLE

@@ -10,7 +10,7 @@ from typing import Callable
 
 import numpy as np
 
-from model.loopsim import LoopParams
+from model.loopsim import LoopParams, loop_paths, on_unit_circle
 
 F_LO = 100e3            # integration band of row 7
 F_HI = 200e6
@@ -35,14 +35,10 @@ class Source:
 # TRANSFERS
 
 def path_gains(p: LoopParams, f):
-    """Open-loop gain split into the integral and proportional paths (sum is loopsim.open_loop)."""
-    f = np.asarray(f, dtype=float)
-    t = p.t_ref
-    zi = np.exp(-2j * np.pi * f * t)
-    a = math.exp(-t / p.tau)
-    integral = p.kvi * p.i_int / p.c_i * t * zi / (1 - zi) ** 2
-    proportional = p.kvp * p.i_prop * p.r_p * (zi / (1 - zi) - a * zi / (1 - a * zi))
-    return (t / p.n) * integral, (t / p.n) * proportional
+    """Open-loop gain split into the integral and proportional paths (sum is
+    loopsim.open_loop), from loopsim's python-control transfer functions."""
+    integral, proportional = loop_paths(p)
+    return on_unit_circle(integral, f, p.t_ref), on_unit_circle(proportional, f, p.t_ref)
 
 
 def transfer(p: LoopParams, entry, f):

@@ -7,7 +7,8 @@ module sequencer #(
   parameter int PRESET_CYCLES  = 48,     // vm forced before CLOSE
   parameter int STOP_CYCLES    = 4,
   parameter int ISO_CYCLES     = 8,      // proportional path alone after the start edge
-  parameter int TIMEOUT_CYCLES = 4096    // LOCK_WAIT without lock
+  parameter int TIMEOUT_CYCLES = 4096,   // LOCK_WAIT without lock
+  parameter int TIMEOUT_LIMIT  = 3       // timeouts in a row that end in CAL_FAIL (R18)
 ) (
   input  logic        ref_clock,
   input  logic        reset_n,
@@ -74,6 +75,8 @@ module sequencer #(
   logic        neighbour_q, neighbour_n;
   logic        started_q, started_n;      // CLOSE: ring, divider, PFD and cpp started
   logic        calibrated_q, calibrated_n;
+  logic        closed_q, closed_n;        // LOCK_WAIT reached since the last force of vm (R17)
+  logic [1:0]  timeouts_q, timeouts_n;    // lock timeouts in a row (R18)
   logic [4:0]  band_n;
   logic [2:0]  trim_n;
   logic [15:0] kv_low_n, kv_high_n;
@@ -142,6 +145,8 @@ module sequencer #(
     neighbour_n  = neighbour_q;
     started_n    = started_q;
     calibrated_n = calibrated_q;
+    closed_n     = closed_q;
+    timeouts_n   = timeouts_q;
     band_n       = band;
     trim_n       = trim;
     kv_low_n     = kv_low;
@@ -165,13 +170,19 @@ module sequencer #(
           else                 go_preset = 1'b1;
         end
 
-      // A new N written in standby is calibrated on wake.
+      // A new N written in standby is calibrated on wake. A standby that cut
+      // into the calibration, PRESET or CLOSE wakes through the vm force (R17);
+      // one after the loop closed wakes on the start edge at once.
       STANDBY: begin
-        if (n_written && auto_mode)
+        if (n_written && auto_mode) begin
           calibrated_n = 1'b0;
+          timeouts_n   = '0;
+        end
         if (!standby_request) begin
           if (auto_mode && !(calibrated_q && !n_written)) begin
             go_search = 1'b1;
+          end else if (!closed_q) begin
+            go_preset = 1'b1;
           end else begin
             state_n   = CLOSE;
             started_n = 1'b1;
@@ -184,10 +195,12 @@ module sequencer #(
         if (standby_request) begin
           state_n = STANDBY;
         end else if (start) begin
-          go_search = auto_mode;
-          go_preset = !auto_mode;
+          go_search  = auto_mode;
+          go_preset  = !auto_mode;
+          timeouts_n = '0;
         end else if (n_written && auto_mode) begin
-          go_search = 1'b1;
+          go_search  = 1'b1;
+          timeouts_n = '0;
         end else begin
           case (state_q)
             BAND_SEARCH, KVCO:
@@ -267,19 +280,29 @@ module sequencer #(
                   started_n = 1'b1;
                   timer_n   = 13'(ISO_CYCLES - 1);
                 end else begin
-                  state_n = LOCK_WAIT;
-                  timer_n = 13'(TIMEOUT_CYCLES - 1);
+                  state_n  = LOCK_WAIT;
+                  timer_n  = 13'(TIMEOUT_CYCLES - 1);
+                  closed_n = 1'b1;
                 end
               end
 
-            // Manual mode holds the loop closed after a timeout and keeps waiting.
+            // A timeout is a one-cycle event. Auto mode calibrates again, manual
+            // mode holds the loop closed and waits again; TIMEOUT_LIMIT timeouts
+            // in a row end in CAL_FAIL (R18).
             LOCK_WAIT:
               if (lock) begin
-                state_n = LOCKED;
+                state_n    = LOCKED;
+                timeouts_n = '0;
               end else if (timer_done) begin
                 timeout_event = 1'b1;
                 loss_event    = auto_mode;
-                go_search     = auto_mode;
+                timeouts_n    = timeouts_q + 1'b1;
+                if (timeouts_q == 2'(TIMEOUT_LIMIT - 1))
+                  state_n = CAL_FAIL;
+                else if (auto_mode)
+                  go_search = 1'b1;
+                else
+                  timer_n = 13'(TIMEOUT_CYCLES - 1);
               end
 
             LOCKED:
@@ -307,10 +330,12 @@ module sequencer #(
       final_n      = 1'b0;
       band_n       = 5'd16;
       calibrated_n = 1'b0;
+      closed_n     = 1'b0;
     end
     if (go_preset) begin
-      state_n = PRESET;
-      timer_n = 13'(PRESET_CYCLES - 1);
+      state_n  = PRESET;
+      timer_n  = 13'(PRESET_CYCLES - 1);
+      closed_n = 1'b0;
     end
 
     // manual mode only: the register block refuses these writes in auto mode
@@ -379,6 +404,8 @@ module sequencer #(
       neighbour_q  <= 1'b0;
       started_q    <= 1'b0;
       calibrated_q <= 1'b0;
+      closed_q     <= 1'b0;
+      timeouts_q   <= '0;
       band         <= 5'd16;
       trim         <= 3'd3;
       kv_low       <= '0;
@@ -404,6 +431,8 @@ module sequencer #(
       neighbour_q  <= neighbour_n;
       started_q    <= started_n;
       calibrated_q <= calibrated_n;
+      closed_q     <= closed_n;
+      timeouts_q   <= timeouts_n;
       band         <= band_n;
       trim         <= trim_n;
       kv_low       <= kv_low_n;

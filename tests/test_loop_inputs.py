@@ -119,3 +119,19 @@ def test_hand_run_refuses_without_figure(tmp_path, args, why):
     assert p.returncode != 0
     assert why in p.stdout + p.stderr
     assert figures(p.stdout) == []
+
+
+def test_sequencer_constants_come_from_the_rtl(tmp_path):
+    from model import loopdeck, loopplan
+    seq = loopplan.sequencer_parameters()
+    assert seq["KVCO_CYCLES"] == loopplan.COUNT_CYCLES
+    assert seq["SEARCH_CYCLES"] == loopplan.SEARCH_CYCLES
+    assert loopdeck.K_STOP - loopdeck.K_VM == seq["PRESET_CYCLES"]
+    assert loopdeck.K_CLOSE - loopdeck.K_STOP == seq["STOP_CYCLES"]
+    assert loopdeck.ISO_DELAY == seq["ISO_CYCLES"]
+    # a sequencer without one of the counts is refused, not read as a default
+    text = loopplan.SEQUENCER_SV.read_text().replace("parameter int ISO_CYCLES", "parameter int ISO_CYCLEZ")
+    bad = tmp_path / "sequencer.sv"
+    bad.write_text(text)
+    with pytest.raises(ValueError, match="ISO_CYCLES"):
+        loopplan.sequencer_parameters(bad)

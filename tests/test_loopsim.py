@@ -1,10 +1,11 @@
 import math
 
+import control
 import numpy as np
 import pytest
 
 from model import loopplan
-from model.loopsim import LoopParams, LoopSim, linear_ring, margins, open_loop
+from model.loopsim import LoopParams, LoopSim, crossover, linear_ring, margins, open_loop
 
 
 def params(**kw):
@@ -51,6 +52,28 @@ def test_integral_zero_costs_margin():
     _, pm_weak = margins(params(ii_up=100e-6 / 30, ii_dn=100e-6 / 30))
     _, pm_strong = margins(params(ii_up=100e-6 / 3, ii_dn=100e-6 / 3))
     assert pm_strong < pm_weak - 10
+
+
+def test_crossover_of_a_continuous_second_order_loop():
+    # L(s) = K (1 + s / w_z) / s^2 crosses unity at w_c with K = w_c^2 / sqrt(1 + (w_c / w_z)^2),
+    # and its phase margin is atan(w_c / w_z)
+    w_c, w_z = 2 * math.pi * 9.8e6, 2 * math.pi * 3.1e6
+    k = w_c ** 2 / math.sqrt(1 + (w_c / w_z) ** 2)
+    f_c, pm = crossover(control.tf([k / w_z, k], [1, 0, 0]), 1e4, 1e9)
+    assert f_c == pytest.approx(w_c / (2 * math.pi), rel=1e-6)
+    assert pm == pytest.approx(math.degrees(math.atan(w_c / w_z)), abs=1e-6)
+
+
+def test_sampled_loop_against_its_continuous_limit():
+    # with tau -> 0 the sampled loop's continuous limit is (a_int / s^2 + b_prop / s) / N;
+    # sampling keeps f_c and costs about half a period of phase, w_c T / 2
+    p = params(c_p=1e-18)
+    a_int, b_prop = p.kvi * p.i_int / p.c_i, p.kvp * p.i_prop * p.r_p
+    f_cont, pm_cont = crossover(control.tf([b_prop / p.n, a_int / p.n], [1, 0, 0]), 1e4, 1e9)
+    f_c, pm = margins(p)
+    lag = math.degrees(math.pi * f_cont * p.t_ref)
+    assert f_c == pytest.approx(f_cont, rel=0.03)
+    assert pm == pytest.approx(pm_cont - lag, abs=1.0)
 
 
 def test_no_crossing_raises():

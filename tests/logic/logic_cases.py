@@ -8,7 +8,7 @@ import numpy as np
 
 from bench import (AUTO, BAND, CAL_FAIL_BIT, CTRL, FORCE_OFF, FORCE_VM, IN_STANDBY_BIT, KV_HI,
                    KV_LO, LOCKED_BIT, LOSS_BIT, N, N_REFUSED_BIT, REFUSED_BIT, STANDBY_BIT, START,
-                   STATE, STATES, STATUS, TIMEOUT_BIT, TRIM, UNKNOWN, Bench, Results,
+                   STATE, STATES, STATUS, T_REF, TIMEOUT_BIT, TRIM, UNKNOWN, Bench, Results,
                    drifting_edges, forced_edges, window_fractions)
 from model import calib, loopplan
 from model.plant import CORNER_VDD, Plant, RingTable
@@ -19,8 +19,10 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 CALIBRATION_LIMIT = 90_000       # cycles from start or N write to LOCKED or CAL_FAIL
 WINDOW = 64
 PRESET_MIN = 40                  # 0.1 us of vm before CLOSE (R10)
-ISO_DELAY = 8
-TIMEOUT = 4096
+SEQUENCER = loopplan.sequencer_parameters()      # rtl/sequencer.sv's own constants
+ISO_DELAY = SEQUENCER["ISO_CYCLES"]
+TIMEOUT = SEQUENCER["TIMEOUT_CYCLES"]
+STOP = SEQUENCER["STOP_CYCLES"]  # cycles with the ring stopped before the start edge
 
 
 # HELPERS
@@ -63,6 +65,22 @@ async def read_all(bench):
 
 def state_names(records):
     return {STATES[r.state] for r in records}
+
+
+def search_distance(table, band, n):
+    """How far band's 256-cycle count at vm lies from the target count: the
+    exact count, with no count phase, so only the logic's reading is quantised."""
+    f = table.frequency(band, 0.5 * table.vdd)
+    return abs(loopplan.SEARCH_CYCLES * f / (n * loopplan.F_REF) - loopplan.SEARCH_CYCLES)
+
+
+def check_band(results, group, case, table, n, band, want):
+    """R16: the chosen band's count lies at most one count farther from the
+    target than the model's band's, so a wrong band choice fails the bench."""
+    mine, model = search_distance(table, band, n), search_distance(table, want.band, n)
+    results.check(group, case, mine <= model + 1,
+                  f"band {band} counts {mine:.2f} from the 256-cycle target at vm, the model's band "
+                  f"{want.band} {model:.2f}")
 
 
 def check_close(results, group, case, records, forced):
@@ -134,6 +152,7 @@ async def calibration_case(bench, results, group, case, n, table, first, settle=
     if (band, trim) != (want.band, want.code):
         results.miss(group, case, f"band {band} trim {trim}, the model's calibration band {want.band} "
                                   f"trim {want.code}")
+    check_band(results, group, case, table, n, band, want)
     results.note(group, case, f"band {band}, trim {trim}, dcount {kv_hi - kv_lo}, LOCKED after {cycles} cycles")
     vl, _, vh = loopplan.levels(table.vdd)
     count_lo = loopplan.counts(table.frequency(band, vl), n)
@@ -420,6 +439,8 @@ async def standby(dut, results):
                   f"LOCKED at N 10 after {bench.k - k1} cycles")
     if want is not None and band != want.band:
         results.miss("review1", case, f"band {band}, the model's calibration band {want.band}")
+    if want is not None:
+        check_band(results, "review1", case, table, 10, band, want)
 
     # LOCK_WAIT TIMEOUT IN AUTO MODE: the ring slows during standby until the kept band
     # falls 20 % short of the target with vint at the rail, beyond what vprop can add
@@ -493,6 +514,8 @@ async def review4(dut, results):
         if want is not None and (band, trim) != (want.band, want.code):
             results.miss("review4", name, f"band {band} trim {trim}, the model's calibration band "
                                           f"{want.band} trim {want.code}")
+        if want is not None:
+            check_band(results, "review4", name, table, n, band, want)
 
 
 # F7 BAND EDGES AND REVIEW CASE 2
@@ -532,6 +555,11 @@ async def band_edges_f7(dut, results):
         if want is None:
             if end.state == STATE["CAL_FAIL"]:
                 results.check(group, case, True, "CAL_FAIL, as the model's calibration")
+                if "0.21 V" in case:
+                    # rule 2: a target a band reaches inside the window never ends in CAL_FAIL
+                    results.miss(group, case, "CAL_FAIL, though the band reaches the target 0.01 V "
+                                              "inside the window (the line through the vl and vh counts "
+                                              "puts it outside)")
             else:
                 results.miss(group, case, f"LOCKED in band {band}; the model's calibration ends in CAL_FAIL")
             continue
@@ -540,6 +568,7 @@ async def band_edges_f7(dut, results):
                       f"takes band {want.band} at {want.v_target:.3f} V")
         if band != want.band:
             results.miss(group, case, f"band {band}, the model's calibration band {want.band}")
+        check_band(results, group, case, table, 8, band, want)
         if end.state == STATE["LOCKED"]:
             # The rule accepts by the vint extrapolated from vl and vh; a ring that bends
             # outside vl..vh can lock just outside the window, a listed miss of the rule.
@@ -548,3 +577,129 @@ async def band_edges_f7(dut, results):
                 results.miss(group, case, f"model vint {vint:.3f} V at lock outside the window, "
                                           f"extrapolated {want.v_target:.3f} V")
             check_close(results, "close", case, bench.since(k0), forced=True)
+
+
+# R17: A STANDBY THAT CUTS INTO CALIBRATION, PRESET OR CLOSE WAKES THROUGH THE VM FORCE
+
+def standby_cuts():
+    """(case, auto mode, state the standby is written in, cycles into it)."""
+    yield "auto, in BAND_SEARCH", True, "BAND_SEARCH", 300
+    yield "auto, in KVCO", True, "KVCO", 300
+    yield "auto, two cycles into PRESET", True, "PRESET", 2
+    yield "auto, in CLOSE with the ring stopped", True, "CLOSE", 1
+    yield "auto, in CLOSE after the start edge", True, "CLOSE", STOP + 2
+    yield "manual, two cycles into PRESET", False, "PRESET", 2
+    yield "manual, in CLOSE after the start edge", False, "CLOSE", STOP + 2
+
+
+@scenario("standby_r17")
+async def standby_r17(dut, results):
+    table = load_table("tt")
+    want = expected(table, 8)
+    for seed, (case, auto, state, into) in enumerate(standby_cuts(), start=81):
+        bench = new_bench(dut, table, seed=seed)
+        await bench.reset()
+        mode = AUTO if auto else 0
+        if auto:
+            await start_auto(bench, 8)
+        else:
+            await bench.write_now(CTRL, 0)
+            await bench.write_now(BAND, want.band)
+            await bench.write_now(TRIM, want.code)
+            await bench.write_now(CTRL, START)
+        reached = await bench.in_state([state], CALIBRATION_LIMIT)
+        if not results.check("r17", case, reached is not None, f"{state} reached"):
+            continue
+        await bench.cycles(into)
+        await bench.write_now(CTRL, mode | STANDBY_BIT)
+        await bench.cycles(200)
+        results.check("r17", case, bench.trace[-1].state == STATE["STANDBY"], "in STANDBY")
+        k1 = bench.k
+        await bench.write_now(CTRL, mode)
+        end = await bench.in_state(["LOCKED", "CAL_FAIL"], CALIBRATION_LIMIT)
+        results.check("r17", case, end is not None and end.state == STATE["LOCKED"],
+                      f"LOCKED {bench.k - k1} cycles after the wake write" if end is not None
+                      else "no end state after the wake: a hang")
+        check_close(results, "r17", case, bench.since(k1), forced=True)
+
+
+# R18: A LOOP THAT NEVER LOCKS ENDS IN CAL_FAIL; A TIMEOUT IS A ONE-CYCLE EVENT
+
+def never_locking(bench, ratio=1.05):
+    """fdiv at ratio times the reference frequency whenever the logic is in
+    LOCK_WAIT, so no 64-cycle window ever counts 64; the plant's edges elsewhere."""
+    period = T_REF / ratio
+    nxt = []
+
+    def source(k, plant_edges):
+        if bench.trace[-1].state != STATE["LOCK_WAIT"]:
+            nxt.clear()
+            return plant_edges
+        lo, hi = k * T_REF, (k + 1) * T_REF
+        if not nxt:
+            nxt.append(hi)
+        out = []
+        while nxt[0] <= hi:
+            if nxt[0] > lo:
+                out.append(nxt[0])
+            nxt[0] += period
+        return out
+    return source
+
+
+@scenario("timeouts_r18")
+async def timeouts_r18(dut, results):
+    table = load_table("tt")
+    want = expected(table, 8)
+    limit = 3 * (CALIBRATION_LIMIT + TIMEOUT)
+    for seed, auto in ((91, True), (92, False)):
+        case = f"{'auto' if auto else 'manual'} mode, fdiv 5 % fast in LOCK_WAIT"
+        bench = new_bench(dut, table, seed=seed)
+        await bench.reset()
+        bench.override = never_locking(bench)
+        k0 = bench.k
+        if auto:
+            await start_auto(bench, 8)
+        else:
+            await bench.write_now(CTRL, 0)
+            await bench.write_now(BAND, want.band)
+            await bench.write_now(TRIM, want.code)
+            await bench.write_now(CTRL, START)
+        if not auto:
+            # the first timeout, then the flag cleared: it must stay clear (a one-cycle event)
+            await bench.in_state(["LOCK_WAIT"], 2000)
+            k1 = bench.k
+            await bench.cycles(TIMEOUT + 20)
+            first = await bench.read(STATUS)
+            await bench.write_now(STATUS, TIMEOUT_BIT)
+            await bench.cycles(50)
+            after = await bench.read(STATUS)
+            results.check("r18", case, first & TIMEOUT_BIT and not after & TIMEOUT_BIT
+                          and bench.trace[-1].state == STATE["LOCK_WAIT"],
+                          f"timeout {bench.k - k1 - 50} cycles into LOCK_WAIT flagged (STATUS {first:#06x}), "
+                          f"cleared by its write and clear 50 cycles later ({after:#06x}), still waiting")
+        end = await bench.in_state(["CAL_FAIL", "LOCKED"], limit)
+        records = bench.since(k0)
+        entries = sum(1 for i in range(1, len(records))
+                      if records[i].state == STATE["LOCK_WAIT"] and records[i - 1].state != STATE["LOCK_WAIT"])
+        waited = sum(1 for r in records if r.state == STATE["LOCK_WAIT"])
+        searches = sum(1 for i in range(1, len(records))
+                       if records[i].state == STATE["BAND_SEARCH"] and records[i - 1].state != STATE["BAND_SEARCH"])
+        # three timeouts: three entries in auto mode, one wait of three timeouts in manual
+        three = abs(waited - 3 * TIMEOUT) <= 8 and entries == (3 if auto else 1)
+        results.check("r18", case, end is not None and end.state == STATE["CAL_FAIL"] and three,
+                      (f"{STATES[end.state]} after {waited} cycles in LOCK_WAIT over {entries} entries "
+                       f"and {searches} band searches" if end is not None
+                       else f"no CAL_FAIL within {limit} cycles ({entries} entries in LOCK_WAIT): "
+                       "the loop retries for ever"))
+        if end is None:
+            continue
+        k2 = bench.k
+        await bench.cycles(500)
+        held = bench.since(k2)
+        status = await bench.read(STATUS)
+        results.check("r18", case, all(r.state == STATE["CAL_FAIL"] and r.levels["frc"] == FORCE_VM
+                                       and r.levels["iso"] and not r.levels["pfd_en"] for r in held)
+                      and status & CAL_FAIL_BIT and status & TIMEOUT_BIT,
+                      f"loop held open at vm, STATUS {status:#06x} flags CAL_FAIL and the timeout")
+        bench.override = None

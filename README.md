@@ -48,7 +48,7 @@ tables are in `doc/datasheet.md`.
 | Power at tt, 3.2 GHz | ≤ 12 mW | 2.824 mW | LQ | schematic, loop part (a) | met |
 | Phase-step agreement | ≤ 20 % | 23.11 % (ff_hot); 11.02 to 18.04 elsewhere | LQR, LQV, LQV2 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model | missed at ff_hot (listed) |
 | Frequency-step agreement | ≤ 20 % | 25.35 % (tt); 5.40 to 8.28 elsewhere | LQR, LQV, LQV2 | loop part (b), as above | missed at tt (listed) |
-| Logic bench | 0 failures | 0 failures, 5 listed calibration misses | C5 | model and RTL | met |
+| Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L4 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | not built | — | — | pending |
 | Static phase error (stretch) | ±5 ps | −4.65 ps (ss_hot) | C5 | schematic | met (stretch) |
 | Reference spur (stretch) | ≤ −35 dBc | not built | — | — | pending |
@@ -69,7 +69,9 @@ Runs, all on 2026-12-22 on the design as committed unless said:
 - **LP**: the same for `loop` (`doc/loop.md`). Each deck spans 935.1 ns at
   most 5 ps a step: about 191,900 time points and 3,400 to 3,520 s of ngspice
   a corner, five decks side by side with a sign-off running beside them.
-- **L3**: `signoff sim signoff/hokku.toml logic --corner tt` (`doc/logic.md`).
+- **L3**: `signoff sim signoff/hokku.toml logic --corner tt` (`doc/logic.md`);
+  **L4** the same on 2026-12-23, with the band-distance check, the list of
+  expected misses and the standby and timeout fixes (R16 to R18).
 - **X2**: `signoff sim signoff/hokku.toml prescaler divider ring pfdcp phases
   model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at wire_scale=2 -j 8`,
   the wire loads doubled (commit 7651abb); **X2F** the ring bench again at

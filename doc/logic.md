@@ -76,9 +76,9 @@ closes the loop on the BAND and TRIM registers.
 | 3 | KVCO | 1 | 1 | 0 | 0 | 1 | vl, then vh | PRESET, or CAL_FAIL |
 | 4 | PRESET | 1 | 1 | 0 | 0 | 1 | vm | CLOSE after 48 cycles |
 | 5 | CLOSE | 1 | 0 for 4 cycles, then 1 | 0, then 1 | 0 | 1 | vm, then off | LOCK_WAIT 8 cycles after the start edge |
-| 6 | LOCK_WAIT | 1 | 1 | 1 | 1 | 0 | off | LOCKED on lock; on timeout BAND_SEARCH (auto) or stays (manual) |
+| 6 | LOCK_WAIT | 1 | 1 | 1 | 1 | 0 | off | LOCKED on lock; on a timeout BAND_SEARCH (auto) or waits again (manual); CAL_FAIL on the third timeout in a row |
 | 7 | LOCKED | 1 | 1 | 1 | 1 | 0 | off | BAND_SEARCH (auto) or LOCK_WAIT (manual) on loss |
-| 8 | STANDBY | 1 | 0 | 0 | 0 | 1 | off | CLOSE, or BAND_SEARCH when a calibration is due |
+| 8 | STANDBY | 1 | 0 | 0 | 0 | 1 | off | CLOSE when the loop had closed; PRESET when the standby cut into PRESET or CLOSE; BAND_SEARCH when a calibration is due |
 | 9 | CAL_FAIL | 1 | 1 | 0 | 0 | 1 | vm | BAND_SEARCH or PRESET on start, BAND_SEARCH on an N write in auto mode |
 
 | Constant | Cycles | Time |
@@ -91,6 +91,7 @@ closes the loop on the BAND and TRIM registers.
 | CLOSE, ring stopped | 4 | 10 ns |
 | proportional path alone after the start edge | 8 | 20 ns |
 | LOCK_WAIT timeout | 4096 | 10.2 µs |
+| timeouts in a row that end in CAL_FAIL | 3 | — |
 
 A calibration from an N write to LOCKED takes 18,760 cycles (46.9 µs) when the
 first band is accepted and the loop locks within its first four windows, and
@@ -138,8 +139,10 @@ ring is first stopped for 4 cycles with vm still forced, which with PRESET gives
 vint at least 52 cycles (0.13 µs) at vm before the loop closes (R10). Then on one
 reference edge ring_en, run, pfd_en and cpp_en rise together and frc goes off.
 Eight cycles later, on one edge, iso falls and cpi_en rises, so the loop enters
-through the proportional path (F2). A wake skips the stop, since the ring is
-already off, and does not force vint.
+through the proportional path (F2). A wake after the loop had closed (LOCK_WAIT
+reached) skips the stop, since the ring is already off, and does not force
+vint. A wake from a standby that cut into PRESET or CLOSE goes through PRESET
+again, so vint is at vm when the loop closes (R17).
 
 ### Lock and loss
 
@@ -169,8 +172,11 @@ Writing standby moves every state from BAND_SEARCH on to STANDBY; one written
 earlier is taken when BIAS_WAIT ends. In STANDBY the ring, divider, PFD and both
 pumps are off, iso is high and frc off. Bias and the integral pump's op-amp stay on, so the
 T-switches stay guarded, and band and trim are kept. Clearing standby wakes
-through CLOSE, or through BAND_SEARCH when a calibration is due (an N written in
-standby, or a calibration interrupted by standby).
+through CLOSE when the loop had closed before the standby; through PRESET when
+the standby cut into PRESET or CLOSE, or came before the first closing; and
+through BAND_SEARCH when a calibration is due in auto mode (an N written in
+standby, or a calibration interrupted by standby). So no wake closes the loop
+on a vint that was not forced to vm after the last calibration (R17).
 
 ## Rules
 
@@ -185,17 +191,20 @@ These are the rules the reviews added; each names the bench group that checks it
 3. **Trim** from dcount by the law's thresholds. Groups `calibration` (the code
    equals `trim_code()` of the read counts) and `f4`.
 4. **Close and wake** as above (F2, R10). Groups `close`, `r10`.
-5. **LOCK_WAIT timeout** (second review, case 1): 4096 cycles without lock. In auto
-   mode the logic sets the loss and timeout bits and restarts BAND_SEARCH; in
-   manual mode it sets the timeout bit and holds the loop closed in LOCK_WAIT.
-   Group `review1`.
+5. **LOCK_WAIT timeout** (second review, case 1; R18): 4096 cycles without lock
+   make one timeout, a one-cycle event that sets the sticky timeout bit. In auto
+   mode the logic also sets the loss bit and restarts BAND_SEARCH; in manual
+   mode it holds the loop closed and waits another 4096 cycles. The third
+   timeout in a row ends in CAL_FAIL, the loop held open at vm; LOCKED, a start
+   or an accepted N write starts the tally again. Groups `review1`, `r18`.
 6. **A new N recalibrates** (second review, case 4): in auto mode every accepted
    N write restarts BAND_SEARCH at once when running (CAL_FAIL included) and on
    wake when written in standby. In manual mode the new N goes straight to the
    divider. Groups `review4`, `review1`.
 7. **Lock and loss** as above (F5, second review, case 5). Groups `f5`,
    `review5`.
-8. **Standby** as above. Group `standby`.
+8. **Standby** as above; a standby written in BAND_SEARCH, KVCO, PRESET or
+   CLOSE wakes through the vm force (R17). Groups `standby`, `r17`.
 9. **Registers**: bad N values and unknown or read-only addresses are refused and
    flagged, and nothing else changes. Group `bad_writes`.
 
@@ -219,9 +228,14 @@ whenever it starts under a force, so every count has a random count phase. Some
 cases replace the model's fdiv with forced edges: fixed offsets with Gaussian
 jitter, or a fixed frequency ratio. Counts run at their real lengths. Expected
 bands and codes come from `model/calib.py` on the same table. A case whose band
-or trim differs from it is listed as a calibration miss and is not a failure;
-every other check that fails counts in `failures`, and so does a scenario that
-crashes or a band table that is missing.
+or trim differs from it, or whose model loop locks outside the window, is a
+calibration miss. `tests/cases/logic_misses.txt` lists the misses the bench
+expects, each with its reason; a miss not listed there counts in `failures`,
+and so does a listed case that did not miss (R16). Wherever a band is chosen,
+its 256-cycle count at vm must also lie at most one count farther from 256
+than the model's band's, listed or not, so a wrong band choice fails the
+bench. Every other check that fails counts in `failures`, and so does a
+scenario that crashes, a band table or the miss list that is missing.
 
 | Group | Cases |
 |---|---|
@@ -237,6 +251,8 @@ crashes or a band table that is missing.
 | review2 | a ring with the plan's band spacing, target 0.09 V from vm in both neighbouring bands: accepted and locked |
 | f7 | tt table scaled so the target sits between bands 22 and 23, 0.01 V inside and 0.01 V outside the window at band 0 and at band 31 |
 | bad_writes | N = 5, 11, 0, 255; address 7; KV_LO; BAND in auto mode, all while LOCKED |
+| r17 | standby written 300 cycles into BAND_SEARCH and into KVCO, two cycles into PRESET, in CLOSE with the ring stopped and after the start edge (auto), and in PRESET and CLOSE (manual), then a wake: LOCKED, vm forced at least 40 cycles before the start edge with the ring stopped first |
+| r18 | fdiv 5 % fast whenever the logic is in LOCK_WAIT, auto and manual mode: CAL_FAIL after three waits, the loop held open at vm, CAL_FAIL and timeout flagged; in manual mode the timeout bit, cleared after the first timeout, stays clear 50 cycles later |
 
 **Reset test** (`tests/test_rtl_reset.py`, pytest). Icarus runs
 `tests/logic/reset_bench.sv`: reset for 10 cycles, release, a start in auto mode,
@@ -245,9 +261,11 @@ checked for X or Z each cycle. A second case applies
 `tests/faults/logic_undriven_frc.patch` to a copy, which leaves frc unconnected,
 and requires the bench to see unknown outputs on every cycle.
 
-**Planted fault** (`tests/faults/logic_loss_fast_only.patch`): the running
-difference is checked on its positive side only. The bench catches it in `f5`
-(1 % slow) and `review5` (0.5 % slow).
+**Planted faults**, each a `[[fault]]` of `signoff/hokku.toml` that the `logic_bench`
+row must catch: `tests/faults/logic_loss_fast_only.patch`, the running
+difference checked on its positive side only, caught in `f5` (1 % slow) and
+`review5` (0.5 % slow); and `tests/faults/logic_band_compare_reversed.patch`,
+the nearer-band compare turned round (R16).
 
 **Synthesis.** `yosys -p 'read_slang rtl/*.sv; synth -top pll_control;
 select -assert-none t:$_DLATCH* t:$dlatch* t:$_SR_* t:$sr; stat'` maps the logic
@@ -255,48 +273,72 @@ and fails on any latch; the assertion was seen to fail on a one-latch module.
 
 ## Results
 
-- **L1**: `signoff sim signoff/hokku.toml logic --corner tt` (which runs
+- **L4**: `signoff sim signoff/hokku.toml logic --corner tt` (which runs
   `python3 benches/logic.py`) on the five band tables in `tests/cases/`,
-  2026-12-21: 124 s in two Icarus processes on a loaded 8-core machine.
+  2026-12-23, on the RTL with the R17 and R18 fixes: 302 s in three Icarus
+  processes beside three ngspice runs. The tables and the miss list below are
+  this run's.
+- **L5**: `python3 benches/logic.py --scenario standby_r17 --scenario
+  timeouts_r18` on a copy with the sequencer of commit a731984, before the
+  fixes, 2026-12-23: five of the seven `r17` cases fail ("vm forced 0 cycles
+  before the start edge": the wake from PRESET or CLOSE went straight to the
+  start edge), and both `r18` cases fail (auto mode retried for 282,288 cycles
+  with no CAL_FAIL; in manual mode the timeout bit, once cleared, was set again
+  at once and the logic never left LOCK_WAIT).
+- **L6**: `python3 benches/logic.py --scenario calibration_tt --scenario
+  band_edges_f7` on a copy with `tests/faults/logic_band_compare_reversed.patch`
+  applied, 2026-12-23: `failures = 10`: N = 6, 7, 8 and 10 at tt and review
+  case 2 keep the farther band, 1.1 to 8.4 counts farther from 256 than the
+  model's band, and none of those misses is listed.
 - **L2**: `python3 benches/logic.py` on a copy of the project with
   `tests/faults/logic_loss_fast_only.patch` applied, 2026-12-21.
 - **Y1**: the Yosys command above, 2026-12-21.
 
-Calibration at every corner (L1). dcount is KV_HI − KV_LO. Every case took its
+Calibration at every corner (L4). dcount is KV_HI − KV_LO. Every case took its
 first band and locked at the first chance, four windows after LOCK_WAIT began:
 18,760 cycles (46.9 µs) from an N write to LOCKED, 19,162 from start.
 
 | Corner | N = 6 band, trim | 7 | 8 | 9 | 10 | dcount range |
 |---|---|---|---|---|---|---|
-| tt | 16, 3 | 19, 3 | 22, 3 | 24, 3 | 26, 3 | 965–1006 |
-| ss_hot | 24, 4 | 26, 5 | 28, 4 | 29, 5 | 30, 5 | 843–888 |
-| ss_cold | 24, 2 | 26, 2 | 28, 2 | 29, 2 | 30, 2 | 1072–1121 |
-| ff_cold | 0, 3 | 6, 3 | 11, 3 | 14, 3 (miss) | 17, 4 | 962–1022 |
-| ff_hot | 1, 5 | 7, 6 | 12, 6 | 16, 5 | 19, 6 | 787–808 |
+| tt | 16, 3 | 20, 3 | 23, 3 | 24, 4 (miss) | 26, 4 | 795–819 |
+| ss_hot | 24, 4 | 27, 3 | 28, 4 | 29, 4 | 31, 4 | 748–811 |
+| ss_cold | 23, 1 | 25, 1 | 27, 1 | 28, 1 | 30, 0 | 1049–1108 |
+| ff_cold | 2, 5 | 8, 5 | 13, 5 | 16, 5 | 19, 5 (miss) | 702–713 |
+| ff_hot | 6, 7 | 12, 7 | 16, 7 | 19, 7 | 22, 7 | 558–577 |
 
-| Group | Cases | Failed checks | Calibration misses (L1) |
+| Group | Cases | Failed checks | Calibration misses (L4) |
 |---|---|---|---|
-| calibration | 25 and the five tables' presence | 0 | 1: ff_cold N = 9 takes band 14, `model/calib.py` band 15 |
-| close, r10 | 37, 36 closings | 0 | 0 |
+| calibration | 25 and the five tables' presence | 0 | 2: tt N = 9 takes band 24 and ff_cold N = 10 band 19, `model/calib.py` bands 25 and 20 |
+| close, r10 | 35, 41 closings | 0 | 0 |
 | cal_fail | 2 | 0 | 0 |
 | f4 | 5 | 0 | 0 |
 | f5, review5 | 5, 2 | 0 | 0 |
-| standby, review1, review4 | 2, 4, 26 | 0 | 0 |
+| standby, review1, review4 | 2, 4, 26 | 0 | 0, 0, 1 |
 | review2 | 1 | 0 | 0 |
 | f7 | 5 | 0 | 3 |
+| r17, r18 | 7, 2 | 0 | 0 |
 | bad_writes | 7 | 0 | 0 |
 
-L1 prints `failures = 0`. The four misses stay in the bench as listed cases:
+L4 prints `failures = 0`. The six misses are the ones `tests/cases/logic_misses.txt`
+lists, and each chosen band passes the band-distance check:
 
-- ff_cold, N = 9, and f7 between bands 22 and 23: the two bands around the target
-  lie almost equally far from it, and a count of 256 cycles, ±1 by its random
-  phase, picks the other one than the model's exact count. Both bands hold the
-  target in the window.
-- f7, 0.01 V outside the window at band 0 and at band 31: the vint extrapolated
-  from the vl and vh counts (0.225 V and 0.489 V) lies inside the window, so the
-  rule accepts the band as `model/calib.py` does, and the model's loop then locks
-  at 0.190 V and 0.510 V, where the table bends away from the line through vl and
-  vh. This is the accuracy of rule 2, not a fault of the logic.
+- tt, N = 9 (and review4's wake from 10 to 9 at N = 9), and ff_cold, N = 10:
+  the two bands around the target lie 6.34 and 5.48 counts (tt) and 6.22 and
+  6.28 counts (ff_cold) from 256 at vm, and a count of 256 cycles, ±1 by its
+  random phase, picks the other band than the model's exact count. Both bands
+  hold the target in the window.
+- f7 between bands 22 and 23: the target sits midway by construction.
+- f7, 0.01 V outside the window at band 31: the vint extrapolated from the vl
+  and vh counts (0.460 V) lies inside the window, so the rule accepts the band
+  as `model/calib.py` does, and the model's loop then locks at 0.507 V, where
+  the table bends away from the line through vl and vh. This is the accuracy of
+  rule 2, not a fault of the logic.
+- f7, band 0 reaching the target 0.01 V inside the window (0.21 V): the table
+  bends below vl, so the line through the vl and vh counts puts the target
+  below the window, and the model and the logic both end in CAL_FAIL, against
+  rule 2's "never CAL_FAIL for a target a band reaches inside the window".
+  Also rule 2's accuracy; a count at vm (the calibration that sees K_vp, the
+  next step of the logic) would let the rule use the curve through three counts.
 
 L2 prints `failures = 2`: `f5` 1 % slow and `review5` 0.5 % slow stay LOCKED.
 

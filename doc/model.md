@@ -38,9 +38,19 @@ and the later fdiv edges by −T_ref·h(t)/N, so
 
 with A = K_vi·I_i/C_i, B = K_vp·I_p·R_p, a = exp(−T/τ) and I the mean of the up
 and down currents. Well below f_ref this is L(s) = (B/(N·s))·(1/(1 + s·τ) +
-ω_z/s), ω_z = A/B. The unity-gain frequency and the phase margin come from
-L(exp(j·2π·f·T)); the pytest cases check the event model against the sampled
-recursion to 0.3 ps and the crossover against B/(2π·N).
+ω_z/s), ω_z = A/B. `loopsim.loop_tf` writes L(z) over its common
+denominator (z − 1)²(z − a) as a python-control transfer function with
+sample time T, and `margins` takes the unity-gain frequency and the phase
+margin from python-control's `stability_margins`, refusing a loop that crosses
+unity other than once between 10 kHz and f_ref/2. The closed loop and the
+noise budget's transfers evaluate the same functions on the unit circle, each
+path apart. The pytest cases check the event model against the sampled
+recursion to 0.3 ps, the crossover against B/(2π·N), `crossover` on a
+continuous second-order loop K(1 + s/ω_z)/s² against its closed form, and the
+sampled loop against its continuous limit (τ → 0): the same f_c within 3 %
+and ω_c·T/2 less phase margin within 1°. On 81 loops of the unit tests' kind
+the python-control figures equal those of the grid search and bisection
+they replace within 3e-10 of f_c and 1e-8° of margin.
 
 The trim law (`model/loopplan.py`) sees only the two 8192-cycle counts. Their
 difference is dcount = 8192·K_vi·(vh − vl)/(N·f_ref) with vh − vl = 0.22·vdd,
