@@ -97,7 +97,7 @@ margins:
 NOISE_LOOP ?= build/signoff/hokku/spec/loop
 noise:
 	signoff sim $(CONFIG) model --corner $(ALL_CORNERS) -j 5 --out build/noise
-	$(PYTHON) model/plots.py noise build/noise/spec/model/tt/noise.json doc/img/noise_tt.png "$(NOISE_RUN)"
+	$(PYTHON) decks/plots.py noise build/noise/spec/model/tt/noise.json doc/img/noise_tt.png "$(NOISE_RUN)"
 	$(PYTHON) -m model.noise $(foreach c,tt ss_hot ss_cold ff_cold ff_hot,build/noise/spec/model/$(c)/noise.json) \
 	  --loop $(NOISE_LOOP) | tee build/noise/sources.md
 

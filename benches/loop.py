@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Hand runs of the transistor loop deck (model/loopdeck.py); signoff runs it from
+# Hand runs of the transistor loop deck (decks/loopdeck.py); signoff runs it from
 # benches/model.py's loop stage.
 
 import argparse
@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import calib, loopdeck, loopplan, measure, plant, ringsim, spice  # noqa: E402
+from decks import loopdeck, ringsim, spice  # noqa: E402
+from model import calib, loopplan, measure, plant  # noqa: E402
 
 F_REF = loopdeck.F_REF
 N_DIV = loopdeck.N_DIV

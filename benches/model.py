@@ -15,9 +15,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, calib, measure, ringsim, rows, spice  # noqa: E402
+from decks import blocks, common, ringsim, spice  # noqa: E402
+from model import calib, loopsim, measure, rows  # noqa: E402
 
-FAILURES = (blocks.BlockError, calib.CalFail, rows.RowError, spice.SimError, ringsim.RingSimError,
+FAILURES = (common.BlockError, calib.CalFail, rows.RowError, spice.SimError, ringsim.RingSimError,
             measure.MeasureError, ValueError, KeyError, OSError)
 
 
@@ -68,7 +69,7 @@ def view_params(ctx, found, band, v_lock, log):
     f(vint, vprop) as a quadratic surface about the lock point, measured now
     in two ring decks side by side, and the latency from the wake's control
     edge to fdiv of the N = 8 restart run."""
-    loopdeck = importlib.import_module("model.loopdeck")
+    loopdeck = importlib.import_module("decks.loopdeck")
     vp0 = found["ring"][band]["vprop0"]
     points = loopdeck.surface_points(v_lock, vp0)
     half = len(points) // 2
@@ -91,10 +92,26 @@ def view_params(ctx, found, band, v_lock, log):
     return view, resid
 
 
+def on_surface(params, view, pump_curve, log):
+    """The model the steps are compared with, on the ring's measured surface
+    about the lock point and the proportional pump's measured current over
+    vprop (R13): the model's ring follows K_vp, and the pump its current, as
+    vprop moves in the frequency step."""
+    ring, slopes = loopsim.surface_ring(*(view[k] for k in ("f0", "vi0", "vp0", "ki1", "ki2", "kp1",
+                                                              "kp2", "kx")))
+    kvi, kvp = slopes(view["vi0"], view["vp0"])
+    log(f"model on the ring's surface: K_vi {kvi / 1e9:.3f} GHz/V and K_vp {kvp / 1e9:.3f} GHz/V at the "
+        f"lock point, against the bandwidth rows' {params.kvi / 1e9:.3f} and {params.kvp / 1e9:.3f} "
+        "(K_vp a chord at vm); the proportional pump over vprop: " + ", ".join(
+            f"{v:.3f} V {u * 1e6:.1f}/{d * 1e6:.1f} uA" for v, u, d in pump_curve))
+    return params.with_(ring=ring, ring_slopes=slopes, kvi=kvi, kvp=kvp,
+                        prop_pump=loopsim.pump_over_vprop(pump_curve))
+
+
 def loop_stage(ctx, found, log, stage, reuse=False):
     """loop: part (a), the lock deck, beside part (b), the step deck on the
     phase-domain view. steps: part (c), the step deck on the whole transistor pll."""
-    loopdeck = importlib.import_module("model.loopdeck")
+    loopdeck = importlib.import_module("decks.loopdeck")
     cal = found["cal"][8]
     params, v_lock = rows.loop_params(found, 8)
     offset = found["restart"][8]["offset"]
@@ -105,16 +122,20 @@ def loop_stage(ctx, found, log, stage, reuse=False):
                     params=params, shift=-math.copysign(loopdeck.LOCK_ERROR, offset), reuse=reuse)
     log(f"loop decks: N 8, band {cal.band}, code {cal.code}, model lock vint {v_lock:.4f} V, "
         f"restart offset {offset * 1e12:+.1f} ps")
+    pump_curve = found["pumps"]["prop_curve"][8]
     if stage == "steps":
-        return loopdeck.run(deck_ctx, "steps")
+        view, _ = view_params(ctx, found, cal.band, v_lock, log)
+        return loopdeck.run(dict(deck_ctx, params=on_surface(params, view, pump_curve, log)), "steps")
     if stage == "view":
         view, _ = view_params(ctx, found, cal.band, v_lock, log)
-        return loopdeck.run(dict(deck_ctx, view=view), "view")
+        return loopdeck.run(dict(deck_ctx, view=view, params=on_surface(params, view, pump_curve, log)),
+                            "view")
     figs = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
         lock = pool.submit(loopdeck.run, deck_ctx, "lock")
         view, resid = view_params(ctx, found, cal.band, v_lock, log)
-        steps = loopdeck.run(dict(deck_ctx, view=view), "view")
+        steps = loopdeck.run(dict(deck_ctx, view=view, params=on_surface(params, view, pump_curve, log)),
+                             "view")
         a = lock.result()
     for k, v in a.items():
         figs[k.replace("sim_", "lock_deck_")] = v
@@ -148,14 +169,14 @@ def main():
               "runs (--corner)", file=sys.stderr)
         return 1
     if a.steps_per_ref:
-        deck = importlib.import_module("model.loopdeck")
+        deck = importlib.import_module("decks.loopdeck")
         name = {"steps": "STEPS_PER_REF", "view": "PHASE_STEPS_PER_REF"}.get(a.stage)
         if name is None:
             print("model: --steps-per-ref is for the stages view and steps", file=sys.stderr)
             return 1
         setattr(deck, name, a.steps_per_ref)
     if a.trtol:
-        importlib.import_module("model.loopdeck").TRTOL = a.trtol
+        importlib.import_module("decks.loopdeck").TRTOL = a.trtol
     try:
         where = hand_corner(a.corner, a.out) if a.corner else signoff_corner()
     except (ValueError, OSError) as err:
@@ -163,23 +184,23 @@ def main():
         return 1
     where["work"].mkdir(parents=True, exist_ok=True)
     log = Log(where["work"] / f"{a.stage}_bench.log")
-    ctx = blocks.Corner(log=log, **where)
+    ctx = common.Corner(log=log, **where)
     log(f"stage {a.stage}, corner {ctx.corner}, vdd {ctx.vdd} V, {ctx.temp:g} C, r_spread {ctx.r_spread}, "
         f"c_spread {ctx.c_spread}, wire_scale {ctx.wire_scale}")
-    cpu0 = blocks.child_cpu_seconds()
+    cpu0 = common.child_cpu_seconds()
     try:
         found = blocks.run_blocks(ctx, "model" if a.stage == "model" else "loop")
         figs = rows.figures(found, log) if a.stage == "model" else loop_stage(ctx, found, log, a.stage,
                                                                                reuse=a.reuse)
     except FAILURES as err:
         log(f"FAILED, no figure: {type(err).__name__}: {err}")
-        print(f"model: core seconds {blocks.child_cpu_seconds() - cpu0:.0f}", flush=True)
+        print(f"model: core seconds {common.child_cpu_seconds() - cpu0:.0f}", flush=True)
         return 1
     figs = dict(figs)
     if "noise_record" in found:
         # the noise budget's inputs, for the phase-noise plot (make noise)
         (ctx.work / "noise.json").write_text(json.dumps(found["noise_record"], indent=1) + "\n")
-    figs["core_seconds"] = blocks.child_cpu_seconds() - cpu0
+    figs["core_seconds"] = common.child_cpu_seconds() - cpu0
     bad = [k for k, v in figs.items() if not isinstance(v, (int, float)) or not math.isfinite(v)]
     if bad:
         log(f"FAILED, no figure: not finite: {bad}")

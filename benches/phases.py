@@ -12,8 +12,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import measure, spice  # noqa: E402
-from model.ringsim import SPEED, guess_hz  # noqa: E402
+from decks import spice  # noqa: E402
+from model import measure  # noqa: E402
+from decks.ringsim import SPEED, guess_hz  # noqa: E402
 
 TARGET = 3.2e9
 PLL = ROOT / "analog" / "pll.sp"

@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.ringsim import SPEED, RingSimError, band_overlap_pct, ring_frequencies  # noqa: E402
+from decks.ringsim import SPEED, RingSimError, band_overlap_pct, ring_frequencies  # noqa: E402
 
 PROCESSES = 2
 # periods skipped after each vint step, periods averaged

@@ -3,7 +3,7 @@ Design review record
 
 One table for every finding of the design reviews: the plan's review (F1 to
 F9), the second review of the plan (cases 1 to 5) and the review of the first
-transistor loop (R1 to R11), and the review of the built design (R14 to R18
+transistor loop (R1 to R11), and the review of the built design (R13 to R18
 so far). Severity is *high* where a binding row fails
 without the fix, *medium* where a row's margin or a test's reach suffers, and
 *low* for the record and the documents. The runs named in the last two columns
@@ -169,12 +169,18 @@ are listed under the table.
      - Offsets measured at N = 6, 8 and 10 at every corner, relock run at the worst
      - model bench relock_cycles
      - Closed: worst offset +111 ps (ss_hot, N = 10, M1) and relock in 19 cycles or fewer (M3)
+   * - R13
+     - The model's ring is linear in vprop: the 1 % frequency step lifts vprop about 85 mV, where K_vp falls from 0.50 to 0.35 GHz/V (tt), and the comparison misses by 28.7 %
+     - high
+     - The loop bench's comparison model runs on the ring's measured surface about the lock point (the view's own fit) with its partial derivatives, and on the proportional pump's measured current over vprop; the bandwidth rows' K_vi and K_vp at the lock point wait for the trim law on K_vp (R12)
+     - loop bench step rows at five corners (run LQS); tests/test_loopsim.py (surface and pump curve in the event model)
+     - Step rows met at every corner (LQS: phase 6.79 to 13.68 %, frequency 2.71 to 17.03 %); the bandwidth rows stay on the chord (listed: ring-kvp-at-lock); open in part
    * - R14
      - The step figures are not converged in time step (26.5 % at a 6.25 ps largest step against 8.4 % at 5 ps on one netlist)
      - medium
      - The step decks of parts (b) and (c) run at tt at three largest steps and with a tighter truncation tolerance; the step is kept where two settings agree within 2 points
      - make loop-converge (part (b)); hand runs of part (c) (doc/loop.md)
-     - Part (c) at tt agrees within 0.35 points (phase step) and 1.56 (frequency step) between 5 and 3.5 ps, and within 0.6 between 3.5 and 2.5 ps (runs C6 and CT), so its 5 ps step stands; part (b) stops at steps over about 6 ps (doc/failures.md, the loop 13), and at 5 and 3.5 ps agrees within 1.55 and 0.03 points (runs LQ and CV), so it runs at 5 ps; the runs with a tighter truncation tolerance did not finish (doc/loop.md); closed but for that run
+     - Part (b), the step rows' source, agrees within 0.34 points over 5, 3.5 and 2.5 ps and with trtol = 1 against the model on the surface (runs LQS, LQC, CV, CV2), and part (c) within 0.5 between 3.5 and 2.5 ps (CT, LQC), so 5 ps stands; part (b) stops at steps over about 6 ps (doc/failures.md, the loop 13); closed but for part (c) at 5 ps and with trtol = 1 against the model on the surface (doc/loop.md)
    * - R15
      - The loop bench costs 3,100 to 4,300 s a corner, and CI 26,000 to 35,000 core-seconds
      - high
@@ -209,7 +215,7 @@ Runs
 - **LP**: `signoff sim signoff/hokku.toml loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-22.
 - **C5**: `bash .ci/run` on a clean clone of commit 5753a20 with an empty HOME, 2026-12-22: pytest and the whole sign-off (README).
 - **C6**: the same on commit c3bfab3, with the loop deck's stricter pivot (README).
-- **LQ**, **LQR**, **LQV**, **LQV2**, **CT**, **CV**: the loop bench's parts and the step-size runs, 2026-12-23 (doc/loop.md).
+- **LQ**, **LQR**, **LQV**, **LQV2**, **LQS**, **LQC**, **CT**, **CV**, **CV2**: the loop bench's parts, the step-size runs and the step rows against the model on the surface, 2026-12-23 (doc/loop.md).
 - **C7**: `bash .ci/run` on a clean clone of commit 8c2553e (README).
 - **L4**, **L5**, **L6**: the logic bench on the RTL with the R17 and R18 fixes, on the sequencer before them, and with the reversed band compare, 2026-12-23 (doc/logic.md).
 - The phases, ring, pfdcp, prescaler and divider runs are named in doc/ring.md and doc/pumps_divider.md.

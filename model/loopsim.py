@@ -31,6 +31,12 @@ class LoopParams:
     t_div: float = 0.0
     i_leak: float = 0.0
     f_ref: float = 400e6
+    # (df/dvint, df/dvprop) at absolute vint, vprop; None holds kvi and kvp
+    # everywhere (a ring linear in both inputs)
+    ring_slopes: Callable[[float, float], tuple[float, float]] | None = None
+    # (up, dn) current of the proportional pump at absolute vprop; None holds
+    # ip_up and ip_dn at every vprop
+    prop_pump: Callable[[float], tuple[float, float]] | None = None
 
     @property
     def t_ref(self):
@@ -55,6 +61,32 @@ class LoopParams:
 def linear_ring(f0, v0, kvi, kvp, vpb):
     """Ring frequency linear about (v0, vpb): f0 + kvi (vint - v0) + kvp (vprop - vpb)."""
     return lambda vint, vprop: f0 + kvi * (vint - v0) + kvp * (vprop - vpb)
+
+
+def pump_over_vprop(points):
+    """The proportional pump's (up, dn) current at vprop, linear between
+    measured (vprop, up, dn) points and held at the end values outside them."""
+    pts = sorted(points)
+    v = np.array([x[0] for x in pts], dtype=float)
+    up = np.array([x[1] for x in pts], dtype=float)
+    dn = np.array([x[2] for x in pts], dtype=float)
+    if v.size < 2 or np.any(np.diff(v) <= 0) or not (np.all(up > 0) and np.all(dn > 0)):
+        raise ValueError(f"the pump's curve needs rising vprop and positive currents, not {pts}")
+    return lambda vprop: (float(np.interp(vprop, v, up)), float(np.interp(vprop, v, dn)))
+
+
+def surface_ring(f0, vi0, vp0, ki1, ki2, kp1, kp2, kx):
+    """The ring's measured surface about (vi0, vp0), x = vint - vi0, y = vprop - vp0:
+    f = f0 + ki1 x + ki2 x^2 + kp1 y + kp2 y^2 + kx x y; returns f(vint, vprop)
+    and its partial derivatives (df/dvint, df/dvprop)."""
+    def ring(vint, vprop):
+        x, y = vint - vi0, vprop - vp0
+        return f0 + ki1 * x + ki2 * x * x + kp1 * y + kp2 * y * y + kx * x * y
+
+    def slopes(vint, vprop):
+        x, y = vint - vi0, vprop - vp0
+        return ki1 + 2 * ki2 * x + kx * y, kp1 + 2 * kp2 * y + kx * x
+    return ring, slopes
 
 
 # LINEARISED, SAMPLED
@@ -184,28 +216,38 @@ class LoopSim:
             i_int = -p.i_leak if self.iso else 0.0
         else:
             i_int = up * p.ii_up - dn * p.ii_dn
-        i_prop = (up * p.ip_up - dn * p.ip_dn) if self.cpp_en else 0.0
+        ip_up, ip_dn = (p.ip_up, p.ip_dn) if p.prop_pump is None else p.prop_pump(self.vprop)
+        i_prop = (up * ip_up - dn * ip_dn) if self.cpp_en else 0.0
         return i_int, i_prop
 
-    def _phase_gain(self, s, f0, slope, vp_target):
+    def _gains(self):
+        """The ring's gains at the present vint and vprop: its partial derivatives
+        on a measured surface, else the constant kvi and kvp."""
+        p = self.p
+        if p.ring_slopes is None:
+            return p.kvi, p.kvp
+        return p.ring_slopes(self.vint, self.vprop)
+
+    def _phase_gain(self, s, f0, slope, vp_target, gains=None):
         """Ring cycles gained over s seconds from now, and the frequency at s."""
         p = self.p
+        kvi, kvp = gains or (p.kvi, p.kvp)
         tau = p.tau
         decay = math.exp(-s / tau)
         dvp = vp_target - self.vp
-        cycles = f0 * s + 0.5 * p.kvi * slope * s * s + p.kvp * dvp * (s - tau * (1 - decay))
-        freq = f0 + p.kvi * slope * s + p.kvp * dvp * (1 - decay)
+        cycles = f0 * s + 0.5 * kvi * slope * s * s + kvp * dvp * (s - tau * (1 - decay))
+        freq = f0 + kvi * slope * s + kvp * dvp * (1 - decay)
         return cycles, freq
 
-    def _crossing(self, h, need, f0, slope, vp_target):
+    def _crossing(self, h, need, f0, slope, vp_target, gains=None):
         """Time within (0, h] at which the ring gains `need` cycles, or None."""
-        got, _ = self._phase_gain(h, f0, slope, vp_target)
+        got, _ = self._phase_gain(h, f0, slope, vp_target, gains)
         if got < need:
             return None
         lo, hi = 0.0, h
         s = min(max(need / max(f0, 1.0), 0.0), h)
         for _ in range(NEWTON_STEPS):
-            val, freq = self._phase_gain(s, f0, slope, vp_target)
+            val, freq = self._phase_gain(s, f0, slope, vp_target, gains)
             if val < need:
                 lo = s
             else:
@@ -216,12 +258,12 @@ class LoopSim:
             s = s_new if lo < s_new < hi else 0.5 * (lo + hi)
         return hi
 
-    def _integrate(self, h, i_int, i_prop, f0, running):
+    def _integrate(self, h, i_int, i_prop, f0, running, gains=None):
         p = self.p
         slope = i_int / p.c_i
         vp_target = i_prop * p.r_p
         if running:
-            cycles, _ = self._phase_gain(h, f0, slope, vp_target)
+            cycles, _ = self._phase_gain(h, f0, slope, vp_target, gains)
             self.phase += cycles
         self.vint = min(max(self.vint + slope * h, 0.0), p.vdd)
         if self.frc is not None:
@@ -250,16 +292,17 @@ class LoopSim:
             h = max(t_next - self.t, 0.0)
             i_int, i_prop = self._currents()
             f0 = max(p.ring(self.vint, self.vprop), 1.0)
+            gains = self._gains()
             if running and h > 0:
                 s = self._crossing(h, self.next_count - self.phase, f0, i_int / p.c_i,
-                                   i_prop * p.r_p)
+                                   i_prop * p.r_p, gains)
                 if s is not None and s < h:
-                    self._integrate(s, i_int, i_prop, f0, running)
+                    self._integrate(s, i_int, i_prop, f0, running, gains)
                     self.phase = self.next_count
                     self.next_count += p.n
                     self.delayed.append(self.t + p.t_div)
                     continue
-            self._integrate(h, i_int, i_prop, f0, running)
+            self._integrate(h, i_int, i_prop, f0, running, gains)
             if running and self.phase >= self.next_count:
                 self.phase = self.next_count
                 self.next_count += p.n

@@ -1,4 +1,4 @@
-"""The model's rows from the block figures of model/blocks.py, through the loop
+"""The model's rows from the block figures of decks/blocks.py, through the loop
 model of model/loopsim.py.
 
 Passive spread: the bias makes every pump current k vdd / R with R of R_p's
@@ -13,8 +13,8 @@ import math
 
 import numpy as np
 
-from model import blocks, calib, loopplan, measure, noise
-from model.blocks import NS, RESTART_NS
+from model import calib, loopplan, measure, noise, ring_table
+from model.ring_table import NS, RESTART_NS
 from model.loopsim import LoopParams, LoopSim, margins
 
 SPREADS = (0.8, 1.0, 1.2)
@@ -34,15 +34,15 @@ class RowError(RuntimeError):
 
 def ring_curve(table):
     try:
-        return blocks.ring_curve(table)
-    except blocks.BlockError as err:
+        return ring_table.ring_curve(table)
+    except ring_table.RingTableError as err:
         raise RowError(str(err)) from None
 
 
 def lock_vint(curve, target, lo, hi):
     try:
-        return blocks.lock_vint(curve, target, lo, hi)
-    except blocks.BlockError as err:
+        return ring_table.lock_vint(curve, target, lo, hi)
+    except ring_table.RingTableError as err:
         raise RowError(str(err)) from None
 
 

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
-from model import spice  # noqa: E402
+from decks import spice  # noqa: E402
 
 
 @pytest.mark.parametrize("n,word", [(6, (0, 0, 0)), (7, (0, 0, 1)), (8, (0, 1, 0)),
@@ -122,7 +122,8 @@ def test_hand_run_refuses_without_figure(tmp_path, args, why):
 
 
 def test_sequencer_constants_come_from_the_rtl(tmp_path):
-    from model import loopdeck, loopplan
+    from decks import loopdeck
+    from model import loopplan
     seq = loopplan.sequencer_parameters()
     assert seq["KVCO_CYCLES"] == loopplan.COUNT_CYCLES
     assert seq["SEARCH_CYCLES"] == loopplan.SEARCH_CYCLES

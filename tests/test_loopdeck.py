@@ -1,5 +1,5 @@
 """Known-answer, ordering and garbled-input cases for the loop deck's schedule
-and measurements (model/loopdeck.py)."""
+and measurements (decks/loopdeck.py)."""
 
 import math
 from pathlib import Path
@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import loopdeck as ld
+from decks import loopdeck as ld
 from model import measure
 from model.loopsim import LoopParams, LoopSim, linear_ring
 

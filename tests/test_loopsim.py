@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from model import loopplan
-from model.loopsim import LoopParams, LoopSim, crossover, linear_ring, margins, open_loop
+from model.loopsim import LoopParams, LoopSim, crossover, linear_ring, margins, open_loop, surface_ring
 
 
 def params(**kw):
@@ -177,3 +177,65 @@ def test_counts_and_bad_count_difference():
         loopplan.trim_code(0)
     with pytest.raises(ValueError):
         loopplan.trim_code(-5)
+
+
+# THE RING'S SURFACE
+
+def test_surface_slopes_are_its_derivatives():
+    ring, slopes = surface_ring(3.2e9, 0.387, 0.35, 1.44e9, -6.0e9, 0.515e9, -0.89e9, -2.85e9)
+    for vi, vp in ((0.387, 0.35), (0.40, 0.43), (0.36, 0.31)):
+        h = 1e-6
+        dvi = (ring(vi + h, vp) - ring(vi - h, vp)) / (2 * h)
+        dvp = (ring(vi, vp + h) - ring(vi, vp - h)) / (2 * h)
+        assert slopes(vi, vp) == pytest.approx((dvi, dvp), rel=1e-6)
+    assert ring(0.387, 0.35) == 3.2e9
+
+
+def test_flat_surface_runs_as_the_linear_ring():
+    # a surface with no curvature is the linear ring: the event model gives the same edges
+    lin = params(t_on=0.0)
+    ring, slopes = surface_ring(3.2e9, 0.35, 0.35, lin.kvi, 0.0, lin.kvp, 0.0, 0.0)
+    flat = lin.with_(ring=ring, ring_slopes=slopes)
+    refs = [(k + 1) * lin.t_ref for k in range(60)]
+    a = LoopSim(lin, vint=0.352, vprop=0.35).phase_errors(refs)[1]
+    b = LoopSim(flat, vint=0.352, vprop=0.35).phase_errors(refs)[1]
+    assert np.allclose(a, b, atol=1e-15, equal_nan=True)
+
+
+def test_event_model_follows_a_bent_surface():
+    # K_vp falling with vprop: the step response of the model on the surface differs from
+    # the linear ring's, and its first cycles follow the surface's local slope
+    lin = params(t_on=0.0)
+    ring, slopes = surface_ring(3.2e9, 0.35, 0.35, lin.kvi, 0.0, lin.kvp, -4e9, 0.0)
+    bent = lin.with_(ring=ring, ring_slopes=slopes)
+    refs = [(k + 1) * lin.t_ref for k in range(80)]
+    b = LoopSim(bent, vint=0.35, vprop=0.35)
+    b.set_phase_error(100e-12, refs[0])
+    a_sim = LoopSim(lin, vint=0.35, vprop=0.35)
+    a_sim.set_phase_error(100e-12, refs[0])
+    ea, eb = a_sim.phase_errors(refs)[1], b.phase_errors(refs)[1]
+    assert np.nanmax(np.abs(ea - eb)) > 1e-12
+    assert abs(eb[0] - ea[0]) < 1e-13
+
+
+def test_pump_curve_interpolates_and_refuses_garbage():
+    from model.loopsim import pump_over_vprop
+    pump = pump_over_vprop([(0.39, 150e-6, 160e-6), (0.31, 170e-6, 158e-6), (0.35, 160e-6, 159e-6)])
+    assert pump(0.37) == pytest.approx((155e-6, 159.5e-6))
+    assert pump(0.50) == pytest.approx((150e-6, 160e-6))       # held past the last point
+    with pytest.raises(ValueError):
+        pump_over_vprop([(0.35, 160e-6, 159e-6)])
+    with pytest.raises(ValueError):
+        pump_over_vprop([(0.31, 170e-6, 158e-6), (0.35, -1e-6, 159e-6)])
+
+
+def test_model_takes_the_pump_current_at_its_vprop():
+    # a pump whose up current falls with vprop corrects less than the constant one
+    lin = params(t_on=0.0)
+    weak = lin.with_(prop_pump=lambda vprop: (lin.ip_up * (1 - 2.0 * (vprop - 0.35)), lin.ip_dn))
+    refs = [(k + 1) * lin.t_ref for k in range(40)]
+    a, b = LoopSim(lin, vint=0.35, vprop=0.35), LoopSim(weak, vint=0.35, vprop=0.35)
+    a.set_phase_error(100e-12, refs[0])
+    b.set_phase_error(100e-12, refs[0])
+    ea, eb = a.phase_errors(refs)[1], b.phase_errors(refs)[1]
+    assert abs(eb[0] - ea[0]) < 1e-13 and np.nanmax(np.abs(eb - ea)) > 1e-13

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from model import blocks
+from decks import blocks
 from tests.test_model_rows import made_up_blocks
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -74,8 +74,10 @@ def test_loop_stage_hands_the_calibration_to_both_loop_decks(corner_env, monkeyp
             return {"lock_ns": 150.0, "power_mw": 2.8, "sim_seconds": 900.0}
         return {"lock_ns": 170.0, "phase_step_err_pct": 9.5, "freq_step_err_pct": 12.25,
                 "sim_seconds": 300.0}
-    monkeypatch.setitem(sys.modules, "model.loopdeck", types.SimpleNamespace(run=run, LOCK_ERROR=100e-12))
-    monkeypatch.setattr(mod, "view_params", lambda ctx, found, band, v_lock, log: ({"f0": 3.2e9}, 2e-4))
+    monkeypatch.setitem(sys.modules, "decks.loopdeck", types.SimpleNamespace(run=run, LOCK_ERROR=100e-12))
+    view = dict(f0=3.2e9, vi0=0.35, vp0=0.35, ki1=1.5e9, ki2=-6e9, kp1=0.5e9, kp2=-0.9e9, kx=-2.8e9,
+                ndiv=8, lat=-20e-12)
+    monkeypatch.setattr(mod, "view_params", lambda ctx, found, band, v_lock, log: (view, 2e-4))
     monkeypatch.setattr(sys, "argv", ["model.py", "--stage", "loop"])
     monkeypatch.setattr(mod.blocks, "run_blocks", lambda ctx, stage: made_up_blocks(stage=stage))
     assert mod.main() == 0
@@ -88,7 +90,12 @@ def test_loop_stage_hands_the_calibration_to_both_loop_decks(corner_env, monkeyp
     for part in ("lock", "view"):
         assert seen[part]["cal"]["band"] == 24 and seen[part]["cal"]["code"] == 3
         assert seen[part]["params"].n == 8
-    assert seen["view"]["view"] == {"f0": 3.2e9}
+    assert seen["view"]["view"] == view
+    # part (b)'s model is on the ring's surface and the pump's curve; part (a) keeps the rows' params
+    assert seen["view"]["params"].kvp == pytest.approx(0.5e9)
+    assert seen["view"]["params"].ring(0.35, 0.35) == pytest.approx(3.2e9)
+    assert seen["view"]["params"].prop_pump(0.39)[0] < seen["view"]["params"].prop_pump(0.31)[0]
+    assert seen["lock"]["params"].prop_pump is None
     # the phase error at the start adds 100 ps to the restart offset, on its side
     offset = made_up_blocks(stage="loop")["restart"][8]["offset"]
     assert seen["lock"]["shift"] == pytest.approx(-100e-12 if offset >= 0 else 100e-12)

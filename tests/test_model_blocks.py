@@ -1,10 +1,11 @@
-"""Measurement code of the model bench's block runs (model/blocks.py)."""
+"""Measurement code of the model bench's block runs (decks/blocks.py, decks/common.py)."""
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import blocks as b
+from decks import blocks as b
+from decks import common as c
 
 CASES = Path(__file__).parent / "cases"
 T = 2.5e-9
@@ -182,31 +183,31 @@ def test_mismatch_pct():
 
 
 def test_design_values_from_netlist():
-    vals = b.design_values((CASES / "model_loop_filter.sp").read_text())
+    vals = c.design_values((CASES / "model_loop_filter.sp").read_text())
     assert vals == pytest.approx({"c_i": 4.5e-12, "r_p": 6.2e3, "c_p": 0.35e-12})
 
 
 def test_design_values_missing_fails():
     text = (CASES / "model_loop_filter.sp").read_text()
     with pytest.raises(b.BlockError):
-        b.design_values(text.replace("Rp vprop vpb {6.2k*r_spread}", ""))
+        c.design_values(text.replace("Rp vprop vpb {6.2k*r_spread}", ""))
     with pytest.raises(b.BlockError):
-        b.design_values(text.replace("loop_filter", "other"))
+        c.design_values(text.replace("loop_filter", "other"))
 
 
 def test_spice_numbers():
-    assert b.spice_number("5p") == pytest.approx(5e-12)
-    assert b.spice_number("5k") == pytest.approx(5e3)
-    assert b.spice_number("2meg") == pytest.approx(2e6)
+    assert c.spice_number("5p") == pytest.approx(5e-12)
+    assert c.spice_number("5k") == pytest.approx(5e3)
+    assert c.spice_number("2meg") == pytest.approx(2e6)
     with pytest.raises(b.BlockError):
-        b.spice_number("5 pF")
+        c.spice_number("5 pF")
 
 
 def test_other_header():
     text = "* tt\n.include models\n.temp 27\n.param vdd=0.7\n"
-    assert ".temp 110\n" in b.other_header(text, 110)
+    assert ".temp 110\n" in c.other_header(text, 110)
     with pytest.raises(b.BlockError):
-        b.other_header("* no temperature\n", 110)
+        c.other_header("* no temperature\n", 110)
 
 
 def test_drift_temps():
@@ -223,15 +224,15 @@ def test_deck_made_again_with_a_smaller_step(monkeypatch, tmp_path):
         if tmax > 2e-12:
             raise b.BlockError("d.sp: ngspice exit code 1")
         return "folder", "log"
-    monkeypatch.setattr(b, "run_deck", fake_run)
+    monkeypatch.setattr(c, "run_deck", fake_run)
     ctx = type("C", (), {"log": staticmethod(lambda s: None), "work": tmp_path})()
     (tmp_path / "d").mkdir()
     (tmp_path / "d" / "d.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
-    assert b.run_deck_steps(ctx, "d", lambda t: [], 1e-8, [3e-12, 1.5e-12]) == ("folder", "log")
+    assert c.run_deck_steps(ctx, "d", lambda t: [], 1e-8, [3e-12, 1.5e-12]) == ("folder", "log")
     assert tried == [3e-12, 1.5e-12]
     tried.clear()
     with pytest.raises(b.BlockError):
-        b.run_deck_steps(ctx, "d", lambda t: [], 1e-8, [3e-12, 2.5e-12])    # both too large
+        c.run_deck_steps(ctx, "d", lambda t: [], 1e-8, [3e-12, 2.5e-12])    # both too large
 
 
 def test_other_deck_failures_are_not_retried(monkeypatch, tmp_path):
@@ -240,10 +241,10 @@ def test_other_deck_failures_are_not_retried(monkeypatch, tmp_path):
     def fake_run(ctx, name, lines, span, tmax, expect=()):
         tried.append(tmax)
         raise b.BlockError("d.sp: ngspice exit code 1")
-    monkeypatch.setattr(b, "run_deck", fake_run)
+    monkeypatch.setattr(c, "run_deck", fake_run)
     ctx = type("C", (), {"log": staticmethod(lambda s: None), "work": tmp_path})()
     (tmp_path / "d").mkdir()
     (tmp_path / "d" / "d.log").write_text("Error: unknown subckt\n")
     with pytest.raises(b.BlockError):
-        b.run_deck_steps(ctx, "d", lambda t: [], 1e-8, [3e-12, 1.5e-12])
+        c.run_deck_steps(ctx, "d", lambda t: [], 1e-8, [3e-12, 1.5e-12])
     assert tried == [3e-12]

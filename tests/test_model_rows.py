@@ -90,6 +90,8 @@ def made_up_blocks(kvi=2.0e9, kvp=0.7e9, ip=100e-6, ii=15e-6, stage="model"):
     return dict(corner="tt", vdd=VDD, temp=27.0, r_spread=1.0, c_spread=1.0, wire_scale=1.0, stage=stage,
                 design=dict(c_i=5e-12, r_p=5e3, c_p=0.4e-12), cal=cal, ring=ring,
                 pumps=dict(levels=dict(vpb=0.35, vl=0.273, vm=0.35, vh=0.427), by_code=by_code,
+                           prop_curve={n: [(0.35 + dv, ip * (1 - 0.3 * dv), ip * (1 + 0.1 * dv))
+                                           for dv in (-0.04, 0.0, 0.04, 0.08)] for n in cal},
                            ii_mismatch_pct=0.4, ip_mismatch_pct=2.3),
                 pfd=dict(t_on=80e-12, dead_zone=0.0, gain=1.0), restart=restart,
                 droop=[dict(level=v, droop=1e-4, i_leak=0.05e-9) for v in (0.2, 0.35, 0.5)],

@@ -1,12 +1,13 @@
-"""Measurement code of the blocks' noise runs (model/noise_blocks.py)."""
+"""The blocks' noise: the spectra's fits (model/noise_blocks.py) and the runs' readers (decks/block_noise.py)."""
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from decks import block_noise as bn
+from decks.common import BlockError
 from model import noise_blocks as nb
-from model.blocks import BlockError
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -16,7 +17,7 @@ F = np.logspace(4, 9, 201)
 # SPECTRA
 
 def test_read_spectrum_squares_the_density():
-    f, s = nb.read_spectrum(CASES / "noise_spectrum_good.dat", 1e4, 1e7)
+    f, s = bn.read_spectrum(CASES / "noise_spectrum_good.dat", 1e4, 1e7)
     assert f == pytest.approx([1e4, 1e5, 1e6, 1e7])
     assert s == pytest.approx([16e-18, 9e-18, 4e-18, 1e-18])
 
@@ -24,14 +25,14 @@ def test_read_spectrum_squares_the_density():
 @pytest.mark.parametrize("case", ["short", "nan", "negative", "garbled"])
 def test_read_spectrum_bad_files_raise(case):
     with pytest.raises(BlockError):
-        nb.read_spectrum(CASES / f"noise_spectrum_{case}.dat", 1e4, 1e7)
+        bn.read_spectrum(CASES / f"noise_spectrum_{case}.dat", 1e4, 1e7)
 
 
 def test_read_spectrum_missing_file_and_other_grid_raise():
     with pytest.raises(BlockError):
-        nb.read_spectrum(CASES / "noise_spectrum_none.dat", 1e4, 1e7)
+        bn.read_spectrum(CASES / "noise_spectrum_none.dat", 1e4, 1e7)
     with pytest.raises(BlockError):
-        nb.read_spectrum(CASES / "noise_spectrum_good.dat", 1e4, 1e9)
+        bn.read_spectrum(CASES / "noise_spectrum_good.dat", 1e4, 1e9)
 
 
 def test_fit_known_answer():
@@ -62,9 +63,9 @@ def test_fit_stays_above_a_resonance_and_ignores_the_band_above():
 
 def test_fit_garbled_raises():
     for s in (np.where(F > 1e6, np.nan, 1e-22), np.where(F > 1e6, -1e-22, 1e-22), np.zeros_like(F)):
-        with pytest.raises(BlockError):
+        with pytest.raises(nb.SpectrumError):
             nb.fit_white_flicker(F, s)
-    with pytest.raises(BlockError):
+    with pytest.raises(nb.SpectrumError):
         nb.fit_white_flicker(F[:5], np.ones(4))
 
 
@@ -81,7 +82,7 @@ def test_integral_known_answers():
 def test_band_must_end():
     f = np.logspace(5, 13, 41)
     assert nb.band_variance(f, 1 / (1 + (f / 1e9) ** 2)) == pytest.approx(math.pi / 2 * 1e9, rel=0.02)
-    with pytest.raises(BlockError):
+    with pytest.raises(nb.SpectrumError):
         nb.band_variance(f, 1 / (1 + (f / 1e12) ** 2))
 
 
@@ -96,7 +97,7 @@ def test_interpolated_spectrum():
     psd = nb.interpolated(f, np.array([1e-20, 1e-21, 4e-21]))
     assert psd([1e4, 1e6]) == pytest.approx([1e-20, 4e-21])
     assert psd(math.sqrt(1e4 * 1e5)) == pytest.approx(math.sqrt(1e-20 * 1e-21))
-    with pytest.raises(BlockError):
+    with pytest.raises(nb.SpectrumError):
         psd(2e6)
 
 
@@ -108,28 +109,28 @@ def inverter_sweep(v_trip, vdd=0.7, gain=8.0):
 
 
 def test_trip_point_known_answer():
-    assert nb.trip_point(*inverter_sweep(0.31)) == pytest.approx(0.31, abs=1e-4)
-    assert nb.trip_point(*inverter_sweep(0.39)) == pytest.approx(0.39, abs=1e-4)
+    assert bn.trip_point(*inverter_sweep(0.31)) == pytest.approx(0.31, abs=1e-4)
+    assert bn.trip_point(*inverter_sweep(0.39)) == pytest.approx(0.39, abs=1e-4)
 
 
 def test_trip_point_needs_one_inverting_crossing():
     v = np.linspace(0, 0.7, 71)
     with pytest.raises(BlockError):
-        nb.trip_point(v, v + 0.01)                                      # never crosses
+        bn.trip_point(v, v + 0.01)                                      # never crosses
     with pytest.raises(BlockError):
-        nb.trip_point(v, 0.35 + 0.3 * np.sin(40 * v))                     # crosses many times
+        bn.trip_point(v, 0.35 + 0.3 * np.sin(40 * v))                     # crosses many times
     with pytest.raises(BlockError):
-        nb.trip_point(v, np.where(v > 0.3, np.nan, 0.7))
+        bn.trip_point(v, np.where(v > 0.3, np.nan, 0.7))
 
 
 def test_edge_slew_picks_the_asked_edge():
     # rise at 50 V/ns from 1 ns, fall at 100 V/ns from 2 ns
     t = np.arange(0, 3e-9, 0.5e-12)
     v = np.clip(50e9 * (t - 1e-9), 0, 0.7) - np.clip(100e9 * (t - 2e-9), 0, 0.7)
-    assert nb.edge_slew(t, v, 0.35, "rise") == pytest.approx(50e9, rel=1e-6)
-    assert nb.edge_slew(t, v, 0.35, "fall") == pytest.approx(100e9, rel=1e-6)
+    assert bn.edge_slew(t, v, 0.35, "rise") == pytest.approx(50e9, rel=1e-6)
+    assert bn.edge_slew(t, v, 0.35, "fall") == pytest.approx(100e9, rel=1e-6)
     with pytest.raises(BlockError):
-        nb.edge_slew(t, v, 0.8, "rise")
+        bn.edge_slew(t, v, 0.8, "rise")
 
 
 def test_timing_psd_integrates_to_the_variance():
@@ -139,7 +140,7 @@ def test_timing_psd_integrates_to_the_variance():
     assert psd * 0.5 / t_ref == pytest.approx(sigma ** 2)
     assert nb.timing_psd(2 * sigma, t_ref) == pytest.approx(4 * psd)
     for bad in (math.nan, -1e-15):
-        with pytest.raises(BlockError):
+        with pytest.raises(nb.SpectrumError):
             nb.timing_psd(bad, t_ref)
 
 
@@ -150,7 +151,7 @@ def static_log(on="0.35 0.35 0.35 1e-5 1e-5 1.4e-5 1.4e-5 1.5e-4 1.5e-4", off="0
 
 
 def test_parse_static_log():
-    ops = nb.parse_static_log(static_log())
+    ops = bn.parse_static_log(static_log())
     assert ops["on"]["prop_up"] == pytest.approx(1.5e-4)
     assert ops["off"]["int_up"] == 0.0
 
@@ -164,27 +165,27 @@ def test_parse_static_log():
 ])
 def test_parse_static_log_bad(text):
     with pytest.raises(BlockError):
-        nb.parse_static_log(text)
+        bn.parse_static_log(text)
 
 
 def test_plot_names():
     good = "noise-plot a Noise Spectral Density Curves\nnoise-plot b Noise Spectral Density Curves\n"
-    nb.check_plot_names(good, ["a", "b"])
+    bn.check_plot_names(good, ["a", "b"])
     with pytest.raises(BlockError):
-        nb.check_plot_names(good, ["a", "b", "c"])
+        bn.check_plot_names(good, ["a", "b", "c"])
     with pytest.raises(BlockError):
-        nb.check_plot_names("noise-plot a Integrated Noise\n", ["a"])
+        bn.check_plot_names("noise-plot a Integrated Noise\n", ["a"])
 
 
 def test_stages_from_the_netlists():
     pfd = (ROOT / "analog" / "pfd.sp").read_text()
     counters = (ROOT / "analog" / "counters.sp").read_text()
-    lines, ports = nb.stage_subckt(pfd, "pfd", "ckrb", "s")
+    lines, ports = bn.stage_subckt(pfd, "pfd", "ckrb", "s")
     assert set(ports) == {"ref", "en", "ckrb", "ckr", "vdd", "vss"}
     names = {ln.split()[0] for ln in lines[1:-1]}
     assert {"Ngr_p1", "Ngr_p2", "Ngr_n1", "Ngr_n2", "Nir_p", "Nir_n"} <= names
     assert not any(n.startswith("Ngf") for n in names)
-    lines, ports = nb.stage_subckt(counters, "counters", "fdiv", "g")
+    lines, ports = bn.stage_subckt(counters, "counters", "fdiv", "g")
     assert ports == ["c1n", "fdiv", "vdd", "vss"]
     assert sorted(ln.split()[0] for ln in lines if ln.startswith("N")) == ["Nobn", "Nobp"]
 
@@ -192,9 +193,9 @@ def test_stages_from_the_netlists():
 def test_stage_that_is_not_a_gate_raises():
     text = ".subckt cell a y vdd vss\nNx y a vss vss nmos_rvt l=20n nfin=2\n.ends cell\n"
     with pytest.raises(BlockError):
-        nb.stage_subckt(text, "cell", "y", "s")
+        bn.stage_subckt(text, "cell", "y", "s")
     with pytest.raises(BlockError):
-        nb.stage_subckt(text, "other", "y", "s")
+        bn.stage_subckt(text, "other", "y", "s")
 
 
 def test_envelope_never_below_the_spectrum_on_a_sharp_peak():

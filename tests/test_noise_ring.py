@@ -1,11 +1,13 @@
-"""Known-answer, sign and garbled-input cases for model/noise_ring.py."""
+"""Known-answer, sign and garbled-input cases for the ring's noise (model/noise_ring.py, decks/ring_noise.py)."""
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import blocks, noise_ring as nr
+from decks import common
+from decks import ring_noise as rn
+from model import noise_ring as nr
 
 CASES = Path(__file__).parent / "cases"
 T = 1 / 3.2e9
@@ -20,12 +22,12 @@ def sine(t_end, dt, level=0.35, amplitude=0.3):
 
 def test_crossings_known_answer_at_a_coarse_step():
     t, v = sine(5 * T, T / 100)
-    rise = nr.crossings(t, v, 0.35, "rise")
-    fall = nr.crossings(t, v, 0.35, "fall")
+    rise = rn.crossings(t, v, 0.35, "rise")
+    fall = rn.crossings(t, v, 0.35, "fall")
     # sin rises through its mean at k T and falls at (k + 1/2) T
     assert np.allclose(rise, np.arange(1, 5) * T, atol=1e-17)
     assert np.allclose(fall, (np.arange(5) + 0.5) * T, atol=1e-17)
-    both = nr.crossings(t, v, 0.35)
+    both = rn.crossings(t, v, 0.35)
     assert both.size == rise.size + fall.size and np.all(np.diff(both) > 0)
 
 
@@ -33,21 +35,21 @@ def test_crossings_garbled_input_fails():
     t, v = sine(2 * T, T / 100)
     v[40] = np.nan
     with pytest.raises(nr.NoiseError):
-        nr.crossings(t, v, 0.35)
+        rn.crossings(t, v, 0.35)
     t, v = sine(2 * T, T / 100)
     t[10] = t[9]
     with pytest.raises(nr.NoiseError):
-        nr.crossings(t, v, 0.35)
+        rn.crossings(t, v, 0.35)
     with pytest.raises(nr.NoiseError):
-        nr.crossings(t, v, 0.35, "up")
+        rn.crossings(t, v, 0.35, "up")
 
 
 def test_kick_phase_from_the_waveform():
     rises = np.arange(10) * T + 0.1 * T
     kicks = np.array([2.35 * T, 5.85 * T])
-    assert np.allclose(nr.kick_phases(kicks, rises), [0.25, 0.75])
+    assert np.allclose(rn.kick_phases(kicks, rises), [0.25, 0.75])
     with pytest.raises(nr.NoiseError):
-        nr.kick_phases([0.05 * T], rises)      # no rising crossing before it
+        rn.kick_phases([0.05 * T], rises)      # no rising crossing before it
 
 
 # ISF FROM TWO RUNS
@@ -69,11 +71,11 @@ def test_isf_known_answer_and_sign():
     h = np.array([1.0, 4.0, -2.0, -5.0, 0.5, 3.0, -1.0, 0.2]) * 1e3      # s/C
     q = 0.12e-15
     plus, minus = two_runs(h, q, kicks)
-    shifts, spreads = nr.interval_shifts(plus, minus, kicks, T)
+    shifts, spreads = rn.interval_shifts(plus, minus, kicks, T)
     assert shifts[0] == 0.0 and np.all(spreads < 1e-20)
     assert np.allclose(nr.isf(shifts, q), h, rtol=1e-6)
     # the runs swapped give -h, a kick of 2q read as q gives 2h
-    assert np.allclose(nr.isf(nr.interval_shifts(minus, plus, kicks, T)[0], q), -h, rtol=1e-6)
+    assert np.allclose(nr.isf(rn.interval_shifts(minus, plus, kicks, T)[0], q), -h, rtol=1e-6)
     assert np.allclose(nr.isf(shifts, q / 2), 2 * h, rtol=1e-6)
 
 
@@ -81,9 +83,9 @@ def test_isf_missing_edge_fails():
     kicks = (4 + np.arange(4) * 4.3) * T
     plus, minus = two_runs(np.ones(4) * 1e3, 0.1e-15, kicks)
     with pytest.raises(nr.NoiseError):
-        nr.interval_shifts(plus, [minus[0], np.delete(minus[1], 100)], kicks, T)
+        rn.interval_shifts(plus, [minus[0], np.delete(minus[1], 100)], kicks, T)
     with pytest.raises(nr.NoiseError):
-        nr.interval_shifts(plus, minus[:1], kicks, T)
+        rn.interval_shifts(plus, minus[:1], kicks, T)
     with pytest.raises(nr.NoiseError):
         nr.isf([0.0, np.nan], 0.1e-15)
     with pytest.raises(nr.NoiseError):
@@ -94,10 +96,10 @@ def test_edge_at_the_end_of_one_run_only_is_cut():
     plus = np.arange(20) * T / 2 + 0.3e-12
     minus = np.arange(20) * T / 2
     t_end = 9.5 * T + 0.1e-12           # the minus run has its last edge, the plus run not
-    a, b = nr.common_edges(plus[plus < t_end], minus, t_end, T)
+    a, b = rn.common_edges(plus[plus < t_end], minus, t_end, T)
     assert a.size == b.size == 18 and np.all(np.abs(a - b) < 1e-12)
     with pytest.raises(nr.NoiseError):
-        nr.common_edges(plus, minus[:1], t_end, T)
+        rn.common_edges(plus, minus[:1], t_end, T)
 
 
 def test_unsettled_interval_shows_in_its_spread():
@@ -105,7 +107,7 @@ def test_unsettled_interval_shows_in_its_spread():
     plus, minus = two_runs(np.ones(4) * 1e3, 0.1e-15, kicks)
     k = np.searchsorted(minus[1], kicks[1] + 2 * T)
     plus[1][k] += 30e-15
-    _, spreads = nr.interval_shifts(plus, minus, kicks, T)
+    _, spreads = rn.interval_shifts(plus, minus, kicks, T)
     assert spreads[2] == pytest.approx(30e-15, rel=1e-6)
     assert spreads[1] < 1e-20 and spreads[3] < 1e-20
 
@@ -135,7 +137,7 @@ def test_fit_refuses_bad_spectra():
 
 
 def test_spectra_file_read_and_checked(tmp_path):
-    f, total, psd = nr.read_spectra(CASES / "ring_noise_core.dat", ["d1", "d2"])
+    f, total, psd = rn.read_spectra(CASES / "ring_noise_core.dat", ["d1", "d2"])
     assert np.allclose(psd["d1"], 1e-23 + 1e-17 / f, rtol=1e-8)
     assert np.allclose(psd["d2"], 2e-23, rtol=1e-8)
     assert np.allclose(total, psd["d1"] + psd["d2"], rtol=1e-8)
@@ -146,25 +148,25 @@ def test_spectra_file_read_and_checked(tmp_path):
     bad = tmp_path / "nan.dat"
     bad.write_text("\n".join(" ".join(r) for r in rows) + "\n")
     with pytest.raises(nr.NoiseError):
-        nr.read_spectra(bad, ["d1", "d2"])
+        rn.read_spectra(bad, ["d1", "d2"])
     # one device listed where the file holds two: the total is not made up
     short = tmp_path / "short.dat"
     short.write_text("\n".join(" ".join(ln.split()[:4]) for ln in text) + "\n")
     with pytest.raises(nr.NoiseError):
-        nr.read_spectra(short, ["d1"])
-    assert nr.read_spectra(short, ["d1"], whole=False)[2]["d1"].size == len(text)
-    with pytest.raises(blocks.BlockError):
-        nr.read_spectra(tmp_path / "missing.dat", ["d1", "d2"])
+        rn.read_spectra(short, ["d1"])
+    assert rn.read_spectra(short, ["d1"], whole=False)[2]["d1"].size == len(text)
+    with pytest.raises(common.BlockError):
+        rn.read_spectra(tmp_path / "missing.dat", ["d1", "d2"])
 
 
 def test_calibration_reads_4ktr():
-    want = 4 * 1.380649e-23 * 300.15 / nr.R_CAL
-    nr.check_calibration(np.full(5, want), 27.0)
+    want = 4 * 1.380649e-23 * 300.15 / rn.R_CAL
+    rn.check_calibration(np.full(5, want), 27.0)
     for wrong in (np.sqrt(want), 2 * want):       # a density, or twice the noise
         with pytest.raises(nr.NoiseError):
-            nr.check_calibration(np.full(5, wrong), 27.0)
+            rn.check_calibration(np.full(5, wrong), 27.0)
     with pytest.raises(nr.NoiseError):
-        nr.check_calibration(np.array([want, np.nan]), 27.0)
+        rn.check_calibration(np.array([want, np.nan]), 27.0)
 
 
 # CYCLE AVERAGES
@@ -238,16 +240,16 @@ def test_segment_frequencies_known_answer():
             lines[k].append(t + (np.arange(8) + k / 8) / f)
         t += 8 / f
     lines = [np.concatenate(x) for x in lines]
-    out = nr.segment_frequencies(lines, starts, 8 * T, 3, T)
+    out = rn.segment_frequencies(lines, starts, 8 * T, 3, T)
     assert np.allclose(out, [3.2e9, 3.1e9, 3.3e9], rtol=1e-9)
     with pytest.raises(nr.NoiseError):
-        nr.segment_frequencies([x[::4] for x in lines], starts, 8 * T, 3, T)
+        rn.segment_frequencies([x[::4] for x in lines], starts, 8 * T, 3, T)
 
 
 # NETLIST
 
 def test_noise_sources_of_the_ring():
-    devices, caps = nr.ring_devices((CASES / "ring_noise_ring.sp").read_text())
+    devices, caps = rn.ring_devices((CASES / "ring_noise_ring.sp").read_text())
     core, tail, head = nr.node_sources(devices, caps)
     assert core == {"nb1_0": None, "nbp2_0": None, "nfp0": None, "nmn0": "vn", "nmn5": None, "nmp0": "vp"}
     assert tail == ["ntf", "nti"]
@@ -257,6 +259,6 @@ def test_noise_sources_of_the_ring():
 def test_ring_without_a_node_fails():
     text = (CASES / "ring_noise_ring.sp").read_text()
     with pytest.raises(nr.NoiseError):
-        nr.ring_devices(text.replace("Nhd vp vpc", "Nhd vq vpc").replace("Nmp0 r0 r3 vp", "Nmp0 r0 r3 vq"))
-    with pytest.raises(blocks.BlockError):
-        nr.ring_devices(text.replace(".subckt ring", ".subckt rung"))
+        rn.ring_devices(text.replace("Nhd vp vpc", "Nhd vq vpc").replace("Nmp0 r0 r3 vp", "Nmp0 r0 r3 vq"))
+    with pytest.raises(common.BlockError):
+        rn.ring_devices(text.replace(".subckt ring", ".subckt rung"))

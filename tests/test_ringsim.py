@@ -1,9 +1,9 @@
-"""Pure-python parts of model/ringsim.py: crossing detection, period, band overlap."""
+"""Pure-python parts of decks/ringsim.py: crossing detection, period, band overlap."""
 import math
 
 import pytest
 
-from model.ringsim import RingSimError, band_overlap_pct, crossings, guess_hz, period_from_crossings
+from decks.ringsim import RingSimError, band_overlap_pct, crossings, guess_hz, period_from_crossings
 
 
 def _sine(tmp_path, f, n=2000, span=10e-9, phase=0.3, junk=False):

@@ -59,6 +59,18 @@ async def start_auto(bench, n):
     await bench.write_now(CTRL, AUTO | START)
 
 
+async def start_mode(bench, auto, want, n=8):
+    """A start at N in auto mode, or in manual mode on the model's band and code."""
+    if auto:
+        await start_auto(bench, n)
+        return
+    await bench.write_now(CTRL, 0)
+    await bench.write_now(BAND, want.band)
+    await bench.write_now(TRIM, want.code)
+    await bench.write_now(N, n)
+    await bench.write_now(CTRL, START)
+
+
 async def read_all(bench):
     return [await bench.read(addr) for addr in range(7)]
 
@@ -600,13 +612,7 @@ async def standby_r17(dut, results):
         bench = new_bench(dut, table, seed=seed)
         await bench.reset()
         mode = AUTO if auto else 0
-        if auto:
-            await start_auto(bench, 8)
-        else:
-            await bench.write_now(CTRL, 0)
-            await bench.write_now(BAND, want.band)
-            await bench.write_now(TRIM, want.code)
-            await bench.write_now(CTRL, START)
+        await start_mode(bench, auto, want)
         reached = await bench.in_state([state], CALIBRATION_LIMIT)
         if not results.check("r17", case, reached is not None, f"{state} reached"):
             continue
@@ -658,13 +664,7 @@ async def timeouts_r18(dut, results):
         await bench.reset()
         bench.override = never_locking(bench)
         k0 = bench.k
-        if auto:
-            await start_auto(bench, 8)
-        else:
-            await bench.write_now(CTRL, 0)
-            await bench.write_now(BAND, want.band)
-            await bench.write_now(TRIM, want.code)
-            await bench.write_now(CTRL, START)
+        await start_mode(bench, auto, want)
         if not auto:
             # the first timeout, then the flag cleared: it must stay clear (a one-cycle event)
             await bench.in_state(["LOCK_WAIT"], 2000)

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import loopplan, measure, spice
+from decks import spice
+from model import loopplan, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -249,7 +250,7 @@ def write_deck(path, header, netlist, vdd, band, code, corner="?", pll_sp=ROOT /
     """The step deck on the whole transistor pll (part c); returns its timing."""
     edges, periods = ref_edges_ideal()
     title = (f"* hokku-clock loop deck: whole transistor pll at {corner}, N = {N_DIV}, "
-             f"band {band}, trim {code} (model/loopdeck.py)")
+             f"band {band}, trim {code} (decks/loopdeck.py)")
     return _write(path, title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods,
                   level_schedule(band, code, edges), pll_ports(pll_sp), STEPS_PER_REF, WAVES, K_CLOSE)
 
@@ -287,7 +288,7 @@ def write_lock_deck(path, header, netlist, vdd, band, code, v_preset, shift, cor
     v_preset, a reference `shift` off its restart; returns its timing."""
     edges, periods = lock_ref_edges(shift)
     title = (f"* hokku-clock lock deck: whole transistor pll at {corner}, N = {N_DIV}, band {band}, "
-             f"trim {code}, vint preset {v_preset:.4f} V (model/loopdeck.py)")
+             f"trim {code}, vint preset {v_preset:.4f} V (decks/loopdeck.py)")
     return _write(path, title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods,
                   wake_schedule(band, code, edges), pll_ports(pll_sp), LOCK_STEPS_PER_REF, WAVES,
                   K_WAKE, ics=[("xpll.vint", v_preset)])
@@ -340,7 +341,7 @@ def view_level(pll_sp, view):
     keep[-1:-1] = ["* ring, buffers, lines and divider as one phase-domain view (behav/vco_div.sp)",
                    f"Xvco vint vprop ring_en run b4 b3 b2 b1 b0 nc3 a1 a0 fdiv vdd vss vco_div",
                    f"+ {params}"]
-    return "* pll with the phase-domain view (model/loopdeck.py)\n" + "\n".join(keep) + "\n"
+    return "* pll with the phase-domain view (decks/loopdeck.py)\n" + "\n".join(keep) + "\n"
 
 
 def write_phase_deck(path, header, netlist, vdd, band, code, view, corner="?",
@@ -354,7 +355,7 @@ def write_phase_deck(path, header, netlist, vdd, band, code, view, corner="?",
     level.write_text(view_level(pll_sp, view))
     edges, periods = ref_edges_ideal()
     title = (f"* hokku-clock step deck: transistor PFD, pumps, filter and bias with the phase-domain "
-             f"view at {corner}, N = {N_DIV}, band {band}, trim {code} (model/loopdeck.py)")
+             f"view at {corner}, N = {N_DIV}, band {band}, trim {code} (decks/loopdeck.py)")
     return _write(path, title, [header, netlist, view_sp, level], vdd, edges, periods,
                   level_schedule(band, code, edges), pll_ports(pll_sp), PHASE_STEPS_PER_REF,
                   VIEW_WAVES, K_CLOSE)
@@ -362,10 +363,10 @@ def write_phase_deck(path, header, netlist, vdd, band, code, view, corner="?",
 
 def _circuit(text):
     """A deck's circuit and analysis: its lines up to the control block, less
-    its includes (a hand run's re-measure compares them)."""
+    its includes and comment lines (a hand run's re-measure compares them)."""
     lines = text.splitlines()
     end = next((k for k, ln in enumerate(lines) if ln.strip().lower() == ".control"), len(lines))
-    return [ln for ln in lines[:end] if not ln.lower().startswith(".include")]
+    return [ln for ln in lines[:end] if not ln.lower().startswith(".include") and not ln.startswith("*")]
 
 
 def run_deck(deck, log, heartbeat_s=120, timeout=TIMEOUT_S):

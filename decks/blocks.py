@@ -7,31 +7,23 @@ from __future__ import annotations
 
 import math
 import re
-import resource
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
-from typing import Callable
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
-from scipy.optimize import brentq
 
-from model import calib, loopplan, measure, ringsim, spice
+from decks import block_noise, ring_noise, ringsim, spice
+from decks.common import (F_REF, PLL_LEVELS, SUPPLY_RAMP, T_REF, BlockError, bits, design_values,
+                          divider_word, level, level_step, other_header, preamble, read_waves,
+                          run_deck, run_deck_steps, smooth_clock)
+from model import calib, loopplan, measure
+from model.ring_table import NS, RESTART_NS, SPAN_NS, lock_point, ring_curve  # noqa: F401
 
-ROOT = Path(__file__).resolve().parent.parent
-F_REF = loopplan.F_REF
-T_REF = 1.0 / F_REF
-NS = (6, 7, 8, 9, 10)
-RESTART_NS = (6, 8, 10)
-SPAN_NS = (6, 10)
 KVP_STEP = 0.05          # V above vdd/2 for K_vp
 SOURCE_EDGE = 20e-12     # edges of the sources ahead of the kit buffers
-T_CTRL = 30e-12          # control ramps (the loop bench's; 10 ps aborted at ff_hot)
 T_LOGIC = 30e-12         # logic levels change this long after a ref edge
-CLOCK_SHARPNESS = 30     # tanh(K sin): 10-90 % edges of about 30 ps at 400 MHz
 PFD_FIRST = -16e-12      # fb minus ref at the first judged cycle
 PFD_STEP = 4e-12         # added each cycle (fb period T + step)
 PFD_CYCLES = 9
@@ -42,195 +34,18 @@ SPAN_SKIP = 1            # output periods skipped before the divider is judged
 SPAN_COUNT = 3           # output periods judged
 MAX_STEP = 3e-12         # larger steps stopped ngspice ("timestep too small") in the divider and restart
                          # decks; a run that still stops is made again at half the step
-SUPPLY_RAMP = 50e-12
 SLOW_FACTOR = 0.8        # of the lowest band's window bottom (F8)
 HOLD_GAP_MAX = 5e-3       # hold must follow vint this closely when the droop is timed
-PLL_LEVELS = [ROOT / "analog" / "divider.sp", ROOT / "analog" / "pll.sp"]
 BLOCK_WORKERS = 6        # block runs at once
+PROP_CURVE_DV = (-0.04, 0.0, 0.04, 0.08)    # V about vpb: the proportional pump over vprop
 
 
-class BlockError(RuntimeError):
-    """A block run failed or its waveform cannot give the figure."""
-
-
-@dataclass
-class Corner:
-    header: Path
-    netlist: Path
-    vdd: float
-    corner: str
-    temp: float
-    r_spread: float
-    c_spread: float
-    wire_scale: float
-    work: Path
-    log: Callable[[str], None]
-
-
-def child_cpu_seconds():
-    """User and system time of every finished child process (the ngspice runs)."""
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
-
-
-# NETLIST READING
-
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-def spice_number(text):
-    m = re.fullmatch(r"\s*([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?\s*", text, re.I)
-    if not m:
-        raise BlockError(f"not a SPICE number: {text!r}")
-    return float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)
-
-
-def subckt_body(text, name):
-    """The element lines of `.subckt name`, continuation lines joined."""
-    m = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b", text)
-    if not m:
-        raise BlockError(f"no .subckt {name} in the netlist")
-    joined = re.sub(r"\n\+", " ", m.group(0))
-    return [ln.split("$")[0].strip() for ln in joined.splitlines()[1:-1]
-            if ln.strip() and not ln.lstrip().startswith("*")]
-
-
-def design_values(netlist_text):
-    """Nominal C_i, R_p and C_p of loop_filter (the corner spread stripped):
-    the capacitor from vint to vss, and the resistor and capacitor from vprop to vpb."""
-    found = {}
-    for ln in subckt_body(netlist_text, "loop_filter"):
-        f = ln.split()
-        if len(f) < 4 or f[0][0].upper() not in "RC":
-            continue
-        nodes = {f[1], f[2]}
-        m = re.fullmatch(r"\{\s*([^*}]+?)\s*\*\s*([rc])_spread\s*\}", f[3])
-        if not m:
-            continue
-        key = {("C", frozenset({"vint", "vss"})): "c_i", ("R", frozenset({"vprop", "vpb"})): "r_p",
-               ("C", frozenset({"vprop", "vpb"})): "c_p"}.get((f[0][0].upper(), frozenset(nodes)))
-        if key:
-            if key in found:
-                raise BlockError(f"loop_filter has two elements for {key}")
-            found[key] = spice_number(m.group(1))
-    missing = {"c_i", "r_p", "c_p"} - set(found)
-    if missing:
-        raise BlockError(f"loop_filter lacks {sorted(missing)} (an ideal element with its spread)")
-    return found
-
-
-def other_header(header_text, temp):
-    """The corner's header at another temperature."""
-    out, hits = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp:g}", header_text)
-    if hits != 1:
-        raise BlockError(f"the header has {hits} .temp lines, expected one")
-    return out
-
-
-# DECK PIECES
-
-BENCH_CELLS = """\
-.subckt bench_inv in out vdd vss
-Nbp out in vdd vdd pmos_rvt l=20n nfin=2 $ drive of a small logic cell
-Nbn out in vss vss nmos_rvt l=20n nfin=2 $ drive of a small logic cell
-.ends bench_inv
-.subckt bench_clock in out vdd vss
-Ncp1 mid in vdd vdd pmos_rvt l=20n nfin=2 $ first stage, light load on the source
-Ncn1 mid in vss vss nmos_rvt l=20n nfin=2 $ first stage
-Ncp2 out mid vdd vdd pmos_rvt l=20n nfin=4 $ real clock edge into one block input
-Ncn2 out mid vss vss nmos_rvt l=20n nfin=4 $ real clock edge into one block input
-.ends bench_clock
-"""
-
-
-def preamble(ctx, title, header=None, extra_includes=(), ramp=0.0):
-    """Deck head. With ramp > 0 the supply rises from 0 V over `ramp`, so the
-    operating point is all zero (it converges at every corner)."""
-    lines = [f"* {title} (written by model/blocks.py)",
-             f".include {header or ctx.header}", f".include {ctx.netlist}"]
-    lines += [f".include {p}" for p in extra_includes]
-    supply = f"PWL(0 0 {ramp:.4e} {{vdd}})" if ramp > 0 else "{vdd}"
-    lines += [".param sigvt=0", f"Vdd vdd 0 {supply}", BENCH_CELLS]
-    return lines
-
-
-def level(name, bit, vdd):
-    """A static logic level through a kit inverter."""
-    return [f"V{name}_n {name}_n 0 {vdd * (1 - bit):.6g}", f"X{name}_inv {name}_n {name} vdd 0 bench_inv"]
-
-
-def level_step(name, t, before, after, vdd):
-    """A logic level that changes at t, through a kit inverter."""
-    a, b = vdd * (1 - before), vdd * (1 - after)
-    return [f"V{name}_n {name}_n 0 PWL(0 {a:.6g} {t:.6e} {a:.6g} {t + T_CTRL:.6e} {b:.6g})",
-            f"X{name}_inv {name}_n {name} vdd 0 bench_inv"]
-
-
-def smooth_clock(name, t_first, period, vdd):
-    """A clock source with rising edges (50 %) at t_first + k period and edges of
-    about 30 ps, smooth so that it adds no breakpoints: PWL edges a few ps from
-    another source's breakpoints stop ngspice with "timestep too small"."""
-    return (f"B{name} {name} 0 V = {vdd / 2:.6g}*(1+tanh({CLOCK_SHARPNESS}*sin(2*pi*(time-{t_first:.6e})"
-            f"/{period:.6e})))")
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in reversed(range(width))]
-
-
-def divider_word(n):
-    """(nc3, a1, a0) for N = 3 Nc + A, Nc = 2 + nc3, A <= Nc."""
-    if n not in NS:
-        raise BlockError(f"N must be 6 to 10, not {n}")
-    nc = 2 if n <= 8 else 3
-    a = n - 3 * nc
-    return nc - 2, a >> 1, a & 1
-
-
-def run_deck(ctx, name, lines, span, tmax, expect=(), timeout=1800):
-    folder = ctx.work / name
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    if span > 0:
-        ctx.log(f"deck {name}: start, span {span * 1e9:.2f} ns, step at most {tmax * 1e12:.2f} ps, "
-                f"at least {math.ceil(span / tmax)} points")
-    else:
-        ctx.log(f"deck {name}: start, operating points only")
-    try:
-        out, secs = spice.run(deck, expect=expect, timeout=timeout)
-    except spice.SimError as err:
-        raise BlockError(str(err)) from None
-    ctx.log(f"deck {name}: done, {secs:.1f} s of ngspice")
-    return folder, out
-
-
-def run_deck_steps(ctx, name, make_lines, span, steps, expect=()):
-    """run_deck with the largest step first; a run that stops with "timestep too
-    small" is made again with the next, smaller step."""
-    for k, tmax in enumerate(steps):
-        try:
-            return run_deck(ctx, name, make_lines(tmax), span, tmax, expect=expect)
-        except BlockError as err:
-            log_path = ctx.work / name / f"{name}.log"
-            text = log_path.read_text(errors="replace") if log_path.is_file() else str(err)
-            if "timestep too small" not in text.lower() or k == len(steps) - 1:
-                raise
-            ctx.log(f"deck {name}: stopped at a step of {tmax * 1e12:.2f} ps ({err}); again at "
-                    f"{steps[k + 1] * 1e12:.2f} ps")
-
-
-def read_waves(path, names):
-    try:
-        return spice.read_wrdata(path, names)
-    except (spice.SimError, ValueError, OSError) as err:
-        raise BlockError(f"{path}: {err}") from None
 
 
 # RING
 
 class Ring:
-    """Ring frequencies through model/ringsim.py, each point run once.
+    """Ring frequencies through decks/ringsim.py, each point run once.
 
     ringsim sizes each segment from a guessed frequency (its tt tuning law
     times a corner speed) and fails when the ring runs far below the guess.
@@ -303,39 +118,6 @@ class Ring:
             return [self.cache[k] for k in keys]
 
 
-def ring_curve(table):
-    """f(vint) through the measured points (monotone cubic), and df/dvint."""
-    v = np.asarray(table["vint"], float)
-    f = np.asarray(table["f"], float)
-    if v.size < 2 or v.size != f.size or np.any(np.diff(v) <= 0) or np.any(np.diff(f) <= 0):
-        raise BlockError(f"ring table unusable: vint {list(v)}, f {list(f)}")
-    curve = PchipInterpolator(v, f, extrapolate=True)
-    return curve, curve.derivative()
-
-
-def lock_vint(curve, target, lo, hi, points=201):
-    """The lowest vint in [lo, hi] at which the ring runs at `target` (Hz).
-
-    The curve is extrapolated past the measured points, where a compressed top
-    of the tuning curve can bend back down, so the ends alone do not bracket
-    the root: the first crossing on a grid is taken."""
-    grid = np.linspace(lo, hi, points)
-    err = np.asarray(curve(grid), float) - target
-    cross = np.nonzero(np.sign(err[:-1]) * np.sign(err[1:]) <= 0)[0]
-    if cross.size == 0:
-        raise BlockError(f"the band does not reach {target / 1e9:.4f} GHz between {lo:.3f} and {hi:.3f} V")
-    k = int(cross[0])
-    if err[k] == 0:
-        return float(grid[k])
-    return brentq(lambda v: float(curve(v)) - target, grid[k], grid[k + 1], xtol=1e-7)
-
-
-def lock_point(table, n, vdd):
-    """The vint at which the band runs at N f_ref, vprop at vdd/2."""
-    w_lo, w_hi = calib.window(vdd)
-    return lock_vint(ring_curve(table)[0], n * F_REF, w_lo - 0.1, w_hi + 0.1)
-
-
 def table_vints(vdd):
     vl, vm, vh = loopplan.levels(vdd)
     w_lo, w_hi = calib.window(vdd)
@@ -369,7 +151,8 @@ def pump_deck(ctx, points):
     """Operating points of bias, cp_int and cp_prop with up and dn both on and
     each output held at its operating voltage (cp_int at vint, cp_prop at the
     bias's vpb); the currents come from each pump's up and dn probes, so the
-    replica loop of cp_int stays in its normal state. points: (tag, vint, code)."""
+    replica loop of cp_int stays in its normal state. points: (tag, vint, code)
+    with vprop at vpb, or (tag, vint, code, dv) with vprop held dv above vpb."""
     vdd = ctx.vdd
     lines = preamble(ctx, "model bench: pump currents by code and vint")
     for name, bit in [("bias_en", 1), ("cen", 1), ("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0),
@@ -388,9 +171,11 @@ def pump_deck(ctx, points):
         "let vpb_v = v(vpb)", "let vl_v = v(vl)", "let vm_v = v(vm)", "let vh_v = v(vh)",
         'echo "pumps-levels $&vpb_v $&vl_v $&vm_v $&vh_v"',
         "alter vhold_p dc = $&vpb_v",
+        "set vpb_s = $&vpb_v",       # a variable outlives the plot of this operating point
     ]
-    for tag, vint, code in points:
+    for tag, vint, code, *dv in points:
         lines.append(f"alter vhold_i dc = {vint:.6g}")
+        lines += [f"let vp_x = $vpb_s + {dv[0] if dv else 0.0:.6g}", "alter vhold_p dc = $&vp_x"]
         for name, bit in zip(("trim2", "trim1", "trim0"), bits(code, 3)):
             lines.append(f"alter v{name}_n dc = {vdd * (1 - bit):.6g}")
         lines += ["op", "let iiu = i(v.xi.vpup)", "let iid = i(v.xi.vpdn)",
@@ -797,7 +582,6 @@ def span_run(ctx, name, f_in):
 
 def run_blocks(ctx, stage):
     """Every block figure the stage needs, in one dict (SI units)."""
-    from model import noise_blocks, noise_ring   # they build on this module's decks
     if stage not in ("model", "loop"):
         raise BlockError(f"unknown stage {stage!r}")
     vdd = ctx.vdd
@@ -829,10 +613,10 @@ def run_blocks(ctx, stage):
             later["drift"] = pool.submit(drift_run, ctx, cal)
             # row 7 at N = 8: the ring at its lock point, vprop at the table's own
             table = blocks["ring"][cal[8].band]
-            later["ring_noise"] = pool.submit(noise_ring.ring_noise, ctx, cal[8].band,
+            later["ring_noise"] = pool.submit(ring_noise.ring_noise, ctx, cal[8].band,
                                               lock_point(table, 8, vdd), table["vprop0"])
             # the pumps' noise at N = 8's code and lock point, vprop at the bias's vpb
-            later["block_noise"] = pool.submit(noise_blocks.block_noise, ctx, cal[8].code,
+            later["block_noise"] = pool.submit(block_noise.block_noise, ctx, cal[8].code,
                                                lock_point(table, 8, vdd), None)
         results = {k: job.result() for k, job in {**side, **later}.items()}
 
@@ -872,8 +656,14 @@ def pumps_run(ctx, cal):
     points = [(f"n{n}c{code}", cal[n].v_target, code) for n in cal for code in want[n]]
     edges = [(f"w{k}c{code}", v, code) for k, v in enumerate((w_lo, vdd / 2, w_hi))
              for code in sorted({0, 7} | {c.code for c in cal.values()})]
-    levels, cur = pump_deck(ctx, points + edges)
+    # the proportional pump over vprop at each N's code: the 1 % frequency step
+    # lifts vprop by about 85 mV, where its up current falls (R13)
+    curve = [(f"n{n}v{k}", cal[n].v_target, cal[n].code, dv) for n in cal
+             for k, dv in enumerate(PROP_CURVE_DV)]
+    levels, cur = pump_deck(ctx, points + edges + curve)
     by_code = {n: {code: cur[f"n{n}c{code}"] for code in want[n]} for n in cal}
+    prop_curve = {n: [(levels["vpb"] + dv, cur[f"n{n}v{k}"][2], cur[f"n{n}v{k}"][3])
+                      for k, dv in enumerate(PROP_CURVE_DV)] for n in cal}
     window_points = {(v, code): cur[tag] for tag, v, code in edges}
     ii_mm = max(mismatch_pct(a[0], a[1]) for a in window_points.values())
     ip_mm = max(mismatch_pct(a[2], a[3]) for a in window_points.values())
@@ -884,7 +674,11 @@ def pumps_run(ctx, cal):
                     f"dn {pd * 1e6:.3f} uA")
     ctx.log(f"pump mismatch over the window at codes {sorted({c for _, c in window_points})}: "
             f"integral {ii_mm:.3f} %, proportional {ip_mm:.3f} %; vpb {levels['vpb']:.4f} V")
-    return dict(levels=levels, by_code=by_code, ii_mismatch_pct=ii_mm, ip_mismatch_pct=ip_mm)
+    for n, pts in prop_curve.items():
+        ctx.log(f"proportional pump at N {n}'s code {cal[n].code} over vprop: " + ", ".join(
+            f"{v:.4f} V up {u * 1e6:.2f} dn {d * 1e6:.2f} uA" for v, u, d in pts))
+    return dict(levels=levels, by_code=by_code, prop_curve=prop_curve, ii_mismatch_pct=ii_mm,
+                ip_mismatch_pct=ip_mm)
 
 
 def span_extremes(ctx):

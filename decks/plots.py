@@ -11,8 +11,8 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import spice  # noqa: E402
-from model.loopdeck import WAVES  # noqa: E402
+from decks import spice  # noqa: E402
+from decks.loopdeck import WAVES  # noqa: E402
 
 
 def tuning(table, out, run=None):

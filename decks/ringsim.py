@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import measure, spice
+from decks import spice
+from model import measure
 
 SEG_EXTRA = 1            # guessed periods in a segment beyond settle + count
 SPAN_MARGIN = 0.8        # the segment still holds settle + count periods at 0.8x the guess

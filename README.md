@@ -46,8 +46,8 @@ tables are in `doc/datasheet.md`.
 | Lock at tt (lock_typical) | ≤ 1000 ns | 142.4 ns | LQ | schematic, loop part (a) | met |
 | Lock, every corner | ≤ 1000 ns | 142.4 ns (tt); 37.6 to 104.9 elsewhere, from a preset vint 100 ps off | LQ | schematic, loop part (a) | met, 5 corners |
 | Power at tt, 3.2 GHz | ≤ 12 mW | 2.824 mW | LQ | schematic, loop part (a) | met |
-| Phase-step agreement | ≤ 20 % | 23.11 % (ff_hot); 11.02 to 18.04 elsewhere | LQR, LQV, LQV2 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model | missed at ff_hot (listed) |
-| Frequency-step agreement | ≤ 20 % | 25.35 % (tt); 5.40 to 8.28 elsewhere | LQR, LQV, LQV2 | loop part (b), as above | missed at tt (listed) |
+| Phase-step agreement | ≤ 20 % | 13.68 % (ss_hot); 6.79 to 11.68 elsewhere | LQS | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the ring's measured surface | met, 5 corners |
+| Frequency-step agreement | ≤ 20 % | 17.03 % (ff_hot); 2.71 to 16.61 elsewhere | LQS | loop part (b), as above | met, 5 corners |
 | Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L4 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | not built | — | — | pending |
 | Static phase error (stretch) | ±5 ps | −4.65 ps (ss_hot) | C5 | schematic | met (stretch) |
@@ -114,6 +114,12 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   loop-steps` writes the same deck); at tt it was run again at a 3.5 ps
   largest step (**CT**): 13.15 and 27.13 % against 12.80 and 28.69 at 5 ps,
   and part (b) at 3.5 ps (**CV**): 12.57 and 25.38 % against 11.02 and 25.35.
+- **LQS** (2026-12-23): run C7's part (b) waveforms at five corners measured
+  again with the model on the ring's measured surface and the proportional
+  pump's current over vprop (`doc/loop.md`), the source of the step rows;
+  **LQC** the same for the step-size runs CT, CV and **CV2** (part (b) at
+  tt at 2.5 ps and with `trtol=1`): part (b) agrees within 0.34 points over
+  5, 3.5 and 2.5 ps and the tighter tolerance.
 - **C7**: `bash .ci/run` on a clean clone of commit 8c2553e with an empty
   HOME, the loop bench in parts (a) and (b), started at 02:36 beside the
   runs above. Its spec stage ended OPEN, 16 of 24 items met, in 5,706 s:
@@ -177,7 +183,8 @@ in CI).
 | `behav/` | behavioural views of the leaf blocks, same ports |
 | `rtl/` | the controller in SystemVerilog (`pll_control` and its modules) and the generator of its trim thresholds |
 | `benches/` | `ring.py`, `phases.py`, `prescaler.sp`, `divider.sp`, `pfdcp.sp`, `model.py` (the model and loop benches), `loop.py` (hand runs of the loop), `logic.py` |
-| `model/` | `loopsim.py` (the sampled loop), `loopplan.py` (plan constants, trim law), `blocks.py`, `calib.py`, `rows.py` (the model bench), `loopdeck.py` (the transistor loop deck), `plant.py` (the loop as the logic bench sees it), `measure.py`, `ringsim.py`, `spice.py`, `plots.py` |
+| `model/` | the loop's equations, calibration and noise budget: `loopsim.py` (the sampled loop, python-control for the z-domain side), `loopplan.py` (plan constants, trim law, the sequencer's counts read from the RTL), `calib.py`, `ring_table.py` (the ring's curve and lock point), `rows.py` (the model bench's rows), `noise.py`, `noise_ring.py` and `noise_blocks.py` (the budget and its sources' terms), `plant.py` (the loop as the logic bench sees it), `measure.py` |
+| `decks/` | the code that writes, runs and reads ngspice decks for the command benches: `spice.py`, `common.py`, `ringsim.py`, `blocks.py` (the model bench's block runs), `ring_noise.py` and `block_noise.py` (the noise runs), `loopdeck.py` (the loop decks), `plots.py` (the datasheet's plots) |
 | `signoff/` | `hokku.toml` (benches, cells, faults), the locked `hokku.limits.toml`, `pending` |
 | `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md` (design failures: cause and fix), `ring.md`, `pumps_divider.md`, `model.md`, `loop.md`, `logic.md`, `bringup.md` |
 | `tests/` | pytest cases; `logic/` (the cocotb bench), `faults/` (planted bugs), `cases/` (inputs the project writes) |

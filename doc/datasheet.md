@@ -165,22 +165,24 @@ on transistor PFD, pumps, filter and bias with a phase-domain view of the
 ring and divider fitted at the corner; (c) the same steps on the whole
 transistor `pll`, outside CI. Power is the `pll`'s own supply in lock.
 
-| Corner | band | trim | lock (a) | settled phase error (a) | power (a) | phase step (b) | frequency step (b) | phase step (c) | frequency step (c) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 22 | 4 | 142.4 ns | −3.94 ps | 2.824 mW | 11.02 % | 25.35 % | 12.8 % | 28.7 % |
-| ss_hot | 28 | 4 | 67.4 | −3.86 | 1.998 | 18.04 | 6.53 | 15.7 | 6.0 |
-| ss_cold | 27 | 0 | 59.9 | −3.18 | 2.029 | 11.45 | 5.40 | 7.6 | 4.2 |
-| ff_cold | 13 | 5 | 37.6 | −1.86 | 4.032 | 15.49 | 6.86 | 14.4 | 9.7 |
-| ff_hot | 16 | 7 | 104.9 | −2.00 | 3.926 | 23.11 | 8.28 | 21.6 | 7.4 |
+| Corner | band | trim | lock (a) | settled phase error (a) | power (a) | phase step (b) | frequency step (b) |
+|---|---|---|---|---|---|---|---|
+| tt | 22 | 4 | 142.4 ns | −3.94 ps | 2.824 mW | 6.79 % | 6.73 % |
+| ss_hot | 28 | 4 | 67.4 | −3.86 | 1.998 | 13.68 | 5.12 |
+| ss_cold | 27 | 0 | 59.9 | −3.18 | 2.029 | 7.12 | 2.71 |
+| ff_cold | 13 | 5 | 37.6 | −1.86 | 4.032 | 11.68 | 16.61 |
+| ff_hot | 16 | 7 | 104.9 | −2.00 | 3.926 | 8.14 | 17.03 |
 
-Runs: part (a) LQ, part (b) LQ and LQR (ff_hot LQV, ss_cold LQV2), part (c) C6
-(its lock from vm at CLOSE: 235.0, 375.0, 142.5, 155.0 and 157.5 ns), all
-named in `doc/loop.md` and the README. Limits: lock within 1000 ns, power
-12 mW at tt, step agreement within 20 %. Lock and power are met at every
-corner; the frequency step misses at tt and the phase step at ff_hot, in
-part (b) as in part (c), on the model's K_vp (`doc/failures.md`, the loop 12).
-In part (a) every one of the first ten fdiv periods counts 8 ring cycles and
-the first ten cycles remove 75 to 94 % of the first phase error.
+Runs: part (a) LQ; part (b) LQS, run C7's part (b) waveforms compared with
+the model on the ring's measured surface and the proportional pump's current
+over vprop, both from the corner's own runs (`doc/loop.md`). Limits: lock
+within 1000 ns, power 12 mW at tt, step agreement within 20 %: all met at
+every corner. In part (a) every one of the first ten fdiv periods counts 8
+ring cycles and the first ten cycles remove 75 to 94 % of the first phase
+error. Part (c), the steps on the whole transistor `pll`, was last run at
+five corners against the linear model (run C6: phase step 7.6 to 21.6 %,
+frequency step 4.2 to 28.7 %; its lock from vm at CLOSE 142.5 to 375.0 ns);
+its tt waveforms against the model on the surface are in `doc/loop.md`.
 
 With the wire loads doubled (run X3L, the loop bench at `wire_scale = 2` on
 commit 5753a20, its model fed by its own 2× block runs):
@@ -193,9 +195,9 @@ commit 5753a20, its model fed by its own 2× block runs):
 | ff_cold | 130.0 | −4.51 | 4.060 | 16.7 | 16.4 |
 | ff_hot | 125.0 | −4.24 | 3.967 | 8.1 | 28.7 |
 
-Lock and power hold at 2× at every corner; the step agreement falls further
-at tt and ss_hot, not analysed at 2× (`doc/failures.md`, the loop 12, gives
-the 1× cause).
+Lock and power hold at 2× at every corner. These step figures are against
+the linear model (run X3L), not the model on the surface; they have not been
+measured again at 2×.
 
 ![lock transient at tt, part (a)](img/lock_tt.png)
 ![step responses at tt, part (b)](img/steps_tt.png)

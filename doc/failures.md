@@ -24,7 +24,7 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
 6. **Simulator abort at en rising**: "timestep too small, trouble with node
    xr.enb" in band 20 at tt with a linear 10 ps en ramp and a 6.4 ps largest
    step; a 5 ps largest step passed. Cause not found. Fix: a multi-point en ramp
-   in `model/ringsim.py` and a stronger en inverter; the loop deck steps at 5 ps
+   in `decks/ringsim.py` and a stronger en inverter; the loop deck steps at 5 ps
    at most.
 7. **Duty 52.4 % at tt with an 8:6 first buffer stage** (hand deck, tt). Fix:
    12:6, 50.2 % after.
@@ -368,6 +368,15 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    13.99 MHz at ff_hot, past row 5's 12 MHz, so the trim law's K_vp/K_vi must
    be taken at the lock point before the bandwidth rows can be judged on it.
    ss_hot and ss_cold were not analysed. Listed (`ring-kvp-at-lock`).
+   Fix for the step rows (2026-12-23, run LQS, `doc/loop.md`): the loop
+   bench's comparison model runs on the surface that part (b)'s view is
+   fitted with, with its partial derivatives between events, and takes the
+   proportional pump's current at the present vprop from four operating
+   points of the pump deck. On run C7's part (b) waveforms the step figures
+   become 6.79/6.73 % at tt, 13.68/5.12 ss_hot, 7.12/2.71 ss_cold,
+   11.68/16.61 ff_cold and 8.14/17.03 ff_hot: both rows met at every corner.
+   The bandwidth rows still stand on the chord until the trim law sees K_vp
+   at the lock point (the loop rows, 4).
 13. **The step deck on the phase-domain view stops at a 25 ps largest
    step** (hand runs of part (b)'s deck at tt, 2026-12-23, on the view as
    first drawn and on the committed one). Three faults came one after the
@@ -476,8 +485,8 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    0.6 V found no sign change and the bench stopped. The search now takes the
    first crossing on a grid over the same span; a pytest case holds these
    points.
-6. **The noise decks' operating points** (hand runs of `model/noise_ring.py`
-   and `model/noise_blocks.py`, tt, 2026-12-22). The ring's noise deck, with
+6. **The noise decks' operating points** (hand runs of `decks/ring_noise.py`
+   and `decks/block_noise.py`, tt, 2026-12-22). The ring's noise deck, with
    `phase_out` and only the core nodes held, had no operating point at some
    instants of the cycle (floating bank plates); it now holds the bare ring's
    outputs as well, with a 10 GΩ shunt. `.noise` of the loop filter stopped
@@ -526,3 +535,31 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    The larger proportional current raised cp_prop's up/dn mismatch to -6.1 %
    at ss_hot, code 7 (pfdcp, run PB), within the static phase error's stretch
    limit (-4.65 ps at ss_hot).
+4. **Which count difference sees K_vp at the lock point** (analysis for R12,
+   no design change yet; run C7's part (b) logs, N = 8 at five corners,
+   2026-12-23). The trim law holds K_vp/K_vi fixed, so what matters is how
+   steady the ratio of K_vp at the lock point to the law's K_vi estimate is
+   across corners. From the ring's surface about the lock point and the
+   band's table at vl, vm and vh:
+
+   | Corner | lock vint − vm | K_vp / local K_vi | K_vp / half-window secant | K_vp / vl–vh secant |
+   |---|---|---|---|---|
+   | tt | +37 mV | 0.357 | 0.364 | 0.259 |
+   | ss_hot | −16 | 0.340 | 0.305 | 0.379 |
+   | ss_cold | −1 | 0.341 | 0.285 | 0.356 |
+   | ff_cold | −13 | 0.332 | 0.271 | 0.361 |
+   | ff_hot | −41 | 0.326 | 0.329 | 0.422 |
+
+   The law's vl–vh secant spreads 0.259 to 0.422 (the cause of R12). The
+   half-window secant on the target's side, one more count at vm, still
+   spreads 0.271 to 0.364: when the target sits near vm (ss_cold, ff_cold) the
+   secant's midpoint lies 40 mV from it on a bent curve, and the secant reads
+   1.20 to 1.22 times the local slope. The local slope at the target holds
+   the ratio within 0.326 to 0.357 (±4.5 %), so the law needs the slope of
+   the curve through the three counts at the target's vint, not a secant. In
+   the logic that is (KV_HI − KV_LO) + 4 (KV_HI − 2 KV_MID + KV_LO)(8192 −
+   KV_MID)/(KV_HI − KV_LO) on the full window's scale, compared with the seven
+   thresholds as products. That is more arithmetic than one 2.5 ns cycle
+   holds beside the acceptance test, itself the expected critical path, so
+   it needs registered steps of its own. Not built in this session; `ring-kvp-at-lock` stays
+   listed.

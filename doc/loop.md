@@ -13,7 +13,7 @@ that the sign-off allows for one transistor run.
 
 Parts (a) and (b) run side by side under the `loop` stage of
 `benches/model.py`, after the block runs that calibrate band and trim at the
-corner; `model/loopdeck.py` writes, runs and measures all three decks. Every
+corner; `decks/loopdeck.py` writes, runs and measures all three decks. Every
 figure the bench prints carries its part in its name where both parts make
 one (`lock_deck_seconds`, `view_lock_ns`, `view_deck_points`).
 
@@ -76,6 +76,23 @@ at the corner from runs the bench makes:
 The deck runs the logic's sequence of part (c) from vh and vm, the 240-cycle
 settle and both steps, and the step figures are measured and compared with
 the model exactly as in part (c).
+
+### The model the steps are compared with (R13)
+
+The steps of parts (b) and (c) are compared with the sampled loop model on
+the ring's measured surface, not on the bandwidth rows' linear ring. The
+model's ring is the same quadratic surface f(vint, vprop) that the view is
+fitted with, and between events the model integrates the ring's phase with
+the surface's partial derivatives at the present vint and vprop, so K_vp
+falls as vprop rises in the 1 % step (0.515 GHz/V at the lock point at tt,
+0.35 with vprop 85 mV up). The proportional pump's up and down currents are
+taken at the present vprop, linear between four operating points of the
+pump deck at vpb − 40, +0, +40 and +80 mV at the code in use (at tt, code 4,
+up 163.2 to 155.8 µA and down 165.6 to 170.5 µA over that span). Both come
+from the corner's own runs in the same bench. The bandwidth rows still take
+K_vp as the chord at vm (`ring-kvp-at-lock`, listed): moving them to the
+lock point needs the trim law that sees K_vp there (`doc/failures.md`, the
+loop rows, 4).
 
 ## Part (c): the whole transistor pll, and the deck all parts share
 
@@ -202,8 +219,8 @@ CLOSE), `phase_step.csv` and `freq_step.csv` (cycle, ref edge, transistor,
 model) in the run folder. The datasheet's plots are drawn from a run folder
 with a title that names the run:
 
-    python3 model/plots.py lock build/loop/tt doc/img/lock_tt.png "RUN"
-    python3 model/plots.py steps build/loop/tt doc/img/steps_tt.png "RUN"
+    python3 decks/plots.py lock build/loop/tt doc/img/lock_tt.png "RUN"
+    python3 decks/plots.py steps build/loop/tt doc/img/steps_tt.png "RUN"
 
 ## Runs of the three parts
 
@@ -255,25 +272,50 @@ at the lock point. The decks ran 1,995 to 2,140 s of ngspice beside 10 to 15
 other runs, over the 30 minutes a corner that the part was planned for; the
 whole sign-off's figures are in the README (run C7).
 
-### Part (b), steps on the phase-domain view (runs LQ, LQR, LQV)
+### Part (b), steps on the phase-domain view (runs LQ, LQR, LQV, LQS)
 
-| Corner | surface misfit | latency | lock from CLOSE | settled phase error | phase step | frequency step |
-|---|---|---|---|---|---|---|
-| tt | 0.038 % | −23.1 ps | 247.5 ns | −5.94 ps | 11.02 % | 25.35 % |
-| ss_hot | 0.055 | +52.1 | 377.5 | −6.85 | 18.04 | 6.53 |
-| ff_cold | 0.052 | −50.2 | 157.5 | −4.62 | 15.49 | 6.86 |
-| ss_cold (LQV2) | 0.083 | +8.9 | 110.0 | −6.01 | 11.45 | 5.40 |
-| ff_hot (LQV) | 0.032 | −30.1 | 182.5 | −4.26 | 23.11 | 8.28 |
+| Corner | surface misfit | latency | lock from CLOSE | settled phase error | phase step, model on the surface (LQS) | frequency step (LQS) | phase step, linear model | frequency step, linear model |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.038 % | −23.1 ps | 247.5 ns | −5.94 ps | 6.79 % | 6.73 % | 11.02 % | 25.35 % |
+| ss_hot | 0.055 | +52.1 | 377.5 | −6.85 | 13.68 | 5.12 | 18.04 | 6.53 |
+| ss_cold | 0.083 | +8.9 | 110.0 | −6.01 | 7.12 | 2.71 | 11.45 | 5.40 |
+| ff_cold | 0.052 | −50.2 | 157.5 | −4.62 | 11.68 | 16.61 | 15.49 | 6.86 |
+| ff_hot | 0.032 | −30.1 | 182.5 | −4.26 | 8.14 | 17.03 | 23.11 | 8.28 |
+
+**LQS** (2026-12-23) measured run C7's part (b) waveforms again at each
+corner with the model on the ring's surface and the pump's curve
+(`python3 benches/model.py --stage view --corner C --out FOLDER --reuse` on a
+copy of each corner's `view` folder, the block runs and the surface made again
+by the bench): both step rows are met at every corner. The frequency step's
+peak at tt is 159.9 ps in the model against 167.4 in the transistors (136.6
+with the linear ring). At the fast corners the model now answers the
+frequency step a little short (ff_cold 106.2 against 120.9 ps, ff_hot 94.8
+against 107.2), which sets the largest figures. The last two columns are the
+linear model of runs LQ, LQR, LQV and LQV2 on the same waveforms.
 
 LQV2 is part (b) alone at ss_cold by hand on commit 8c2553e (253,239 time
 points, 1,963 s of ngspice beside the sign-off of run C7). Part (b) follows
 part (c) closely: the frequency step at tt peaks at 167 ps against 170 in
-transistors and 137 in the model, and the step figures sit within 3.7 points
-of part (c)'s (run C6: 12.8/28.7 % tt, 15.7/6.0 ss_hot, 14.4/9.7 ff_cold,
-21.6/7.4 ff_hot). The misses are the model's, as in part (c): its K_vp is a
+transistors, and with the linear model the step figures sit within 3.7
+points of part (c)'s (run C6: 12.8/28.7 % tt, 15.7/6.0 ss_hot, 14.4/9.7
+ff_cold, 21.6/7.4 ff_hot). The linear model's misses came from its K_vp, a
 chord at vm (`doc/failures.md`, the loop 12).
 
 ### Convergence in time step (R14)
+
+Against the model on the ring's surface (the step rows' model), each run's
+waveforms measured again with `--reuse` (**LQC**, 2026-12-23):
+
+| Part | Largest step | Waveforms of run | lock | phase step | frequency step |
+|---|---|---|---|---|---|
+| (b) | 5 ps | C7 (LQS) | 247.5 ns | 6.79 % | 6.73 % |
+| (b) | 5 ps, trtol = 1 | CV2 | 247.5 | 6.58 | 6.73 |
+| (b) | 3.5 ps | CV | 252.5 | 6.49 | 6.72 |
+| (b) | 2.5 ps | CV2 | 252.5 | 6.45 | 6.76 |
+| (c) | 3.5 ps | CT | 245.0 | 7.06 | 8.18 |
+| (c) | 2.5 ps | CT | 247.5 | 6.58 | 7.74 |
+
+Against the linear model of the bandwidth rows, as first measured:
 
 | Part | Largest step | Run | lock | phase step | frequency step |
 |---|---|---|---|---|---|
@@ -281,19 +323,25 @@ chord at vm (`doc/failures.md`, the loop 12).
 | (c) | 3.5 ps | CT | 245.0 | 13.15 | 27.13 |
 | (c) | 2.5 ps | CT | 247.5 | 12.61 | 26.56 |
 | (b) | 5 ps | LQ, LQR | 247.5 | 11.02 | 25.35 |
+| (b) | 5 ps, trtol = 1 | CV2 | 247.5 | 11.22 | 25.35 |
 | (b) | 3.5 ps | CV | 252.5 | 12.57 | 25.38 |
+| (b) | 2.5 ps | CV2 | 252.5 | 12.35 | 25.41 |
 
-Part (c) at 5 and 3.5 ps agrees within 0.35 points on the phase step and
-1.56 on the frequency step, so its 5 ps step is kept; 3.5 and 2.5 ps agree
-within 0.6 points on both, and 5 against 2.5 ps differ by 0.19 and 2.13. Part (b) cannot take
-a step over about 6 ps, since ngspice's OSDI devices do not recover from a
-Newton step that fails at a logic edge (`doc/failures.md`, the loop 13), so
-it runs at part (c)'s 5 ps, and at 5 and 3.5 ps it agrees within 1.55 points (phase
-step) and 0.03 (frequency step). Run CV is `make loop-converge` on commit
-deaa3de, measured again with `--reuse` after the fault of the loop 13's
-control block; its runs at 2.5 ps and at 5 ps with `trtol=1` were ended by
-their guards (at 43 % and 82 % of the span) beside the other runs and have
-no figures.
+Part (b), the step rows' source, agrees within 0.34 points over 5, 3.5 and
+2.5 ps and with ngspice's truncation tolerance at 1 against the model on
+the surface (and within 1.55 against the linear model), so its 5 ps step is
+kept; at 5 ps with `trtol=1` it took 253,250 time points against 253,239,
+since the largest step bounds the deck nearly everywhere. Part (c) agrees
+within 0.5 points between 3.5 and 2.5 ps, and against the linear model
+within 0.35 and 1.56 points between 5 and 3.5 ps. Part (b) cannot take a
+step over about 6 ps, since ngspice's OSDI devices do not recover from a
+Newton step that fails at a logic edge (`doc/failures.md`, the loop 13).
+Run CV is `make loop-converge` on commit deaa3de at 3.5 ps; **CV2** is part
+(b) at tt by hand on commit d81782c, at 2.5 ps (`--steps-per-ref 1000`,
+499,990 time points, 3,419 s of ngspice) and at 5 ps with `--trtol 1`
+(1,727 s), each beside five to eight other runs. Part (c) at 5 ps against
+the model on the surface, and part (c) with `trtol=1`, were still running
+when this page was written.
 
 ## Hand runs
 
@@ -351,9 +399,10 @@ corners. tt locks in 235.0 ns at 2.824 mW, ss_hot in 375.0 ns, ss_cold in
 142.5 ns and ff_hot in 157.5 ns, each settled within 4.6 ps. The phase step
 agrees with the model to 12.8 % (tt), 15.7 % (ss_hot), 7.6 % (ss_cold) and
 21.6 % (ff_hot), the frequency step to 28.7, 6.0, 4.2 and 7.4 %. The
-frequency step at tt still peaks higher in transistors than in the model (172
-against 137 ps, `doc/img/steps_tt.png`), while vprop swings about 85 mV above
-its locked level. At ff_cold the deck stopped at 789.7 ns, as in run C4
+frequency step at tt still peaked higher in transistors than in the linear
+model (172 against 137 ps), while vprop swings about 85 mV above its locked
+level; the model on the ring's surface (run LQS, `doc/img/steps_tt.png`)
+follows it. At ff_cold the deck stopped at 789.7 ns, as in run C4
 (`doc/failures.md`, the loop 11). Each deck took 3,071 to 3,225 s of ngspice
 for about 253,000 time points.
 

@@ -6,11 +6,11 @@ phase margin (row 5), relock after standby (row 6), the divider over the ring's
 whole range (a project row, F8) and the drift headroom (stretch, F7). The
 `loop` bench is the same script's second stage: it makes the block runs that
 the transistor loop needs, calibrates N = 8 and hands everything to the loop
-deck (`model/loopdeck.py`).
+deck (`decks/loopdeck.py`).
 
 The script is `benches/model.py`; by hand, `python3 benches/model.py --stage
 model --corner tt` writes its own corner header and netlist under
-`build/model/tt`. The block runs are in `model/blocks.py`,
+`build/model/tt`. The block runs are in `decks/blocks.py`,
 the calibration in `model/calib.py` and the rows in `model/rows.py`; the loop
 model itself (`model/loopsim.py`) and the trim law (`model/loopplan.py`) are
 shared with the logic's bench. Every block run goes through the corner's
@@ -24,7 +24,13 @@ it cycle by cycle. The PFD sets up on a reference edge and dn on an fdiv edge
 and clears both t_on after the later one. Between events the pump currents are
 constant, so C_i charges linearly and R_p ‖ C_p moves exponentially towards
 i_p·R_p, and the ring's phase is their integral; fdiv rises every N ring
-cycles, t_div after the N-th.
+cycles, t_div after the N-th. The ring's frequency at each event is
+`ring(vint, vprop)`, and its gains over the next interval are K_vi and K_vp,
+or, where the parameters carry them, the partial derivatives of a measured
+surface at the present vint and vprop (`surface_ring`); the proportional
+pump's currents are constant, or taken at the present vprop from a measured
+curve (`pump_over_vprop`). The loop bench compares its steps with the model
+on both (`doc/loop.md`); the rows of this bench still use the linear ring.
 
 `open_loop` and `margins` linearise the same loop and sample it once a
 reference cycle. A charge q = I·e delivered at a reference edge, e being the
@@ -263,5 +269,5 @@ the three restart decks (about 30 s each at 3 ps steps) and the slow divider
 deck (38 to 57 s, and more where it is made again at 1.5 ps).
 
 Not done here: `jitter_ps` (the next issue's noise budget), and a run of the
-`loop` stage (the loop deck is `model/loopdeck.py`; the stage is tested with a
+`loop` stage (the loop deck is `decks/loopdeck.py`; the stage is tested with a
 stand-in for it).

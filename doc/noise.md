@@ -34,8 +34,9 @@ against the cycle, with its square. The reference is ideal in row 7; the
 datasheet adds what a flat −150 dBc/Hz floor on the 400 MHz reference would
 give.
 
-The ring's noise comes from `model/noise_ring.py`, the other blocks' from
-`model/noise_blocks.py`, and the budget from `model/noise.py`. The bench writes
+The ring's noise runs are `decks/ring_noise.py` and its terms `model/noise_ring.py`;
+the other blocks' runs are `decks/block_noise.py` and their fits `model/noise_blocks.py`;
+the budget is `model/noise.py`. The bench writes
 the budget's inputs to `noise.json` beside its log, and `make noise` draws the
 phase noise by source from them and tabulates each source's jitter by corner.
 
@@ -77,7 +78,7 @@ frequency that does not respond linearly to the injected current fails.
 
 ## The other blocks
 
-`model/noise_blocks.py` runs three decks at the corner. The pumps sit with up
+`decks/block_noise.py` runs three decks at the corner. The pumps sit with up
 and dn both on, their outputs held at the lock vint and at vpb and sensed by
 current-controlled sources, so the spectra are the noise currents they put
 out during the reset pulse. The bias runs as in lock, with vpb loaded by the
