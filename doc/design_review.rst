@@ -180,13 +180,13 @@ are listed under the table.
      - medium
      - The step decks of parts (b) and (c) run at tt at three largest steps and with a tighter truncation tolerance; the step is kept where two settings agree within 2 points
      - make loop-converge (part (b)); hand runs of part (c) (doc/loop.md)
-     - Part (b), the step rows' source, agrees within 0.34 points over 5, 3.5 and 2.5 ps and with trtol = 1 against the model on the surface (runs LQS, LQC, CV, CV2), and part (c) within 0.5 between 3.5 and 2.5 ps (CT, LQC), so 5 ps stands; part (b) stops at steps over about 6 ps (doc/failures.md, the loop 13); closed but for part (c) at 5 ps and with trtol = 1 against the model on the surface (doc/loop.md)
+     - Part (b), the step rows' source, agrees within 0.34 points over 5, 3.5 and 2.5 ps and with trtol = 1 against the model on the surface (runs LQS, LQC, CV, CV2), and part (c) within 0.5 between 3.5 and 2.5 ps (CT, LQC), so 5 ps stands; part (b) stops at steps over about 6 ps (doc/failures.md, the loop 13); closed but for part (c) at 5 ps and with trtol = 1 against the model on the surface, whose runs ran past their guards beside run C8 (doc/loop.md)
    * - R15
      - The loop bench costs 3,100 to 4,300 s a corner, and CI 26,000 to 35,000 core-seconds
      - high
      - The loop bench in three parts: (a) lock from a preset state on the whole transistor pll, (b) the steps on transistor PFD, pumps, filter and bias with a phase-domain view of ring and divider fitted at the corner, (c) the steps on the whole transistor pll as make loop-steps; the model bench's block runs side by side
      - loop bench at five corners; make loop-steps; .ci/run
-     - Built: lock and power from part (a) at five corners (run LQ: 37.6 to 142.4 ns, 2.824 mW at tt), the step figures from part (b) (runs LQR, LQV and LQV2), part (c) from run C6; part (b) keeps part (c)'s 5 ps step, so the bench saves little CPU, and CI stays over 14,400 core-seconds (README, run C7); listed (ci-cpu-budget)
+     - Built: lock and power from part (a) at five corners (run LQ: 37.6 to 142.4 ns, 2.824 mW at tt), the step figures from part (b) (run LQS, and C8 in CI), part (c) from run C6; part (b) keeps part (c)'s 5 ps step (ngspice's OSDI restart, doc/failures.md, the loop 13), so the loop bench costs about 4,300 core-seconds a corner and CI 6,817 s and 43,972 core-seconds (run C8); listed (ci-cpu-budget)
    * - R16
      - A wrong band choice cannot fail the logic bench: a band other than the model's is a listed miss, and misses are never counted
      - high
@@ -216,6 +216,6 @@ Runs
 - **C5**: `bash .ci/run` on a clean clone of commit 5753a20 with an empty HOME, 2026-12-22: pytest and the whole sign-off (README).
 - **C6**: the same on commit c3bfab3, with the loop deck's stricter pivot (README).
 - **LQ**, **LQR**, **LQV**, **LQV2**, **LQS**, **LQC**, **CT**, **CV**, **CV2**: the loop bench's parts, the step-size runs and the step rows against the model on the surface, 2026-12-23 (doc/loop.md).
-- **C7**: `bash .ci/run` on a clean clone of commit 8c2553e (README).
+- **C7**, **C8**: `bash .ci/run` on clean clones of commits 8c2553e and ec603a0 (README).
 - **L4**, **L5**, **L6**: the logic bench on the RTL with the R17 and R18 fixes, on the sequencer before them, and with the reversed band compare, 2026-12-23 (doc/logic.md).
 - The phases, ring, pfdcp, prescaler and divider runs are named in doc/ring.md and doc/pumps_divider.md.

@@ -130,6 +130,15 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   in its fault stage, so it has no whole time, CPU line or verdict.
 - **Landing of d81782c**: the project's CI on the landing of commit d81782c
   passed in 6,148 s; its CPU line is not on record here.
+- **C8**: `bash .ci/run` on a clean clone of commit ec603a0 with an empty
+  HOME (its venv on the system's Python 3.13), started at 07:33 beside two
+  hand runs of part (c) for the first 100 minutes: SIGNOFF OPEN, spec 18 of
+  24 items met in 5,408 s (the step rows now met at every corner, every
+  figure as in runs LQ and LQS), faults 4 of 4 in 1,373 s. `make test` took
+  6,817 s, CPU 43,859 s user + 113 s system. The command benches' own counts:
+  loop 4,231 to 4,350 core-seconds a corner (part (a) 2,088 to 2,156 s of
+  ngspice, part (b) 1,834 to 1,853), model 1,086 to 1,202, ring 529 to
+  1,271, phases 477 to 516.
 - **FFC**: run C5's ff_cold loop deck by hand with one ngspice option changed
   at a time, on commit 5753a20; the deck with `pivrel=0.1`, the loop deck's
   present option, measured by the bench's own `loopdeck.measure_run` with run
@@ -151,13 +160,13 @@ pending list:
 
     make test
 
-On this eight-core machine it took 5,331 s and 25,871 core-seconds with the
-whole transistor loop deck (run C5), and 7,232 s in run C6. With the loop
-bench in parts (a) and (b), CI passed in 6,148 s on the landing of commit
-d81782c, and run C7's spec stage took 5,706 s beside other runs. Both are
-over CI's 30 minutes and 14,400 core-seconds (`ci-cpu-budget` is listed):
-part (b) keeps a 5 ps step, since ngspice's OSDI devices cannot recover from
-a failed Newton step (`doc/failures.md`, the loop 13).
+On this eight-core machine it took 6,817 s and 43,972 core-seconds on a clean
+clone of commit ec603a0 (run C8, with two other runs beside it for its first
+100 minutes); CI passed in 6,148 s on the landing of commit d81782c. Both are
+over CI's 30 minutes and 14,400 core-seconds (`ci-cpu-budget` is listed): the
+loop bench alone takes about 4,300 core-seconds a corner, since part (b)
+keeps a 5 ps step (ngspice's OSDI devices cannot recover from a failed Newton
+step, `doc/failures.md`, the loop 13).
 
 `signoff` is a tool this project needs: it is the project's sign-off (on this
 machine at `/usr/local/bin/signoff`). Its last line is the verdict, and only

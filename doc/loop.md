@@ -339,9 +339,11 @@ Newton step that fails at a logic edge (`doc/failures.md`, the loop 13).
 Run CV is `make loop-converge` on commit deaa3de at 3.5 ps; **CV2** is part
 (b) at tt by hand on commit d81782c, at 2.5 ps (`--steps-per-ref 1000`,
 499,990 time points, 3,419 s of ngspice) and at 5 ps with `--trtol 1`
-(1,727 s), each beside five to eight other runs. Part (c) at 5 ps against
-the model on the surface, and part (c) with `trtol=1`, were still running
-when this page was written.
+(1,727 s), each beside five to eight other runs. Part (c) at tt at 5 ps
+with `trtol=1` (commit d81782c) and part (c) at 5 ps against the model on the
+surface (commit ec603a0) both ran past their 6,300 s guard beside run C8
+(5,505 and 4,458 core-seconds of ngspice) and have no figures; part (c)
+at 5 ps stands on the linear model (run C6).
 
 ## Hand runs
 
