@@ -3,7 +3,7 @@ Design review record
 
 One table for every finding of the design reviews: the plan's review (F1 to
 F9), the second review of the plan (cases 1 to 5) and the review of the first
-transistor loop (R1 to R11), and the review of the built design (R13 to R18
+transistor loop (R1 to R11), and the review of the built design (R12 to R18
 so far). Severity is *high* where a binding row fails
 without the fix, *medium* where a row's margin or a test's reach suffers, and
 *low* for the record and the documents. The runs named in the last two columns
@@ -169,6 +169,12 @@ are listed under the table.
      - Offsets measured at N = 6, 8 and 10 at every corner, relock run at the worst
      - model bench relock_cycles
      - Closed: worst offset +111 ps (ss_hot, N = 10, M1) and relock in 19 cycles or fewer (M3)
+   * - R12
+     - The trim law holds K_vp/K_vi fixed on the vl–vh secant, while K_vp at the lock point follows the local slope of f(vint): with K_vp at lock f_c is 8.5 MHz at tt and 14.3 MHz at ff_hot
+     - high
+     - Not built yet. Analysis (doc/failures.md, the loop rows, 4; run C7 at N = 8): K_vp over the vl–vh secant spreads 0.259 to 0.422 over the corners, over a half-window secant 0.271 to 0.364, over the local slope 0.326 to 0.357; so the law needs a count at vm and the slope of the curve through the three counts at the target, computed in registered steps
+     - model bench bandwidth rows with K_vp at each lock point (to come)
+     - Open; the bandwidth rows stand on the chord at vm (listed: ring-kvp-at-lock)
    * - R13
      - The model's ring is linear in vprop: the 1 % frequency step lifts vprop about 85 mV, where K_vp falls from 0.50 to 0.35 GHz/V (tt), and the comparison misses by 28.7 %
      - high
