@@ -5,7 +5,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := ring prescaler divider pfdcp phases model loop logic
 
-.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge loop-behav crossings margins noise logic-synth lock-copy clean
+.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge kvp-lock loop-behav crossings margins noise logic-synth lock-copy clean
 
 # The README's test command: unit tests (with the logic's reset test), the
 # pending list, then the whole sign-off.
@@ -51,6 +51,15 @@ loop-converge:
 	for job in $$(jobs -p); do wait $$job || fail=1; done; \
 	grep -H -E "^(phase_step_err_pct|freq_step_err_pct|sim_points|sim_seconds) =" build/loop-converge/*.log; \
 	exit $$fail
+
+# Which count difference sees K_vp at the lock point (R12), five corners side
+# by side, by hand (doc/failures.md, the loop rows, 4): build/kvp/CORNER/kvp.log
+kvp-lock:
+	mkdir -p build/kvp
+	fail=0; for c in $(STEP_CORNERS); do \
+	  $(PYTHON) benches/kvp_lock.py $$c build/kvp/$$c > build/kvp-$$c.log 2>&1 & \
+	done; for job in $$(jobs -p); do wait $$job || fail=1; done; \
+	grep -h "lock .* V (" build/kvp/*/kvp.log; exit $$fail
 
 # The loop by hand, behavioural views for the blocks named: make loop-behav BEHAV=ring,pfd
 BEHAV ?= pfd,cp_int,cp_prop,loop_filter,ring,phase_buf,bias,prescaler,counters

@@ -172,7 +172,7 @@ are listed under the table.
    * - R12
      - The trim law holds K_vp/K_vi fixed on the vl–vh secant, while K_vp at the lock point follows the local slope of f(vint): with K_vp at lock f_c is 8.5 MHz at tt and 14.3 MHz at ff_hot
      - high
-     - Not built yet. Analysis (doc/failures.md, the loop rows, 4; run C7 at N = 8): K_vp over the vl–vh secant spreads 0.259 to 0.422 over the corners, over a half-window secant 0.271 to 0.364, over the local slope 0.326 to 0.357; so the law needs a count at vm and the slope of the curve through the three counts at the target, computed in registered steps
+     - Not built yet. Analysis (doc/failures.md, the loop rows, 4; run KL at every corner and N): K_vp over the vl–vh secant, today's law, spreads 0.185 to 0.425, over a half-window secant 0.245 to 0.431, and over the slope at the target of the parabola through counts at vl, vm and vh 0.308 to 0.343; so the law needs a count at vm and that slope, computed in registered steps
      - model bench bandwidth rows with K_vp at each lock point (to come)
      - Open; the bandwidth rows stand on the chord at vm (listed: ring-kvp-at-lock)
    * - R13
@@ -223,5 +223,6 @@ Runs
 - **C6**: the same on commit c3bfab3, with the loop deck's stricter pivot (README).
 - **LQ**, **LQR**, **LQV**, **LQV2**, **LQS**, **LQC**, **CT**, **CV**, **CV2**: the loop bench's parts, the step-size runs and the step rows against the model on the surface, 2026-12-23 (doc/loop.md).
 - **C7**, **C8**: `bash .ci/run` on clean clones of commits 8c2553e and ec603a0 (README).
+- **KL**: `make kvp-lock`, K_vi and K_vp at every corner's and N's lock point, 2026-12-23 (doc/failures.md, the loop rows, 4).
 - **L4**, **L5**, **L6**: the logic bench on the RTL with the R17 and R18 fixes, on the sequencer before them, and with the reversed band compare, 2026-12-23 (doc/logic.md).
 - The phases, ring, pfdcp, prescaler and divider runs are named in doc/ring.md and doc/pumps_divider.md.

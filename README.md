@@ -178,7 +178,8 @@ Other targets: `make ring|prescaler|divider|pfdcp|phases|model|loop|logic
 CORNER=ss_hot` runs one bench at one corner; `make loop-steps` runs the loop
 bench's part (c), both steps on the whole transistor `pll`, at five corners,
 and `make loop-converge` part (b) at tt at three largest steps and a tighter
-truncation tolerance (neither in CI); `make loop-behav BEHAV=ring,pfd`
+truncation tolerance, and `make kvp-lock` K_vi and K_vp at every corner's
+and N's lock point against the slopes the trim law could count (none in CI); `make loop-behav BEHAV=ring,pfd`
 closes the loop by hand with behavioural views (`behav/`) for the blocks named;
 `make logic-synth` synthesises the logic with Yosys and fails on a latch;
 `make crossings` runs the short benches at the crossings of the corners (not

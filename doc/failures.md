@@ -563,3 +563,17 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    holds beside the acceptance test, itself the expected critical path, so
    it needs registered steps of its own. Not built in this session; `ring-kvp-at-lock` stays
    listed.
+   Run **KL** (`make kvp-lock`, `benches/kvp_lock.py`, 2026-12-23, commit
+   on the circuits of commit c3bfab3, unchanged since, the five corners side
+   by side on an otherwise idle machine)
+   repeats this at every N: the logic's calibration, then K_vi and K_vp at
+   each N's lock point by central differences of ±25 mV, against the slopes
+   the law could take from the exact counts at vl, vm and vh. Over the 25
+   corners and N, K_vp over the parabola's slope at the target lies within
+   0.308 to 0.343 (ff_hot N = 8 to ss_cold N = 8), about 0.325 ± 5.4 %; over
+   the local slope 0.319 to 0.376; over the half-window secant 0.245 to 0.431;
+   over the vl–vh secant, today's law, 0.185 to 0.425. K_vp at the lock point
+   differs from the chord at vm by −40 % (ss_hot N = 10, 0.452 against 0.747
+   GHz/V) to +42 % (ff_hot N = 8). So the law to build is the parabola's
+   slope with K_vp/K_vi = 0.325, and the bandwidth rows then take these
+   central differences at the lock point.
