@@ -561,7 +561,7 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    KV_MID)/(KV_HI − KV_LO) on the full window's scale, compared with the seven
    thresholds as products. That is more arithmetic than one 2.5 ns cycle
    holds beside the acceptance test, itself the expected critical path, so
-   it needs registered steps of its own. Not built in this session; `ring-kvp-at-lock` stays
+   it needs registered steps of its own. Not built yet; `ring-kvp-at-lock` stays
    listed.
    Run **KL** (`make kvp-lock`, `benches/kvp_lock.py`, 2026-12-23, commit
    on the circuits of commit c3bfab3, unchanged since, the five corners side
