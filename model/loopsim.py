@@ -99,29 +99,33 @@ def surface_ring(f0, vi0, vp0, ki1, ki2, kp1, kp2, kx):
 #   L(z) = (T / N) [ K_vi I_i T / C_i * z / (z - 1)^2
 #                    + K_vp I_p R_p * (1 / (z - 1) - a / (z - a)) ],   a = exp(-T / tau)
 
+def _path_coefficients(p: LoopParams):
+    """a = exp(-T / tau) and the two paths' gains, (T / N)(K_vi I_i / C_i) T and
+    (T / N) K_vp I_p R_p (1 - a), the numerators of L(z) below."""
+    t = p.t_ref
+    a = math.exp(-t / p.tau)
+    g_int = t / p.n * p.kvi * p.i_int / p.c_i * t
+    g_prop = t / p.n * p.kvp * p.i_prop * p.r_p * (1.0 - a)
+    return a, g_int, g_prop
+
+
 def loop_paths(p: LoopParams):
     """The integral and proportional parts of the sampled open loop L(z), as
     python-control transfer functions with the reference period as sample time."""
-    t = p.t_ref
-    a = math.exp(-t / p.tau)
-    a_int = p.kvi * p.i_int / p.c_i
-    b_prop = p.kvp * p.i_prop * p.r_p
-    integral = control.tf([t / p.n * a_int * t, 0.0], [1.0, -2.0, 1.0], t)
+    a, g_int, g_prop = _path_coefficients(p)
+    integral = control.tf([g_int, 0.0], [1.0, -2.0, 1.0], p.t_ref)
     # 1/(z - 1) - a/(z - a) = (1 - a) z / ((z - 1)(z - a))
-    proportional = control.tf([t / p.n * b_prop * (1.0 - a), 0.0], [1.0, -(1.0 + a), a], t)
+    proportional = control.tf([g_prop, 0.0], [1.0, -(1.0 + a), a], p.t_ref)
     return integral, proportional
 
 
 def loop_tf(p: LoopParams):
     """The sampled open loop L(z) (python-control, sample time T_ref), over the
     common denominator (z - 1)^2 (z - a), with no pole repeated by the sum."""
-    t = p.t_ref
-    a = math.exp(-t / p.tau)
-    g_int = t / p.n * p.kvi * p.i_int / p.c_i * t
-    g_prop = t / p.n * p.kvp * p.i_prop * p.r_p * (1.0 - a)
+    a, g_int, g_prop = _path_coefficients(p)
     num = [g_int + g_prop, -(g_int * a + g_prop), 0.0]
     den = np.polymul([1.0, -2.0, 1.0], [1.0, -a])
-    return control.tf(num, den, t)
+    return control.tf(num, den, p.t_ref)
 
 
 def on_unit_circle(system, f, t_ref):
@@ -130,11 +134,17 @@ def on_unit_circle(system, f, t_ref):
     return np.asarray(system(z), dtype=complex)
 
 
-def open_loop(p: LoopParams, f):
-    """Open-loop gain L(exp(j 2 pi f T)) of the sampled loop (complex, array-like f),
-    the two paths evaluated apart, so that near z = 1 nothing cancels."""
+def path_gains(p: LoopParams, f):
+    """The integral and proportional paths' open-loop gains at frequencies f
+    (complex, array-like f), each evaluated apart, so that near z = 1 nothing cancels."""
     integral, proportional = loop_paths(p)
-    return on_unit_circle(integral, f, p.t_ref) + on_unit_circle(proportional, f, p.t_ref)
+    return on_unit_circle(integral, f, p.t_ref), on_unit_circle(proportional, f, p.t_ref)
+
+
+def open_loop(p: LoopParams, f):
+    """Open-loop gain L(exp(j 2 pi f T)) of the sampled loop (complex, array-like f)."""
+    integral, proportional = path_gains(p, f)
+    return integral + proportional
 
 
 def crossover(system, f_lo, f_hi):

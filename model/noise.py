@@ -10,7 +10,7 @@ from typing import Callable
 
 import numpy as np
 
-from model.loopsim import LoopParams, loop_paths, on_unit_circle
+from model.loopsim import LoopParams, path_gains
 
 F_LO = 100e3            # integration band of row 7
 F_HI = 200e6
@@ -33,13 +33,6 @@ class Source:
 
 
 # TRANSFERS
-
-def path_gains(p: LoopParams, f):
-    """Open-loop gain split into the integral and proportional paths (sum is
-    loopsim.open_loop), from loopsim's python-control transfer functions."""
-    integral, proportional = loop_paths(p)
-    return on_unit_circle(integral, f, p.t_ref), on_unit_circle(proportional, f, p.t_ref)
-
 
 def transfer(p: LoopParams, entry, f):
     """|output timing / source|^2 for a source entering at `entry`.

@@ -76,7 +76,8 @@ module sequencer #(
   logic        started_q, started_n;      // CLOSE: ring, divider, PFD and cpp started
   logic        calibrated_q, calibrated_n;
   logic        closed_q, closed_n;        // LOCK_WAIT reached since the last force of vm (R17)
-  logic [1:0]  timeouts_q, timeouts_n;    // lock timeouts in a row (R18)
+  localparam int TIMEOUT_BITS = $clog2(TIMEOUT_LIMIT + 1);
+  logic [TIMEOUT_BITS-1:0] timeouts_q, timeouts_n;    // lock timeouts in a row (R18)
   logic [4:0]  band_n;
   logic [2:0]  trim_n;
   logic [15:0] kv_low_n, kv_high_n;
@@ -297,7 +298,7 @@ module sequencer #(
                 timeout_event = 1'b1;
                 loss_event    = auto_mode;
                 timeouts_n    = timeouts_q + 1'b1;
-                if (timeouts_q == 2'(TIMEOUT_LIMIT - 1))
+                if (timeouts_q == TIMEOUT_BITS'(TIMEOUT_LIMIT - 1))
                   state_n = CAL_FAIL;
                 else if (auto_mode)
                   go_search = 1'b1;
