@@ -54,23 +54,23 @@ Ndi7n s7 s7b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7
 Nbd ib ib vss vss nmos_rvt l=40n nfin=57 delvtrand={sigvt*agauss(0,1,1)}  $ ib/57 a fin (0.18 uA), weak inversion: I_i0 = 1.05 ib; I_p/I_i near 10.5 keeps the zero below f_c/3 with R_p = C_i = 0.8
 * DN SOURCES
 Nn0 dnc ib vss vss nmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, I_i0; 60 fins as cp_prop's base, so both trims step alike
-Nn1 ns1 ib vss vss nmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1: cumulative 66 fins, ideal 66.0
-Nn2 ns2 ib vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2: cumulative 73 fins, ideal 72.6
-Nn3 ns3 ib vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3: cumulative 80 fins, ideal 79.9
-Nn4 ns4 ib vss vss nmos_rvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4: cumulative 88 fins, ideal 87.8
-Nn5 ns5 ib vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5: cumulative 97 fins, ideal 96.6
-Nn6 ns6 ib vss vss nmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6: cumulative 107 fins, ideal 106.3
-Nn7 ns7 ib vss vss nmos_rvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7: cumulative 118 fins, ideal 116.9
+Nn1 ns1 ib vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1: cumulative 69 fins, ideal 69.0 (60 x 1.15^1)
+Nn2 ns2 ib vss vss nmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2: cumulative 79 fins, ideal 79.3 (60 x 1.15^2)
+Nn3 ns3 ib vss vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3: cumulative 91 fins, ideal 91.3 (60 x 1.15^3)
+Nn4 ns4 ib vss vss nmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4: cumulative 105 fins, ideal 104.9 (60 x 1.15^4)
+Nn5 ns5 ib vss vss nmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5: cumulative 121 fins, ideal 120.7 (60 x 1.15^5)
+Nn6 ns6 ib vss vss nmos_rvt l=40n nfin=18 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6: cumulative 139 fins, ideal 138.8 (60 x 1.15^6)
+Nn7 ns7 ib vss vss nmos_rvt l=40n nfin=21 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7: cumulative 160 fins, ideal 159.6 (60 x 1.15^7)
 * UP SOURCES
 * slvt: their low Vsg keeps vbp high enough for the OTA's NMOS pair.
 Np0 upc vbp vdd vdd pmos_slvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, 60 fins as Nn0
-Np1 ps1 vbp vdd vdd pmos_slvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1, up side: 6 fins as Nn1, slvt like the base
-Np2 ps2 vbp vdd vdd pmos_slvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, up side: 7 fins as Nn2, slvt like the base
-Np3 ps3 vbp vdd vdd pmos_slvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, up side: 7 fins as Nn3, slvt like the base
-Np4 ps4 vbp vdd vdd pmos_slvt l=40n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, up side: 8 fins as Nn4, slvt like the base
-Np5 ps5 vbp vdd vdd pmos_slvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, up side: 9 fins as Nn5, slvt like the base
-Np6 ps6 vbp vdd vdd pmos_slvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, up side: 10 fins as Nn6, slvt like the base
-Np7 ps7 vbp vdd vdd pmos_slvt l=40n nfin=11 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, up side: 11 fins as Nn7, slvt like the base
+Np1 ps1 vbp vdd vdd pmos_slvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1, up side: 9 fins as Nn1, slvt like the base
+Np2 ps2 vbp vdd vdd pmos_slvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, up side: 10 fins as Nn2, slvt like the base
+Np3 ps3 vbp vdd vdd pmos_slvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, up side: 12 fins as Nn3, slvt like the base
+Np4 ps4 vbp vdd vdd pmos_slvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, up side: 14 fins as Nn4, slvt like the base
+Np5 ps5 vbp vdd vdd pmos_slvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, up side: 16 fins as Nn5, slvt like the base
+Np6 ps6 vbp vdd vdd pmos_slvt l=40n nfin=18 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, up side: 18 fins as Nn6, slvt like the base
+Np7 ps7 vbp vdd vdd pmos_slvt l=40n nfin=21 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, up side: 21 fins as Nn7, slvt like the base
 * SEGMENT SWITCHES, ONE IN EACH SEGMENT'S DRAIN
 Nk1 ns1 s1 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1 switch, on at code >= 1 (s1); 3 fins lvt: drop < 5 mV
 Nk2 ns2 s2 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2 switch, on at code >= 2 (s2); 3 fins lvt: drop < 5 mV
@@ -87,7 +87,7 @@ Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ seg
 Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 up switch, on at code >= 6 (s6b low); 3 fins lvt as Nk6
 Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 up switch, on at code >= 7 (s7b low); 3 fins lvt as Nk7
 * STEERING: TO OUT, ELSE INTO HOLD
-Nsp_o upc upb pmo vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ lvt, 12 fins: 20 uA at a few mV, headroom for out = vdd - 0.2 at ss
+Nsp_o upc upb pmo vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ lvt, 12 fins: 11 to 30 uA (codes 0 to 7) at a few mV, headroom for out = vdd - 0.2 at ss
 Nsp_e pmo enb pout vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch
 Nsp_d upc up hold vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ dump into hold
 Nsp_x upc en hold vdd pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ en low: dump

@@ -11,7 +11,7 @@ from collections import defaultdict
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCENARIOS = ["calibration_tt", "calibration_ss_hot", "calibration_ss_cold", "calibration_ff_cold",
              "calibration_ff_hot", "cal_fail", "trim_f4", "lock_f5", "standby", "review4",
-             "band_edges_f7", "standby_r17", "timeouts_r18"]
+             "band_edges_f7", "standby_r17", "timeouts_r18", "trim_r12"]
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 SEED = 20261221
 

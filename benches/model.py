@@ -102,7 +102,7 @@ def on_surface(params, view, pump_curve, log):
     kvi, kvp = slopes(view["vi0"], view["vp0"])
     log(f"model on the ring's surface: K_vi {kvi / 1e9:.3f} GHz/V and K_vp {kvp / 1e9:.3f} GHz/V at the "
         f"lock point, against the bandwidth rows' {params.kvi / 1e9:.3f} and {params.kvp / 1e9:.3f} "
-        "(K_vp a chord at vm); the proportional pump over vprop: " + ", ".join(
+        "(+-25 mV central differences); the proportional pump over vprop: " + ", ".join(
             f"{v:.3f} V {u * 1e6:.1f}/{d * 1e6:.1f} uA" for v, u, d in pump_curve))
     return params.with_(ring=ring, ring_slopes=slopes, kvi=kvi, kvp=kvp,
                         prop_pump=loopsim.pump_over_vprop(pump_curve))

@@ -190,22 +190,11 @@ OP_NAMES = ("vpb", "vpb_lock", "vprop_lock", "ib_int", "ib_prop", "int_up", "int
 def parse_static_log(text):
     """{'on': {...}, 'off': {...}} of the deck's operating points; each state
     once, every value finite."""
-    found = {}
-    for m in re.finditer(r"^noise-op\s+(on|off)\s+(.*)$", text, re.M):
-        state, rest = m.group(1), m.group(2).split()
-        if state in found:
-            raise BlockError(f"noise deck: state {state} twice")
-        try:
-            vals = [float(x) for x in rest]
-        except ValueError:
-            raise BlockError(f"noise deck: state {state} unreadable: {m.group(2)!r}") from None
-        if len(vals) != len(OP_NAMES) or not all(math.isfinite(v) for v in vals):
-            raise BlockError(f"noise deck: state {state} needs {len(OP_NAMES)} finite values, got {vals}")
-        found[state] = dict(zip(OP_NAMES, vals))
+    found = common.tagged_lines(text, "noise-op", "noise deck", len(OP_NAMES))
     missing = {"on", "off"} - set(found)
     if missing:
         raise BlockError(f"noise deck: no operating point for {sorted(missing)}")
-    return found
+    return {state: dict(zip(OP_NAMES, found[state])) for state in ("on", "off")}
 
 
 RAILS = ("vdd", "vss")

@@ -17,11 +17,12 @@ import numpy as np
 from decks import block_noise, ring_noise, ringsim, spice
 from decks.common import (F_REF, PLL_LEVELS, SUPPLY_RAMP, T_REF, BlockError, bits, design_values,
                           divider_word, level, level_step, other_header, preamble, read_waves,
-                          run_deck, run_deck_steps, smooth_clock)
+                          run_deck, run_deck_steps, smooth_clock, tagged_lines)
 from model import calib, loopplan, measure
 from model.ring_table import NS, RESTART_NS, SPAN_NS, lock_point, ring_curve  # noqa: F401
 
-KVP_STEP = 0.05          # V above vdd/2 for K_vp
+KVP_STEP = 0.05          # V above vdd/2 for the table's K_vp chord at vm (datasheet)
+LOCK_STEP = 0.025        # V: K_vi and K_vp at each lock point as central differences (R12, R13)
 SOURCE_EDGE = 20e-12     # edges of the sources ahead of the kit buffers
 T_LOGIC = 30e-12         # logic levels change this long after a ref edge
 PFD_FIRST = -16e-12      # fb minus ref at the first judged cycle
@@ -145,6 +146,33 @@ def ring_table(ring, vdd, band):
     return dict(vint=vints, f=f, vprop0=vp, kvp=(f_hi - f_lo) / KVP_STEP)
 
 
+def lock_slopes(ctx, cal, tables):
+    """K_vi and K_vp at each N's lock point, vprop at vdd/2, as central
+    differences of +-LOCK_STEP: the partial derivatives of the ring's
+    f(vint, vprop) there, which the bandwidth rows take (R12, R13)."""
+    ring = Ring(ctx, tag="lockslope")
+    vdd = ctx.vdd
+    at = {}
+    for n, c in cal.items():
+        table = tables[c.band]
+        at[n] = (c.band, lock_point(table, n, vdd), table["vprop0"])
+    pts = [(b, v + dv, p + dp) for b, v, p in at.values()
+           for dv, dp in ((-LOCK_STEP, 0), (LOCK_STEP, 0), (0, -LOCK_STEP), (0, LOCK_STEP))]
+    f = dict(zip(pts, ring(pts)))
+    out = {}
+    for n, (b, v, p) in at.items():
+        kvi = (f[(b, v + LOCK_STEP, p)] - f[(b, v - LOCK_STEP, p)]) / (2 * LOCK_STEP)
+        kvp = (f[(b, v, p + LOCK_STEP)] - f[(b, v, p - LOCK_STEP)]) / (2 * LOCK_STEP)
+        if not (kvi > 0 and kvp > 0):
+            raise BlockError(f"N {n}, band {b}: the ring does not rise with vint and vprop at its lock "
+                             f"point {v:.4f} V (K_vi {kvi:.4g}, K_vp {kvp:.4g} Hz/V)")
+        ctx.log(f"lock point of N {n}: band {b}, vint {v:.4f} V; K_vi {kvi / 1e9:.3f} GHz/V and K_vp "
+                f"{kvp / 1e9:.3f} GHz/V (+-{LOCK_STEP * 1e3:.0f} mV); K_vp over the counted slope "
+                f"{kvp / loopplan.slope_hz_per_v(cal[n].slope, n, vdd):.3f}")
+        out[n] = dict(band=b, v_lock=v, vprop0=p, kvi=kvi, kvp=kvp)
+    return out
+
+
 # PUMPS
 
 def pump_deck(ctx, points):
@@ -196,18 +224,7 @@ def parse_pump_log(text, tags):
         levels = dict(zip(("vpb", "vl", "vm", "vh"), (float(x) for x in lv[0])))
     except ValueError:
         raise BlockError(f"pump deck: unreadable levels {lv[0]}") from None
-    found = {}
-    for m in re.finditer(r"^pumps-point\s+(\S+)\s+(.*)$", text, re.M):
-        tag, rest = m.group(1), m.group(2).split()
-        if tag in found:
-            raise BlockError(f"pump deck: point {tag} twice")
-        try:
-            vals = tuple(float(x) for x in rest)
-        except ValueError:
-            raise BlockError(f"pump deck: point {tag} unreadable: {m.group(2)!r}") from None
-        if len(vals) != 4 or not all(math.isfinite(v) and v > 0 for v in vals):
-            raise BlockError(f"pump deck: point {tag} needs four positive currents, got {vals}")
-        found[tag] = vals
+    found = tagged_lines(text, "pumps-point", "pump deck", 4, positive=True)
     missing = [t for t in tags if t not in found]
     if missing:
         raise BlockError(f"pump deck: no currents for {missing}")
@@ -604,7 +621,8 @@ def run_blocks(ctx, stage):
         cal = cal_job.result()
         blocks["cal"] = cal
         blocks["ring"] = {c.band: ring_table(ring, vdd, c.band) for c in cal.values()}
-        later = {"pumps": pool.submit(pumps_run, ctx, cal)}
+        later = {"pumps": pool.submit(pumps_run, ctx, cal),
+                 "lock_slopes": pool.submit(lock_slopes, ctx, cal, blocks["ring"])}
         for n in restart_ns:
             # at the vint where the band runs at N f_ref, as the locked loop does
             v_lock = lock_point(blocks["ring"][cal[n].band], n, vdd)
@@ -622,6 +640,7 @@ def run_blocks(ctx, stage):
 
     blocks["pfd"] = results["pfd"]
     blocks["pumps"] = results["pumps"]
+    blocks["lock"] = results["lock_slopes"]
     blocks["restart"] = {n: results[f"restart{n}"] for n in restart_ns}
     if stage == "model":
         blocks["droop"] = results["droop"]

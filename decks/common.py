@@ -27,6 +27,25 @@ class BlockError(RuntimeError):
     """A block run failed or its waveform cannot give the figure."""
 
 
+def tagged_lines(text, prefix, deck, count, positive=False):
+    """{tag: values} of a deck's echo lines `prefix tag v1 .. v_count`: each
+    tag once, every value a finite number (and above zero if `positive`)."""
+    found = {}
+    for m in re.finditer(rf"^{re.escape(prefix)}\s+(\S+)\s+(.*)$", text, re.M):
+        tag, rest = m.group(1), m.group(2).split()
+        if tag in found:
+            raise BlockError(f"{deck}: {tag} twice")
+        try:
+            vals = tuple(float(x) for x in rest)
+        except ValueError:
+            raise BlockError(f"{deck}: {tag} unreadable: {m.group(2)!r}") from None
+        if len(vals) != count or not all(math.isfinite(v) and (v > 0 or not positive) for v in vals):
+            kind = "positive" if positive else "finite"
+            raise BlockError(f"{deck}: {tag} needs {count} {kind} values, got {vals}")
+        found[tag] = vals
+    return found
+
+
 @dataclass
 class Corner:
     header: Path

@@ -21,7 +21,8 @@ WORD_N8 = {"nc3": 0, "a1": 1, "a0": 0}      # N = 3 (2 + nc3) + 2 a1 + a0
 # SEQUENCE, in reference cycles (rising edge k of the source at T/2 + k T), as
 # rtl/sequencer.sv steps it, with its own counts: KVCO's count at vh, PRESET, CLOSE
 SEQUENCER = loopplan.sequencer_parameters()
-K_RING = 1              # the ring runs for KVCO's count at vh
+K_RING = 1              # the ring runs at vh: the end of KVCO's count there and its trim
+                        # arithmetic, shortened to one cycle (the ring is settled at vh)
 K_VM = 2                # PRESET: vm forced, the ring still running
 K_STOP = K_VM + SEQUENCER["PRESET_CYCLES"]     # CLOSE: the ring stopped, vm still forced
 K_CLOSE = K_STOP + SEQUENCER["STOP_CYCLES"]    # the start edge

@@ -40,7 +40,7 @@ are listed under the table.
    * - F4
      - 256-cycle Kvco counts set the trim up to ±17 % wrong
      - high
-     - 8192-cycle counts at vl and vh, 16-bit KV_LO/KV_HI; the trim code from the count difference
+     - 8192-cycle counts at vl, vm and vh, 16-bit KV_LO/KV_MID/KV_HI; the trim code from the slope at the target of the parabola through them (R12)
      - logic bench group f4: known K_vi, random count phase, trim within one code of the ideal
      - Closed (L3)
    * - F5
@@ -130,9 +130,9 @@ are listed under the table.
    * - R5
      - The trim law cannot hold 8 to 12 MHz
      - high
-     - Ratio 1.10 in both pumps; the law picks the code whose sampled loop crosses unity nearest 9.8 MHz, the zero included; it holds the measured I_p0·R_p/vdd (0.809) and K_vp over the counted K_vi (0.293); the bias drift is traced
+     - Ratio 1.15 in both pumps (1.10 until R12); the law picks the code whose sampled loop crosses unity nearest 9.8 MHz, the zero included; it holds the measured I_p0·R_p/vdd (0.809) and K_vp and K_vi over the counted slope at the target (0.324, 0.961); the bias drift is traced
      - model bench bw_min_mhz, bw_max_mhz, pm_min_deg
-     - Closed: 9.10 to 10.86 MHz at five corners (M3, C5); drift of I_p0·R_p/vdd -3.9 to +3.5 % listed
+     - Closed: 9.01 to 10.87 MHz and 66.07° or more at five corners on K_vp at the lock points (M6); drift of I_p0·R_p/vdd -3.9 to +3.5 % listed
    * - R6
      - The benches do not fit CI on a small machine
      - high
@@ -172,15 +172,15 @@ are listed under the table.
    * - R12
      - The trim law holds K_vp/K_vi fixed on the vl–vh secant, while K_vp at the lock point follows the local slope of f(vint): with K_vp at lock f_c is 8.5 MHz at tt and 14.3 MHz at ff_hot
      - high
-     - Not built yet. Analysis (doc/failures.md, the loop rows, 4; run KL at every corner and N): K_vp over the vl–vh secant, today's law, spreads 0.185 to 0.425, over a half-window secant 0.245 to 0.431, and over the slope at the target of the parabola through counts at vl, vm and vh 0.308 to 0.343; so the law needs a count at vm and that slope, computed in registered steps
-     - model bench bandwidth rows with K_vp at each lock point (to come)
-     - Open; the bandwidth rows stand on the chord at vm (listed: ring-kvp-at-lock)
+     - KVCO counts at vm as well; the logic takes the slope at the target of the parabola through the three counts, S = D + 4CE/D, in ten registered steps on one multiplier, and compares D² + 4CE with T·D for the seven thresholds; the law holds K_vp = 0.324·S (0.308 to 0.343 over every corner and N, run KL, against 0.185 to 0.425 on the vl–vh secant); trim steps of 1.15 cover the slopes' spread of 2.59 (doc/failures.md, the loop rows, 4 to 6)
+     - model bench bandwidth rows with K_vi and K_vp at each lock point as ±25 mV central differences; logic bench group r12 (a curved ring where the secant's code is two or three away), which fails with the curvature term removed (L8); pytest known answers for the slope and the integer compare
+     - Closed: 9.01 to 10.87 MHz, 66.07° or more at five corners (M6); codes 0 to 6 in use, none held at an end the law would pass; r12 passes (L7)
    * - R13
      - The model's ring is linear in vprop: the 1 % frequency step lifts vprop about 85 mV, where K_vp falls from 0.50 to 0.35 GHz/V (tt), and the comparison misses by 28.7 %
      - high
-     - The loop bench's comparison model runs on the ring's measured surface about the lock point (the view's own fit) with its partial derivatives, and on the proportional pump's measured current over vprop; the bandwidth rows' K_vi and K_vp at the lock point wait for the trim law on K_vp (R12)
+     - The loop bench's comparison model runs on the ring's measured surface about the lock point (the view's own fit) with its partial derivatives, and on the proportional pump's measured current over vprop; the bandwidth rows take K_vi and K_vp as the ring's partial derivatives at each lock point (±25 mV), and the relock model's ring is bent to that K_vi
      - loop bench step rows at five corners (run LQS); tests/test_loopsim.py (surface and pump curve in the event model)
-     - Step rows met at every corner (LQS: phase 6.79 to 13.68 %, frequency 2.71 to 17.03 %); the bandwidth rows stay on the chord (listed: ring-kvp-at-lock); open in part
+     - Step rows met at every corner (LQS: phase 6.79 to 13.68 %, frequency 2.71 to 17.03 %, on the trim of the 1.10 steps); bandwidth rows on the lock point's slopes met (M6); closed
    * - R14
      - The step figures are not converged in time step (26.5 % at a 6.25 ps largest step against 8.4 % at 5 ps on one netlist)
      - medium

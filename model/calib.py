@@ -2,7 +2,7 @@
 
 The logic sees the ring only through fdiv counts over a fixed number of
 reference cycles: 256-cycle counts with vint forced to vm for the band search,
-8192-cycle counts at vl and at vh for K_vi. The same counts are taken here from
+8192-cycle counts at vl, vm and vh for the trim (model/loopplan.py). The same counts are taken here from
 ring frequencies, so the model calibrates from the same integers as the logic.
 Several N are calibrated in lockstep, so that each round of probes is one batch
 of ring runs.
@@ -27,17 +27,24 @@ class Calibration:
     band: int
     code: int
     count_lo: int            # 8192-cycle count at vl
+    count_mid: int           # 8192-cycle count at vm
     count_hi: int            # 8192-cycle count at vh
     v_target: float          # target's vint, extrapolated from the two counts
     f_lo: float              # ring frequency at vl (Hz)
+    f_mid: float             # ring frequency at vm (Hz)
     f_hi: float              # ring frequency at vh (Hz)
-    kvi: float               # (f_hi - f_lo) / (vh - vl), Hz/V
+    kvi: float               # (f_hi - f_lo) / (vh - vl), Hz/V: the secant
     search: list = field(default_factory=list)    # (band, 256-cycle count) probes
     tried: list = field(default_factory=list)     # (band, v_target) of each KVCO step
 
     @property
     def dcount(self):
         return self.count_hi - self.count_lo
+
+    @property
+    def slope(self):
+        """S, the counted slope at the target the trim law takes (counts over vl..vh)."""
+        return loopplan.local_slope(self.count_lo, self.count_mid, self.count_hi)
 
 
 def window(vdd):
@@ -91,27 +98,28 @@ def calibrate(ring, vdd, ns, extra=lambda band: (), log=print):
         chosen[n] = min(scored)[1]       # a tie keeps the lower band, as the search found it
         log(f"calibration N {n}: search probes {probes[n]}, band {chosen[n]}")
 
-    # KVCO: counts at vl and vh, acceptance by the extrapolated vint
+    # KVCO: counts at vl, vm and vh; acceptance by the vint extrapolated from
+    # the vl and vh counts, the code from all three
     result = {}
     pending = {n: chosen[n] for n in ns}
     tried = {n: [] for n in ns}
     while pending:
         points = []
         for band in sorted(set(pending.values())):
-            points += [(band, vl, vprop), (band, vh, vprop)] + list(extra(band))
+            points += [(band, vl, vprop), (band, vm, vprop), (band, vh, vprop)] + list(extra(band))
         freqs = dict(zip(points, ring(points)))
         retry = {}
         for n, band in pending.items():
-            f_lo, f_hi = freqs[(band, vl, vprop)], freqs[(band, vh, vprop)]
-            c_lo, c_hi = loopplan.counts(f_lo, n), loopplan.counts(f_hi, n)
+            f_lo, f_mid, f_hi = (freqs[(band, v, vprop)] for v in (vl, vm, vh))
+            c_lo, c_mid, c_hi = (loopplan.counts(f, n) for f in (f_lo, f_mid, f_hi))
             v = extrapolated_vint(c_lo, c_hi, vl, vh)
             tried[n].append((band, v))
-            log(f"calibration N {n}: band {band}, counts {c_lo} at vl and {c_hi} at vh, "
+            log(f"calibration N {n}: band {band}, counts {c_lo} at vl, {c_mid} at vm and {c_hi} at vh, "
                 f"target vint {'none' if v is None else f'{v:.4f} V'}")
             if v is not None and w_lo <= v <= w_hi:
                 result[n] = Calibration(
-                    n=n, band=band, code=loopplan.trim_code(c_hi - c_lo), count_lo=c_lo,
-                    count_hi=c_hi, v_target=v, f_lo=f_lo, f_hi=f_hi,
+                    n=n, band=band, code=loopplan.trim_code(c_lo, c_mid, c_hi), count_lo=c_lo,
+                    count_mid=c_mid, count_hi=c_hi, v_target=v, f_lo=f_lo, f_mid=f_mid, f_hi=f_hi,
                     kvi=(f_hi - f_lo) / (vh - vl), search=probes[n], tried=tried[n])
                 continue
             # the neighbour towards the target, once

@@ -1,15 +1,26 @@
 """The loop plan's constants and the trim law, as the logic and the benches use them.
 
 The logic counts fdiv over COUNT_CYCLES reference cycles with vint forced to
-vl and to vh. The difference of the two counts is
+vl, vm and vh (0.39, 0.50 and 0.61 of vdd). Through the three counts c_l, c_m,
+c_h at x = -1, 0, +1 runs the parabola c(x) = c_m + D x / 2 + C x^2 / 2, with
+D = c_h - c_l and C = c_h - 2 c_m + c_l. The target's count K = COUNT_CYCLES
+sits near x_t = 2 (K - c_m) / D, and the parabola's slope there, on the scale
+of the whole vl..vh step, is
 
-    dcount = COUNT_CYCLES * K_vi (vh - vl) / (N f_ref),   vh - vl = 0.22 vdd,
+    S = D + 4 C (K - c_m) / D,
 
-so K_vi / N = dcount f_ref / (COUNT_CYCLES 0.22 vdd). The proportional gain
-K_vp I_p R_p / N = RHO (K_vi / N) G_P vdd R_TRIM**code then carries no vdd and no
-N: the code follows from dcount alone. The law picks the code whose sampled
-loop (model/loopsim.py) crosses unity nearest F_C_TARGET, the integral zero
-included (R5).
+so the local K_vi / N = S f_ref / (COUNT_CYCLES 0.22 vdd). vint and vprop share
+the ring's tail, so K_vp follows the same local slope: at every corner's and
+N's lock point K_vp = RHO S and K_vi = KAPPA S in those units, within 5.4 %
+and 8 % (run KL, make kvp-lock; doc/failures.md, the loop rows, 4). The
+proportional gain K_vp I_p R_p / N = RHO (S-slope / N) G_P vdd R_TRIM**code
+then carries no vdd and no N: the code follows from S alone. The law picks
+the code whose sampled loop (model/loopsim.py) crosses unity nearest
+F_C_TARGET, the integral zero included (R5, R12).
+
+The logic takes S in integers without a division: for D > 0, S < T exactly
+when D^2 + 4 C (K - c_m) < T D, and the code is the number of the seven
+thresholds T for which that holds.
 """
 
 import functools
@@ -21,7 +32,8 @@ from model.loopsim import LoopParams, margins
 
 F_REF = 400e6
 F_C_TARGET = 9.8e6      # Hz, geometric centre of the 8..12 MHz row
-R_TRIM = 1.10           # ratio between adjacent trim codes, both pumps
+R_TRIM = 1.15           # ratio between adjacent trim codes, both pumps: 2.66 over the
+                        # range, against counted slopes 414 to 1074 at every corner and N (run M5)
 CODES = range(8)
 COUNT_CYCLES = 8192     # KVCO counts
 SEARCH_CYCLES = 256     # band-search counts
@@ -31,7 +43,8 @@ V_WIN_HI_MARGIN = 0.20
 
 # Measured design constants the law holds (pfdcp and ring benches at tt)
 G_P = 0.8094            # I_p0 * R_p / vdd, proportional pump at code 0 (pfdcp, tt)
-RHO = 0.293             # K_vp at lock over the counted secant K_vi (model bench, tt, every N)
+RHO = 0.324             # K_vp at lock over the counted slope S: 0.308 to 0.343, every corner and N (run KL)
+KAPPA = 0.961           # K_vi at lock over S: 0.888 to 1.031 (run KL)
 I_RATIO = 1 / 10.53      # I_i / I_p, both pumps at one code (pfdcp, tt)
 C_I = 5e-12
 R_P = 5e3
@@ -66,31 +79,42 @@ def counts(f_hz, n, cycles=COUNT_CYCLES):
     return math.floor(cycles * f_hz / (n * F_REF))
 
 
-def crossover(dcount, code):
-    """Unity-gain frequency (Hz) of the nominal loop for a count difference and a code."""
-    if dcount <= 0:
-        raise ValueError(f"the count difference must be positive, not {dcount}")
-    vdd, n = 1.0, 1                       # both cancel: K_vi / N comes from dcount
-    kvi = dcount * F_REF / (COUNT_CYCLES * (LEVELS[2] - LEVELS[0]) * vdd) * n
+def local_slope(count_lo, count_mid, count_hi):
+    """S, the slope at the target of the parabola through the three counts, in
+    counts over the vl..vh step; None when the counts do not rise."""
+    d = count_hi - count_lo
+    if d <= 0:
+        return None
+    return d + 4 * (count_hi - 2 * count_mid + count_lo) * (COUNT_CYCLES - count_mid) / d
+
+
+def slope_hz_per_v(slope, n, vdd):
+    """A counted slope S (counts over vl..vh) as df/dvint in Hz/V at N and vdd."""
+    return slope * n * F_REF / (COUNT_CYCLES * (LEVELS[2] - LEVELS[0]) * vdd)
+
+
+def crossover(slope, code):
+    """Unity-gain frequency (Hz) of the nominal loop for a counted slope S and a code."""
+    if slope <= 0:
+        raise ValueError(f"the counted slope must be positive, not {slope}")
+    vdd, n = 1.0, 1                       # both cancel: K_vi / N comes from S
+    s_hz_v = slope_hz_per_v(slope, n, vdd)
+    kvi = KAPPA * s_hz_v
     i_p = G_P * vdd / R_P * R_TRIM ** code
-    p = LoopParams(vdd=vdd, n=n, ring=lambda vi, vp: 0.0, kvi=kvi, kvp=RHO * kvi, vpb=0.5,
+    p = LoopParams(vdd=vdd, n=n, ring=lambda vi, vp: 0.0, kvi=kvi, kvp=RHO * s_hz_v, vpb=0.5,
                    ii_up=I_RATIO * i_p, ii_dn=I_RATIO * i_p, ip_up=i_p, ip_dn=i_p,
                    c_i=C_I, r_p=R_P, c_p=C_P, f_ref=F_REF)
     return margins(p)[0]
 
 
-def _best_code(dcount):
-    return min(CODES, key=lambda c: abs(math.log(crossover(dcount, c) / F_C_TARGET)))
-
-
 @functools.lru_cache(maxsize=None)
 def trim_thresholds():
-    """The seven count differences at which the code steps down: code k is
-    chosen for thresholds[k] > dcount >= thresholds[k + 1] (thresholds[0] = inf
-    is not listed); the list is falling."""
+    """The seven slopes S (counts) at which the code steps down: code k is
+    chosen for thresholds[k - 1] > S >= thresholds[k] (thresholds[-1] = inf,
+    thresholds[7] = 0); the list is falling."""
     out = []
     for k in range(1, len(CODES)):
-        # the dcount where codes k - 1 and k give equal distance from the target
+        # the slope where codes k - 1 and k give equal distance from the target
         lo, hi = 1.0, 1e5
         for _ in range(80):
             mid = math.sqrt(lo * hi)
@@ -104,8 +128,11 @@ def trim_thresholds():
     return tuple(out)
 
 
-def trim_code(dcount):
-    """Trim code 0..7 from the difference of the two 8192-cycle counts (vh - vl)."""
-    if dcount <= 0:
-        raise ValueError(f"the count difference must be positive, not {dcount}")
-    return sum(1 for th in trim_thresholds() if dcount < th)
+def trim_code(count_lo, count_mid, count_hi):
+    """Trim code 0..7 from the three 8192-cycle counts at vl, vm and vh, in the
+    logic's integers: the number of thresholds T with D^2 + 4 C (K - c_m) < T D."""
+    d = count_hi - count_lo
+    if d <= 0:
+        raise ValueError(f"the counts must rise from vl to vh, not {count_lo}, {count_hi}")
+    p = d * d + 4 * (count_hi - 2 * count_mid + count_lo) * (COUNT_CYCLES - count_mid)
+    return sum(1 for th in trim_thresholds() if p < th * d)

@@ -120,7 +120,7 @@ class Plant:
     def _params(self, band, code, n):
         table, vdd = self.table, self.vdd
         kvi = table.kvi(band)
-        kvp = loopplan.RHO * kvi
+        kvp = loopplan.RHO / loopplan.KAPPA * kvi      # K_vp over K_vi at the lock points (run KL)
         vpb = vdd / 2
         i_p = loopplan.G_P * vdd / loopplan.R_P * loopplan.R_TRIM ** code / self.spread
         i_i = loopplan.I_RATIO * i_p

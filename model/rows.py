@@ -58,7 +58,11 @@ def per_n(values, n):
 
 def loop_params(blocks, n, r=None, c_i=None, c_p=None):
     """LoopParams for N at its calibrated band and code; r, c_i, c_p are factors
-    on the nominal passives (None: the corner's own spread)."""
+    on the nominal passives (None: the corner's own spread). K_vi and K_vp are
+    the ring's partial derivatives at the lock point, central differences of
+    +-25 mV (blocks["lock"]; R12, R13); the cycle model's ring follows the
+    band's measured curve in vint, bent so that its slope at the lock point is
+    that K_vi, and K_vp in vprop."""
     cal = blocks["cal"][n]
     vdd = blocks["vdd"]
     table = blocks["ring"][cal.band]
@@ -66,10 +70,15 @@ def loop_params(blocks, n, r=None, c_i=None, c_p=None):
     w_lo, w_hi = calib.window(vdd)
     target = n * loopplan.F_REF
     v_lock = lock_vint(curve, target, w_lo - 0.1, w_hi + 0.1)
-    kvp, vprop0 = table["kvp"], table["vprop0"]
+    at = blocks["lock"][n]
+    if at["band"] != cal.band or abs(at["v_lock"] - v_lock) > 1e-6:
+        raise RowError(f"N {n}: the lock-point slopes were taken at band {at['band']}, "
+                       f"{at['v_lock']:.4f} V, not at band {cal.band}, {v_lock:.4f} V")
+    kvi, kvp, vprop0 = at["kvi"], at["kvp"], at["vprop0"]
+    bend = kvi - float(slope(v_lock))
 
     def ring(vint, vprop):
-        return float(curve(vint)) + kvp * (vprop - vprop0)
+        return float(curve(vint)) + bend * (vint - v_lock) + kvp * (vprop - vprop0)
 
     r = blocks["r_spread"] if r is None else r
     c_i = blocks["c_spread"] if c_i is None else c_i
@@ -83,7 +92,7 @@ def loop_params(blocks, n, r=None, c_i=None, c_p=None):
     if droop:
         i_leak = float(np.interp(v_lock, [d["level"] for d in droop], [d["i_leak"] for d in droop]))
     p = LoopParams(
-        vdd=vdd, n=n, ring=ring, kvi=float(slope(v_lock)), kvp=kvp,
+        vdd=vdd, n=n, ring=ring, kvi=kvi, kvp=kvp,
         vpb=blocks["pumps"]["levels"]["vpb"],
         ii_up=ii_up, ii_dn=ii_dn, ip_up=ip_up, ip_dn=ip_dn,
         c_i=design["c_i"] * c_i, r_p=design["r_p"] * r, c_p=design["c_p"] * c_p,
@@ -269,11 +278,15 @@ def figures(blocks, log=print):
         figs[f"kvi_ghz_v_n{n}"] = b["kvi"] / 1e9
         figs[f"kvp_ghz_v_n{n}"] = b["kvp"] / 1e9
         figs[f"kvi_secant_ghz_v_n{n}"] = cal.kvi / 1e9
+        figs[f"kvp_over_slope_n{n}"] = b["kvp"] / loopplan.slope_hz_per_v(cal.slope, n, vdd)
         figs[f"bw_n{n}_mhz"] = b["f_c"] / 1e6
         figs[f"bw_err_n{n}_pct"] = 100 * (b["f_c"] / loopplan.F_C_TARGET - 1)
     ratios = [b["kvp"] / b["kvi"] for b in bw.values()]
     figs["kvp_over_kvi_min"] = min(ratios)
     figs["kvp_over_kvi_max"] = max(ratios)
+    over = [figs[f"kvp_over_slope_n{n}"] for n in bw]
+    figs["kvp_over_slope_min"] = min(over)
+    figs["kvp_over_slope_max"] = max(over)
     n_ref = 8 if 8 in blocks["pumps"]["by_code"] else min(blocks["pumps"]["by_code"])
     codes = blocks["pumps"]["by_code"][n_ref]
     for code in (0, 4, 7):

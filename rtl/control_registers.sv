@@ -1,4 +1,4 @@
-// Register block: control, divide ratio, band, trim, status and the last Kvco counts.
+// Register block: control, divide ratio, band, trim, status and the last Kvco counts at vl, vh and vm.
 module control_registers (
   input  logic        ref_clock,
   input  logic        reset_n,
@@ -30,6 +30,7 @@ module control_registers (
   input  logic [4:0]  band,
   input  logic [2:0]  trim,
   input  logic [15:0] kv_low,
+  input  logic [15:0] kv_mid,
   input  logic [15:0] kv_high
 );
 
@@ -40,6 +41,7 @@ module control_registers (
   localparam logic [2:0] STATUS  = 3'd4;
   localparam logic [2:0] KV_LO   = 3'd5;
   localparam logic [2:0] KV_HI   = 3'd6;
+  localparam logic [2:0] KV_MID  = 3'd7;
 
   logic loss_sticky, timeout_sticky, n_refused, write_refused;
 
@@ -59,7 +61,7 @@ module control_registers (
   // refused there like writes to read-only or unknown addresses.
   logic refused;
 
-  assign refused = we && (addr == KV_LO || addr == KV_HI || addr == 3'd7
+  assign refused = we && (addr == KV_LO || addr == KV_HI || addr == KV_MID
                           || (addr == BAND && !band_write)
                           || (addr == TRIM && !trim_write));
 
@@ -108,6 +110,7 @@ module control_registers (
                         timeout_sticky, loss_sticky, cal_fail, locked};
       KV_LO:   rdata = kv_low;
       KV_HI:   rdata = kv_high;
+      KV_MID:  rdata = kv_mid;
       default: rdata = 16'd0;
     endcase
 

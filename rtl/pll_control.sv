@@ -55,7 +55,7 @@ module pll_control (
   logic [4:0]  band_data;
   logic [2:0]  trim_data;
   logic        loss_event, timeout_event;
-  logic [15:0] kv_low, kv_high;
+  logic [15:0] kv_low, kv_mid, kv_high;
 
   control_registers registers (
     .ref_clock, .reset_n(reset_ref_n),
@@ -63,7 +63,7 @@ module pll_control (
     .auto_mode, .standby_request, .start, .n, .n_written,
     .band_write, .trim_write, .band_data, .trim_data,
     .state, .locked(state == LOCKED), .cal_fail(state == 4'd9), .in_standby(state == 4'd8),
-    .loss_event, .timeout_event, .band(b), .trim, .kv_low, .kv_high);
+    .loss_event, .timeout_event, .band(b), .trim, .kv_low, .kv_mid, .kv_high);
 
   // SEQUENCER
   sequencer control (
@@ -72,7 +72,7 @@ module pll_control (
     .auto_mode, .standby_request, .start, .n_written,
     .band_write, .trim_write, .band_data, .trim_data,
     .state, .loss_event, .timeout_event,
-    .band(b), .trim, .kv_low, .kv_high,
+    .band(b), .trim, .kv_low, .kv_mid, .kv_high,
     .bias_en, .ring_en, .run, .pfd_en, .cpp_en, .cpi_en, .iso, .frc);
 
   // DIVIDER WORD

@@ -32,6 +32,7 @@ module sequencer #(
   output logic [4:0]  band,
   output logic [2:0]  trim,
   output logic [15:0] kv_low,
+  output logic [15:0] kv_mid,
   output logic [15:0] kv_high,
 
   output logic        bias_en,
@@ -59,7 +60,8 @@ module sequencer #(
     CAL_FAIL    = 4'd9
   } state_t;
 
-  typedef enum logic [1:0] {SETTLE, COUNT, DECIDE} phase_t;
+  typedef enum logic [1:0] {SETTLE, COUNT, DECIDE, TRIM} phase_t;
+  typedef enum logic [1:0] {AT_VL, AT_VM, AT_VH} level_t;
 
   localparam logic [1:0] FORCE_OFF = 2'b00, FORCE_VL = 2'b01, FORCE_VM = 2'b10, FORCE_VH = 2'b11;
   localparam logic [11:0] SEARCH_TARGET = 12'(SEARCH_CYCLES);
@@ -71,7 +73,7 @@ module sequencer #(
   logic [4:0]  low_q, low_n, high_q, high_n;
   logic        final_q, final_n;          // search done, band low measured once more
   logic [11:0] above_q, above_n;          // count of band low + 1
-  logic        level_high_q, level_high_n;
+  level_t      level_q, level_n;          // KVCO's force level: vl, then vm, then vh
   logic        neighbour_q, neighbour_n;
   logic        started_q, started_n;      // CLOSE: ring, divider, PFD and cpp started
   logic        calibrated_q, calibrated_n;
@@ -80,7 +82,7 @@ module sequencer #(
   logic [TIMEOUT_BITS-1:0] timeouts_q, timeouts_n;    // lock timeouts in a row (R18)
   logic [4:0]  band_n;
   logic [2:0]  trim_n;
-  logic [15:0] kv_low_n, kv_high_n;
+  logic [15:0] kv_low_n, kv_mid_n, kv_high_n;
 
   assign state = state_q;
 
@@ -111,7 +113,6 @@ module sequencer #(
   logic        [17:0] s_magnitude;
   logic        [25:0] lhs, rhs;
   logic               accept, towards_faster;
-  logic        [2:0]  code;
 
   assign dcount         = $signed({2'b00, kv_high}) - $signed({2'b00, kv_low});
   assign s              = $signed(18'(2 * KVCO_CYCLES)) - $signed({2'b00, kv_low}) - $signed({2'b00, kv_high});
@@ -123,12 +124,41 @@ module sequencer #(
   assign accept         = dcount > 0 && lhs <= rhs;
   assign towards_faster = s > 0;
 
+  // TRIM (R12)
+  // The law takes the slope at the target of the parabola through the three
+  // counts, S = D + 4 C E / D with D = count(vh) - count(vl),
+  // C = count(vh) - 2 count(vm) + count(vl) and E = KVCO_CYCLES - count(vm),
+  // and the code is the number of thresholds T with S < T, that is with
+  // D^2 + 4 C E < T D (D > 0 once the band is accepted). One registered
+  // 18 x 18 multiplier forms a product a cycle and each is used the cycle
+  // after: step 0 D D, step 1 C E, steps 2 to 8 T_i D; step 1 takes D^2,
+  // step 2 adds 4 C E, steps 3 to 9 compare (model/loopplan.py, trim_code).
+  localparam int TRIM_STEPS = 10;
+  logic        [3:0]  step_q, step_n;
+  logic signed [17:0] curve, excess, mul_a, mul_b;
+  logic signed [35:0] product_q;
+  logic signed [39:0] p_q, p_n;
+  logic        [2:0]  code_q, code_n;
+  logic               below;
+
+  assign curve  = $signed({2'b00, kv_high}) - ($signed({2'b00, kv_mid}) <<< 1) + $signed({2'b00, kv_low});
+  assign excess = $signed(18'(KVCO_CYCLES)) - $signed({2'b00, kv_mid});
+  assign below  = p_q < 40'(product_q);
+
   always_comb begin
-    code = '0;
-    for (int i = 0; i < 7; i++)
-      if (dcount < $signed({2'b00, TRIM_THRESHOLDS[16 * (6 - i) +: 16]}))
-        code = code + 1'b1;
+    mul_a = dcount;
+    mul_b = dcount;
+    if (step_q == 4'd1) begin
+      mul_a = curve;
+      mul_b = excess;
+    end else if (step_q >= 4'd2 && step_q <= 4'd8) begin
+      mul_a = $signed({2'b00, TRIM_THRESHOLDS[16 * (6 - 32'(step_q - 4'd2)) +: 16]});
+    end
   end
+
+  always_ff @(posedge ref_clock or negedge reset_n)
+    if (!reset_n)             product_q <= '0;
+    else if (phase_q == TRIM) product_q <= mul_a * mul_b;
 
   // NEXT STATE
   logic go_search, go_preset;
@@ -142,7 +172,10 @@ module sequencer #(
     high_n       = high_q;
     final_n      = final_q;
     above_n      = above_q;
-    level_high_n = level_high_q;
+    level_n      = level_q;
+    step_n       = step_q;
+    p_n          = p_q;
+    code_n       = code_q;
     neighbour_n  = neighbour_q;
     started_n    = started_q;
     calibrated_n = calibrated_q;
@@ -151,6 +184,7 @@ module sequencer #(
     band_n       = band;
     trim_n       = trim;
     kv_low_n     = kv_low;
+    kv_mid_n     = kv_mid;
     kv_high_n    = kv_high;
     loss_event    = 1'b0;
     timeout_event = 1'b0;
@@ -217,8 +251,9 @@ module sequencer #(
                   total_n = result;
                   if (timer_done) begin
                     phase_n = DECIDE;
-                    if (state_q == KVCO && level_high_q) kv_high_n = result;
-                    if (state_q == KVCO && !level_high_q) kv_low_n = result;
+                    if (state_q == KVCO && level_q == AT_VL) kv_low_n  = result;
+                    if (state_q == KVCO && level_q == AT_VM) kv_mid_n  = result;
+                    if (state_q == KVCO && level_q == AT_VH) kv_high_n = result;
                   end
                 end
 
@@ -245,22 +280,34 @@ module sequencer #(
                       if (low_q != 5'd31 && distance(above_q) < distance(search_count))
                         band_n = band + 1'b1;
                       state_n      = KVCO;
-                      level_high_n = 1'b0;
+                      level_n      = AT_VL;
                       neighbour_n  = 1'b0;
                     end
-                  end else if (!level_high_q) begin
-                    level_high_n = 1'b1;
-                    phase_n      = SETTLE;
-                    timer_n      = 13'(SETTLE_CYCLES - 1);
+                  end else if (phase_q == TRIM) begin
+                    step_n = step_q + 1'b1;
+                    if (step_q == 4'd1) p_n = 40'(product_q);
+                    if (step_q == 4'd2) p_n = p_q + (40'(product_q) <<< 2);
+                    if (step_q >= 4'd3 && below) code_n = code_q + 1'b1;
+                    if (step_q == 4'(TRIM_STEPS - 1)) begin
+                      phase_n      = SETTLE;      // the multiplier idles outside TRIM
+                      trim_n       = code_n;
+                      calibrated_n = 1'b1;
+                      state_n      = PRESET;
+                      timer_n      = 13'(PRESET_CYCLES - 1);
+                    end
+                  end else if (level_q != AT_VH) begin
+                    if (level_q == AT_VL) level_n = AT_VM;
+                    else                  level_n = AT_VH;
+                    phase_n = SETTLE;
+                    timer_n = 13'(SETTLE_CYCLES - 1);
                   end else if (accept) begin
-                    trim_n       = code;
-                    calibrated_n = 1'b1;
-                    state_n      = PRESET;
-                    timer_n      = 13'(PRESET_CYCLES - 1);
+                    phase_n = TRIM;
+                    step_n  = '0;
+                    code_n  = '0;
                   end else if (!neighbour_q && (towards_faster ? band != 5'd31 : band != 5'd0)) begin
                     band_n       = towards_faster ? band + 1'b1 : band - 1'b1;
                     neighbour_n  = 1'b1;
-                    level_high_n = 1'b0;
+                    level_n      = AT_VL;
                     phase_n      = SETTLE;
                     timer_n      = 13'(SETTLE_CYCLES - 1);
                   end else begin
@@ -367,7 +414,7 @@ module sequencer #(
       end
       KVCO: begin
         ring_en_n = 1'b1;
-        frc_n     = level_high_n ? FORCE_VH : FORCE_VL;
+        frc_n     = level_n == AT_VH ? FORCE_VH : level_n == AT_VM ? FORCE_VM : FORCE_VL;
       end
       // a running ring is stopped with vm still forced, then started with the PFD and cpp
       CLOSE:
@@ -401,7 +448,10 @@ module sequencer #(
       high_q       <= '0;
       final_q      <= 1'b0;
       above_q      <= '0;
-      level_high_q <= 1'b0;
+      level_q      <= AT_VL;
+      step_q       <= '0;
+      p_q          <= '0;
+      code_q       <= '0;
       neighbour_q  <= 1'b0;
       started_q    <= 1'b0;
       calibrated_q <= 1'b0;
@@ -410,6 +460,7 @@ module sequencer #(
       band         <= 5'd16;
       trim         <= 3'd3;
       kv_low       <= '0;
+      kv_mid       <= '0;
       kv_high      <= '0;
       bias_en      <= 1'b0;
       ring_en      <= 1'b0;
@@ -428,7 +479,10 @@ module sequencer #(
       high_q       <= high_n;
       final_q      <= final_n;
       above_q      <= above_n;
-      level_high_q <= level_high_n;
+      level_q      <= level_n;
+      step_q       <= step_n;
+      p_q          <= p_n;
+      code_q       <= code_n;
       neighbour_q  <= neighbour_n;
       started_q    <= started_n;
       calibrated_q <= calibrated_n;
@@ -437,6 +491,7 @@ module sequencer #(
       band         <= band_n;
       trim         <= trim_n;
       kv_low       <= kv_low_n;
+      kv_mid       <= kv_mid_n;
       kv_high      <= kv_high_n;
       bias_en      <= bias_en_n;
       ring_en      <= ring_en_n;

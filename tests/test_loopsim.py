@@ -156,27 +156,52 @@ def test_force_holds_vint():
 
 # TRIM LAW
 
+def linear_counts(d):
+    """Counts at vl, vm, vh of a ring linear in vint whose vm count is the target:
+    the counted slope is d exactly."""
+    k = loopplan.COUNT_CYCLES
+    return k - d // 2, k, k - d // 2 + d
+
+
 def test_trim_thresholds_fall_and_codes_step_once_each():
     th = loopplan.trim_thresholds()
     assert len(th) == 7 and all(a > b for a, b in zip(th, th[1:]))
-    codes = [loopplan.trim_code(d) for d in range(th[-1] - 50, th[0] + 50)]
+    codes = [loopplan.trim_code(*linear_counts(d)) for d in range(th[-1] - 50, th[0] + 50)]
     assert codes[0] == 7 and codes[-1] == 0
     assert all(a >= b for a, b in zip(codes, codes[1:]))
+    # a slope equal to a threshold is not below it
+    assert loopplan.trim_code(*linear_counts(th[3])) == 3
+    assert loopplan.trim_code(*linear_counts(th[3] - 1)) == 4
+
+
+def test_slope_of_the_parabola_known_answer():
+    # c(x) = c_m + a x + b x^2 through x = -1, 0, 1 with c_m = K - e: the slope
+    # at x = e / a, on the vl..vh scale, is 2 (a + 2 b e / a)
+    k = loopplan.COUNT_CYCLES
+    a, b, e = 400, 30, 100
+    counts = (k - e - a + b, k - e, k - e + a + b)
+    assert loopplan.local_slope(*counts) == pytest.approx(2 * (a + 2 * b * e / a))     # 830
+    th = loopplan.trim_thresholds()
+    assert loopplan.trim_code(*counts) == sum(1 for x in th if 830 < x)
+    # the curvature turned round moves the slope the other way
+    flipped = (k - e - a - b, k - e, k - e + a - b)
+    assert loopplan.local_slope(*flipped) == pytest.approx(2 * (a - 2 * b * e / a))    # 770
 
 
 def test_trim_code_lands_near_target():
     for d in range(loopplan.trim_thresholds()[-1], loopplan.trim_thresholds()[0]):
-        f_c = loopplan.crossover(d, loopplan.trim_code(d))
+        f_c = loopplan.crossover(d, loopplan.trim_code(*linear_counts(d)))
         assert abs(math.log(f_c / loopplan.F_C_TARGET)) <= math.log(loopplan.R_TRIM) / 2 + 0.01
 
 
-def test_counts_and_bad_count_difference():
+def test_counts_and_counts_that_do_not_rise():
     assert loopplan.counts(3.2e9, 8) == 8192
     assert loopplan.counts(3.2e9, 8, cycles=256) == 256
     with pytest.raises(ValueError):
-        loopplan.trim_code(0)
+        loopplan.trim_code(8192, 8192, 8192)
     with pytest.raises(ValueError):
-        loopplan.trim_code(-5)
+        loopplan.trim_code(8300, 8192, 8100)
+    assert loopplan.local_slope(8300, 8192, 8100) is None
 
 
 # THE RING'S SURFACE

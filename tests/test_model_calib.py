@@ -34,7 +34,14 @@ def test_known_answer_every_n():
         f_vm = 1.2e9 * 1.065 ** c.band
         v_exact = VDD / 2 + (target / f_vm - 1) / 0.75
         assert c.v_target == pytest.approx(v_exact, abs=3e-3)    # counts quantise to 1/8192
-        assert c.code == loopplan.trim_code(c.count_hi - c.count_lo)
+        # the ring is linear in vint, so the counted slope is K_vi over vl..vh in
+        # counts, 0.75 f_vm 0.22 vdd 8192 / (N f_ref), and the code the number
+        # of thresholds above it (away from a threshold by more than the counts' steps)
+        slope = 0.75 * f_vm * 0.22 * VDD * loopplan.COUNT_CYCLES / target
+        th = loopplan.trim_thresholds()
+        if min(abs(slope - x) for x in th) > 3:
+            assert c.code == sum(1 for x in th if slope < x)
+        assert c.count_lo < c.count_mid < c.count_hi
         assert c.kvi == pytest.approx(0.75 * f_vm, rel=1e-9)
         assert 0.20 <= c.v_target <= VDD - 0.20
     # lockstep: one batch a search round, not one ring run a point

@@ -76,19 +76,23 @@ from model.loopsim import margins  # noqa: E402
 VDD = 0.7
 
 
-def made_up_blocks(kvi=2.0e9, kvp=0.7e9, ip=100e-6, ii=15e-6, stage="model"):
+def made_up_blocks(kvi=2.0e9, kvp=0.7e9, ip=100e-6, ii=15e-6, stage="model", chord=0.5e9):
+    """Block figures of a made-up ring: linear in vint, K_vp at the lock points
+    `kvp`, and a table chord at vm `chord` that the rows must not take (R12)."""
     bands = {6: 18, 7: 22, 8: 24, 9: 27, 10: 28}
     vints = [0.2, 0.273, 0.35, 0.427, 0.5]
-    cal, ring, by_code = {}, {}, {}
+    cal, ring, by_code, lock = {}, {}, {}, {}
     for n, band in bands.items():
         f_mid = n * loopplan.F_REF
-        ring[band] = dict(vint=vints, f=[f_mid + kvi * (v - 0.35) for v in vints], vprop0=0.35, kvp=kvp)
-        cal[n] = calib.Calibration(n=n, band=band, code=3, count_lo=7600, count_hi=8600, v_target=0.35,
-                                   f_lo=f_mid - kvi * 0.077, f_hi=f_mid + kvi * 0.077, kvi=kvi)
+        ring[band] = dict(vint=vints, f=[f_mid + kvi * (v - 0.35) for v in vints], vprop0=0.35, kvp=chord)
+        cal[n] = calib.Calibration(n=n, band=band, code=3, count_lo=7600, count_mid=8100, count_hi=8600,
+                                   v_target=0.35, f_lo=f_mid - kvi * 0.077, f_mid=f_mid,
+                                   f_hi=f_mid + kvi * 0.077, kvi=kvi)
+        lock[n] = dict(band=band, v_lock=0.35, vprop0=0.35, kvi=kvi, kvp=kvp)
         by_code[n] = {c: (ii, ii, ip, ip) for c in range(8)}
     restart = {n: dict(offset=20e-12, t_div=70e-12, ctrl_delay=68e-12, start_delay=-30e-12) for n in (6, 8, 10)}
     return dict(corner="tt", vdd=VDD, temp=27.0, r_spread=1.0, c_spread=1.0, wire_scale=1.0, stage=stage,
-                design=dict(c_i=5e-12, r_p=5e3, c_p=0.4e-12), cal=cal, ring=ring,
+                design=dict(c_i=5e-12, r_p=5e3, c_p=0.4e-12), cal=cal, ring=ring, lock=lock,
                 pumps=dict(levels=dict(vpb=0.35, vl=0.273, vm=0.35, vh=0.427), by_code=by_code,
                            prop_curve={n: [(0.35 + dv, ip * (1 - 0.3 * dv), ip * (1 + 0.1 * dv))
                                            for dv in (-0.04, 0.0, 0.04, 0.08)] for n in cal},
@@ -105,7 +109,8 @@ def made_up_blocks(kvi=2.0e9, kvp=0.7e9, ip=100e-6, ii=15e-6, stage="model"):
 
 
 def test_proportional_bandwidth_known_answer():
-    # integral path and C_p negligible: f_c = K_vp I_p R_p / (2 pi N)
+    # integral path and C_p negligible: f_c = K_vp I_p R_p / (2 pi N), with K_vp
+    # at the lock point, not the table's chord at vm
     blocks = made_up_blocks(ii=1e-9)
     blocks["design"]["c_p"] = 1e-18
     p, _ = rows.loop_params(blocks, 8)

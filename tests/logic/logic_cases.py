@@ -7,8 +7,8 @@ import cocotb
 import numpy as np
 
 from bench import (AUTO, BAND, CAL_FAIL_BIT, CTRL, FORCE_OFF, FORCE_VM, IN_STANDBY_BIT, KV_HI,
-                   KV_LO, LOCKED_BIT, LOSS_BIT, N, N_REFUSED_BIT, REFUSED_BIT, STANDBY_BIT, START,
-                   STATE, STATES, STATUS, T_REF, TIMEOUT_BIT, TRIM, UNKNOWN, Bench, Results,
+                   KV_LO, KV_MID, LOCKED_BIT, LOSS_BIT, N, N_REFUSED_BIT, REFUSED_BIT, STANDBY_BIT, START,
+                   STATE, STATES, STATUS, T_REF, TIMEOUT_BIT, TRIM, Bench, Results,
                    drifting_edges, forced_edges, window_fractions)
 from model import calib, loopplan
 from model.plant import CORNER_VDD, Plant, RingTable
@@ -72,7 +72,7 @@ async def start_mode(bench, auto, want, n=8):
 
 
 async def read_all(bench):
-    return [await bench.read(addr) for addr in range(7)]
+    return [await bench.read(addr) for addr in range(8)]
 
 
 def state_names(records):
@@ -160,19 +160,21 @@ async def calibration_case(bench, results, group, case, n, table, first, settle=
                               f"the model's calibration finds band {want.band}"):
         return None
     band, trim = await bench.read(BAND), await bench.read(TRIM)
-    kv_lo, kv_hi = await bench.read(KV_LO), await bench.read(KV_HI)
+    kv_lo, kv_mid, kv_hi = await bench.read(KV_LO), await bench.read(KV_MID), await bench.read(KV_HI)
     if (band, trim) != (want.band, want.code):
         results.miss(group, case, f"band {band} trim {trim}, the model's calibration band {want.band} "
                                   f"trim {want.code}")
     check_band(results, group, case, table, n, band, want)
-    results.note(group, case, f"band {band}, trim {trim}, dcount {kv_hi - kv_lo}, LOCKED after {cycles} cycles")
-    vl, _, vh = loopplan.levels(table.vdd)
-    count_lo = loopplan.counts(table.frequency(band, vl), n)
-    count_hi = loopplan.counts(table.frequency(band, vh), n)
-    results.check(group, case, abs(kv_lo - count_lo) <= 1 and abs(kv_hi - count_hi) <= 1,
-                  f"KV_LO {kv_lo}, KV_HI {kv_hi} within one count of {count_lo}, {count_hi}")
-    results.check(group, case, kv_hi > kv_lo and trim == loopplan.trim_code(kv_hi - kv_lo),
-                  f"trim {trim} is the law's code for dcount {kv_hi - kv_lo}")
+    slope = loopplan.local_slope(kv_lo, kv_mid, kv_hi)
+    results.note(group, case, f"band {band}, trim {trim}, dcount {kv_hi - kv_lo}, counted slope "
+                              f"{'none' if slope is None else f'{slope:.1f}'}, LOCKED after {cycles} cycles")
+    vl, vm, vh = loopplan.levels(table.vdd)
+    want_counts = [loopplan.counts(table.frequency(band, v), n) for v in (vl, vm, vh)]
+    results.check(group, case, all(abs(a - b) <= 1 for a, b in zip((kv_lo, kv_mid, kv_hi), want_counts)),
+                  f"KV_LO {kv_lo}, KV_MID {kv_mid}, KV_HI {kv_hi} within one count of "
+                  + ", ".join(str(c) for c in want_counts))
+    results.check(group, case, kv_hi > kv_lo and trim == loopplan.trim_code(kv_lo, kv_mid, kv_hi),
+                  f"trim {trim} is the law's code for the counts {kv_lo}, {kv_mid}, {kv_hi}")
     lo, hi = window_fractions()
     v = calib.extrapolated_vint(kv_lo, kv_hi, vl, vh)
     results.check(group, case, v is not None and lo <= v / table.vdd <= hi,
@@ -267,26 +269,64 @@ async def trim_f4(dut, results):
     n, vdd = 8, 0.7
     thresholds = loopplan.trim_thresholds()
     span = loopplan.COUNT_CYCLES * (loopplan.LEVELS[2] - loopplan.LEVELS[0]) * vdd
+    # a ring linear in vint: the counted slope S is dcount, within the counts' own steps
     targets = [thresholds[0] + 0.2, thresholds[2] - 0.3, 0.5 * (thresholds[3] + thresholds[4]),
                thresholds[5] + 0.4, thresholds[6] - 0.2]
     for seed, dcount in enumerate(targets, start=31):
         kvi_over_f = dcount / span
         table = synthetic_table(vdd, n * loopplan.F_REF, kvi_over_f, 1.06)
         case = f"dcount {dcount:.1f} at band 16, seed {seed}"
-        bench = new_bench(dut, table, seed=seed)
-        await bench.reset()
-        await start_auto(bench, n)
-        end = await bench.in_state(["PRESET", "CAL_FAIL"], CALIBRATION_LIMIT)
-        if not results.check("f4", case, end is not None and end.state == STATE["PRESET"],
-                             "calibration reaches PRESET"):
-            continue
-        band, trim = await bench.read(BAND), await bench.read(TRIM)
-        vl, _, vh = loopplan.levels(vdd)
-        ideal_dcount = (loopplan.COUNT_CYCLES * (table.frequency(band, vh) - table.frequency(band, vl))
-                        / (n * loopplan.F_REF))
-        ideal = loopplan.trim_code(ideal_dcount)
-        results.check("f4", case, abs(trim - ideal) <= 1,
-                      f"band {band}: trim {trim}, ideal {ideal} (dcount {ideal_dcount:.2f})")
+        got = await calibrated_trim(dut, results, "f4", case, table, n, seed)
+        if got is not None:
+            band, trim, exact, ideal = got
+            results.check("f4", case, abs(trim - ideal) <= 1,
+                          f"band {band}: trim {trim}, ideal {ideal} (slope {loopplan.local_slope(*exact):.2f})")
+
+
+async def calibrated_trim(dut, results, group, case, table, n, seed):
+    """An auto calibration at N on a fresh bench to PRESET: (band, trim, the
+    exact counts at vl, vm and vh of the chosen band, the law's code for
+    them), or None when PRESET is not reached."""
+    bench = new_bench(dut, table, seed=seed)
+    await bench.reset()
+    await start_auto(bench, n)
+    end = await bench.in_state(["PRESET", "CAL_FAIL"], CALIBRATION_LIMIT)
+    if not results.check(group, case, end is not None and end.state == STATE["PRESET"],
+                         "calibration reaches PRESET"):
+        return None
+    band, trim = await bench.read(BAND), await bench.read(TRIM)
+    exact = [loopplan.COUNT_CYCLES * table.frequency(band, v) / (n * loopplan.F_REF)
+             for v in loopplan.levels(table.vdd)]
+    return band, trim, exact, loopplan.trim_code(*exact)
+
+
+def curved_table(vdd, f_mid, kvi_over_f, curve, band_ratio=1.06, centre_band=16):
+    """Bands f_mid * band_ratio**(b - centre_band) (1 + k x + q x^2) with x = vint - vm,
+    with a point at vm, so the count at vm lies off the vl-vh line (R12)."""
+    volts = [loopplan.V_WIN_LO, *(k * vdd for k in loopplan.LEVELS), vdd - loopplan.V_WIN_HI_MARGIN]
+    vm = 0.5 * vdd
+    freqs = [[f_mid * band_ratio ** (b - centre_band) * (1 + kvi_over_f * (v - vm) + curve * (v - vm) ** 2)
+              for v in volts] for b in range(32)]
+    return RingTable(volts, freqs, vdd, name="curved")
+
+
+# R12: a ring curved in vint, where the vl-vh secant's code is two or three
+# codes from the code of the slope at the target (codes 0, 4, 5 and 0 against
+# the secant's 2); the logic must take the latter
+@scenario("trim_r12")
+async def trim_r12(dut, results):
+    n, vdd = 8, 0.7
+    cases = ((1.02, -3.0), (0.98, -2.0), (1.02, 3.0), (0.98, 3.0))     # both bends, both sides of vm
+    for seed, (f_scale, curve) in enumerate(cases, start=41):
+        table = curved_table(vdd, n * loopplan.F_REF * f_scale, 0.6, curve)
+        case = f"f at vm x {f_scale}, curvature {curve:+.0f} /V2, seed {seed}"
+        got = await calibrated_trim(dut, results, "r12", case, table, n, seed)
+        if got is not None:
+            band, trim, exact, ideal = got
+            secant = sum(1 for th in loopplan.trim_thresholds() if exact[2] - exact[0] < th)
+            results.check("r12", case, abs(trim - ideal) <= 1,
+                          f"band {band}: trim {trim}, the slope's code {ideal} (slope "
+                          f"{loopplan.local_slope(*exact):.1f}); the vl-vh secant's would be {secant}")
 
 
 # F5 AND REVIEW CASE 5: LOCK AND LOSS
@@ -384,7 +424,7 @@ async def standby(dut, results):
         await bench.write_now(STATUS, N_REFUSED_BIT)
         results.check("bad_writes", case, not await bench.read(STATUS) & N_REFUSED_BIT,
                       "the flag clears by writing it")
-    for addr, value, case in ((UNKNOWN, 0xFF, "unknown address 7"), (KV_LO, 0x12, "read-only KV_LO"),
+    for addr, value, case in ((KV_MID, 0xFF, "read-only KV_MID"), (KV_LO, 0x12, "read-only KV_LO"),
                               (BAND, 3, "BAND in auto mode")):
         before = await read_all(bench)
         k0 = bench.k

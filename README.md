@@ -39,8 +39,8 @@ tables are in `doc/datasheet.md`.
 | Divider over the ring's range | ≤ 0.02 | 0.00037 (ss_cold) | C5 | schematic | met, 5 corners |
 | Phase spacing, 3σ, 50 seeds | ±5 ps | 5.73 ps (ss_cold); 4.57 to 4.92 at tt, ff | C5 | schematic | missed at ss_hot, ss_cold (3 attempts) |
 | Duty cycle, 3σ, 50 seeds | 48 to 52 % | 46.24 (ss_hot) to 53.33 % (ss_cold) | C5 | schematic | missed (3 attempts) |
-| Bandwidth, every N, band and spread | 8 to 12 MHz | 9.10 (ff_cold) to 10.86 MHz (ss_hot) | C5 | model | met, 5 corners, with K_vp as the model's chord at vm; at the lock point's K_vp f_c at ff_hot is 13.99 MHz (listed: `ring-kvp-at-lock`) |
-| Phase margin | ≥ 55° | 59.99° (tt) | C5 | model | met, 5 corners |
+| Bandwidth, every N, band and spread | 8 to 12 MHz | 9.01 (ff_cold) to 10.87 MHz (ff_hot) | M6 | model, K_vi and K_vp at each lock point | met, 5 corners |
+| Phase margin | ≥ 55° | 66.07° (ss_cold) | M6 | model, as above | met, 5 corners |
 | Relock after 10 µs of standby | ≤ 100 cycles | 19 (ss_hot) | C5 | model | met, 5 corners |
 | Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.69 ps (ss_hot); 1.47 to 2.26 elsewhere | C5 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
 | Lock at tt (lock_typical) | ≤ 1000 ns | 142.4 ns | LQ | schematic, loop part (a) | met |
@@ -48,7 +48,7 @@ tables are in `doc/datasheet.md`.
 | Power at tt, 3.2 GHz | ≤ 12 mW | 2.824 mW | LQ | schematic, loop part (a) | met |
 | Phase-step agreement | ≤ 20 % | 13.68 % (ss_hot); 6.79 to 11.68 elsewhere | LQS | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the ring's measured surface | met, 5 corners |
 | Frequency-step agreement | ≤ 20 % | 17.03 % (ff_hot); 2.71 to 16.61 elsewhere | LQS | loop part (b), as above | met, 5 corners |
-| Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L4 | model and RTL | met |
+| Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L7 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | not built | — | — | pending |
 | Static phase error (stretch) | ±5 ps | −4.65 ps (ss_hot) | C5 | schematic | met (stretch) |
 | Reference spur (stretch) | ≤ −35 dBc | not built | — | — | pending |
@@ -139,6 +139,18 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   loop 4,231 to 4,350 core-seconds a corner (part (a) 2,088 to 2,156 s of
   ngspice, part (b) 1,834 to 1,853), model 1,086 to 1,202, ring 529 to
   1,271, phases 477 to 516.
+- **M5**, **M6**, **P6** (2026-12-23): the trim law on the slope counted at
+  the target (R12). M5 is `signoff sim signoff/hokku.toml model --corner tt`
+  with `python3 benches/model.py --stage model --corner C --out
+  /work/runs/m5/C` for the other four side by side, with the trim steps of
+  1.10: ss_hot N = 10 at 7.957 MHz. M6 is the same after the steps went to
+  1.15, the source of the bandwidth and margin rows; P6 is `signoff sim
+  signoff/hokku.toml pfdcp --corner tt` on the 1.15 steps
+  (`doc/failures.md`, the loop rows, 5 and 6).
+- **L7**: `signoff sim signoff/hokku.toml logic --corner tt` on the RTL with
+  the count at vm and the trim arithmetic (`doc/logic.md`); **L8** its
+  `trim_r12` and `trim_f4` scenarios on a copy with the curvature term taken
+  out of the arithmetic.
 - **FFC**: run C5's ff_cold loop deck by hand with one ngspice option changed
   at a time, on commit 5753a20; the deck with `pivrel=0.1`, the loop deck's
   present option, measured by the bench's own `loopdeck.measure_run` with run

@@ -20,7 +20,7 @@ specification asks for a view versus corner.
 |---|---|---|
 | ref | in | 400 MHz reference |
 | b4..b0 | in | band code, 0 slowest, 31 fastest |
-| trim2..trim0 | in | pump trim code, I = I0·1.10^code for both pumps |
+| trim2..trim0 | in | pump trim code, I = I0·1.15^code for both pumps |
 | nc3, a1, a0 | in | divider: N = 3·(2 + nc3) + (2·a1 + a0), A ≤ Nc |
 | run, ring_en, pfd_en, cpi_en, cpp_en | in | enables (closing and wake sequence) |
 | iso | in | high: C_i isolated from the integral pump (T-switch) |
@@ -108,6 +108,12 @@ the layout stage.
 The static phase error is a stretch row (±5 ps). I_p0·R_p/vdd is the trim
 law's constant (0.809 at tt).
 
+The table is run PB's, with trim steps of 1.10. The steps are now 1.15 (R12,
+`doc/pumps_divider.md`, Trim); at tt (run P6) I_p is 113.3 / 194.8 / 290.7 µA
+at codes 0 / 4 / 7, I_i 10.76 / 18.69 / 28.23 µA, I_p up/dn −3.29 / −5.45 %,
+and the static phase error −3.67 ps. The other corners of the 1.15 steps
+were not run by hand.
+
 Static phase error versus corner, with the wire loads at 1× (runs PB and C5)
 and 2× (run X3):
 
@@ -118,24 +124,25 @@ and 2× (run X3):
 
 At 2× the stretch limit is missed by 0.80 and 0.81 ps at the slow corners.
 
-## Loop dynamics (rows 5 and 6, model bench, run C5, model)
+## Loop dynamics (rows 5 and 6, model bench, run M6, model)
 
-| Corner | bandwidth, least | bandwidth, greatest | phase margin, least | relock after 10 µs | drift headroom (stretch) |
-|---|---|---|---|---|---|
-| tt | 9.160 MHz | 10.375 MHz | 59.99° | 15 cycles | −18.2 % |
-| ss_hot | 9.124 | 10.864 | 63.79 | 19 | 13.5 |
-| ss_cold | 9.442 | 10.656 | 66.39 | 17 | −43.4 |
-| ff_cold | 9.099 | 10.369 | 60.57 | 14 | −43.0 |
-| ff_hot | 9.158 | 10.666 | 60.32 | 15 | −8.3 |
+| Corner | bandwidth, least | bandwidth, greatest | phase margin, least | relock after 10 µs | drift headroom (stretch) | trim codes, N = 6 to 10 |
+|---|---|---|---|---|---|---|
+| tt | 9.737 MHz | 10.821 MHz | 67.06° | 14 cycles | −18.2 % | 1, 0, 4, 3, 3 |
+| ss_hot | 9.147 | 10.167 | 66.36 | 19 | 13.5 | 2, 4, 1, 5, 6 |
+| ss_cold | 9.111 | 10.844 | 66.07 | 17 | −43.4 | 0, 0, 0, 0, 3 |
+| ff_cold | 9.013 | 10.517 | 66.18 | 13 | −43.0 | 4, 1, 2, 2, 4 |
+| ff_hot | 9.304 | 10.870 | 66.19 | 15 | −8.3 | 4, 3, 2, 6, 4 |
 
 Over every N from 6 to 10 and band used, with R_p, C_p and C_i each at 0.8, 1.0
 and 1.2, after trim. Limits: 8 to 12 MHz, 55° at least, 100 cycles at most.
-The model takes the ring's K_vp as its chord at vint = vm. At the lock point
-the ring's K_vp is 14 % lower at tt and 45 % higher at ff_hot, where the
-same model with the local K_vp puts N = 8's crossover at 13.99 MHz, over the
-limit (run C5's waveforms, `doc/failures.md`, the loop 12): the bandwidth
-figures here are the chord's until the trim law takes K_vp at the lock
-point.
+The model takes K_vi and K_vp at each N's lock point as ±25 mV central
+differences of the ring's f(vint, vprop) (R12, R13); K_vp there is 0.308 to
+0.352 of the slope the logic counts at the target. Run M6 is `signoff sim
+signoff/hokku.toml model --corner tt` and `python3 benches/model.py --stage
+model --corner C --out /work/runs/m6/C` for the other four, 2026-12-23, with
+the trim steps of 1.15; before them (steps of 1.10, run M5) ss_hot's N = 10
+reached only 7.957 MHz at code 7 (`doc/failures.md`, the loop rows, 5).
 
 ## Standby droop and wake versus corner (model bench, run C5, schematic)
 

@@ -577,3 +577,33 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    GHz/V) to +42 % (ff_hot N = 8). So the law to build is the parabola's
    slope with K_vp/K_vi = 0.325, and the bandwidth rows then take these
    central differences at the lock point.
+5. **Attempt 4: the law on the parabola's slope, trim steps of 1.10** (run
+   M5: `signoff sim signoff/hokku.toml model --corner tt` and
+   `python3 benches/model.py --stage model --corner C --out /work/runs/m5/C`
+   for the other four, side by side, 2026-12-23). KVCO counts at vm as well,
+   the logic takes the parabola's slope S at the target (`doc/logic.md`,
+   Kvco and trim), the law holds K_vp = 0.324·S and K_vi = 0.961·S, and the
+   bandwidth rows take K_vi and K_vp at each lock point as ±25 mV central
+   differences. K_vp over S came to 0.308 to 0.352 at every corner and N.
+   Bandwidth 8.98 to 10.84 MHz and phase margin 66.07° or more everywhere
+   but one: ss_hot N = 10 at **7.957 MHz**. Its counted slope is 414 counts,
+   where code 7 is chosen below 550, so the trim had no code left (ideal
+   about 10); ss_hot N = 9 (489) and ff_hot N = 9 (459) sat at code 7 too,
+   and four of ss_cold's five N at code 0 (998 to 1074 against the top
+   threshold 974). The counted slope spreads 414 to 1074 (2.59 times) over
+   the corners and N, against the 1.10 steps' 1.95: the ring's K_vi/f spreads
+   2.2 times over the corners (`ring-kvi-spread`), and the secant had hidden
+   part of it.
+6. **Attempt 5: trim steps of 1.15** (run M6, the same commands with
+   `/work/runs/m6/C`, and run P6, `signoff sim signoff/hokku.toml pfdcp
+   --corner tt`, 2026-12-23). Both pumps' seven segments went to 9, 10, 12,
+   14, 16, 18 and 21 fins on the 60-fin base (cumulative 60 · 1.15^code), and
+   cp_prop's segment switches grow with their segments. At tt the steps
+   measure 1.140 to 1.148 and code 7 over code 0 2.565 (I_p 113.3 to
+   290.7 µA); cp_prop's up/dn mismatch at code 7 grows to −5.45 % and the
+   static phase error is −3.67 ps (P6). The law's thresholds are 953 down to
+   412. Bandwidth 9.01 (ff_cold) to 10.87 MHz (ff_hot) and phase margin
+   66.07° or more at every corner, N and passive spread: both rows met on
+   K_vp at the lock point. Codes in use: 0 to 6; ss_cold keeps code 0 for
+   four N, where the law's ideal code is −0.35 to +0.17, so 0 is its own
+   nearest choice there.

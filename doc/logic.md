@@ -54,13 +54,14 @@ changes nothing but its status flag.
 | 4 | STATUS | see below | R, write 1 to clear bits 5:2 | 0 | |
 | 5 | KV_LO | 15:0 | R | 0 | last 8192-cycle count at vl |
 | 6 | KV_HI | 15:0 | R | 0 | last 8192-cycle count at vh |
-| 7 | | | | | unknown: refused, sets write_refused |
+| 7 | KV_MID | 15:0 | R | 0 | last 8192-cycle count at vm |
 
 STATUS bits: 0 locked (state LOCKED), 1 cal_fail (state CAL_FAIL), 2 loss (sticky),
 3 timeout (sticky), 4 n_refused (sticky), 5 write_refused (sticky), 6 standby
 (state STANDBY), 11:8 the state code of the table below. A write to KV_LO, KV_HI
-or address 7, a BAND or TRIM write in auto mode, and a BAND above 31 or a TRIM
-above 7 are refused and set write_refused.
+or KV_MID, a BAND or TRIM write in auto mode, and a BAND above 31 or a TRIM
+above 7 are refused and set write_refused. The three-bit address has no unused
+value.
 
 ## Sequencer
 
@@ -73,7 +74,7 @@ closes the loop on the BAND and TRIM registers.
 | 0 | RESET | 0 | 0 | 0 | 0 | 1 | off | BIAS_WAIT on start |
 | 1 | BIAS_WAIT | 1 | 0 | 0 | 0 | 1 | vm | BAND_SEARCH (auto) or PRESET (manual) after 1 µs |
 | 2 | BAND_SEARCH | 1 | 1 | 0 | 0 | 1 | vm | KVCO |
-| 3 | KVCO | 1 | 1 | 0 | 0 | 1 | vl, then vh | PRESET, or CAL_FAIL |
+| 3 | KVCO | 1 | 1 | 0 | 0 | 1 | vl, vm, then vh | PRESET after the trim's 10 cycles, or CAL_FAIL |
 | 4 | PRESET | 1 | 1 | 0 | 0 | 1 | vm | CLOSE after 48 cycles |
 | 5 | CLOSE | 1 | 0 for 4 cycles, then 1 | 0, then 1 | 0 | 1 | vm, then off | LOCK_WAIT 8 cycles after the start edge |
 | 6 | LOCK_WAIT | 1 | 1 | 1 | 1 | 0 | off | LOCKED on lock; on a timeout BAND_SEARCH (auto) or waits again (manual); CAL_FAIL on the third timeout in a row |
@@ -86,16 +87,17 @@ closes the loop on the BAND and TRIM registers.
 | BIAS_WAIT | 400 | 1 µs |
 | settle before each count (band or force change) | 64 | 160 ns |
 | band-search count | 256 | 640 ns |
-| Kvco count | 8192 | 20.5 µs |
+| Kvco count, at each of vl, vm and vh | 8192 | 20.5 µs |
+| trim arithmetic, after the count at vh | 10 | 25 ns |
 | PRESET (vm forced) | 48 | 120 ns |
 | CLOSE, ring stopped | 4 | 10 ns |
 | proportional path alone after the start edge | 8 | 20 ns |
 | LOCK_WAIT timeout | 4096 | 10.2 µs |
 | timeouts in a row that end in CAL_FAIL | 3 | — |
 
-A calibration from an N write to LOCKED takes 18,760 cycles (46.9 µs) when the
-first band is accepted and the loop locks within its first four windows, and
-about 35,300 when the neighbour is needed.
+A calibration from an N write to LOCKED takes 27,027 cycles (67.6 µs) when the
+first band is accepted and the loop locks within its first four windows (run L7),
+and about 51,800 when the neighbour is needed.
 
 ### Band search
 
@@ -109,8 +111,9 @@ on a tie.
 
 ### Kvco and trim
 
-The kept band is counted over 8192 cycles at vl and then at vh (KV_LO, KV_HI).
-The target's vint, extrapolated along the line through the two counts, is
+The kept band is counted over 8192 cycles at vl, at vm and at vh (KV_LO, KV_MID,
+KV_HI), in that order, so that the ring runs at vh when PRESET forces vm. The
+target's vint, extrapolated along the line through the vl and vh counts, is
 
     vint / vdd = 0.50 + 0.11 · s / dcount,   s = 16384 − KV_LO − KV_HI,   dcount = KV_HI − KV_LO.
 
@@ -126,11 +129,25 @@ If the band is refused, its neighbour towards the target (the faster one when
 s > 0) is counted and judged once. If that is refused too, or there is no
 neighbour, the logic goes to CAL_FAIL.
 
-On acceptance, trim is the number of the seven thresholds of
-`rtl/trim_thresholds.svh` that lie above dcount. dcount is proportional to
-K_vi/N, so the law needs no N of its own. The thresholds come from
+On acceptance, trim follows K_vp at the lock point (R12). vint and vprop share
+the ring's tail, so K_vp follows the local slope of f(vint), not the vl–vh
+secant. Through the three counts at x = −1, 0, +1 runs a parabola; its slope at
+the target, x_t = 2 E / D, on the scale of the vl–vh step, is
+
+    S = D + 4 · C · E / D,   D = KV_HI − KV_LO,   C = KV_HI − 2 KV_MID + KV_LO,   E = 8192 − KV_MID.
+
+At every corner and N, K_vp at the lock point is 0.308 to 0.343 of S in Hz/V, and
+K_vi 0.888 to 1.031 of it (run KL, `make kvp-lock`), where the secant spreads K_vp
+over it from 0.185 to 0.425. S is proportional to the local K_vi/N, so the law
+needs no N of its own. trim is the number of the seven thresholds T of
+`rtl/trim_thresholds.svh` with S < T, taken without a division as
+D² + 4·C·E < T·D (D > 0 once the band is accepted). One registered 18 × 18
+multiplier forms one product a cycle, each used the cycle after: D·D, C·E, then
+T·D for the seven thresholds; so the arithmetic takes 10 cycles after the count
+at vh, and no path holds more than one multiplier. The thresholds come from
 `trim_thresholds()` in `model/loopplan.py` through `rtl/make_trim_thresholds.py`;
-`--check` compares the committed include with the model.
+`--check` compares the committed include with the model, and
+`loopplan.trim_code` takes the same integers as the logic.
 
 ### Closing and wake
 
@@ -188,8 +205,9 @@ These are the rules the reviews added; each names the bench group that checks it
    window, else the neighbour towards the target, else CAL_FAIL. A target that a
    band reaches inside the window must never end in CAL_FAIL. Groups
    `calibration`, `review2`, `cal_fail`, `f7`.
-3. **Trim** from dcount by the law's thresholds. Groups `calibration` (the code
-   equals `trim_code()` of the read counts) and `f4`.
+3. **Trim** from the slope counted at the target (R12) by the law's
+   thresholds. Groups `calibration` (the code equals `trim_code()` of the
+   three read counts), `f4` and `r12`.
 4. **Close and wake** as above (F2, R10). Groups `close`, `r10`.
 5. **LOCK_WAIT timeout** (second review, case 1; R18): 4096 cycles without lock
    make one timeout, a one-cycle event that sets the sticky timeout bit. In auto
@@ -242,7 +260,8 @@ scenario that crashes, a band table or the miss list that is missing.
 | calibration | N = 6 to 10 on each of the five corners' band tables, chained by N writes: LOCKED, counts within one of the table's, trim = `trim_code()` of the counts, extrapolated vint in the window, model vint at lock in the window, no loss for four windows |
 | close, r10 | every closing and wake: enables together, frc off, iso and cpi_en 8 cycles later; vm forced ≥ 40 cycles before CLOSE with the ring stopped first |
 | cal_fail | tt table × 0.55 at N = 10 and × 2.0 at N = 6: CAL_FAIL, flagged, loop open at vm for 2000 cycles, a start leaves it |
-| f4 | a linear ring with K_vi set so that dcount sits on or between thresholds, five seeds: trim within one code of `trim_code()` of the exact dcount |
+| f4 | a linear ring with K_vi set so that dcount sits on or between thresholds, five seeds: trim within one code of `trim_code()` of the exact counts |
+| r12 | a ring curved in vint (f ∝ 1 + 0.6 x + q x², x = vint − vm, q = −3, −2, +3, +3 /V²), f at vm 2 % above or below N·f_ref, four seeds: trim within one code of `trim_code()` of the exact counts (0, 4, 5, 0), where the vl–vh secant gives 2 |
 | f5 | manual lock at N = 8; fdiv swept −200 to +200 ps and back in 1 ps steps with 3 ps rms jitter, then held at both ends: no loss; 1 % fast and slow: loss within four windows; in auto mode the loss restarts BAND_SEARCH |
 | review5 | 0.5 % fast and slow: loss within 12 windows |
 | standby | 10 µs standby: levels, band and trim kept, status; wake without a band search, relock |
@@ -250,7 +269,7 @@ scenario that crashes, a band table or the miss list that is missing.
 | review4 | N 9 → 10 and 10 → 9 while LOCKED and in standby |
 | review2 | a ring with the plan's band spacing, target 0.09 V from vm in both neighbouring bands: accepted and locked |
 | f7 | tt table scaled so the target sits between bands 22 and 23, 0.01 V inside and 0.01 V outside the window at band 0 and at band 31 |
-| bad_writes | N = 5, 11, 0, 255; address 7; KV_LO; BAND in auto mode, all while LOCKED |
+| bad_writes | N = 5, 11, 0, 255; KV_MID; KV_LO; BAND in auto mode, all while LOCKED |
 | r17 | standby written 300 cycles into BAND_SEARCH and into KVCO, two cycles into PRESET, in CLOSE with the ring stopped and after the start edge (auto), and in PRESET and CLOSE (manual), then a wake: LOCKED, vm forced at least 40 cycles before the start edge with the ring stopped first |
 | r18 | fdiv 5 % fast whenever the logic is in LOCK_WAIT, auto and manual mode: CAL_FAIL after three waits, the loop held open at vm, CAL_FAIL and timeout flagged; in manual mode the timeout bit, cleared after the first timeout, stays clear 50 cycles later |
 
@@ -273,11 +292,17 @@ and fails on any latch; the assertion was seen to fail on a one-latch module.
 
 ## Results
 
-- **L4**: `signoff sim signoff/hokku.toml logic --corner tt` (which runs
+- **L7**: `signoff sim signoff/hokku.toml logic --corner tt` (which runs
   `python3 benches/logic.py`) on the five band tables in `tests/cases/`,
-  2026-12-23, on the RTL with the R17 and R18 fixes: 302 s in three Icarus
-  processes beside three ngspice runs. The tables and the miss list below are
-  this run's.
+  2026-12-23, on the RTL with the count at vm and the trim arithmetic (R12)
+  and the trim steps of 1.15: 586 s in three Icarus processes beside five
+  ngspice benches. The tables and the miss list below are this run's.
+  **L4** is the same on the RTL before R12, with the R17 and R18 fixes.
+- **L8**: `python3 benches/logic.py --scenario trim_r12 --scenario trim_f4`
+  on a copy whose sequencer leaves out the step that adds 4·C·E, so that the
+  code follows the vl–vh secant, 2026-12-23: `failures = 3`, all three `r12`
+  cases (the secant's code two or three codes from the slope's), and `f4`
+  passes, its ring being linear.
 - **L5**: `python3 benches/logic.py --scenario standby_r17 --scenario
   timeouts_r18` on a copy with the sequencer of commit a731984, before the
   fixes, 2026-12-23: five of the seven `r17` cases fail ("vm forced 0 cycles
@@ -294,24 +319,29 @@ and fails on any latch; the assertion was seen to fail on a one-latch module.
   `tests/faults/logic_loss_fast_only.patch` applied, 2026-12-21.
 - **Y1**: the Yosys command above, 2026-12-21.
 
-Calibration at every corner (L4). dcount is KV_HI − KV_LO. Every case took its
-first band and locked at the first chance, four windows after LOCK_WAIT began:
-18,760 cycles (46.9 µs) from an N write to LOCKED, 19,162 from start.
+Calibration at every corner (L7). S is the slope counted at the target. Every
+case took its first band and locked at the first chance, four windows after
+LOCK_WAIT began: 27,027 cycles (67.6 µs) from an N write to LOCKED, 27,429
+from start. The band tables of `tests/cases/` hold no point at vm (the ring
+bench's table has 0.20 V, vl, vh and vdd − 0.20 V), so the plant is linear
+between vl and vh there and S equals dcount within the counts' steps; the
+curvature is exercised by group `r12`, and the model bench's calibration
+takes its three counts from the ring itself.
 
-| Corner | N = 6 band, trim | 7 | 8 | 9 | 10 | dcount range |
+| Corner | N = 6 band, trim | 7 | 8 | 9 | 10 | S range |
 |---|---|---|---|---|---|---|
-| tt | 16, 3 | 20, 3 | 23, 3 | 24, 4 (miss) | 26, 4 | 795–819 |
-| ss_hot | 24, 4 | 27, 3 | 28, 4 | 29, 4 | 31, 4 | 748–811 |
-| ss_cold | 23, 1 | 25, 1 | 27, 1 | 28, 1 | 30, 0 | 1049–1108 |
-| ff_cold | 2, 5 | 8, 5 | 13, 5 | 16, 5 | 19, 5 (miss) | 702–713 |
-| ff_hot | 6, 7 | 12, 7 | 16, 7 | 19, 7 | 22, 7 | 558–577 |
+| tt | 16, 2 | 20, 2 | 23, 2 | 24, 2 (miss) | 26, 2 | 794–818 |
+| ss_hot | 24, 2 | 27, 2 | 28, 2 | 29, 2 | 31, 2 | 744–812 |
+| ss_cold | 23, 0 | 25, 0 | 27, 0 | 28, 0 | 30, 0 | 1049–1108 |
+| ff_cold | 2, 3 | 8, 3 | 13, 3 | 16, 3 | 19, 3 (miss) | 698–712 |
+| ff_hot | 6, 4 | 12, 4 | 16, 4 | 19, 4 | 22, 4 | 557–578 |
 
-| Group | Cases | Failed checks | Calibration misses (L4) |
+| Group | Cases | Failed checks | Calibration misses (L7) |
 |---|---|---|---|
 | calibration | 25 and the five tables' presence | 0 | 2: tt N = 9 takes band 24 and ff_cold N = 10 band 19, `model/calib.py` bands 25 and 20 |
 | close, r10 | 35, 41 closings | 0 | 0 |
 | cal_fail | 2 | 0 | 0 |
-| f4 | 5 | 0 | 0 |
+| f4, r12 | 5, 3 | 0 | 0 |
 | f5, review5 | 5, 2 | 0 | 0 |
 | standby, review1, review4 | 2, 4, 26 | 0 | 0, 0, 1 |
 | review2 | 1 | 0 | 0 |
@@ -319,7 +349,7 @@ first band and locked at the first chance, four windows after LOCK_WAIT began:
 | r17, r18 | 7, 2 | 0 | 0 |
 | bad_writes | 7 | 0 | 0 |
 
-L4 prints `failures = 0`. The six misses are the ones `tests/cases/logic_misses.txt`
+L7 prints `failures = 0`. The six misses are the ones `tests/cases/logic_misses.txt`
 lists, and each chosen band passes the band-distance check:
 
 - tt, N = 9 (and review4's wake from 10 to 9 at N = 9), and ff_cold, N = 10:
@@ -337,8 +367,9 @@ lists, and each chosen band passes the band-distance check:
   bends below vl, so the line through the vl and vh counts puts the target
   below the window, and the model and the logic both end in CAL_FAIL, against
   rule 2's "never CAL_FAIL for a target a band reaches inside the window".
-  Also rule 2's accuracy; a count at vm (the calibration that sees K_vp, the
-  next step of the logic) would let the rule use the curve through three counts.
+  Also rule 2's accuracy. The count at vm is now taken for the trim, but the
+  acceptance still judges on the line through the vl and vh counts; judging
+  on the curve through the three counts could decide this case (not built).
 
 L2 prints `failures = 2`: `f5` 1 % slow and `review5` 0.5 % slow stay LOCKED.
 

@@ -89,10 +89,10 @@ falls as vprop rises in the 1 % step (0.515 GHz/V at the lock point at tt,
 taken at the present vprop, linear between four operating points of the
 pump deck at vpb − 40, +0, +40 and +80 mV at the code in use (at tt, code 4,
 up 163.2 to 155.8 µA and down 165.6 to 170.5 µA over that span). Both come
-from the corner's own runs in the same bench. The bandwidth rows still take
-K_vp as the chord at vm (`ring-kvp-at-lock`, listed): moving them to the
-lock point needs the trim law that sees K_vp there (`doc/failures.md`, the
-loop rows, 4).
+from the corner's own runs in the same bench. The bandwidth rows take K_vi
+and K_vp at each N's lock point too, as ±25 mV central differences, and the
+trim law sees K_vp there through the slope it counts at the target
+(`doc/failures.md`, the loop rows, 4 to 6; run M6).
 
 ## Part (c): the whole transistor pll, and the deck all parts share
 

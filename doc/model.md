@@ -58,14 +58,28 @@ and ω_c·T/2 less phase margin within 1°. On 81 loops of the unit tests' kind
 the python-control figures equal those of the grid search and bisection
 they replace within 3e-10 of f_c and 1e-8° of margin.
 
-The trim law (`model/loopplan.py`) sees only the two 8192-cycle counts. Their
-difference is dcount = 8192·K_vi·(vh − vl)/(N·f_ref) with vh − vl = 0.22·vdd,
-so K_vp·I_p·R_p/N = ρ·(K_vi/N)·G_P·vdd·1.10^code carries neither vdd nor N,
-and the code follows from dcount alone: the one whose sampled loop crosses
-unity nearest 9.8 MHz, the zero included. The law holds three measured
-constants, G_P = I_p0·R_p/vdd, ρ = K_vp at lock over the counted K_vi, and
-I_i/I_p; the logic compares dcount against the seven thresholds that
-`rtl/make_trim_thresholds.py` writes from the law.
+The trim law (`model/loopplan.py`) sees only the three 8192-cycle counts at
+vl, vm and vh. vint and vprop share the ring's tail, so K_vp at the lock point
+follows the local slope of f(vint), not the vl–vh secant (R12). The parabola
+through the counts at x = −1, 0, +1 has, at the target x_t = 2E/D, the slope
+S = D + 4·C·E/D on the scale of the vl–vh step (D = c_h − c_l,
+C = c_h − 2c_m + c_l, E = 8192 − c_m), and S = 8192·K·(vh − vl)/(N·f_ref) with
+vh − vl = 0.22·vdd for a local slope K. Run KL (`make kvp-lock`, every corner
+and N) gives K_vp at the lock point = ρ·K with ρ = 0.308 to 0.343 (0.324 taken)
+and K_vi = κ·K with κ = 0.888 to 1.031 (0.961), where K_vp over the secant
+spreads 0.185 to 0.425. So K_vp·I_p·R_p/N = ρ·(K/N)·G_P·vdd·1.10^code
+carries neither vdd nor N, and the code follows from S alone: the one whose
+sampled loop crosses unity nearest 9.8 MHz, the zero included. The law holds
+four measured constants, G_P = I_p0·R_p/vdd, ρ, κ and I_i/I_p; the logic
+compares S against the seven thresholds that `rtl/make_trim_thresholds.py`
+writes from the law, as D² + 4·C·E < T·D in integers, and
+`loopplan.trim_code` takes the same integers.
+
+The bandwidth rows take K_vi and K_vp at each N's lock point as central
+differences of ±25 mV of the ring's f(vint, vprop) there (`decks/blocks.py`,
+`lock_slopes`), so they stand on the same K_vp as the loop. The cycle model
+(relock) runs on the band's measured curve in vint, bent so that its slope at
+the lock point is that K_vi, with K_vp in vprop.
 
 ## Block runs
 
@@ -76,7 +90,7 @@ ngspice CPU as `core_seconds`.
 
 | Run | Circuit | Figures |
 |---|---|---|
-| ring | `ringsim.ring_frequencies` (ring, buffers, lines, taps) | band search probes, counts at vl and vh, per kept band f at 0.20 V, vl, vm, vh and vdd − 0.20 V, K_vp |
+| ring | `ringsim.ring_frequencies` (ring, buffers, lines, taps) | band search probes, counts at vl, vm and vh, per kept band f at 0.20 V, vl, vm, vh and vdd − 0.20 V and the chord K_vp at vm (datasheet); K_vi and K_vp at each N's lock point, ±25 mV |
 | pumps | bias, cp_int, cp_prop; up and dn both on, outputs held | I_i and I_p up and down by trim code at each N's vint, up/dn mismatch over the window |
 | PFD | kit-buffered ref and fb into the PFD, both pumps as its load | t_on, pulse-width gain, dead zone |
 | droop | bias, cp_int disabled, loop_filter with iso open, three copies | droop over 10 µs from 0.20 V, vdd/2 and vdd − 0.20 V, equivalent i_leak |

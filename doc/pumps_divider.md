@@ -64,22 +64,26 @@ source never leaves saturation and switching moves little charge.
 
 ### Trim
 
-One 3-bit code sets both pumps: I = I0 · 1.10^code (R5). Each pump has a
+One 3-bit code sets both pumps: I = I0 · 1.15^code (R5, R12). Each pump has a
 60-fin base and seven thermometer segments, switched in their drains by one
 device each, gated by a static decode s_k = (code ≥ k). The segments are the
 same in both pumps, so I_i/I_p is fixed over the codes by fin count (F1).
-cp_int's reference diode is 51 fins against cp_prop's 7, which sets
-I_i0/I_p0 near 1/6.9.
+cp_prop's segment switches grow with their segments (6 fins a dn switch and
+8 an up switch for every 11 segment fins), so each drops about as much.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| segment fins | base 60 | 6 | 7 | 7 | 8 | 9 | 10 | 11 |
-| cumulative fins | 60 | 66 | 73 | 80 | 88 | 97 | 107 | 118 |
-| 60 · 1.10^code | 60 | 66.0 | 72.6 | 79.9 | 87.8 | 96.6 | 106.3 | 116.9 |
+| segment fins | base 60 | 9 | 10 | 12 | 14 | 16 | 18 | 21 |
+| cumulative fins | 60 | 69 | 79 | 91 | 105 | 121 | 139 | 160 |
+| 60 · 1.15^code | 60 | 69.0 | 79.3 | 91.3 | 104.9 | 120.7 | 138.8 | 159.6 |
 
-The top segments take about one fin more than the law because the measured
-current falls a little behind the fin count at high codes (switch drops and
-the mirrors' drain voltages).
+The ratio was 1.10 (a range of 1.95) until the trim law took K_vp at the lock
+point (`doc/failures.md`, the loop rows, 5): the counted slope it then sees
+spreads 414 to 1074 over the corners and N (run M5), 2.59 times, and the
+1.10 steps left ss_hot's N = 10 at code 7 with 7.96 MHz and four of ss_cold's
+five N at code 0. At 1.15 the range is 2.66. The tables below are of the
+1.10 steps (run P3); run P6 (`signoff sim signoff/hokku.toml pfdcp --corner
+tt`, 2026-12-23) measures the 1.15 steps at tt, below.
 
 ### Later change of the reference diodes
 
