@@ -149,7 +149,7 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   (`doc/failures.md`, the loop rows, 5 and 6).
 - **L7**: `signoff sim signoff/hokku.toml logic --corner tt` on the RTL with
   the count at vm and the trim arithmetic (`doc/logic.md`); **L8** its
-  `trim_r12` and `trim_f4` scenarios on a copy with the curvature term taken
+  `trim_r12` scenario on a copy with the curvature term taken
   out of the arithmetic.
 - **FFC**: run C5's ff_cold loop deck by hand with one ngspice option changed
   at a time, on commit 5753a20; the deck with `pivrel=0.1`, the loop deck's

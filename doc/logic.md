@@ -295,14 +295,16 @@ and fails on any latch; the assertion was seen to fail on a one-latch module.
 - **L7**: `signoff sim signoff/hokku.toml logic --corner tt` (which runs
   `python3 benches/logic.py`) on the five band tables in `tests/cases/`,
   2026-12-23, on the RTL with the count at vm and the trim arithmetic (R12)
-  and the trim steps of 1.15: 586 s in three Icarus processes beside five
-  ngspice benches. The tables and the miss list below are this run's.
+  and the trim steps of 1.15, on the `r12` group's four cases: 357 s in
+  three Icarus processes beside the loop bench. The tables and the miss list
+  below are this run's.
   **L4** is the same on the RTL before R12, with the R17 and R18 fixes.
-- **L8**: `python3 benches/logic.py --scenario trim_r12 --scenario trim_f4`
-  on a copy whose sequencer leaves out the step that adds 4·C·E, so that the
-  code follows the vl–vh secant, 2026-12-23: `failures = 3`, all three `r12`
-  cases (the secant's code two or three codes from the slope's), and `f4`
-  passes, its ring being linear.
+- **L8**: `python3 benches/logic.py --scenario trim_r12` on a copy whose
+  sequencer leaves out the step that adds 4·C·E, so that the code follows the
+  vl–vh secant, 2026-12-23: `failures = 4`, every `r12` case (trim 2 against
+  the slope's 0, 4, 5 and 0). An earlier form of the group, three cases
+  chosen on the 1.10 steps, failed only one of three on the 1.15 steps, so
+  the cases were chosen again where the two codes lie two or more apart.
 - **L5**: `python3 benches/logic.py --scenario standby_r17 --scenario
   timeouts_r18` on a copy with the sequencer of commit a731984, before the
   fixes, 2026-12-23: five of the seven `r17` cases fail ("vm forced 0 cycles
