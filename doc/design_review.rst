@@ -172,7 +172,7 @@ are listed under the table.
    * - R12
      - The trim law holds K_vp/K_vi fixed on the vl–vh secant, while K_vp at the lock point follows the local slope of f(vint): with K_vp at lock f_c is 8.5 MHz at tt and 14.3 MHz at ff_hot
      - high
-     - KVCO counts at vm as well; the logic takes the slope at the target of the parabola through the three counts, S = D + 4CE/D, in ten registered steps on one multiplier, and compares D² + 4CE with T·D for the seven thresholds; the law holds K_vp = 0.324·S (0.308 to 0.343 over every corner and N, run KL, against 0.185 to 0.425 on the vl–vh secant); trim steps of 1.15 cover the slopes' spread of 2.59 (doc/failures.md, the loop rows, 4 to 6)
+     - KVCO counts at vm as well; the logic takes the slope at the target of the parabola through the three counts, S = D + 4CE/D, in eleven steps on one multiplier registered on both sides, and compares D² + 4CE with T·D for the seven thresholds; the law holds K_vp = 0.324·S (0.308 to 0.343 over every corner and N, run KL, against 0.185 to 0.425 on the vl–vh secant); trim steps of 1.15 cover the slopes' spread of 2.59 (doc/failures.md, the loop rows, 4 to 6)
      - model bench bandwidth rows with K_vi and K_vp at each lock point as ±25 mV central differences; logic bench group r12 (a curved ring where the secant's code is two or three away), which fails with the curvature term removed (L8); pytest known answers for the slope and the integer compare
      - Closed: 9.01 to 10.87 MHz, 66.07° or more at five corners (M6); codes 0 to 6 in use, none held at an end the law would pass; r12 passes (L7)
    * - R13
@@ -180,7 +180,7 @@ are listed under the table.
      - high
      - The loop bench's comparison model runs on the ring's measured surface about the lock point (the view's own fit) with its partial derivatives, and on the proportional pump's measured current over vprop; the bandwidth rows take K_vi and K_vp as the ring's partial derivatives at each lock point (±25 mV), and the relock model's ring is bent to that K_vi
      - loop bench step rows at five corners (run LQS); tests/test_loopsim.py (surface and pump curve in the event model)
-     - Step rows met at every corner (LQS: phase 6.79 to 13.68 %, frequency 2.71 to 17.03 %, on the trim of the 1.10 steps); bandwidth rows on the lock point's slopes met (M6); closed
+     - Step rows met at every corner (LQS: phase 6.79 to 13.68 %, frequency 2.71 to 17.03 %, on the trim of the 1.10 steps; at tt on the 1.15 steps 7.22 and 7.88 %, run LT1); bandwidth rows on the lock point's slopes met (M6); closed
    * - R14
      - The step figures are not converged in time step (26.5 % at a 6.25 ps largest step against 8.4 % at 5 ps on one netlist)
      - medium

@@ -129,13 +129,15 @@ module sequencer #(
   // counts, S = D + 4 C E / D with D = count(vh) - count(vl),
   // C = count(vh) - 2 count(vm) + count(vl) and E = KVCO_CYCLES - count(vm),
   // and the code is the number of thresholds T with S < T, that is with
-  // D^2 + 4 C E < T D (D > 0 once the band is accepted). One registered
-  // 18 x 18 multiplier forms a product a cycle and each is used the cycle
-  // after: step 0 D D, step 1 C E, steps 2 to 8 T_i D; step 1 takes D^2,
-  // step 2 adds 4 C E, steps 3 to 9 compare (model/loopplan.py, trim_code).
-  localparam int TRIM_STEPS = 10;
+  // D^2 + 4 C E < T D (D > 0 once the band is accepted). One 18 x 18
+  // multiplier, registered on both sides so that nothing but the multiply
+  // lies between two registers: step s selects the operands (step 0 D and D,
+  // step 1 C and E, steps 2 to 8 T_i and D), they are registered, and their
+  // product is registered a cycle later, so step 2 takes D^2, step 3 adds
+  // 4 C E and steps 4 to 10 compare (model/loopplan.py, trim_code).
+  localparam int TRIM_STEPS = 11;
   logic        [3:0]  step_q, step_n;
-  logic signed [17:0] curve, excess, mul_a, mul_b;
+  logic signed [17:0] curve, excess, mul_a, mul_b, mul_a_q, mul_b_q;
   logic signed [35:0] product_q;
   logic signed [39:0] p_q, p_n;
   logic        [2:0]  code_q, code_n;
@@ -157,8 +159,15 @@ module sequencer #(
   end
 
   always_ff @(posedge ref_clock or negedge reset_n)
-    if (!reset_n)             product_q <= '0;
-    else if (phase_q == TRIM) product_q <= mul_a * mul_b;
+    if (!reset_n) begin
+      mul_a_q   <= '0;
+      mul_b_q   <= '0;
+      product_q <= '0;
+    end else if (phase_q == TRIM) begin
+      mul_a_q   <= mul_a;
+      mul_b_q   <= mul_b;
+      product_q <= mul_a_q * mul_b_q;
+    end
 
   // NEXT STATE
   logic go_search, go_preset;
@@ -285,9 +294,9 @@ module sequencer #(
                     end
                   end else if (phase_q == TRIM) begin
                     step_n = step_q + 1'b1;
-                    if (step_q == 4'd1) p_n = 40'(product_q);
-                    if (step_q == 4'd2) p_n = p_q + (40'(product_q) <<< 2);
-                    if (step_q >= 4'd3 && below) code_n = code_q + 1'b1;
+                    if (step_q == 4'd2) p_n = 40'(product_q);
+                    if (step_q == 4'd3) p_n = p_q + (40'(product_q) <<< 2);
+                    if (step_q >= 4'd4 && below) code_n = code_q + 1'b1;
                     if (step_q == 4'(TRIM_STEPS - 1)) begin
                       phase_n      = SETTLE;      // the multiplier idles outside TRIM
                       trim_n       = code_n;

@@ -147,6 +147,9 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   1.15, the source of the bandwidth and margin rows; P6 is `signoff sim
   signoff/hokku.toml pfdcp --corner tt` on the 1.15 steps
   (`doc/failures.md`, the loop rows, 5 and 6).
+- **LT1**: `signoff sim signoff/hokku.toml loop --corner tt` on the 1.15
+  steps (code 4 at N = 8), 2026-12-23: lock 52.4 ns, power 2.847 mW, steps
+  7.22 and 7.88 %, and `doc/img/lock_tt.png`, `steps_tt.png`.
 - **L7**: `signoff sim signoff/hokku.toml logic --corner tt` on the RTL with
   the count at vm and the trim arithmetic (`doc/logic.md`); **L8** its
   `trim_r12` scenario on a copy with the curvature term taken

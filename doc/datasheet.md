@@ -43,8 +43,9 @@ registers are in `doc/logic.md`.
 | ff_hot | 1.904 | 1.887 | 6.374 | 5.711 | 53.4 / 44.5 | 0.420 to 0.433 |
 
 Limits: f_low ≤ 2.4 GHz, f_high ≥ 4.0 GHz, overlap ≥ 10 %. K_vp is a third of
-the vint device's gain by device ratio; measured against the counted secant
-K_vi it is 0.275 to 0.315 at the lock points (model bench, run M3).
+the vint device's gain by device ratio; at the lock points it is 0.308 to
+0.352 of the slope the logic counts at the target, and 0.318 to 0.399 of the
+local K_vi (model bench, run M6).
 With the wire loads doubled the top band falls 12 to 13 %, and at ss_hot it
 misses row 1 (3.803 GHz). The off bank units' floating plates, each with its
 own wire load, are most of the loss; a bank with its coarse units behind
@@ -205,6 +206,11 @@ commit 5753a20, its model fed by its own 2× block runs):
 Lock and power hold at 2× at every corner. These step figures are against
 the linear model (run X3L), not the model on the surface; they have not been
 measured again at 2×.
+
+The two plots below are of run LT1 (`signoff sim signoff/hokku.toml loop
+--corner tt` on the trim steps of 1.15, code 4 at N = 8, 2026-12-23): lock
+52.4 ns after the wake, settled phase error −4.42 ps, 2.847 mW, phase and
+frequency steps 7.22 and 7.88 %.
 
 ![lock transient at tt, part (a)](img/lock_tt.png)
 ![step responses at tt, part (b)](img/steps_tt.png)

@@ -74,7 +74,7 @@ closes the loop on the BAND and TRIM registers.
 | 0 | RESET | 0 | 0 | 0 | 0 | 1 | off | BIAS_WAIT on start |
 | 1 | BIAS_WAIT | 1 | 0 | 0 | 0 | 1 | vm | BAND_SEARCH (auto) or PRESET (manual) after 1 µs |
 | 2 | BAND_SEARCH | 1 | 1 | 0 | 0 | 1 | vm | KVCO |
-| 3 | KVCO | 1 | 1 | 0 | 0 | 1 | vl, vm, then vh | PRESET after the trim's 10 cycles, or CAL_FAIL |
+| 3 | KVCO | 1 | 1 | 0 | 0 | 1 | vl, vm, then vh | PRESET after the trim's 11 cycles, or CAL_FAIL |
 | 4 | PRESET | 1 | 1 | 0 | 0 | 1 | vm | CLOSE after 48 cycles |
 | 5 | CLOSE | 1 | 0 for 4 cycles, then 1 | 0, then 1 | 0 | 1 | vm, then off | LOCK_WAIT 8 cycles after the start edge |
 | 6 | LOCK_WAIT | 1 | 1 | 1 | 1 | 0 | off | LOCKED on lock; on a timeout BAND_SEARCH (auto) or waits again (manual); CAL_FAIL on the third timeout in a row |
@@ -88,14 +88,14 @@ closes the loop on the BAND and TRIM registers.
 | settle before each count (band or force change) | 64 | 160 ns |
 | band-search count | 256 | 640 ns |
 | Kvco count, at each of vl, vm and vh | 8192 | 20.5 µs |
-| trim arithmetic, after the count at vh | 10 | 25 ns |
+| trim arithmetic, after the count at vh | 11 | 27.5 ns |
 | PRESET (vm forced) | 48 | 120 ns |
 | CLOSE, ring stopped | 4 | 10 ns |
 | proportional path alone after the start edge | 8 | 20 ns |
 | LOCK_WAIT timeout | 4096 | 10.2 µs |
 | timeouts in a row that end in CAL_FAIL | 3 | — |
 
-A calibration from an N write to LOCKED takes 27,027 cycles (67.6 µs) when the
+A calibration from an N write to LOCKED takes 27,028 cycles (67.6 µs) when the
 first band is accepted and the loop locks within its first four windows (run L7),
 and about 51,800 when the neighbour is needed.
 
@@ -141,10 +141,17 @@ K_vi 0.888 to 1.031 of it (run KL, `make kvp-lock`), where the secant spreads K_
 over it from 0.185 to 0.425. S is proportional to the local K_vi/N, so the law
 needs no N of its own. trim is the number of the seven thresholds T of
 `rtl/trim_thresholds.svh` with S < T, taken without a division as
-D² + 4·C·E < T·D (D > 0 once the band is accepted). One registered 18 × 18
-multiplier forms one product a cycle, each used the cycle after: D·D, C·E, then
-T·D for the seven thresholds; so the arithmetic takes 10 cycles after the count
-at vh, and no path holds more than one multiplier. The thresholds come from
+D² + 4·C·E < T·D (D > 0 once the band is accepted). One 18 × 18 multiplier,
+registered on its inputs and its output, forms one product a cycle: D·D, C·E,
+then T·D for the seven thresholds, each used two cycles after its operands are
+chosen; so the arithmetic takes 11 cycles after the count at vh, and nothing
+but the multiply lies between two registers. A synthesis of the logic to the
+kit's RVT cells at SS with ideal wires and clock (Yosys and OpenSTA by hand,
+2026-12-23, 2.5 ns less 125 ps) gives 216 ps of setup slack, on a path between
+the sequencer's state registers, not through the multiplier; with the
+multiplier's operands taken straight from the counts, its path was the worst,
+at 29 ps. The routed figure comes with the
+logic's flow (not built yet). The thresholds come from
 `trim_thresholds()` in `model/loopplan.py` through `rtl/make_trim_thresholds.py`;
 `--check` compares the committed include with the model, and
 `loopplan.trim_code` takes the same integers as the logic.
@@ -295,8 +302,9 @@ and fails on any latch; the assertion was seen to fail on a one-latch module.
 - **L7**: `signoff sim signoff/hokku.toml logic --corner tt` (which runs
   `python3 benches/logic.py`) on the five band tables in `tests/cases/`,
   2026-12-23, on the RTL with the count at vm and the trim arithmetic (R12)
-  and the trim steps of 1.15, on the `r12` group's four cases: 357 s in
-  three Icarus processes beside the loop bench. The tables and the miss list
+  and the trim steps of 1.15, on the `r12` group's four cases and the
+  multiplier registered on both sides: 362 s in three Icarus processes beside
+  the loop bench. The tables and the miss list
   below are this run's.
   **L4** is the same on the RTL before R12, with the R17 and R18 fixes.
 - **L8**: `python3 benches/logic.py --scenario trim_r12` on a copy whose
@@ -323,7 +331,7 @@ and fails on any latch; the assertion was seen to fail on a one-latch module.
 
 Calibration at every corner (L7). S is the slope counted at the target. Every
 case took its first band and locked at the first chance, four windows after
-LOCK_WAIT began: 27,027 cycles (67.6 µs) from an N write to LOCKED, 27,429
+LOCK_WAIT began: 27,028 cycles (67.6 µs) from an N write to LOCKED, 27,430
 from start. The band tables of `tests/cases/` hold no point at vm (the ring
 bench's table has 0.20 V, vl, vh and vdd − 0.20 V), so the plant is linear
 between vl and vh there and S equals dcount within the counts' steps; the

@@ -403,7 +403,7 @@ agrees with the model to 12.8 % (tt), 15.7 % (ss_hot), 7.6 % (ss_cold) and
 21.6 % (ff_hot), the frequency step to 28.7, 6.0, 4.2 and 7.4 %. The
 frequency step at tt still peaked higher in transistors than in the linear
 model (172 against 137 ps), while vprop swings about 85 mV above its locked
-level; the model on the ring's surface (run LQS, `doc/img/steps_tt.png`)
+level; the model on the ring's surface (run LQS; `doc/img/steps_tt.png` shows run LT1, on the 1.15 steps)
 follows it. At ff_cold the deck stopped at 789.7 ns, as in run C4
 (`doc/failures.md`, the loop 11). Each deck took 3,071 to 3,225 s of ngspice
 for about 253,000 time points.
