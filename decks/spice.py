@@ -75,10 +75,15 @@ def run(deck_path, expect=(), timeout=3600, done_marker="hokku-run-complete", us
     stay its own when other runs go on beside it."""
     deck_path = Path(deck_path)
     log_path = deck_path.with_suffix(".log")
+    err_path = deck_path.with_suffix(".err")
     t0 = time.time()
-    with open(log_path, "w") as log:
+    # stdout and stderr into files of their own: ngspice buffers stdout and not
+    # stderr, so in one file a note on stderr ("Starting dynamic gmin stepping")
+    # can land inside an echoed figure line and split it. The log is stdout,
+    # then stderr, each line whole.
+    with open(log_path, "w") as log, open(err_path, "w") as err:
         p = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                             env=spice_env(deck_path.parent), stdout=log, stderr=subprocess.STDOUT)
+                             env=spice_env(deck_path.parent), stdout=log, stderr=err)
         timer = threading.Timer(timeout, p.kill)
         timer.start()
         try:
@@ -90,6 +95,11 @@ def run(deck_path, expect=(), timeout=3600, done_marker="hokku-run-complete", us
     if usage is not None:
         usage["cpu"] = rusage.ru_utime + rusage.ru_stime
     stdout = log_path.read_text(errors="replace")
+    notes = err_path.read_text(errors="replace")
+    if notes:
+        stdout = stdout + ("" if stdout.endswith("\n") or not stdout else "\n") + notes
+        log_path.write_text(stdout)
+    err_path.unlink()
     if secs >= timeout:
         raise SimError(f"{deck_path.name}: ngspice ran past {timeout} s")
     if p.returncode != 0:

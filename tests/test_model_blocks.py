@@ -1,4 +1,5 @@
 """Measurement code of the model bench's block runs (decks/blocks.py, decks/common.py)."""
+import os
 from pathlib import Path
 
 import numpy as np
@@ -6,6 +7,7 @@ import pytest
 
 from decks import blocks as b
 from decks import common as c
+from decks import spice
 
 CASES = Path(__file__).parent / "cases"
 T = 2.5e-9
@@ -248,3 +250,25 @@ def test_other_deck_failures_are_not_retried(monkeypatch, tmp_path):
     with pytest.raises(b.BlockError):
         c.run_deck_steps(ctx, "d", lambda t: [], 1e-8, [3e-12, 1.5e-12])
     assert tried == [3e-12]
+
+
+def test_a_note_on_stderr_does_not_split_an_echoed_line(tmp_path, monkeypatch):
+    # ngspice buffers stdout and not stderr: a fake ngspice that flushes half
+    # an echo line, then writes a note on stderr, then the rest of the line
+    # (as at ff_cold's pump deck, where gmin stepping notes split a figure line)
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/usr/bin/env python3\n"
+                    "import sys\n"
+                    "sys.stdout.write('pumps-point n10'); sys.stdout.flush()\n"
+                    "sys.stderr.write('Note: Starting dynamic gmin stepping\\n'); sys.stderr.flush()\n"
+                    "sys.stdout.write('v0 1e-05 1e-05 0.0002 0.0002\\nhokku-run-complete\\n')\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    deck = tmp_path / "run" / "pumps.sp"
+    deck.parent.mkdir()
+    deck.write_text("* fake\n.end\n")
+    text, _ = spice.run(deck)
+    assert "pumps-point n10v0 1e-05 1e-05 0.0002 0.0002" in text.splitlines()
+    assert "Note: Starting dynamic gmin stepping" in text
+    assert (deck.parent / "pumps.log").read_text() == text
