@@ -150,7 +150,6 @@ def lock_slopes(ctx, cal, tables):
     """K_vi and K_vp at each N's lock point, vprop at vdd/2, as central
     differences of +-LOCK_STEP: the partial derivatives of the ring's
     f(vint, vprop) there, which the bandwidth rows take (R12, R13)."""
-    ring = Ring(ctx, tag="lockslope")
     vdd = ctx.vdd
     at = {}
     for n, c in cal.items():
@@ -158,7 +157,13 @@ def lock_slopes(ctx, cal, tables):
         at[n] = (c.band, lock_point(table, n, vdd), table["vprop0"])
     pts = [(b, v + dv, p + dp) for b, v, p in at.values()
            for dv, dp in ((-LOCK_STEP, 0), (LOCK_STEP, 0), (0, -LOCK_STEP), (0, LOCK_STEP))]
-    f = dict(zip(pts, ring(pts)))
+    # two ring decks side by side: twenty points in one deck took 345 to 549 s
+    # of ngspice in run C9, near ringsim's 600 s guard on a hung run
+    half = (len(pts) + 1) // 2
+    groups = [g for g in (pts[:half], pts[half:]) if g]
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        runs = [pool.submit(Ring(ctx, tag=f"lockslope{k}_"), g) for k, g in enumerate(groups)]
+        f = dict(zip(pts, [x for job in runs for x in job.result()]))
     out = {}
     for n, (b, v, p) in at.items():
         kvi = (f[(b, v + LOCK_STEP, p)] - f[(b, v - LOCK_STEP, p)]) / (2 * LOCK_STEP)

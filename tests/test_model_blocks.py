@@ -272,3 +272,37 @@ def test_a_note_on_stderr_does_not_split_an_echoed_line(tmp_path, monkeypatch):
     assert "pumps-point n10v0 1e-05 1e-05 0.0002 0.0002" in text.splitlines()
     assert "Note: Starting dynamic gmin stepping" in text
     assert (deck.parent / "pumps.log").read_text() == text
+
+
+def test_lock_slopes_known_answer_in_two_decks(monkeypatch):
+    # a ring linear in both inputs: the central differences give its slopes,
+    # taken in two ring decks of ten points each
+    calls = []
+
+    class FakeRing:
+        def __init__(self, ctx, tag="ring", header=None):
+            self.tag = tag
+
+        def __call__(self, points):
+            calls.append((self.tag, len(points)))
+            return [0.4e9 * (band + 6) + 1.5e9 * (vi - 0.35) + 0.5e9 * (vp - 0.35) for band, vi, vp in points]
+
+    monkeypatch.setattr(b, "Ring", FakeRing)
+
+    class Ctx:
+        vdd = 0.7
+
+        @staticmethod
+        def log(text):
+            pass
+
+    tables = {band: dict(vint=[0.2, 0.273, 0.35, 0.427, 0.5], vprop0=0.35,
+                         f=[0.4e9 * (band + 6) + 1.5e9 * (v - 0.35) for v in (0.2, 0.273, 0.35, 0.427, 0.5)],
+                         kvp=0.4e9) for band in range(5)}
+    cal = {n: type("Cal", (), dict(band=n - 6, slope=800.0))() for n in range(6, 11)}
+    got = b.lock_slopes(Ctx, cal, tables)
+    for n, r in got.items():
+        assert r["kvi"] == pytest.approx(1.5e9, rel=1e-9)
+        assert r["kvp"] == pytest.approx(0.5e9, rel=1e-9)
+        assert r["band"] == n - 6 and r["v_lock"] == pytest.approx(0.35, abs=1e-6)
+    assert sorted(calls) == [("lockslope0_", 10), ("lockslope1_", 10)]

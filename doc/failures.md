@@ -507,6 +507,17 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    it; both runs are now cut at a common time. f0 taken over the edges of
    all eight lines merged was 0.05 % off; it is now taken from each line's
    own edges.
+9. **A figure line split by a note on stderr** (run C9, the model bench at
+   ff_cold on the trim steps of 1.15, 2026-12-23: "pump deck: n10Note:
+   unreadable: 'Starting dynamic gmin stepping'"). ngspice wrote stdout and
+   stderr into one log file; stdout is buffered and stderr is not, so when the
+   operating point of N = 10's first point over vprop needed gmin stepping,
+   its notes landed inside the echoed line `pumps-point n10v0 ...`, where the
+   buffer happened to end. The same circuit had passed by hand (run M6), its
+   log's length being other. Fix: `decks/spice.py` sends stderr to a file of
+   its own and appends it to the log after stdout, so every line stays
+   whole; a pytest with a fake ngspice that flushes half a line fails on the
+   old capture and passes on the new.
 
 ## the loop rows: bandwidth and phase margin
 
