@@ -180,7 +180,7 @@ are listed under the table.
      - high
      - The loop bench's comparison model runs on the ring's measured surface about the lock point (the view's own fit) with its partial derivatives, and on the proportional pump's measured current over vprop; the bandwidth rows take K_vi and K_vp as the ring's partial derivatives at each lock point (±25 mV), and the relock model's ring is bent to that K_vi
      - loop bench step rows at five corners (run LQS); tests/test_loopsim.py (surface and pump curve in the event model)
-     - Step rows met at every corner (LQS: phase 6.79 to 13.68 %, frequency 2.71 to 17.03 %, on the trim of the 1.10 steps; at tt on the 1.15 steps 7.22 and 7.88 %, run LT1); bandwidth rows on the lock point's slopes met (M6); closed
+     - Step rows met at every corner (LQS: phase 6.79 to 13.68 %, frequency 2.71 to 17.03 %, on the trim of the 1.10 steps; on the 1.15 steps phase 6.31 to 13.60 %, frequency 2.70 to 13.08 %, run C9); bandwidth rows on the lock point's slopes met (M6); closed
    * - R14
      - The step figures are not converged in time step (26.5 % at a 6.25 ps largest step against 8.4 % at 5 ps on one netlist)
      - medium

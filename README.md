@@ -41,16 +41,16 @@ tables are in `doc/datasheet.md`.
 | Duty cycle, 3σ, 50 seeds | 48 to 52 % | 46.24 (ss_hot) to 53.33 % (ss_cold) | C5 | schematic | missed (3 attempts) |
 | Bandwidth, every N, band and spread | 8 to 12 MHz | 9.01 (ff_cold) to 10.87 MHz (ff_hot) | M6 | model, K_vi and K_vp at each lock point | met, 5 corners |
 | Phase margin | ≥ 55° | 66.07° (ss_cold) | M6 | model, as above | met, 5 corners |
-| Relock after 10 µs of standby | ≤ 100 cycles | 19 (ss_hot) | C5 | model | met, 5 corners |
-| Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.69 ps (ss_hot); 1.47 to 2.26 elsewhere | C5 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
-| Lock at tt (lock_typical) | ≤ 1000 ns | 142.4 ns | LQ | schematic, loop part (a) | met |
-| Lock, every corner | ≤ 1000 ns | 142.4 ns (tt); 37.6 to 104.9 elsewhere, from a preset vint 100 ps off | LQ | schematic, loop part (a) | met, 5 corners |
-| Power at tt, 3.2 GHz | ≤ 12 mW | 2.824 mW | LQ | schematic, loop part (a) | met |
-| Phase-step agreement | ≤ 20 % | 13.68 % (ss_hot); 6.79 to 11.68 elsewhere | LQS | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the ring's measured surface | met, 5 corners |
-| Frequency-step agreement | ≤ 20 % | 17.03 % (ff_hot); 2.71 to 16.61 elsewhere | LQS | loop part (b), as above | met, 5 corners |
+| Relock after 10 µs of standby | ≤ 100 cycles | 19 (ss_hot) | M6 | model | met, 5 corners |
+| Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.76 ps (ss_hot); 1.47 to 2.18 elsewhere | M6 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
+| Lock at tt (lock_typical) | ≤ 1000 ns | 52.4 ns | C9 | schematic, loop part (a) | met |
+| Lock, every corner | ≤ 1000 ns | 132.4 ns (ff_hot); 52.4 to 120.1 elsewhere, from a preset vint 100 ps off | C9 | schematic, loop part (a) | met, 5 corners |
+| Power at tt, 3.2 GHz | ≤ 12 mW | 2.847 mW | C9 | schematic, loop part (a) | met |
+| Phase-step agreement | ≤ 20 % | 13.60 % (ss_hot); 6.31 to 10.45 elsewhere | C9 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the ring's measured surface | met, 5 corners |
+| Frequency-step agreement | ≤ 20 % | 13.08 % (ff_cold); 2.70 to 11.54 elsewhere | C9 | loop part (b), as above | met, 5 corners |
 | Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L7 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | not built | — | — | pending |
-| Static phase error (stretch) | ±5 ps | −4.65 ps (ss_hot) | C5 | schematic | met (stretch) |
+| Static phase error (stretch) | ±5 ps | −5.08 ps (ss_cold), −5.06 (ss_hot); −2.75 to −3.67 elsewhere | C9 | schematic | missed (stretch), with the 1.15 trim steps; listed |
 | Reference spur (stretch) | ≤ −35 dBc | not built | — | — | pending |
 | Drift headroom (stretch) | ≥ 0 % | −43.4 % (ss_cold) | C5 | model | missed (stretch) |
 
@@ -147,6 +147,22 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   1.15, the source of the bandwidth and margin rows; P6 is `signoff sim
   signoff/hokku.toml pfdcp --corner tt` on the 1.15 steps
   (`doc/failures.md`, the loop rows, 5 and 6).
+- **C9**: `bash .ci/run` on a clean clone of commit a92bb0f with an empty
+  HOME, started at 14:20, a hand model run beside it from 15:37: **SIGNOFF
+  FAIL**, exit 2. Spec ERROR, 12 of 24 items met in 5,950 s: the model bench
+  at ff_cold stopped on a figure line of the pump deck split by a note on
+  stderr (`doc/failures.md`, the model bench, 9), so its six rows have no
+  value there; faults 3 of 4 in 1,681 s, `cp_prop_segment7_decode` refused
+  because `bandwidth_high` had no value at ff_cold without the fault (with it,
+  12.17 to 13.44 MHz at three corners). `make test` took 7,662 s, CPU 54,530 s
+  user + 145 s system, past CI's 7,200 s limit. The capture is mended in
+  commit a66d04b and the lock-point ring points split into two decks in
+  81c872c (one deck took up to 549 s against a 600 s guard); run M7 is the
+  model bench at ff_cold after both. The whole CI was not run again on them.
+  The other figures of C9: bandwidth and margin as run M6 at four corners;
+  loop lock 52.4 to 132.4 ns, power 2.847 mW at tt, steps 6.31 to 13.60 %
+  and 2.70 to 13.08 % at five corners on the 1.15 trim steps; static phase
+  error −5.08 ps at ss_cold (stretch, listed).
 - **LT1**: `signoff sim signoff/hokku.toml loop --corner tt` on the 1.15
   steps (code 4 at N = 8), 2026-12-23: lock 52.4 ns, power 2.847 mW, steps
   7.22 and 7.88 %, and `doc/img/lock_tt.png`, `steps_tt.png`.

@@ -224,6 +224,14 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    `.option rshunt=1e10` stays in pfdcp only, where no droop or leakage is
    measured (its current is 3e-6 of I_i); the droop decks run without it.
 
+12. **The static phase error passed −5 ps at the slow corners** (stretch row,
+   run C9: −5.08 ps at ss_cold, −5.06 at ss_hot, against −4.64 and −4.65 in
+   run PB). Cause: the trim steps went from 1.10 to 1.15 (the loop rows, 6),
+   so the pfdcp bench's code 4 carries 1.75 times I_p0 instead of 1.46, and
+   cp_prop's up/dn mismatch, which is not servoed, grows with the current
+   (−8.65 % at ss_hot, code 7). Not mended; listed (`static-phase-error`,
+   `cp_prop-mismatch`).
+
 ## the loop
 
 1. **The whole pll deck had no operating point** (hand run, tt: gmin and source
@@ -518,6 +526,11 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    its own and appends it to the log after stdout, so every line stays
    whole; a pytest with a fake ngspice that flushes half a line fails on the
    old capture and passes on the new.
+10. **The lock-point ring deck near its guard** (run C9: the twenty points of
+   `lock_slopes` in one ring deck took 345 to 549 s of ngspice, against
+   ringsim's 600 s guard on a hung run; a hand run at ff_cold beside C9 ran
+   past it). Fix: the points in two decks of ten side by side; a pytest
+   checks the slopes of a linear ring from the two decks.
 
 ## the loop rows: bandwidth and phase margin
 
