@@ -158,7 +158,7 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   user + 145 s system, past CI's 7,200 s limit. The capture is mended in
   commit a66d04b and the lock-point ring points split into two decks in
   81c872c (one deck took up to 549 s against a 600 s guard); run M7 is the
-  model bench at ff_cold after both. The whole CI was not run again on them.
+  model bench at ff_cold after both (`signoff sim signoff/hokku.toml model --corner ff_cold`, 16:25 to 16:33, alone on the machine): every model row has its figure, as in run M6 (bandwidth 9.013 to 10.517 MHz, margin 66.18°, relock 13 cycles, jitter 1.48 ps), 985 core-seconds of ngspice, the two lock-point decks 72 and 93 s. The whole CI was not run again on them.
   The other figures of C9: bandwidth and margin as run M6 at four corners;
   loop lock 52.4 to 132.4 ns, power 2.847 mW at tt, steps 6.31 to 13.60 %
   and 2.70 to 13.08 % at five corners on the 1.15 trim steps; static phase
