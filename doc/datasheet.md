@@ -112,8 +112,11 @@ law's constant (0.809 at tt).
 The table is run PB's, with trim steps of 1.10. The steps are now 1.15 (R12,
 `doc/pumps_divider.md`, Trim); at tt (run P6) I_p is 113.3 / 194.8 / 290.7 µA
 at codes 0 / 4 / 7, I_i 10.76 / 18.69 / 28.23 µA, I_p up/dn −3.29 / −5.45 %,
-and the static phase error −3.67 ps. The other corners of the 1.15 steps
-were not run by hand.
+and the static phase error −3.67 ps. Run C9 measured the 1.15 steps at all
+five corners (`doc/pumps_divider.md`, Measured currents): I_p at code 7 is
+220.5 µA at ss_hot to 390.0 at ff_cold, I_p up/dn down to −8.65 % (ss_hot,
+code 7), and the static phase error −5.08 ps at ss_cold and −5.06 at ss_hot,
+past the stretch row's ±5 ps (listed).
 
 Static phase error versus corner, with the wire loads at 1× (runs PB and C5)
 and 2× (run X3):

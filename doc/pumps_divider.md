@@ -82,16 +82,15 @@ point (`doc/failures.md`, the loop rows, 5): the counted slope it then sees
 spreads 414 to 1074 over the corners and N (run M5), 2.59 times, and the
 1.10 steps left ss_hot's N = 10 at code 7 with 7.96 MHz and four of ss_cold's
 five N at code 0. At 1.15 the range is 2.66. The tables below are of the
-1.10 steps (run P3); run P6 (`signoff sim signoff/hokku.toml pfdcp --corner
-tt`, 2026-12-23) measures the 1.15 steps at tt, below.
+1.15 steps (run C9); run P6 (`signoff sim signoff/hokku.toml pfdcp --corner
+tt`, 2026-12-23) gave the same figures at tt.
 
 ### Later change of the reference diodes
 
-After the runs below, the loop rows' third attempt (`doc/failures.md`, the
+After runs P1 and P3, the loop rows' third attempt (`doc/failures.md`, the
 loop rows) took cp_prop's reference diode from 7 to 5 fins and cp_int's from
-51 to 57, so I_p0 is 113 µA at tt and I_p/I_i is 10.5. The figures in the
-tables below are those of run P3, before that change; the present ones are
-those of run PB in `doc/datasheet.md`.
+51 to 57, so I_p0 is 113 µA at tt and I_p/I_i is 10.5. The tables below
+are run C9's, after that change and after the trim steps went to 1.15.
 
 ### Measured currents
 
@@ -101,26 +100,26 @@ cp_int's output at vdd/2 and cp_prop's at vpb. The up/dn mismatch is
 
 | Corner | I_p code 0 / 4 / 7 (µA) | I_i code 0 / 4 / 7 (µA) | I_p up/dn, codes 0 / 4 / 7 (%) | I_i up/dn, codes 0 / 4 / 7 (%) |
 |---|---|---|---|---|
-| tt | 82.7 / 120.5 / 160.4 | 12.00 / 17.50 / 23.35 | −1.77 / −2.04 / −2.35 | +0.07 / −0.01 / −0.07 |
-| ss_hot | 65.0 / 94.3 / 125.1 | 9.59 / 13.93 / 18.55 | −1.16 / −1.85 / −2.60 | +0.50 / +0.22 / +0.09 |
-| ss_cold | 63.2 / 92.1 / 122.6 | 9.27 / 13.51 / 18.02 | −3.23 / −3.46 / −3.73 | +0.08 / +0.03 / +0.01 |
-| ff_cold | 110.0 / 160.3 / 213.6 | 15.85 / 23.13 / 30.86 | −1.38 / −1.57 / −1.78 | +0.05 / −0.06 / −0.15 |
-| ff_hot | 112.7 / 163.8 / 217.6 | 16.35 / 23.78 / 31.68 | +0.70 / +0.21 / −0.30 | +0.36 / +0.13 / +0.01 |
+| tt | 113.3 / 194.8 / 290.7 | 10.76 / 18.69 / 28.23 | −3.29 / −4.16 / −5.45 | +0.07 / −0.07 / −0.17 |
+| ss_hot | 88.2 / 150.1 / 220.5 | 8.61 / 14.88 / 22.43 | −3.39 / −5.49 / −8.65 | +0.54 / +0.17 / +0.02 |
+| ss_cold | 86.2 / 148.2 / 221.1 | 8.31 / 14.43 / 21.79 | −4.72 / −5.51 / −6.74 | +0.07 / −0.02 / −0.06 |
+| ff_cold | 151.2 / 260.5 / 390.0 | 14.22 / 24.70 / 37.32 | −2.64 / −3.22 / −4.05 | +0.04 / −0.15 / −0.29 |
+| ff_hot | 153.9 / 263.2 / 389.9 | 14.69 / 25.41 / 38.32 | −1.13 / −2.57 / −4.64 | +0.39 / +0.07 / −0.08 |
 
 | Corner | I_p ratio 7/0 | I_i ratio 7/0 | I_p step, least / greatest | I_i step, least / greatest | I_p/I_i spread over codes | cp_int mismatch over the window, code 4 |
 |---|---|---|---|---|---|---|
-| tt | 1.939 | 1.946 | 1.094 / 1.104 | 1.094 / 1.105 | 0.35 % | 0.28 % |
-| ss_hot | 1.924 | 1.935 | 1.093 / 1.103 | 1.094 / 1.103 | 0.56 % | 0.28 % |
-| ss_cold | 1.939 | 1.945 | 1.094 / 1.104 | 1.094 / 1.105 | 0.32 % | 0.34 % |
-| ff_cold | 1.942 | 1.947 | 1.094 / 1.104 | 1.095 / 1.105 | 0.23 % | 0.38 % |
-| ff_hot | 1.931 | 1.937 | 1.093 / 1.103 | 1.094 / 1.104 | 0.31 % | 0.21 % |
+| tt | 2.565 | 2.623 | 1.140 / 1.148 | 1.143 / 1.151 | 2.26 % | 0.45 % |
+| ss_hot | 2.500 | 2.604 | 1.134 / 1.144 | 1.142 / 1.150 | 4.17 % | 0.23 % |
+| ss_cold | 2.564 | 2.621 | 1.140 / 1.148 | 1.143 / 1.151 | 2.20 % | 0.43 % |
+| ff_cold | 2.580 | 2.624 | 1.141 / 1.149 | 1.143 / 1.151 | 1.71 % | 0.60 % |
+| ff_hot | 2.533 | 2.608 | 1.138 / 1.146 | 1.142 / 1.150 | 2.97 % | 0.12 % |
 
-Run P3. The ideal ratio 7/0 is 1.10^7 = 1.949. The window is 0.20 V to
+Run C9's pfdcp bench, on the 1.15 steps (the five corners of run P3, on the 1.10 steps, gave I_p 7/0 ratios of 1.924 to 1.942 against 1.949). The ideal ratio 7/0 is now 1.15^7 = 2.660; the measured steps fall a little behind the fin counts at the high codes (switch drops and the mirrors' drain voltages). The window is 0.20 V to
 vdd − 0.20 V. Every code's figures are printed by the bench
 (`ip_ua_cK`, `ii_ua_cK`, `ip_updn_pct_cK`, `ii_updn_pct_cK`, `ip_step_cK`,
 `ip_over_ii_cK`).
 
-cp_prop's up/dn mismatch (−3.7 % at ss_cold) is not servoed as cp_int's is:
+cp_prop's up/dn mismatch (−8.65 % at ss_hot, code 7) is not servoed as cp_int's is:
 its up side goes through one more mirror (Npr_n into the PMOS diode), whose
 drain voltage differs from the reference diode's. It feeds the static phase
 error and the reference spur, not the bandwidth.
