@@ -72,12 +72,7 @@ def view_params(ctx, found, band, v_lock, log):
     loopdeck = importlib.import_module("decks.loopdeck")
     vp0 = found["ring"][band]["vprop0"]
     points = loopdeck.surface_points(v_lock, vp0)
-    half = len(points) // 2
-    groups = [points[:half], points[half:]]
-    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        runs = [pool.submit(blocks.Ring(ctx, tag=f"surface{k}_"), [(band, vi, vp) for vi, vp in g])
-                for k, g in enumerate(groups)]
-        freqs = [f for job in runs for f in job.result()]
+    freqs = blocks.ring_halves(ctx, [(band, vi, vp) for vi, vp in points], "surface")
     fit, resid = loopdeck.fit_surface(points, freqs, v_lock, vp0)
     if resid > loopdeck.SURFACE_RESIDUAL:
         raise rows.RowError(f"the ring's surface misses a point by {resid * 100:.2f} % of f: "

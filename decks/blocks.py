@@ -146,6 +146,16 @@ def ring_table(ring, vdd, band):
     return dict(vint=vints, f=f, vprop0=vp, kvp=(f_hi - f_lo) / KVP_STEP)
 
 
+def ring_halves(ctx, points, tag):
+    """Frequencies of (band, vint, vprop) points in two ring decks side by side,
+    the first half and the rest, each its own Ring (tags tag0_, tag1_)."""
+    half = (len(points) + 1) // 2
+    groups = [g for g in (points[:half], points[half:]) if g]
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        runs = [pool.submit(Ring(ctx, tag=f"{tag}{k}_"), g) for k, g in enumerate(groups)]
+        return [x for job in runs for x in job.result()]
+
+
 def lock_slopes(ctx, cal, tables):
     """K_vi and K_vp at each N's lock point, vprop at vdd/2, as central
     differences of +-LOCK_STEP: the partial derivatives of the ring's
@@ -159,11 +169,7 @@ def lock_slopes(ctx, cal, tables):
            for dv, dp in ((-LOCK_STEP, 0), (LOCK_STEP, 0), (0, -LOCK_STEP), (0, LOCK_STEP))]
     # two ring decks side by side: twenty points in one deck took 345 to 549 s
     # of ngspice in run C9, near ringsim's 600 s guard on a hung run
-    half = (len(pts) + 1) // 2
-    groups = [g for g in (pts[:half], pts[half:]) if g]
-    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        runs = [pool.submit(Ring(ctx, tag=f"lockslope{k}_"), g) for k, g in enumerate(groups)]
-        f = dict(zip(pts, [x for job in runs for x in job.result()]))
+    f = dict(zip(pts, ring_halves(ctx, pts, "lockslope")))
     out = {}
     for n, (b, v, p) in at.items():
         kvi = (f[(b, v + LOCK_STEP, p)] - f[(b, v - LOCK_STEP, p)]) / (2 * LOCK_STEP)
