@@ -38,9 +38,9 @@ loop-steps:
 	grep -H -E "^(lock_ns|power_mw|phase_step_err_pct|freq_step_err_pct|sim_seconds) =" build/loop-steps/*.log; \
 	exit $$fail
 
-# Convergence of the step figures in time step at tt (doc/loop.md): part (b)
-# at three largest steps and once with a tighter truncation tolerance, side by
-# side; part (c) the same way by hand (--stage steps).
+# Convergence in time step at tt (doc/loop.md): part (b) at four largest
+# steps and once with a tighter truncation tolerance, and part (a) at 3.5 ps,
+# side by side; part (c) the same way by hand (--stage steps).
 VIEW_STEPS ?= 400 500 714 1000
 loop-converge:
 	mkdir -p build/loop-converge
@@ -48,8 +48,9 @@ loop-converge:
 	  $(PYTHON) benches/model.py --stage view --corner tt --steps-per-ref $$s --out build/loop-converge/view$$s > build/loop-converge/view$$s.log 2>&1 & \
 	done; \
 	$(PYTHON) benches/model.py --stage view --corner tt --steps-per-ref 500 --trtol 1 --out build/loop-converge/view_trtol1 > build/loop-converge/view_trtol1.log 2>&1 & \
+	$(PYTHON) benches/model.py --stage start --corner tt --steps-per-ref 714 --out build/loop-converge/start714 > build/loop-converge/start714.log 2>&1 & \
 	for job in $$(jobs -p); do wait $$job || fail=1; done; \
-	grep -H -E "^(phase_step_err_pct|freq_step_err_pct|sim_points|sim_seconds) =" build/loop-converge/*.log; \
+	grep -H -E "^(lock_ns|power_mw|first_[a-z_]+|phase_step_err_pct|freq_step_err_pct|sim_points|sim_seconds) =" build/loop-converge/*.log; \
 	exit $$fail
 
 # Which count difference sees K_vp at the lock point (R12), five corners side

@@ -159,8 +159,11 @@ def main():
         say("model parameters: ring linear from the calibration points, pumps from the trim "
             "law's constants with run S1's mismatch, PFD and divider delays at tt")
 
+    # the deck starts from the calibration's target vint, a little off the lock
+    # point that the model bench's ring table gives, with the reference 100 ps late
     ctx = dict(header=header, netlist=netlist, vdd=vdd, corner=corner, work=work, log=say,
-               blocks=None, cal=cal, params=params, reuse=a.reuse, **levels)
+               blocks=None, cal=dict(cal, v_preset=cal["v_target"]), shift=loopdeck.LOCK_ERROR,
+               params=params, reuse=a.reuse, **levels)
     try:
         figs = loopdeck.run(ctx)
     except (loopdeck.LoopDeckError, spice.SimError, measure.MeasureError) as e:

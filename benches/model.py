@@ -104,8 +104,11 @@ def on_surface(params, view, pump_curve, log):
 
 
 def loop_stage(ctx, found, log, stage, reuse=False):
-    """loop: part (a), the lock deck, beside part (b), the step deck on the
-    phase-domain view. steps: part (c), the step deck on the whole transistor pll."""
+    """loop: part (a), ten cycles of the whole transistor pll started at the
+    lock point, beside part (b), the settling run and both steps on the
+    phase-domain view; lock_ns is (b)'s, given only when (a)'s first cycles
+    show the right count and a correction of the right sign. steps: part (c),
+    (b)'s deck on the whole transistor pll."""
     loopdeck = importlib.import_module("decks.loopdeck")
     cal = found["cal"][8]
     params, v_lock = rows.loop_params(found, 8)
@@ -115,42 +118,36 @@ def loop_stage(ctx, found, log, stage, reuse=False):
                     cal=dict(band=cal.band, code=cal.code, kvi=params.kvi, kvp=params.kvp,
                              v_target=cal.v_target, v_preset=v_lock),
                     params=params, shift=-math.copysign(loopdeck.LOCK_ERROR, offset), reuse=reuse)
-    log(f"loop decks: N 8, band {cal.band}, code {cal.code}, model lock vint {v_lock:.4f} V, "
+    log(f"loop decks: N 8, band {cal.band}, code {cal.code}, preset vint {v_lock:.4f} V, "
         f"restart offset {offset * 1e12:+.1f} ps")
     pump_curve = found["pumps"]["prop_curve"][8]
     if stage == "steps":
         view, _ = view_params(ctx, found, cal.band, v_lock, log)
         return loopdeck.run(dict(deck_ctx, params=on_surface(params, view, pump_curve, log)), "steps")
+    if stage == "start":
+        return loopdeck.run(deck_ctx, "start")
     if stage == "view":
         view, _ = view_params(ctx, found, cal.band, v_lock, log)
         return loopdeck.run(dict(deck_ctx, view=view, params=on_surface(params, view, pump_curve, log)),
                             "view")
-    figs = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        lock = pool.submit(loopdeck.run, deck_ctx, "lock")
+        start = pool.submit(loopdeck.run, deck_ctx, "start")
         view, resid = view_params(ctx, found, cal.band, v_lock, log)
         steps = loopdeck.run(dict(deck_ctx, view=view, params=on_surface(params, view, pump_curve, log)),
                              "view")
-        a = lock.result()
-    for k, v in a.items():
-        figs[k.replace("sim_", "lock_deck_")] = v
+        a = start.result()
+    figs = loopdeck.loop_figures(a, steps, log)
     figs["view_surface_misfit_pct"] = round(resid * 100, 3)
-    for k, v in steps.items():
-        if k.startswith("sim_"):
-            figs[k.replace("sim_", "view_deck_")] = v
-        elif k in ("lock_ns", "settled_phase_ps"):
-            figs[f"view_{k}"] = v
-        else:
-            figs[k] = v
     return figs
 
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("--stage", choices=["model", "loop", "view", "steps"], required=True,
-                    help="model: block runs and the model's rows; loop: the lock deck (a) and the "
-                    "step deck on the phase-domain view (b); view: (b) alone, by hand; steps: the "
-                    "step deck on the whole transistor pll (c), by hand")
+    ap.add_argument("--stage", choices=["model", "loop", "start", "view", "steps"], required=True,
+                    help="model: block runs and the model's rows; loop: ten cycles of the transistor "
+                    "pll from the lock point (a) and the settling and step deck on the phase-domain "
+                    "view (b); start, view: (a) or (b) alone, by hand; steps: (b)'s deck on the whole transistor "
+                    "pll (c), by hand")
     ap.add_argument("--corner", help="a hand run at this corner, outside signoff")
     ap.add_argument("--out", help="folder of a hand run")
     ap.add_argument("--steps-per-ref", type=int, help="hand run: the loop deck's largest step as a "
@@ -159,15 +156,16 @@ def main():
     ap.add_argument("--reuse", action="store_true", help="hand run: measure the folder's loop deck "
                     "waveforms again, refused where the deck it would write differs")
     a = ap.parse_args()
-    if (a.steps_per_ref or a.trtol or a.reuse or a.stage in ("view", "steps")) and not a.corner:
-        print("model: --steps-per-ref, --trtol, --reuse and the stages view and steps are for hand "
+    if (a.steps_per_ref or a.trtol or a.reuse or a.stage in ("start", "view", "steps")) and not a.corner:
+        print("model: --steps-per-ref, --trtol, --reuse and the stages start, view and steps are for hand "
               "runs (--corner)", file=sys.stderr)
         return 1
     if a.steps_per_ref:
         deck = importlib.import_module("decks.loopdeck")
-        name = {"steps": "STEPS_PER_REF", "view": "PHASE_STEPS_PER_REF"}.get(a.stage)
+        name = {"steps": "STEPS_PER_REF", "view": "PHASE_STEPS_PER_REF",
+                "start": "START_STEPS_PER_REF"}.get(a.stage)
         if name is None:
-            print("model: --steps-per-ref is for the stages view and steps", file=sys.stderr)
+            print("model: --steps-per-ref is for the stages start, view and steps", file=sys.stderr)
             return 1
         setattr(deck, name, a.steps_per_ref)
     if a.trtol:

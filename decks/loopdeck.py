@@ -18,23 +18,30 @@ T_REF = 1.0 / F_REF
 N_DIV = 8
 WORD_N8 = {"nc3": 0, "a1": 1, "a0": 0}      # N = 3 (2 + nc3) + 2 a1 + a0
 
-# SEQUENCE, in reference cycles (rising edge k of the source at T/2 + k T), as
-# rtl/sequencer.sv steps it, with its own counts: KVCO's count at vh, PRESET, CLOSE
+# SCHEDULE, in reference cycles (rising edge k of the source at T/2 + k T).
+# Every part starts from preset codes and voltages: band and trim as the
+# corner's calibration left them, vint held on C_i at the lock point, the ring
+# stopped (the deck's operating point has no solution with it running). On
+# K_WAKE the wake sequence of rtl/sequencer.sv starts: ring_en, run, pfd_en and
+# cpp_en rise together, and ISO_CYCLES later iso falls and cpi_en rises. Every
+# reference edge after the wake edge is moved LOCK_ERROR against the corner's
+# restart offset, so the loop starts with a phase error of at least 100 ps.
 SEQUENCER = loopplan.sequencer_parameters()
-K_RING = 1              # the ring runs at vh: the end of KVCO's count there and its trim
-                        # arithmetic, shortened to one cycle (the ring is settled at vh)
-K_VM = 2                # PRESET: vm forced, the ring still running
-K_STOP = K_VM + SEQUENCER["PRESET_CYCLES"]     # CLOSE: the ring stopped, vm still forced
-K_CLOSE = K_STOP + SEQUENCER["STOP_CYCLES"]    # the start edge
 ISO_DELAY = SEQUENCER["ISO_CYCLES"]            # proportional-only entry
-SETTLE = 240            # cycles from CLOSE to the phase step; lock takes 375 ns at ss_hot
+K_WAKE = 2              # the wake edge
+LOCK_ERROR = 100e-12    # least phase error at the first compared edge
+SETTLE = 240            # cycles from the wake to the phase step: lock takes 52 to 132 ns
+                        # from the preset state (run C9), but at tt the loop's slow
+                        # closed-loop pole leaves a tail of some 75 cycles after it,
+                        # and the step comparison wants the cycles before the step
+                        # settled (doc/loop.md, run N1)
 STEP_CYCLES = 100       # cycles compared after each step
-K_PHASE = K_CLOSE + SETTLE
+K_PHASE = K_WAKE + SETTLE
 K_FREQ = K_PHASE + STEP_CYCLES
 K_LAST = K_FREQ + STEP_CYCLES     # the deck stops half a cycle after this edge
 PHASE_STEP = 50e-12
 FREQ_STEP = 0.01
-POWER_CYCLES = 40       # locked stretch just before the phase step
+POWER_CYCLES = 40       # part (c): the locked stretch just before the phase step
 
 # DRIVERS AND EDGES
 T_SRC_EDGE = 20e-12     # source ramps; the kit inverters make the edges the pll sees
@@ -47,12 +54,11 @@ LEVEL_FINS = 3          # INVx1, and the QN stage of DFFHQNx1 that drives a logi
 WAVES = ["ref", "fdiv", "vint", "vprop", "idd", "ph0"]
 VIEW_WAVES = ["ref", "fdiv", "vint", "vprop"]
 
-# PART (a): the lock deck, from preset codes and voltages
-K_WAKE = 2              # the wake edge: ring_en, run, pfd_en and cpp_en rise together
-LOCK_CYCLES = 160       # reference cycles simulated after the wake edge
-LOCK_ERROR = 100e-12    # least phase error at the first compared edge
-FIRST_CYCLES = 10       # cycles near lock judged for the count and the sign of the correction
-LOCK_STEPS_PER_REF = 500    # 5 ps, as the step deck
+# PART (a): ten cycles of the whole transistor pll, started at the lock point
+START_CYCLES = 24       # reference cycles simulated after the wake edge
+FIRST_CYCLES = 10       # cycles judged for the count and the sign of the correction
+START_POWER_CYCLES = 10 # the last cycles of the span, for power_mw
+START_STEPS_PER_REF = 500   # 5 ps, as the step deck
 
 # PART (b): the step deck on the phase-domain view of ring and divider
 PHASE_STEPS_PER_REF = 500   # largest step 5 ps (doc/loop.md, convergence)
@@ -70,21 +76,23 @@ class LoopDeckError(spice.SimError):
 # REFERENCE SCHEDULE
 
 def ref_edges_ideal(k_phase=K_PHASE, k_freq=K_FREQ, k_last=K_LAST, step=PHASE_STEP,
-                    dfreq=FREQ_STEP, period=T_REF):
+                    dfreq=FREQ_STEP, period=T_REF, shift=0.0):
     """Rising-edge times of the reference source, edges 0..k_last: T/2 + k T,
-    every edge from k_phase on `step` later, and from k_freq on the period
-    divided by 1 + dfreq. Also returns each cycle's period (to place the falling
-    edges)."""
-    if not 0 < k_phase < k_freq <= k_last:
-        raise LoopDeckError(f"step edges out of order: {k_phase}, {k_freq}, {k_last}")
+    every edge after the wake edge `shift` later, every edge from k_phase on
+    `step` later, and from k_freq on the period divided by 1 + dfreq. Also
+    returns each cycle's period (to place the falling edges)."""
+    if not K_WAKE < k_phase < k_freq <= k_last:
+        raise LoopDeckError(f"step edges out of order: {K_WAKE}, {k_phase}, {k_freq}, {k_last}")
     edges = np.empty(k_last + 1)
     periods = np.empty(k_last + 1)
     t = period / 2
     for k in range(k_last + 1):
         p = period / (1 + dfreq) if k >= k_freq else period
-        edges[k] = t + (step if k == k_phase else 0.0)
+        edges[k] = t + (step if k == k_phase else 0.0) + (shift if k == K_WAKE + 1 else 0.0)
         if k == k_phase:
             t += step
+        if k == K_WAKE + 1:
+            t += shift
         periods[k] = p
         t += p
     return edges, periods
@@ -108,25 +116,6 @@ def static_levels(band, code):
     s.update({f"trim{i}": [(0.0, (code >> i) & 1)] for i in range(3)})
     s.update({k: [(0.0, v)] for k, v in WORD_N8.items()})
     s["bias_en"] = [(0.0, 1)]
-    return s
-
-
-def level_schedule(band, code, edges):
-    """Each logic output as a list of (time, bit), the first at t = 0: static
-    codes; KVCO's count at vh (frc = 11, the ring started on edge K_RING
-    because the operating point is solved with it stopped); vm from K_VM; the
-    ring stopped from K_STOP; the start on K_CLOSE; iso and cpi_en ISO_DELAY
-    cycles later."""
-    at = lambda k: float(edges[k] + T_LOGIC)   # noqa: E731
-    s = static_levels(band, code)
-    for name in ("ring_en", "run"):
-        s[name] = [(0.0, 0), (at(K_RING), 1), (at(K_STOP), 0), (at(K_CLOSE), 1)]
-    for name in ("pfd_en", "cpp_en"):
-        s[name] = [(0.0, 0), (at(K_CLOSE), 1)]
-    s["cpi_en"] = [(0.0, 0), (at(K_CLOSE + ISO_DELAY), 1)]
-    s["iso"] = [(0.0, 1), (at(K_CLOSE + ISO_DELAY), 0)]
-    s["frc1"] = [(0.0, 1), (at(K_CLOSE), 0)]
-    s["frc0"] = [(0.0, 1), (at(K_VM), 0)]
     return s
 
 
@@ -246,23 +235,27 @@ def _write(path, title, includes, vdd, edges, periods, sched, ports, steps_per_r
                 t_close=float(edges[k_start] + T_LOGIC), points_min=int(math.ceil(t_stop / t_max)))
 
 
-def write_deck(path, header, netlist, vdd, band, code, corner="?", pll_sp=ROOT / "analog" / "pll.sp",
-               divider_sp=ROOT / "analog" / "divider.sp"):
-    """The step deck on the whole transistor pll (part c); returns its timing."""
-    edges, periods = ref_edges_ideal()
+def write_deck(path, header, netlist, vdd, band, code, v_preset, shift, corner="?",
+               pll_sp=ROOT / "analog" / "pll.sp", divider_sp=ROOT / "analog" / "divider.sp"):
+    """The step deck on the whole transistor pll (part c): from preset codes,
+    vint preset at v_preset, a reference `shift` off its restart, then both
+    steps; returns its timing."""
+    edges, periods = ref_edges_ideal(shift=shift)
     title = (f"* hokku-clock loop deck: whole transistor pll at {corner}, N = {N_DIV}, "
-             f"band {band}, trim {code} (decks/loopdeck.py)")
+             f"band {band}, trim {code}, vint preset {v_preset:.4f} V (decks/loopdeck.py)")
     return _write(path, title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods,
-                  level_schedule(band, code, edges), pll_ports(pll_sp), STEPS_PER_REF, WAVES, K_CLOSE)
+                  wake_schedule(band, code, edges), pll_ports(pll_sp), STEPS_PER_REF, WAVES, K_WAKE,
+                  ics=[("xpll.vint", v_preset)])
 
 
-# PART (a): LOCK FROM PRESET CODES AND VOLTAGES
+# PART (a): TEN CYCLES STARTED AT THE LOCK POINT
 
-def lock_ref_edges(shift, k_last=K_WAKE + LOCK_CYCLES, period=T_REF):
-    """Rising edges of the lock deck's reference, every edge after the wake
+def start_ref_edges(shift, k_last=K_WAKE + START_CYCLES, period=T_REF):
+    """Rising edges of the start deck's reference, every edge after the wake
     edge `shift` later; and each cycle's period."""
-    if k_last <= K_WAKE + 2 * 16:
-        raise LoopDeckError(f"lock deck of {k_last} edges: too short to settle and hold")
+    if k_last < K_WAKE + 1 + FIRST_CYCLES + START_POWER_CYCLES:
+        raise LoopDeckError(f"start deck of {k_last} edges: too short for the first "
+                            f"{FIRST_CYCLES} cycles and the power")
     edges = period / 2 + period * np.arange(k_last + 1)
     edges[K_WAKE + 1:] += shift
     return edges, np.full(k_last + 1, period)
@@ -283,15 +276,16 @@ def wake_schedule(band, code, edges):
     return s
 
 
-def write_lock_deck(path, header, netlist, vdd, band, code, v_preset, shift, corner="?",
-                    pll_sp=ROOT / "analog" / "pll.sp", divider_sp=ROOT / "analog" / "divider.sp"):
+def write_start_deck(path, header, netlist, vdd, band, code, v_preset, shift, corner="?",
+                     pll_sp=ROOT / "analog" / "pll.sp", divider_sp=ROOT / "analog" / "divider.sp"):
     """Part (a): the whole transistor pll from preset codes, vint preset at
-    v_preset, a reference `shift` off its restart; returns its timing."""
-    edges, periods = lock_ref_edges(shift)
-    title = (f"* hokku-clock lock deck: whole transistor pll at {corner}, N = {N_DIV}, band {band}, "
+    v_preset, a reference `shift` off its restart, START_CYCLES cycles;
+    returns its timing."""
+    edges, periods = start_ref_edges(shift)
+    title = (f"* hokku-clock start deck: whole transistor pll at {corner}, N = {N_DIV}, band {band}, "
              f"trim {code}, vint preset {v_preset:.4f} V (decks/loopdeck.py)")
     return _write(path, title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods,
-                  wake_schedule(band, code, edges), pll_ports(pll_sp), LOCK_STEPS_PER_REF, WAVES,
+                  wake_schedule(band, code, edges), pll_ports(pll_sp), START_STEPS_PER_REF, WAVES,
                   K_WAKE, ics=[("xpll.vint", v_preset)])
 
 
@@ -345,21 +339,23 @@ def view_level(pll_sp, view):
     return "* pll with the phase-domain view (decks/loopdeck.py)\n" + "\n".join(keep) + "\n"
 
 
-def write_phase_deck(path, header, netlist, vdd, band, code, view, corner="?",
+def write_phase_deck(path, header, netlist, vdd, band, code, v_preset, shift, view, corner="?",
                      pll_sp=ROOT / "analog" / "pll.sp", view_sp=ROOT / "behav" / "vco_div.sp"):
-    """Part (b): the logic's sequence and both steps on the transistor PFD,
-    pumps, filter and bias with the phase-domain view; returns its timing."""
+    """Part (b): the settling run from preset codes and voltages, then both
+    steps, on the transistor PFD, pumps, filter and bias with the phase-domain
+    view; returns its timing."""
     missing = [k for k in VIEW_KEYS if k not in view]
     if missing:
         raise LoopDeckError(f"phase-domain view without {missing}")
     level = Path(path).with_name("pll_view.sp")
     level.write_text(view_level(pll_sp, view))
-    edges, periods = ref_edges_ideal()
+    edges, periods = ref_edges_ideal(shift=shift)
     title = (f"* hokku-clock step deck: transistor PFD, pumps, filter and bias with the phase-domain "
-             f"view at {corner}, N = {N_DIV}, band {band}, trim {code} (decks/loopdeck.py)")
+             f"view at {corner}, N = {N_DIV}, band {band}, trim {code}, vint preset {v_preset:.4f} V "
+             "(decks/loopdeck.py)")
     return _write(path, title, [header, netlist, view_sp, level], vdd, edges, periods,
-                  level_schedule(band, code, edges), pll_ports(pll_sp), PHASE_STEPS_PER_REF,
-                  VIEW_WAVES, K_CLOSE)
+                  wake_schedule(band, code, edges), pll_ports(pll_sp), PHASE_STEPS_PER_REF,
+                  VIEW_WAVES, K_WAKE, ics=[("xpll.vint", v_preset)])
 
 
 def _circuit(text):
@@ -488,14 +484,14 @@ def model_response(params, vint, vprop, e0, t0, ref_edges):
 
 PARTS = {   # folder under the bench's own, deck, largest wall time of ngspice (a guard, never a span)
     "steps": ("", "loop.sp", TIMEOUT_S),
-    "lock": ("lock", "lock.sp", 5400),
-    "view": ("view", "view.sp", 5400),
+    "start": ("start", "start.sp", 2400),
+    "view": ("view", "view.sp", 4800),
 }
 
 
 def run(ctx, part="steps"):
     """Write, run and measure one of the corner's loop decks; return its
-    figures. part: "lock" (a), "view" (b), "steps" (c)."""
+    figures. part: "start" (a), "view" (b), "steps" (c)."""
     if part not in PARTS:
         raise LoopDeckError(f"unknown loop deck {part!r}")
     sub, deck_name, timeout = PARTS[part]
@@ -510,26 +506,23 @@ def run(ctx, part="steps"):
     before = _circuit(deck.read_text()) if reuse else None
     levels = {k: ctx[k] for k in ("pll_sp", "divider_sp") if ctx.get(k)}
     corner = ctx.get("corner", "?")
+    preset = (band, code, float(cal["v_preset"]), float(ctx["shift"]))
     if part == "steps":
-        d = write_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code, corner, **levels)
+        d = write_deck(deck, ctx["header"], ctx["netlist"], vdd, *preset, corner, **levels)
         waves = WAVES
-    elif part == "lock":
-        d = write_lock_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code, cal["v_preset"],
-                            ctx["shift"], corner, **levels)
+    elif part == "start":
+        d = write_start_deck(deck, ctx["header"], ctx["netlist"], vdd, *preset, corner, **levels)
         waves = WAVES
     else:
-        d = write_phase_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code, ctx["view"], corner,
+        d = write_phase_deck(deck, ctx["header"], ctx["netlist"], vdd, *preset, ctx["view"], corner,
                              **{k: v for k, v in levels.items() if k == "pll_sp"})
         waves = VIEW_WAVES
     log(f"deck {deck}: band {band}, trim {code}, span {d['t_stop'] * 1e9:.1f} ns, "
         f"largest step {d['t_max'] * 1e12:.2f} ps, at least {d['points_min']} time points")
-    if part == "lock":
-        log(f"wake {d['t_close'] * 1e9:.1f} ns, vint preset {cal['v_preset']:.4f} V, reference "
-            f"{ctx['shift'] * 1e12:+.1f} ps off its restart from edge {K_WAKE + 1}")
-    else:
-        log(f"sequence: vh to vm at {d['edges'][K_VM] * 1e9:.1f} ns, ring stopped "
-            f"{d['edges'][K_STOP] * 1e9:.1f} ns, start {d['t_close'] * 1e9:.1f} ns, "
-            f"phase step {d['edges'][K_PHASE] * 1e9:.1f} ns, frequency step "
+    log(f"wake {d['t_close'] * 1e9:.1f} ns, vint preset {preset[2]:.4f} V, reference "
+        f"{preset[3] * 1e12:+.1f} ps off its restart from edge {K_WAKE + 1}")
+    if part != "start":
+        log(f"phase step {d['edges'][K_PHASE] * 1e9:.1f} ns, frequency step "
             f"{d['edges'][K_FREQ] * 1e9:.1f} ns")
     if reuse:
         if _circuit(deck.read_text()) != before:
@@ -546,8 +539,8 @@ def run(ctx, part="steps"):
     figs = {"sim_span_ns": round(d["t_stop"] * 1e9, 1), "sim_points": int(t.size)}
     if not reuse:
         figs["sim_seconds"] = round(cpu, 0)
-    if part == "lock":
-        figs.update(measure_lock(w, d, vdd, work, log))
+    if part == "start":
+        figs.update(measure_start(w, d, vdd, work, log))
     else:
         figs.update(measure_run(w, d, vdd, ctx.get("params"), work, log, power=part == "steps"))
     return figs
@@ -567,28 +560,28 @@ def edges_and_errors(w, d, vdd, k0, log):
     return ref, fb, np.concatenate([np.full(k0, np.nan), err])
 
 
-def locked_power(w, vdd, t_end, log, where):
-    """The pll's mean supply power (mW) over the POWER_CYCLES cycles up to
-    t_end, logged with the output frequency on phase line 0."""
+def locked_power(w, vdd, t_end, log, where, cycles=POWER_CYCLES):
+    """The pll's mean supply power (mW) over the `cycles` cycles up to t_end,
+    logged with the output frequency on phase line 0."""
     t = w["time"]
-    t_from = t_end - POWER_CYCLES * T_REF
+    t_from = t_end - cycles * T_REF
     power = measure.mean_power(t, w["idd"], vdd, t_from, t_end)
     ph = measure.crossings(t, w["ph0"], vdd / 2)
     f_out = measure.frequency(ph[(ph > t_from) & (ph < t_end)])
-    log(f"power {power * 1e3:.3f} mW over {where} {POWER_CYCLES} cycles; output {f_out / 1e9:.5f} GHz")
+    log(f"power {power * 1e3:.3f} mW over {where} {cycles} cycles; output {f_out / 1e9:.5f} GHz")
     return round(float(power) * 1e3, 3)
 
 
-def measure_lock(w, d, vdd, work, log, n=N_DIV):
-    """Part (a): the first cycles after the wake (fdiv's count of ring cycles
-    and the sign of the correction), lock_ns, the settled phase error and
-    power_mw over the last POWER_CYCLES cycles. lock_ns is given only when
-    the count is N in each of the first FIRST_CYCLES periods and the phase
-    error has moved towards zero over them."""
+def measure_start(w, d, vdd, work, log, n=N_DIV):
+    """Part (a): the first cycles after the wake, fdiv's count of ring cycles
+    in each and the sign of the correction, and power_mw over the last
+    START_POWER_CYCLES cycles. first_cycles_right is 1 when the count is N in
+    each of the first FIRST_CYCLES periods, the first error is the planned one
+    and it has moved towards zero over them; the bench gives lock_ns only then."""
     t = w["time"]
     k0 = K_WAKE + 1
     ref, fb, err = edges_and_errors(w, d, vdd, k0, log)
-    np.savetxt(Path(work) / "lock_error.csv", np.column_stack([ref[k0:], err[k0:]]),
+    np.savetxt(Path(work) / "start_error.csv", np.column_stack([ref[k0:], err[k0:]]),
                delimiter=",", header="t_ref_s,phase_error_s", comments="")
     first = err[k0:k0 + FIRST_CYCLES + 1]
     if first.size < FIRST_CYCLES + 1 or not np.all(np.isfinite(first)):
@@ -598,8 +591,6 @@ def measure_lock(w, d, vdd, work, log, n=N_DIV):
     ph = measure.crossings(t, w["ph0"], vdd / 2)
     counts = [int(np.count_nonzero((ph > a) & (ph <= b))) for a, b in zip(fb_first[:-1], fb_first[1:])]
     correction = 100.0 * (e0 - e_last) / e0 if e0 != 0 else 0.0
-    figs = {"first_error_ps": round(e0 * 1e12, 2), "first_count_min": min(counts),
-            "first_count_max": max(counts), "first_correction_pct": round(correction, 2)}
     log(f"first {FIRST_CYCLES} cycles: phase error {e0 * 1e12:+.2f} to {e_last * 1e12:+.2f} ps "
         f"({correction:.1f} % corrected), ring cycles per fdiv period {counts}")
     right = len(counts) == FIRST_CYCLES and all(c == n for c in counts) and correction > 0
@@ -607,35 +598,42 @@ def measure_lock(w, d, vdd, work, log, n=N_DIV):
         log(f"the first phase error {e0 * 1e12:+.2f} ps is under {LOCK_ERROR * 1e12:.0f} ps: the deck "
             "did not start as planned")
         right = False
+    if not right:
+        log("the first cycles show a wrong count, a wrong start or a correction of the wrong sign")
+    log(f"phase error at the last edge {err[-1] * 1e12:+.2f} ps")
+    return {"first_error_ps": round(e0 * 1e12, 2), "first_count_min": min(counts),
+            "first_count_max": max(counts), "first_correction_pct": round(correction, 2),
+            "first_cycles_right": int(right),
+            "power_mw": locked_power(w, vdd, ref[-1], log, "the last", START_POWER_CYCLES)}
 
-    t_close = d["t_close"]
-    try:
-        t_lock, settled = measure.lock_time(ref[k0:], err[k0:], t_close)
-        if right:
-            figs["lock_ns"] = round(float(t_lock) * 1e9, 1)
-        else:
-            log("no lock figure: the first cycles show a wrong count or a correction of the wrong sign")
-        log(f"lock {t_lock * 1e9:.1f} ns after the wake, settled phase error {settled * 1e12:.2f} ps")
-    except measure.NotLocked as e:
-        settled = float(np.mean(err[-16:]))
-        log(f"no lock in the span: {e}")
-    figs["settled_phase_ps"] = round(settled * 1e12, 2)
-    figs["power_mw"] = locked_power(w, vdd, ref[-1], log, "the last")
+
+def loop_figures(start, view, log):
+    """The loop bench's figures from part (a), the start deck, and part (b),
+    the settling and step deck on the view: each deck's own counts under its
+    name, lock_ns and the step figures from (b), power and the first cycles
+    from (a). lock_ns stands only when (a)'s first cycles are right."""
+    figs = {k.replace("sim_", "start_deck_"): v for k, v in start.items()}
+    for k, v in view.items():
+        figs[k.replace("sim_", "view_deck_") if k.startswith("sim_") else k] = v
+    if "lock_ns" in figs and start.get("first_cycles_right") != 1:
+        del figs["lock_ns"]
+        log("no lock figure: the transistor pll's first cycles (part a) show a wrong count, a wrong "
+            "start or a correction of the wrong sign")
     return figs
 
 
 def measure_run(w, d, vdd, params, work, log, power=True):
-    """The step deck's figures: lock from CLOSE, the settled phase error, the
+    """The step deck's figures: lock from the wake, the settled phase error, the
     power before the phase step (power=False: a deck without the ring's
     supply current) and both step comparisons with the model."""
     work = Path(work)
     t = w["time"]
-    k0 = K_CLOSE + 1
+    k0 = K_WAKE + 1
     ref, fb, err = edges_and_errors(w, d, vdd, k0, log)
 
-    v_close = [float(sample(t, w[x], d["t_close"])[0]) for x in ("vint", "vprop")]
-    log(f"at CLOSE: vint {v_close[0]:.4f} V, vprop {v_close[1]:.4f} V (vm and vpb "
-        f"nominally {vdd / 2:.4f} V)")
+    v_wake = [float(sample(t, w[x], d["t_close"])[0]) for x in ("vint", "vprop")]
+    log(f"at the wake: vint {v_wake[0]:.4f} V, vprop {v_wake[1]:.4f} V (vpb nominally "
+        f"{vdd / 2:.4f} V)")
 
     np.savetxt(work / "phase_error.csv", np.column_stack([ref[k0:], err[k0:]]),
                delimiter=",", header="t_ref_s,phase_error_s", comments="")
@@ -645,7 +643,7 @@ def measure_run(w, d, vdd, params, work, log, power=True):
     try:
         t_lock, settled = measure.lock_time(ref[k0:K_PHASE], err[k0:K_PHASE], t_close)
         figs["lock_ns"] = round(float(t_lock) * 1e9, 1)
-        log(f"lock {t_lock * 1e9:.1f} ns after CLOSE, settled phase error {settled * 1e12:.2f} ps")
+        log(f"lock {t_lock * 1e9:.1f} ns after the wake, settled phase error {settled * 1e12:.2f} ps")
     except measure.NotLocked as e:
         # no lock_ns; the rest is still measured, against the last 16 cycles
         settled = float(np.mean(err[K_PHASE - 16:K_PHASE]))

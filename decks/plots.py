@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from decks import spice  # noqa: E402
-from decks.loopdeck import WAVES  # noqa: E402
+from decks.loopdeck import VIEW_WAVES, WAVES  # noqa: E402
 
 
 def tuning(table, out, run=None):
@@ -32,23 +32,25 @@ def tuning(table, out, run=None):
 
 
 def lock(folder, out, run=None):
-    """A step deck's folder (phase_error.csv) or the lock deck's (lock_error.csv)."""
+    """A loop deck's folder: the view deck's or the whole pll's (phase_error.csv,
+    from the wake), or the start deck's (start_error.csv)."""
     folder = Path(folder)
-    errors = folder / "lock_error.csv"
+    errors = folder / "start_error.csv"
     pe = np.genfromtxt(errors if errors.is_file() else folder / "phase_error.csv", delimiter=",",
                        names=True)
-    w = spice.read_wrdata(folder / "loop.dat", WAVES)
+    waves = VIEW_WAVES if (folder / "view.sp").is_file() else WAVES
+    w = spice.read_wrdata(folder / "loop.dat", waves)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(pe["t_ref_s"] * 1e9, pe["phase_error_s"] * 1e12, ".", ms=2)
     a1.set_ylabel("phase error (ps)")
-    a1.set_ylim(*((-150, 150) if errors.is_file() else (-60, 60)))
+    a1.set_ylim(-150, 150)
     a1.grid(alpha=0.3)
     a2.plot(w["time"] * 1e9, w["vint"], lw=0.8, label="vint")
     a2.plot(w["time"] * 1e9, w["vprop"], lw=0.5, label="vprop")
     a2.set_ylabel("control (V)")
     a2.set_xlabel("time (ns)")
     a2.legend(fontsize=8)
-    a1.set_title(f"transistor loop, N = 8\n{run or folder}", fontsize=8)
+    a1.set_title(f"loop at N = 8\n{run or folder}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 

@@ -127,8 +127,6 @@ def test_sequencer_constants_come_from_the_rtl(tmp_path):
     seq = loopplan.sequencer_parameters()
     assert seq["KVCO_CYCLES"] == loopplan.COUNT_CYCLES
     assert seq["SEARCH_CYCLES"] == loopplan.SEARCH_CYCLES
-    assert loopdeck.K_STOP - loopdeck.K_VM == seq["PRESET_CYCLES"]
-    assert loopdeck.K_CLOSE - loopdeck.K_STOP == seq["STOP_CYCLES"]
     assert loopdeck.ISO_DELAY == seq["ISO_CYCLES"]
     # a sequencer without one of the counts is refused, not read as a default
     text = loopplan.SEQUENCER_SV.read_text().replace("parameter int ISO_CYCLES", "parameter int ISO_CYCLEZ")

@@ -52,34 +52,22 @@ def test_reference_pwl_crosses_half_supply_at_the_edges():
     assert np.allclose(fall, e[:5] + T / 2, atol=1e-15)
 
 
-# LOGIC SEQUENCE
+def test_start_shift_moves_every_edge_after_the_wake_once():
+    e, _ = ld.ref_edges_ideal(shift=-100e-12)
+    d = np.diff(e)
+    assert d[ld.K_WAKE] == pytest.approx(T - 100e-12, abs=1e-16)     # earlier, not later
+    assert np.allclose(d[:ld.K_WAKE], T, atol=1e-16)
+    assert np.allclose(d[ld.K_WAKE + 1:ld.K_PHASE - 1], T, atol=1e-16)
+    assert d[ld.K_PHASE - 1] == pytest.approx(T + 50e-12, abs=1e-16)
+    assert np.allclose(e[ld.K_FREQ:] - ld.ref_edges_ideal()[0][ld.K_FREQ:], -100e-12, atol=1e-16)
 
-def test_close_sequence_order():
-    e, _ = ld.ref_edges_ideal()
-    s = ld.level_schedule(22, 3, e)
-    t_close = e[ld.K_CLOSE] + ld.T_LOGIC
-    for name in ("pfd_en", "cpp_en"):
-        assert s[name] == [(0.0, 0), (pytest.approx(t_close), 1)]
-    # the ring runs through KVCO's count and PRESET, stops 4 cycles, restarts at CLOSE
-    t_stop = e[ld.K_CLOSE - 4] + ld.T_LOGIC
-    for name in ("ring_en", "run"):
-        assert [b for _, b in s[name]] == [0, 1, 0, 1]
-        assert s[name][2][0] == pytest.approx(t_stop) and s[name][3][0] == pytest.approx(t_close)
-        assert s[name][1][0] < s["frc0"][1][0]
-    t_iso = e[ld.K_CLOSE + 8] + ld.T_LOGIC
-    assert s["iso"] == [(0.0, 1), (pytest.approx(t_iso), 0)]
-    assert s["cpi_en"] == [(0.0, 0), (pytest.approx(t_iso), 1)]
-    # frc: 11 (vh) at the start, 10 (vm) for over 0.1 us, 00 at CLOSE
-    assert s["frc1"] == [(0.0, 1), (pytest.approx(t_close), 0)]
-    assert s["frc0"][0] == (0.0, 1)
-    assert t_stop - s["frc0"][1][0] >= 0.1e-6
-    assert s["frc0"][1][1] == 0
 
+# WAKE SEQUENCE
 
 @pytest.mark.parametrize("band,code", [(22, 3), (9, 6)])
 def test_band_and_trim_bits_not_reversed(band, code):
     e, _ = ld.ref_edges_ideal()
-    s = ld.level_schedule(band, code, e)
+    s = ld.wake_schedule(band, code, e)
     assert sum(s[f"b{i}"][0][1] << i for i in range(5)) == band
     assert sum(s[f"trim{i}"][0][1] << i for i in range(3)) == code
     word = s["nc3"][0][1], s["a1"][0][1], s["a0"][0][1]
@@ -90,13 +78,13 @@ def test_band_and_trim_bits_not_reversed(band, code):
 def test_schedule_refuses_codes_out_of_range(band, code):
     e, _ = ld.ref_edges_ideal()
     with pytest.raises(ld.LoopDeckError):
-        ld.level_schedule(band, code, e)
+        ld.wake_schedule(band, code, e)
 
 
 # DECK
 
 def test_deck_drives_every_port_through_an_inverter(tmp_path):
-    d = ld.write_deck(tmp_path / "loop.sp", "h.spice", "c.spice", VDD, 22, 3, "tt",
+    d = ld.write_deck(tmp_path / "loop.sp", "h.spice", "c.spice", VDD, 22, 3, 0.3712, -100e-12, "tt",
                       pll_sp=CASES / "pll_ports.sp")
     text = (tmp_path / "loop.sp").read_text()
     assert "Vddpll vddpll 0" in text and "i(vddpll)" in text
@@ -106,20 +94,22 @@ def test_deck_drives_every_port_through_an_inverter(tmp_path):
         assert f"N{name}n {name} {name}_in 0 0 nmos_rvt l=20n nfin=3" in text
     assert "Nrb2n ref refb 0 0 nmos_rvt l=20n nfin=12" in text
     assert not any(ln.startswith(("Vref ", "Vring_en ")) for ln in text.splitlines())
+    assert ".ic v(xpll.vint)=0.3712" in text
     assert d["t_max"] == pytest.approx(T / ld.STEPS_PER_REF)
     assert d["t_stop"] > d["t_close"] + 0.7e-6
 
 
 def test_deck_refuses_a_port_it_does_not_drive(tmp_path):
     with pytest.raises(ld.LoopDeckError, match="dly_en"):
-        ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3, pll_sp=CASES / "pll_extra_port.sp")
+        ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3, 0.37, 0.0,
+                      pll_sp=CASES / "pll_extra_port.sp")
 
 
 def test_deck_refuses_a_file_without_pll(tmp_path):
     f = tmp_path / "x.sp"
     f.write_text(".subckt other a b\n.ends\n")
     with pytest.raises(ld.LoopDeckError):
-        ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3, pll_sp=f)
+        ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3, 0.37, 0.0, pll_sp=f)
 
 
 # EDGE PAIRING AND THE NORM
@@ -222,21 +212,21 @@ def clock(rises, high, t_end, ramp=10e-12):
 
 def synthetic_run(scale_phase=1.0, delay=8e-12, idd=1.0e-3):
     """Waveforms of a 'transistor' loop that is the model itself: LoopSim run
-    from just after CLOSE over the deck's reference edges; the phase-step
+    from just after the wake over the deck's reference edges; the phase-step
     response of fdiv optionally scaled about the settled value."""
     e, per = ld.ref_edges_ideal()
     ref = e + delay
-    t_close = e[ld.K_CLOSE] + ld.T_LOGIC
+    t_close = e[ld.K_WAKE] + ld.T_LOGIC
     d = dict(edges=e, periods=per, t_stop=float(e[-1] + per[-1] / 2), t_close=t_close)
     p = params()
-    sim = ld._closed(LoopSim(p, vint=0.351, vprop=0.35, t0=ref[ld.K_CLOSE]))
-    sim.set_phase_error(15e-12, t_ref_next=ref[ld.K_CLOSE + 1])
+    sim = ld._closed(LoopSim(p, vint=0.351, vprop=0.35, t0=ref[ld.K_WAKE]))
+    sim.set_phase_error(15e-12, t_ref_next=ref[ld.K_WAKE + 1])
     fb, states = [], []
-    for j in range(ld.K_CLOSE + 1, ld.K_LAST + 1):
+    for j in range(ld.K_WAKE + 1, ld.K_LAST + 1):
         fb += sim.advance(ref[j] + per[j] / 2, [ref[j]])
         states.append((sim.t, sim.vint, sim.vprop))
     fb = np.array(fb)
-    k0 = ld.K_CLOSE + 1
+    k0 = ld.K_WAKE + 1
     _, err = measure.phase_errors(ref[k0:], fb)
     settled = np.mean(err[ld.K_PHASE - 16 - k0:ld.K_PHASE - k0])
     if scale_phase != 1.0:
@@ -308,28 +298,28 @@ def test_measure_run_without_lock_gives_no_lock_figure(tmp_path):
 
 
 def test_reuse_refuses_a_deck_that_changed(tmp_path):
-    ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3)
+    ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3, 0.37, -100e-12)
     (tmp_path / "loop.dat").write_text("0 0\n")
     ctx = dict(header="h", netlist="c", vdd=VDD, corner="tt", work=tmp_path, log=lambda s: None,
-               cal=dict(band=23, code=3), params=None, reuse=True)
+               cal=dict(band=23, code=3, v_preset=0.37), shift=-100e-12, params=None, reuse=True)
     with pytest.raises(ld.LoopDeckError, match="differs"):
         ld.run(ctx)
 
 
-# PART (a): THE LOCK DECK
+# PART (a): TEN CYCLES STARTED AT THE LOCK POINT
 
-def test_lock_reference_moves_every_edge_after_the_wake_once():
-    e, p = ld.lock_ref_edges(-100e-12)
+def test_start_reference_moves_every_edge_after_the_wake_once():
+    e, p = ld.start_ref_edges(-100e-12)
     d = np.diff(e)
     assert d[ld.K_WAKE] == pytest.approx(T - 100e-12, abs=1e-16)     # earlier, not later
     assert np.allclose(np.delete(d, ld.K_WAKE), T, atol=1e-16)
-    assert e.size == ld.K_WAKE + ld.LOCK_CYCLES + 1
+    assert e.size == ld.K_WAKE + ld.START_CYCLES + 1
     with pytest.raises(ld.LoopDeckError):
-        ld.lock_ref_edges(0.0, k_last=ld.K_WAKE + 10)
+        ld.start_ref_edges(0.0, k_last=ld.K_WAKE + 10)
 
 
 def test_wake_sequence_order():
-    e, _ = ld.lock_ref_edges(100e-12)
+    e, _ = ld.start_ref_edges(100e-12)
     s = ld.wake_schedule(22, 3, e)
     t_wake = e[ld.K_WAKE] + ld.T_LOGIC
     for name in ("ring_en", "run", "pfd_en", "cpp_en"):
@@ -341,22 +331,23 @@ def test_wake_sequence_order():
     assert sum(s[f"b{i}"][0][1] << i for i in range(5)) == 22
 
 
-def test_lock_deck_presets_vint_and_drives_every_port(tmp_path):
-    d = ld.write_lock_deck(tmp_path / "lock.sp", "h", "c", VDD, 22, 3, 0.3712, -100e-12, "tt",
-                           pll_sp=CASES / "pll_ports.sp")
-    text = (tmp_path / "lock.sp").read_text()
+def test_start_deck_presets_vint_and_drives_every_port(tmp_path):
+    d = ld.write_start_deck(tmp_path / "start.sp", "h", "c", VDD, 22, 3, 0.3712, -100e-12, "tt",
+                            pll_sp=CASES / "pll_ports.sp")
+    text = (tmp_path / "start.sp").read_text()
     assert ".ic v(xpll.vint)=0.3712" in text
     assert "Nring_enn ring_en ring_en_in 0 0 nmos_rvt l=20n nfin=3" in text
     assert d["t_stop"] == pytest.approx(d["edges"][-1] + T / 2)
+    assert d["edges"].size == ld.K_WAKE + ld.START_CYCLES + 1
     with pytest.raises(ld.LoopDeckError, match="dly_en"):
-        ld.write_lock_deck(tmp_path / "x.sp", "h", "c", VDD, 22, 3, 0.37, 0.0,
-                           pll_sp=CASES / "pll_extra_port.sp")
+        ld.write_start_deck(tmp_path / "x.sp", "h", "c", VDD, 22, 3, 0.37, 0.0,
+                            pll_sp=CASES / "pll_extra_port.sp")
 
 
-def lock_waves(err, n=8, f_ref=400e6, delay=8e-12, miss_ring_edge=None, idd=1e-3):
+def start_waves(err, n=8, f_ref=400e6, delay=8e-12, miss_ring_edge=None, idd=1e-3):
     """Reference, fdiv and a phase line whose fdiv edges sit err[k] after
     reference edge K_WAKE + 1 + k; the ring makes n edges a period."""
-    e, p = ld.lock_ref_edges(-100e-12)
+    e, p = ld.start_ref_edges(-100e-12)
     ref = e + delay
     k0 = ld.K_WAKE + 1
     fb = ref[k0:k0 + len(err)] + np.asarray(err)
@@ -378,55 +369,64 @@ def lock_waves(err, n=8, f_ref=400e6, delay=8e-12, miss_ring_edge=None, idd=1e-3
     return w, d
 
 
-def decaying(e0, cycles=ld.LOCK_CYCLES, tau=12.0, settled=-1.5e-12):
+def decaying(e0, cycles=ld.START_CYCLES, tau=12.0, settled=-1.5e-12):
     k = np.arange(cycles)
     return settled + (e0 - settled) * np.exp(-k / tau)
 
 
-def test_lock_known_answer(tmp_path):
+def test_start_known_answer(tmp_path):
     err = decaying(130e-12)
-    w, d = lock_waves(err)
+    w, d = start_waves(err)
     lines = []
-    figs = ld.measure_lock(w, d, VDD, tmp_path, lines.append)
+    figs = ld.measure_start(w, d, VDD, tmp_path, lines.append)
     assert figs["first_error_ps"] == pytest.approx(130.0, abs=0.1)
     assert figs["first_count_min"] == figs["first_count_max"] == 8
     assert figs["first_correction_pct"] == pytest.approx(100 * (1 - np.exp(-10 / 12.0)), rel=0.02)
-    assert figs["settled_phase_ps"] == pytest.approx(-1.5, abs=0.05)
-    # within 5 ps of -1.5 ps from cycle k with 131.5 exp(-k/12) <= 5: k = 40
-    k_in = int(np.ceil(12.0 * np.log(131.5 / 5.0)))
-    assert figs["lock_ns"] == pytest.approx((d["edges"][ld.K_WAKE + 1 + k_in] + 8e-12 - d["t_close"]) * 1e9,
-                                            abs=0.05)
+    assert figs["first_cycles_right"] == 1
     assert figs["power_mw"] == pytest.approx(0.7, abs=1e-3)
+    assert "lock_ns" not in figs
 
 
-def test_lock_refuses_a_correction_of_the_wrong_sign(tmp_path):
+def test_start_refuses_a_correction_of_the_wrong_sign(tmp_path):
     err = decaying(-120e-12)
     err[:11] = -120e-12 - 2e-12 * np.arange(11)      # moving away from zero first
-    w, d = lock_waves(err)
+    w, d = start_waves(err)
     lines = []
-    figs = ld.measure_lock(w, d, VDD, tmp_path, lines.append)
+    figs = ld.measure_start(w, d, VDD, tmp_path, lines.append)
     assert figs["first_correction_pct"] < 0
-    assert "lock_ns" not in figs
+    assert figs["first_cycles_right"] == 0
     assert any("wrong sign" in ln for ln in lines)
 
 
-def test_lock_refuses_a_wrong_count(tmp_path):
-    w, d = lock_waves(decaying(120e-12), miss_ring_edge=20)
-    figs = ld.measure_lock(w, d, VDD, tmp_path, lambda s: None)
+def test_start_refuses_a_wrong_count(tmp_path):
+    w, d = start_waves(decaying(120e-12), miss_ring_edge=20)
+    figs = ld.measure_start(w, d, VDD, tmp_path, lambda s: None)
     assert figs["first_count_min"] == 7 and figs["first_count_max"] == 8
-    assert "lock_ns" not in figs
+    assert figs["first_cycles_right"] == 0
 
 
-def test_lock_refuses_a_small_first_error(tmp_path):
-    w, d = lock_waves(decaying(40e-12))
-    assert "lock_ns" not in ld.measure_lock(w, d, VDD, tmp_path, lambda s: None)
+def test_start_refuses_a_small_first_error(tmp_path):
+    w, d = start_waves(decaying(40e-12))
+    assert ld.measure_start(w, d, VDD, tmp_path, lambda s: None)["first_cycles_right"] == 0
 
 
-def test_lock_without_fdiv_fails(tmp_path):
-    w, d = lock_waves(decaying(120e-12))
+def test_start_without_fdiv_fails(tmp_path):
+    w, d = start_waves(decaying(120e-12))
     w["fdiv"] = np.zeros_like(w["fdiv"])
     with pytest.raises(measure.MeasureError):
-        ld.measure_lock(w, d, VDD, tmp_path, lambda s: None)
+        ld.measure_start(w, d, VDD, tmp_path, lambda s: None)
+
+
+@pytest.mark.parametrize("right", [1, 0])
+def test_lock_figure_stands_only_on_right_first_cycles(right):
+    start = {"first_cycles_right": right, "power_mw": 2.8, "sim_seconds": 300.0}
+    view = {"lock_ns": 60.0, "phase_step_err_pct": 7.0, "sim_seconds": 1100.0}
+    lines = []
+    figs = ld.loop_figures(start, view, lines.append)
+    assert figs["start_deck_seconds"] == 300.0 and figs["view_deck_seconds"] == 1100.0
+    assert figs["power_mw"] == 2.8 and figs["phase_step_err_pct"] == 7.0
+    assert ("lock_ns" in figs) == bool(right)
+    assert any("no lock figure" in ln for ln in lines) != bool(right)
 
 
 # PART (b): THE PHASE-DOMAIN VIEW
@@ -499,12 +499,12 @@ def test_view_level_refuses_a_pll_without_its_ring(tmp_path):
 
 def test_phase_deck_needs_every_view_parameter(tmp_path):
     with pytest.raises(ld.LoopDeckError, match="lat"):
-        ld.write_phase_deck(tmp_path / "view.sp", "h", "c", VDD, 22, 3,
+        ld.write_phase_deck(tmp_path / "view.sp", "h", "c", VDD, 22, 3, 0.37, -100e-12,
                             {k: v for k, v in VIEW.items() if k != "lat"})
 
 
 def test_phase_deck_computes_only_what_it_saved(tmp_path):
-    ld.write_phase_deck(tmp_path / "view.sp", "h", "c", VDD, 22, 3, VIEW)
+    ld.write_phase_deck(tmp_path / "view.sp", "h", "c", VDD, 22, 3, 0.37, -100e-12, VIEW)
     text = (tmp_path / "view.sp").read_text()
     # no supply current is saved in the view deck: computing it stops ngspice's control block
     assert "i(vddpll)" not in text

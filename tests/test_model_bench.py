@@ -64,17 +64,19 @@ def test_missing_signoff_variable_fails(corner_env, monkeypatch, capsys):
 
 
 def test_loop_stage_hands_the_calibration_to_both_loop_decks(corner_env, monkeypatch, capsys):
+    from decks import loopdeck
     mod = bench()
     seen = {}
 
     def run(ctx, part):
         seen[part] = ctx
         ctx["log"](f"{part} deck stand-in")
-        if part == "lock":
-            return {"lock_ns": 150.0, "power_mw": 2.8, "sim_seconds": 900.0}
+        if part == "start":
+            return {"first_cycles_right": 1, "power_mw": 2.8, "sim_seconds": 240.0}
         return {"lock_ns": 170.0, "phase_step_err_pct": 9.5, "freq_step_err_pct": 12.25,
-                "sim_seconds": 300.0}
-    monkeypatch.setitem(sys.modules, "decks.loopdeck", types.SimpleNamespace(run=run, LOCK_ERROR=100e-12))
+                "sim_seconds": 900.0}
+    monkeypatch.setitem(sys.modules, "decks.loopdeck", types.SimpleNamespace(
+        run=run, LOCK_ERROR=100e-12, loop_figures=loopdeck.loop_figures))
     view = dict(f0=3.2e9, vi0=0.35, vp0=0.35, ki1=1.5e9, ki2=-6e9, kp1=0.5e9, kp2=-0.9e9, kx=-2.8e9,
                 ndiv=8, lat=-20e-12)
     monkeypatch.setattr(mod, "view_params", lambda ctx, found, band, v_lock, log: (view, 2e-4))
@@ -82,12 +84,12 @@ def test_loop_stage_hands_the_calibration_to_both_loop_decks(corner_env, monkeyp
     monkeypatch.setattr(mod.blocks, "run_blocks", lambda ctx, stage: made_up_blocks(stage=stage))
     assert mod.main() == 0
     figs = figures_printed(capsys.readouterr().out)
-    # lock and power from part (a), the step figures from part (b), each deck's cost apart
-    assert figs["lock_ns"] == "150" and figs["power_mw"] == "2.8"
-    assert figs["view_lock_ns"] == "170" and figs["phase_step_err_pct"] == "9.5"
-    assert figs["lock_deck_seconds"] == "900" and figs["view_deck_seconds"] == "300"
+    # power from part (a), lock and the step figures from part (b), each deck's cost apart
+    assert figs["lock_ns"] == "170" and figs["power_mw"] == "2.8"
+    assert figs["phase_step_err_pct"] == "9.5" and figs["first_cycles_right"] == "1"
+    assert figs["start_deck_seconds"] == "240" and figs["view_deck_seconds"] == "900"
     assert "core_seconds" in figs
-    for part in ("lock", "view"):
+    for part in ("start", "view"):
         assert seen[part]["cal"]["band"] == 24 and seen[part]["cal"]["code"] == 3
         assert seen[part]["params"].n == 8
     assert seen["view"]["view"] == view
@@ -95,8 +97,9 @@ def test_loop_stage_hands_the_calibration_to_both_loop_decks(corner_env, monkeyp
     assert seen["view"]["params"].kvp == pytest.approx(0.5e9)
     assert seen["view"]["params"].ring(0.35, 0.35) == pytest.approx(3.2e9)
     assert seen["view"]["params"].prop_pump(0.39)[0] < seen["view"]["params"].prop_pump(0.31)[0]
-    assert seen["lock"]["params"].prop_pump is None
-    # the phase error at the start adds 100 ps to the restart offset, on its side
+    assert seen["start"]["params"].prop_pump is None
+    # both start with the phase error of the restart offset and 100 ps more, on its side
     offset = made_up_blocks(stage="loop")["restart"][8]["offset"]
-    assert seen["lock"]["shift"] == pytest.approx(-100e-12 if offset >= 0 else 100e-12)
-    assert seen["lock"]["cal"]["v_preset"] == pytest.approx(seen["lock"]["cal"]["v_target"], abs=0.05)
+    for part in ("start", "view"):
+        assert seen[part]["shift"] == pytest.approx(-100e-12 if offset >= 0 else 100e-12)
+        assert seen[part]["cal"]["v_preset"] == pytest.approx(seen[part]["cal"]["v_target"], abs=0.05)

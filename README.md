@@ -43,11 +43,11 @@ tables are in `doc/datasheet.md`.
 | Phase margin | ≥ 55° | 66.07° (ss_cold) | M6 | model, as above | met, 5 corners |
 | Relock after 10 µs of standby | ≤ 100 cycles | 19 (ss_hot) | M6 | model | met, 5 corners |
 | Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.76 ps (ss_hot); 1.47 to 2.18 elsewhere | M6 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
-| Lock at tt (lock_typical) | ≤ 1000 ns | 52.4 ns | C9 | schematic, loop part (a) | met |
-| Lock, every corner | ≤ 1000 ns | 132.4 ns (ff_hot); 52.4 to 120.1 elsewhere, from a preset vint 100 ps off | C9 | schematic, loop part (a) | met, 5 corners |
-| Power at tt, 3.2 GHz | ≤ 12 mW | 2.847 mW | C9 | schematic, loop part (a) | met |
-| Phase-step agreement | ≤ 20 % | 13.60 % (ss_hot); 6.31 to 10.45 elsewhere | C9 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the ring's measured surface | met, 5 corners |
-| Frequency-step agreement | ≤ 20 % | 13.08 % (ff_cold); 2.70 to 11.54 elsewhere | C9 | loop part (b), as above | met, 5 corners |
+| Lock at tt (lock_typical) | ≤ 1000 ns | 52.4 ns | N2 | loop part (b): the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
+| Lock, every corner | ≤ 1000 ns | 124.9 ns (ff_hot); 52.4 to 122.6 elsewhere, from the lock point's codes and vint 100 ps off | N2 | loop part (b), as above | met, 5 corners |
+| Power at tt, 3.2 GHz | ≤ 12 mW | 2.848 mW | N2 | schematic, loop part (a) | met |
+| Phase-step agreement | ≤ 20 % | 10.45 % (ff_cold); 6.31 to 8.45 elsewhere | N2 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the ring's measured surface | met, 5 corners |
+| Frequency-step agreement | ≤ 20 % | 13.08 % (ff_cold); 2.67 to 11.54 elsewhere | N2 | loop part (b), as above | met, 5 corners |
 | Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L7 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | not built | — | — | pending |
 | Static phase error (stretch) | ±5 ps | −5.08 ps (ss_cold), −5.06 (ss_hot); −2.75 to −3.67 elsewhere | C9 | schematic | missed (stretch), with the 1.15 trim steps; listed |
@@ -165,7 +165,17 @@ Runs, all on 2026-12-22 on the design as committed unless said:
   error −5.08 ps at ss_cold (stretch, listed).
 - **LT1**: `signoff sim signoff/hokku.toml loop --corner tt` on the 1.15
   steps (code 4 at N = 8), 2026-12-23: lock 52.4 ns, power 2.847 mW, steps
-  7.22 and 7.88 %, and `doc/img/lock_tt.png`, `steps_tt.png`.
+  7.22 and 7.88 % (the loop bench as it was before run N1).
+- **N1**, **N2**, **N3** (2026-12-23): the loop bench in the specification's
+  two runs (`doc/loop.md`): part (a) ten and more cycles of the whole
+  transistor `pll` from the lock point, part (b) the settling run and both
+  steps on the phase-domain view. N1 at tt and ff_hot with a 120-cycle
+  settle; **N2** `signoff sim signoff/hokku.toml loop --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5` with the 240-cycle settle, the
+  source of the lock, power and step rows and of `doc/img/lock_tt.png` and
+  `steps_tt.png`: 1,375 to 1,419 core-seconds and 19 to 20 minutes a corner,
+  against 5,206 to 5,263 core-seconds in C9; N3 its parts at tt at a 3.5 ps
+  largest step, for convergence.
 - **L7**: `signoff sim signoff/hokku.toml logic --corner tt` on the RTL with
   the count at vm and the trim arithmetic (`doc/logic.md`); **L8** its
   `trim_r12` scenario on a copy with the curvature term taken
@@ -178,10 +188,11 @@ Runs, all on 2026-12-22 on the design as committed unless said:
 ## Commands
 
 Set up and run the main job, the transistor loop at typical (calibrates band
-and trim as the logic does, locks the whole `pll` at N = 8 from the calibrated
-state and prints lock_ns and power_mw, and steps the reference on the loop
-with a phase-domain ring and divider, printing the step agreement with the
-model):
+and trim as the logic does; runs the whole transistor `pll` at N = 8 for ten
+and more cycles from the calibrated state, printing the count, the sign of
+the correction and power_mw; and, beside it, settles the loop from the same
+state with a phase-domain ring and divider and steps the reference, printing
+lock_ns and the step agreement with the model):
 
     python3 -m pip install -r requirements.txt && signoff sim signoff/hokku.toml loop --corner tt
 

@@ -168,32 +168,32 @@ leak more into the held C_i (`doc/failures.md`, the loop 8).
 ## Transistor loop at N = 8, 3.2 GHz (loop bench, schematic)
 
 Band and trim come from the logic's calibration at the corner. The loop bench
-has three parts (`doc/loop.md`): (a) the whole transistor `pll` from preset
-codes and the calibrated vint, with the reference 100 ps off its restart,
-run until locked and held; (b) the logic's own sequence (vh, then vm for 52
-cycles, CLOSE, 240 cycles), the 50 ps phase step and the 1 % frequency step
-on transistor PFD, pumps, filter and bias with a phase-domain view of the
-ring and divider fitted at the corner; (c) the same steps on the whole
-transistor `pll`, outside CI. Power is the `pll`'s own supply in lock.
+has three parts (`doc/loop.md`), each from preset codes and vint at the
+corner's lock point with the reference 100 ps off its restart: (a) ten
+cycles and more of the whole transistor `pll`, which show the count and the
+sign of the correction, and its power 15 to 24 cycles after the wake; (b)
+the settling run, 240 cycles, then the 50 ps phase step and the 1 %
+frequency step, on transistor PFD, pumps, filter and bias with a
+phase-domain view of the ring and divider fitted at the corner; (c) (b) on
+the whole transistor `pll`, outside CI. Lock is part (b)'s, given only when
+part (a)'s first cycles are right.
 
-| Corner | band | trim | lock (a) | settled phase error (a) | power (a) | phase step (b) | frequency step (b) |
-|---|---|---|---|---|---|---|---|
-| tt | 22 | 4 | 142.4 ns | −3.94 ps | 2.824 mW | 6.79 % | 6.73 % |
-| ss_hot | 28 | 4 | 67.4 | −3.86 | 1.998 | 13.68 | 5.12 |
-| ss_cold | 27 | 0 | 59.9 | −3.18 | 2.029 | 7.12 | 2.71 |
-| ff_cold | 13 | 5 | 37.6 | −1.86 | 4.032 | 11.68 | 16.61 |
-| ff_hot | 16 | 7 | 104.9 | −2.00 | 3.926 | 8.14 | 17.03 |
+| Corner | band | trim | first ten cycles (a) | power (a) | lock (b) | settled phase error (b) | phase step (b) | frequency step (b) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 22 | 4 | 8 ring cycles a period, 79.3 % corrected | 2.848 mW | 52.4 ns | −6.82 ps | 7.86 % | 7.90 % |
+| ss_hot | 28 | 4 | 8, 81.3 % | 1.979 | 64.9 | −6.30 | 8.45 | 2.88 |
+| ss_cold | 27 | 0 | 8, 83.0 % | 2.029 | 69.9 | −5.92 | 7.56 | 2.67 |
+| ff_cold | 13 | 5 | 8, 78.4 % | 3.995 | 122.6 | −4.64 | 10.45 | 13.08 |
+| ff_hot | 16 | 7 | 8, 88.3 % | 3.851 | 124.9 | −4.54 | 6.31 | 11.54 |
 
-Runs: part (a) LQ; part (b) LQS, run C7's part (b) waveforms compared with
-the model on the ring's measured surface and the proportional pump's current
-over vprop, both from the corner's own runs (`doc/loop.md`). Limits: lock
-within 1000 ns, power 12 mW at tt, step agreement within 20 %: all met at
-every corner. In part (a) every one of the first ten fdiv periods counts 8
-ring cycles and the first ten cycles remove 75 to 94 % of the first phase
-error. Part (c), the steps on the whole transistor `pll`, was last run at
-five corners against the linear model (run C6: phase step 7.6 to 21.6 %,
-frequency step 4.2 to 28.7 %; its lock from vm at CLOSE 142.5 to 375.0 ns);
-its tt waveforms against the model on the surface are in `doc/loop.md`.
+Run N2 (`signoff sim signoff/hokku.toml loop` at five corners, 2026-12-23,
+`doc/loop.md`), on the trim steps of 1.15. Limits: lock within 1000 ns,
+power 12 mW at tt, step agreement within 20 %: all met at every corner. The
+step figures compare with the model on the ring's measured surface and the
+proportional pump's current over vprop, both from the corner's own runs.
+Part (c), the steps on the whole transistor `pll`, was last run at five
+corners against the linear model and on the logic's sequence (run C6: phase
+step 7.6 to 21.6 %, frequency step 4.2 to 28.7 %).
 
 With the wire loads doubled (run X3L, the loop bench at `wire_scale = 2` on
 commit 5753a20, its model fed by its own 2× block runs):
@@ -210,12 +210,10 @@ Lock and power hold at 2× at every corner. These step figures are against
 the linear model (run X3L), not the model on the surface; they have not been
 measured again at 2×.
 
-The two plots below are of run LT1 (`signoff sim signoff/hokku.toml loop
---corner tt` on the trim steps of 1.15, code 4 at N = 8, 2026-12-23): lock
-52.4 ns after the wake, settled phase error −4.42 ps, 2.847 mW, phase and
-frequency steps 7.22 and 7.88 %.
+The two plots below are of run N2 at tt, part (b): the settling run from the
+preset state and both steps.
 
-![lock transient at tt, part (a)](img/lock_tt.png)
+![settling and steps at tt, part (b)](img/lock_tt.png)
 ![step responses at tt, part (b)](img/steps_tt.png)
 
 ## Phase noise and jitter versus corner (row 7, model bench, run C5, model)

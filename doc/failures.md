@@ -441,6 +441,22 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
      to change, so part (b)'s points stay and `ci-cpu-budget` stays listed
      with this cause.
 
+14. **The loop bench took 5,206 to 5,263 core-seconds a corner** (run C9),
+   and CI passed its 7,200 s: the 160-cycle lock deck of the whole transistor
+   `pll` alone took 1,995 to 2,156 s of ngspice, over the 30 minutes a corner
+   that the specification allows one transistor run, and part (b) ran the
+   logic's sequence before its settle (494 cycles). Fix: the specification's
+   two runs. Part (a) is 24 cycles of the whole `pll` from the lock point's
+   codes and vint, which judge the count and the sign of the correction and
+   give the power; part (b), from the same start, is the settling run that
+   gives lock_ns, then both steps (442 cycles). With a 120-cycle settle (run
+   N1) tt's phase step read 12.23 % against 7.22 % in run LT1: the loop's slow
+   closed-loop pole left a tail of some 75 cycles after lock (−9.7 ps at cycle
+   39, −7.5 ps at cycle 118), so the cycles before the step were not settled.
+   With 240 cycles (run N2) every row holds at five corners (lock 52.4 to
+   124.9 ns, steps 6.31 to 10.45 % and 2.67 to 13.08 %) in 1,375 to 1,419
+   core-seconds and 19 to 20 minutes a corner (`doc/loop.md`).
+
 ## logic
 
 1. **A 0.5 % slow fdiv was declared lost after 107 cycles instead of about 300**

@@ -1,54 +1,87 @@
 # The transistor loop
 
-The loop bench judges the closed loop at N = 8 in three parts, because the
-whole transistor `pll` through the logic's sequence and both steps took 3,100
-to 4,300 s of ngspice a corner (runs C5 and C6), over the 30 minutes a corner
-that the sign-off allows for one transistor run.
+The loop bench judges the closed loop at N = 8 in the two runs that the
+specification allows where the whole transistor loop would take over 30
+minutes a corner: the whole transistor `pll` from preset codes and voltages
+through its lock and both steps took 3,100 to 4,300 s of ngspice a corner
+(runs C5 and C6), and its lock alone over 160 cycles 1,995 to 2,156 s (runs
+LQ and C8). The settling run has the ring, its buffers and the divider as a
+behavioural view fitted to their benches at the corner; ten reference cycles
+on transistors alone, started at the lock point, show the right count and a
+correction of the right sign.
 
 | Part | Circuit | Span | Prints | Where |
 |---|---|---|---|---|
-| (a) lock | the whole transistor `pll`, from preset codes and a preset vint, with a phase error of at least 100 ps | 160 reference cycles after the wake | lock_ns, power_mw, settled_phase_ps, the first ten cycles' count and correction | `loop` bench, every corner |
-| (b) steps | transistor PFD, pumps, loop filter and bias, with the ring, its buffers and the divider as one phase-domain view fitted to the corner's runs | the logic's sequence from vh and vm, a 240-cycle settle, both steps (494 cycles) | phase_step_err_pct, freq_step_err_pct | `loop` bench, every corner |
-| (c) steps | the whole transistor `pll` | as (b) | lock, power and both step figures | `make loop-steps`, outside CI |
+| (a) start | the whole transistor `pll`, from preset codes and vint at the lock point, with a phase error of at least 100 ps | 24 reference cycles after the wake | the first ten cycles' count and correction (`first_cycles_right`), power_mw over the last ten | `loop` bench, every corner |
+| (b) settle and steps | transistor PFD, pumps, loop filter and bias, with the ring, its buffers and the divider as one phase-domain view fitted to the corner's runs | the same start, a 240-cycle settle, both steps (442 cycles) | lock_ns, settled_phase_ps, phase_step_err_pct, freq_step_err_pct | `loop` bench, every corner |
+| (c) settle and steps | the whole transistor `pll` | as (b) | lock, power and both step figures | `make loop-steps`, outside CI |
 
 Parts (a) and (b) run side by side under the `loop` stage of
 `benches/model.py`, after the block runs that calibrate band and trim at the
-corner; `decks/loopdeck.py` writes, runs and measures all three decks. Every
-figure the bench prints carries its part in its name where both parts make
-one (`lock_deck_seconds`, `view_lock_ns`, `view_deck_points`).
+corner; `decks/loopdeck.py` writes, runs and measures all three decks. The
+bench prints lock_ns only when part (a)'s first cycles are right
+(`loopdeck.loop_figures`). Each deck's own counts carry its part in their
+names (`start_deck_seconds`, `view_deck_points`). Until run N1 the parts were
+different: (a) ran 160 cycles and gave lock_ns on transistors, and (b) and (c)
+ran the logic's sequence from vh and vm before the settle (494 cycles); the
+runs below say which they are.
 
-## Part (a): lock from a preset state
+## The start all parts share
 
-The deck holds the whole `pll` with the drivers of part (c) below. The
-operating point is solved with the ring stopped, C_i isolated and vint held
-by `.ic` at the lock point that the model bench's ring table gives for N = 8
+The operating point is solved with the ring stopped, C_i isolated and vint
+held by `.ic` at the lock point that the corner's ring table gives for N = 8
 (the vint at which the calibrated band runs at 3.2 GHz with vprop at vdd/2),
-so the deck starts from the calibrated voltages and codes. On reference edge 2
-the wake sequence starts: ring_en, run, pfd_en and cpp_en rise together, and 8
-cycles later iso falls and cpi_en rises. Every reference edge after the wake
-edge is moved 100 ps against the corner's measured restart offset, so the
-first phase error is the restart offset plus 100 ps on its own side.
+so every deck starts from the calibrated codes and voltages. On reference
+edge 2 (6.3 ns) the wake sequence of `rtl/sequencer.sv` starts: ring_en, run,
+pfd_en and cpp_en rise together, and 8 cycles later iso falls and cpi_en
+rises. Every reference edge after the wake edge is moved 100 ps against the
+corner's measured restart offset, so the first phase error is the restart
+offset plus 100 ps on its own side. Levels change 30 ps after a reference
+rising edge, as the logic's flip-flops would; edge k of the source rises at
+T/2 + kT, T = 2.5 ns.
 
+| Edge | Logic outputs, reference | Time (ns) |
+|---|---|---|
+| start | preset band, trim and word; bias on; ring, divider, PFD and pumps off; iso high, no force | 0 |
+| 2 | the wake: ring_en, run, pfd_en and cpp_en rise | 6.3 |
+| 3 | every reference edge from here 100 ps off its restart | 8.75 ± 0.1 |
+| 10 | iso falls, cpi_en rises | 26.3 |
+| 26 | part (a) ends half a period later | 67.4 |
+| 242 | parts (b), (c): reference edges 50 ps later from here on | 606.2 |
+| 342 | reference period T / 1.01 from here on | 856.2 |
+| 442 | end, half a period later | 1105.0 |
+
+The logic's calibration sequence (the counts at vl, vm and vh, the vm force,
+CLOSE) is not run on transistors here: the logic's bench closes it around
+the model (`doc/logic.md`). Until run N1 parts (b) and (c) ran it, and so
+drove the force switches of the loop filter from vh to vm on transistors
+(`doc/failures.md`, the loop 8); no deck in CI does now, and that is listed
+(`loop-force-transistors`).
+
+## Part (a): ten cycles started at the lock point
+
+The deck holds the whole `pll` with the drivers of the shared deck below,
+over 24 cycles after the wake at a 5 ps largest step (13,823 time points).
 The measurement takes the phase error of every cycle after the wake and
 prints:
 
 - **first_error_ps**, the phase error at the first compared edge; under 90 ps
-  the deck did not start as planned and no lock figure is given;
+  the deck did not start as planned;
 - **first_count_min** and **first_count_max**, the rising edges of phase line
   0 in each of the first ten fdiv periods, which must all be 8;
 - **first_correction_pct**, how much of the first error the first ten cycles
   remove, which must be positive (a correction of the right sign);
-- **lock_ns** from the wake, by the same rule as the step deck (settled value
-  the mean of the last 16 cycles, every later error within ±5 ps of it, the
-  last 16 cycles not creeping), given only when the count and the sign are
-  right;
-- **power_mw**, the `pll`'s own supply over the last 40 cycles, in lock.
+- **first_cycles_right**, 1 when all three hold, else 0, and then the bench
+  gives no lock_ns;
+- **power_mw**, the `pll`'s own supply over the last 10 cycles (cycles 15 to
+  24 after the wake), logged with the output frequency on phase line 0.
 
-These are the specification's ten transistor cycles started in lock, run on
-until the loop has settled and held. The span is 160 cycles at a 5 ps largest
-step, about 81,500 time points.
+Power is taken 15 cycles after the wake, where the phase error is some tens
+of ps at most and the ring within 0.01 % of 3.2 GHz; over the last 40 cycles
+of the 160-cycle deck it was the same within 0.001 mW at tt (2.847 mW in run
+LT1, 2.848 here).
 
-## Part (b): steps on the phase-domain view
+## Part (b): settling and steps on the phase-domain view
 
 `behav/vco_div.sp` replaces the ring, its 24 buffers, the lines, the taps and
 the divider with one view that makes only fdiv's edges. The ring's frequency
@@ -56,8 +89,8 @@ is a quadratic surface in vint and vprop about the lock point, the phase in
 fdiv cycles is integrated from it over N on a capacitor, and fdiv rises where
 that phase less the divider's latency crosses a whole cycle, with 20 ps edges.
 With run or ring_en low the view parks fdiv high and holds its origin on the
-phase, so each start gives the first fdiv edge N ring cycles and the latency
-after the start, as the transistor divider does. Each input carries the gate
+phase, so the start gives the first fdiv edge N ring cycles and the latency
+after the wake, as the transistor divider does. Each input carries the gate
 load of the devices it drove in the ring and the divider.
 
 The deck writes a `pll` level (`pll_view.sp` in the run folder) from
@@ -73,9 +106,14 @@ at the corner from runs the bench makes:
 - the latency from the N = 8 restart run: the divider's t_div plus the ring's
   start after the wake's control edge.
 
-The deck runs the logic's sequence of part (c) from vh and vm, the 240-cycle
-settle and both steps, and the step figures are measured and compared with
-the model exactly as in part (c).
+From the start above the loop settles for 240 cycles, then takes the 50 ps
+phase step and, 100 cycles later, the 1 % frequency step, each compared with
+the model over 100 cycles. lock_ns is measured from the wake to the phase
+step. The settle is 240 cycles, not the 120 that lock alone needs: at tt the
+loop's slow closed-loop pole leaves a tail after lock (−9.7 ps 39 cycles
+after the wake, −7.5 ps at cycle 118, about 75 cycles a time constant), and
+with 120 cycles the phase-step figure read 12.23 % against the 7.22 % of the
+settled loop in run LT1 (run N1).
 
 ### The model the steps are compared with (R13)
 
@@ -97,8 +135,10 @@ trim law sees K_vp there through the slope it counts at the target
 ## Part (c): the whole transistor pll, and the deck all parts share
 
 `make loop-steps` runs part (c) at the five corners side by side, each a hand
-run of `benches/model.py --stage steps`. The rest of this page describes its
-deck, whose drivers, sequence and measurements parts (a) and (b) share.
+run of `benches/model.py --stage steps`: part (b)'s start, settle and steps on
+the whole transistor `pll`. The rest of this page describes its deck, whose
+drivers and measurements parts (a) and (b) share. Part (c) has not been run
+on the present start (run N1 on); its runs below are on the logic's sequence.
 
 ### What the deck holds
 
@@ -118,60 +158,21 @@ this deck because the pump, filter and bias cluster has no operating point
 without it (`doc/failures.md`, the loop 1 and 4); the deck has no standby, so no
 droop is measured in it.
 
-### Sequence
-
-Levels change 30 ps after a reference rising edge, as the logic's flip-flops
-would, in the order that `rtl/sequencer.sv` steps them. Edge k of the source
-rises at T/2 + kT, T = 2.5 ns.
-
-| Edge | Logic outputs | Time (ns) |
-|---|---|---|
-| start | KVCO's count at vh: frc = 11, ring and divider stopped, pumps and PFD off, iso high | 0 |
-| 1 | ring_en and run rise (the count at vh runs) | 3.8 |
-| 2 | PRESET: frc = 10 (vm), the ring still running | 6.3 |
-| 50 | CLOSE: ring_en and run fall, vm still forced | 126.3 |
-| 54 | start: ring_en, run, pfd_en and cpp_en rise, frc = 00 | 136.3 |
-| 62 | iso falls, cpi_en rises | 156.3 |
-| 294 | reference edges 50 ps later from here on | 736.3 |
-| 394 | reference period T / 1.01 from here on | 986.3 |
-| 494 | end, half a period later | 1235.1 |
-
-The operating point is solved with vint forced to vh and the ring stopped
-(a running ring has no operating point), so the ring starts one edge later,
-and vint then moves to vm through the force switches and C_i as the
-transistors make it.
-
-Runs L1 to L5 below used an earlier sequence, 11 cycles shorter before the
-start: the ring stopped from the first edge, vm forced from edge 2 for 102.5
-ns, the start on edge 43 (108.8 ns) and a 120-cycle settle. The whole present
-sequence ran in the sign-offs of runs C4 and C5.
-
 ### Step size and cost
 
 The span is fixed by the counts of cycles above, and the largest step by a
-count a reference period (`STEPS_PER_REF`, 500: 5 ps, 62 steps a 3.2 GHz
-cycle). The deck is bound by the largest step everywhere: run L1 took 1.02
-time points a largest step in each of its four segments (before the start,
-settle, phase step, frequency step), so the point count is the span over the
-step, about 247,000 for the present sequence. The span before the start
-costs as much a point as the rest. The settle from the start to the phase step
-is 240 cycles: at ss_hot the loop locks 375 ns after the start, since its slow
-closed-loop pole near the integral zero decays with 100 to 125 ns there (the
-slow corners' passives are at 1.2), and the lock test needs its settled tail
-after that (`doc/failures.md`, the loop 9).
-
-A 6.25 ps step (50 a cycle, 20 % fewer points) is not accurate enough. On the
-same netlist and with the same model parameters (runs L3 and L4), it flattens
-the transistors' phase-step response between cycles 9 and 20 (3.4 ps at cycle
-18 against 6.6 ps at 5 ps, the model giving 7.3 ps) and moves the phase-step
-figure from 10.3 to 26.5 %; lock, power and the frequency step move little.
-Whether 5 ps is itself close enough has not been checked against a smaller step.
-
-A point costs what the machine gives it. Runs L1 to L5 shared 8 cores with
-seven to nine other simulations (load average 6 to 9) and took 10.7 to 15.7
-ms a point; the first loop deck took 2.9 ms a point on a quiet machine (242 s
-for 84,250 points, tool notes). At that rate the deck would take about 540 s;
-on this machine under load it took 2,000 to 2,450 s.
+count a reference period (`STEPS_PER_REF`, `START_STEPS_PER_REF` and
+`PHASE_STEPS_PER_REF`, each 500: 5 ps, 62 steps a 3.2 GHz cycle). The decks
+are bound by the largest step nearly everywhere (run L1 took 1.02 time points
+a largest step), so a deck's points are its span over the step: 13,823 for
+part (a), 226,600 for part (b). Part (b) cannot take a step over about 6 ps,
+since ngspice's OSDI devices do not recover from a Newton step that fails at
+a logic edge (`doc/failures.md`, the loop 13), and a 6.25 ps step flattened
+the whole pll's phase-step response (runs L3 and L4: 26.5 % against 10.3 % at
+5 ps). In run N2 (five corners side by side on eight cores) part (a) took
+225 to 244 s of ngspice and part (b) 897 to 927 s, and the whole bench 1,375
+to 1,419 core-seconds and 19 to 20 minutes a corner, against 5,206 to 5,263
+core-seconds in run C9 with the 160-cycle lock deck and the logic's sequence.
 
 ### Measurements
 
@@ -180,13 +181,13 @@ on this machine under load it took 2,000 to 2,450 s.
   same for every edge within 3 ps, else the run fails.
 - **Phase error** of reference cycle k is fdiv − ref for the fdiv rising edge
   within half a period of ref edge k (`model/measure.py`), from the first edge
-  after CLOSE.
-- **lock_ns** is `measure.lock_time` over the cycles from CLOSE to the phase
+  after the wake.
+- **lock_ns** is `measure.lock_time` over the cycles from the wake to the phase
   step: the settled value is the mean of the last 16 cycles before the step,
   and lock is the first cycle after which every error stays within ±5 ps of
   it.
-- **power_mw** is the mean of vdd · i(Vddpll) over the 40 cycles before the
-  phase step.
+- **power_mw** is the mean of vdd · i(Vddpll) over the last 10 cycles of part
+  (a), and over the 40 cycles before the phase step in part (c).
 - **phase_step_err_pct** and **freq_step_err_pct** are
   100 · ‖φ_transistor − φ_model‖₂ / ‖φ_model‖₂ over the 100 reference cycles
   from the first stepped edge.
@@ -215,14 +216,72 @@ some millivolts away from the transistors', so the model starts off frequency
 and drifts through the whole window.
 
 The per-cycle phase errors are written to `phase_error.csv` (every cycle from
-CLOSE), `phase_step.csv` and `freq_step.csv` (cycle, ref edge, transistor,
-model) in the run folder. The datasheet's plots are drawn from a run folder
+the wake; `start_error.csv` in part (a)), `phase_step.csv` and `freq_step.csv`
+(cycle, ref edge, transistor, model) in the run folder. The datasheet's plots are drawn from a run folder
 with a title that names the run:
 
-    python3 decks/plots.py lock build/loop/tt doc/img/lock_tt.png "RUN"
-    python3 decks/plots.py steps build/loop/tt doc/img/steps_tt.png "RUN"
+    python3 decks/plots.py lock FOLDER/spec/loop/tt/view doc/img/lock_tt.png "RUN"
+    python3 decks/plots.py steps FOLDER/spec/loop/tt/view doc/img/steps_tt.png "RUN"
 
-## Runs of the three parts
+## Runs on the present start (2026-12-23)
+
+On commit bc09403's circuits (nothing under `analog/` has changed since run
+C9), with the model bench's block figures in the model as the sign-off makes
+them.
+
+- **N1**: `signoff sim signoff/hokku.toml loop --corner tt` and `--corner
+  ff_hot`, side by side, with a 120-cycle settle: lock 54.9 and 127.4 ns,
+  power 2.848 and 3.851 mW, steps 12.23/8.05 % at tt and 6.33/11.56 % at
+  ff_hot, 1,160 and 1,102 core-seconds. At tt the phase error reached −9.7
+  ps 39 cycles after the wake and crept back to −7.5 ps by cycle 118 (about
+  75 cycles a time constant), so the 16 cycles before the phase step were not
+  its settled state and the phase step read 12.23 % against 7.22 % in run
+  LT1. The settle went to 240 cycles.
+- **N2**: `signoff sim signoff/hokku.toml loop --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out /work/runs/n2_loop`, the
+  present bench, five corners side by side on eight cores; the source of the
+  lock, power and step rows and of `doc/img/lock_tt.png` and `steps_tt.png`.
+- **N3**: part (b) at tt at a 3.5 ps largest step (`python3 benches/model.py
+  --stage view --corner tt --steps-per-ref 714`) and part (a) the same way
+  (`--stage start`), side by side by hand, for convergence in time step.
+
+| Corner | band, trim | first error | first ten cycles | count | power (a) | lock (b) | settled phase error | phase step | frequency step | surface misfit | core-seconds |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 22, 4 | +113.31 ps | 79.3 % corrected | 8 every period | 2.848 mW | 52.4 ns | −6.82 ps | 7.86 % | 7.90 % | 0.038 % | 1,375 |
+| ss_hot | 28, 4 | +186.75 | 81.3 % | 8 | 1.979 | 64.9 | −6.30 | 8.45 | 2.88 | 0.055 | 1,388 |
+| ss_cold | 27, 0 | +143.71 | 83.0 % | 8 | 2.029 | 69.9 | −5.92 | 7.56 | 2.67 | 0.083 | 1,419 |
+| ff_cold | 13, 5 | −113.96 | 78.4 % | 8 | 3.995 | 122.6 | −4.64 | 10.45 | 13.08 | 0.052 | 1,400 |
+| ff_hot | 16, 7 | +104.33 | 88.3 % | 8 | 3.851 | 124.9 | −4.54 | 6.31 | 11.54 | 0.032 | 1,383 |
+
+Every corner's first ten cycles count 8 ring cycles a period and remove 78 to
+88 % of the first error; the loop locks in 52.4 to 124.9 ns and both step
+rows are met with 6.9 points of margin at the worst (ff_cold's frequency
+step). Run C9, on the same circuits with the 160-cycle transistor lock and
+the logic's sequence before the steps, gave power 2.847 mW at tt (2.848
+here), lock 52.4 to 132.4 ns (52.4 to 124.9 here) and steps 6.31 to 13.60 %
+and 2.70 to 13.08 % (6.31 to 10.45 and 2.67 to 13.08 here); its figures
+corner by corner are not on record in this page.
+
+Convergence in time step (run N3, tt, both parts by hand at 3.5 ps beside
+each other, against run N2's 5 ps):
+
+| Part | Largest step | Points | lock | settled phase error | phase step | frequency step | first error | first ten cycles | power |
+|---|---|---|---|---|---|---|---|---|---|
+| (b) | 5 ps (N2) | 226,600 | 52.4 ns | −6.82 ps | 7.86 % | 7.90 % | | | |
+| (b) | 3.5 ps (N3) | 321,021 | 52.4 | −7.04 | 6.65 | 7.84 | | | |
+| (a) | 5 ps (N2) | 13,823 | | | | | +113.31 ps | 8 a period, 79.3 % | 2.848 mW |
+| (a) | 3.5 ps (N3) | 19,593 | | | | | +110.50 | 8 a period, 88.9 % | 2.849 |
+
+Lock and the frequency step agree to the digit and within 0.06 points, the
+phase step within 1.21 points, 12.1 points under its limit at 3.5 ps; the
+5 ps step is kept. Part (a)'s count, sign and power agree, but its phase
+error does not converge at the ps level at 5 ps: 79.3 against 88.9 %
+corrected over the first ten cycles, and −3.90 against −12.65 ps at the last
+edge. Part (a) judges only the count and the sign, for which both steps
+agree; a lock on the whole transistor `pll` at 5 ps would carry that
+inaccuracy (62 steps a 3.2 GHz cycle, as the loop 6 in `doc/failures.md`).
+
+## Runs of the three parts on the logic's sequence (before run N1)
 
 All on 2026-12-23, on the circuits of commit c3bfab3 (nothing under
 `analog/` has changed since), with the model bench's block figures in the
