@@ -108,21 +108,40 @@ module sequencer #(
   // The target's vint, extrapolated from the two counts, is
   // vdd (0.50 + 0.11 s / dcount) with s = 2 KVCO_CYCLES - count(vl) - count(vh),
   // and the window of 0.20 V to vdd - 0.20 V at 0.7 V is 0.50 -+ 3/14 of vdd,
-  // so the band is accepted when 77 |s| <= 150 dcount.
-  logic signed [17:0] dcount, s;
-  logic        [17:0] s_magnitude;
+  // so the band is accepted when 77 |s| <= 150 dcount. The judgement runs
+  // through two register stages, dcount and |s| from the counts, then the
+  // compare, since in one cycle it was the routed flow's longest path
+  // (doc/logic.md); DECIDE at vh waits JUDGE_CYCLES for it.
+  localparam logic [1:0] JUDGE_CYCLES = 2'd2;
+  logic signed [17:0] dcount, s, dcount_q;
+  logic        [17:0] s_magnitude, s_magnitude_q;
   logic        [25:0] lhs, rhs;
-  logic               accept, towards_faster;
+  logic               accept, s_positive_q, accept_q, faster_q;
+  logic        [1:0]  judge_q, judge_n;
 
   assign dcount         = $signed({2'b00, kv_high}) - $signed({2'b00, kv_low});
   assign s              = $signed(18'(2 * KVCO_CYCLES)) - $signed({2'b00, kv_low}) - $signed({2'b00, kv_high});
   assign s_magnitude    = s < 0 ? 18'(-s) : 18'(s);
-  assign lhs            = (26'(s_magnitude) << 6) + (26'(s_magnitude) << 3)
-                          + (26'(s_magnitude) << 2) + 26'(s_magnitude);       // 77 |s|
-  assign rhs            = (26'(dcount) << 7) + (26'(dcount) << 4)
-                          + (26'(dcount) << 2) + (26'(dcount) << 1);          // 150 dcount
-  assign accept         = dcount > 0 && lhs <= rhs;
-  assign towards_faster = s > 0;
+  assign lhs            = (26'(s_magnitude_q) << 6) + (26'(s_magnitude_q) << 3)
+                          + (26'(s_magnitude_q) << 2) + 26'(s_magnitude_q);   // 77 |s|
+  assign rhs            = (26'(dcount_q) << 7) + (26'(dcount_q) << 4)
+                          + (26'(dcount_q) << 2) + (26'(dcount_q) << 1);      // 150 dcount
+  assign accept         = dcount_q > 0 && lhs <= rhs;
+
+  always_ff @(posedge ref_clock or negedge reset_n)
+    if (!reset_n) begin
+      dcount_q      <= '0;
+      s_magnitude_q <= '0;
+      s_positive_q  <= 1'b0;
+      accept_q      <= 1'b0;
+      faster_q      <= 1'b0;
+    end else begin
+      dcount_q      <= dcount;
+      s_magnitude_q <= s_magnitude;
+      s_positive_q  <= s > 0;
+      accept_q      <= accept;
+      faster_q      <= s_positive_q;
+    end
 
   // TRIM (R12)
   // The law takes the slope at the target of the parabola through the three
@@ -186,6 +205,7 @@ module sequencer #(
     p_n          = p_q;
     code_n       = code_q;
     neighbour_n  = neighbour_q;
+    judge_n      = '0;
     started_n    = started_q;
     calibrated_n = calibrated_q;
     closed_n     = closed_q;
@@ -309,12 +329,14 @@ module sequencer #(
                     else                  level_n = AT_VH;
                     phase_n = SETTLE;
                     timer_n = 13'(SETTLE_CYCLES - 1);
-                  end else if (accept) begin
+                  end else if (judge_q != JUDGE_CYCLES) begin
+                    judge_n = judge_q + 1'b1;
+                  end else if (accept_q) begin
                     phase_n = TRIM;
                     step_n  = '0;
                     code_n  = '0;
-                  end else if (!neighbour_q && (towards_faster ? band != 5'd31 : band != 5'd0)) begin
-                    band_n       = towards_faster ? band + 1'b1 : band - 1'b1;
+                  end else if (!neighbour_q && (faster_q ? band != 5'd31 : band != 5'd0)) begin
+                    band_n       = faster_q ? band + 1'b1 : band - 1'b1;
                     neighbour_n  = 1'b1;
                     level_n      = AT_VL;
                     phase_n      = SETTLE;
@@ -462,6 +484,7 @@ module sequencer #(
       p_q          <= '0;
       code_q       <= '0;
       neighbour_q  <= 1'b0;
+      judge_q      <= '0;
       started_q    <= 1'b0;
       calibrated_q <= 1'b0;
       closed_q     <= 1'b0;
@@ -493,6 +516,7 @@ module sequencer #(
       p_q          <= p_n;
       code_q       <= code_n;
       neighbour_q  <= neighbour_n;
+      judge_q      <= judge_n;
       started_q    <= started_n;
       calibrated_q <= calibrated_n;
       closed_q     <= closed_n;

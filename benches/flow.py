@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""The logic through the kit's stock OpenROAD flow (rows logic_setup,
+logic_hold, logic_drc): flow/config.mk in $FLOW_HOME's Makefile, then
+flow/timing.tcl on the routed result at the slow and the fast corner.
+
+Prints setup_slack_ns (slow corner), hold_slack_ns (fast corner) and
+drc_violations (the detailed router's count), with the cell count, the area
+and the power from the flow's reports. Fails with no figure when the flow
+stops, a report or one of its lines is missing, or the netlist holds a latch.
+usage: python3 benches/flow.py [--out FOLDER]   (signoff: $SIGNOFF_DIR)"""
+
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LATCH = re.compile(r"^\s*(DHLx|DLLx)\w*\s", re.M)      # asap7sc7p5t latch cells
+TIMEOUT_S = 3000
+
+
+class FlowError(Exception):
+    pass
+
+
+def flow_env(work):
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
+    if not Path(flow_home, "Makefile").is_file():
+        raise FlowError(f"no OpenROAD-flow-scripts Makefile under {flow_home}")
+    # two threads: the flow runs beside the sign-off's ngspice benches
+    env = dict(os.environ, HOKKU_ROOT=str(ROOT), WORK_HOME=str(work), FLOW_HOME=flow_home,
+               DESIGN_CONFIG=str(ROOT / "flow" / "config.mk"), NUM_CORES="2")
+    return flow_home, env
+
+
+def make(flow_home, env, target, log):
+    with open(log, "a") as fh:
+        p = subprocess.run(["make", "-C", flow_home, target], env=env, stdout=fh, stderr=subprocess.STDOUT,
+                           timeout=TIMEOUT_S)
+    if p.returncode:
+        raise FlowError(f"make {target} stopped ({p.returncode}); see {log}")
+
+
+def make_value(flow_home, env, name):
+    p = subprocess.run(["make", "-C", flow_home, "--no-print-directory", f"print-{name}"], env=env,
+                       capture_output=True, text=True, timeout=120)
+    m = re.search(rf"^{name}: (.*)$", p.stdout, re.M)
+    if p.returncode or not m:
+        raise FlowError(f"the flow's Makefile gave no {name}")
+    return m.group(1).strip()
+
+
+def worst(text, corner, check):
+    """The worst slack (ps) of one timing.tcl run."""
+    m = re.search(rf"hokku-timing {corner} {check}\n(.*?)hokku-timing-end", text, re.S)
+    if not m:
+        raise FlowError(f"timing at {corner}: no report")
+    s = re.search(rf"^worst slack {check} (-?[0-9.]+)", m.group(1), re.M)
+    if not s:
+        raise FlowError(f"timing at {corner}: no 'worst slack {check}' line")
+    return float(s.group(1))
+
+
+def drc_count(metrics):
+    """The detailed router's violation count from the flow's metrics (5_2_route.json)."""
+    data = json.loads(Path(metrics).read_text())
+    key = "detailedroute__route__drc_errors"
+    if key not in data:
+        raise FlowError(f"{metrics}: no {key}")
+    return int(data[key])
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--out", help="folder of a hand run (signoff sets SIGNOFF_DIR)")
+    a = ap.parse_args()
+    work = Path(a.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    log = work / "flow.log"
+    log.write_text("")
+    t0 = time.time()
+    flow_home, env = flow_env(work)
+    make(flow_home, env, "synth", log)
+    results = Path(make_value(flow_home, env, "RESULTS_DIR"))
+    logs = Path(make_value(flow_home, env, "LOG_DIR"))
+    netlist = (results / "1_2_yosys.v").read_text()
+    latches = LATCH.findall(netlist)
+    if latches:
+        raise FlowError(f"{len(latches)} latch cells in the synthesised netlist")
+    make(flow_home, env, "finish", log)
+    print(f"flow: synthesis to finish in {time.time() - t0:.0f} s; work in {work}", flush=True)
+
+    tenv = dict(env, RESULTS_DIR=str(results),
+                SLOW_LIB_FILES=make_value(flow_home, env, "SLOW_LIB_FILES"),
+                FAST_LIB_FILES=make_value(flow_home, env, "FAST_LIB_FILES"))
+    slack = {}
+    for corner, check in (("slow", "max"), ("fast", "min")):
+        p = subprocess.run(["openroad", "-exit", "-no_splash", str(ROOT / "flow" / "timing.tcl")],
+                           env=dict(tenv, TIMING_CORNER=corner), capture_output=True, text=True,
+                           timeout=600)
+        (work / f"timing_{corner}.log").write_text(p.stdout + p.stderr)
+        if p.returncode:
+            raise FlowError(f"timing at {corner} stopped ({p.returncode}); see timing_{corner}.log")
+        unconstrained = re.findall(r"(?im)^.*unconstrained endpoints.*$", p.stdout)
+        if unconstrained:
+            raise FlowError(f"timing at {corner}: {unconstrained[0].strip()}")
+        slack[corner] = worst(p.stdout, corner, check)
+
+    violations = drc_count(logs / "5_2_route.json")
+    final = json.loads((logs / "6_report.json").read_text())
+    need = ("finish__design__instance__count__stdcell", "finish__design__instance__area__stdcell")
+    missing = [k for k in need if k not in final]
+    if missing:
+        raise FlowError(f"6_report.json has no {missing}")
+    power = {k: v for k, v in final.items() if k.startswith("finish__power__total")}
+    if not power:
+        raise FlowError("6_report.json has no total power")
+    print(f"flow: {final[need[0]]} standard cells, {final[need[1]]:.2f} um2 of cells (as the flow "
+          f"reports), power " + ", ".join(f"{k.split('__')[-1] or k}: {v * 1e3:.4f} mW"
+                                           for k, v in sorted(power.items())), flush=True)
+    print(f"setup_slack_ns = {slack['slow'] / 1e3:.4f}")
+    print(f"hold_slack_ns = {slack['fast'] / 1e3:.4f}")
+    print(f"drc_violations = {violations}")
+    print(f"cells = {final[need[0]]}")
+    print(f"area_um2 = {final[need[1]]:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (FlowError, OSError, ValueError, subprocess.TimeoutExpired) as err:
+        print(f"flow bench failed: {err}".replace("=", ":"), file=sys.stderr)
+        sys.exit(1)

@@ -49,7 +49,7 @@ tables are in `doc/datasheet.md`.
 | Phase-step agreement | ≤ 20 % | 10.45 % (ff_cold); 6.31 to 8.45 elsewhere | N2 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the ring's measured surface | met, 5 corners |
 | Frequency-step agreement | ≤ 20 % | 13.08 % (ff_cold); 2.67 to 11.54 elsewhere | N2 | loop part (b), as above | met, 5 corners |
 | Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L7 | model and RTL | met |
-| Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | not built | — | — | pending |
+| Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +391.0 ps (slow), +18.6 ps (fast), 0 violations | FL2 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
 | Static phase error (stretch) | ±5 ps | −5.08 ps (ss_cold), −5.06 (ss_hot); −2.75 to −3.67 elsewhere | C9 | schematic | missed (stretch), with the 1.15 trim steps; listed |
 | Reference spur (stretch) | ≤ −35 dBc | not built | — | — | pending |
 | Drift headroom (stretch) | ≥ 0 % | −43.4 % (ss_cold) | C5 | model | missed (stretch) |
@@ -166,6 +166,18 @@ Runs, all on 2026-12-22 on the design as committed unless said:
 - **LT1**: `signoff sim signoff/hokku.toml loop --corner tt` on the 1.15
   steps (code 4 at N = 8), 2026-12-23: lock 52.4 ns, power 2.847 mW, steps
   7.22 and 7.88 % (the loop bench as it was before run N1).
+- **C10**: `bash .ci/run` on a clean clone of commit 633618a with an empty
+  HOME, 20:48 to 21:49 on 2026-12-23, with runs FL2, L9 and the flow's fault
+  beside it at low priority: **SIGNOFF OPEN**, exit 0; spec 18 of 24 items in
+  2,493 s (the three flow rows not built then, the three phase and duty rows
+  listed), faults 4 of 4 in 1,122 s; `make test` took 3,644 s, CPU 22,986 s
+  user + 83 s system.
+- **FL2**, **L9** (2026-12-23): the logic's flow (`python3 benches/flow.py`)
+  and the logic bench on the RTL whose band judgement takes two register
+  stages (`doc/logic.md`): routed with 0 violations, setup +391.0 ps at the
+  slow corner, hold +18.6 ps at the fast corner, 6,237 cells, 651.33 µm² of
+  cells as the flow reports; logic bench 0 failures with L7's six listed
+  misses.
 - **N1**, **N2**, **N3** (2026-12-23): the loop bench in the specification's
   two runs (`doc/loop.md`): part (a) ten and more cycles of the whole
   transistor `pll` from the lock point, part (b) the settling run and both
@@ -202,13 +214,13 @@ pending list:
 
     make test
 
-On this eight-core machine it took 6,817 s and 43,972 core-seconds on a clean
-clone of commit ec603a0 (run C8, with two other runs beside it for its first
-100 minutes); CI passed in 6,148 s on the landing of commit d81782c. Both are
-over CI's 30 minutes and 14,400 core-seconds (`ci-cpu-budget` is listed): the
-loop bench alone takes about 4,300 core-seconds a corner, since part (b)
-keeps a 5 ps step (ngspice's OSDI devices cannot recover from a failed Newton
-step, `doc/failures.md`, the loop 13).
+On this eight-core machine it took 3,644 s and 23,069 core-seconds on a clean
+clone of commit 633618a with an empty HOME (run C10: SIGNOFF OPEN, spec 2,493
+s, faults 1,122 s), within CI's 7,200 s but over its 30-minute aim and 14,400
+core-seconds (`ci-cpu-budget` is listed). The loop bench takes about 1,400
+core-seconds a corner in the specification's two runs (run N2); part (b)
+keeps a 5 ps step, since ngspice's OSDI devices cannot recover from a failed
+Newton step (`doc/failures.md`, the loop 13 and 14).
 
 `signoff` is a tool this project needs: it is the project's sign-off (on this
 machine at `/usr/local/bin/signoff`). Its last line is the verdict, and only

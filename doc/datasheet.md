@@ -8,8 +8,7 @@ those netlists; each table says which and names its run. The runs are listed
 in the README (RG, PH, PD, PB, L3, X3, X3R, X3L, FC2, FFC and C5, all on 2026-12-22;
 C5 is the whole sign-off of commit 5753a20 on a clean clone).
 
-Not on this sheet yet: the reference spur and the logic's area (its flow is
-not built). The layout stage of this IP is the doubled wire load
+Not on this sheet yet: the reference spur. The layout stage of this IP is the doubled wire load
 (`wire_scale = 2`, 0.30 fF on every net); `doc/margins.md` gives every row's
 margin at 1× and 2×, and the tables below add the 2× figures where the
 specification asks for a view versus corner.
@@ -245,6 +244,16 @@ variance.
 
 ![phase noise by source at tt](img/noise_tt.png)
 
+## The logic, routed (flow bench, run FL2)
+
+`pll_control` through the kit's stock OpenROAD flow on asap7, RVT cells
+(`doc/logic.md`): 6,237 standard cells and 651.33 µm² of cells, as the flow
+reports them (`6_report.json`; the core is sized for 40 % utilisation).
+Worst setup slack +391.0 ps at the slow corner and worst hold slack +18.6 ps
+at the fast corner, against ref at 2.5 ns with 50 ps of uncertainty and a
+5 % derate, from OpenSTA on the routed design's extracted parasitics; 0
+violations after detailed routing.
+
 ## Power by block at tt
 
 | Block | Power | Run |
@@ -257,7 +266,8 @@ variance.
 | ring at 3.20 GHz | 1.02 mW | hand deck at tt, band 22 (`doc/ring.md`) |
 | 24 phase_buf and 8 taps with the 40 fF lines | 1.52 mW | same deck |
 | divider at 4.4 GHz, mean of N = 6 to 10 | 0.045 mW | PD, divider at tt |
-| whole pll, locked at 3.2 GHz | 2.824 mW | LP, loop at tt |
+| whole pll, locked at 3.2 GHz | 2.848 mW | N2, loop part (a) at tt |
+| logic (`pll_control`), routed | 0.5375 mW, as the flow reports it (switching from its default activity, not a simulated workload) | FL2 |
 
 In standby the ring and its buffers still draw about 2.5 mW at tt, since the
 stopped interpolating stages drive against each other (`doc/failures.md`,

@@ -476,6 +476,15 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    bits, and parameter arrays are refused. The reset bench gathers the outputs
    into one vector first, and the trim thresholds are one 112-bit localparam.
 
+4. **The band judgement missed setup by 525 ps at the slow corner** (run
+   FL1, OpenSTA on the flow's synthesised netlist with the SS Liberty and
+   `flow/constraint.sdc`): from the counts through dcount and s, 77·|s| and
+   150·dcount, their compare and the next state to `frc`, about 100 cells,
+   2,962 ps against 2,437. Fix: dcount and |s| are registered, then the
+   compare, and DECIDE at vh waits the two cycles (`rtl/sequencer.sv`). The
+   routed logic then holds +391.0 ps of setup slack, on the multiplier (run
+   FL2), and the logic bench passes as before (run L9).
+
 ## the model bench
 
 1. **PFD deck stopped with "timestep too small"** where fb's PWL edge lay 5 ps

@@ -125,6 +125,12 @@ against 0.200 to 0.465 V and 0.200 to 0.535 V in volts; `model/calib.py` judges 
 volts, so a target within about 10 mV of a window end can be judged differently by
 the two at the slow and fast supplies.
 
+The judgement takes two register stages: dcount and |s| are registered from
+the counts, then the compare, and DECIDE at vh waits those two cycles before
+it acts. Taken in one cycle from the counts through to the next state, it was
+the logic's longest path, 2,962 ps against 2,437 at the slow corner after
+synthesis (run FL1, below).
+
 If the band is refused, its neighbour towards the target (the faster one when
 s > 0) is counted and judged once. If that is refused too, or there is no
 neighbour, the logic goes to CAL_FAIL.
@@ -145,13 +151,8 @@ D² + 4·C·E < T·D (D > 0 once the band is accepted). One 18 × 18 multiplier,
 registered on its inputs and its output, forms one product a cycle: D·D, C·E,
 then T·D for the seven thresholds, each used two cycles after its operands are
 chosen; so the arithmetic takes 11 cycles after the count at vh, and nothing
-but the multiply lies between two registers. A synthesis of the logic to the
-kit's RVT cells at SS with ideal wires and clock (Yosys and OpenSTA by hand,
-2026-12-23, 2.5 ns less 125 ps) gives 216 ps of setup slack, on a path between
-the sequencer's state registers, not through the multiplier; with the
-multiplier's operands taken straight from the counts, its path was the worst,
-at 29 ps. The routed figure comes with the
-logic's flow (not built yet). The thresholds come from
+but the multiply lies between two registers. The routed timing is the flow's
+(below). The thresholds come from
 `trim_thresholds()` in `model/loopplan.py` through `rtl/make_trim_thresholds.py`;
 `--check` compares the committed include with the model, and
 `loopplan.trim_code` takes the same integers as the logic.
@@ -293,7 +294,34 @@ difference checked on its positive side only, caught in `f5` (1 % slow) and
 `review5` (0.5 % slow); and `tests/faults/logic_band_compare_reversed.patch`,
 the nearer-band compare turned round (R16).
 
-**Synthesis.** `yosys -p 'read_slang rtl/*.sv; synth -top pll_control;
+**The flow.** `python3 benches/flow.py` (the `flow` bench; by hand with
+`--out FOLDER`) takes the logic through the kit's stock OpenROAD-flow-scripts
+on asap7 with `flow/config.mk`: synthesis through Yosys's `read_slang` on the
+slow Liberty, floorplan, placement, clock tree and routing, repaired at the
+slow and the fast corner with 20 ps of hold margin, on two threads. It fails
+on any latch cell in the synthesised netlist. `flow/timing.tcl` then reads the
+routed design and its extracted parasitics (6_final.odb, 6_final.spef) with
+one corner's Liberty at a time and `flow/constraint.sdc`, and the bench prints
+the worst setup slack at the slow corner, the worst hold slack at the fast
+corner and the detailed router's violation count, and fails with no figure on
+a missing report or line, or on an unconstrained endpoint.
+
+The constraints (in ps, as the kit's Liberty): ref at 2,500 ps and fdiv at
+1,200 ps (the top band over N = 6) as two clocks, 50 ps of uncertainty, and a
+5 % derate (late × 1.05, early × 0.95). The Gray count from fdiv into ref has
+a data-path maximum of one fdiv period and no hold check (F5, below); nothing
+crosses from ref into fdiv. The register bus and the outputs have 500 ps of
+the reference period outside, the inputs a BUFx2 driver, the outputs 2 fF.
+reset_n is a false path: it asserts asynchronously, its release reaches ref
+through the two-stage synchroniser, and the fdiv counter is released while
+fdiv is parked. The flops of the crossing on ref's falling edge are timed
+against that edge.
+
+The layout fault (`tests/faults/flow_crossing_unconstrained.patch`, the
+`flow_crossing_unconstrained` entry) leaves out the crossing's data-path
+maximum, so the flow times the Gray count on the two clocks' closest edges.
+
+**Synthesis alone.** `yosys -p 'read_slang rtl/*.sv; synth -top pll_control;
 select -assert-none t:$_DLATCH* t:$dlatch* t:$_SR_* t:$sr; stat'` maps the logic
 and fails on any latch; the assertion was seen to fail on a one-latch module.
 
@@ -328,6 +356,28 @@ and fails on any latch; the assertion was seen to fail on a one-latch module.
 - **L2**: `python3 benches/logic.py` on a copy of the project with
   `tests/faults/logic_loss_fast_only.patch` applied, 2026-12-21.
 - **Y1**: the Yosys command above, 2026-12-21.
+- **FL1**: the flow as above on the RTL with the judgement in one cycle
+  (`python3 benches/flow.py --out /work/runs/flow1`, 2026-12-23, ended in
+  global placement): 5,153 cells after synthesis, and OpenSTA on the
+  synthesised netlist with the SS Liberty and the constraints gave −524.7 ps
+  at `control.frc[1]`, from `kv_low` through the acceptance's adders and the
+  next state, about 100 cells deep. The judgement was then pipelined.
+- **FL2**: `python3 benches/flow.py --out /work/runs/flow2`, 2026-12-23, on
+  the pipelined judgement, at low priority beside run C10: routed with 0
+  violations; setup slack +391.0 ps at the slow corner (the multiplier,
+  `mul_b_q` to `product_q`; the crossing's data-path maximum keeps 1,053 ps,
+  the fdiv domain 722 ps, the reset's recovery 1,882 ps), hold +18.6 ps at
+  the fast corner (ref to ref, beside 20.4 in fdiv); 6,237
+  standard cells, 651.33 µm² of cells and 0.5375 mW in all, as the flow
+  reports them (`6_report.json`); 1,831 s from synthesis to finish, most of it
+  waiting for the CPU.
+- **FLF**: the flow bench on a copy with
+  `tests/faults/flow_crossing_unconstrained.patch` applied, 2026-12-23:
+  `setup_slack_ns = -0.0579`, so `logic_setup` fails; hold +17.4 ps and 0
+  violations as without the fault.
+- **L9**: `python3 benches/logic.py` on the pipelined judgement, 2026-12-23,
+  at low priority beside run C10: `failures = 0`, the six listed misses of
+  run L7 (calibration 2, f7 3, review4 1).
 
 Calibration at every corner (L7). S is the slope counted at the target. Every
 case took its first band and locked at the first chance, four windows after
