@@ -48,6 +48,25 @@ def test_known_answer_every_n():
     assert len(calls) <= 8
 
 
+# Known answers, worked by hand: at N = 8 the ring of ring_of() is kept in
+# band 16 (1.2 GHz 1.065^16 = 3.288 GHz at vm) whatever its K_vi/f; the ring is
+# linear, so C = 0 and the slope is D = count(vh) - count(vl) =
+# K_vi/f 3.288 GHz 0.154 V 8192 / 3.2 GHz, truncated by the count; the code
+# is the number of the RTL's thresholds 953 829 721 627 545 474 412 above D.
+@pytest.mark.parametrize("kvi_over_f,counts,code", [
+    (0.75, (7928, 8414, 8900), 0),      # D = 972: above every threshold
+    (0.55, (8057, 8414, 8770), 3),      # D = 713: under 953, 829, 721
+    (0.47, (8109, 8414, 8718), 4),      # D = 609: and under 627
+    (0.40, (8155, 8414, 8673), 5),      # D = 518: and under 545
+    (0.33, (8200, 8414, 8628), 6),      # D = 428: and under 474
+])
+def test_trim_code_known_answer(kvi_over_f, counts, code):
+    c = calib.calibrate(ring_of(kvi_over_f=kvi_over_f), VDD, [8], log=lambda s: None)[8]
+    assert c.band == 16
+    assert (c.count_lo, c.count_mid, c.count_hi) == counts
+    assert c.code == code
+
+
 def test_nearer_band_is_kept():
     # the search lands on the highest band at or below the target; the next
     # band up is nearer here and must be kept

@@ -5,7 +5,7 @@ A 400 MHz reference gives 2.4 to 4.0 GHz on eight phases (N = 6 to 10). Every
 figure here is simulated on the hand-written SPICE netlists with the kit's
 models and no layout, or computed by the sampled loop model from block runs on
 those netlists; each table says which and names its run. The runs are listed
-in the README (RG, PH, PD, PB, L3, X3, X3R, X3L, FC2, FFC and C5, all on 2026-12-22;
+in `doc/runs.md` (RG, PH, PD, PB, L3, X3, X3R, X3L, FC2, FFC and C5, all on 2026-12-22;
 C5 is the whole sign-off of commit 5753a20 on a clean clone).
 
 Not on this sheet yet: the reference spur. The layout stage of this IP is the doubled wire load

@@ -282,9 +282,19 @@ scenario that crashes, a band table or the miss list that is missing.
 | r18 | fdiv 5 % fast whenever the logic is in LOCK_WAIT, auto and manual mode: CAL_FAIL after three waits, the loop held open at vm, CAL_FAIL and timeout flagged; in manual mode the timeout bit, cleared after the first timeout, stays clear 50 cycles later |
 
 **Reset test** (`tests/test_rtl_reset.py`, pytest). Icarus runs
-`tests/logic/reset_bench.sv`: reset for 10 cycles, release, a start in auto mode,
-3000 more cycles with a free-running fdiv, every output and every read address
-checked for X or Z each cycle. A second case applies
+`tests/logic/reset_bench.sv`: reset asserted by a falling edge and held 10
+cycles, release; a start in manual mode with fdiv at 400 MHz (BIAS_WAIT,
+PRESET, CLOSE, LOCK_WAIT, LOCKED), a standby and its wake (STANDBY, CLOSE,
+LOCKED), then a start in auto mode with fdiv fixed 3.9 % fast, which counts
+the same at vl, vm and vh, so the band and its neighbour are refused
+(BAND_SEARCH, KVCO, CAL_FAIL): 58,733 cycles, every output and every read
+address checked for X or Z each cycle, and every one of the ten states must
+have been visited. Until 2026-12-23 the bench held reset_n at 0 from its
+declaration, which is no edge, so the fdiv counter was never reset; its count
+went unknown at the first fdiv edge (seen at cycle 431 with the present
+stimulus); the old bench's 3,000 cycles saw no unknown output, which was not
+looked into further. A copy whose LOCK_WAIT never takes its lock was
+seen to fail the state check (0x37f). A second case applies
 `tests/faults/logic_undriven_frc.patch` to a copy, which leaves frc unconnected,
 and requires the bench to see unknown outputs on every cycle.
 

@@ -303,7 +303,7 @@ model as the sign-off makes them.
   on commit deaa3de, measured the same way; **LQV2** the same at ss_cold on
   commit 8c2553e.
 - **C6**: part (c) at five corners is the loop deck of the whole sign-off of
-  commit c3bfab3 (README), the deck that `make loop-steps` writes. A fresh run
+  commit c3bfab3 (`doc/runs.md`), the deck that `make loop-steps` writes. A fresh run
   of it at five corners on this session's first commit was ended at 6,400 s,
   before it finished, and has no figures.
 - **CT**: part (c) at tt by hand at a 3.5 ps largest step (`--stage loop
@@ -329,7 +329,7 @@ The power and the settled phase error are those of part (c) in run C6 within
 to 142.4 ns against 142.5 to 375.0 in run C6), since the integral path starts
 at the lock point. The decks ran 1,995 to 2,140 s of ngspice beside 10 to 15
 other runs, over the 30 minutes a corner that the part was planned for; the
-whole sign-off's figures are in the README (run C7).
+whole sign-off's figures are in `doc/runs.md` (run C7).
 
 ### Part (b), steps on the phase-domain view (runs LQ, LQR, LQV, LQS)
 
@@ -454,7 +454,7 @@ the integral path's gain in the model at the locked vint. Each deck took
 3,400 to 3,520 s of ngspice, with about 191,900 time points, five decks side
 by side and a sign-off running beside them.
 
-Run C5, the whole sign-off of commit 5753a20 on a clean clone (README), ran
+Run C5, the whole sign-off of commit 5753a20 on a clean clone (`doc/runs.md`), ran
 the present sequence (the force from vpb, the 240-cycle settle, KLU) at five
 corners. tt locks in 235.0 ns at 2.824 mW, ss_hot in 375.0 ns, ss_cold in
 142.5 ns and ff_hot in 157.5 ns, each settled within 4.6 ps. The phase step

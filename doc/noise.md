@@ -110,7 +110,7 @@ times the duty, and is left out.
 
 ## Results
 
-Run C5 (the whole sign-off of commit 5753a20 on a clean clone, README):
+Run C5 (the whole sign-off of commit 5753a20 on a clean clone, `doc/runs.md`):
 each source alone through the loop, integrated from 100 kHz to 200 MHz, in fs
 rms, at N = 8 and 3.2 GHz, printed by `python -m model.noise` from the model
 bench's `noise.json` at each corner. Every figure is an estimate from `.noise`

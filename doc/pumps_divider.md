@@ -14,7 +14,7 @@ sizes and their reasons stand beside the devices in `analog/`.
 | S2 | `signoff sim signoff/hokku.toml prescaler --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/pumps/prescaler_all2 -j 1`, counters with keepers | 2026-12-22 |
 | D2 | `signoff sim signoff/hokku.toml divider --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --out build/pumps/divider_all2 -j 1`, counters with keepers | 2026-12-22 |
 | H1 | hand decks (scratch, not kept): the standby droop, below | 2026-12-22 |
-| C9 | `bash .ci/run` on a clean clone of commit a92bb0f (README): its pfdcp bench at the five corners, trim steps of 1.15 | 2026-12-23 |
+| C9 | `bash .ci/run` on a clean clone of commit a92bb0f (`doc/runs.md`): its pfdcp bench at the five corners, trim steps of 1.15 | 2026-12-23 |
 | P6 | `signoff sim signoff/hokku.toml pfdcp --corner tt`, trim steps of 1.15 | 2026-12-23 |
 | H2 | hand decks (scratch, not kept): the divider through the tap at other clocks | 2026-12-22 |
 

@@ -1,0 +1,143 @@
+# Runs
+
+Every figure in the README's table and in `doc/` names one of these runs.
+All on 2026-12-22 on the design as committed unless said:
+
+- **RG**, **PH**: `signoff sim signoff/hokku.toml ring --corner C` and the same
+  for `phases`, each corner (`doc/ring.md`).
+- **PD**: `signoff sim signoff/hokku.toml prescaler` and `divider`, five
+  corners (`doc/pumps_divider.md`).
+- **PB**: `signoff sim signoff/hokku.toml pfdcp --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`.
+- **M3**: the same for `model` (`doc/model.md`).
+- **LP**: the same for `loop` (`doc/loop.md`). Each deck spans 935.1 ns at
+  most 5 ps a step: about 191,900 time points and 3,400 to 3,520 s of ngspice
+  a corner, five decks side by side with a sign-off running beside them.
+- **L3**: `signoff sim signoff/hokku.toml logic --corner tt` (`doc/logic.md`);
+  **L4** the same on 2026-12-23, with the band-distance check, the list of
+  expected misses and the standby and timeout fixes (R16 to R18).
+- **X2**: `signoff sim signoff/hokku.toml prescaler divider ring pfdcp phases
+  model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at wire_scale=2 -j 8`,
+  the wire loads doubled (commit 7651abb); **X2F** the ring bench again at
+  ff_cold and ff_hot after its retry at a slower guess; **X2M** the model bench
+  at 2× on the circuits of commit 0e6516b, with the lock-point fix and the
+  noise budget (`doc/margins.md`).
+- **FCK**: `signoff sim signoff/hokku.toml prescaler divider --corner ss_hot
+  --at wire_scale=1,2 --at fck=4.4g,...,10g` (`doc/margins.md`).
+- **C4**: `bash .ci/run` on a clean clone of commit 0e6516b with an empty
+  HOME: pytest and the whole sign-off (loop, model with the jitter row, and
+  every bench).
+- **C5**: the same on a clean clone of commit 5753a20, the source of the
+  results table and of the 1× figures: SIGNOFF OPEN, `make test` 5,331 s,
+  CPU 25,807 s user + 64 s system, with the runs X3, X3L and FFC going beside
+  it at a lower priority. Each loop deck spans 1235.1 ns at most 5 ps a step:
+  about 253,000 time points and 3,071 to 3,225 s of ngspice a corner.
+- **X3**: `signoff sim signoff/hokku.toml prescaler divider ring pfdcp phases
+  model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at wire_scale=2 -j 3` on
+  commit 5753a20, the wire loads doubled, at a lower priority beside run C5;
+  its ring bench at ss_hot ran past its 600 s guard there and was run again
+  alone (**X3R**). **X3L** the same for `loop` with `-j 5`. **FC2** the clock
+  sweep of `make margins` (`--corner ss_hot --at wire_scale=1,2 --at
+  fck=4.4g,...,10g`) on the same commit; its divider at 7 GHz and 2× ran
+  past 30 minutes at the lower priority and was run again alone, and that
+  run's folder replaced it (`doc/margins.md`).
+- **C6**: `bash .ci/run` on a clean clone of commit c3bfab3 (the loop deck
+  with KLU's pivot threshold at 0.1): SIGNOFF OPEN with 16 of 24 spec items
+  met, every figure as in run C5 but ff_cold's loop (lock 155.0 ns, steps
+  14.36 and 9.68 %). Its loop decks took 4,047 to 4,362 s of ngspice, with
+  run X3L's five decks beside them for their first 35 minutes, and its spec
+  stage 6,172 s; `make test` took 7,232 s and 34,913 core-seconds under that
+  load.
+- **LQ**, **LQR**, **LQV** (2026-12-23): the loop bench in its three parts
+  (`doc/loop.md`): LQ is `signoff sim signoff/hokku.toml loop` at five
+  corners on commit deaa3de, the source of the lock and power rows (part (a));
+  LQR measured LQ's part (b) decks again after a fault in their control block
+  (tt, ss_hot, ff_cold), and LQV and LQV2 ran part (b) at ff_hot and ss_cold by
+  hand. Part (c), the
+  whole transistor `pll` through both steps, is run C6's loop deck (`make
+  loop-steps` writes the same deck); at tt it was run again at a 3.5 ps
+  largest step (**CT**): 13.15 and 27.13 % against 12.80 and 28.69 at 5 ps,
+  and part (b) at 3.5 ps (**CV**): 12.57 and 25.38 % against 11.02 and 25.35.
+- **LQS** (2026-12-23): run C7's part (b) waveforms at five corners measured
+  again with the model on the ring's measured surface and the proportional
+  pump's current over vprop (`doc/loop.md`), the source of the step rows;
+  **LQC** the same for the step-size runs CT, CV and **CV2** (part (b) at
+  tt at 2.5 ps and with `trtol=1`): part (b) agrees within 0.34 points over
+  5, 3.5 and 2.5 ps and the tighter tolerance.
+- **C7**: `bash .ci/run` on a clean clone of commit 8c2553e with an empty
+  HOME, the loop bench in parts (a) and (b), started at 02:36 beside the
+  runs above. Its spec stage ended OPEN, 16 of 24 items met, in 5,706 s:
+  lock and power met at every corner and every loop figure equal to those of
+  runs LQ, LQR, LQV and LQV2. Its command benches took 34,061 core-seconds
+  by their own counts (loop 4,368 to 4,489 a corner, model 1,056 to 1,139,
+  ring 483 to 1,225, phases 487 to 536). The run was ended with the session
+  in its fault stage, so it has no whole time, CPU line or verdict.
+- **Landing of d81782c**: the project's CI on the landing of commit d81782c
+  passed in 6,148 s; its CPU line is not on record here.
+- **C8**: `bash .ci/run` on a clean clone of commit ec603a0 with an empty
+  HOME (its venv on the system's Python 3.13), started at 07:33 beside two
+  hand runs of part (c) for the first 100 minutes: SIGNOFF OPEN, spec 18 of
+  24 items met in 5,408 s (the step rows now met at every corner, every
+  figure as in runs LQ and LQS), faults 4 of 4 in 1,373 s. `make test` took
+  6,817 s, CPU 43,859 s user + 113 s system. The command benches' own counts:
+  loop 4,231 to 4,350 core-seconds a corner (part (a) 2,088 to 2,156 s of
+  ngspice, part (b) 1,834 to 1,853), model 1,086 to 1,202, ring 529 to
+  1,271, phases 477 to 516.
+- **M5**, **M6**, **P6** (2026-12-23): the trim law on the slope counted at
+  the target (R12). M5 is `signoff sim signoff/hokku.toml model --corner tt`
+  with `python3 benches/model.py --stage model --corner C --out
+  /work/runs/m5/C` for the other four side by side, with the trim steps of
+  1.10: ss_hot N = 10 at 7.957 MHz. M6 is the same after the steps went to
+  1.15, the source of the bandwidth and margin rows; P6 is `signoff sim
+  signoff/hokku.toml pfdcp --corner tt` on the 1.15 steps
+  (`doc/failures.md`, the loop rows, 5 and 6).
+- **C9**: `bash .ci/run` on a clean clone of commit a92bb0f with an empty
+  HOME, started at 14:20, a hand model run beside it from 15:37: **SIGNOFF
+  FAIL**, exit 2. Spec ERROR, 12 of 24 items met in 5,950 s: the model bench
+  at ff_cold stopped on a figure line of the pump deck split by a note on
+  stderr (`doc/failures.md`, the model bench, 9), so its six rows have no
+  value there; faults 3 of 4 in 1,681 s, `cp_prop_segment7_decode` refused
+  because `bandwidth_high` had no value at ff_cold without the fault (with it,
+  12.17 to 13.44 MHz at three corners). `make test` took 7,662 s, CPU 54,530 s
+  user + 145 s system, past CI's 7,200 s limit. The capture is mended in
+  commit a66d04b and the lock-point ring points split into two decks in
+  81c872c (one deck took up to 549 s against a 600 s guard); run M7 is the
+  model bench at ff_cold after both (`signoff sim signoff/hokku.toml model --corner ff_cold`, 16:25 to 16:33, alone on the machine): every model row has its figure, as in run M6 (bandwidth 9.013 to 10.517 MHz, margin 66.18°, relock 13 cycles, jitter 1.48 ps), 985 core-seconds of ngspice, the two lock-point decks 72 and 93 s. The whole CI was not run again on them.
+  The other figures of C9: bandwidth and margin as run M6 at four corners;
+  loop lock 52.4 to 132.4 ns, power 2.847 mW at tt, steps 6.31 to 13.60 %
+  and 2.70 to 13.08 % at five corners on the 1.15 trim steps; static phase
+  error −5.08 ps at ss_cold (stretch, listed).
+- **LT1**: `signoff sim signoff/hokku.toml loop --corner tt` on the 1.15
+  steps (code 4 at N = 8), 2026-12-23: lock 52.4 ns, power 2.847 mW, steps
+  7.22 and 7.88 % (the loop bench as it was before run N1).
+- **C10**: `bash .ci/run` on a clean clone of commit 633618a with an empty
+  HOME, 20:48 to 21:49 on 2026-12-23, with runs FL2, L9 and the flow's fault
+  beside it at low priority: **SIGNOFF OPEN**, exit 0; spec 18 of 24 items in
+  2,493 s (the three flow rows not built then, the three phase and duty rows
+  listed), faults 4 of 4 in 1,122 s; `make test` took 3,644 s, CPU 22,986 s
+  user + 83 s system.
+- **FL2**, **L9** (2026-12-23): the logic's flow (`python3 benches/flow.py`)
+  and the logic bench on the RTL whose band judgement takes two register
+  stages (`doc/logic.md`): routed with 0 violations, setup +391.0 ps at the
+  slow corner, hold +18.6 ps at the fast corner, 6,237 cells, 651.33 µm² of
+  cells as the flow reports; logic bench 0 failures with L7's six listed
+  misses.
+- **N1**, **N2**, **N3** (2026-12-23): the loop bench in the specification's
+  two runs (`doc/loop.md`): part (a) ten and more cycles of the whole
+  transistor `pll` from the lock point, part (b) the settling run and both
+  steps on the phase-domain view. N1 at tt and ff_hot with a 120-cycle
+  settle; **N2** `signoff sim signoff/hokku.toml loop --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5` with the 240-cycle settle, the
+  source of the lock, power and step rows and of `doc/img/lock_tt.png` and
+  `steps_tt.png`: 1,375 to 1,419 core-seconds and 19 to 20 minutes a corner,
+  against 5,206 to 5,263 core-seconds in C9; N3 its parts at tt at a 3.5 ps
+  largest step, for convergence.
+- **L7**: `signoff sim signoff/hokku.toml logic --corner tt` on the RTL with
+  the count at vm and the trim arithmetic (`doc/logic.md`); **L8** its
+  `trim_r12` scenario on a copy with the curvature term taken
+  out of the arithmetic.
+- **FFC**: run C5's ff_cold loop deck by hand with one ngspice option changed
+  at a time, on commit 5753a20; the deck with `pivrel=0.1`, the loop deck's
+  present option, measured by the bench's own `loopdeck.measure_run` with run
+  C5's block figures (`doc/failures.md`, the loop 11).
+
