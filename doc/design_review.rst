@@ -48,7 +48,7 @@ are listed under the table.
      - high
      - fdiv counted in its own domain in Gray code, sampled on ref's falling edge; loss judged in LOCKED only
      - logic bench groups f5 (±200 ps offsets with 3 ps rms jitter, standby and wake, 1 % offset) and review5
-     - Closed (L3)
+     - Closed (L3); the routed flow times the crossing with a data-path maximum of one fdiv period (FL2), and the fault flow_crossing_unconstrained, without it, fails logic_setup at -57.9 ps (FLF)
    * - F6
      - The divider loads one ring node of eight
      - medium
@@ -72,7 +72,7 @@ are listed under the table.
      - medium
      - One deck a corner (R9), span and step fixed by count, its points and ngspice seconds logged
      - loop bench log: span, time points, ngspice seconds
-     - Open under R6: the deck now spans 1235.1 ns, about 253,000 points and 3,071 to 3,225 s of ngspice a corner (run C5), 4,047 to 4,362 s with the stricter KLU pivot and other runs beside it (C6); the whole CI run took 5,331 s (C5)
+     - Open under R6: the loop bench in the specification's two runs (R15) takes 1,375 to 1,419 core-seconds and 19 to 20 minutes a corner (run N2), its part (b) deck 226,600 points; the whole CI run took 3,644 s (C10)
    * - Case 1
      - LOCK_WAIT has no exit when the kept band cannot reach the target
      - high
@@ -138,7 +138,7 @@ are listed under the table.
      - high
      - Each bench logs its ngspice seconds, .ci/run prints the CPU of the whole sign-off
      - the CI run's CPU line, recorded in the README
-     - Open: the loop deck alone takes 3,071 to 3,225 s of ngspice a corner, and the whole sign-off with its faults 25,871 core-seconds and 5,331 s on eight cores (run C5), over 14,400; listed
+     - Open: the whole sign-off with its faults took 3,644 s and 23,069 core-seconds on eight cores (run C10), within CI's 7,200 s but over 14,400 and the 30-minute aim; the loop bench 1,375 to 1,419 core-seconds a corner (run N2); listed
    * - R7
      - Two documentation folders and two review tables
      - low
@@ -186,13 +186,13 @@ are listed under the table.
      - medium
      - The step decks of parts (b) and (c) run at tt at three largest steps and with a tighter truncation tolerance; the step is kept where two settings agree within 2 points
      - make loop-converge (part (b)); hand runs of part (c) (doc/loop.md)
-     - Part (b), the step rows' source, agrees within 0.34 points over 5, 3.5 and 2.5 ps and with trtol = 1 against the model on the surface (runs LQS, LQC, CV, CV2), and part (c) within 0.5 between 3.5 and 2.5 ps (CT, LQC), so 5 ps stands; part (b) stops at steps over about 6 ps (doc/failures.md, the loop 13); closed but for part (c) at 5 ps and with trtol = 1 against the model on the surface, whose runs ran past their guards beside run C8 (doc/loop.md)
+     - Part (b), the step rows' source, agrees within 0.34 points over 5, 3.5 and 2.5 ps and with trtol = 1 against the model on the surface (runs LQS, LQC, CV, CV2), and part (c) within 0.5 between 3.5 and 2.5 ps (CT, LQC), so 5 ps stands; on the present start (run N3) part (b) at 3.5 ps agrees with 5 ps within 1.21 points on the phase step and 0.06 on the frequency step, lock to the digit; part (b) stops at steps over about 6 ps (doc/failures.md, the loop 13); closed but for part (c) at 5 ps and with trtol = 1 against the model on the surface, whose runs ran past their guards beside run C8 (doc/loop.md)
    * - R15
      - The loop bench costs 3,100 to 4,300 s a corner, and CI 26,000 to 35,000 core-seconds
      - high
      - The loop bench in three parts: (a) lock from a preset state on the whole transistor pll, (b) the steps on transistor PFD, pumps, filter and bias with a phase-domain view of ring and divider fitted at the corner, (c) the steps on the whole transistor pll as make loop-steps; the model bench's block runs side by side
      - loop bench at five corners; make loop-steps; .ci/run
-     - Built: lock and power from part (a) at five corners (run LQ: 37.6 to 142.4 ns, 2.824 mW at tt), the step figures from part (b) (run LQS, and C8 in CI), part (c) from run C6; part (b) keeps part (c)'s 5 ps step (ngspice's OSDI restart, doc/failures.md, the loop 13), so the loop bench costs about 4,300 core-seconds a corner and CI 6,817 s and 43,972 core-seconds (run C8); listed (ci-cpu-budget)
+     - Built as the specification's two runs since run N1: (a) 24 cycles of the whole transistor pll from the lock point's codes and vint (count, sign of the correction, power), (b) the settling run from the same start and both steps on the view (lock, step figures); run N2 at five corners: lock 52.4 to 124.9 ns, 2.848 mW at tt, steps 6.31 to 10.45 % and 2.67 to 13.08 %, 1,375 to 1,419 core-seconds and 19 to 20 minutes a corner (5,206 to 5,263 core-seconds in C9); CI 3,644 s and 23,069 core-seconds (run C10); the force switches no longer run on transistors in CI (listed, loop-force-transistors); CI's core-seconds listed (ci-cpu-budget)
    * - R16
      - A wrong band choice cannot fail the logic bench: a band other than the model's is a listed miss, and misses are never counted
      - high
