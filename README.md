@@ -26,7 +26,7 @@ sampled loop model.
 Second cut, pre-layout. Every figure below is simulated, and the last column
 says whether it comes from the transistor schematics (ngspice on the hand
 netlists, no layout) or from the sampled loop model fed by block runs on those
-schematics. The runs are named in the table and listed under it; per-corner
+schematics. The runs are named in the table and listed in `doc/runs.md`; per-corner
 tables are in `doc/datasheet.md`.
 
 | Row | Limit | Result (worst corner) | Run | Source | State |
@@ -48,7 +48,7 @@ tables are in `doc/datasheet.md`.
 | Power at tt, 3.2 GHz | ≤ 12 mW | 2.848 mW | N2 | schematic, loop part (a) | met |
 | Phase-step agreement | ≤ 20 % | 10.45 % (ff_cold); 6.31 to 8.45 elsewhere | N2 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the ring's measured surface | met, 5 corners |
 | Frequency-step agreement | ≤ 20 % | 13.08 % (ff_cold); 2.67 to 11.54 elsewhere | N2 | loop part (b), as above | met, 5 corners |
-| Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L7 | model and RTL | met |
+| Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L9 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +391.0 ps (slow), +18.6 ps (fast), 0 violations | FL2 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
 | Static phase error (stretch) | ±5 ps | −5.08 ps (ss_cold), −5.06 (ss_hot); −2.75 to −3.67 elsewhere | C9 | schematic | missed (stretch), with the 1.15 trim steps; listed |
 | Reference spur (stretch) | ≤ −35 dBc | not built | — | — | pending |
