@@ -138,7 +138,7 @@ are listed under the table.
      - high
      - Each bench logs its ngspice seconds, .ci/run prints the CPU of the whole sign-off
      - the CI run's CPU line, recorded in the README
-     - Open: the whole sign-off with its faults took 3,644 s and 23,069 core-seconds on eight cores (run C10), within CI's 7,200 s but over 14,400 and the 30-minute aim; the loop bench 1,375 to 1,419 core-seconds a corner (run N2); listed
+     - Open: the whole sign-off with its faults took 4,454 s and 27,079 core-seconds on eight cores with the flow bench and its fault (run C12; 3,644 s and 23,069 without them, C10), within CI's 7,200 s but over 14,400 and the 30-minute aim; the loop bench 1,375 to 1,419 core-seconds a corner (run N2); listed
    * - R7
      - Two documentation folders and two review tables
      - low

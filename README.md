@@ -76,9 +76,10 @@ pending list:
 
     make test
 
-On this eight-core machine it took 3,644 s and 23,069 core-seconds on a clean
-clone of commit 633618a with an empty HOME (run C10: SIGNOFF OPEN, spec 2,493
-s, faults 1,122 s), within CI's 7,200 s but over its 30-minute aim and 14,400
+On this eight-core machine it took 4,454 s and 27,079 core-seconds on a clean
+clone of commit f2885f0 with an empty HOME (run C12: SIGNOFF OPEN, spec 21 of
+24 items in 2,650 s, the three listed phase and duty rows open; faults 5 of 5
+in 1,780 s), within CI's 7,200 s but over its 30-minute aim and 14,400
 core-seconds (`ci-cpu-budget` is listed). The loop bench takes about 1,400
 core-seconds a corner in the specification's two runs (run N2); part (b)
 keeps a 5 ps step, since ngspice's OSDI devices cannot recover from a failed

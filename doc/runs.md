@@ -116,6 +116,13 @@ All on 2026-12-22 on the design as committed unless said:
   2,493 s (the three flow rows not built then, the three phase and duty rows
   listed), faults 4 of 4 in 1,122 s; `make test` took 3,644 s, CPU 22,986 s
   user + 83 s system.
+- **C12**: `bash .ci/run` on a clean clone of commit f2885f0 (the flow bench
+  and its fault, the reset bench through every state) with an empty HOME,
+  22:09 to 23:24 on 2026-12-23, alone on the machine: **SIGNOFF OPEN**, exit
+  0; spec 21 of 24 items in 2,650 s (the flow's setup +391.0 ps, hold +18.6
+  ps and 0 violations, as run FL2; the three listed phase and duty rows open),
+  faults 5 of 5 in 1,780 s; `make test` took 4,454 s, CPU 26,849 s user + 230
+  s system.
 - **FL2**, **L9** (2026-12-23): the logic's flow (`python3 benches/flow.py`)
   and the logic bench on the RTL whose band judgement takes two register
   stages (`doc/logic.md`): routed with 0 violations, setup +391.0 ps at the
