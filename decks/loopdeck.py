@@ -88,11 +88,11 @@ def ref_edges_ideal(k_phase=K_PHASE, k_freq=K_FREQ, k_last=K_LAST, step=PHASE_ST
     t = period / 2
     for k in range(k_last + 1):
         p = period / (1 + dfreq) if k >= k_freq else period
-        edges[k] = t + (step if k == k_phase else 0.0) + (shift if k == K_WAKE + 1 else 0.0)
-        if k == k_phase:
-            t += step
         if k == K_WAKE + 1:
             t += shift
+        if k == k_phase:
+            t += step
+        edges[k] = t
         periods[k] = p
         t += p
     return edges, periods
