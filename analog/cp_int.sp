@@ -88,15 +88,13 @@ Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ seg
 Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 up switch, on at code >= 7 (s7b low); 3 fins lvt as Nk7
 * STEERING: TO OUT, ELSE INTO HOLD
 Nsp_o upc upb pmo vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ lvt, 12 fins: 11 to 30 uA (codes 0 to 7) at a few mV, headroom for out = vdd - 0.2 at ss
-Nsp_e pmo enb pout vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch
+Nsp_e pmo enb out vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch
 Nsp_d upc up hold vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ dump into hold
 Nsp_x upc en hold vdd pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ en low: dump
 Nsn_o dnc dn nmo vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ dn switch to out
-Nsn_e nmo en nout vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch, dn side; 8 fins as Nsn_o
+Nsn_e nmo en out vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch, dn side; 8 fins as Nsn_o
 Nsn_d dnc dnb hold vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ dump into hold while dn is low (gate dnb); 8 fins as Nsn_o
 Nsn_x dnc enb hold vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ en low: dump (gate enb); 2 fins as Nsp_x, static
-Vpup pout out 0   $ current probe: up current into out (pout and out are one net)
-Vpdn out nout 0   $ current probe: dn current out of out (nout and out are one net)
 * PARK
 * With en low, out sits on hold (= vint) rather than floating behind the open
 * iso switch, so closing iso on wake shares no charge with C_i.
@@ -109,7 +107,8 @@ Nrp2 rp2 vss hold vdd pmos_lvt l=20n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ c
 Nnr rn ib vss vss nmos_rvt l=40n nfin=30 delvtrand={sigvt*agauss(0,1,1)}  $ replica dn source: half of the 60-fin base, gate ib
 Nrn1 rn vdd rn2 vss nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsn_o (on)
 Nrn2 rn2 vdd hold vss nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsn_e (on); 5 fins as Nrn1
-Chold hold vss {0.2p*c_spread}   $ absorbs one-sided pulses' dumped charge
+Chold hold ch {0.2p*c_spread}   $ absorbs one-sided pulses' dumped charge
+Rh ch vss {120k*r_spread}   $ the hold loop's zero, 6.6 MHz: phase margin 71 to 80 deg at tt, ss_cold, ff_hot, pumps on or off (R21)
 * OTA: HOLD (+) AGAINST VINT (-), OUTPUT VBP
 * At vint = 0.2 V the tail drops into triode; that lowers the OTA's current,
 * not its gain (the pair is in weak inversion).
@@ -155,6 +154,7 @@ Cw_rp rp vss {0.15f*wire_scale}
 Cw_rp2 rp2 vss {0.15f*wire_scale}
 Cw_rn rn vss {0.15f*wire_scale}
 Cw_rn2 rn2 vss {0.15f*wire_scale}
+Cw_ch ch vss {0.15f*wire_scale}
 Cw_ont ont vss {0.15f*wire_scale}
 Cw_na na vss {0.15f*wire_scale}
 Cw_vbp vbp vss {0.15f*wire_scale}
