@@ -380,8 +380,8 @@ def droop_circuit(ctx, starts):
         lines += [
             f"Xbias{k} bias_en vl{k} vm{k} vh{k} vpb{k} ibi{k} ibp{k} vdd 0 bias",
             f"Xi{k} up upb dn dnb cien trim2 trim1 trim0 icp{k} vint{k} hold{k} ibi{k} vdd 0 cp_int",
-            f"Xp{k} up upb dn dnb cpen trim2 trim1 trim0 pcp{k} ibp{k} vdd 0 cp_prop",
-            f"Xl{k} icp{k} vint{k} hold{k} pcp{k} vprop{k} vl{k} vm{k} vh{k} vpb{k} iso frc1 frc0 "
+            f"Xp{k} up upb dn dnb cpen trim2 trim1 trim0 vprop{k} ibp{k} vdd 0 cp_prop",
+            f"Xl{k} icp{k} vint{k} hold{k} vprop{k} vl{k} vm{k} vh{k} vpb{k} iso frc1 frc0 "
             f"vdd 0 loop_filter"]
     return lines
 
