@@ -24,6 +24,7 @@ sizes and their reasons stand beside the devices in `analog/`.
 | H6 | pfdcp at ss_cold as in P7 but with the old PFD (a scratch copy of the tree) | 2026-12-24 |
 | H7 | pfdcp at tt as in P7, its transients at a 1 ps step | 2026-12-24 |
 | M7 | `signoff sim signoff/hokku.toml model --corner tt --out build/model_tt` | 2026-12-24 |
+| P8 | `signoff sim signoff/hokku.toml pfdcp --corner ss_hot,ss_cold --at wire_scale=2 -j 2 --out build/pb_x2` | 2026-12-24 |
 
 Run times are ngspice seconds a corner on one core while other helpers'
 simulations shared the machine.
@@ -90,6 +91,9 @@ halfway between reference edges. The stretch row asks ±5 ps; the old PFD in
 this bench gave −5.29 ps at ss_cold (H6), against −5.08 in run C9 with vint
 held by a source. At a 1 ps step the tt run gives +1.03 ps against +1.02 at
 2 ps, and the same pulses within 0.1 ps (hand run H7).
+With the wire loads doubled (`--at wire_scale=2`, run P8) the static phase
+error is +1.88 ps at ss_hot and +1.91 ps at ss_cold (−5.80 and −5.81 before,
+run X3) and the shortest pulse grows to 73 and 67 ps.
 
 ## Charge pumps
 
@@ -168,7 +172,11 @@ to 1 MHz; the figure is the largest ratio of the spectrum to it above 1 MHz
 (`cpi_hold_peak_db_vl`, `cpi_hold_peak_db_vh`). Hand runs of the same deck
 (H5) at codes 0 and 7, worst of vl and vh: tt 0.80 and 0.98 dB, ss_cold
 0.75 and 0.92 dB, ff_hot 1.03 and 1.26 dB; at code 4, ss_hot 1.27 dB and
-ff_cold 0.79 dB.
+ff_cold 0.79 dB. Run M7 (tt, code 4): +0.91 dB at vl (15.0 MHz), +0.87 dB
+at vh (15.8 MHz). The same deck with C_hold back on vss gives +20.45 and
++20.83 dB. The loop rows did not move: run M7 at tt gives the bandwidth,
+margin and relock of run M6 (9.737 to 10.821 MHz, 67.05°, 14 cycles), and
+the droop of run C5 (0.189 mV from the top of the window).
 
 ### Measured currents
 
