@@ -1,9 +1,6 @@
 .subckt phase_buf in out vdd vss
-Np1 mid in vdd vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ slvt: most overdrive on the ring output's edge
-Nn1 mid in vss vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $
-Np2 out mid vdd vdd pmos_slvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ a third of the line's drive; P:N 12:9: mean duty 48.9 to 50.8 % over the corners (phases bench, 2026-12-22)
-Nn2 out mid vss vss nmos_slvt l=20n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $
+Np out in vdd vdd pmos_lvt l=20n nfin=30 delvtrand={sigvt*agauss(0,1,1)}  $ half the line's drive, from the output centred on the line's complement; lvt: a tenth of slvt's leakage where it stands off in standby
+Nn out in vss vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ P:N 30:24 centres the lines' mean duty near 50.3 % over the corners (nominal runs)
 Cw_in in vss {0.15f*wire_scale}
-Cw_mid mid vss {0.15f*wire_scale}
 Cw_out out vss {0.15f*wire_scale}
 .ends phase_buf

@@ -37,32 +37,34 @@ Cw_dck dck vss {0.15f*wire_scale}
 * phases benches instantiate this same block.
 .subckt phase_out vint vprop en b4 b3 b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dck vdd vss
 Xring vint vprop en b4 b3 b2 b1 b0 p0 p1 p2 p3 p4 p5 p6 p7 vdd vss ring
-* each line driven by three buffers from the ring outputs either side
-* of its own: the line's edge is their average, so each buffer's offset counts a third
-Xb0a p7 ph0 vdd vss phase_buf
-Xb0b p0 ph0 vdd vss phase_buf
-Xb0c p1 ph0 vdd vss phase_buf
-Xb1a p0 ph1 vdd vss phase_buf
-Xb1b p1 ph1 vdd vss phase_buf
-Xb1c p2 ph1 vdd vss phase_buf
-Xb2a p1 ph2 vdd vss phase_buf
-Xb2b p2 ph2 vdd vss phase_buf
-Xb2c p3 ph2 vdd vss phase_buf
-Xb3a p2 ph3 vdd vss phase_buf
-Xb3b p3 ph3 vdd vss phase_buf
-Xb3c p4 ph3 vdd vss phase_buf
-Xb4a p3 ph4 vdd vss phase_buf
-Xb4b p4 ph4 vdd vss phase_buf
-Xb4c p5 ph4 vdd vss phase_buf
-Xb5a p4 ph5 vdd vss phase_buf
-Xb5b p5 ph5 vdd vss phase_buf
-Xb5c p6 ph5 vdd vss phase_buf
-Xb6a p5 ph6 vdd vss phase_buf
-Xb6b p6 ph6 vdd vss phase_buf
-Xb6c p7 ph6 vdd vss phase_buf
-Xb7a p6 ph7 vdd vss phase_buf
-Xb7b p7 ph7 vdd vss phase_buf
-Xb7c p0 ph7 vdd vss phase_buf
+* each line driven by three inverting buffers from the outputs centred on its
+* complement, p(k+3), p(k+4), p(k+5): the line's edge is their average, so each
+* output's and each buffer's offset counts a third; the ring output stage and
+* this stage each invert once, so every edge passes one N and one P after the core
+Xb0a p3 ph0 vdd vss phase_side
+Xb0b p4 ph0 vdd vss phase_buf
+Xb0c p5 ph0 vdd vss phase_side
+Xb1a p4 ph1 vdd vss phase_side
+Xb1b p5 ph1 vdd vss phase_buf
+Xb1c p6 ph1 vdd vss phase_side
+Xb2a p5 ph2 vdd vss phase_side
+Xb2b p6 ph2 vdd vss phase_buf
+Xb2c p7 ph2 vdd vss phase_side
+Xb3a p6 ph3 vdd vss phase_side
+Xb3b p7 ph3 vdd vss phase_buf
+Xb3c p0 ph3 vdd vss phase_side
+Xb4a p7 ph4 vdd vss phase_side
+Xb4b p0 ph4 vdd vss phase_buf
+Xb4c p1 ph4 vdd vss phase_side
+Xb5a p0 ph5 vdd vss phase_side
+Xb5b p1 ph5 vdd vss phase_buf
+Xb5c p2 ph5 vdd vss phase_side
+Xb6a p1 ph6 vdd vss phase_side
+Xb6b p2 ph6 vdd vss phase_buf
+Xb6c p3 ph6 vdd vss phase_side
+Xb7a p2 ph7 vdd vss phase_side
+Xb7b p3 ph7 vdd vss phase_buf
+Xb7c p4 ph7 vdd vss phase_side
 Cl0 ph0 vss {40f*c_spread}
 Cl1 ph1 vss {40f*c_spread}
 Cl2 ph2 vss {40f*c_spread}
@@ -93,9 +95,9 @@ Cw_p7 p7 vss {0.15f*wire_scale}
 * Tap: two small inverters, the least load on the line that still restores the edge.
 .subckt phase_tap in out vdd vss
 Nn1 t in vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)} $ 1 fin: least load on the line
-Np1 t in vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)} $
+Np1 t in vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)} $ 1 fin, as Nn1
 Nn2 out t vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)} $ drives the prescaler's clock gates
-Np2 out t vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)} $
+Np2 out t vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)} $ as Nn2: the clock gates see equal edges
 Cw_t t vss {0.15f*wire_scale}
 Cw_out out vss {0.15f*wire_scale}
 .ends phase_tap

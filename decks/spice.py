@@ -24,7 +24,7 @@ CORNERS = {
     "ff_cold": ("FF", 0.735, 0, 0.8),
     "ff_hot": ("FF", 0.735, 110, 0.8),
 }
-LEAVES = ["pfd", "cp_int", "cp_prop", "loop_filter", "ring", "phase_buf",
+LEAVES = ["pfd", "cp_int", "cp_prop", "loop_filter", "ring", "phase_buf", "phase_side",
           "bias", "prescaler", "counters"]
 
 
