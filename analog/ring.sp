@@ -18,7 +18,7 @@ Ntp vn vprop vss vss nmos_slvt l=40n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ p
 Nrf vpr vdd vss vss nmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ copy of Ntf
 Nri vpr vint vss vss nmos_slvt l=40n nfin=15 delvtrand={sigvt*agauss(0,1,1)}  $ copy of Nti
 Nrp vpr vprop vss vss nmos_slvt l=40n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ copy of Ntp
-Nrs vpc en vpr vss nmos_slvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ cuts the replica with en low; 16 fins at full gate drive drop a few mV of vpc
+Nrs vpc en vpr vss nmos_slvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ cuts the replica with en low; 16 fins at full gate drive: a few mV across it while the ring runs (1.4 % less frequency at a given band and vint)
 Nhx vpc en vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ pulls vpc to vdd with en low, so the head is off; 2 fins: nothing fights it then
 Nrd vpc vpc vdd vdd pmos_lvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ diode for the replica's current; the head mirrors it 2:1
 Nhd vp vpc vdd vdd pmos_lvt l=40n nfin=32 delvtrand={sigvt*agauss(0,1,1)}  $ head, 2x the diode, so the tail sets the current
