@@ -39,9 +39,11 @@ core (the output stage and the line stage each invert once), so a change of the
 P:N ratio with corner moves the two stages' edges in opposite senses. The
 staggered drivers still fight over the 45-degree stagger between adjacent
 outputs; with the side drivers at half the centre's size the lines' nominal
-mean duty moved by 0.76 % over the five corners in hand runs, against 1.9 % with
-three equal two-stage buffers (the earlier design) and 0.95 to 1.45 % with three
-equal one-stage drivers. The pull-ups of the line drivers are lvt: they stand
+mean duty moved by 0.76 % over the five corners in hand runs (1.9 % with three
+equal two-stage buffers, the earlier design, and 0.95 to 1.45 % with three
+equal one-stage drivers). On the phases bench the mean over the 50 draws spans
+49.05 % (ss_hot) to 50.03 % (ff_cold), against 48.9 to 50.8 % before (runs Q2
+and C5). The pull-ups of the line drivers are lvt: they stand
 off with the full supply across them in standby, where slvt leaks about 35 nA a
 fin at ff_hot.
 
