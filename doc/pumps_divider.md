@@ -25,6 +25,7 @@ sizes and their reasons stand beside the devices in `analog/`.
 | H7 | pfdcp at tt as in P7, its transients at a 1 ps step | 2026-12-24 |
 | M7 | `signoff sim signoff/hokku.toml model --corner tt --out build/model_tt` | 2026-12-24 |
 | P8 | `signoff sim signoff/hokku.toml pfdcp --corner ss_hot,ss_cold --at wire_scale=2 -j 2 --out build/pb_x2` | 2026-12-24 |
+| M8, M9 | as M7 at ss_cold and at ff_hot (`--out build/model_ss_cold`, `build/model_ff_hot`) | 2026-12-24 |
 
 Run times are ngspice seconds a corner on one core while other helpers'
 simulations shared the machine.
@@ -173,10 +174,14 @@ to 1 MHz; the figure is the largest ratio of the spectrum to it above 1 MHz
 (H5) at codes 0 and 7, worst of vl and vh: tt 0.80 and 0.98 dB, ss_cold
 0.75 and 0.92 dB, ff_hot 1.03 and 1.26 dB; at code 4, ss_hot 1.27 dB and
 ff_cold 0.79 dB. Run M7 (tt, code 4): +0.91 dB at vl (15.0 MHz), +0.87 dB
-at vh (15.8 MHz). The same deck with C_hold back on vss gives +20.45 and
-+20.83 dB. The loop rows did not move: run M7 at tt gives the bandwidth,
+at vh (15.8 MHz); run M8 (ss_cold, code 0): +0.75 and +0.71 dB; run M9
+(ff_hot, code 2): +1.11 and +1.08 dB. The same deck with C_hold back on vss
+gives +20.45 and +20.83 dB. The loop rows did not move: run M7 at tt gives the bandwidth,
 margin and relock of run M6 (9.737 to 10.821 MHz, 67.05°, 14 cycles), and
-the droop of run C5 (0.189 mV from the top of the window).
+the droop of run C5 (0.189 mV from the top of the window); ss_cold (M8) too
+(9.111 to 10.842 MHz, 66.07°, 17 cycles); at ff_hot (M9) the least bandwidth
+is 9.241 MHz against 9.304 and the margin 65.99° against 66.19°, relock 15
+cycles as before.
 
 ### Measured currents
 
