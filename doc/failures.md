@@ -71,10 +71,11 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    "vp#branch", then "vi#branch"). Breakpoints now stand only where a level
    changes, with 20 ps ramps, and a deck that aborts is run once more at half
    the largest step.
-15. **Still open: the stopped ring draws current.** With en low the ring and
+15. **The stopped ring drew current.** With en low the ring and
    its interpolating buffers draw about 2.5 mW (ring 1.2 mW, buffers 1.3 mW;
    hand deck, tt, 2026-12-22): in the stopped state the interpolating stages
-   drive two against one at p0, p3, p4, p7 and lines 0, 3, 4, 7.
+   drive two against one at p0, p3, p4, p7 and lines 0, 3, 4, 7. Mended by
+   entry 18.
 
 16. **Top band 3.80 GHz at ss_hot with doubled wire loads** (run X2, `signoff
    sim signoff/hokku.toml prescaler divider ring pfdcp phases model --corner
@@ -119,6 +120,88 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    once more at 0.6 of the guessed speed when a segment lacks its periods, as
    the model's ring runs already did; both corners then gave their figures
    (`--corner ff_hot,ff_cold --at wire_scale=2 --out build/margins/x2ringff`).
+
+18. **Attempt 4: a stop with no fight** (hand runs, tt, `build/h/standby.py`,
+   `build/h/probe.py`, 2026-12-24). The old stop held r0 high and r4 low against
+   the main inverters, so the tail and head carried their running current
+   through the fronts, and the three-tap outputs and lines fought at p0, p3, p4,
+   p7 and lines 0, 3, 4, 7: 2,512 uW for the whole hand deck at tt (ring, lines,
+   taps, parked divider and drivers). Every static state of the ring with two
+   levels has two fronts, and a hold at a front is always a path from vdd to
+   vss through the core (hold, core device, vn or vp, core device on the far
+   node, hold), whatever the tail does. Fix: every core node held at 0 V (enb on
+   r0..r3, enb2 two inverters later on r4..r7, so the restart is from r0..r3 high
+   and r4..r7 low), the replica cut by a series switch on en and vpc pulled to
+   vdd so the head is off: with every core gate low the tail is off too. Then
+   547 uW: each output's latch NMOS half (gate on the complement, also high)
+   fought the three taps, p0..p7 at 0.674 V. Removing the latch raised the
+   spacing to 5.53 ps (attempt 6), so its NMOS halves went onto a 16-fin footer
+   on en: every output at vdd, every line at 0 V, 68 uW for the whole deck, of
+   which 0.80 uW is phase_out (the ring bench's standby deck). Frequency at the
+   tt setting fell 1.4 % (3.2035 to 3.157 GHz at band 22, vint 0.389 V) from the
+   replica switch's drop.
+19. **Attempt 5: one inverting line stage from the outputs centred on the
+   complement** (hand runs, `build/h/probe.py`, nominal; `build/h/mc.sh`, tt,
+   20 seeds, band 22, vint 0.389 V). Each line driven by three single inverters
+   from p(k+3), p(k+4), p(k+5) (12:9 slvt), in place of three two-stage buffers
+   from p(k-1), p(k), p(k+1): each edge then passes one N and one P after the
+   core, and one stage fewer. Nominal line duty 52.84 tt, 52.80 ss_hot, 53.51
+   ss_cold, 53.17 ff_hot % (spread 0.71 %, against 48.96 to 50.82 % before on
+   the same probe); 12:12 gave 48.28 % at tt. Spacing 4.76 ps (4.86 for the
+   earlier design on the same draws), duty sigma 0.54 to 0.73 %. By group (the
+   mismatch on one group only, `build/h/split.py`): core 0.57 to 1.03 ps sigma a
+   pair (main inverters 0.63 to 1.01, latch halves 0.26 to 0.38, tail and
+   replica 0.02), output taps 0.42 to 0.78, line drivers 0.65 to 0.95; duty
+   sigma core 0.34 to 0.53 % (main 0.43 to 0.49, latch 0.21, tail and replica
+   0.17, common to all lines), taps 0.18 to 0.32, line 0.26 to 0.40. The core's
+   main inverters are the largest share.
+20. **Attempt 6: sizes and flavours tried on that stage, none kept for rows 3
+   and 4** (hand runs, tt, 20 seeds, or nominal at five corners): no output
+   latch 5.53 ps; output latch 3:3 4.82; line latch (ph(k) from ph(k+4), 4:3)
+   4.69; line drivers 16:12 4.68, 24:21 4.77; output taps 6:6 4.86, 10:10 and
+   12:12 4.71; core latch 3:3, 4:4 and main 3:3 with latch 3:3 4.59 to 4.78 (the
+   band moves, the spread of the figures is the 20-seed sampling's). Taps with
+   lvt pull-downs moved the lines' nominal mean duty over the corners by 2.05 %,
+   with lvt pull-ups by 0.78 % at 53 % (1.36 to 1.43 % once centred). Cause of
+   the floor: with a fixed 10 mV on every device line, size does not shrink an
+   offset; only overdrive and averaging do, and the core's main inverters
+   (starved, about 0.4 V of overdrive) dominate the spacing.
+21. **Attempt 7: slvt line drivers stand off leaking in standby** (ring bench's
+   standby deck by hand, `build/h/sbt.py`, ff_hot): 16.4 uW with 16:14 slvt
+   drivers, against 10 uW; the off slvt pull-ups leak about 35 nA a fin at the
+   full supply. lvt pull-ups (20:14 and 20:15, equal weights): 6.6 uW, but the
+   nominal mean duty then moved by 1.13 and 1.45 % over the corners.
+22. **Attempt 8, kept: side drivers at half the centre's size** (1:2:1 weights,
+   phase_buf 30:24 lvt/slvt and phase_side 15:12). Nominal mean duty over the
+   five corners within 0.76 % with 30:23 and 15:11 at the hand probe's settings
+   (50.08 to 50.84 %); the fight over the stagger is halved. At the phases
+   bench's own settings the kept sizes read 50.02 % at tt and 49.10 % at ss_hot
+   nominal (its search runs): the duty also follows vint (-0.9 % for +50 mV at
+   ss_hot), and the bench's vint differs from the hand probe's. 50 seeds at tt (`build/h/mcs.sh F1 ... tt 50`, searched
+   band 23): 4.95 ps, duty 47.82 to 52.22 % (mean 49.97 %, sigma 0.58 to
+   0.73 %); equal slvt 16:14 drivers on the same ring 4.93 ps and 48.46 to
+   53.01 %, equal lvt 20:15 5.13 ps and 48.03 to 52.63 %.
+23. **Sampling of the 20-seed hand runs.** One device added to the ring before
+   its outputs (the latch footer) shifts every later device's draw by one: the
+   same circuit read 4.80 ps before and 6.66 ps after (a dummy device in the
+   footer's place gave 6.66 with the footer's function removed, run Qd). The
+   20-seed comparisons above therefore rank only changes that keep the draws;
+   the row is judged at 50 seeds, and even there one draw sequence is one sample.
+24. **Attempt 8 on the phases bench, five corners** (run Q2, `signoff sim
+   signoff/hokku.toml phases --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1 --out
+   build/fin_ph`, 2026-12-24): spacing 4.95 tt, 5.65 ss_hot, 5.69 ss_cold, 4.54
+   ff_hot, 4.42 ff_cold ps; duty 47.82-52.22, 46.66-51.55, 47.19-51.94,
+   47.87-52.17, 48.03-52.06 %; mean duty 49.88-50.05 tt, 48.98-49.13 ss_hot,
+   49.44-49.59 ss_cold, 49.89-50.07 ff_hot, 49.92-50.10 ff_cold %, duty sigma
+   0.53 to 0.81 %. Row 3 is still missed at the slow corners (5.40 and 5.73 ps
+   before) and row 4 at every corner but by less (46.24 to 53.33 % before). The
+   mean now holds within 0.1 % of 50 % at tt and the fast corners; at the slow
+   corners it sits 0.5 to 0.9 % low. Cause of what is left: three sigma of the
+   duty is 1.6 to 2.4 % by itself, most of it from the starved core's main
+   inverters, which no line stage can average. The aim (4 ps, 49 to 51 %) is
+   out of reach of any output or line stage on this core. The fix to try next
+   is the brief's second ring coupled node to node (each output averaging six
+   core nodes), which touches the bank's lines, the tail and the noise model.
 
 ## prescaler, counters, divider
 
@@ -231,6 +314,61 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    cp_prop's up/dn mismatch, which is not servoed, grows with the current
    (−8.65 % at ss_hot, code 7). Not mended; listed (`static-phase-error`,
    `cp_prop-mismatch`).
+
+13. **Entry 12's cause was wrong: the PFD set the static phase error**
+   (hand run H6 on a scratch copy with the old `pfd.sp`, and run P7, both on
+   the pfdcp bench with each pump on the real loop filter). With the old PFD
+   the new bench reads −5.29 ps at ss_cold and with the new one +1.17 ps, with
+   cp_prop unchanged: cp_prop's charge never reaches C_i, and the error follows
+   the PFD's up and dn timing at cp_int's switches. The figure is +0.32 to
+   +1.17 ps at five corners now (P7), +1.88 and +1.91 ps at ss_hot and ss_cold
+   with doubled wire loads (P8).
+14. **cp_int's hold loop rang** (review R21; loop gain broken at the op-amp's
+   hold gate, hand runs at tt): crossover near 18 MHz with the pumps on and 7°
+   of margin; with up and dn on the output noise peaked 20.5 dB over its floor
+   near 19 MHz. Attempt 1, the review's resistor in series with Ccomp (5, 10
+   and 20 kΩ): 7, 4.5 and 6 dB, and 2.2 dB at best with Ccomp doubled and a
+   larger replica and tail. Cause: above the zero the op-amp's own output noise
+   reaches the sources' gates through the resistor. Fix: 120 kΩ in series with
+   C_hold (a zero at 6.6 MHz in the feedback path, so the op-amp's noise still
+   falls off on Ccomp): margin 71 to 80° at vl and vh, pumps on and off, at tt,
+   ss_cold and ff_hot; the peak 0.71 to 1.27 dB over the floor at five corners
+   (hand runs H5; model bench runs M7 to M9, which print
+   `cpi_hold_peak_db_vl` and `_vh`). With C_hold back on vss the check reads
+   +20.45 and +20.83 dB.
+15. **The PFD's shortest pulse was twice what the pumps need** (model bench's
+   PFD deck by hand, ss_hot): 106 to 114 ps from two NAND2 and two l = 40n
+   inverters in the reset, against about 50 ps for cp_int's dn side to reach
+   95 % of its charge (charge against width, hand run at ss_hot; cp_prop needs
+   22 to 27 ps). Attempt 1, the two slow inverters out: 75.5 ps. Fix: one
+   AOI21 and one inverter a flop: 53.8 ps at ss_hot, 49.1 ss_cold, 39.5 tt,
+   34.3 ff_hot, 31.3 ff_cold, no dead zone at any corner (hand runs H4). The
+   width gain went from 1.01 to 1.08 to 1.10 (the lagging pulse shortens by 2
+   to 3 ps as the offset grows to 16 ps); the model does not use it.
+16. **cp_prop's up and dn paths differed by a mirror** (review R22; hand DC
+   decks with each side on alone and out held by the deck, five corners, codes
+   0, 4 and 7, out at vpb ± 150 mV). The up side went through one more mirror,
+   whose drains sat up to 70 mV apart: −1.1 to −8.6 % at vpb, down to −36.9 %
+   over the range. Fix: the dn reference runs at out's drain voltage (an
+   op-amp holds a copy of the on dn switch at out and drives vbn), and a
+   replica loop sets the up sources' gate so that a 1/12 copy of an up and a dn
+   source meet at out's voltage. Attempts on the way: 30 kΩ op-amp loads and
+   rvt up sources lost gain above out = 0.45 V (100 kΩ loads, slvt after);
+   the 24-fin steering switches dropped 140 mV at code 7 and the up sources
+   left saturation, −5.6 % at ss_hot (80-fin switches, up segment switches
+   doubled); the replica's up copy at code 4's current per fin left −2.71 %
+   at ss_hot, code 7 (a 3-fin copy near code 6's, kept); the 80-fin switches'
+   gate load moved the static phase error from −3.67 to −4.41 ps at tt (a local
+   driver a line, sized 16 P and 8 N so that cp_prop's own charge per pulse
+   stays matched: −0.08 % at code 0, +0.62 % at code 7). Worst mismatch after:
+   +1.97 % (ss_hot, code 0, vpb + 150 mV), within ±1.1 % at vpb.
+17. **I_p0·R_p/vdd drifted −3.9 to +3.5 % of tt** (entry 10's open part, hand
+   DC decks at five corners). Cause: the bias outputs' drains sat 30 to 40 mV
+   from the reference's. Fix: cp_prop's reference now runs at out's voltage,
+   vpb in lock, the drain voltage of the bias's own reference; the bias
+   reference and outputs at 20 and 19 fins so I_p0 stays 113 µA (it had risen
+   to 119.3 µA once the reference ran at out); the reference OTA's load diodes
+   from 2 to 5 fins. Drift after: −0.24 to +0.45 % of tt.
 
 ## the loop
 

@@ -75,7 +75,7 @@ With en high, r0..r3 are let go first and rise while r4..r7 are still held, so
 the ring restarts from r0..r3 high and r4..r7 low, one defined state, every time
 and at every band; the first edges are r0 falling and r4 rising, as before.
 The ring bench starts every band of every corner from this state. On the model
-bench at tt (run M8, `signoff sim signoff/hokku.toml model --corner tt --out
+bench at tt (run MR, `signoff sim signoff/hokku.toml model --corner tt --out
 build/model_tt`, 2026-12-24) the first fdiv edge lands -28.4, +26.6 and
 +56.9 ps from its ref edge at N = 6, 8 and 10 (-22.2, +21.4 and +44.4 ps with
 the earlier stop, run C5): letting r4..r7 go two inverters later and turning
@@ -165,7 +165,7 @@ six periods from the fifth (0.9797 / 1.4711 mW at a 4.9 ps step, 0.9806 /
 - K_vi/f spans 0.39 to 0.86 /V over the corners (2.2x), more than the trim's
   1.95x range; ff_hot sits below the plan's 0.5 /V. The replica's series
   switch lowered the frequency at a given band and vint by about 1.4 %.
-- The restart offset at N = 10 reads +56.9 ps at tt (run M8), over the plan's
+- The restart offset at N = 10 reads +56.9 ps at tt (run MR), over the plan's
   50 ps; the slow corners read more before this change (up to +111.3 ps at
   ss_hot, run C5) and were not rerun here. The stretch row drift_hold reads
   -26.6 % at tt (-18.2 % in run C5).
