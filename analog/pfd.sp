@@ -41,8 +41,15 @@ Nd_in qd qbd vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as
 * The reset path is as short as the pumps allow: their charge reaches its
 * line from a pulse of about 50 ps at ss_hot (cp_int's dn side), and the
 * shortest pulse at ss_hot is no shorter than that.
-Nen_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ enb = not en, a static level for the AOI's third input; minimum
-Nen_n enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ enb inverter, nmos half; minimum: static
+* en rises while ref, and often fb, are high, so the clock gates give both
+* flops an edge: enb is three slow inverters from en, and the reset holds
+* until that edge has passed, so the first pulse comes from the next edges.
+Nen1_p en1 en vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ enable delay, first stage; 2 L_min, minimum: slow on purpose
+Nen1_n en1 en vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nen2_p en2 en1 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ enable delay, second stage
+Nen2_n en2 en1 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nen_p enb en2 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ enb, the AOI's third input, three stages after en
+Nen_n enb en2 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Nr_na rstbd qu nr1 vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ AOI21 series pull-down, qu: 3 fins pull rstbd (6 gates and the TG) down fast
 Nr_nb nr1 qd vss vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ AOI21 series pull-down, qd; 3 fins as Nr_na
 Nr_nc rstbd enb vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ AOI21 pull-down, enb: en low holds the reset; minimum, static
@@ -101,6 +108,8 @@ Cw_qd qd vss {0.15f*wire_scale}
 Cw_nr1 nr1 vss {0.15f*wire_scale}
 Cw_pr1 pr1 vss {0.15f*wire_scale}
 Cw_enb enb vss {0.15f*wire_scale}
+Cw_en1 en1 vss {0.15f*wire_scale}
+Cw_en2 en2 vss {0.15f*wire_scale}
 Cw_rstbu rstbu vss {0.15f*wire_scale}
 Cw_rstu rstu vss {0.15f*wire_scale}
 Cw_rstbd rstbd vss {0.15f*wire_scale}
