@@ -232,9 +232,9 @@ are listed under the table.
    * - R22
      - cp_prop's up side has one more mirror than its dn side: −6.1 to −8.6 % mismatch at ss_hot, code 7; I_p0·R_p/vdd drifts −3.9 to +3.5 % with corner
      - medium
-     - cp_prop's dn reference runs at out's voltage through an op-amp, and a replica loop sets the up sources' gate; bias reference and outputs resized so I_p0 stays 113 µA
-     - hand DC decks with each side on alone (five corners, codes 0, 4, 7, out at vpb ± 150 mV); pfdcp ip_mismatch_pct and ip0_rp_over_vdd
-     - Closed: mismatch +1.97 % at worst, within ±1.1 % at vpb; drift −0.24 to +0.45 % of tt (hand runs, doc/failures.md, pumps 16 and 17)
+     - Tried: the dn reference held at out's voltage by an op-amp and a replica loop for the up sources (±2 % with out held, drift −0.24 to +0.45 %); it failed in the closed transistor loop, where out is vprop itself, so the old pump stays
+     - hand DC decks with each side on alone (five corners, codes 0, 4, 7, out at vpb ± 150 mV); pfdcp ip_mismatch_pct; loop part (a)
+     - Open: 2.54 to 5.36 % at code 4 (run P7); the replica-loop pump corrected 48.5 % of the first error against 78.3 % and then the wrong way (runs S3, S4; doc/failures.md, pumps 16 and 17)
    * - R23
      - 0 V probes inside cp_int, cp_prop and loop_filter; pfdcp holds vint and vprop with ideal controlled sources, so the static phase error comes from an ideal filter
      - medium

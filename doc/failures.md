@@ -345,30 +345,41 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    34.3 ff_hot, 31.3 ff_cold, no dead zone at any corner (hand runs H4). The
    width gain went from 1.01 to 1.08 to 1.10 (the lagging pulse shortens by 2
    to 3 ps as the offset grows to 16 ps); the model does not use it.
-16. **cp_prop's up and dn paths differed by a mirror** (review R22; hand DC
+16. **cp_prop's up and dn paths differ by a mirror** (review R22; hand DC
    decks with each side on alone and out held by the deck, five corners, codes
-   0, 4 and 7, out at vpb ± 150 mV). The up side went through one more mirror,
-   whose drains sat up to 70 mV apart: −1.1 to −8.6 % at vpb, down to −36.9 %
-   over the range. Fix: the dn reference runs at out's drain voltage (an
+   0, 4 and 7, out at vpb ± 150 mV). The up side goes through one more mirror,
+   whose drains sit up to 70 mV apart: −1.1 to −8.6 % at vpb, down to −36.9 %
+   over the range. Attempt 1: the dn reference run at out's drain voltage (an
    op-amp holds a copy of the on dn switch at out and drives vbn), and a
-   replica loop sets the up sources' gate so that a 1/12 copy of an up and a dn
-   source meet at out's voltage. Attempts on the way: 30 kΩ op-amp loads and
-   rvt up sources lost gain above out = 0.45 V (100 kΩ loads, slvt after);
-   the 24-fin steering switches dropped 140 mV at code 7 and the up sources
-   left saturation, −5.6 % at ss_hot (80-fin switches, up segment switches
-   doubled); the replica's up copy at code 4's current per fin left −2.71 %
-   at ss_hot, code 7 (a 3-fin copy near code 6's, kept); the 80-fin switches'
-   gate load moved the static phase error from −3.67 to −4.41 ps at tt (a local
-   driver a line, sized 16 P and 8 N so that cp_prop's own charge per pulse
-   stays matched: −0.08 % at code 0, +0.62 % at code 7). Worst mismatch after:
-   +1.97 % (ss_hot, code 0, vpb + 150 mV), within ±1.1 % at vpb.
-17. **I_p0·R_p/vdd drifted −3.9 to +3.5 % of tt** (entry 10's open part, hand
-   DC decks at five corners). Cause: the bias outputs' drains sat 30 to 40 mV
-   from the reference's. Fix: cp_prop's reference now runs at out's voltage,
-   vpb in lock, the drain voltage of the bias's own reference; the bias
-   reference and outputs at 20 and 19 fins so I_p0 stays 113 µA (it had risen
-   to 119.3 µA once the reference ran at out); the reference OTA's load diodes
-   from 2 to 5 fins. Drift after: −0.24 to +0.45 % of tt.
+   replica loop setting the up sources' gate so that a 1/12 copy of an up and
+   a dn source meet at out's voltage, with 80-fin steering switches behind a
+   local driver a line. With out held by the deck it met ±2 % everywhere
+   (+1.97 % at worst, ss_hot, code 0, vpb + 150 mV) and 45 ps pulses matched
+   within 0.7 %. In the closed transistor loop it failed (loop part (a) at tt,
+   run S3): in the first ten cycles vprop rose only 10 mV over vpb against 20
+   to 28 mV with the old pump (48.5 % of the first error corrected against
+   78.3 %, run S4), and once cp_int started vprop fell 38 mV below vpb while
+   the phase error grew to +132 ps. Cause, not yet shown: both op-amp loops
+   take out, which is vprop itself on R_p and C_p, as their reference, so each
+   pulse moves the pump's own bias, and they settle in 3 to 5 ns against a
+   2.5 ns cycle; the held-output decks could not see it. The old pump stays,
+   and the item stays listed (`cp_prop-mismatch`).
+17. **I_p0·R_p/vdd drifts −3.9 to +3.5 % of tt** (entry 10's open part, hand
+   DC decks at five corners). Cause: the bias outputs' drains sit 30 to 40 mV
+   from the reference's. With attempt 1 of entry 16 the pump's reference ran at
+   out's voltage, vpb in lock, the drain voltage of the bias's own reference,
+   and the drift fell to −0.24 to +0.45 % of tt (bias reference and outputs at
+   20 and 19 fins so I_p0 stayed 113 µA); it left with that pump. Still listed
+   (`bias-ratiometric-drift`).
+18. **The new PFD woke with a stale dn** (loop part (a) at tt on the branch
+   with the AOI21 reset, run S2: the phase error grew from +167 to +866 ps in
+   ten cycles, −419.6 % corrected). en rises right after a ref edge, while ref
+   and often fdiv are high, so the clock gates give both flops an edge; with
+   the reset released one gate after en the dn flop kept it, and the PFD ran a
+   cycle behind. The old reset's four inverters had covered that edge by
+   chance. Fix: enb three slow inverters after en, so the reset holds past the
+   enabling edge (run S4: 78.3 % corrected, −0.07 ps at the last edge). The
+   shortest pulse does not change, since qu·qd's path is the same.
 
 ## the loop
 
