@@ -14,8 +14,8 @@ sampled loop model.
  ref ─┬──────────► PFD(en) ──up/dn──┬─► CP_INT(trim) ─►[iso]─ C_i ─ vint ──┐
       │             ▲               └─► CP_PROP(trim) ─► R_p‖C_p ─ vprop ──┤
       │             │ fdiv                                                 ▼
-      │   DIVIDER ◄─┴── tap of phase line 0 ◄─ BUF ×24 ◄── RING(en): 4 pseudo-diff
-      │   ÷3/4 E-TSPC + TSPC counters (run)      │ (3 a line)   stages, latches,
+      │   DIVIDER ◄─┴── tap of phase line 0 ◄─ DRV ×24 ◄── RING(en): 4 pseudo-diff
+      │   ÷3/4 E-TSPC + TSPC counters (run)      │ (1:2:1)      stages, latches,
       ▼      ▲ nc3, a, run                       ▼              5-bit cap bank
     LOGIC ───┴─ band, trim, frc, iso, enables   40 fF phase lines ph0..ph7
   (ref clock) ◄── fdiv                          BIAS: iref = k·vdd/R, vl vm vh vpb
@@ -106,7 +106,7 @@ in CI).
 
 | Folder | What |
 |---|---|
-| `analog/` | one `.subckt` a file: `pfd`, `cp_int`, `cp_prop`, `loop_filter`, `ring`, `phase_buf`, `bias`, `prescaler`, `counters`; levels `divider`, `pll` (with `phase_out`: ring, 24 buffers, lines and taps) |
+| `analog/` | one `.subckt` a file: `pfd`, `cp_int`, `cp_prop`, `loop_filter`, `ring`, `phase_buf`, `phase_side` (the line drivers), `bias`, `prescaler`, `counters`; levels `divider`, `pll` (with `phase_out`: ring, 24 line drivers, lines and taps) |
 | `behav/` | behavioural views of the leaf blocks, same ports |
 | `rtl/` | the controller in SystemVerilog (`pll_control` and its modules) and the generator of its trim thresholds |
 | `benches/` | `ring.py`, `phases.py`, `prescaler.sp`, `divider.sp`, `pfdcp.sp`, `model.py` (the model and loop benches), `loop.py` (hand runs of the loop), `logic.py` |
@@ -118,11 +118,15 @@ in CI).
 
 ## Conventions
 
-Block ports are the architecture's, with one addition: `cp_int` has a `vint`
-port, a gate-only sense of the integral capacitor for its op-amp (second review
-of the plan, case 3: `doc/design_review.rst`). `analog/pll.sp` holds
-`phase_out` (the ring, three `phase_buf` a line, the 40 fF lines, the tap on
-line 0 and seven dummy taps), which `pll`, the ring bench and the phases bench
+Block ports are the architecture's, with one addition and one removal:
+`cp_int` has a `vint` port, a gate-only sense of the integral capacitor for its
+op-amp (second review of the plan, case 3: `doc/design_review.rst`), and
+`loop_filter` has no `pcp` port, since the 0 V probe that stood between `pcp`
+and `vprop` left the block (R23): the proportional pump drives `vprop`. No
+block holds a current probe; the benches read each pump from their own source
+on its output. `analog/pll.sp` holds
+`phase_out` (the ring, one `phase_buf` and two `phase_side` a line, the 40 fF
+lines, the tap on line 0 and seven dummy taps), which `pll`, the ring bench and the phases bench
 all instantiate. The logic's clock port is `ref_clock` (`ref` is a keyword in
 SystemVerilog). ASAP7 BSIM-CMG devices with `N…` instance names and `nfin` widths; every
 transistor line carries `delvtrand={sigvt*agauss(0,1,1)}` (mismatch, 10 mV σ in
