@@ -203,6 +203,33 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    is the brief's second ring coupled node to node (each output averaging six
    core nodes), which touches the bank's lines, the tail and the noise model.
 
+25. **Attempt 6 for row 1 at 2×: the gated bank again** (hand probes with the
+   ring bench's own deck code at the window's ends, and the ring and model
+   benches, branch i16-bank, 2026-12-24; not merged). The coarse units
+   behind transmission gates with their capacitors to ground, the fine ones
+   behind PMOS switches as before: 0.6, 1.05, 1.55, 3.3 and 7.0 fF with gates
+   of 1, 2 and 4 fins (unit 1 at 1.2 fF made the carry into bit 1 the largest
+   step, 2.3 fine steps). Row 1 met at 1× and 2× (f_high 4.598 GHz at ss_hot
+   2×, f_low 2.134 at ff_cold 1×, least overlap 33.8 %), and row 5 at ff_hot
+   (8.96 to 10.52 MHz), where attempts 4 and 5 had failed on the old trim law.
+   But row 5 failed at ss_cold: 8.55 to 14.62 MHz (`signoff sim
+   signoff/hokku.toml model --corner ss_cold`). Cause: a 1-fin gate on 1.55 fF
+   hid part of its unit on ss_cold's slow edges, less as vint sped them, and
+   K_vi/f rose 13 % (1.003 against 0.884 /V), with the trim law already at
+   code 0 there.
+26. **Attempt 7: the gates at about 1.7 fins a fF** (2, 5 and 10 fins, coarse
+   units 1.25, 2.65 and 5.5 fF; same runs). K_vi/f at ss_cold back to the old
+   ring's (0.884 /V); row 1 met at every corner at 1× and 2× (f_high 4.391 GHz
+   at ss_hot 2×, f_low 2.185 at ff_cold 1×, least overlap 36.1 %, every band
+   in order; half of the ten settings by the bench, the rest by probes). Row 5
+   still fails at ss_cold, 9.86 to 14.87 MHz: the lock points land within
+   about ±35 mV of vm wherever the band grid puts the target, and at ss_cold
+   the ring's K_vi changes 1.8 times over that span (N = 8 locks at 0.299 V,
+   3.81 GHz/V), with trim code 0 the lowest. The old bank meets row 5 there
+   only by where its bands land. The fix lies outside the bank: trim codes
+   below today's code 0 (about two more steps down), or a band choice that
+   keeps the target at or above vm. Row 1 at 2× stays listed.
+
 ## prescaler, counters, divider
 
 1. **First stage wiring gave divide-by-2 and 1 instead of 4 and 3** (hand deck,
