@@ -35,15 +35,15 @@ Cb0_0 r0 cb0_0 {0.6f*c_spread}  $ fine unit: off, it stays in series with its pl
 Nb0_0 cb0_0 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ switch, 1 fin: R*C near 6 ps, far below T/8
 Cb1_0 r0 cb1_0 {1.05f*c_spread}  $ under 2x unit 0: its plate loses less in series, so its step is twice unit 0's
 Nb1_0 cb1_0 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngp2_0 cb2_0 b2 r0 vdd pmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ coarse units behind transmission gates: off, their plates and wires leave the node, so the top band keeps its speed at 2x wire loads
-Ngn2_0 cb2_0 bn2 r0 vss nmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ slvt: passes the whole core swing
-Cb2_0 cb2_0 vss {1.55f*c_spread}  $ an on gate adds its plate's wire and junction, so units 2 to 4 are sized for carries of about one fine step at 1x and 2x
-Ngp3_0 cb3_0 b3 r0 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ gate fins in proportion to the unit, so every unit charges alike
-Ngn3_0 cb3_0 bn3 r0 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_0 cb3_0 vss {3.3f*c_spread}  $ 8 fine steps with its gate and plate
-Ngp4_0 cb4_0 b4 r0 vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Ngn4_0 cb4_0 bn4 r0 vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_0 cb4_0 vss {7.0f*c_spread}  $ 16 fine steps with its gate and plate
+Ngp2_0 cb2_0 b2 r0 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ coarse units behind transmission gates: off, their plates and wires leave the node, so the top band keeps its speed at 2x wire loads
+Ngn2_0 cb2_0 bn2 r0 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ slvt, about 1.7 fins a fF: a weaker gate hides part of its unit behind its resistance, and K_vi/f rose 13 % at ss_cold with 1 fin for 1.55 fF
+Cb2_0 cb2_0 vss {1.25f*c_spread}  $ an on gate adds its plate's wire and junction, so units 2 to 4 are sized for carries of about one fine step at 1x and 2x
+Ngp3_0 cb3_0 b3 r0 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ gate fins in proportion to the unit, so every unit charges alike
+Ngn3_0 cb3_0 bn3 r0 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_0 cb3_0 vss {2.65f*c_spread}  $ 8 fine steps with its gate and plate
+Ngp4_0 cb4_0 b4 r0 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_0 cb4_0 bn4 r0 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_0 cb4_0 vss {5.5f*c_spread}  $ 16 fine steps with its gate and plate
 
 * CORE NODE r1
 Nmp1 r1 r4 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
@@ -56,15 +56,15 @@ Cb0_1 r1 cb0_1 {0.6f*c_spread}
 Nb0_1 cb0_1 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_1 r1 cb1_1 {1.05f*c_spread}
 Nb1_1 cb1_1 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngp2_1 cb2_1 b2 r1 vdd pmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ngn2_1 cb2_1 bn2 r1 vss nmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_1 cb2_1 vss {1.55f*c_spread}
-Ngp3_1 cb3_1 b3 r1 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngn3_1 cb3_1 bn3 r1 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_1 cb3_1 vss {3.3f*c_spread}
-Ngp4_1 cb4_1 b4 r1 vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Ngn4_1 cb4_1 bn4 r1 vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_1 cb4_1 vss {7.0f*c_spread}
+Ngp2_1 cb2_1 b2 r1 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_1 cb2_1 bn2 r1 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_1 cb2_1 vss {1.25f*c_spread}
+Ngp3_1 cb3_1 b3 r1 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_1 cb3_1 bn3 r1 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_1 cb3_1 vss {2.65f*c_spread}
+Ngp4_1 cb4_1 b4 r1 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_1 cb4_1 bn4 r1 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_1 cb4_1 vss {5.5f*c_spread}
 
 * CORE NODE r2
 Nmp2 r2 r5 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
@@ -77,15 +77,15 @@ Cb0_2 r2 cb0_2 {0.6f*c_spread}
 Nb0_2 cb0_2 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_2 r2 cb1_2 {1.05f*c_spread}
 Nb1_2 cb1_2 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngp2_2 cb2_2 b2 r2 vdd pmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ngn2_2 cb2_2 bn2 r2 vss nmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_2 cb2_2 vss {1.55f*c_spread}
-Ngp3_2 cb3_2 b3 r2 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngn3_2 cb3_2 bn3 r2 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_2 cb3_2 vss {3.3f*c_spread}
-Ngp4_2 cb4_2 b4 r2 vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Ngn4_2 cb4_2 bn4 r2 vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_2 cb4_2 vss {7.0f*c_spread}
+Ngp2_2 cb2_2 b2 r2 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_2 cb2_2 bn2 r2 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_2 cb2_2 vss {1.25f*c_spread}
+Ngp3_2 cb3_2 b3 r2 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_2 cb3_2 bn3 r2 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_2 cb3_2 vss {2.65f*c_spread}
+Ngp4_2 cb4_2 b4 r2 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_2 cb4_2 bn4 r2 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_2 cb4_2 vss {5.5f*c_spread}
 
 * CORE NODE r3
 Nmp3 r3 r6 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
@@ -98,15 +98,15 @@ Cb0_3 r3 cb0_3 {0.6f*c_spread}
 Nb0_3 cb0_3 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_3 r3 cb1_3 {1.05f*c_spread}
 Nb1_3 cb1_3 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngp2_3 cb2_3 b2 r3 vdd pmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ngn2_3 cb2_3 bn2 r3 vss nmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_3 cb2_3 vss {1.55f*c_spread}
-Ngp3_3 cb3_3 b3 r3 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngn3_3 cb3_3 bn3 r3 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_3 cb3_3 vss {3.3f*c_spread}
-Ngp4_3 cb4_3 b4 r3 vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Ngn4_3 cb4_3 bn4 r3 vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_3 cb4_3 vss {7.0f*c_spread}
+Ngp2_3 cb2_3 b2 r3 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_3 cb2_3 bn2 r3 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_3 cb2_3 vss {1.25f*c_spread}
+Ngp3_3 cb3_3 b3 r3 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_3 cb3_3 bn3 r3 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_3 cb3_3 vss {2.65f*c_spread}
+Ngp4_3 cb4_3 b4 r3 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_3 cb4_3 bn4 r3 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_3 cb4_3 vss {5.5f*c_spread}
 
 * CORE NODE r4
 Nmp4 r4 r7 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
@@ -119,15 +119,15 @@ Cb0_4 r4 cb0_4 {0.6f*c_spread}
 Nb0_4 cb0_4 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_4 r4 cb1_4 {1.05f*c_spread}
 Nb1_4 cb1_4 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngp2_4 cb2_4 b2 r4 vdd pmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ngn2_4 cb2_4 bn2 r4 vss nmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_4 cb2_4 vss {1.55f*c_spread}
-Ngp3_4 cb3_4 b3 r4 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngn3_4 cb3_4 bn3 r4 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_4 cb3_4 vss {3.3f*c_spread}
-Ngp4_4 cb4_4 b4 r4 vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Ngn4_4 cb4_4 bn4 r4 vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_4 cb4_4 vss {7.0f*c_spread}
+Ngp2_4 cb2_4 b2 r4 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_4 cb2_4 bn2 r4 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_4 cb2_4 vss {1.25f*c_spread}
+Ngp3_4 cb3_4 b3 r4 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_4 cb3_4 bn3 r4 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_4 cb3_4 vss {2.65f*c_spread}
+Ngp4_4 cb4_4 b4 r4 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_4 cb4_4 bn4 r4 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_4 cb4_4 vss {5.5f*c_spread}
 
 * CORE NODE r5
 Nmp5 r5 r0 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
@@ -140,15 +140,15 @@ Cb0_5 r5 cb0_5 {0.6f*c_spread}
 Nb0_5 cb0_5 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_5 r5 cb1_5 {1.05f*c_spread}
 Nb1_5 cb1_5 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngp2_5 cb2_5 b2 r5 vdd pmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ngn2_5 cb2_5 bn2 r5 vss nmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_5 cb2_5 vss {1.55f*c_spread}
-Ngp3_5 cb3_5 b3 r5 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngn3_5 cb3_5 bn3 r5 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_5 cb3_5 vss {3.3f*c_spread}
-Ngp4_5 cb4_5 b4 r5 vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Ngn4_5 cb4_5 bn4 r5 vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_5 cb4_5 vss {7.0f*c_spread}
+Ngp2_5 cb2_5 b2 r5 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_5 cb2_5 bn2 r5 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_5 cb2_5 vss {1.25f*c_spread}
+Ngp3_5 cb3_5 b3 r5 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_5 cb3_5 bn3 r5 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_5 cb3_5 vss {2.65f*c_spread}
+Ngp4_5 cb4_5 b4 r5 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_5 cb4_5 bn4 r5 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_5 cb4_5 vss {5.5f*c_spread}
 
 * CORE NODE r6
 Nmp6 r6 r1 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
@@ -161,15 +161,15 @@ Cb0_6 r6 cb0_6 {0.6f*c_spread}
 Nb0_6 cb0_6 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_6 r6 cb1_6 {1.05f*c_spread}
 Nb1_6 cb1_6 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngp2_6 cb2_6 b2 r6 vdd pmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ngn2_6 cb2_6 bn2 r6 vss nmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_6 cb2_6 vss {1.55f*c_spread}
-Ngp3_6 cb3_6 b3 r6 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngn3_6 cb3_6 bn3 r6 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_6 cb3_6 vss {3.3f*c_spread}
-Ngp4_6 cb4_6 b4 r6 vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Ngn4_6 cb4_6 bn4 r6 vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_6 cb4_6 vss {7.0f*c_spread}
+Ngp2_6 cb2_6 b2 r6 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_6 cb2_6 bn2 r6 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_6 cb2_6 vss {1.25f*c_spread}
+Ngp3_6 cb3_6 b3 r6 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_6 cb3_6 bn3 r6 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_6 cb3_6 vss {2.65f*c_spread}
+Ngp4_6 cb4_6 b4 r6 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_6 cb4_6 bn4 r6 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_6 cb4_6 vss {5.5f*c_spread}
 
 * CORE NODE r7
 Nmp7 r7 r2 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
@@ -182,15 +182,15 @@ Cb0_7 r7 cb0_7 {0.6f*c_spread}
 Nb0_7 cb0_7 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_7 r7 cb1_7 {1.05f*c_spread}
 Nb1_7 cb1_7 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngp2_7 cb2_7 b2 r7 vdd pmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Ngn2_7 cb2_7 bn2 r7 vss nmos_slvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_7 cb2_7 vss {1.55f*c_spread}
-Ngp3_7 cb3_7 b3 r7 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Ngn3_7 cb3_7 bn3 r7 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_7 cb3_7 vss {3.3f*c_spread}
-Ngp4_7 cb4_7 b4 r7 vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Ngn4_7 cb4_7 bn4 r7 vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_7 cb4_7 vss {7.0f*c_spread}
+Ngp2_7 cb2_7 b2 r7 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_7 cb2_7 bn2 r7 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_7 cb2_7 vss {1.25f*c_spread}
+Ngp3_7 cb3_7 b3 r7 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_7 cb3_7 bn3 r7 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_7 cb3_7 vss {2.65f*c_spread}
+Ngp4_7 cb4_7 b4 r7 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_7 cb4_7 bn4 r7 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_7 cb4_7 vss {5.5f*c_spread}
 
 * OUTPUT p0: the average of r3, r4, r5 inverted, latched to p4
 Nop3_0 p0 r3 vdd vdd pmos_slvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ three taps on full rails: each core node's offset and reading counts a third
