@@ -3,7 +3,7 @@ Design review record
 
 One table for every finding of the design reviews: the plan's review (F1 to
 F9), the second review of the plan (cases 1 to 5) and the review of the first
-transistor loop (R1 to R11), and the review of the built design (R12 to R18
+transistor loop (R1 to R11), and the review of the built design (R12 to R23
 so far). Severity is *high* where a binding row fails
 without the fix, *medium* where a row's margin or a test's reach suffers, and
 *low* for the record and the documents. The runs named in the last two columns
@@ -211,6 +211,36 @@ are listed under the table.
      - A timeout is a one-cycle event (manual mode restarts the wait), and the third timeout in a row ends in CAL_FAIL with the loop held open at vm; LOCKED, a start or an N write clears the tally
      - logic bench group r18: fdiv 5 % fast in LOCK_WAIT, auto and manual
      - Closed: both modes end in CAL_FAIL after three timeouts, and the cleared bit stays clear (L4); both cases fail on the sequencer before the fix (L5)
+   * - R19
+     - The stopped ring draws 2.5 mW: with r0..r3 held high and r4..r7 low, the three-tap outputs and line drivers fight at the two fronts, and line 0 sits near mid-rail into the divider's tap
+     - high
+     - On the ring branch (not in the tree): with en low every core node is held at 0 V (r4..r7 two inverters after r0..r3, so the restart edge is the same every time), the replica is cut and the head turned off, and the output latches' pull-downs sit on an en footer: every output parks at vdd and every line at 0 V with no path through the core
+     - ring bench: standby_uw at five corners and its own check that every output and line sits at a rail (fails at 2,393 and 2,518 µW on the ring before the fix); model bench: restart offset and relock
+     - Open: met on the ring branch, 0.056 (ss_cold) to 6.80 µW (ff_hot) against 10 µW (run R2), relock 16 cycles at tt (run MR); not in the tree, since the merge missed the frequency-step row (doc/failures.md, the loop 15)
+   * - R20
+     - The duty's mean moves with corner (48.9 to 50.8 %) because the staggered line drivers fight; the random spacing is spread over core, output stage and buffers
+     - high
+     - Tried on the ring branch (not in the tree): a line's rise and fall cannot both come from rising edges through the same path (the parity differs by one stage), so each edge passes one N and one P after the core: each line is driven by three inverting drivers from p(k+3), p(k+4), p(k+5) weighted 1:2:1 (phase_buf and phase_side), halving the fight over the stagger
+     - phases bench at five corners, 50 seeds; the mismatch split by group (hand runs)
+     - Open: the mean duty holds within 0.1 % of 50 % at tt and the fast corners and sits 0.5 to 0.9 % low at the slow ones; rows 3 and 4 still missed (5.69 ps, 46.66 to 52.22 %, run Q2), the core's main inverters setting the floor (doc/failures.md, ring 18 to 24)
+   * - R21
+     - cp_int's hold loop is two integrators without a zero: 7° of margin, output noise 20 dB over its floor near 19 MHz
+     - medium
+     - On the pump branch (not in the tree): 120 kΩ in series with C_hold (a zero at 6.6 MHz in the feedback path); a resistor in series with Ccomp was tried and let the op-amp's noise through (4.5 to 7 dB)
+     - model bench: cpi_hold_peak_db_vl and _vh, cp_int's output noise with up and dn on at vl and vh (fails at +20.45 dB without the zero)
+     - Open: on the pump branch the margin is 71 to 80° and the peak 0.71 to 1.27 dB at five corners (hand runs H5, runs M7 to M9), but the zero under C_hold costs about 9 points of the frequency-step row at ff_cold (runs XA to XC); not in the tree
+   * - R22
+     - cp_prop's up side has one more mirror than its dn side: −6.1 to −8.6 % mismatch at ss_hot, code 7; I_p0·R_p/vdd drifts −3.9 to +3.5 % with corner
+     - medium
+     - Tried: the dn reference held at out's voltage by an op-amp and a replica loop for the up sources (±2 % with out held, drift −0.24 to +0.45 %); it failed in the closed transistor loop, where out is vprop itself, so the old pump stays
+     - hand DC decks with each side on alone (five corners, codes 0, 4, 7, out at vpb ± 150 mV); pfdcp ip_mismatch_pct; loop part (a)
+     - Open: 2.54 to 5.36 % at code 4 (run P7); the replica-loop pump corrected 48.5 % of the first error against 78.3 % and then the wrong way (runs S3, S4; doc/failures.md, pumps 16 and 17)
+   * - R23
+     - 0 V probes inside cp_int, cp_prop and loop_filter; pfdcp holds vint and vprop with ideal controlled sources, so the static phase error comes from an ideal filter
+     - medium
+     - On the pump branch (not in the tree): the probes left the blocks (loop_filter loses its pcp port; cp_prop drives vprop); the benches read each pump from their own source on its output; pfdcp loads each pump with the real loop_filter and bias, vint free on C_i
+     - pfdcp at five corners (spe_ps from C_i's charge); the PFD's shortest pulse against the pumps' turn-on
+     - Open: on the pump branch the static phase error is +0.32 to +1.17 ps (run P7) and the shortest pulse 54 ps at ss_hot against the pumps' 50 ps; not in the tree (doc/failures.md, the loop 15)
 
 Runs
 ----

@@ -74,7 +74,8 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
 15. **Still open: the stopped ring draws current.** With en low the ring and
    its interpolating buffers draw about 2.5 mW (ring 1.2 mW, buffers 1.3 mW;
    hand deck, tt, 2026-12-22): in the stopped state the interpolating stages
-   drive two against one at p0, p3, p4, p7 and lines 0, 3, 4, 7.
+   drive two against one at p0, p3, p4, p7 and lines 0, 3, 4, 7. Entry 18
+   mends it on a branch that is not in the tree yet.
 
 16. **Top band 3.80 GHz at ss_hot with doubled wire loads** (run X2, `signoff
    sim signoff/hokku.toml prescaler divider ring pfdcp phases model --corner
@@ -119,6 +120,121 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    once more at 0.6 of the guessed speed when a segment lacks its periods, as
    the model's ring runs already did; both corners then gave their figures
    (`--corner ff_hot,ff_cold --at wire_scale=2 --out build/margins/x2ringff`).
+
+Entries 18 to 26 were made on the branches of issue 16 (2026-12-24). Their
+circuits are not in the tree: merged, they missed the frequency-step row at
+the fast corners (the loop, 15), so the tree stays as before and the branches
+are kept in the history (commit 1823c1f). Each entry says what was seen on
+its branch.
+
+18. **Attempt 4: a stop with no fight** (hand runs, tt, `build/h/standby.py`,
+   `build/h/probe.py`, 2026-12-24). The old stop held r0 high and r4 low against
+   the main inverters, so the tail and head carried their running current
+   through the fronts, and the three-tap outputs and lines fought at p0, p3, p4,
+   p7 and lines 0, 3, 4, 7: 2,512 uW for the whole hand deck at tt (ring, lines,
+   taps, parked divider and drivers). Every static state of the ring with two
+   levels has two fronts, and a hold at a front is always a path from vdd to
+   vss through the core (hold, core device, vn or vp, core device on the far
+   node, hold), whatever the tail does. Fix: every core node held at 0 V (enb on
+   r0..r3, enb2 two inverters later on r4..r7, so the restart is from r0..r3 high
+   and r4..r7 low), the replica cut by a series switch on en and vpc pulled to
+   vdd so the head is off: with every core gate low the tail is off too. Then
+   547 uW: each output's latch NMOS half (gate on the complement, also high)
+   fought the three taps, p0..p7 at 0.674 V. Removing the latch raised the
+   spacing to 5.53 ps (attempt 6), so its NMOS halves went onto a 16-fin footer
+   on en: every output at vdd, every line at 0 V, 68 uW for the whole deck, of
+   which 0.80 uW is phase_out (the ring bench's standby deck). Frequency at the
+   tt setting fell 1.4 % (3.2035 to 3.157 GHz at band 22, vint 0.389 V) from the
+   replica switch's drop.
+19. **Attempt 5: one inverting line stage from the outputs centred on the
+   complement** (hand runs, `build/h/probe.py`, nominal; `build/h/mc.sh`, tt,
+   20 seeds, band 22, vint 0.389 V). Each line driven by three single inverters
+   from p(k+3), p(k+4), p(k+5) (12:9 slvt), in place of three two-stage buffers
+   from p(k-1), p(k), p(k+1): each edge then passes one N and one P after the
+   core, and one stage fewer. Nominal line duty 52.84 tt, 52.80 ss_hot, 53.51
+   ss_cold, 53.17 ff_hot % (spread 0.71 %, against 48.96 to 50.82 % before on
+   the same probe); 12:12 gave 48.28 % at tt. Spacing 4.76 ps (4.86 for the
+   earlier design on the same draws), duty sigma 0.54 to 0.73 %. By group (the
+   mismatch on one group only, `build/h/split.py`): core 0.57 to 1.03 ps sigma a
+   pair (main inverters 0.63 to 1.01, latch halves 0.26 to 0.38, tail and
+   replica 0.02), output taps 0.42 to 0.78, line drivers 0.65 to 0.95; duty
+   sigma core 0.34 to 0.53 % (main 0.43 to 0.49, latch 0.21, tail and replica
+   0.17, common to all lines), taps 0.18 to 0.32, line 0.26 to 0.40. The core's
+   main inverters are the largest share.
+20. **Attempt 6: sizes and flavours tried on that stage, none kept for rows 3
+   and 4** (hand runs, tt, 20 seeds, or nominal at five corners): no output
+   latch 5.53 ps; output latch 3:3 4.82; line latch (ph(k) from ph(k+4), 4:3)
+   4.69; line drivers 16:12 4.68, 24:21 4.77; output taps 6:6 4.86, 10:10 and
+   12:12 4.71; core latch 3:3, 4:4 and main 3:3 with latch 3:3 4.59 to 4.78 (the
+   band moves, the spread of the figures is the 20-seed sampling's). Taps with
+   lvt pull-downs moved the lines' nominal mean duty over the corners by 2.05 %,
+   with lvt pull-ups by 0.78 % at 53 % (1.36 to 1.43 % once centred). Cause of
+   the floor: with a fixed 10 mV on every device line, size does not shrink an
+   offset; only overdrive and averaging do, and the core's main inverters
+   (starved, about 0.4 V of overdrive) dominate the spacing.
+21. **Attempt 7: slvt line drivers stand off leaking in standby** (ring bench's
+   standby deck by hand, `build/h/sbt.py`, ff_hot): 16.4 uW with 16:14 slvt
+   drivers, against 10 uW; the off slvt pull-ups leak about 35 nA a fin at the
+   full supply. lvt pull-ups (20:14 and 20:15, equal weights): 6.6 uW, but the
+   nominal mean duty then moved by 1.13 and 1.45 % over the corners.
+22. **Attempt 8, kept: side drivers at half the centre's size** (1:2:1 weights,
+   phase_buf 30:24 lvt/slvt and phase_side 15:12). Nominal mean duty over the
+   five corners within 0.76 % with 30:23 and 15:11 at the hand probe's settings
+   (50.08 to 50.84 %); the fight over the stagger is halved. At the phases
+   bench's own settings the kept sizes read 50.02 % at tt and 49.10 % at ss_hot
+   nominal (its search runs): the duty also follows vint (-0.9 % for +50 mV at
+   ss_hot), and the bench's vint differs from the hand probe's. 50 seeds at tt (`build/h/mcs.sh F1 ... tt 50`, searched
+   band 23): 4.95 ps, duty 47.82 to 52.22 % (mean 49.97 %, sigma 0.58 to
+   0.73 %); equal slvt 16:14 drivers on the same ring 4.93 ps and 48.46 to
+   53.01 %, equal lvt 20:15 5.13 ps and 48.03 to 52.63 %.
+23. **Sampling of the 20-seed hand runs.** One device added to the ring before
+   its outputs (the latch footer) shifts every later device's draw by one: the
+   same circuit read 4.80 ps before and 6.66 ps after (a dummy device in the
+   footer's place gave 6.66 with the footer's function removed, run Qd). The
+   20-seed comparisons above therefore rank only changes that keep the draws;
+   the row is judged at 50 seeds, and even there one draw sequence is one sample.
+24. **Attempt 8 on the phases bench, five corners** (run Q2, `signoff sim
+   signoff/hokku.toml phases --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1 --out
+   build/fin_ph`, 2026-12-24): spacing 4.95 tt, 5.65 ss_hot, 5.69 ss_cold, 4.54
+   ff_hot, 4.42 ff_cold ps; duty 47.82-52.22, 46.66-51.55, 47.19-51.94,
+   47.87-52.17, 48.03-52.06 %; mean duty 49.88-50.05 tt, 48.98-49.13 ss_hot,
+   49.44-49.59 ss_cold, 49.89-50.07 ff_hot, 49.92-50.10 ff_cold %, duty sigma
+   0.53 to 0.81 %. Row 3 is still missed at the slow corners (5.40 and 5.73 ps
+   before) and row 4 at every corner but by less (46.24 to 53.33 % before). The
+   mean now holds within 0.1 % of 50 % at tt and the fast corners; at the slow
+   corners it sits 0.5 to 0.9 % low. Cause of what is left: three sigma of the
+   duty is 1.6 to 2.4 % by itself, most of it from the starved core's main
+   inverters, which no line stage can average. The aim (4 ps, 49 to 51 %) is
+   out of reach of any output or line stage on this core. The fix to try next
+   is the brief's second ring coupled node to node (each output averaging six
+   core nodes), which touches the bank's lines, the tail and the noise model.
+
+25. **Attempt 6 for row 1 at 2×: the gated bank again** (hand probes with the
+   ring bench's own deck code at the window's ends, and the ring and model
+   benches, branch i16-bank, 2026-12-24; not merged). The coarse units
+   behind transmission gates with their capacitors to ground, the fine ones
+   behind PMOS switches as before: 0.6, 1.05, 1.55, 3.3 and 7.0 fF with gates
+   of 1, 2 and 4 fins (unit 1 at 1.2 fF made the carry into bit 1 the largest
+   step, 2.3 fine steps). Row 1 met at 1× and 2× (f_high 4.598 GHz at ss_hot
+   2×, f_low 2.134 at ff_cold 1×, least overlap 33.8 %), and row 5 at ff_hot
+   (8.96 to 10.52 MHz), where attempts 4 and 5 had failed on the old trim law.
+   But row 5 failed at ss_cold: 8.55 to 14.62 MHz (`signoff sim
+   signoff/hokku.toml model --corner ss_cold`). Cause: a 1-fin gate on 1.55 fF
+   hid part of its unit on ss_cold's slow edges, less as vint sped them, and
+   K_vi/f rose 13 % (1.003 against 0.884 /V), with the trim law already at
+   code 0 there.
+26. **Attempt 7: the gates at about 1.7 fins a fF** (2, 5 and 10 fins, coarse
+   units 1.25, 2.65 and 5.5 fF; same runs). K_vi/f at ss_cold back to the old
+   ring's (0.884 /V); row 1 met at every corner at 1× and 2× (f_high 4.391 GHz
+   at ss_hot 2×, f_low 2.185 at ff_cold 1×, least overlap 36.1 %, every band
+   in order; half of the ten settings by the bench, the rest by probes). Row 5
+   still fails at ss_cold, 9.86 to 14.87 MHz: the lock points land within
+   about ±35 mV of vm wherever the band grid puts the target, and at ss_cold
+   the ring's K_vi changes 1.8 times over that span (N = 8 locks at 0.299 V,
+   3.81 GHz/V), with trim code 0 the lowest. The old bank meets row 5 there
+   only by where its bands land. The fix lies outside the bank: trim codes
+   below today's code 0 (about two more steps down), or a band choice that
+   keeps the target at or above vm. Row 1 at 2× stays listed.
 
 ## prescaler, counters, divider
 
@@ -231,6 +347,76 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    cp_prop's up/dn mismatch, which is not servoed, grows with the current
    (−8.65 % at ss_hot, code 7). Not mended; listed (`static-phase-error`,
    `cp_prop-mismatch`).
+
+Entries 13 to 18 were made on the branches of issue 16 (2026-12-24); as the
+ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
+15).
+
+13. **Entry 12's cause was wrong: the PFD set the static phase error**
+   (hand run H6 on a scratch copy with the old `pfd.sp`, and run P7, both on
+   the pfdcp bench with each pump on the real loop filter). With the old PFD
+   the new bench reads −5.29 ps at ss_cold and with the new one +1.17 ps, with
+   cp_prop unchanged: cp_prop's charge never reaches C_i, and the error follows
+   the PFD's up and dn timing at cp_int's switches. The figure is +0.32 to
+   +1.17 ps at five corners now (P7), +1.88 and +1.91 ps at ss_hot and ss_cold
+   with doubled wire loads (P8).
+14. **cp_int's hold loop rang** (review R21; loop gain broken at the op-amp's
+   hold gate, hand runs at tt): crossover near 18 MHz with the pumps on and 7°
+   of margin; with up and dn on the output noise peaked 20.5 dB over its floor
+   near 19 MHz. Attempt 1, the review's resistor in series with Ccomp (5, 10
+   and 20 kΩ): 7, 4.5 and 6 dB, and 2.2 dB at best with Ccomp doubled and a
+   larger replica and tail. Cause: above the zero the op-amp's own output noise
+   reaches the sources' gates through the resistor. Fix: 120 kΩ in series with
+   C_hold (a zero at 6.6 MHz in the feedback path, so the op-amp's noise still
+   falls off on Ccomp): margin 71 to 80° at vl and vh, pumps on and off, at tt,
+   ss_cold and ff_hot; the peak 0.71 to 1.27 dB over the floor at five corners
+   (hand runs H5; model bench runs M7 to M9, which print
+   `cpi_hold_peak_db_vl` and `_vh`). With C_hold back on vss the check reads
+   +20.45 and +20.83 dB.
+15. **The PFD's shortest pulse was twice what the pumps need** (model bench's
+   PFD deck by hand, ss_hot): 106 to 114 ps from two NAND2 and two l = 40n
+   inverters in the reset, against about 50 ps for cp_int's dn side to reach
+   95 % of its charge (charge against width, hand run at ss_hot; cp_prop needs
+   22 to 27 ps). Attempt 1, the two slow inverters out: 75.5 ps. Fix: one
+   AOI21 and one inverter a flop: 53.8 ps at ss_hot, 49.1 ss_cold, 39.5 tt,
+   34.3 ff_hot, 31.3 ff_cold, no dead zone at any corner (hand runs H4). The
+   width gain went from 1.01 to 1.08 to 1.10 (the lagging pulse shortens by 2
+   to 3 ps as the offset grows to 16 ps); the model does not use it.
+16. **cp_prop's up and dn paths differ by a mirror** (review R22; hand DC
+   decks with each side on alone and out held by the deck, five corners, codes
+   0, 4 and 7, out at vpb ± 150 mV). The up side goes through one more mirror,
+   whose drains sit up to 70 mV apart: −1.1 to −8.6 % at vpb, down to −36.9 %
+   over the range. Attempt 1: the dn reference run at out's drain voltage (an
+   op-amp holds a copy of the on dn switch at out and drives vbn), and a
+   replica loop setting the up sources' gate so that a 1/12 copy of an up and
+   a dn source meet at out's voltage, with 80-fin steering switches behind a
+   local driver a line. With out held by the deck it met ±2 % everywhere
+   (+1.97 % at worst, ss_hot, code 0, vpb + 150 mV) and 45 ps pulses matched
+   within 0.7 %. In the closed transistor loop it failed (loop part (a) at tt,
+   run S3): in the first ten cycles vprop rose only 10 mV over vpb against 20
+   to 28 mV with the old pump (48.5 % of the first error corrected against
+   78.3 %, run S4), and once cp_int started vprop fell 38 mV below vpb while
+   the phase error grew to +132 ps. Cause, not yet shown: both op-amp loops
+   take out, which is vprop itself on R_p and C_p, as their reference, so each
+   pulse moves the pump's own bias, and they settle in 3 to 5 ns against a
+   2.5 ns cycle; the held-output decks could not see it. The old pump stays,
+   and the item stays listed (`cp_prop-mismatch`).
+17. **I_p0·R_p/vdd drifts −3.9 to +3.5 % of tt** (entry 10's open part, hand
+   DC decks at five corners). Cause: the bias outputs' drains sit 30 to 40 mV
+   from the reference's. With attempt 1 of entry 16 the pump's reference ran at
+   out's voltage, vpb in lock, the drain voltage of the bias's own reference,
+   and the drift fell to −0.24 to +0.45 % of tt (bias reference and outputs at
+   20 and 19 fins so I_p0 stayed 113 µA); it left with that pump. Still listed
+   (`bias-ratiometric-drift`).
+18. **The new PFD woke with a stale dn** (loop part (a) at tt on the branch
+   with the AOI21 reset, run S2: the phase error grew from +167 to +866 ps in
+   ten cycles, −419.6 % corrected). en rises right after a ref edge, while ref
+   and often fdiv are high, so the clock gates give both flops an edge; with
+   the reset released one gate after en the dn flop kept it, and the PFD ran a
+   cycle behind. The old reset's four inverters had covered that edge by
+   chance. Fix: enb three slow inverters after en, so the reset holds past the
+   enabling edge (run S4: 78.3 % corrected, −0.07 ps at the last edge). The
+   shortest pulse does not change, since qu·qd's path is the same.
 
 ## the loop
 
@@ -556,6 +742,26 @@ Each entry: what was seen, in which run, its cause and its fix. Scratch runs
    ringsim's 600 s guard on a hung run; a hand run at ff_cold beside C9 ran
    past it). Fix: the points in two decks of ten side by side; a pytest
    checks the slopes of a linear ring from the two decks.
+
+15. **The merged design of issue 16 missed the frequency-step row at the
+   fast corners** (run N4: `signoff sim signoff/hokku.toml loop --corner
+   tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5` on the merge of the ring, pump and
+   PFD branches with the old cp_prop, 2026-12-24). Part (a) was right at every
+   corner (76.1 to 85.9 % of the first error corrected, count 8), lock 42.6 to
+   124.9 ns, power 2.71 mW at tt, the phase step 7.9 to 14.8 %, but the
+   frequency step read 29.59 % at ff_cold and 25.58 % at ff_hot (13.08 and
+   11.54 % in run N2 on this tree), the transistor view's peak 151.4 ps
+   against the model's 123.9 at ff_cold. Part (b) alone at ff_cold on copies
+   of the merge (`python3 benches/model.py --stage view --corner ff_cold`):
+   the old PFD 34.71 % (run XA), cp_int without its hold zero 20.29 % (XB),
+   both 21.62 % (XC). So cp_int's 120 kΩ under C_hold costs about 9 points
+   (the hold node loses its capacitance at the pulse edges, where it absorbs
+   the dumped charge), the PFD none, and about 8 points come from the rest of
+   the merge: the ring's stop devices, the line stage, or the model bench's
+   new pump readers (each side read from the bench's own source, dn alone and
+   then both on). Run XD, the pump branch without the ring's changes, tells
+   the last two apart (doc/runs.md). Not taken into the tree; the branches are
+   in the history (commit 1823c1f).
 
 ## the loop rows: bandwidth and phase margin
 

@@ -148,3 +148,36 @@ All on 2026-12-22 on the design as committed unless said:
   present option, measured by the bench's own `loopdeck.measure_run` with run
   C5's block figures (`doc/failures.md`, the loop 11).
 
+
+## Issue 16 (2026-12-24)
+
+Each block change ran first on its own branch (ring, bank, cp_prop and
+bias, cp_int with the PFD and the pfdcp bench) and was then merged; the
+bank branch and the first cp_prop redesign were not merged, and their
+commits are not on main. Hand decks were not kept.
+
+- **R2**: `signoff sim signoff/hokku.toml ring --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1` on the ring branch (the stop with no
+  fight and the 1:2:1 line stage, commit 3d8fead): row 1 and `standby_uw`.
+- **Q2**: the same for `phases`: rows 3 and 4 on the new line stage.
+- **MR**: `signoff sim signoff/hokku.toml model --corner tt` on the same
+  branch: relock, jitter and the restart offsets on the new stop.
+- **P7**: `signoff sim signoff/hokku.toml pfdcp --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2` on the pump branch (commit bd6482d:
+  the AOI21 reset, cp_int's hold zero, no probes, each pump on the real loop
+  filter); **P8** the same at ss_hot and ss_cold with `--at wire_scale=2`.
+- **M7**, **M8**, **M9**: `signoff sim signoff/hokku.toml model` at tt,
+  ss_cold and ff_hot on the pump branch (the hold check's figures).
+- **H4**, **H5**, **H6**: hand runs on the pump branch: the model bench's PFD
+  deck at five corners (shortest pulse, dead zone), cp_int's hold loop and
+  output noise at vl and vh (codes 0, 4, 7), and the pfdcp bench on a scratch
+  copy with the old `pfd.sp` (−5.29 ps at ss_cold).
+- **B2**, **B5**: the ring and model benches on the bank branch's two gated
+  banks (`doc/failures.md`, ring 25 and 26), with hand probes of the ring
+  bench's deck code at the window's ends for the settings the bench did not
+  run.
+- **S2**, **S3**, **S4**, **SR**: the loop bench's part (a) alone at tt
+  (`python3 benches/model.py --stage start --corner tt`): S2 on the pump
+  branch (the PFD's stale dn at wake), S3 on the merge with the replica-loop
+  cp_prop and the PFD's delayed enable, S4 on the merge with the old cp_prop,
+  SR on the ring branch.
