@@ -152,9 +152,11 @@ All on 2026-12-22 on the design as committed unless said:
 ## Issue 16 (2026-12-24)
 
 Each block change ran first on its own branch (ring, bank, cp_prop and
-bias, cp_int with the PFD and the pfdcp bench) and was then merged; the
-bank branch and the first cp_prop redesign were not merged, and their
-commits are not on main. Hand decks were not kept.
+bias, cp_int with the PFD and the pfdcp bench). The ring and pump branches
+were merged and checked with the loop bench (N4), which missed the
+frequency-step row at the fast corners, so no branch's circuit is in the
+tree; every branch is in the history (commit 1823c1f). Hand decks were not
+kept.
 
 - **R2**: `signoff sim signoff/hokku.toml ring --corner
   tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1` on the ring branch (the stop with no
@@ -181,3 +183,26 @@ commits are not on main. Hand decks were not kept.
   branch (the PFD's stale dn at wake), S3 on the merge with the replica-loop
   cp_prop and the PFD's delayed enable, S4 on the merge with the old cp_prop,
   SR on the ring branch.
+- **N4**: `signoff sim signoff/hokku.toml loop --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5` on the merge of the ring and pump
+  branches with the old cp_prop and the PFD's delayed enable (commit
+  2e5b79d): part (a) right at every corner, lock 42.6 to 124.9 ns, power
+  2.71 mW at tt, phase step 7.9 to 14.8 %, frequency step 8.79 to 10.72 % at
+  tt and the slow corners but 29.59 % at ff_cold and 25.58 % at ff_hot.
+- **MC**: `signoff sim signoff/hokku.toml model --corner ss_cold,ff_cold -j 2`
+  on the same merge: bandwidth 8.98 to 10.29 MHz (ss_cold) and 9.13 to 10.67
+  (ff_cold), margin 66.4° or more, relock 19 and 15 cycles, jitter 2.22 and
+  1.46 ps, hold peak 0.78 and 0.79 dB.
+- **PM**: `signoff sim signoff/hokku.toml pfdcp --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2` on the merge with the replica-loop
+  cp_prop: its up/dn mismatch 0.40 to 0.61 % at code 4, I_p0·R_p/vdd 0.8117
+  to 0.8174, static phase error +0.33 to +0.98 ps.
+- **XA**, **XB**, **XC**, **XD**: part (b) alone at ff_cold (`python3
+  benches/model.py --stage view --corner ff_cold`) on copies of the N4 merge
+  with main's PFD (XA: frequency step 34.71 %), with main's cp_int, probes
+  removed (XB: 20.29 %), with both (XC: 21.62 %), and on the pump branch
+  without the ring's changes, with main's cp_int and the delayed-enable PFD
+  (XD).
+- **C14**: `bash .ci/run` on a clean clone of commit c802ebc with an empty
+  HOME (the tree of 8869704 with the logic fault's patch regenerated).
+
