@@ -757,11 +757,16 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    both 21.62 % (XC). So cp_int's 120 kΩ under C_hold costs about 9 points
    (the hold node loses its capacitance at the pulse edges, where it absorbs
    the dumped charge), the PFD none, and about 8 points come from the rest of
-   the merge: the ring's stop devices, the line stage, or the model bench's
-   new pump readers (each side read from the bench's own source, dn alone and
-   then both on). Run XD, the pump branch without the ring's changes, tells
-   the last two apart (doc/runs.md). Not taken into the tree; the branches are
-   in the history (commit 1823c1f).
+   the merge. Run XD, the pump branch without the ring's changes (main's
+   cp_int, the delayed-enable PFD, no probes, the new pump readers), reads
+   12.43 % (the transistor view's peak 134.6 ps against the model's 123.0),
+   as run N2: the readers, the probes and the PFD are not the cause, so the
+   ring branch's changes are (the replica's series switch, the latch footers
+   and the line stage move the ring's response to vprop beyond what the
+   fitted surface sees; to be traced). Not taken into the tree; the branches
+   are in the history (commit 1823c1f). Next: land the pump branch as in XD
+   after the loop bench at five corners, then the ring's stop and the hold
+   zero, each with the step rows traced.
 
 ## the loop rows: bandwidth and phase margin
 
