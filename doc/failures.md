@@ -760,10 +760,9 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    the merge. Run XD, the pump branch without the ring's changes (main's
    cp_int, the delayed-enable PFD, no probes, the new pump readers), reads
    12.43 % (the transistor view's peak 134.6 ps against the model's 123.0),
-   as run N2: the readers, the probes and the PFD are not the cause, so the
-   ring branch's changes are (the replica's series switch, the latch footers
-   and the line stage move the ring's response to vprop beyond what the
-   fitted surface sees; to be traced). Not taken into the tree; the branches
+   as run N2. XB and XD differ only by the ring branch's changes (the
+   replica's series switch, the latch footers and the line stage), so those
+   cost about 8 points; how they do is not traced yet. Not taken into the tree; the branches
    are in the history (commit 1823c1f). Next: land the pump branch as in XD
    after the loop bench at five corners, then the ring's stop and the hold
    zero, each with the step rows traced.
