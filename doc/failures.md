@@ -760,7 +760,7 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    the merge. Run XD, the pump branch without the ring's changes (main's
    cp_int, the delayed-enable PFD, no probes, the new pump readers), reads
    12.43 % (the transistor view's peak 134.6 ps against the model's 123.0),
-   as run N2. XB and XD differ only by the ring branch's changes (the
+   as run N2, and 10.75 % at ff_hot (run XDH). XB and XD differ only by the ring branch's changes (the
    replica's series switch, the latch footers and the line stage), so those
    cost about 8 points; how they do is not traced yet. Not taken into the tree; the branches
    are in the history (commit 1823c1f). Next: land the pump branch as in XD

@@ -202,7 +202,7 @@ kept.
   with main's PFD (XA: frequency step 34.71 %), with main's cp_int, probes
   removed (XB: 20.29 %), with both (XC: 21.62 %), and on the pump branch
   without the ring's changes, with main's cp_int and the delayed-enable PFD
-  (XD: 12.43 %, phase step 6.84 %).
+  (XD: 12.43 %, phase step 6.84 %; at ff_hot 10.75 and 10.71 %, run XDH).
 - **C14**: `bash .ci/run` on a clean clone of commit c802ebc with an empty
   HOME (the tree of 8869704 with the logic fault's patch regenerated).
 
