@@ -204,5 +204,5 @@ kept.
   without the ring's changes, with main's cp_int and the delayed-enable PFD
   (XD: 12.43 %, phase step 6.84 %; at ff_hot 10.75 and 10.71 %, run XDH).
 - **C14**: `bash .ci/run` on a clean clone of commit c802ebc with an empty
-  HOME (the tree of 8869704 with the logic fault's patch regenerated).
+  HOME (the tree of 8869704 with the logic fault's patch regenerated), 06:53 to 08:07 on 2026-12-24 with hand runs XD and XDH beside it at a lower priority: **SIGNOFF OPEN**, exit 0; spec 21 of 24 items in 2,689 s, faults 5 of 5 in 1,684 s; `make test` took 4,400 s, CPU 24,295 s user + 219 s system.
 
