@@ -76,8 +76,10 @@ pending list:
 
     make test
 
-On this eight-core machine it took 4,454 s and 27,079 core-seconds on a clean
-clone of commit f2885f0 with an empty HOME (run C12: SIGNOFF OPEN, spec 21 of
+On this eight-core machine it took 4,400 s and 24,514 core-seconds on a clean
+clone of commit c802ebc with an empty HOME (run C14, SIGNOFF OPEN, spec 21 of
+24 in 2,689 s, faults 5 of 5 in 1,684 s; before it, 4,454 s and 27,079 on
+commit f2885f0, run C12: SIGNOFF OPEN, spec 21 of
 24 items in 2,650 s, the three listed phase and duty rows open; faults 5 of 5
 in 1,780 s), within CI's 7,200 s but over its 30-minute aim and 14,400
 core-seconds (`ci-cpu-budget` is listed). The loop bench takes about 1,400
