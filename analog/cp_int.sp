@@ -88,15 +88,13 @@ Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ seg
 Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 up switch, on at code >= 7 (s7b low); 3 fins lvt as Nk7
 * STEERING: TO OUT, ELSE INTO HOLD
 Nsp_o upc upb pmo vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ lvt, 12 fins: 11 to 30 uA (codes 0 to 7) at a few mV, headroom for out = vdd - 0.2 at ss
-Nsp_e pmo enb pout vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch
+Nsp_e pmo enb out vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch
 Nsp_d upc up hold vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ dump into hold
 Nsp_x upc en hold vdd pmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ en low: dump
 Nsn_o dnc dn nmo vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ dn switch to out
-Nsn_e nmo en nout vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch, dn side; 8 fins as Nsn_o
+Nsn_e nmo en out vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch, dn side; 8 fins as Nsn_o
 Nsn_d dnc dnb hold vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ dump into hold while dn is low (gate dnb); 8 fins as Nsn_o
 Nsn_x dnc enb hold vss nmos_lvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ en low: dump (gate enb); 2 fins as Nsp_x, static
-Vpup pout out 0   $ current probe: up current into out (pout and out are one net)
-Vpdn out nout 0   $ current probe: dn current out of out (nout and out are one net)
 * PARK
 * With en low, out sits on hold (= vint) rather than floating behind the open
 * iso switch, so closing iso on wake shares no charge with C_i.

@@ -91,12 +91,10 @@ Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ se
 Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=13 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 up switch, on at code >= 6 (s6b low); 13 fins lvt, 8 per 11 segment fins
 Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 up switch, on at code >= 7 (s7b low); 16 fins lvt, 8 per 11 segment fins
 * STEERING: TO OUT, ELSE THE DUMP NODE X
-Nsp_o upc upb pout vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ slvt for a low drop at 120 to 320 uA (codes 0 to 7)
+Nsp_o upc upb out vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ slvt for a low drop at 120 to 320 uA (codes 0 to 7)
 Nsp_d upc up x vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dump into x while up is low; 24 fins as Nsp_o: same drop on and off
-Nsn_o dnc dn nout vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dn switch to out: slvt, 24 fins as Nsp_o for a low drop at full current
+Nsn_o dnc dn out vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dn switch to out: slvt, 24 fins as Nsp_o for a low drop at full current
 Nsn_d dnc dnb x vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dump into x while dn is low (gate dnb); 24 fins as Nsn_o
-Vpup pout out 0   $ current probe: up current into out (pout and out are one net)
-Vpdn out nout 0   $ current probe: dn current out of out (nout and out are one net)
 * DUMP-NODE HOLDER
 Nxh_p x x vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ absorbs the up/dn difference
 Nxh_n x x vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ holder, nmos half: with Nxh_p (input = output) holds x near vdd/2

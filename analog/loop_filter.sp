@@ -1,8 +1,7 @@
 * loop_filter -- dual-path loop filter with isolating and forcing T-switches (transistor view)
 * iso high opens C_i from the integral pump; frc 00 off, 01 vl, 10 vm, 11 vh.
-.subckt loop_filter icp vint hold pcp vprop vl vm vh vpb iso frc1 frc0 vdd vss
+.subckt loop_filter icp vint hold vprop vl vm vh vpb iso frc1 frc0 vdd vss
 Ci vint vss {5p*c_spread}   $ C_i: with I_i/I_p it sets the integral zero near w_c/4
-Vpcp pcp vprop 0   $ current probe of the proportional pump
 Rp vprop vpb {5k*r_spread}   $ R_p: I_p*R_p sets the proportional gain
 Cp vprop vpb {0.4p*c_spread}   $ 1/(R_p C_p) near 8 w_c
 * CONTROL: ISOB AND THE FRC DECODE
@@ -65,7 +64,6 @@ Nfhc_p mh sh hold vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ a
 Cw_icp icp vss {0.15f*wire_scale}
 Cw_vint vint vss {0.15f*wire_scale}
 Cw_hold hold vss {0.15f*wire_scale}
-Cw_pcp pcp vss {0.15f*wire_scale}
 Cw_vprop vprop vss {0.15f*wire_scale}
 Cw_vl vl vss {0.15f*wire_scale}
 Cw_vm vm vss {0.15f*wire_scale}

@@ -37,31 +37,33 @@ Nd_pr qbd rstbd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $
 Nd_kq qbd qd vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_kq (dn flop): weak keeper of a high qbd
 Nd_ip qd qbd vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_ip (dn flop): qd inverter
 Nd_in qd qbd vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nu_in (dn flop): qd inverter, nmos half
-* RESET: (QU AND QD) OR NOT EN, THEN FOUR INVERTERS OF DELAY
-Nr1_p1 nd qu vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 qu,qd
-Nr1_p2 nd qd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 qu,qd pull-up on qd; minimum: part of the reset delay
-Nr1_n1 nd qu nr1 vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 qu,qd series pull-down, qu; minimum: part of the reset delay
-Nr1_n2 nr1 qd vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 qu,qd series pull-down, qd; minimum
-Nr2_p1 rst0 nd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 nd,en
-Nr2_p2 rst0 en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 nd,en pull-up on en: en low holds rst0 high (reset)
-Nr2_n1 rst0 nd nr2 vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 nd,en series pull-down, nd; minimum: part of the reset delay
-Nr2_n2 nr2 en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ NAND2 nd,en series pull-down, en; minimum
-Nd1_p r1 rst0 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ delay: l=40n inverters
-Nd1_n r1 rst0 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ delay inverter 1, nmos half: l=40n, minimum width, for delay
-Nd2_p r2 r1 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ delay inverter 2: l=40n, minimum width, for delay
-Nd2_n r2 r1 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ delay inverter 2, nmos half: l=40n, minimum width, for delay
+* RESET: RSTBD = NOT (QU AND QD OR NOT EN), ONE AOI21, THEN ONE INVERTER A FLOP
+* The reset path is as short as the pumps allow: their charge reaches its
+* line from a pulse of about 50 ps at ss_hot (cp_int's dn side), and the
+* shortest pulse at ss_hot is no shorter than that.
+* en rises while ref, and often fb, are high, so the clock gates give both
+* flops an edge: enb is three slow inverters from en, and the reset holds
+* until that edge has passed, so the first pulse comes from the next edges.
+Nen1_p en1 en vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ enable delay, first stage; 2 L_min, minimum: slow on purpose
+Nen1_n en1 en vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nen2_p en2 en1 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ enable delay, second stage
+Nen2_n en2 en1 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nen_p enb en2 vdd vdd pmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ enb, the AOI's third input, three stages after en
+Nen_n enb en2 vss vss nmos_rvt l=40n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
+Nr_na rstbd qu nr1 vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ AOI21 series pull-down, qu: 3 fins pull rstbd (6 gates and the TG) down fast
+Nr_nb nr1 qd vss vss nmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ AOI21 series pull-down, qd; 3 fins as Nr_na
+Nr_nc rstbd enb vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ AOI21 pull-down, enb: en low holds the reset; minimum, static
+Nr_pc pr1 enb vdd vdd pmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ AOI21 pull-up series, enb: 3 fins as the pair it feeds
+Nr_pa rstbd qu pr1 vdd pmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ AOI21 pull-up, qu: releases the reset when qu falls; 3 fins
+Nr_pb rstbd qd pr1 vdd pmos_rvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ AOI21 pull-up, qd; 3 fins as Nr_pa
 * The up flop's reset passes one always-on TG, so up ends a few ps after dn.
 * That offsets the pumps' own net dn charge at zero phase error.
-Nd3u_p rstbu0 r2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ up flop
-Nd3u_n rstbu0 r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 3 (up flop), nmos half; 2 fins drive the TG to rstbu
-Ntr_n rstbu vdd rstbu0 vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ delay TG of the up reset
-Ntr_p rstbu vss rstbu0 vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ delay TG of the up reset, pmos half: always on (gate vss)
+Ntr_n rstbu vdd rstbd vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ delay TG of the up reset
+Ntr_p rstbu vss rstbd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ delay TG of the up reset, pmos half: always on (gate vss)
 Nd4u_p rstu rstbu vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ y discharge
-Nd4u_n rstu rstbu vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 4 (up), nmos half: rstu to Nu_nr; minimum, one gate load
-Nd3d_p rstbd r2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ dn flop
-Nd3d_n rstbd r2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 3 (dn flop), nmos half; 2 fins as Nd3u_n, no TG after it
-Nd4d_p rstd rstbd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 4 (dn): rstd to Nd_nr; minimum, one gate load
-Nd4d_n rstd rstbd vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter 4 (dn), nmos half; minimum, one gate load
+Nd4u_n rstu rstbu vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter (up), nmos half: rstu to Nu_nr; minimum, one gate load
+Nd4d_p rstd rstbd vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter (dn): rstd to Nd_nr; minimum, one gate load
+Nd4d_n rstd rstbd vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ reset inverter (dn), nmos half; minimum, one gate load
 * OUTPUTS: UP BY TWO INVERTERS, UPB BY A TG AND AN INVERTER
 Nou1_p xu qu vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ up buffer stage 1: 2 fins drive the 6/4-fin output stage
 Nou1_n xu qu vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ up buffer stage 1, nmos half; 2 fins as Nou1_p
@@ -103,13 +105,11 @@ Cw_bd bd vss {0.15f*wire_scale}
 Cw_qbd qbd vss {0.15f*wire_scale}
 Cw_cd cd vss {0.15f*wire_scale}
 Cw_qd qd vss {0.15f*wire_scale}
-Cw_nd nd vss {0.15f*wire_scale}
 Cw_nr1 nr1 vss {0.15f*wire_scale}
-Cw_rst0 rst0 vss {0.15f*wire_scale}
-Cw_nr2 nr2 vss {0.15f*wire_scale}
-Cw_r1 r1 vss {0.15f*wire_scale}
-Cw_r2 r2 vss {0.15f*wire_scale}
-Cw_rstbu0 rstbu0 vss {0.15f*wire_scale}
+Cw_pr1 pr1 vss {0.15f*wire_scale}
+Cw_enb enb vss {0.15f*wire_scale}
+Cw_en1 en1 vss {0.15f*wire_scale}
+Cw_en2 en2 vss {0.15f*wire_scale}
 Cw_rstbu rstbu vss {0.15f*wire_scale}
 Cw_rstu rstu vss {0.15f*wire_scale}
 Cw_rstbd rstbd vss {0.15f*wire_scale}

@@ -5,8 +5,8 @@
 Xbias bias_en vl vm vh vpb ib_int ib_prop vdd vss bias
 Xpfd ref fdiv pfd_en up upb dn dnb vdd vss pfd
 Xcpi up upb dn dnb cpi_en trim2 trim1 trim0 icp vint hold ib_int vdd vss cp_int
-Xcpp up upb dn dnb cpp_en trim2 trim1 trim0 pcp ib_prop vdd vss cp_prop
-Xlf icp vint hold pcp vprop vl vm vh vpb iso frc1 frc0 vdd vss loop_filter
+Xcpp up upb dn dnb cpp_en trim2 trim1 trim0 vprop ib_prop vdd vss cp_prop
+Xlf icp vint hold vprop vl vm vh vpb iso frc1 frc0 vdd vss loop_filter
 Xout vint vprop ring_en b4 b3 b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dck vdd vss phase_out
 
 Xdiv dck nc3 a1 a0 run fdiv vdd vss divider
@@ -19,7 +19,6 @@ Cw_upb upb vss {0.15f*wire_scale}
 Cw_dn dn vss {0.15f*wire_scale}
 Cw_dnb dnb vss {0.15f*wire_scale}
 Cw_icp icp vss {0.15f*wire_scale}
-Cw_pcp pcp vss {0.15f*wire_scale}
 Cw_vint vint vss {0.15f*wire_scale}
 Cw_vprop vprop vss {0.15f*wire_scale}
 Cw_hold hold vss {0.15f*wire_scale}

@@ -1,10 +1,9 @@
 * loop_filter -- behavioural view (ideal switches), same subckt and ports as analog/loop_filter.sp.
-* C_i, R_p, C_p and the probe Vpcp as in the transistor view; iso and the
+* C_i, R_p and C_p as in the transistor view; iso and the
 * three frc paths are ideal switches of 3 kOhm on, 1 TOhm off (the T-switch
 * middle nodes and hold are not modelled: hold is only loaded by 1 GOhm).
-.subckt loop_filter icp vint hold pcp vprop vl vm vh vpb iso frc1 frc0 vdd vss
+.subckt loop_filter icp vint hold vprop vl vm vh vpb iso frc1 frc0 vdd vss
 Ci vint vss {5p*c_spread}
-Vpcp pcp vprop 0
 Rp vprop vpb {5k*r_spread}
 Cp vprop vpb {0.4p*c_spread}
 Bcl cl vss V = 1 - u(V(iso,vss)-0.5*V(vdd,vss))   $ 1 = iso closed (iso low)

@@ -1,8 +1,12 @@
 * pfdcp -- PFD, both charge pumps, loop filter and bias: currents per trim code, static phase error
 .param sigvt=0
+* C_i of analog/loop_filter.sp before its spread: the static phase error reads
+* cp_int's charge off C_i's voltage
+.param ci_nom=5p
 * 10 GOhm from every node to ground: without it the operating points at most
 * trim codes fall back to source stepping or a transient op (minutes each);
-* 35 pA at 0.35 V is 3e-6 of the integral current. This deck measures no leakage.
+* 35 pA at 0.35 V is 3e-6 of the integral current, and 7e-6 fC a cycle on C_i
+* against the 0.07 fC that 4 ps of phase error moves. This deck measures no leakage.
 .option rshunt=1e10
 
 * BENCH DRIVERS
@@ -37,6 +41,7 @@ Vdd_l vddl 0 {vdd}
 Vdd vdd 0 {vdd}
 * corner parameters read back in .control
 Vrs nrs 0 {r_spread}
+Vci nci 0 {ci_nom*c_spread}
 
 * LOGIC LEVELS: each source is the complement of the level it makes
 Vben benn 0 0
@@ -59,8 +64,10 @@ Xdf0 f0n f0 vdd 0 drv_inv
 Xden enn en vdd 0 drv_inv
 
 * SET 1: the chain in transient, trim code 4
-* vint is held at vm by an ideal copy of vm through the probe Vhold, which
-* reads cp_int's net charge; vprop is free on R_p || C_p to vpb.
+* Each pump is loaded by the real loop_filter: cp_int through the closed iso
+* switch onto C_i, cp_prop onto R_p || C_p to the bias's vpb. Nothing holds
+* vint: it starts at vm (.ic) and cp_int's net charge a cycle is C_i times its
+* rise a cycle.
 Vref refi 0 PULSE(0 {vdd} 1.5n 10p 10p 1.24n 2.5n)
 Vfb fbi 0 PULSE(0 {vdd} 1.5n 10p 10p 1.24n 2.5n)
 Xdref refi ref vdd 0 drv_buf
@@ -68,13 +75,14 @@ Xdfb fbi fb vdd 0 drv_buf
 Xb ben vl vm vh vpb ibi ibp vddb 0 bias
 Xf ref fb en up upb dn dnb vddf 0 pfd
 Xi up upb dn dnb cen t2 t1 t0 icp vint hold ibi vddi 0 cp_int
-Xp up upb dn dnb cen t2 t1 t0 pcp ibp vddp 0 cp_prop
-Xl icp vint hold pcp vprop vl vm vh vpb iso f1 f0 vddl 0 loop_filter
-Ehold vmh 0 vm 0 1
-Vhold vmh vint 0
+Xp up upb dn dnb cen t2 t1 t0 vprop ibp vddp 0 cp_prop
+Xl icp vint hold vprop vl vm vh vpb iso f1 f0 vddl 0 loop_filter
+.ic v(vint)={0.5*vdd}
 
-* SET 2: a second bias and one pump of each kind in DC, outputs on fixed
-* voltages; the probes Vibi and Vibp read the bias currents.
+* SET 2: a second bias and one pump of each kind in DC, each output held by
+* the bench's own source (cp_int's at a fixed voltage, cp_prop's at vpb2 once
+* the first operating point gives it), whose current is all that is read: the
+* pumps have no probe inside. The probes Vibi and Vibp read the bias currents.
 Vu2 u2n 0 {vdd}
 Vu2b u2bn 0 0
 Vd2 d2n 0 {vdd}
@@ -87,10 +95,8 @@ Xb2 ben vl2 vm2 vh2 vpb2 ibi2 ibp2 vdd 0 bias
 Vibi ibi2 ibi2x 0
 Vibp ibp2 ibp2x 0
 Vo2v vi2 0 0.35
-Vo2 o2 vi2 0
-Xi2 u2 u2b d2 d2b cen t2 t1 t0 o2 vi2 h2 ibi2x vdd 0 cp_int
-Eo3 vp3 0 vpb2 0 1
-Vo3 o3 vp3 0
+Xi2 u2 u2b d2 d2b cen t2 t1 t0 vi2 vi2 h2 ibi2x vdd 0 cp_int
+Vo3 o3 0 {0.5*vdd}
 Xp2 u2 u2b d2 d2b cen t2 t1 t0 o3 ibp2x vdd 0 cp_prop
 
 .control
@@ -107,22 +113,26 @@ let half = vddv/2
 set half = "$&half"
 let rs = v(nrs)
 set rs = "$&rs"
+let ci = v(nci)
+set ci = "$&ci"
 let vl_v = v(vl)
 let vm_v = v(vm)
 let vh_v = v(vh)
 let vpb_v = v(vpb)
+let vpb2_v = v(vpb2)
+alter vo3 dc = $&vpb2_v
 echo "vl_v = $&vl_v"
 echo "vm_v = $&vm_v"
 echo "vh_v = $&vh_v"
 echo "vpb_v = $&vpb_v"
 
 * CURRENTS PER CODE (SET 2)
-* Up and dn both on: the pumps' own 0 V probes (Vpup, Vpdn) give the two
-* currents, and cp_int's replica loop stays as in lock (nothing dumped into
-* hold). With one side alone on, cp_int's other source dumps into hold and
-* the op-amp answers that, which is not the current it delivers.
-alter vu2 dc = 0
-alter vu2b dc = $vddv
+* Each point is two operating points. With dn alone on, the held source's
+* current is the dn current; with up and dn both on it is up minus dn, and
+* cp_int's replica loop is as in lock (nothing dumped into hold), so up is
+* their sum. Both pumps' dn sources are set by their reference alone, so dn
+* alone gives the dn current of the both-on state. Up alone would not: cp_int's
+* dn source would dump into hold, and the op-amp answers that on the up side.
 alter vd2 dc = 0
 alter vd2b dc = $vddv
 alter vo2v dc = $half
@@ -147,11 +157,20 @@ foreach c 0 1 2 3 4 5 6 7
   alter vt2 dc = $&v2
   alter vt1 dc = $&v1
   alter vt0 dc = $&v0
+  alter vu2 dc = $vddv
+  alter vu2b dc = 0
   op
-  let ipu = i(v.xp2.vpup)*1e6
-  let ipd = i(v.xp2.vpdn)*1e6
-  let iiu = i(v.xi2.vpup)*1e6
-  let iid = i(v.xi2.vpdn)*1e6
+  let ipd = -i(vo3)*1e6
+  let iid = -i(vo2v)*1e6
+  set ipd_s = "$&ipd"
+  set iid_s = "$&iid"
+  alter vu2 dc = 0
+  alter vu2b dc = $vddv
+  op
+  let ipd = $ipd_s
+  let iid = $iid_s
+  let ipu = i(vo3)*1e6 + ipd
+  let iiu = i(vo2v)*1e6 + iid
   let ip = 0.5*(ipu + ipd)
   let ii = 0.5*(iiu + iid)
   let ipm = 100*(ipu - ipd)/ip
@@ -255,9 +274,16 @@ set vtop = "$&vtop"
 set mm = 0
 foreach vo 0.2 $half $vtop
   alter vo2v dc = $vo
+  alter vu2 dc = $vddv
+  alter vu2b dc = 0
   op
-  let iu = i(v.xi2.vpup)
-  let id = i(v.xi2.vpdn)
+  let id = -i(vo2v)
+  set id_s = "$&id"
+  alter vu2 dc = 0
+  alter vu2b dc = $vddv
+  op
+  let id = $id_s
+  let iu = i(vo2v) + id
   let m = 100*abs(iu - id)/id
   echo "cp_int at out = $vo V: up $&iu A, dn $&id A, $&m %"
   if m > $mm
@@ -275,8 +301,10 @@ alter vd2b dc = 0
 alter vo2v dc = $half
 
 * TRANSIENTS: FB - REF = -4 AND +4 PS
-* 8 reference cycles, measured over cycles 5 to 8. With fb early the up
-* pulse is the PFD's shortest (its reset follows ref), with fb late the dn.
+* 12 reference cycles. cp_int's net charge is C_i times vint's rise over
+* cycles 5 to 12, read halfway between reference edges (no pulse then); the
+* pulses, power and vpb over cycles 5 to 8. With fb early the up pulse is the
+* PFD's shortest (its reset follows ref), with fb late the dn.
 foreach k 1 2
   let off = -4e-12
   if $k = 2
@@ -285,16 +313,23 @@ foreach k 1 2
   let tfb = 1.5e-9 + off
   set offs = "$&off"
   alter @vfb[pulse] = [ 0 $vddv $&tfb 10p 10p 1.24n 2.5n ]
-  tran 2p 21.5n 0 2p
+  tran 2p 31.5n 0 2p
   let tend = time[length(time)-1]
-  if tend < 21.49e-9
+  if tend < 31.49e-9
     echo "ERROR: transient stopped at $&tend"
     quit 1
   end
-  meas tran qnet integ i(vhold) from=11.5n to=21.5n
-  let q = -qnet/4
+  let va = -1
+  let vb = -1
+  meas tran va find v(vint) at=10.25n
+  meas tran vb find v(vint) at=30.25n
+  if (va < 0) | (vb < 0)
+    echo "ERROR: vint not read"
+    quit 1
+  end
+  let q = $ci*(vb - va)/8
   set q_$k = "$&q"
-  echo "offset $offs s: cp_int net charge a cycle $&q C"
+  echo "offset $offs s: cp_int net charge a cycle $&q C, vint $&va V to $&vb V"
   if $k = 1
     let wup = -1
     meas tran wup trig v(up) val=$half rise=5 targ v(up) val=$half fall=5

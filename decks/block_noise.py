@@ -10,8 +10,9 @@ import numpy as np
 from decks import common
 from decks.common import BlockError, bits, level, preamble, run_deck
 from model import loopplan, measure
-from model.noise_blocks import (FIT_STOP, band_variance, filter_reference, fit_white_flicker,
-                                interpolated, timing_psd)
+from model.noise_blocks import (FIT_STOP, HOLD_FLOOR_STOP, SpectrumError, band_variance,
+                                filter_reference, fit_white_flicker, interpolated, peak_over_floor,
+                                timing_psd, worst_peak)
 
 F_START = 10e3
 F_STOP = 1e9
@@ -123,7 +124,9 @@ def static_deck(ctx, code, vint, vpb):
     """Three separate circuits in one deck.
     Pumps: bias, cp_int and cp_prop with up and dn on, outputs held (cp_int
     at vint, cp_prop at vpb); the held sources' currents and the reference
-    currents drive sense nodes through unit CCVSs, which are noiseless.
+    currents drive sense nodes through unit CCVSs, which are noiseless. The
+    held sources' currents are also the operating points' pump currents:
+    with dn alone on, the dn current; with both on, up minus dn.
     Bias: bias, both pumps off and the loop filter as in lock, vint held.
     Filter: the loop filter alone with vpb and vint held."""
     vdd = ctx.vdd
@@ -151,11 +154,11 @@ def static_deck(ctx, code, vint, vpb):
         "* BIAS AS IN LOCK",
         "Xb2 bias_en vl2 vm2 vh2 vpb2 ibi2 ibp2 vdd 0 bias",
         "Xi2 qup qupb qdn qdnb cen trim2 trim1 trim0 icp2 vint2 hold2 ibi2 vdd 0 cp_int",
-        "Xp2 qup qupb qdn qdnb cen trim2 trim1 trim0 pcp2 ibp2 vdd 0 cp_prop",
-        "Xl2 icp2 vint2 hold2 pcp2 vprop2 vl2 vm2 vh2 vpb2 iso frc1 frc0 vdd 0 loop_filter",
+        "Xp2 qup qupb qdn qdnb cen trim2 trim1 trim0 vprop2 ibp2 vdd 0 cp_prop",
+        "Xl2 icp2 vint2 hold2 vprop2 vl2 vm2 vh2 vpb2 iso frc1 frc0 vdd 0 loop_filter",
         f"Vhold_v vint2 0 {vint:.6g}",
         "* FILTER ALONE",
-        "Xl3 vint3 vint3 vint3 pcp3 vprop3 vl3 vm3 vh3 vpb3 iso frc1 frc0 vdd 0 loop_filter",
+        "Xl3 vint3 vint3 vint3 vprop3 vl3 vm3 vh3 vpb3 iso frc1 frc0 vdd 0 loop_filter",
         f"Vhold_f vint3 0 {vint:.6g}",
         f"Vpb_f vpb3 0 {hold_p}",
         f"Vl_f vl3 0 {vl:.6g}", f"Vm_f vm3 0 {vm:.6g}", f"Vh_f vh3 0 {vh:.6g}",
@@ -166,35 +169,91 @@ def static_deck(ctx, code, vint, vpb):
     if vpb is None:
         lines += ["alter vhold_p dc = $&vpb_v", "alter vpb_f dc = $&vpb_v"]
     probes = ("let ibi = i(vsense_int)", "let ibp = i(vsense_prop)",
-              "let iiu = i(v.xi.vpup)", "let iid = i(v.xi.vpdn)",
-              "let ipu = i(v.xp.vpup)", "let ipd = i(v.xp.vpdn)", "let vpb_v = v(vpb)", "let vpb2_v = v(vpb2)",
+              "let ii_net = i(vhold_i)", "let ip_net = i(vhold_p)", "let vpb_v = v(vpb)", "let vpb2_v = v(vpb2)",
               "let vprop2_v = v(vprop2)")
-    lines += ["op", *probes,
-              'echo "noise-op on $&vpb_v $&vpb2_v $&vprop2_v $&ibi $&ibp $&iiu $&iid $&ipu $&ipd"']
+
+    def state(tag, up, dn):
+        out = [f"alter v{name}_n dc = {vdd * (1 - bit):.6g}"
+               for name, bit in (("up", up), ("upb", 1 - up), ("dn", dn), ("dnb", 1 - dn))]
+        return out + ["op", *probes,
+                      f'echo "noise-op {tag} $&vpb_v $&vpb2_v $&vprop2_v $&ibi $&ibp $&ii_net $&ip_net"']
+    lines += state("dn", 0, 1) + state("on", 1, 1)
     on = [("int_on", "n_int"), ("prop_on", "n_prop"), ("ib_int", "n_ib_int"), ("ib_prop", "n_ib_prop"),
           ("vpb", "vpb2"), ("vprop", "vprop2"), ("filter", "vprop3")]
     lines += noise_commands(on)
-    for name, bit in [("up", 0), ("upb", 1), ("dn", 0), ("dnb", 1)]:
-        lines.append(f"alter v{name}_n dc = {vdd * (1 - bit):.6g}")
-    lines += ["op", *probes,
-              'echo "noise-op off $&vpb_v $&vpb2_v $&vprop2_v $&ibi $&ibp $&iiu $&iid $&ipu $&ipd"']
+    lines += state("off", 0, 0)
     lines += noise_commands([("int_off", "n_int"), ("prop_off", "n_prop")])
     lines += ['echo "hokku-run-complete"', ".endc", ".end"]
     return lines
 
 
 STATIC_TAGS = ("int_on", "prop_on", "ib_int", "ib_prop", "vpb", "vprop", "filter", "int_off", "prop_off")
-OP_NAMES = ("vpb", "vpb_lock", "vprop_lock", "ib_int", "ib_prop", "int_up", "int_dn", "prop_up", "prop_dn")
+OP_NAMES = ("vpb", "vpb_lock", "vprop_lock", "ib_int", "ib_prop", "int_net", "prop_net")
+OP_STATES = ("dn", "on", "off")
 
 
 def parse_static_log(text):
-    """{'on': {...}, 'off': {...}} of the deck's operating points; each state
-    once, every value finite."""
+    """{'dn': {...}, 'on': {...}, 'off': {...}} of the deck's operating points
+    (dn alone on, both on, both off); each state once, every value finite.
+    The on state gains the pumps' up and dn currents: dn is the current the
+    held source gives with dn alone on, up is the both-on net current plus dn."""
     found = common.tagged_lines(text, "noise-op", "noise deck", len(OP_NAMES))
-    missing = {"on", "off"} - set(found)
+    missing = set(OP_STATES) - set(found)
     if missing:
         raise BlockError(f"noise deck: no operating point for {sorted(missing)}")
-    return {state: dict(zip(OP_NAMES, found[state])) for state in ("on", "off")}
+    ops = {state: dict(zip(OP_NAMES, found[state])) for state in OP_STATES}
+    on, dn = ops["on"], ops["dn"]
+    for pump in ("int", "prop"):
+        on[f"{pump}_dn"] = -dn[f"{pump}_net"]
+        on[f"{pump}_up"] = on[f"{pump}_net"] + on[f"{pump}_dn"]
+    return ops
+
+
+HOLD_LEVELS = ("vl", "vh")
+
+
+def hold_deck(ctx, code):
+    """cp_int's output noise with up and dn on, its output held at vl and at
+    vh (R21: the hold loop's peak at the window's ends): for each level a
+    bias and a cp_int of their own, the held source's current read through a
+    unit CCVS, which is noiseless."""
+    vdd = ctx.vdd
+    at = dict(zip(("vl", "vm", "vh"), loopplan.levels(vdd)))
+    lines = with_ac_supply(preamble(ctx, "model bench: cp_int's hold loop in its output noise"))
+    for name, bit in [("bias_en", 1), ("cen", 1), ("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0)] + \
+            list(zip(("trim2", "trim1", "trim0"), bits(code, 3))):
+        lines += level(name, bit, vdd)
+    for lv in HOLD_LEVELS:
+        lines += [f"Xb_{lv} bias_en vl_{lv} vm_{lv} vh_{lv} vpb_{lv} ibi_{lv} ibp_{lv} vdd 0 bias",
+                  f"Xi_{lv} up upb dn dnb cen trim2 trim1 trim0 o_{lv} o_{lv} hold_{lv} ibi_{lv} vdd 0 cp_int",
+                  f"Vhold_{lv} o_{lv} 0 {at[lv]:.6g}",
+                  f"Hn_{lv} n_{lv} 0 Vhold_{lv} 1"]
+    lines += [f".option rshunt={SHUNT:g}", ".control", "set num_threads=1", "op"]
+    lines += noise_commands([(f"hold_{lv}", f"n_{lv}") for lv in HOLD_LEVELS])
+    lines += ['echo "hokku-run-complete"', ".endc", ".end"]
+    return lines, at
+
+
+def hold_peaks(ctx, code):
+    """{level: (dB, Hz)}: how far cp_int's output noise, up and dn on, rises
+    above its white and flicker floor (model/noise_blocks.peak_over_floor)
+    at vl and at vh."""
+    lines, at = hold_deck(ctx, code)
+    folder, text = run_deck(ctx, "noise_hold", lines, 0, 1,
+                            expect=[f"hold_{lv}.dat" for lv in HOLD_LEVELS])
+    check_plot_names(text, [f"hold_{lv}" for lv in HOLD_LEVELS])
+    out = {}
+    for lv in HOLD_LEVELS:
+        f, s = read_spectrum(folder / f"hold_{lv}.dat")
+        try:
+            out[lv] = peak_over_floor(f, s)
+        except SpectrumError as err:
+            raise BlockError(f"cp_int hold loop at {lv}: {err}") from None
+        ctx.log(f"noise cp_int hold loop at {lv} ({at[lv]:.4f} V), code {code}: the output noise peaks "
+                f"{out[lv][0]:+.2f} dB over its floor at {out[lv][1] / 1e6:.2f} MHz")
+    lv, db, f_pk = worst_peak(out)
+    ctx.log(f"noise cp_int hold loop: worst {db:+.2f} dB at {lv} ({f_pk / 1e6:.2f} MHz)")
+    return out
 
 
 RAILS = ("vdd", "vss")
@@ -392,6 +451,7 @@ def block_noise(ctx, code, vint, vpb):
     if sum_miss > SUM_TOLERANCE:
         raise BlockError(f"noise vprop: {100 * sum_miss:.0f} % from the sum of vpb's and R_p's noise")
 
+    out["hold_peak"] = hold_peaks(ctx, code)
     out.update(pfd_noise(ctx))
     return out
 

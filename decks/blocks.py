@@ -187,11 +187,16 @@ def lock_slopes(ctx, cal, tables):
 # PUMPS
 
 def pump_deck(ctx, points):
-    """Operating points of bias, cp_int and cp_prop with up and dn both on and
-    each output held at its operating voltage (cp_int at vint, cp_prop at the
-    bias's vpb); the currents come from each pump's up and dn probes, so the
-    replica loop of cp_int stays in its normal state. points: (tag, vint, code)
-    with vprop at vpb, or (tag, vint, code, dv) with vprop held dv above vpb."""
+    """Operating points of bias, cp_int and cp_prop with each output held at
+    its operating voltage (cp_int at vint, cp_prop at the bias's vpb) by the
+    bench's own source, whose current is all the deck reads: the pumps have no
+    probe inside. With dn alone on, that current is the dn current; with up
+    and dn both on, it is up minus dn, so up is their sum. Both pumps' dn
+    sources are set by their reference alone (cp_int's op-amp sets the up
+    side), so dn alone gives the dn current of the both-on state, while up
+    alone would not: cp_int's op-amp answers the dn current dumped into hold.
+    points: (tag, vint, code) with vprop at vpb, or (tag, vint, code, dv) with
+    vprop held dv above vpb."""
     vdd = ctx.vdd
     lines = preamble(ctx, "model bench: pump currents by code and vint")
     for name, bit in [("bias_en", 1), ("cen", 1), ("up", 1), ("upb", 0), ("dn", 1), ("dnb", 0),
@@ -217,9 +222,12 @@ def pump_deck(ctx, points):
         lines += [f"let vp_x = $vpb_s + {dv[0] if dv else 0.0:.6g}", "alter vhold_p dc = $&vp_x"]
         for name, bit in zip(("trim2", "trim1", "trim0"), bits(code, 3)):
             lines.append(f"alter v{name}_n dc = {vdd * (1 - bit):.6g}")
-        lines += ["op", "let iiu = i(v.xi.vpup)", "let iid = i(v.xi.vpdn)",
-                  "let ipu = i(v.xp.vpup)", "let ipd = i(v.xp.vpdn)",
-                  f'echo "pumps-point {tag} $&iiu $&iid $&ipu $&ipd"']
+        lines += [f"alter vup_n dc = {vdd:.6g}", "alter vupb_n dc = 0", "op",
+                  "let iid = -i(vhold_i)", "let ipd = -i(vhold_p)",
+                  'set iid_s = "$&iid"', 'set ipd_s = "$&ipd"',
+                  "alter vup_n dc = 0", f"alter vupb_n dc = {vdd:.6g}", "op",
+                  "let iiu = i(vhold_i) + $iid_s", "let ipu = i(vhold_p) + $ipd_s",
+                  f'echo "pumps-point {tag} $&iiu $iid_s $&ipu $ipd_s"']
     lines += ['echo "hokku-run-complete"', ".endc", ".end"]
     _, out = run_deck(ctx, "pumps", lines, 0, 1)
     return parse_pump_log(out, [p[0] for p in points])
@@ -372,8 +380,8 @@ def droop_circuit(ctx, starts):
         lines += [
             f"Xbias{k} bias_en vl{k} vm{k} vh{k} vpb{k} ibi{k} ibp{k} vdd 0 bias",
             f"Xi{k} up upb dn dnb cien trim2 trim1 trim0 icp{k} vint{k} hold{k} ibi{k} vdd 0 cp_int",
-            f"Xp{k} up upb dn dnb cpen trim2 trim1 trim0 pcp{k} ibp{k} vdd 0 cp_prop",
-            f"Xl{k} icp{k} vint{k} hold{k} pcp{k} vprop{k} vl{k} vm{k} vh{k} vpb{k} iso frc1 frc0 "
+            f"Xp{k} up upb dn dnb cpen trim2 trim1 trim0 vprop{k} ibp{k} vdd 0 cp_prop",
+            f"Xl{k} icp{k} vint{k} hold{k} vprop{k} vl{k} vm{k} vh{k} vpb{k} iso frc1 frc0 "
             f"vdd 0 loop_filter"]
     return lines
 
@@ -671,11 +679,15 @@ def ring_terms(found):
 
 def block_terms(found):
     """The other blocks' noise as the budget reads it: the pumps and vpb as
-    their simulated spectra, the PFD as white timing noise."""
+    their simulated spectra, the PFD as white timing noise; and cp_int's hold
+    loop peak over its floor at vl and vh (dB, MHz), which the budget does not read."""
     def table(tag):
         f, s = found["spectra"][tag]
         return dict(f=[float(x) for x in f], s=[float(x) for x in s])
-    return dict(cp_int=table("int_on"), cp_prop=table("prop_on"), bias_vpb=table("vpb"), pfd=float(found["pfd"]))
+    peaks = {f"hold_peak_db_{lv}": db for lv, (db, _) in found["hold_peak"].items()}
+    peaks.update({f"hold_peak_mhz_{lv}": f / 1e6 for lv, (_, f) in found["hold_peak"].items()})
+    return dict(cp_int=table("int_on"), cp_prop=table("prop_on"), bias_vpb=table("vpb"), pfd=float(found["pfd"]),
+                **peaks)
 
 
 def pumps_run(ctx, cal):

@@ -48,6 +48,38 @@ def fit_white_flicker(f, s, f_stop=FIT_STOP):
     return a, b, float(np.max(over))
 
 
+HOLD_FLOOR_STOP = 1e6        # the floor of a loop's noise peak: the spectrum below 1 MHz, a decade
+                             # under cp_int's hold loop (its crossover is 28 to 100 MHz)
+
+
+def peak_over_floor(f, s, f_floor=HOLD_FLOOR_STOP):
+    """(dB, Hz): the largest S/(A + B/f) above f_floor and its frequency,
+    where A + B/f is the white and flicker envelope (fit_white_flicker) of S
+    up to f_floor. A loop's resonance stands that far over the floor; a
+    spectrum that only falls above f_floor gives 0 dB or less."""
+    f = np.asarray(f, float)
+    s = np.asarray(s, float)
+    if f.shape != s.shape or f.ndim != 1 or np.any(np.diff(f) <= 0):
+        raise SpectrumError("peak: needs rising frequencies and one value each")
+    below = f <= f_floor * (1 + 1e-9)
+    if np.count_nonzero(below) < 3 or np.count_nonzero(~below) < 1:
+        raise SpectrumError(f"peak: needs three points or more up to {f_floor:.3g} Hz and some above")
+    a, b, _ = fit_white_flicker(f[below], s[below], f_stop=f_floor)
+    if not np.all(np.isfinite(s)) or np.any(s <= 0):
+        raise SpectrumError("peak: S must be finite and above zero")
+    ratio = s[~below] / (a + b / f[~below])
+    k = int(np.argmax(ratio))
+    return float(10 * np.log10(ratio[k])), float(f[~below][k])
+
+
+def worst_peak(peaks):
+    """(name, dB, Hz) of the highest of {name: (dB, Hz)}."""
+    if not peaks:
+        raise SpectrumError("peak: nothing to compare")
+    name = max(peaks, key=lambda k: peaks[k][0])
+    return name, peaks[name][0], peaks[name][1]
+
+
 def integrate_loglog(f, s):
     """Integral of S over f, each segment a power law between its points."""
     f = np.asarray(f, float)

@@ -265,6 +265,10 @@ def figures(blocks, log=print):
         figs["pn_1mhz_dbc"], figs["pn_10mhz_dbc"] = (float(x) for x in jit["pn_dbc"])
         figs["ring_open_pn_1mhz_dbc"], figs["ring_open_pn_10mhz_dbc"] = (float(x) for x in jit["ring_open_dbc"])
         blocks["noise_record"] = jit["record"]
+        # R21: cp_int's hold loop, its output noise over the floor at vl and vh
+        for lv in ("vl", "vh"):
+            figs[f"cpi_hold_peak_db_{lv}"] = blocks["block_noise"][f"hold_peak_db_{lv}"]
+            figs[f"cpi_hold_peak_mhz_{lv}"] = blocks["block_noise"][f"hold_peak_mhz_{lv}"]
         log(f"jitter N {JITTER_N}: {jit['total'] * 1e12:.3f} ps rms, 100 kHz to 200 MHz; "
             + ", ".join(f"{k} {v * 1e15:.1f} fs" for k, v in jit["parts"].items())
             + f"; reference floor at {noise.REF_FLOOR_DBC:g} dBc/Hz adds {jit['ref_floor'] * 1e15:.1f} fs")

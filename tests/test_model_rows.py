@@ -105,7 +105,8 @@ def made_up_blocks(kvi=2.0e9, kvp=0.7e9, ip=100e-6, ii=15e-6, stage="model", cho
                 ring_noise=dict(f0=3.2e9, thermal_core=1e-13, flicker_core=1e-8, thermal_shared=1e-14,
                                 flicker_shared=1e-8),
                 block_noise=dict(cp_int=(2e-23, 0.0), cp_prop=(5e-22, 1e-16), bias_vpb=(1e-15, 3e-11),
-                                 pfd=1.3e-34))
+                                 pfd=1.3e-34, hold_peak_db_vl=0.9, hold_peak_db_vh=1.3,
+                                 hold_peak_mhz_vl=15.0, hold_peak_mhz_vh=16.8))
 
 
 def test_proportional_bandwidth_known_answer():
@@ -137,6 +138,8 @@ def test_figures_of_a_whole_block_dict():
     assert figs["drift_hold_pct"] == pytest.approx(rows.headroom_pct(0.43, VDD))
     assert figs["div_span_err"] == pytest.approx(2e-4)
     assert figs["gp_measured"] == pytest.approx(100e-6 * 5e3 / VDD)
+    assert (figs["cpi_hold_peak_db_vl"], figs["cpi_hold_peak_db_vh"]) == (0.9, 1.3)
+    assert (figs["cpi_hold_peak_mhz_vl"], figs["cpi_hold_peak_mhz_vh"]) == (15.0, 16.8)
     parts = [v for k, v in figs.items() if k.startswith("jitter_") and k.endswith("_fs") and "ref_floor" not in k]
     assert figs["jitter_ps"] == pytest.approx(1e-3 * np.sqrt(np.sum(np.square(parts))), rel=1e-6)
 

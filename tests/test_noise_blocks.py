@@ -146,22 +146,32 @@ def test_timing_psd_integrates_to_the_variance():
 
 # DECK TEXT
 
-def static_log(on="0.35 0.35 0.35 1e-5 1e-5 1.4e-5 1.4e-5 1.5e-4 1.5e-4", off="0.35 0.35 0.35 1e-5 1e-5 0 0 0 0"):
-    return f"noise-op on {on}\nnoise-op off {off}\n"
+def static_log(dn="0.35 0.35 0.35 1e-5 1e-5 -1.4e-5 -1.6e-4", on="0.35 0.35 0.35 1e-5 1e-5 1e-7 -4e-6",
+               off="0.35 0.35 0.35 1e-5 1e-5 0 0"):
+    return f"noise-op dn {dn}\nnoise-op on {on}\nnoise-op off {off}\n"
 
 
 def test_parse_static_log():
+    # dn alone gives the dn current (out of the held node, so negative); both on
+    # give up - dn: up is 14.1 uA on the integral side, 156 uA on the proportional
     ops = bn.parse_static_log(static_log())
-    assert ops["on"]["prop_up"] == pytest.approx(1.5e-4)
-    assert ops["off"]["int_up"] == 0.0
+    assert ops["on"]["int_dn"] == pytest.approx(1.4e-5)
+    assert ops["on"]["int_up"] == pytest.approx(1.41e-5)
+    assert ops["on"]["prop_dn"] == pytest.approx(1.6e-4)
+    assert ops["on"]["prop_up"] == pytest.approx(1.56e-4)
+    assert ops["off"]["int_net"] == 0.0
+    # the states are not swapped: with dn and on exchanged, dn comes out negative
+    swapped = bn.parse_static_log(static_log(dn="0.35 0.35 0.35 1e-5 1e-5 1e-7 -4e-6",
+                                             on="0.35 0.35 0.35 1e-5 1e-5 -1.4e-5 -1.6e-4"))
+    assert swapped["on"]["int_dn"] < 0
 
 
 @pytest.mark.parametrize("text", [
-    "noise-op on 0.35 0.35 0.35 1e-5 1e-5 1.4e-5 1.4e-5 1.5e-4 1.5e-4\n",
-    static_log(on="0.35 0.35 0.35 1e-5 nan 1.4e-5 1.4e-5 1.5e-4 1.5e-4"),
-    static_log(on="0.35 0.35 0.35 1e-5 1e-5 1.4e-5"),
-    static_log() + "noise-op on 0.35 0.35 0.35 1e-5 1e-5 1.4e-5 1.4e-5 1.5e-4 1.5e-4\n",
-    static_log(on="0.35 0.35 0.35 1e-5 1e-5 1.4e-5 1.4e-5 1.5e-4 &vpb_v"),
+    "noise-op on 0.35 0.35 0.35 1e-5 1e-5 1e-7 -4e-6\nnoise-op off 0.35 0.35 0.35 1e-5 1e-5 0 0\n",
+    static_log(on="0.35 0.35 0.35 1e-5 nan 1e-7 -4e-6"),
+    static_log(on="0.35 0.35 0.35 1e-5 1e-5 1e-7"),
+    static_log() + "noise-op on 0.35 0.35 0.35 1e-5 1e-5 1e-7 -4e-6\n",
+    static_log(on="0.35 0.35 0.35 1e-5 1e-5 1e-7 &ip_net"),
 ])
 def test_parse_static_log_bad(text):
     with pytest.raises(BlockError):
@@ -204,3 +214,59 @@ def test_envelope_never_below_the_spectrum_on_a_sharp_peak():
     a, b, _ = nb.fit_white_flicker(f, s)
     keep = f <= nb.FIT_STOP * (1 + 1e-9)
     assert np.all(a + b / f[keep] >= s[keep])
+
+
+# HOLD LOOP PEAK (R21)
+
+def floor_with_bumps(bumps, a=4e-23, b=2e-18):
+    """A white and flicker floor times 1 + h exp(-(ln(f/f0)/0.15)^2) for each
+    (f0, h): far from every bump it is the floor itself."""
+    g = np.ones_like(F)
+    for f0, h in bumps:
+        g = g + h * np.exp(-(np.log(F / f0) / 0.15) ** 2)
+    return (a + b / F) * g
+
+
+def test_peak_over_floor_known_answer():
+    f0 = F[np.argmin(np.abs(F - 20e6))]
+    db, f_pk = nb.peak_over_floor(F, floor_with_bumps([(f0, 1.0)]))
+    assert db == pytest.approx(10 * math.log10(2.0), abs=0.02)
+    assert f_pk == pytest.approx(f0)
+    db4, _ = nb.peak_over_floor(F, floor_with_bumps([(f0, 3.0)]))        # twice the height in dB
+    assert db4 == pytest.approx(2 * db, abs=0.05)
+
+
+def test_peak_over_floor_of_a_falling_spectrum_is_not_above_zero():
+    s = (4e-23 + 2e-18 / F) / (1 + (F / 30e6) ** 2)
+    db, _ = nb.peak_over_floor(F, s)
+    assert db <= 1e-6
+
+
+def test_peak_over_floor_takes_the_higher_bump_in_either_order():
+    lo = F[np.argmin(np.abs(F - 10e6))]
+    hi = F[np.argmin(np.abs(F - 100e6))]
+    for (fa, ha), (fb, hb) in [((lo, 1.0), (hi, 3.0)), ((lo, 3.0), (hi, 1.0))]:
+        db, f_pk = nb.peak_over_floor(F, floor_with_bumps([(fa, ha), (fb, hb)]))
+        assert db == pytest.approx(10 * math.log10(4.0), abs=0.05)
+        assert f_pk == pytest.approx(fa if ha > hb else fb)
+
+
+def test_worst_peak_in_either_order():
+    assert nb.worst_peak({"vl": (0.9, 15e6), "vh": (1.3, 17e6)}) == ("vh", 1.3, 17e6)
+    assert nb.worst_peak({"vl": (1.3, 15e6), "vh": (0.9, 17e6)}) == ("vl", 1.3, 15e6)
+    with pytest.raises(nb.SpectrumError):
+        nb.worst_peak({})
+
+
+def test_peak_over_floor_garbled_raises():
+    s = floor_with_bumps([(20e6, 1.0)])
+    with pytest.raises(nb.SpectrumError):
+        nb.peak_over_floor(F[F > 2e6], s[F > 2e6])                  # no floor below 1 MHz
+    with pytest.raises(nb.SpectrumError):
+        nb.peak_over_floor(F[F <= 1e6], s[F <= 1e6])                # nothing above it
+    with pytest.raises(nb.SpectrumError):
+        nb.peak_over_floor(F, np.where(F > 50e6, np.nan, s))
+    with pytest.raises(nb.SpectrumError):
+        nb.peak_over_floor(F, -s)
+    with pytest.raises(nb.SpectrumError):
+        nb.peak_over_floor(F[::-1], s)

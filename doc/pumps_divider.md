@@ -17,6 +17,15 @@ sizes and their reasons stand beside the devices in `analog/`.
 | C9 | `bash .ci/run` on a clean clone of commit a92bb0f (`doc/runs.md`): its pfdcp bench at the five corners, trim steps of 1.15 | 2026-12-23 |
 | P6 | `signoff sim signoff/hokku.toml pfdcp --corner tt`, trim steps of 1.15 | 2026-12-23 |
 | H2 | hand decks (scratch, not kept): the divider through the tap at other clocks | 2026-12-22 |
+| P7 | `signoff sim signoff/hokku.toml pfdcp --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out build/pb5`, each pump on the real loop filter, the PFD's AOI21 reset, cp_int's hold-loop zero | 2026-12-24 |
+| H3 | hand deck (scratch): the pumps' charge against the width of an up or dn pulse, ss_hot and ss_cold, 1 ps step | 2026-12-24 |
+| H4 | hand runs of the model bench's PFD deck (`decks/blocks.py` `pfd_run`) at the five corners, each reset tried | 2026-12-24 |
+| H5 | hand decks (scratch): cp_int's hold loop broken at the OTA's hold gate (AC), and its output noise at vl and vh (`decks/block_noise.py` `hold_peaks`) | 2026-12-24 |
+| H6 | pfdcp at ss_cold as in P7 but with the old PFD (a scratch copy of the tree) | 2026-12-24 |
+| H7 | pfdcp at tt as in P7, its transients at a 1 ps step | 2026-12-24 |
+| M7 | `signoff sim signoff/hokku.toml model --corner tt --out build/model_tt` | 2026-12-24 |
+| P8 | `signoff sim signoff/hokku.toml pfdcp --corner ss_hot,ss_cold --at wire_scale=2 -j 2 --out build/pb_x2` | 2026-12-24 |
+| M8, M9 | as M7 at ss_cold and at ff_hot (`--out build/model_ss_cold`, `build/model_ff_hot`) | 2026-12-24 |
 
 Run times are ngspice seconds a corner on one core while other helpers'
 simulations shared the machine.
@@ -24,11 +33,11 @@ simulations shared the machine.
 ## PFD
 
 Two precharge-type TSPC flip-flops (D = 1) count the rising edges of ref and
-fb. When both are high, a NAND pair and four inverters of delay reset them,
-so the shortest pulse is longer than the pumps' turn-on and there is no dead
-zone. The clock gates (NAND with `en`, then an inverter) are the same on both
+fb. When both are high, one AOI21 (qu·qd + not en) and one inverter a flop
+reset them. The shortest pulse is what the pumps need to turn on at ss_hot,
+and no shorter, so there is no dead zone (R4 of issue 16, below). The clock gates (NAND with `en`, then an inverter) are the same on both
 inputs, so they add no skew between ref and fb. With `en` low both clocks are
-held low and the reset is held, so up = dn = 0 (F2). Weak keepers (one fin at
+held low and the AOI's third input holds the reset, so up = dn = 0 (F2). Weak keepers (one fin at
 2 L_min) hold the dynamic nodes through the 1.25 ns half period at ff_hot.
 
 The up flip-flop's reset passes one always-on transmission gate, so up ends a
@@ -36,17 +45,56 @@ few picoseconds after dn. Without it the pumps gave a net dn charge of about
 0.09 fC a cycle at zero phase error, a static phase error of +4.8 ps at tt and
 +6.4 ps at ss_hot (first pfdcp runs, `doc/failures.md`).
 
-| Corner | shortest up pulse (ps) | shortest dn pulse (ps) | static phase error (ps) | power (µW) |
-|---|---|---|---|---|
-| tt | 82.2 | 76.3 | −3.44 | 4.2 |
-| ss_hot | 114.6 | 106.8 | −4.69 | 3.6 |
-| ss_cold | 104.8 | 96.5 | −4.67 | 3.4 |
-| ff_cold | 62.9 | 58.7 | −2.63 | 5.1 |
-| ff_hot | 69.9 | 65.9 | −3.28 | 5.3 |
+### Shortest pulse (issue 16)
 
-Run P3. The static phase error is the fb − ref offset at which cp_int's net
-charge a cycle is zero, interpolated between offsets of −4 and +4 ps. The
-stretch row asks ±5 ps; ss_hot keeps 0.3 ps of it.
+The reset path sets the shortest pulse. It must cover the pumps' turn-on;
+more only adds the pumps' noise, which counts with the pulse's duty
+(`doc/noise.md`). Hand deck H3 drove both pumps at code 4, outputs held at
+vdd/2, with up and dn pulses of 5 to 200 ps through inverters sized as the
+PFD's output stage, and compared each pulse's charge with the line through
+the pulses of 100 ps and more. The charge is within 5 % of its line from
+these widths (measured at vdd/2 on the pump's up or dn input):
+
+| Corner | cp_int up | cp_int dn | cp_prop up | cp_prop dn |
+|---|---|---|---|---|
+| ss_hot | 25 ps | about 50 ps (0.93 of the line at 42 ps, 0.95 at 52) | about 28 ps | about 22 ps |
+| ss_cold | 25 ps | about 50 ps (0.93 at 42 ps, 0.95 at 52) | about 25 ps | about 27 ps |
+
+cp_int's dn side sets the need, about 50 ps at the slow corners. The first
+PFD reset through a NAND2, a NAND2 with en and four inverters (two of them at
+2 L_min): 106 to 115 ps at ss_hot. Without the two long inverters it gave
+75 ps (hand run H4); with one AOI21 and one inverter a flop, 54 ps.
+
+| Corner | shortest up / dn pulse, pfdcp (ps) | lagging pulse, least / mean, model bench's PFD run (ps) | dead zone (ps) | static phase error (ps) | power (µW) |
+|---|---|---|---|---|---|
+| tt | 42.8 / 40.7 | 39.5 / 41.4 | 0 | +1.02 | 3.9 |
+| ss_hot | 58.4 / 55.8 | 53.8 / 56.4 | 0 | +1.12 | 3.3 |
+| ss_cold | 54.4 / 50.9 | 49.1 / 52.0 | 0 | +1.17 | 3.2 |
+| ff_cold | 33.4 / 31.9 | 31.3 / 32.5 | 0 | +0.68 | 4.8 |
+| ff_hot | 36.5 / 35.4 | 34.3 / 35.8 | 0 | +0.32 | 5.0 |
+
+Run P7 (pfdcp) and hand runs H4 (the model bench's PFD deck, fb − ref from
+−16 to +16 ps in steps of 4). The lagging pulse shortens by 2 to 3 ps as the
+offset grows from 0 to 16 ps (the AOI's two inputs switch together near
+zero), so w_up − w_dn grows 1.08 to 1.10 times as fast as the offset
+(`pfd_gain`; 1.01 with the old reset). The charge tells the same story from
+the other side: in pfdcp the slope of cp_int's net charge against the offset
+is 0.82 (ss_cold) to 0.95 (ff_hot) of I_i, 0.89 at tt and 0.91 at ss_hot.
+The old PFD in the same bench gave 0.86 at ss_cold (hand run H6), so the
+shorter pulse took 4 % of it there.
+
+The static phase error is the fb − ref offset at which cp_int's net charge a
+cycle is zero, interpolated between offsets of −4 and +4 ps. Since issue 16
+pfdcp loads each pump with the real `loop_filter` (cp_int through the closed
+iso switch onto C_i, cp_prop onto R_p ‖ C_p to the bias's vpb) and nothing
+holds vint: the charge is C_i times vint's rise over eight cycles, read
+halfway between reference edges. The stretch row asks ±5 ps; the old PFD in
+this bench gave −5.29 ps at ss_cold (H6), against −5.08 in run C9 with vint
+held by a source. At a 1 ps step the tt run gives +1.03 ps against +1.02 at
+2 ps, and the same pulses within 0.1 ps (hand run H7).
+With the wire loads doubled (`--at wire_scale=2`, run P8) the static phase
+error is +1.88 ps at ss_hot and +1.91 ps at ss_cold (−5.80 and −5.81 before,
+run X3) and the shortest pulse grows to 73 and 67 ps.
 
 ## Charge pumps
 
@@ -60,6 +108,7 @@ source never leaves saturation and switching moves little charge.
   vint, sensed by gates only. Up and dn then see equal drain voltages at
   `out`. With `en` low both sources steer into `hold` and a transmission gate
   parks `out` on `hold`, while the OTA stays on and keeps `hold` at vint (F3).
+  The hold loop (below) has a zero from Rh in series with C_hold.
 - `cp_prop` dumps into node x, which a self-biased inverter and 0.5 pF hold
   near vdd/2, where `out` (vprop, near vpb) sits. With `en` low its reference
   mirror is opened and both gate nets go to their rails.
@@ -94,11 +143,57 @@ loop rows) took cp_prop's reference diode from 7 to 5 fins and cp_int's from
 51 to 57, so I_p0 is 113 µA at tt and I_p/I_i is 10.5. The tables below
 are run C9's, after that change and after the trim steps went to 1.15.
 
+### cp_int's hold loop (R21)
+
+The OTA integrates on Ccomp (1 pF at vbp) and the replica's current
+integrates on C_hold (0.2 pF at hold): two integrators, with no zero until
+issue 16. At tt the loop crossed at 18 to 19 MHz with pumps on (7 degrees of
+margin) and at 38 to 40 MHz with pumps off (13 degrees, the dumping sources'
+gain added), and cp_int's output noise with up and dn on peaked at 19 MHz
+about 100 times over its floor (20.5 dB at vl, 20.8 dB at vh by the check
+below). A resistor of 120 kΩ in series with C_hold now puts a zero at
+6.6 MHz. The loop, broken at the OTA's hold gate (hand decks H5):
+
+| Corner | pumps on: crossover at vl / vh (MHz) | margin (deg) | pumps off: crossover (MHz) | margin (deg) |
+|---|---|---|---|---|
+| tt | 39.9 / 42.3 | 78.9 / 79.1 | 89.4 / 94.7 | 71.5 / 73.0 |
+| ss_cold | 28.3 / 31.7 | 79.8 / 80.2 | 71.0 / 79.7 | 73.2 / 75.0 |
+| ff_hot | 42.3 / 47.5 | 76.6 / 77.1 | 89.4 / 100.3 | 73.2 / 73.0 |
+
+The review's fix, a resistor in series with Ccomp, was tried first: a zero
+low enough for the margin lets the OTA's own noise reach the sources' gates
+through the resistor above the crossover, and the output noise then stood 4
+to 7 dB over its floor from 50 MHz up (`doc/failures.md`). With the zero under C_hold the OTA's noise above the
+crossover still falls on Ccomp.
+
+The model bench checks the loop in cp_int's output noise at every corner: up
+and dn on, the output held at vl and at vh, each with its own bias, at the
+N = 8 code. The floor is the white and flicker envelope of the spectrum up
+to 1 MHz; the figure is the largest ratio of the spectrum to it above 1 MHz
+(`cpi_hold_peak_db_vl`, `cpi_hold_peak_db_vh`). Hand runs of the same deck
+(H5) at codes 0 and 7, worst of vl and vh: tt 0.80 and 0.98 dB, ss_cold
+0.75 and 0.92 dB, ff_hot 1.03 and 1.26 dB; at code 4, ss_hot 1.27 dB and
+ff_cold 0.79 dB. Run M7 (tt, code 4): +0.91 dB at vl (15.0 MHz), +0.87 dB
+at vh (15.8 MHz); run M8 (ss_cold, code 0): +0.75 and +0.71 dB; run M9
+(ff_hot, code 2): +1.11 and +1.08 dB. The same deck with C_hold back on vss
+gives +20.45 and +20.83 dB. The loop rows did not move: run M7 at tt gives the bandwidth,
+margin and relock of run M6 (9.737 to 10.821 MHz, 67.05°, 14 cycles), and
+the droop of run C5 (0.189 mV from the top of the window); ss_cold (M8) too
+(9.111 to 10.842 MHz, 66.07°, 17 cycles); at ff_hot (M9) the least bandwidth
+is 9.241 MHz against 9.304 and the margin 65.99° against 66.19°, relock 15
+cycles as before.
+
 ### Measured currents
 
-Currents are read with up and dn both on, at the pumps' own 0 V probes,
-cp_int's output at vdd/2 and cp_prop's at vpb. The up/dn mismatch is
-(up − dn)/mean.
+The pumps have no probe inside: each bench holds the pump's output with a
+source of its own and reads that source's current, cp_int's output at vdd/2
+and cp_prop's at vpb. With dn alone on it is the dn current; with up and dn
+both on it is up − dn, so up is the sum. Both pumps' dn sources are set by
+their reference alone, so dn alone gives the dn current of the both-on state.
+Up alone would not: cp_int's dn source would dump into hold, and the OTA
+answers that on the up side. At tt this reads the same currents as the old
+probes (I_i 10.76 µA and +0.07 % at code 0, I_p 113.3 µA and −3.29 %). The
+up/dn mismatch is (up − dn)/mean.
 
 | Corner | I_p code 0 / 4 / 7 (µA) | I_i code 0 / 4 / 7 (µA) | I_p up/dn, codes 0 / 4 / 7 (%) | I_i up/dn, codes 0 / 4 / 7 (%) |
 |---|---|---|---|---|
@@ -120,6 +215,10 @@ Run C9's pfdcp bench, on the 1.15 steps (the five corners of run P3, on the 1.10
 vdd − 0.20 V. Every code's figures are printed by the bench
 (`ip_ua_cK`, `ii_ua_cK`, `ip_updn_pct_cK`, `ii_updn_pct_cK`, `ip_step_cK`,
 `ip_over_ii_cK`).
+
+Run P7 reads the pumps from the bench's own sources (above) and gives the
+same figures as run C9's probes at every corner, within the last digit
+shown in the two tables.
 
 cp_prop's up/dn mismatch (−8.65 % at ss_hot, code 7) is not servoed as cp_int's is:
 its up side goes through one more mirror (Npr_n into the PMOS diode), whose
@@ -186,18 +285,21 @@ what remains enters the bandwidth spread.
 
 | Block | Budget (µW, tt) | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| bias | 300 | 91.9 | 68.6 | 66.5 | 128.0 | 129.9 |
-| pfd (400 MHz) | 100 | 4.2 | 3.6 | 3.4 | 5.1 | 5.3 |
-| cp_int (code 4) | 300 | 17.4 | 13.2 | 12.8 | 24.1 | 24.8 |
-| cp_prop (code 4) | 200 | 100.9 | 76.3 | 69.6 | 143.8 | 158.1 |
+| bias | 300 | 92.2 | 68.9 | 66.8 | 128.4 | 130.3 |
+| pfd (400 MHz) | 100 | 3.9 | 3.3 | 3.2 | 4.8 | 5.0 |
+| cp_int (code 4) | 300 | 17.7 | 13.4 | 13.0 | 24.5 | 25.2 |
+| cp_prop (code 4) | 200 | 155.3 | 115.1 | 108.8 | 220.7 | 234.5 |
 
-Run P3: vdd times the mean supply current of each block over four reference
-cycles, fb 4 ps early.
+Run P7: vdd times the mean supply current of each block over four reference
+cycles, fb 4 ps early, the pumps on the real loop filter. cp_prop draws more
+than in run P3 (100.9 µW at tt) since its reference diode went from 7 to 5
+fins (I_p0 113 µA against 81).
 
 ## Loop filter
 
 C_i = 5 pF from vint to ground; R_p = 5 kΩ and C_p = 0.4 pF in parallel from
-vprop to vpb (1/(R_p C_p) near 8 ω_c). `iso` (high opens C_i from the integral
+vprop to vpb (1/(R_p C_p) near 8 ω_c). cp_prop drives vprop directly: the
+block has no pcp port and no probe since issue 16. `iso` (high opens C_i from the integral
 pump) and `frc` (00 off, 01 vl, 10 vm, 11 vh) are T-switches: two transmission
 gates in series, whose middle node is tied to `hold` while open, so the gate
 next to vint sees only the OTA's offset across it. They are rvt at 2 L_min.
@@ -330,10 +432,10 @@ the ring's own extremes at every corner.
 
 | Bench | ngspice seconds a corner | what sets it |
 |---|---|---|
-| pfdcp | 170 to 200 (400 before) | 13 operating points and two 21.5 ns transients at a 2 ps largest step (three at 1 ps before) |
+| pfdcp | 240 to 290 (170 to 200 before issue 16, 400 before that) | 23 operating points and two 31.5 ns transients at a 2 ps largest step, with the real loop filter |
 | prescaler | about 37 | 20.5 ns at a 2 ps largest step |
 | divider | about 150 | five dividers with their clock paths, 30.6 ns at a 2 ps largest step (44.2 ns at 1 ps before) |
 
-Runs P3 (996 s for five corners), S2 (184 s) and D2 (740 s); the pfdcp figure
+Runs P7 (780 s for five corners at two at once), P3 (996 s for five corners), S2 (184 s) and D2 (740 s); the pfdcp figure
 before is its first run at tt on 2026-12-21. The three benches took about
 1,920 core-seconds at five corners here.
