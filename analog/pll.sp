@@ -92,9 +92,9 @@ Cw_p7 p7 vss {0.15f*wire_scale}
 * Tap: two small inverters, the least load on the line that still restores the edge.
 .subckt phase_tap in out vdd vss
 Nn1 t in vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)} $ 1 fin: least load on the line
-Np1 t in vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)} $
+Np1 t in vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)} $ 1 fin as Nn1: least load on the line
 Nn2 out t vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)} $ drives the prescaler's clock gates
-Np2 out t vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)} $
+Np2 out t vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)} $ 2 fins as Nn2, for equal rise and fall into the clock gates
 Cw_t t vss {0.15f*wire_scale}
 Cw_out out vss {0.15f*wire_scale}
 .ends phase_tap

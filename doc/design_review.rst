@@ -226,9 +226,9 @@ are listed under the table.
    * - R21
      - cp_int's hold loop is two integrators without a zero: 7° of margin, output noise 20 dB over its floor near 19 MHz
      - medium
-     - On the pump branch (not in the tree): 120 kΩ in series with C_hold (a zero at 6.6 MHz in the feedback path); a resistor in series with Ccomp was tried and let the op-amp's noise through (4.5 to 7 dB)
+     - Tried on the pump branch (not in the tree): 120 kΩ in series with C_hold (a zero at 6.6 MHz in the feedback path); a resistor in series with Ccomp was tried and let the op-amp's noise through (4.5 to 7 dB)
      - model bench: cpi_hold_peak_db_vl and _vh, cp_int's output noise with up and dn on at vl and vh (fails at +20.45 dB without the zero)
-     - Open: on the pump branch the margin is 71 to 80° and the peak 0.71 to 1.27 dB at five corners (hand runs H5, runs M7 to M9), but the zero under C_hold costs about 9 points of the frequency-step row at ff_cold (runs XA to XC); not in the tree
+     - Open: on the pump branch the margin is 71 to 80° and the peak 0.71 to 1.27 dB at five corners (hand runs H5, runs M7 to M9), but the zero under C_hold costs about 9 points of the frequency-step row at ff_cold (runs XA to XC); not in the tree, where the check reads +20.45 and +20.83 dB at tt (run MT)
    * - R22
      - cp_prop's up side has one more mirror than its dn side: −6.1 to −8.6 % mismatch at ss_hot, code 7; I_p0·R_p/vdd drifts −3.9 to +3.5 % with corner
      - medium
@@ -238,9 +238,9 @@ are listed under the table.
    * - R23
      - 0 V probes inside cp_int, cp_prop and loop_filter; pfdcp holds vint and vprop with ideal controlled sources, so the static phase error comes from an ideal filter
      - medium
-     - On the pump branch (not in the tree): the probes left the blocks (loop_filter loses its pcp port; cp_prop drives vprop); the benches read each pump from their own source on its output; pfdcp loads each pump with the real loop_filter and bias, vint free on C_i
-     - pfdcp at five corners (spe_ps from C_i's charge); the PFD's shortest pulse against the pumps' turn-on
-     - Open: on the pump branch the static phase error is +0.32 to +1.17 ps (run P7) and the shortest pulse 54 ps at ss_hot against the pumps' 50 ps; not in the tree (doc/failures.md, the loop 15)
+     - The probes left the blocks (loop_filter loses its pcp port; cp_prop drives vprop); the benches read each pump from their own source on its output; pfdcp loads each pump with the real loop_filter and bias, vint free on C_i; the PFD resets through one AOI21 and one inverter a flop, with a delayed enable
+     - pfdcp at five corners (spe_ps from C_i's charge); the PFD's shortest pulse against the pumps' turn-on; the loop bench at five corners
+     - Done: static phase error +0.53 to +1.34 ps (run P9), shortest pulse 58.5 ps at ss_hot against the pumps' 50 ps and 33.4 ps at ff_cold; the loop's rows hold (run N5)
 
 Runs
 ----

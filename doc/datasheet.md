@@ -95,37 +95,39 @@ loads at 1× and up to 7.0 GHz at 2×, the next clock of the sweep failing
 (run FC2, `doc/margins.md`): the E-TSPC divider runs 59 % past 4.4 GHz at
 the layout stage.
 
-## Pumps, PFD and bias (pfdcp bench, run PB, schematic)
+## Pumps, PFD and bias (pfdcp bench, run P9, schematic)
 
-| Corner | I_p, codes 0 / 4 / 7 (µA) | I_i, codes 0 / 4 / 7 (µA) | I_p up/dn, codes 0 / 7 | I_i up/dn, codes 0 / 7 | I_p0·R_p/vdd | static phase error | vpb |
-|---|---|---|---|---|---|---|---|
-| tt | 113.3 / 164.5 / 218.1 | 10.76 / 15.71 / 20.96 | −3.29 / −4.39 % | +0.07 / −0.08 % | 0.809 | −3.40 ps | 0.350 V |
-| ss_hot | 88.2 / 127.3 / 167.6 | 8.61 / 12.52 / 16.68 | −3.44 / −6.08 | +0.54 / +0.08 | 0.796 | −4.65 | 0.332 |
-| ss_cold | 86.2 / 125.2 / 166.0 | 8.31 / 12.13 / 16.19 | −4.72 / −5.73 | +0.07 / −0.02 | 0.778 | −4.64 | 0.332 |
-| ff_cold | 151.2 / 219.7 / 291.8 | 14.22 / 20.76 / 27.71 | −2.64 / −3.38 | +0.04 / −0.17 | 0.823 | −2.62 | 0.367 |
-| ff_hot | 153.9 / 222.7 / 294.2 | 14.69 / 21.36 / 28.47 | −1.16 / −2.97 | +0.39 / +0.00 | 0.837 | −3.26 | 0.367 |
+| Corner | I_p, codes 0 / 4 / 7 (µA) | I_i, codes 0 / 4 / 7 (µA) | I_p up/dn, codes 0 / 7 | I_i up/dn, codes 0 / 7 | I_p0·R_p/vdd | static phase error | vpb | shortest up / dn pulse |
+|---|---|---|---|---|---|---|---|---|
+| tt | 113.3 / 194.8 / 290.7 | 10.76 / 18.69 / 28.23 | −3.29 / −5.45 % | +0.07 / −0.17 % | 0.809 | +1.10 ps | 0.350 V | 42.8 / 40.7 ps |
+| ss_hot | 88.2 / 150.0 / 220.5 | 8.61 / 14.88 / 22.43 | −3.39 / −8.65 | +0.54 / +0.02 | 0.796 | +1.34 | 0.332 | 58.5 / 55.8 |
+| ss_cold | 86.2 / 148.2 / 221.1 | 8.31 / 14.43 / 21.79 | −4.72 / −6.74 | +0.07 / −0.06 | 0.778 | +1.19 | 0.332 | 54.4 / 50.9 |
+| ff_cold | 151.2 / 260.5 / 390.0 | 14.22 / 24.70 / 37.32 | −2.64 / −4.05 | +0.04 / −0.29 | 0.823 | +0.75 | 0.367 | 33.4 / 31.9 |
+| ff_hot | 153.9 / 263.2 / 389.8 | 14.69 / 25.41 / 38.32 | −1.13 / −4.64 | +0.39 / −0.08 | 0.838 | +0.53 | 0.367 | 36.5 / 35.4 |
 
-The static phase error is a stretch row (±5 ps). I_p0·R_p/vdd is the trim
-law's constant (0.809 at tt).
+Run P9 (`signoff sim signoff/hokku.toml pfdcp` at the five corners,
+2026-12-24, on commit 6266859): each pump on the real loop filter and bias,
+the AOI21 PFD with its delayed enable, trim steps of 1.15. The static phase
+error is a stretch row (±5 ps): met at every corner (it was −2.75 to
+−5.08 ps with the old PFD and vint held by a source, run C9). I_p0·R_p/vdd
+is the trim law's constant (0.809 at tt); it drifts −3.9 % (ss_cold) to
++3.5 % (ff_hot), over the plan's 3 % (listed, `bias-ratiometric-drift`), and
+cp_prop's up/dn mismatch reaches −8.65 % at ss_hot, code 7 (listed,
+`cp_prop-mismatch`). The shortest pulse is the PFD's at zero phase error;
+the pumps deliver their charge from about 50 ps at ss_hot
+(`doc/pumps_divider.md`, Shortest pulse).
 
-The table is run PB's, with trim steps of 1.10. The steps are now 1.15 (R12,
-`doc/pumps_divider.md`, Trim); at tt (run P6) I_p is 113.3 / 194.8 / 290.7 µA
-at codes 0 / 4 / 7, I_i 10.76 / 18.69 / 28.23 µA, I_p up/dn −3.29 / −5.45 %,
-and the static phase error −3.67 ps. Run C9 measured the 1.15 steps at all
-five corners (`doc/pumps_divider.md`, Measured currents): I_p at code 7 is
-220.5 µA at ss_hot to 390.0 at ff_cold, I_p up/dn down to −8.65 % (ss_hot,
-code 7), and the static phase error −5.08 ps at ss_cold and −5.06 at ss_hot,
-past the stretch row's ±5 ps (listed).
-
-Static phase error versus corner, with the wire loads at 1× (runs PB and C5)
-and 2× (run X3):
+Static phase error versus corner, with the wire loads at 1× (run P9) and
+2× (run P10, at the slow corners only):
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| 1× | −3.40 ps | −4.65 | −4.64 | −2.62 | −3.26 |
-| 2× | −4.11 | −5.80 | −5.81 | −3.25 | −3.86 |
+| 1× | +1.10 ps | +1.34 | +1.19 | +0.75 | +0.53 |
+| 2× | not run | +2.14 | +1.95 | not run | not run |
 
-At 2× the stretch limit is missed by 0.80 and 0.81 ps at the slow corners.
+At 2× the shortest pulse grows to 77.5 ps at ss_hot and 72.2 ps at ss_cold
+(run P10). With the old PFD the static phase error was −3.40 to −4.65 ps at
+1× and −5.81 ps at ss_cold at 2× (runs PB, X3).
 
 ## Loop dynamics (rows 5 and 6, model bench, run M6, model)
 
@@ -179,16 +181,21 @@ part (a)'s first cycles are right.
 
 | Corner | band | trim | first ten cycles (a) | power (a) | lock (b) | settled phase error (b) | phase step (b) | frequency step (b) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 22 | 4 | 8 ring cycles a period, 79.3 % corrected | 2.848 mW | 52.4 ns | −6.82 ps | 7.86 % | 7.90 % |
-| ss_hot | 28 | 4 | 8, 81.3 % | 1.979 | 64.9 | −6.30 | 8.45 | 2.88 |
-| ss_cold | 27 | 0 | 8, 83.0 % | 2.029 | 69.9 | −5.92 | 7.56 | 2.67 |
-| ff_cold | 13 | 5 | 8, 78.4 % | 3.995 | 122.6 | −4.64 | 10.45 | 13.08 |
-| ff_hot | 16 | 7 | 8, 88.3 % | 3.851 | 124.9 | −4.54 | 6.31 | 11.54 |
+| tt | 22 | 4 | 8 ring cycles a period, 79.99 % corrected | 2.848 mW | 44.9 ns | −1.32 ps | 10.09 % | 7.24 % |
+| ss_hot | 28 | 1 | 8, 81.83 % | 1.978 | 49.9 | −0.19 | 13.25 | 3.35 |
+| ss_cold | 27 | 0 | 8, 83.26 % | 2.029 | 57.4 | −1.43 | 10.88 | 3.42 |
+| ff_cold | 13 | 2 | 8, 82.21 % | 3.995 | 97.6 | −1.82 | 6.84 | 12.43 |
+| ff_hot | 16 | 2 | 8, 87.95 % | 3.851 | 139.9 | −0.80 | 10.71 | 10.75 |
 
-Run N2 (`signoff sim signoff/hokku.toml loop` at five corners, 2026-12-23,
-`doc/loop.md`), on the trim steps of 1.15. Limits: lock within 1000 ns,
-power 12 mW at tt, step agreement within 20 %: all met at every corner. The
-step figures compare with the model on the ring's measured surface and the
+Run N5 (`signoff sim signoff/hokku.toml loop --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot` with one process a corner, 2026-12-24, on
+commit 6266859: the AOI21 PFD with its delayed enable, no probes in the
+pumps or the filter). Limits: lock within 1000 ns, power 12 mW at tt, step
+agreement within 20 %: all met at every corner. The settled phase error was
+−4.5 to −6.8 ps with the old PFD (run N2 of 2026-12-23, whose table this
+replaces; `doc/runs.md`).
+
+The step figures compare with the model on the ring's measured surface and the
 proportional pump's current over vprop, both from the corner's own runs.
 Part (c), the steps on the whole transistor `pll`, was last run at five
 corners against the linear model and on the logic's sequence (run C6: phase

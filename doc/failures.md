@@ -763,9 +763,11 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    as run N2, and 10.75 % at ff_hot (run XDH). XB and XD differ only by the ring branch's changes (the
    replica's series switch, the latch footers and the line stage), so those
    cost about 8 points; how they do is not traced yet. Not taken into the tree; the branches
-   are in the history (commit 1823c1f). Next: land the pump branch as in XD
-   after the loop bench at five corners, then the ring's stop and the hold
-   zero, each with the step rows traced.
+   are in the history (commit 1823c1f). The pump branch as in XD then
+   ran the loop bench at five corners (run N5: frequency step 3.35 to
+   12.43 %, phase step 6.84 to 13.25 %, lock 44.9 to 139.9 ns) and entered
+   the tree (commit 6266859); the ring's stop and the hold zero follow, each
+   with the step rows traced.
 
 ## the loop rows: bandwidth and phase margin
 

@@ -91,12 +91,13 @@ timing σ per edge, an upper bound because a real edge crosses in about 10 ps.
 
 A pump's spectrum counts through the cycle in two parts. Its white floor
 (its least value from 200 MHz up) counts with the duty t_on/T_ref, and the
-excess over the floor, flicker and what is left of cp_int's hold-loop peak,
-slow against the cycle, counts with the duty squared. Since the hold loop
-got its zero (`doc/pumps_divider.md`, cp_int's hold loop) that peak stands
-about 1 dB over the floor; the bench prints it at vl and vh
-(`cpi_hold_peak_db_vl`, `cpi_hold_peak_db_vh`), from a deck of its own with
-cp_int's output held at each level. The pulses are shorter too (the PFD's
+excess over the floor, flicker and the peak of cp_int's hold loop, slow
+against the cycle, counts with the duty squared. That peak stands about
+20 dB over the floor near 19 MHz (the loop has no zero yet,
+`doc/pumps_divider.md`, cp_int's hold loop); the bench prints it at vl and
+vh (`cpi_hold_peak_db_vl`, `cpi_hold_peak_db_vh`, +20.45 and +20.83 dB at
+tt in run MT), from a deck of its own with cp_int's output held at each
+level. The pulses are shorter too (the PFD's
 reset, issue 16), so the pumps' duty is about half what it was. The pumps' off-state noise
 was measured too, about 1e-28 A²/Hz, four decades under the on-state noise
 times the duty, and is left out.

@@ -26,6 +26,9 @@ sizes and their reasons stand beside the devices in `analog/`.
 | M7 | `signoff sim signoff/hokku.toml model --corner tt --out build/model_tt` | 2026-12-24 |
 | P8 | `signoff sim signoff/hokku.toml pfdcp --corner ss_hot,ss_cold --at wire_scale=2 -j 2 --out build/pb_x2` | 2026-12-24 |
 | M8, M9 | as M7 at ss_cold and at ff_hot (`--out build/model_ss_cold`, `build/model_ff_hot`) | 2026-12-24 |
+| MT | `signoff sim signoff/hokku.toml model --corner tt` on commit 6266859: rows 5 to 7 and the hold check without the zero | 2026-12-24 |
+| P10 | as P9 at ss_hot and ss_cold with `--at wire_scale=2`: static phase error +2.14 and +1.95 ps, shortest pulse 77.5 and 72.2 ps | 2026-12-24 |
+| P9 | `signoff sim signoff/hokku.toml pfdcp` at the five corners on commit 6266859 (the pump branch as it entered the tree: no hold zero) | 2026-12-24 |
 
 Run times are ngspice seconds a corner on one core while other helpers'
 simulations shared the machine.
@@ -67,13 +70,13 @@ PFD reset through a NAND2, a NAND2 with en and four inverters (two of them at
 
 | Corner | shortest up / dn pulse, pfdcp (ps) | lagging pulse, least / mean, model bench's PFD run (ps) | dead zone (ps) | static phase error (ps) | power (µW) |
 |---|---|---|---|---|---|
-| tt | 42.8 / 40.7 | 39.5 / 41.4 | 0 | +1.02 | 3.9 |
-| ss_hot | 58.4 / 55.8 | 53.8 / 56.4 | 0 | +1.12 | 3.3 |
-| ss_cold | 54.4 / 50.9 | 49.1 / 52.0 | 0 | +1.17 | 3.2 |
-| ff_cold | 33.4 / 31.9 | 31.3 / 32.5 | 0 | +0.68 | 4.8 |
-| ff_hot | 36.5 / 35.4 | 34.3 / 35.8 | 0 | +0.32 | 5.0 |
+| tt | 42.8 / 40.7 | 39.5 / 41.4 | 0 | +1.10 | 3.9 |
+| ss_hot | 58.4 / 55.8 | 53.8 / 56.4 | 0 | +1.34 | 3.3 |
+| ss_cold | 54.4 / 50.9 | 49.1 / 52.0 | 0 | +1.19 | 3.2 |
+| ff_cold | 33.4 / 31.9 | 31.3 / 32.5 | 0 | +0.75 | 4.8 |
+| ff_hot | 36.5 / 35.4 | 34.3 / 35.8 | 0 | +0.53 | 5.0 |
 
-Run P7 (pfdcp) and hand runs H4 (the model bench's PFD deck, fb − ref from
+Runs P9 (pfdcp, the static phase error and the pulses; run P7 on the pump branch with cp_int's hold zero gave the same pulses and +0.32 to +1.17 ps) and hand runs H4 (the model bench's PFD deck, fb − ref from
 −16 to +16 ps in steps of 4). The lagging pulse shortens by 2 to 3 ps as the
 offset grows from 0 to 16 ps (the AOI's two inputs switch together near
 zero), so w_up − w_dn grows 1.08 to 1.10 times as fast as the offset
@@ -108,7 +111,7 @@ source never leaves saturation and switching moves little charge.
   vint, sensed by gates only. Up and dn then see equal drain voltages at
   `out`. With `en` low both sources steer into `hold` and a transmission gate
   parks `out` on `hold`, while the OTA stays on and keeps `hold` at vint (F3).
-  The hold loop (below) has a zero from Rh in series with C_hold.
+  The hold loop (below) has no zero yet.
 - `cp_prop` dumps into node x, which a self-biased inverter and 0.5 pF hold
   near vdd/2, where `out` (vprop, near vpb) sits. With `en` low its reference
   mirror is opened and both gate nets go to their rails.
@@ -146,12 +149,19 @@ are run C9's, after that change and after the trim steps went to 1.15.
 ### cp_int's hold loop (R21)
 
 The OTA integrates on Ccomp (1 pF at vbp) and the replica's current
-integrates on C_hold (0.2 pF at hold): two integrators, with no zero until
-issue 16. At tt the loop crossed at 18 to 19 MHz with pumps on (7 degrees of
-margin) and at 38 to 40 MHz with pumps off (13 degrees, the dumping sources'
-gain added), and cp_int's output noise with up and dn on peaked at 19 MHz
-about 100 times over its floor (20.5 dB at vl, 20.8 dB at vh by the check
-below). A resistor of 120 kΩ in series with C_hold now puts a zero at
+integrates on C_hold (0.2 pF at hold): two integrators, with no zero. At tt
+the loop crosses at 18 to 19 MHz with pumps on (7 degrees of margin) and at
+38 to 40 MHz with pumps off (13 degrees, the dumping sources' gain added),
+and cp_int's output noise with up and dn on peaks near 19 MHz about 100
+times over its floor. The model bench checks the loop in that noise at
+every corner: up and dn on, the output held at vl and at vh, each with its
+own bias, at the N = 8 code. The floor is the white and flicker envelope of
+the spectrum up to 1 MHz; the figure is the largest ratio of the spectrum to
+it above 1 MHz (`cpi_hold_peak_db_vl`, `cpi_hold_peak_db_vh`). Run MT (tt,
+code 4, on commit 6266859): +20.45 dB at vl (18.84 MHz), +20.83 dB at vh
+(19.95 MHz). The figure is printed, not judged: `cp_int-hold-loop` is listed.
+
+On the pump branch a resistor of 120 kΩ in series with C_hold put a zero at
 6.6 MHz. The loop, broken at the OTA's hold gate (hand decks H5):
 
 | Corner | pumps on: crossover at vl / vh (MHz) | margin (deg) | pumps off: crossover (MHz) | margin (deg) |
@@ -160,28 +170,15 @@ below). A resistor of 120 kΩ in series with C_hold now puts a zero at
 | ss_cold | 28.3 / 31.7 | 79.8 / 80.2 | 71.0 / 79.7 | 73.2 / 75.0 |
 | ff_hot | 42.3 / 47.5 | 76.6 / 77.1 | 89.4 / 100.3 | 73.2 / 73.0 |
 
-The review's fix, a resistor in series with Ccomp, was tried first: a zero
-low enough for the margin lets the OTA's own noise reach the sources' gates
-through the resistor above the crossover, and the output noise then stood 4
-to 7 dB over its floor from 50 MHz up (`doc/failures.md`). With the zero under C_hold the OTA's noise above the
-crossover still falls on Ccomp.
-
-The model bench checks the loop in cp_int's output noise at every corner: up
-and dn on, the output held at vl and at vh, each with its own bias, at the
-N = 8 code. The floor is the white and flicker envelope of the spectrum up
-to 1 MHz; the figure is the largest ratio of the spectrum to it above 1 MHz
-(`cpi_hold_peak_db_vl`, `cpi_hold_peak_db_vh`). Hand runs of the same deck
-(H5) at codes 0 and 7, worst of vl and vh: tt 0.80 and 0.98 dB, ss_cold
-0.75 and 0.92 dB, ff_hot 1.03 and 1.26 dB; at code 4, ss_hot 1.27 dB and
-ff_cold 0.79 dB. Run M7 (tt, code 4): +0.91 dB at vl (15.0 MHz), +0.87 dB
-at vh (15.8 MHz); run M8 (ss_cold, code 0): +0.75 and +0.71 dB; run M9
-(ff_hot, code 2): +1.11 and +1.08 dB. The same deck with C_hold back on vss
-gives +20.45 and +20.83 dB. The loop rows did not move: run M7 at tt gives the bandwidth,
-margin and relock of run M6 (9.737 to 10.821 MHz, 67.05°, 14 cycles), and
-the droop of run C5 (0.189 mV from the top of the window); ss_cold (M8) too
-(9.111 to 10.842 MHz, 66.07°, 17 cycles); at ff_hot (M9) the least bandwidth
-is 9.241 MHz against 9.304 and the margin 65.99° against 66.19°, relock 15
-cycles as before.
+and the check read 0.71 to 1.27 dB at five corners (H5, runs M7 to M9). It
+did not enter the tree: the zero cost about 9 points of the loop's
+frequency-step row at ff_cold (runs XB and XC against XD, `doc/failures.md`,
+the loop 15), since hold loses C_hold's capacitance at the pulse edges,
+where it absorbs the dumped charge. The review's fix, a resistor in series
+with Ccomp, was tried first: a zero low enough for the margin lets the
+OTA's own noise reach the sources' gates through the resistor above the
+crossover, and the output noise then stood 4 to 7 dB over its floor from
+50 MHz up (`doc/failures.md`, pumps 14).
 
 ### Measured currents
 

@@ -154,9 +154,10 @@ All on 2026-12-22 on the design as committed unless said:
 Each block change ran first on its own branch (ring, bank, cp_prop and
 bias, cp_int with the PFD and the pfdcp bench). The ring and pump branches
 were merged and checked with the loop bench (N4), which missed the
-frequency-step row at the fast corners, so no branch's circuit is in the
-tree; every branch is in the history (commit 1823c1f). Hand decks were not
-kept.
+frequency-step row at the fast corners, so no branch's circuit entered the
+tree then; every branch is in the history (commit 1823c1f). The pump branch
+without cp_int's hold zero (the configuration of run XD) entered it after
+run N5 (commit 6266859). Hand decks were not kept.
 
 - **R2**: `signoff sim signoff/hokku.toml ring --corner
   tt,ss_hot,ss_cold,ff_cold,ff_hot -j 1` on the ring branch (the stop with no
@@ -205,4 +206,18 @@ kept.
   (XD: 12.43 %, phase step 6.84 %; at ff_hot 10.75 and 10.71 %, run XDH).
 - **C14**: `bash .ci/run` on a clean clone of commit c802ebc with an empty
   HOME (the tree of 8869704 with the logic fault's patch regenerated), 06:53 to 08:07 on 2026-12-24 with hand runs XD and XDH beside it at a lower priority: **SIGNOFF OPEN**, exit 0; spec 21 of 24 items in 2,689 s, faults 5 of 5 in 1,684 s; `make test` took 4,400 s, CPU 24,295 s user + 219 s system.
-
+- **N5**: `signoff sim signoff/hokku.toml loop --corner C` at each of the
+  five corners, one process a corner side by side, on commit 6266859 (the
+  pump branch as in XD: probes out, pfdcp on the real filter, the AOI21 PFD
+  with its delayed enable, cp_int and cp_prop as before), 10:05 to 10:37 on
+  2026-12-24: part (a) count 8 at every corner, 79.99 to 87.95 % of the
+  first error corrected; lock 44.9 to 139.9 ns; power 2.848 mW at tt; phase
+  step 6.84 to 13.25 %, frequency step 3.35 to 12.43 %; settled phase error
+  −0.19 to −1.82 ps; 1,242 to 1,293 core-seconds a corner.
+- **P9**: `signoff sim signoff/hokku.toml pfdcp` at the five corners on the
+  same commit: static phase error +0.53 to +1.34 ps, shortest pulse 33.4 to
+  58.5 ps, I_p0·R_p/vdd 0.778 to 0.838 (tt 0.809); **P10** at ss_hot and
+  ss_cold with `--at wire_scale=2`.
+- **MT**: `signoff sim signoff/hokku.toml model --corner tt` on the same
+  commit: bandwidth 9.737 to 10.821 MHz, margin 67.05°, relock 14 cycles,
+  jitter 1.817 ps, the hold check +20.45 dB (vl) and +20.83 dB (vh).
