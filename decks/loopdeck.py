@@ -57,6 +57,10 @@ VIEW_WAVES = ["ref", "fdiv", "vint", "vprop"]
 # PART (a): ten cycles of the whole transistor pll, started at the lock point
 START_CYCLES = 24       # reference cycles simulated after the wake edge
 FIRST_CYCLES = 10       # cycles judged for the count and the sign of the correction
+# Part (a)'s first cycles against the model started from the same state: the
+# start 100 ps off the lock point is a phase step from lock, so they agree as
+# the acceptance asks of the phase step, within 20 % (the model's own RMS).
+START_AGREEMENT_PCT = 20.0
 START_POWER_CYCLES = 10 # the last cycles of the span, for power_mw
 START_STEPS_PER_REF = 500   # 5 ps, as the step deck
 
@@ -316,25 +320,55 @@ def surface_points(v_lock, vp0):
     return [(v_lock + dx, vp0 + dy) for dx in SURFACE_VINT for dy in SURFACE_VPROP]
 
 
-def view_level(pll_sp, view):
+VIEW_PINS = {   # vco_div's ports, each from the phase_out (Xout) or divider (Xdiv) port it stands for
+    "vint": ("xout", "vint"), "vprop": ("xout", "vprop"), "ring_en": ("xout", "en"),
+    "run": ("xdiv", "run"), "b4": ("xout", "b4"), "b3": ("xout", "b3"), "b2": ("xout", "b2"),
+    "b1": ("xout", "b1"), "b0": ("xout", "b0"), "nc3": ("xdiv", "nc3"), "a1": ("xdiv", "a1"),
+    "a0": ("xdiv", "a0"), "fdiv": ("xdiv", "fdiv"), "vdd": ("xout", "vdd"), "vss": ("xout", "vss"),
+}
+
+
+def _subckt_ports(text, name):
+    """Port names of `.subckt name` in text (continuation lines joined), or None."""
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*?)(?=^[^+])", text, re.M | re.S | re.I)
+    return [w for w in m.group(1).replace("\n+", " ").lower().split() if "=" not in w] if m else None
+
+
+def view_level(pll_sp, view, divider_sp=ROOT / "analog" / "divider.sp"):
     """`.subckt pll` of pll_sp with its ring, buffers, lines and divider
-    (Xout, Xdiv) replaced by the phase-domain view (behav/vco_div.sp)."""
+    (Xout, Xdiv) replaced by the phase-domain view (behav/vco_div.sp). The
+    view's nets are the ones on Xout's and Xdiv's pins, by port name, so a
+    change to their wiring in pll.sp reaches the view."""
     text = Path(pll_sp).read_text()
     m = re.search(r"^\.subckt\s+pll\b.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
     if not m:
         raise LoopDeckError(f"{pll_sp}: no .subckt pll")
-    keep, dropped = [], []
-    for ln in m.group(0).splitlines():
+    body = m.group(0).replace("\n+", " ").splitlines()
+    keep, inst = [], {}
+    for ln in body:
         w = ln.split()
         if w and w[0].lower() in ("xout", "xdiv"):
-            dropped.append(w[0].lower())
+            if w[0].lower() in inst:
+                raise LoopDeckError(f"{pll_sp}: pll has two {w[0]}")
+            inst[w[0].lower()] = w[1:]
             continue
         keep.append(ln)
-    if sorted(dropped) != ["xdiv", "xout"]:
-        raise LoopDeckError(f"{pll_sp}: pll has no single Xout and Xdiv to replace ({dropped})")
+    if sorted(inst) != ["xdiv", "xout"]:
+        raise LoopDeckError(f"{pll_sp}: pll has no single Xout and Xdiv to replace ({sorted(inst)})")
+    defs = {"xout": (text, "phase_out"), "xdiv": (Path(divider_sp).read_text(), "divider")}
+    pins = {}
+    for x, (src, sub) in defs.items():
+        ports = _subckt_ports(src, sub)
+        nets, model = inst[x][:-1], inst[x][-1].lower()
+        if model != sub or ports is None or len(ports) != len(nets):
+            raise LoopDeckError(f"{pll_sp}: {x} is not a {sub} with {sub}'s ports ({' '.join(inst[x])})")
+        pins[x] = dict(zip(ports, nets))
+    if pins["xout"]["vdd"] != pins["xdiv"]["vdd"] or pins["xout"]["vss"] != pins["xdiv"]["vss"]:
+        raise LoopDeckError(f"{pll_sp}: Xout and Xdiv on different supplies")
+    nets = " ".join(pins[x][port] for x, port in VIEW_PINS.values())
     params = " ".join(f"{k}={view[k]:.9g}" for k in VIEW_KEYS)
     keep[-1:-1] = ["* ring, buffers, lines and divider as one phase-domain view (behav/vco_div.sp)",
-                   f"Xvco vint vprop ring_en run b4 b3 b2 b1 b0 nc3 a1 a0 fdiv vdd vss vco_div",
+                   f"Xvco {nets} vco_div",
                    f"+ {params}"]
     return "* pll with the phase-domain view (decks/loopdeck.py)\n" + "\n".join(keep) + "\n"
 
@@ -540,7 +574,7 @@ def run(ctx, part="steps"):
     if not reuse:
         figs["sim_seconds"] = round(cpu, 0)
     if part == "start":
-        figs.update(measure_start(w, d, vdd, work, log))
+        figs.update(measure_start(w, d, vdd, ctx.get("params"), work, log))
     else:
         figs.update(measure_run(w, d, vdd, ctx.get("params"), work, log, power=part == "steps"))
     return figs
@@ -572,37 +606,56 @@ def locked_power(w, vdd, t_end, log, where, cycles=POWER_CYCLES):
     return round(float(power) * 1e3, 3)
 
 
-def measure_start(w, d, vdd, work, log, n=N_DIV):
+def measure_start(w, d, vdd, params, work, log, n=N_DIV):
     """Part (a): the first cycles after the wake, fdiv's count of ring cycles
-    in each and the sign of the correction, and power_mw over the last
-    START_POWER_CYCLES cycles. first_cycles_right is 1 when the count is N in
-    each of the first FIRST_CYCLES periods, the first error is the planned one
-    and it has moved towards zero over them; the bench gives lock_ns only then."""
+    in each and their phase error against the model started from the same
+    state (vint, vprop half a period before the first edge, the first phase
+    error), and power_mw over the last START_POWER_CYCLES cycles.
+    first_cycles_right is 1 when the count is N in each of the first
+    FIRST_CYCLES periods, the first error is the planned one, it has moved
+    towards zero and the errors agree with the model's within
+    START_AGREEMENT_PCT; the bench gives lock_ns only then."""
+    if params is None:
+        raise LoopDeckError("part (a) needs the loop model to judge its first cycles")
     t = w["time"]
     k0 = K_WAKE + 1
     ref, fb, err = edges_and_errors(w, d, vdd, k0, log)
-    np.savetxt(Path(work) / "start_error.csv", np.column_stack([ref[k0:], err[k0:]]),
-               delimiter=",", header="t_ref_s,phase_error_s", comments="")
     first = err[k0:k0 + FIRST_CYCLES + 1]
     if first.size < FIRST_CYCLES + 1 or not np.all(np.isfinite(first)):
         raise measure.MeasureError(f"a slip or a missing fdiv edge in the first {FIRST_CYCLES} cycles")
     e0, e_last = float(first[0]), float(first[-1])
+    t0 = float(ref[k0]) - T_REF / 2
+    vint, vprop = (float(sample(t, w[x], t0)[0]) for x in ("vint", "vprop"))
+    e_model = model_response(params, vint, vprop, e0, t0, ref[k0:k0 + FIRST_CYCLES + 1])
+    np.savetxt(Path(work) / "start_error.csv",
+               np.column_stack([ref[k0:], err[k0:],
+                                np.concatenate([e_model, np.full(err.size - k0 - e_model.size, np.nan)])]),
+               delimiter=",", header="t_ref_s,phase_error_s,phase_error_model_s", comments="")
+    agreement = step_error_pct(first[1:], e_model[1:])
     fb_first = fb[np.argmin(np.abs(fb - (ref[k0] + e0))):][:FIRST_CYCLES + 1]
     ph = measure.crossings(t, w["ph0"], vdd / 2)
     counts = [int(np.count_nonzero((ph > a) & (ph <= b))) for a, b in zip(fb_first[:-1], fb_first[1:])]
     correction = 100.0 * (e0 - e_last) / e0 if e0 != 0 else 0.0
+    model_correction = 100.0 * (e0 - float(e_model[-1])) / e0 if e0 != 0 else 0.0
     log(f"first {FIRST_CYCLES} cycles: phase error {e0 * 1e12:+.2f} to {e_last * 1e12:+.2f} ps "
         f"({correction:.1f} % corrected), ring cycles per fdiv period {counts}")
-    right = len(counts) == FIRST_CYCLES and all(c == n for c in counts) and correction > 0
+    log(f"the model from the same state (vint {vint:.4f} V, vprop {vprop:.4f} V): "
+        f"{e_model[-1] * 1e12:+.2f} ps at the last edge ({model_correction:.1f} % corrected); the "
+        f"transistors' errors {agreement:.2f} % from the model's (at most {START_AGREEMENT_PCT:g} %)")
+    right = (len(counts) == FIRST_CYCLES and all(c == n for c in counts) and correction > 0
+             and agreement <= START_AGREEMENT_PCT)
     if abs(e0) < LOCK_ERROR * 0.9:
         log(f"the first phase error {e0 * 1e12:+.2f} ps is under {LOCK_ERROR * 1e12:.0f} ps: the deck "
             "did not start as planned")
         right = False
     if not right:
-        log("the first cycles show a wrong count, a wrong start or a correction of the wrong sign")
+        log("the first cycles show a wrong count, a wrong start, a correction of the wrong sign or "
+            "one apart from the model's")
     log(f"phase error at the last edge {err[-1] * 1e12:+.2f} ps")
     return {"first_error_ps": round(e0 * 1e12, 2), "first_count_min": min(counts),
             "first_count_max": max(counts), "first_correction_pct": round(correction, 2),
+            "first_model_correction_pct": round(model_correction, 2),
+            "first_model_agreement_pct": round(agreement, 2),
             "first_cycles_right": int(right),
             "power_mw": locked_power(w, vdd, ref[-1], log, "the last", START_POWER_CYCLES)}
 
@@ -618,7 +671,7 @@ def loop_figures(start, view, log):
     if "lock_ns" in figs and start.get("first_cycles_right") != 1:
         del figs["lock_ns"]
         log("no lock figure: the transistor pll's first cycles (part a) show a wrong count, a wrong "
-            "start or a correction of the wrong sign")
+            "start, a correction of the wrong sign or one apart from the model's")
     return figs
 
 

@@ -344,7 +344,7 @@ def test_start_deck_presets_vint_and_drives_every_port(tmp_path):
                             pll_sp=CASES / "pll_extra_port.sp")
 
 
-def start_waves(err, n=8, f_ref=400e6, delay=8e-12, miss_ring_edge=None, idd=1e-3):
+def start_waves(err, n=8, f_ref=400e6, delay=8e-12, miss_ring_edge=None, idd=1e-3, vint=0.37):
     """Reference, fdiv and a phase line whose fdiv edges sit err[k] after
     reference edge K_WAKE + 1 + k; the ring makes n edges a period."""
     e, p = ld.start_ref_edges(-100e-12)
@@ -363,7 +363,7 @@ def start_waves(err, n=8, f_ref=400e6, delay=8e-12, miss_ring_edge=None, idd=1e-
     tp, vp = clock(ph, 0.4 / (n * f_ref), t_end, ramp=5e-12)
     t = np.unique(np.concatenate([tr, tf, tp]))
     w = {"time": t, "ref": np.interp(t, tr, vr), "fdiv": np.interp(t, tf, vf),
-         "vint": np.full(t.size, 0.37), "vprop": np.full(t.size, 0.35),
+         "vint": np.full(t.size, vint), "vprop": np.full(t.size, 0.35),
          "idd": np.full(t.size, idd), "ph0": np.interp(t, tp, vp)}
     d = dict(edges=e, periods=p, t_stop=t_end, t_close=float(e[ld.K_WAKE] + ld.T_LOGIC))
     return w, d
@@ -374,17 +374,55 @@ def decaying(e0, cycles=ld.START_CYCLES, tau=12.0, settled=-1.5e-12):
     return settled + (e0 - settled) * np.exp(-k / tau)
 
 
+def model_start(e0, delay=8e-12):
+    """The model's own phase errors from the lock point (vint 0.35 V, where
+    params()'s ring runs at N f_ref), its first fdiv edge e0 after reference
+    edge K_WAKE + 1, over the start deck's reference edges."""
+    e, _ = ld.start_ref_edges(-100e-12)
+    ref = e + delay
+    k0 = ld.K_WAKE + 1
+    return ld.model_response(params(), 0.35, 0.35, e0, ref[k0] - T / 2, ref[k0:])
+
+
 def test_start_known_answer(tmp_path):
-    err = decaying(130e-12)
-    w, d = start_waves(err)
+    # the 'transistors' are the model itself: they agree with it to the
+    # waveforms' rounding, and the correction is the model's
+    err = model_start(130e-12)
+    w, d = start_waves(err, vint=0.35)
     lines = []
-    figs = ld.measure_start(w, d, VDD, tmp_path, lines.append)
-    assert figs["first_error_ps"] == pytest.approx(130.0, abs=0.1)
+    figs = ld.measure_start(w, d, VDD, params(), tmp_path, lines.append)
+    assert figs["first_error_ps"] == pytest.approx(err[0] * 1e12, abs=0.1)
+    assert err[0] == pytest.approx(130e-12, abs=1e-12)
     assert figs["first_count_min"] == figs["first_count_max"] == 8
-    assert figs["first_correction_pct"] == pytest.approx(100 * (1 - np.exp(-10 / 12.0)), rel=0.02)
+    want = 100 * (err[0] - err[ld.FIRST_CYCLES]) / err[0]
+    assert 20 < want < 95
+    assert figs["first_correction_pct"] == pytest.approx(want, abs=0.2)
+    assert figs["first_model_correction_pct"] == pytest.approx(want, abs=0.2)
+    assert figs["first_model_agreement_pct"] < 1.0
     assert figs["first_cycles_right"] == 1
     assert figs["power_mw"] == pytest.approx(0.7, abs=1e-3)
     assert "lock_ns" not in figs
+
+
+@pytest.mark.parametrize("kept", [0.842, 0.0])
+def test_start_refuses_errors_apart_from_the_model(tmp_path, kept):
+    # right count and sign, but a loop that corrects 15.8 % in ten cycles (a
+    # ring without its proportional input) or twice the model's correction
+    # each cycle: apart from the model by far more than 20 %
+    e_m = model_start(120e-12)
+    if kept:
+        err = 120e-12 * (1 - (1 - kept) * np.arange(e_m.size) / ld.FIRST_CYCLES)
+        err = np.maximum(err, 5e-12)
+    else:
+        err = 120e-12 + 2 * (e_m - 120e-12)
+    w, d = start_waves(err, vint=0.35)
+    lines = []
+    figs = ld.measure_start(w, d, VDD, params(), tmp_path, lines.append)
+    assert figs["first_count_min"] == figs["first_count_max"] == 8
+    assert figs["first_correction_pct"] > 0
+    assert figs["first_model_agreement_pct"] > ld.START_AGREEMENT_PCT
+    assert figs["first_cycles_right"] == 0
+    assert any("apart from the model" in ln for ln in lines)
 
 
 def test_start_refuses_a_correction_of_the_wrong_sign(tmp_path):
@@ -392,29 +430,35 @@ def test_start_refuses_a_correction_of_the_wrong_sign(tmp_path):
     err[:11] = -120e-12 - 2e-12 * np.arange(11)      # moving away from zero first
     w, d = start_waves(err)
     lines = []
-    figs = ld.measure_start(w, d, VDD, tmp_path, lines.append)
+    figs = ld.measure_start(w, d, VDD, params(), tmp_path, lines.append)
     assert figs["first_correction_pct"] < 0
     assert figs["first_cycles_right"] == 0
     assert any("wrong sign" in ln for ln in lines)
 
 
 def test_start_refuses_a_wrong_count(tmp_path):
-    w, d = start_waves(decaying(120e-12), miss_ring_edge=20)
-    figs = ld.measure_start(w, d, VDD, tmp_path, lambda s: None)
+    w, d = start_waves(model_start(120e-12), miss_ring_edge=20, vint=0.35)
+    figs = ld.measure_start(w, d, VDD, params(), tmp_path, lambda s: None)
     assert figs["first_count_min"] == 7 and figs["first_count_max"] == 8
     assert figs["first_cycles_right"] == 0
 
 
 def test_start_refuses_a_small_first_error(tmp_path):
-    w, d = start_waves(decaying(40e-12))
-    assert ld.measure_start(w, d, VDD, tmp_path, lambda s: None)["first_cycles_right"] == 0
+    w, d = start_waves(model_start(40e-12), vint=0.35)
+    assert ld.measure_start(w, d, VDD, params(), tmp_path, lambda s: None)["first_cycles_right"] == 0
 
 
 def test_start_without_fdiv_fails(tmp_path):
     w, d = start_waves(decaying(120e-12))
     w["fdiv"] = np.zeros_like(w["fdiv"])
     with pytest.raises(measure.MeasureError):
-        ld.measure_start(w, d, VDD, tmp_path, lambda s: None)
+        ld.measure_start(w, d, VDD, params(), tmp_path, lambda s: None)
+
+
+def test_start_without_the_model_fails(tmp_path):
+    w, d = start_waves(model_start(120e-12), vint=0.35)
+    with pytest.raises(ld.LoopDeckError, match="model"):
+        ld.measure_start(w, d, VDD, None, tmp_path, lambda s: None)
 
 
 @pytest.mark.parametrize("right", [1, 0])
@@ -490,6 +534,33 @@ def test_view_level_replaces_ring_and_divider_only():
     assert "lat=4.5e-11" in vco and "kx=700000000" in vco
     assert ".subckt phase_out" not in text
     assert names.index("Xvco") < names.index(".ends")
+
+
+def test_view_pins_are_the_views_ports():
+    text = (ROOT / "behav" / "vco_div.sp").read_text()
+    assert list(ld.VIEW_PINS) == ld._subckt_ports(text, "vco_div")
+
+
+def test_view_level_takes_the_nets_of_xout_and_xdiv(tmp_path):
+    # Xout's vprop pin moved onto vpb and Xdiv's fdiv renamed: the view follows both
+    text = (ROOT / "analog" / "pll.sp").read_text()
+    out = next(ln for ln in text.splitlines() if ln.startswith("Xout "))
+    div = next(ln for ln in text.splitlines() if ln.startswith("Xdiv "))
+    assert out.split()[2] == "vprop" and div.split()[6] == "fdiv"
+    moved = text.replace(out, out.replace(" vprop ", " vpb ", 1)).replace(div, div.replace(" fdiv ", " fdx ", 1))
+    (tmp_path / "pll.sp").write_text(moved)
+    lines = ld.view_level(tmp_path / "pll.sp", VIEW).splitlines()
+    k = next(i for i, ln in enumerate(lines) if ln.startswith("Xvco"))
+    nets = lines[k].split()[1:-1]
+    assert nets[:3] == ["vint", "vpb", "ring_en"] and nets[12] == "fdx"
+
+
+def test_view_level_refuses_an_xout_of_the_wrong_shape(tmp_path):
+    text = (ROOT / "analog" / "pll.sp").read_text()
+    out = next(ln for ln in text.splitlines() if ln.startswith("Xout "))
+    (tmp_path / "pll.sp").write_text(text.replace(out, out.replace(" dck ", " ", 1)))
+    with pytest.raises(ld.LoopDeckError, match="phase_out"):
+        ld.view_level(tmp_path / "pll.sp", VIEW)
 
 
 def test_view_level_refuses_a_pll_without_its_ring(tmp_path):

@@ -71,10 +71,29 @@ prints:
   0 in each of the first ten fdiv periods, which must all be 8;
 - **first_correction_pct**, how much of the first error the first ten cycles
   remove, which must be positive (a correction of the right sign);
-- **first_cycles_right**, 1 when all three hold, else 0, and then the bench
+- **first_model_correction_pct** and **first_model_agreement_pct**: the
+  sampled model started from the same state (vint and vprop half a period
+  before the first compared edge, the first phase error), with the K_vi and
+  K_vp of the bandwidth rows, and the RMS of the transistors' ten phase
+  errors less the model's, over the model's RMS. It must be at most 20 %:
+  the start 100 ps off the lock point is a phase step from lock, and the
+  acceptance asks the phase step to agree within 20 %
+  (`loopdeck.START_AGREEMENT_PCT`);
+- **first_cycles_right**, 1 when all four hold, else 0, and then the bench
   gives no lock_ns;
 - **power_mw**, the `pll`'s own supply over the last 10 cycles (cycles 15 to
   24 after the wake), logged with the output frequency on phase line 0.
+
+On the present circuits (run N5's part (a) waveforms measured again, run
+RA, 2026-12-24) the agreement is 11.96 % at tt, 5.78 % at ss_hot, 6.89 % at
+ss_cold, 16.26 % at ff_cold and 5.02 % at ff_hot; the transistors remove
+79.99 to 87.95 % of the first error and the model 86.61 to 95.65 %. On a
+patched copy with Xout's vprop pin on vpb (the ring without its proportional
+input, run MA at tt) the count was 8 and 15.78 % was corrected, which passed
+the sign test alone; it now reads 105.9 % from the model and part (a) fails.
+ff_cold's 16.26 % is the nearest to the bar: there the transistors correct
+less than the model in the first cycles (82.2 against 95.7 %), as in part
+(b)'s frequency step at that corner (12.43 %).
 
 Power is taken 15 cycles after the wake, where the phase error is some tens
 of ps at most and the ring within 0.01 % of 3.2 GHz; over the last 40 cycles

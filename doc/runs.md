@@ -221,3 +221,13 @@ run N5 (commit 6266859). Hand decks were not kept.
 - **MT**: `signoff sim signoff/hokku.toml model --corner tt` on the same
   commit: bandwidth 9.737 to 10.821 MHz, margin 67.05°, relock 14 cycles,
   jitter 1.817 ps, the hold check +20.45 dB (vl) and +20.83 dB (vh).
+
+## Issue 21 (2026-12-24)
+
+- **RA**: `python3 benches/model.py --stage start --corner C --out DIR
+  --reuse` at each corner on copies of run N5's part (a) folders: the first
+  ten cycles against the model from the same state, 5.02 to 16.26 % apart
+  (at most 20 %), right at every corner (`doc/loop.md`).
+- **MA**: `python3 benches/model.py --stage start --corner tt` on a patched
+  copy of the tree with Xout's vprop pin on vpb: count 8, 15.78 % corrected,
+  105.9 % from the model, first_cycles_right 0.
