@@ -197,9 +197,11 @@ replaces; `doc/runs.md`).
 
 The step figures compare with the model on the ring's measured surface and the
 proportional pump's current over vprop, both from the corner's own runs.
-Part (c), the steps on the whole transistor `pll`, was last run at five
-corners against the linear model and on the logic's sequence (run C6: phase
-step 7.6 to 21.6 %, frequency step 4.2 to 28.7 %).
+Part (c), the steps on the whole transistor `pll` (run PC, commit 58c902e):
+tt phase step 9.08 %, frequency step 10.42 %, settled phase error +1.16 ps;
+ff_cold 7.43 %, 15.54 %, +1.05 ps; ff_hot 9.70 %, 13.07 %, +1.28 ps. Its
+settled phase error agrees with pfdcp's static phase error; part (b)'s reads
+about 2 ps lower from the view (`doc/loop.md`).
 
 With the wire loads doubled (run X3L, the loop bench at `wire_scale = 2` on
 commit 5753a20, its model fed by its own 2× block runs):

@@ -768,6 +768,21 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    12.43 %, phase step 6.84 to 13.25 %, lock 44.9 to 139.9 ns) and entered
    the tree (commit 6266859); the ring's stop and the hold zero follow, each
    with the step rows traced.
+16. **The ring's stop cost the frequency step through the replica's series
+   switch** (part (b) at ff_cold by hand, branch i16-stop, 2026-12-24): the
+   stop of i16-ring without its line stage read 20.65 % (run SA); the
+   switch's drop moved the lock point from vint 0.3547 to 0.3794 V, K_vi from
+   1.822 to 1.311 GHz/V and K_vp from 0.587 to 0.439 GHz/V, and the trim chose
+   a pump about 31 % stronger. Fix: the replica stopped at its gates (its
+   fixed share on en, its vint and vprop gates through pass gates with
+   pull-downs): 12.41 % (run SB), standby 11.605 uW at ff_hot from
+   phase_buf's slvt devices (run S5), still over 10 uW; not in the tree.
+17. **cp_int's hold zero under C_hold cost the frequency step** (entry 15):
+   a 1 pF Cff from hold to vbp with the OTA's tail at 3 fins, C_hold on vss,
+   gives 0.24 to 1.05 dB and 11.77 % at ff_cold (branch i16-hold, runs H8,
+   X1); an R-C branch on hold needed 3 pF and peaked 3.4 dB at ff_hot, and
+   Cff with the 6-fin tail 1.4 to 4.7 dB. Not yet in the tree (no five-corner
+   loop run nor CI in the session).
 
 ## the loop rows: bandwidth and phase margin
 

@@ -95,6 +95,13 @@ ff_cold's 16.26 % is the nearest to the bar: there the transistors correct
 less than the model in the first cycles (82.2 against 95.7 %), as in part
 (b)'s frequency step at that corner (12.43 %).
 
+Part (b)'s settled phase error (−0.19 to −1.82 ps, run N5) and the pfdcp
+bench's static phase error (+0.53 to +1.34 ps, run P9) differ by about 2 ps.
+Part (c) on the whole transistor `pll` settles at +1.16 ps at tt, +1.05 at
+ff_cold and +1.28 at ff_hot (run PC), with pfdcp, so the difference is the
+phase-domain view's (its fdiv edge and latency), not the PFD, the pumps or
+the reference buffer: a user reads pfdcp's static phase error.
+
 Power is taken 15 cycles after the wake, where the phase error is some tens
 of ps at most and the ring within 0.01 % of 3.2 GHz; over the last 40 cycles
 of the 160-cycle deck it was the same within 0.001 mW at tt (2.847 mW in run

@@ -231,3 +231,27 @@ run N5 (commit 6266859). Hand decks were not kept.
 - **MA**: `python3 benches/model.py --stage start --corner tt` on a patched
   copy of the tree with Xout's vprop pin on vpb: count 8, 15.78 % corrected,
   105.9 % from the model, first_cycles_right 0.
+- **PC**: `make loop-steps STEP_CORNERS="tt ff_cold ff_hot"` (part (c), both
+  steps on the whole transistor `pll`) on commit 58c902e, 11:38 to about
+  12:45: tt lock 44.9 ns, phase step 9.08 %, frequency step 10.42 %,
+  settled phase error +1.16 ps, power 2.847 mW; ff_cold 45.1 ns, 7.43 %,
+  15.54 %, +1.05 ps, 3.996 mW; ff_hot 144.9 ns, 9.70 %, 13.07 %, +1.28 ps,
+  3.849 mW; 3,271 to 3,537 s of ngspice a corner.
+
+## Issue 16, branches after the landing of 6266859 (2026-12-24, not in the tree)
+
+- **i16-hold** (commit aaca382): cp_int's hold loop with its zero from 1 pF
+  between hold and vbp and the OTA's tail at 3 fins, C_hold on vss: peak
+  0.24 to 1.05 dB at five corners (hand runs H8), part (b) frequency step
+  11.77 % at ff_cold and 9.90 % at ff_hot (X1, X2), static phase error
+  +1.39 ps at ss_cold and +1.03 at ff_hot. Not merged: no loop bench at five
+  corners nor CI on it in this session.
+- **i16-stop** (commit 2ff472a): the ring's stop with the replica stopped at
+  its gates (no series switch): part (b) at ff_cold 12.41 % (SB; 20.65 %
+  with i16-ring's series switch, SA); standby 0.119 to 4.724 uW, but
+  11.605 uW at ff_hot (ring bench at five corners, S5), over 10 uW from
+  phase_buf's slvt devices. Not merged.
+- **i16-prop3** (commit d267626): i16-prop2's replica-loop cp_prop on the
+  tree: up/dn +0.09 to +1.09 %, drift -0.24 to +0.45 % (PF5), but the
+  frequency step 14.33 % at ff_cold and 14.01 % at ff_hot (V_FFC, V_FFH)
+  and the model bench's vprop noise check failing at tt. Not taken.
