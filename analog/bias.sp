@@ -13,9 +13,9 @@ Cvh vh vss {0.2p*c_spread}
 * VPB FOLLOWER
 * vpb goes to the mirror's diode side of stage 1, so that the two stages
 * together feed back negatively.
-Npbb_p nbn vgp vdd vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ 1/3 of the 10 uA reference: 3.3 uA
+Npbb_p nbn vgp vdd vdd pmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ 7/20 of the 10 uA reference: 3.5 uA, as 2 of 6 fins gave before
 Npbb_n nbn nbn vss vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ NMOS bias diode for the buffer
-Npb_t npt nbn vss vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ stage-1 tail, 3.3 uA
+Npb_t npt nbn vss vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ stage-1 tail, 3.5 uA
 Npb_a pa1 vpb npt vss nmos_slvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ feedback input (diode side); slvt: tail headroom at vdd/2
 Npb_b po1 vm npt vss nmos_slvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ reference input, the vm tap
 Npb_la pa1 pa1 vdd vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ mirror diode
@@ -34,15 +34,15 @@ Nbt_d nbt nbt vss vss nmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ t
 Ntail ntl nbt vss vss nmos_rvt l=40n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ 2x the diode: ~5 uA tail
 Nin1 oa nref ntl vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ non-inverting (diode side): reference node
 Nin2 vgp vm ntl vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ inverting: the vm tap; 4 fins as Nin1
-Nld1 oa oa vdd vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ load diode near Nref's uA/fin, so oa sits near vgp (little systematic offset)
-Nld2 vgp oa vdd vdd pmos_rvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ as Nld1 (mirror load, output side)
+Nld1 oa oa vdd vdd pmos_rvt l=40n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ load diode at Nref's uA/fin (5 fins, 0.5 uA), so oa sits near vgp: offset -0.1 to -1 mV
+Nld2 vgp oa vdd vdd pmos_rvt l=40n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ as Nld1 (mirror load, output side)
 Ccomp vgp vdd {0.5p*c_spread}   $ dominant pole of the reference loop
 Ngp_off vgp en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: mirrors off
 * REFERENCE AND MIRRORS
-Nref nref vgp vdd vdd pmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ 10 uA into Rref
+Nref nref vgp vdd vdd pmos_rvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ 10 uA into Rref; 20 fins so that ib_prop can be 19/20 of it
 Rref nref vss {35k*r_spread}   $ 10 uA = vm/Rref, the kind of R_p: I*R_p carries neither spread nor supply
-Nout_i ib_int vgp vdd vdd pmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ 1:1 -> ib_int 10 uA
-Nout_p ib_prop vgp vdd vdd pmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ 1:1 -> ib_prop 10 uA
+Nout_i ib_int vgp vdd vdd pmos_rvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ 1:1 -> ib_int 10 uA
+Nout_p ib_prop vgp vdd vdd pmos_rvt l=40n nfin=19 delvtrand={sigvt*agauss(0,1,1)}  $ 19:20 -> ib_prop 9.5 uA: cp_prop's 12 ib gives I_p0 = 113 uA as before (G_P 0.809)
 * WIRE LOADS
 Cw_en en vss {0.15f*wire_scale}
 Cw_vl vl vss {0.15f*wire_scale}
