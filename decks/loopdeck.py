@@ -125,13 +125,18 @@ def static_levels(band, code):
 
 # DECK
 
+def _subckt_ports(text, name):
+    """Port names of `.subckt name` in text (continuation lines joined), or None."""
+    m = re.search(rf"^\.subckt\s+{name}\s+(.*?)(?=^[^+])", text, re.M | re.S | re.I)
+    return [w for w in m.group(1).replace("\n+", " ").split() if "=" not in w] if m else None
+
+
 def pll_ports(pll_sp):
     """Port list of `.subckt pll` (continuation lines joined)."""
-    text = Path(pll_sp).read_text()
-    m = re.search(r"^\.subckt\s+pll\s+(.*?)(?=^[^+])", text, re.M | re.S | re.I)
-    if not m:
+    ports = _subckt_ports(Path(pll_sp).read_text(), "pll")
+    if ports is None:
         raise LoopDeckError(f"{pll_sp}: no .subckt pll")
-    return m.group(1).replace("\n+", " ").split()
+    return ports
 
 
 def _pwl(pts):
@@ -328,12 +333,6 @@ VIEW_PINS = {   # vco_div's ports, each from the phase_out (Xout) or divider (Xd
 }
 
 
-def _subckt_ports(text, name):
-    """Port names of `.subckt name` in text (continuation lines joined), or None."""
-    m = re.search(rf"^\.subckt\s+{name}\s+(.*?)(?=^[^+])", text, re.M | re.S | re.I)
-    return [w for w in m.group(1).replace("\n+", " ").lower().split() if "=" not in w] if m else None
-
-
 def view_level(pll_sp, view, divider_sp=ROOT / "analog" / "divider.sp"):
     """`.subckt pll` of pll_sp with its ring, buffers, lines and divider
     (Xout, Xdiv) replaced by the phase-domain view (behav/vco_div.sp). The
@@ -362,7 +361,7 @@ def view_level(pll_sp, view, divider_sp=ROOT / "analog" / "divider.sp"):
         nets, model = inst[x][:-1], inst[x][-1].lower()
         if model != sub or ports is None or len(ports) != len(nets):
             raise LoopDeckError(f"{pll_sp}: {x} is not a {sub} with {sub}'s ports ({' '.join(inst[x])})")
-        pins[x] = dict(zip(ports, nets))
+        pins[x] = dict(zip((p.lower() for p in ports), nets))
     if pins["xout"]["vdd"] != pins["xdiv"]["vdd"] or pins["xout"]["vss"] != pins["xdiv"]["vss"]:
         raise LoopDeckError(f"{pll_sp}: Xout and Xdiv on different supplies")
     nets = " ".join(pins[x][port] for x, port in VIEW_PINS.values())

@@ -538,7 +538,7 @@ def test_view_level_replaces_ring_and_divider_only():
 
 def test_view_pins_are_the_views_ports():
     text = (ROOT / "behav" / "vco_div.sp").read_text()
-    assert list(ld.VIEW_PINS) == ld._subckt_ports(text, "vco_div")
+    assert list(ld.VIEW_PINS) == [p.lower() for p in ld._subckt_ports(text, "vco_div")]
 
 
 def test_view_level_takes_the_nets_of_xout_and_xdiv(tmp_path):
