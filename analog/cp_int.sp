@@ -107,11 +107,18 @@ Nrp2 rp2 vss hold vdd pmos_lvt l=20n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ c
 Nnr rn ib vss vss nmos_rvt l=40n nfin=30 delvtrand={sigvt*agauss(0,1,1)}  $ replica dn source: half of the 60-fin base, gate ib
 Nrn1 rn vdd rn2 vss nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsn_o (on)
 Nrn2 rn2 vdd hold vss nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ copies Nsn_e (on); 5 fins as Nrn1
-Chold hold vss {0.2p*c_spread}   $ absorbs one-sided pulses' dumped charge
+Chold hold vss {0.2p*c_spread}   $ absorbs one-sided pulses' dumped charge: straight to vss, so hold keeps it at the pulse edges
+* Hold loop: hold -> OTA -> vbp -> replica's PMOS -> hold, two integrators (Ccomp, C_hold).
+* Cff is its zero: a proportional path from hold to vbp beside the OTA, so above
+* gm_ota/(2 pi Cff) (under 2 MHz at tt, as 84 deg at 17 MHz says) the loop is one integrator,
+* gm_replica Cff/((Ccomp + Cff) C_hold), crossing near 17 MHz with 84 deg at tt.
+* No resistor: the OTA's noise above the crossover still falls on Ccomp + Cff,
+* and C_hold stays on hold at the pulse edges.
+Cff hold vbp {1p*c_spread}   $ feed-forward zero of the hold loop; 1 pF with the 3-fin tail puts the zero a decade under the crossover (peak under 1 dB)
 * OTA: HOLD (+) AGAINST VINT (-), OUTPUT VBP
 * At vint = 0.2 V the tail drops into triode; that lowers the OTA's current,
 * not its gain (the pair is in weak inversion).
-Nont ont ib vss vss nmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ tail 1.2 uA (6/51 of ib)
+Nont ont ib vss vss nmos_rvt l=40n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ tail about 0.5 uA (3/57 of ib): half the OTA's gm of a 6-fin tail puts Cff's zero an octave lower
 Non1 na hold ont vss nmos_slvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ non-inverting input
 Non2 vbp vint ont vss nmos_slvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ inverting input: vint, gate only
 Nonl1 na na vdd vdd pmos_slvt l=40n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ mirror load

@@ -111,7 +111,7 @@ source never leaves saturation and switching moves little charge.
   vint, sensed by gates only. Up and dn then see equal drain voltages at
   `out`. With `en` low both sources steer into `hold` and a transmission gate
   parks `out` on `hold`, while the OTA stays on and keeps `hold` at vint (F3).
-  The hold loop (below) has no zero yet.
+  The hold loop (below) has its zero from Cff, a capacitor from hold to vbp.
 - `cp_prop` dumps into node x, which a self-biased inverter and 0.5 pF hold
   near vdd/2, where `out` (vprop, near vpb) sits. With `en` low its reference
   mirror is opened and both gate nets go to their rails.
@@ -149,36 +149,72 @@ are run C9's, after that change and after the trim steps went to 1.15.
 ### cp_int's hold loop (R21)
 
 The OTA integrates on Ccomp (1 pF at vbp) and the replica's current
-integrates on C_hold (0.2 pF at hold): two integrators, with no zero. At tt
-the loop crosses at 18 to 19 MHz with pumps on (7 degrees of margin) and at
-38 to 40 MHz with pumps off (13 degrees, the dumping sources' gain added),
-and cp_int's output noise with up and dn on peaks near 19 MHz about 100
-times over its floor. The model bench checks the loop in that noise at
-every corner: up and dn on, the output held at vl and at vh, each with its
-own bias, at the N = 8 code. The floor is the white and flicker envelope of
-the spectrum up to 1 MHz; the figure is the largest ratio of the spectrum to
-it above 1 MHz (`cpi_hold_peak_db_vl`, `cpi_hold_peak_db_vh`). Run MT (tt,
-code 4, on commit 6266859): +20.45 dB at vl (18.84 MHz), +20.83 dB at vh
-(19.95 MHz). The figure is printed, not judged: `cp_int-hold-loop` is listed.
+integrates on C_hold (0.2 pF at hold): two integrators. Without a zero the
+loop crossed at 18 to 19 MHz at tt with pumps on (7 degrees of margin) and
+at 38 to 40 MHz with pumps off (13 degrees), and cp_int's output noise with
+up and dn on peaked at 19 MHz about 100 times over its floor (+20.45 dB at
+vl, +20.83 dB at vh by the check below, hand deck H8 on the tree before
+this change).
 
-On the pump branch a resistor of 120 kΩ in series with C_hold put a zero at
-6.6 MHz. The loop, broken at the OTA's hold gate (hand decks H5):
+Cff, 1 pF from hold to vbp, is the loop's zero: a proportional path beside
+the OTA, so that vbp = v_hold (gm_ota + s Cff) / (s (Ccomp + Cff)). Above
+gm_ota / (2π Cff), under 2 MHz at tt (84 degrees at a 17 MHz crossover put it
+there), the loop is one integrator,
+gm_replica Cff / ((Ccomp + Cff) C_hold). The OTA's tail went from 6 to 3
+fins (about 0.5 µA), which halves gm_ota and puts the zero an octave lower,
+a decade under the crossover. C_hold stays straight on vss, so hold keeps
+its 0.2 pF at the pulse edges, where it absorbs the charge a one-sided pulse
+dumps; the OTA's noise above the crossover still falls on Ccomp + Cff, as
+no resistor stands in the path. The loop, broken at the gates on vbp (the
+replica's and the sources'), which every path from hold back to hold
+crosses (hand decks H8):
 
 | Corner | pumps on: crossover at vl / vh (MHz) | margin (deg) | pumps off: crossover (MHz) | margin (deg) |
 |---|---|---|---|---|
-| tt | 39.9 / 42.3 | 78.9 / 79.1 | 89.4 / 94.7 | 71.5 / 73.0 |
-| ss_cold | 28.3 / 31.7 | 79.8 / 80.2 | 71.0 / 79.7 | 73.2 / 75.0 |
-| ff_hot | 42.3 / 47.5 | 76.6 / 77.1 | 89.4 / 100.3 | 73.2 / 73.0 |
+| tt | 16.8 / 17.8 | 84.0 / 83.8 | 75.2 / 79.7 | 90 / 90 |
+| ss_hot | 8.9 / 9.5 | 85.0 / 84.7 | 39.9 / 42.3 | 91 / 91 |
+| ss_cold | 11.9 / 12.6 | 83.6 / 83.3 | 53.2 / 56.4 | 90 / 90 |
+| ff_cold | 29.9 / 31.7 | 83.9 / 83.8 | 133.8 / 141.7 | 90 / 90 |
+| ff_hot | 22.4 / 23.8 | 85.1 / 84.9 | 100.3 / 106.3 | 91 / 91 |
 
-and the check read 0.71 to 1.27 dB at five corners (H5, runs M7 to M9). It
-did not enter the tree: the zero cost about 9 points of the loop's
-frequency-step row at ff_cold (runs XB and XC against XD, `doc/failures.md`,
-the loop 15), since hold loses C_hold's capacitance at the pulse edges,
-where it absorbs the dumped charge. The review's fix, a resistor in series
-with Ccomp, was tried first: a zero low enough for the margin lets the
-OTA's own noise reach the sources' gates through the resistor above the
-crossover, and the output noise then stood 4 to 7 dB over its floor from
-50 MHz up (`doc/failures.md`, pumps 14).
+Tried first (the notes of issue 16, for `doc/failures.md`): a resistor in
+series with Ccomp, the review's fix, let the OTA's own noise reach the
+sources' gates above the crossover (4 to 7 dB over the floor from 50 MHz
+up); 120 kΩ in series with C_hold (zero at 6.6 MHz, peak 0.7 to 1.3 dB)
+took hold's capacitance away at the pulse edges and cost about 9 points of
+the frequency-step match at ff_cold (21.62 % against 12.43 %, runs XC and
+XD); C_hold kept on vss with a separate R-C branch beside it needs 3 pF or
+more for its lead and still peaked 2.7 dB at tt and 3.4 dB at ff_hot (30 kΩ,
+3 pF).
+
+The model bench checks the loop in cp_int's output noise at every corner: up
+and dn on, the output held at vl and at vh, each with its own bias, at the
+N = 8 code. The floor is the white and flicker envelope of the spectrum up
+to 1 MHz; the figure is the largest ratio of the spectrum to it above 1 MHz
+(`cpi_hold_peak_db_vl`, `cpi_hold_peak_db_vh`). Hand runs of the same deck
+(H8), dB over the floor at vl / vh:
+
+| Corner | code 0 | code 4 | code 7 |
+|---|---|---|---|
+| tt | 0.58 / 0.64 | 0.66 / 0.73 | 0.70 / 0.78 |
+| ss_hot | 0.20 / 0.24 | 0.22 / 0.27 | 0.24 / 0.29 |
+| ss_cold | 0.41 / 0.48 | 0.46 / 0.54 | 0.49 / 0.58 |
+| ff_cold | 0.81 / 0.86 | 0.92 / 0.98 | 0.98 / 1.05 |
+| ff_hot | 0.62 / 0.67 | 0.70 / 0.77 | 0.75 / 0.82 |
+
+The peaks stand at 2 to 8 MHz, near the zero. MODEL_ROWS
+
+The cost in the loop: part (b) of the loop bench alone (`python3
+benches/model.py --stage view`), frequency step 11.77 % at ff_cold (run X1;
+12.43 % without a zero, XD; the transistor view's peak 134.5 ps against the
+model's 123.0) and 9.90 % at ff_hot (X2; 10.75 %, XDH; 133.8 against
+125.2 ps); the phase step 6.87 % and 10.10 % (6.84 and 10.71 %). Static
+phase error (P9): +1.390 ps at ss_cold and +1.032 ps at ff_hot, against
++1.194 and +0.534 ps with main's cp_int (run C14's tree, the same bench):
+the part of hold's edge glitch that Cff carries onto vbp moves the up
+current a little while both pulses are on. I_i at code 4 is unchanged
+(14.43 and 25.39 µA), cp_int's up/dn mismatch 0.46 and 0.14 % (0.43 and
+0.12 %). STEP_CHECK
 
 ### Measured currents
 
