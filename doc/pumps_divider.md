@@ -29,6 +29,11 @@ sizes and their reasons stand beside the devices in `analog/`.
 | MT | `signoff sim signoff/hokku.toml model --corner tt` on commit 6266859: rows 5 to 7 and the hold check without the zero | 2026-12-24 |
 | P10 | as P9 at ss_hot and ss_cold with `--at wire_scale=2`: static phase error +2.14 and +1.95 ps, shortest pulse 77.5 and 72.2 ps | 2026-12-24 |
 | P9 | `signoff sim signoff/hokku.toml pfdcp` at the five corners on commit 6266859 (the pump branch as it entered the tree: no hold zero) | 2026-12-24 |
+| H8 | hand decks (scratch): cp_int's hold loop broken at the gates on vbp (AC), and its output noise at vl and vh (`decks/block_noise.py` `hold_peaks`), Cff 1 pF and the 3-fin tail | 2026-12-24 |
+| X1, X2 | `python3 benches/model.py --stage view --corner ff_cold` (ff_hot), part (b) alone, block runs one at a time | 2026-12-24 |
+| P11 | `signoff sim signoff/hokku.toml pfdcp --corner ss_cold,ff_hot -j 2 --out build/pf`, Cff in cp_int | 2026-12-24 |
+| M10, M11 | `python3 benches/model.py --stage model --corner tt` (ss_cold) by hand, block runs one at a time | 2026-12-24 |
+| H9 | P11's ss_cold deck at a 1 ps step | 2026-12-24 |
 
 Run times are ngspice seconds a corner on one core while other helpers'
 simulations shared the machine.
@@ -202,19 +207,27 @@ to 1 MHz; the figure is the largest ratio of the spectrum to it above 1 MHz
 | ff_cold | 0.81 / 0.86 | 0.92 / 0.98 | 0.98 / 1.05 |
 | ff_hot | 0.62 / 0.67 | 0.70 / 0.77 | 0.75 / 0.82 |
 
-The peaks stand at 2 to 8 MHz, near the zero. MODEL_ROWS
+The peaks stand at 2 to 8 MHz, near the zero. The model bench by hand (runs M10 at tt,
+M11 at ss_cold, its block runs one at a time): +0.66 / +0.73 dB at 4.2 /
+4.5 MHz at tt, +0.41 / +0.48 dB at ss_cold. The loop rows did not move:
+bandwidth 9.737 to 10.821 MHz, margin 67.06°, relock 14 cycles at tt (M7:
+9.737 to 10.821, 67.05°, 14); 9.111 to 10.841 MHz, 66.07°, 17 cycles at
+ss_cold (M8: 9.111 to 10.842, 66.07°, 17); cp_int's jitter share 133 fs at
+tt (132 in M7), total 1.817 ps.
 
 The cost in the loop: part (b) of the loop bench alone (`python3
 benches/model.py --stage view`), frequency step 11.77 % at ff_cold (run X1;
 12.43 % without a zero, XD; the transistor view's peak 134.5 ps against the
 model's 123.0) and 9.90 % at ff_hot (X2; 10.75 %, XDH; 133.8 against
 125.2 ps); the phase step 6.87 % and 10.10 % (6.84 and 10.71 %). Static
-phase error (P9): +1.390 ps at ss_cold and +1.032 ps at ff_hot, against
-+1.194 and +0.534 ps with main's cp_int (run C14's tree, the same bench):
+phase error (P11): +1.390 ps at ss_cold and +1.032 ps at ff_hot, against
++1.194 and +0.534 ps with main's cp_int (the lead's pfdcp run of branch
+i16-land, cells otherwise equal):
 the part of hold's edge glitch that Cff carries onto vbp moves the up
 current a little while both pulses are on. I_i at code 4 is unchanged
 (14.43 and 25.39 µA), cp_int's up/dn mismatch 0.46 and 0.14 % (0.43 and
-0.12 %). STEP_CHECK
+0.12 %).
+H9 reruns P11's ss_cold deck at a 1 ps step (see the notes of the run).
 
 ### Measured currents
 
