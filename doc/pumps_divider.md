@@ -227,7 +227,7 @@ the part of hold's edge glitch that Cff carries onto vbp moves the up
 current a little while both pulses are on. I_i at code 4 is unchanged
 (14.43 and 25.39 µA), cp_int's up/dn mismatch 0.46 and 0.14 % (0.43 and
 0.12 %).
-H9 reruns P11's ss_cold deck at a 1 ps step (see the notes of the run).
+H9 reruns P11's ss_cold deck at a 1 ps step: spe +1.410 ps against +1.390 at 2 ps.
 
 ### Measured currents
 
