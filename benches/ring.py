@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Ring bench (row 1): the 32 bands at the integral-node window's ends and at vl and vh."""
+"""Ring bench (row 1): the 32 bands at the integral-node window's ends and at vl and vh;
+the stopped ring's supply power and parked levels (standby, datasheet)."""
 import csv
 import os
 import resource
@@ -8,7 +9,8 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from decks.ringsim import SPEED, RingSimError, band_overlap_pct, ring_frequencies  # noqa: E402
+from decks.ringsim import (SPEED, STANDBY_LIMIT, RingSimError, band_overlap_pct, parked_faults,  # noqa: E402
+                           ring_frequencies, standby)
 
 PROCESSES = 2
 # periods skipped after each vint step, periods averaged
@@ -29,10 +31,12 @@ def main():
     vprop = vdd / 2
     points = [(b, v, vprop) for b in range(32) for v in levels]
     speed = SPEED.get(corner, 1.0)
+    # the line drivers, where the netlist given lacks them (hand runs)
+    bufs = [root / "analog" / f"{c}.sp" for c in ("phase_buf", "phase_side")]
     try:
         freqs = ring_frequencies(header, netlist, vdd, points, out / "ring_runs", PROCESSES,
                                  speed=speed, settle=SETTLE, count=COUNT,
-                                 buf_netlist=root / "analog" / "phase_buf.sp")
+                                 buf_netlist=bufs)
     except RingSimError as err:
         # The span and step follow a guessed speed; a ring slower than the
         # guess (doubled wire loads) is run once more with a longer span.
@@ -41,7 +45,10 @@ def main():
         print(f"ring slower than the guess ({err}); again at {RETRY_SPEED} of the guessed speed", flush=True)
         freqs = ring_frequencies(header, netlist, vdd, points, out / "ring_runs_slow", PROCESSES,
                                  speed=RETRY_SPEED * speed, settle=SETTLE, count=COUNT,
-                                 buf_netlist=root / "analog" / "phase_buf.sp")
+                                 buf_netlist=bufs)
+    # en low: phase_out on its own supply, at band 0 with vint at the window's
+    # foot and at band 31 with vint at its top, the divider's tap loaded by the divider
+    stopped = standby(header, netlist, vdd, out / "standby_runs", buf_netlist=bufs)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     core_s = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
     f = {(b, i): freqs[b * 4 + i] for b in range(32) for i in range(4)}
@@ -74,9 +81,20 @@ def main():
           f"monotonic in band and vint: {'yes' if mono else 'NO'}")
     print(f"run time {time.time() - start:.0f} s, {len(points)} points in {PROCESSES} processes, "
           f"{core_s:.0f} ngspice core-seconds")
+    faults = []
+    for band, vint, power, levels in stopped:
+        print(f"standby, band {band}, vint {vint:.3f} V: {power * 1e6:.3f} uW; parked at "
+              + " ".join(f"{n} {v:.3f}" for n, v in levels.items()))
+        faults += [f"band {band}: {x}" for x in parked_faults(levels, vdd)]
+    worst = max(p for _, _, p, _ in stopped)
     print(f"f_low_ghz = {f[0, 0] / 1e9:.4f}")
     print(f"f_high_ghz = {f[31, 3] / 1e9:.4f}")
     print(f"overlap_min_pct = {min(overlaps):.2f}")
+    print(f"standby_uw = {worst * 1e6:.3f}")
+    if faults:
+        raise RingSimError("with en low, not every ring output and line sits at a rail: " + "; ".join(faults))
+    if worst > STANDBY_LIMIT:
+        raise RingSimError(f"the stopped ring draws {worst * 1e6:.3f} uW, over {STANDBY_LIMIT * 1e6:g} uW")
 
 
 if __name__ == "__main__":

@@ -46,8 +46,8 @@ def _deck(header, netlist, buf_netlist, vdd, bands, sigvt, speed, settle, count,
     """One deck for several bands; returns (text, {band: (times of segment starts, span, tmax)})."""
     lines = [f"* ring frequency deck, bands {bands[0][0]}..{bands[-1][0]}",
              f".include {header}", f".include {netlist}"]
-    if buf_netlist:
-        lines.append(f".include {buf_netlist}")
+    for extra in buf_netlist or ():
+        lines.append(f".include {extra}")
     lines += [f".param sigvt={sigvt}",
               ".param bb0=0 bb1=0 bb2=0 bb3=0 bb4=0",
               "Vdd vdd 0 {vdd}",
@@ -105,6 +105,28 @@ def _deck(header, netlist, buf_netlist, vdd, bands, sigvt, speed, settle, count,
     return "\n".join(lines + ctl + [".end"]) + "\n", plan
 
 
+LINE_CELLS = ("phase_buf", "phase_side")
+
+
+def line_cells(netlist, given):
+    """The files to include beside `netlist` for the line drivers it lacks:
+    each cell of LINE_CELLS not defined in the netlist must come from one of
+    `given` (a path or a list of paths). Raises RingSimError when one is missing."""
+    text = Path(netlist).read_text()
+    given = [] if given is None else [given] if isinstance(given, (str, Path)) else list(given)
+    out = []
+    for cell in LINE_CELLS:
+        pat = rf"(?im)^\s*\.subckt\s+{cell}\b"
+        if re.search(pat, text):
+            continue
+        src = [Path(g).resolve() for g in given if re.search(pat, Path(g).read_text())]
+        if not src:
+            raise RingSimError(f"{netlist} lacks {cell} and no given file holds it")
+        if src[0] not in out:
+            out.append(src[0])
+    return out
+
+
 def band_overlap_pct(lo0, hi0, lo1, hi1):
     """Overlap of two bands' ranges [lo, hi] (Hz): the span both reach, as a percentage
     of the narrower band's span. Raises ValueError for an empty or inverted range."""
@@ -155,17 +177,13 @@ def ring_frequencies(header, netlist, vdd, points, workdir, processes=2, *, spee
     band's points with 10 ps ramps; a segment skips `settle` periods and
     averages `count`, from the rising zero crossings of line 0 less line 4.
     Bands share decks (BANDS_PER_DECK, alterparam and reset), decks share at
-    most two processes. phase_buf comes from `netlist`, else from buf_netlist.
+    most two processes. The line drivers (phase_buf, phase_side) come from
+    `netlist`, else from buf_netlist (a path or a list of paths).
     Raises RingSimError when a run fails or a segment lacks its periods."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    if re.search(r"(?im)^\s*\.subckt\s+phase_buf\b", netlist.read_text()):
-        buf_netlist = None
-    elif buf_netlist is None:
-        raise RingSimError(f"{netlist} lacks phase_buf and no buf_netlist was given")
-    else:
-        buf_netlist = Path(buf_netlist).resolve()
+    buf_netlist = line_cells(netlist, buf_netlist)
     by_band = {}
     for idx, (band, vint, vprop) in enumerate(points):
         if not 0 <= int(band) <= 31:
@@ -219,3 +237,130 @@ def ring_frequencies(header, netlist, vdd, points, workdir, processes=2, *, spee
     if any(math.isnan(f) for f in freqs):
         raise RingSimError("a point has no frequency")
     return freqs
+
+
+# STANDBY: the stopped ring, its buffers, lines and taps with en low
+
+STANDBY_SPAN = 3e-9         # en low throughout; the supply settles in well under 1 ns
+STANDBY_STEP = 10e-12
+STANDBY_WINDOW = 0.75e-9    # the power is the mean over the last window ...
+STANDBY_SETTLED = 0.05      # ... and must agree with the window before to 5 % ...
+STANDBY_FLOOR = 0.05e-6     # ... or 0.05 uW, whichever is larger
+STANDBY_LIMIT = 10e-6       # architecture: at most 10 uW stopped, at every corner
+PARK_MARGIN = 0.05          # a parked output or line lies within 5 % of vdd of a rail
+
+
+def standby_power(t, i_supply, vdd, window=STANDBY_WINDOW):
+    """Mean power (W) a supply source delivers over the last `window` of the
+    transient, from its branch current (ngspice: negative while delivering).
+    Raises RingSimError when the samples are missing or not finite, when the
+    source absorbs power, or when the mean over the window before differs by
+    more than STANDBY_SETTLED (or STANDBY_FLOOR): the supply has not settled."""
+    t = np.asarray(t, float)
+    i = np.asarray(i_supply, float)
+    if t.ndim != 1 or t.shape != i.shape or t.size < 4:
+        raise RingSimError(f"standby: time and current differ in shape or are too short ({t.shape}, {i.shape})")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(i))) or np.any(np.diff(t) <= 0):
+        raise RingSimError("standby: non-finite sample or time that does not increase")
+    if t[-1] - t[0] < 2 * window:
+        raise RingSimError(f"standby: {(t[-1] - t[0]) * 1e9:.3f} ns of waveform, two windows of "
+                           f"{window * 1e9:.3f} ns needed")
+
+    def mean_power(lo, hi):
+        keep = (t >= lo) & (t <= hi)
+        if keep.sum() < 2:
+            raise RingSimError("standby: fewer than two samples in a window")
+        tk, ik = t[keep], i[keep]
+        return -vdd * float(np.trapezoid(ik, tk) / (tk[-1] - tk[0]))
+
+    last = mean_power(t[-1] - window, t[-1])
+    before = mean_power(t[-1] - 2 * window, t[-1] - window)
+    if last < -STANDBY_FLOOR:
+        raise RingSimError(f"standby: the supply absorbs {-last * 1e6:.3f} uW")
+    if abs(last - before) > max(STANDBY_SETTLED * abs(last), STANDBY_FLOOR):
+        raise RingSimError(f"standby: not settled ({before * 1e6:.3f} uW, then {last * 1e6:.3f} uW)")
+    return last
+
+
+def parked_faults(levels, vdd, margin=PARK_MARGIN):
+    """Names (with their levels) of the nodes that do not sit within margin*vdd
+    of a rail; a level that is missing or not finite is a fault too."""
+    if not levels:
+        return ["no node levels"]
+    faults = []
+    for name, v in levels.items():
+        try:
+            v = float(v)
+        except (TypeError, ValueError):
+            faults.append(f"{name} unreadable")
+            continue
+        if not math.isfinite(v):
+            faults.append(f"{name} not finite")
+        elif min(abs(v), abs(v - vdd)) > margin * vdd:
+            faults.append(f"{name} at {v:.3f} V")
+    return faults
+
+
+def standby(header, netlist, vdd, workdir, buf_netlist=None, cases=((0, 0.20), (31, None)), timeout_s=600):
+    """Supply power of phase_out with en low (the ring, its buffers, lines and
+    taps, the divider's tap loaded by the divider itself, parked with run low),
+    each case (band, vint; None: vdd - 0.20 V) its own copy on its own supply
+    in one deck. Returns [(band, vint, power W, {node: level V})]; raises
+    RingSimError when a run fails or a supply has not settled."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    cases = [(int(b), vdd - 0.20 if v is None else float(v)) for b, v in cases]
+    lines = ["* standby: phase_out with en low, each case on its own supply",
+             f".include {header}", f".include {netlist}"]
+    lines += [f".include {x}" for x in line_cells(netlist, buf_netlist)]
+    lines += [f".include {spice.ROOT / 'analog' / 'divider.sp'}",
+              f".include {spice.ROOT / 'analog' / 'pll.sp'}",
+              ".param sigvt=0",
+              f"Vdd vdd 0 {vdd}",
+              ".subckt drv in out vdd vss",
+              "Nn out in vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}",
+              "Np out in vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}",
+              "Cw_out out vss {0.15f*wire_scale}",
+              ".ends drv",
+              # en and run low, N = 8 (nc3 = 0, a1 = 1, a0 = 0), all through kit inverters
+              f"Vhi hi 0 {vdd}", "Vlo lo 0 0",
+              "Xen hi en vdd 0 drv", "Xrun hi run vdd 0 drv", "Xnc3 hi nc3 vdd 0 drv",
+              "Xa1 lo a1 vdd 0 drv", "Xa0 hi a0 vdd 0 drv"]
+    nodes, vecs = [], []
+    for n, (band, vint) in enumerate(cases):
+        bits = " ".join(f"b{n}_{i}" for i in (4, 3, 2, 1, 0))
+        for i in range(5):
+            lines.append(f"Xb{n}_{i} {'lo' if (band >> i) & 1 else 'hi'} b{n}_{i} vdd 0 drv")
+        lines += [f"Vr{n} vr{n} 0 {vdd}",
+                  f"Vi{n} vi{n} 0 {vint:.6g}", f"Vp{n} vp{n} 0 {vdd / 2:.6g}",
+                  f"Xo{n} vi{n} vp{n} en {bits} " + " ".join(f"l{n}_{k}" for k in range(8))
+                  + f" dck{n} vr{n} 0 phase_out",
+                  f"Xdiv{n} dck{n} nc3 a1 a0 run fdiv{n} vdd 0 divider",
+                  f"Cw_fdiv{n} fdiv{n} 0 {{0.15f*wire_scale}}"]
+        names = [f"xo{n}.p{k}" for k in range(8)] + [f"l{n}_{k}" for k in range(8)]
+        nodes.append(names)
+        vecs += [f"v({x})" for x in names] + [f"i(vr{n})"]
+    ctl = [".control", "set num_threads=1", f"save {' '.join(vecs)}",
+           f"tran {STANDBY_STEP:.4g} {STANDBY_SPAN:.4g} 0 {STANDBY_STEP:.4g} uic",
+           f"wrdata standby.dat {' '.join(vecs)}", 'echo "hokku-run-complete"', "quit", ".endc", ".end"]
+    deck = workdir / "standby.sp"
+    deck.write_text("\n".join(lines + ctl) + "\n")
+    try:
+        spice.run(deck, expect=["standby.dat"], timeout=timeout_s)
+        cols = [x for names in nodes for x in names + ["i"]]
+        w = spice.read_wrdata(workdir / "standby.dat", [f"c{j}" for j in range(len(cols))])
+    except spice.SimError as err:
+        raise RingSimError(str(err)) from None
+    t = w["time"]
+    out, j = [], 0
+    end = t >= t[-1] - STANDBY_WINDOW
+    for (band, vint), names in zip(cases, nodes):
+        levels = {}
+        for x in names:
+            levels[x.replace(f"xo{len(out)}.", "").replace(f"l{len(out)}_", "ph")] = float(np.mean(w[f"c{j}"][end]))
+            j += 1
+        power = standby_power(t, w[f"c{j}"], vdd)
+        j += 1
+        out.append((band, vint, power, levels))
+    return out

@@ -63,3 +63,82 @@ def test_overlap_rejects_inverted_band():
 def test_guess_law_monotonic():
     g = [guess_hz(b) for b in range(32)]
     assert all(b > a for a, b in zip(g, g[1:]))
+
+
+# standby power and parked levels
+
+import numpy as np  # noqa: E402
+
+from decks.ringsim import PARK_MARGIN, parked_faults, standby_power  # noqa: E402
+
+
+def _supply(i_of_t, span=3e-9, n=601):
+    t = np.linspace(0.0, span, n)
+    return t, np.array([i_of_t(x) for x in t])
+
+
+def test_standby_power_known_answer_and_sign():
+    # 2 uA drawn from a 0.7 V source reads -2 uA in ngspice: 1.4 uW, not 2.8 or -1.4
+    t, i = _supply(lambda x: -2e-6)
+    assert standby_power(t, i, 0.7) == pytest.approx(1.4e-6, rel=1e-9)
+    # a source that absorbs power is a fault, not a negative standby figure
+    with pytest.raises(RingSimError, match="absorbs"):
+        standby_power(t, -i, 0.7)
+
+
+def test_standby_power_reads_the_last_window():
+    # 1 mA until 1 ns (the start), 3 uA after: only the settled tail counts
+    t, i = _supply(lambda x: -1e-3 if x < 1e-9 else -3e-6)
+    assert standby_power(t, i, 0.7) == pytest.approx(2.1e-6, rel=1e-6)
+
+
+def test_standby_power_not_settled_fails():
+    # still falling by a factor of 2 over the last two windows
+    t, i = _supply(lambda x: -10e-6 * np.exp(-x / 1e-9))
+    with pytest.raises(RingSimError, match="not settled"):
+        standby_power(t, i, 0.7)
+
+
+def test_standby_power_missing_or_garbled_input_fails():
+    t, i = _supply(lambda x: -2e-6)
+    with pytest.raises(RingSimError):
+        standby_power(t[:3], i[:3], 0.7)
+    bad = i.copy()
+    bad[100] = np.nan
+    with pytest.raises(RingSimError):
+        standby_power(t, bad, 0.7)
+    with pytest.raises(RingSimError):
+        standby_power(t[::-1], i, 0.7)
+    with pytest.raises(RingSimError, match="windows"):
+        standby_power(t[t < 1e-9], i[t < 1e-9], 0.7)
+
+
+def test_parked_levels():
+    vdd = 0.7
+    ok = {"p0": 0.0, "p1": 0.698, "ph0": 0.001, "ph4": 0.7}
+    assert parked_faults(ok, vdd) == []
+    # a fight leaves a node between the rails: named, whichever side of mid-rail
+    for v in (0.54, 0.10, vdd * (1 - 1.5 * PARK_MARGIN), vdd * 1.5 * PARK_MARGIN):
+        faults = parked_faults(dict(ok, ph3=v), vdd)
+        assert len(faults) == 1 and faults[0].startswith("ph3")
+    assert parked_faults(dict(ok, ph3=float("nan")), vdd) == ["ph3 not finite"]
+    assert parked_faults(dict(ok, ph3="x"), vdd) == ["ph3 unreadable"]
+    assert parked_faults({}, vdd) == ["no node levels"]
+
+
+def test_line_cells_from_netlist_or_given(tmp_path):
+    from decks.ringsim import line_cells
+    both = tmp_path / "both.sp"
+    both.write_text(".subckt ring a\n.ends\n.SUBCKT phase_buf in out vdd vss\n.ends\n"
+                    ".subckt phase_side in out vdd vss\n.ends\n")
+    assert line_cells(both, None) == []
+    bare = tmp_path / "bare.sp"
+    bare.write_text(".subckt ring a\n.ends\n.subckt phase_buffer x\n.ends\n")   # a longer name is not phase_buf
+    buf, side = tmp_path / "phase_buf.sp", tmp_path / "phase_side.sp"
+    buf.write_text(".subckt phase_buf in out vdd vss\n.ends\n")
+    side.write_text(".subckt phase_side in out vdd vss\n.ends\n")
+    assert line_cells(bare, [side, buf]) == [buf.resolve(), side.resolve()]
+    with pytest.raises(RingSimError, match="phase_side"):
+        line_cells(bare, buf)
+    with pytest.raises(RingSimError, match="phase_buf"):
+        line_cells(bare, None)
