@@ -314,6 +314,12 @@ def standby(header, netlist, vdd, workdir, buf_netlist=None, cases=((0, 0.20), (
     lines = ["* standby: phase_out with en low, each case on its own supply",
              f".include {header}", f".include {netlist}"]
     lines += [f".include {x}" for x in line_cells(netlist, buf_netlist)]
+    # the divider's leaf cells, from analog/ where the bench's
+    # netlist does not list them (the ring bench lists the ring's cells only)
+    text = netlist.read_text()
+    for cell in ("prescaler", "counters"):
+        if not re.search(rf"(?im)^\s*\.subckt\s+{cell}\b", text):
+            lines.append(f".include {spice.ROOT / 'analog' / (cell + '.sp')}")
     lines += [f".include {spice.ROOT / 'analog' / 'divider.sp'}",
               f".include {spice.ROOT / 'analog' / 'pll.sp'}",
               ".param sigvt=0",
