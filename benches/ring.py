@@ -32,7 +32,7 @@ def main():
     points = [(b, v, vprop) for b in range(32) for v in levels]
     speed = SPEED.get(corner, 1.0)
     # the line drivers, where the netlist given lacks them (hand runs)
-    bufs = [root / "analog" / f"{c}.sp" for c in ("phase_buf", "phase_side")]
+    bufs = [root / "analog" / f"{c}.sp" for c in ("phase_buf",)]
     try:
         freqs = ring_frequencies(header, netlist, vdd, points, out / "ring_runs", PROCESSES,
                                  speed=speed, settle=SETTLE, count=COUNT,

@@ -105,7 +105,7 @@ def _deck(header, netlist, buf_netlist, vdd, bands, sigvt, speed, settle, count,
     return "\n".join(lines + ctl + [".end"]) + "\n", plan
 
 
-LINE_CELLS = ("phase_buf", "phase_side")
+LINE_CELLS = ("phase_buf",)
 
 
 def line_cells(netlist, given):
@@ -177,7 +177,7 @@ def ring_frequencies(header, netlist, vdd, points, workdir, processes=2, *, spee
     band's points with 10 ps ramps; a segment skips `settle` periods and
     averages `count`, from the rising zero crossings of line 0 less line 4.
     Bands share decks (BANDS_PER_DECK, alterparam and reset), decks share at
-    most two processes. The line drivers (phase_buf, phase_side) come from
+    most two processes. The line drivers (phase_buf) come from
     `netlist`, else from buf_netlist (a path or a list of paths).
     Raises RingSimError when a run fails or a segment lacks its periods."""
     workdir = Path(workdir)

@@ -129,16 +129,16 @@ def test_parked_levels():
 def test_line_cells_from_netlist_or_given(tmp_path):
     from decks.ringsim import line_cells
     both = tmp_path / "both.sp"
-    both.write_text(".subckt ring a\n.ends\n.SUBCKT phase_buf in out vdd vss\n.ends\n"
-                    ".subckt phase_side in out vdd vss\n.ends\n")
+    both.write_text(".subckt ring a\n.ends\n.SUBCKT phase_buf in out vdd vss\n.ends\n")
     assert line_cells(both, None) == []
     bare = tmp_path / "bare.sp"
     bare.write_text(".subckt ring a\n.ends\n.subckt phase_buffer x\n.ends\n")   # a longer name is not phase_buf
-    buf, side = tmp_path / "phase_buf.sp", tmp_path / "phase_side.sp"
+    buf, other = tmp_path / "phase_buf.sp", tmp_path / "other.sp"
     buf.write_text(".subckt phase_buf in out vdd vss\n.ends\n")
-    side.write_text(".subckt phase_side in out vdd vss\n.ends\n")
-    assert line_cells(bare, [side, buf]) == [buf.resolve(), side.resolve()]
-    with pytest.raises(RingSimError, match="phase_side"):
-        line_cells(bare, buf)
+    other.write_text(".subckt phase_tap in out vdd vss\n.ends\n")
+    assert line_cells(bare, [other, buf]) == [buf.resolve()]
+    assert line_cells(bare, buf) == [buf.resolve()]
+    with pytest.raises(RingSimError, match="phase_buf"):
+        line_cells(bare, other)
     with pytest.raises(RingSimError, match="phase_buf"):
         line_cells(bare, None)
