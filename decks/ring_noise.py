@@ -153,20 +153,14 @@ def segment_frequencies(line_rises, starts, span, skip, period):
 
 # NETLIST
 
-# The replica's drains sit on vpr, behind the series switch that cuts the
-# replica with en low; the switch is on (a few mV) while the ring runs, so
-# their noise reaches the head's gate as if on vpc.
-NODE_ALIAS = {"vpr": "vpc"}
-
-
 def ring_devices(netlist_text):
-    """{instance: (drain, gate, source)} of the ring's transistors (nodes of
-    NODE_ALIAS read as their alias), and {node: other node} of its capacitors."""
+    """{instance: (drain, gate, source)} of the ring's transistors, and
+    {node: other node} of its capacitors."""
     devices, caps = {}, []
     for ln in common.subckt_body(netlist_text, "ring"):
         f = ln.split()
         if f[0][0].upper() == "N" and len(f) >= 5:
-            devices[f[0].lower()] = tuple(NODE_ALIAS.get(x.lower(), x.lower()) for x in f[1:4])
+            devices[f[0].lower()] = tuple(x.lower() for x in f[1:4])
         elif f[0][0].upper() == "C" and len(f) >= 3:
             caps.append((f[1].lower(), f[2].lower()))
     for node in CORE + list(SHARED) + ["vpc"]:

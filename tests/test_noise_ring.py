@@ -262,21 +262,3 @@ def test_ring_without_a_node_fails():
         rn.ring_devices(text.replace("Nhd vp vpc", "Nhd vq vpc").replace("Nmp0 r0 r3 vp", "Nmp0 r0 r3 vq"))
     with pytest.raises(common.BlockError):
         rn.ring_devices(text.replace(".subckt ring", ".subckt rung"))
-
-
-def test_replica_behind_its_switch_is_a_head_source():
-    # the replica's drain on vpr behind the en switch still reaches the head's
-    # gate: listed with the head, and so is the switch; without the alias it
-    # would drop out of the shared noise
-    text = (CASES / "ring_noise_ring.sp").read_text().replace("Nrf vpc vdd", "Nrf vpr vdd")
-    text = text.replace(".ends", "Nrs vpc en vpr vss nmos_slvt l=20n nfin=16\n.ends", 1)
-    devices, caps = rn.ring_devices(text)
-    _, _, head = nr.node_sources(devices, caps)
-    assert head == ["nhd", "nrd", "nrf", "nrs"]
-    saved = dict(rn.NODE_ALIAS)
-    try:
-        rn.NODE_ALIAS.clear()
-        devices, caps = rn.ring_devices(text)
-        assert "nrf" not in nr.node_sources(devices, caps)[2]
-    finally:
-        rn.NODE_ALIAS.update(saved)
