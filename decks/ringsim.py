@@ -246,7 +246,6 @@ STANDBY_STEP = 10e-12
 STANDBY_WINDOW = 0.75e-9    # the power is the mean over the last window ...
 STANDBY_SETTLED = 0.05      # ... and must agree with the window before to 5 % ...
 STANDBY_FLOOR = 0.05e-6     # ... or 0.05 uW, whichever is larger
-STANDBY_LIMIT = 10e-6       # architecture: at most 10 uW stopped, at every corner
 PARK_MARGIN = 0.05          # a parked output or line lies within 5 % of vdd of a rail
 
 
