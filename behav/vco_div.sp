@@ -1,13 +1,14 @@
 * Phase-domain view of the ring and the feedback divider together, for the loop
 * bench's step deck: no GHz waveform, only fdiv's edges from the integrated
 * phase over N. The deck fits its parameters to the corner's own runs: the
-* ring's f(vint, vprop) as a quadratic surface about the lock point (f0 at vi0,
-* vp0; Hz/V and Hz/V^2), and the latency from the ring's start to fdiv (lat).
+* ring's f(vint, vprop) as a cubic surface about the lock point (f0 at vi0,
+* vp0; Hz/V, Hz/V^2 and Hz/V^3), fitted over the span the deck crosses, and
+* the latency from the ring's start to fdiv (lat).
 * fdiv parks high while run is low and rises N ring cycles and lat after run
 * and ring_en rise, as the transistor divider does. The band and the divider
 * word load their nets only; ph0..ph7 are not modelled.
 .subckt vco_div vint vprop ring_en run b4 b3 b2 b1 b0 nc3 a1 a0 fdiv vdd vss
-+ f0=3.2e9 vi0=0.35 vp0=0.35 ki1=1e9 ki2=0 kp1=0.3e9 kp2=0 kx=0 ndiv=8 lat=50p
++ f0=3.2e9 vi0=0.35 vp0=0.35 ki1=1e9 ki2=0 ki3=0 kp1=0.3e9 kp2=0 kp3=0 kx=0 ndiv=8 lat=50p
 
 * INPUT LOADS: the gates that the ring and the divider hang on each input,
 * 0.042 fF a fin at L = 20 nm and 0.076 at 40 nm (gate charge of an nmos over
@@ -27,7 +28,9 @@ Cvprop vprop vss 0.76f
 
 * RING FREQUENCY, GHz
 Bf fg vss V = 1e-9*({f0} + {ki1}*(v(vint,vss)-{vi0}) + {ki2}*(v(vint,vss)-{vi0})^2
++ + {ki3}*(v(vint,vss)-{vi0})*(v(vint,vss)-{vi0})*(v(vint,vss)-{vi0})
 + + {kp1}*(v(vprop,vss)-{vp0}) + {kp2}*(v(vprop,vss)-{vp0})^2
++ + {kp3}*(v(vprop,vss)-{vp0})*(v(vprop,vss)-{vp0})*(v(vprop,vss)-{vp0})
 + + {kx}*(v(vint,vss)-{vi0})*(v(vprop,vss)-{vp0}))
 
 * RUN GATE, 0 stopped to 1 running

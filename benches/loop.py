@@ -159,11 +159,12 @@ def main():
         say("model parameters: ring linear from the calibration points, pumps from the trim "
             "law's constants with run S1's mismatch, PFD and divider delays at tt")
 
-    # the deck starts from the calibration's target vint, a little off the lock
-    # point that the model bench's ring table gives, with the reference 100 ps late
+    # the deck starts as the bench's parts (b) and (c): from vh through PRESET
+    # Hand runs have no fitted view (their ring is the transistors' or a
+    # behavioural block's), so the trace is held to the rails only.
     ctx = dict(header=header, netlist=netlist, vdd=vdd, corner=corner, work=work, log=say,
                blocks=None, cal=dict(cal, v_preset=cal["v_target"]), shift=loopdeck.LOCK_ERROR,
-               params=params, reuse=a.reuse, **levels)
+               params=params, reuse=a.reuse, span=(0.0, vdd, 0.0, vdd), **levels)
     try:
         figs = loopdeck.run(ctx)
     except (loopdeck.LoopDeckError, spice.SimError, measure.MeasureError) as e:

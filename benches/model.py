@@ -66,25 +66,33 @@ def hand_corner(corner, out):
 
 def view_params(ctx, found, band, v_lock, log):
     """The phase-domain view fitted to the corner's runs: the ring's
-    f(vint, vprop) as a quadratic surface about the lock point, measured now
-    in two ring decks side by side, and the latency from the wake's control
-    edge to fdiv of the N = 8 restart run."""
+    f(vint, vprop) as a cubic surface, measured now in two ring decks side by
+    side over the span of vint and vprop that the model crosses on the deck's
+    schedule from PRESET's vpb (R27), and the latency from the wake's control
+    edge to fdiv of the N = 8 restart run. Returns the view, its span and its
+    largest misfit."""
     loopdeck = importlib.import_module("decks.loopdeck")
     vp0 = found["ring"][band]["vprop0"]
-    points = loopdeck.surface_points(v_lock, vp0)
+    params, _ = rows.loop_params(found, 8)
+    r = found["restart"][8]
+    span = loopdeck.model_span(params, r, found["pumps"]["levels"]["vpb"])
+    log(f"view span from the model's run of the deck from vpb: vint {span[0]:.4f} to {span[1]:.4f} V, "
+        f"vprop {span[2]:.4f} to {span[3]:.4f} V (margins {loopdeck.SPAN_MARGIN_VINT * 1e3:g} and "
+        f"{loopdeck.SPAN_MARGIN_VPROP * 1e3:g} mV)")
+    points = loopdeck.surface_points(span)
     freqs = blocks.ring_halves(ctx, [(band, vi, vp) for vi, vp in points], "surface")
     fit, resid = loopdeck.fit_surface(points, freqs, v_lock, vp0)
     if resid > loopdeck.SURFACE_RESIDUAL:
         raise rows.RowError(f"the ring's surface misses a point by {resid * 100:.2f} % of f: "
-                            "the quadratic view does not hold there")
-    r = found["restart"][8]
+                            "the cubic view does not hold over the span")
     lat = r["t_div"] + r["start_delay"] - r["ctrl_delay"]
     view = dict(fit, vi0=v_lock, vp0=vp0, ndiv=8, lat=lat)
     log(f"view: f {fit['f0'] / 1e9:.4f} GHz at vint {v_lock:.4f} V, vprop {vp0:.4f} V; K_vi "
-        f"{fit['ki1'] / 1e9:.3f} GHz/V ({fit['ki2'] / 1e9:+.2f} GHz/V2), K_vp {fit['kp1'] / 1e9:.3f} GHz/V "
-        f"({fit['kp2'] / 1e9:+.2f} GHz/V2), cross {fit['kx'] / 1e9:+.2f} GHz/V2; largest misfit "
-        f"{resid * 100:.3f} %; latency {lat * 1e12:.1f} ps")
-    return view, resid
+        f"{fit['ki1'] / 1e9:.3f} GHz/V ({fit['ki2'] / 1e9:+.2f} GHz/V2, {fit['ki3'] / 1e9:+.1f} GHz/V3), "
+        f"K_vp {fit['kp1'] / 1e9:.3f} GHz/V ({fit['kp2'] / 1e9:+.2f} GHz/V2, {fit['kp3'] / 1e9:+.1f} GHz/V3), "
+        f"cross {fit['kx'] / 1e9:+.2f} GHz/V2; largest misfit {resid * 100:.3f} % over "
+        f"{len(points)} points; latency {lat * 1e12:.1f} ps")
+    return view, span, resid
 
 
 def on_surface(params, view, pump_curve, log):
@@ -92,8 +100,8 @@ def on_surface(params, view, pump_curve, log):
     about the lock point and the proportional pump's measured current over
     vprop (R13): the model's ring follows K_vp, and the pump its current, as
     vprop moves in the frequency step."""
-    ring, slopes = loopsim.surface_ring(*(view[k] for k in ("f0", "vi0", "vp0", "ki1", "ki2", "kp1",
-                                                              "kp2", "kx")))
+    ring, slopes = loopsim.surface_ring(**{k: view[k] for k in ("f0", "vi0", "vp0", "ki1", "ki2", "ki3",
+                                                                  "kp1", "kp2", "kp3", "kx")})
     kvi, kvp = slopes(view["vi0"], view["vp0"])
     log(f"model on the ring's surface: K_vi {kvi / 1e9:.3f} GHz/V and K_vp {kvp / 1e9:.3f} GHz/V at the "
         f"lock point, against the bandwidth rows' {params.kvi / 1e9:.3f} and {params.kvp / 1e9:.3f} "
@@ -121,20 +129,17 @@ def loop_stage(ctx, found, log, stage, reuse=False):
     log(f"loop decks: N 8, band {cal.band}, code {cal.code}, preset vint {v_lock:.4f} V, "
         f"restart offset {offset * 1e12:+.1f} ps")
     pump_curve = found["pumps"]["prop_curve"][8]
-    if stage == "steps":
-        view, _ = view_params(ctx, found, cal.band, v_lock, log)
-        return loopdeck.run(dict(deck_ctx, params=on_surface(params, view, pump_curve, log)), "steps")
     if stage == "start":
         return loopdeck.run(deck_ctx, "start")
-    if stage == "view":
-        view, _ = view_params(ctx, found, cal.band, v_lock, log)
-        return loopdeck.run(dict(deck_ctx, view=view, params=on_surface(params, view, pump_curve, log)),
-                            "view")
+    if stage in ("steps", "view"):
+        view, span, _ = view_params(ctx, found, cal.band, v_lock, log)
+        return loopdeck.run(dict(deck_ctx, view=view, span=span,
+                                 params=on_surface(params, view, pump_curve, log)), stage)
     with ThreadPoolExecutor(max_workers=2) as pool:
         start = pool.submit(loopdeck.run, deck_ctx, "start")
-        view, resid = view_params(ctx, found, cal.band, v_lock, log)
-        steps = loopdeck.run(dict(deck_ctx, view=view, params=on_surface(params, view, pump_curve, log)),
-                             "view")
+        view, span, resid = view_params(ctx, found, cal.band, v_lock, log)
+        steps = loopdeck.run(dict(deck_ctx, view=view, span=span,
+                                  params=on_surface(params, view, pump_curve, log)), "view")
         a = start.result()
     figs = loopdeck.loop_figures(a, steps, log)
     figs["view_surface_misfit_pct"] = round(resid * 100, 3)

@@ -19,22 +19,28 @@ N_DIV = 8
 WORD_N8 = {"nc3": 0, "a1": 1, "a0": 0}      # N = 3 (2 + nc3) + 2 a1 + a0
 
 # SCHEDULE, in reference cycles (rising edge k of the source at T/2 + k T).
-# Every part starts from preset codes and voltages: band and trim as the
-# corner's calibration left them, vint held on C_i at the lock point, the ring
-# stopped (the deck's operating point has no solution with it running). On
-# K_WAKE the wake sequence of rtl/sequencer.sv starts: ring_en, run, pfd_en and
-# cpp_en rise together, and ISO_CYCLES later iso falls and cpi_en rises. Every
-# reference edge after the wake edge is moved LOCK_ERROR against the corner's
-# restart offset, so the loop starts with a phase error of at least 100 ps.
+# Band and trim are the corner's calibration's from t = 0. Parts (b) and (c)
+# start where the sequencer (rtl/sequencer.sv) leaves the loop, with no .ic:
+# on edge 0 the ring is stopped and C_i forced to vh (frc 11, KVCO's last
+# level; the deck's operating point, which has no solution with the ring
+# running); from edge 1 the ring runs K_VH cycles of that count; from K_PRESET
+# PRESET forces vint to vm's tap (frc 10, vpb) for PRESET_CYCLES with the ring
+# running; from K_STOP CLOSE stops the ring for STOP_CYCLES, vm still forced;
+# on K_WAKE the force goes off and ring_en, run, pfd_en and cpp_en rise
+# together, and ISO_CYCLES later iso falls and cpi_en rises. The reference is
+# not moved: the first phase error is the corner's own restart offset and the
+# frequency error of vpb against the lock point (R24). Part (a) starts at the
+# lock point instead (its schedule below).
 SEQUENCER = loopplan.sequencer_parameters()
 ISO_DELAY = SEQUENCER["ISO_CYCLES"]            # proportional-only entry
-K_WAKE = 2              # the wake edge
-LOCK_ERROR = 100e-12    # least phase error at the first compared edge
-SETTLE = 240            # cycles from the wake to the phase step: lock takes 52 to 132 ns
-                        # from the preset state (run C9), but at tt the loop's slow
-                        # closed-loop pole leaves a tail of some 75 cycles after it,
-                        # and the step comparison wants the cycles before the step
-                        # settled (doc/loop.md, run N1)
+K_VH = 2                # KVCO's last cycles at vh, the ring running
+K_PRESET = 1 + K_VH     # PRESET: vm's force
+K_STOP = K_PRESET + SEQUENCER["PRESET_CYCLES"]  # CLOSE: the ring stopped, vm still forced
+K_WAKE = K_STOP + SEQUENCER["STOP_CYCLES"]      # the wake edge
+SETTLE = 240            # cycles from the wake to the phase step: lock from vpb takes
+                        # about 240 ns at tt (R24), under half of these 600 ns; a
+                        # lock past about 560 ns leaves too few settled cycles and
+                        # reads as none
 STEP_CYCLES = 100       # cycles compared after each step
 K_PHASE = K_WAKE + SETTLE
 K_FREQ = K_PHASE + STEP_CYCLES
@@ -54,7 +60,13 @@ LEVEL_FINS = 3          # INVx1, and the QN stage of DFFHQNx1 that drives a logi
 WAVES = ["ref", "fdiv", "vint", "vprop", "idd", "ph0"]
 VIEW_WAVES = ["ref", "fdiv", "vint", "vprop"]
 
-# PART (a): ten cycles of the whole transistor pll, started at the lock point
+# PART (a): ten cycles of the whole transistor pll, started at the lock point:
+# vint held on C_i there by .ic, the ring stopped; on START_WAKE the wake
+# sequence as above. Every reference edge after the wake edge is moved
+# LOCK_ERROR against the corner's restart offset, so the loop starts with a
+# phase error of at least 100 ps.
+START_WAKE = 2          # the wake edge
+LOCK_ERROR = 100e-12    # least phase error at the first compared edge
 START_CYCLES = 24       # reference cycles simulated after the wake edge
 FIRST_CYCLES = 10       # cycles judged for the count and the sign of the correction
 # Part (a)'s first cycles against the model started from the same state: the
@@ -66,10 +78,15 @@ START_STEPS_PER_REF = 500   # 5 ps, as the step deck
 
 # PART (b): the step deck on the phase-domain view of ring and divider
 PHASE_STEPS_PER_REF = 500   # largest step 5 ps (doc/loop.md, convergence)
-SURFACE_VINT = (-0.04, 0.0, 0.04)           # V about the lock point
-SURFACE_VPROP = (-0.04, 0.0, 0.04, 0.08)    # V about vprop's bias: the frequency step lifts it 85 mV
-SURFACE_RESIDUAL = 0.005                    # largest misfit of the surface, share of f
-VIEW_KEYS = ("f0", "vi0", "vp0", "ki1", "ki2", "kp1", "kp2", "kx", "ndiv", "lat")
+# The view's surface is fitted over the span of vint and vprop that the settle
+# and both steps cross (R27): the model's own run of the deck's schedule from
+# the wake gives their extremes, the margins below are added, and a trace of
+# the deck that leaves the span is refused with no figure.
+SPAN_MARGIN_VINT = 0.015    # V beyond the model's extremes of vint
+SPAN_MARGIN_VPROP = 0.025   # V beyond the model's extremes of vprop (its pulses' peaks)
+SURFACE_LEVELS = (4, 5)     # vint and vprop levels of the fit, evenly over the span
+SURFACE_RESIDUAL = 0.005    # largest misfit of the surface, share of f
+VIEW_KEYS = ("f0", "vi0", "vp0", "ki1", "ki2", "ki3", "kp1", "kp2", "kp3", "kx", "ndiv", "lat")
 TIMEOUT_S = 6300        # a guard on a hung run, never a span
 
 
@@ -82,9 +99,10 @@ class LoopDeckError(spice.SimError):
 def ref_edges_ideal(k_phase=K_PHASE, k_freq=K_FREQ, k_last=K_LAST, step=PHASE_STEP,
                     dfreq=FREQ_STEP, period=T_REF, shift=0.0):
     """Rising-edge times of the reference source, edges 0..k_last: T/2 + k T,
-    every edge after the wake edge `shift` later, every edge from k_phase on
-    `step` later, and from k_freq on the period divided by 1 + dfreq. Also
-    returns each cycle's period (to place the falling edges)."""
+    every edge after the wake edge `shift` later (hand runs; the bench's
+    decks use 0), every edge from k_phase on `step` later, and from k_freq on
+    the period divided by 1 + dfreq. Also returns each cycle's period (to
+    place the falling edges)."""
     if not K_WAKE < k_phase < k_freq <= k_last:
         raise LoopDeckError(f"step edges out of order: {K_WAKE}, {k_phase}, {k_freq}, {k_last}")
     edges = np.empty(k_last + 1)
@@ -244,42 +262,57 @@ def _write(path, title, includes, vdd, edges, periods, sched, ports, steps_per_r
                 t_close=float(edges[k_start] + T_LOGIC), points_min=int(math.ceil(t_stop / t_max)))
 
 
-def write_deck(path, header, netlist, vdd, band, code, v_preset, shift, corner="?",
+def preset_schedule(band, code, edges):
+    """Parts (b) and (c): the sequencer's end of KVCO at vh, PRESET, CLOSE's
+    stop and the wake (the schedule above), as logic levels a T_LOGIC after
+    their reference edges."""
+    at = lambda k: float(edges[k] + T_LOGIC)   # noqa: E731
+    s = static_levels(band, code)
+    for name in ("ring_en", "run"):
+        s[name] = [(0.0, 0), (at(1), 1), (at(K_STOP), 0), (at(K_WAKE), 1)]
+    for name in ("pfd_en", "cpp_en"):
+        s[name] = [(0.0, 0), (at(K_WAKE), 1)]
+    s["cpi_en"] = [(0.0, 0), (at(K_WAKE + ISO_DELAY), 1)]
+    s["iso"] = [(0.0, 1), (at(K_WAKE + ISO_DELAY), 0)]
+    s["frc1"] = [(0.0, 1), (at(K_WAKE), 0)]          # 11 vh, 10 vm, 00 off
+    s["frc0"] = [(0.0, 1), (at(K_PRESET), 0)]
+    return s
+
+
+def write_deck(path, header, netlist, vdd, band, code, shift=0.0, corner="?",
                pll_sp=ROOT / "analog" / "pll.sp", divider_sp=ROOT / "analog" / "divider.sp"):
-    """The step deck on the whole transistor pll (part c): from preset codes,
-    vint preset at v_preset, a reference `shift` off its restart, then both
-    steps; returns its timing."""
+    """The step deck on the whole transistor pll (part c): from preset codes
+    and the sequencer's PRESET, the settle and both steps; returns its timing."""
     edges, periods = ref_edges_ideal(shift=shift)
     title = (f"* hokku-clock loop deck: whole transistor pll at {corner}, N = {N_DIV}, "
-             f"band {band}, trim {code}, vint preset {v_preset:.4f} V (decks/loopdeck.py)")
+             f"band {band}, trim {code}, from vh through PRESET (decks/loopdeck.py)")
     return _write(path, title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods,
-                  wake_schedule(band, code, edges), pll_ports(pll_sp), STEPS_PER_REF, WAVES, K_WAKE,
-                  ics=[("xpll.vint", v_preset)])
+                  preset_schedule(band, code, edges), pll_ports(pll_sp), STEPS_PER_REF, WAVES, K_WAKE)
 
 
 # PART (a): TEN CYCLES STARTED AT THE LOCK POINT
 
-def start_ref_edges(shift, k_last=K_WAKE + START_CYCLES, period=T_REF):
+def start_ref_edges(shift, k_last=START_WAKE + START_CYCLES, period=T_REF):
     """Rising edges of the start deck's reference, every edge after the wake
     edge `shift` later; and each cycle's period."""
-    if k_last < K_WAKE + 1 + FIRST_CYCLES + START_POWER_CYCLES:
+    if k_last < START_WAKE + 1 + FIRST_CYCLES + START_POWER_CYCLES:
         raise LoopDeckError(f"start deck of {k_last} edges: too short for the first "
                             f"{FIRST_CYCLES} cycles and the power")
     edges = period / 2 + period * np.arange(k_last + 1)
-    edges[K_WAKE + 1:] += shift
+    edges[START_WAKE + 1:] += shift
     return edges, np.full(k_last + 1, period)
 
 
 def wake_schedule(band, code, edges):
     """Preset codes, the bias on, no force, C_i isolated holding its preset
-    vint; on K_WAKE ring_en, run, pfd_en and cpp_en rise together, and
+    vint; on START_WAKE ring_en, run, pfd_en and cpp_en rise together, and
     ISO_DELAY cycles later iso falls and cpi_en rises (the wake sequence)."""
     at = lambda k: float(edges[k] + T_LOGIC)   # noqa: E731
     s = static_levels(band, code)
     for name in ("ring_en", "run", "pfd_en", "cpp_en"):
-        s[name] = [(0.0, 0), (at(K_WAKE), 1)]
-    s["cpi_en"] = [(0.0, 0), (at(K_WAKE + ISO_DELAY), 1)]
-    s["iso"] = [(0.0, 1), (at(K_WAKE + ISO_DELAY), 0)]
+        s[name] = [(0.0, 0), (at(START_WAKE), 1)]
+    s["cpi_en"] = [(0.0, 0), (at(START_WAKE + ISO_DELAY), 1)]
+    s["iso"] = [(0.0, 1), (at(START_WAKE + ISO_DELAY), 0)]
     s["frc1"] = [(0.0, 0)]
     s["frc0"] = [(0.0, 0)]
     return s
@@ -295,34 +328,112 @@ def write_start_deck(path, header, netlist, vdd, band, code, v_preset, shift, co
              f"trim {code}, vint preset {v_preset:.4f} V (decks/loopdeck.py)")
     return _write(path, title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods,
                   wake_schedule(band, code, edges), pll_ports(pll_sp), START_STEPS_PER_REF, WAVES,
-                  K_WAKE, ics=[("xpll.vint", v_preset)])
+                  START_WAKE, ics=[("xpll.vint", v_preset)])
 
 
 # PART (b): STEPS ON THE PHASE-DOMAIN VIEW
 
 def fit_surface(points, freqs, vi0, vp0):
-    """Least-squares quadratic surface f = f0 + ki1 x + ki2 x^2 + kp1 y +
-    kp2 y^2 + kx x y, x = vint - vi0, y = vprop - vp0, through the ring's
-    measured points (vint, vprop); returns its coefficients and the largest
-    residual over f."""
+    """Least-squares surface f = f0 + ki1 x + ki2 x^2 + ki3 x^3 + kp1 y +
+    kp2 y^2 + kp3 y^3 + kx x y, x = vint - vi0, y = vprop - vp0, through the
+    ring's measured points (vint, vprop); returns its coefficients and the
+    largest residual over f."""
     pts = np.asarray(points, dtype=float)
     f = np.asarray(freqs, dtype=float)
-    if pts.ndim != 2 or pts.shape[1] != 2 or pts.shape[0] != f.size or f.size < 8:
-        raise LoopDeckError("surface fit needs at least 8 (vint, vprop) points with a frequency each")
+    if pts.ndim != 2 or pts.shape[1] != 2 or pts.shape[0] != f.size or f.size < 12:
+        raise LoopDeckError("surface fit needs at least 12 (vint, vprop) points with a frequency each")
     if not (np.all(np.isfinite(pts)) and np.all(np.isfinite(f)) and np.all(f > 0)):
         raise LoopDeckError("surface fit: a point or a frequency is not a finite positive number")
     x, y = pts[:, 0] - vi0, pts[:, 1] - vp0
-    a = np.column_stack([np.ones_like(x), x, x * x, y, y * y, x * y])
-    if np.linalg.matrix_rank(a) < 6:
-        raise LoopDeckError("surface fit: the points do not span three levels of both inputs")
+    a = np.column_stack([np.ones_like(x), x, x * x, x ** 3, y, y * y, y ** 3, x * y])
+    if np.linalg.matrix_rank(a) < a.shape[1]:
+        raise LoopDeckError("surface fit: the points do not span four levels of both inputs")
     c, *_ = np.linalg.lstsq(a, f, rcond=None)
     resid = float(np.max(np.abs(a @ c - f) / f))
-    return dict(zip(("f0", "ki1", "ki2", "kp1", "kp2", "kx"), (float(v) for v in c))), resid
+    keys = ("f0", "ki1", "ki2", "ki3", "kp1", "kp2", "kp3", "kx")
+    return dict(zip(keys, (float(v) for v in c))), resid
 
 
-def surface_points(v_lock, vp0):
-    """(vint, vprop) about the lock point: the span a step's settling visits."""
-    return [(v_lock + dx, vp0 + dy) for dx in SURFACE_VINT for dy in SURFACE_VPROP]
+def surface_points(span, levels=SURFACE_LEVELS):
+    """(vint, vprop) on an even grid over span = (vint_lo, vint_hi,
+    vprop_lo, vprop_hi), both ends included."""
+    vi_lo, vi_hi, vp_lo, vp_hi = span
+    if not (vi_lo < vi_hi and vp_lo < vp_hi):
+        raise LoopDeckError(f"empty span {span}")
+    return [(float(vi), float(vp)) for vi in np.linspace(vi_lo, vi_hi, levels[0])
+            for vp in np.linspace(vp_lo, vp_hi, levels[1])]
+
+
+class _Traced:
+    """A LoopSim's extremes of vint and vprop from a given time on: both move
+    monotonically between the model's events, so the extremes lie on them."""
+
+    def __init__(self, sim, t_from):
+        self.sim, self.t_from = sim, t_from
+        self.lo = [math.inf, math.inf]
+        self.hi = [-math.inf, -math.inf]
+        inner = sim._integrate
+
+        def integrate(*args, **kw):
+            inner(*args, **kw)
+            if sim.t >= t_from:
+                for j, v in enumerate((sim.vint, sim.vprop)):
+                    self.lo[j] = min(self.lo[j], v)
+                    self.hi[j] = max(self.hi[j], v)
+        sim._integrate = integrate
+
+
+def model_span(params, restart, v_wake, shift=0.0):
+    """The span of vint and vprop that the model crosses over parts (b) and
+    (c)'s schedule from the wake to the last edge, started as the deck starts:
+    vint at v_wake (PRESET's vpb), vprop at its bias, the ring and divider
+    started with the corner's restart (restart: start_delay and ctrl_delay
+    from the wake's reference edge, as rows.relock takes them), the pumps'
+    entry through the proportional path; with the margins added, as
+    (vint_lo, vint_hi, vprop_lo, vprop_hi)."""
+    from model.loopsim import LoopSim
+    edges, _ = ref_edges_ideal(shift=shift)
+    t_wake = float(edges[K_WAKE])
+    sim = LoopSim(params, vint=v_wake, vprop=params.vpb, t0=t_wake)
+    sim.ring_en = sim.run = sim.pfd_en = sim.cpi_en = sim.cpp_en = 0
+    sim.iso, sim.frc = 1, None
+    tr = _Traced(sim, t_wake)
+    t_start = t_wake + restart["start_delay"]
+    t_ctrl = t_wake + restart["ctrl_delay"]
+    sim.advance(t_start, [])
+    sim.ring_en = sim.run = 1
+    sim.start(t_start)
+    sim.advance(t_ctrl, [])
+    sim.pfd_en = sim.cpp_en = 1
+    k_iso = K_WAKE + ISO_DELAY
+    sim.advance(float(edges[k_iso]) + restart["ctrl_delay"], edges[K_WAKE + 1:k_iso + 1])
+    sim.iso, sim.cpi_en = 0, 1
+    sim.advance(float(edges[-1]) + T_REF / 2, edges[k_iso + 1:])
+    if not all(np.isfinite(tr.lo + tr.hi)):
+        raise LoopDeckError("the model's run of the deck's schedule has no state to span")
+    return (tr.lo[0] - SPAN_MARGIN_VINT, tr.hi[0] + SPAN_MARGIN_VINT,
+            tr.lo[1] - SPAN_MARGIN_VPROP, tr.hi[1] + SPAN_MARGIN_VPROP)
+
+
+def check_span(w, t_from, span, log):
+    """Refuses (LoopDeckError) a trace whose vint or vprop leaves the view's
+    fitted span anywhere from t_from on."""
+    t = w["time"]
+    sel = t >= t_from
+    names = ("vint", "vprop")
+    outside = []
+    for j, name in enumerate(names):
+        v = np.asarray(w[name], float)[sel]
+        lo, hi = span[2 * j], span[2 * j + 1]
+        if v.size == 0 or not np.all(np.isfinite(v)):
+            raise LoopDeckError(f"no finite {name} after the wake to hold to the view's span")
+        log(f"{name} after the wake {v.min():.4f} to {v.max():.4f} V, the view fitted over "
+            f"{lo:.4f} to {hi:.4f} V")
+        if v.min() < lo or v.max() > hi:
+            k = int(np.argmax((v < lo) | (v > hi)))
+            outside.append(f"{name} {v[k]:.4f} V at {t[sel][k] * 1e9:.2f} ns, outside {lo:.4f} to {hi:.4f} V")
+    if outside:
+        raise LoopDeckError("the trace leaves the view's fitted span: " + "; ".join(outside))
 
 
 VIEW_PINS = {   # vco_div's ports, each from the phase_out (Xout) or divider (Xdiv) port it stands for
@@ -372,11 +483,11 @@ def view_level(pll_sp, view, divider_sp=ROOT / "analog" / "divider.sp"):
     return "* pll with the phase-domain view (decks/loopdeck.py)\n" + "\n".join(keep) + "\n"
 
 
-def write_phase_deck(path, header, netlist, vdd, band, code, v_preset, shift, view, corner="?",
+def write_phase_deck(path, header, netlist, vdd, band, code, view, shift=0.0, corner="?",
                      pll_sp=ROOT / "analog" / "pll.sp", view_sp=ROOT / "behav" / "vco_div.sp"):
-    """Part (b): the settling run from preset codes and voltages, then both
-    steps, on the transistor PFD, pumps, filter and bias with the phase-domain
-    view; returns its timing."""
+    """Part (b): the settling run from preset codes and the sequencer's
+    PRESET, then both steps, on the transistor PFD, pumps, filter and bias
+    with the phase-domain view; returns its timing."""
     missing = [k for k in VIEW_KEYS if k not in view]
     if missing:
         raise LoopDeckError(f"phase-domain view without {missing}")
@@ -384,11 +495,11 @@ def write_phase_deck(path, header, netlist, vdd, band, code, v_preset, shift, vi
     level.write_text(view_level(pll_sp, view))
     edges, periods = ref_edges_ideal(shift=shift)
     title = (f"* hokku-clock step deck: transistor PFD, pumps, filter and bias with the phase-domain "
-             f"view at {corner}, N = {N_DIV}, band {band}, trim {code}, vint preset {v_preset:.4f} V "
+             f"view at {corner}, N = {N_DIV}, band {band}, trim {code}, from vh through PRESET "
              "(decks/loopdeck.py)")
     return _write(path, title, [header, netlist, view_sp, level], vdd, edges, periods,
-                  wake_schedule(band, code, edges), pll_ports(pll_sp), PHASE_STEPS_PER_REF,
-                  VIEW_WAVES, K_WAKE, ics=[("xpll.vint", v_preset)])
+                  preset_schedule(band, code, edges), pll_ports(pll_sp), PHASE_STEPS_PER_REF,
+                  VIEW_WAVES, K_WAKE)
 
 
 def _circuit(text):
@@ -539,24 +650,26 @@ def run(ctx, part="steps"):
     before = _circuit(deck.read_text()) if reuse else None
     levels = {k: ctx[k] for k in ("pll_sp", "divider_sp") if ctx.get(k)}
     corner = ctx.get("corner", "?")
-    preset = (band, code, float(cal["v_preset"]), float(ctx["shift"]))
     if part == "steps":
-        d = write_deck(deck, ctx["header"], ctx["netlist"], vdd, *preset, corner, **levels)
+        d = write_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code, corner=corner, **levels)
         waves = WAVES
     elif part == "start":
-        d = write_start_deck(deck, ctx["header"], ctx["netlist"], vdd, *preset, corner, **levels)
+        d = write_start_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code,
+                             float(cal["v_preset"]), float(ctx["shift"]), corner, **levels)
         waves = WAVES
     else:
-        d = write_phase_deck(deck, ctx["header"], ctx["netlist"], vdd, *preset, ctx["view"], corner,
-                             **{k: v for k, v in levels.items() if k == "pll_sp"})
+        d = write_phase_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code, ctx["view"],
+                             corner=corner, **{k: v for k, v in levels.items() if k == "pll_sp"})
         waves = VIEW_WAVES
     log(f"deck {deck}: band {band}, trim {code}, span {d['t_stop'] * 1e9:.1f} ns, "
         f"largest step {d['t_max'] * 1e12:.2f} ps, at least {d['points_min']} time points")
-    log(f"wake {d['t_close'] * 1e9:.1f} ns, vint preset {preset[2]:.4f} V, reference "
-        f"{preset[3] * 1e12:+.1f} ps off its restart from edge {K_WAKE + 1}")
-    if part != "start":
-        log(f"phase step {d['edges'][K_PHASE] * 1e9:.1f} ns, frequency step "
-            f"{d['edges'][K_FREQ] * 1e9:.1f} ns")
+    if part == "start":
+        log(f"wake {d['t_close'] * 1e9:.1f} ns, vint preset {float(cal['v_preset']):.4f} V, reference "
+            f"{float(ctx['shift']) * 1e12:+.1f} ps off its restart from edge {START_WAKE + 1}")
+    else:
+        log(f"vh forced from 0, PRESET's vm force from {d['edges'][K_PRESET] * 1e9:.1f} ns, the ring "
+            f"stopped from {d['edges'][K_STOP] * 1e9:.1f} ns, wake {d['t_close'] * 1e9:.1f} ns; phase "
+            f"step {d['edges'][K_PHASE] * 1e9:.1f} ns, frequency step {d['edges'][K_FREQ] * 1e9:.1f} ns")
     if reuse:
         if _circuit(deck.read_text()) != before:
             raise LoopDeckError(f"{deck} now differs from the deck that wrote loop.dat")
@@ -575,6 +688,9 @@ def run(ctx, part="steps"):
     if part == "start":
         figs.update(measure_start(w, d, vdd, ctx.get("params"), work, log))
     else:
+        if ctx.get("span") is None:
+            raise LoopDeckError(f"part {part} needs the view's fitted span to hold its trace to")
+        check_span(w, d["t_close"], ctx["span"], log)
         figs.update(measure_run(w, d, vdd, ctx.get("params"), work, log, power=part == "steps"))
     return figs
 
@@ -617,7 +733,7 @@ def measure_start(w, d, vdd, params, work, log, n=N_DIV):
     if params is None:
         raise LoopDeckError("part (a) needs the loop model to judge its first cycles")
     t = w["time"]
-    k0 = K_WAKE + 1
+    k0 = START_WAKE + 1
     ref, fb, err = edges_and_errors(w, d, vdd, k0, log)
     first = err[k0:k0 + FIRST_CYCLES + 1]
     if first.size < FIRST_CYCLES + 1 or not np.all(np.isfinite(first)):

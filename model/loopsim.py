@@ -75,17 +75,18 @@ def pump_over_vprop(points):
     return lambda vprop: (float(np.interp(vprop, v, up)), float(np.interp(vprop, v, dn)))
 
 
-def surface_ring(f0, vi0, vp0, ki1, ki2, kp1, kp2, kx):
+def surface_ring(f0, vi0, vp0, ki1, ki2, kp1, kp2, kx, ki3=0.0, kp3=0.0):
     """The ring's measured surface about (vi0, vp0), x = vint - vi0, y = vprop - vp0:
-    f = f0 + ki1 x + ki2 x^2 + kp1 y + kp2 y^2 + kx x y; returns f(vint, vprop)
-    and its partial derivatives (df/dvint, df/dvprop)."""
+    f = f0 + ki1 x + ki2 x^2 + ki3 x^3 + kp1 y + kp2 y^2 + kp3 y^3 + kx x y;
+    returns f(vint, vprop) and its partial derivatives (df/dvint, df/dvprop)."""
     def ring(vint, vprop):
         x, y = vint - vi0, vprop - vp0
-        return f0 + ki1 * x + ki2 * x * x + kp1 * y + kp2 * y * y + kx * x * y
+        return f0 + x * (ki1 + x * (ki2 + x * ki3)) + y * (kp1 + y * (kp2 + y * kp3)) + kx * x * y
 
     def slopes(vint, vprop):
         x, y = vint - vi0, vprop - vp0
-        return ki1 + 2 * ki2 * x + kx * y, kp1 + 2 * kp2 * y + kx * x
+        return (ki1 + x * (2 * ki2 + 3 * ki3 * x) + kx * y,
+                kp1 + y * (2 * kp2 + 3 * kp3 * y) + kx * x)
     return ring, slopes
 
 

@@ -81,10 +81,50 @@ def test_schedule_refuses_codes_out_of_range(band, code):
         ld.wake_schedule(band, code, e)
 
 
+def level_at(sched, t):
+    """The logic level a schedule holds at time t."""
+    v = sched[0][1]
+    for at, bit in sched:
+        if at <= t:
+            v = bit
+    return v
+
+
+def test_preset_schedule_follows_the_sequencer():
+    e, _ = ld.ref_edges_ideal()
+    s = ld.preset_schedule(22, 3, e)
+    frc = lambda t: 2 * level_at(s["frc1"], t) + level_at(s["frc0"], t)   # noqa: E731
+    mid = lambda k: e[k] + T / 2                                           # noqa: E731
+    # edge 0: ring stopped, vh forced (the operating point); KVCO's count at vh
+    assert frc(0.0) == 3 and level_at(s["ring_en"], 0.0) == 0
+    assert frc(mid(1)) == 3 and level_at(s["ring_en"], mid(1)) == 1 and level_at(s["run"], mid(1)) == 1
+    # PRESET: vm forced with the ring running, for the sequencer's PRESET_CYCLES
+    assert ld.K_STOP - ld.K_PRESET == ld.SEQUENCER["PRESET_CYCLES"] == 48
+    for k in (ld.K_PRESET, ld.K_STOP - 1):
+        assert frc(mid(k)) == 2 and level_at(s["ring_en"], mid(k)) == 1
+    assert frc(mid(ld.K_PRESET - 1)) == 3
+    # CLOSE: the ring stopped, vm still forced, STOP_CYCLES
+    assert ld.K_WAKE - ld.K_STOP == ld.SEQUENCER["STOP_CYCLES"]
+    for k in (ld.K_STOP, ld.K_WAKE - 1):
+        assert frc(mid(k)) == 2 and level_at(s["ring_en"], mid(k)) == 0 and level_at(s["run"], mid(k)) == 0
+    # pumps off and C_i isolated until the wake; then the wake sequence
+    for name in ("pfd_en", "cpp_en", "cpi_en"):
+        assert level_at(s[name], mid(ld.K_WAKE - 1)) == 0
+    assert level_at(s["iso"], mid(ld.K_WAKE - 1)) == 1
+    t_wake = e[ld.K_WAKE] + ld.T_LOGIC
+    for name in ("ring_en", "run", "pfd_en", "cpp_en"):
+        assert s[name][-1] == (pytest.approx(t_wake), 1)
+    assert frc(t_wake + 1e-12) == 0 and frc(t_wake - 1e-12) == 2
+    t_iso = e[ld.K_WAKE + ld.ISO_DELAY] + ld.T_LOGIC
+    assert s["iso"] == [(0.0, 1), (pytest.approx(t_iso), 0)]
+    assert s["cpi_en"] == [(0.0, 0), (pytest.approx(t_iso), 1)]
+    assert level_at(s["frc1"], e[-1]) == 0 and level_at(s["frc0"], e[-1]) == 0
+
+
 # DECK
 
 def test_deck_drives_every_port_through_an_inverter(tmp_path):
-    d = ld.write_deck(tmp_path / "loop.sp", "h.spice", "c.spice", VDD, 22, 3, 0.3712, -100e-12, "tt",
+    d = ld.write_deck(tmp_path / "loop.sp", "h.spice", "c.spice", VDD, 22, 3, corner="tt",
                       pll_sp=CASES / "pll_ports.sp")
     text = (tmp_path / "loop.sp").read_text()
     assert "Vddpll vddpll 0" in text and "i(vddpll)" in text
@@ -94,14 +134,16 @@ def test_deck_drives_every_port_through_an_inverter(tmp_path):
         assert f"N{name}n {name} {name}_in 0 0 nmos_rvt l=20n nfin=3" in text
     assert "Nrb2n ref refb 0 0 nmos_rvt l=20n nfin=12" in text
     assert not any(ln.startswith(("Vref ", "Vring_en ")) for ln in text.splitlines())
-    assert ".ic v(xpll.vint)=0.3712" in text
+    # from PRESET: no .ic, vint forced to vh by the loop filter's own switch (frc 11)
+    assert ".ic" not in text
+    assert "Vfrc1_in frc1_in 0 0 " in text or "Vfrc1_in frc1_in 0 PWL(0.0000000e+00 0 " in text
     assert d["t_max"] == pytest.approx(T / ld.STEPS_PER_REF)
     assert d["t_stop"] > d["t_close"] + 0.7e-6
 
 
 def test_deck_refuses_a_port_it_does_not_drive(tmp_path):
     with pytest.raises(ld.LoopDeckError, match="dly_en"):
-        ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3, 0.37, 0.0,
+        ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3,
                       pll_sp=CASES / "pll_extra_port.sp")
 
 
@@ -109,7 +151,7 @@ def test_deck_refuses_a_file_without_pll(tmp_path):
     f = tmp_path / "x.sp"
     f.write_text(".subckt other a b\n.ends\n")
     with pytest.raises(ld.LoopDeckError):
-        ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3, 0.37, 0.0, pll_sp=f)
+        ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3, pll_sp=f)
 
 
 # EDGE PAIRING AND THE NORM
@@ -298,7 +340,7 @@ def test_measure_run_without_lock_gives_no_lock_figure(tmp_path):
 
 
 def test_reuse_refuses_a_deck_that_changed(tmp_path):
-    ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3, 0.37, -100e-12)
+    ld.write_deck(tmp_path / "loop.sp", "h", "c", VDD, 22, 3)
     (tmp_path / "loop.dat").write_text("0 0\n")
     ctx = dict(header="h", netlist="c", vdd=VDD, corner="tt", work=tmp_path, log=lambda s: None,
                cal=dict(band=23, code=3, v_preset=0.37), shift=-100e-12, params=None, reuse=True)
@@ -311,20 +353,20 @@ def test_reuse_refuses_a_deck_that_changed(tmp_path):
 def test_start_reference_moves_every_edge_after_the_wake_once():
     e, p = ld.start_ref_edges(-100e-12)
     d = np.diff(e)
-    assert d[ld.K_WAKE] == pytest.approx(T - 100e-12, abs=1e-16)     # earlier, not later
-    assert np.allclose(np.delete(d, ld.K_WAKE), T, atol=1e-16)
-    assert e.size == ld.K_WAKE + ld.START_CYCLES + 1
+    assert d[ld.START_WAKE] == pytest.approx(T - 100e-12, abs=1e-16)     # earlier, not later
+    assert np.allclose(np.delete(d, ld.START_WAKE), T, atol=1e-16)
+    assert e.size == ld.START_WAKE + ld.START_CYCLES + 1
     with pytest.raises(ld.LoopDeckError):
-        ld.start_ref_edges(0.0, k_last=ld.K_WAKE + 10)
+        ld.start_ref_edges(0.0, k_last=ld.START_WAKE + 10)
 
 
 def test_wake_sequence_order():
     e, _ = ld.start_ref_edges(100e-12)
     s = ld.wake_schedule(22, 3, e)
-    t_wake = e[ld.K_WAKE] + ld.T_LOGIC
+    t_wake = e[ld.START_WAKE] + ld.T_LOGIC
     for name in ("ring_en", "run", "pfd_en", "cpp_en"):
         assert s[name] == [(0.0, 0), (pytest.approx(t_wake), 1)]
-    t_iso = e[ld.K_WAKE + ld.ISO_DELAY] + ld.T_LOGIC
+    t_iso = e[ld.START_WAKE + ld.ISO_DELAY] + ld.T_LOGIC
     assert s["iso"] == [(0.0, 1), (pytest.approx(t_iso), 0)]
     assert s["cpi_en"] == [(0.0, 0), (pytest.approx(t_iso), 1)]
     assert s["frc1"] == [(0.0, 0)] and s["frc0"] == [(0.0, 0)]
@@ -338,7 +380,7 @@ def test_start_deck_presets_vint_and_drives_every_port(tmp_path):
     assert ".ic v(xpll.vint)=0.3712" in text
     assert "Nring_enn ring_en ring_en_in 0 0 nmos_rvt l=20n nfin=3" in text
     assert d["t_stop"] == pytest.approx(d["edges"][-1] + T / 2)
-    assert d["edges"].size == ld.K_WAKE + ld.START_CYCLES + 1
+    assert d["edges"].size == ld.START_WAKE + ld.START_CYCLES + 1
     with pytest.raises(ld.LoopDeckError, match="dly_en"):
         ld.write_start_deck(tmp_path / "x.sp", "h", "c", VDD, 22, 3, 0.37, 0.0,
                             pll_sp=CASES / "pll_extra_port.sp")
@@ -349,7 +391,7 @@ def start_waves(err, n=8, f_ref=400e6, delay=8e-12, miss_ring_edge=None, idd=1e-
     reference edge K_WAKE + 1 + k; the ring makes n edges a period."""
     e, p = ld.start_ref_edges(-100e-12)
     ref = e + delay
-    k0 = ld.K_WAKE + 1
+    k0 = ld.START_WAKE + 1
     fb = ref[k0:k0 + len(err)] + np.asarray(err)
     ph = []
     for a, b in zip(np.append(fb[0] - T, fb[:-1]), fb):
@@ -365,7 +407,7 @@ def start_waves(err, n=8, f_ref=400e6, delay=8e-12, miss_ring_edge=None, idd=1e-
     w = {"time": t, "ref": np.interp(t, tr, vr), "fdiv": np.interp(t, tf, vf),
          "vint": np.full(t.size, vint), "vprop": np.full(t.size, 0.35),
          "idd": np.full(t.size, idd), "ph0": np.interp(t, tp, vp)}
-    d = dict(edges=e, periods=p, t_stop=t_end, t_close=float(e[ld.K_WAKE] + ld.T_LOGIC))
+    d = dict(edges=e, periods=p, t_stop=t_end, t_close=float(e[ld.START_WAKE] + ld.T_LOGIC))
     return w, d
 
 
@@ -380,7 +422,7 @@ def model_start(e0, delay=8e-12):
     edge K_WAKE + 1, over the start deck's reference edges."""
     e, _ = ld.start_ref_edges(-100e-12)
     ref = e + delay
-    k0 = ld.K_WAKE + 1
+    k0 = ld.START_WAKE + 1
     return ld.model_response(params(), 0.35, 0.35, e0, ref[k0] - T / 2, ref[k0:])
 
 
@@ -475,49 +517,128 @@ def test_lock_figure_stands_only_on_right_first_cycles(right):
 
 # PART (b): THE PHASE-DOMAIN VIEW
 
+SPAN = (0.33, 0.41, 0.26, 0.52)
+
+
 def surface(vi, vp):
     x, y = vi - 0.37, vp - 0.35
-    return 3.2e9 + 1.3e9 * x - 4e9 * x * x + 0.5e9 * y - 1.5e9 * y * y + 0.7e9 * x * y
+    return (3.2e9 + 1.3e9 * x - 4e9 * x * x + 20e9 * x ** 3 + 0.5e9 * y - 1.5e9 * y * y
+            - 3e9 * y ** 3 + 0.7e9 * x * y)
+
+
+def test_surface_points_cover_the_span_evenly():
+    pts = ld.surface_points(SPAN)
+    vi = sorted({p[0] for p in pts})
+    vp = sorted({p[1] for p in pts})
+    assert len(pts) == len(vi) * len(vp) == ld.SURFACE_LEVELS[0] * ld.SURFACE_LEVELS[1]
+    assert vi[0] == pytest.approx(0.33) and vi[-1] == pytest.approx(0.41)
+    assert vp[0] == pytest.approx(0.26) and vp[-1] == pytest.approx(0.52)
+    assert np.allclose(np.diff(vi), 0.08 / (len(vi) - 1))
+    with pytest.raises(ld.LoopDeckError):
+        ld.surface_points((0.41, 0.33, 0.26, 0.52))
 
 
 def test_surface_fit_known_answer():
-    pts = ld.surface_points(0.37, 0.35)
+    pts = ld.surface_points(SPAN)
     fit, resid = ld.fit_surface(pts, [surface(*p) for p in pts], 0.37, 0.35)
-    want = dict(f0=3.2e9, ki1=1.3e9, ki2=-4e9, kp1=0.5e9, kp2=-1.5e9, kx=0.7e9)
+    want = dict(f0=3.2e9, ki1=1.3e9, ki2=-4e9, ki3=20e9, kp1=0.5e9, kp2=-1.5e9, kp3=-3e9, kx=0.7e9)
     for k, v in want.items():
         assert fit[k] == pytest.approx(v, rel=1e-6, abs=1e-3), k
     assert resid < 1e-9
     # centred elsewhere, the same surface gives other first-order terms
     fit2, _ = ld.fit_surface(pts, [surface(*p) for p in pts], 0.33, 0.35)
-    assert fit2["ki1"] == pytest.approx(1.3e9 + 2 * 4e9 * 0.04, rel=1e-6)
+    assert fit2["ki1"] == pytest.approx(1.3e9 + 2 * 4e9 * 0.04 + 3 * 20e9 * 0.04 ** 2, rel=1e-6)
 
 
 def test_surface_fit_reports_a_bent_surface():
-    pts = ld.surface_points(0.37, 0.35)
-    # three levels of vint fit any bend exactly; four of vprop show a cubic one
-    f = [surface(*p) + 5e11 * (p[1] - 0.35) ** 3 for p in pts]
+    pts = ld.surface_points(SPAN)
+    # four levels of vint fit any bend in vint alone exactly; K_vp that
+    # changes with vint as x^2 y (no such term in the fit) shows
+    f = [surface(*p) + 1e12 * (p[0] - 0.37) ** 2 * (p[1] - 0.35) for p in pts]
     _, resid = ld.fit_surface(pts, f, 0.37, 0.35)
     assert resid > ld.SURFACE_RESIDUAL
 
 
-@pytest.mark.parametrize("garble", ["short", "nan", "flat", "negative"])
+@pytest.mark.parametrize("garble", ["short", "nan", "flat", "three", "negative"])
 def test_surface_fit_bad_input(garble):
-    pts = ld.surface_points(0.37, 0.35)
+    pts = ld.surface_points(SPAN)
     f = [surface(*p) for p in pts]
     if garble == "short":
-        pts, f = pts[:6], f[:6]
+        pts, f = pts[:10], f[:10]
     elif garble == "nan":
         f[3] = float("nan")
     elif garble == "flat":
         pts = [(0.37, vp) for _, vp in pts]
+    elif garble == "three":
+        pts = ld.surface_points(SPAN, levels=(3, 5))
+        f = [surface(*p) for p in pts]
     else:
         f[0] = -1.0
     with pytest.raises(ld.LoopDeckError):
         ld.fit_surface(pts, f, 0.37, 0.35)
 
 
-VIEW = dict(f0=3.2e9, vi0=0.37, vp0=0.35, ki1=1.3e9, ki2=-4e9, kp1=0.5e9, kp2=-1.5e9, kx=0.7e9,
-            ndiv=8, lat=45e-12)
+RESTART = dict(start_delay=40e-12, ctrl_delay=60e-12)
+
+
+def test_model_span_from_vpb_reaches_the_lock_point():
+    # params()'s ring runs at N f_ref with vint at 0.35 V: from vpb 20 mV under
+    # it the loop climbs to about 0.35 V and vprop swings about its bias
+    p = params()
+    span = ld.model_span(p, RESTART, 0.33)
+    assert span[0] == pytest.approx(0.33 - ld.SPAN_MARGIN_VINT, abs=1e-3)
+    assert 0.35 + ld.SPAN_MARGIN_VINT < span[1] < 0.37 + ld.SPAN_MARGIN_VINT
+    assert span[2] < p.vpb - ld.SPAN_MARGIN_VPROP < p.vpb + ld.SPAN_MARGIN_VPROP < span[3]
+    # from above the lock point the span lies the other way
+    down = ld.model_span(p, RESTART, 0.37)
+    assert down[1] == pytest.approx(0.37 + ld.SPAN_MARGIN_VINT, abs=1e-3)
+    assert down[0] < 0.35 - ld.SPAN_MARGIN_VINT + 0.005
+
+
+def span_trace(vint, vprop):
+    t = np.linspace(0.0, 1e-6, 1001)
+    return {"time": t, "vint": np.asarray(vint, float) + 0 * t, "vprop": np.asarray(vprop, float) + 0 * t}
+
+
+def test_span_check_passes_a_trace_inside_and_ignores_before_the_wake():
+    w = span_trace(0.35, 0.35)
+    w["vint"][:100] = 0.43            # vh before the wake at 100 ns
+    lines = []
+    ld.check_span(w, 0.1e-6, SPAN, lines.append)
+    assert any("vint after the wake 0.3500 to 0.3500 V" in ln for ln in lines)
+
+
+@pytest.mark.parametrize("name,value", [("vint", 0.329), ("vint", 0.411), ("vprop", 0.259), ("vprop", 0.521)])
+def test_span_check_refuses_a_trace_that_leaves_it(name, value):
+    w = span_trace(0.35, 0.35)
+    w[name][700] = value
+    with pytest.raises(ld.LoopDeckError, match=f"leaves the view's fitted span: {name}"):
+        ld.check_span(w, 0.1e-6, SPAN, lambda m: None)
+
+
+def test_span_check_refuses_a_trace_without_samples():
+    w = span_trace(0.35, 0.35)
+    w["vprop"][500] = float("nan")
+    with pytest.raises(ld.LoopDeckError, match="no finite vprop"):
+        ld.check_span(w, 0.1e-6, SPAN, lambda m: None)
+
+
+def test_run_refuses_a_view_deck_without_its_span(tmp_path):
+    (tmp_path / "view").mkdir()
+    d = ld.write_phase_deck(tmp_path / "view" / "view.sp", "h", "c", VDD, 22, 3, VIEW)
+    # a stand-in loop.dat over the whole span: the refusal comes before any measurement
+    t = np.linspace(0, d["t_stop"], 50)
+    flat = 0 * t + 0.35
+    np.savetxt(tmp_path / "view" / "loop.dat", np.column_stack([t, 0 * t, t, 0 * t, t, flat, t, flat]))
+    ctx = dict(header="h", netlist="c", vdd=VDD, corner="tt", work=tmp_path, log=lambda s: None,
+               cal=dict(band=22, code=3, v_preset=0.37), shift=-100e-12, params=None, reuse=True,
+               view=VIEW)
+    with pytest.raises(ld.LoopDeckError, match="needs the view's fitted span"):
+        ld.run(ctx, "view")
+
+
+VIEW = dict(f0=3.2e9, vi0=0.37, vp0=0.35, ki1=1.3e9, ki2=-4e9, ki3=20e9, kp1=0.5e9, kp2=-1.5e9,
+            kp3=-3e9, kx=0.7e9, ndiv=8, lat=45e-12)
 
 
 def test_view_level_replaces_ring_and_divider_only():
@@ -570,12 +691,12 @@ def test_view_level_refuses_a_pll_without_its_ring(tmp_path):
 
 def test_phase_deck_needs_every_view_parameter(tmp_path):
     with pytest.raises(ld.LoopDeckError, match="lat"):
-        ld.write_phase_deck(tmp_path / "view.sp", "h", "c", VDD, 22, 3, 0.37, -100e-12,
+        ld.write_phase_deck(tmp_path / "view.sp", "h", "c", VDD, 22, 3,
                             {k: v for k, v in VIEW.items() if k != "lat"})
 
 
 def test_phase_deck_computes_only_what_it_saved(tmp_path):
-    ld.write_phase_deck(tmp_path / "view.sp", "h", "c", VDD, 22, 3, 0.37, -100e-12, VIEW)
+    ld.write_phase_deck(tmp_path / "view.sp", "h", "c", VDD, 22, 3, VIEW)
     text = (tmp_path / "view.sp").read_text()
     # no supply current is saved in the view deck: computing it stops ngspice's control block
     assert "i(vddpll)" not in text

@@ -77,9 +77,10 @@ def test_loop_stage_hands_the_calibration_to_both_loop_decks(corner_env, monkeyp
                 "sim_seconds": 900.0}
     monkeypatch.setitem(sys.modules, "decks.loopdeck", types.SimpleNamespace(
         run=run, LOCK_ERROR=100e-12, loop_figures=loopdeck.loop_figures))
-    view = dict(f0=3.2e9, vi0=0.35, vp0=0.35, ki1=1.5e9, ki2=-6e9, kp1=0.5e9, kp2=-0.9e9, kx=-2.8e9,
-                ndiv=8, lat=-20e-12)
-    monkeypatch.setattr(mod, "view_params", lambda ctx, found, band, v_lock, log: (view, 2e-4))
+    view = dict(f0=3.2e9, vi0=0.35, vp0=0.35, ki1=1.5e9, ki2=-6e9, ki3=20e9, kp1=0.5e9, kp2=-0.9e9,
+                kp3=-3e9, kx=-2.8e9, ndiv=8, lat=-20e-12)
+    span = (0.33, 0.41, 0.25, 0.52)
+    monkeypatch.setattr(mod, "view_params", lambda ctx, found, band, v_lock, log: (view, span, 2e-4))
     monkeypatch.setattr(sys, "argv", ["model.py", "--stage", "loop"])
     monkeypatch.setattr(mod.blocks, "run_blocks", lambda ctx, stage: made_up_blocks(stage=stage))
     assert mod.main() == 0
@@ -93,13 +94,16 @@ def test_loop_stage_hands_the_calibration_to_both_loop_decks(corner_env, monkeyp
         assert seen[part]["cal"]["band"] == 24 and seen[part]["cal"]["code"] == 3
         assert seen[part]["params"].n == 8
     assert seen["view"]["view"] == view
+    # part (b) holds its trace to the view's span; part (a) has no view
+    assert seen["view"]["span"] == span and "span" not in seen["start"]
     # part (b)'s model is on the ring's surface and the pump's curve; part (a) keeps the rows' params
     assert seen["view"]["params"].kvp == pytest.approx(0.5e9)
     assert seen["view"]["params"].ring(0.35, 0.35) == pytest.approx(3.2e9)
     assert seen["view"]["params"].prop_pump(0.39)[0] < seen["view"]["params"].prop_pump(0.31)[0]
     assert seen["start"]["params"].prop_pump is None
-    # both start with the phase error of the restart offset and 100 ps more, on its side
+    # part (a) starts with the phase error of the restart offset and 100 ps
+    # more, on its side (part (b) starts from PRESET; loopdeck.run does not
+    # move its reference)
     offset = made_up_blocks(stage="loop")["restart"][8]["offset"]
-    for part in ("start", "view"):
-        assert seen[part]["shift"] == pytest.approx(-100e-12 if offset >= 0 else 100e-12)
-        assert seen[part]["cal"]["v_preset"] == pytest.approx(seen[part]["cal"]["v_target"], abs=0.05)
+    assert seen["start"]["shift"] == pytest.approx(-100e-12 if offset >= 0 else 100e-12)
+    assert seen["start"]["cal"]["v_preset"] == pytest.approx(seen["start"]["cal"]["v_target"], abs=0.05)
