@@ -214,9 +214,9 @@ are listed under the table.
    * - R19
      - The stopped ring draws 2.5 mW: with r0..r3 held high and r4..r7 low, the three-tap outputs and line drivers fight at the two fronts, and line 0 sits near mid-rail into the divider's tap
      - high
-     - On the ring branch (not in the tree): with en low every core node is held at 0 V (r4..r7 two inverters after r0..r3, so the restart edge is the same every time), the replica is cut and the head turned off, and the output latches' pull-downs sit on an en footer: every output parks at vdd and every line at 0 V with no path through the core
-     - ring bench: standby_uw at five corners and its own check that every output and line sits at a rail (fails at 2,393 and 2,518 µW on the ring before the fix); model bench: restart offset and relock
-     - Open: met on the ring branch, 0.056 (ss_cold) to 6.80 µW (ff_hot) against 10 µW (run R2), relock 16 cycles at tt (run MR); not in the tree, since the merge missed the frequency-step row (doc/failures.md, the loop 15)
+     - With en low every core node is held at 0 V (r4..r7 two inverters after r0..r3, so the restart edge is the same every time), the replica is stopped at its gates (no switch in series with it, which had cost the frequency step 8 points at ff_cold) and the head turned off, and the output latches' pull-downs sit on an en footer: every output and line parks at vdd with no path through the core
+     - ring bench: standby_uw at five corners (project row ring_standby, 10 µW) and its own check that every output and line sits at a rail (fails at 2,393 and 2,518 µW on the ring before the fix); model bench: restart offset and relock
+     - Open at ff_hot: 0.119 (ss_cold) to 4.724 µW (ss_hot) at four corners, 11.605 µW at ff_hot from phase_buf's slvt devices (run S5, and RF on the tree); loop rows met with it at five corners (run N6); relock 17 cycles at tt (run SM)
    * - R20
      - The duty's mean moves with corner (48.9 to 50.8 %) because the staggered line drivers fight; the random spacing is spread over core, output stage and buffers
      - high
@@ -226,9 +226,9 @@ are listed under the table.
    * - R21
      - cp_int's hold loop is two integrators without a zero: 7° of margin, output noise 20 dB over its floor near 19 MHz
      - medium
-     - Tried on the pump branch (not in the tree): 120 kΩ in series with C_hold (a zero at 6.6 MHz in the feedback path); a resistor in series with Ccomp was tried and let the op-amp's noise through (4.5 to 7 dB)
+     - Cff, 1 pF from hold to vbp, with the OTA's tail at 3 fins: a proportional path beside the OTA, a zero a decade under the crossover; C_hold stays on vss so hold keeps its capacitance at the pulse edges (120 kΩ under C_hold had cost 9 points of the frequency step at ff_cold; a resistor in series with Ccomp let the op-amp's noise through)
      - model bench: cpi_hold_peak_db_vl and _vh, cp_int's output noise with up and dn on at vl and vh (fails at +20.45 dB without the zero)
-     - Open: on the pump branch the margin is 71 to 80° and the peak 0.71 to 1.27 dB at five corners (hand runs H5, runs M7 to M9), but the zero under C_hold costs about 9 points of the frequency-step row at ff_cold (runs XA to XC); not in the tree, where the check reads +20.45 and +20.83 dB at tt (run MT)
+     - Closed: margin 83.3 to 85.1° with pumps on, peak 0.20 to 1.05 dB at five corners and codes 0, 4, 7 (hand runs H8 of the model bench's deck); the loop bench at five corners on it meets both step rows (run N6: frequency step 11.75 % at ff_cold)
    * - R22
      - cp_prop's up side has one more mirror than its dn side: −6.1 to −8.6 % mismatch at ss_hot, code 7; I_p0·R_p/vdd drifts −3.9 to +3.5 % with corner
      - medium

@@ -43,11 +43,11 @@ tables are in `doc/datasheet.md`.
 | Phase margin | ≥ 55° | 66.07° (ss_cold) | M6 | model, as above | met, 5 corners |
 | Relock after 10 µs of standby | ≤ 100 cycles | 19 (ss_hot) | M6 | model | met, 5 corners |
 | Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.76 ps (ss_hot); 1.47 to 2.18 elsewhere | M6 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
-| Lock at tt (lock_typical) | ≤ 1000 ns | 44.9 ns | N5 | loop part (b): the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
-| Lock, every corner | ≤ 1000 ns | 139.9 ns (ff_hot); 44.9 to 97.6 elsewhere, from the lock point's codes and vint 100 ps off | N5 | loop part (b), as above | met, 5 corners |
-| Power at tt, 3.2 GHz | ≤ 12 mW | 2.848 mW | N5 | schematic, loop part (a) | met |
-| Phase-step agreement | ≤ 20 % | 13.25 % (ss_hot); 6.84 to 10.88 elsewhere | N5 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the ring's measured surface | met, 5 corners |
-| Frequency-step agreement | ≤ 20 % | 12.43 % (ff_cold); 3.35 to 10.75 elsewhere | N5 | loop part (b), as above | met, 5 corners |
+| Lock at tt (lock_typical) | ≤ 1000 ns | 44.9 ns | N6 | loop part (b): the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
+| Lock, every corner | ≤ 1000 ns | 142.4 ns (ff_hot); 44.9 to 100.1 elsewhere, from the lock point's codes and vint 100 ps off | N6 | loop part (b), as above | met, 5 corners |
+| Power at tt, 3.2 GHz | ≤ 12 mW | 2.846 mW | N6 | schematic, loop part (a) | met |
+| Phase-step agreement | ≤ 20 % | 12.29 % (ss_hot); 6.89 to 10.94 elsewhere | N6 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the ring's measured surface | met, 5 corners |
+| Frequency-step agreement | ≤ 20 % | 11.75 % (ff_cold); 3.93 to 10.05 elsewhere | N6 | loop part (b), as above | met, 5 corners |
 | Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L9 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +391.0 ps (slow), +18.6 ps (fast), 0 violations | FL2 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
 | Static phase error (stretch) | ±5 ps | +1.34 ps (ss_hot); +0.53 to +1.19 elsewhere | P9 | schematic, each pump on the real loop filter | met, 5 corners |

@@ -181,19 +181,20 @@ part (a)'s first cycles are right.
 
 | Corner | band | trim | first ten cycles (a) | power (a) | lock (b) | settled phase error (b) | phase step (b) | frequency step (b) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 22 | 4 | 8 ring cycles a period, 79.99 % corrected | 2.848 mW | 44.9 ns | −1.32 ps | 10.09 % | 7.24 % |
-| ss_hot | 28 | 1 | 8, 81.83 % | 1.978 | 49.9 | −0.19 | 13.25 | 3.35 |
-| ss_cold | 27 | 0 | 8, 83.26 % | 2.029 | 57.4 | −1.43 | 10.88 | 3.42 |
-| ff_cold | 13 | 2 | 8, 82.21 % | 3.995 | 97.6 | −1.82 | 6.84 | 12.43 |
-| ff_hot | 16 | 2 | 8, 87.95 % | 3.851 | 139.9 | −0.80 | 10.71 | 10.75 |
+| tt | 22 | 4 | 8 ring cycles a period, 79.77 % corrected (the model 88.87 %, 11.48 % apart) | 2.846 mW | 44.9 ns | −1.10 ps | 10.28 % | 7.49 % |
+| ss_hot | 28 | 1 | 8, 80.59 % (86.61 %, 7.48 % apart) | 1.978 | 59.9 | +0.22 | 12.29 | 3.96 |
+| ss_cold | 27 | 0 | 8, 80.63 % (88.90 %, 10.38 % apart) | 2.028 | 67.4 | −1.18 | 10.94 | 3.93 |
+| ff_cold | 13 | 2 | 8, 82.60 % (96.56 %, 16.75 % apart) | 3.993 | 100.1 | −1.73 | 6.89 | 11.75 |
+| ff_hot | 16 | 2 | 8, 86.60 % (92.20 %, 6.04 % apart) | 3.849 | 142.4 | −0.51 | 10.09 | 10.05 |
 
-Run N5 (`signoff sim signoff/hokku.toml loop --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot` with one process a corner, 2026-12-24, on
-commit 6266859: the AOI21 PFD with its delayed enable, no probes in the
-pumps or the filter). Limits: lock within 1000 ns, power 12 mW at tt, step
-agreement within 20 %: all met at every corner. The settled phase error was
-−4.5 to −6.8 ps with the old PFD (run N2 of 2026-12-23, whose table this
-replaces; `doc/runs.md`).
+Run N6 (`signoff sim signoff/hokku.toml loop --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-24, on commit a2c23cf:
+cp_int's hold loop with Cff and the ring's stop at the replica's gates, on
+run N5's pumps and PFD). Limits: lock within 1000 ns, power 12 mW at tt, step
+agreement within 20 %, part (a) within 20 % of the model from the same
+state: all met at every corner. Run N5 on commit 6266859 (without the hold
+zero and the stop) read lock 44.9 to 139.9 ns, phase step 6.84 to 13.25 %,
+frequency step 3.35 to 12.43 % (`doc/runs.md`).
 
 The step figures compare with the model on the ring's measured surface and the
 proportional pump's current over vprop, both from the corner's own runs.
@@ -278,6 +279,21 @@ violations after detailed routing.
 | whole pll, locked at 3.2 GHz | 2.848 mW | N2, loop part (a) at tt |
 | logic (`pll_control`), routed | 0.5375 mW, as the flow reports it (switching from its default activity, not a simulated workload) | FL2 |
 
-In standby the ring and its buffers still draw about 2.5 mW at tt, since the
-stopped interpolating stages drive against each other (`doc/failures.md`,
-ring 15); the item stands on the pending list.
+In standby (en low) the ring, its 24 line drivers and the 8 taps park with
+every output and line at vdd and no fight. Their supply power, the worse of
+band 0 with vint at 0.20 V and band 31 at vdd − 0.20 V (ring bench, run S5
+on branch i16-stop, whose ring and benches entered the tree in commit
+a2c23cf; ff_hot again in run RF on a2c23cf):
+
+| Corner | standby power, band 0 / band 31 |
+|---|---|
+| tt | 0.623 / 0.626 µW |
+| ss_hot | 4.620 / 4.724 |
+| ss_cold | 0.119 / 0.119 |
+| ff_cold | 0.352 / 0.353 |
+| ff_hot | 11.388 / 11.605 |
+
+The architecture's budget is 10 µW (project row `ring_standby`): missed at
+ff_hot, where phase_buf's slvt devices leak across the supply, and listed
+(`doc/failures.md`, ring 27). Bias and cp_int's op-amp stay on in standby
+(92 and 16 µW, the table above).

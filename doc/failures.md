@@ -235,6 +235,20 @@ its branch.
    only by where its bands land. The fix lies outside the bank: trim codes
    below today's code 0 (about two more steps down), or a band choice that
    keeps the target at or above vm. Row 1 at 2× stays listed.
+27. **Attempt 3 for the stopped ring: 11.605 µW at ff_hot** (ring bench at
+   five corners, run S5, branch i16-stop, in the tree from commit a2c23cf).
+   With en low every core node is held at 0 V, the replica is stopped at its
+   gates (no switch in series with it, entry the loop 16) and the output
+   latches' pull-downs sit on a 16-fin en footer, so every output and line
+   parks at vdd with no fight: 0.626 µW at tt, 4.724 at ss_hot, 0.119 at
+   ss_cold, 0.353 at ff_cold. At ff_hot phase_buf's slvt Np1 and Nn2 leak
+   across the whole supply (7.5 µW of the 11.605). Cause: the line drivers
+   take slvt for the overdrive that sets their edges (rows 3 and 4); a
+   parked two-stage buffer always has one device of each stage off across
+   the supply. Fix not yet made: lvt in those two devices (about a tenth of
+   the leakage) needs the line stage's duty centred again on the phases
+   bench. The row `ring_standby` (the architecture's 10 µW) is printed by
+   the ring bench and listed as missed at ff_hot.
 
 ## prescaler, counters, divider
 
@@ -776,13 +790,16 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    a pump about 31 % stronger. Fix: the replica stopped at its gates (its
    fixed share on en, its vint and vprop gates through pass gates with
    pull-downs): 12.41 % (run SB), standby 11.605 uW at ff_hot from
-   phase_buf's slvt devices (run S5), still over 10 uW; not in the tree.
+   phase_buf's slvt devices (run S5), still over 10 uW (ring 27). In the
+   tree from commit 0b39d0a; the loop bench at five corners on it (run N6):
+   frequency step 3.93 to 11.75 %.
 17. **cp_int's hold zero under C_hold cost the frequency step** (entry 15):
    a 1 pF Cff from hold to vbp with the OTA's tail at 3 fins, C_hold on vss,
    gives 0.24 to 1.05 dB and 11.77 % at ff_cold (branch i16-hold, runs H8,
    X1); an R-C branch on hold needed 3 pF and peaked 3.4 dB at ff_hot, and
-   Cff with the 6-fin tail 1.4 to 4.7 dB. Not yet in the tree (no five-corner
-   loop run nor CI in the session).
+   Cff with the 6-fin tail 1.4 to 4.7 dB. In the tree from commit 9aa08af,
+   with the loop bench at five corners (run N6: frequency step 11.75 % at
+   ff_cold, 10.05 % at ff_hot).
 
 ## the loop rows: bandwidth and phase margin
 

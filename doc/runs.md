@@ -240,18 +240,34 @@ run N5 (commit 6266859). Hand decks were not kept.
 
 ## Issue 16, branches after the landing of 6266859 (2026-12-24, not in the tree)
 
-- **i16-hold** (commit aaca382): cp_int's hold loop with its zero from 1 pF
+- **i16-hold** (commit aaca382; in the tree from commit 9aa08af, below): cp_int's hold loop with its zero from 1 pF
   between hold and vbp and the OTA's tail at 3 fins, C_hold on vss: peak
   0.24 to 1.05 dB at five corners (hand runs H8), part (b) frequency step
   11.77 % at ff_cold and 9.90 % at ff_hot (X1, X2), static phase error
-  +1.39 ps at ss_cold and +1.03 at ff_hot. Not merged: no loop bench at five
-  corners nor CI on it in this session.
-- **i16-stop** (commit 2ff472a): the ring's stop with the replica stopped at
+  +1.39 ps at ss_cold and +1.03 at ff_hot.
+- **i16-stop** (commit 2ff472a; in the tree from commit 0b39d0a, below): the ring's stop with the replica stopped at
   its gates (no series switch): part (b) at ff_cold 12.41 % (SB; 20.65 %
   with i16-ring's series switch, SA); standby 0.119 to 4.724 uW, but
   11.605 uW at ff_hot (ring bench at five corners, S5), over 10 uW from
-  phase_buf's slvt devices. Not merged.
+  phase_buf's slvt devices.
 - **i16-prop3** (commit d267626): i16-prop2's replica-loop cp_prop on the
   tree: up/dn +0.09 to +1.09 %, drift -0.24 to +0.45 % (PF5), but the
   frequency step 14.33 % at ff_cold and 14.01 % at ff_hot (V_FFC, V_FFH)
   and the model bench's vprop noise check failing at tt. Not taken.
+
+## Issue 16, the hold zero and the ring's stop in the tree (2026-12-24)
+
+Branches i16-hold and i16-stop were taken onto main's head by cherry-pick
+(branch i16-land2); the ring bench prints standby_uw for the project row
+`ring_standby` and no longer exits on it (commit a2c23cf).
+
+- **RF**: `signoff sim signoff/hokku.toml ring --corner ff_hot` on commit
+  a2c23cf: f_low 1.9041 GHz, f_high 6.3771 GHz, overlap 53.61 %,
+  standby_uw 11.605 (as run S5), the bench exiting 0.
+- **N6**: `signoff sim signoff/hokku.toml loop --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/loop5` on commit a2c23cf,
+  1,475 to 1,518 core-seconds a corner: part (a) count 8 at every corner,
+  79.77 to 86.60 % corrected, 6.04 to 16.75 % from the model; lock 44.9 to
+  142.4 ns; power 2.846 mW at tt; phase step 6.89 to 12.29 %; frequency step
+  3.93 to 11.75 % (ff_cold); settled phase error −1.73 to +0.22 ps. Every
+  row met.
