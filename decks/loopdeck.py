@@ -37,10 +37,14 @@ K_VH = 2                # KVCO's last cycles at vh, the ring running
 K_PRESET = 1 + K_VH     # PRESET: vm's force
 K_STOP = K_PRESET + SEQUENCER["PRESET_CYCLES"]  # CLOSE: the ring stopped, vm still forced
 K_WAKE = K_STOP + SEQUENCER["STOP_CYCLES"]      # the wake edge
-SETTLE = 240            # cycles from the wake to the phase step: lock from vpb takes
-                        # about 240 ns at tt (R24), under half of these 600 ns; a
-                        # lock past about 560 ns leaves too few settled cycles and
-                        # reads as none
+SETTLE = 360            # cycles from the wake to the phase step (900 ns). From vpb the
+                        # loop's slow closed-loop pole (about 47 cycles at ss_hot)
+                        # leaves a tail after lock: with 240 cycles ss_hot still
+                        # crept 0.07 ps a cycle at the step, 4 ps off its settled
+                        # value, and its phase step read 24.15 % (doc/loop.md)
+SETTLED_CREEP = 0.1e-12 # the last 16 cycles before the phase step: the means of their
+                        # halves within 0.1 ps, or the loop is not settled and
+                        # neither lock nor the steps are given
 STEP_CYCLES = 100       # cycles compared after each step
 K_PHASE = K_WAKE + SETTLE
 K_FREQ = K_PHASE + STEP_CYCLES
@@ -808,12 +812,15 @@ def measure_run(w, d, vdd, params, work, log, power=True):
 
     figs = {}
     t_close = d["t_close"]
+    locked = True
     try:
-        t_lock, settled = measure.lock_time(ref[k0:K_PHASE], err[k0:K_PHASE], t_close)
+        t_lock, settled = measure.lock_time(ref[k0:K_PHASE], err[k0:K_PHASE], t_close,
+                                            drift=SETTLED_CREEP)
         figs["lock_ns"] = round(float(t_lock) * 1e9, 1)
         log(f"lock {t_lock * 1e9:.1f} ns after the wake, settled phase error {settled * 1e12:.2f} ps")
     except measure.NotLocked as e:
-        # no lock_ns; the rest is still measured, against the last 16 cycles
+        # no lock_ns and no step figure: both steps are measured from a settled state
+        locked = False
         settled = float(np.mean(err[K_PHASE - 16:K_PHASE]))
         log(f"no lock before the phase step: {e}")
     if not np.isfinite(settled):
@@ -822,6 +829,9 @@ def measure_run(w, d, vdd, params, work, log, power=True):
 
     if power:
         figs["power_mw"] = locked_power(w, vdd, ref[K_PHASE - 1], log, "before the phase step, the")
+    if not locked:
+        log("the steps are not compared: the loop had not settled before the phase step")
+        return figs
 
     # state half a period before the last edge ahead of each step
     before = {}

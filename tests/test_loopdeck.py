@@ -335,8 +335,29 @@ def test_measure_run_without_lock_gives_no_lock_figure(tmp_path):
     lines = []
     figs = ld.measure_run(w, d, VDD, p, tmp_path, lines.append)
     assert "lock_ns" not in figs
+    assert "phase_step_err_pct" not in figs and "freq_step_err_pct" not in figs
     assert figs["power_mw"] == pytest.approx(0.700, abs=1e-3)
     assert any("no lock" in ln for ln in lines)
+
+
+def test_measure_run_refuses_a_loop_still_creeping_before_the_step(tmp_path):
+    # a tail creeping 0.05 ps a cycle towards its settled value (0.4 ps
+    # between the halves of the last 16 cycles), within 5 ps throughout: the
+    # old 1 ps creep bar passed it; no lock and no step figure now
+    w, d, p, _ = synthetic_run()
+    e = ld.ref_edges_ideal()[0] + 8e-12
+    fd = measure.crossings(w["time"], w["fdiv"], VDD / 2)
+    for k in range(ld.K_PHASE - 60, ld.K_PHASE):
+        j = np.argmin(np.abs(fd - e[k]))
+        fd[j] += 0.05e-12 * (ld.K_PHASE - k)
+    tf, vf = clock(fd, T / 2, d["t_stop"])
+    t = np.unique(np.concatenate([w["time"], tf]))
+    w = {k: np.interp(t, w["time"], v) for k, v in w.items() if k != "time"} | {"time": t}
+    w["fdiv"] = np.interp(t, tf, vf)
+    lines = []
+    figs = ld.measure_run(w, d, VDD, p, tmp_path, lines.append)
+    assert "lock_ns" not in figs and "phase_step_err_pct" not in figs
+    assert any("creep" in ln for ln in lines)
 
 
 def test_reuse_refuses_a_deck_that_changed(tmp_path):
