@@ -91,7 +91,7 @@ SPAN_MARGIN_VPROP = 0.025   # V beyond the model's extremes of vprop (its pulses
 SURFACE_LEVELS = (4, 5)     # vint and vprop levels of the fit, evenly over the span
 SURFACE_RESIDUAL = 0.005    # largest misfit of the surface, share of f
 VIEW_KEYS = ("f0", "vi0", "vp0", "ki1", "ki2", "ki3", "kp1", "kp2", "kp3", "kx", "ndiv", "lat")
-TIMEOUT_S = 6300        # a guard on a hung run, never a span
+TIMEOUT_S = 9000        # a guard on a hung run, never a span: part (c) took 3,271 to 3,537 s over 442 cycles (run PC), and its deck now has 615
 
 
 class LoopDeckError(spice.SimError):
