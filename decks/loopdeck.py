@@ -87,7 +87,8 @@ PHASE_STEPS_PER_REF = 500   # largest step 5 ps (doc/loop.md, convergence)
 # the wake gives their extremes, the margins below are added, and a trace of
 # the deck that leaves the span is refused with no figure.
 SPAN_MARGIN_VINT = 0.015    # V beyond the model's extremes of vint
-SPAN_MARGIN_VPROP = 0.025   # V beyond the model's extremes of vprop (its pulses' peaks)
+SPAN_MARGIN_VPROP = 0.040   # V beyond the model's extremes of vprop (its pulses' peaks): at ff_hot the
+                            # transistors went 15 mV under the model's lowest vprop (run LP5)
 SURFACE_LEVELS = (4, 5)     # vint and vprop levels of the fit, evenly over the span
 SURFACE_RESIDUAL = 0.005    # largest misfit of the surface, share of f
 VIEW_KEYS = ("f0", "vi0", "vp0", "ki1", "ki2", "ki3", "kp1", "kp2", "kp3", "kx", "ndiv", "lat")
