@@ -274,26 +274,27 @@ violations after detailed routing.
 | cp_prop | 134 µW | PB |
 | loop_filter | 0.002 µW | PB |
 | ring at 3.20 GHz | 1.02 mW | hand deck at tt, band 22 (`doc/ring.md`) |
-| 24 phase_buf and 8 taps with the 40 fF lines | 1.52 mW | same deck |
+| 24 phase_buf and 8 taps with the 40 fF lines | 1.51 mW | hand deck at tt, 3.2 GHz, band 22, with phase_buf of commit f564467 (1.523 mW before it) |
 | divider at 4.4 GHz, mean of N = 6 to 10 | 0.045 mW | PD, divider at tt |
 | whole pll, locked at 3.2 GHz | 2.848 mW | N2, loop part (a) at tt |
 | logic (`pll_control`), routed | 0.5375 mW, as the flow reports it (switching from its default activity, not a simulated workload) | FL2 |
 
 In standby (en low) the ring, its 24 line drivers and the 8 taps park with
 every output and line at vdd and no fight. Their supply power, the worse of
-band 0 with vint at 0.20 V and band 31 at vdd − 0.20 V (ring bench, run S5
-on branch i16-stop, whose ring and benches entered the tree in commit
-a2c23cf; ff_hot again in run RF on a2c23cf):
+band 0 with vint at 0.20 V and band 31 at vdd − 0.20 V (ring bench):
 
-| Corner | standby power, band 0 / band 31 |
-|---|---|
-| tt | 0.623 / 0.626 µW |
-| ss_hot | 4.620 / 4.724 |
-| ss_cold | 0.119 / 0.119 |
-| ff_cold | 0.352 / 0.353 |
-| ff_hot | 11.388 / 11.605 |
+| Corner | standby power, band 0 / band 31 | run |
+|---|---|---|
+| tt | 0.623 / 0.626 µW | S5, phase_buf all slvt |
+| ss_hot | 2.313 µW, the worse band | RB12, phase_buf of commit f564467 |
+| ss_cold | 0.119 / 0.119 | S5, phase_buf all slvt |
+| ff_cold | 0.352 / 0.353 | S5, phase_buf all slvt |
+| ff_hot | 5.864 µW, the worse band (11.605 all slvt, S5) | RB12 |
 
-The architecture's budget is 10 µW (project row `ring_standby`): missed at
-ff_hot, where phase_buf's slvt devices leak across the supply, and listed
-(`doc/failures.md`, ring 27). Bias and cp_int's op-amp stay on in standby
+The architecture's budget is 10 µW (project row `ring_standby`), met at every
+corner. The two phase_buf devices that are off while stopped are lvt, which
+leak about a sixth of slvt; at tt, ss_cold and ff_cold the figures above are
+those of the all-slvt cell and the present one's are lower (`doc/failures.md`,
+ring 28); CI's ring bench prints all five. About 4 µW of ff_hot's remainder is
+the ring's own slvt output stage. Bias and cp_int's op-amp stay on in standby
 (92 and 16 µW, the table above).

@@ -249,6 +249,23 @@ its branch.
    the leakage) needs the line stage's duty centred again on the phases
    bench. The row `ring_standby` (the architecture's 10 µW) is printed by
    the ring bench and listed as missed at ff_hot.
+28. **Attempt 4 for the stopped ring, met: lvt in the two phase_buf devices
+   that are off while stopped** (branch i16-pbuf, commit f564467,
+   2026-12-24). With the lines parked at vdd, Np1 and Nn2 are off across the
+   supply; in lvt an off fin leaks about a sixth of slvt's at ff_hot (a
+   one-fin probe at every corner) and drives 0.85 to 0.89 of it, so Np1 went
+   from 5 slvt to 9 lvt fins and Nn2 from 9 slvt to 10 lvt; Nn1 and Np2, on
+   while stopped, stay slvt. Ring bench (run RB12): standby 5.864 µW at
+   ff_hot and 2.313 at ss_hot; row 1 unchanged (f_high 4.3885 GHz at
+   ss_hot, 6.3793 at ff_hot; overlap 39.14 %). The lvt fall path moves the
+   mean duty more at the slow corners: nominal 50.72 % tt, 49.32 ss_hot,
+   51.21 ss_cold, 49.43 ff_hot (50.79, 48.97, 50.68, 50.00 before); no whole
+   fin count keeps every corner within ±0.45 %. The first try, 7 lvt fins in
+   Np1 and Nn1 at 4 (commit 1d8b2e5, 5.600 µW), put ss_hot's highest duty at
+   52.009 %, over the 52 % that the tree met there. Phases bench with 50
+   seeds (run PH12): spacing 4.890 ps tt and 5.378 ss_hot (4.92, 5.40
+   before), duty 48.160 to 53.233 % tt and 46.415 to 51.982 % ss_hot. The
+   line drivers' power at tt, 1.514 mW against 1.523 (hand deck).
 
 ## prescaler, counters, divider
 

@@ -29,19 +29,26 @@ so the band code raises the frequency.
 The ring's outputs p0..p7 are not core nodes. Each p(k) is driven by three
 inverters on full rails from r(k+3), r(k+4) and r(k+5), which are centred on the
 complement of r(k), so p(k) follows r(k); p(k) and p(k+4) share a weak latch. Each line ph(k) is driven by
-three non-inverting `phase_buf` (two slvt inverters each) from p(k-1), p(k) and
+three non-inverting `phase_buf` (two inverters each: slvt in the devices that
+set the edges while running and are on while stopped, lvt in the two that are
+off while stopped, for the standby leakage) from p(k-1), p(k) and
 p(k+1). A timing error of one core node, of one output inverter or of one buffer
 thus reaches a line with a third of its weight, and adjacent lines share two of
 their three sources, so their spacing error is smaller again. Each tap device
 is a separate device with its own input, so its offset is its own; no device is
 written as parallel lines.
 
-The ring stops with en low: Nfp0 holds r0 high and Nfn4 holds r4 low, and the
-core settles in r0..r3 = 1, r4..r7 = 0, so p0..p3 = 1, p4..p7 = 0 and the lines
-ph0..ph3 high, ph4..ph7 low, as before. With en high, r0 falls and r4 rises
-first, so p0 falls and p4 rises first (the model bench's restart runs measure
-the offset that follows). Every node carries an equal
-off hold device of each type, so the eight nodes load alike.
+The ring stops with en low (R19): enb holds r0..r3 at 0 V and enb2, two
+inverters later, r4..r7, so no front stands in the core and nothing fights;
+the replica's vint and vprop gates go to 0 through pass gates with
+pull-downs and vpc to vdd, so the head is off, with no switch in series with
+the running replica; the output latches' pull-downs sit on a 16-fin en
+footer. Every output p0..p7 and every line parks at vdd, line 0 into the
+divider's tap included (the ring bench checks each against the rails). With
+en high r0..r3 are let go first, so the restart is the same edge every time
+(the model bench's restart runs measure the offset that follows). Every node
+carries an equal hold device, so the eight nodes load alike. The stopped
+ring and lines draw 0.119 to 5.864 µW over the corners (`doc/datasheet.md`).
 
 ## Ports
 

@@ -271,3 +271,9 @@ Branches i16-hold and i16-stop were taken onto main's head by cherry-pick
   142.4 ns; power 2.846 mW at tt; phase step 6.89 to 12.29 %; frequency step
   3.93 to 11.75 % (ff_cold); settled phase error −1.73 to +0.22 ps. Every
   row met.
+- **RB12**, **PH12** (branch i16-pbuf, commit f564467): `signoff sim
+  signoff/hokku.toml ring --corner ff_hot` and `--corner ss_hot`: standby_uw
+  5.864 and 2.313, f_high 6.3793 and 4.3885 GHz, overlap 53.61 and 39.14 %;
+  `signoff sim signoff/hokku.toml phases --corner tt` and `--corner ss_hot`:
+  spacing_3s_ps 4.890 and 5.378, duty 48.160 to 53.233 % and 46.415 to
+  51.982 % (doc/failures.md, ring 28).
