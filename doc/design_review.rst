@@ -3,7 +3,7 @@ Design review record
 
 One table for every finding of the design reviews: the plan's review (F1 to
 F9), the second review of the plan (cases 1 to 5) and the review of the first
-transistor loop (R1 to R11), and the review of the built design (R12 to R23
+transistor loop (R1 to R11), and the review of the built design (R12 to R27
 so far). Severity is *high* where a binding row fails
 without the fix, *medium* where a row's margin or a test's reach suffers, and
 *low* for the record and the documents. The runs named in the last two columns
@@ -241,6 +241,30 @@ are listed under the table.
      - The probes left the blocks (loop_filter loses its pcp port; cp_prop drives vprop); the benches read each pump from their own source on its output; pfdcp loads each pump with the real loop_filter and bias, vint free on C_i; the PFD resets through one AOI21 and one inverter a flop, with a delayed enable
      - pfdcp at five corners (spe_ps from C_i's charge); the PFD's shortest pulse against the pumps' turn-on; the loop bench at five corners
      - Done: static phase error +0.53 to +1.34 ps (run P9), shortest pulse 58.5 ps at ss_hot against the pumps' 50 ps and 33.4 ps at ff_cold; the loop's rows hold (run N5)
+   * - R24
+     - Lock is measured from a start the design never makes: every part started with vint held by .ic at the lock point, while PRESET and CLOSE leave it at vpb, 16 to 41 mV off; the force switches ran in no CI deck
+     - high
+     - Parts (b) and (c) start where the sequencer leaves the loop: vh forced at the start (KVCO's last level), PRESET's vm force from vpb through the loop filter's T-switches for 48 cycles with the ring running, CLOSE's stop, then the wake, with no .ic and the reference unmoved; lock_ns from the wake; a settle of 360 cycles and no lock or step figure on a loop still creeping 0.1 ps before the phase step (the ss_hot tail read 24.15 % with 240 cycles, run LP4)
+     - loop bench at five corners (LP5, LP6); pytest for the schedule against the sequencer and for the creep refusal
+     - Done: lock 165.0 to 535.0 ns from PRESET, both step rows met (LP6); the force switches, frc decode, vpb follower and C_i run on transistors in part (b) at every corner in CI
+   * - R25
+     - Part (a) passes a pll whose ring has no proportional input (count 8, 15.8 % corrected)
+     - high
+     - The first ten cycles are judged against the model started from the same state, within the acceptance's 20 % for a phase step; the view takes its nets from Xout's and Xdiv's pins by port name
+     - patched copy with Xout's vprop pin on vpb (run MA); pytest for both
+     - Done: MA reads 105.9 % and fails; the present tree 6.04 to 16.75 % (run N6)
+   * - R26
+     - The step rows compare the view with a model of the same fit; transistor step runs were older than the pumps
+     - medium
+     - The rows' source is named as it is (the view against the model on the same fitted surface); part (c) on the whole transistor pll is the transistor check, outside CI
+     - make loop-steps
+     - Done on the circuits of commit 58c902e at tt, ff_cold, ff_hot (run PC: phase step 7.43 to 9.70 %, frequency step 10.42 to 15.54 %); from PRESET: PC2_TEXT
+   * - R27
+     - The view is fitted over less than the decks visit (vprop to -102 mV at ff_cold against a fit from -40 mV)
+     - medium
+     - The view's surface is cubic and fitted on 20 ring points over the span of vint and vprop that the model crosses on the deck's schedule from the wake, with 15 and 40 mV more; a trace that leaves the span after the wake stops the bench with no figure
+     - the bench's own refusal; pytest; the present trace against the old span (run SPN)
+     - Done: fit within 0.022 to 0.138 % (LP5); SPN refuses tt's trace at vprop 0.4304 V against the old span
 
 Runs
 ----
@@ -256,3 +280,4 @@ Runs
 - **KL**: `make kvp-lock`, K_vi and K_vp at every corner's and N's lock point, 2026-12-23 (doc/failures.md, the loop rows, 4).
 - **L4**, **L5**, **L6**: the logic bench on the RTL with the R17 and R18 fixes, on the sequencer before them, and with the reversed band compare, 2026-12-23 (doc/logic.md).
 - The phases, ring, pfdcp, prescaler and divider runs are named in doc/ring.md and doc/pumps_divider.md.
+- **N6**, **LP4**, **LP5**, **LP6**, **PT**, **SPN**, **PC**, **PC2**, **MA**: the loop bench and its parts on issue 16 and 21's changes, 2026-12-24 (doc/runs.md, doc/loop.md).

@@ -43,11 +43,11 @@ tables are in `doc/datasheet.md`.
 | Phase margin | ≥ 55° | 66.07° (ss_cold) | M6 | model, as above | met, 5 corners |
 | Relock after 10 µs of standby | ≤ 100 cycles | 19 (ss_hot) | M6 | model | met, 5 corners |
 | Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.76 ps (ss_hot); 1.47 to 2.18 elsewhere | M6 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
-| Lock at tt (lock_typical) | ≤ 1000 ns | 44.9 ns | N6 | loop part (b): the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
-| Lock, every corner | ≤ 1000 ns | 142.4 ns (ff_hot); 44.9 to 100.1 elsewhere, from the lock point's codes and vint 100 ps off | N6 | loop part (b), as above | met, 5 corners |
-| Power at tt, 3.2 GHz | ≤ 12 mW | 2.846 mW | N6 | schematic, loop part (a) | met |
-| Phase-step agreement | ≤ 20 % | 12.29 % (ss_hot); 6.89 to 10.94 elsewhere | N6 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the ring's measured surface | met, 5 corners |
-| Frequency-step agreement | ≤ 20 % | 11.75 % (ff_cold); 3.93 to 10.05 elsewhere | N6 | loop part (b), as above | met, 5 corners |
+| Lock at tt (lock_typical) | ≤ 1000 ns | 297.5 ns | LP6 | loop part (b): from the logic's PRESET (vint at vpb), the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
+| Lock, every corner | ≤ 1000 ns | 535.0 ns (ss_hot); 165.0 to 297.5 elsewhere, from the logic's PRESET | LP6 | loop part (b), as above | met, 5 corners |
+| Power at tt, 3.2 GHz | ≤ 12 mW | 2.846 mW | LP6 | schematic, loop part (a) | met |
+| Phase-step agreement | ≤ 20 % | 12.11 % (ss_hot); 6.12 to 10.40 elsewhere | LP6 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the same fitted surface; part (c) on the whole transistor pll is the transistor check (`doc/loop.md`) | met, 5 corners |
+| Frequency-step agreement | ≤ 20 % | 11.01 % (ff_hot); 4.04 to 10.90 elsewhere | LP6 | loop part (b), as above | met, 5 corners |
 | Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L9 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +391.0 ps (slow), +18.6 ps (fast), 0 violations | FL2 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
 | Static phase error (stretch) | ±5 ps | +1.34 ps (ss_hot); +0.53 to +1.19 elsewhere | P9 | schematic, each pump on the real loop filter | met, 5 corners |
@@ -64,9 +64,10 @@ Every figure in the table names its run; the runs are listed in `doc/runs.md`.
 Set up and run the main job, the transistor loop at typical (calibrates band
 and trim as the logic does; runs the whole transistor `pll` at N = 8 for ten
 and more cycles from the calibrated state, printing the count, the sign of
-the correction and power_mw; and, beside it, settles the loop from the same
-state with a phase-domain ring and divider and steps the reference, printing
-lock_ns and the step agreement with the model):
+the correction, agreement with the model and power_mw; and, beside it,
+starts the loop from the logic's PRESET with a phase-domain ring and divider,
+settles it and steps the reference, printing lock_ns and the step agreement
+with the model):
 
     python3 -m pip install -r requirements.txt && signoff sim signoff/hokku.toml loop --corner tt
 
@@ -82,8 +83,8 @@ clone of commit c802ebc with an empty HOME (run C14, SIGNOFF OPEN, spec 21 of
 commit f2885f0, run C12: SIGNOFF OPEN, spec 21 of
 24 items in 2,650 s, the three listed phase and duty rows open; faults 5 of 5
 in 1,780 s), within CI's 7,200 s but over its 30-minute aim and 14,400
-core-seconds (`ci-cpu-budget` is listed). The loop bench takes about 1,400
-core-seconds a corner in the specification's two runs (run N2); part (b)
+core-seconds (`ci-cpu-budget` is listed). The loop bench takes about 1,900
+core-seconds a corner in the specification's two runs (run LP6); part (b)
 keeps a 5 ps step, since ngspice's OSDI devices cannot recover from a failed
 Newton step (`doc/failures.md`, the loop 13 and 14).
 

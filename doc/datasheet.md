@@ -169,32 +169,33 @@ leak more into the held C_i (`doc/failures.md`, the loop 8).
 ## Transistor loop at N = 8, 3.2 GHz (loop bench, schematic)
 
 Band and trim come from the logic's calibration at the corner. The loop bench
-has three parts (`doc/loop.md`), each from preset codes and vint at the
-corner's lock point with the reference 100 ps off its restart: (a) ten
-cycles and more of the whole transistor `pll`, which show the count and the
-sign of the correction, and its power 15 to 24 cycles after the wake; (b)
-the settling run, 240 cycles, then the 50 ps phase step and the 1 %
-frequency step, on transistor PFD, pumps, filter and bias with a
-phase-domain view of the ring and divider fitted at the corner; (c) (b) on
-the whole transistor `pll`, outside CI. Lock is part (b)'s, given only when
-part (a)'s first cycles are right.
+has three parts (`doc/loop.md`): (a) the whole transistor `pll` from preset
+codes and vint at the corner's lock point with the reference 100 ps off its
+restart, whose first ten cycles show the count, the sign of the correction
+and agreement with the model from the same state, and its power 15 to 24
+cycles after the wake; (b) from the logic's PRESET (vh, then vpb forced
+through the loop filter's own switches, CLOSE's stop, the wake), the settling
+run, 360 cycles, then the 50 ps phase step and the 1 % frequency step, on
+transistor PFD, pumps, filter and bias with a phase-domain view of the ring
+and divider fitted at the corner over the span the run crosses; (c) (b) on
+the whole transistor `pll`, outside CI. Lock is part (b)'s, from the wake,
+given only when part (a)'s first cycles are right.
 
-| Corner | band | trim | first ten cycles (a) | power (a) | lock (b) | settled phase error (b) | phase step (b) | frequency step (b) |
+| Corner | band | trim | first ten cycles (a) | power (a) | lock (b), from PRESET | settled phase error (b) | phase step (b) | frequency step (b) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 22 | 4 | 8 ring cycles a period, 79.77 % corrected (the model 88.87 %, 11.48 % apart) | 2.846 mW | 44.9 ns | −1.10 ps | 10.28 % | 7.49 % |
-| ss_hot | 28 | 1 | 8, 80.59 % (86.61 %, 7.48 % apart) | 1.978 | 59.9 | +0.22 | 12.29 | 3.96 |
-| ss_cold | 27 | 0 | 8, 80.63 % (88.90 %, 10.38 % apart) | 2.028 | 67.4 | −1.18 | 10.94 | 3.93 |
-| ff_cold | 13 | 2 | 8, 82.60 % (96.56 %, 16.75 % apart) | 3.993 | 100.1 | −1.73 | 6.89 | 11.75 |
-| ff_hot | 16 | 2 | 8, 86.60 % (92.20 %, 6.04 % apart) | 3.849 | 142.4 | −0.51 | 10.09 | 10.05 |
+| tt | 22 | 4 | 8 ring cycles a period, 79.77 % corrected (the model 88.87 %, 11.48 % apart) | 2.846 mW | 297.5 ns | −1.06 ps | 10.40 % | 7.17 % |
+| ss_hot | 28 | 1 | 8, 80.59 % (86.61 %, 7.48 % apart) | 1.978 | 535.0 | −0.23 | 12.11 | 4.05 |
+| ss_cold | 27 | 0 | 8, 80.63 % (88.90 %, 10.38 % apart) | 2.028 | 285.0 | −1.47 | 10.24 | 4.04 |
+| ff_cold | 13 | 2 | 8, 82.60 % (96.56 %, 16.75 % apart) | 3.993 | 165.0 | −1.73 | 6.12 | 10.90 |
+| ff_hot | 16 | 2 | 8, 86.60 % (92.20 %, 6.04 % apart) | 3.849 | 210.0 | −0.50 | 9.46 | 11.01 |
 
-Run N6 (`signoff sim signoff/hokku.toml loop --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-24, on commit a2c23cf:
-cp_int's hold loop with Cff and the ring's stop at the replica's gates, on
-run N5's pumps and PFD). Limits: lock within 1000 ns, power 12 mW at tt, step
-agreement within 20 %, part (a) within 20 % of the model from the same
-state: all met at every corner. Run N5 on commit 6266859 (without the hold
-zero and the stop) read lock 44.9 to 139.9 ns, phase step 6.84 to 13.25 %,
-frequency step 3.35 to 12.43 % (`doc/runs.md`).
+Run LP6 (`signoff sim signoff/hokku.toml loop --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-24, on commit 23d4465:
+cp_int's hold loop with Cff and the ring's stop, before phase_buf's lvt
+pair). Limits: lock within 1000 ns, power 12 mW at tt, step agreement within
+20 %, part (a) within 20 % of the model from the same state: all met at
+every corner. From the lock point with the reference 100 ps off (run N6, the
+same circuits) lock read 44.9 to 142.4 ns.
 
 The step figures compare with the model on the ring's measured surface and the
 proportional pump's current over vprop, both from the corner's own runs.
@@ -219,8 +220,9 @@ Lock and power hold at 2× at every corner. These step figures are against
 the linear model (run X3L), not the model on the surface; they have not been
 measured again at 2×.
 
-The two plots below are of run N2 at tt, part (b): the settling run from the
-preset state and both steps.
+The two plots below are of run LP6 at tt, part (b): vh forced, PRESET's
+force to vpb with the ring running, CLOSE's stop, the wake at 138.8 ns, the
+settle, and both steps.
 
 ![settling and steps at tt, part (b)](img/lock_tt.png)
 ![step responses at tt, part (b)](img/steps_tt.png)

@@ -277,3 +277,32 @@ Branches i16-hold and i16-stop were taken onto main's head by cherry-pick
   `signoff sim signoff/hokku.toml phases --corner tt` and `--corner ss_hot`:
   spacing_3s_ps 4.890 and 5.378, duty 48.160 to 53.233 % and 46.415 to
   51.982 % (doc/failures.md, ring 28).
+
+## Issue 21, the loop from the logic's PRESET (2026-12-24)
+
+- **PT**: `python3 benches/model.py --stage view --corner tt` on the first
+  PRESET deck (240-cycle settle, 25 mV of vprop margin, commit f2570c6): lock
+  295.0 ns, settled −0.73 ps, phase step 11.65 %, frequency step 7.20 %;
+  **PT7** the same at `--steps-per-ref 700`: 305.0 ns, −1.80 ps, 8.55 %,
+  7.46 %.
+- **SPN**: PT's waveforms held by `loopdeck.check_span` to the earlier fixed
+  span (lock point ± 40 mV, vprop −40 to +80 mV): refused, vprop 0.4304 V at
+  148.95 ns.
+- **LP4**: `signoff sim signoff/hokku.toml loop --corner
+  ss_hot,ss_cold,ff_cold,ff_hot -j 4` on that deck: ss_hot lock 450.0 ns,
+  settled −4.14 ps while still creeping 0.07 ps a cycle, phase step 24.15 %
+  (missed); the others met (lock 167.5 to 250.0 ns). The settle went to 360
+  cycles with the 0.1 ps creep test.
+- **LP5**: the loop bench at five corners on commit 64e6217 (360 cycles,
+  25 mV of vprop margin): lock 167.5 to 537.5 ns, phase step 6.27 to
+  12.12 %, frequency step 4.01 to 11.93 %; ff_hot's vprop came within 9.7 mV
+  of the span, and the margin went to 40 mV.
+- **LP6**: `signoff sim signoff/hokku.toml loop --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/lp6` on commit 23d4465,
+  1,869 to 1,903 core-seconds a corner: lock 165.0 to 535.0 ns (ss_hot),
+  phase step 6.12 to 12.11 %, frequency step 4.04 to 11.01 %, part (a) as
+  N6; every row met (doc/loop.md).
+- **PT6**: `python3 benches/model.py --stage view --corner tt
+  --steps-per-ref 700` on commit 23d4465: lock 305.0 ns, settled −2.19 ps,
+  phase step 8.40 %, frequency step 7.47 % (LP6 at 5 ps: 297.5, −1.06,
+  10.40, 7.17).
