@@ -164,7 +164,10 @@ Newton step at a logic edge with a larger one, and a smaller one costs 1.4
 times the time.
 
 Part (c) from PRESET (`python3 benches/model.py --stage steps --corner tt`,
-run PC2): PC2_TEXT Part (c) on the lock-point start (run PC, commit
+run PC2, commit 64e6217) ran over 5,600 s of wall time beside the runs above
+and had not finished when this page was written; ff_cold and ff_hot were
+started and ended at their block runs, to leave the machine to CI. Part (c)
+on the lock-point start (run PC, commit
 58c902e): phase step 7.43 to 9.70 %, frequency step 10.42 to 15.54 % at tt,
 ff_cold and ff_hot.
 

@@ -306,3 +306,7 @@ Branches i16-hold and i16-stop were taken onto main's head by cherry-pick
   --steps-per-ref 700` on commit 23d4465: lock 305.0 ns, settled −2.19 ps,
   phase step 8.40 %, frequency step 7.47 % (LP6 at 5 ps: 297.5, −1.06,
   10.40, 7.17).
+- **PC2**: `python3 benches/model.py --stage steps --corner tt` (part (c)
+  from PRESET) on commit 64e6217, started 17:08; not finished before CI
+  (doc/loop.md). The same at ff_cold and ff_hot was ended during its block
+  runs, with no figure.
