@@ -422,7 +422,10 @@ def droop_run(ctx, c_i_nominal):
     lines = preamble(ctx, "model bench: standby droop of the held integral node") + circuit
     lines += [f".ic v(vint{k})={v0:.6g}" for k, v0 in enumerate(starts)]
     lines += [f"Rshunt{i} {n} 0 1e9" for i, n in enumerate(shunted)]
-    lines += [".options method=trap",
+    # KLU: with Cff in cp_int, the cp_prop fault's copy had no operating
+    # point at ss_cold under Sparse 1.3 (trouble at bias_en, run C15) and
+    # solved with KLU; the tree's droop at ss_cold moved under 1 uV with it
+    lines += [".options method=trap klu",
               f".tran {tmax:.3e} {span:.6e} 0 {tmax:.3e}",
               ".control", "set num_threads=1", "run",
               "wrdata droop.dat " + " ".join(f"v(vint{k}) v(hold{k})" for k in range(len(starts))),

@@ -258,7 +258,7 @@ are listed under the table.
      - medium
      - The rows' source is named as it is (the view against the model on the same fitted surface); part (c) on the whole transistor pll is the transistor check, outside CI
      - make loop-steps
-     - Done on the circuits of commit 58c902e at tt, ff_cold, ff_hot (run PC: phase step 7.43 to 9.70 %, frequency step 10.42 to 15.54 %); from PRESET at tt not finished in the session (run PC2), so the step rows stand on part (b) with the transistor check on the earlier start
+     - Done on the circuits of commit 58c902e at tt, ff_cold, ff_hot (run PC: phase step 7.43 to 9.70 %, frequency step 10.42 to 15.54 %); from PRESET at tt (run PC2): lock 295.0 ns, phase step 9.71 %, frequency step 11.15 %; ff_cold and ff_hot from PRESET not run
    * - R27
      - The view is fitted over less than the decks visit (vprop to -102 mV at ff_cold against a fit from -40 mV)
      - medium

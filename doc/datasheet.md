@@ -199,7 +199,9 @@ same circuits) lock read 44.9 to 142.4 ns.
 
 The step figures compare with the model on the ring's measured surface and the
 proportional pump's current over vprop, both from the corner's own runs.
-Part (c), the steps on the whole transistor `pll` (run PC, commit 58c902e):
+Part (c) from PRESET at tt (run PC2, commit 64e6217): lock 295.0 ns,
+phase step 9.71 %, frequency step 11.15 %, settled phase error +1.93 ps.
+Part (c) on the earlier lock-point start (run PC, commit 58c902e):
 tt phase step 9.08 %, frequency step 10.42 %, settled phase error +1.16 ps;
 ff_cold 7.43 %, 15.54 %, +1.05 ps; ff_hot 9.70 %, 13.07 %, +1.28 ps. Its
 settled phase error agrees with pfdcp's static phase error; part (b)'s reads

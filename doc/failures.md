@@ -818,6 +818,17 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    with the loop bench at five corners (run N6: frequency step 11.75 % at
    ff_cold, 10.05 % at ff_hot).
 
+- **The droop deck had no operating point in the cp_prop fault's copy at
+  ss_cold** (run C15, commit 65cfb6b): with Cff in cp_int and the fault's
+  segment-7 slip in cp_prop, ngspice's Sparse 1.3 failed gmin and source
+  stepping ("trouble with node bias_en"), the model bench stopped with no
+  figure, and the fault counted as not caught although bandwidth_high read
+  12.20 to 12.37 MHz at the other four corners. The same deck solves with
+  KLU (a hand run of C15's deck, 2026-12-24), and the tree's own droop deck
+  at ss_cold with KLU reads 0.0933 mV against 0.0936 from the top of the
+  window. Fix: the droop deck solves with KLU, as the loop deck does. Not
+  yet run through CI.
+
 ## the loop rows: bandwidth and phase margin
 
 1. **Attempt 1** (run M1: the model bench at five corners, 2026-12-22; pumps at

@@ -163,11 +163,14 @@ The 5 ps step is kept: ngspice's OSDI devices do not recover from a failed
 Newton step at a logic edge with a larger one, and a smaller one costs 1.4
 times the time.
 
-Part (c) from PRESET (`python3 benches/model.py --stage steps --corner tt`,
-run PC2, commit 64e6217) ran over 5,600 s of wall time beside the runs above
-and had not finished when this page was written; ff_cold and ff_hot were
-started and ended at their block runs, to leave the machine to CI. Part (c)
-on the lock-point start (run PC, commit
+Part (c) from PRESET at tt (`python3 benches/model.py --stage steps --corner
+tt`, run PC2, commit 64e6217, with 25 mV of vprop margin and the all-slvt
+phase_buf): lock 295.0 ns, settled phase error +1.93 ps, power 2.845 mW,
+phase step 9.71 %, frequency step 11.15 % (the transistors' peak 149.0 ps
+against the model's 137.8), 315,200 time points, 5,430 s of ngspice. Its
+trace stayed in the span (vprop 0.3195 to 0.5062 V). ff_cold and ff_hot
+were started and ended at their block runs, to leave the machine to CI.
+Part (c) on the lock-point start (run PC, commit
 58c902e): phase step 7.43 to 9.70 %, frequency step 10.42 to 15.54 % at tt,
 ff_cold and ff_hot.
 

@@ -307,6 +307,17 @@ Branches i16-hold and i16-stop were taken onto main's head by cherry-pick
   phase step 8.40 %, frequency step 7.47 % (LP6 at 5 ps: 297.5, −1.06,
   10.40, 7.17).
 - **PC2**: `python3 benches/model.py --stage steps --corner tt` (part (c)
-  from PRESET) on commit 64e6217, started 17:08; not finished before CI
-  (doc/loop.md). The same at ff_cold and ff_hot was ended during its block
-  runs, with no figure.
+  from PRESET) on commit 64e6217, 17:08 to 19:35 beside the other runs and
+  CI: lock 295.0 ns, settled phase error +1.93 ps, power 2.845 mW, phase step
+  9.71 %, frequency step 11.15 %, 5,430 s of ngspice. The same at ff_cold and
+  ff_hot was ended during its block runs, with no figure.
+- **C15**: `bash .ci/run` on a clean clone of commit 65cfb6b with an empty
+  HOME, 18:52 to 20:17: spec 22 of 25 items (the three listed phase and duty
+  rows open), the loop bench at five corners from PRESET (lock 167.5 to
+  535.0 ns, phase step 6.11 to 12.11 %, frequency step 3.99 to 11.11 %, part
+  (a) 6.95 to 18.44 % from the model), ring standby 0.053 to 5.864 uW, the
+  hold check 0.21 to 0.92 dB; but faults 4 of 5: the cp_prop fault's model
+  bench at ss_cold stopped on its droop deck's operating point (Sparse 1.3,
+  trouble at bias_en), so SIGNOFF FAIL; make test 5,084 s, 30,149
+  core-seconds. The droop deck now solves with KLU (doc/failures.md, the
+  model bench); CI was not run again in the session.
