@@ -77,9 +77,13 @@ pending list:
 
     make test
 
-On this eight-core machine it took 4,400 s and 24,514 core-seconds on a clean
-clone of commit c802ebc with an empty HOME (run C14, SIGNOFF OPEN, spec 21 of
-24 in 2,689 s, faults 5 of 5 in 1,684 s; before it, 4,454 s and 27,079 on
+On this eight-core machine it took 5,084 s and 30,149 core-seconds on a clean
+clone of commit 65cfb6b with an empty HOME (run C15: spec 22 of 25 in
+3,113 s with the loop from PRESET, but SIGNOFF FAIL on faults 4 of 5, the
+cp_prop fault's droop deck having no operating point at ss_cold; that deck
+now solves with KLU, not yet through CI). Before it, 4,400 s and 24,514
+core-seconds on commit c802ebc (run C14, SIGNOFF OPEN, spec 21 of 24 in
+2,689 s, faults 5 of 5 in 1,684 s); and 4,454 s and 27,079 on
 commit f2885f0, run C12: SIGNOFF OPEN, spec 21 of
 24 items in 2,650 s, the three listed phase and duty rows open; faults 5 of 5
 in 1,780 s), within CI's 7,200 s but over its 30-minute aim and 14,400
