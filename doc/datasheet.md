@@ -287,18 +287,18 @@ In standby (en low) the ring, its 24 line drivers and the 8 taps park with
 every output and line at vdd and no fight. Their supply power, the worse of
 band 0 with vint at 0.20 V and band 31 at vdd − 0.20 V (ring bench):
 
-| Corner | standby power, band 0 / band 31 | run |
-|---|---|---|
-| tt | 0.623 / 0.626 µW | S5, phase_buf all slvt |
-| ss_hot | 2.313 µW, the worse band | RB12, phase_buf of commit f564467 |
-| ss_cold | 0.119 / 0.119 | S5, phase_buf all slvt |
-| ff_cold | 0.352 / 0.353 | S5, phase_buf all slvt |
-| ff_hot | 5.864 µW, the worse band (11.605 all slvt, S5) | RB12 |
+| Corner | standby power, the worse of band 0 and band 31 |
+|---|---|
+| tt | 0.284 µW |
+| ss_hot | 2.313 |
+| ss_cold | 0.053 |
+| ff_cold | 0.163 |
+| ff_hot | 5.864 (11.605 with phase_buf all slvt, run S5) |
+
+Run C15 (CI on commit 65cfb6b, the ring bench at five corners).
 
 The architecture's budget is 10 µW (project row `ring_standby`), met at every
 corner. The two phase_buf devices that are off while stopped are lvt, which
-leak about a sixth of slvt; at tt, ss_cold and ff_cold the figures above are
-those of the all-slvt cell and the present one's are lower (`doc/failures.md`,
-ring 28); CI's ring bench prints all five. About 4 µW of ff_hot's remainder is
+leak about a sixth of slvt (`doc/failures.md`, ring 28). About 4 µW of ff_hot's remainder is
 the ring's own slvt output stage. Bias and cp_int's op-amp stay on in standby
 (92 and 16 µW, the table above).
