@@ -826,8 +826,12 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
   12.20 to 12.37 MHz at the other four corners. The same deck solves with
   KLU (a hand run of C15's deck, 2026-12-24), and the tree's own droop deck
   at ss_cold with KLU reads 0.0933 mV against 0.0936 from the top of the
-  window. Fix: the droop deck solves with KLU, as the loop deck does. Not
-  yet run through CI.
+  window. Fix: the droop deck solves with KLU, as the loop deck does. The
+  model bench at ss_cold on a patched copy of commit c183424 with the
+  fault's patch (run FK, `signoff sim signoff/hokku.toml model --corner
+  ss_cold`) then runs through: droop 0.0888 mV, bandwidth_high 11.656 MHz
+  there (the four other corners of C15 read 12.20 to 12.37, over the row).
+  Not yet run through CI.
 
 ## the loop rows: bandwidth and phase margin
 

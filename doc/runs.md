@@ -320,4 +320,6 @@ Branches i16-hold and i16-stop were taken onto main's head by cherry-pick
   bench at ss_cold stopped on its droop deck's operating point (Sparse 1.3,
   trouble at bias_en), so SIGNOFF FAIL; make test 5,084 s, 30,149
   core-seconds. The droop deck now solves with KLU (doc/failures.md, the
-  model bench); CI was not run again in the session.
+  model bench); CI was not run again in the session. **FK**: the model
+  bench at ss_cold on a copy of commit c183424 with that fault's patch:
+  runs through, bandwidth_high 11.656 MHz, droop 0.0888 mV.
