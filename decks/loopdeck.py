@@ -92,7 +92,8 @@ SPAN_MARGIN_VPROP = 0.040   # V beyond the model's extremes of vprop (its pulses
 SURFACE_LEVELS = (4, 5)     # vint and vprop levels of the fit, evenly over the span
 SURFACE_RESIDUAL = 0.005    # largest misfit of the surface, share of f
 VIEW_KEYS = ("f0", "vi0", "vp0", "ki1", "ki2", "ki3", "kp1", "kp2", "kp3", "kx", "ndiv", "lat")
-TIMEOUT_S = 9000        # a guard on a hung run, never a span: part (c) took 3,271 to 3,537 s over 442 cycles (run PC), and its deck now has 615
+TIMEOUT_S = 9000        # a guard on a hung run, never a span: part (c) took 3,271 to
+                        # 3,537 s over 442 cycles (run PC); its deck now has 615
 
 
 class LoopDeckError(spice.SimError):
@@ -813,7 +814,6 @@ def measure_run(w, d, vdd, params, work, log, power=True):
 
     figs = {}
     t_close = d["t_close"]
-    locked = True
     try:
         t_lock, settled = measure.lock_time(ref[k0:K_PHASE], err[k0:K_PHASE], t_close,
                                             drift=SETTLED_CREEP)
@@ -821,7 +821,6 @@ def measure_run(w, d, vdd, params, work, log, power=True):
         log(f"lock {t_lock * 1e9:.1f} ns after the wake, settled phase error {settled * 1e12:.2f} ps")
     except measure.NotLocked as e:
         # no lock_ns and no step figure: both steps are measured from a settled state
-        locked = False
         settled = float(np.mean(err[K_PHASE - 16:K_PHASE]))
         log(f"no lock before the phase step: {e}")
     if not np.isfinite(settled):
@@ -830,7 +829,7 @@ def measure_run(w, d, vdd, params, work, log, power=True):
 
     if power:
         figs["power_mw"] = locked_power(w, vdd, ref[K_PHASE - 1], log, "before the phase step, the")
-    if not locked:
+    if "lock_ns" not in figs:
         log("the steps are not compared: the loop had not settled before the phase step")
         return figs
 

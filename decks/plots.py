@@ -43,8 +43,8 @@ def lock(folder, out, run=None):
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)
     a1.plot(pe["t_ref_s"] * 1e9, pe["phase_error_s"] * 1e12, ".", ms=2)
     a1.set_ylabel("phase error (ps)")
-    span = np.nanmax(np.abs(pe["phase_error_s"])) * 1e12
-    a1.set_ylim(-max(150.0, 1.1 * span), max(150.0, 1.1 * span))   # every cycle shown
+    top = max(150.0, 1.1 * np.nanmax(np.abs(pe["phase_error_s"])) * 1e12)   # every cycle shown
+    a1.set_ylim(-top, top)
     a1.grid(alpha=0.3)
     a2.plot(w["time"] * 1e9, w["vint"], lw=0.8, label="vint")
     a2.plot(w["time"] * 1e9, w["vprop"], lw=0.5, label="vprop")

@@ -320,6 +320,15 @@ def test_measure_run_without_fdiv_fails(tmp_path):
         ld.measure_run(w, d, VDD, p, tmp_path, lambda s: None)
 
 
+def with_fdiv(w, fd, d):
+    """The waveforms w with fdiv rebuilt from the rising edges fd."""
+    tf, vf = clock(fd, T / 2, d["t_stop"])
+    t = np.unique(np.concatenate([w["time"], tf]))
+    out = {k: np.interp(t, w["time"], v) for k, v in w.items() if k != "time"} | {"time": t}
+    out["fdiv"] = np.interp(t, tf, vf)
+    return out
+
+
 def test_measure_run_without_lock_gives_no_lock_figure(tmp_path):
     # a 12 ps wander every other cycle before the phase step: never settled
     w, d, p, _ = synthetic_run()
@@ -328,10 +337,7 @@ def test_measure_run_without_lock_gives_no_lock_figure(tmp_path):
     for k in range(ld.K_PHASE - 30, ld.K_PHASE, 2):
         j = np.argmin(np.abs(fd - e[k]))
         fd[j] += 12e-12
-    tf, vf = clock(fd, T / 2, d["t_stop"])
-    t = np.unique(np.concatenate([w["time"], tf]))
-    w = {k: np.interp(t, w["time"], v) for k, v in w.items() if k != "time"} | {"time": t}
-    w["fdiv"] = np.interp(t, tf, vf)
+    w = with_fdiv(w, fd, d)
     lines = []
     figs = ld.measure_run(w, d, VDD, p, tmp_path, lines.append)
     assert "lock_ns" not in figs
@@ -350,10 +356,7 @@ def test_measure_run_refuses_a_loop_still_creeping_before_the_step(tmp_path):
     for k in range(ld.K_PHASE - 60, ld.K_PHASE):
         j = np.argmin(np.abs(fd - e[k]))
         fd[j] += 0.05e-12 * (ld.K_PHASE - k)
-    tf, vf = clock(fd, T / 2, d["t_stop"])
-    t = np.unique(np.concatenate([w["time"], tf]))
-    w = {k: np.interp(t, w["time"], v) for k, v in w.items() if k != "time"} | {"time": t}
-    w["fdiv"] = np.interp(t, tf, vf)
+    w = with_fdiv(w, fd, d)
     lines = []
     figs = ld.measure_run(w, d, VDD, p, tmp_path, lines.append)
     assert "lock_ns" not in figs and "phase_step_err_pct" not in figs
