@@ -80,7 +80,7 @@ def view_params(ctx, found, band, v_lock, log):
         f"vprop {span[2]:.4f} to {span[3]:.4f} V (margins {loopdeck.SPAN_MARGIN_VINT * 1e3:g} and "
         f"{loopdeck.SPAN_MARGIN_VPROP * 1e3:g} mV)")
     points = loopdeck.surface_points(span)
-    freqs = blocks.ring_halves(ctx, [(band, vi, vp) for vi, vp in points], "surface")
+    freqs = blocks.ring_halves(ctx, [(band, vi, vp) for vi, vp in points], "surface", "view surface")
     fit, resid = loopdeck.fit_surface(points, freqs, v_lock, vp0)
     if resid > loopdeck.SURFACE_RESIDUAL:
         raise rows.RowError(f"the ring's surface misses a point by {resid * 100:.2f} % of f: "
@@ -135,6 +135,7 @@ def loop_stage(ctx, found, log, stage, reuse=False):
         view, span, _ = view_params(ctx, found, cal.band, v_lock, log)
         return loopdeck.run(dict(deck_ctx, view=view, span=span,
                                  params=on_surface(params, view, pump_curve, log)), stage)
+    # (a) beside (b); spice.run starts no more ngspice runs at once than the cores
     with ThreadPoolExecutor(max_workers=2) as pool:
         start = pool.submit(loopdeck.run, deck_ctx, "start")
         view, span, resid = view_params(ctx, found, cal.band, v_lock, log)
@@ -199,6 +200,8 @@ def main():
         # the noise budget's inputs, for the phase-noise plot (make noise)
         (ctx.work / "noise.json").write_text(json.dumps(found["noise_record"], indent=1) + "\n")
     figs["core_seconds"] = common.child_cpu_seconds() - cpu0
+    log("core-seconds of ngspice by group: " + ", ".join(
+        f"{k} {v:.0f}" for k, v in sorted(spice.COST.items(), key=lambda kv: -kv[1])))
     bad = [k for k, v in figs.items() if not isinstance(v, (int, float)) or not math.isfinite(v)]
     if bad:
         log(f"FAILED, no figure: not finite: {bad}")

@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from decks import spice  # noqa: E402
+from decks import guard, spice  # noqa: E402
 from model import measure  # noqa: E402
 from decks.ringsim import SPEED, guess_hz  # noqa: E402
 
@@ -33,6 +33,9 @@ VINT_STEP = 0.05
 VINT_STEPS = 3
 BAND_MOVES = 2
 FREQ_TOL = 0.003
+# Recorded cost: the 50-seed deck at tt took 230 s over about 22,000 time points
+# (build/base), 10 ms a point; a deck may use guard.MULTIPLE times 15 ms a point.
+POINT_COST_S = 0.015
 
 
 class BenchError(RuntimeError):
@@ -83,11 +86,13 @@ def tran_line(periods, f_guess):
     return f"tran {tmax:.4g} {span:.6g} 0 {tmax:.4g} uic"
 
 
-def run_deck(workdir, name, text, timeout):
+def run_deck(workdir, name, text, points):
+    """One deck under the CPU allowance of its `points` time points."""
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     try:
-        out, _ = spice.run(deck, timeout=timeout, done_marker="PHASES_DONE")
+        out, _ = spice.run(deck, cpu_s=guard.allowance(points, POINT_COST_S), done_marker="PHASES_DONE",
+                           group="phases")
     except spice.SimError as err:
         raise BenchError(str(err)) from None
     return out
@@ -108,7 +113,8 @@ def frequencies(workdir, name, header, netlist, vdd, points, speed, log):
         ctl += [tran_line(SEARCH_SETTLE + SEARCH_COUNT + 2, f_guess),
                 f"wrdata {name}_{n}.dat v(ph0)", "destroy all"]
     ctl += ["echo PHASES_DONE", "quit", ".endc", ".end"]
-    run_deck(workdir, name, "\n".join(lines + ctl) + "\n", timeout=600)
+    text = "\n".join(lines + ctl) + "\n"
+    run_deck(workdir, name, text, guard.tran_points(text))
     freqs = []
     for n, (band, vint) in enumerate(points):
         w = spice.read_wrdata(workdir / f"{name}_{n}.dat", ["ph0"])
@@ -210,7 +216,8 @@ def mismatch_runs(workdir, header, netlist, vdd, band, vint, seeds, log):
                 f"wrdata seed{seed}.dat {vecs}", f"echo PHASES_SEED {seed}", "destroy all", "remcirc"]
     ctl += ["echo PHASES_DONE", "quit", ".endc", ".end"]
     lines = seed_circuit(1)
-    out = run_deck(workdir, "mismatch", "\n".join(lines + ctl) + "\n", timeout=1800)
+    text = "\n".join(lines + ctl) + "\n"
+    out = run_deck(workdir, "mismatch", text, guard.tran_points(text))
     spacing = np.empty((seeds, 8))
     duty = np.empty((seeds, 8))
     for seed in range(1, seeds + 1):

@@ -9,6 +9,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from decks.guard import workers  # noqa: E402
 from decks.ringsim import (SPEED, RingSimError, band_overlap_pct, parked_faults,  # noqa: E402
                            ring_frequencies, standby)
 
@@ -79,7 +80,7 @@ def main():
         all(f[b, i + 1] > f[b, i] for b in range(32) for i in range(3))
     print(f"K_vi/f over bands: {min(kf):.3f} to {max(kf):.3f} per V (spread {max(kf) / min(kf):.2f}x); "
           f"monotonic in band and vint: {'yes' if mono else 'NO'}")
-    print(f"run time {time.time() - start:.0f} s, {len(points)} points in {PROCESSES} processes, "
+    print(f"run time {time.time() - start:.0f} s, {len(points)} points in {workers(PROCESSES)} processes, "
           f"{core_s:.0f} ngspice core-seconds")
     faults = []
     for band, vint, power, levels in stopped:

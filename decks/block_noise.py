@@ -239,7 +239,7 @@ def hold_peaks(ctx, code):
     above its white and flicker floor (model/noise_blocks.peak_over_floor)
     at vl and at vh."""
     lines, at = hold_deck(ctx, code)
-    folder, text = run_deck(ctx, "noise_hold", lines, 0, 1,
+    folder, text = run_deck(ctx, "noise_hold", lines, 0, 1, group="noise",
                             expect=[f"hold_{lv}.dat" for lv in HOLD_LEVELS])
     check_plot_names(text, [f"hold_{lv}" for lv in HOLD_LEVELS])
     out = {}
@@ -403,7 +403,7 @@ def block_noise(ctx, code, vint, vpb):
     where an envelope is far above a spectrum's bulk (a resonance).
     vpb None holds the pump at the bias's own vpb."""
     log = ctx.log
-    folder, text = run_deck(ctx, "noise_blocks", static_deck(ctx, code, vint, vpb), 0, 1)
+    folder, text = run_deck(ctx, "noise_blocks", static_deck(ctx, code, vint, vpb), 0, 1, group="noise")
     ops = parse_static_log(text)
     check_plot_names(text, STATIC_TAGS)
     on = ops["on"]
@@ -459,14 +459,14 @@ def block_noise(ctx, code, vint, vpb):
 def pfd_noise(ctx):
     log = ctx.log
     lines, span = pfd_sweep_deck(ctx)
-    folder, _ = run_deck(ctx, "noise_pfd_sweep", lines, span, EDGE_STEP,
+    folder, _ = run_deck(ctx, "noise_pfd_sweep", lines, span, EDGE_STEP, group="noise",
                          expect=["sweep_ref.dat", "sweep_fb.dat", "sweep_gate.dat", "edges.dat"])
     trips = {k: trip_point(*read_sweep(folder / f"sweep_{k}.dat")) for k in PFD_NODES}
     waves = common.read_waves(folder / "edges.dat", ["ckrb", "ckfb", "fdiv"])
     slews = {k: edge_slew(waves["time"], waves[node], trips[k], edge)
              for k, (node, edge) in PFD_EDGES.items()}
 
-    folder, text = run_deck(ctx, "noise_pfd", pfd_noise_deck(ctx, trips), 0, 1,
+    folder, text = run_deck(ctx, "noise_pfd", pfd_noise_deck(ctx, trips), 0, 1, group="noise",
                             expect=[f"edge_{k}.dat" for k in PFD_NODES])
     check_plot_names(text, [f"edge_{k}" for k in PFD_NODES])
     parts = {}

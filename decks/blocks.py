@@ -37,7 +37,7 @@ MAX_STEP = 3e-12         # larger steps stopped ngspice ("timestep too small") i
                          # decks; a run that still stops is made again at half the step
 SLOW_FACTOR = 0.8        # of the lowest band's window bottom (F8)
 HOLD_GAP_MAX = 5e-3       # hold must follow vint this closely when the droop is timed
-BLOCK_WORKERS = 6        # block runs at once
+BLOCK_WORKERS = 6        # block runs under way at once; spice.run starts one ngspice a core
 PROP_CURVE_DV = (-0.04, 0.0, 0.04, 0.08)    # V about vpb: the proportional pump over vprop
 
 
@@ -57,8 +57,8 @@ class Ring:
     still finds a ring slower than its guess is made once more at 0.6 of that
     speed."""
 
-    def __init__(self, ctx, tag="ring", header=None):
-        self.ctx, self.tag = ctx, tag
+    def __init__(self, ctx, tag="ring", header=None, group="calibration"):
+        self.ctx, self.tag, self.group = ctx, tag, group
         self.header = header or ctx.header
         self.cache = {}
         self.ratio = {}           # band -> measured f / tt law, at vm
@@ -83,7 +83,7 @@ class Ring:
                      f"{len(points)} points, speed guess {speed:.3f}")
         t0 = time.time()
         freqs = ringsim.ring_frequencies(self.header, self.ctx.netlist, self.ctx.vdd, points,
-                                         self.ctx.work / name, processes=1, speed=speed)
+                                         self.ctx.work / name, processes=1, speed=speed, group=self.group)
         self.ctx.log(f"ring deck {name}: done, {time.time() - t0:.1f} s of ngspice")
         return freqs
 
@@ -146,13 +146,13 @@ def ring_table(ring, vdd, band):
     return dict(vint=vints, f=f, vprop0=vp, kvp=(f_hi - f_lo) / KVP_STEP)
 
 
-def ring_halves(ctx, points, tag):
+def ring_halves(ctx, points, tag, group):
     """Frequencies of (band, vint, vprop) points in two ring decks side by side,
     the first half and the rest, each its own Ring (tags tag0_, tag1_)."""
     half = (len(points) + 1) // 2
     groups = [g for g in (points[:half], points[half:]) if g]
     with ThreadPoolExecutor(max_workers=len(groups)) as pool:
-        runs = [pool.submit(Ring(ctx, tag=f"{tag}{k}_"), g) for k, g in enumerate(groups)]
+        runs = [pool.submit(Ring(ctx, tag=f"{tag}{k}_", group=group), g) for k, g in enumerate(groups)]
         return [x for job in runs for x in job.result()]
 
 
@@ -169,7 +169,7 @@ def lock_slopes(ctx, cal, tables):
            for dv, dp in ((-LOCK_STEP, 0), (LOCK_STEP, 0), (0, -LOCK_STEP), (0, LOCK_STEP))]
     # two ring decks side by side: twenty points in one deck took 345 to 549 s
     # of ngspice in run C9, near ringsim's 600 s guard on a hung run
-    f = dict(zip(pts, ring_halves(ctx, pts, "lockslope")))
+    f = dict(zip(pts, ring_halves(ctx, pts, "lockslope", "lock slopes")))
     out = {}
     for n, (b, v, p) in at.items():
         kvi = (f[(b, v + LOCK_STEP, p)] - f[(b, v - LOCK_STEP, p)]) / (2 * LOCK_STEP)
@@ -229,7 +229,7 @@ def pump_deck(ctx, points):
                   "let iiu = i(vhold_i) + $iid_s", "let ipu = i(vhold_p) + $ipd_s",
                   f'echo "pumps-point {tag} $&iiu $iid_s $&ipu $ipd_s"']
     lines += ['echo "hokku-run-complete"', ".endc", ".end"]
-    _, out = run_deck(ctx, "pumps", lines, 0, 1)
+    _, out = run_deck(ctx, "pumps", lines, 0, 1, group="pumps")
     return parse_pump_log(out, [p[0] for p in points])
 
 
@@ -336,7 +336,7 @@ def pfd_run(ctx):
         ".control", "set num_threads=1", "run",
         "wrdata pfd.dat v(refp) v(fbp) v(up) v(dn)",
         'echo "hokku-run-complete"', ".endc", ".end"]
-    folder, _ = run_deck(ctx, "pfd", lines, span, tmax, expect=["pfd.dat"])
+    folder, _ = run_deck(ctx, "pfd", lines, span, tmax, expect=["pfd.dat"], group="pfd")
     w = read_waves(folder / "pfd.dat", ["ref", "fb", "up", "dn"])
     try:
         half = vdd / 2
@@ -411,7 +411,7 @@ def droop_run(ctx, c_i_nominal):
     lines += [f"Vforce{k} vint{k} 0 {v0:.6g}" for k, v0 in enumerate(starts)]
     lines += [".option rshunt=1e9", ".control", "set num_threads=1", "op", "wrnodev nodes.ic",
               'echo "hokku-run-complete"', ".endc", ".end"]
-    folder, _ = run_deck(ctx, "droop_nodes", lines, 0, 1, expect=["nodes.ic"])
+    folder, _ = run_deck(ctx, "droop_nodes", lines, 0, 1, expect=["nodes.ic"], group="droop")
     nodes = re.findall(r"(?m)^\.ic v\((\S+)\)\s*=", (folder / "nodes.ic").read_text())
     if not all(f"vint{k}" in nodes for k in range(len(starts))):
         raise BlockError("droop: the node list lacks the held nodes")
@@ -435,7 +435,7 @@ def droop_run(ctx, c_i_nominal):
         raise BlockError("droop deck: .option rshunt is not allowed here (R4)")
     ctx.log(f"droop deck: 1 GOhm shunts on {len(shunted)} nodes, none on the {len(nodes) - len(shunted)} "
             "nodes of vint, hold, the pump output and the loop filter")
-    folder, _ = run_deck(ctx, "droop", lines, span, tmax, expect=["droop.dat"])
+    folder, _ = run_deck(ctx, "droop", lines, span, tmax, expect=["droop.dat"], group="droop")
     w = read_waves(folder / "droop.dat", [x for k in range(len(starts)) for x in (f"v{k}", f"h{k}")])
     c_i = c_i_nominal * ctx.c_spread
     out = []
@@ -524,7 +524,7 @@ def restart_run(ctx, n, band, code, vint):
                         "wrdata restart.dat v(refp) v(fdiv) v(ring_en) v(ph0)",
                         'echo "hokku-run-complete"', ".endc", ".end"]
     folder, _ = run_deck_steps(ctx, f"restart_n{n}", with_step, span, [tmax, tmax / 2],
-                               expect=["restart.dat"])
+                               expect=["restart.dat"], group="restart")
     w = read_waves(folder / "restart.dat", ["ref", "fdiv", "ring_en", "ph0"])
     try:
         half = vdd / 2
@@ -600,7 +600,8 @@ def span_run(ctx, name, f_in):
                         f"wrdata {name}.dat " + " ".join(f"v(dck{n}) v(fdiv{n})" for n in SPAN_NS),
                         'echo "hokku-run-complete"', ".endc", ".end"]
     steps = [min(t_in / 50, MAX_STEP), MAX_STEP / 2]
-    folder, _ = run_deck_steps(ctx, name, with_step, span, steps, expect=[f"{name}.dat"])
+    folder, _ = run_deck_steps(ctx, name, with_step, span, steps, expect=[f"{name}.dat"],
+                               group="divider span")
     names = [x for n in SPAN_NS for x in (f"ck{n}", f"fdiv{n}")]
     w = read_waves(folder / f"{name}.dat", names)
     out = {}
@@ -728,7 +729,7 @@ def pumps_run(ctx, cal):
 
 def span_extremes(ctx):
     """F8: the top band with vint at vdd, and 0.8 of the lowest band's window bottom."""
-    ring = Ring(ctx, tag="extreme")
+    ring = Ring(ctx, tag="extreme", group="divider span")
     vdd = ctx.vdd
     w_lo, _ = calib.window(vdd)
     (f_top,) = ring([(31, vdd, vdd / 2)])
@@ -753,7 +754,7 @@ def drift_run(ctx, cal):
     for temp in drift_temps(ctx.corner, ctx.temp):
         head = ctx.work / f"header_{temp:g}C.spice"
         head.write_text(other_header(Path(ctx.header).read_text(), temp))
-        ring = Ring(ctx, tag=f"drift{temp:g}C_", header=head)
+        ring = Ring(ctx, tag=f"drift{temp:g}C_", header=head, group="drift")
         kept = {n: c for n, c in cal.items() if n in RESTART_NS}
         bands = sorted({c.band for c in kept.values()})
         freqs = ring([(b, v, vdd / 2) for b in bands for v in (vl, vh)])

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
-from decks import spice
+from decks import guard, spice
 from model import loopplan
 from model.ring_table import NS
 
@@ -21,6 +21,11 @@ T_CTRL = 30e-12          # control ramps (the loop bench's; 10 ps aborted at ff_
 CLOCK_SHARPNESS = 30     # tanh(K sin): 10-90 % edges of about 30 ps at 400 MHz
 SUPPLY_RAMP = 50e-12
 PLL_LEVELS = [ROOT / "analog" / "divider.sp", ROOT / "analog" / "pll.sp"]
+# Recorded cost of the block decks (model bench at tt, build/base): the restart
+# decks, the whole pll, 21 ms a time point; the pump deck's operating points 74 s.
+# Each deck may use guard.MULTIPLE times this before it counts as hung.
+BLOCK_POINT_S = 0.025
+BLOCK_FIXED_S = 100.0
 
 
 class BlockError(RuntimeError):
@@ -180,7 +185,7 @@ def divider_word(n):
     return nc - 2, a >> 1, a & 1
 
 
-def run_deck(ctx, name, lines, span, tmax, expect=(), timeout=1800):
+def run_deck(ctx, name, lines, span, tmax, expect=(), group="blocks"):
     folder = ctx.work / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -191,19 +196,21 @@ def run_deck(ctx, name, lines, span, tmax, expect=(), timeout=1800):
     else:
         ctx.log(f"deck {name}: start, operating points only")
     try:
-        out, secs = spice.run(deck, expect=expect, timeout=timeout)
+        points = math.ceil(span / tmax) if span > 0 else 0
+        out, secs = spice.run(deck, expect=expect, group=group,
+                              cpu_s=guard.allowance(points, BLOCK_POINT_S, BLOCK_FIXED_S))
     except spice.SimError as err:
         raise BlockError(str(err)) from None
     ctx.log(f"deck {name}: done, {secs:.1f} s of ngspice")
     return folder, out
 
 
-def run_deck_steps(ctx, name, make_lines, span, steps, expect=()):
+def run_deck_steps(ctx, name, make_lines, span, steps, expect=(), group="blocks"):
     """run_deck with the largest step first; a run that stops with "timestep too
     small" is made again with the next, smaller step."""
     for k, tmax in enumerate(steps):
         try:
-            return run_deck(ctx, name, make_lines(tmax), span, tmax, expect=expect)
+            return run_deck(ctx, name, make_lines(tmax), span, tmax, expect=expect, group=group)
         except BlockError as err:
             log_path = ctx.work / name / f"{name}.log"
             text = log_path.read_text(errors="replace") if log_path.is_file() else str(err)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from decks import spice
+from decks import guard, spice
 from model import loopplan, measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,8 +92,10 @@ SPAN_MARGIN_VPROP = 0.040   # V beyond the model's extremes of vprop (its pulses
 SURFACE_LEVELS = (4, 5)     # vint and vprop levels of the fit, evenly over the span
 SURFACE_RESIDUAL = 0.005    # largest misfit of the surface, share of f
 VIEW_KEYS = ("f0", "vi0", "vp0", "ki1", "ki2", "ki3", "kp1", "kp2", "kp3", "kx", "ndiv", "lat")
-TIMEOUT_S = 9000        # a guard on a hung run, never a span: part (c) took 3,271 to
-                        # 3,537 s over 442 cycles (run PC); its deck now has 615
+# Recorded cost a time point (ngspice CPU over the deck's points, tt, build/base
+# and run PC2): part (a) 15 ms, part (b) 3.9 ms, part (c) 17 ms. The guard on a
+# hung run allows guard.MULTIPLE times a little more than these, by count.
+POINT_COST_S = {"start": 0.02, "view": 0.005, "steps": 0.02}
 
 
 class LoopDeckError(spice.SimError):
@@ -516,9 +518,10 @@ def _circuit(text):
     return [ln for ln in lines[:end] if not ln.lower().startswith(".include") and not ln.startswith("*")]
 
 
-def run_deck(deck, log, heartbeat_s=120, timeout=TIMEOUT_S):
-    """Run the deck; returns (wall seconds, ngspice CPU seconds). Prints an
-    elapsed-time line every heartbeat_s while ngspice runs."""
+def run_deck(deck, log, cpu_s, heartbeat_s=120):
+    """Run the deck under a CPU allowance of cpu_s; returns (wall seconds,
+    ngspice CPU seconds). Prints an elapsed-time line every heartbeat_s while
+    ngspice runs (progress only: no verdict reads it)."""
     done = threading.Event()
     t0 = time.time()
 
@@ -529,7 +532,7 @@ def run_deck(deck, log, heartbeat_s=120, timeout=TIMEOUT_S):
     threading.Thread(target=beat, daemon=True).start()
     usage = {}
     try:
-        _, wall = spice.run(deck, expect=["loop.dat"], timeout=timeout, usage=usage)
+        _, wall = spice.run(deck, expect=["loop.dat"], cpu_s=cpu_s, usage=usage, group="loop")
     finally:
         done.set()
     cpu = usage.get("cpu", float("nan"))
@@ -632,10 +635,10 @@ def model_response(params, vint, vprop, e0, t0, ref_edges):
 
 # RUN
 
-PARTS = {   # folder under the bench's own, deck, largest wall time of ngspice (a guard, never a span)
-    "steps": ("", "loop.sp", TIMEOUT_S),
-    "start": ("start", "start.sp", 2400),
-    "view": ("view", "view.sp", 4800),
+PARTS = {   # folder under the bench's own, deck
+    "steps": ("", "loop.sp"),
+    "start": ("start", "start.sp"),
+    "view": ("view", "view.sp"),
 }
 
 
@@ -644,7 +647,7 @@ def run(ctx, part="steps"):
     figures. part: "start" (a), "view" (b), "steps" (c)."""
     if part not in PARTS:
         raise LoopDeckError(f"unknown loop deck {part!r}")
-    sub, deck_name, timeout = PARTS[part]
+    sub, deck_name = PARTS[part]
     log = ctx["log"] if part == "steps" else (lambda m, log=ctx["log"]: log(f"{part}: {m}"))
     work = Path(ctx["work"]) / sub
     work.mkdir(parents=True, exist_ok=True)
@@ -682,7 +685,7 @@ def run(ctx, part="steps"):
         log("reusing the folder's loop.dat (hand run): no simulation")
         wall = cpu = float("nan")
     else:
-        wall, cpu = run_deck(deck, log, timeout=timeout * max(1.0, T_REF / d["t_max"] / 500))
+        wall, cpu = run_deck(deck, log, guard.allowance(d["points_min"], POINT_COST_S[part]))
     w = spice.read_wrdata(work / "loop.dat", waves)
     t = w["time"]
     if t[-1] < d["t_stop"] * (1 - 1e-6):

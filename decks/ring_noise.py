@@ -226,7 +226,8 @@ def transient(ctx, name, lines, span, tmax):
                         ".control", "set num_threads=1", "save " + " ".join(save_vectors()), "run",
                         f"wrdata {name}.dat " + " ".join(save_vectors()),
                         'echo "hokku-run-complete"', ".endc", ".end"]
-    folder, _ = common.run_deck_steps(ctx, name, with_step, span, [tmax, tmax / 2], expect=[f"{name}.dat"])
+    folder, _ = common.run_deck_steps(ctx, name, with_step, span, [tmax, tmax / 2], expect=[f"{name}.dat"],
+                                       group="noise")
     return folder
 
 
@@ -311,7 +312,7 @@ def noise_run(ctx, band, vint, vprop, biases, means, core, tail, head):
             "wrdata calibration.dat onoise_spectrum", 'echo "ring-noise-point calibration"',
             'echo "hokku-run-complete"', ".endc", ".end"]
     expect = [f"core{k}.dat" for k in range(len(biases))] + ["shared_vn.dat", "shared_vp.dat", "calibration.dat"]
-    folder, out = common.run_deck(ctx, name, lines + ctl, 0, 1, expect=expect)
+    folder, out = common.run_deck(ctx, name, lines + ctl, 0, 1, expect=expect, group="noise")
     marks = re.findall(r"^ring-noise-point (\S+)", out, re.M)
     if marks != [str(k) for k in range(len(biases))] + ["vn", "vp", "calibration"]:
         raise NoiseError(f"noise deck: points finished {marks}")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from decks import spice
+from decks import guard, spice
 from model import measure
 
 SEG_EXTRA = 1            # guessed periods in a segment beyond settle + count
@@ -24,6 +24,11 @@ MAX_STEP = 5e-12
 # once the stopped ring has settled: its operating point failed to converge at
 # ss_cold (bands 16 to 19).
 EN_DONE = 160e-12
+# Recorded cost: the model bench's 25-point deck at tt, 130 s over about 13,000
+# time points (build/base), 10 ms a point; the guard allows guard.MULTIPLE
+# times this at 15 ms a point, so a deck stops on its count, never the clock.
+RING_POINT_S = 0.015
+RING_FIXED_S = 20.0
 
 
 # The ring's speed at each corner relative to tt, on the low side of the ring
@@ -43,7 +48,8 @@ def guess_hz(band: int, speed: float = 1.0) -> float:
 
 
 def _deck(header, netlist, buf_netlist, vdd, bands, sigvt, speed, settle, count, max_step=MAX_STEP):
-    """One deck for several bands; returns (text, {band: (times of segment starts, span, tmax)})."""
+    """One deck for several bands; returns (text, {band: (times of segment starts, span)},
+    the least count of time points)."""
     lines = [f"* ring frequency deck, bands {bands[0][0]}..{bands[-1][0]}",
              f".include {header}", f".include {netlist}"]
     for extra in buf_netlist or ():
@@ -66,6 +72,7 @@ def _deck(header, netlist, buf_netlist, vdd, bands, sigvt, speed, settle, count,
               "Xout vint vprop en b4 b3 b2 b1 b0 o0 o1 o2 o3 o4 o5 o6 o7 dck vdd 0 phase_out",
               "Cdck dck 0 0.3f"]
     plan = {}
+    points = 0
     ctl = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     first = True
     for band, pts in bands:
@@ -86,6 +93,7 @@ def _deck(header, netlist, buf_netlist, vdd, bands, sigvt, speed, settle, count,
         vi.append(f"{span:.6g} {pts[-1][1]:.6g}")
         vp.append(f"{span:.6g} {pts[-1][2]:.6g}")
         plan[band] = (starts, span)
+        points += math.ceil(span / tmax)
         if first:
             lines.append(f"Vi vint 0 PWL({' '.join(vi)})")
             lines.append(f"Vp vprop 0 PWL({' '.join(vp)})")
@@ -102,7 +110,7 @@ def _deck(header, netlist, buf_netlist, vdd, bands, sigvt, speed, settle, count,
         ctl.append(f"wrdata band{band}.dat dif")
         ctl.append("destroy all")
     ctl += ["quit", ".endc"]
-    return "\n".join(lines + ctl + [".end"]) + "\n", plan
+    return "\n".join(lines + ctl + [".end"]) + "\n", plan, points
 
 
 LINE_CELLS = ("phase_buf",)
@@ -157,17 +165,18 @@ def crossings(path):
         raise RingSimError(f"{path}: {err}") from None
 
 
-def _run(workdir: Path, name: str, text: str, timeout_s: float):
+def _run(workdir: Path, name: str, text: str, points: int, group: str):
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     try:
-        return spice.run(deck, timeout=timeout_s, done_marker=None)
+        return spice.run(deck, cpu_s=guard.allowance(points, RING_POINT_S, RING_FIXED_S),
+                         done_marker=None, group=group)
     except spice.SimError as err:
         raise RingSimError(str(err)) from None
 
 
 def ring_frequencies(header, netlist, vdd, points, workdir, processes=2, *, speed=1.0, settle=3, count=4,
-                     sigvt=0.0, buf_netlist=None, timeout_s=600, keep=False):
+                     sigvt=0.0, buf_netlist=None, keep=False, group="ring"):
     """Frequencies (Hz) of the ring in `netlist` at each (band, vint, vprop) of
     `points`, at the corner of `header`, in the order of `points`.
 
@@ -176,8 +185,9 @@ def ring_frequencies(header, netlist, vdd, points, workdir, processes=2, *, spee
     state (en rising after 150 ps, from zero node voltages) in which vint and vprop step through that
     band's points with 10 ps ramps; a segment skips `settle` periods and
     averages `count`, from the rising zero crossings of line 0 less line 4.
+    group names the runs in spice.COST.
     Bands share decks (BANDS_PER_DECK, alterparam and reset), decks share at
-    most two processes. The line drivers (phase_buf) come from
+    most two processes and never more than the cores. The line drivers (phase_buf) come from
     `netlist`, else from buf_netlist (a path or a list of paths).
     Raises RingSimError when a run fails or a segment lacks its periods."""
     workdir = Path(workdir)
@@ -193,19 +203,19 @@ def ring_frequencies(header, netlist, vdd, points, workdir, processes=2, *, spee
     decks = [bands[i:i + BANDS_PER_DECK] for i in range(0, len(bands), BANDS_PER_DECK)]
     jobs = []
     for n, group in enumerate(decks):
-        text, plan = _deck(header, netlist, buf_netlist, vdd, group, sigvt, speed, settle, count)
-        jobs.append((f"ring{n:02d}", text, plan, group))
+        text, plan, count_points = _deck(header, netlist, buf_netlist, vdd, group, sigvt, speed, settle, count)
+        jobs.append((f"ring{n:02d}", text, plan, group, count_points))
 
     def one(job):
-        name, text, plan, group = job
+        name, text, plan, group, count_points = job
         try:
-            out, secs = _run(workdir, name, text, timeout_s)
+            out, secs = _run(workdir, name, text, count_points, group)
         except RingSimError as err:
             if "timestep too small" not in str(err).lower():
                 raise
-            text, plan = _deck(header, netlist, buf_netlist, vdd, group, sigvt, speed, settle, count,
-                               max_step=MAX_STEP / 2)
-            out, secs = _run(workdir, name + "_half_step", text, timeout_s)
+            text, plan, count_points = _deck(header, netlist, buf_netlist, vdd, group, sigvt, speed, settle,
+                                             count, max_step=MAX_STEP / 2)
+            out, secs = _run(workdir, name + "_half_step", text, count_points, group)
         result = {}
         for band, pts in group:
             if f"RINGSIM_DONE {band}" not in out:
@@ -230,7 +240,7 @@ def ring_frequencies(header, netlist, vdd, points, workdir, processes=2, *, spee
         return result, secs
 
     freqs = [math.nan] * len(points)
-    with ThreadPoolExecutor(max_workers=max(1, min(2, processes))) as pool:
+    with ThreadPoolExecutor(max_workers=guard.workers(min(2, processes))) as pool:
         for result, _ in pool.map(one, jobs):
             for idx, f in result.items():
                 freqs[idx] = f
@@ -300,7 +310,7 @@ def parked_faults(levels, vdd, margin=PARK_MARGIN):
     return faults
 
 
-def standby(header, netlist, vdd, workdir, buf_netlist=None, cases=((0, 0.20), (31, None)), timeout_s=600):
+def standby(header, netlist, vdd, workdir, buf_netlist=None, cases=((0, 0.20), (31, None))):
     """Supply power of phase_out with en low (the ring, its buffers, lines and
     taps, the divider's tap loaded by the divider itself, parked with run low),
     each case (band, vint; None: vdd - 0.20 V) its own copy on its own supply
@@ -352,7 +362,9 @@ def standby(header, netlist, vdd, workdir, buf_netlist=None, cases=((0, 0.20), (
     deck = workdir / "standby.sp"
     deck.write_text("\n".join(lines + ctl) + "\n")
     try:
-        spice.run(deck, expect=["standby.dat"], timeout=timeout_s)
+        points = math.ceil(STANDBY_SPAN / STANDBY_STEP)
+        spice.run(deck, expect=["standby.dat"], group="standby",
+                  cpu_s=guard.allowance(points * len(cases), RING_POINT_S, RING_FIXED_S))
         cols = [x for names in nodes for x in names + ["i"]]
         w = spice.read_wrdata(workdir / "standby.dat", [f"c{j}" for j in range(len(cols))])
     except spice.SimError as err:

@@ -10,9 +10,12 @@ import re
 import subprocess
 import threading
 import time
+from collections import defaultdict
 from pathlib import Path
 
 import numpy as np
+
+from decks import guard
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -68,11 +71,26 @@ def spice_env(workdir):
     return env
 
 
-def run(deck_path, expect=(), timeout=3600, done_marker="hokku-run-complete", usage=None):
+# CPU seconds of every ngspice run of this process, by the group its caller names
+COST = defaultdict(float)
+_COST_LOCK = threading.Lock()
+# ngspice runs at once in this process, whatever its threads ask: one a core it may use
+_SLOTS = threading.BoundedSemaphore(guard.cores())
+
+
+def run(deck_path, *, cpu_s, expect=(), done_marker="hokku-run-complete", usage=None, group="other"):
     """Run one deck in its own folder; return (log text, seconds). The deck
     echoes done_marker after its last analysis (None: the caller checks).
-    usage, a dict, gets this ngspice process's own CPU seconds ("cpu"), which
-    stay its own when other runs go on beside it."""
+    cpu_s is the run's CPU allowance (decks/guard.py), the guard on a hung
+    run: ngspice is stopped when it has used that much CPU, however long the
+    clock says it ran. usage, a dict, gets this ngspice process's own CPU
+    seconds ("cpu"), which stay its own when other runs go on beside it;
+    COST[group] adds them up."""
+    with _SLOTS:
+        return _run(deck_path, cpu_s, expect, done_marker, usage, group)
+
+
+def _run(deck_path, cpu_s, expect, done_marker, usage, group):
     deck_path = Path(deck_path)
     log_path = deck_path.with_suffix(".log")
     err_path = deck_path.with_suffix(".err")
@@ -83,25 +101,25 @@ def run(deck_path, expect=(), timeout=3600, done_marker="hokku-run-complete", us
     # then stderr, each line whole.
     with open(log_path, "w") as log, open(err_path, "w") as err:
         p = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                             env=spice_env(deck_path.parent), stdout=log, stderr=err)
-        timer = threading.Timer(timeout, p.kill)
-        timer.start()
-        try:
-            _, status, rusage = os.wait4(p.pid, 0)
-        finally:
-            timer.cancel()
+                             env=spice_env(deck_path.parent), stdout=log, stderr=err,
+                             preexec_fn=guard.limit(cpu_s))
+        _, status, rusage = os.wait4(p.pid, 0)
     p.returncode = os.waitstatus_to_exitcode(status)
     secs = time.time() - t0
+    cpu = rusage.ru_utime + rusage.ru_stime
     if usage is not None:
-        usage["cpu"] = rusage.ru_utime + rusage.ru_stime
+        usage["cpu"] = cpu
+    with _COST_LOCK:
+        COST[group] += cpu
     stdout = log_path.read_text(errors="replace")
     notes = err_path.read_text(errors="replace")
     if notes:
         stdout = stdout + ("" if stdout.endswith("\n") or not stdout else "\n") + notes
         log_path.write_text(stdout)
     err_path.unlink()
-    if secs >= timeout:
-        raise SimError(f"{deck_path.name}: ngspice ran past {timeout} s")
+    if guard.stopped(p.returncode) or (p.returncode == -9 and cpu >= cpu_s):
+        raise SimError(f"{deck_path.name}: ngspice used its {cpu_s:.0f} CPU seconds (the guard on a "
+                       f"hung run) and was stopped; see {log_path}")
     if p.returncode != 0:
         raise SimError(f"{deck_path.name}: ngspice exit code {p.returncode}; see {log_path}")
     bad = [ln for ln in stdout.splitlines()

@@ -74,7 +74,7 @@ def test_aborted_analysis_is_an_error(tmp_path):
     deck.write_text("* aborting deck\nV1 a 0 0.7\nN1 a a 0 0 no_such_model l=20n nfin=1\n"
                     ".tran 1p 10p\n.control\nrun\necho hokku-run-complete\n.endc\n.end\n")
     with pytest.raises(spice.SimError):
-        spice.run(deck)
+        spice.run(deck, cpu_s=60)
 
 
 def test_error_with_exit_code_zero_is_an_error(tmp_path):
@@ -85,18 +85,18 @@ def test_error_with_exit_code_zero_is_an_error(tmp_path):
     p = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True)
     assert p.returncode == 0          # the case is real: the exit code says nothing
     with pytest.raises(spice.SimError, match="invalid"):
-        spice.run(deck)
+        spice.run(deck, cpu_s=60)
 
 
 def test_missing_end_marker_is_an_error(tmp_path):
     deck = tmp_path / "nomark.sp"
     deck.write_text("* no marker\nV1 a 0 0.7\nR1 a 0 1k\n.tran 1p 10p\n.control\nrun\n.endc\n.end\n")
     with pytest.raises(spice.SimError):
-        spice.run(deck)
+        spice.run(deck, cpu_s=60)
     ok = tmp_path / "ok.sp"
     ok.write_text("* good\nV1 a 0 0.7\nR1 a 0 1k\n.tran 1p 10p\n.control\nrun\n"
                   "wrdata ok.dat v(a)\necho hokku-run-complete\n.endc\n.end\n")
-    spice.run(ok, expect=["ok.dat"])
+    spice.run(ok, expect=["ok.dat"], cpu_s=60)
     w = spice.read_wrdata(tmp_path / "ok.dat", ["a"])
     assert np.allclose(w["a"], 0.7)
 

@@ -221,7 +221,7 @@ def test_drift_temps():
 def test_deck_made_again_with_a_smaller_step(monkeypatch, tmp_path):
     tried = []
 
-    def fake_run(ctx, name, lines, span, tmax, expect=()):
+    def fake_run(ctx, name, lines, span, tmax, expect=(), group="blocks"):
         tried.append(tmax)
         if tmax > 2e-12:
             raise b.BlockError("d.sp: ngspice exit code 1")
@@ -240,7 +240,7 @@ def test_deck_made_again_with_a_smaller_step(monkeypatch, tmp_path):
 def test_other_deck_failures_are_not_retried(monkeypatch, tmp_path):
     tried = []
 
-    def fake_run(ctx, name, lines, span, tmax, expect=()):
+    def fake_run(ctx, name, lines, span, tmax, expect=(), group="blocks"):
         tried.append(tmax)
         raise b.BlockError("d.sp: ngspice exit code 1")
     monkeypatch.setattr(c, "run_deck", fake_run)
@@ -268,7 +268,7 @@ def test_a_note_on_stderr_does_not_split_an_echoed_line(tmp_path, monkeypatch):
     deck = tmp_path / "run" / "pumps.sp"
     deck.parent.mkdir()
     deck.write_text("* fake\n.end\n")
-    text, _ = spice.run(deck)
+    text, _ = spice.run(deck, cpu_s=60)
     assert "pumps-point n10v0 1e-05 1e-05 0.0002 0.0002" in text.splitlines()
     assert "Note: Starting dynamic gmin stepping" in text
     assert (deck.parent / "pumps.log").read_text() == text
@@ -280,7 +280,7 @@ def test_lock_slopes_known_answer_in_two_decks(monkeypatch):
     calls = []
 
     class FakeRing:
-        def __init__(self, ctx, tag="ring", header=None):
+        def __init__(self, ctx, tag="ring", header=None, group="calibration"):
             self.tag = tag
 
         def __call__(self, points):
