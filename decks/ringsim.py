@@ -202,22 +202,22 @@ def ring_frequencies(header, netlist, vdd, points, workdir, processes=2, *, spee
     bands = sorted(by_band.items())
     decks = [bands[i:i + BANDS_PER_DECK] for i in range(0, len(bands), BANDS_PER_DECK)]
     jobs = []
-    for n, group in enumerate(decks):
-        text, plan, count_points = _deck(header, netlist, buf_netlist, vdd, group, sigvt, speed, settle, count)
-        jobs.append((f"ring{n:02d}", text, plan, group, count_points))
+    for n, bands_of_deck in enumerate(decks):
+        text, plan, count_points = _deck(header, netlist, buf_netlist, vdd, bands_of_deck, sigvt, speed, settle, count)
+        jobs.append((f"ring{n:02d}", text, plan, bands_of_deck, count_points))
 
     def one(job):
-        name, text, plan, group, count_points = job
+        name, text, plan, bands_of_deck, count_points = job
         try:
             out, secs = _run(workdir, name, text, count_points, group)
         except RingSimError as err:
             if "timestep too small" not in str(err).lower():
                 raise
-            text, plan, count_points = _deck(header, netlist, buf_netlist, vdd, group, sigvt, speed, settle,
+            text, plan, count_points = _deck(header, netlist, buf_netlist, vdd, bands_of_deck, sigvt, speed, settle,
                                              count, max_step=MAX_STEP / 2)
             out, secs = _run(workdir, name + "_half_step", text, count_points, group)
         result = {}
-        for band, pts in group:
+        for band, pts in bands_of_deck:
             if f"RINGSIM_DONE {band}" not in out:
                 raise RingSimError(f"{name}: band {band} did not finish; log {workdir / (name + '.log')}")
             dat = workdir / f"band{band}.dat"

@@ -131,3 +131,18 @@ def test_one_core_runs_one_deck_at_a_time(tmp_path):
         "print(time.time() - t0)\n")
     out = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, check=True).stdout
     assert float(out) >= 4.0
+
+
+def test_ring_runs_are_counted_under_their_group(tmp_path, monkeypatch):
+    seen = []
+
+    def fake_run(workdir, name, text, points, group):
+        seen.append((points, group))
+        raise ringsim.RingSimError("stop after the first deck")
+    monkeypatch.setattr(ringsim, "_run", fake_run)
+    net = tmp_path / "cells.spice"
+    net.write_text(".subckt phase_buf a y vdd vss\n.ends phase_buf\n")
+    with pytest.raises(ringsim.RingSimError, match="stop after"):
+        ringsim.ring_frequencies(tmp_path / "h.spice", net, 0.7, [(31, 0.35, 0.35)], tmp_path, 1,
+                                 group="lock slopes")
+    assert len(seen) == 1 and seen[0][0] > 0 and seen[0][1] == "lock slopes"
