@@ -3,7 +3,6 @@ non-zero exit and no figure; the divider word follows N = 3 Nc + A."""
 
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
-from decks import spice  # noqa: E402
+from decks import guard, spice  # noqa: E402
 
 
 @pytest.mark.parametrize("n,word", [(6, (0, 0, 0)), (7, (0, 0, 1)), (8, (0, 1, 0)),
@@ -35,8 +34,9 @@ def test_divider_word_refuses(n):
 
 def run_loop(args, env_extra, tmp_path):
     env = dict(os.environ, **env_extra)
-    p = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py"), *args],
-                       cwd=tmp_path, env=env, capture_output=True, text=True, timeout=120)
+    # a refusal takes about 2 s of CPU
+    p = guard.run([sys.executable, str(ROOT / "benches" / "loop.py"), *args], 60, "benches/loop.py",
+                  cwd=tmp_path, env=env, capture_output=True, text=True)
     return p
 
 
@@ -82,7 +82,7 @@ def test_error_with_exit_code_zero_is_an_error(tmp_path):
     deck = tmp_path / "e0.sp"
     deck.write_text("* error, exit 0\nV1 a 0 0.7\nR1 a 0 1k\n.tran 1p 10p\n.control\nrun\n"
                     "let x = v(nonexist)\necho hokku-run-complete\n.endc\n.end\n")
-    p = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True)
+    p = guard.run(["ngspice", "-b", deck.name], 60, "ngspice", cwd=tmp_path, capture_output=True)
     assert p.returncode == 0          # the case is real: the exit code says nothing
     with pytest.raises(spice.SimError, match="invalid"):
         spice.run(deck, cpu_s=60)
