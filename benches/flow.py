@@ -6,11 +6,14 @@ flow/timing.tcl on the routed result at the slow and the fast corner.
 Prints setup_slack_ns (slow corner), hold_slack_ns (fast corner) and
 drc_violations (the detailed router's count), with the cell count, the area
 and the power from the flow's reports. Fails with no figure when the flow
-stops, a report or one of its lines is missing, or the netlist holds a latch.
+stops, a report or one of its lines is missing, the netlist holds a latch, or
+check_setup reports an unconstrained endpoint (one or more); fails after its
+figures on a negative slack, judged on the value as read (R28).
 usage: python3 benches/flow.py [--out FOLDER]   (signoff: $SIGNOFF_DIR)"""
 
 import argparse
 import json
+import math
 import os
 import re
 import subprocess
@@ -65,6 +68,37 @@ def worst(text, corner, check):
     return float(s.group(1))
 
 
+# OpenSTA's check_setup: "There is 1 unconstrained endpoint." or "There are N
+# unconstrained endpoints."
+UNCONSTRAINED = re.compile(r"(?im)^.*\bunconstrained endpoints?\b.*$")
+
+
+def unconstrained_endpoints(text, corner):
+    """Fails on any line of check_setup that reports an unconstrained endpoint."""
+    found = UNCONSTRAINED.findall(text)
+    if found:
+        raise FlowError(f"timing at {corner}: {found[0].strip()}")
+
+
+def negative(ps):
+    """A slack's sign on the value as read, before any rounding for print:
+    -0.04 ps is negative, and so is OpenSTA's "-0.00"."""
+    return math.copysign(1.0, ps) < 0
+
+
+def figures(slack, violations, cells, area):
+    """Prints the bench's figures, the slacks (ps) in ns to 0.01 ps, then fails
+    on a negative slack, judged on the value as read."""
+    print(f"setup_slack_ns = {slack['slow'] / 1e3:.5f}")
+    print(f"hold_slack_ns = {slack['fast'] / 1e3:.5f}")
+    print(f"drc_violations = {violations}")
+    print(f"cells = {cells}")
+    print(f"area_um2 = {area:.2f}", flush=True)
+    for corner, check in (("slow", "setup"), ("fast", "hold")):
+        if negative(slack[corner]):
+            raise FlowError(f"{check} slack {slack[corner]} ps at the {corner} corner is negative")
+
+
 def drc_count(metrics):
     """The detailed router's violation count from the flow's metrics (5_2_route.json)."""
     data = json.loads(Path(metrics).read_text())
@@ -105,9 +139,7 @@ def main():
         (work / f"timing_{corner}.log").write_text(p.stdout + p.stderr)
         if p.returncode:
             raise FlowError(f"timing at {corner} stopped ({p.returncode}); see timing_{corner}.log")
-        unconstrained = re.findall(r"(?im)^.*unconstrained endpoints.*$", p.stdout)
-        if unconstrained:
-            raise FlowError(f"timing at {corner}: {unconstrained[0].strip()}")
+        unconstrained_endpoints(p.stdout, corner)
         slack[corner] = worst(p.stdout, corner, check)
 
     violations = drc_count(logs / "5_2_route.json")
@@ -122,11 +154,7 @@ def main():
     print(f"flow: {final[need[0]]} standard cells, {final[need[1]]:.2f} um2 of cells (as the flow "
           f"reports), power " + ", ".join(f"{k.split('__')[-1] or k}: {v * 1e3:.4f} mW"
                                            for k, v in sorted(power.items())), flush=True)
-    print(f"setup_slack_ns = {slack['slow'] / 1e3:.4f}")
-    print(f"hold_slack_ns = {slack['fast'] / 1e3:.4f}")
-    print(f"drc_violations = {violations}")
-    print(f"cells = {final[need[0]]}")
-    print(f"area_um2 = {final[need[1]]:.2f}")
+    figures(slack, violations, final[need[0]], final[need[1]])
     return 0
 
 

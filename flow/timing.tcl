@@ -12,7 +12,7 @@ set_propagated_clock [all_clocks]
 check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops
 set check [expr {$corner == "slow" ? "max" : "min"}]
 puts "hokku-timing $corner $check"
-report_worst_slack -$check -digits 2
+report_worst_slack -$check -digits 4
 report_tns -$check -digits 2
 report_checks -path_delay $check -group_path_count 3 -format full_clock_expanded -digits 2
 puts "hokku-timing-end"

@@ -51,3 +51,45 @@ def test_latch_cells_are_seen():
     netlist = "module m;\n  DFFHQNx1_ASAP7_75t_R r1 (.D(a));\n  DHLx1_ASAP7_75t_R l1 (.D(b));\nendmodule\n"
     assert len(flow.LATCH.findall(netlist)) == 1
     assert not flow.LATCH.findall(netlist.replace("DHLx1", "DFFHQNx2"))
+
+
+# OpenSTA's check_setup prints the count in either number (R28)
+@pytest.mark.parametrize("line", [
+    "Warning: There is 1 unconstrained endpoint.",
+    "Warning: There are 12 unconstrained endpoints.",
+])
+def test_unconstrained_endpoints_fail_in_either_number(line):
+    with pytest.raises(flow.FlowError, match="unconstrained endpoint"):
+        flow.unconstrained_endpoints("[INFO] reading\n" + line + "\n" + SLOW, "slow")
+
+
+def test_constrained_report_passes_the_endpoint_check():
+    # the command's own flag is no report of an endpoint
+    flow.unconstrained_endpoints("check_setup -verbose -unconstrained_endpoints\n" + SLOW, "slow")
+
+
+# The sign is taken on the slack as read: -0.04 ps would print as -0.0000 ns
+# at four decimals and pass min = 0 (R28)
+@pytest.mark.parametrize("text,neg", [
+    ("-0.04", True),
+    ("-0.00", True),          # OpenSTA's own rounding keeps the sign
+    ("-57.90", True),
+    ("0.00", False),
+    ("0.04", False),
+    ("391.00", False),
+])
+def test_negative_slack_is_judged_before_rounding(text, neg):
+    slack = flow.worst(SLOW.replace("123.45", text), "slow", "max")
+    assert flow.negative(slack) is neg
+
+
+def test_tiny_negative_slack_fails_the_bench(capsys):
+    slack = {"slow": flow.worst(SLOW.replace("123.45", "-0.04"), "slow", "max"), "fast": 18.6}
+    with pytest.raises(flow.FlowError, match="setup slack -0.04 ps"):
+        flow.figures(slack, 0, 6237, 651.33)
+    out = capsys.readouterr().out
+    assert "setup_slack_ns = -0.00004\n" in out and "-0.0000\n" not in out
+    slack = {"slow": 391.0, "fast": -0.04}
+    with pytest.raises(flow.FlowError, match="hold slack"):
+        flow.figures(slack, 0, 6237, 651.33)
+    flow.figures({"slow": 0.0, "fast": 18.6}, 0, 6237, 651.33)     # zero slack meets the row
