@@ -31,12 +31,14 @@ module lock_detector (
                           || difference_next >= 6'sd2 || difference_next <= -6'sd2);
 
   // WINDOWS
+  // A loss restarts the windows on the edge that leaves LOCKED, so that in
+  // manual mode LOCK_WAIT takes four new good windows (R33).
   always_ff @(posedge ref_clock or negedge reset_n)
     if (!reset_n) begin
       cycle        <= '0;
       window_count <= '0;
       good_windows <= '0;
-    end else if (!enable) begin
+    end else if (!enable || loss) begin
       cycle        <= '0;
       window_count <= '0;
       good_windows <= '0;
