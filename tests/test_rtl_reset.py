@@ -1,3 +1,4 @@
+import json
 import pathlib
 import re
 import shutil
@@ -8,6 +9,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "logic" / "reset_bench.sv"
 PLANTED = ROOT / "tests" / "faults" / "logic_undriven_frc.patch"
+NO_RESET = ROOT / "tests" / "faults" / "logic_timeouts_no_reset.patch"
 
 
 def run_reset_bench(rtl, work):
@@ -57,3 +59,65 @@ def test_planted_undriven_output_fails(tmp_path):
     cycles, unknown, _ = run_reset_bench(copy / "rtl", tmp_path)
     assert cycles >= 50000
     assert unknown == cycles
+
+
+# STRUCTURE (R29)
+# The bench above cannot see a flip-flop without a reset whose X a later
+# branch or the lock happens to clear; so every flip-flop of the elaborated,
+# flattened design must have an asynchronous reset on a signal, not a constant.
+
+RESET_TYPES = ("$adff", "$adffe")
+LOAD_TYPES = ("$aldff", "$aldffe")       # an asynchronous load of a constant is a reset
+
+
+def flip_flops(rtl, work):
+    """Elaborates rtl/*.sv in Yosys (read_slang, proc, flatten, opt_dff) and
+    returns {cell: (type, width, has a reset)} for every cell with a clock."""
+    if shutil.which("yosys") is None:
+        pytest.fail("yosys is not on PATH")
+    sources = sorted(rtl.glob("*.sv"))
+    if not sources:
+        pytest.fail(f"no SystemVerilog sources in {rtl}")
+    netlist = work / "flops.json"
+    script = (f"read_slang -I {rtl} {' '.join(map(str, sources))} --top pll_control; "
+              f"hierarchy -top pll_control; proc; flatten; opt_dff -nodffe -nosdff; opt_clean; "
+              f"write_json {netlist}")
+    ran = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=120)
+    assert ran.returncode == 0 and netlist.is_file(), ran.stdout + ran.stderr
+    cells = json.loads(netlist.read_text())["modules"]["pll_control"]["cells"]
+    out = {}
+    for name, cell in cells.items():
+        ports = cell["connections"]
+        if not any(p in ports for p in ("CLK", "C", "RD_CLK", "WR_CLK")):
+            continue
+        kind = cell["type"]
+        width = int(cell["parameters"].get("WIDTH", "1"), 2)
+        if kind in RESET_TYPES:
+            reset = any(isinstance(bit, int) for bit in ports["ARST"])
+        elif kind in LOAD_TYPES:
+            reset = (any(isinstance(bit, int) for bit in ports["ALOAD"])
+                     and all(bit in ("0", "1") for bit in ports["AD"]))
+        else:
+            reset = False            # $dff, $dffe, $sdff*, $dffsr*, gate-level flops, memories
+        out[name] = (kind, width, reset)
+    return out
+
+
+def test_every_flip_flop_has_a_reset(tmp_path):
+    flops = flip_flops(ROOT / "rtl", tmp_path)
+    bits = sum(width for _, width, _ in flops.values())
+    assert bits >= 150, f"only {bits} flip-flop bits found: the elaboration lost the design"
+    missing = sorted(f"{name} ({kind})" for name, (kind, _, reset) in flops.items() if not reset)
+    assert not missing, "flip-flops without a reset: " + ", ".join(missing)
+
+
+def test_planted_flop_without_reset_fails(tmp_path):
+    # timeouts_q's reset removed in a copy: the structural check must name it
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(NO_RESET)],
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    flops = flip_flops(copy / "rtl", tmp_path)
+    missing = [name for name, (_, _, reset) in flops.items() if not reset]
+    assert len(missing) == 1 and "timeouts_q" in missing[0], missing
