@@ -278,7 +278,8 @@ async def trim_f4(dut, results):
         case = f"dcount {dcount:.1f} at band 16, seed {seed}"
         got = await calibrated_trim(dut, results, "f4", case, table, n, seed)
         if got is not None:
-            band, trim, exact, ideal = got
+            band, trim, exact, ideal, read = got
+            check_law(results, "f4", case, trim, read)
             results.check("f4", case, abs(trim - ideal) <= 1,
                           f"band {band}: trim {trim}, ideal {ideal} (slope {loopplan.local_slope(*exact):.2f})")
 
@@ -286,7 +287,8 @@ async def trim_f4(dut, results):
 async def calibrated_trim(dut, results, group, case, table, n, seed):
     """An auto calibration at N on a fresh bench to PRESET: (band, trim, the
     exact counts at vl, vm and vh of the chosen band, the law's code for
-    them), or None when PRESET is not reached."""
+    them, the three counts read back from KV_LO, KV_MID and KV_HI), or None
+    when PRESET is not reached."""
     bench = new_bench(dut, table, seed=seed)
     await bench.reset()
     await start_auto(bench, n)
@@ -295,9 +297,19 @@ async def calibrated_trim(dut, results, group, case, table, n, seed):
                          "calibration reaches PRESET"):
         return None
     band, trim = await bench.read(BAND), await bench.read(TRIM)
+    read = [await bench.read(KV_LO), await bench.read(KV_MID), await bench.read(KV_HI)]
     exact = [loopplan.COUNT_CYCLES * table.frequency(band, v) / (n * loopplan.F_REF)
              for v in loopplan.levels(table.vdd)]
-    return band, trim, exact, loopplan.trim_code(*exact)
+    return band, trim, exact, loopplan.trim_code(*exact), read
+
+
+def check_law(results, group, case, trim, read):
+    """R30: the code is the law's for the three counts the logic took, exactly;
+    one code of slack is left only against the exact counts' ideal code."""
+    want = loopplan.trim_code(*read) if read[2] > read[0] else None
+    results.check(group, case, trim == want,
+                  f"trim {trim} is the law's code {want} for the counts read back, "
+                  f"KV_LO {read[0]}, KV_MID {read[1]}, KV_HI {read[2]}")
 
 
 def curved_table(vdd, f_mid, kvi_over_f, curve, band_ratio=1.06, centre_band=16):
@@ -322,7 +334,8 @@ async def trim_r12(dut, results):
         case = f"f at vm x {f_scale}, curvature {curve:+.0f} /V2, seed {seed}"
         got = await calibrated_trim(dut, results, "r12", case, table, n, seed)
         if got is not None:
-            band, trim, exact, ideal = got
+            band, trim, exact, ideal, read = got
+            check_law(results, "r12", case, trim, read)
             secant = sum(1 for th in loopplan.trim_thresholds() if exact[2] - exact[0] < th)
             results.check("r12", case, abs(trim - ideal) <= 1,
                           f"band {band}: trim {trim}, the slope's code {ideal} (slope "
