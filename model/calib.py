@@ -3,7 +3,8 @@
 The logic sees the ring only through fdiv counts over a fixed number of
 reference cycles: 256-cycle counts with vint forced to vm for the band search,
 8192-cycle counts at vl, vm and vh for the trim (model/loopplan.py). The same counts are taken here from
-ring frequencies, so the model calibrates from the same integers as the logic.
+ring frequencies, so the model calibrates from the same integers as the logic,
+and it judges a band in the logic's integers too (judge(), R32).
 Several N are calibrated in lockstep, so that each round of probes is one batch
 of ring runs.
 """
@@ -29,7 +30,7 @@ class Calibration:
     count_lo: int            # 8192-cycle count at vl
     count_mid: int           # 8192-cycle count at vm
     count_hi: int            # 8192-cycle count at vh
-    v_target: float          # target's vint, extrapolated from the two counts
+    v_target: float          # target's vint, extrapolated from the two counts (V)
     f_lo: float              # ring frequency at vl (Hz)
     f_mid: float             # ring frequency at vm (Hz)
     f_hi: float              # ring frequency at vh (Hz)
@@ -51,6 +52,29 @@ def window(vdd):
     return loopplan.V_WIN_LO, vdd - loopplan.V_WIN_HI_MARGIN
 
 
+# The window, 0.20 V to vdd - 0.20 V, as the logic takes it: fractions of vdd at
+# the nominal 0.7 V, 0.50 -+ 3/14 of vdd. The target's vint on the line through
+# the counts at vl and vh is vdd (0.50 + 0.11 s / d), s = 2 COUNT_CYCLES - c_l - c_h,
+# d = c_h - c_l, so the band is accepted when d > 0 and |s| / d <= (3/14) / 0.11,
+# that is 77 |s| <= 150 d (rtl/sequencer.sv, KVCO JUDGEMENT).
+ACCEPT_S, ACCEPT_D = 77, 150
+VDD_NOMINAL = 0.7
+
+
+def window_fractions():
+    """The window as the logic takes it, in fractions of vdd."""
+    return loopplan.V_WIN_LO / VDD_NOMINAL, 1 - loopplan.V_WIN_HI_MARGIN / VDD_NOMINAL
+
+
+def judge(count_lo, count_hi):
+    """The logic's judgement of a band from its counts at vl and vh, in its
+    integers: (accepted, the neighbour to try is the faster one). A refused
+    band steps up when s > 0, down otherwise, whether or not the counts rise."""
+    s = 2 * loopplan.COUNT_CYCLES - count_lo - count_hi
+    d = count_hi - count_lo
+    return d > 0 and ACCEPT_S * abs(s) <= ACCEPT_D * d, s > 0
+
+
 def extrapolated_vint(count_lo, count_hi, vl, vh):
     """vint at which the count would equal COUNT_CYCLES, on the line through
     (vl, count_lo) and (vh, count_hi); None when the counts do not rise."""
@@ -66,7 +90,7 @@ def calibrate(ring, vdd, ns, extra=lambda band: (), log=print):
     CalFail for the first N that no band can hold."""
     vl, vm, vh = loopplan.levels(vdd)
     vprop = vdd / 2
-    w_lo, w_hi = window(vdd)
+    w_lo, w_hi = window_fractions()
     ns = list(ns)
 
     def search_count(band, n, f):
@@ -113,24 +137,22 @@ def calibrate(ring, vdd, ns, extra=lambda band: (), log=print):
             f_lo, f_mid, f_hi = (freqs[(band, v, vprop)] for v in (vl, vm, vh))
             c_lo, c_mid, c_hi = (loopplan.counts(f, n) for f in (f_lo, f_mid, f_hi))
             v = extrapolated_vint(c_lo, c_hi, vl, vh)
+            accepted, faster = judge(c_lo, c_hi)
             tried[n].append((band, v))
             log(f"calibration N {n}: band {band}, counts {c_lo} at vl, {c_mid} at vm and {c_hi} at vh, "
-                f"target vint {'none' if v is None else f'{v:.4f} V'}")
-            if v is not None and w_lo <= v <= w_hi:
+                f"target vint {'none' if v is None else f'{v:.4f} V'}, "
+                f"{'accepted' if accepted else 'refused'}")
+            if accepted:
                 result[n] = Calibration(
                     n=n, band=band, code=loopplan.trim_code(c_lo, c_mid, c_hi), count_lo=c_lo,
                     count_mid=c_mid, count_hi=c_hi, v_target=v, f_lo=f_lo, f_mid=f_mid, f_hi=f_hi,
                     kvi=(f_hi - f_lo) / (vh - vl), search=probes[n], tried=tried[n])
                 continue
             # the neighbour towards the target, once
-            if v is None:
-                step = 1 if c_hi < loopplan.COUNT_CYCLES else -1
-            else:
-                step = 1 if v > w_hi else -1
-            nxt = band + step
+            nxt = band + (1 if faster else -1)
             if len(tried[n]) > 1 or nxt not in BANDS:
                 raise CalFail(f"N {n}: no band holds {n * loopplan.F_REF / 1e9:.2f} GHz inside "
-                              f"the window {w_lo:.3f} to {w_hi:.3f} V (tried {tried[n]})")
+                              f"the window {w_lo:.3f} to {w_hi:.3f} of vdd (tried {tried[n]})")
             retry[n] = nxt
         pending = retry
     return result

@@ -99,3 +99,74 @@ def test_extrapolated_vint():
     assert calib.extrapolated_vint(c + 100, c + 300, vl, vh) == pytest.approx(vl - 0.077)
     assert calib.extrapolated_vint(c, c, vl, vh) is None
     assert calib.extrapolated_vint(c + 5, c - 5, vl, vh) is None
+
+
+# R32: the model judges a band in the logic's integers (rtl/sequencer.sv,
+# KVCO JUDGEMENT), so it takes the logic's answer at the judgement's edges.
+
+def counted_ring(counts, n=8, vdd=VDD):
+    """A ring given by its 8192-cycle counts at vl, vm and vh in some bands
+    (others 1.2 times apart at vm, from band 16's counts), linear between."""
+    vl, vm, vh = loopplan.levels(vdd)
+
+    def freq(band, vint):
+        if band in counts:
+            lo, mid, hi = counts[band]
+        else:
+            lo, mid, hi = (c * 1.2 ** (band - 16) for c in counts[16])
+        c = (lo + (mid - lo) * (vint - vl) / (vm - vl) if vint <= vm
+             else mid + (hi - mid) * (vint - vm) / (vh - vm))
+        return (c + 0.5) * n * loopplan.F_REF / loopplan.COUNT_CYCLES   # the count floors to c
+
+    return lambda points: [freq(b, v) for b, v, _ in points]
+
+
+def test_the_acceptance_is_the_logics_integers():
+    # 77 |s| <= 150 dcount is the window 0.50 -+ 3/14 of vdd on the line
+    # through the counts, vdd (0.50 + 0.11 s / dcount)
+    from fractions import Fraction
+    lo, hi = calib.window_fractions()
+    half = Fraction(hi - 0.5).limit_denominator(1000)
+    step = Fraction(loopplan.LEVELS[2] - loopplan.LEVELS[0]).limit_denominator(1000) / 2
+    assert half == Fraction(3, 14) and lo == pytest.approx(0.5 - 3 / 14)
+    assert half / step == Fraction(calib.ACCEPT_D, calib.ACCEPT_S)
+
+
+def test_counts_that_straddle_the_target_step_down_as_the_logic():
+    # band 16 counts 8193 at vl and 8191 at vh: no rise, s = 0, so the logic
+    # tries the slower neighbour (s > 0 is false); the model stepped up before
+    assert calib.judge(8193, 8191) == (False, False)
+    ring = counted_ring({15: (8000, 8150, 8300), 16: (8193, 8192, 8191), 17: (8100, 8250, 8400)})
+    c = calib.calibrate(ring, VDD, [8], log=lambda s: None)[8]
+    assert [b for b, _ in c.tried] == [16, 15]
+    assert c.band == 15 and (c.count_lo, c.count_hi) == (8000, 8300)
+
+
+@pytest.mark.parametrize("lo,hi", [(7738, 8046), (8338, 8646), (7965, 8119)])
+def test_counts_on_the_acceptance_boundary_are_accepted(lo, hi):
+    # 77 |s| = 150 dcount exactly: the target at 0.50 V or 0.20 V at 0.7 V,
+    # which the model refused in volts on vdd - 0.2 = 0.49999999999999994
+    s, d = 2 * loopplan.COUNT_CYCLES - lo - hi, hi - lo
+    assert 77 * abs(s) == 150 * d and calib.judge(lo, hi)[0]
+    ring = counted_ring({16: (lo, (lo + hi) // 2, hi)})
+    c = calib.calibrate(ring, VDD, [8], log=lambda s: None)[8]
+    assert c.band == 16 and (c.count_lo, c.count_hi) == (lo, hi)
+    out = 1 if s > 0 else -1          # both counts one further from the target: refused
+    assert not calib.judge(lo - out, hi - out)[0]
+
+
+def test_the_window_is_in_fractions_of_vdd_at_the_low_supply():
+    # at 0.665 V the logic's window is 0.190 to 0.475 V: a target at 0.195 V is
+    # accepted, one at 0.185 V refused, as the logic does with no vdd of its own
+    vdd = 0.665
+    vl, _, vh = loopplan.levels(vdd)
+    for v, accepted in ((0.195, True), (0.185, False)):
+        d = 400
+        lo = round(loopplan.COUNT_CYCLES - (v - vl) / (vh - vl) * d)
+        assert calib.judge(lo, lo + d)[0] is accepted
+        ring = counted_ring({16: (lo, lo + d // 2, lo + d)}, vdd=vdd)
+        if accepted:
+            assert calib.calibrate(ring, vdd, [8], log=lambda s: None)[8].band == 16
+        else:
+            with pytest.raises(calib.CalFail):
+                calib.calibrate(ring, vdd, [8], log=lambda s: None)
