@@ -11,7 +11,8 @@ from collections import defaultdict
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SCENARIOS = ["calibration_tt", "calibration_ss_hot", "calibration_ss_cold", "calibration_ff_cold",
              "calibration_ff_hot", "cal_fail", "trim_f4", "lock_f5", "standby", "review4",
-             "band_edges_f7", "standby_r17", "timeouts_r18", "trim_r12"]
+             "band_edges_f7", "standby_r17", "timeouts_r18", "trim_r12", "judgement_r32", "relock_r33",
+             "drift_r34"]
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 SEED = 20261221
 
@@ -124,9 +125,9 @@ def main():
     start = time.time()
     # the runner hands its own sys.path to the simulator's Python
     sys.path[:0] = [str(ROOT / "tests" / "logic"), str(ROOT)]
-    # Three simulator processes: the corner calibrations, the review's standby and
-    # timeout cases (R17, R18), and the other scenarios.
-    review = ("standby_r17", "timeouts_r18")
+    # Three simulator processes: the corner calibrations, the reviews' cases
+    # (R17, R18, R32 to R34), and the other scenarios.
+    review = ("standby_r17", "timeouts_r18", "judgement_r32", "relock_r33", "drift_r34")
     parts = [[s for s in scenarios if s.startswith("calibration_")],
              [s for s in scenarios if s in review],
              [s for s in scenarios if not s.startswith("calibration_") and s not in review]]

@@ -37,6 +37,10 @@ class LoopParams:
     # (up, dn) current of the proportional pump at absolute vprop; None holds
     # ip_up and ip_dn at every vprop
     prop_pump: Callable[[float], tuple[float, float]] | None = None
+    # (low, high) V: the pumps' output range. The integral pump stops pushing
+    # vint past it and vprop settles no further than it; None leaves vint
+    # within the rails and vprop unlimited
+    out_range: tuple[float, float] | None = None
 
     @property
     def t_ref(self):
@@ -229,7 +233,19 @@ class LoopSim:
             i_int = up * p.ii_up - dn * p.ii_dn
         ip_up, ip_dn = (p.ip_up, p.ip_dn) if p.prop_pump is None else p.prop_pump(self.vprop)
         i_prop = (up * ip_up - dn * ip_dn) if self.cpp_en else 0.0
+        if p.out_range is not None and self.frc is None:
+            lo, hi = p.out_range
+            if (self.vint >= hi and i_int > 0) or (self.vint <= lo and i_int < 0):
+                i_int = 0.0                       # the integral pump at the end of its range
         return i_int, i_prop
+
+    def _vp_target(self, i_prop):
+        """Where vprop's R_p || C_p settles under i_prop, across R_p, within the pumps' range."""
+        p = self.p
+        target = i_prop * p.r_p
+        if p.out_range is not None:
+            target = min(max(target, p.out_range[0] - p.vpb), p.out_range[1] - p.vpb)
+        return target
 
     def _gains(self):
         """The ring's gains at the present vint and vprop: its partial derivatives
@@ -272,11 +288,12 @@ class LoopSim:
     def _integrate(self, h, i_int, i_prop, f0, running, gains=None):
         p = self.p
         slope = i_int / p.c_i
-        vp_target = i_prop * p.r_p
+        vp_target = self._vp_target(i_prop)
         if running:
             cycles, _ = self._phase_gain(h, f0, slope, vp_target, gains)
             self.phase += cycles
-        self.vint = min(max(self.vint + slope * h, 0.0), p.vdd)
+        lo, hi = (0.0, p.vdd) if p.out_range is None else p.out_range
+        self.vint = min(max(self.vint + slope * h, lo), hi)
         if self.frc is not None:
             self.vint = self.frc
         self.vp = vp_target + (self.vp - vp_target) * math.exp(-h / p.tau)
@@ -306,7 +323,7 @@ class LoopSim:
             gains = self._gains()
             if running and h > 0:
                 s = self._crossing(h, self.next_count - self.phase, f0, i_int / p.c_i,
-                                   i_prop * p.r_p, gains)
+                                   self._vp_target(i_prop), gains)
                 if s is not None and s < h:
                     self._integrate(s, i_int, i_prop, f0, running, gains)
                     self.phase = self.next_count

@@ -1,6 +1,9 @@
 # Caveat: the pumps and the filter are the trim law's design values (model/loopplan.py)
 # with the corner's passive spread, and the PFD and divider delays are tt figures, at
-# every corner; only the ring comes from the corner's own band table.
+# every corner; only the ring comes from the corner's own band table. The pumps'
+# outputs end at the rails (R34): vint and vprop stay within 0 to vdd, so a ring
+# that drifts beyond what both can pull slips cycles; the pumps' current near the
+# rails is held at its full value, not measured.
 
 from __future__ import annotations
 
@@ -130,7 +133,7 @@ class Plant:
             kvi=kvi, kvp=kvp, vpb=vpb, ii_up=i_i, ii_dn=i_i, ip_up=i_p, ip_dn=i_p,
             c_i=loopplan.C_I * self.spread, r_p=loopplan.R_P * self.spread,
             c_p=loopplan.C_P * self.spread, t_on=T_ON, t_div=T_DIV, i_leak=I_LEAK,
-            f_ref=loopplan.F_REF)
+            f_ref=loopplan.F_REF, out_range=(0.0, vdd))
 
     def apply(self, t, levels):
         """Takes the logic's levels, set right after the reference edge at t."""

@@ -264,3 +264,23 @@ def test_model_takes_the_pump_current_at_its_vprop():
     b.set_phase_error(100e-12, refs[0])
     ea, eb = a.phase_errors(refs)[1], b.phase_errors(refs)[1]
     assert abs(eb[0] - ea[0]) < 1e-13 and np.nanmax(np.abs(eb - ea)) > 1e-13
+
+
+def test_pumps_output_range_slips_a_ring_that_cannot_reach():
+    # f at vint = vprop = vdd is 2.0 + 0.84 + 0.28 = 3.12 GHz, under N f_ref =
+    # 3.2 GHz: within the rails the loop slips cycles; with vprop unlimited it
+    # held lock at vprop 0.1 V past vdd, as the logic bench's plant did (R34)
+    refs = [(k + 1) * 2.5e-9 for k in range(3000)]
+    ring = linear_ring(2.0e9, 0.35, 2.4e9, 0.8e9, 0.35)
+    for out_range, slips in ((None, False), ((0.0, 0.7), True)):
+        sim = LoopSim(params(ring=ring, out_range=out_range), vint=0.35, vprop=0.35)
+        edges, top = [], 0.0
+        for k in range(0, 3000, 100):
+            edges += sim.advance(refs[k + 99], refs[k:k + 100])
+            top = max(top, sim.vprop)
+        late = sum(1 for e in edges if e > refs[1999])
+        if slips:
+            assert sim.vint == pytest.approx(0.7) and top <= 0.7 + 1e-12
+            assert late <= 1000 - 20             # 2.5 % slow: about 25 cycles slipped
+        else:
+            assert late == 1000 and sim.vprop > 0.7

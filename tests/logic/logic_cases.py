@@ -756,3 +756,197 @@ async def timeouts_r18(dut, results):
                       and status & CAL_FAIL_BIT and status & TIMEOUT_BIT,
                       f"loop held open at vm, STATUS {status:#06x} flags CAL_FAIL and the timeout")
         bench.override = None
+
+
+# R32: THE LOGIC AND THE MODEL AT THE EDGES OF THE BAND JUDGEMENT
+# fdiv forced at a fixed ratio to the reference for each band and force level,
+# so each 8192-cycle count is exactly the one asked for; the model calibrates
+# from a ring with the same counts, and both must take the same steps.
+
+def counted_ratio(counts):
+    """ratio(band, force) of fdiv to f_ref: counts[band] = (at vl, vm, vh) over
+    COUNT_CYCLES; bands not given lie 1.2 times apart at each level from band 16."""
+    def ratio(band, force):
+        row = counts.get(band) or tuple(c * 1.2 ** (band - 16) for c in counts[16])
+        return row[{1: 0, 2: 1, 3: 2}[force]] / loopplan.COUNT_CYCLES
+    return ratio
+
+
+def counted_edges(bench, ratio):
+    """fdiv at ratio(band, force) times f_ref while the ring runs under a force,
+    evenly spaced, its phase carried across a change of band or level."""
+    nxt = []
+
+    def source(k, plant_edges):
+        levels = bench.trace[-1].levels
+        if not (levels["ring_en"] and levels["run"] and levels["frc"]):
+            nxt.clear()
+            return []
+        lo, hi = k * T_REF, (k + 1) * T_REF
+        period = T_REF / ratio(levels["b"], levels["frc"])
+        if not nxt:
+            nxt.append(lo + 0.37 * T_REF)
+        out = []
+        while nxt[0] <= hi:
+            if nxt[0] > lo:
+                out.append(nxt[0])
+            nxt[0] += period
+        return out
+    return source
+
+
+def counted_model(counts, vdd, n):
+    """model/calib.py on a ring whose counts floor to the same integers."""
+    ratio = counted_ratio(counts)
+    forces = dict(zip(loopplan.levels(vdd), (1, 2, 3)))
+
+    def ring(points):
+        return [(ratio(b, forces[v]) * loopplan.COUNT_CYCLES + 0.5) * n * loopplan.F_REF
+                / loopplan.COUNT_CYCLES for b, v, _ in points]
+    try:
+        return calib.calibrate(ring, vdd, [n], log=lambda line: None)[n]
+    except calib.CalFail:
+        return None
+
+
+def judgement_cases():
+    # counts that straddle the target in band 16: no rise, s = 0, the slower neighbour
+    yield "counts 8193 at vl and 8191 at vh in band 16", {
+        15: (8000, 8150, 8300), 16: (8193, 8192, 8191), 17: (8100, 8250, 8400)}
+    # 77 |s| = 150 dcount: the target at 0.50 V and at 0.20 V of 0.7 V
+    yield "counts 7738 and 8046, on the window's top", {16: (7738, 7892, 8046)}
+    yield "counts 8338 and 8646, on the window's bottom", {16: (8338, 8492, 8646)}
+
+
+@scenario("judgement_r32")
+async def judgement_r32(dut, results):
+    n, table = 8, load_table("tt")
+    for seed, (case, counts) in enumerate(judgement_cases(), start=101):
+        want = counted_model(counts, table.vdd, n)
+        bench = new_bench(dut, table, seed=seed)
+        await bench.reset()
+        bench.override = counted_edges(bench, counted_ratio(counts))
+        k0 = bench.k
+        await start_auto(bench, n)
+        end = await bench.in_state(["PRESET", "CAL_FAIL"], CALIBRATION_LIMIT)
+        bench.override = None
+        records = bench.since(k0)
+        tried = []
+        for r in records:
+            if r.state == STATE["KVCO"] and (not tried or tried[-1] != r.levels["b"]):
+                tried.append(r.levels["b"])
+        model_tried = [] if want is None else [b for b, _ in want.tried]
+        results.check("r32", case, end is not None and (end.state == STATE["PRESET"]) == (want is not None),
+                      f"{STATES[end.state] if end else 'no end state'}; the model "
+                      + ("accepts band {}".format(want.band) if want else "ends in CAL_FAIL"))
+        results.check("r32", case, want is not None and tried == model_tried,
+                      f"bands counted in KVCO {tried}, the model's {model_tried}")
+        if want is None or end is None:
+            continue
+        got = [await bench.read(a) for a in (BAND, TRIM, KV_LO, KV_MID, KV_HI)]
+        results.check("r32", case, got == [want.band, want.code, want.count_lo, want.count_mid, want.count_hi],
+                      f"band {got[0]}, trim {got[1]}, counts {got[2]}, {got[3]}, {got[4]}; the model's "
+                      f"{want.band}, {want.code}, {want.count_lo}, {want.count_mid}, {want.count_hi}")
+
+
+# R33: IN MANUAL MODE A LOSS WAITS FOR FOUR NEW GOOD WINDOWS
+
+@scenario("relock_r33")
+async def relock_r33(dut, results):
+    table = load_table("tt")
+    want = expected(table, 8)
+    bench = new_bench(dut, table, seed=111)
+    await bench.reset()
+    case = "manual mode, fdiv stopped 300 cycles in LOCKED"
+    if not await manual_lock(bench, results, "r33", case, want.band, want.code):
+        return
+    await bench.cycles(3 * WINDOW)
+    await bench.write_now(STATUS, LOSS_BIT | TIMEOUT_BIT)
+    k0 = bench.k
+    bench.override = lambda k, edges: []
+    await bench.cycles(300)
+    bench.override = None
+    k1 = bench.k
+    end = await bench.in_state(["LOCKED"], 8 * WINDOW)
+    status = await bench.read(STATUS)
+    records = bench.since(k0)
+    states = [r.state for r in records]
+    entries = [records[i].k for i in range(1, len(records))
+               if states[i] == STATE["LOCKED"] and states[i - 1] != STATE["LOCKED"]]
+    left = next((r.k for r in records if r.state != STATE["LOCKED"]), None)
+    results.check("r33", case, left is not None and left - k0 <= 8 and status & LOSS_BIT,
+                  f"loss {None if left is None else left - k0} cycles after fdiv stopped, "
+                  f"STATUS {status:#06x}")
+    relock = entries[0] - k1 if entries else None
+    results.note("r33", case, f"left LOCKED {None if left is None else left - k0} cycles after fdiv stopped; "
+                              f"LOCKED again {relock} cycles after it returned")
+    results.check("r33", case, len(entries) == 1 and 4 * WINDOW <= relock <= 6 * WINDOW + 8,
+                  f"LOCKED entered {len(entries)} times after the loss, first {relock} cycles after fdiv "
+                  f"returned (four new windows: at least {4 * WINDOW})" if entries
+                  else f"no LOCKED within {8 * WINDOW} cycles after fdiv returned")
+
+
+# R34: A RING THAT DRIFTS PAST THE WINDOW AFTER LOCK SLIPS, AND THE LOGIC RECALIBRATES
+
+@scenario("drift_r34")
+async def drift_r34(dut, results):
+    n, table = 8, load_table("tt")
+    bench = new_bench(dut, table, seed=121)
+    await bench.reset()
+    kept = await calibration_case(bench, results, "r34", "auto lock at N 8", n, table, first=True)
+    if kept is None:
+        return
+    band, _ = kept
+    vdd = table.vdd
+    # the band's reach with vint and vprop both at vdd, the pumps' range's top
+    kvp = loopplan.RHO / loopplan.KAPPA * table.kvi(band)
+    reach = table.frequency(band, vdd) + kvp * (vdd - vdd / 2)
+    final = 0.97 * n * loopplan.F_REF / reach
+    case = f"ring slowed to x {final:.3f} over 10 us after lock in band {band}"
+    await bench.write_now(STATUS, LOSS_BIT | TIMEOUT_BIT)
+    ramp, step = 4000, 16
+    seen = dict(vprop=0.0, vint=0.0)
+
+    def watch(record):
+        if record.state != STATE["LOCKED"]:
+            return True
+        seen["vprop"] = max(seen["vprop"], bench.plant.sim.vprop)
+        seen["vint"] = bench.plant.sim.vint          # after the last cycle in LOCKED
+        return False
+
+    k0, end = bench.k, None
+    for i in range(0, ramp + 2000, step):
+        factor = 1 + (final - 1) * min(i / ramp, 1.0)
+        bench.plant.table, bench.plant.key = table.scaled(factor), None
+        end = await bench.cycles(step, until=watch)
+        if end is not None:
+            break
+    drifted = table.scaled(final)
+    bench.plant.table, bench.plant.key = drifted, None
+    status = await bench.read(STATUS)
+    results.check("r34", case, end is not None and end.state == STATE["BAND_SEARCH"] and status & LOSS_BIT,
+                  (f"loss after {end.k - k0} cycles of drift (x {factor:.3f}), to {STATES[end.state]}"
+                   if end is not None else f"still LOCKED after {bench.k - k0} cycles") + f", STATUS {status:#06x}")
+    results.note("r34", case, f"{bench.k - k0} cycles of drift; in LOCKED vint {seen['vint']:.3f} V at "
+                              f"the last cycle, vprop at most {seen['vprop']:.3f} V")
+    results.check("r34", case, seen["vint"] >= vdd - loopplan.V_WIN_HI_MARGIN and seen["vprop"] <= vdd,
+                  f"vint {seen['vint']:.3f} V past the window's top at the loss, vprop at most "
+                  f"{seen['vprop']:.3f} V (vdd {vdd})")
+    if end is None:
+        return
+    k1 = bench.k
+    relocked = await bench.in_state(["LOCKED", "CAL_FAIL"], CALIBRATION_LIMIT)
+    again = expected(drifted, n)
+    new_band = await bench.read(BAND)
+    results.check("r34", case, relocked is not None and relocked.state == STATE["LOCKED"] and again is not None
+                  and new_band > band,
+                  f"recalibrated: band {new_band} (was {band}), LOCKED {bench.k - k1} cycles after the loss"
+                  if relocked is not None and relocked.state == STATE["LOCKED"]
+                  else "no LOCKED after the loss")
+    results.note("r34", case, f"recalibrated to band {new_band} (was {band}), "
+                              f"{STATES[relocked.state] if relocked else 'no end state'} {bench.k - k1} cycles "
+                              "after the loss")
+    if again is not None:
+        check_band(results, "r34", case, drifted, n, new_band, again)
+        await bench.write_now(STATUS, LOSS_BIT)
+        await settle_locked(bench, results, "r34", case)
