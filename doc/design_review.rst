@@ -3,7 +3,7 @@ Design review record
 
 One table for every finding of the design reviews: the plan's review (F1 to
 F9), the second review of the plan (cases 1 to 5) and the review of the first
-transistor loop (R1 to R11), and the review of the built design (R12 to R27
+transistor loop (R1 to R11), and the review of the built design (R12 to R34
 so far). Severity is *high* where a binding row fails
 without the fix, *medium* where a row's margin or a test's reach suffers, and
 *low* for the record and the documents. The runs named in the last two columns
@@ -265,6 +265,48 @@ are listed under the table.
      - The view's surface is cubic and fitted on 20 ring points over the span of vint and vprop that the model crosses on the deck's schedule from the wake, with 15 and 40 mV more; a trace that leaves the span after the wake stops the bench with no figure
      - the bench's own refusal; pytest; the present trace against the old span (run SPN)
      - Done: fit within 0.022 to 0.138 % (LP5); SPN refuses tt's trace at vprop 0.4304 V against the old span
+   * - R28
+     - The flow bench reads "There is 1 unconstrained endpoint" as none (its pattern wanted "endpoints"), and a slack of −0.04 ps printed as −0.0000 and passed min = 0
+     - medium
+     - The pattern takes the singular and the plural; the sign of each slack is judged on the value as read (report_worst_slack at four digits, OpenSTA's "−0.00" negative), and the bench fails after its figures on a negative one; slacks print to 0.01 ps
+     - pytest tests/test_flow.py: both lines, −0.04, −0.00 and 0.00 ps; the flow (FL3)
+     - Done: the cases pass (the old pattern misses the singular line, and −0.04 ps printed −0.0000 at four decimals); FL3 reports no unconstrained endpoint
+   * - R29
+     - The reset test cannot see a flop without a reset: with timeouts_q's reset removed the bench still passes, and a power-up value of 2 sends the first timeout to CAL_FAIL
+     - medium
+     - A structural check beside the bench: Yosys elaborates and flattens the RTL, and every cell with a clock must be a flip-flop with an asynchronous reset on a signal
+     - pytest tests/test_rtl_reset.py, with tests/faults/logic_timeouts_no_reset.patch applied to a copy (run Y2)
+     - Done: 62 cells, 358 bits, all with a reset; on the copy the check names timeouts_q ($dffe, no reset) while the bench alone passes 58,733 cycles with no unknown output (Y2)
+   * - R30
+     - The curvature term is checked to within one code: with 4CE turned into 2CE only one r12 case failed, by two codes
+     - medium
+     - Groups f4 and r12 read KV_LO, KV_MID and KV_HI back and require the trim to be trim_code() of those counts exactly; one code of slack stays only against the exact counts' ideal code
+     - logic bench, trim_f4 and trim_r12 on the tree (L10) and on a copy with 2CE (L11)
+     - Done: L10 fails nothing; L11 fails all four r12 cases on the exact check (trim 1, 3, 3, 1 against 0, 4, 5, 0 for the counts read), five checks; f4's linear rings have C near 0 and pass on both
+   * - R31
+     - The constraints clock fdiv at 1200 ps, slower than the ring can run it: band 31 at ff_cold reaches 7.166 GHz, 837 ps at N = 6, during the band search; the crossing's maximum delay was 1200 ps too
+     - medium
+     - fdiv at 837 ps, the fastest period the ring gives over N = 6 (band 31 at ff_cold at the window's top, run C5), and the crossing's data-path maximum at one such period; the fault patch flow_crossing_unconstrained made again on the new lines
+     - flow bench (FL3); git apply --check of the fault patch
+     - Done: setup +358.85 ps at the slow corner (the fdiv domain, count to gray), the crossing +685.83 ps against 837, ref +394.10; hold +17.09 ps at the fast corner; 0 violations; no RTL change needed (FL3)
+   * - R32
+     - The model and the RTL part at the edges of the band judgement: counts 8193 at vl and 8191 at vh step the RTL down and the model up; 152 triples on the acceptance boundary pass the RTL and fail the model on a rounding of vdd − 0.2
+     - medium
+     - model/calib.py judges in the RTL's integers (calib.judge: accepted when ``dcount > 0 and 77 |s| <= 150 dcount``, the faster neighbour when s > 0), so its window is 0.50 ± 3/14 of vdd at every supply as the logic's
+     - pytest tests/test_model_calib.py (straddle, three boundary triples, 0.665 V); logic bench group r32 with fdiv forced to the exact counts (L12a, L12)
+     - Done: the five new pytest cases fail on the previous model and pass; r32's three cases take the model's steps, band, trim and counts in the RTL (L12)
+   * - R33
+     - In manual mode a loss re-locks at once on a stale window count: with fdiv stopped the state flickered LOCKED / LOCK_WAIT
+     - high
+     - A loss restarts the lock detector's windows and clears its good-window count on the edge that leaves LOCKED, so LOCK_WAIT needs four new good windows
+     - logic bench group r33: manual lock, fdiv stopped 300 cycles in LOCKED (L12); the same on the lock detector before the fix (L13)
+     - Done: LOCKED entered once, 282 cycles after fdiv returned (L12a); before the fix 20 entries, 19 of them with fdiv stopped (L13)
+   * - R34
+     - The logic bench's plant cannot lose lock at the window's edge: vprop had no limit, so a ring made 12 to 20 % slower after lock stayed LOCKED with vint on the rail
+     - medium
+     - The plant holds vint and vprop within the rails, the pumps' output range (the integral pump stops at the ends; vprop settles no further); the pumps' current near the rails is not measured and is held at its full value
+     - pytest tests/test_loopsim.py (a ring out of reach slips); logic bench group r34: the ring slowed to × 0.807 over 10 µs after lock (L12); the same on the unclamped plant (L14)
+     - Done: loss after 3,491 cycles of drift with vint at 0.700 V and vprop at most 0.681 V, then BAND_SEARCH and relock in a faster band (L12a); unclamped, still LOCKED after 6,002 cycles with vprop at 0.760 V (L14)
 
 Runs
 ----
@@ -281,3 +323,4 @@ Runs
 - **L4**, **L5**, **L6**: the logic bench on the RTL with the R17 and R18 fixes, on the sequencer before them, and with the reversed band compare, 2026-12-23 (doc/logic.md).
 - The phases, ring, pfdcp, prescaler and divider runs are named in doc/ring.md and doc/pumps_divider.md.
 - **N6**, **LP4**, **LP5**, **LP6**, **PT**, **SPN**, **PC**, **PC2**, **MA**: the loop bench and its parts on issue 16 and 21's changes, 2026-12-24 (doc/runs.md, doc/loop.md).
+- **FL3**, **Y2**, **L10** to **L14**: the flow, the reset test's structural check and the logic bench on issue 22's changes (R28 to R34), 2026-12-25 (doc/logic.md).

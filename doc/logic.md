@@ -32,7 +32,7 @@ right after a reference rising edge.
 | `we` | in | 1 | write enable, sampled on the reference rising edge |
 | `rdata` | out | 16 | read data of `addr`, combinational |
 | `b` | out | 5 | band, frequency rises with the code |
-| `trim` | out | 3 | pump trim, both pumps at 1.10^code |
+| `trim` | out | 3 | pump trim, both pumps at 1.15^code (`R_TRIM` of `model/loopplan.py`) |
 | `nc3`, `a` | out | 1, 2 | divider word: N = 3·(2 + nc3) + a with a ≤ 2 + nc3 |
 | `run`, `ring_en` | out | 1, 1 | divider and ring enables, always equal |
 | `pfd_en`, `cpp_en`, `cpi_en` | out | 1 each | PFD, proportional and integral pump enables |
@@ -121,9 +121,13 @@ The window of 0.20 V to vdd − 0.20 V is taken as fractions of vdd at the nomin
 0.7 V, 0.2857 to 0.7143, because the logic does not know vdd. That is 0.50 ± 3/14
 of vdd, so the band is accepted when dcount > 0 and 77·|s| ≤ 150·dcount. At
 0.665 V the window this gives is 0.190 to 0.475 V, and at 0.735 V 0.210 to 0.525 V,
-against 0.200 to 0.465 V and 0.200 to 0.535 V in volts; `model/calib.py` judges in
-volts, so a target within about 10 mV of a window end can be judged differently by
-the two at the slow and fast supplies.
+against 0.200 to 0.465 V and 0.200 to 0.535 V in volts. `model/calib.py` judges
+in the same integers (`calib.judge`, R32), so the model and the logic take the
+same step on counts that straddle the target (8193 at vl, 8191 at vh: no rise,
+s = 0, so the slower neighbour) and accept the counts on the boundary
+(77·|s| = 150·dcount), which the model judged in volts refused on a rounding of
+vdd − 0.20 V (0.49999999999999994); before, they parted on 152 triples there and
+within about 10 mV of a window end at the slow and fast supplies.
 
 The judgement takes two register stages: dcount and |s| are registered from
 the counts, then the compare, and DECIDE at vh waits those two cycles before
@@ -132,7 +136,7 @@ the logic's longest path, 2,962 ps against 2,437 at the slow corner after
 synthesis (run FL1, below).
 
 If the band is refused, its neighbour towards the target (the faster one when
-s > 0) is counted and judged once. If that is refused too, or there is no
+s > 0, else the slower, whether or not the counts rise) is counted and judged once. If that is refused too, or there is no
 neighbour, the logic goes to CAL_FAIL.
 
 On acceptance, trim follows K_vp at the lock point (R12). vint and vprop share
@@ -177,7 +181,10 @@ only, loss is either two consecutive windows off by one or more, or a running
 difference of fdiv's count less the reference's, kept from the entry to LOCKED,
 reaching ±2. A steady error of 0.5 % slips one count in 200 cycles, so windows
 alone would never see two bad ones in a row, while the running difference reaches
-2 after about 300 cycles (307 in run L1).
+2 after about 300 cycles (307 in run L1). A loss restarts the windows and clears
+the count of good ones on the edge that leaves LOCKED (R33), so in manual mode
+LOCK_WAIT takes four new good windows: before, the count still read 4 and the
+state went back to LOCKED the next cycle, flickering with fdiv stopped.
 
 ### Crossing of the fdiv count (F5)
 
@@ -248,7 +255,8 @@ it cycle by cycle. Each reference cycle the bench reads the logic's levels right
 after the rising edge, hands them to `model/plant.py` (the loop model
 `model/loopsim.py` with the ring of a corner's band table, the pumps and filter at
 the trim law's design values with the corner's passive spread, PFD reset 80 ps,
-divider latency 50.4 ps, 0.5 nA of standby leakage), and places fdiv's rising
+divider latency 50.4 ps, 0.5 nA of standby leakage, vint and vprop held within
+the rails, the pumps' output range, R34), and places fdiv's rising
 edges at the times the model returns. The ring starts at a random phase (seeded)
 whenever it starts under a force, so every count has a random count phase. Some
 cases replace the model's fdiv with forced edges: fixed offsets with Gaussian
@@ -268,8 +276,8 @@ scenario that crashes, a band table or the miss list that is missing.
 | calibration | N = 6 to 10 on each of the five corners' band tables, chained by N writes: LOCKED, counts within one of the table's, trim = `trim_code()` of the counts, extrapolated vint in the window, model vint at lock in the window, no loss for four windows |
 | close, r10 | every closing and wake: enables together, frc off, iso and cpi_en 8 cycles later; vm forced ≥ 40 cycles before CLOSE with the ring stopped first |
 | cal_fail | tt table × 0.55 at N = 10 and × 2.0 at N = 6: CAL_FAIL, flagged, loop open at vm for 2000 cycles, a start leaves it |
-| f4 | a linear ring with K_vi set so that dcount sits on or between thresholds, five seeds: trim within one code of `trim_code()` of the exact counts |
-| r12 | a ring curved in vint (f ∝ 1 + 0.6 x + q x², x = vint − vm, q = −3, −2, +3, +3 /V²), f at vm 2 % above or below N·f_ref, four seeds: trim within one code of `trim_code()` of the exact counts (0, 4, 5, 0), where the vl–vh secant gives 2 |
+| f4 | a linear ring with K_vi set so that dcount sits on or between thresholds, five seeds: trim equal to `trim_code()` of KV_LO, KV_MID and KV_HI as read back (R30), and within one code of `trim_code()` of the exact counts |
+| r12 | a ring curved in vint (f ∝ 1 + 0.6 x + q x², x = vint − vm, q = −3, −2, +3, +3 /V²), f at vm 2 % above or below N·f_ref, four seeds: trim equal to `trim_code()` of the three counts read back (R30), and within one code of `trim_code()` of the exact counts (0, 4, 5, 0), where the vl–vh secant gives 2 |
 | f5 | manual lock at N = 8; fdiv swept −200 to +200 ps and back in 1 ps steps with 3 ps rms jitter, then held at both ends: no loss; 1 % fast and slow: loss within four windows; in auto mode the loss restarts BAND_SEARCH |
 | review5 | 0.5 % fast and slow: loss within 12 windows |
 | standby | 10 µs standby: levels, band and trim kept, status; wake without a band search, relock |
@@ -280,6 +288,9 @@ scenario that crashes, a band table or the miss list that is missing.
 | bad_writes | N = 5, 11, 0, 255; KV_MID; KV_LO; BAND in auto mode, all while LOCKED |
 | r17 | standby written 300 cycles into BAND_SEARCH and into KVCO, two cycles into PRESET, in CLOSE with the ring stopped and after the start edge (auto), and in PRESET and CLOSE (manual), then a wake: LOCKED, vm forced at least 40 cycles before the start edge with the ring stopped first |
 | r18 | fdiv 5 % fast whenever the logic is in LOCK_WAIT, auto and manual mode: CAL_FAIL after three waits, the loop held open at vm, CAL_FAIL and timeout flagged; in manual mode the timeout bit, cleared after the first timeout, stays clear 50 cycles later |
+| r32 | fdiv forced at a fixed ratio for each band and force level, so every count is exact, and the model calibrated on a ring with the same counts: counts 8193 at vl and 8191 at vh in band 16 (the slower neighbour), and counts on the acceptance boundary at the window's top (7738, 8046) and bottom (8338, 8646): the same end state, the same bands counted in KVCO, band, trim and the three counts equal to the model's |
+| r33 | manual lock at N = 8, then fdiv stopped 300 cycles in LOCKED: loss within 8 cycles, flagged; LOCKED entered once, 4 to 6 windows after fdiv returns |
+| r34 | auto lock at N = 8 on the tt table, then the ring slowed over 10 µs until the band falls 3 % short of the target with vint and vprop at vdd: loss flagged and BAND_SEARCH, vint past the window's top and vprop within vdd at the loss; recalibrated to a faster band, the band-distance check on the slowed table, LOCKED for four windows |
 
 **Reset test** (`tests/test_rtl_reset.py`, pytest). Icarus runs
 `tests/logic/reset_bench.sv`: reset asserted by a falling edge and held 10
@@ -289,20 +300,30 @@ LOCKED), then a start in auto mode with fdiv fixed 3.9 % fast, which counts
 the same at vl, vm and vh, so the band and its neighbour are refused
 (BAND_SEARCH, KVCO, CAL_FAIL): 58,733 cycles, every output and every read
 address checked for X or Z each cycle, and every one of the ten states must
-have been visited. Until 2026-12-23 the bench held reset_n at 0 from its
+have been visited. The bench cannot see a flip-flop without a reset whose X a
+later branch or the lock clears (R29), so a second check elaborates the RTL in
+Yosys (`read_slang`, `proc`, `flatten`, `opt_dff`) and requires every cell with
+a clock to be a flip-flop with an asynchronous reset on a signal: 62 cells,
+358 bits, every one `$adff` (run Y2). Until 2026-12-23 the bench held reset_n at 0 from its
 declaration, which is no edge, so the fdiv counter was never reset; its count
 went unknown at the first fdiv edge (seen at cycle 431 with the present
 stimulus); the old bench's 3,000 cycles saw no unknown output, which was not
 looked into further. A copy whose LOCK_WAIT never takes its lock was
 seen to fail the state check (0x37f). A second case applies
 `tests/faults/logic_undriven_frc.patch` to a copy, which leaves frc unconnected,
-and requires the bench to see unknown outputs on every cycle.
+and requires the bench to see unknown outputs on every cycle; a third applies
+`tests/faults/logic_timeouts_no_reset.patch`, timeouts_q's reset removed, and
+requires the structural check to name timeouts_q (a `$dffe` with no reset). On
+that copy the bench alone passes (58,733 cycles, no unknown output, every
+state; run Y2): a power-up value of 2 would send the first timeout to
+CAL_FAIL.
 
 **Planted faults**, each a `[[fault]]` of `signoff/hokku.toml` that the `logic_bench`
 row must catch: `tests/faults/logic_loss_fast_only.patch`, the running
 difference checked on its positive side only, caught in `f5` (1 % slow) and
 `review5` (0.5 % slow); and `tests/faults/logic_band_compare_reversed.patch`,
-the nearer-band compare turned round (R16).
+the nearer-band compare turned round (R16). Both apply to the present RTL with
+`git apply --check`; the first was made again on the lock detector of R33.
 
 **The flow.** `python3 benches/flow.py` (the `flow` bench; by hand with
 `--out FOLDER`) takes the logic through the kit's stock OpenROAD-flow-scripts
@@ -313,13 +334,19 @@ on any latch cell in the synthesised netlist. `flow/timing.tcl` then reads the
 routed design and its extracted parasitics (6_final.odb, 6_final.spef) with
 one corner's Liberty at a time and `flow/constraint.sdc`, and the bench prints
 the worst setup slack at the slow corner, the worst hold slack at the fast
-corner and the detailed router's violation count, and fails with no figure on
-a missing report or line, or on an unconstrained endpoint.
+corner and the detailed router's violation count. It fails with no figure on a
+missing report or line, or on an unconstrained endpoint, one ("There is 1
+unconstrained endpoint.") or more (R28); after its figures it fails on a
+negative slack, judged on the slack as read at four digits before it is
+rounded for print (−0.04 ps fails, where it printed −0.0000 ns and passed
+`min = 0`).
 
 The constraints (in ps, as the kit's Liberty): ref at 2,500 ps and fdiv at
-1,200 ps (the top band over N = 6) as two clocks, 50 ps of uncertainty, and a
-5 % derate (late × 1.05, early × 0.95). The Gray count from fdiv into ref has
-a data-path maximum of one fdiv period and no hold check (F5, below); nothing
+837 ps as two clocks, 50 ps of uncertainty, and a 5 % derate (late × 1.05,
+early × 0.95). 837 ps is the fastest fdiv the ring gives over N = 6: band 31 at
+ff_cold at the window's top, 7.166 GHz (ring bench, run C5), which the band
+search can probe (R31; 1,200 ps before). The Gray count from fdiv into ref has
+a data-path maximum of one fdiv period, 837 ps, and no hold check (F5, below); nothing
 crosses from ref into fdiv. The register bus and the outputs have 500 ps of
 the reference period outside, the inputs a BUFx2 driver, the outputs 2 fF.
 reset_n is a false path: it asserts asynchronously, its release reaches ref
@@ -337,6 +364,48 @@ and fails on any latch; the assertion was seen to fail on a one-latch module.
 
 ## Results
 
+- **L12**: `python3 benches/logic.py` on the tree of issue 22 (R28 to R34:
+  the plant within the rails, the model's judgement in the logic's integers,
+  the lock detector's restart, groups r32 to r34), 2026-12-25: `failures = 0`
+  with the six listed misses of L7, every calibration's cycles to LOCKED as in
+  L7; 288 s, 707 CPU seconds (`/usr/bin/time -v`) in three Icarus processes,
+  against 225 s and 534 CPU seconds for the tree before (same machine, same
+  day). r32's three cases take the model's steps; r33 leaves LOCKED 5 cycles
+  after fdiv stops and is LOCKED again once, 282 cycles after it returns; r34
+  loses lock after 3,491 cycles of drift (vint 0.700 V, vprop at most
+  0.681 V), searches again and locks in band 26 (was 23) 27,027 cycles after
+  the loss. The f7 case at vdd − 0.19 V now locks at 0.510 V (0.504 before).
+- **L10**: `python3 benches/logic.py --scenario trim_f4 --scenario trim_r12`
+  with the three counts read back (R30), 2026-12-25: `failures = 0`.
+- **L11**: the same on a copy whose sequencer adds 2·C·E for 4·C·E,
+  2026-12-25: `failures = 5`: every r12 case fails the exact check (trim 1, 3,
+  3, 1 against the law's 0, 4, 5, 0 for the counts read back), and the
+  +3 /V² case at 1.02 also the ideal's one code; f4's rings are linear, C is
+  near 0, and they pass.
+- **L12a**: `python3 benches/logic.py --scenario judgement_r32 --scenario
+  relock_r33 --scenario drift_r34`, 2026-12-25: `failures = 0`, the figures
+  of L12.
+- **L13**: `relock_r33` on a copy with the lock detector before R33,
+  2026-12-25: `failures = 1`: LOCKED entered 20 times, 19 of them while fdiv
+  was stopped.
+- **L14**: `drift_r34` on a copy whose plant has no output range
+  (`out_range=None`), 2026-12-25: `failures = 2`: still LOCKED after 6,002
+  cycles with vint at 0.700 V and vprop at 0.760 V, past vdd.
+- **Y2**: `python3 -m pytest -q tests/test_rtl_reset.py`, 2026-12-25: 4
+  passed; the structural check finds 62 flip-flop cells, 358 bits, each with
+  an asynchronous reset; on the copy with
+  `tests/faults/logic_timeouts_no_reset.patch` it names timeouts_q, while the
+  reset bench on that copy passes (58,733 cycles, no unknown output, every
+  state).
+- **FL3**: `python3 benches/flow.py --out build/flow` on the tree of L12 with
+  fdiv at 837 ps (R31), 2026-12-25: routed with 0 violations; setup slack
+  +358.85 ps at the slow corner (the fdiv domain, `counter.count` to
+  `counter.gray`; the crossing's data-path maximum keeps 685.83 ps of 837, the
+  ref domain 394.10 ps, the reset's recovery 1,980.94 ps), hold +17.09 ps at
+  the fast corner (ref to ref, beside 21.83 in fdiv); no unconstrained
+  endpoint; 6,141 standard cells, 641.56 µm² of cells and 0.5379 mW in all,
+  as the flow reports them; 668 s from synthesis to finish, 1,015 CPU seconds.
+  No RTL change was needed for the shorter period.
 - **L7**: `signoff sim signoff/hokku.toml logic --corner tt` (which runs
   `python3 benches/logic.py`) on the five band tables in `tests/cases/`,
   2026-12-23, on the RTL with the count at vm and the trim arithmetic (R12)
@@ -444,5 +513,5 @@ lists, and each chosen band passes the band-distance check:
 L2 prints `failures = 2`: `f5` 1 % slow and `review5` 0.5 % slow stay LOCKED.
 
 Y1 maps the logic to 2,224 generic cells, 176 of them flip-flops (8 on the
-reference's falling edge), with no latch. The ORFS flow on ASAP7 and the logic
-driving the transistor loop have not been run.
+reference's falling edge), with no latch. The logic driving the transistor
+loop has not been run; the ORFS flow on ASAP7 is runs FL2 and FL3.
