@@ -288,7 +288,7 @@ are listed under the table.
      - medium
      - fdiv at 837 ps, the fastest period the ring gives over N = 6 (band 31 at ff_cold at the window's top, run C5), and the crossing's data-path maximum at one such period; the fault patch flow_crossing_unconstrained made again on the new lines
      - flow bench (FL3); git apply --check of the fault patch
-     - Done: setup +358.85 ps at the slow corner (the fdiv domain, count to gray), the crossing +685.83 ps against 837, ref +394.10; hold +17.09 ps at the fast corner; 0 violations; no RTL change needed (FL3)
+     - Done: setup +358.85 ps at the slow corner (the fdiv domain, count to gray), the crossing +685.83 ps against 837, ref +394.10; hold +17.09 ps at the fast corner; 0 violations; no RTL change needed (FL3); the fault patch fails setup by 105.83 ps, fdiv and ref's falling edge 6 ps apart (FLF2)
    * - R32
      - The model and the RTL part at the edges of the band judgement: counts 8193 at vl and 8191 at vh step the RTL down and the model up; 152 triples on the acceptance boundary pass the RTL and fail the model on a rounding of vdd − 0.2
      - medium
@@ -323,4 +323,4 @@ Runs
 - **L4**, **L5**, **L6**: the logic bench on the RTL with the R17 and R18 fixes, on the sequencer before them, and with the reversed band compare, 2026-12-23 (doc/logic.md).
 - The phases, ring, pfdcp, prescaler and divider runs are named in doc/ring.md and doc/pumps_divider.md.
 - **N6**, **LP4**, **LP5**, **LP6**, **PT**, **SPN**, **PC**, **PC2**, **MA**: the loop bench and its parts on issue 16 and 21's changes, 2026-12-24 (doc/runs.md, doc/loop.md).
-- **FL3**, **Y2**, **L10** to **L14**: the flow, the reset test's structural check and the logic bench on issue 22's changes (R28 to R34), 2026-12-25 (doc/logic.md).
+- **FL3**, **FLF2**, **Y2**, **L10** to **L16**: the flow, the reset test's structural check and the logic bench on issue 22's changes (R28 to R34), 2026-12-25 (doc/logic.md).

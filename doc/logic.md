@@ -406,6 +406,19 @@ and fails on any latch; the assertion was seen to fail on a one-latch module.
   endpoint; 6,141 standard cells, 641.56 µm² of cells and 0.5379 mW in all,
   as the flow reports them; 668 s from synthesis to finish, 1,015 CPU seconds.
   No RTL change was needed for the shorter period.
+- **FLF2**: the flow bench on a copy with
+  `tests/faults/flow_crossing_unconstrained.patch` applied (made again on the
+  837 ps lines), 2026-12-25: `setup_slack_ns = -0.10583`, the Gray count's
+  bits timed from an fdiv edge at 93,744 ps to ref's falling edge 6 ps later
+  (OpenSTA finds no common period of the two clocks), and the bench exits 1 on
+  the negative slack; hold +16.92 ps and 0 violations as without the fault.
+- **L15**: `python3 benches/logic.py --scenario lock_f5 --scenario relock_r33`
+  on a copy with `tests/faults/logic_loss_fast_only.patch` as made again,
+  2026-12-25: `failures = 3`: `f5` 1 % slow and `review5` 0.5 % slow stay
+  LOCKED as in L2, and r33 loses lock 36 cycles after fdiv stops, not 5.
+- **L16**: `python3 benches/logic.py --scenario calibration_tt --scenario
+  band_edges_f7` on a copy with `tests/faults/logic_band_compare_reversed.patch`,
+  2026-12-25: `failures = 10`, the cases of L6.
 - **L7**: `signoff sim signoff/hokku.toml logic --corner tt` (which runs
   `python3 benches/logic.py`) on the five band tables in `tests/cases/`,
   2026-12-23, on the RTL with the count at vm and the trim arithmetic (R12)
