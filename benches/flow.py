@@ -7,8 +7,8 @@ Prints setup_slack_ns (slow corner), hold_slack_ns (fast corner) and
 drc_violations (the detailed router's count), with the cell count, the area
 and the power from the flow's reports. Fails with no figure when the flow
 stops, a report or one of its lines is missing, the netlist holds a latch, or
-check_setup reports an unconstrained endpoint (one or more); fails after its
-figures on a negative slack, judged on the value as read (R28).
+check_setup reports an unconstrained endpoint (one or more). A negative slack
+prints negative however small, so that its row fails (R28).
 usage: python3 benches/flow.py [--out FOLDER]   (signoff: $SIGNOFF_DIR)"""
 
 import argparse
@@ -22,8 +22,15 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from decks import guard  # noqa: E402
 LATCH = re.compile(r"^\s*(DHLx|DLLx)\w*\s", re.M)      # asap7sc7p5t latch cells
-TIMEOUT_S = 3000
+# Recorded cost: synthesis to finish took 1,015 CPU seconds (run FL3), detailed
+# routing the most of one process (781 s, run FB). Each process of the flow may
+# use guard.MULTIPLE times the whole flow's cost before it counts as hung.
+FLOW_CPU_S = 10 * 1150
+QUERY_CPU_S = 60
+TIMING_CPU_S = 300
 
 
 class FlowError(Exception):
@@ -34,23 +41,32 @@ def flow_env(work):
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     if not Path(flow_home, "Makefile").is_file():
         raise FlowError(f"no OpenROAD-flow-scripts Makefile under {flow_home}")
-    # two threads: the flow runs beside the sign-off's ngspice benches
+    # two threads at most: the flow runs beside the sign-off's ngspice benches
     env = dict(os.environ, HOKKU_ROOT=str(ROOT), WORK_HOME=str(work), FLOW_HOME=flow_home,
-               DESIGN_CONFIG=str(ROOT / "flow" / "config.mk"), NUM_CORES="2")
+               DESIGN_CONFIG=str(ROOT / "flow" / "config.mk"), NUM_CORES=str(guard.workers(2)))
     return flow_home, env
 
 
 def make(flow_home, env, target, log):
+    """One target of the flow's Makefile; each process it starts may use FLOW_CPU_S."""
+    start = Path(log).stat().st_size if Path(log).is_file() else 0
     with open(log, "a") as fh:
-        p = subprocess.run(["make", "-C", flow_home, target], env=env, stdout=fh, stderr=subprocess.STDOUT,
-                           timeout=TIMEOUT_S)
+        p = guard.run(["make", "-C", flow_home, target], FLOW_CPU_S, f"make {target}", env=env, stdout=fh,
+                      stderr=subprocess.STDOUT)
     if p.returncode:
+        with open(log, errors="replace") as fh:
+            fh.seek(start)
+            said = fh.read()
+        # make names the signal of a recipe's process that ran out of its allowance
+        if "CPU time limit exceeded" in said:
+            raise guard.GuardStop(f"a process of make {target} used its {FLOW_CPU_S:.0f} CPU seconds "
+                                  f"(a guard on a hung run) and was stopped; see {log}")
         raise FlowError(f"make {target} stopped ({p.returncode}); see {log}")
 
 
 def make_value(flow_home, env, name):
-    p = subprocess.run(["make", "-C", flow_home, "--no-print-directory", f"print-{name}"], env=env,
-                       capture_output=True, text=True, timeout=120)
+    p = guard.run(["make", "-C", flow_home, "--no-print-directory", f"print-{name}"], QUERY_CPU_S,
+                  f"make print-{name}", env=env, capture_output=True, text=True)
     m = re.search(rf"^{name}: (.*)$", p.stdout, re.M)
     if p.returncode or not m:
         raise FlowError(f"the flow's Makefile gave no {name}")
@@ -86,17 +102,27 @@ def negative(ps):
     return math.copysign(1.0, ps) < 0
 
 
+RESOLUTION_NS = 1e-5     # slacks are printed to 0.01 ps
+
+
+def slack_text(ps):
+    """A slack (ps) as printed in ns, its sign that of the value as read: a
+    negative slack that rounds to zero prints as one step of the resolution
+    below zero, so that the row's min = 0 fails it (R28)."""
+    ns = round(ps / 1e3, 5)
+    if negative(ps) and ns >= 0:
+        ns = -RESOLUTION_NS
+    return f"{ns:.5f}"
+
+
 def figures(slack, violations, cells, area):
-    """Prints the bench's figures, the slacks (ps) in ns to 0.01 ps, then fails
-    on a negative slack, judged on the value as read."""
-    print(f"setup_slack_ns = {slack['slow'] / 1e3:.5f}")
-    print(f"hold_slack_ns = {slack['fast'] / 1e3:.5f}")
+    """Prints the bench's figures; the rows judge them (a negative slack fails
+    logic_setup or logic_hold, never the bench itself)."""
+    print(f"setup_slack_ns = {slack_text(slack['slow'])}")
+    print(f"hold_slack_ns = {slack_text(slack['fast'])}")
     print(f"drc_violations = {violations}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.2f}", flush=True)
-    for corner, check in (("slow", "setup"), ("fast", "hold")):
-        if negative(slack[corner]):
-            raise FlowError(f"{check} slack {slack[corner]} ps at the {corner} corner is negative")
 
 
 def drc_count(metrics):
@@ -133,9 +159,9 @@ def main():
                 FAST_LIB_FILES=make_value(flow_home, env, "FAST_LIB_FILES"))
     slack = {}
     for corner, check in (("slow", "max"), ("fast", "min")):
-        p = subprocess.run(["openroad", "-exit", "-no_splash", str(ROOT / "flow" / "timing.tcl")],
-                           env=dict(tenv, TIMING_CORNER=corner), capture_output=True, text=True,
-                           timeout=600)
+        p = guard.run(["openroad", "-exit", "-no_splash", str(ROOT / "flow" / "timing.tcl")], TIMING_CPU_S,
+                      f"timing at {corner}", env=dict(tenv, TIMING_CORNER=corner), capture_output=True,
+                      text=True)
         (work / f"timing_{corner}.log").write_text(p.stdout + p.stderr)
         if p.returncode:
             raise FlowError(f"timing at {corner} stopped ({p.returncode}); see timing_{corner}.log")
@@ -161,6 +187,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (FlowError, OSError, ValueError, subprocess.TimeoutExpired) as err:
+    except (FlowError, OSError, ValueError, guard.GuardStop) as err:
         print(f"flow bench failed: {err}".replace("=", ":"), file=sys.stderr)
         sys.exit(1)

@@ -9,12 +9,18 @@ import time
 from collections import defaultdict
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from decks import guard  # noqa: E402
 SCENARIOS = ["calibration_tt", "calibration_ss_hot", "calibration_ss_cold", "calibration_ff_cold",
              "calibration_ff_hot", "cal_fail", "trim_f4", "lock_f5", "standby", "review4",
              "band_edges_f7", "standby_r17", "timeouts_r18", "trim_r12", "judgement_r32", "relock_r33",
              "drift_r34"]
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 SEED = 20261221
+# Recorded cost: the whole bench took 707 CPU seconds (run L12). This process
+# and each simulator it starts may use ten times that before counting as hung;
+# the kernel stops one that does (SIGXCPU), and its part reads as not run.
+CPU_S = 7070
 
 
 def fail(message):
@@ -108,6 +114,7 @@ def main():
                         help="run these scenarios only (default: all)")
     args = parser.parse_args()
     scenarios = args.scenario or SCENARIOS
+    guard.limit_self(CPU_S)
 
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -132,7 +139,7 @@ def main():
              [s for s in scenarios if s in review],
              [s for s in scenarios if not s.startswith("calibration_") and s not in review]]
     parts = [part for part in parts if part]
-    with concurrent.futures.ThreadPoolExecutor(len(parts)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(guard.workers(len(parts))) as pool:
         runs = [pool.submit(simulate, work, pathlib.Path(args.tables).resolve(), part, i) for i, part in enumerate(parts)]
         for i, run in enumerate(runs):
             try:

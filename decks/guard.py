@@ -72,6 +72,12 @@ def limit(cpu_s):
     return apply
 
 
+def limit_self(cpu_s):
+    """The calling process, and each process it starts from now on, may use
+    cpu_s CPU seconds (for a bench whose simulator a library starts)."""
+    limit(cpu_s)()
+
+
 def stopped(returncode):
     """Whether a process ended on its CPU allowance (SIGXCPU, or SIGKILL at the hard limit)."""
     return returncode in (-signal.SIGXCPU, 128 + signal.SIGXCPU)

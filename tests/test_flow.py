@@ -1,6 +1,7 @@
 """Known-answer and garbled-report cases for the flow bench's readers
 (benches/flow.py); the flow itself runs under signoff."""
 
+import os
 import importlib.util
 import json
 from pathlib import Path
@@ -83,13 +84,24 @@ def test_negative_slack_is_judged_before_rounding(text, neg):
     assert flow.negative(slack) is neg
 
 
-def test_tiny_negative_slack_fails_the_bench(capsys):
-    slack = {"slow": flow.worst(SLOW.replace("123.45", "-0.04"), "slow", "max"), "fast": 18.6}
-    with pytest.raises(flow.FlowError, match="setup slack -0.04 ps"):
-        flow.figures(slack, 0, 6237, 651.33)
+def test_tiny_negative_slack_prints_negative(capsys):
+    # the bench prints and exits 0; the row's min = 0 fails a negative figure,
+    # whereas a bench that exits 1 would be an error and no catch for the flow fault
+    slack = {"slow": flow.worst(SLOW.replace("123.45", "-0.04"), "slow", "max"),
+             "fast": flow.worst(SLOW.replace("123.45", "-0.00"), "slow", "max")}
+    flow.figures(slack, 0, 6237, 651.33)
     out = capsys.readouterr().out
-    assert "setup_slack_ns = -0.00004\n" in out and "-0.0000\n" not in out
-    slack = {"slow": 391.0, "fast": -0.04}
-    with pytest.raises(flow.FlowError, match="hold slack"):
-        flow.figures(slack, 0, 6237, 651.33)
-    flow.figures({"slow": 0.0, "fast": 18.6}, 0, 6237, 651.33)     # zero slack meets the row
+    assert "setup_slack_ns = -0.00004\n" in out
+    assert "hold_slack_ns = -0.00001\n" in out
+    flow.figures({"slow": 0.0, "fast": 18.6}, 0, 6237, 651.33)
+    out = capsys.readouterr().out
+    assert "setup_slack_ns = 0.00000\n" in out and "hold_slack_ns = 0.01860\n" in out
+
+
+def test_a_hung_flow_step_is_stopped_by_its_cpu_count(tmp_path, monkeypatch):
+    (tmp_path / "Makefile").write_text("spin:\n\twhile :; do :; done\nnap:\n\tsleep 2\n")
+    monkeypatch.setattr(flow, "FLOW_CPU_S", 1)
+    log = tmp_path / "flow.log"
+    with pytest.raises(flow.guard.GuardStop, match="a process of make spin used its 1 CPU seconds"):
+        flow.make(str(tmp_path), dict(os.environ), "spin", log)
+    flow.make(str(tmp_path), dict(os.environ), "nap", log)      # slow on the clock, not on the CPU

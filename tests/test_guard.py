@@ -146,3 +146,12 @@ def test_ring_runs_are_counted_under_their_group(tmp_path, monkeypatch):
         ringsim.ring_frequencies(tmp_path / "h.spice", net, 0.7, [(31, 0.35, 0.35)], tmp_path, 1,
                                  group="lock slopes")
     assert len(seen) == 1 and seen[0][0] > 0 and seen[0][1] == "lock slopes"
+
+
+def test_a_bench_that_limits_itself_stops_a_hung_child():
+    # as benches/logic.py does for the simulators that cocotb starts
+    code = ("import subprocess, sys; sys.path.insert(0, %r); from decks import guard; guard.limit_self(1); "
+            "p = subprocess.run(['bash', '-c', 'while :; do :; done']); "
+            "q = subprocess.run(['bash', '-c', 'sleep 2']); print(p.returncode, q.returncode)" % str(ROOT))
+    out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True).stdout
+    assert out.split() == ["-24", "0"]

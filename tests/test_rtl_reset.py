@@ -2,11 +2,14 @@ import json
 import pathlib
 import re
 import shutil
-import subprocess
+import sys
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from decks import guard  # noqa: E402
+
 BENCH = ROOT / "tests" / "logic" / "reset_bench.sv"
 PLANTED = ROOT / "tests" / "faults" / "logic_undriven_frc.patch"
 NO_RESET = ROOT / "tests" / "faults" / "logic_timeouts_no_reset.patch"
@@ -22,12 +25,12 @@ def run_reset_bench(rtl, work):
     if not sources:
         pytest.fail(f"no SystemVerilog sources in {rtl}")
     binary = work / "reset_bench.vvp"
-    compiled = subprocess.run(
+    compiled = guard.run(
         ["iverilog", "-g2012", "-s", "reset_bench", "-I", str(rtl), "-o", str(binary),
-         *map(str, sources), str(BENCH)],
-        capture_output=True, text=True, timeout=120)
+         *map(str, sources), str(BENCH)], 120, "iverilog",
+        capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=300)
+    ran = guard.run(["vvp", "-n", str(binary)], 300, "the reset bench", capture_output=True, text=True)
     assert ran.returncode == 0, ran.stdout + ran.stderr
     found = re.findall(r"^reset_bench: checked (\d+) cycles, unknown outputs in (\d+)$",
                        ran.stdout, re.MULTILINE)
@@ -53,8 +56,8 @@ def test_planted_undriven_output_fails(tmp_path):
     # The bench must see a floating output: frc left unconnected in a copy.
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
-    applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(PLANTED)],
-                             capture_output=True, text=True, timeout=60)
+    applied = guard.run(["patch", "-p1", "-d", str(copy), "-i", str(PLANTED)], 60, "patch",
+                        capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     cycles, unknown, _ = run_reset_bench(copy / "rtl", tmp_path)
     assert cycles >= 50000
@@ -82,7 +85,7 @@ def flip_flops(rtl, work):
     script = (f"read_slang -I {rtl} {' '.join(map(str, sources))} --top pll_control; "
               f"hierarchy -top pll_control; proc; flatten; opt_dff -nodffe -nosdff; opt_clean; "
               f"write_json {netlist}")
-    ran = subprocess.run(["yosys", "-q", "-p", script], capture_output=True, text=True, timeout=120)
+    ran = guard.run(["yosys", "-q", "-p", script], 120, "yosys", capture_output=True, text=True)
     assert ran.returncode == 0 and netlist.is_file(), ran.stdout + ran.stderr
     cells = json.loads(netlist.read_text())["modules"]["pll_control"]["cells"]
     out = {}
@@ -115,8 +118,8 @@ def test_planted_flop_without_reset_fails(tmp_path):
     # timeouts_q's reset removed in a copy: the structural check must name it
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
-    applied = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(NO_RESET)],
-                             capture_output=True, text=True, timeout=60)
+    applied = guard.run(["patch", "-p1", "-d", str(copy), "-i", str(NO_RESET)], 60, "patch",
+                        capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
     flops = flip_flops(copy / "rtl", tmp_path)
     missing = [name for name, (_, _, reset) in flops.items() if not reset]
