@@ -307,6 +307,12 @@ are listed under the table.
      - The plant holds vint and vprop within the rails, the pumps' output range (the integral pump stops at the ends; vprop settles no further); the pumps' current near the rails is not measured and is held at its full value
      - pytest tests/test_loopsim.py (a ring out of reach slips); logic bench group r34: the ring slowed to × 0.807 over 10 µs after lock (L12); the same on the unclamped plant (L14)
      - Done: loss after 3,491 cycles of drift with vint at 0.700 V and vprop at most 0.681 V, then BAND_SEARCH and relock in a faster band (L12a); unclamped, still LOCKED after 6,002 cycles with vprop at 0.760 V (L14)
+   * - R49
+     - Benches stopped ngspice by wall time, so CI's verdict depended on the machine's load: loaded, two decks ran past 600 s and eleven rows ended in errors
+     - high
+     - Every ngspice run, flow process and logic simulator runs under a CPU allowance (RLIMIT_CPU) of ten times its recorded cost, by its count of time points where it has one; a bench starts no more ngspice runs at once than the cores it may use; signoff's own minutes sit at CI's 120-minute limit
+     - pytest tests/test_guard.py and tests/test_flow.py (a hung deck, flow step and simulator stopped by the count and reported; a slow one that waits on the clock passes; the affinity); the hung-deck case on a copy without the allowance runs on past 40 s (run GK)
+     - Done for the guards and the cores; the two-core CI run is open: CI's cost is over what two cores land in 7,200 s (ci-cpu-budget, doc/runs.md)
 
 Runs
 ----
@@ -322,5 +328,6 @@ Runs
 - **KL**: `make kvp-lock`, K_vi and K_vp at every corner's and N's lock point, 2026-12-23 (doc/failures.md, the loop rows, 4).
 - **L4**, **L5**, **L6**: the logic bench on the RTL with the R17 and R18 fixes, on the sequencer before them, and with the reversed band compare, 2026-12-23 (doc/logic.md).
 - The phases, ring, pfdcp, prescaler and divider runs are named in doc/ring.md and doc/pumps_divider.md.
+- **GK**, **G0**, **G1**, **C16**: the guard's check on a patched copy, the benches at tt before and after the guards, and CI on the guards, 2026-12-25 (doc/runs.md).
 - **N6**, **LP4**, **LP5**, **LP6**, **PT**, **SPN**, **PC**, **PC2**, **MA**: the loop bench and its parts on issue 16 and 21's changes, 2026-12-24 (doc/runs.md, doc/loop.md).
 - **FL3**, **FLF2**, **Y2**, **L10** to **L16**: the flow, the reset test's structural check and the logic bench on issue 22's changes (R28 to R34), 2026-12-25 (doc/logic.md).

@@ -674,6 +674,31 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    124.9 ns, steps 6.31 to 10.45 % and 2.67 to 13.08 %) in 1,375 to 1,419
    core-seconds and 19 to 20 minutes a corner (`doc/loop.md`).
 
+15. **CI costs more core-seconds than a two-core machine can land** (R6,
+   R49, issue 22). Part (b)'s view deck is the largest single run: 1,244 s of
+   ngspice over 315,188 time points at tt (run G0), three quarters of the loop
+   bench's 1,700 core-seconds, and its 5 ps largest step binds at every point.
+   Three attempts at a longer step, each on part (b)'s deck at tt:
+   - **Attempt 1, 10 ps** (run VS1, `--steps-per-ref 250`): stopped at
+     2.517 ns, 7 ps after the reference's first falling edge, "timestep too
+     small" at refb.
+   - **Attempt 2, 10 ps with a smooth reference** (run VS2: the reference
+     source a tanh of a sine with the steps in its phase, so no breakpoint at
+     its edges): ran past the start and PRESET, then stopped at 141.3 ns, 2.5
+     ns after the wake turned the PFD and pumps on, at refb again.
+   - **Attempt 3, 7.14 ps** (run VS3, `--steps-per-ref 350`): ran through in
+     912 s of ngspice (222,637 points), lock 297.5 ns and the frequency step
+     6.51 %, but the phase step 20.69 % against 10.40 % at 5 ps (run LP6): not
+     converged in time step, so not taken.
+
+   The deck keeps 5 ps, as entry 13 found. The model bench's ring decks were
+   probed as well (run RA, eight points of band 22 at tt and ss_cold): with
+   one period settled and two counted in place of three and four, the
+   frequencies move by up to 5.3e-4 at tt and 2.2e-4 at ss_cold, and by up to
+   5.8e-4 with two and two, against the 1.2e-4 of one count in 8192 that the
+   trim law reads. The ring's settle and count are not cut. `ci-cpu-budget` stays listed with the measured split
+   (`doc/runs.md`, run C16).
+
 ## logic
 
 1. **A 0.5 % slow fdiv was declared lost after 107 cycles instead of about 300**

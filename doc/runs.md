@@ -323,3 +323,48 @@ Branches i16-hold and i16-stop were taken onto main's head by cherry-pick
   model bench); CI was not run again in the session. **FK**: the model
   bench at ss_cold on a copy of commit c183424 with that fault's patch:
   runs through, bandwidth_high 11.656 MHz, droop 0.0888 mV.
+
+## Issues 27 and 22: guards by count and exact logic checks (2026-12-25)
+
+Every ngspice run, flow process and logic simulator now runs under a CPU
+allowance of ten times its recorded cost (`decks/guard.py`), and each bench
+starts no more ngspice runs at once than the cores it may use. The figures
+below are core-seconds (user and system CPU of the bench's children).
+
+- **GK**: `tests/test_guard.py`'s hung-deck case on a copy of commit
+  df4ab37 whose `spice.run` starts ngspice with no CPU allowance: still
+  running after 40 s (stopped by `timeout 40`), against 2 s with it.
+- **G0**: `signoff sim signoff/hokku.toml loop model ring phases prescaler
+  divider pfdcp --corner tt -j 8 --out build/base` on commit b94d8c9, the
+  seven benches side by side, 23.96 minutes and 3,645 core-seconds in all:
+  loop 1,700 (part (b)'s view deck 1,244 over 315,188 points, part (a) 206),
+  model 853, ring 371, phases 269. Each figure as in run C15.
+- **G1**: the same on commit c6bdd71 (the guards), with the cost split by
+  group, 8 benches beside three hand runs: every figure equal to G0's. The
+  loop bench 1,953 core-seconds (loop decks 1,666, view surface 110,
+  calibration 66, pfd 34, restart 33, pumps 25, lock slopes 20); the model
+  bench 1,009 (calibration 244, noise 200, lock slopes 141, divider span 133,
+  restart 122, pumps 77, drift 44, pfd 31, droop 16); ring 454; phases 343.
+  The loaded machine costs some 15 % more CPU than G0 for the same runs.
+- **TB**: `signoff sim signoff/hokku.toml BENCH --corner ss_hot` for the three
+  deck benches alone: prescaler 38, divider 157, pfdcp 315 core-seconds.
+- **FB**: `python3 benches/flow.py --out build/flowbase` on commit b94d8c9:
+  695 s wall, 1,150 core-seconds (detailed routing 781, global routing 127).
+- **VS1**, **VS2**, **VS3**: part (b) at tt at a 10 ps largest step, at 10 ps
+  with a smooth reference, and at 7.14 ps (`python3 benches/model.py --stage
+  view --corner tt --steps-per-ref 250|350`; doc/failures.md, the loop 15):
+  stopped at 2.517 ns, stopped at 141.3 ns, and ran through with the phase
+  step at 20.69 % against 10.42 % at 5 ps.
+- **RA**: eight ring points of band 22 at tt and ss_cold with the model
+  bench's settle and count at 3 and 4 against 1 and 2 and 2 and 2
+  (`build/exp/ring_acc.py`, not committed): frequencies apart by up to
+  5.8e-4.
+- **M7**: `signoff sim signoff/hokku.toml model logic --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 8 --out build/m2` on the merged tree
+  (commit 9eaf933: the band judged in the logic's integers, R32): every model
+  row met, bandwidth 8.817 (ss_hot) to 10.916 MHz (tt), margin 66.13° at
+  least, relock 20 cycles at most, jitter 1.467 to 2.794 ps (ss_hot), 930 to
+  1,048 core-seconds a corner with the five side by side. The logic bench
+  given five corners ran five copies into one work folder; four read 0
+  failures and the fifth found results missing (a fault of the command, not
+  of the logic: signoff runs a bench with no corners once).
