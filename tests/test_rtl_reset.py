@@ -52,14 +52,19 @@ def test_no_unknown_output_after_reset(tmp_path):
     assert unknown == 0
 
 
-def test_planted_undriven_output_fails(tmp_path):
-    # The bench must see a floating output: frc left unconnected in a copy.
+def patched_rtl(tmp_path, patch):
+    """rtl/ copied under tmp_path with a planted patch applied."""
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
-    applied = guard.run(["patch", "-p1", "-d", str(copy), "-i", str(PLANTED)], 60, "patch",
+    applied = guard.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], 60, "patch",
                         capture_output=True, text=True)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    cycles, unknown, _ = run_reset_bench(copy / "rtl", tmp_path)
+    return copy / "rtl"
+
+
+def test_planted_undriven_output_fails(tmp_path):
+    # The bench must see a floating output: frc left unconnected in a copy.
+    cycles, unknown, _ = run_reset_bench(patched_rtl(tmp_path, PLANTED), tmp_path)
     assert cycles >= 50000
     assert unknown == cycles
 
@@ -116,11 +121,6 @@ def test_every_flip_flop_has_a_reset(tmp_path):
 
 def test_planted_flop_without_reset_fails(tmp_path):
     # timeouts_q's reset removed in a copy: the structural check must name it
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "rtl", copy / "rtl")
-    applied = guard.run(["patch", "-p1", "-d", str(copy), "-i", str(NO_RESET)], 60, "patch",
-                        capture_output=True, text=True)
-    assert applied.returncode == 0, applied.stdout + applied.stderr
-    flops = flip_flops(copy / "rtl", tmp_path)
+    flops = flip_flops(patched_rtl(tmp_path, NO_RESET), tmp_path)
     missing = [name for name, (_, _, reset) in flops.items() if not reset]
     assert len(missing) == 1 and "timeouts_q" in missing[0], missing

@@ -684,6 +684,17 @@ async def standby_r17(dut, results):
 
 # R18: A LOOP THAT NEVER LOCKS ENDS IN CAL_FAIL; A TIMEOUT IS A ONE-CYCLE EVENT
 
+def edges_in_cycle(nxt, lo, hi, period):
+    """The evenly spaced edges from nxt[0] that fall in (lo, hi]; nxt[0] moves on
+    to the first edge after hi, so the phase carries into the next cycle."""
+    out = []
+    while nxt[0] <= hi:
+        if nxt[0] > lo:
+            out.append(nxt[0])
+        nxt[0] += period
+    return out
+
+
 def never_locking(bench, ratio=1.05):
     """fdiv at ratio times the reference frequency whenever the logic is in
     LOCK_WAIT, so no 64-cycle window ever counts 64; the plant's edges elsewhere."""
@@ -697,12 +708,7 @@ def never_locking(bench, ratio=1.05):
         lo, hi = k * T_REF, (k + 1) * T_REF
         if not nxt:
             nxt.append(hi)
-        out = []
-        while nxt[0] <= hi:
-            if nxt[0] > lo:
-                out.append(nxt[0])
-            nxt[0] += period
-        return out
+        return edges_in_cycle(nxt, lo, hi, period)
     return source
 
 
@@ -786,12 +792,7 @@ def counted_edges(bench, ratio):
         period = T_REF / ratio(levels["b"], levels["frc"])
         if not nxt:
             nxt.append(lo + 0.37 * T_REF)
-        out = []
-        while nxt[0] <= hi:
-            if nxt[0] > lo:
-                out.append(nxt[0])
-            nxt[0] += period
-        return out
+        return edges_in_cycle(nxt, lo, hi, period)
     return source
 
 
