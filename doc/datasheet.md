@@ -258,15 +258,15 @@ variance.
 
 ![phase noise by source at tt](img/noise_tt.png)
 
-## The logic, routed (flow bench, run FL2)
+## The logic, routed (flow bench, run FL3)
 
 `pll_control` through the kit's stock OpenROAD flow on asap7, RVT cells
-(`doc/logic.md`): 6,237 standard cells and 651.33 µm² of cells, as the flow
+(`doc/logic.md`): 6,141 standard cells and 641.56 µm² of cells, as the flow
 reports them (`6_report.json`; the core is sized for 40 % utilisation).
-Worst setup slack +391.0 ps at the slow corner and worst hold slack +18.6 ps
-at the fast corner, against ref at 2.5 ns with 50 ps of uncertainty and a
-5 % derate, from OpenSTA on the routed design's extracted parasitics; 0
-violations after detailed routing.
+Worst setup slack +358.9 ps at the slow corner and worst hold slack +17.1 ps
+at the fast corner, against ref at 2.5 ns and fdiv at 837 ps with 50 ps of
+uncertainty and a 5 % derate, from OpenSTA on the routed design's extracted
+parasitics; 0 violations after detailed routing.
 
 ## Power by block at tt
 
@@ -281,7 +281,7 @@ violations after detailed routing.
 | 24 phase_buf and 8 taps with the 40 fF lines | 1.51 mW | hand deck at tt, 3.2 GHz, band 22, with phase_buf of commit f564467 (1.523 mW before it) |
 | divider at 4.4 GHz, mean of N = 6 to 10 | 0.045 mW | PD, divider at tt |
 | whole pll, locked at 3.2 GHz | 2.848 mW | N2, loop part (a) at tt |
-| logic (`pll_control`), routed | 0.5375 mW, as the flow reports it (switching from its default activity, not a simulated workload) | FL2 |
+| logic (`pll_control`), routed | 0.5379 mW, as the flow reports it (switching from its default activity, not a simulated workload) | FL3 |
 
 In standby (en low) the ring, its 24 line drivers and the 8 taps park with
 every output and line at vdd and no fight. Their supply power, the worse of

@@ -368,3 +368,7 @@ below are core-seconds (user and system CPU of the bench's children).
   given five corners ran five copies into one work folder; four read 0
   failures and the fifth found results missing (a fault of the command, not
   of the logic: signoff runs a bench with no corners once).
+- **L17**: `python3 benches/logic.py --work build/logic16` on the tests of
+  commit 091a9a8 (the edge sources in one helper), beside run C16 and two
+  part (c) runs: failures = 0 with the six listed misses, 671 s, 782 CPU
+  seconds.
