@@ -77,20 +77,24 @@ pending list:
 
     make test
 
-On this eight-core machine it took 5,084 s and 30,149 core-seconds on a clean
-clone of commit 65cfb6b with an empty HOME (run C15: spec 22 of 25 in
-3,113 s with the loop from PRESET, but SIGNOFF FAIL on faults 4 of 5, the
-cp_prop fault's droop deck having no operating point at ss_cold; that deck
-now solves with KLU, not yet through CI). Before it, 4,400 s and 24,514
-core-seconds on commit c802ebc (run C14, SIGNOFF OPEN, spec 21 of 24 in
-2,689 s, faults 5 of 5 in 1,684 s); and 4,454 s and 27,079 on
-commit f2885f0, run C12: SIGNOFF OPEN, spec 21 of
-24 items in 2,650 s, the three listed phase and duty rows open; faults 5 of 5
-in 1,780 s), within CI's 7,200 s but over its 30-minute aim and 14,400
-core-seconds (`ci-cpu-budget` is listed). The loop bench takes about 1,900
-core-seconds a corner in the specification's two runs (run LP6); part (b)
-keeps a 5 ps step, since ngspice's OSDI devices cannot recover from a failed
-Newton step (`doc/failures.md`, the loop 13 and 14).
+On this eight-core machine, with two part (c) runs of the loop going beside
+it, it took 5,791 s and 30,790 core-seconds on a clean clone of commit
+4d2f1b2 with an empty HOME (run C16: SIGNOFF OPEN, spec 22 of 25 in 3,720 s
+with the three listed phase and duty rows open, faults 5 of 5 in 2,020 s).
+That is within CI's 7,200 s here but over its 30-minute aim and over the
+14,400 core-seconds that a two-core machine can land, so `ci-cpu-budget`
+stays listed with each bench's cost (`doc/runs.md`). The loop bench takes
+about 1,900 core-seconds a corner, three quarters of it part (b)'s view deck,
+which keeps a 5 ps step: ngspice's OSDI devices cannot recover from a failed
+Newton step, and three longer steps failed or did not converge
+(`doc/failures.md`, the loop 13 to 15).
+
+No verdict depends on the clock. Every ngspice run, flow process and logic
+simulator runs under a CPU allowance of ten times its recorded cost
+(`decks/guard.py`), so a hung run is stopped by its count and a slow or
+loaded machine only takes longer. A bench starts no more ngspice runs at once
+than the cores it may use, and signoff's own time-outs sit at CI's 120
+minutes.
 
 `signoff` is a tool this project needs: it is the project's sign-off (on this
 machine at `/usr/local/bin/signoff`). Its last line is the verdict, and only

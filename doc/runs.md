@@ -372,3 +372,40 @@ below are core-seconds (user and system CPU of the bench's children).
   commit 091a9a8 (the edge sources in one helper), beside run C16 and two
   part (c) runs: failures = 0 with the six listed misses, 671 s, 782 CPU
   seconds.
+- **C16**: `bash .ci/run` on a clean clone of commit 4d2f1b2 with an empty
+  HOME, 03:36 to 05:13, with two other simulations beside it on the eight
+  cores (run PC3, and PC4 from 62 minutes on; load 12 to 16): SIGNOFF OPEN,
+  spec 22 of 25 items in 3,720 s (the three listed phase and duty rows open:
+  spacing 5.844 ps at ss_cold, duty 46.415 to 53.934 %), faults 5 of 5 in
+  2,020 s (the flow fault caught by logic_setup at −0.10583 ns, the cp_prop
+  fault by bandwidth_high at 12.374 MHz); `make test` 5,791 s and 30,790
+  core-seconds (30,579 user, 211 system). Each bench's ngspice core-seconds
+  a corner, from its own log:
+
+  | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+  |---|---|---|---|---|---|
+  | loop | 1,914 | 1,909 | 1,934 | 1,903 | 1,854 |
+  | of which its loop decks, (a) and (b) | 1,631 | 1,592 | 1,571 | 1,613 | 1,543 |
+  | model | 1,072 | 1,012 | 1,121 | 1,047 | 1,045 |
+  | of which calibration | 273 | 218 | 250 | 279 | 272 |
+  | of which noise | 202 | 189 | 196 | 204 | 197 |
+  | of which the other block runs | 597 | 605 | 675 | 564 | 576 |
+  | ring | 512 | 943 | 694 | 415 | 453 |
+  | phases | 358 | 372 | 390 | 360 | 355 |
+
+  The model bench's other block runs are its lock slopes, divider span,
+  restart, pumps, drift, PFD and droop decks. The deck benches cost 38
+  (prescaler), 157 (divider) and 315 (pfdcp) core-seconds at ss_hot alone
+  (run TB), the flow 1,150 (FB) and the logic bench 707 to 782 (L12, L17).
+  The faults run the model bench, the flow, the prescaler bench and the
+  logic bench twice again. The two-core run under `taskset -c 0,1` that
+  issue 27 asks for was not made: at some 30,000 core-seconds it needs
+  over 15,000 s, past CI's 7,200 s.
+- **PC3**: `make loop-steps STEP_CORNERS="ff_cold ff_hot"` on commit
+  4d2f1b2 beside run C16: ff_cold stopped at 252.1 ns on "timestep too
+  small" at refb (1,378 core-seconds); ff_hot below.
+- **PC4**: `python3 benches/model.py --stage steps --corner ff_cold
+  --steps-per-ref 714` (part (c) at ff_cold at 3.5 ps) from 04:38, beside
+  run C16 and PC3.
+- **TW**: `taskset -c 0,1 signoff sim signoff/hokku.toml model --corner
+  ss_hot` (nproc 2), the model bench with two cores, beside PC3 and PC4.
