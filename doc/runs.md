@@ -408,4 +408,10 @@ below are core-seconds (user and system CPU of the bench's children).
   --steps-per-ref 714` (part (c) at ff_cold at 3.5 ps) from 04:38, beside
   run C16 and PC3.
 - **TW**: `taskset -c 0,1 signoff sim signoff/hokku.toml model --corner
-  ss_hot` (nproc 2), the model bench with two cores, beside PC3 and PC4.
+  ss_hot` (nproc 2) on commit 4d2f1b2, beside PC3 and PC4: every figure as
+  in C16 (bandwidth 8.817 to 10.004 MHz, relock 20 cycles, jitter 2.794 ps),
+  462 s wall and 821 core-seconds, two ngspice runs at once (calibration 184,
+  noise 141, lock slopes 135, divider span 120, restart 94, pumps 63, drift
+  45, pfd 24, droop 15). With less contention a corner costs some 20 % less
+  CPU than in C16, so a two-core CI would still need about 25,000
+  core-seconds.
