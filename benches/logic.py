@@ -17,10 +17,11 @@ SCENARIOS = ["calibration_tt", "calibration_ss_hot", "calibration_ss_cold", "cal
              "drift_r34"]
 MISSES = ROOT / "tests" / "cases" / "logic_misses.txt"
 SEED = 20261221
-# Recorded cost: the whole bench took 707 CPU seconds (run L12). This process
+# Recorded cost: the whole bench took 418 CPU seconds on eight loaded cores
+# (run L18; 707 in L12, before the ring table's lookup left numpy). This process
 # and each simulator it starts may use ten times that before counting as hung;
 # the kernel stops one that does (SIGXCPU), and its part reads as not run.
-CPU_S = 7070
+CPU_S = 4180
 
 
 def fail(message):

@@ -3,10 +3,11 @@
 
 # CLOCKS
 # ref: the 400 MHz reference. fdiv: the divider's output, its own clock,
-# asynchronous to ref; the fastest the ring gives over N = 6, band 31 at
-# ff_cold at the window's top, 7.166 GHz (ring bench, run C5): 837 ps (R31).
+# asynchronous to ref; the fastest the ring can give over N = 6: band 31 at
+# ff_cold with vint and vprop at vdd, the pumps' rails, 7.335 GHz (run FT, a
+# hand ring deck; 7.166 GHz at the window's top, run C5): 818 ps (R31).
 create_clock -name ref  -period 2500 [get_ports ref_clock]
-create_clock -name fdiv -period 837  [get_ports fdiv]
+create_clock -name fdiv -period 818  [get_ports fdiv]
 set_clock_uncertainty 50 [all_clocks]
 # 5 % on every delay: late paths slower, early paths faster
 set_timing_derate -late 1.05
@@ -15,9 +16,9 @@ set_timing_derate -early 0.95
 # CROSSING fdiv -> ref (rtl/fdiv_counter.sv): the Gray count is sampled on
 # ref's falling edge; its bits must arrive within one fdiv period of each
 # other, so the path from the Gray register to the sample has a data-path
-# maximum of one fdiv period, 837 ps, and no hold check. Nothing crosses from
+# maximum of one fdiv period, 818 ps, and no hold check. Nothing crosses from
 # ref into fdiv.
-set_max_delay 837 -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks ref]
+set_max_delay 818 -ignore_clock_latency -from [get_clocks fdiv] -to [get_clocks ref]
 set_false_path -hold -from [get_clocks fdiv] -to [get_clocks ref]
 set_false_path -from [get_clocks ref] -to [get_clocks fdiv]
 

@@ -7,6 +7,7 @@
 
 from __future__ import annotations
 
+import bisect
 import csv
 import math
 import pathlib
@@ -46,6 +47,9 @@ class RingTable:
             raise PlantError(f"{name}: voltages must rise and frequencies be positive")
         slopes = np.diff(self.freqs, axis=1) / np.diff(self.volts)
         self._slopes = slopes
+        # the same values as Python lists: frequency() runs once a model step
+        # in the logic bench, where numpy's scalar calls cost more than the sum
+        self._v, self._f, self._s = self.volts.tolist(), self.freqs.tolist(), slopes.tolist()
 
     @classmethod
     def read(cls, path, vdd):
@@ -84,8 +88,8 @@ class RingTable:
 
     def frequency(self, band, vint):
         v = min(max(vint, 0.0), self.vdd)
-        k = int(np.clip(np.searchsorted(self.volts, v) - 1, 0, len(self.volts) - 2))
-        f = self.freqs[band, k] + self._slopes[band, k] * (v - self.volts[k])
+        k = min(max(bisect.bisect_left(self._v, v) - 1, 0), len(self._v) - 2)
+        f = self._f[band][k] + self._s[band][k] * (v - self._v[k])
         return max(f, F_FLOOR)
 
     def kvi(self, band):
