@@ -286,9 +286,9 @@ are listed under the table.
    * - R31
      - The constraints clock fdiv at 1200 ps, slower than the ring can run it: band 31 at ff_cold reaches 7.166 GHz, 837 ps at N = 6, during the band search; the crossing's maximum delay was 1200 ps too
      - medium
-     - fdiv at 837 ps, the fastest period the ring gives over N = 6 (band 31 at ff_cold at the window's top, run C5), and the crossing's data-path maximum at one such period; the fault patch flow_crossing_unconstrained made again on the new lines
-     - flow bench (FL3); git apply --check of the fault patch
-     - Done: setup +358.85 ps at the slow corner (the fdiv domain, count to gray), the crossing +685.83 ps against 837, ref +394.10; hold +17.09 ps at the fast corner; 0 violations; no RTL change needed (FL3); the fault patch fails setup by 105.83 ps, fdiv and ref's falling edge 6 ps apart (FLF2)
+     - fdiv at 818 ps, the fastest period the ring can give over N = 6 (band 31 at ff_cold with vint and vprop at the pumps' rails, 7.335 GHz, run FT; 837 ps at the window's top, run C5), and the crossing's data-path maximum at one such period; the fault patch flow_crossing_unconstrained made again on the new lines
+     - flow bench (FL3 at 837 ps, FL4 at 818 ps); the fault patch applied to a copy and timed on FL4's layout (FLT1)
+     - Done: at 818 ps setup +339.30 ps, hold +17.00 ps, 0 violations (FL4), the patched constraints −112.17 ps (FLT1); at 837 ps setup +358.85 ps at the slow corner (the fdiv domain, count to gray), the crossing +685.83 ps against 837, ref +394.10; hold +17.09 ps at the fast corner; 0 violations; no RTL change needed (FL3); the fault patch fails setup by 105.83 ps, fdiv and ref's falling edge 6 ps apart (FLF2)
    * - R32
      - The model and the RTL part at the edges of the band judgement: counts 8193 at vl and 8191 at vh step the RTL down and the model up; 152 triples on the acceptance boundary pass the RTL and fail the model on a rounding of vdd − 0.2
      - medium

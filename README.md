@@ -49,7 +49,7 @@ tables are in `doc/datasheet.md`.
 | Phase-step agreement | ≤ 20 % | 12.11 % (ss_hot); 6.12 to 10.40 elsewhere | LP6 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the same fitted surface; part (c) on the whole transistor pll is the transistor check (`doc/loop.md`) | met, 5 corners |
 | Frequency-step agreement | ≤ 20 % | 11.01 % (ff_hot); 4.04 to 10.90 elsewhere | LP6 | loop part (b), as above | met, 5 corners |
 | Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L17 | model and RTL | met |
-| Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +358.9 ps (slow), +17.1 ps (fast), 0 violations, fdiv at 837 ps | FL3 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
+| Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +339.3 ps (slow), +17.0 ps (fast), 0 violations, fdiv at 818 ps | FL4 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
 | Static phase error (stretch) | ±5 ps | +1.34 ps (ss_hot); +0.53 to +1.19 elsewhere | P9 | schematic, each pump on the real loop filter | met, 5 corners |
 | Reference spur (stretch) | ≤ −35 dBc | not built | — | — | pending |
 | Drift headroom (stretch) | ≥ 0 % | −43.4 % (ss_cold) | C5 | model | missed (stretch) |

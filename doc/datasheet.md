@@ -261,10 +261,10 @@ variance.
 ## The logic, routed (flow bench, run FL3)
 
 `pll_control` through the kit's stock OpenROAD flow on asap7, RVT cells
-(`doc/logic.md`): 6,141 standard cells and 641.56 µm² of cells, as the flow
+(`doc/logic.md`, run FL4): 6,141 standard cells and 640.47 µm² of cells, as the flow
 reports them (`6_report.json`; the core is sized for 40 % utilisation).
-Worst setup slack +358.9 ps at the slow corner and worst hold slack +17.1 ps
-at the fast corner, against ref at 2.5 ns and fdiv at 837 ps with 50 ps of
+Worst setup slack +339.3 ps at the slow corner and worst hold slack +17.0 ps
+at the fast corner, against ref at 2.5 ns and fdiv at 818 ps with 50 ps of
 uncertainty and a 5 % derate, from OpenSTA on the routed design's extracted
 parasitics; 0 violations after detailed routing.
 
@@ -281,7 +281,7 @@ parasitics; 0 violations after detailed routing.
 | 24 phase_buf and 8 taps with the 40 fF lines | 1.51 mW | hand deck at tt, 3.2 GHz, band 22, with phase_buf of commit f564467 (1.523 mW before it) |
 | divider at 4.4 GHz, mean of N = 6 to 10 | 0.045 mW | PD, divider at tt |
 | whole pll, locked at 3.2 GHz | 2.848 mW | N2, loop part (a) at tt |
-| logic (`pll_control`), routed | 0.5379 mW, as the flow reports it (switching from its default activity, not a simulated workload) | FL3 |
+| logic (`pll_control`), routed | 0.5200 mW, as the flow reports it (switching from its default activity, not a simulated workload) | FL4 |
 
 In standby (en low) the ring, its 24 line drivers and the 8 taps park with
 every output and line at vdd and no fight. Their supply power, the worse of

@@ -342,11 +342,13 @@ rounded for print (−0.04 ps fails, where it printed −0.0000 ns and passed
 `min = 0`).
 
 The constraints (in ps, as the kit's Liberty): ref at 2,500 ps and fdiv at
-837 ps as two clocks, 50 ps of uncertainty, and a 5 % derate (late × 1.05,
-early × 0.95). 837 ps is the fastest fdiv the ring gives over N = 6: band 31 at
-ff_cold at the window's top, 7.166 GHz (ring bench, run C5), which the band
-search can probe (R31; 1,200 ps before). The Gray count from fdiv into ref has
-a data-path maximum of one fdiv period, 837 ps, and no hold check (F5, below); nothing
+818 ps as two clocks, 50 ps of uncertainty, and a 5 % derate (late × 1.05,
+early × 0.95). 818 ps is the fastest fdiv the ring can give over N = 6: band
+31 at ff_cold with vint and vprop at vdd, where the pumps' outputs end,
+7.335 GHz (run FT; 7.166 GHz at the window's top, ring bench, run C5, which
+the band search can probe; ff_hot gives 6.533 GHz there). It was 1,200 ps
+before R31 and 837 ps at the window's top (FL3). The Gray count from fdiv into ref has
+a data-path maximum of one fdiv period, 818 ps, and no hold check (F5, below); nothing
 crosses from ref into fdiv. The register bus and the outputs have 500 ps of
 the reference period outside, the inputs a BUFx2 driver, the outputs 2 fF.
 reset_n is a false path: it asserts asynchronously, its release reaches ref
@@ -406,6 +408,23 @@ and fails on any latch; the assertion was seen to fail on a one-latch module.
   endpoint; 6,141 standard cells, 641.56 µm² of cells and 0.5379 mW in all,
   as the flow reports them; 668 s from synthesis to finish, 1,015 CPU seconds.
   No RTL change was needed for the shorter period.
+- **FT**: a hand ring deck of band 31 at ff_cold and ff_hot
+  (`decks/blocks.py`'s Ring, the model bench's deck, on the hand header of
+  commit b30b657), 2026-12-25: at ff_cold 7.2647 GHz with vint at vdd and
+  vprop at vdd/2, 7.3353 GHz with both at vdd, 7.1699 GHz at the window's top;
+  at ff_hot 6.4704, 6.5330 and 6.3786 GHz.
+- **FL4**: `python3 benches/flow.py --out build/h/flow818` with fdiv and the
+  crossing's maximum at 818 ps (commit 093244c), 2026-12-25: routed with 0
+  violations; setup slack +339.30 ps at the slow corner, hold +17.00 ps at
+  the fast corner; no unconstrained endpoint; 6,141 standard cells,
+  640.47 µm² of cells and 0.5200 mW in all, as the flow reports them; 550 s,
+  879 CPU seconds. On commit b30b657 (837 ps) the same command gave FL3's
+  figures again in 613 s and 958 CPU seconds (run FB2).
+- **FLT1**: flow/timing.tcl at the slow corner on FL4's routed design with
+  the constraints of a copy patched by
+  `tests/faults/flow_crossing_unconstrained.patch` (made again on the 818 ps
+  lines), 2026-12-25: worst setup slack −112.17 ps, OpenSTA finding no common
+  period of the two clocks. The fault's whole flow run is signoff's (run C17).
 - **FLF2**: the flow bench on a copy with
   `tests/faults/flow_crossing_unconstrained.patch` applied (made again on the
   837 ps lines), 2026-12-25: `setup_slack_ns = -0.10583`, the Gray count's

@@ -415,3 +415,39 @@ below are core-seconds (user and system CPU of the bench's children).
   45, pfd 24, droop 15). With less contention a corner costs some 20 % less
   CPU than in C16, so a two-core CI would still need about 25,000
   core-seconds.
+
+## Issues 27, 22 and 21: the CI budget's floor, fdiv at the ring's fastest, part (c) on the present circuits (2026-12-25, later)
+
+Hand runs on commit b30b657 unless named, on eight cores with up to seven
+other simulations beside them; figures in core-seconds as above.
+
+- **VT1**: `python3 benches/model.py --stage view --corner tt` (part (b)
+  alone): lock 297.5 ns, settled −1.06 ps, phase step 10.42 %, frequency step
+  7.17 %, as LP6 and C16; 315,188 time points, 1,177 s of ngspice, 1,434
+  core-seconds in all (view surface 90, calibration 54, restart 38, pumps 29,
+  pfd 24, lock slopes 23).
+- **MT2**: `python3 benches/model.py --stage model --corner tt` under
+  `/usr/bin/time`: every model row as M7 (bandwidth 8.833 to 10.917 MHz,
+  margin 66.18°, relock 17 cycles, jitter 1.818 ps), 350 s, 760 CPU seconds
+  of which 746 are ngspice's (calibration 184, noise 145, divider span 105,
+  lock slopes 105, restart 89, pumps 55, drift 30, pfd 21, droop 12): the
+  model's own Python is 14 s of a corner.
+- **RS1**: `signoff sim signoff/hokku.toml ring --corner ss_hot`: f_low
+  0.8046 GHz, f_high 4.3885, overlap 39.14 %, standby 2.313 µW, 389 s and 707
+  core-seconds; the deck of bands 0 to 3 stopped on "timestep too small" at
+  the last point of band 2's transient, after writing its data, and ran again
+  whole at 2.5 ps.
+- **PY1**: `python3 -m pytest -q tests`: 355 passed in 47 s, 59 core-seconds.
+- **LP1**, **LP2**: `python3 benches/logic.py --scenario calibration_tt`
+  before and after the ring table's lookup in Python lists (commit 093244c):
+  65.5 and 46.3 CPU seconds, the same case lines; under cocotb's profiler the
+  plant's table lookup was 13 of 85 s (numpy's scalar clip and searchsorted),
+  the loop model's step 20 of 73 s after it, cocotb's scheduler most of the rest.
+- **L18**: `python3 benches/logic.py --work build/h/logic18` on that change:
+  failures = 0 with the six listed misses, 158 s, 418 CPU seconds (707 in
+  L12 and 782 in L17).
+- **FB2**, **FT**, **FL4**, **FLT1**: the flow at 837 ps again (958 CPU
+  seconds, 613 s; detailed routing 623 of them over four iterations, global
+  routing 106), the ring's fastest at ff_cold and ff_hot, the flow at 818 ps
+  (879 CPU seconds) and the fault's constraints timed on its layout
+  (`doc/logic.md`).
