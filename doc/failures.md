@@ -699,6 +699,53 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    trim law reads. The ring's settle and count are not cut. `ci-cpu-budget` stays listed with the measured split
    (`doc/runs.md`, run C16).
 
+16. **CI's core-seconds have a floor above 14,400 in the benches as they
+   stand** (R49, issues 22 and 27; runs of 2026-12-25 in `doc/runs.md`).
+   - **Attempt 4, the logic bench** (runs LP1, LP2, L18): under cocotb's
+     profiler the plant's ring-table lookup took 13 of 85 s, numpy's scalar
+     clip and searchsorted on every model step. The lookup reads Python lists
+     of the same values (equal on 200,006 points): the bench went from 707 to
+     418 CPU seconds with the same cases and misses. It runs three times in
+     CI (the bench and the two logic faults), about 900 core-seconds saved.
+     What is left is cocotb's scheduler and the loop model's step.
+   - **Attempt 5, part (b)'s view deck with 25 ps between edges** (runs VL1
+     to VL3, `build/exp/view_lim.py`, not committed): the deck's largest
+     step at 25 ps, and a step limiter beside the circuit, a 1 pF dummy
+     driven by a 27 GHz sine inside windows of ±150 ps about every
+     reference edge (from a phase ramp of the reference) and every fdiv
+     edge (from the view's own cycle count). Alone, such a dummy holds
+     ngspice's step at 5.03 ps. In the deck it does not: when a window
+     opens after 25 ps steps the sine is already sampled below two points a
+     period, the truncation estimate sees an alias, and the steps stay at
+     8 to 22 ps (at 55 GHz as well) until the reference source's own
+     breakpoint cuts them; after that they hold at 4.5 to 6.7 ps. The deck
+     stopped on "timestep too small" at refb at 141.28 ns (VL1) and at
+     140.07 ns (VL3), at the first reference edges after the wake, where the
+     5 ps deck runs through. A chirped limiter (its phase integrated on a
+     node) stopped at 10.02 ns. Not taken: a step that only nears 5 ps at a
+     logic edge is not enough for these devices (entry 13).
+   - **Where the rest is** (runs VT1, MT2, RS1, PY1, FB2, FL4; C16 for the
+     other corners): the model bench's own Python is 14 of its 760 CPU
+     seconds at tt, so its cost is ngspice; the loop bench is about 1,650 a
+     corner (part (b)'s view deck 1,177 of it at tt), the model bench about
+     760, the ring bench 400 to 710, the phases bench about 300, the three
+     deck benches about 510 (at ss_hot), the flow 880 to 960, pytest 59.
+   - **The floor**: the locked limits name jitter_ps, div_span_err and
+     drift_hold_pct as `model.` figures, so the noise, span and drift runs
+     stay in the model bench, and the specification asks that one circuit
+     fault move a row of the model, so the cp_prop fault runs the whole model
+     bench again at five corners. The loop bench once and the model bench
+     twice at five corners come to about 5 × 1,650 + 10 × 760 = 15,850
+     core-seconds before any other bench: over 14,400 on their own. The
+     whole of `make test` comes to about 25,000 (run C17 measures it on two
+     cores).
+   - **What would move it**: a view deck that takes longer steps between
+     edges (its 5 ps step binds at every point, entry 13: ngspice's OSDI
+     devices do not recover from a failed Newton step at a logic edge), ring
+     decks that reach their settle and count with fewer points at the low
+     bands (the 5 ps cap binds there too, RS1). Neither is in this tree;
+     `ci-cpu-budget` stays listed with these figures.
+
 ## logic
 
 1. **A 0.5 % slow fdiv was declared lost after 107 cycles instead of about 300**

@@ -451,3 +451,11 @@ other simulations beside them; figures in core-seconds as above.
   routing 106), the ring's fastest at ff_cold and ff_hot, the flow at 818 ps
   (879 CPU seconds) and the fault's constraints timed on its layout
   (`doc/logic.md`).
+- **RX1**: `signoff sim signoff/hokku.toml ring --corner ss_hot --at
+  wire_scale=2`: f_high 3.803 GHz (row 1 missed at 2×, as X2 and X3R), f_low
+  0.7991, overlap 35.43 %, standby 2.312 µW.
+- **VL1** to **VL3**: part (b)'s deck at tt with a 25 ps largest step and a
+  step limiter (`build/exp/view_lim.py TT OUT 25 27 150`, not committed;
+  `doc/failures.md`, the loop 16, attempt 5): stopped at 141.28 ns; the same
+  deck to 141.27 ns at 55 GHz and with the windows joined as a sum, stopped
+  at 140.07 ns; with a chirped limiter, at 10.02 ns.
