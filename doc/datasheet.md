@@ -199,13 +199,15 @@ same circuits) lock read 44.9 to 142.4 ns.
 
 The step figures compare with the model on the ring's measured surface and the
 proportional pump's current over vprop, both from the corner's own runs.
-Part (c) from PRESET at tt (run PC2, commit 64e6217): lock 295.0 ns,
-phase step 9.71 %, frequency step 11.15 %, settled phase error +1.93 ps.
-Part (c) on the earlier lock-point start (run PC, commit 58c902e):
-tt phase step 9.08 %, frequency step 10.42 %, settled phase error +1.16 ps;
-ff_cold 7.43 %, 15.54 %, +1.05 ps; ff_hot 9.70 %, 13.07 %, +1.28 ps. Its
+Part (c), the same deck on the whole transistor `pll` from PRESET, on the
+present circuits (runs PC5 to PC7, 2026-12-25; ff_cold at a 3.5 ps step,
+where the 5 ps deck stops): lock 297.5, 172.5 and 195.0 ns at tt, ff_cold
+and ff_hot; phase step 10.21, 12.86 and 7.23 %; frequency step 11.42, 12.95
+and **19.42 %**; settled phase error +1.92, +1.10 and +1.69 ps; power 2.839,
+4.004 and 3.847 mW. On transistors the frequency step reads 2.0 to 8.4
+points above part (b)'s, and at ff_hot 0.58 points under the limit. Its
 settled phase error agrees with pfdcp's static phase error; part (b)'s reads
-about 2 ps lower from the view (`doc/loop.md`).
+about 2 to 3 ps lower from the view (`doc/loop.md`).
 
 With the wire loads doubled (run X3L, the loop bench at `wire_scale = 2` on
 commit 5753a20, its model fed by its own 2× block runs):

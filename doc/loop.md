@@ -163,16 +163,33 @@ The 5 ps step is kept: ngspice's OSDI devices do not recover from a failed
 Newton step at a logic edge with a larger one, and a smaller one costs 1.4
 times the time.
 
-Part (c) from PRESET at tt (`python3 benches/model.py --stage steps --corner
-tt`, run PC2, commit 64e6217, with 25 mV of vprop margin and the all-slvt
-phase_buf): lock 295.0 ns, settled phase error +1.93 ps, power 2.845 mW,
-phase step 9.71 %, frequency step 11.15 % (the transistors' peak 149.0 ps
-against the model's 137.8), 315,200 time points, 5,430 s of ngspice. Its
-trace stayed in the span (vprop 0.3195 to 0.5062 V). ff_cold and ff_hot
-were started and ended at their block runs, to leave the machine to CI.
-Part (c) on the lock-point start (run PC, commit
-58c902e): phase step 7.43 to 9.70 %, frequency step 10.42 to 15.54 % at tt,
-ff_cold and ff_hot.
+Part (c) from PRESET on the present circuits (`python3 benches/model.py
+--stage steps --corner C`, runs PC5 to PC7 on the circuits of commit
+b30b657, 2026-12-25), beside part (b) at the same corner (VT1 at tt, LP6
+elsewhere):
+
+| Corner | step | lock (c) / (b) | settled (c) / (b) | power (c) | phase step (c) / (b) | frequency step (c) / (b) | peak, transistors / model | points, ngspice |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 ps | 297.5 / 297.5 ns | +1.92 / −1.06 ps | 2.839 mW | 10.21 / 10.42 % | 11.42 / 7.17 % | 148.8 / 137.9 ps | 315,200, 4,507 s |
+| ff_cold | 3.5 ps | 172.5 / 165.0 | +1.10 / −1.73 | 4.004 | 12.86 / 6.12 | 12.95 / 10.90 | 138.2 / 124.5 | 446,668, 6,000 s |
+| ff_hot | 5 ps | 195.0 / 210.0 | +1.69 / −0.50 | 3.847 | 7.23 / 9.46 | 19.42 / 11.01 | 136.3 / 117.8 | 315,210, 4,500 s |
+
+Every row holds on the whole transistor `pll`, but the frequency step reads
+higher on transistors than on the view at every corner, by 2.0 to 8.4
+points, and 19.42 % at ff_hot is 0.58 points under the limit: the
+transistors' peak after the 1 % step stands 8 to 16 % above the model's,
+where the view's stands 4.5 % above it at tt (144.1 against 137.9 ps). The
+view is the ring's static surface f(vint, vprop) and a fixed latency; which
+of the ring's and the divider's own dynamics it leaves out has not been run
+apart. The gap is largest at the fast corners, where K_vp is largest (0.595
+and 0.614 GHz/V against 0.516 at tt). The CI figure (part (b)) is not the
+transistors' at ff_hot; the datasheet gives both. At ff_cold the 5 ps deck stops at 252.1 ns on
+"timestep too small" at refb (run PC3), so part (c) there runs at 3.5 ps
+(`--steps-per-ref 714`); `make loop-steps` keeps 5 ps and stops there
+(`loop-steps-ff_cold`). Earlier part (c) runs: PC2 at tt from PRESET on
+commit 64e6217 (lock 295.0 ns, phase step 9.71 %, frequency step 11.15 %),
+and PC on the lock-point start on commit 58c902e (phase step 7.43 to
+9.70 %, frequency step 10.42 to 15.54 % at tt, ff_cold and ff_hot).
 
 ## What each row's figure comes from
 

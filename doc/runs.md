@@ -406,7 +406,9 @@ below are core-seconds (user and system CPU of the bench's children).
   small" at refb (1,378 core-seconds); ff_hot below.
 - **PC4**: `python3 benches/model.py --stage steps --corner ff_cold
   --steps-per-ref 714` (part (c) at ff_cold at 3.5 ps) from 04:38, beside
-  run C16 and PC3.
+  run C16 and PC3. Its result was lost with the machine, which was shut
+  down before it ended; it ran again as PC7. PC3's ff_hot was lost the same
+  way and ran again as PC6.
 - **TW**: `taskset -c 0,1 signoff sim signoff/hokku.toml model --corner
   ss_hot` (nproc 2) on commit 4d2f1b2, beside PC3 and PC4: every figure as
   in C16 (bandwidth 8.817 to 10.004 MHz, relock 20 cycles, jitter 2.794 ps),
@@ -451,7 +453,7 @@ other simulations beside them; figures in core-seconds as above.
   routing 106), the ring's fastest at ff_cold and ff_hot, the flow at 818 ps
   (879 CPU seconds) and the fault's constraints timed on its layout
   (`doc/logic.md`).
-- **RX1**: `signoff sim signoff/hokku.toml ring --corner ss_hot --at
+- **RX1** (commit 093244c): `signoff sim signoff/hokku.toml ring --corner ss_hot --at
   wire_scale=2`: f_high 3.803 GHz (row 1 missed at 2×, as X2 and X3R), f_low
   0.7991, overlap 35.43 %, standby 2.312 µW.
 - **VL1** to **VL3**: part (b)'s deck at tt with a 25 ps largest step and a
@@ -459,3 +461,12 @@ other simulations beside them; figures in core-seconds as above.
   `doc/failures.md`, the loop 16, attempt 5): stopped at 141.28 ns; the same
   deck to 141.27 ns at 55 GHz and with the windows joined as a sum, stopped
   at 140.07 ns; with a chirped limiter, at 10.02 ns.
+- **PC5**, **PC6**, **PC7**: part (c) from PRESET on the whole transistor
+  `pll` on the circuits of commit b30b657 (`python3 benches/model.py --stage
+  steps --corner tt|ff_hot`, and `--corner ff_cold --steps-per-ref 714`),
+  the three side by side from 05:45 with up to five other runs: tt lock
+  297.5 ns, settled +1.92 ps, power 2.839 mW, phase step 10.21 %, frequency
+  step 11.42 % (4,507 s of ngspice, 315,200 points); ff_hot 195.0 ns, +1.69
+  ps, 3.847 mW, 7.23 %, 19.42 % (4,500 s, 315,210); ff_cold at 3.5 ps 172.5
+  ns, +1.10 ps, 4.004 mW, 12.86 %, 12.95 % (6,000 s, 446,668). Every row
+  holds; `doc/loop.md` sets them beside part (b).
