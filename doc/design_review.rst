@@ -258,7 +258,7 @@ are listed under the table.
      - medium
      - The rows' source is named as it is (the view against the model on the same fitted surface); part (c) on the whole transistor pll is the transistor check, outside CI
      - make loop-steps
-     - Done from PRESET on the present circuits (runs PC5 to PC7, ff_cold at a 3.5 ps step where the 5 ps deck stops, PC3): phase step 7.23 to 12.86 %, frequency step 11.42 to 19.42 % (ff_hot), lock 172.5 to 297.5 ns; the transistors' frequency step reads 2.0 to 8.4 points above part (b)'s, 0.58 points under the limit at ff_hot (doc/loop.md)
+     - Done from PRESET on the present circuits (runs PC5 to PC7, ff_cold at a 3.5 ps step where the 5 ps deck stops, PC3): phase step 7.23 to 12.86 %, frequency step 11.42 to 19.42 % (ff_hot), lock 172.5 to 297.5 ns; the transistors' frequency step reads 1.8 to 8.4 points above part (b)'s, 0.58 points under the limit at ff_hot (doc/loop.md)
    * - R27
      - The view is fitted over less than the decks visit (vprop to -102 mV at ff_cold against a fit from -40 mV)
      - medium

@@ -43,11 +43,11 @@ tables are in `doc/datasheet.md`.
 | Phase margin | ≥ 55° | 66.07° (ss_cold) | M6 | model, as above | met, 5 corners |
 | Relock after 10 µs of standby | ≤ 100 cycles | 19 (ss_hot) | M6 | model | met, 5 corners |
 | Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.76 ps (ss_hot); 1.47 to 2.18 elsewhere | M6 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
-| Lock at tt (lock_typical) | ≤ 1000 ns | 297.5 ns | LP6 | loop part (b): from the logic's PRESET (vint at vpb), the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
-| Lock, every corner | ≤ 1000 ns | 535.0 ns (ss_hot); 165.0 to 297.5 elsewhere, from the logic's PRESET | LP6 | loop part (b), as above | met, 5 corners |
+| Lock at tt (lock_typical) | ≤ 1000 ns | 297.5 ns | C17 | loop part (b): from the logic's PRESET (vint at vpb), the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
+| Lock, every corner | ≤ 1000 ns | 535.0 ns (ss_hot); 167.5 to 297.5 elsewhere, from the logic's PRESET | C17 | loop part (b), as above | met, 5 corners |
 | Power at tt, 3.2 GHz | ≤ 12 mW | 2.846 mW | LP6 | schematic, loop part (a) | met |
-| Phase-step agreement | ≤ 20 % | 12.11 % (ss_hot); 6.12 to 10.40 elsewhere | LP6 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the same fitted surface; part (c) on the whole transistor pll is the transistor check (`doc/loop.md`) | met, 5 corners |
-| Frequency-step agreement | ≤ 20 % | 11.01 % (ff_hot); 4.04 to 10.90 elsewhere | LP6 | loop part (b), as above | met, 5 corners |
+| Phase-step agreement | ≤ 20 % | 12.11 % (ss_hot); 6.11 to 10.42 elsewhere | C17 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the same fitted surface; part (c) on the whole transistor pll is the transistor check: 7.23 to 12.86 % at tt, ff_cold and ff_hot (PC5 to PC7, `doc/loop.md`) | met, 5 corners |
+| Frequency-step agreement | ≤ 20 % | 11.11 % (ff_cold); 3.99 to 11.00 elsewhere | C17 | loop part (b), as above; part (c) on transistors reads 11.42 to 19.42 % (ff_hot), 1.8 to 8.4 points above part (b) (PC5 to PC7) | met, 5 corners |
 | Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L17 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +339.3 ps (slow), +17.0 ps (fast), 0 violations, fdiv at 818 ps | FL4 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
 | Static phase error (stretch) | ±5 ps | +1.34 ps (ss_hot); +0.53 to +1.19 elsewhere | P9 | schematic, each pump on the real loop filter | met, 5 corners |
@@ -77,17 +77,19 @@ pending list:
 
     make test
 
-On this eight-core machine, with two part (c) runs of the loop going beside
-it, it took 5,791 s and 30,790 core-seconds on a clean clone of commit
-4d2f1b2 with an empty HOME (run C16: SIGNOFF OPEN, spec 22 of 25 in 3,720 s
-with the three listed phase and duty rows open, faults 5 of 5 in 2,020 s).
-That is within CI's 7,200 s here but over its 30-minute aim and over the
-14,400 core-seconds that a two-core machine can land, so `ci-cpu-budget`
-stays listed with each bench's cost (`doc/runs.md`). The loop bench takes
-about 1,900 core-seconds a corner, three quarters of it part (b)'s view deck,
+On two cores (`taskset -c 0,1`, nproc 2) it took 13,010 s and 25,237
+core-seconds on a clean clone of commit 093244c with an empty HOME (run C17:
+SIGNOFF OPEN, spec 22 of 25 in 9,453 s with the three listed phase and duty
+rows open, faults 5 of 5 in 3,513 s). That is past CI's 7,200 s on a
+two-core machine and over the 14,400 core-seconds that would fit it; on
+eight cores with two part (c) runs beside it the tree before took 5,791 s
+(run C16), within CI's limit but over its 30-minute aim. `ci-cpu-budget`
+stays listed with each bench's cost (`doc/runs.md`, `doc/failures.md`, the
+loop 16). The loop bench takes about 1,500 core-seconds a corner, three
+quarters of it part (b)'s view deck,
 which keeps a 5 ps step: ngspice's OSDI devices cannot recover from a failed
-Newton step, and three longer steps failed or did not converge
-(`doc/failures.md`, the loop 13 to 15).
+Newton step, and three longer steps and a step limiter failed or did not
+converge (`doc/failures.md`, the loop 13 to 16).
 
 No verdict depends on the clock. Every ngspice run, flow process and logic
 simulator runs under a CPU allowance of ten times its recorded cost

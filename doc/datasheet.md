@@ -204,7 +204,7 @@ present circuits (runs PC5 to PC7, 2026-12-25; ff_cold at a 3.5 ps step,
 where the 5 ps deck stops): lock 297.5, 172.5 and 195.0 ns at tt, ff_cold
 and ff_hot; phase step 10.21, 12.86 and 7.23 %; frequency step 11.42, 12.95
 and **19.42 %**; settled phase error +1.92, +1.10 and +1.69 ps; power 2.839,
-4.004 and 3.847 mW. On transistors the frequency step reads 2.0 to 8.4
+4.004 and 3.847 mW. On transistors the frequency step reads 1.8 to 8.4
 points above part (b)'s, and at ff_hot 0.58 points under the limit. Its
 settled phase error agrees with pfdcp's static phase error; part (b)'s reads
 about 2 to 3 ps lower from the view (`doc/loop.md`).

@@ -737,8 +737,8 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
      bench again at five corners. The loop bench once and the model bench
      twice at five corners come to about 5 × 1,650 + 10 × 760 = 15,850
      core-seconds before any other bench: over 14,400 on their own. The
-     whole of `make test` comes to about 25,000 (run C17 measures it on two
-     cores).
+     whole of `make test` took 25,237 core-seconds and 13,010 s on two cores
+     (run C17), past CI's 7,200 s there.
    - **What would move it**: a view deck that takes longer steps between
      edges (its 5 ps step binds at every point, entry 13: ngspice's OSDI
      devices do not recover from a failed Newton step at a logic edge), ring

@@ -165,17 +165,17 @@ times the time.
 
 Part (c) from PRESET on the present circuits (`python3 benches/model.py
 --stage steps --corner C`, runs PC5 to PC7 on the circuits of commit
-b30b657, 2026-12-25), beside part (b) at the same corner (VT1 at tt, LP6
-elsewhere):
+b30b657, 2026-12-25), beside part (b) at the same corner in run C17 (the
+sign-off of commit 093244c, the same circuits):
 
 | Corner | step | lock (c) / (b) | settled (c) / (b) | power (c) | phase step (c) / (b) | frequency step (c) / (b) | peak, transistors / model | points, ngspice |
 |---|---|---|---|---|---|---|---|---|
 | tt | 5 ps | 297.5 / 297.5 ns | +1.92 / −1.06 ps | 2.839 mW | 10.21 / 10.42 % | 11.42 / 7.17 % | 148.8 / 137.9 ps | 315,200, 4,507 s |
-| ff_cold | 3.5 ps | 172.5 / 165.0 | +1.10 / −1.73 | 4.004 | 12.86 / 6.12 | 12.95 / 10.90 | 138.2 / 124.5 | 446,668, 6,000 s |
-| ff_hot | 5 ps | 195.0 / 210.0 | +1.69 / −0.50 | 3.847 | 7.23 / 9.46 | 19.42 / 11.01 | 136.3 / 117.8 | 315,210, 4,500 s |
+| ff_cold | 3.5 ps | 172.5 / 167.5 | +1.10 / −1.73 | 4.004 | 12.86 / 6.11 | 12.95 / 11.11 | 138.2 / 124.5 | 446,668, 6,000 s |
+| ff_hot | 5 ps | 195.0 / 210.0 | +1.69 / −0.50 | 3.847 | 7.23 / 9.46 | 19.42 / 11.00 | 136.3 / 117.8 | 315,210, 4,500 s |
 
 Every row holds on the whole transistor `pll`, but the frequency step reads
-higher on transistors than on the view at every corner, by 2.0 to 8.4
+higher on transistors than on the view at every corner, by 1.8 to 8.4
 points, and 19.42 % at ff_hot is 0.58 points under the limit: the
 transistors' peak after the 1 % step stands 8 to 16 % above the model's,
 where the view's stands 4.5 % above it at tt (144.1 against 137.9 ps). The

@@ -470,3 +470,24 @@ other simulations beside them; figures in core-seconds as above.
   ps, 3.847 mW, 7.23 %, 19.42 % (4,500 s, 315,210); ff_cold at 3.5 ps 172.5
   ns, +1.10 ps, 4.004 mW, 12.86 %, 12.95 % (6,000 s, 446,668). Every row
   holds; `doc/loop.md` sets them beside part (b).
+- **C17**: `taskset -c 0,1 bash .ci/run` (nproc 2) on a clean clone of
+  commit 093244c with an empty HOME, 06:17 to 09:54, with part (c) runs and
+  hand runs pinned to the other six cores: SIGNOFF OPEN, spec 22 of 25 in
+  9,453 s (the three listed phase and duty rows open: spacing 5.844 ps at
+  ss_cold, duty 46.415 to 53.934 %), faults 5 of 5 in 3,513 s (the flow
+  fault caught by logic_setup at −0.10705 ns on the 818 ps constraints, the
+  cp_prop fault by bandwidth_high at 11.656 to 12.374 MHz); `make test`
+  13,010 s and 25,237 core-seconds (25,054 user, 183 system): past CI's
+  7,200 s on two cores. Each bench's core-seconds a corner, from its own log:
+
+  | Bench | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+  |---|---|---|---|---|---|
+  | loop | 1,506 | 1,569 | 1,493 | 1,439 | 1,687 |
+  | model | 781 | 723 | 756 | 679 | 746 |
+  | ring (ngspice) | 380 | 791 | 631 | 298 | 298 |
+  | phases (ngspice) | 243 | 240 | 247 | 254 | 240 |
+
+  The flow took 1,097 s from synthesis to finish and the logic bench 434 s
+  of simulation. Part (b) at five corners: lock 167.5 to 535.0 ns, phase
+  step 6.11 to 12.11 %, frequency step 3.99 to 11.11 %, as LP6 within
+  12.5 ns and 0.21 points.
