@@ -46,9 +46,8 @@ class RingTable:
         if np.any(np.diff(self.volts) <= 0) or np.any(self.freqs <= 0):
             raise PlantError(f"{name}: voltages must rise and frequencies be positive")
         slopes = np.diff(self.freqs, axis=1) / np.diff(self.volts)
-        self._slopes = slopes
-        # the same values as Python lists: frequency() runs once a model step
-        # in the logic bench, where numpy's scalar calls cost more than the sum
+        # kept as Python lists: frequency() runs once a model step in the
+        # logic bench, where numpy's scalar calls cost more than the sum
         self._v, self._f, self._s = self.volts.tolist(), self.freqs.tolist(), slopes.tolist()
 
     @classmethod
@@ -94,7 +93,7 @@ class RingTable:
 
     def kvi(self, band):
         """Hz/V between vl and vh (the table's inner points)."""
-        return float(self._slopes[band, 1])
+        return self._s[band][1]
 
     def ring_points(self, points):
         """Frequencies of (band, vint, vprop) points at vprop = vpb, for model/calib.py."""
