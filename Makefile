@@ -5,7 +5,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := ring prescaler divider pfdcp phases model loop logic
 
-.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge kvp-lock loop-behav crossings margins noise logic-synth lock-copy clean
+.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge kvp-lock trim-reach loop-behav crossings margins noise logic-synth lock-copy clean
 
 # The README's test command: unit tests (with the logic's reset test), the
 # pending list, then the whole sign-off.
@@ -61,6 +61,16 @@ kvp-lock:
 	  $(PYTHON) benches/kvp_lock.py $$c build/kvp/$$c > build/kvp-$$c.log 2>&1 & \
 	done; for job in $$(jobs -p); do wait $$job || fail=1; done; \
 	grep -h "lock .* V (" build/kvp/*/kvp.log; exit $$fail
+
+# The trim's reach over the two bands around each N's target (R41, R48), five
+# corners side by side at WIRE_SCALE, by hand: build/trim-reach/xS/CORNER.log
+WIRE_SCALE ?= 1
+trim-reach:
+	mkdir -p build/trim-reach/x$(WIRE_SCALE)
+	fail=0; for c in $(STEP_CORNERS); do \
+	  $(PYTHON) benches/trim_reach.py $$c $(WIRE_SCALE) build/trim-reach/x$(WIRE_SCALE)/$$c > build/trim-reach/x$(WIRE_SCALE)/$$c.log 2>&1 & \
+	done; for job in $$(jobs -p); do wait $$job || fail=1; done; \
+	grep -h "ideal codes of the accepted" build/trim-reach/x$(WIRE_SCALE)/*.log; exit $$fail
 
 # The loop by hand, behavioural views for the blocks named: make loop-behav BEHAV=ring,pfd
 BEHAV ?= pfd,cp_int,cp_prop,loop_filter,ring,phase_buf,bias,prescaler,counters

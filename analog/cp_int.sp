@@ -51,41 +51,41 @@ Ndi6n s6 s6b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s6
 Ndi7p s7 s7b vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7 = not s7b, gates Nk7; minimum: static decode
 Ndi7n s7 s7b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7 inverter, nmos half; minimum: static decode
 * NMOS REFERENCE
-Nbd ib ib vss vss nmos_rvt l=40n nfin=57 delvtrand={sigvt*agauss(0,1,1)}  $ ib/57 a fin (0.18 uA), weak inversion: I_i0 = 1.05 ib; I_p/I_i near 10.5 keeps the zero below f_c/3 with R_p = C_i = 0.8
+Nbd ib ib vss vss nmos_rvt l=40n nfin=57 delvtrand={sigvt*agauss(0,1,1)}  $ ib/57 a fin (0.18 uA), weak inversion: I_i0 = 0.75 ib; I_p/I_i near 10.5 keeps the zero below f_c/3 with R_p = C_i = 0.8
 * DN SOURCES
-Nn0 dnc ib vss vss nmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, I_i0; 60 fins as cp_prop's base, so both trims step alike
-Nn1 ns1 ib vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1: cumulative 69 fins, ideal 69.0 (60 x 1.15^1)
-Nn2 ns2 ib vss vss nmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2: cumulative 79 fins, ideal 79.3 (60 x 1.15^2)
-Nn3 ns3 ib vss vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3: cumulative 91 fins, ideal 91.3 (60 x 1.15^3)
-Nn4 ns4 ib vss vss nmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4: cumulative 105 fins, ideal 104.9 (60 x 1.15^4)
-Nn5 ns5 ib vss vss nmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5: cumulative 121 fins, ideal 120.7 (60 x 1.15^5)
-Nn6 ns6 ib vss vss nmos_rvt l=40n nfin=18 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6: cumulative 139 fins, ideal 138.8 (60 x 1.15^6)
-Nn7 ns7 ib vss vss nmos_rvt l=40n nfin=21 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7: cumulative 160 fins, ideal 159.6 (60 x 1.15^7)
+Nn0 dnc ib vss vss nmos_rvt l=40n nfin=43 delvtrand={sigvt*agauss(0,1,1)}  $ base, I_i0; 43 fins as cp_prop's base, so both trims step alike
+Nn1 ns1 ib vss vss nmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1: cumulative 53 fins, ideal 53.3 (43 x 1.24^1)
+Nn2 ns2 ib vss vss nmos_rvt l=40n nfin=13 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2: cumulative 66 fins, ideal 66.1 (43 x 1.24^2)
+Nn3 ns3 ib vss vss nmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3: cumulative 82 fins, ideal 82.0 (43 x 1.24^3)
+Nn4 ns4 ib vss vss nmos_rvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4: cumulative 102 fins, ideal 101.7 (43 x 1.24^4)
+Nn5 ns5 ib vss vss nmos_rvt l=40n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5: cumulative 126 fins, ideal 126.1 (43 x 1.24^5)
+Nn6 ns6 ib vss vss nmos_rvt l=40n nfin=30 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6: cumulative 156 fins, ideal 156.3 (43 x 1.24^6)
+Nn7 ns7 ib vss vss nmos_rvt l=40n nfin=38 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7: cumulative 194 fins, ideal 193.8 (43 x 1.24^7)
 * UP SOURCES
 * slvt: their low Vsg keeps vbp high enough for the OTA's NMOS pair.
-Np0 upc vbp vdd vdd pmos_slvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, 60 fins as Nn0
-Np1 ps1 vbp vdd vdd pmos_slvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1, up side: 9 fins as Nn1, slvt like the base
-Np2 ps2 vbp vdd vdd pmos_slvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, up side: 10 fins as Nn2, slvt like the base
-Np3 ps3 vbp vdd vdd pmos_slvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, up side: 12 fins as Nn3, slvt like the base
-Np4 ps4 vbp vdd vdd pmos_slvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, up side: 14 fins as Nn4, slvt like the base
-Np5 ps5 vbp vdd vdd pmos_slvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, up side: 16 fins as Nn5, slvt like the base
-Np6 ps6 vbp vdd vdd pmos_slvt l=40n nfin=18 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, up side: 18 fins as Nn6, slvt like the base
-Np7 ps7 vbp vdd vdd pmos_slvt l=40n nfin=21 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, up side: 21 fins as Nn7, slvt like the base
+Np0 upc vbp vdd vdd pmos_slvt l=40n nfin=43 delvtrand={sigvt*agauss(0,1,1)}  $ base, 43 fins as Nn0
+Np1 ps1 vbp vdd vdd pmos_slvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1, up side: 10 fins as Nn1, slvt like the base
+Np2 ps2 vbp vdd vdd pmos_slvt l=40n nfin=13 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, up side: 13 fins as Nn2, slvt like the base
+Np3 ps3 vbp vdd vdd pmos_slvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, up side: 16 fins as Nn3, slvt like the base
+Np4 ps4 vbp vdd vdd pmos_slvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, up side: 20 fins as Nn4, slvt like the base
+Np5 ps5 vbp vdd vdd pmos_slvt l=40n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, up side: 24 fins as Nn5, slvt like the base
+Np6 ps6 vbp vdd vdd pmos_slvt l=40n nfin=30 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, up side: 30 fins as Nn6, slvt like the base
+Np7 ps7 vbp vdd vdd pmos_slvt l=40n nfin=38 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, up side: 38 fins as Nn7, slvt like the base
 * SEGMENT SWITCHES, ONE IN EACH SEGMENT'S DRAIN
 Nk1 ns1 s1 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1 switch, on at code >= 1 (s1); 3 fins lvt: drop < 5 mV
 Nk2 ns2 s2 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2 switch, on at code >= 2 (s2); 3 fins lvt: drop < 5 mV
 Nk3 ns3 s3 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3 switch, on at code >= 3 (s3); 3 fins lvt: drop < 5 mV
 Nk4 ns4 trim2 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4 switch, gate trim2 (code >= 4 is trim2); 3 fins lvt: drop < 5 mV
-Nk5 ns5 s5 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 switch, on at code >= 5 (s5); 3 fins lvt: drop < 5 mV
-Nk6 ns6 s6 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 switch, on at code >= 6 (s6); 3 fins lvt: drop < 5 mV
-Nk7 ns7 s7 dnc vss nmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 switch, on at code >= 7 (s7); 3 fins lvt: drop < 5 mV
+Nk5 ns5 s5 dnc vss nmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 switch, on at code >= 5 (s5); 4 fins lvt, at least a fin for each 7 segment fins, as 3 fins served the old 21-fin segment
+Nk6 ns6 s6 dnc vss nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 switch, on at code >= 6 (s6); 5 fins lvt, at least a fin for each 7 segment fins, as 3 fins served the old 21-fin segment
+Nk7 ns7 s7 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 switch, on at code >= 7 (s7); 6 fins lvt, at least a fin for each 7 segment fins, as 3 fins served the old 21-fin segment
 Nq1 ps1 s1b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1 up switch, on at code >= 1 (s1b low); 3 fins lvt as Nk1
 Nq2 ps2 s2b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2 up switch, on at code >= 2 (s2b low); 3 fins lvt as Nk2
 Nq3 ps3 s3b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3 up switch, on at code >= 3 (s3b low); 3 fins lvt as Nk3
 Nq4 ps4 t2b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4 up switch, gate t2b (not trim2); 3 fins lvt as Nk4
-Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 up switch, on at code >= 5 (s5b low); 3 fins lvt as Nk5
-Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 up switch, on at code >= 6 (s6b low); 3 fins lvt as Nk6
-Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=3 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 up switch, on at code >= 7 (s7b low); 3 fins lvt as Nk7
+Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 up switch, on at code >= 5 (s5b low); 4 fins lvt as Nk5
+Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 up switch, on at code >= 6 (s6b low); 5 fins lvt as Nk6
+Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 up switch, on at code >= 7 (s7b low); 6 fins lvt as Nk7
 * STEERING: TO OUT, ELSE INTO HOLD
 Nsp_o upc upb pmo vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ lvt, 12 fins: 11 to 30 uA (codes 0 to 7) at a few mV, headroom for out = vdd - 0.2 at ss
 Nsp_e pmo enb out vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ en series switch

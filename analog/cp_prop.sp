@@ -53,45 +53,45 @@ Ndi7n s7 s7b vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ s7
 * REFERENCES
 Nen_s ib en vbn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ en low opens the mirror; slvt: Vgs is only ~0.33 V
 Nen_g vbn enb vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: N gates to vss
-Nbd vbn vbn vss vss nmos_rvt l=40n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ 2 uA/fin: I_p0 near 115 uA; with 1.15 steps codes 0 to 7 span the counted slopes of every corner and N (R12)
+Nbd vbn vbn vss vss nmos_rvt l=40n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ 2 uA/fin: I_p0 near 82 uA; the segments drawn for 1.24 steps measure 1.22 to 1.24 (4.25x over codes 0 to 7, run PF1), which spans the counted slopes of both bands around every N's target at every corner, 1x and 2x (make trim-reach, R41)
 Npr_n vbq vbn vss vss nmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ 14 uA into the PMOS diode
 Npr_d vbq vbq vdd vdd pmos_rvt l=40n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ PMOS diode for vbq: ib/5 per fin on the up side too
 Nen_q vbq en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en low: P gates to vdd
 * DN SOURCES
-Nn0 dnc vbn vss vss nmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base, I0 = 120 uA by fin count
-Nn1 ns1 vbn vss vss nmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1: cumulative 69 fins, ideal 69.0 (60 x 1.15^1)
-Nn2 ns2 vbn vss vss nmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2: cumulative 79 fins, ideal 79.3 (60 x 1.15^2)
-Nn3 ns3 vbn vss vss nmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3: cumulative 91 fins, ideal 91.3 (60 x 1.15^3)
-Nn4 ns4 vbn vss vss nmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4: cumulative 105 fins, ideal 104.9 (60 x 1.15^4)
-Nn5 ns5 vbn vss vss nmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5: cumulative 121 fins, ideal 120.7 (60 x 1.15^5)
-Nn6 ns6 vbn vss vss nmos_rvt l=40n nfin=18 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6: cumulative 139 fins, ideal 138.8 (60 x 1.15^6)
-Nn7 ns7 vbn vss vss nmos_rvt l=40n nfin=21 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7: cumulative 160 fins, ideal 159.6 (60 x 1.15^7)
+Nn0 dnc vbn vss vss nmos_rvt l=40n nfin=43 delvtrand={sigvt*agauss(0,1,1)}  $ base, I0 = 86 uA by fin count: code 0 sits 2.4 steps of 1.15 below the old 60-fin base, so the trim reaches the steepest lock points (ss_cold, R41)
+Nn1 ns1 vbn vss vss nmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1: cumulative 53 fins, ideal 53.3 (43 x 1.24^1)
+Nn2 ns2 vbn vss vss nmos_rvt l=40n nfin=13 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2: cumulative 66 fins, ideal 66.1 (43 x 1.24^2)
+Nn3 ns3 vbn vss vss nmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3: cumulative 82 fins, ideal 82.0 (43 x 1.24^3)
+Nn4 ns4 vbn vss vss nmos_rvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4: cumulative 102 fins, ideal 101.7 (43 x 1.24^4)
+Nn5 ns5 vbn vss vss nmos_rvt l=40n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5: cumulative 126 fins, ideal 126.1 (43 x 1.24^5)
+Nn6 ns6 vbn vss vss nmos_rvt l=40n nfin=30 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6: cumulative 156 fins, ideal 156.3 (43 x 1.24^6)
+Nn7 ns7 vbn vss vss nmos_rvt l=40n nfin=38 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7: cumulative 194 fins, ideal 193.8 (43 x 1.24^7)
 * UP SOURCES
-Np0 upc vbq vdd vdd pmos_rvt l=40n nfin=60 delvtrand={sigvt*agauss(0,1,1)}  $ base
-Np1 ps1 vbq vdd vdd pmos_rvt l=40n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1, up side: 9 fins as Nn1
-Np2 ps2 vbq vdd vdd pmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, up side: 10 fins as Nn2
-Np3 ps3 vbq vdd vdd pmos_rvt l=40n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, up side: 12 fins as Nn3
-Np4 ps4 vbq vdd vdd pmos_rvt l=40n nfin=14 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, up side: 14 fins as Nn4
-Np5 ps5 vbq vdd vdd pmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, up side: 16 fins as Nn5
-Np6 ps6 vbq vdd vdd pmos_rvt l=40n nfin=18 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, up side: 18 fins as Nn6
-Np7 ps7 vbq vdd vdd pmos_rvt l=40n nfin=21 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, up side: 21 fins as Nn7
+Np0 upc vbq vdd vdd pmos_rvt l=40n nfin=43 delvtrand={sigvt*agauss(0,1,1)}  $ base, 43 fins as Nn0
+Np1 ps1 vbq vdd vdd pmos_rvt l=40n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1, up side: 10 fins as Nn1
+Np2 ps2 vbq vdd vdd pmos_rvt l=40n nfin=13 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2, up side: 13 fins as Nn2
+Np3 ps3 vbq vdd vdd pmos_rvt l=40n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3, up side: 16 fins as Nn3
+Np4 ps4 vbq vdd vdd pmos_rvt l=40n nfin=20 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4, up side: 20 fins as Nn4
+Np5 ps5 vbq vdd vdd pmos_rvt l=40n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5, up side: 24 fins as Nn5
+Np6 ps6 vbq vdd vdd pmos_rvt l=40n nfin=30 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6, up side: 30 fins as Nn6
+Np7 ps7 vbq vdd vdd pmos_rvt l=40n nfin=38 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7, up side: 38 fins as Nn7
 * SEGMENT SWITCHES, ONE IN EACH SEGMENT'S DRAIN
 Nk1 ns1 s1 dnc vss nmos_lvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1 switch, on at code >= 1 (s1); 5 fins lvt, 6 per 11 segment fins: < 15 mV
-Nk2 ns2 s2 dnc vss nmos_lvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2 switch, on at code >= 2 (s2); 6 fins lvt, 6 per 11 segment fins: < 15 mV
-Nk3 ns3 s3 dnc vss nmos_lvt l=20n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3 switch, on at code >= 3 (s3); 7 fins lvt, 6 per 11 segment fins: < 15 mV
-Nk4 ns4 trim2 dnc vss nmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4 switch, gate trim2 (code >= 4 is trim2); 8 fins lvt, 6 per 11 segment fins: < 15 mV
-Nk5 ns5 s5 dnc vss nmos_lvt l=20n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 switch, on at code >= 5 (s5); 9 fins lvt, 6 per 11 segment fins: < 15 mV
-Nk6 ns6 s6 dnc vss nmos_lvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 switch, on at code >= 6 (s6); 10 fins lvt, 6 per 11 segment fins: < 15 mV
-Nk7 ns7 s7 dnc vss nmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 switch, on at code >= 7 (s7); 12 fins lvt, 6 per 11 segment fins: < 15 mV
+Nk2 ns2 s2 dnc vss nmos_lvt l=20n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2 switch, on at code >= 2 (s2); 7 fins lvt, 6 per 11 segment fins: < 15 mV
+Nk3 ns3 s3 dnc vss nmos_lvt l=20n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3 switch, on at code >= 3 (s3); 9 fins lvt, 6 per 11 segment fins: < 15 mV
+Nk4 ns4 trim2 dnc vss nmos_lvt l=20n nfin=11 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4 switch, gate trim2 (code >= 4 is trim2); 11 fins lvt, 6 per 11 segment fins: < 15 mV
+Nk5 ns5 s5 dnc vss nmos_lvt l=20n nfin=13 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 switch, on at code >= 5 (s5); 13 fins lvt, 6 per 11 segment fins: < 15 mV
+Nk6 ns6 s6 dnc vss nmos_lvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 switch, on at code >= 6 (s6); 16 fins lvt, 6 per 11 segment fins: < 15 mV
+Nk7 ns7 s7 dnc vss nmos_lvt l=20n nfin=21 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 switch, on at code >= 7 (s7); 21 fins lvt, 6 per 11 segment fins: < 15 mV
 Nq1 ps1 s1b upc vdd pmos_lvt l=20n nfin=7 delvtrand={sigvt*agauss(0,1,1)}  $ segment 1 up switch, on at code >= 1 (s1b low); 7 fins lvt, 8 per 11 segment fins
-Nq2 ps2 s2b upc vdd pmos_lvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2 up switch, on at code >= 2 (s2b low); 8 fins lvt, 8 per 11 segment fins
-Nq3 ps3 s3b upc vdd pmos_lvt l=20n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3 up switch, on at code >= 3 (s3b low); 9 fins lvt, 8 per 11 segment fins
-Nq4 ps4 t2b upc vdd pmos_lvt l=20n nfin=11 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4 up switch, gate t2b (not trim2); 11 fins lvt, 8 per 11 segment fins
-Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 up switch, on at code >= 5 (s5b low); 12 fins lvt, 8 per 11 segment fins
-Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=13 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 up switch, on at code >= 6 (s6b low); 13 fins lvt, 8 per 11 segment fins
-Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 up switch, on at code >= 7 (s7b low); 16 fins lvt, 8 per 11 segment fins
+Nq2 ps2 s2b upc vdd pmos_lvt l=20n nfin=9 delvtrand={sigvt*agauss(0,1,1)}  $ segment 2 up switch, on at code >= 2 (s2b low); 9 fins lvt, 8 per 11 segment fins
+Nq3 ps3 s3b upc vdd pmos_lvt l=20n nfin=12 delvtrand={sigvt*agauss(0,1,1)}  $ segment 3 up switch, on at code >= 3 (s3b low); 12 fins lvt, 8 per 11 segment fins
+Nq4 ps4 t2b upc vdd pmos_lvt l=20n nfin=15 delvtrand={sigvt*agauss(0,1,1)}  $ segment 4 up switch, gate t2b (not trim2); 15 fins lvt, 8 per 11 segment fins
+Nq5 ps5 s5b upc vdd pmos_lvt l=20n nfin=17 delvtrand={sigvt*agauss(0,1,1)}  $ segment 5 up switch, on at code >= 5 (s5b low); 17 fins lvt, 8 per 11 segment fins
+Nq6 ps6 s6b upc vdd pmos_lvt l=20n nfin=22 delvtrand={sigvt*agauss(0,1,1)}  $ segment 6 up switch, on at code >= 6 (s6b low); 22 fins lvt, 8 per 11 segment fins
+Nq7 ps7 s7b upc vdd pmos_lvt l=20n nfin=28 delvtrand={sigvt*agauss(0,1,1)}  $ segment 7 up switch, on at code >= 7 (s7b low); 28 fins lvt, 8 per 11 segment fins
 * STEERING: TO OUT, ELSE THE DUMP NODE X
-Nsp_o upc upb out vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ slvt for a low drop at 120 to 320 uA (codes 0 to 7)
+Nsp_o upc upb out vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ slvt for a low drop at 86 to 390 uA (codes 0 to 7)
 Nsp_d upc up x vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dump into x while up is low; 24 fins as Nsp_o: same drop on and off
 Nsn_o dnc dn out vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dn switch to out: slvt, 24 fins as Nsp_o for a low drop at full current
 Nsn_d dnc dnb x vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dump into x while dn is low (gate dnb); 24 fins as Nsn_o

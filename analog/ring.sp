@@ -2,12 +2,20 @@
 
 * EN: enb holds r0..r3 low, enb2 (two inverters later) r4..r7; with en low every
 * core node sits at 0, the replica and head are off, so no device fights another
-Nenn enb en vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ 4 fins: drives the four hold devices of r0..r3 (32 fins) and the next inverter
+Nenn enb en vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ 4 fins: drives the four 6-fin hold devices of r0..r3 and the next inverter
 Nenp enb en vdd vdd pmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ equal to Nenn: enb falls and rises alike
 Nedn end enb vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ two small inverters: r4..r7 are let go after r0..r3, so the start is one defined edge
 Nedp end enb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ equal to Nedn
 Nebn enb2 end vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ 4 fins: drives the four hold devices of r4..r7, as Nenn
 Nebp enb2 end vdd vdd pmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ equal to Nebn
+
+* BANK GATE DRIVE: the complements of the coarse bits for the transmission gates
+Nbip2 bn2 b2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ static levels, set once per calibration: a small inverter
+Nbin2 bn2 b2 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ equal to Nbip2
+Nbip3 bn3 b3 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nbin3 bn3 b3 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nbip4 bn4 b4 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Nbin4 bn4 b4 vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 
 * TAIL: fixed share, integral and proportional inputs, 2 L_min
 Ntf vn vdd vss vss nmos_rvt l=40n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ fixed share: keeps vn low, so the core keeps its overdrive
@@ -35,144 +43,160 @@ Nmp0 r0 r3 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ main
 Nmn0 r0 r3 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ equal to Nmp0: the node's rise and fall are set alike by the rails
 Nlp0 r0 r4 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ latch half from r(k+4): half the main inverter
 Nln0 r0 r4 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ equal to Nlp0
-Nfp0 r0 vdd vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ off: the load the earlier high hold put on each node, kept so the bands stay where they were
-Nfn0 r0 enb vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ holds r0 low while en is low; 8 fins: the node settles in tens of ps
-Cb0_0 r0 cb0_0 {0.5f*c_spread}  $ bank unit 0.5 fF: 6.6 % a step at the top band, tt
-Nb0_0 cb0_0 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ switch, 1 fin a unit: R*C near 5 ps, far below T/8
-Cb1_0 r0 cb1_0 {1f*c_spread}
+Nfn0 r0 enb vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ holds r0 low while en is low; 6 fins: the hold's size sets the release order at the wake, and so the restart's first edge (F2): at 2 fins the ring started 255 ps late at tt and relock took 50 to 65 cycles, at 4, 6 and 8 fins it starts 84, 66 and 57 ps early (run RS2); 6 fins keep a margin from that edge and cost about 0.8 % of the top band against 8 (R35)
+Cb0_0 r0 cb0_0 {0.62f*c_spread}  $ fine unit: off, it stays in series with its plate's wire and junction, so a step is about 0.4 fF
+Nb0_0 cb0_0 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ switch, 1 fin: R*C near 6 ps, far below T/8
+Cb1_0 r0 cb1_0 {1.09f*c_spread}  $ under 2x unit 0: its plate loses less in series, so its step is twice unit 0's
 Nb1_0 cb1_0 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_0 r0 cb2_0 {2f*c_spread}
-Nb2_0 cb2_0 b2 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_0 r0 cb3_0 {4f*c_spread}
-Nb3_0 cb3_0 b3 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_0 r0 cb4_0 {8f*c_spread}
-Nb4_0 cb4_0 b4 vdd vdd pmos_rvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Ngp2_0 cb2_0 b2 r0 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ coarse units behind transmission gates: off, their plates and wires leave the node, so the top band keeps its speed at 2x wire loads (R40)
+Ngn2_0 cb2_0 bn2 r0 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ slvt, about 1.7 fins a fF: a weaker gate hides part of its unit behind its resistance (K_vi/f rose 13 % at ss_cold with 1 fin for 1.55 fF)
+Cb2_0 cb2_0 vss {1.3f*c_spread}  $ an on gate adds its plate's wire and junction, so units 2 to 4 are sized for carries of about one fine step at 1x and 2x
+Ngp3_0 cb3_0 b3 r0 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}  $ gate fins in proportion to the unit, so every unit charges alike
+Ngn3_0 cb3_0 bn3 r0 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_0 cb3_0 vss {2.76f*c_spread}  $ 8 fine steps with its gate and plate
+Ngp4_0 cb4_0 b4 r0 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_0 cb4_0 bn4 r0 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_0 cb4_0 vss {5.72f*c_spread}  $ 16 fine steps with its gate and plate; the units 4 % over ring 26's, so band 0 sits at 2.16 GHz at ff_cold 1x with Nfp gone (hand probe)
 
 * CORE NODE r1
 Nmp1 r1 r4 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn1 r1 r4 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp1 r1 r5 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln1 r1 r5 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfp1 r1 vdd vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nfn1 r1 enb vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb0_1 r1 cb0_1 {0.5f*c_spread}
+Nfn1 r1 enb vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Cb0_1 r1 cb0_1 {0.62f*c_spread}
 Nb0_1 cb0_1 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb1_1 r1 cb1_1 {1f*c_spread}
+Cb1_1 r1 cb1_1 {1.09f*c_spread}
 Nb1_1 cb1_1 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_1 r1 cb2_1 {2f*c_spread}
-Nb2_1 cb2_1 b2 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_1 r1 cb3_1 {4f*c_spread}
-Nb3_1 cb3_1 b3 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_1 r1 cb4_1 {8f*c_spread}
-Nb4_1 cb4_1 b4 vdd vdd pmos_rvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Ngp2_1 cb2_1 b2 r1 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_1 cb2_1 bn2 r1 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_1 cb2_1 vss {1.3f*c_spread}
+Ngp3_1 cb3_1 b3 r1 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_1 cb3_1 bn3 r1 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_1 cb3_1 vss {2.76f*c_spread}
+Ngp4_1 cb4_1 b4 r1 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_1 cb4_1 bn4 r1 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_1 cb4_1 vss {5.72f*c_spread}
 
 * CORE NODE r2
 Nmp2 r2 r5 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn2 r2 r5 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp2 r2 r6 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln2 r2 r6 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfp2 r2 vdd vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nfn2 r2 enb vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb0_2 r2 cb0_2 {0.5f*c_spread}
+Nfn2 r2 enb vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Cb0_2 r2 cb0_2 {0.62f*c_spread}
 Nb0_2 cb0_2 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb1_2 r2 cb1_2 {1f*c_spread}
+Cb1_2 r2 cb1_2 {1.09f*c_spread}
 Nb1_2 cb1_2 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_2 r2 cb2_2 {2f*c_spread}
-Nb2_2 cb2_2 b2 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_2 r2 cb3_2 {4f*c_spread}
-Nb3_2 cb3_2 b3 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_2 r2 cb4_2 {8f*c_spread}
-Nb4_2 cb4_2 b4 vdd vdd pmos_rvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Ngp2_2 cb2_2 b2 r2 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_2 cb2_2 bn2 r2 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_2 cb2_2 vss {1.3f*c_spread}
+Ngp3_2 cb3_2 b3 r2 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_2 cb3_2 bn3 r2 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_2 cb3_2 vss {2.76f*c_spread}
+Ngp4_2 cb4_2 b4 r2 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_2 cb4_2 bn4 r2 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_2 cb4_2 vss {5.72f*c_spread}
 
 * CORE NODE r3
 Nmp3 r3 r6 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn3 r3 r6 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp3 r3 r7 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln3 r3 r7 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfp3 r3 vdd vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nfn3 r3 enb vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb0_3 r3 cb0_3 {0.5f*c_spread}
+Nfn3 r3 enb vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Cb0_3 r3 cb0_3 {0.62f*c_spread}
 Nb0_3 cb0_3 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb1_3 r3 cb1_3 {1f*c_spread}
+Cb1_3 r3 cb1_3 {1.09f*c_spread}
 Nb1_3 cb1_3 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_3 r3 cb2_3 {2f*c_spread}
-Nb2_3 cb2_3 b2 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_3 r3 cb3_3 {4f*c_spread}
-Nb3_3 cb3_3 b3 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_3 r3 cb4_3 {8f*c_spread}
-Nb4_3 cb4_3 b4 vdd vdd pmos_rvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Ngp2_3 cb2_3 b2 r3 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_3 cb2_3 bn2 r3 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_3 cb2_3 vss {1.3f*c_spread}
+Ngp3_3 cb3_3 b3 r3 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_3 cb3_3 bn3 r3 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_3 cb3_3 vss {2.76f*c_spread}
+Ngp4_3 cb4_3 b4 r3 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_3 cb4_3 bn4 r3 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_3 cb4_3 vss {5.72f*c_spread}
 
 * CORE NODE r4
 Nmp4 r4 r7 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn4 r4 r7 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp4 r4 r0 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln4 r4 r0 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfp4 r4 vdd vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nfn4 r4 enb2 vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ let go after r0..r3: the ring restarts from r0..r3 high, r4..r7 low
-Cb0_4 r4 cb0_4 {0.5f*c_spread}
+Nfn4 r4 enb2 vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ let go after r0..r3: the ring restarts from r0..r3 high, r4..r7 low
+Cb0_4 r4 cb0_4 {0.62f*c_spread}
 Nb0_4 cb0_4 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb1_4 r4 cb1_4 {1f*c_spread}
+Cb1_4 r4 cb1_4 {1.09f*c_spread}
 Nb1_4 cb1_4 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_4 r4 cb2_4 {2f*c_spread}
-Nb2_4 cb2_4 b2 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_4 r4 cb3_4 {4f*c_spread}
-Nb3_4 cb3_4 b3 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_4 r4 cb4_4 {8f*c_spread}
-Nb4_4 cb4_4 b4 vdd vdd pmos_rvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Ngp2_4 cb2_4 b2 r4 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_4 cb2_4 bn2 r4 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_4 cb2_4 vss {1.3f*c_spread}
+Ngp3_4 cb3_4 b3 r4 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_4 cb3_4 bn3 r4 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_4 cb3_4 vss {2.76f*c_spread}
+Ngp4_4 cb4_4 b4 r4 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_4 cb4_4 bn4 r4 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_4 cb4_4 vss {5.72f*c_spread}
 
 * CORE NODE r5
 Nmp5 r5 r0 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn5 r5 r0 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp5 r5 r1 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln5 r5 r1 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfp5 r5 vdd vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nfn5 r5 enb2 vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb0_5 r5 cb0_5 {0.5f*c_spread}
+Nfn5 r5 enb2 vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Cb0_5 r5 cb0_5 {0.62f*c_spread}
 Nb0_5 cb0_5 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb1_5 r5 cb1_5 {1f*c_spread}
+Cb1_5 r5 cb1_5 {1.09f*c_spread}
 Nb1_5 cb1_5 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_5 r5 cb2_5 {2f*c_spread}
-Nb2_5 cb2_5 b2 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_5 r5 cb3_5 {4f*c_spread}
-Nb3_5 cb3_5 b3 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_5 r5 cb4_5 {8f*c_spread}
-Nb4_5 cb4_5 b4 vdd vdd pmos_rvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Ngp2_5 cb2_5 b2 r5 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_5 cb2_5 bn2 r5 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_5 cb2_5 vss {1.3f*c_spread}
+Ngp3_5 cb3_5 b3 r5 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_5 cb3_5 bn3 r5 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_5 cb3_5 vss {2.76f*c_spread}
+Ngp4_5 cb4_5 b4 r5 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_5 cb4_5 bn4 r5 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_5 cb4_5 vss {5.72f*c_spread}
 
 * CORE NODE r6
 Nmp6 r6 r1 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn6 r6 r1 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp6 r6 r2 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln6 r6 r2 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfp6 r6 vdd vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nfn6 r6 enb2 vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb0_6 r6 cb0_6 {0.5f*c_spread}
+Nfn6 r6 enb2 vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Cb0_6 r6 cb0_6 {0.62f*c_spread}
 Nb0_6 cb0_6 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb1_6 r6 cb1_6 {1f*c_spread}
+Cb1_6 r6 cb1_6 {1.09f*c_spread}
 Nb1_6 cb1_6 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_6 r6 cb2_6 {2f*c_spread}
-Nb2_6 cb2_6 b2 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_6 r6 cb3_6 {4f*c_spread}
-Nb3_6 cb3_6 b3 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_6 r6 cb4_6 {8f*c_spread}
-Nb4_6 cb4_6 b4 vdd vdd pmos_rvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Ngp2_6 cb2_6 b2 r6 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_6 cb2_6 bn2 r6 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_6 cb2_6 vss {1.3f*c_spread}
+Ngp3_6 cb3_6 b3 r6 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_6 cb3_6 bn3 r6 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_6 cb3_6 vss {2.76f*c_spread}
+Ngp4_6 cb4_6 b4 r6 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_6 cb4_6 bn4 r6 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_6 cb4_6 vss {5.72f*c_spread}
 
 * CORE NODE r7
 Nmp7 r7 r2 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn7 r7 r2 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp7 r7 r3 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln7 r7 r3 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfp7 r7 vdd vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Nfn7 r7 enb2 vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb0_7 r7 cb0_7 {0.5f*c_spread}
+Nfn7 r7 enb2 vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Cb0_7 r7 cb0_7 {0.62f*c_spread}
 Nb0_7 cb0_7 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
-Cb1_7 r7 cb1_7 {1f*c_spread}
+Cb1_7 r7 cb1_7 {1.09f*c_spread}
 Nb1_7 cb1_7 b1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Cb2_7 r7 cb2_7 {2f*c_spread}
-Nb2_7 cb2_7 b2 vdd vdd pmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
-Cb3_7 r7 cb3_7 {4f*c_spread}
-Nb3_7 cb3_7 b3 vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_7 r7 cb4_7 {8f*c_spread}
-Nb4_7 cb4_7 b4 vdd vdd pmos_rvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}
+Ngp2_7 cb2_7 b2 r7 vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Ngn2_7 cb2_7 bn2 r7 vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
+Cb2_7 cb2_7 vss {1.3f*c_spread}
+Ngp3_7 cb3_7 b3 r7 vdd pmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Ngn3_7 cb3_7 bn3 r7 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
+Cb3_7 cb3_7 vss {2.76f*c_spread}
+Ngp4_7 cb4_7 b4 r7 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Ngn4_7 cb4_7 bn4 r7 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
+Cb4_7 cb4_7 vss {5.72f*c_spread}
 
 * LATCH FOOTER: with en low every output parks high with no latch half against it
 Nof vo en vss vss nmos_slvt l=20n nfin=16 delvtrand={sigvt*agauss(0,1,1)}  $ shared by the eight latch halves: 8 x 2 fins, about a tenth of their drop
@@ -266,6 +290,9 @@ Cw_b3 b3 vss {0.15f*wire_scale}
 Cw_b2 b2 vss {0.15f*wire_scale}
 Cw_b1 b1 vss {0.15f*wire_scale}
 Cw_b0 b0 vss {0.15f*wire_scale}
+Cw_bn2 bn2 vss {0.15f*wire_scale}
+Cw_bn3 bn3 vss {0.15f*wire_scale}
+Cw_bn4 bn4 vss {0.15f*wire_scale}
 Cw_p0 p0 vss {0.15f*wire_scale}
 Cw_p1 p1 vss {0.15f*wire_scale}
 Cw_p2 p2 vss {0.15f*wire_scale}

@@ -30,7 +30,10 @@ KICK_RISE = 0.5e-12
 KICK_FLAT = 1.0e-12
 EN_AT = 150e-12
 LEAD_PERIODS = 8               # after en, before the first kick
-STEPS_PER_PERIOD = 100
+STEPS_PER_PERIOD = 100         # the DC injection runs
+KICK_STEPS_PER_PERIOD = 200    # the kick runs: at T/100 the two runs' edges differed by up to
+                               # 34 fs at ff_cold on a band with gated units on, whatever the
+                               # kick (0.03 to 0.24 fC); at T/200, 5 fs (hand runs KQ)
 SETTLE_SPREAD = 0.03           # edges of one interval must agree to this share of the largest step
 
 # bias points and .noise
@@ -212,7 +215,7 @@ def kick_run(ctx, name, band, vint, vprop, period, charge):
     """The ring with KICKS charge kicks of `charge` (signed) into r0."""
     times = kick_times(period)
     span = times[-1] + KICK_GAP * period
-    tmax = period / STEPS_PER_PERIOD
+    tmax = period / KICK_STEPS_PER_PERIOD
     lines = ring_lines(ctx, f"ring noise: kicks of {charge * 1e15:+.4f} fC into r0", band, vint, vprop)
     lines.append(f"Ikick 0 {RING}r0 {pwl_pulses(times, charge / (KICK_FLAT + KICK_RISE))}")
     folder = transient(ctx, name, lines, span, tmax)
@@ -358,6 +361,19 @@ def check_calibration(psd, temp):
 
 # RING NOISE
 
+def whole_rises(t, v, level, period):
+    """r0's rising crossings without the glitches a kick makes on a falling edge:
+    a kick that lands as r0 falls through the level can lift it back over for
+    a moment, a rise followed by a fall within a quarter period, which is no
+    edge of the ring's (seen at ss_hot on a top band, where the node's
+    capacitance is smallest); such a rise is dropped."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    nxt = np.searchsorted(falls, rises, side="right")
+    keep = [i for i, r in enumerate(rises)
+            if not (nxt[i] < falls.size and falls[nxt[i]] - r < 0.25 * period)]
+    return rises[keep]
+
 def bias_points(w, t_from, period, level):
     """Node voltages at INSTANTS uniform instants of the cycle that starts at
     r0's first rising crossing after t_from, their phases, and the cycle means
@@ -404,8 +420,8 @@ def ring_noise(ctx, band, vint, vprop):
                                 times[0] - start, 0, period_guess)
     period = 1 / f0
 
-    rises_p = crossings(t, wp["r0"], level, "rise")
-    rises_m = crossings(wm["time"], wm["r0"], level, "rise")
+    rises_p = whole_rises(t, wp["r0"], level, period)
+    rises_m = whole_rises(wm["time"], wm["r0"], level, period)
     if rises_p.size != rises_m.size:
         raise NoiseError("r0 has unequal numbers of rising crossings in the two kick runs")
     rises = 0.5 * (rises_p + rises_m)

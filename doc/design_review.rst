@@ -3,7 +3,7 @@ Design review record
 
 One table for every finding of the design reviews: the plan's review (F1 to
 F9), the second review of the plan (cases 1 to 5) and the review of the first
-transistor loop (R1 to R11), and the review of the built design (R12 to R34
+transistor loop (R1 to R11), and the review of the built design (R12 to R49
 so far). Severity is *high* where a binding row fails
 without the fix, *medium* where a row's margin or a test's reach suffers, and
 *low* for the record and the documents. The runs named in the last two columns
@@ -314,6 +314,61 @@ are listed under the table.
      - pytest tests/test_guard.py and tests/test_flow.py (a hung deck, flow step and simulator stopped by the count and reported; a slow one that waits on the clock passes; the affinity); the hung-deck case on a copy without the allowance runs on past 40 s (run GK)
      - Done for the guards and the cores; the two-core CI run is open: CI's cost is over what two cores land in 7,200 s (ci-cpu-budget, doc/runs.md)
 
+   * - R35
+     - Every ring node carries a device that only loads it: the always-off Nfp0–7, and 8-fin holds Nfn0–7 that nothing fights
+     - medium
+     - Nfp0–7 removed; the holds at 6 fins: their size sets the release order at the wake, and at 2 fins the ring started 255 ps late (relock 50 to 65 cycles); 4, 6 and 8 fins start 84, 66 and 57 ps early, so 6 keep a margin and cost about 0.8 % of the top band against 8
+     - ring bench at five corners, 1× and 2× (RB13, RX2 on 2-fin holds; C18, X4 on the committed 6); restart decks at tt with 2, 4, 6, 8 fins (RS2); model bench relock at five corners (M9, C18)
+     - Done: doc/ring.md, doc/failures.md ring 29
+   * - R39
+     - The phases' floor is set by the line drivers as much as the core; row 4 is out of reach of the single ring
+     - high
+     - The ring pair with six drivers a line (issue 30)
+     - phases bench at five corners on the pair; the split in doc/ring.md
+     - Open: issue 30 (phase_spacing, duty_low, duty_high pending)
+   * - R40
+     - The pair's top band misses 4.0 GHz at ss_hot with doubled wires (3.69 GHz expected on the old bank)
+     - high
+     - The coarse bank units behind slvt transmission gates at about 1.7 fins a fF with their capacitors to ground, the units sized for carries of one fine step at 1× and 2×, and R35's devices gone: the top band at ss_hot 2× from 3.803 to 4.533 GHz (2-fin holds) and 4.491 GHz (6-fin, hand probe), room for the pair's 3 %
+     - ring bench at five corners, 1× and 2× (RB13, RX2; C18 and X4 on the committed ring)
+     - Done for the single ring; the pair's own figure comes with issue 30
+   * - R41
+     - Row 5 at ss_cold depends on where the bands land: the trim had no code below 0 where the gated bank put the lock points below vm (14.87 MHz)
+     - high
+     - The trim's reach measured over both bands around every N's target, 1× and 2× (make trim-reach): ideal codes −3.07 to +9.16 steps of the old law; the 3-bit trim went to 1.23 a step from a 43-fin base (code 0 at −2.35 old steps), the law and the RTL's thresholds with it; doc/model.md, the trim's reach
+     - make trim-reach (TR1, TR2); pfdcp at tt (PF1); model bench at five corners (M9, C18) and at 2× (X4); logic bench with R30's exact check (LG2, C18)
+     - Done: row 5 met at five corners on M9 (see doc/model.md); 2× in doc/margins.md
+   * - R42
+     - Row 4's floor is shown for the pair, not for the topology
+     - medium
+     - No out-of-reach entry on row 4 until the analysis takes the number of rings as the variable
+     - phases bench on the attempt; doc/ring.md
+     - Open: issue 30
+   * - R43
+     - Two rings stopped exceed 10 µW at ff_hot (about 11.5 µW)
+     - medium
+     - The taps' pull-downs on an en footer, or lvt with the duty re-centred
+     - ring bench's standby deck on the pair
+     - Open: issue 30 (the single ring reads 5.636 µW at ff_hot, RB13)
+   * - R44
+     - The pair takes CI toward its 120-minute limit (about 42,000 core-seconds)
+     - high
+     - Each bench's cost with the pair measured on one deck before the rest is built
+     - .ci/run on a clean clone, its time and CPU in the README
+     - Open: issue 30; ci-cpu-budget pending
+   * - R45
+     - The ring's jitter share and the coupling's noise
+     - medium
+     - The ring's budget 1.9 ps; the ISF kicks sense node 0 of both rings, the coupling's noise weighted by the difference of their ISFs
+     - model bench's noise at five corners on the pair
+     - Open: issue 30
+   * - R48
+     - At ss_hot, N = 10, a tie in the band search kept the lower band and put the target 84 % up the window
+     - medium
+     - A tie keeps the faster band, whose target lies nearer vm where the ring is steeper (model/calib.py and rtl/sequencer.sv alike); the top band's margin from R40
+     - pytest tests/test_model_calib.py (a tie keeps the faster band; fails on the old rule); logic bench (LG2); model bench's calibration at five corners, 1× and 2× (M9, X4)
+     - Done
+
 Runs
 ----
 
@@ -331,3 +386,4 @@ Runs
 - **GK**, **G0**, **G1**, **C16**: the guard's check on a patched copy, the benches at tt before and after the guards, and CI on the guards, 2026-12-25 (doc/runs.md).
 - **N6**, **LP4**, **LP5**, **LP6**, **PT**, **SPN**, **PC**, **PC2**, **MA**: the loop bench and its parts on issue 16 and 21's changes, 2026-12-24 (doc/runs.md, doc/loop.md).
 - **FL3**, **FLF2**, **Y2**, **L10** to **L16**: the flow, the reset test's structural check and the logic bench on issue 22's changes (R28 to R34), 2026-12-25 (doc/logic.md).
+- **RB13**, **RX2**, **TR1**, **TR2**, **PF1**, **M8**, **M9**, **M10**, **RS2**, **KQ**, **LG1**, **LG2**: issue 28's ring, trim-reach, pump, model, restart, kick and logic runs (R35, R40, R41, R48), 2026-12-25 (doc/runs.md).

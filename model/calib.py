@@ -119,7 +119,10 @@ def calibrate(ring, vdd, ns, extra=lambda band: (), log=print):
     for n in ns:
         scored = [(abs(search_count(b, n, freqs[(b, vm, vprop)]) - loopplan.SEARCH_CYCLES), b)
                   for b in pairs[n]]
-        chosen[n] = min(scored)[1]       # a tie keeps the lower band, as the search found it
+        # a tie takes the faster band: the ring's slope is steeper below vm than
+        # above it at every corner, so at equal counts from the target the
+        # faster band's target lies nearer vm, the window's middle (R48)
+        chosen[n] = min(scored, key=lambda sb: (sb[0], -sb[1]))[1]
         log(f"calibration N {n}: search probes {probes[n]}, band {chosen[n]}")
 
     # KVCO: counts at vl, vm and vh; acceptance by the vint extrapolated from

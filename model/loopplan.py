@@ -32,8 +32,12 @@ from model.loopsim import LoopParams, margins
 
 F_REF = 400e6
 F_C_TARGET = 9.8e6      # Hz, geometric centre of the 8..12 MHz row
-R_TRIM = 1.15           # ratio between adjacent trim codes, both pumps: 2.66 over the
-                        # range, against counted slopes 414 to 1074 at every corner and N (run M5)
+R_TRIM = 1.23           # ratio between adjacent trim codes, both pumps, as measured: the
+                        # segments are drawn for 1.24 and give 1.223 to 1.238 a step, 4.25 over
+                        # the range (pfdcp, tt, run PF1); code 0 at 0.72 of the old 1.15 law's
+                        # code 0, so the codes reach the lock points of both bands around each
+                        # N's target at five corners, 1x and 2x (make trim-reach, runs TR1, TR2;
+                        # doc/model.md, R41)
 CODES = range(8)
 COUNT_CYCLES = 8192     # KVCO counts
 SEARCH_CYCLES = 256     # band-search counts
@@ -42,10 +46,10 @@ V_WIN_LO = 0.20         # integral-node window: 0.20 V to vdd - 0.20 V
 V_WIN_HI_MARGIN = 0.20
 
 # Measured design constants the law holds (pfdcp and ring benches at tt)
-G_P = 0.8094            # I_p0 * R_p / vdd, proportional pump at code 0 (pfdcp, tt)
+G_P = 0.5827            # I_p0 * R_p / vdd, proportional pump at code 0 (pfdcp, tt, run PF1)
 RHO = 0.324             # K_vp at lock over the counted slope S: 0.308 to 0.343, every corner and N (run KL)
 KAPPA = 0.961           # K_vi at lock over S: 0.888 to 1.031 (run KL)
-I_RATIO = 1 / 10.53      # I_i / I_p, both pumps at one code (pfdcp, tt)
+I_RATIO = 1 / 10.55      # I_i / I_p, both pumps at code 0 (pfdcp, tt, run PF1)
 C_I = 5e-12
 R_P = 5e3
 C_P = 0.4e-12

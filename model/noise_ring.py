@@ -15,6 +15,9 @@ FIT_LO, FIT_HI = 1e4, 200e6
 FIT_TOL = 0.05                 # largest |fit / spectrum - 1| inside the fit band
 MINOR = 1e-3                   # a device below this share of r0's noise at every point and frequency
                                # is not fitted (banks behind their capacitors, gates, off devices)
+BOUNDED = 1e-2                 # a device under this share whose spectrum is not white plus flicker
+                               # (an off bank gate's noise through its unit, rising with f) is taken
+                               # at its largest density over the fit band as white noise, a bound
 
 
 class NoiseError(ValueError):
@@ -133,14 +136,24 @@ def core_terms(h_at, spectra, devices, h_shared, minor=MINOR):
     its own flicker source), h_eff = h_r0 less the ISF of the channel's other end:
     the mean ISF of vn or vp from the DC sensitivity (h_shared), nothing for a
     supply. spectra: (f, total, {device: PSD}) at each bias point; a device under
-    `minor` of the total at every point and frequency up to FIT_HI is not fitted.
-    Returns (white, flicker, minor devices, worst fit error)."""
+    `minor` of the total at every point and frequency up to FIT_HI is not fitted;
+    one under BOUNDED whose spectrum no white-plus-flicker fit meets is taken at
+    its largest density over the fit band as white noise (listed as bounded).
+    Returns (white, flicker, minor and bounded devices, worst fit error)."""
     white, flicker, left, worst = 0.0, 0.0, [], 0.0
     for d, other in devices.items():
         if all(np.max(psd[d][f <= FIT_HI] / tot[f <= FIT_HI]) < minor for f, tot, psd in spectra):
             left.append(d)
             continue
-        ab = [fit_white_flicker(f, psd[d]) for f, _, psd in spectra]
+        try:
+            ab = [fit_white_flicker(f, psd[d]) for f, _, psd in spectra]
+        except NoiseError:
+            share = max(np.max(psd[d][f <= FIT_HI] / tot[f <= FIT_HI]) for f, tot, psd in spectra)
+            if share >= BOUNDED:
+                raise
+            band = [(f >= FIT_LO * (1 - 1e-9)) & (f <= FIT_HI * (1 + 1e-9)) for f, _, _ in spectra]
+            ab = [(float(np.max(psd[d][b])), 0.0, 0.0) for (_, _, psd), b in zip(spectra, band)]
+            left.append(f"{d} (bounded)")
         h_eff = np.asarray(h_at, float) - (h_shared[other] if other else 0.0)
         w_term, f_term = cycle_terms(h_eff, np.array([x[0] for x in ab]), np.array([x[1] for x in ab]))
         white += w_term

@@ -305,8 +305,9 @@ module sequencer #(
                         band_n = 5'((6'(low_n) + 6'(high_n) + 6'd1) >> 1);
                       end
                     end else begin
-                      // the nearer of the two bands around the target
-                      if (low_q != 5'd31 && distance(above_q) < distance(search_count))
+                      // the nearer of the two bands around the target, the faster on
+                      // a tie: its target lies nearer vm, where the ring is steeper (R48)
+                      if (low_q != 5'd31 && distance(above_q) <= distance(search_count))
                         band_n = band + 1'b1;
                       state_n      = KVCO;
                       level_n      = AT_VL;

@@ -52,13 +52,16 @@ def test_known_answer_every_n():
 # band 16 (1.2 GHz 1.065^16 = 3.288 GHz at vm) whatever its K_vi/f; the ring is
 # linear, so C = 0 and the slope is D = count(vh) - count(vl) =
 # K_vi/f 3.288 GHz 0.154 V 8192 / 3.2 GHz, truncated by the count; the code
-# is the number of the RTL's thresholds 953 829 721 627 545 474 412 above D.
+# is the number of the RTL's thresholds 1280 1041 846 688 559 455 370 above D.
 @pytest.mark.parametrize("kvi_over_f,counts,code", [
-    (0.75, (7928, 8414, 8900), 0),      # D = 972: above every threshold
-    (0.55, (8057, 8414, 8770), 3),      # D = 713: under 953, 829, 721
-    (0.47, (8109, 8414, 8718), 4),      # D = 609: and under 627
-    (0.40, (8155, 8414, 8673), 5),      # D = 518: and under 545
-    (0.33, (8200, 8414, 8628), 6),      # D = 428: and under 474
+    (1.00, (7766, 8414, 9062), 0),      # D = 1296: above every threshold
+    (0.85, (7863, 8414, 8964), 1),      # D = 1101: under 1280
+    (0.75, (7928, 8414, 8900), 2),      # D = 972: and under 1041
+    (0.55, (8057, 8414, 8770), 3),      # D = 713: and under 846
+    (0.47, (8109, 8414, 8718), 4),      # D = 609: and under 688
+    (0.40, (8155, 8414, 8673), 5),      # D = 518: and under 559
+    (0.33, (8200, 8414, 8628), 6),      # D = 428: and under 455
+    (0.27, (8239, 8414, 8589), 7),      # D = 350: under every threshold
 ])
 def test_trim_code_known_answer(kvi_over_f, counts, code):
     c = calib.calibrate(ring_of(kvi_over_f=kvi_over_f), VDD, [8], log=lambda s: None)[8]
@@ -78,6 +81,22 @@ def test_nearer_band_is_kept():
     assert abs(f0 * step ** (lower + 1) - target) < abs(f0 * step ** lower - target)
     got = calib.calibrate(ring_of(f0, step), VDD, [n], log=lambda s: None)
     assert got[n].band == lower + 1
+
+
+def test_a_tie_keeps_the_faster_band():
+    # R48: bands 12 and 13 count 246 and 266 at vm, 10 from the target each;
+    # the faster band's target lies nearer vm, so it is kept (the lower, as
+    # the search found it, was kept before)
+    n = 8
+    target = n * loopplan.F_REF
+    f12 = (246 + 0.5) / 256 * target
+    f13 = (266 + 0.5) / 256 * target
+    step = f13 / f12
+    f0 = f12 / step ** 12
+    assert loopplan.counts(f0 * step ** 12, n, 256) == 246
+    assert loopplan.counts(f0 * step ** 13, n, 256) == 266
+    got = calib.calibrate(ring_of(f0, step, kvi_over_f=0.9), VDD, [n], log=lambda s: None)
+    assert got[n].band == 13
 
 
 def test_no_band_reaches_fails():

@@ -44,6 +44,25 @@ def test_crossings_garbled_input_fails():
         rn.crossings(t, v, 0.35, "up")
 
 
+def test_a_kick_glitch_on_a_falling_edge_is_no_rise():
+    # a sine of period 100 ps at 1 ps steps, rising through 0 at 25, 125, 225
+    # and 325 ps and falling at 75, 175 and 275; a bump lifts the falling edge
+    # just after 175 ps back over the level for a few ps: crossings() sees an extra
+    # rise there, whole_rises() only the four true rises
+    period = 100e-12
+    t = np.arange(0, 400e-12, 1e-12)
+    v = np.sin(2 * np.pi * t / period - np.pi / 2)
+    v += 0.6 * np.exp(-((t - 181e-12) / 1.5e-12) ** 2)
+    raw = rn.crossings(t, v, 0.0, "rise")
+    assert raw.size == 5
+    got = rn.whole_rises(t, v, 0.0, period)
+    assert got.size == 4
+    assert got == pytest.approx([25e-12, 125e-12, 225e-12, 325e-12], abs=0.5e-12)
+    # and a clean wave keeps every rise
+    clean = np.sin(2 * np.pi * t / period - np.pi / 2)
+    assert rn.whole_rises(t, clean, 0.0, period).size == rn.crossings(t, clean, 0.0, "rise").size
+
+
 def test_kick_phase_from_the_waveform():
     rises = np.arange(10) * T + 0.1 * T
     kicks = np.array([2.35 * T, 5.85 * T])
@@ -219,6 +238,35 @@ def test_core_terms_each_device_its_own_flicker():
     w2, f2, _, _ = nr.core_terms(h, spectra, {"up": None, "down": "vn", "gate": None}, {"vn": 1e3})
     assert f2 == pytest.approx((2e3 * math.sqrt(1e-17)) ** 2 + (3e3 * math.sqrt(1e-17)) ** 2, rel=1e-6)
     assert w2 == pytest.approx((4e6 * 1e-23 + 9e6 * 1e-23) / 2)
+
+
+def rising_device(spectra, name, level):
+    """Add a device whose density rises as f^2 (an off bank gate's noise through
+    its unit's capacitor), `level` times the total at FIT_HI, to each point."""
+    out = []
+    for f, tot, psd in spectra:
+        at_hi = np.interp(nr.FIT_HI, f, tot)
+        extra = level * at_hi * (f / nr.FIT_HI) ** 2
+        psd = dict(psd, **{name: extra})
+        out.append((f, tot + extra, psd))
+    return out
+
+
+def test_core_terms_bound_a_small_device_that_no_fit_meets():
+    # a device at 0.2 % of the total at 200 MHz whose density rises as f^2:
+    # no white-plus-flicker fit meets it; it is taken at its largest density
+    # over the band as white noise, an upper bound, and listed as bounded
+    h = np.array([2.0, -2.0, 2.0, -2.0]) * 1e3
+    devices = {"up": ([1e-23] * 4, [4e-17] * 4)}
+    spectra = rising_device(spectra_at(4, devices), "bank", 2e-3)
+    white, flick, left, _ = nr.core_terms(h, spectra, {"up": None, "bank": None}, {})
+    hi = [float(np.max(psd["bank"][(f >= nr.FIT_LO) & (f <= nr.FIT_HI)])) for f, _, psd in spectra]
+    assert left == ["bank (bounded)"]
+    assert white == pytest.approx(4e6 * 1e-23 + 4e6 * np.mean(hi), rel=1e-6)
+    # the same shape at 3 % of the total is no minor device: the fit's failure stands
+    spectra = rising_device(spectra_at(4, devices), "bank", 3e-2)
+    with pytest.raises(nr.NoiseError):
+        nr.core_terms(h, spectra, {"up": None, "bank": None}, {})
 
 
 def test_shared_and_phase_noise_known_answer():

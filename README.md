@@ -109,7 +109,9 @@ CORNER=ss_hot` runs one bench at one corner; `make loop-steps` runs the loop
 bench's part (c), both steps on the whole transistor `pll`, at five corners,
 and `make loop-converge` part (b) at tt at three largest steps and a tighter
 truncation tolerance, and `make kvp-lock` K_vi and K_vp at every corner's
-and N's lock point against the slopes the trim law could count (none in CI); `make loop-behav BEHAV=ring,pfd`
+and N's lock point against the slopes the trim law could count, `make trim-reach
+WIRE_SCALE=1|2` the ideal trim code of both bands around every N's target at
+five corners (`doc/model.md`, none of these in CI); `make loop-behav BEHAV=ring,pfd`
 closes the loop by hand with behavioural views (`behav/`) for the blocks named;
 `make logic-synth` synthesises the logic with Yosys and fails on a latch;
 `make crossings` runs the short benches at the crossings of the corners (not

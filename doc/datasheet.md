@@ -19,7 +19,7 @@ specification asks for a view versus corner.
 |---|---|---|
 | ref | in | 400 MHz reference |
 | b4..b0 | in | band code, 0 slowest, 31 fastest |
-| trim2..trim0 | in | pump trim code, I = I0·1.15^code for both pumps |
+| trim2..trim0 | in | pump trim code, I = I0·1.23^code for both pumps |
 | nc3, a1, a0 | in | divider: N = 3·(2 + nc3) + (2·a1 + a0), A ≤ Nc |
 | run, ring_en, pfd_en, cpi_en, cpp_en | in | enables (closing and wake sequence) |
 | iso | in | high: C_i isolated from the integral pump (T-switch) |

@@ -267,6 +267,34 @@ its branch.
    before), duty 48.160 to 53.233 % tt and 46.415 to 51.982 % ss_hot. The
    line drivers' power at tt, 1.514 mW against 1.523 (hand deck).
 
+29. **Attempt 8 for row 1 at 2×, met: ring 26's gated bank with R35's
+   devices gone** (issue 28, runs RB13 and RX2, 2026-12-25: `signoff sim
+   signoff/hokku.toml ring --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 4
+   --out build/p28/rb/x1`, and the same with `--at wire_scale=2 --out
+   build/p28/rb/x2`). The always-off Nfp0–7 are gone and the hold devices
+   Nfn0–7 went to 2 fins (nothing fights them with the head off); the coarse
+   units sit behind slvt transmission gates of 2, 5 and 10 fins with their
+   capacitors to ground, as in entry 26, and every unit is 4 % larger than
+   there (0.62, 1.09, 1.30, 2.76, 5.72 fF), because without Nfp the bottom
+   band at ff_cold 1× read 2.208 GHz against the 2.2 GHz aim (hand probe,
+   `build/p28/probe.py`); with them 2.162. Row 1 at every corner at 1× and
+   2×: f_high 4.902 GHz at ss_hot 1× and 4.533 at ss_hot 2× (3.803 before),
+   f_low 2.162 at ff_cold 1× and 2.087 at 2×, least overlap 32.53 % (ss_hot
+   1×), every band in order in band and vint at both loads; stopped 5.636 µW
+   at ff_hot. K_vi/f over the bands 0.42 (ff_hot) to 0.94 (ss_cold) per V,
+   as before. Row 5 on this ring needs trim codes below the old code 0
+   (the loop rows, 7). The model bench on it (run M8) then read relock 50 to
+   65 cycles at every corner against 12 to 19: the ring started 198 ps after
+   the wake's reference edge instead of 59 ps before it (restart deck at tt,
+   N = 8), so the first phase error was 280 ps. Cause: the hold devices' size
+   sets the release order at the wake, r0..r3 against r4..r7; at 2 fins the
+   first edge is lost. Restart decks at tt with 2, 4, 6 and 8 fins (run RS2,
+   `build/p28/rs/rs.py`): ring start +198.0, −83.8, −66.4 and −56.9 ps from
+   the wake's edge. The holds are 6 fins, a margin from that edge; the top
+   band at ss_hot 2× is then 4.491 GHz and the bottom band at ff_cold 1×
+   2.156 GHz (hand probes). The ring bench figures above are of the 2-fin
+   holds; CI and the 2× runs (C18, X4) give those of the committed ring.
+
 ## prescaler, counters, divider
 
 1. **First stage wiring gave divide-by-2 and 1 instead of 4 and 3** (hand deck,

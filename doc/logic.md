@@ -32,7 +32,7 @@ right after a reference rising edge.
 | `we` | in | 1 | write enable, sampled on the reference rising edge |
 | `rdata` | out | 16 | read data of `addr`, combinational |
 | `b` | out | 5 | band, frequency rises with the code |
-| `trim` | out | 3 | pump trim, both pumps at 1.15^code (`R_TRIM` of `model/loopplan.py`) |
+| `trim` | out | 3 | pump trim, both pumps at 1.23^code (`R_TRIM` of `model/loopplan.py`) |
 | `nc3`, `a` | out | 1, 2 | divider word: N = 3·(2 + nc3) + a with a ≤ 2 + nc3 |
 | `run`, `ring_en` | out | 1, 1 | divider and ring enables, always equal |
 | `pfd_en`, `cpp_en`, `cpi_en` | out | 1 each | PFD, proportional and integral pump enables |
@@ -106,8 +106,10 @@ probed band. The count is 256 when the ring runs at N·f_ref, whatever N is, so
 the target is the same constant for every N. A binary search finds the
 fastest band whose count is at most 256 in five probes, starting at band 16. That
 band is counted once more, and it is compared with the band above it, whose count
-the search already holds; the one whose count lies nearer 256 is kept, the lower
-on a tie.
+the search already holds; the one whose count lies nearer 256 is kept, the faster
+on a tie. The ring's slope is steeper below vm than above it at every corner, so
+at equal counts from the target the faster band's target lies nearer vm, the
+window's middle (R48).
 
 ### Kvco and trim
 

@@ -67,7 +67,7 @@ C = c_h − 2c_m + c_l, E = 8192 − c_m), and S = 8192·K·(vh − vl)/(N·f_re
 vh − vl = 0.22·vdd for a local slope K. Run KL (`make kvp-lock`, every corner
 and N) gives K_vp at the lock point = ρ·K with ρ = 0.308 to 0.343 (0.324 taken)
 and K_vi = κ·K with κ = 0.888 to 1.031 (0.961), where K_vp over the secant
-spreads 0.185 to 0.425. So K_vp·I_p·R_p/N = ρ·(K/N)·G_P·vdd·1.10^code
+spreads 0.185 to 0.425. So K_vp·I_p·R_p/N = ρ·(K/N)·G_P·vdd·1.23^code
 carries neither vdd nor N, and the code follows from S alone: the one whose
 sampled loop crosses unity nearest 9.8 MHz, the zero included. The law holds
 four measured constants, G_P = I_p0·R_p/vdd, ρ, κ and I_i/I_p; the logic
@@ -204,6 +204,65 @@ by N, pump currents at codes 0, 4 and 7, the measured I_p0 · R_p / vdd
 (`gp_measured`) and K_vp/K_vi, mismatch, t_on, droop, the restart offsets and
 t_div by N. A run or a figure that fails stops the bench with no figure;
 `jitter_ps` comes with the next issue's noise budget.
+
+## The trim's reach and the band grid (R41, R48)
+
+The calibration keeps, of the two bands around N·f_ref, the one whose
+256-cycle count at vm lies nearer the target, so the target's vint sits
+within about half a band step of vm; at the top bands a step is up to 26
+counts (10 %), 0.05 to 0.13 V of vint. The ring's slope falls steeply with
+vint over the window (at tt the count rises about 1.8 times faster from vl to
+vm than from vm to vh), so the counted slope S at the target, and the code
+the law wants, follow where the band grid puts the target. `make trim-reach`
+(`benches/trim_reach.py`, by hand, not in CI) counts the ring at vl, vm and
+vh in all 32 bands and, for N = 6 to 10, judges both bands around the target
+and gives each the ideal code: the code, as a real number, at which the
+nominal loop crosses unity at 9.8 MHz. Runs TR1 (`make trim-reach
+WIRE_SCALE=1`) and TR2 (`WIRE_SCALE=2`), 2026-12-25, on the ring with the
+gated bank and 2-fin holds (RB13), in steps of the old law (1.15 a code from
+the old 60-fin base, its code 0 = 0):
+
+| Corner | Wire loads | target − vm of the bands kept (mV) | S kept | ideal code kept | largest step between the two bands (counts) | ideal code at a tie, faster to slower band |
+|---|---|---|---|---|---|---|
+| tt | 1× | −11 to +45 | 643 to 1019 | +0.02 to +3.31 | 16 | −0.72 to +5.22 |
+| ss_hot | 1× | −47 to +61 | 540 to 1188 | −1.08 to +4.56 | 26 | −1.01 to +7.55 |
+| ss_cold | 1× | −24 to +53 | 813 to 1440 | −2.46 to +1.63 | 26 | −3.00 to +3.53 |
+| ff_cold | 1× | −11 to +19 | 749 to 935 | +0.63 to +2.22 | 9 | +0.73 to +4.91 |
+| ff_hot | 1× | −7 to +53 | 439 to 692 | +2.79 to +6.04 | 10 | +2.10 to +6.85 |
+| tt | 2× | −12 to +55 | 594 to 1050 | −0.20 to +3.88 | 16 | −0.62 to +5.01 |
+| ss_hot | 2× | −37 to +44 | 620 to 1134 | −0.75 to +3.57 | 25 | −1.50 to +6.87 |
+| ss_cold | 2× | −7 to +35 | 953 to 1279 | −1.61 to +0.50 | 25 | −3.07 to +3.27 |
+| ff_cold | 2× | +8 to +51 | 555 to 820 | +1.57 to +4.37 | 16 | −0.59 to +7.58 |
+| ff_hot | 2× | −20 to +57 | 423 to 744 | +2.27 to +6.31 | 16 | +0.86 to +9.16 |
+
+The last column is the band the calibration can choose at its worst: the
+ideal code, fitted (a parabola in the search count, residual 0.09 to 0.32
+codes) over the ten bands of each run, at the counts where the two bands tie,
+half the largest step either side of 256. Any draw of the ring, mid corner
+or N can put a target there, so the trim must reach the whole of it: −3.07
+(ss_cold 2×, the faster band) to +9.16 (ff_hot 2×, the slower band), 12.2
+old steps, a current ratio of 5.5. The old codes 0 to 7 reached −0.5 to +7.5.
+
+Two ways were open: a band choice that keeps the target at or above vm, or
+codes that reach. Keeping the target above vm trades the low end for the
+high one: above vm S falls fastest (tt, N = 10: ideal +0.40 at vm, +8.07 at
++0.10 V), and the slower band of a pair at a tie already needs +5.0 to +9.2.
+So the codes reach instead, with the 3-bit trim kept: 8 codes must cover
+12.2 old steps to within half a step at each end, so a step of at least
+12.2 / 8 = 1.53 old steps, 1.15^1.53 = 1.238. The segments are drawn for 1.24
+on a 43-fin base and measure 1.223 to 1.238 a step at tt, 4.25 over the
+range (run PF1, `doc/pumps_divider.md`); the law takes R_TRIM = 1.23 and
+G_P = 0.5827. Code 0 sits at −2.35 old steps and code 7 at +8.02, so the
+codes reach −3.09 to +8.76 within half a step; at ff_hot 2×'s tie extreme
+(+9.16) code 7 is 0.40 old steps short, a bandwidth 5.5 % under 9.8 MHz.
+The price is the step: the nearest code is within ±10.4 % of the target
+bandwidth (±7.2 % on the 1.15 steps), which leaves 8.9 to 10.8 MHz before the
+passives' spread and the law's constants (ρ within −5 to +6 %).
+
+A tie in the search counts now keeps the faster band (R48): at equal counts
+from the target the faster band's target lies below vm, where the slope is
+steeper, so nearer vm. The RTL takes the same rule (`rtl/sequencer.sv`, the
+nearer band with `<=`), and `tests/test_model_calib.py` has the tie.
 
 ## Results on the committed blocks
 

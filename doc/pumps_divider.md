@@ -16,6 +16,7 @@ sizes and their reasons stand beside the devices in `analog/`.
 | H1 | hand decks (scratch, not kept): the standby droop, below | 2026-12-22 |
 | C9 | `bash .ci/run` on a clean clone of commit a92bb0f (`doc/runs.md`): its pfdcp bench at the five corners, trim steps of 1.15 | 2026-12-23 |
 | P6 | `signoff sim signoff/hokku.toml pfdcp --corner tt`, trim steps of 1.15 | 2026-12-23 |
+| PF1 | `signoff sim signoff/hokku.toml pfdcp --corner tt --out build/p28/pf_tt`, trim steps drawn for 1.24 on a 43-fin base (issue 28) | 2026-12-25 |
 | H2 | hand decks (scratch, not kept): the divider through the tap at other clocks | 2026-12-22 |
 | P7 | `signoff sim signoff/hokku.toml pfdcp --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --out build/pb5`, each pump on the real loop filter, the PFD's AOI21 reset, cp_int's hold-loop zero | 2026-12-24 |
 | H3 | hand deck (scratch): the pumps' charge against the width of an up or dn pulse, ss_hot and ss_cold, 1 ps step | 2026-12-24 |
@@ -123,26 +124,34 @@ source never leaves saturation and switching moves little charge.
 
 ### Trim
 
-One 3-bit code sets both pumps: I = I0 · 1.15^code (R5, R12). Each pump has a
-60-fin base and seven thermometer segments, switched in their drains by one
-device each, gated by a static decode s_k = (code ≥ k). The segments are the
-same in both pumps, so I_i/I_p is fixed over the codes by fin count (F1).
+One 3-bit code sets both pumps: I = I0 · 1.23^code (R5, R12, R41). Each pump
+has a 43-fin base and seven thermometer segments, switched in their drains by
+one device each, gated by a static decode s_k = (code ≥ k). The segments are
+the same in both pumps, so I_i/I_p is fixed over the codes by fin count (F1).
 cp_prop's segment switches grow with their segments (6 fins a dn switch and
-8 an up switch for every 11 segment fins), so each drops about as much.
+8 an up switch for every 11 segment fins), so each drops about as much; cp_int's
+are 3 fins up to segment 4 and 4, 5 and 6 fins for segments 5 to 7.
 
 | Code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| segment fins | base 60 | 9 | 10 | 12 | 14 | 16 | 18 | 21 |
-| cumulative fins | 60 | 69 | 79 | 91 | 105 | 121 | 139 | 160 |
-| 60 · 1.15^code | 60 | 69.0 | 79.3 | 91.3 | 104.9 | 120.7 | 138.8 | 159.6 |
+| segment fins | base 43 | 10 | 13 | 16 | 20 | 24 | 30 | 38 |
+| cumulative fins | 43 | 53 | 66 | 82 | 102 | 126 | 156 | 194 |
+| 43 · 1.24^code | 43 | 53.3 | 66.1 | 82.0 | 101.7 | 126.1 | 156.3 | 193.8 |
+| I_p at tt (µA), run PF1 | 81.58 | 100.04 | 123.89 | 153.02 | 189.00 | 231.45 | 283.28 | 346.53 |
+| I_p/I_i at tt, run PF1 | 10.55 | 10.52 | 10.49 | 10.46 | 10.42 | 10.37 | 10.29 | 10.18 |
+
+The segments are drawn for 1.24 a step; at tt they measure 1.223 to 1.238,
+4.248 from code 0 to code 7 (run PF1, `signoff sim signoff/hokku.toml pfdcp
+--corner tt --out build/p28/pf_tt`, 2026-12-25), so the law takes
+R_TRIM = 1.23 and G_P = I_p0·R_p/vdd = 0.5827 (`model/loopplan.py`).
 
 The ratio was 1.10 (a range of 1.95) until the trim law took K_vp at the lock
-point (`doc/failures.md`, the loop rows, 5): the counted slope it then sees
-spreads 414 to 1074 over the corners and N (run M5), 2.59 times, and the
-1.10 steps left ss_hot's N = 10 at code 7 with 7.96 MHz and four of ss_cold's
-five N at code 0. At 1.15 the range is 2.66. The tables below are of the
-1.15 steps (run C9); run P6 (`signoff sim signoff/hokku.toml pfdcp --corner
-tt`, 2026-12-23) gave the same figures at tt.
+point (`doc/failures.md`, the loop rows, 5), then 1.15 on a 60-fin base (a
+range of 2.66, run C9) until issue 28. On the ring with the gated bank the
+ideal codes of the bands the calibration can choose reach from 3.07 steps of
+1.15 below the old code 0 (ss_cold) to 9.16 above it (ff_hot at 2×), 12.2
+steps in all (runs TR1 and TR2, `doc/model.md`, the trim's reach), so the
+base went down by 2.35 old steps (43 fins) and the step up to 1.23.
 
 ### Later change of the reference diodes
 

@@ -22,9 +22,18 @@ vprop, a 1/3 copy of it (M = 3, so K_vp = K_vi/3 by ratio). A replica of the tai
 feeds a PMOS diode, and the head `vp` is twice the diode, so the tail sets the
 current. The fixed share keeps the core swing wide (about 0.08 to 0.63 V at tt,
 3.2 GHz, hand deck) while vint still tunes the ring (K_vi/f 0.62 to 0.65 /V at tt). Tail,
-replica and head are at 2 L_min. Each core node carries the 5-bit bank, binary
-units of 0.5 fF behind PMOS switches to vdd; a bit at 0 connects its capacitor,
-so the band code raises the frequency.
+replica and head are at 2 L_min. Each core node carries the 5-bit bank; a bit
+at 0 connects its unit, so the band code raises the frequency. The two fine
+units (0.62 and 1.09 fF) sit between the node and a PMOS switch to vdd; the
+three coarse units (1.30, 2.76 and 5.72 fF) sit behind slvt transmission gates
+of 2, 5 and 10 fins with their capacitors to ground, so that at band 31 no
+floating plate, plate wire or junction of theirs loads the node (R40): at
+doubled wire loads those plates had cost 13 % of the top band. An on gate adds
+its plate's wire and junction to its unit, so the coarse units are sized for
+carries of about one fine step at 1× and 2× (`doc/failures.md`, ring 16, 25,
+26 and 29), and the gates keep about 1.7 fins a fF, since a weaker gate hides
+part of its unit behind its resistance and raised K_vi/f at ss_cold by 13 %.
+No device sits on a node only to load it (R35).
 
 The ring's outputs p0..p7 are not core nodes. Each p(k) is driven by three
 inverters on full rails from r(k+3), r(k+4) and r(k+5), which are centred on the
@@ -47,8 +56,12 @@ footer. Every output p0..p7 and every line parks at vdd, line 0 into the
 divider's tap included (the ring bench checks each against the rails). With
 en high r0..r3 are let go first, so the restart is the same edge every time
 (the model bench's restart runs measure the offset that follows). Every node
-carries an equal hold device, so the eight nodes load alike. The stopped
-ring and lines draw 0.119 to 5.864 µW over the corners (`doc/datasheet.md`).
+carries an equal 6-fin hold device, so the eight nodes load alike. Nothing
+fights a hold with the head off, but its size sets the release order at the
+wake: at 2 fins the ring started 255 ps late and the first edge was lost
+(run RS2, `doc/failures.md`, ring 29); 6 fins keep a margin from that and
+cost about 0.8 % of the top band against 8 (R35). The stopped
+ring and lines draw 0.053 to 5.636 µW over the corners (run RB13, with the holds at 2 fins; `doc/datasheet.md`).
 
 ## Ports
 
@@ -70,10 +83,30 @@ each line (24 in all) where there were eight.
 |---|---|---|---|
 | ring power, tt, 3.2 GHz | 2.5 mW | 1.02 mW | P1 |
 | 24 phase buffers and 8 taps, tt, 3.2 GHz | 1.5 mW | 1.52 mW | P1 |
-| K_vi/f over bands and corners | 0.5 to 1.2 /V | 0.42 (ff_hot) to 0.91 (ss_cold) /V | R-tt to R-ff_cold |
-| tt span | about 1.5 to 6.0 GHz | 1.31 to 5.85 GHz | R-tt |
+| K_vi/f over bands and corners | 0.5 to 1.2 /V | 0.42 (ff_hot) to 0.94 (ss_cold) /V | RB13 |
+| tt span | about 1.5 to 6.0 GHz | 1.45 to 6.47 GHz | RB13 |
 
-Row 1 (ring bench, runs R-corner, `signoff sim signoff/hokku.toml ring --corner <corner>`,
+Row 1 on the gated bank with 2-fin holds (runs RB13 at 1× and RX2 at 2× wire
+loads, `signoff sim signoff/hokku.toml ring --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 4`,
+the second with `--at wire_scale=2`, 2026-12-25): every band in order in band
+and vint at every corner and both loads. The committed holds are 6 fins
+(about 0.8 % slower at the top band: 4.491 GHz at ss_hot 2×, 2.156 GHz at
+ff_cold 1×, hand probes); CI's ring bench (run C18) and the 2× runs (X4,
+`doc/margins.md`) give the committed ring's figures.
+
+| Corner | f_low 1× (GHz) | f_high 1× | overlap 1× (%) | f_low 2× | f_high 2× | overlap 2× (%) | K_vi/f (/V) | stopped (µW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.447 | 6.466 | 51.6 | 1.400 | 6.038 | 57.5 | 0.62 to 0.66 | 0.280 |
+| ss_hot | 0.926 | 4.902 | 32.5 | 0.899 | 4.533 | 45.8 | 0.62 to 0.68 | 2.201 |
+| ss_cold | 0.990 | 5.542 | 43.2 | 0.960 | 5.112 | 55.7 | 0.87 to 0.94 | 0.053 |
+| ff_cold | 2.162 | 7.819 | 64.8 | 2.087 | 7.389 | 50.4 | 0.54 to 0.55 | 0.162 |
+| ff_hot | 1.982 | 6.947 | 60.1 | 1.914 | 6.571 | 41.5 | 0.42 to 0.44 | 5.636 |
+
+The top band at ss_hot 2× is 4.533 GHz (4.491 with the 6-fin holds), 12 % over
+row 1, which leaves room for the ring pair's 3 % (R40); the bottom band at
+ff_cold 1× is 2.162 GHz (2.156).
+
+The first ring's figures, before the gated bank (row 1 by runs R-corner, `signoff sim signoff/hokku.toml ring --corner <corner>`,
 2026-12-22) and rows 3 and 4 (phases bench, runs Q-corner, `signoff sim
 signoff/hokku.toml phases --corner <corner>`, 2026-12-22, 50 seeds at 10 mV):
 

@@ -491,3 +491,44 @@ other simulations beside them; figures in core-seconds as above.
   of simulation. Part (b) at five corners: lock 167.5 to 535.0 ns, phase
   step 6.11 to 12.11 %, frequency step 3.99 to 11.11 %, as LP6 within
   12.5 ns and 0.21 points.
+
+## Issue 28: the top band at doubled wire loads, row 5 wherever the bands land (2026-12-25)
+
+- **RB13**, **RX2**: `signoff sim signoff/hokku.toml ring --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 4 --out build/p28/rb/x1`, and the same
+  with `--at wire_scale=2 --out build/p28/rb/x2`, side by side from 11:22, on
+  the gated bank with R35's Nfp gone and the holds at 2 fins: row 1 met at
+  every corner at both loads (f_high 4.902 GHz at ss_hot 1×, 4.533 at 2×;
+  f_low 2.162 at ff_cold 1×; least overlap 32.53 %), every band in order;
+  stopped 0.053 to 5.636 µW (`doc/ring.md`). 415 to 979 ngspice
+  core-seconds a corner.
+- **TR1**, **TR2**: `make trim-reach WIRE_SCALE=1 PYTHON=.venv/bin/python`
+  and `WIRE_SCALE=2`, side by side from 11:35 on the same ring: the ideal
+  codes of both bands around each N's target at five corners
+  (`doc/model.md`, the trim's reach).
+- **PF1**: `signoff sim signoff/hokku.toml pfdcp --corner tt --out
+  build/p28/pf_tt` on the segments drawn for 1.24 on a 43-fin base: I_p
+  81.58 to 346.53 µA over codes 0 to 7, steps 1.223 to 1.238, I_p0·R_p/vdd
+  0.582724, I_p/I_i 10.18 to 10.55 (`doc/pumps_divider.md`).
+- **M8**: `signoff sim signoff/hokku.toml model --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/p28/m1`, from 12:08,
+  on the 1.23 trim and the 2-fin holds: row 5 met at four corners
+  (bandwidth 8.672 to 11.341 MHz, margin 65.55° or more); ss_hot stopped in
+  the ring's noise run ("r0 has unequal numbers of rising crossings in the
+  two kick runs": a kick on a falling edge of the top band's small node lifted
+  r0 back over its level for a moment; `decks/ring_noise.py` now drops such a
+  rise, `whole_rises`, with its pytest case); relock 50 to 65 cycles at every
+  corner, from the ring's late start (`doc/failures.md`, ring 29). Its
+  core-seconds (1,063 to 1,168 a corner) were taken with about 30 ngspice
+  runs on the 8 cores and read about 1.5 times C17's for the same groups.
+- **RS2**: `build/p28/rs/rs.py VARIANT` (a hand copy of the model bench's
+  restart deck at tt, N = 8, band 21, vint 0.3211 V, code 2) with the holds
+  at 2, 4, 6 and 8 fins, and at 8 with Nfp back: ring start +198.0, −83.8,
+  −66.4, −56.9 and −58.6 ps from the wake's reference edge, first fdiv edge
+  +278.0, +5.9, +27.4, +43.3 and +67.8 ps.
+- **LG1**, **LG2**: `signoff sim signoff/hokku.toml logic --corner tt` on the
+  new thresholds, tie rule and band tables: LG1 4 failures, the three listed
+  near-tie misses no longer missing (the new tables) and review 2 missing
+  (its bands tie by construction; the model's exact counts keep the faster
+  band, the count's phase the slower); LG2, with `tests/cases/logic_misses.txt`
+  so amended, 0 failures.
