@@ -2,7 +2,7 @@
 
 * EN: enb holds r0..r3 low, enb2 (two inverters later) r4..r7; with en low every
 * core node sits at 0, the replica and head are off, so no device fights another
-Nenn enb en vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ 4 fins: drives the four 6-fin hold devices of r0..r3 and the next inverter
+Nenn enb en vss vss nmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ 4 fins: drives the four 8-fin hold devices of r0..r3 and the next inverter
 Nenp enb en vdd vdd pmos_rvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ equal to Nenn: enb falls and rises alike
 Nedn end enb vss vss nmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ two small inverters: r4..r7 are let go after r0..r3, so the start is one defined edge
 Nedp end enb vdd vdd pmos_rvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ equal to Nedn
@@ -43,7 +43,7 @@ Nmp0 r0 r3 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ main
 Nmn0 r0 r3 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}  $ equal to Nmp0: the node's rise and fall are set alike by the rails
 Nlp0 r0 r4 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ latch half from r(k+4): half the main inverter
 Nln0 r0 r4 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}  $ equal to Nlp0
-Nfn0 r0 enb vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ holds r0 low while en is low; 6 fins: the hold's size sets the release order at the wake, and so the restart's first edge (F2): at 2 fins the ring started 255 ps late at tt and relock took 50 to 65 cycles, at 4, 6 and 8 fins it starts 84, 66 and 57 ps early (run RS2); 6 fins keep a margin from that edge and cost about 0.8 % of the top band against 8 (R35)
+Nfn0 r0 enb vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ holds r0 low while en is low; 8 fins: the hold's size sets the release order at the wake, and so the restart's first edge and offset (F2): at 2 fins the ring started 255 ps late at tt (relock 50 to 65 cycles); at 4 and 6 fins it started 84 and 66 ps early against 57, and at 6 fins ff_hot's restart offset turned from +10.7 to -3.0 ps, where the loop bench's first cycles then read 21 % from the model (runs RS2, C18); 8 fins keep the restart the loop was built on (R35)
 Cb0_0 r0 cb0_0 {0.62f*c_spread}  $ fine unit: off, it stays in series with its plate's wire and junction, so a step is about 0.4 fF
 Nb0_0 cb0_0 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ switch, 1 fin: R*C near 6 ps, far below T/8
 Cb1_0 r0 cb1_0 {1.09f*c_spread}  $ under 2x unit 0: its plate loses less in series, so its step is twice unit 0's
@@ -56,14 +56,14 @@ Ngn3_0 cb3_0 bn3 r0 vss nmos_slvt l=20n nfin=5 delvtrand={sigvt*agauss(0,1,1)}
 Cb3_0 cb3_0 vss {2.76f*c_spread}  $ 8 fine steps with its gate and plate
 Ngp4_0 cb4_0 b4 r0 vdd pmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
 Ngn4_0 cb4_0 bn4 r0 vss nmos_slvt l=20n nfin=10 delvtrand={sigvt*agauss(0,1,1)}
-Cb4_0 cb4_0 vss {5.72f*c_spread}  $ 16 fine steps with its gate and plate; the units 4 % over ring 26's, so band 0 sits at 2.16 GHz at ff_cold 1x with Nfp gone (hand probe)
+Cb4_0 cb4_0 vss {5.72f*c_spread}  $ 16 fine steps with its gate and plate; the units 4 % over ring 26's, so band 0 sits at 2.15 GHz at ff_cold 1x with Nfp gone (hand probe)
 
 * CORE NODE r1
 Nmp1 r1 r4 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn1 r1 r4 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp1 r1 r5 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln1 r1 r5 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfn1 r1 enb vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nfn1 r1 enb vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
 Cb0_1 r1 cb0_1 {0.62f*c_spread}
 Nb0_1 cb0_1 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_1 r1 cb1_1 {1.09f*c_spread}
@@ -83,7 +83,7 @@ Nmp2 r2 r5 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn2 r2 r5 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp2 r2 r6 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln2 r2 r6 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfn2 r2 enb vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nfn2 r2 enb vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
 Cb0_2 r2 cb0_2 {0.62f*c_spread}
 Nb0_2 cb0_2 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_2 r2 cb1_2 {1.09f*c_spread}
@@ -103,7 +103,7 @@ Nmp3 r3 r6 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn3 r3 r6 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp3 r3 r7 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln3 r3 r7 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfn3 r3 enb vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nfn3 r3 enb vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
 Cb0_3 r3 cb0_3 {0.62f*c_spread}
 Nb0_3 cb0_3 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_3 r3 cb1_3 {1.09f*c_spread}
@@ -123,7 +123,7 @@ Nmp4 r4 r7 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn4 r4 r7 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp4 r4 r0 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln4 r4 r0 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfn4 r4 enb2 vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}  $ let go after r0..r3: the ring restarts from r0..r3 high, r4..r7 low
+Nfn4 r4 enb2 vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ let go after r0..r3: the ring restarts from r0..r3 high, r4..r7 low
 Cb0_4 r4 cb0_4 {0.62f*c_spread}
 Nb0_4 cb0_4 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_4 r4 cb1_4 {1.09f*c_spread}
@@ -143,7 +143,7 @@ Nmp5 r5 r0 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn5 r5 r0 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp5 r5 r1 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln5 r5 r1 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfn5 r5 enb2 vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nfn5 r5 enb2 vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
 Cb0_5 r5 cb0_5 {0.62f*c_spread}
 Nb0_5 cb0_5 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_5 r5 cb1_5 {1.09f*c_spread}
@@ -163,7 +163,7 @@ Nmp6 r6 r1 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn6 r6 r1 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp6 r6 r2 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln6 r6 r2 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfn6 r6 enb2 vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nfn6 r6 enb2 vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
 Cb0_6 r6 cb0_6 {0.62f*c_spread}
 Nb0_6 cb0_6 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_6 r6 cb1_6 {1.09f*c_spread}
@@ -183,7 +183,7 @@ Nmp7 r7 r2 vp vdd pmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nmn7 r7 r2 vn vss nmos_slvt l=20n nfin=4 delvtrand={sigvt*agauss(0,1,1)}
 Nlp7 r7 r3 vp vdd pmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
 Nln7 r7 r3 vn vss nmos_slvt l=20n nfin=2 delvtrand={sigvt*agauss(0,1,1)}
-Nfn7 r7 enb2 vss vss nmos_rvt l=20n nfin=6 delvtrand={sigvt*agauss(0,1,1)}
+Nfn7 r7 enb2 vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}
 Cb0_7 r7 cb0_7 {0.62f*c_spread}
 Nb0_7 cb0_7 b0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}
 Cb1_7 r7 cb1_7 {1.09f*c_spread}

@@ -37,11 +37,14 @@ K_VH = 2                # KVCO's last cycles at vh, the ring running
 K_PRESET = 1 + K_VH     # PRESET: vm's force
 K_STOP = K_PRESET + SEQUENCER["PRESET_CYCLES"]  # CLOSE: the ring stopped, vm still forced
 K_WAKE = K_STOP + SEQUENCER["STOP_CYCLES"]      # the wake edge
-SETTLE = 360            # cycles from the wake to the phase step (900 ns). From vpb the
+SETTLE = 440            # cycles from the wake to the phase step (1100 ns). From vpb the
                         # loop's slow closed-loop pole (about 47 cycles at ss_hot)
                         # leaves a tail after lock: with 240 cycles ss_hot still
                         # crept 0.07 ps a cycle at the step, 4 ps off its settled
-                        # value, and its phase step read 24.15 % (doc/loop.md)
+                        # value, and its phase step read 24.15 % (doc/loop.md); with
+                        # 360, on the gated bank's coarser top bands (ss_hot's lock
+                        # point 41 mV under vpb), ss_hot and ss_cold still crept
+                        # 0.16 ps over the last 16 cycles (run C18)
 SETTLED_CREEP = 0.1e-12 # the last 16 cycles before the phase step: the means of their
                         # halves within 0.1 ps, or the loop is not settled and
                         # neither lock nor the steps are given

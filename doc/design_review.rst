@@ -317,8 +317,8 @@ are listed under the table.
    * - R35
      - Every ring node carries a device that only loads it: the always-off Nfp0–7, and 8-fin holds Nfn0–7 that nothing fights
      - medium
-     - Nfp0–7 removed; the holds at 6 fins: their size sets the release order at the wake, and at 2 fins the ring started 255 ps late (relock 50 to 65 cycles); 4, 6 and 8 fins start 84, 66 and 57 ps early, so 6 keep a margin and cost about 0.8 % of the top band against 8
-     - ring bench at five corners, 1× and 2× (RB13, RX2 on 2-fin holds; C18, X4 on the committed 6); restart decks at tt with 2, 4, 6, 8 fins (RS2); model bench relock at five corners (M9, C18)
+     - Nfp0–7 removed; the holds kept at 8 fins, for the restart: their size sets the release order at the wake; at 2 fins the ring started 255 ps late (relock 50 to 65 cycles), at 6 fins ff_hot's restart offset turned negative and the loop bench's first cycles read 21 % from the model
+     - ring bench at five corners, 1× and 2× (RB13, RX2 on 2-fin holds; C19, X4 on the committed 8); restart decks with 2, 4, 6, 8 fins (RS2); the loop bench on 6 fins (C18)
      - Done: doc/ring.md, doc/failures.md ring 29
    * - R39
      - The phases' floor is set by the line drivers as much as the core; row 4 is out of reach of the single ring
@@ -329,14 +329,14 @@ are listed under the table.
    * - R40
      - The pair's top band misses 4.0 GHz at ss_hot with doubled wires (3.69 GHz expected on the old bank)
      - high
-     - The coarse bank units behind slvt transmission gates at about 1.7 fins a fF with their capacitors to ground, the units sized for carries of one fine step at 1× and 2×, and R35's devices gone: the top band at ss_hot 2× from 3.803 to 4.533 GHz (2-fin holds) and 4.491 GHz (6-fin, hand probe), room for the pair's 3 %
-     - ring bench at five corners, 1× and 2× (RB13, RX2; C18 and X4 on the committed ring)
+     - The coarse bank units behind slvt transmission gates at about 1.7 fins a fF with their capacitors to ground, the units sized for carries of one fine step at 1× and 2×, and R35's devices gone: the top band at ss_hot 2× from 3.803 to 4.533 GHz (2-fin holds) and 4.472 GHz (8-fin, hand probe), room for the pair's 3 %
+     - ring bench at five corners, 1× and 2× (RB13, RX2; C19 and X4 on the committed ring)
      - Done for the single ring; the pair's own figure comes with issue 30
    * - R41
      - Row 5 at ss_cold depends on where the bands land: the trim had no code below 0 where the gated bank put the lock points below vm (14.87 MHz)
      - high
      - The trim's reach measured over both bands around every N's target, 1× and 2× (make trim-reach): ideal codes −3.07 to +9.16 steps of the old law; the 3-bit trim went to 1.23 a step from a 43-fin base (code 0 at −2.35 old steps), the law and the RTL's thresholds with it; doc/model.md, the trim's reach
-     - make trim-reach (TR1, TR2); pfdcp at tt (PF1); model bench at five corners (M9, C18) and at 2× (X4); logic bench with R30's exact check (LG2, C18)
+     - make trim-reach (TR1, TR2); pfdcp at tt (PF1); model bench at five corners (M9, M10, C19) and at 2× (X4); logic bench with R30's exact check (LG2, C19)
      - Done: row 5 met at five corners on M9 (see doc/model.md); 2× in doc/margins.md
    * - R42
      - Row 4's floor is shown for the pair, not for the topology
@@ -366,7 +366,7 @@ are listed under the table.
      - At ss_hot, N = 10, a tie in the band search kept the lower band and put the target 84 % up the window
      - medium
      - A tie keeps the faster band, whose target lies nearer vm where the ring is steeper (model/calib.py and rtl/sequencer.sv alike); the top band's margin from R40
-     - pytest tests/test_model_calib.py (a tie keeps the faster band; fails on the old rule); logic bench (LG2); model bench's calibration at five corners, 1× and 2× (M9, X4)
+     - pytest tests/test_model_calib.py (a tie keeps the faster band; fails on the old rule); logic bench (LG2); model bench's calibration at five corners, 1× and 2× (M9, C19, X4)
      - Done
 
 Runs
@@ -386,4 +386,4 @@ Runs
 - **GK**, **G0**, **G1**, **C16**: the guard's check on a patched copy, the benches at tt before and after the guards, and CI on the guards, 2026-12-25 (doc/runs.md).
 - **N6**, **LP4**, **LP5**, **LP6**, **PT**, **SPN**, **PC**, **PC2**, **MA**: the loop bench and its parts on issue 16 and 21's changes, 2026-12-24 (doc/runs.md, doc/loop.md).
 - **FL3**, **FLF2**, **Y2**, **L10** to **L16**: the flow, the reset test's structural check and the logic bench on issue 22's changes (R28 to R34), 2026-12-25 (doc/logic.md).
-- **RB13**, **RX2**, **TR1**, **TR2**, **PF1**, **M8**, **M9**, **M10**, **RS2**, **KQ**, **LG1**, **LG2**: issue 28's ring, trim-reach, pump, model, restart, kick and logic runs (R35, R40, R41, R48), 2026-12-25 (doc/runs.md).
+- **RB13**, **RX2**, **TR1**, **TR2**, **PF1**, **M8**, **M9**, **M10**, **RS2**, **KQ**, **LG1**, **LG2**, **C18**, **C19**, **X4**: issue 28's ring, trim-reach, pump, model, restart, kick and logic runs (R35, R40, R41, R48), 2026-12-25 (doc/runs.md).

@@ -290,10 +290,17 @@ its branch.
    sets the release order at the wake, r0..r3 against r4..r7; at 2 fins the
    first edge is lost. Restart decks at tt with 2, 4, 6 and 8 fins (run RS2,
    `build/p28/rs/rs.py`): ring start +198.0, −83.8, −66.4 and −56.9 ps from
-   the wake's edge. The holds are 6 fins, a margin from that edge; the top
-   band at ss_hot 2× is then 4.491 GHz and the bottom band at ff_cold 1×
-   2.156 GHz (hand probes). The ring bench figures above are of the 2-fin
-   holds; CI and the 2× runs (C18, X4) give those of the committed ring.
+   the wake's edge. With 6 fins (commit f0f5140) CI (run C18) then failed on
+   the loop bench: at ff_hot the restart offset turned from +10.7 ps (8 fins)
+   to −3.0 ps (restart decks at ff_hot, N = 8, band 15, 0.3353 V), so part
+   (a) started with −112.8 ps instead of a positive error, and there the
+   transistors corrected 76.8 % in ten cycles against the model's 94.2 %,
+   21.25 % apart (limit 20 %; ff_cold, negative as before, read 16.18 %, and
+   18.44 % in C17). The holds went back to 8 fins: the top band at ss_hot 2×
+   4.472 GHz, the bottom band at ff_cold 1× 2.152 GHz (hand probes). Part
+   (a)'s disagreement on negative first errors (16 to 21 %) is left open
+   (`doc/loop.md`). The ring bench figures above are of the 2-fin holds; CI
+   and the 2× runs (C19, X4) give those of the committed ring.
 
 ## prescaler, counters, divider
 
@@ -1032,3 +1039,29 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    K_vp at the lock point. Codes in use: 0 to 6; ss_cold keeps code 0 for
    four N, where the law's ideal code is −0.35 to +0.17, so 0 is its own
    nearest choice there.
+7. **Attempt 6: codes that reach wherever the bands land** (issue 28, R41,
+   R48; runs TR1, TR2, PF1, M8 to M10, 2026-12-25). On the gated bank
+   (ring 25, 26, 29) the ring's slope falls steeply with vint, and the band
+   grid puts each N's target up to half a band step (0.05 to 0.13 V) from
+   vm, so the code the law wants moves with where the target lands: over both
+   bands around every N's target, at five corners and both wire loads, from
+   3.07 steps of the old law below its code 0 (ss_cold, the faster band at a
+   tie) to 9.16 above (ff_hot 2×, the slower band at a tie), 12.2 steps
+   (`make trim-reach`, `doc/model.md`, the trim's reach). A band choice that
+   keeps the target at or above vm would not narrow it, since above vm the
+   slope falls fastest. The 3-bit trim went to steps drawn for 1.24 on a
+   43-fin base (measured 1.223 to 1.238, run PF1; R_TRIM = 1.23, G_P =
+   0.5827), code 0 at −2.35 old steps, so the codes reach −3.09 to +8.76;
+   the thresholds 1280 down to 370. A tie in the search keeps the faster band.
+   Run M8 (2-fin holds) met row 5 at four corners (8.672 to 11.341 MHz) and
+   stopped at ss_hot in the ring's noise run; run M9 (`signoff sim
+   signoff/hokku.toml model --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5
+   --out build/p28/m2`, 6-fin holds) met row 5 at tt, ss_cold and ff_hot and
+   stopped at ss_hot (an off bank gate's noise, rising with f through its
+   unit, over the 0.1 % share that is fitted: now taken as a bound) and at
+   ff_cold (the kick runs' edges differed by 31 fs at T/100 whatever the kick:
+   now T/200, 5 fs, runs KQ); run M10 (`--corner ss_hot,ff_cold --out
+   build/p28/m3`) met both. Row 5 at five corners: bandwidth 8.984 (ff_hot)
+   to 11.475 MHz (ss_cold), margin 65.82° or more, relock 14 to 19 cycles,
+   jitter 1.46 to 2.89 ps. The price is the step: the nearest code is within
+   ±10.4 % of 9.8 MHz against ±7.2 %.

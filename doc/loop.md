@@ -31,18 +31,22 @@ logic's flip-flops would; edge k of the source rises at T/2 + kT, T = 2.5 ns.
 | 51 | CLOSE, the stop, 4 cycles | ring_en, run fall; vm still forced | 128.8 |
 | 55 | the wake | frc 00; ring_en, run, pfd_en, cpp_en rise | 138.8 |
 | 63 | entry of the integral path | iso falls, cpi_en rises | 158.8 |
-| 415 | phase step | reference edges 50 ps later from here on | 1038.8 |
-| 515 | frequency step | reference period T / 1.01 from here on | 1288.8 |
-| 615 | end, half a period later | | 1537.6 |
+| 495 | phase step | reference edges 50 ps later from here on | 1238.8 |
+| 595 | frequency step | reference period T / 1.01 from here on | 1488.8 |
+| 695 | end, half a period later | | 1737.6 |
 
 So the force switches of the loop filter, its frc decode, the bias's vpb
 follower and C_i run on transistors at every corner, and the wake's first
 phase error is the corner's own restart offset plus the frequency error of
 vint at vpb against the lock point: the reference is not moved. lock_ns is
-measured from the wake. The settle is 360 cycles since the loop's slow
+measured from the wake. The settle is 440 cycles since the loop's slow
 closed-loop pole (about 47 cycles at ss_hot) leaves a tail after lock: with
 240 cycles ss_hot still crept 0.07 ps a cycle at the phase step, 4 ps off its
-settled value, and its phase step read 24.15 % (run LP4). The bench now
+settled value, and its phase step read 24.15 % (run LP4); with 360, on issue
+28's gated bank, whose coarser top bands put ss_hot's lock point 41 mV under
+vpb (a first excursion of −609 ps from PRESET), ss_hot and ss_cold still
+crept 0.16 ps over the last 16 cycles (run C18). Runs before C19 and part
+(c)'s PC runs are of the 360-cycle deck (phase step at edge 415). The bench now
 gives neither lock nor the steps when the last 16 cycles before the phase
 step creep more than 0.1 ps between their halves (`SETTLED_CREEP`).
 

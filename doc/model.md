@@ -264,6 +264,29 @@ from the target the faster band's target lies below vm, where the slope is
 steeper, so nearer vm. The RTL takes the same rule (`rtl/sequencer.sv`, the
 nearer band with `<=`), and `tests/test_model_calib.py` has the tie.
 
+## Results on issue 28's ring and trim
+
+Runs M9 (`signoff sim signoff/hokku.toml model --corner
+tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/p28/m2`, 2026-12-25) and
+M10 (`--corner ss_hot,ff_cold --out build/p28/m3`, after the ring noise's two
+mends, `doc/failures.md`, the loop rows, 7), on the gated bank with 6-fin
+holds and the 1.23 trim; tt, ss_cold and ff_hot from M9, ss_hot and ff_cold
+from M10. The committed holds are 8 fins (`doc/failures.md`, ring 29); CI's
+model bench (run C19) gives the committed figures (`doc/margins.md`). Rows 5, 6 and 7 are met at every corner; 1× wire loads. The
+core-seconds were taken with up to thirty ngspice runs on the eight cores.
+
+| Corner | bw_min_mhz | bw_max_mhz | pm_min_deg | relock_cycles | jitter_ps | div_span_err | drift_hold_pct | band@vint and code, N = 6 / 7 / 8 / 9 / 10 | core-seconds |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.069 | 10.686 | 66.38 | 16 | 1.920 | 0.00034 | −1.4 | 14@0.342 2, 17@0.398 4, 21@0.347 2, 23@0.361 2, 25@0.360 2 | 883 |
+| ss_hot | 9.150 | 10.374 | 66.50 | 19 | 2.894 | 0.00041 | +2.4 | 23@0.293 1, 25@0.353 3, 27@0.302 1, 29@0.297 1, 30@0.302 1 | 771 |
+| ss_cold | 9.203 | 11.475 | 66.28 | 17 | 2.197 | 0.00038 | −39.4 | 21@0.348 1, 24@0.333 1, 25@0.392 3, 27@0.331 1, 29@0.318 0 | 956 |
+| ff_cold | 9.008 | 10.507 | 66.19 | 17 | 1.456 | 0.00024 | −32.7 | 0@0.362 2, 6@0.393 3, 11@0.384 3, 15@0.384 3, 18@0.380 3 | 761 |
+| ff_hot | 8.984 | 11.247 | 65.82 | 14 | 1.904 | 0.00029 | −7.0 | 4@0.391 5, 10@0.383 4, 15@0.355 3, 18@0.380 4, 21@0.373 4 | 844 |
+
+The codes in use run from 0 (ss_cold, N = 10) to 5 (ff_hot, N = 6), so the
+range has two codes to spare at the top for the slower band of a pair near a
+tie, where the trim-reach table puts the need.
+
 ## Results on the committed blocks
 
 Runs M3: `signoff sim signoff/hokku.toml model --corner
@@ -289,7 +312,8 @@ row is a stretch row.
 | ff_cold | 61.6 | 0.229 | -51.0 / -5.8 / +18.0 | 65.8 | 0.823 | 10.59 | 0.219 to 0.356 |
 
 The codes in use run from 0 and 1 at ss_cold to 7 at ff_hot, so the trim range
-is spent from end to end (pending row `ring-kvi-spread`).
+is spent from end to end (the pending row `ring-kvi-spread`, closed by issue 28's
+trim reach, above).
 
 ## Results of the first runs
 

@@ -56,11 +56,13 @@ footer. Every output p0..p7 and every line parks at vdd, line 0 into the
 divider's tap included (the ring bench checks each against the rails). With
 en high r0..r3 are let go first, so the restart is the same edge every time
 (the model bench's restart runs measure the offset that follows). Every node
-carries an equal 6-fin hold device, so the eight nodes load alike. Nothing
+carries an equal 8-fin hold device, so the eight nodes load alike. Nothing
 fights a hold with the head off, but its size sets the release order at the
-wake: at 2 fins the ring started 255 ps late and the first edge was lost
-(run RS2, `doc/failures.md`, ring 29); 6 fins keep a margin from that and
-cost about 0.8 % of the top band against 8 (R35). The stopped
+wake and so the restart: at 2 fins the ring started 255 ps late and the first
+edge was lost; at 6 fins it started 9 ps earlier than at 8, which turned
+ff_hot's restart offset from +10.7 to −3.0 ps, and the loop bench's first
+cycles there read 21 % from the model (runs RS2 and C18, `doc/failures.md`,
+ring 29). The holds stay at 8 fins (R35). The stopped
 ring and lines draw 0.053 to 5.636 µW over the corners (run RB13, with the holds at 2 fins; `doc/datasheet.md`).
 
 ## Ports
@@ -89,9 +91,9 @@ each line (24 in all) where there were eight.
 Row 1 on the gated bank with 2-fin holds (runs RB13 at 1× and RX2 at 2× wire
 loads, `signoff sim signoff/hokku.toml ring --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 4`,
 the second with `--at wire_scale=2`, 2026-12-25): every band in order in band
-and vint at every corner and both loads. The committed holds are 6 fins
-(about 0.8 % slower at the top band: 4.491 GHz at ss_hot 2×, 2.156 GHz at
-ff_cold 1×, hand probes); CI's ring bench (run C18) and the 2× runs (X4,
+and vint at every corner and both loads. The committed holds are 8 fins
+(about 1.3 % slower at the top band: 4.472 GHz at ss_hot 2×, 2.152 GHz at
+ff_cold 1×, hand probes); CI's ring bench (run C19) and the 2× runs (X4,
 `doc/margins.md`) give the committed ring's figures.
 
 | Corner | f_low 1× (GHz) | f_high 1× | overlap 1× (%) | f_low 2× | f_high 2× | overlap 2× (%) | K_vi/f (/V) | stopped (µW) |
@@ -102,9 +104,9 @@ ff_cold 1×, hand probes); CI's ring bench (run C18) and the 2× runs (X4,
 | ff_cold | 2.162 | 7.819 | 64.8 | 2.087 | 7.389 | 50.4 | 0.54 to 0.55 | 0.162 |
 | ff_hot | 1.982 | 6.947 | 60.1 | 1.914 | 6.571 | 41.5 | 0.42 to 0.44 | 5.636 |
 
-The top band at ss_hot 2× is 4.533 GHz (4.491 with the 6-fin holds), 12 % over
+The top band at ss_hot 2× is 4.533 GHz (4.472 with the 8-fin holds), 12 % over
 row 1, which leaves room for the ring pair's 3 % (R40); the bottom band at
-ff_cold 1× is 2.162 GHz (2.156).
+ff_cold 1× is 2.162 GHz (2.152).
 
 The first ring's figures, before the gated bank (row 1 by runs R-corner, `signoff sim signoff/hokku.toml ring --corner <corner>`,
 2026-12-22) and rows 3 and 4 (phases bench, runs Q-corner, `signoff sim

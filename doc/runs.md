@@ -532,3 +532,33 @@ other simulations beside them; figures in core-seconds as above.
   (its bands tie by construction; the model's exact counts keep the faster
   band, the count's phase the slower); LG2, with `tests/cases/logic_misses.txt`
   so amended, 0 failures.
+- **M9**, **M10**: `signoff sim signoff/hokku.toml model --corner
+  tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5 --out build/p28/m2` from 12:28 on
+  the 6-fin holds (tt, ss_cold, ff_hot kept: bandwidth 8.984 to 11.475 MHz,
+  relock 14 to 17 cycles; ss_hot and ff_cold stopped in the ring's noise run),
+  then `--corner ss_hot,ff_cold -j 2 --out build/p28/m3` from 12:45 on the
+  noise run's mends (met: 9.008 to 10.507 MHz, relock 17 and 19, jitter 2.894
+  ps at ss_hot); `doc/model.md`, results on issue 28's ring and trim.
+- **KQ**: `build/p28/kq/kq.py ff_cold 11 0.3571 Q` (the ring noise's two kick
+  runs alone, at M9's ff_cold lock point): the largest spread of the edges'
+  shift inside an interval 33.55, 34.74 and 34.24 fs for kicks of 0.03, 0.06
+  and 0.24 fC at T/100, and 5.10 fs for 0.12 fC at T/200 (`SPP=200`): a
+  floor of the time step, not of the kick.
+- **C18**: `bash .ci/run` on a clean clone of f0f5140 (6-fin holds, the
+  360-cycle loop deck) with an empty HOME, from 12:51, the 2× runs beside it:
+  **SIGNOFF FAIL**, spec 19 of 25 in 2,960 s: the ring, model, phases,
+  pfdcp, prescaler, divider, logic and flow rows as in M9, M10 and RB13 (row
+  1: f_high 4.855 GHz at ss_hot, f_low 2.156 at ff_cold, overlap 32.62 %;
+  row 5: 8.984 to 11.475 MHz, 65.82° or more; relock 14 to 19; jitter 1.456
+  to 2.894 ps), but the loop bench gave no lock figure at ss_hot, ss_cold and
+  ff_hot and no step figures at ss_hot and ss_cold: ss_hot and ss_cold still
+  crept 0.16 ps over the last 16 cycles before the phase step, from a lock
+  point 41 mV under vpb (ss_hot); ff_hot's first cycles read 21.25 % from the
+  model (`doc/failures.md`, ring 29). The run and the 2× runs beside it were
+  stopped during the faults; the holds went back to 8 fins and the loop
+  deck's settle to 440 cycles.
+- **C19** and **X4** follow: `.ci/run` on a clean clone of the next commit,
+  and beside it, at `nice 10`, `signoff sim signoff/hokku.toml prescaler
+  divider ring pfdcp phases model loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+  --at wire_scale=2 -j 4 --out build/margins/x2` and the divider's clock sweep
+  (FC3) into `build/margins/fck`.
