@@ -599,7 +599,10 @@ def span_run(ctx, name, f_in):
                         ".control", "set num_threads=1", "run",
                         f"wrdata {name}.dat " + " ".join(f"v(dck{n}) v(fdiv{n})" for n in SPAN_NS),
                         'echo "hokku-run-complete"', ".endc", ".end"]
-    steps = [min(t_in / 50, MAX_STEP), MAX_STEP / 2]
+    # a third, smaller step: at ff_cold the fast deck (7.7 GHz, the gated bank's
+    # top band) stopped on "timestep too small" at 2.56 and 1.5 ps and ran at
+    # 0.75 ps (run C19 and a hand rerun of its deck)
+    steps = [min(t_in / 50, MAX_STEP), MAX_STEP / 2, MAX_STEP / 4]
     folder, _ = run_deck_steps(ctx, name, with_step, span, steps, expect=[f"{name}.dat"],
                                group="divider span")
     names = [x for n in SPAN_NS for x in (f"ck{n}", f"fdiv{n}")]

@@ -557,8 +557,19 @@ other simulations beside them; figures in core-seconds as above.
   model (`doc/failures.md`, ring 29). The run and the 2× runs beside it were
   stopped during the faults; the holds went back to 8 fins and the loop
   deck's settle to 440 cycles.
-- **C19** and **X4** follow: `.ci/run` on a clean clone of the next commit,
-  and beside it, at `nice 10`, `signoff sim signoff/hokku.toml prescaler
-  divider ring pfdcp phases model loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
-  --at wire_scale=2 -j 4 --out build/margins/x2` and the divider's clock sweep
-  (FC3) into `build/margins/fck`.
+- **C19**: `bash .ci/run` on a clean clone of 523e85a (8-fin holds, the
+  440-cycle loop deck) with an empty HOME, from 13:50, X4 beside it at
+  `nice 10`: **SIGNOFF ERROR** in the spec, 16 of 25 in 2,913 s: the model
+  bench at ff_cold stopped in its divider deck at the ring's fastest (7.7
+  GHz), "timestep too small" at 2.56 and 1.5 ps, so its six rows had no
+  value there; a hand rerun of that deck at 0.75 ps ran through (the deck's
+  ladder now has that third step). Every other row as listed, and the loop
+  bench met at every corner: lock 147.5 to 670.0 ns (ss_hot), phase step
+  6.57 to 11.63 %, frequency step 3.87 to 12.81 %, part (a) 2.76 to 17.77 %
+  from the model, power 2.755 mW at tt; row 1: f_high 4.831 GHz at ss_hot,
+  f_low 2.152 GHz at ff_cold, least overlap 32.86 %; row 5 at four corners
+  8.869 to 11.340 MHz, 65.97° or more, relock 14 to 18, jitter 1.721 to
+  2.679 ps; phases 4.302 to 5.689 ps, duty 46.53 to 53.746 % (listed). The
+  run was stopped after its spec stage.
+- **C20** follows: `.ci/run` on a clean clone of the next commit; X4 goes on
+  beside it at `nice 10`.
