@@ -31,28 +31,27 @@ tables are in `doc/datasheet.md`.
 
 | Row | Limit | Result (worst corner) | Run | Source | State |
 |---|---|---|---|---|---|
-| Output range, low end | ≤ 2.4 GHz | 2.072 GHz (ff_cold) | C5 | schematic | met, 5 corners |
-| Output range, high end | ≥ 4.0 GHz | 4.386 GHz (ss_hot) | C5 | schematic | met, 5 corners |
-| Band overlap | ≥ 10 % | 39.0 % (ss_hot) | C5 | schematic | met, 5 corners |
-| Prescaler ÷3 / ÷4 at 4.4 GHz | ≤ 0.02 | 0.0027 / 0.0026 (ss_hot) | C5 | schematic | met, 5 corners |
-| Divider, N = 6 to 10 at 4.4 GHz | ≤ 0.02 | 5.2e-5 (tt) | C5 | schematic | met, 5 corners |
-| Divider over the ring's range | ≤ 0.02 | 0.00037 (ss_cold) | C5 | schematic | met, 5 corners |
-| Phase spacing, 3σ, 50 seeds | ±5 ps | 5.73 ps (ss_cold); 4.57 to 4.92 at tt, ff | C5 | schematic | missed at ss_hot, ss_cold (3 attempts) |
-| Duty cycle, 3σ, 50 seeds | 48 to 52 % | 46.24 (ss_hot) to 53.33 % (ss_cold) | C5 | schematic | missed (3 attempts) |
-| Bandwidth, every N, band and spread | 8 to 12 MHz | 9.01 (ff_cold) to 10.87 MHz (ff_hot) | M6 | model, K_vi and K_vp at each lock point | met, 5 corners |
-| Phase margin | ≥ 55° | 66.07° (ss_cold) | M6 | model, as above | met, 5 corners |
-| Relock after 10 µs of standby | ≤ 100 cycles | 19 (ss_hot) | M6 | model | met, 5 corners |
-| Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.76 ps (ss_hot); 1.47 to 2.18 elsewhere | M6 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
-| Lock at tt (lock_typical) | ≤ 1000 ns | 297.5 ns | C17 | loop part (b): from the logic's PRESET (vint at vpb), the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
-| Lock, every corner | ≤ 1000 ns | 535.0 ns (ss_hot); 167.5 to 297.5 elsewhere, from the logic's PRESET | C17 | loop part (b), as above | met, 5 corners |
-| Power at tt, 3.2 GHz | ≤ 12 mW | 2.846 mW | LP6 | schematic, loop part (a) | met |
-| Phase-step agreement | ≤ 20 % | 12.11 % (ss_hot); 6.11 to 10.42 elsewhere | C17 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the same fitted surface; part (c) on the whole transistor pll is the transistor check: 7.23 to 12.86 % at tt, ff_cold and ff_hot (PC5 to PC7, `doc/loop.md`) | met, 5 corners |
-| Frequency-step agreement | ≤ 20 % | 11.11 % (ff_cold); 3.99 to 11.00 elsewhere | C17 | loop part (b), as above; part (c) on transistors reads 11.42 to 19.42 % (ff_hot), 1.8 to 8.4 points above part (b) (PC5 to PC7) | met, 5 corners |
-| Logic bench | 0 failures | 0 failures, 6 listed calibration misses (`tests/cases/logic_misses.txt`) | L17 | model and RTL | met |
-| Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +339.3 ps (slow), +17.0 ps (fast), 0 violations, fdiv at 818 ps | FL4 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
-| Static phase error (stretch) | ±5 ps | +1.34 ps (ss_hot); +0.53 to +1.19 elsewhere | P9 | schematic, each pump on the real loop filter | met, 5 corners |
+| Output range, low end | ≤ 2.4 GHz | 2.152 GHz (ff_cold); 2.077 at 2× wire loads | C20, X4 | schematic | met, 5 corners, 1× and 2× |
+| Output range, high end | ≥ 4.0 GHz | 4.831 GHz (ss_hot); 4.469 at 2× wire loads | C20, X4 | schematic | met, 5 corners, 1× and 2× |
+| Band overlap | ≥ 10 % | 32.9 % (ss_hot); 42.3 % at 2× | C20, X4 | schematic | met, 5 corners, 1× and 2× |
+| Prescaler ÷3 / ÷4 at 4.4 GHz | ≤ 0.02 | 0.0029 / 0.0028 (ss_hot) | C20 | schematic | met, 5 corners |
+| Divider, N = 6 to 10 at 4.4 GHz | ≤ 0.02 | 5.2e-5 (ff_hot) | C20 | schematic | met, 5 corners |
+| Divider over the ring's range | ≤ 0.02 | 0.00041 (ss_hot) | C20 | schematic | met, 5 corners |
+| Phase spacing, 3σ, 50 seeds | ±5 ps | 5.689 ps (ss_cold); 4.302 to 4.787 at tt, ff | C20 | schematic | missed at ss_hot, ss_cold (3 attempts) |
+| Duty cycle, 3σ, 50 seeds | 48 to 52 % | 46.53 (ss_hot) to 53.75 % (ss_cold) | C20 | schematic | missed (3 attempts) |
+| Bandwidth, every N, band and spread | 8 to 12 MHz | 8.805 (ff_cold) to 11.340 MHz (ss_hot) | C20 | model, K_vi and K_vp at each lock point; the trim reaches both bands around every target (`doc/model.md`) | met, 5 corners |
+| Phase margin | ≥ 55° | 65.93° (ff_cold) | C20 | model, as above | met, 5 corners |
+| Relock after 10 µs of standby | ≤ 100 cycles | 18 (ss_cold) | C20 | model | met, 5 corners |
+| Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.68 ps (ss_hot); 1.48 to 2.29 elsewhere | C20 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
+| Lock at tt (lock_typical) | ≤ 1000 ns | 352.5 ns | C20 | loop part (b): from the logic's PRESET (vint at vpb), the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
+| Lock, every corner | ≤ 1000 ns | 670.0 ns (ss_hot); 147.5 to 655.0 elsewhere, from the logic's PRESET | C20 | loop part (b), as above | met, 5 corners |
+| Phase-step agreement | ≤ 20 % | 11.63 % (ss_hot); 6.57 to 9.64 elsewhere | C20 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the same fitted surface; part (c) on the whole transistor pll is the transistor check, last run before issue 28: 7.23 to 12.86 % at tt, ff_cold and ff_hot (PC5 to PC7, `doc/loop.md`) | met, 5 corners |
+| Frequency-step agreement | ≤ 20 % | 12.81 % (ff_hot); 3.87 to 11.21 elsewhere | C20 | loop part (b), as above; part (c) on transistors read 11.42 to 19.42 % (ff_hot) before issue 28, 1.8 to 8.4 points above part (b) (PC5 to PC7) | met, 5 corners |
+| Logic bench | 0 failures | 0 failures, 4 listed calibration misses (`tests/cases/logic_misses.txt`) | C20 | model and RTL | met |
+| Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +333.3 ps (slow), +14.7 ps (fast), 0 violations, fdiv at 818 ps | C20 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
+| Static phase error (stretch) | ±5 ps | +2.18 ps (ss_hot); +1.00 to +1.54 elsewhere | C20 | schematic, each pump on the real loop filter | met, 5 corners |
 | Reference spur (stretch) | ≤ −35 dBc | not built | — | — | pending |
-| Drift headroom (stretch) | ≥ 0 % | −43.4 % (ss_cold) | C5 | model | missed (stretch) |
+| Drift headroom (stretch) | ≥ 0 % | −34.1 % (ff_cold) | C20 | model | missed (stretch) |
 
 Every row's margin with the wire loads at 1× and doubled (the layout stage of
 this IP) is in `doc/margins.md`.
@@ -83,7 +82,9 @@ SIGNOFF OPEN, spec 22 of 25 in 9,453 s with the three listed phase and duty
 rows open, faults 5 of 5 in 3,513 s). That is past CI's 7,200 s on a
 two-core machine and over the 14,400 core-seconds that would fit it; on
 eight cores with two part (c) runs beside it the tree before took 5,791 s
-(run C16), within CI's limit but over its 30-minute aim. `ci-cpu-budget`
+(run C16), within CI's limit but over its 30-minute aim; issue 28's tree
+(run C20, commit 9b2d774, eight cores with a 2× run beside it at `nice 10`)
+took 3,481 s for the spec, 22 of 25 with the same three rows open. `ci-cpu-budget`
 stays listed with each bench's cost (`doc/runs.md`, `doc/failures.md`, the
 loop 16). The loop bench takes about 1,500 core-seconds a corner, three
 quarters of it part (b)'s view deck,

@@ -31,26 +31,28 @@ specification asks for a view versus corner.
 The logic (`rtl/pll_control.sv`) drives every input but `ref`; its ports and
 registers are in `doc/logic.md`.
 
-## Output range and bands (row 1, ring bench, runs C5, X3 and X3R, schematic)
+## Output range and bands (row 1, ring bench, runs C20 and X4, schematic)
 
 | Corner | f_low 1× (band 0, vint 0.20 V) | f_low 2× | f_high 1× (band 31, vint vdd − 0.20 V) | f_high 2× | least band overlap 1× / 2× | K_vi/f over the bands (1×) |
 |---|---|---|---|---|---|---|
-| tt | 1.307 GHz | 1.297 | 5.851 GHz | 5.146 | 52.9 / 46.7 % | 0.621 to 0.646 /V |
-| ss_hot | 0.805 | 0.799 | 4.386 | **3.803** | 39.0 / 35.4 | 0.621 to 0.663 |
-| ss_cold | 0.856 | 0.850 | 4.946 | 4.272 | 50.5 / 48.2 | 0.861 to 0.908 |
-| ff_cold | 2.072 | 2.054 | 7.166 | 6.408 | 59.6 / 52.3 | 0.530 to 0.544 |
-| ff_hot | 1.904 | 1.887 | 6.374 | 5.711 | 53.4 / 44.5 | 0.420 to 0.433 |
+| tt | 1.441 GHz | 1.395 | 6.375 GHz | 5.958 | 52.0 / 57.9 % | 0.625 to 0.662 /V |
+| ss_hot | 0.923 | 0.896 | 4.831 | 4.469 | 32.9 / 46.5 | 0.621 to 0.683 |
+| ss_cold | 0.987 | 0.957 | 5.458 | 5.039 | 43.7 / 55.7 | 0.865 to 0.931 |
+| ff_cold | 2.152 | 2.077 | 7.715 | 7.295 | 65.3 / 50.9 | 0.535 to 0.553 |
+| ff_hot | 1.973 | 1.906 | 6.856 | 6.489 | 60.5 / 42.3 | 0.422 to 0.438 |
 
-Limits: f_low ≤ 2.4 GHz, f_high ≥ 4.0 GHz, overlap ≥ 10 %. K_vp is a third of
-the vint device's gain by device ratio; at the lock points it is 0.308 to
-0.352 of the slope the logic counts at the target, and 0.318 to 0.399 of the
-local K_vi (model bench, run M6).
-With the wire loads doubled the top band falls 12 to 13 %, and at ss_hot it
-misses row 1 (3.803 GHz). The off bank units' floating plates, each with its
-own wire load, are most of the loss; a bank with its coarse units behind
-transmission gates met row 1 at 2× (4.445 GHz at ss_hot) but moved row 5 at
-ff_hot past its limit, so the ring stays as it is and the 2× miss is listed
-(`doc/failures.md`, ring 16).
+Limits: f_low ≤ 2.4 GHz, f_high ≥ 4.0 GHz, overlap ≥ 10 %: met at every
+corner at both wire loads. The coarse bank units sit behind transmission
+gates with their capacitors to ground, so an off unit's plate and wire leave
+the node, and no device only loads a node (R35, R40): with the wire loads
+doubled the top band falls 5 to 8 % (12 to 13 % before), to 4.469 GHz at
+ss_hot, 12 % over the row, room for the ring pair's 3 % (`doc/ring.md`,
+`doc/failures.md`, ring 29). K_vp is a third of the vint device's gain by
+device ratio; at the lock points it is 0.31 to 0.34 of the slope the logic
+counts at the target (model bench, runs M9, M10). The band grid's top steps
+are up to 10 %, so a target can sit up to about 0.06 V from vm; the trim
+reaches the slopes of both bands around every target (`doc/model.md`, the
+trim's reach).
 
 ![tuning curves at tt](img/tuning_tt.png)
 
@@ -95,30 +97,33 @@ loads at 1× and up to 7.0 GHz at 2×, the next clock of the sweep failing
 (run FC2, `doc/margins.md`): the E-TSPC divider runs 59 % past 4.4 GHz at
 the layout stage.
 
-## Pumps, PFD and bias (pfdcp bench, run P9, schematic)
+## Pumps, PFD and bias (pfdcp bench, run C20, schematic)
 
 | Corner | I_p, codes 0 / 4 / 7 (µA) | I_i, codes 0 / 4 / 7 (µA) | I_p up/dn, codes 0 / 7 | I_i up/dn, codes 0 / 7 | I_p0·R_p/vdd | static phase error | vpb | shortest up / dn pulse |
 |---|---|---|---|---|---|---|---|---|
-| tt | 113.3 / 194.8 / 290.7 | 10.76 / 18.69 / 28.23 | −3.29 / −5.45 % | +0.07 / −0.17 % | 0.809 | +1.10 ps | 0.350 V | 42.8 / 40.7 ps |
-| ss_hot | 88.2 / 150.0 / 220.5 | 8.61 / 14.88 / 22.43 | −3.39 / −8.65 | +0.54 / +0.02 | 0.796 | +1.34 | 0.332 | 58.5 / 55.8 |
-| ss_cold | 86.2 / 148.2 / 221.1 | 8.31 / 14.43 / 21.79 | −4.72 / −6.74 | +0.07 / −0.06 | 0.778 | +1.19 | 0.332 | 54.4 / 50.9 |
-| ff_cold | 151.2 / 260.5 / 390.0 | 14.22 / 24.70 / 37.32 | −2.64 / −4.05 | +0.04 / −0.29 | 0.823 | +0.75 | 0.367 | 33.4 / 31.9 |
-| ff_hot | 153.9 / 263.2 / 389.8 | 14.69 / 25.41 / 38.32 | −1.13 / −4.64 | +0.39 / −0.08 | 0.838 | +0.53 | 0.367 | 36.5 / 35.4 |
+| tt | 81.6 / 189.0 / 346.5 | 7.73 / 18.14 / 34.04 | −3.05 / −6.58 % | +0.06 / −0.26 % | 0.583 | +1.44 ps | 0.350 V | 42.8 / 40.7 ps |
+| ss_hot | 63.7 / 145.5 / 259.5 | 6.21 / 14.45 / 27.00 | −2.75 / −11.25 | +0.74 / −0.13 | 0.575 | +2.18 | 0.332 | 58.5 / 55.8 |
+| ss_cold | 62.1 / 143.8 / 263.6 | 5.98 / 14.01 / 26.27 | −4.51 / −7.84 | +0.05 / −0.11 | 0.560 | +1.54 | 0.332 | 54.4 / 50.9 |
+| ff_cold | 108.8 / 252.8 / 466.5 | 10.22 / 23.98 / 45.01 | −2.47 / −4.76 | +0.06 / −0.41 | 0.592 | +1.00 | 0.367 | 33.4 / 31.9 |
+| ff_hot | 111.1 / 255.3 / 462.0 | 10.60 / 24.67 / 46.17 | −0.65 / −6.34 | +0.52 / −0.24 | 0.605 | +1.12 | 0.367 | 36.5 / 35.4 |
 
-Run P9 (`signoff sim signoff/hokku.toml pfdcp` at the five corners,
-2026-12-24, on commit 6266859): each pump on the real loop filter and bias,
-the AOI21 PFD with its delayed enable, trim steps of 1.15. The static phase
-error is a stretch row (±5 ps): met at every corner (it was −2.75 to
-−5.08 ps with the old PFD and vint held by a source, run C9). I_p0·R_p/vdd
-is the trim law's constant (0.809 at tt); it drifts −3.9 % (ss_cold) to
-+3.5 % (ff_hot), over the plan's 3 % (listed, `bias-ratiometric-drift`), and
-cp_prop's up/dn mismatch reaches −8.65 % at ss_hot, code 7 (listed,
-`cp_prop-mismatch`). The shortest pulse is the PFD's at zero phase error;
-the pumps deliver their charge from about 50 ps at ss_hot
-(`doc/pumps_divider.md`, Shortest pulse).
+Run C20 (`.ci/run` on commit 9b2d774, its pfdcp bench at the five corners,
+2026-12-25): each pump on the real loop filter and bias, the AOI21 PFD with
+its delayed enable, trim steps drawn for 1.24 on a 43-fin base (1.223 to
+1.238 a step at tt, issue 28; `doc/pumps_divider.md`). The static phase
+error is a stretch row (±5 ps): met at every corner. I_p0·R_p/vdd is the
+trim law's constant (0.583 at tt); it drifts −3.9 % (ss_cold) to +3.8 %
+(ff_hot), over the plan's 3 % (listed, `bias-ratiometric-drift`), and
+cp_prop's up/dn mismatch reaches −11.25 % at ss_hot, code 7 (listed,
+`cp_prop-mismatch`; the codes in use run 0 to 5). The shortest pulse is the
+PFD's at zero phase error; the pumps deliver their charge from about 50 ps at
+ss_hot (`doc/pumps_divider.md`, Shortest pulse). Run P9's figures, on the
+1.15 steps from a 60-fin base: I_p 113.3 / 194.8 / 290.7 µA at tt, static
+phase error +0.53 to +1.34 ps.
 
-Static phase error versus corner, with the wire loads at 1× (run P9) and
-2× (run P10, at the slow corners only):
+Static phase error versus corner on the 1.15 steps, with the wire loads at
+1× (run P9) and 2× (run P10, at the slow corners only); issue 28's 2×
+figures are in `doc/margins.md` (run X4):
 
 | Corner | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -129,25 +134,27 @@ At 2× the shortest pulse grows to 77.5 ps at ss_hot and 72.2 ps at ss_cold
 (run P10). With the old PFD the static phase error was −3.40 to −4.65 ps at
 1× and −5.81 ps at ss_cold at 2× (runs PB, X3).
 
-## Loop dynamics (rows 5 and 6, model bench, run M6, model)
+## Loop dynamics (rows 5 and 6, model bench, run C20, model)
 
 | Corner | bandwidth, least | bandwidth, greatest | phase margin, least | relock after 10 µs | drift headroom (stretch) | trim codes, N = 6 to 10 |
 |---|---|---|---|---|---|---|
-| tt | 9.737 MHz | 10.821 MHz | 67.06° | 14 cycles | −18.2 % | 1, 0, 4, 3, 3 |
-| ss_hot | 9.147 | 10.167 | 66.36 | 19 | 13.5 | 2, 4, 1, 5, 6 |
-| ss_cold | 9.111 | 10.844 | 66.07 | 17 | −43.4 | 0, 0, 0, 0, 3 |
-| ff_cold | 9.013 | 10.517 | 66.18 | 13 | −43.0 | 4, 1, 2, 2, 4 |
-| ff_hot | 9.304 | 10.870 | 66.19 | 15 | −8.3 | 4, 3, 2, 6, 4 |
+| tt | 8.869 MHz | 11.051 MHz | 65.97° | 17 cycles | −3.7 % | 2, 4, 2, 3, 2 |
+| ss_hot | 9.214 | 11.340 | 66.27 | 17 | +3.5 | 1, 3, 2, 1, 2 |
+| ss_cold | 9.017 | 11.155 | 66.23 | 18 | −15.9 | 1, 1, 0, 1, 0 |
+| ff_cold | 8.805 | 10.170 | 65.93 | 16 | −34.1 | 2, 3, 3, 3, 3 |
+| ff_hot | 9.122 | 11.200 | 66.13 | 14 | −5.9 | 5, 4, 4, 4, 4 |
 
 Over every N from 6 to 10 and band used, with R_p, C_p and C_i each at 0.8, 1.0
 and 1.2, after trim. Limits: 8 to 12 MHz, 55° at least, 100 cycles at most.
 The model takes K_vi and K_vp at each N's lock point as ±25 mV central
-differences of the ring's f(vint, vprop) (R12, R13); K_vp there is 0.308 to
-0.352 of the slope the logic counts at the target. Run M6 is `signoff sim
-signoff/hokku.toml model --corner tt` and `python3 benches/model.py --stage
-model --corner C --out /work/runs/m6/C` for the other four, 2026-12-23, with
-the trim steps of 1.15; before them (steps of 1.10, run M5) ss_hot's N = 10
-reached only 7.957 MHz at code 7 (`doc/failures.md`, the loop rows, 5).
+differences of the ring's f(vint, vprop) (R12, R13). Run C20 is the model
+bench of `.ci/run` on commit 9b2d774, 2026-12-25: issue 28's gated bank and
+the trim of 1.23 a step from a 43-fin base, whose codes reach the lock points
+of both bands around every N's target (`doc/model.md`, the trim's reach);
+the codes in use run 0 to 5. On the 1.15 steps (run M6) the codes ran 0 to 6
+and ss_cold kept code 0 for four N; on the gated bank without the new codes
+ss_cold read 14.87 MHz (`doc/failures.md`, ring 26). The 2× figures are in
+`doc/margins.md` (run X4).
 
 ## Standby droop and wake versus corner (model bench, run C5, schematic)
 

@@ -1064,4 +1064,5 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    build/p28/m3`) met both. Row 5 at five corners: bandwidth 8.984 (ff_hot)
    to 11.475 MHz (ss_cold), margin 65.82° or more, relock 14 to 19 cycles,
    jitter 1.46 to 2.89 ps. The price is the step: the nearest code is within
-   ±10.4 % of 9.8 MHz against ±7.2 %.
+   ±10.4 % of 9.8 MHz against ±7.2 %. On the committed 8-fin holds CI's
+   model bench (run C20) read 8.805 to 11.340 MHz and 65.93° or more.

@@ -126,6 +126,30 @@ recover from a Newton step that fails at a logic edge (the loop 13).
 
 ## Present runs
 
+Run C20 (`.ci/run` on commit 9b2d774, 2026-12-25, issue 28's gated bank,
+8-fin holds, the 1.23 trim and the 440-cycle settle), the loop bench at five
+corners. Limits as below: all met.
+
+| Corner | band, trim | vint at lock | (a) first error | (a) corrected, transistors / model | (a) apart | power (a) | lock (b) | settled (b) | phase step | frequency step |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 21, 2 | 0.3302 V | +115.23 ps | 80.23 / 88.34 % | 8.76 % | 2.755 mW | 352.5 ns | −0.29 ps | 8.09 % | 4.32 % |
+| ss_hot | 27, 2 | 0.2955 | +172.21 | 92.37 / 91.16 | 2.76 | 1.956 | 670.0 | +0.53 | 11.63 | 4.91 |
+| ss_cold | 26, 0 | 0.2975 | +148.59 | 97.11 / 89.20 | 14.14 | 1.978 | 655.0 | −0.75 | 9.64 | 3.87 |
+| ff_cold | 11, 3 | 0.3606 | −121.78 | 84.23 / 96.19 | 14.10 | 4.010 | 147.5 | −1.60 | 6.57 | 11.21 |
+| ff_hot | 15, 4 | 0.3397 | +95.49 | 84.64 / 96.98 | 17.77 | 3.900 | 217.5 | −0.25 | 9.30 | 12.81 |
+
+The lock figures at ss_hot and ss_cold grew from 535.0 and 272.5 ns (C17) to
+670.0 and 655.0 ns: the gated bank's top bands are up to 10 % apart, so their
+lock points sit 35 to 37 mV under vpb (16 mV before), and the integral path
+carries vint that far from PRESET. Part (a) reads 14 to 18 % from the model at
+the fast corners, where the transistors correct 84 % in ten cycles against the
+model's 96 to 97 %; with the holds at 6 fins ff_hot's first error turned
+negative and read 21.25 % (run C18, `doc/failures.md`, ring 29). Why the
+transistors correct the first cycles more slowly than the model at the fast
+corners was not run apart; it is the margin to watch on part (a).
+
+## Earlier runs
+
 Run LP6 (`signoff sim signoff/hokku.toml loop --corner
 tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-24, commit 23d4465: the
 tree with cp_int's hold zero and the ring's stop, before phase_buf's lvt

@@ -272,7 +272,10 @@ M10 (`--corner ss_hot,ff_cold --out build/p28/m3`, after the ring noise's two
 mends, `doc/failures.md`, the loop rows, 7), on the gated bank with 6-fin
 holds and the 1.23 trim; tt, ss_cold and ff_hot from M9, ss_hot and ff_cold
 from M10. The committed holds are 8 fins (`doc/failures.md`, ring 29); CI's
-model bench (run C19) gives the committed figures (`doc/margins.md`). Rows 5, 6 and 7 are met at every corner; 1× wire loads. The
+model bench on them (run C20, commit 9b2d774) reads bandwidth 8.805 (ff_cold)
+to 11.340 MHz (ss_hot), margin 65.93° or more, relock 14 to 18 cycles,
+jitter 1.475 to 2.679 ps and div_span_err 0.00041 at most, codes 0 to 5
+(`doc/datasheet.md`, loop dynamics; 2× in `doc/margins.md`). Rows 5, 6 and 7 are met at every corner; 1× wire loads. The
 core-seconds were taken with up to thirty ngspice runs on the eight cores.
 
 | Corner | bw_min_mhz | bw_max_mhz | pm_min_deg | relock_cycles | jitter_ps | div_span_err | drift_hold_pct | band@vint and code, N = 6 / 7 / 8 / 9 / 10 | core-seconds |

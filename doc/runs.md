@@ -571,5 +571,22 @@ other simulations beside them; figures in core-seconds as above.
   8.869 to 11.340 MHz, 65.97° or more, relock 14 to 18, jitter 1.721 to
   2.679 ps; phases 4.302 to 5.689 ps, duty 46.53 to 53.746 % (listed). The
   run was stopped after its spec stage.
-- **C20** follows: `.ci/run` on a clean clone of the next commit; X4 goes on
-  beside it at `nice 10`.
+- **C20**: `bash .ci/run` on a clean clone of 9b2d774 with an empty HOME,
+  from 14:44, X4 beside it at `nice 10`: spec **OPEN**, 22 of 25 in 3,481 s
+  (only the three listed phase and duty rows open); every figure of C19
+  again but the model bench's, now at all five corners: bandwidth 8.805
+  (ff_cold) to 11.340 MHz (ss_hot), margin 65.93° or more, relock 14 to 18
+  cycles, jitter 1.475 to 2.679 ps, div_span_err 0.00041 at most, drift
+  headroom −34.1 % at worst (stretch); the fast divider deck at ff_cold ran
+  at its third step, 0.75 ps. The faults stage was still running when this
+  was written (the stop's note says how it ended).
+- **X4**: `signoff sim signoff/hokku.toml prescaler divider ring pfdcp phases
+  model loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at wire_scale=2 -j 4
+  --out build/margins/x2` at `nice 10`, from 13:50 beside C19 and C20, on
+  523e85a's circuits: ring at 2× met at every corner (f_high 4.469 GHz at
+  ss_hot, f_low 2.077 at ff_cold, least overlap 42.28 %, every band in
+  order), prescaler (0.00278 at most) and divider (4.8e-5) met; model at
+  ss_hot 2×: bandwidth 9.646 to 11.350 MHz, 66.67°, relock 18, jitter 2.684
+  ps; the model at ff_cold 2× stopped in a ring deck ("band1.dat: time does
+  not increase strictly"); the rest was still running at the stop, so
+  `doc/margins.md` is not regenerated (`wire-load-doubling`).
