@@ -585,8 +585,11 @@ other simulations beside them; figures in core-seconds as above.
   --out build/margins/x2` at `nice 10`, from 13:50 beside C19 and C20, on
   523e85a's circuits: ring at 2× met at every corner (f_high 4.469 GHz at
   ss_hot, f_low 2.077 at ff_cold, least overlap 42.28 %, every band in
-  order), prescaler (0.00278 at most) and divider (4.8e-5) met; model at
-  ss_hot 2×: bandwidth 9.646 to 11.350 MHz, 66.67°, relock 18, jitter 2.684
-  ps; the model at ff_cold 2× stopped in a ring deck ("band1.dat: time does
-  not increase strictly"); the rest was still running at the stop, so
-  `doc/margins.md` is not regenerated (`wire-load-doubling`).
+  order), prescaler (0.00278 at most) and divider (4.8e-5) met; the model
+  at tt, ss_hot, ss_cold and ff_hot 2×: bandwidth 8.735 (ss_cold) to 11.863
+  MHz (ff_hot, 1.2 % under the limit), margin 65.90° or more, relock 17 to
+  20, jitter 1.744 to 2.684 ps; the model at ff_cold 2× stopped in a ring
+  deck ("band1.dat: time does not increase strictly"); phases at 2× 4.32 to
+  5.628 ps, duty 46.516 to 54.126 %. The run was stopped at 15:56 with the
+  pfdcp and loop benches at 2× not in, so `doc/margins.md` is not
+  regenerated (`wire-load-doubling`).
