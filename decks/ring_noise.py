@@ -374,6 +374,7 @@ def whole_rises(t, v, level, period):
             if not (nxt[i] < falls.size and falls[nxt[i]] - r < 0.25 * period)]
     return rises[keep]
 
+
 def bias_points(w, t_from, period, level):
     """Node voltages at INSTANTS uniform instants of the cycle that starts at
     r0's first rising crossing after t_from, their phases, and the cycle means

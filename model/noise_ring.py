@@ -34,6 +34,11 @@ def isf(shifts, charge):
     return np.diff(s) / (2 * charge)
 
 
+def in_band(freq, lo=FIT_LO, hi=FIT_HI):
+    """The points of `freq` inside [lo, hi], with a hair of slack at both ends."""
+    return (freq >= lo * (1 - 1e-9)) & (freq <= hi * (1 + 1e-9))
+
+
 def fit_white_flicker(freq, psd, lo=FIT_LO, hi=FIT_HI, tol=FIT_TOL):
     """A and B of S(f) = A + B / f over [lo, hi], least squares on the relative
     error. Raises on a non-finite or negative spectrum and on a poor fit."""
@@ -45,7 +50,7 @@ def fit_white_flicker(freq, psd, lo=FIT_LO, hi=FIT_HI, tol=FIT_TOL):
         raise NoiseError("non-finite value in the spectrum (device noise that ngspice could not evaluate)")
     if np.any(s < 0):
         raise NoiseError("negative value in the spectrum")
-    band = (f >= lo * (1 - 1e-9)) & (f <= hi * (1 + 1e-9))
+    band = in_band(f, lo, hi)
     if band.sum() < 4:
         raise NoiseError(f"{band.sum()} spectrum points between {lo:g} and {hi:g} Hz")
     fb, sb = f[band], s[band]
@@ -142,17 +147,16 @@ def core_terms(h_at, spectra, devices, h_shared, minor=MINOR):
     Returns (white, flicker, minor and bounded devices, worst fit error)."""
     white, flicker, left, worst = 0.0, 0.0, [], 0.0
     for d, other in devices.items():
-        if all(np.max(psd[d][f <= FIT_HI] / tot[f <= FIT_HI]) < minor for f, tot, psd in spectra):
+        share = max(np.max(psd[d][f <= FIT_HI] / tot[f <= FIT_HI]) for f, tot, psd in spectra)
+        if share < minor:
             left.append(d)
             continue
         try:
             ab = [fit_white_flicker(f, psd[d]) for f, _, psd in spectra]
         except NoiseError:
-            share = max(np.max(psd[d][f <= FIT_HI] / tot[f <= FIT_HI]) for f, tot, psd in spectra)
             if share >= BOUNDED:
                 raise
-            band = [(f >= FIT_LO * (1 - 1e-9)) & (f <= FIT_HI * (1 + 1e-9)) for f, _, _ in spectra]
-            ab = [(float(np.max(psd[d][b])), 0.0, 0.0) for (_, _, psd), b in zip(spectra, band)]
+            ab = [(float(np.max(psd[d][in_band(f)])), 0.0, 0.0) for f, _, psd in spectra]
             left.append(f"{d} (bounded)")
         h_eff = np.asarray(h_at, float) - (h_shared[other] if other else 0.0)
         w_term, f_term = cycle_terms(h_eff, np.array([x[0] for x in ab]), np.array([x[1] for x in ab]))
