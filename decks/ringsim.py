@@ -160,8 +160,9 @@ def crossings(path):
     if w.shape[0] < 2 or w.shape[1] < 2:
         raise RingSimError(f"{path}: no waveform")
     try:
+        w = spice.once_per_time(w, path)
         return list(measure.crossings(w[:, 0], w[:, 1], 0.0, "rise"))
-    except measure.MeasureError as err:
+    except (measure.MeasureError, spice.SimError) as err:
         raise RingSimError(f"{path}: {err}") from None
 
 

@@ -142,12 +142,18 @@ def read_wrdata(path, names):
     a = np.loadtxt(path)
     if a.ndim != 2 or a.shape[1] != 2 * len(names):
         raise SimError(f"{path}: {a.shape} columns, expected {2 * len(names)}")
+    a = once_per_time(a, path)
+    out = {"time": a[:, 0]}
+    for k, n in enumerate(names):
+        out[n] = a[:, 2 * k + 1]
+    return out
+
+
+def once_per_time(a, path):
+    """The rows of a wrdata array (time in column 0) with one sample per time point.
+    ngspice writes a breakpoint twice (equal times): the later sample is kept.
+    Time that runs backwards is an error."""
     t = a[:, 0]
     if np.any(np.diff(t) < 0):
         raise SimError(f"{path}: time runs backwards")
-    # ngspice writes a breakpoint twice (equal times): keep the later sample
-    keep = np.append(np.diff(t) > 0, True)
-    out = {"time": t[keep]}
-    for k, n in enumerate(names):
-        out[n] = a[keep, 2 * k + 1]
-    return out
+    return a[np.append(np.diff(t) > 0, True)]

@@ -38,6 +38,18 @@ def test_header_skipped_garbage_fails(tmp_path):
         crossings(_sine(tmp_path, 2e9, junk=True))
 
 
+def test_breakpoint_written_twice_is_read_once(tmp_path):
+    # ngspice writes a breakpoint twice at one time (run X4, band 1 at ff_cold 2x);
+    # the later sample is kept, the crossing is as without the repeat.
+    path = tmp_path / "rep.dat"
+    path.write_text("time dif\n0 -0.1\n1e-9 -0.1\n1e-9 -0.05\n2e-9 0.05\n3e-9 0.1\n")
+    assert crossings(path) == pytest.approx([1.5e-9], abs=1e-15)
+    back = tmp_path / "back.dat"
+    back.write_text("time dif\n0 -0.1\n2e-9 -0.1\n1e-9 0.1\n3e-9 0.1\n")
+    with pytest.raises(RingSimError, match="backwards"):
+        crossings(back)
+
+
 def test_too_few_crossings_fail(tmp_path):
     path = tmp_path / "flat.dat"
     path.write_text("time dif\n0 -0.1\n1e-9 -0.1\n2e-9 -0.1\n")
