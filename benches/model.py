@@ -135,15 +135,18 @@ def loop_stage(ctx, found, log, stage, reuse=False):
         view, span, _ = view_params(ctx, found, cal.band, v_lock, log)
         return loopdeck.run(dict(deck_ctx, view=view, span=span,
                                  params=on_surface(params, view, pump_curve, log)), stage)
-    # (a) beside (b); spice.run starts no more ngspice runs at once than the cores
+    # (a) beside (b), then the stopped pll's supplies block by block (R36, R37);
+    # spice.run starts no more ngspice runs at once than the cores
+    standby = importlib.import_module("decks.standby")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        start = pool.submit(loopdeck.run, deck_ctx, "start")
+        start = pool.submit(lambda: (loopdeck.run(deck_ctx, "start"), standby.run(deck_ctx)))
         view, span, resid = view_params(ctx, found, cal.band, v_lock, log)
         steps = loopdeck.run(dict(deck_ctx, view=view, span=span,
                                   params=on_surface(params, view, pump_curve, log)), "view")
-        a = start.result()
+        a, stopped = start.result()
     figs = loopdeck.loop_figures(a, steps, log)
     figs["view_surface_misfit_pct"] = round(resid * 100, 3)
+    figs.update(stopped)
     return figs
 
 

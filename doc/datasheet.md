@@ -311,3 +311,34 @@ corner. The two phase_buf devices that are off while stopped are lvt, which
 leak about a sixth of slvt (`doc/failures.md`, ring 28). About 4 µW of ff_hot's remainder is
 the ring's own slvt output stage. Bias and cp_int's op-amp stay on in standby
 (92 and 16 µW, the table above).
+
+### The stopped pll, block by block
+
+The loop bench's standby deck (`decks/standby.py`) holds the whole
+transistor pll in STANDBY (ring_en, run, pfd_en, cpi_en, cpp_en low, iso
+high, no force, bias on, N = 8) with the 400 MHz reference running, each
+block of `pll.sp` on its own supply, and reads each supply's mean over the
+last two reference periods (checked against the two before). Two held
+states: band 0, trim 0, vint 0.20 V, and band 31, trim 7, vint vdd − 0.20 V;
+the table gives the second, which is the worse at every corner (only
+cp_int differs by more than 0.01 µW: at trim 0 it reads 6.7 to 12.9 µW).
+Hand runs SB2 (tt), SB3 (the other four corners), 2026-12-25, on commit
+3dbe3e9's circuits; µW:
+
+| Corner | ring and lines | divider | cp_int | cp_prop | loop_filter | pfd | without the bias | bias |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.294 | 24.805 | 28.912 | 9.908 | 0.002 | 0.006 | 63.926 | 84.809 |
+| ss_hot | 2.198 | 15.690 | 21.849 | 8.683 | 0.004 | 0.019 | 48.443 | 63.452 |
+| ss_cold | 0.063 | 16.704 | 21.097 | 3.488 | 0.001 | 0.004 | 41.358 | 61.253 |
+| ff_cold | 0.177 | 37.830 | 40.248 | 16.581 | 0.002 | 0.006 | 94.843 | 118.203 |
+| ff_hot | 5.612 | 34.901 | 41.468 | 28.098 | 0.009 | 0.039 | 110.126 | 120.196 |
+
+The architecture's budget without the bias is 21 µW at ff_hot (project row
+`pll_standby`, listed in `signoff/pending`): missed at every corner. Three
+blocks draw through paths that stay on: the divider's parked prescaler
+fights itself (R36), cp_prop's dump-node holder is a self-biased inverter
+from vdd to vss (R37), and cp_int's sources run on into its hold node with
+en low (its op-amp and replica stay on by the architecture; the sources'
+dump does not appear in its standby budget). The deck's 0.1 nS node
+shunts add about 0.035 µW at tt (run SB5: with the shunt halved to 0.05 nS
+the total fell 0.017 µW), and its 10 ps step agrees with 5 ps to 0.0002 µW (run SB4).

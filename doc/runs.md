@@ -593,3 +593,27 @@ other simulations beside them; figures in core-seconds as above.
   5.628 ps, duty 46.516 to 54.126 %. The run was stopped at 15:56 with the
   pfdcp and loop benches at 2× not in, so `doc/margins.md` is not
   regenerated (`wire-load-doubling`).
+
+## Issue 28 closed out, and the standby deck of issue 29 (2026-12-25, evening)
+
+- **C20's end**: the landing of the stop's last commit (e3b63c6) ran CI and
+  passed in 5,469 s (`issues stops`); C20's own faults stage was stopped with
+  the session, so its whole time and CPU are not on record.
+- **X5**: `signoff sim signoff/hokku.toml prescaler divider ring pfdcp phases
+  model loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at wire_scale=2 -j 8
+  --out build/margins/x2` at `nice 10`, from 17:37 on commit 3dbe3e9 (the
+  circuits of 9b2d774; the ring deck's reader takes a breakpoint written
+  twice once, which stopped X4's model bench at ff_cold).
+- **SB1**: the standby deck (`decks/standby.py`) by hand at tt with no node
+  shunt, then with 1 pS: no operating point ("Transient op failed, timestep
+  too small" at refb after gmin and source stepping); with 0.1 nS it runs.
+- **SB2**: `build/sb/sb.py tt` (the deck by hand, the model bench's hand
+  header and netlist, commit 3dbe3e9's circuits plus the deck): the stopped
+  pll without its bias 63.926 µW at band 31, trim 7 (44.096 at band 0,
+  trim 0), the bias 84.809 µW; 40 s of ngspice.
+- **SB3**: the same at ss_hot, ss_cold, ff_cold and ff_hot, side by side:
+  48.443, 41.358, 94.843 and 110.126 µW without the bias (table in
+  `doc/datasheet.md`).
+- **SB4**: SB2 at a 5 ps largest step: 63.9264 against 63.9266 µW.
+- **SB5**: SB2 with the node shunt halved (0.05 nS): 63.909 µW, so the
+  0.1 nS shunts carry about 0.035 µW.
