@@ -77,6 +77,11 @@ def test_loop_stage_hands_the_calibration_to_both_loop_decks(corner_env, monkeyp
                 "sim_seconds": 900.0}
     monkeypatch.setitem(sys.modules, "decks.loopdeck", types.SimpleNamespace(
         run=run, LOCK_ERROR=100e-12, loop_figures=loopdeck.loop_figures))
+
+    def stopped(ctx):
+        seen["standby"] = ctx
+        return {"standby_uw": 63.9, "standby_bias_uw": 84.8}
+    monkeypatch.setitem(sys.modules, "decks.standby", types.SimpleNamespace(run=stopped))
     view = dict(f0=3.2e9, vi0=0.35, vp0=0.35, ki1=1.5e9, ki2=-6e9, ki3=20e9, kp1=0.5e9, kp2=-0.9e9,
                 kp3=-3e9, kx=-2.8e9, ndiv=8, lat=-20e-12)
     span = (0.33, 0.41, 0.25, 0.52)
@@ -90,6 +95,9 @@ def test_loop_stage_hands_the_calibration_to_both_loop_decks(corner_env, monkeyp
     assert figs["phase_step_err_pct"] == "9.5" and figs["first_cycles_right"] == "1"
     assert figs["start_deck_seconds"] == "240" and figs["view_deck_seconds"] == "900"
     assert "core_seconds" in figs
+    # the stopped pll's supplies, from the standby deck at the corner's calibration
+    assert figs["standby_uw"] == "63.9" and figs["standby_bias_uw"] == "84.8"
+    assert seen["standby"]["vdd"] == seen["start"]["vdd"]
     for part in ("start", "view"):
         assert seen[part]["cal"]["band"] == 24 and seen[part]["cal"]["code"] == 3
         assert seen[part]["params"].n == 8
