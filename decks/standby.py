@@ -1,12 +1,4 @@
-"""The stopped pll's supply power, block by block (R36, R37).
-
-The deck holds the whole transistor pll in the sequencer's STANDBY (ring_en,
-run, pfd_en, cpi_en and cpp_en low, iso high, no force, the bias on, band,
-trim and N kept) with the reference running, and gives every block of
-`.subckt pll` its own supply, so that a path from vdd to vss in any block
-shows in that block's figure. The blocks are pll.sp's own instances, read
-from it: a block added there is measured here without an edit.
-"""
+"""The stopped pll's supply power, block by block."""
 
 import math
 import re
@@ -18,7 +10,8 @@ from decks.ringsim import RingSimError, standby_power
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The blocks of pll.sp by instance, as the datasheet names them.
+# The blocks are read from pll.sp's own instances, so a block added there is
+# measured here too; each takes the datasheet's name.
 BLOCK_NAMES = {"xbias": "bias", "xpfd": "pfd", "xcpi": "cp_int", "xcpp": "cp_prop",
                "xlf": "loop_filter", "xout": "ring and lines", "xdiv": "divider"}
 ALWAYS_ON = ("xbias",)       # stays on in standby (architecture, STANDBY)
