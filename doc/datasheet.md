@@ -333,11 +333,16 @@ Hand runs SB2 (tt), SB3 (the other four corners), 2026-12-25, on commit
 | ff_cold | 0.177 | 37.830 | 40.248 | 16.581 | 0.002 | 0.006 | 94.843 | 118.203 |
 | ff_hot | 5.612 | 34.901 | 41.468 | 28.098 | 0.009 | 0.039 | 110.126 | 120.196 |
 
+With the prescaler's footer under M6 (R36 mended; hand runs PK5,
+2026-12-25, the same deck; the other blocks unchanged) the divider reads
+0.008 µW at tt, 0.053 at ss_hot, 0.005 at ss_cold, 0.006 at ff_cold and
+0.113 at ff_hot (leakage and the deck's node shunts; its budget is 5 µW), and
+the sum without the bias 39.130, 32.806, 24.658, 57.020 and 75.338 µW.
+
 The architecture's budget without the bias is 21 µW at ff_hot (project row
-`pll_standby`, listed in `signoff/pending`): missed at every corner. Three
-blocks draw through paths that stay on: the divider's parked prescaler
-fights itself (R36), cp_prop's dump-node holder is a self-biased inverter
-from vdd to vss (R37), and cp_int's sources run on into its hold node with
+`pll_standby`, listed in `signoff/pending`): still missed at every corner.
+Two blocks draw through paths that stay on: cp_prop's dump-node holder is a
+self-biased inverter from vdd to vss (R37), and cp_int's sources run on into its hold node with
 en low (its op-amp and replica stay on by the architecture; the sources'
 dump does not appear in its standby budget). The deck's 0.1 nS node
 shunts add about 0.035 µW at tt (run SB5: with the shunt halved to 0.05 nS

@@ -348,6 +348,15 @@ its branch.
    source over 40 periods; at 4.4 GHz the figures are unchanged to the printed
    digit (div3_err 0.002676 at ss_hot before and after).
 
+9. **The parked prescaler fought itself in STANDBY** (R36; the standby deck,
+   `decks/standby.py`: divider 24.805 µW at tt, 34.901 at ff_hot). With `run`
+   low the stopped ring parks ck high, so M6 was on against M5 (gate T2, held
+   low) and the parking PMOS on T3 (35 to 47 µA). Fix: a footer under M6 gated
+   by `run` (2 fins lvt), off while parked; the parked state is unchanged and
+   the divider draws leakage only. Held with ck low, T1, T2 and T4 still fight
+   their precharge devices (68 µW at tt, hand operating point); the pll never
+   holds that state.
+
 ## pfd, cp_int, cp_prop, loop_filter, bias
 
 1. **Bias reference dead with en high** (hand deck, tt: ib 0.02 µA). Cause: the

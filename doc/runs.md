@@ -617,3 +617,37 @@ other simulations beside them; figures in core-seconds as above.
 - **SB4**: SB2 at a 5 ps largest step: 63.9264 against 63.9266 µW.
 - **SB5**: SB2 with the node shunt halved (0.05 nS): 63.909 µW, so the
   0.1 nS shunts carry about 0.035 µW.
+
+## R36: the prescaler's park (issue 29, branch i29-prescaler, 2026-12-25)
+
+Before: commit 849815f (a copy in `build/base`); after: the footer Nmr7 under
+M6 (2 fins lvt, gate `run`). One ngspice thread a run.
+
+- **PK1**: the divider alone by hand (`build/divsb.py`: operating point, run
+  low, N = 8, ck held at a rail). ck high: prescaler 24.797 → 0.0004 µW at tt,
+  34.803 → 0.014 at ff_hot (0.006 ss_hot, 0.0001 ss_cold, 0.0002 ff_cold
+  after); counters 0.003 (tt) to 0.094 µW (ff_hot), leakage, unchanged. ck
+  low: 67.86 µW at tt and 96.14 at ff_hot before and after (T1, T2, T4
+  against their precharge devices).
+- **PK2**: `signoff sim signoff/hokku.toml prescaler --corner C`, each corner
+  alone, before and after: every row met; div3_err 0.00221 → 0.00224 (tt),
+  0.00287 → 0.00290 (ss_hot), 0.00252 → 0.00250 (ss_cold), 0.00199 → 0.00194
+  (ff_cold), 0.00230 → 0.00230 (ff_hot); the prescaler's power ÷3 48.5 → 46.6
+  µW at tt (M5 against M6 through the footer while ck is high).
+- **PK3**: `signoff sim signoff/hokku.toml divider --corner tt` and
+  `ss_hot`: n_err 4.02e-5 → 4.02e-5 and 4.78e-5 → 3.58e-5; first fdiv edge
+  after run on the 8th ck edge; its delay 60.570 → 60.521 ps (tt), 70.639 →
+  70.588 ps (ss_hot).
+- **PK4**: `signoff sim signoff/hokku.toml prescaler --corner ss_hot --at
+  fck=8g,9g,10g`, before and after: 8 GHz divides, 9 GHz divides by 1 and 2,
+  10 GHz no q edge, both. Hand sweep of the same deck (`build/speed.py`): the
+  highest clock that divides is 8.85 GHz before and after (8.9 GHz fails ÷4);
+  a 1-fin rvt footer divided at 8.9 GHz too, a 2-fin slvt one as the 2-fin lvt.
+- **PK5**: the standby deck (`decks/standby.py`) by hand at each corner:
+  divider 24.805 → 0.008 µW (tt), 15.690 → 0.053 (ss_hot), 16.704 → 0.005
+  (ss_cold), 37.830 → 0.006 (ff_cold), 34.901 → 0.113 (ff_hot); without the
+  bias 63.927 → 39.130, 48.443 → 32.806, 41.358 → 24.658, 94.843 → 57.020,
+  110.126 → 75.338 µW.
+- **PK6**: `blocks.restart_run` by hand at N = 8 with fixed inputs (tt: band
+  22, code 4, vint 0.3869 V; ff_hot: band 16, code 2, vint 0.3261 V): t_div
+  84.496 → 84.447 ps (tt), 70.465 → 70.398 ps (ff_hot).
