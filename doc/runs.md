@@ -643,6 +643,7 @@ M6 (2 fins lvt, gate `run`). One ngspice thread a run.
   10 GHz no q edge, both. Hand sweep of the same deck (`build/speed.py`): the
   highest clock that divides is 8.85 GHz before and after (8.9 GHz fails ÷4);
   a 1-fin rvt footer divided at 8.9 GHz too, a 2-fin slvt one as the 2-fin lvt.
+  At ss_cold (the same hand sweep) both divide at 7.5 GHz and lose q at 7.75.
 - **PK5**: the standby deck (`decks/standby.py`) by hand at each corner:
   divider 24.805 → 0.008 µW (tt), 15.690 → 0.053 (ss_hot), 16.704 → 0.005
   (ss_cold), 37.830 → 0.006 (ff_cold), 34.901 → 0.113 (ff_hot); without the
