@@ -1,7 +1,7 @@
 * cp_prop -- proportional charge pump with a 3-bit current trim (transistor view)
 .subckt cp_prop up upb dn dnb en trim2 trim1 trim0 out ib vdd vss
 * CONTROL INVERTERS
-Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en inverter (enb gates Nen_g); minimum: static control
+Nie_p enb en vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en inverter (enb gates Nen_g, Nxh_h); minimum: static control
 Nie_n enb en vss vss nmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ en inverter, nmos half; minimum: static control
 * TRIM DECODE: S_K = (CODE >= K), S_KB ITS COMPLEMENT
 Ndt2p t2b trim2 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={sigvt*agauss(0,1,1)}  $ t2b = not trim2, gates Nq4; minimum: static decode, set once per calibration
@@ -96,8 +96,11 @@ Nsp_d upc up x vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ du
 Nsn_o dnc dn out vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dn switch to out: slvt, 24 fins as Nsp_o for a low drop at full current
 Nsn_d dnc dnb x vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dump into x while dn is low (gate dnb); 24 fins as Nsn_o
 * DUMP-NODE HOLDER
-Nxh_p x x vdd vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ absorbs the up/dn difference
-Nxh_n x x vss vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ holder, nmos half: with Nxh_p (input = output) holds x near vdd/2
+* Gated by en (R37): off in standby, x keeps its level on Cx.
+Nxh_h xhp enb vdd vdd pmos_rvt l=20n nfin=64 delvtrand={sigvt*agauss(0,1,1)}  $ holder's header, off in standby; 64 fins: the holder runs near weak inversion, so its drop must stay under a mV (Z_x +5 %, x within 1 mV); rvt for the lowest off leakage
+Nxh_p x x xhp vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ absorbs the up/dn difference
+Nxh_n x x xhn vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ holder, nmos half: with Nxh_p (input = output) holds x near vdd/2
+Nxh_f xhn en vss vss nmos_rvt l=20n nfin=64 delvtrand={sigvt*agauss(0,1,1)}  $ holder's footer, off in standby; 64 fins as Nxh_h, so the two drops cancel in x's level
 Cx x vss {0.5p*c_spread}   $ one-sided 50 ps pulse: 150 uA -> 15 mV
 * WIRE LOADS
 Cw_up up vss {0.15f*wire_scale}
@@ -116,6 +119,8 @@ Cw_vbq vbq vss {0.15f*wire_scale}
 Cw_dnc dnc vss {0.15f*wire_scale}
 Cw_upc upc vss {0.15f*wire_scale}
 Cw_x x vss {0.15f*wire_scale}
+Cw_xhp xhp vss {0.15f*wire_scale}
+Cw_xhn xhn vss {0.15f*wire_scale}
 Cw_ns1 ns1 vss {0.15f*wire_scale}
 Cw_ns2 ns2 vss {0.15f*wire_scale}
 Cw_ns3 ns3 vss {0.15f*wire_scale}
