@@ -322,23 +322,31 @@ last two reference periods (checked against the two before). Two held
 states: band 0, trim 0, vint 0.20 V, and band 31, trim 7, vint vdd − 0.20 V;
 the table gives the second, which is the worse at every corner (only
 cp_int differs by more than 0.01 µW: at trim 0 it reads 6.7 to 12.9 µW).
-Hand runs SB2 (tt), SB3 (the other four corners), 2026-12-25, on commit
-3dbe3e9's circuits; µW:
+Hand runs SB7 (tt) and SB10 (the other four corners), 2026-12-25, on
+commit 3b05296's circuits (cp_prop's holder gated by en, R37); before it,
+runs SB2 and SB3 read cp_prop at 9.908 (tt), 8.683, 3.488, 16.581 and
+28.098 µW; µW:
 
 | Corner | ring and lines | divider | cp_int | cp_prop | loop_filter | pfd | without the bias | bias |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.294 | 24.805 | 28.912 | 9.908 | 0.002 | 0.006 | 63.926 | 84.809 |
-| ss_hot | 2.198 | 15.690 | 21.849 | 8.683 | 0.004 | 0.019 | 48.443 | 63.452 |
-| ss_cold | 0.063 | 16.704 | 21.097 | 3.488 | 0.001 | 0.004 | 41.358 | 61.253 |
-| ff_cold | 0.177 | 37.830 | 40.248 | 16.581 | 0.002 | 0.006 | 94.843 | 118.203 |
-| ff_hot | 5.612 | 34.901 | 41.468 | 28.098 | 0.009 | 0.039 | 110.126 | 120.196 |
+| tt | 0.294 | 24.805 | 28.912 | 0.004 | 0.002 | 0.006 | 54.023 | 84.809 |
+| ss_hot | 2.198 | 15.690 | 21.849 | 0.043 | 0.004 | 0.019 | 39.803 | 63.436 |
+| ss_cold | 0.063 | 16.704 | 21.097 | 0.003 | 0.001 | 0.004 | 37.873 | 61.253 |
+| ff_cold | 0.177 | 37.830 | 40.248 | 0.004 | 0.002 | 0.006 | 78.266 | 118.203 |
+| ff_hot | 5.612 | 34.901 | 41.468 | 0.079 | 0.009 | 0.039 | 82.107 | 120.181 |
 
 The architecture's budget without the bias is 21 µW at ff_hot (project row
 `pll_standby`, listed in `signoff/pending`): missed at every corner. Three
-blocks draw through paths that stay on: the divider's parked prescaler
-fights itself (R36), cp_prop's dump-node holder is a self-biased inverter
-from vdd to vss (R37), and cp_int's sources run on into its hold node with
-en low (its op-amp and replica stay on by the architecture; the sources'
-dump does not appear in its standby budget). The deck's 0.1 nS node
+blocks drew through paths that stay on: the divider's parked prescaler
+fights itself (R36), cp_prop's dump-node holder was a self-biased inverter
+from vdd to vss (R37; now gated by en through a header and a footer, so
+cp_prop draws leakage only, 0.003 to 0.079 µW), and cp_int's sources run on
+into its hold node with en low (its op-amp and replica stay on by the
+architecture; the sources' dump does not appear in its standby budget). Of
+cp_int's 41.468 µW at ff_hot, trim 7, the main sources' dump is 35.4, the
+replica 5.5 and the op-amp 0.6 (hand run CS1); opening the sources' mirror
+with en would leave 3.1 to 6.1 µW (run SB8), but en (cpi_en) rises only
+when cp_int enters, so its sources would restart in the loop (`doc/failures.md`,
+pfd, cp_int, cp_prop, entry 20). The deck's 0.1 nS node
 shunts add about 0.035 µW at tt (run SB5: with the shunt halved to 0.05 nS
 the total fell 0.017 µW), and its 10 ps step agrees with 5 ps to 0.0002 µW (run SB4).

@@ -483,6 +483,40 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    chance. Fix: enb three slow inverters after en, so the reset holds past the
    enabling edge (run S4: 78.3 % corrected, −0.07 ps at the last edge). The
    shortest pulse does not change, since qu·qd's path is the same.
+19. **cp_prop's dump-node holder drew 9.9 µW in standby** (review R37; the
+   standby deck, runs SB2 and SB3: 3.5 µW at ss_cold to 28.1 at ff_hot). Cause:
+   the holder, two diodes on x from vdd to vss, had no enable, so it conducted
+   (14 µA at tt, 38 at ff_hot) with the pump's sources off. Fix: a 64-fin rvt
+   header (gate enb) above Nxh_p and footer (gate en) below Nxh_n. The holder
+   runs near weak inversion, where a few mV of drop cost a tenth of its
+   current: 8-fin switches raised x's impedance 36 % at tt, 32 fins 9 %, 64
+   fins 5 % (trim 0; 4 % at trim 7), with x within 1 mV (hand runs XH1, XH2);
+   lvt and slvt switches did no better for their size. cp_prop now draws 0.003
+   to 0.079 µW in standby (runs SB7, SB10), and pfdcp's currents and mismatch
+   at tt, ff_hot and ss_cold moved by under 0.01 % of their values, its static
+   phase error by 0.01 to 0.02 ps (run PF2). In standby x floats where the
+   leakage puts it (0.07 to 0.62 V in a hand deck with the standby deck's 0.1
+   nS shunts, 0.49 V at tt with 1 pS; run XH5), and at the wake the holder
+   brings it within 5 mV of its level in 1.4 (ff_hot) to 7.8 ns (ss_cold),
+   against 1.3 to 3.7 ns with x held (run XH4).
+20. **cp_int's sources run on in standby** (issue 29; runs SB2, SB3, CS1): with
+   en low the main sources dump into hold through Nsp_x and Nsn_x, 7.4 µA at
+   trim 0 and 35.2 at trim 7 (tt; 10.0 and 48.1 at ff_hot), beside the replica
+   (5.1 to 7.5 µA) and the op-amp (0.5 to 0.8 µA) that the architecture keeps
+   on. Not mended. Opening the main sources' mirror with en (as cp_prop's
+   Nen_s, Nen_g, Nen_q; the up side through a pmos from vbp) leaves cp_int at
+   3.9 to 4.2 µW at tt and 5.5 to 6.1 at ff_hot (runs CS2, SB8, SB9), but en is
+   cpi_en, which the sequencer raises when cp_int enters (LOCK_WAIT, with iso),
+   not at the wake. On en's rise the dn sources are back within 0.6 ns; the up
+   sources' gates share charge with vbp and start up to 5 % low, within 1 %
+   after 3.6 to 8.6 ns and 0.1 % after 6 to 21 ns (tt and ss_cold, trims 0 and
+   7; run CS3); with a 10 mV offset on the base up source (one sigvt), the hold
+   loop, which in standby balanced the replica alone, takes 9 (tt) to 14 ns
+   (ss_cold) to bring it within 1 % and about 60 ns to 0.1 % (run CS4). That
+   restart would fall in the loop's first cycles. Proposed instead: the mirror
+   opened by a signal that rises at the wake (cpp_en, a port of its own on
+   cp_int), which leaves the 20 ns to entry for it; the replica and op-amp
+   alone still exceed the 5 µW of pumps and filter at ff_hot (5.5 to 6.1 µW).
 
 ## the loop
 

@@ -617,3 +617,61 @@ other simulations beside them; figures in core-seconds as above.
 - **SB4**: SB2 at a 5 ps largest step: 63.9264 against 63.9266 µW.
 - **SB5**: SB2 with the node shunt halved (0.05 nS): 63.909 µW, so the
   0.1 nS shunts carry about 0.035 µW.
+
+## Issue 29: cp_prop's holder gated, cp_int's standby split (2026-12-25, evening)
+
+Hand decks under `build/` (not kept): `p1/p1.py` (bias and cp_prop, DC and
+AC at x), `p1/p1w2.py` (the same, en rising at 5 ns, up and dn low),
+`p2/p2.py` (bias and cp_int with a 0 V probe in each branch's rail).
+
+- **SB6**: SB2 again on commit 849815f: cp_prop 9.909 and 9.908 µW, cp_int
+  9.079 and 28.912, 63.927 µW without the bias.
+- **XH1**: the holder at tt, en high and low, trims 0 and 7: x, the holder's
+  current and |Z(x)| at 1 MHz, for no switch and 8 to 64-fin header and
+  footer (rvt; lvt at 16, 24 and 40; slvt at 16, 24 and 32). No switch:
+  0.3437 V, 1623 Ω (trim 0), 0.3212 V, 1219 Ω (trim 7), 14.15 µA in standby;
+  64 rvt: 0.3435 V, 1699 Ω, 0.3202 V, 1264 Ω, 0.008 µA in standby.
+- **XH2**: XH1's none and 64 rvt at ff_hot and ss_cold: |Z(x)| 954 to 1018 Ω
+  (ff_hot, trim 0) and 3194 to 3291 Ω (ss_cold), x within 1 mV; standby
+  0.102 µA (ff_hot) and 0.006 µA (ss_cold) against 38.2 and 5.2.
+- **XH3**: en rising with dn held high (dn sources to out): the dn current
+  within 1 % in 0.5 to 0.7 ns with or without the switches (tt, ss_cold,
+  ff_hot; ff_hot with the switches needed a 0.2 ns edge and gear: "timestep
+  too small" at vl with 20 ps).
+- **XH4**: en rising in 0.1 ns, up and dn low: x within 5 mV of its level
+  3.66, 7.77 and 1.44 ns after en (tt, ss_cold, ff_hot) from 0.129, 0.073
+  and 0.621 V; without the switches 2.10, 3.74 and 1.30 ns from 0.348, 0.334
+  and 0.364 V.
+- **XH5**: x in standby with 1 pS and 0.01 pS node shunts: 0.487 and 0.494 V
+  at tt, 0.624 V at ff_hot; ss_cold had no operating point.
+- **PF2**: `signoff sim signoff/hokku.toml pfdcp --corner C --out
+  build/pf1/C` for tt, ff_hot and ss_cold on commit 3b05296: every row as in
+  C20 (static phase error 1.425, 1.110 and 1.523 ps against 1.436, 1.120 and
+  1.539; reference_spur not measured, as in C20); I_p, I_i, up/dn and
+  mismatch figures within 0.01 % of C20's.
+- **SB7**: SB2 on commit 3b05296: cp_prop 0.006 and 0.004 µW; 54.023 µW
+  without the bias.
+- **CS1**: cp_int's standby by branch, en low, 849815f, µA (main up, main dn,
+  replica up, replica dn, op-amp load, op-amp tail): tt trim 0 7.386, 7.359,
+  5.085, 5.109, 0.493, 0.492 (12.969 µA, 9.078 µW); tt trim 7 35.245,
+  35.237, 5.500, 5.503, 0.554, 0.553 (28.911 µW); ff_hot trim 0 10.047,
+  9.989, 6.826, 6.880, 0.694, 0.693 (12.924 µW); ff_hot trim 7 48.105,
+  48.117, 7.532, 7.514, 0.763, 0.762 (41.466 µW). Everything else under
+  0.02 µA.
+- **CS2**: CS1 with the main sources' mirror opened by en (Nen_s, Nen_g, a
+  pmos Nen_t from vbp to the up gates, Nen_q; not committed): tt 3.925 and
+  4.245 µW, ff_hot 5.546 and 6.093 µW (the slvt up sources leak 0.7 and
+  2.3 µA into hold at ff_hot, which the hold loop takes off the replica).
+- **SB8**: the standby deck on 3b05296 with CS2's cp_int, at ff_hot, ss_cold,
+  ss_hot and ff_cold: cp_int 5.546/6.095, 2.896/3.100, 2.977/3.216 and
+  5.407/5.908 µW (trim 0/trim 7). **SB9**: the same at tt: 3.926/4.246 µW.
+- **CS3**: CS2's cp_int, en rising at 5 ns, up and dn low, to 120 ns: the dn
+  sources within 1 % 0.3 to 0.6 ns after en; the up sources 3 to 5 % low at
+  first, within 1 % after 6.8 and 3.6 ns (tt, trims 0 and 7) and 8.6 and
+  4.8 ns (ss_cold), within 0.1 % after 15.0, 6.0, 20.8 and 8.5 ns.
+- **CS4**: CS3 at trim 0 with the base up source 10 mV off (delvtrand): the
+  up sources 7.5 % high 2 ns after en, within 1 % after 9.0 (tt) and 13.9 ns
+  (ss_cold).
+- **SB10**: SB2 on commit 3b05296 at ss_hot, ss_cold, ff_cold and ff_hot
+  (table in `doc/datasheet.md`): cp_prop 0.043, 0.003, 0.004 and 0.079 µW,
+  39.803, 37.873, 78.266 and 82.107 µW without the bias.
