@@ -96,7 +96,7 @@ Nsp_d upc up x vdd pmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ du
 Nsn_o dnc dn out vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dn switch to out: slvt, 24 fins as Nsp_o for a low drop at full current
 Nsn_d dnc dnb x vss nmos_slvt l=20n nfin=24 delvtrand={sigvt*agauss(0,1,1)}  $ dump into x while dn is low (gate dnb); 24 fins as Nsn_o
 * DUMP-NODE HOLDER
-* Gated by en (R37): off in standby, x keeps its level on Cx.
+* Gated by en (R37): in standby x floats on Cx where the leakage puts it; back within 5 mV 1.4 to 7.8 ns after en rises.
 Nxh_h xhp enb vdd vdd pmos_rvt l=20n nfin=64 delvtrand={sigvt*agauss(0,1,1)}  $ holder's header, off in standby; 64 fins: the holder runs near weak inversion, so its drop must stay under a mV (Z_x +5 %, x within 1 mV); rvt for the lowest off leakage
 Nxh_p x x xhp vdd pmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ absorbs the up/dn difference
 Nxh_n x x xhn vss nmos_rvt l=20n nfin=8 delvtrand={sigvt*agauss(0,1,1)}  $ holder, nmos half: with Nxh_p (input = output) holds x near vdd/2
