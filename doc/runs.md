@@ -710,3 +710,18 @@ AC at x), `p1/p1w2.py` (the same, en rising at 5 ns, up and dn low),
 - **SB10**: SB2 on commit 3b05296 at ss_hot, ss_cold, ff_cold and ff_hot
   (table in `doc/datasheet.md`): cp_prop 0.043, 0.003, 0.004 and 0.079 µW,
   39.803, 37.873, 78.266 and 82.107 µW without the bias.
+- **SB11**: `build/sb/sb.py CORNER` at the five corners side by side, on the
+  merge of i29-prescaler and i29-pumps (5f0808e): without the bias 29.226,
+  24.165, 21.173, 40.442 and 47.319 µW at trim 7 (tt, ss_hot, ss_cold,
+  ff_cold, ff_hot), 9.396, 9.245, 6.781, 12.707 and 18.769 at trim 0
+  (table in `doc/datasheet.md`).
+- **X5** (as far as it went): stopped at 18:27 when the two standby fixes
+  were merged, with ring, prescaler, divider, phases and model in at five
+  corners and pfdcp and loop not. Ring at 2× (its circuits are those of the
+  merge; its frequency decks load the tap with a dummy of the divider's
+  clock input): the figures in `doc/margins.md`. Model at 2× on the circuits
+  before the merge: bandwidth 8.735 (ss_cold) to 11.863 MHz (ff_hot), margin
+  65.90° or more, relock 14 to 20, jitter 1.459 to 2.684 ps; ff_cold ran
+  through, after the reader's mend.
+- **FC3**: the clock sweep (`make margins`' second line) from 17:45, stopped
+  at 18:27 with the merge (the prescaler changed).
