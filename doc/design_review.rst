@@ -368,6 +368,36 @@ are listed under the table.
      - A tie keeps the faster band, whose target lies nearer vm where the ring is steeper (model/calib.py and rtl/sequencer.sv alike); the top band's margin from R40
      - pytest tests/test_model_calib.py (a tie keeps the faster band; fails on the old rule); logic bench (LG2); model bench's calibration at five corners, 1× and 2× (M9, C19, X4)
      - Done
+   * - R36
+     - The divider fights itself while stopped: the lines park at vdd, so the prescaler's clock parks high and M6 is on against M5 and the T3 park device (24.8 µW at tt, 34.9 µW at ff_hot)
+     - medium
+     - A 2-fin lvt footer Nmr7 under M6, gated by run, off while parked; the parked state, the first fdiv edge after run and the prescaler's highest clock at ss_hot (8.85 GHz) unchanged
+     - the standby deck (decks/standby.py), by supply, at five corners (SB2, SB3 before; PK5, SB11 after); prescaler at five corners, divider at tt and ss_hot, the fck sweep and the restart by hand (PK1 to PK6); CI and the 2× runs on the merge (C21, X6)
+     - Done: the divider reads 0.005 to 0.113 µW stopped (SB11)
+   * - R37
+     - cp_prop's dump-node holder, two diodes from vdd to vss, conducts in standby (9.9 µW at tt, 28.1 µW at ff_hot)
+     - medium
+     - A 64-fin header (enb) and footer (en) on the holder; x floats on Cx in standby and is back within 5 mV 1.4 to 7.8 ns after the wake
+     - the standby deck at five corners (SB2, SB3 before; SB7, SB10, SB11 after); pfdcp at tt, ff_hot and ss_cold (PF2); the holder's impedance and wake by hand (XH1 to XH5)
+     - Done: cp_prop reads 0.003 to 0.079 µW stopped (SB11); the stopped pll still misses 21 µW at trim 7 through cp_int's sources (pll_standby pending)
+   * - R38
+     - The iso switch is three times the resistance its comment gives (4.6 kΩ at tt, 7.1 kΩ at ss_cold), and the pump bench never sees it
+     - medium
+     - Not built yet: the switch sized to hold icp within 30 mV of vint, and pfdcp's mismatch through loop_filter
+     - pfdcp at five corners, mismatch and static phase error
+     - Open: issue 29
+   * - R46
+     - The model's pump table ends short of the span the loop visits (vprop 32 mV above it at ff_cold, N = 6)
+     - medium
+     - Not built yet: the pumps measured over the view's fitted span, and the model refusing a state outside its table
+     - the loop bench at five corners; the ff_cold, N = 6 case by hand
+     - Open: issue 29
+   * - R47
+     - The view is fitted on ring points above the supply (vprop 0.7603 V at ss_hot, N = 10)
+     - medium
+     - Not built yet: the span ends where the pumps' output can go
+     - the loop bench at five corners
+     - Open: issue 29
 
 Runs
 ----
@@ -387,3 +417,4 @@ Runs
 - **N6**, **LP4**, **LP5**, **LP6**, **PT**, **SPN**, **PC**, **PC2**, **MA**: the loop bench and its parts on issue 16 and 21's changes, 2026-12-24 (doc/runs.md, doc/loop.md).
 - **FL3**, **FLF2**, **Y2**, **L10** to **L16**: the flow, the reset test's structural check and the logic bench on issue 22's changes (R28 to R34), 2026-12-25 (doc/logic.md).
 - **RB13**, **RX2**, **TR1**, **TR2**, **PF1**, **M8**, **M9**, **M10**, **RS2**, **KQ**, **LG1**, **LG2**, **C18**, **C19**, **X4**: issue 28's ring, trim-reach, pump, model, restart, kick and logic runs (R35, R40, R41, R48), 2026-12-25 (doc/runs.md).
+- **SB2** to **SB11**, **PK1** to **PK6**, **XH1** to **XH5**, **CS1** to **CS4**, **PF2**: the standby deck and the two standby fixes of issue 29 (R36, R37), 2026-12-25 (doc/runs.md).
