@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import sys
 import time
@@ -21,6 +22,7 @@ PLL = ROOT / "analog" / "pll.sp"
 SEEDS = 50
 SIGVT = 0.010
 STEPS_PER_PERIOD = 64        # largest step, a 64th of the target period
+STEP_LADDER = (1, 2, 4)      # that step divided by these, in turn, on "timestep too small"
 # The transients start from zero node voltages (uic): with mismatch the stopped
 # ring's operating point failed to converge at ff_cold. en rises once it has settled.
 EN_AT = 150e-12
@@ -86,16 +88,31 @@ def tran_line(periods, f_guess):
     return f"tran {tmax:.4g} {span:.6g} 0 {tmax:.4g} uic"
 
 
+def finer(text, divide):
+    """The deck with every transient's largest step (and print step) divided."""
+    def one(m):
+        step = float(m.group(1)) / divide
+        return f"tran {step:.4g} {m.group(2)} 0 {step:.4g} uic"
+    return re.sub(r"^tran (\S+) (\S+) 0 \S+ uic$", one, text, flags=re.M)
+
+
 def run_deck(workdir, name, text, points):
-    """One deck under the CPU allowance of its `points` time points."""
-    deck = workdir / f"{name}.sp"
-    deck.write_text(text)
-    try:
-        out, _ = spice.run(deck, cpu_s=guard.allowance(points, POINT_COST_S), done_marker="PHASES_DONE",
-                           group="phases")
-    except spice.SimError as err:
-        raise BenchError(str(err)) from None
-    return out
+    """One deck under the CPU allowance of its `points` time points. A deck that
+    stops on "timestep too small" runs again at half its largest step, then a
+    quarter: after one failed Newton step at a logic edge ASAP7's devices do not
+    recover at any shorter step (ff_cold's run edge, run C21)."""
+    for k, divide in enumerate(STEP_LADDER):
+        deck = workdir / f"{name}.sp"
+        deck.write_text(finer(text, divide))
+        try:
+            out, _ = spice.run(deck, cpu_s=guard.allowance(points * divide, POINT_COST_S),
+                               done_marker="PHASES_DONE", group="phases")
+            return out
+        except spice.SimError as err:
+            if "timestep too small" not in str(err).lower() or k == len(STEP_LADDER) - 1:
+                raise BenchError(str(err)) from None
+            print(f"deck {name}: stopped at a 1/{STEPS_PER_PERIOD * divide} period step ({err}); again at "
+                  f"1/{STEPS_PER_PERIOD * STEP_LADDER[k + 1]}", flush=True)
 
 
 def frequencies(workdir, name, header, netlist, vdd, points, speed, log):

@@ -82,6 +82,9 @@ FIRST_CYCLES = 10       # cycles judged for the count and the sign of the correc
 START_AGREEMENT_PCT = 20.0
 START_POWER_CYCLES = 10 # the last cycles of the span, for power_mw
 START_STEPS_PER_REF = 500   # 5 ps, as the step deck
+START_LADDER = (1, 2)       # that step divided by these in turn on "timestep too small": at ff_cold
+                            # the deck stopped at refb at 5 ps (run C21), where no shorter step
+                            # recovers a failed Newton step (doc/failures.md, the loop 13)
 
 # PART (b): the step deck on the phase-domain view of ring and divider
 PHASE_STEPS_PER_REF = 500   # largest step 5 ps (doc/loop.md, convergence)
@@ -330,7 +333,8 @@ def wake_schedule(band, code, edges):
 
 
 def write_start_deck(path, header, netlist, vdd, band, code, v_preset, shift, corner="?",
-                     pll_sp=ROOT / "analog" / "pll.sp", divider_sp=ROOT / "analog" / "divider.sp"):
+                     pll_sp=ROOT / "analog" / "pll.sp", divider_sp=ROOT / "analog" / "divider.sp",
+                     steps_per_ref=None):
     """Part (a): the whole transistor pll from preset codes, vint preset at
     v_preset, a reference `shift` off its restart, START_CYCLES cycles;
     returns its timing."""
@@ -338,8 +342,8 @@ def write_start_deck(path, header, netlist, vdd, band, code, v_preset, shift, co
     title = (f"* hokku-clock start deck: whole transistor pll at {corner}, N = {N_DIV}, band {band}, "
              f"trim {code}, vint preset {v_preset:.4f} V (decks/loopdeck.py)")
     return _write(path, title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods,
-                  wake_schedule(band, code, edges), pll_ports(pll_sp), START_STEPS_PER_REF, WAVES,
-                  START_WAKE, ics=[("xpll.vint", v_preset)])
+                  wake_schedule(band, code, edges), pll_ports(pll_sp), steps_per_ref or START_STEPS_PER_REF,
+                  WAVES, START_WAKE, ics=[("xpll.vint", v_preset)])
 
 
 # PART (b): STEPS ON THE PHASE-DOMAIN VIEW
@@ -688,7 +692,20 @@ def run(ctx, part="steps"):
         log("reusing the folder's loop.dat (hand run): no simulation")
         wall = cpu = float("nan")
     else:
-        wall, cpu = run_deck(deck, log, guard.allowance(d["points_min"], POINT_COST_S[part]))
+        for k, divide in enumerate(START_LADDER if part == "start" else (1,)):
+            if divide > 1:
+                d = write_start_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code,
+                                     float(cal["v_preset"]), float(ctx["shift"]), corner,
+                                     steps_per_ref=START_STEPS_PER_REF * divide, **levels)
+            try:
+                wall, cpu = run_deck(deck, log, guard.allowance(d["points_min"], POINT_COST_S[part]))
+                break
+            except spice.SimError as err:
+                text = deck.with_suffix(".log").read_text(errors="replace") if deck.with_suffix(".log").is_file() else ""
+                if "timestep too small" not in text.lower() or k == len(START_LADDER) - 1 or part != "start":
+                    raise
+                log(f"deck stopped on \"timestep too small\" at a {d['t_max'] * 1e12:.2f} ps largest step "
+                    f"({err}); again at {d['t_max'] * 1e12 / START_LADDER[k + 1] * divide:.2f} ps")
     w = spice.read_wrdata(work / "loop.dat", waves)
     t = w["time"]
     if t[-1] < d["t_stop"] * (1 - 1e-6):

@@ -2,6 +2,7 @@
 and measurements (decks/loopdeck.py)."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -725,3 +726,33 @@ def test_phase_deck_computes_only_what_it_saved(tmp_path):
     # no supply current is saved in the view deck: computing it stops ngspice's control block
     assert "i(vddpll)" not in text
     assert "let vint = v(xpll.vint)" in text and "wrdata loop.dat v(ref) v(fdiv) vint vprop\n" in text
+
+
+def test_start_deck_runs_again_at_half_the_step_on_timestep_too_small(tmp_path, monkeypatch):
+    # at ff_cold part (a)'s deck stopped at refb at 5 ps (run C21); it runs again at 2.5 ps,
+    # and any other failure, or a second stop, is not retried
+    from decks import loopdeck, spice
+    ctx = dict(work=tmp_path, vdd=0.7, header=tmp_path / "h.sp", netlist=tmp_path / "n.sp", corner="ff_cold",
+               log=lambda m: None, shift=100e-12, cal=dict(band=3, code=2, v_preset=0.36))
+    steps, logs = [], []
+
+    class Stop(Exception):
+        pass
+
+    def run_deck(deck, log, cpu_s):
+        steps.append(re.search(r"^\.tran (\S+)", deck.read_text(), re.M).group(1))
+        deck.with_suffix(".log").write_text(logs.pop(0))
+        if len(steps) == 1:
+            raise spice.SimError(f"{deck.name}: ngspice exit code 1")
+        raise Stop()
+    monkeypatch.setattr(loopdeck, "run_deck", run_deck)
+    logs[:] = ['doAnalyses: TRAN:  Timestep too small; trouble with node "refb"', "ok"]
+    with pytest.raises(Stop):
+        loopdeck.run(ctx, "start")
+    assert [float(x) for x in steps] == pytest.approx([5e-12, 2.5e-12])
+
+    steps.clear()
+    logs[:] = ["Error: no such vector"]
+    with pytest.raises(spice.SimError):
+        loopdeck.run(ctx, "start")
+    assert len(steps) == 1

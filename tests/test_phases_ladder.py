@@ -1,0 +1,64 @@
+"""benches/phases.py: a deck stopped on "timestep too small" runs again at a finer step."""
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from decks import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("phases_bench", ROOT / "benches" / "phases.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+DECK = """* two transients
+tran 4.883e-12 4.84862e-09 0 4.883e-12 uic
+wrdata a.dat v(ph0)
+tran 4.883e-12 4.70924e-09 0 4.883e-12 uic
+echo PHASES_DONE
+"""
+
+
+def test_finer_divides_every_transient_step_and_keeps_the_span():
+    mod = bench()
+    text = mod.finer(DECK, 2)
+    assert text.count("tran 2.442e-12 4.84862e-09 0 2.442e-12 uic") == 1
+    assert text.count("tran 2.442e-12 4.70924e-09 0 2.442e-12 uic") == 1
+    assert "4.883e-12" not in text and "wrdata a.dat v(ph0)" in text
+    assert mod.finer(DECK, 1).count("tran 4.883e-12") == 2
+
+
+def test_run_deck_ladder(tmp_path, monkeypatch):
+    mod = bench()
+    calls = []
+
+    def run(deck, cpu_s, done_marker, group):
+        calls.append((deck.read_text(), cpu_s))
+        if len(calls) < 3:
+            raise spice.SimError(f"{deck.name}: doAnalyses: TRAN:  Timestep too small; trouble with node \"en\"")
+        return "PHASES_DONE", 1.0
+
+    monkeypatch.setattr(mod.spice, "run", run)
+    assert mod.run_deck(tmp_path, "search3", DECK, 1000) == "PHASES_DONE"
+    # a half, then a quarter of the step, each under an allowance for its points
+    assert "tran 2.442e-12" in calls[1][0] and "tran 1.221e-12" in calls[2][0]
+    assert calls[2][1] > calls[1][1] > calls[0][1]
+
+    calls.clear()
+    monkeypatch.setattr(mod.spice, "run", lambda *a, **k: (_ for _ in ()).throw(
+        spice.SimError("search3.sp: ngspice exit code 1")))
+    with pytest.raises(mod.BenchError, match="exit code 1"):     # no retry on another failure
+        mod.run_deck(tmp_path, "search3", DECK, 1000)
+
+    def always_small(deck, cpu_s, done_marker, group):
+        calls.append(deck.read_text())
+        raise spice.SimError("Timestep too small")
+    monkeypatch.setattr(mod.spice, "run", always_small)
+    with pytest.raises(mod.BenchError, match="too small"):       # the ladder ends
+        mod.run_deck(tmp_path, "search3", DECK, 1000)
+    assert len(calls) == len(mod.STEP_LADDER)
