@@ -983,6 +983,18 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
   there (the four other corners of C15 read 12.20 to 12.37, over the row).
   Not yet run through CI.
 
+- **Two ff_cold decks stopped at a logic edge after the standby fixes** (run
+  C21, commit 61db35a: the prescaler's footer under M6 and cp_prop's gated
+  holder). The phases bench's frequency search stopped at 1.002 ns, on the
+  en and run edge, "timestep too small" at en, and part (a)'s start deck at
+  42.25 ns at refb; both had run through at ff_cold before (C20). It is
+  entry 13's mechanism: once Newton fails on a step at a logic edge, no
+  shorter step recovers, so where a deck stops moves with any change to the
+  matrix. The search deck ran through at half its largest step by hand (run
+  CV1). Fix: both decks run again at a finer step when they stop on
+  "timestep too small", the phases bench's at a half and then a quarter of
+  its 1/64 period, part (a)'s at 2.5 ps, each with a pytest case.
+
 ## the loop rows: bandwidth and phase margin
 
 1. **Attempt 1** (run M1: the model bench at five corners, 2026-12-22; pumps at

@@ -725,3 +725,23 @@ AC at x), `p1/p1w2.py` (the same, en rising at 5 ns, up and dn low),
   through, after the reader's mend.
 - **FC3**: the clock sweep (`make margins`' second line) from 17:45, stopped
   at 18:27 with the merge (the prescaler changed).
+- **C21**: `bash .ci/run` on a clean clone of 61db35a (the two standby fixes
+  and the standby deck) with an empty HOME, from 18:29, X6 beside it at
+  `nice 10`: spec **ERROR**, 19 of 26 in 3,386 s. The phases bench at
+  ff_cold stopped in its frequency search ("timestep too small" at en,
+  1.002 ns) and part (a)'s start deck at ff_cold at refb (42.25 ns), so
+  the phases rows and the loop rows had no value there (`doc/failures.md`,
+  the loop). Every other figure was in: row 5 8.805 to 11.340 MHz, 65.93°
+  or more, relock 14 to 18, jitter 1.475 to 2.679 ps; static phase error
+  0.986 to 2.158 ps; the standby deck as SB11 to the last digit at every
+  corner. Stopped at 19:38 during its faults.
+- **CV1**: C21's ff_cold search deck (`search3.sp`) by hand with its
+  .spiceinit: as it was, "timestep too small" at 1.00232 ns; at half the
+  largest step (2.44 ps) every transient ran through.
+- **X6**: `signoff sim signoff/hokku.toml loop model pfdcp phases prescaler
+  divider --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at wire_scale=2 -j 8
+  --out build/margins/x2` at `nice 10` in a clean clone of 3939ecd
+  (`/work/x6`), from 18:30; the clone was moved to 3cf01df (the two step
+  ladders) at 19:38, before its loop and pfdcp benches had started.
+- **C22**: `bash .ci/run` on a clean clone of 3cf01df with an empty HOME,
+  from 19:39.
