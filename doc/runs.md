@@ -738,6 +738,8 @@ AC at x), `p1/p1w2.py` (the same, en rising at 5 ns, up and dn low),
 - **CV1**: C21's ff_cold search deck (`search3.sp`) by hand with its
   .spiceinit: as it was, "timestep too small" at 1.00232 ns; at half the
   largest step (2.44 ps) every transient ran through.
+- **CV2**: C21's ff_cold start deck (`start.sp`) by hand at a 2.5 ps largest
+  step: ran through its 67.6 ns.
 - **X6**: `signoff sim signoff/hokku.toml loop model pfdcp phases prescaler
   divider --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --at wire_scale=2 -j 8
   --out build/margins/x2` at `nice 10` in a clean clone of 3939ecd
