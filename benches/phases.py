@@ -111,8 +111,9 @@ def run_deck(workdir, name, text, points):
         except spice.SimError as err:
             if "timestep too small" not in str(err).lower() or k == len(STEP_LADDER) - 1:
                 raise BenchError(str(err)) from None
-            print(f"deck {name}: stopped at a 1/{STEPS_PER_PERIOD * divide} period step ({err}); again at "
-                  f"1/{STEPS_PER_PERIOD * STEP_LADDER[k + 1]}", flush=True)
+            # the simulator's own words stay in its log: signoff reads them in a bench's output as a failed run
+            print(f"deck {name}: no convergence at a 1/{STEPS_PER_PERIOD * divide} period step (log "
+                  f"{deck.with_suffix('.log')}); again at 1/{STEPS_PER_PERIOD * STEP_LADDER[k + 1]}", flush=True)
 
 
 def frequencies(workdir, name, header, netlist, vdd, points, speed, log):

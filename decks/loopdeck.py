@@ -704,7 +704,7 @@ def run(ctx, part="steps"):
                 text = deck.with_suffix(".log").read_text(errors="replace") if deck.with_suffix(".log").is_file() else ""
                 if "timestep too small" not in text.lower() or k == len(START_LADDER) - 1 or part != "start":
                     raise
-                log(f"deck stopped on \"timestep too small\" at a {d['t_max'] * 1e12:.2f} ps largest step "
+                log(f"deck stopped, no convergence at a {d['t_max'] * 1e12:.2f} ps largest step "
                     f"({err}); again at {d['t_max'] * 1e12 / START_LADDER[k + 1] * divide:.2f} ps")
     w = spice.read_wrdata(work / "loop.dat", waves)
     t = w["time"]

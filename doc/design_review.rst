@@ -372,14 +372,14 @@ are listed under the table.
      - The divider fights itself while stopped: the lines park at vdd, so the prescaler's clock parks high and M6 is on against M5 and the T3 park device (24.8 µW at tt, 34.9 µW at ff_hot)
      - medium
      - A 2-fin lvt footer Nmr7 under M6, gated by run, off while parked; the parked state, the first fdiv edge after run and the prescaler's highest clock at ss_hot (8.85 GHz) unchanged
-     - the standby deck (decks/standby.py), by supply, at five corners (SB2, SB3 before; PK5, SB11 after); prescaler at five corners, divider at tt and ss_hot, the fck sweep and the restart by hand (PK1 to PK6); CI and the 2× runs on the merge (C21, X6)
-     - Done: the divider reads 0.005 to 0.113 µW stopped (SB11)
+     - the standby deck (decks/standby.py), by supply, at five corners (SB2, SB3 before; PK5, SB11 after); prescaler at five corners, divider at tt and ss_hot, the fck sweep and the restart by hand (PK1 to PK6); CI on the merge (C21, C22)
+     - Open: the footer took the divider to 0.005 to 0.113 µW stopped (SB11), but with it part (a) at ff_cold read 31.7 % from the model (C22), so it is out of the tree (doc/failures.md, prescaler 9)
    * - R37
      - cp_prop's dump-node holder, two diodes from vdd to vss, conducts in standby (9.9 µW at tt, 28.1 µW at ff_hot)
      - medium
      - A 64-fin header (enb) and footer (en) on the holder; x floats on Cx in standby and is back within 5 mV 1.4 to 7.8 ns after the wake
      - the standby deck at five corners (SB2, SB3 before; SB7, SB10, SB11 after); pfdcp at tt, ff_hot and ss_cold (PF2); the holder's impedance and wake by hand (XH1 to XH5)
-     - Done: cp_prop reads 0.003 to 0.079 µW stopped (SB11); the stopped pll still misses 21 µW at trim 7 through cp_int's sources (pll_standby pending)
+     - Done: cp_prop reads 0.003 to 0.079 µW stopped (SB7, SB10); the same part (a) deck with and without the gate agrees to 0.1 ps (DG-A, DG-B); the stopped pll still misses 21 µW (pll_standby pending)
    * - R38
      - The iso switch is three times the resistance its comment gives (4.6 kΩ at tt, 7.1 kΩ at ss_cold), and the pump bench never sees it
      - medium

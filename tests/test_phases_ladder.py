@@ -33,7 +33,7 @@ def test_finer_divides_every_transient_step_and_keeps_the_span():
     assert mod.finer(DECK, 1).count("tran 4.883e-12") == 2
 
 
-def test_run_deck_ladder(tmp_path, monkeypatch):
+def test_run_deck_ladder(tmp_path, monkeypatch, capsys):
     mod = bench()
     calls = []
 
@@ -48,6 +48,10 @@ def test_run_deck_ladder(tmp_path, monkeypatch):
     # a half, then a quarter of the step, each under an allowance for its points
     assert "tran 2.442e-12" in calls[1][0] and "tran 1.221e-12" in calls[2][0]
     assert calls[2][1] > calls[1][1] > calls[0][1]
+    # the retry's note leaves the simulator's words in its log: signoff reads them as a failed run (C22)
+    out = capsys.readouterr().out
+    assert "again at 1/128" in out and "again at 1/256" in out
+    assert "imestep too small" not in out and "doAnalyses" not in out
 
     calls.clear()
     monkeypatch.setattr(mod.spice, "run", lambda *a, **k: (_ for _ in ()).throw(

@@ -320,33 +320,41 @@ high, no force, bias on, N = 8) with the 400 MHz reference running, each
 block of `pll.sp` on its own supply, and reads each supply's mean over the
 last two reference periods (checked against the two before). Two held
 states: band 0, trim 0, vint 0.20 V, and band 31, trim 7, vint vdd − 0.20 V.
-Only cp_int differs between them by more than 0.01 µW, so the table gives
-cp_int at both and every other block at band 31. Hand run SB11, 2026-12-25,
-on the prescaler's footer (R36) and cp_prop's gated holder (R37); µW:
+Only cp_int differs between them by more than 0.01 µW. The table gives the
+band 31, trim 7 state, hand runs SB7 (tt) and SB10 (the other corners),
+2026-12-25, on cp_prop's gated holder (R37), the circuits of this tree; µW:
 
-| Corner | ring and lines | divider | cp_int, trim 0 / 7 | cp_prop | loop_filter | pfd | without the bias, trim 0 / 7 | bias |
+| Corner | ring and lines | divider | cp_int | cp_prop | loop_filter | pfd | without the bias | bias |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.294 | 0.008 | 9.079 / 28.912 | 0.004 | 0.002 | 0.006 | 9.396 / 29.226 | 84.809 |
-| ss_hot | 2.198 | 0.053 | 6.931 / 21.849 | 0.043 | 0.004 | 0.019 | 9.245 / 24.165 | 63.436 |
-| ss_cold | 0.063 | 0.005 | 6.702 / 21.097 | 0.003 | 0.001 | 0.004 | 6.781 / 21.173 | 61.253 |
-| ff_cold | 0.177 | 0.006 | 12.509 / 40.248 | 0.004 | 0.002 | 0.006 | 12.707 / 40.442 | 118.203 |
-| ff_hot | 5.612 | 0.113 | 12.924 / 41.468 | 0.079 | 0.009 | 0.039 | 18.769 / 47.319 | 120.181 |
+| tt | 0.294 | 24.805 | 28.912 | 0.004 | 0.002 | 0.006 | 54.023 | 84.809 |
+| ss_hot | 2.198 | 15.690 | 21.849 | 0.043 | 0.004 | 0.019 | 39.803 | 63.436 |
+| ss_cold | 0.063 | 16.704 | 21.097 | 0.003 | 0.001 | 0.004 | 37.873 | 61.253 |
+| ff_cold | 0.177 | 37.830 | 40.248 | 0.004 | 0.002 | 0.006 | 78.266 | 118.203 |
+| ff_hot | 5.612 | 34.901 | 41.468 | 0.079 | 0.009 | 0.039 | 82.107 | 120.181 |
 
-Before the two fixes (runs SB2, SB3) the divider read 15.690 to 37.830 µW
-(its prescaler's M6 against M5 and the T3 park device) and cp_prop 3.488 to
-28.098 µW (its dump-node holder, two diodes from vdd to vss), 110.126 µW
-without the bias at ff_hot.
+At trim 0 cp_int reads 6.702 (ss_cold) to 12.924 µW (ff_hot). Before R37
+(runs SB2, SB3) cp_prop read 3.488 to 28.098 µW, its dump-node holder two
+diodes from vdd to vss.
 
 The architecture's budget without the bias is 21 µW at ff_hot (project row
-`pll_standby`, listed in `signoff/pending`). It is met at trim 0 and missed
-at trim 7 at every corner, because cp_int's main sources run on into its
-hold node with en low. Its op-amp and replica stay on by the architecture,
-but the sources' dump does not appear in its budget. Of cp_int's 41.468 µW
-at ff_hot, trim 7, the sources' dump is 35.4, the replica 5.5 and the op-amp
-0.6 (hand run CS1). Opening the sources' mirror with en would leave 3.1 to
-6.1 µW (run SB8), but en (cpi_en) rises only when cp_int enters, so its
-sources would restart inside the loop (`doc/failures.md`, pfd, cp_int,
-cp_prop, entry 20). The mirror wants a signal that rises at the wake.
+`pll_standby`, listed in `signoff/pending`), missed at every corner by two
+blocks:
+- The divider's parked prescaler fights itself (R36): the lines park at vdd,
+  so ck parks high and M6 is on against M5 and the T3 park device. A footer
+  under M6 takes it to 0.005 to 0.113 µW with the prescaler's rows unchanged
+  (runs PK1 to PK6, SB11), but with it part (a)'s deck at ff_cold read 31.7 %
+  from the model (run C22), so it is not in the tree yet (`doc/failures.md`,
+  prescaler 9).
+- cp_int's main sources run on into its hold node with en low. Its op-amp
+  and replica stay on by the architecture, but the sources' dump does not
+  appear in its budget. Of cp_int's 41.468 µW at ff_hot, trim 7, the dump is
+  35.4, the replica 5.5 and the op-amp 0.6 (hand run CS1). en (cpi_en) rises
+  only when cp_int enters, so the sources' mirror wants an enable that rises
+  at the wake (`doc/failures.md`, pfd, cp_int, cp_prop, entry 20).
+
+With both mended by hand (the footer, and cp_int's mirror on cpp_en through a
+new port, branch work of issue 29, runs SB11 and SB13) the stopped pll reads
+2.975 to 11.815 µW without the bias.
 
 The deck's 0.1 nS node shunts add about 0.035 µW at tt (run SB5: with the
 shunt halved to 0.05 nS the total fell 0.017 µW), and its 10 ps step agrees

@@ -355,7 +355,13 @@ its branch.
    by `run` (2 fins lvt), off while parked; the parked state is unchanged and
    the divider draws leakage only. Held with ck low, T1, T2 and T4 still fight
    their precharge devices (68 µW at tt, hand operating point); the pll never
-   holds that state.
+   holds that state. Taken out again before landing: with the footer in, the
+   loop bench's part (a) at ff_cold stopped at 5 ps ("timestep too small" at
+   refb, run C21) and at 2.5 ps read 72.5 % corrected in ten cycles against
+   the model's 96.2 %, 31.7 % apart against the 20 % limit (run C22; 84.2 %
+   and 14.1 % on the tree before, C20). The holder gate of entry 19 does not
+   move it (runs DG-A and DG-B, the same deck with and without the gate,
+   agree to 0.1 ps). R36 stays open.
 
 ## pfd, cp_int, cp_prop, loop_filter, bias
 
