@@ -373,7 +373,7 @@ are listed under the table.
      - medium
      - A 2-fin lvt footer Nmr7 under M6, gated by run, off while parked; the parked state, the first fdiv edge after run and the prescaler's highest clock at ss_hot (8.85 GHz) unchanged
      - the standby deck (decks/standby.py), by supply, at five corners (SB2, SB3 before; PK5, SB11 after); prescaler at five corners, divider at tt and ss_hot, the fck sweep and the restart by hand (PK1 to PK6); CI on the merge (C21, C22)
-     - Open: the footer took the divider to 0.005 to 0.113 µW stopped (SB11), but with it part (a) at ff_cold read 31.7 % from the model (C22), so it is out of the tree (doc/failures.md, prescaler 9)
+     - Open: the footer took the divider to 0.005 to 0.113 µW stopped (SB11); with it part (a)'s ff_cold deck stopped at 5 ps and read 31.7 % from the model at 2.5 ps (C22), as it does at 2.5 ps without it (DG-D), so the footer waits until that figure is settled (doc/failures.md, prescaler 9, the loop 18)
    * - R37
      - cp_prop's dump-node holder, two diodes from vdd to vss, conducts in standby (9.9 µW at tt, 28.1 µW at ff_hot)
      - medium

@@ -342,9 +342,10 @@ blocks:
 - The divider's parked prescaler fights itself (R36): the lines park at vdd,
   so ck parks high and M6 is on against M5 and the T3 park device. A footer
   under M6 takes it to 0.005 to 0.113 µW with the prescaler's rows unchanged
-  (runs PK1 to PK6, SB11), but with it part (a)'s deck at ff_cold read 31.7 %
-  from the model (run C22), so it is not in the tree yet (`doc/failures.md`,
-  prescaler 9).
+  (runs PK1 to PK6, SB11). With it part (a)'s deck at ff_cold stopped at 5
+  ps and read 31.7 % from the model at 2.5 ps (run C22), as it reads at 2.5
+  ps without the footer (run DG-D), so the footer waits until that figure
+  is settled (`doc/failures.md`, prescaler 9 and the loop 18).
 - cp_int's main sources run on into its hold node with en low. Its op-amp
   and replica stay on by the architecture, but the sources' dump does not
   appear in its budget. Of cp_int's 41.468 µW at ff_hot, trim 7, the dump is

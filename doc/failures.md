@@ -359,9 +359,13 @@ its branch.
    loop bench's part (a) at ff_cold stopped at 5 ps ("timestep too small" at
    refb, run C21) and at 2.5 ps read 72.5 % corrected in ten cycles against
    the model's 96.2 %, 31.7 % apart against the 20 % limit (run C22; 84.2 %
-   and 14.1 % on the tree before, C20). The holder gate of entry 19 does not
-   move it (runs DG-A and DG-B, the same deck with and without the gate,
-   agree to 0.1 ps). R36 stays open.
+   and 14.1 % on the tree before, C20). The footer is not the cause: C20's
+   own deck, on the circuits before either standby fix, reads the same
+   72.5 % at 2.5 ps (run DG-D, every edge within 0.1 ps of C22's), and the
+   holder gate of entry 19 does not move it either (DG-A, DG-B). The
+   figure depends on the step (the loop, entry 18). The footer stays out
+   only because with it the 5 ps deck stops and the ladder runs the finer
+   step; R36 stays open until part (a) at ff_cold is settled.
 
 ## pfd, cp_int, cp_prop, loop_filter, bias
 
@@ -1000,6 +1004,16 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
   CV1). Fix: both decks run again at a finer step when they stop on
   "timestep too small", the phases bench's at a half and then a quarter of
   its 1/64 period, part (a)'s at 2.5 ps, each with a pytest case.
+
+18. **Part (a)'s first cycles at ff_cold are not converged at 5 ps** (runs
+   DG-D, DG-E, DG-F, hand runs of C20's ff_cold start deck, 2026-12-25).
+   At 5 ps the transistors correct 84.2 % of the start error in ten cycles
+   (−121.8 to −19.2 ps), 14.1 % from the model's 96.2 %; at 2.5 ps the same
+   deck corrects 72.5 % (−125.9 to −34.6 ps), 31.7 % from the model, over
+   the row's 20 %. CI runs the deck at 5 ps, so the lock row at ff_cold
+   passes on a figure that the finer step does not confirm; listed
+   (`loop-start-step-ff_cold`). Where the distance comes from, and whether
+   the model or the transistors' first cycles are off, is issue 29's (R46).
 
 ## the loop rows: bandwidth and phase margin
 

@@ -411,7 +411,10 @@ ff_hot (hand operating points). A footer under M6 gated by `run` (2 fins lvt)
 cuts that path and leaves the prescaler's rows, its highest clock at ss_hot
 and the first fdiv edge as they were (runs PK1 to PK6), but with it part (a)'s
 start deck at ff_cold stopped at 5 ps and read 31.7 % from the model at 2.5
-ps (run C22), so it is not in the tree yet (`doc/failures.md`, prescaler 9).
+ps (run C22). The deck reads the same at 2.5 ps without the footer (run
+DG-D): the step, not the footer, moves that figure, and the footer waits
+until part (a) at ff_cold is settled (`doc/failures.md`, prescaler 9 and the
+loop 18).
 With ck parked low, T1, T2 and T4 are ratioed against their precharge devices
 (68 µW at tt); the pll never holds that state, since `run` equals `ring_en`
 and the stopped ring parks every line at vdd.

@@ -747,3 +747,25 @@ AC at x), `p1/p1w2.py` (the same, en rising at 5 ns, up and dn low),
   ladders) at 19:38, before its loop and pfdcp benches had started.
 - **C22**: `bash .ci/run` on a clean clone of 3cf01df with an empty HOME,
   from 19:39.
+- **C22** (as far as it went): spec **FAIL**, 21 of 26 in 3,308 s. The
+  phases bench at ff_cold ran through on its ladder (spacing 4.279 ps, duty
+  low 48.262 %) but its note quoted ngspice's "Timestep too small", which
+  signoff reads in a bench's output as a failed run, so the phases rows had
+  no value there; part (a)'s start deck at ff_cold stopped at 5 ps and ran at
+  2.5 ps: 72.5 % corrected in ten cycles against the model's 96.2 %, 31.7 %
+  apart (limit 20 %), so no lock figure at ff_cold. Stopped at 20:37 in its
+  faults; X6 was stopped with it (its loop and pfdcp at 2× not in).
+- **DG-A**, **DG-B**: C22's ff_cold start deck by hand at 2.5 ps, as it was
+  and with cp_prop's holder gate held on: every phase error within 0.1 ps
+  (−125.9 to −34.6 ps over ten cycles, both).
+- **DG-D**: C20's ff_cold start deck (commit 9b2d774's circuits, before
+  both standby fixes) by hand at 2.5 ps: −125.9 to −34.6 ps, as DG-A.
+- **DG-E**: the same deck at its own 5 ps: −121.8 to −19.2 ps, as C20.
+- **DG-F**: DG-D at 1.25 ps (result in `doc/failures.md`, the loop 18, if
+  in before the stop).
+- **C23**: `bash .ci/run` on a clean clone of 9e19162 (the prescaler's
+  footer out again, the ladders' notes mended) with an empty HOME, from
+  20:51.
+- **FC4**: the clock sweep (`make margins`' second line) into
+  `build/margins/fck4` at `nice 15`, `-j 2`, from 20:53, on the present
+  prescaler and divider.
