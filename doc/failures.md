@@ -1010,7 +1010,9 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    At 5 ps the transistors correct 84.2 % of the start error in ten cycles
    (−121.8 to −19.2 ps), 14.1 % from the model's 96.2 %; at 2.5 ps the same
    deck corrects 72.5 % (−125.9 to −34.6 ps), 31.7 % from the model, over
-   the row's 20 %. CI runs the deck at 5 ps, so the lock row at ff_cold
+   the row's 20 %, and at 1.25 ps 69.7 % (−126.6 to −38.4 ps, DG-F): the
+   figure converges near 70 %, so the transistors' first cycles at ff_cold
+   are slower than the model's. CI runs the deck at 5 ps, so the lock row at ff_cold
    passes on a figure that the finer step does not confirm; listed
    (`loop-start-step-ff_cold`). Where the distance comes from, and whether
    the model or the transistors' first cycles are off, is issue 29's (R46).

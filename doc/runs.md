@@ -761,8 +761,8 @@ AC at x), `p1/p1w2.py` (the same, en rising at 5 ns, up and dn low),
 - **DG-D**: C20's ff_cold start deck (commit 9b2d774's circuits, before
   both standby fixes) by hand at 2.5 ps: −125.9 to −34.6 ps, as DG-A.
 - **DG-E**: the same deck at its own 5 ps: −121.8 to −19.2 ps, as C20.
-- **DG-F**: DG-D at 1.25 ps (result in `doc/failures.md`, the loop 18, if
-  in before the stop).
+- **DG-F**: DG-D at 1.25 ps: −126.6 to −38.4 ps over ten cycles (69.7 %
+  corrected).
 - **C23**: `bash .ci/run` on a clean clone of 9e19162 (the prescaler's
   footer out again, the ladders' notes mended) with an empty HOME, from
   20:51.
