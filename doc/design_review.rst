@@ -337,7 +337,7 @@ are listed under the table.
      - high
      - The trim's reach measured over both bands around every N's target, 1× and 2× (make trim-reach): ideal codes −3.07 to +9.16 steps of the old law; the 3-bit trim went to 1.23 a step from a 43-fin base (code 0 at −2.35 old steps), the law and the RTL's thresholds with it; doc/model.md, the trim's reach
      - make trim-reach (TR1, TR2); pfdcp at tt (PF1); model bench at five corners (M9, M10, C19) and at 2× (X4); logic bench with R30's exact check (LG2, C19)
-     - Done at 1×: row 5 met at five corners, 8.805 to 11.340 MHz and 65.93° or more on the committed ring (C20; M9 and M10 on 6-fin holds); 2× from run X4 in doc/margins.md when it is in
+     - Done at 1×: row 5 met at five corners, 8.805 to 11.340 MHz and 65.93° or more on the committed ring (C20; M9 and M10 on 6-fin holds); at 2× on every corner 8.735 to 11.863 MHz and 65.90° or more (X5, doc/margins.md; model on cp_prop before R37's standby gate)
    * - R42
      - Row 4's floor is shown for the pair, not for the topology
      - medium

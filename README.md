@@ -31,27 +31,29 @@ tables are in `doc/datasheet.md`.
 
 | Row | Limit | Result (worst corner) | Run | Source | State |
 |---|---|---|---|---|---|
-| Output range, low end | ≤ 2.4 GHz | 2.152 GHz (ff_cold); 2.077 at 2× wire loads | C20, X4 | schematic | met, 5 corners, 1× and 2× |
-| Output range, high end | ≥ 4.0 GHz | 4.831 GHz (ss_hot); 4.469 at 2× wire loads | C20, X4 | schematic | met, 5 corners, 1× and 2× |
-| Band overlap | ≥ 10 % | 32.9 % (ss_hot); 42.3 % at 2× | C20, X4 | schematic | met, 5 corners, 1× and 2× |
-| Prescaler ÷3 / ÷4 at 4.4 GHz | ≤ 0.02 | 0.0029 / 0.0028 (ss_hot) | C20 | schematic | met, 5 corners |
-| Divider, N = 6 to 10 at 4.4 GHz | ≤ 0.02 | 5.2e-5 (ff_hot) | C20 | schematic | met, 5 corners |
-| Divider over the ring's range | ≤ 0.02 | 0.00041 (ss_hot) | C20 | schematic | met, 5 corners |
-| Phase spacing, 3σ, 50 seeds | ±5 ps | 5.689 ps (ss_cold); 4.302 to 4.787 at tt, ff | C20 | schematic | missed at ss_hot, ss_cold (3 attempts) |
-| Duty cycle, 3σ, 50 seeds | 48 to 52 % | 46.53 (ss_hot) to 53.75 % (ss_cold) | C20 | schematic | missed (3 attempts) |
-| Bandwidth, every N, band and spread | 8 to 12 MHz | 8.805 (ff_cold) to 11.340 MHz (ss_hot) | C20 | model, K_vi and K_vp at each lock point; the trim reaches both bands around every target (`doc/model.md`) | met, 5 corners |
-| Phase margin | ≥ 55° | 65.93° (ff_cold) | C20 | model, as above | met, 5 corners |
-| Relock after 10 µs of standby | ≤ 100 cycles | 18 (ss_cold) | C20 | model | met, 5 corners |
-| Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.68 ps (ss_hot); 1.48 to 2.29 elsewhere | C20 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
-| Lock at tt (lock_typical) | ≤ 1000 ns | 352.5 ns | C20 | loop part (b): from the logic's PRESET (vint at vpb), the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
-| Lock, every corner | ≤ 1000 ns | 670.0 ns (ss_hot); 147.5 to 655.0 elsewhere, from the logic's PRESET | C20 | loop part (b), as above | met, 5 corners |
-| Phase-step agreement | ≤ 20 % | 11.63 % (ss_hot); 6.57 to 9.64 elsewhere | C20 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the same fitted surface; part (c) on the whole transistor pll is the transistor check, last run before issue 28: 7.23 to 12.86 % at tt, ff_cold and ff_hot (PC5 to PC7, `doc/loop.md`) | met, 5 corners |
-| Frequency-step agreement | ≤ 20 % | 12.81 % (ff_hot); 3.87 to 11.21 elsewhere | C20 | loop part (b), as above; part (c) on transistors read 11.42 to 19.42 % (ff_hot) before issue 28, 1.8 to 8.4 points above part (b) (PC5 to PC7) | met, 5 corners |
-| Logic bench | 0 failures | 0 failures, 4 listed calibration misses (`tests/cases/logic_misses.txt`) | C20 | model and RTL | met |
-| Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +333.3 ps (slow), +14.7 ps (fast), 0 violations, fdiv at 818 ps | C20 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
-| Static phase error (stretch) | ±5 ps | +2.18 ps (ss_hot); +1.00 to +1.54 elsewhere | C20 | schematic, each pump on the real loop filter | met, 5 corners |
+| Output range, low end | ≤ 2.4 GHz | 2.152 GHz (ff_cold); 2.077 at 2× wire loads | C23, X5 | schematic | met, 5 corners, 1× and 2× |
+| Output range, high end | ≥ 4.0 GHz | 4.831 GHz (ss_hot); 4.469 at 2× wire loads | C23, X5 | schematic | met, 5 corners, 1× and 2× |
+| Band overlap | ≥ 10 % | 32.9 % (ss_hot); 42.3 % at 2× | C23, X5 | schematic | met, 5 corners, 1× and 2× |
+| Prescaler ÷3 / ÷4 at 4.4 GHz | ≤ 0.02 | 0.0029 / 0.0028 (ss_hot) | C23 | schematic | met, 5 corners |
+| Divider, N = 6 to 10 at 4.4 GHz | ≤ 0.02 | 5.2e-5 (ff_hot) | C23 | schematic | met, 5 corners |
+| Divider over the ring's range | ≤ 0.02 | 0.00041 (ss_hot) | C23 | schematic | met, 5 corners |
+| Phase spacing, 3σ, 50 seeds | ±5 ps | 5.689 ps (ss_cold); 4.302 to 4.787 at tt, ff | C23 | schematic | missed at ss_hot, ss_cold (3 attempts) |
+| Duty cycle, 3σ, 50 seeds | 48 to 52 % | 46.53 (ss_hot) to 53.75 % (ss_cold) | C23 | schematic | missed (3 attempts) |
+| Bandwidth, every N, band and spread | 8 to 12 MHz | 8.805 (ff_cold) to 11.340 MHz (ss_hot) | C23 | model, K_vi and K_vp at each lock point; the trim reaches both bands around every target (`doc/model.md`) | met, 5 corners |
+| Phase margin | ≥ 55° | 65.93° (ff_cold) | C23 | model, as above | met, 5 corners |
+| Relock after 10 µs of standby | ≤ 100 cycles | 18 (ss_cold) | C23 | model | met, 5 corners |
+| Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.68 ps (ss_hot); 1.48 to 2.29 elsewhere | C23 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
+| Lock at tt (lock_typical) | ≤ 1000 ns | 352.5 ns | C23 | loop part (b): from the logic's PRESET (vint at vpb), the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
+| Lock, every corner | ≤ 1000 ns | 670.0 ns (ss_hot); 147.5 to 655.0 elsewhere, from the logic's PRESET | C23 | loop part (b), as above; at ff_cold part (a)'s first cycles, which gate the figure, read 14.1 % from the model at CI's 5 ps step but 31.7 % at 2.5 ps and about 70 % corrected against the model's 96 % at 1.25 ps (DG-D to DG-F; `loop-start-step-ff_cold`) | met at 5 ps, 5 corners; ff_cold not confirmed at a finer step |
+| Phase-step agreement | ≤ 20 % | 11.62 % (ss_hot); 6.57 to 9.64 elsewhere | C23 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the same fitted surface; part (c) on the whole transistor pll is the transistor check, last run before issue 28: 7.23 to 12.86 % at tt, ff_cold and ff_hot (PC5 to PC7, `doc/loop.md`) | met, 5 corners |
+| Frequency-step agreement | ≤ 20 % | 12.83 % (ff_hot); 3.87 to 11.23 elsewhere | C23 | loop part (b), as above; part (c) on transistors read 11.42 to 19.42 % (ff_hot) before issue 28, 1.8 to 8.4 points above part (b) (PC5 to PC7) | met, 5 corners |
+| Logic bench | 0 failures | 0 failures, 4 listed calibration misses (`tests/cases/logic_misses.txt`) | C23 | model and RTL | met |
+| Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +333.3 ps (slow), +14.7 ps (fast), 0 violations, fdiv at 818 ps | C23 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
+| Ring stopped (project row) | ≤ 10 µW | 5.619 µW (ff_hot) | C23 | schematic, ring and line buffers, en low | met, 5 corners |
+| The stopped pll without its bias (project row) | ≤ 21 µW | 82.1 µW (ff_hot, trim 7); 37.9 to 78.3 elsewhere | C23 | schematic, every block of the pll on its own supply, the reference running (`doc/datasheet.md`) | missed: the divider's parked fight (R36) and cp_int's sources (issue 29) |
+| Static phase error (stretch) | ±5 ps | +2.16 ps (ss_hot); +0.99 to +1.52 elsewhere | C23 | schematic, each pump on the real loop filter | met, 5 corners |
 | Reference spur (stretch) | ≤ −35 dBc | not built | — | — | pending |
-| Drift headroom (stretch) | ≥ 0 % | −34.1 % (ff_cold) | C20 | model | missed (stretch) |
+| Drift headroom (stretch) | ≥ 0 % | −34.1 % (ff_cold) | C23 | model | missed (stretch) |
 
 Every row's margin with the wire loads at 1× and doubled (the layout stage of
 this IP) is in `doc/margins.md`.
