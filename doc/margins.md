@@ -70,11 +70,11 @@ The 1× figures are the whole sign-off's (run C23, the whole sign-off of commit 
 
 ## The divider's highest working clock at ss_hot
 
-The prescaler and divider benches swept in clock frequency at ss_hot, the slow corner of row 2, with every other setting as in the sign-off (run FC3 on this tree's prescaler and divider, stopped at 18:27 with the divider's 8.5 to 10 GHz points partly in). A clock works when every judged period is exact to 0.02, as rows 2 and the divider row judge them, and every lower clock in the sweep works too. The clock reaches the prescaler through the pll's own phase buffer, line and tap, so the figure is that of the whole clock path.
+The prescaler and divider benches swept in clock frequency at ss_hot, the slow corner of row 2, with every other setting as in the sign-off (run FC4 on this tree's prescaler and divider). A clock works when every judged period is exact to 0.02, as rows 2 and the divider row judge them, and every lower clock in the sweep works too. The clock reaches the prescaler through the pll's own phase buffer, line and tap, so the figure is that of the whole clock path.
 
 | Bench | wire loads | clocks run (GHz) | highest working clock | first failing clock |
 |---|---|---|---|---|
 | prescaler | 1× | 4.4 to 10 | 8.5 GHz | 9 GHz |
 | prescaler | 2× | 4.4 to 10 | 7 GHz | 7.5 GHz |
-| divider | 1× | 4.4 to 10 | 8 GHz | 8.5 GHz |
-| divider | 2× | 4.4 to 9 | 7 GHz | 7.5 GHz |
+| divider | 1× | 4.4 to 10 | 8.5 GHz | 9 GHz |
+| divider | 2× | 4.4 to 10 | 7 GHz | 7.5 GHz |

@@ -768,4 +768,5 @@ AC at x), `p1/p1w2.py` (the same, en rising at 5 ns, up and dn low),
   20:51.
 - **FC4**: the clock sweep (`make margins`' second line) into
   `build/margins/fck4` at `nice 15`, `-j 2`, from 20:53, on the present
-  prescaler and divider.
+  prescaler and divider: at ss_hot the prescaler divides to 8.5 GHz at 1×
+  and 7 GHz at 2×, the divider to 8.5 and 7 GHz (`doc/margins.md`).
