@@ -84,9 +84,11 @@ SIGNOFF OPEN, spec 22 of 25 in 9,453 s with the three listed phase and duty
 rows open, faults 5 of 5 in 3,513 s). That is past CI's 7,200 s on a
 two-core machine and over the 14,400 core-seconds that would fit it; on
 eight cores with two part (c) runs beside it the tree before took 5,791 s
-(run C16), within CI's limit but over its 30-minute aim; issue 28's tree
-(run C20, commit 9b2d774, eight cores with a 2× run beside it at `nice 10`)
-took 3,481 s for the spec, 22 of 25 with the same three rows open. `ci-cpu-budget`
+(run C16), within CI's limit but over its 30-minute aim. This tree (run
+C23, commit 9e19162, eight cores, two hand runs at `nice` beside it for part
+of the time) took 5,326 s and 28,100 core-seconds (27,892 s user and 208 s
+system): SIGNOFF OPEN, spec 22 of 26 in 3,132 s with the three phase and
+duty rows and `pll_standby` open, faults 5 of 5 in 2,148 s. `ci-cpu-budget`
 stays listed with each bench's cost (`doc/runs.md`, `doc/failures.md`, the
 loop 16). The loop bench takes about 1,500 core-seconds a corner, three
 quarters of it part (b)'s view deck,

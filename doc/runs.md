@@ -765,7 +765,16 @@ AC at x), `p1/p1w2.py` (the same, en rising at 5 ns, up and dn low),
   corrected).
 - **C23**: `bash .ci/run` on a clean clone of 9e19162 (the prescaler's
   footer out again, the ladders' notes mended) with an empty HOME, from
-  20:51.
+  20:51, DG-F and FC4 beside it for part of the run: **SIGNOFF OPEN**, exit
+  0; "make test took 5325.902 s; CPU 27891.887 s user + 208.247 s system";
+  spec 22 of 26 in 3,132 s (open: phase_spacing, duty_low, duty_high,
+  pll_standby, all listed), faults 5 of 5 in 2,148 s. Every figure as C20's
+  to the printed digit but the loop bench's (lock 147.5 to 670.0 ns, phase
+  step 6.57 to 11.62 %, frequency step 3.87 to 12.83 %, part (a) 2.97 to
+  17.81 % from the model, power 2.754 mW) and the standby deck's (37.873 to
+  82.107 µW without the bias at trim 7, as SB7 and SB10). Part (a)'s ff_cold
+  deck ran at 5 ps (14.07 %). The loop bench cost 1,761 to 1,921
+  core-seconds a corner.
 - **FC4**: the clock sweep (`make margins`' second line) into
   `build/margins/fck4` at `nice 15`, `-j 2`, from 20:53, on the present
   prescaler and divider: at ss_hot the prescaler divides to 8.5 GHz at 1×
