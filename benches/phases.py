@@ -109,7 +109,7 @@ def run_deck(workdir, name, text, points):
                                done_marker="PHASES_DONE", group="phases")
             return out
         except spice.SimError as err:
-            if "timestep too small" not in str(err).lower() or k == len(STEP_LADDER) - 1:
+            if not spice.stopped_on_small_step(deck, err) or k == len(STEP_LADDER) - 1:
                 raise BenchError(str(err)) from None
             # the simulator's own words stay in its log: signoff reads them in a bench's output as a failed run
             print(f"deck {name}: no convergence at a 1/{STEPS_PER_PERIOD * divide} period step (log "

@@ -212,9 +212,7 @@ def run_deck_steps(ctx, name, make_lines, span, steps, expect=(), group="blocks"
         try:
             return run_deck(ctx, name, make_lines(tmax), span, tmax, expect=expect, group=group)
         except BlockError as err:
-            log_path = ctx.work / name / f"{name}.log"
-            text = log_path.read_text(errors="replace") if log_path.is_file() else str(err)
-            if "timestep too small" not in text.lower() or k == len(steps) - 1:
+            if not spice.stopped_on_small_step(ctx.work / name / f"{name}.sp", err) or k == len(steps) - 1:
                 raise
             ctx.log(f"deck {name}: stopped at a step of {tmax * 1e12:.2f} ps ({err}); again at "
                     f"{steps[k + 1] * 1e12:.2f} ps")

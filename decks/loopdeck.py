@@ -692,7 +692,8 @@ def run(ctx, part="steps"):
         log("reusing the folder's loop.dat (hand run): no simulation")
         wall = cpu = float("nan")
     else:
-        for k, divide in enumerate(START_LADDER if part == "start" else (1,)):
+        ladder = START_LADDER if part == "start" else (1,)
+        for k, divide in enumerate(ladder):
             if divide > 1:
                 d = write_start_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code,
                                      float(cal["v_preset"]), float(ctx["shift"]), corner,
@@ -701,11 +702,10 @@ def run(ctx, part="steps"):
                 wall, cpu = run_deck(deck, log, guard.allowance(d["points_min"], POINT_COST_S[part]))
                 break
             except spice.SimError as err:
-                text = deck.with_suffix(".log").read_text(errors="replace") if deck.with_suffix(".log").is_file() else ""
-                if "timestep too small" not in text.lower() or k == len(START_LADDER) - 1 or part != "start":
+                if not spice.stopped_on_small_step(deck, err) or k == len(ladder) - 1:
                     raise
                 log(f"deck stopped, no convergence at a {d['t_max'] * 1e12:.2f} ps largest step "
-                    f"({err}); again at {d['t_max'] * 1e12 / START_LADDER[k + 1] * divide:.2f} ps")
+                    f"({err}); again at {T_REF / (START_STEPS_PER_REF * ladder[k + 1]) * 1e12:.2f} ps")
     w = spice.read_wrdata(work / "loop.dat", waves)
     t = w["time"]
     if t[-1] < d["t_stop"] * (1 - 1e-6):

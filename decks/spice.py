@@ -136,6 +136,14 @@ def _run(deck_path, cpu_s, expect, done_marker, usage, group):
     return stdout, secs
 
 
+def stopped_on_small_step(deck_path, err):
+    """True when a run of deck_path failed on "timestep too small", in its
+    error or in its log (an exit code alone names no cause)."""
+    log_path = Path(deck_path).with_suffix(".log")
+    text = str(err) + (log_path.read_text(errors="replace") if log_path.is_file() else "")
+    return "timestep too small" in text.lower()
+
+
 def read_wrdata(path, names):
     """Read an ngspice wrdata file (time, value pairs for each vector) into a
     dict of arrays: 'time' and one entry per name, in the order written."""

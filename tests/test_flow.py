@@ -2,16 +2,13 @@
 (benches/flow.py); the flow itself runs under signoff."""
 
 import os
-import importlib.util
 import json
-from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
-flow = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(flow)
+from tests.bench_module import load
+
+flow = load("flow")
 
 SLOW = """[INFO] reading
 hokku-timing slow max

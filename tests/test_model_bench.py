@@ -1,23 +1,18 @@
 """benches/model.py around stand-ins for the block runs and the loop deck."""
-import importlib.util
 import re
 import sys
 import types
-from pathlib import Path
 
 import pytest
 
 from decks import blocks
+from tests.bench_module import load
 from tests.test_model_rows import made_up_blocks
 
-ROOT = Path(__file__).resolve().parent.parent
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return load("model")
 
 
 @pytest.fixture

@@ -1,19 +1,12 @@
 """benches/phases.py: a deck stopped on "timestep too small" runs again at a finer step."""
-import importlib.util
-from pathlib import Path
-
 import pytest
 
 from decks import spice
-
-ROOT = Path(__file__).resolve().parent.parent
+from tests.bench_module import load
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("phases_bench", ROOT / "benches" / "phases.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return load("phases")
 
 
 DECK = """* two transients
@@ -66,3 +59,13 @@ def test_run_deck_ladder(tmp_path, monkeypatch, capsys):
     with pytest.raises(mod.BenchError, match="too small"):       # the ladder ends
         mod.run_deck(tmp_path, "search3", DECK, 1000)
     assert len(calls) == len(mod.STEP_LADDER)
+
+
+def test_stopped_on_small_step_reads_the_error_or_the_log(tmp_path):
+    deck = tmp_path / "d.sp"
+    assert spice.stopped_on_small_step(deck, "d.sp: doAnalyses: TRAN:  Timestep too small")
+    assert not spice.stopped_on_small_step(deck, "d.sp: ngspice exit code 1")     # no log yet
+    deck.with_suffix(".log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node \"refb\"\n")
+    assert spice.stopped_on_small_step(deck, "d.sp: ngspice exit code 1")
+    deck.with_suffix(".log").write_text("Error: no such vector\n")
+    assert not spice.stopped_on_small_step(deck, "d.sp: ngspice exit code 1")
