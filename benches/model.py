@@ -113,10 +113,11 @@ def on_surface(params, view, pump_curve, log):
 
 def loop_stage(ctx, found, log, stage, reuse=False):
     """loop: part (a), ten cycles of the whole transistor pll started at the
-    lock point, beside part (b), the settling run and both steps on the
-    phase-domain view; lock_ns is (b)'s, given only when (a)'s first cycles
-    show the right count and a correction of the right sign. steps: part (c),
-    (b)'s deck on the whole transistor pll."""
+    lock point 100 ps to either side of the restart, beside part (b), the
+    settling run and both steps on the phase-domain view; lock_ns is (b)'s,
+    given only when (a)'s first cycles show the right count, a correction of
+    the right sign and the model's odd half. steps: part (c), (b)'s deck on
+    the whole transistor pll."""
     loopdeck = importlib.import_module("decks.loopdeck")
     cal = found["cal"][8]
     params, v_lock = rows.loop_params(found, 8)
@@ -125,12 +126,12 @@ def loop_stage(ctx, found, log, stage, reuse=False):
                     work=ctx.work, log=log, blocks=found,
                     cal=dict(band=cal.band, code=cal.code, kvi=params.kvi, kvp=params.kvp,
                              v_target=cal.v_target, v_preset=v_lock),
-                    params=params, shift=-math.copysign(loopdeck.LOCK_ERROR, offset), reuse=reuse)
+                    params=params, reuse=reuse)
     log(f"loop decks: N 8, band {cal.band}, code {cal.code}, preset vint {v_lock:.4f} V, "
         f"restart offset {offset * 1e12:+.1f} ps")
     pump_curve = found["pumps"]["prop_curve"][8]
     if stage == "start":
-        return loopdeck.run(deck_ctx, "start")
+        return loopdeck.run_start(deck_ctx)
     if stage in ("steps", "view"):
         view, span, _ = view_params(ctx, found, cal.band, v_lock, log)
         return loopdeck.run(dict(deck_ctx, view=view, span=span,
@@ -139,7 +140,7 @@ def loop_stage(ctx, found, log, stage, reuse=False):
     # spice.run starts no more ngspice runs at once than the cores
     standby = importlib.import_module("decks.standby")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        start = pool.submit(lambda: (loopdeck.run(deck_ctx, "start"), standby.run(deck_ctx)))
+        start = pool.submit(lambda: (loopdeck.run_start(deck_ctx), standby.run(deck_ctx)))
         view, span, resid = view_params(ctx, found, cal.band, v_lock, log)
         steps = loopdeck.run(dict(deck_ctx, view=view, span=span,
                                   params=on_surface(params, view, pump_curve, log)), "view")

@@ -4,6 +4,7 @@ import math
 import re
 import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -69,18 +70,25 @@ VIEW_WAVES = ["ref", "fdiv", "vint", "vprop"]
 
 # PART (a): ten cycles of the whole transistor pll, started at the lock point:
 # vint held on C_i there by .ic, the ring stopped; on START_WAKE the wake
-# sequence as above. Every reference edge after the wake edge is moved
-# LOCK_ERROR against the corner's restart offset, so the loop starts with a
-# phase error of at least 100 ps.
+# sequence as above. Two decks side by side: in one every reference edge after
+# the wake edge is moved LOCK_ERROR earlier than the corner's restart, in the
+# other LOCK_ERROR later. A ring that runs a little off the ring table's
+# frequency at the deck's time step moves both starts' errors alike, so the
+# odd half of the pair, (e+ - e-)/2, is judged against the model and the even
+# half is the ring's offset (R51).
 START_WAKE = 2          # the wake edge
-LOCK_ERROR = 100e-12    # least phase error at the first compared edge
-START_CYCLES = 24       # reference cycles simulated after the wake edge
+LOCK_ERROR = 100e-12    # the odd half's first phase error
+START_SIGNS = {"plus": 1, "minus": -1}   # folder, the first error's side of the restart
+START_CYCLES = 24       # reference cycles simulated after the wake edge (plus: power)
+START_SHORT = 12        # the minus deck: the compared cycles and one more
 FIRST_CYCLES = 10       # cycles judged for the count and the sign of the correction
-# Part (a)'s first cycles against the model started from the same state: the
-# start 100 ps off the lock point is a phase step from lock, so they agree as
-# the acceptance asks of the phase step, within 20 % (the model's own RMS).
+# Part (a)'s first cycles against the model started from the same state on
+# the deck's own schedule: the start 100 ps off the lock point is a phase step
+# from lock, so they agree as the acceptance asks of the phase step, within
+# 20 % (the model's own RMS).
 START_AGREEMENT_PCT = 20.0
-START_POWER_CYCLES = 10 # the last cycles of the span, for power_mw
+START_POWER_CYCLES = 10 # the last cycles of the plus deck's span, for power_mw
+RING_PROBE = 1e-4       # the model's ring moved by this share to fit the even half (ppm)
 START_STEPS_PER_REF = 500   # 5 ps, as the step deck
 START_LADDER = (1, 2)       # that step divided by these in turn on "timestep too small": at ff_cold
                             # the deck stopped at refb at 5 ps (run C21), where no shorter step
@@ -309,9 +317,9 @@ def write_deck(path, header, netlist, vdd, band, code, shift=0.0, corner="?",
 def start_ref_edges(shift, k_last=START_WAKE + START_CYCLES, period=T_REF):
     """Rising edges of the start deck's reference, every edge after the wake
     edge `shift` later; and each cycle's period."""
-    if k_last < START_WAKE + 1 + FIRST_CYCLES + START_POWER_CYCLES:
+    if k_last < START_WAKE + 1 + FIRST_CYCLES:
         raise LoopDeckError(f"start deck of {k_last} edges: too short for the first "
-                            f"{FIRST_CYCLES} cycles and the power")
+                            f"{FIRST_CYCLES} cycles")
     edges = period / 2 + period * np.arange(k_last + 1)
     edges[START_WAKE + 1:] += shift
     return edges, np.full(k_last + 1, period)
@@ -334,11 +342,11 @@ def wake_schedule(band, code, edges):
 
 def write_start_deck(path, header, netlist, vdd, band, code, v_preset, shift, corner="?",
                      pll_sp=ROOT / "analog" / "pll.sp", divider_sp=ROOT / "analog" / "divider.sp",
-                     steps_per_ref=None):
+                     steps_per_ref=None, cycles=START_CYCLES):
     """Part (a): the whole transistor pll from preset codes, vint preset at
-    v_preset, a reference `shift` off its restart, START_CYCLES cycles;
-    returns its timing."""
-    edges, periods = start_ref_edges(shift)
+    v_preset, a reference `shift` off its restart, `cycles` cycles after the
+    wake edge; returns its timing."""
+    edges, periods = start_ref_edges(shift, k_last=START_WAKE + cycles)
     title = (f"* hokku-clock start deck: whole transistor pll at {corner}, N = {N_DIV}, band {band}, "
              f"trim {code}, vint preset {v_preset:.4f} V (decks/loopdeck.py)")
     return _write(path, title, [header, netlist, divider_sp, pll_sp], vdd, edges, periods,
@@ -628,13 +636,17 @@ def model_settled(params, vint, vprop, e0, t0, t_next):
     return float(np.mean(tail)), sim.vint, sim.vprop
 
 
-def model_response(params, vint, vprop, e0, t0, ref_edges):
+def model_response(params, vint, vprop, e0, t0, ref_edges, levels=None, switches=()):
     """Phase errors of the model started at t0 in the given state, its next
-    fdiv edge e0 after ref_edges[0], over ref_edges."""
+    fdiv edge e0 after ref_edges[0], over ref_edges. The loop starts closed
+    with both paths, or with the logic's `levels` where given, and the
+    `switches` (time, {level: value}) follow the deck's schedule."""
     from model.loopsim import LoopSim
     sim = _closed(LoopSim(params, vint=vint, vprop=vprop, t0=t0))
+    for name, value in (levels or {}).items():
+        setattr(sim, name, value)
     sim.set_phase_error(e0, t_ref_next=float(ref_edges[0]))
-    t_ref, err = sim.phase_errors(ref_edges)
+    t_ref, err = sim.phase_errors(ref_edges, switches)
     if t_ref.size != len(ref_edges):
         raise measure.MeasureError("the model paired a different number of edges")
     return np.asarray(err, dtype=float)
@@ -644,14 +656,15 @@ def model_response(params, vint, vprop, e0, t0, ref_edges):
 
 PARTS = {   # folder under the bench's own, deck
     "steps": ("", "loop.sp"),
-    "start": ("start", "start.sp"),
     "view": ("view", "view.sp"),
 }
 
 
 def run(ctx, part="steps"):
     """Write, run and measure one of the corner's loop decks; return its
-    figures. part: "start" (a), "view" (b), "steps" (c)."""
+    figures. part: "view" (b), "steps" (c); part (a) is run_start."""
+    if part == "start":
+        return run_start(ctx)
     if part not in PARTS:
         raise LoopDeckError(f"unknown loop deck {part!r}")
     sub, deck_name = PARTS[part]
@@ -669,58 +682,124 @@ def run(ctx, part="steps"):
     if part == "steps":
         d = write_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code, corner=corner, **levels)
         waves = WAVES
-    elif part == "start":
-        d = write_start_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code,
-                             float(cal["v_preset"]), float(ctx["shift"]), corner, **levels)
-        waves = WAVES
     else:
         d = write_phase_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code, ctx["view"],
                              corner=corner, **{k: v for k, v in levels.items() if k == "pll_sp"})
         waves = VIEW_WAVES
     log(f"deck {deck}: band {band}, trim {code}, span {d['t_stop'] * 1e9:.1f} ns, "
         f"largest step {d['t_max'] * 1e12:.2f} ps, at least {d['points_min']} time points")
-    if part == "start":
-        log(f"wake {d['t_close'] * 1e9:.1f} ns, vint preset {float(cal['v_preset']):.4f} V, reference "
-            f"{float(ctx['shift']) * 1e12:+.1f} ps off its restart from edge {START_WAKE + 1}")
-    else:
-        log(f"vh forced from 0, PRESET's vm force from {d['edges'][K_PRESET] * 1e9:.1f} ns, the ring "
-            f"stopped from {d['edges'][K_STOP] * 1e9:.1f} ns, wake {d['t_close'] * 1e9:.1f} ns; phase "
-            f"step {d['edges'][K_PHASE] * 1e9:.1f} ns, frequency step {d['edges'][K_FREQ] * 1e9:.1f} ns")
+    log(f"vh forced from 0, PRESET's vm force from {d['edges'][K_PRESET] * 1e9:.1f} ns, the ring "
+        f"stopped from {d['edges'][K_STOP] * 1e9:.1f} ns, wake {d['t_close'] * 1e9:.1f} ns; phase "
+        f"step {d['edges'][K_PHASE] * 1e9:.1f} ns, frequency step {d['edges'][K_FREQ] * 1e9:.1f} ns")
     if reuse:
         if _circuit(deck.read_text()) != before:
             raise LoopDeckError(f"{deck} now differs from the deck that wrote loop.dat")
         log("reusing the folder's loop.dat (hand run): no simulation")
         wall = cpu = float("nan")
     else:
-        ladder = START_LADDER if part == "start" else (1,)
-        for k, divide in enumerate(ladder):
-            if divide > 1:
-                d = write_start_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code,
-                                     float(cal["v_preset"]), float(ctx["shift"]), corner,
-                                     steps_per_ref=START_STEPS_PER_REF * divide, **levels)
-            try:
-                wall, cpu = run_deck(deck, log, guard.allowance(d["points_min"], POINT_COST_S[part]))
-                break
-            except spice.SimError as err:
-                if not spice.stopped_on_small_step(deck, err) or k == len(ladder) - 1:
-                    raise
-                log(f"deck stopped, no convergence at a {d['t_max'] * 1e12:.2f} ps largest step "
-                    f"({err}); again at {T_REF / (START_STEPS_PER_REF * ladder[k + 1]) * 1e12:.2f} ps")
-    w = spice.read_wrdata(work / "loop.dat", waves)
-    t = w["time"]
-    if t[-1] < d["t_stop"] * (1 - 1e-6):
-        raise LoopDeckError(f"the transient stopped at {t[-1] * 1e9:.2f} ns")
-    log(f"deck done: {t.size} time points, {wall:.0f} s wall, {cpu:.0f} s ngspice CPU")
-    figs = {"sim_span_ns": round(d["t_stop"] * 1e9, 1), "sim_points": int(t.size)}
+        wall, cpu = run_deck(deck, log, guard.allowance(d["points_min"], POINT_COST_S[part]))
+    w = read_loop_waves(work, d, waves)
+    log(f"deck done: {w['time'].size} time points, {wall:.0f} s wall, {cpu:.0f} s ngspice CPU")
+    figs = {"sim_span_ns": round(d["t_stop"] * 1e9, 1), "sim_points": int(w["time"].size)}
     if not reuse:
         figs["sim_seconds"] = round(cpu, 0)
-    if part == "start":
-        figs.update(measure_start(w, d, vdd, ctx.get("params"), work, log))
-    else:
-        if ctx.get("span") is None:
-            raise LoopDeckError(f"part {part} needs the view's fitted span to hold its trace to")
-        check_span(w, d["t_close"], ctx["span"], log)
-        figs.update(measure_run(w, d, vdd, ctx.get("params"), work, log, power=part == "steps"))
+    if ctx.get("span") is None:
+        raise LoopDeckError(f"part {part} needs the view's fitted span to hold its trace to")
+    check_span(w, d["t_close"], ctx["span"], log)
+    figs.update(measure_run(w, d, vdd, ctx.get("params"), work, log, power=part == "steps"))
+    return figs
+
+
+def read_loop_waves(work, d, waves):
+    """A loop deck's waveforms, refused where the transient ended early."""
+    w = spice.read_wrdata(Path(work) / "loop.dat", waves)
+    if w["time"][-1] < d["t_stop"] * (1 - 1e-6):
+        raise LoopDeckError(f"the transient stopped at {w['time'][-1] * 1e9:.2f} ns")
+    return w
+
+
+def run_start(ctx):
+    """Part (a): both start decks side by side at one largest step, and again
+    both at the next rung of START_LADDER when either stops on "timestep too
+    small", so the two halves always come from one step. Returns the judged
+    figures, the plus deck's power and both decks' counts."""
+    log = lambda m, log=ctx["log"]: log(f"start: {m}")   # noqa: E731
+    vdd = float(ctx["vdd"])
+    cal = ctx["cal"]
+    band, code, v_preset = int(cal["band"]), int(cal["code"]), float(cal["v_preset"])
+    levels = {k: ctx[k] for k in ("pll_sp", "divider_sp") if ctx.get(k)}
+    reuse = bool(ctx.get("reuse"))
+    folders = {name: Path(ctx["work"]) / f"start_{name}" for name in START_SIGNS}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+    # a hand run's re-measure: the decks that wrote the folders' loop.dat
+    written = {name: _circuit((folder / "start.sp").read_text())
+               for name, folder in folders.items()
+               if reuse and (folder / "start.sp").is_file() and (folder / "loop.dat").is_file()}
+
+    def write(name, divide):
+        deck = folders[name] / "start.sp"
+        before = written.get(name)
+        d = write_start_deck(deck, ctx["header"], ctx["netlist"], vdd, band, code, v_preset,
+                             -START_SIGNS[name] * LOCK_ERROR, ctx.get("corner", "?"),
+                             steps_per_ref=START_STEPS_PER_REF * divide,
+                             cycles=START_CYCLES if name == "plus" else START_SHORT, **levels)
+        return deck, d, before
+
+    cost = {}
+    for k, divide in enumerate(START_LADDER):
+        decks = {name: write(name, divide) for name in START_SIGNS}
+        d = decks["plus"][1]
+        log(f"band {band}, trim {code}, vint preset {v_preset:.4f} V, wake {d['t_close'] * 1e9:.1f} ns, "
+            f"largest step {d['t_max'] * 1e12:.2f} ps; the reference {LOCK_ERROR * 1e12:.0f} ps earlier "
+            f"(plus, {d['t_stop'] * 1e9:.1f} ns) and later (minus, {decks['minus'][1]['t_stop'] * 1e9:.1f} "
+            f"ns) than its restart from edge {START_WAKE + 1}")
+        if reuse:
+            if all(before is not None and _circuit(deck.read_text()) == before
+                   for deck, _, before in decks.values()):
+                log("reusing both folders' loop.dat (hand run): no simulation")
+                break
+            if k == len(START_LADDER) - 1:
+                raise LoopDeckError("no start deck of the ladder matches the folders' loop.dat")
+            continue
+        errors = {}
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = {name: pool.submit(run_deck, deck, lambda m, n=name: log(f"{n}: {m}"),
+                                      guard.allowance(dk["points_min"], POINT_COST_S["start"]))
+                    for name, (deck, dk, _) in decks.items()}
+            for name, job in jobs.items():
+                try:
+                    cost[name] = job.result()
+                except spice.SimError as err:
+                    errors[name] = err
+        if not errors:
+            break
+        small = all(spice.stopped_on_small_step(decks[name][0], err) for name, err in errors.items())
+        if not small or k == len(START_LADDER) - 1:
+            raise next(iter(errors.values()))
+        log(f"{' and '.join(errors)} stopped, no convergence at a {d['t_max'] * 1e12:.2f} ps largest "
+            f"step ({'; '.join(str(e) for e in errors.values())}); both again at "
+            f"{T_REF / (START_STEPS_PER_REF * START_LADDER[k + 1]) * 1e12:.2f} ps")
+
+    traces, waves = {}, {}
+    for name, (deck, dk, _) in decks.items():
+        waves[name] = read_loop_waves(deck.parent, dk, WAVES)
+        wall, cpu = cost.get(name, (float("nan"), float("nan")))
+        log(f"{name}: {waves[name]['time'].size} time points, {wall:.0f} s wall, {cpu:.0f} s ngspice CPU")
+        traces[name] = start_trace(waves[name], dk, vdd, ctx.get("params"),
+                                   lambda m, n=name: log(f"{n}: {m}"))
+        k0 = START_WAKE + 1
+        np.savetxt(deck.parent / "phase_error.csv",
+                   np.column_stack([traces[name]["ref_all"][k0:], traces[name]["err_all"][k0:]]),
+                   delimiter=",", header="t_ref_s,phase_error_s", comments="")
+    figs = {"sim_span_ns": round(decks["plus"][1]["t_stop"] * 1e9, 1),
+            "sim_points": int(sum(w["time"].size for w in waves.values())),
+            "sim_step_ps": round(d["t_max"] * 1e12, 3)}
+    if cost:
+        figs["sim_seconds"] = round(sum(c[1] for c in cost.values()), 0)
+    figs.update(judge_start(traces["plus"], traces["minus"], ctx.get("params"), folders["plus"].parent, log))
+    figs["power_mw"] = locked_power(waves["plus"], vdd, traces["plus"]["ref_all"][-1], log,
+                                    "the plus deck's last", START_POWER_CYCLES)
     return figs
 
 
@@ -750,15 +829,19 @@ def locked_power(w, vdd, t_end, log, where, cycles=POWER_CYCLES):
     return round(float(power) * 1e3, 3)
 
 
-def measure_start(w, d, vdd, params, work, log, n=N_DIV):
-    """Part (a): the first cycles after the wake, fdiv's count of ring cycles
-    in each and their phase error against the model started from the same
-    state (vint, vprop half a period before the first edge, the first phase
-    error), and power_mw over the last START_POWER_CYCLES cycles.
-    first_cycles_right is 1 when the count is N in each of the first
-    FIRST_CYCLES periods, the first error is the planned one, it has moved
-    towards zero and the errors agree with the model's within
-    START_AGREEMENT_PCT; the bench gives lock_ns only then."""
+def start_schedule(d):
+    """The logic's levels over part (a)'s compared cycles, as the model takes
+    them: the proportional path alone from the wake, and iso falling with
+    cpi_en rising ISO_DELAY cycles after it (wake_schedule)."""
+    t_iso = float(d["edges"][START_WAKE + ISO_DELAY] + T_LOGIC)
+    return {"iso": 1, "cpi_en": 0}, [(t_iso, {"iso": 0, "cpi_en": 1})]
+
+
+def start_trace(w, d, vdd, params, log, n=N_DIV):
+    """One start deck's first FIRST_CYCLES cycles: the phase errors from the
+    first reference edge after the wake, fdiv's count of ring cycles in each
+    period, and the model's errors from the same state (vint and vprop half a
+    period before the first edge, the first error) on the deck's schedule."""
     if params is None:
         raise LoopDeckError("part (a) needs the loop model to judge its first cycles")
     t = w["time"]
@@ -767,41 +850,103 @@ def measure_start(w, d, vdd, params, work, log, n=N_DIV):
     first = err[k0:k0 + FIRST_CYCLES + 1]
     if first.size < FIRST_CYCLES + 1 or not np.all(np.isfinite(first)):
         raise measure.MeasureError(f"a slip or a missing fdiv edge in the first {FIRST_CYCLES} cycles")
-    e0, e_last = float(first[0]), float(first[-1])
     t0 = float(ref[k0]) - T_REF / 2
     vint, vprop = (float(sample(t, w[x], t0)[0]) for x in ("vint", "vprop"))
-    e_model = model_response(params, vint, vprop, e0, t0, ref[k0:k0 + FIRST_CYCLES + 1])
-    np.savetxt(Path(work) / "start_error.csv",
-               np.column_stack([ref[k0:], err[k0:],
-                                np.concatenate([e_model, np.full(err.size - k0 - e_model.size, np.nan)])]),
-               delimiter=",", header="t_ref_s,phase_error_s,phase_error_model_s", comments="")
-    agreement = step_error_pct(first[1:], e_model[1:])
-    fb_first = fb[np.argmin(np.abs(fb - (ref[k0] + e0))):][:FIRST_CYCLES + 1]
+    edges = ref[k0:k0 + FIRST_CYCLES + 1]
+    levels, switches = start_schedule(d)
+    state = dict(vint=vint, vprop=vprop, e0=float(first[0]), t0=t0, ref_edges=edges,
+                 levels=levels, switches=switches)
+    e_model = model_response(params, **state)
+    fb_first = fb[np.argmin(np.abs(fb - (ref[k0] + first[0]))):][:FIRST_CYCLES + 1]
     ph = measure.crossings(t, w["ph0"], vdd / 2)
     counts = [int(np.count_nonzero((ph > a) & (ph <= b))) for a, b in zip(fb_first[:-1], fb_first[1:])]
-    correction = 100.0 * (e0 - e_last) / e0 if e0 != 0 else 0.0
-    model_correction = 100.0 * (e0 - float(e_model[-1])) / e0 if e0 != 0 else 0.0
-    log(f"first {FIRST_CYCLES} cycles: phase error {e0 * 1e12:+.2f} to {e_last * 1e12:+.2f} ps "
-        f"({correction:.1f} % corrected), ring cycles per fdiv period {counts}")
-    log(f"the model from the same state (vint {vint:.4f} V, vprop {vprop:.4f} V): "
-        f"{e_model[-1] * 1e12:+.2f} ps at the last edge ({model_correction:.1f} % corrected); the "
-        f"transistors' errors {agreement:.2f} % from the model's (at most {START_AGREEMENT_PCT:g} %)")
-    right = (len(counts) == FIRST_CYCLES and all(c == n for c in counts) and correction > 0
-             and agreement <= START_AGREEMENT_PCT)
-    if abs(e0) < LOCK_ERROR * 0.9:
-        log(f"the first phase error {e0 * 1e12:+.2f} ps is under {LOCK_ERROR * 1e12:.0f} ps: the deck "
-            "did not start as planned")
+    if len(counts) < FIRST_CYCLES:
+        counts += [0] * (FIRST_CYCLES - len(counts))
+    log(f"first {FIRST_CYCLES} cycles: phase error {first[0] * 1e12:+.2f} to {first[-1] * 1e12:+.2f} ps, "
+        f"the model {e_model[-1] * 1e12:+.2f} ps from vint {vint:.4f} V, vprop {vprop:.4f} V; "
+        f"ring cycles per fdiv period {counts}")
+    return dict(err=first, model=np.asarray(e_model, dtype=float), counts=counts, state=state,
+                ref_all=ref, err_all=err)
+
+
+def halves(plus, minus):
+    """The odd half (e+ - e-)/2 and the even half (e+ + e-)/2 of two equal
+    series of phase errors."""
+    a = np.asarray(plus, dtype=float)
+    b = np.asarray(minus, dtype=float)
+    if a.ndim != 1 or a.shape != b.shape or a.size < 2:
+        raise measure.MeasureError(f"the two starts' series differ in shape: {a.shape} vs {b.shape}")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise measure.MeasureError("non-finite value in a start's series")
+    return 0.5 * (a - b), 0.5 * (a + b)
+
+
+def ring_offset_ppm(offset, per_ppm):
+    """The ring's frequency error (ppm) whose even response per_ppm (s a ppm)
+    fits the even half's offset from the model best, by least squares over
+    the compared edges after the first."""
+    r = np.asarray(offset, dtype=float)[1:]
+    g = np.asarray(per_ppm, dtype=float)[1:]
+    if r.shape != g.shape or r.size < 1 or not (np.all(np.isfinite(r)) and np.all(np.isfinite(g))):
+        raise measure.MeasureError("no even half to fit the ring's offset to")
+    norm = float(g @ g)
+    if norm == 0.0:
+        raise measure.MeasureError("the model's phase does not move with the ring's frequency")
+    return float(r @ g) / norm
+
+
+def judge_start(plus, minus, params, work, log, n=N_DIV):
+    """Part (a)'s figures from both starts (start_trace): the odd half judged
+    against the model's odd half, each start's model from its own state on
+    the deck's schedule, and the even half's offset from the model's even
+    half read as the ring's frequency error at the deck's step.
+    first_cycles_right is 1 when fdiv counts N ring cycles in each of the
+    first FIRST_CYCLES periods of both decks, the odd half starts at
+    LOCK_ERROR, moves towards zero and agrees with the model's within
+    START_AGREEMENT_PCT; the bench gives lock_ns only then."""
+    odd, even = halves(plus["err"], minus["err"])
+    odd_m, even_m = halves(plus["model"], minus["model"])
+    agreement = step_error_pct(odd[1:], odd_m[1:])
+    correction = 100.0 * (odd[0] - odd[-1]) / odd[0] if odd[0] != 0 else 0.0
+    model_correction = 100.0 * (odd_m[0] - odd_m[-1]) / odd_m[0] if odd_m[0] != 0 else 0.0
+
+    # the even half's share that the model does not make: the ring's offset
+    faster = params.with_(ring=lambda vi, vp, ring=params.ring: ring(vi, vp) * (1 + RING_PROBE))
+    moved = [model_response(faster, **t["state"]) - t["model"] for t in (plus, minus)]
+    per_ppm = 0.5 * (moved[0] + moved[1]) / (RING_PROBE * 1e6)
+    offset = even - even_m
+    ppm = ring_offset_ppm(offset, per_ppm)
+
+    np.savetxt(Path(work) / "start_error.csv",
+               np.column_stack([plus["state"]["ref_edges"], plus["err"], minus["err"], plus["model"],
+                                minus["model"], odd, odd_m, even, even_m]),
+               delimiter=",", comments="",
+               header="t_ref_plus_s,error_plus_s,error_minus_s,model_plus_s,model_minus_s,"
+                      "odd_s,odd_model_s,even_s,even_model_s")
+    counts = plus["counts"] + minus["counts"]
+    log(f"odd half {odd[0] * 1e12:+.2f} to {odd[-1] * 1e12:+.2f} ps ({correction:.1f} % corrected), "
+        f"the model's {odd_m[-1] * 1e12:+.2f} ps ({model_correction:.1f} % corrected): "
+        f"{agreement:.2f} % apart (at most {START_AGREEMENT_PCT:g} %)")
+    log(f"even half {even[-1] * 1e12:+.2f} ps at the last edge, the model's {even_m[-1] * 1e12:+.2f} ps: "
+        f"the ring's offset {offset[-1] * 1e12:+.2f} ps, {ppm:+.0f} ppm of its frequency")
+    right = (all(c == n for c in counts) and correction > 0 and agreement <= START_AGREEMENT_PCT)
+    if odd[0] < LOCK_ERROR * 0.9:
+        log(f"the odd half's first error {odd[0] * 1e12:+.2f} ps is under {LOCK_ERROR * 1e12:.0f} ps: "
+            "the decks did not start as planned")
         right = False
     if not right:
         log("the first cycles show a wrong count, a wrong start, a correction of the wrong sign or "
             "one apart from the model's")
-    log(f"phase error at the last edge {err[-1] * 1e12:+.2f} ps")
-    return {"first_error_ps": round(e0 * 1e12, 2), "first_count_min": min(counts),
-            "first_count_max": max(counts), "first_correction_pct": round(correction, 2),
+    return {"first_error_ps": round(float(odd[0]) * 1e12, 2),
+            "first_error_plus_ps": round(float(plus["err"][0]) * 1e12, 2),
+            "first_error_minus_ps": round(float(minus["err"][0]) * 1e12, 2),
+            "first_count_min": min(counts), "first_count_max": max(counts),
+            "first_correction_pct": round(correction, 2),
             "first_model_correction_pct": round(model_correction, 2),
             "first_model_agreement_pct": round(agreement, 2),
             "first_cycles_right": int(right),
-            "power_mw": locked_power(w, vdd, ref[-1], log, "the last", START_POWER_CYCLES)}
+            "start_ring_offset_ps": round(float(offset[-1]) * 1e12, 2),
+            "start_ring_ppm": round(ppm, 1)}
 
 
 def loop_figures(start, view, log):

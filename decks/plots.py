@@ -32,12 +32,10 @@ def tuning(table, out, run=None):
 
 
 def lock(folder, out, run=None):
-    """A loop deck's folder: the view deck's or the whole pll's (phase_error.csv,
-    from the wake), or the start deck's (start_error.csv)."""
+    """A loop deck's folder (phase_error.csv, from the wake): the view deck's,
+    the whole pll's, or one of the start decks'."""
     folder = Path(folder)
-    errors = folder / "start_error.csv"
-    pe = np.genfromtxt(errors if errors.is_file() else folder / "phase_error.csv", delimiter=",",
-                       names=True)
+    pe = np.genfromtxt(folder / "phase_error.csv", delimiter=",", names=True)
     waves = VIEW_WAVES if (folder / "view.sp").is_file() else WAVES
     w = spice.read_wrdata(folder / "loop.dat", waves)
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 5), dpi=100, sharex=True)

@@ -10,6 +10,7 @@ import control
 import numpy as np
 
 NEWTON_STEPS = 40
+LEVELS = ("ring_en", "run", "pfd_en", "cpi_en", "cpp_en", "iso", "frc")   # the logic's outputs the loop sees
 
 
 @dataclass
@@ -352,12 +353,25 @@ class LoopSim:
             if self.up and self.dn and self.reset_at is None:
                 self.reset_at = self.t + p.t_on
 
-    def phase_errors(self, ref_edges):
+    def phase_errors(self, ref_edges, switches=()):
         """Advance over all ref_edges (and half a period beyond); return the ref
         edges and, for each, fdiv - ref (s) of the fdiv edge nearest to it
-        (NaN where none lies within half a reference period)."""
+        (NaN where none lies within half a reference period). switches:
+        (time, {level: value}) changes of the logic's levels (ring_en, run,
+        pfd_en, cpi_en, cpp_en, iso, frc), each made when the run reaches its
+        time, as the logic's schedule makes them."""
         ref = np.asarray(sorted(ref_edges), dtype=float)
-        fb = np.asarray(self.advance(ref[-1] + 0.5 * self.p.t_ref, ref), dtype=float)
+        t_end = ref[-1] + 0.5 * self.p.t_ref
+        fb = []
+        for t_switch, levels in sorted(switches, key=lambda s: s[0]):
+            unknown = set(levels) - set(LEVELS)
+            if unknown:
+                raise ValueError(f"no logic level {sorted(unknown)} in the model")
+            if t_switch < t_end:
+                fb += self.advance(max(t_switch, self.t), ref)
+                for name, value in levels.items():
+                    setattr(self, name, value)
+        fb = np.asarray(fb + self.advance(t_end, ref), dtype=float)
         err = np.full(ref.size, np.nan)
         if fb.size:
             idx = np.clip(np.searchsorted(fb, ref), 1, fb.size) - 1

@@ -102,7 +102,7 @@ def test_ring_deck_counts_its_points(tmp_path):
 
 
 def test_every_loop_part_has_a_recorded_cost():
-    assert set(loopdeck.POINT_COST_S) == set(loopdeck.PARTS)
+    assert set(loopdeck.POINT_COST_S) == set(loopdeck.PARTS) | {"start"}
     assert all(v > 0 for v in loopdeck.POINT_COST_S.values())
 
 

@@ -411,10 +411,18 @@ def test_start_deck_presets_vint_and_drives_every_port(tmp_path):
                             pll_sp=CASES / "pll_extra_port.sp")
 
 
-def start_waves(err, n=8, f_ref=400e6, delay=8e-12, miss_ring_edge=None, idd=1e-3, vint=0.37):
+def start_times(sign=1):
+    """The start deck's timing for the start on `sign`'s side of the restart."""
+    e, p = ld.start_ref_edges(-sign * 100e-12)
+    return dict(edges=e, periods=p, t_stop=float(e[-1] + p[-1] / 2),
+                t_close=float(e[ld.START_WAKE] + ld.T_LOGIC))
+
+
+def start_waves(err, sign=1, n=8, f_ref=400e6, delay=8e-12, miss_ring_edge=None, idd=1e-3, vint=0.37):
     """Reference, fdiv and a phase line whose fdiv edges sit err[k] after
-    reference edge K_WAKE + 1 + k; the ring makes n edges a period."""
-    e, p = ld.start_ref_edges(-100e-12)
+    reference edge START_WAKE + 1 + k; the ring makes n edges a period."""
+    d = start_times(sign)
+    e, p = d["edges"], d["periods"]
     ref = e + delay
     k0 = ld.START_WAKE + 1
     fb = ref[k0:k0 + len(err)] + np.asarray(err)
@@ -424,7 +432,7 @@ def start_waves(err, n=8, f_ref=400e6, delay=8e-12, miss_ring_edge=None, idd=1e-
     ph = np.array(ph)
     if miss_ring_edge is not None:
         ph = np.delete(ph, miss_ring_edge)
-    t_end = float(e[-1] + p[-1] / 2)
+    t_end = d["t_stop"]
     tr, vr = clock(ref, T / 2, t_end)
     tf, vf = clock(fb, T / 2, t_end)
     tp, vp = clock(ph, 0.4 / (n * f_ref), t_end, ramp=5e-12)
@@ -432,7 +440,6 @@ def start_waves(err, n=8, f_ref=400e6, delay=8e-12, miss_ring_edge=None, idd=1e-
     w = {"time": t, "ref": np.interp(t, tr, vr), "fdiv": np.interp(t, tf, vf),
          "vint": np.full(t.size, vint), "vprop": np.full(t.size, 0.35),
          "idd": np.full(t.size, idd), "ph0": np.interp(t, tp, vp)}
-    d = dict(edges=e, periods=p, t_stop=t_end, t_close=float(e[ld.START_WAKE] + ld.T_LOGIC))
     return w, d
 
 
@@ -441,34 +448,140 @@ def decaying(e0, cycles=ld.START_CYCLES, tau=12.0, settled=-1.5e-12):
     return settled + (e0 - settled) * np.exp(-k / tau)
 
 
-def model_start(e0, delay=8e-12):
+def model_start(e0, sign=1, delay=8e-12, p=None, schedule=True):
     """The model's own phase errors from the lock point (vint 0.35 V, where
     params()'s ring runs at N f_ref), its first fdiv edge e0 after reference
-    edge K_WAKE + 1, over the start deck's reference edges."""
-    e, _ = ld.start_ref_edges(-100e-12)
-    ref = e + delay
+    edge START_WAKE + 1, over the start deck's reference edges, on the deck's
+    schedule (or closed from the start)."""
+    d = start_times(sign)
+    ref = d["edges"] + delay
     k0 = ld.START_WAKE + 1
-    return ld.model_response(params(), 0.35, 0.35, e0, ref[k0] - T / 2, ref[k0:])
+    levels, switches = ld.start_schedule(d) if schedule else (None, ())
+    return ld.model_response(p or params(), 0.35, 0.35, e0, ref[k0] - T / 2, ref[k0:], levels, switches)
+
+
+OFFSET = 30e-12     # the made-up restart offset of the pair below
+
+
+def judge_pair(tmp_path, err_plus, err_minus, lines=None, judged_by=None, **kw):
+    """Both start decks' waveforms made from the two series, traced and judged."""
+    log = (lines if lines is not None else []).append
+    traces = {}
+    for name, err, sign in (("plus", err_plus, 1), ("minus", err_minus, -1)):
+        w, d = start_waves(err, sign=sign, vint=0.35, **kw)
+        traces[name] = ld.start_trace(w, d, VDD, judged_by or params(), log)
+    return ld.judge_start(traces["plus"], traces["minus"], judged_by or params(), tmp_path, log)
+
+
+def model_pair(p=None, schedule=True):
+    return (model_start(OFFSET + 100e-12, 1, p=p, schedule=schedule),
+            model_start(OFFSET - 100e-12, -1, p=p, schedule=schedule))
+
+
+def test_model_holds_the_integral_path_open_until_iso_falls():
+    # a loop with no proportional gain corrects through C_i alone: on the
+    # deck's schedule the error stays at e0 exactly until the cycle after iso
+    # falls, while the model closed from the first edge (the call before R50)
+    # corrects from the first cycle
+    p = params(ring=linear_ring(3.2e9, 0.35, 2.4e9, 0.0, 0.35), kvp=0.0)
+    held = model_start(50e-12, p=p)
+    closed = model_start(50e-12, p=p, schedule=False)
+    k_iso = ld.START_WAKE + ld.ISO_DELAY - (ld.START_WAKE + 1)
+    assert np.allclose(held[:k_iso + 1], 50e-12, atol=1e-16)
+    assert held[k_iso + 2] < 50e-12 - 0.3e-12
+    assert closed[1] < 50e-12 - 0.2e-12
+    assert closed[k_iso] < 50e-12 - 5e-12
+    assert np.all(np.abs(held[:ld.FIRST_CYCLES + 1] - closed[:ld.FIRST_CYCLES + 1])[1:] > 0.2e-12)
+
+
+def test_model_refuses_an_unknown_level():
+    p = params()
+    with pytest.raises(ValueError, match="no logic level"):
+        ld.model_response(p, 0.35, 0.35, 10e-12, 100e-9 - T / 2, 100e-9 + T * np.arange(4),
+                          switches=[(100e-9 + T, {"isolate": 0})])
+
+
+def test_start_schedule_follows_the_wake_sequence():
+    d = start_times(1)
+    levels, switches = ld.start_schedule(d)
+    s = ld.wake_schedule(22, 3, d["edges"])
+    assert levels == {"iso": 1, "cpi_en": 0}
+    assert switches == [(pytest.approx(s["iso"][1][0]), {"iso": 0, "cpi_en": 1})]
+    assert s["cpi_en"][1][0] == pytest.approx(s["iso"][1][0])
+
+
+def test_halves_known_answer_and_order():
+    odd, even = ld.halves([130e-12, 60e-12], [-70e-12, -40e-12])
+    assert np.allclose(odd, [100e-12, 50e-12]) and np.allclose(even, [30e-12, 10e-12])
+    odd2, even2 = ld.halves([-70e-12, -40e-12], [130e-12, 60e-12])
+    assert np.allclose(odd2, -odd) and np.allclose(even2, even)
+
+
+@pytest.mark.parametrize("plus,minus", [([1e-12, 2e-12], [1e-12]), ([1e-12, np.nan], [1e-12, 0.0]),
+                                        ([1e-12], [1e-12])])
+def test_halves_refuse_garbled_series(plus, minus):
+    with pytest.raises(measure.MeasureError):
+        ld.halves(plus, minus)
+
+
+def test_ring_offset_fit_known_answer():
+    g = np.array([0.0, -0.01e-12, -0.02e-12, -0.03e-12])
+    assert ld.ring_offset_ppm(250 * g, g) == pytest.approx(250)
+    assert ld.ring_offset_ppm(-250 * g, g) == pytest.approx(-250)
+    with pytest.raises(measure.MeasureError):
+        ld.ring_offset_ppm(g, np.zeros(4))
+    with pytest.raises(measure.MeasureError):
+        ld.ring_offset_ppm(g[:2], g)
 
 
 def test_start_known_answer(tmp_path):
-    # the 'transistors' are the model itself: they agree with it to the
-    # waveforms' rounding, and the correction is the model's
-    err = model_start(130e-12)
-    w, d = start_waves(err, vint=0.35)
-    lines = []
-    figs = ld.measure_start(w, d, VDD, params(), tmp_path, lines.append)
-    assert figs["first_error_ps"] == pytest.approx(err[0] * 1e12, abs=0.1)
-    assert err[0] == pytest.approx(130e-12, abs=1e-12)
+    # the 'transistors' are the model itself on the deck's schedule: they
+    # agree with it to the waveforms' rounding, and the correction is the
+    # model's odd half's
+    plus, minus = model_pair()
+    assert plus[0] == pytest.approx(130e-12, abs=1e-12) and minus[0] == pytest.approx(-70e-12, abs=1e-12)
+    figs = judge_pair(tmp_path, plus, minus)
+    odd, _ = ld.halves(plus[:ld.FIRST_CYCLES + 1], minus[:ld.FIRST_CYCLES + 1])
+    assert figs["first_error_ps"] == pytest.approx(100.0, abs=0.1)
+    assert figs["first_error_plus_ps"] == pytest.approx(plus[0] * 1e12, abs=0.1)
+    assert figs["first_error_minus_ps"] == pytest.approx(minus[0] * 1e12, abs=0.1)
     assert figs["first_count_min"] == figs["first_count_max"] == 8
-    want = 100 * (err[0] - err[ld.FIRST_CYCLES]) / err[0]
+    want = 100 * (odd[0] - odd[-1]) / odd[0]
     assert 20 < want < 95
     assert figs["first_correction_pct"] == pytest.approx(want, abs=0.2)
     assert figs["first_model_correction_pct"] == pytest.approx(want, abs=0.2)
     assert figs["first_model_agreement_pct"] < 1.0
+    assert abs(figs["start_ring_ppm"]) < 5 and abs(figs["start_ring_offset_ps"]) < 0.1
     assert figs["first_cycles_right"] == 1
-    assert figs["power_mw"] == pytest.approx(0.7, abs=1e-3)
-    assert "lock_ns" not in figs
+    assert "lock_ns" not in figs and (tmp_path / "start_error.csv").is_file()
+
+
+def test_start_against_a_model_closed_from_the_first_edge(tmp_path):
+    # transistors on the deck's schedule judged by a model that closes both
+    # paths at once read apart; the same transistors judged on the schedule agree
+    p = params(ii_up=40e-6, ii_dn=40e-6, ip_up=50e-6, ip_dn=50e-6)
+    plus, minus = model_pair(p=p)
+    on_schedule = judge_pair(tmp_path, plus, minus, judged_by=p)
+    assert on_schedule["first_model_agreement_pct"] < 1.0
+    closed = model_pair(p=p, schedule=False)
+    odd_t, _ = ld.halves(plus[1:ld.FIRST_CYCLES + 1], minus[1:ld.FIRST_CYCLES + 1])
+    odd_c, _ = ld.halves(closed[0][1:ld.FIRST_CYCLES + 1], closed[1][1:ld.FIRST_CYCLES + 1])
+    assert ld.step_error_pct(odd_t, odd_c) > 10.0
+
+
+@pytest.mark.parametrize("ppm", [1000.0, -1000.0])
+def test_start_reads_the_rings_offset_in_the_even_half(tmp_path, ppm):
+    # 'transistors' whose ring runs 1000 ppm off the model's: the odd half
+    # still agrees with the model, and the even half gives the offset back
+    # with its sign (faster: fdiv earlier, a negative offset)
+    fast = params(ring=lambda vi, vp: linear_ring(3.2e9, 0.35, 2.4e9, 0.8e9, 0.35)(vi, vp) * (1 + ppm * 1e-6))
+    plus, minus = model_pair(p=fast)
+    figs = judge_pair(tmp_path, plus, minus)
+    assert figs["first_model_agreement_pct"] < 2.0
+    assert figs["start_ring_ppm"] == pytest.approx(ppm, rel=0.05)
+    assert math.copysign(1, figs["start_ring_offset_ps"]) == -math.copysign(1, ppm)
+    assert abs(figs["start_ring_offset_ps"]) > 1.0
+    assert figs["first_cycles_right"] == 1
 
 
 @pytest.mark.parametrize("kept", [0.842, 0.0])
@@ -476,15 +589,16 @@ def test_start_refuses_errors_apart_from_the_model(tmp_path, kept):
     # right count and sign, but a loop that corrects 15.8 % in ten cycles (a
     # ring without its proportional input) or twice the model's correction
     # each cycle: apart from the model by far more than 20 %
-    e_m = model_start(120e-12)
-    if kept:
-        err = 120e-12 * (1 - (1 - kept) * np.arange(e_m.size) / ld.FIRST_CYCLES)
-        err = np.maximum(err, 5e-12)
-    else:
-        err = 120e-12 + 2 * (e_m - 120e-12)
-    w, d = start_waves(err, vint=0.35)
+    plus, minus = model_pair()
+    series = []
+    for e_m in (plus, minus):
+        if kept:
+            err = e_m[0] * (1 - (1 - kept) * np.arange(e_m.size) / ld.FIRST_CYCLES)
+        else:
+            err = e_m[0] + 2 * (e_m - e_m[0])
+        series.append(err)
     lines = []
-    figs = ld.measure_start(w, d, VDD, params(), tmp_path, lines.append)
+    figs = judge_pair(tmp_path, *series, lines=lines)
     assert figs["first_count_min"] == figs["first_count_max"] == 8
     assert figs["first_correction_pct"] > 0
     assert figs["first_model_agreement_pct"] > ld.START_AGREEMENT_PCT
@@ -493,39 +607,56 @@ def test_start_refuses_errors_apart_from_the_model(tmp_path, kept):
 
 
 def test_start_refuses_a_correction_of_the_wrong_sign(tmp_path):
-    err = decaying(-120e-12)
-    err[:11] = -120e-12 - 2e-12 * np.arange(11)      # moving away from zero first
-    w, d = start_waves(err)
+    plus, minus = (e[0] + 1.5 * (e[0] - e) for e in model_pair())   # moving away from zero
     lines = []
-    figs = ld.measure_start(w, d, VDD, params(), tmp_path, lines.append)
+    figs = judge_pair(tmp_path, plus, minus, lines=lines)
     assert figs["first_correction_pct"] < 0
     assert figs["first_cycles_right"] == 0
     assert any("wrong sign" in ln for ln in lines)
 
 
-def test_start_refuses_a_wrong_count(tmp_path):
-    w, d = start_waves(model_start(120e-12), miss_ring_edge=20, vint=0.35)
-    figs = ld.measure_start(w, d, VDD, params(), tmp_path, lambda s: None)
+@pytest.mark.parametrize("which", ["plus", "minus"])
+def test_start_refuses_a_wrong_count_in_either_deck(tmp_path, which):
+    plus, minus = model_pair()
+    log = []
+    traces = {}
+    for name, err, sign in (("plus", plus, 1), ("minus", minus, -1)):
+        w, d = start_waves(err, sign=sign, vint=0.35, miss_ring_edge=20 if name == which else None)
+        traces[name] = ld.start_trace(w, d, VDD, params(), log.append)
+    figs = ld.judge_start(traces["plus"], traces["minus"], params(), tmp_path, log.append)
     assert figs["first_count_min"] == 7 and figs["first_count_max"] == 8
     assert figs["first_cycles_right"] == 0
 
 
 def test_start_refuses_a_small_first_error(tmp_path):
-    w, d = start_waves(model_start(40e-12), vint=0.35)
-    assert ld.measure_start(w, d, VDD, params(), tmp_path, lambda s: None)["first_cycles_right"] == 0
+    # two starts only 40 ps apart: the odd half starts at 20 ps
+    plus, minus = model_start(OFFSET + 20e-12, 1), model_start(OFFSET - 20e-12, -1)
+    assert judge_pair(tmp_path, plus, minus)["first_cycles_right"] == 0
 
 
 def test_start_without_fdiv_fails(tmp_path):
     w, d = start_waves(decaying(120e-12))
     w["fdiv"] = np.zeros_like(w["fdiv"])
     with pytest.raises(measure.MeasureError):
-        ld.measure_start(w, d, VDD, params(), tmp_path, lambda s: None)
+        ld.start_trace(w, d, VDD, params(), lambda s: None)
 
 
 def test_start_without_the_model_fails(tmp_path):
     w, d = start_waves(model_start(120e-12), vint=0.35)
     with pytest.raises(ld.LoopDeckError, match="model"):
-        ld.measure_start(w, d, VDD, None, tmp_path, lambda s: None)
+        ld.start_trace(w, d, VDD, None, lambda s: None)
+
+
+def test_start_pair_of_unequal_lengths_fails(tmp_path):
+    plus, minus = model_pair()
+    log = []
+    traces = {}
+    for name, err, sign in (("plus", plus, 1), ("minus", minus, -1)):
+        w, d = start_waves(err, sign=sign, vint=0.35)
+        traces[name] = ld.start_trace(w, d, VDD, params(), log.append)
+    traces["minus"]["err"] = traces["minus"]["err"][:-1]
+    with pytest.raises(measure.MeasureError):
+        ld.judge_start(traces["plus"], traces["minus"], params(), tmp_path, log.append)
 
 
 @pytest.mark.parametrize("right", [1, 0])
@@ -728,31 +859,39 @@ def test_phase_deck_computes_only_what_it_saved(tmp_path):
     assert "let vint = v(xpll.vint)" in text and "wrdata loop.dat v(ref) v(fdiv) vint vprop\n" in text
 
 
-def test_start_deck_runs_again_at_half_the_step_on_timestep_too_small(tmp_path, monkeypatch):
-    # at ff_cold part (a)'s deck stopped at refb at 5 ps (run C21); it runs again at 2.5 ps,
-    # and any other failure, or a second stop, is not retried
+def test_start_decks_run_again_at_half_the_step_on_timestep_too_small(tmp_path, monkeypatch):
+    # at ff_cold part (a)'s deck stopped at refb at 5 ps (run C21); both
+    # starts run again at 2.5 ps when either stops there, so the two halves
+    # come from one step, and any other failure, or a second stop, is not retried
     from decks import loopdeck, spice
     ctx = dict(work=tmp_path, vdd=0.7, header=tmp_path / "h.sp", netlist=tmp_path / "n.sp", corner="ff_cold",
-               log=lambda m: None, shift=100e-12, cal=dict(band=3, code=2, v_preset=0.36))
-    steps, logs = [], []
+               log=lambda m: None, cal=dict(band=3, code=2, v_preset=0.36))
+    steps = {"plus": [], "minus": []}
+    failure = {}
 
     class Stop(Exception):
         pass
 
     def run_deck(deck, log, cpu_s):
-        steps.append(re.search(r"^\.tran (\S+)", deck.read_text(), re.M).group(1))
-        deck.with_suffix(".log").write_text(logs.pop(0))
-        if len(steps) == 1:
+        name = deck.parent.name.removeprefix("start_")
+        step = float(re.search(r"^\.tran (\S+)", deck.read_text(), re.M).group(1))
+        steps[name].append(step)
+        if step > 4e-12 and name == "plus":
+            deck.with_suffix(".log").write_text(failure["log"])
             raise spice.SimError(f"{deck.name}: ngspice exit code 1")
+        if step > 4e-12:
+            return 1.0, 1.0
         raise Stop()
     monkeypatch.setattr(loopdeck, "run_deck", run_deck)
-    logs[:] = ['doAnalyses: TRAN:  Timestep too small; trouble with node "refb"', "ok"]
+    failure["log"] = 'doAnalyses: TRAN:  Timestep too small; trouble with node "refb"'
     with pytest.raises(Stop):
         loopdeck.run(ctx, "start")
-    assert [float(x) for x in steps] == pytest.approx([5e-12, 2.5e-12])
+    for name in steps:
+        assert steps[name] == pytest.approx([5e-12, 2.5e-12])
 
-    steps.clear()
-    logs[:] = ["Error: no such vector"]
+    for name in steps:
+        steps[name].clear()
+    failure["log"] = "Error: no such vector"
     with pytest.raises(spice.SimError):
         loopdeck.run(ctx, "start")
-    assert len(steps) == 1
+    assert steps == {"plus": [pytest.approx(5e-12)], "minus": [pytest.approx(5e-12)]}

@@ -71,7 +71,8 @@ def test_loop_stage_hands_the_calibration_to_both_loop_decks(corner_env, monkeyp
         return {"lock_ns": 170.0, "phase_step_err_pct": 9.5, "freq_step_err_pct": 12.25,
                 "sim_seconds": 900.0}
     monkeypatch.setitem(sys.modules, "decks.loopdeck", types.SimpleNamespace(
-        run=run, LOCK_ERROR=100e-12, loop_figures=loopdeck.loop_figures))
+        run=run, run_start=lambda ctx: run(ctx, "start"), LOCK_ERROR=100e-12,
+        loop_figures=loopdeck.loop_figures))
 
     def stopped(ctx):
         seen["standby"] = ctx
@@ -104,9 +105,7 @@ def test_loop_stage_hands_the_calibration_to_both_loop_decks(corner_env, monkeyp
     assert seen["view"]["params"].ring(0.35, 0.35) == pytest.approx(3.2e9)
     assert seen["view"]["params"].prop_pump(0.39)[0] < seen["view"]["params"].prop_pump(0.31)[0]
     assert seen["start"]["params"].prop_pump is None
-    # part (a) starts with the phase error of the restart offset and 100 ps
-    # more, on its side (part (b) starts from PRESET; loopdeck.run does not
-    # move its reference)
-    offset = made_up_blocks(stage="loop")["restart"][8]["offset"]
-    assert seen["start"]["shift"] == pytest.approx(-100e-12 if offset >= 0 else 100e-12)
+    # part (a) places both of its starts about the restart itself (run_start);
+    # the bench hands it no shift of its own
+    assert "shift" not in seen["start"]
     assert seen["start"]["cal"]["v_preset"] == pytest.approx(seen["start"]["cal"]["v_target"], abs=0.05)
