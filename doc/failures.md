@@ -366,6 +366,10 @@ its branch.
    figure depends on the step (the loop, entry 18). The footer stays out
    only because with it the 5 ps deck stops and the ladder runs the finer
    step; R36 stays open until part (a) at ff_cold is settled.
+   Back in (issue 35): part (a) now judges the odd half of two starts on the
+   deck's own schedule (the loop, entry 18), and with the footer it reads
+   1.25 to 5.41 % from the model at five corners (runs SF1 to SF5); at
+   ff_cold its 5 ps decks still stop at refb and both run at 2.5 ps.
 
 ## pfd, cp_int, cp_prop, loop_filter, bias
 
@@ -1016,6 +1020,17 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    passes on a figure that the finer step does not confirm; listed
    (`loop-start-step-ff_cold`). Where the distance comes from, and whether
    the model or the transistors' first cycles are off, is issue 29's (R46).
+   Cause (R50, R51, issue 35): two faults of the bench, not of the loop. The
+   model closed both paths from the first edge while the deck keeps `iso`
+   high for seven of the ten cycles, and one start read the ring's own
+   frequency error at the deck's step, which moves the phase error towards
+   δ/ω_c whatever the start. Fix: the model runs the deck's schedule, and
+   two starts 100 ps to either side of the restart are judged by their odd
+   half. On the same circuits the odd half reads 79.8, 80.4 and 80.4 %
+   corrected at ff_cold at 5, 2.5 and 1.25 ps against the model's 80.1 %
+   (1.75, 2.15 and 2.39 % apart), and 82.9, 83.3 and 83.4 % at tt against
+   81.1 % (4.23, 4.60 and 4.84 %), runs SA1 to SA6. The even half carries
+   the step's ring error (`doc/model.md`); the listed row is off.
 
 ## the loop rows: bandwidth and phase margin
 

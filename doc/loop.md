@@ -8,7 +8,7 @@ place, and the whole transistor `pll` is a make target (part (c)):
 
 | Part | Circuit | Start and span | Prints | Where |
 |---|---|---|---|---|
-| (a) start | the whole transistor `pll` | vint at the lock point by `.ic`, the reference 100 ps off the restart; 24 cycles after the wake | the first ten cycles' count, correction and agreement with the model (`first_cycles_right`); power_mw over the last ten | `loop` bench, every corner |
+| (a) start | the whole transistor `pll`, two decks side by side | vint at the lock point by `.ic`, the reference 100 ps earlier (plus, 24 cycles after the wake) and 100 ps later (minus, 12 cycles) than the restart | the first ten cycles' count in both decks, the odd half's correction and agreement with the model (`first_cycles_right`), the even half as the ring's offset; power_mw over the plus deck's last ten | `loop` bench, every corner |
 | (b) settle and steps | transistor PFD, pumps, loop filter and bias; the ring, its buffers, lines and the divider as one phase-domain view fitted at the corner | from vh through the logic's PRESET, the wake, a 360-cycle settle, the 50 ps phase step, 100 cycles later the 1 % frequency step, 100 more (615 cycles) | lock_ns, settled_phase_ps, phase_step_err_pct, freq_step_err_pct | `loop` bench, every corner |
 | (c) settle and steps | the whole transistor `pll` | as (b) | as (b), and power | `make loop-steps`, outside CI |
 
@@ -104,13 +104,32 @@ The figure is 100 · ‖φ_transistor − φ_model‖₂ / ‖φ_model‖₂ ove
 cycles from the first stepped edge, each less its own settled value.
 
 Part (a) is judged against the same model (with the bandwidth rows' K_vi and
-K_vp) started from its own state half a period before the first compared
-edge: the RMS of the transistors' ten phase errors less the model's, over
-the model's RMS, at most 20 %, the acceptance's bar for a phase step
+K_vp), each deck's model started from that deck's own state half a period
+before the first compared edge and run on the deck's own schedule. The
+start deck keeps `iso` high and `cpi_en` low until 30 ps after edge
+START_WAKE + ISO_DELAY, so seven of the ten compared cycles reach vprop
+only, and the model holds its integral path open until then as well
+(`start_schedule`, R50). Before this change the model closed both paths from
+the first edge, and the gap at the fast corners (14.1 % at ff_cold and
+17.8 % at ff_hot in run C23) was the bench's.
+
+Two decks start 100 ps to either side of the restart (R51). A ring that runs
+a fraction δ off the ring table's frequency at the deck's time step moves
+the phase error of both starts alike, towards δ/ω_c, so the correction of
+one start moves with the step (84.2, 72.5 and 69.7 % at 5, 2.5 and 1.25 ps
+at ff_cold, runs DG-D to DG-F). The odd half (e₊ − e₋)/2 cancels it to first
+order and is judged: the RMS of its ten errors less the model's odd half,
+over the model's RMS, at most 20 %, the acceptance's bar for a phase step
 (`START_AGREEMENT_PCT`), besides the count of 8 ring cycles in each fdiv
-period and a correction of the right sign. With Xout's vprop pin on vpb (a
-ring without its proportional input, run MA) the count was 8 and 15.78 % was
-corrected, and part (a) now reads 105.9 % and fails.
+period of both decks, an odd half that starts at 100 ps and a correction of
+the right sign. The even half less the model's even half is printed as the
+ring's offset (`start_ring_offset_ps` at the last edge) and, by a least-squares
+fit of the model's even response to a change of its ring's frequency, as
+`start_ring_ppm`. When either deck stops on "timestep too small", both run
+again at half the step, so the two halves always come from one step. With
+Xout's vprop pin on vpb (a ring without its proportional input, run MA) the
+count was 8 and 15.78 % was corrected, and part (a) read 105.9 % and failed;
+the pytest cases keep that case.
 
 ## The deck
 

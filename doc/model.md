@@ -155,6 +155,34 @@ towards the target is tried once; else the run fails with CAL_FAIL. The trim
 code is `loopplan.trim_code(count_hi − count_lo)`. All N are calibrated in
 lockstep, so each search round is one ring deck.
 
+## The ring at the loop deck's time step (R51)
+
+Part (a) of the loop bench starts the whole transistor `pll` 100 ps to
+either side of its restart, and the even half of the two starts, less the
+model's, is the ring's own frequency error at the deck's largest step
+against the ring table that the model uses (`doc/loop.md`). We read it at tt
+and ff_cold at three steps (runs SA1 to SA6, no footer in the prescaler).
+
+| Corner | 5 ps | 2.5 ps | 1.25 ps |
+|---|---|---|---|
+| tt | −30 ppm (−0.01 ps) | +1030 ppm (−14.53 ps) | +1290 ppm (−17.98 ps) |
+| ff_cold | −288 ppm (+3.06 ps) | +822 ppm (−12.15 ps) | +1097 ppm (−15.80 ps) |
+
+The offset shrinks about four times with each halving of the step, the
+trapezoidal rule's h², so the ring at a vanishing step runs about 0.13 to
+0.14 % faster than the table (extrapolated 1380 ppm at tt and 1190 ppm at
+ff_cold). The table's own ring decks carry an error of the same size as the
+5 ps loop deck, which is why the two agree there. For the lock point this is
+δ·f/K_vi, about 1.8 mV of vint at tt (4.2 MHz at K_vi = 2.37 GHz/V) and
+2.2 mV at ff_cold, under 1 % of the integral-node window. Over 2 mV K_vi
+moves by 2·k_i2·Δv, about 1.5 % with the −6.16 GHz/V² of ff_hot's fitted
+surface (run PC8), inside the ±5 % that the bandwidth budget gives K. The logic's
+calibration counts the ring itself, so in silicon it carries no such error;
+only the model's prediction of where vint settles does, and the drift
+headroom (a stretch row) reads about 2 mV less than it would with a finer
+table. We keep the table at its step, since its cost binds CI, and the loop
+rows judge the odd half, which the step does not move.
+
 ## Loop parameters
 
 For each N, `rows.loop_params` builds the `LoopParams` of its band and code:

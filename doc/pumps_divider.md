@@ -406,15 +406,18 @@ rises, the first q rising edge comes 3 or 4 ck edges later, as in steady
 state.
 
 In STANDBY the phase lines park at vdd, so ck parks high and M6 is on while
-M5 (T2 low) and the parking PMOS hold T3 high: 24.8 µW at tt and 34.8 µW at
-ff_hot (hand operating points). A footer under M6 gated by `run` (2 fins lvt)
-cuts that path and leaves the prescaler's rows, its highest clock at ss_hot
-and the first fdiv edge as they were (runs PK1 to PK6), but with it part (a)'s
-start deck at ff_cold stopped at 5 ps and read 31.7 % from the model at 2.5
-ps (run C22). The deck reads the same at 2.5 ps without the footer (run
-DG-D): the step, not the footer, moves that figure, and the footer waits
-until part (a) at ff_cold is settled (`doc/failures.md`, prescaler 9 and the
-loop 18).
+M5 (T2 low) and the parking PMOS hold T3 high. A footer Nmr7 (2 fins lvt,
+gate `run`) under M6 cuts that path while `run` is low, and every node then
+sits at a rail with no device fighting another: the prescaler draws leakage
+only (0.0004 µW at tt, 0.014 µW at ff_hot, hand operating points, against
+24.8 and 34.8 µW without the footer). Its on-resistance is under half M6's
+(13.3 against 5.7 µA at 50 mV, ss_hot), so the highest clock that divides at
+ss_hot stays between 8.85 and 8.9 GHz, and the first fdiv edge after `run`
+moves by under 0.1 ps (runs PK1 to PK6). The footer was out of the tree for
+a while, since part (a)'s start deck at ff_cold read 31.7 % from the model
+with it (run C22). That figure was the bench's (R50, R51), and on the odd
+half the footer's circuits read 1.25 to 5.41 % from the model at five
+corners (runs SF1 to SF5; `doc/failures.md`, prescaler 9).
 With ck parked low, T1, T2 and T4 are ratioed against their precharge devices
 (68 µW at tt); the pll never holds that state, since `run` equals `ring_en`
 and the stopped ring parks every line at vdd.

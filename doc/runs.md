@@ -779,3 +779,39 @@ AC at x), `p1/p1w2.py` (the same, en rising at 5 ns, up and dn low),
   `build/margins/fck4` at `nice 15`, `-j 2`, from 20:53, on the present
   prescaler and divider: at ss_hot the prescaler divides to 8.5 GHz at 1×
   and 7 GHz at 2×, the divider to 8.5 and 7 GHz (`doc/margins.md`).
+
+## Issue 35: part (a) on the deck's own schedule from two starts (2026-12-26)
+
+- **SA1** to **SA6**: `python3 benches/model.py --stage start --corner C
+  --steps-per-ref S --out /work/runs/a/C_S` on a clone of commit 36fe641
+  (the odd and even halves, the model on the deck's schedule; no footer in
+  the prescaler), tt (SA1 to SA3) and ff_cold (SA4 to SA6) at S = 500, 1000
+  and 2000 (5, 2.5 and 1.25 ps), six side by side on four cores. Odd half
+  corrected in ten cycles, transistors against the model, and apart:
+
+  | Corner | 5 ps | 2.5 ps | 1.25 ps | model |
+  |---|---|---|---|---|
+  | tt | 82.95 % (4.23 %) | 83.3 % (4.60 %) | 83.4 % (4.84 %) | 81.1 % |
+  | ff_cold | 79.8 % (1.75 %) | 80.4 % (2.15 %) | 80.4 % (2.39 %) | 80.1 % |
+
+  The odd half moves by 0.6 points or less from 5 to 2.5 ps. The ring's
+  offset from the even half: tt −30, +1030 and +1290 ppm, ff_cold −288, +822
+  and +1097 ppm (`doc/model.md`). The tt plus deck at 5 ps is C23's tt start
+  deck (first error +115.24 ps against C23's +115.23): on it the closed
+  model read 8.88 % apart (C23), the odd half on the schedule 4.23 %. Counts 8
+  in every period of both decks; power 2.754 mW (tt, 5 ps) and 4.017 mW
+  (ff_cold, 1.25 ps). The minus deck (12 cycles) took 129 s of ngspice at tt
+  at 5 ps against the plus deck's 233 s; each run 531 to 536 core-seconds at
+  5 ps with its block runs.
+- **SF1** to **SF5**: the same start stage at CI's 5 ps, five corners side
+  by side, on a clone of commit 81ad442 (the prescaler's footer back, R36).
+  Odd half corrected, transistors against the model, and apart: tt 82.9 /
+  81.1 % (4.24 %), ss_hot 89.2 / 86.1 % (4.14 %), ss_cold 89.0 / 85.4 %
+  (5.41 %), ff_cold 80.4 / 80.1 % (2.15 %, both decks again at 2.5 ps after
+  the plus deck stopped at refb at 5 ps), ff_hot 83.4 / 84.5 % (1.25 %).
+  Counts 8 everywhere, `first_cycles_right` 1 at every corner. The ring's
+  offset: tt −32, ss_hot +814, ss_cold +1365, ff_cold +822 (2.5 ps), ff_hot
+  +170 ppm. Power 1.955 (ss_hot) to 4.014 mW (ff_cold); tt 2.753 mW. On
+  C23's one start and closed model the same corners read 2.97 to 17.81 %.
+  Without the footer tt reads 4.23 % (SA1) and ff_cold at 2.5 ps 2.15 %
+  (SA5): the footer moves part (a) by under 0.02 points.
