@@ -3,7 +3,7 @@ Design review record
 
 One table for every finding of the design reviews: the plan's review (F1 to
 F9), the second review of the plan (cases 1 to 5) and the review of the first
-transistor loop (R1 to R11), and the review of the built design (R12 to R49
+transistor loop (R1 to R11), and the review of the built design (R12 to R55
 so far). Severity is *high* where a binding row fails
 without the fix, *medium* where a row's margin or a test's reach suffers, and
 *low* for the record and the documents. The runs named in the last two columns
@@ -372,8 +372,8 @@ are listed under the table.
      - The divider fights itself while stopped: the lines park at vdd, so the prescaler's clock parks high and M6 is on against M5 and the T3 park device (24.8 µW at tt, 34.9 µW at ff_hot)
      - medium
      - A 2-fin lvt footer Nmr7 under M6, gated by run, off while parked; the parked state, the first fdiv edge after run and the prescaler's highest clock at ss_hot (8.85 GHz) unchanged
-     - the standby deck (decks/standby.py), by supply, at five corners (SB2, SB3 before; PK5, SB11 after); prescaler at five corners, divider at tt and ss_hot, the fck sweep and the restart by hand (PK1 to PK6); CI on the merge (C21, C22)
-     - Open: the footer took the divider to 0.005 to 0.113 µW stopped (SB11); with it part (a)'s ff_cold deck stopped at 5 ps and read 31.7 % from the model at 2.5 ps (C22), as it does at 2.5 ps without it (DG-D), so the footer waits until that figure is settled (doc/failures.md, prescaler 9, the loop 18)
+     - the standby deck (decks/standby.py), by supply, at five corners (SB2, SB3 before; PK5, SB11 after); prescaler at five corners, divider at tt and ss_hot, the fck sweep and the restart by hand (PK1 to PK6); CI on the merge (C21, C22); part (a) with it at five corners (SF1 to SF5)
+     - Done (issue 35): the footer is back; the divider read 0.005 to 0.113 µW stopped (SB11), and part (a) on the odd half reads 1.25 to 5.41 % from the model with it (SF1 to SF5; C22's 31.7 % was the bench's, R50, R51); the stopped pll still misses 21 µW through cp_int's sources (pll_standby pending)
    * - R37
      - cp_prop's dump-node holder, two diodes from vdd to vss, conducts in standby (9.9 µW at tt, 28.1 µW at ff_hot)
      - medium
@@ -398,6 +398,24 @@ are listed under the table.
      - Not built yet: the span ends where the pumps' output can go
      - the loop bench at five corners
      - Open: issue 29
+   * - R50
+     - Part (a) compares a deck whose first seven compared cycles are proportional only with a model closed on both paths from the first edge (14.1 % apart at ff_cold, 17.8 % at ff_hot, C23)
+     - high
+     - The model runs the deck's own schedule: iso high and cpi_en low until the wake sequence drops iso (`start_schedule`, LoopSim's switches)
+     - pytest: an integral-only loop holds its error exactly until iso falls, and the closed model reads over 10 % apart on the same transistors; part (a) at five corners (SF1 to SF5)
+     - Done: 1.25 to 5.41 % apart at five corners (SF1 to SF5) against 2.97 to 17.81 % (C23)
+   * - R51
+     - Part (a)'s one start reads the ring's step-dependent frequency error (84.2, 72.5, 69.7 % corrected at 5, 2.5, 1.25 ps at ff_cold)
+     - high
+     - Two starts 100 ps to either side of the restart, side by side at one step (both rerun when either stops); the odd half judged, the even half printed as the ring's offset in ps and ppm
+     - pytest: a ring 1000 ppm off gives the odd half unmoved and the ppm back with its sign; hand runs at tt and ff_cold at 5, 2.5 and 1.25 ps (SA1 to SA6)
+     - Done: the odd half moves 0.6 points or less from 5 to 2.5 ps (ff_cold 79.8, 80.4, 80.4 %; tt 82.95, 83.3, 83.4 %); `loop-start-step-ff_cold` off the list; the footer (R36) back in with it
+   * - R53
+     - A line latch sets crossing times, not vdd/2 crossings, and the duty's mean moves with temperature through the buffers
+     - medium
+     - Not built yet: each stage centred at its own output and flavours chosen so the duty's temperature coefficient cancels; the latch only as a σ reducer
+     - the phases bench's nominal deck at five corners; rows 3 and 4 at 50 seeds on the pair
+     - Open: issues 30 and 36
 
 Runs
 ----
@@ -418,3 +436,4 @@ Runs
 - **FL3**, **FLF2**, **Y2**, **L10** to **L16**: the flow, the reset test's structural check and the logic bench on issue 22's changes (R28 to R34), 2026-12-25 (doc/logic.md).
 - **RB13**, **RX2**, **TR1**, **TR2**, **PF1**, **M8**, **M9**, **M10**, **RS2**, **KQ**, **LG1**, **LG2**, **C18**, **C19**, **X4**: issue 28's ring, trim-reach, pump, model, restart, kick and logic runs (R35, R40, R41, R48), 2026-12-25 (doc/runs.md).
 - **SB2** to **SB11**, **PK1** to **PK6**, **XH1** to **XH5**, **CS1** to **CS4**, **PF2**: the standby deck and the two standby fixes of issue 29 (R36, R37), 2026-12-25 (doc/runs.md).
+- **SA1** to **SA6**, **SF1** to **SF5**: part (a) on the deck's own schedule from two starts, at tt and ff_cold at three steps and at five corners with the prescaler's footer (R50, R51, R36), 2026-12-26 (doc/runs.md).
