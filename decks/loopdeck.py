@@ -594,14 +594,21 @@ def step_window(err, k_step, count=STEP_CYCLES, origin=0.0):
     return w
 
 
+def paired(a, b, what):
+    """Two series as float arrays, refused unless both are one-dimensional,
+    of one length of two or more, and finite."""
+    a = np.asarray(a, dtype=float)
+    b = np.asarray(b, dtype=float)
+    if a.ndim != 1 or a.shape != b.shape or a.size < 2:
+        raise measure.MeasureError(f"{what} series differ in shape: {a.shape} vs {b.shape}")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise measure.MeasureError(f"non-finite value in a {what} series")
+    return a, b
+
+
 def step_error_pct(phi_transistor, phi_model):
     """100 ||phi_t - phi_m||_2 / ||phi_m||_2 over equal-length series."""
-    a = np.asarray(phi_transistor, dtype=float)
-    b = np.asarray(phi_model, dtype=float)
-    if a.ndim != 1 or a.shape != b.shape or a.size < 2:
-        raise measure.MeasureError(f"step series differ in shape: {a.shape} vs {b.shape}")
-    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
-        raise measure.MeasureError("non-finite value in a step series")
+    a, b = paired(phi_transistor, phi_model, "step")
     norm = float(np.linalg.norm(b))
     if norm == 0.0:
         raise measure.MeasureError("the model's step response is zero")
@@ -872,12 +879,7 @@ def start_trace(w, d, vdd, params, log, n=N_DIV):
 def halves(plus, minus):
     """The odd half (e+ - e-)/2 and the even half (e+ + e-)/2 of two equal
     series of phase errors."""
-    a = np.asarray(plus, dtype=float)
-    b = np.asarray(minus, dtype=float)
-    if a.ndim != 1 or a.shape != b.shape or a.size < 2:
-        raise measure.MeasureError(f"the two starts' series differ in shape: {a.shape} vs {b.shape}")
-    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
-        raise measure.MeasureError("non-finite value in a start's series")
+    a, b = paired(plus, minus, "start")
     return 0.5 * (a - b), 0.5 * (a + b)
 
 
