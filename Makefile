@@ -5,7 +5,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := ring prescaler divider pfdcp phases model loop logic
 
-.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge kvp-lock trim-reach loop-behav crossings margins noise logic-synth lock-copy clean
+.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge kvp-lock trim-reach restart-every-n restart-band loop-behav crossings margins noise logic-synth lock-copy clean
 
 # The README's test command: unit tests (with the logic's reset test), the
 # pending list, then the whole sign-off.
@@ -71,6 +71,21 @@ trim-reach:
 	  $(PYTHON) benches/trim_reach.py $$c $(WIRE_SCALE) build/trim-reach/x$(WIRE_SCALE)/$$c > build/trim-reach/x$(WIRE_SCALE)/$$c.log 2>&1 & \
 	done; for job in $$(jobs -p); do wait $$job || fail=1; done; \
 	grep -h "ideal codes of the accepted" build/trim-reach/x$(WIRE_SCALE)/*.log; exit $$fail
+
+# The restart on wake and the model's relock at every N and corner (R55), the
+# corners one after another, by hand: build/restart-every-n/table.md
+restart-every-n:
+	mkdir -p build/restart-every-n
+	$(PYTHON) benches/restart_every_n.py table build/restart-every-n $(STEP_CORNERS) > build/restart-every-n/table.md; \
+	status=$$?; cat build/restart-every-n/table.md; exit $$status
+
+# The ring's first edge after the wake against its period: the restart deck
+# at one corner and N with the band and vint forced (BAND:VINT), by hand
+RESTART_POINTS ?= 21:0.3325 23:0.3325 25:0.3325 27:0.3325 29:0.3325 31:0.3325 25:0.25 25:0.42
+restart-band:
+	mkdir -p build/restart-band
+	$(PYTHON) benches/restart_every_n.py band build/restart-band/$(CORNER) $(CORNER) 6 $(RESTART_POINTS) \
+	  > build/restart-band/$(CORNER).md; status=$$?; cat build/restart-band/$(CORNER).md; exit $$status
 
 # The loop by hand, behavioural views for the blocks named: make loop-behav BEHAV=ring,pfd
 BEHAV ?= pfd,cp_int,cp_prop,loop_filter,ring,phase_buf,bias,prescaler,counters

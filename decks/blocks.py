@@ -625,12 +625,14 @@ def span_run(ctx, name, f_in):
 
 def run_blocks(ctx, stage):
     """Every block figure the stage needs, in one dict (SI units)."""
-    if stage not in ("model", "loop"):
+    if stage not in ("model", "loop", "restart"):
         raise BlockError(f"unknown stage {stage!r}")
     vdd = ctx.vdd
     design = design_values(Path(ctx.netlist).read_text())
-    ns = NS if stage == "model" else (8,)
-    restart_ns = RESTART_NS if stage == "model" else (8,)
+    # restart: the calibration, pumps, PFD, droop and restart of every N, what
+    # the relock row needs and no more (make restart-every-n, R55)
+    ns = (8,) if stage == "loop" else NS
+    restart_ns = {"model": RESTART_NS, "loop": (8,), "restart": NS}[stage]
     ring = Ring(ctx)
     blocks = dict(corner=ctx.corner, vdd=vdd, temp=ctx.temp, r_spread=ctx.r_spread,
                   c_spread=ctx.c_spread, wire_scale=ctx.wire_scale, design=design, stage=stage)
@@ -641,8 +643,9 @@ def run_blocks(ctx, stage):
     with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
         cal_job = pool.submit(calib.calibrate, ring, vdd, ns, table_points(vdd), ctx.log)
         side = {"pfd": pool.submit(pfd_run, ctx)}
-        if stage == "model":
+        if stage != "loop":
             side["droop"] = pool.submit(droop_run, ctx, design["c_i"])
+        if stage == "model":
             side["span"] = pool.submit(span_extremes, ctx)
         cal = cal_job.result()
         blocks["cal"] = cal
@@ -668,8 +671,9 @@ def run_blocks(ctx, stage):
     blocks["pumps"] = results["pumps"]
     blocks["lock"] = results["lock_slopes"]
     blocks["restart"] = {n: results[f"restart{n}"] for n in restart_ns}
-    if stage == "model":
+    if stage != "loop":
         blocks["droop"] = results["droop"]
+    if stage == "model":
         blocks["span"] = results["span"]
         blocks["drift"] = results["drift"]
         blocks["ring_noise"] = ring_terms(results["ring_noise"])
