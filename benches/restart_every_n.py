@@ -28,6 +28,8 @@ from model import measure, rows  # noqa: E402
 
 SHIFTS = (-400e-12, -200e-12, -100e-12, 100e-12, 200e-12, 400e-12)   # s, added to the measured offset
 RESTART_KEYS = ("offset", "t_div", "f", "ctrl_delay", "start_delay")
+PROBES = [f"xout.xring.{x}" for x in ("enb", "enb2", "vp", "r0", "r1", "r2", "r3", "r4", "r5", "r6", "r7")] + \
+    ["xout.p0"]
 FIRST_PERIODS = 3
 STEADY_FROM = 5          # periods after the first edge before the steady period is taken
 
@@ -176,6 +178,17 @@ def first_edges(ph_edges, t_ctrl, count=FIRST_PERIODS, steady_from=STEADY_FROM):
                 steady=float(np.median(periods[steady_from:])))
 
 
+def node_edges(t, v, t_ctrl, level):
+    """A node's first rising and first falling crossing of `level` after the
+    wake's control edge (s from it; None where it does not cross)."""
+    out = []
+    for edge in ("rise", "fall"):
+        x = measure.crossings(t, v, level, edge)
+        x = x[x > t_ctrl]
+        out.append(float(x[0] - t_ctrl) if x.size else None)
+    return tuple(out)
+
+
 def edge_line(periods, firsts):
     """first = a + b T by least squares over the runs: (a, b)."""
     t = np.asarray(periods, float)
@@ -196,12 +209,24 @@ def band_main(out, corner, n, points):
     for band, vint in points:
         run_ctx = dataclasses.replace(ctx, work=out / f"b{band}_v{vint * 1e3:.0f}")
         run_ctx.work.mkdir(parents=True, exist_ok=True)
-        fig = blocks.restart_run(run_ctx, n, band, 3, vint)
-        w = blocks.read_waves(run_ctx.work / f"restart_n{n}" / "restart.dat", ["ref", "fdiv", "ring_en", "ph0"])
+        # a ring far from N f_ref fails restart_figures' check on the fdiv period
+        # (band 31 at vm, ss_cold, N = 6); its own edges are still read
+        try:
+            fig = blocks.restart_run(run_ctx, n, band, 3, vint, probes=PROBES)
+        except blocks.BlockError as err:
+            if "not near T_ref" not in str(err):
+                raise
+            log(f"band {band} vint {vint:.4f} V: no fdiv figures ({err})")
+            fig = {}
+        w = blocks.read_waves(run_ctx.work / f"restart_n{n}" / "restart.dat",
+                              ["ref", "fdiv", "ring_en", "ph0"] + PROBES)
         (t_ctrl,) = measure.crossings(w["time"], w["ring_en"], ctx.vdd / 2)
         edges = first_edges(measure.crossings(w["time"], w["ph0"], ctx.vdd / 2), t_ctrl)
-        found.append(dict(band=band, vint=vint, **edges, start=fig["start_delay"], ctrl=fig["ctrl_delay"],
-                          offset=fig["offset"], t_div=fig["t_div"]))
+        nodes = {p.split(".")[-1]: node_edges(w["time"], w[p], t_ctrl, ctx.vdd / 2) for p in PROBES}
+        found.append(dict(band=band, vint=vint, **edges, t_div=fig.get("t_div"), nodes=nodes))
+        log(f"band {band} vint {vint:.4f} V, first crossings after the controls in periods (rise, fall): "
+            + ", ".join(f"{k} " + "/".join("-" if x is None else f"{x / edges['steady']:.2f}" for x in v)
+                        for k, v in nodes.items()))
         log(f"band {band} vint {vint:.4f} V: first edge {edges['first'] * 1e12:.1f} ps after the controls, "
             f"first periods " + ", ".join(f"{p * 1e12:.1f}" for p in edges["periods"])
             + f" ps, steady {edges['steady'] * 1e12:.1f} ps")

@@ -484,10 +484,11 @@ def restart_figures(ref_edges, fdiv_edges, ph_edges, t_ctrl, n):
                 start_delay=float(ph[0] - t_vco - before[-1]))
 
 
-def restart_run(ctx, n, band, code, vint):
+def restart_run(ctx, n, band, code, vint, probes=()):
     """The ring (held at vint, vprop at vdd/2), eight buffers on 40 fF lines,
     the pll's tap and dummy taps, the divider and the PFD with both pumps as its
-    load, all stopped; on one ref edge ring_en, run, pfd_en and cpp_en rise."""
+    load, all stopped; on one ref edge ring_en, run, pfd_en and cpp_en rise.
+    probes: more nodes written beside those the figures take (hand runs)."""
     vdd = ctx.vdd
     t_first = 0.5e-9
     t_launch = t_first + T_LOGIC
@@ -521,11 +522,12 @@ def restart_run(ctx, n, band, code, vint):
     def with_step(step):
         return lines + [f".tran {step:.3e} {span:.6e} 0 {step:.3e}",
                         ".control", "set num_threads=1", "run",
-                        "wrdata restart.dat v(refp) v(fdiv) v(ring_en) v(ph0)",
+                        "wrdata restart.dat v(refp) v(fdiv) v(ring_en) v(ph0)"
+                        + "".join(f" v({p})" for p in probes),
                         'echo "hokku-run-complete"', ".endc", ".end"]
     folder, _ = run_deck_steps(ctx, f"restart_n{n}", with_step, span, [tmax, tmax / 2],
                                expect=["restart.dat"], group="restart")
-    w = read_waves(folder / "restart.dat", ["ref", "fdiv", "ring_en", "ph0"])
+    w = read_waves(folder / "restart.dat", ["ref", "fdiv", "ring_en", "ph0"] + list(probes))
     try:
         half = vdd / 2
         ref = measure.crossings(w["time"], w["ref"], half)

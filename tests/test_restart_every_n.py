@@ -111,3 +111,18 @@ def test_edge_line_known_answer():
 def test_restart_stage_is_known_to_run_blocks():
     with pytest.raises(blocks.BlockError):
         blocks.run_blocks(None, "restarts")
+
+
+def test_node_edges_known_answer_and_order():
+    t = np.linspace(0, 1e-9, 1001)
+    v = np.where((t > 0.3e-9) & (t < 0.7e-9), 0.7, 0.0)    # rises at 0.3 ns, falls at 0.7 ns
+    rise, fall = bench.node_edges(t, v, 0.1e-9, 0.35)
+    assert rise == pytest.approx(0.2e-9, abs=1e-12) and fall == pytest.approx(0.6e-9, abs=1e-12)
+    rise, fall = bench.node_edges(t, 0.7 - v, 0.1e-9, 0.35)   # inverted: the edges swap
+    assert rise == pytest.approx(0.6e-9, abs=1e-12) and fall == pytest.approx(0.2e-9, abs=1e-12)
+    assert bench.node_edges(t, v, 0.8e-9, 0.35) == (None, None)
+
+
+def test_nodes_plot_reads_the_probes_in_their_order():
+    from decks import plots
+    assert plots.RESTART_WAVES == ["ref", "fdiv", "ring_en", "ph0"] + [p.split(".")[-1] for p in bench.PROBES]
