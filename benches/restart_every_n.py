@@ -209,12 +209,12 @@ def band_main(out, corner, n, points):
     for band, vint in points:
         run_ctx = dataclasses.replace(ctx, work=out / f"b{band}_v{vint * 1e3:.0f}")
         run_ctx.work.mkdir(parents=True, exist_ok=True)
-        # a ring far from N f_ref fails restart_figures' check on the fdiv period
-        # (band 31 at vm, ss_cold, N = 6); its own edges are still read
+        # a ring far from N f_ref fails restart_figures' checks on fdiv (band 31
+        # at vm, ss_cold, N = 6, run RB1); its own edges are still read
         try:
             fig = blocks.restart_run(run_ctx, n, band, 3, vint, probes=PROBES)
         except blocks.BlockError as err:
-            if "not near T_ref" not in str(err):
+            if not str(err).startswith("restart: "):
                 raise
             log(f"band {band} vint {vint:.4f} V: no fdiv figures ({err})")
             fig = {}
