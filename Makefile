@@ -73,10 +73,11 @@ trim-reach:
 	grep -h "ideal codes of the accepted" build/trim-reach/x$(WIRE_SCALE)/*.log; exit $$fail
 
 # The restart on wake and the model's relock at every N and corner (R55), the
-# corners one after another, by hand: build/restart-every-n/table.md
+# corners one after another, by hand: build/restart-every-n/table.md and
+# restart.json
 restart-every-n:
 	mkdir -p build/restart-every-n
-	$(PYTHON) benches/restart_every_n.py table build/restart-every-n $(STEP_CORNERS) > build/restart-every-n/table.md; \
+	$(PYTHON) benches/restart_every_n.py table build/restart-every-n $(STEP_CORNERS) > build/restart-every-n/run.log; \
 	status=$$?; cat build/restart-every-n/table.md; exit $$status
 
 # The ring's first edge after the wake against its period: the restart deck
@@ -85,7 +86,7 @@ RESTART_POINTS ?= 21:0.3325 23:0.3325 25:0.3325 27:0.3325 29:0.3325 31:0.3325 25
 restart-band:
 	mkdir -p build/restart-band
 	$(PYTHON) benches/restart_every_n.py band build/restart-band/$(CORNER) $(CORNER) 6 $(RESTART_POINTS) \
-	  > build/restart-band/$(CORNER).md; status=$$?; cat build/restart-band/$(CORNER).md; exit $$status
+	  > build/restart-band/$(CORNER).log; status=$$?; cat build/restart-band/$(CORNER)/band.md; exit $$status
 
 # The loop by hand, behavioural views for the blocks named: make loop-behav BEHAV=ring,pfd
 BEHAV ?= pfd,cp_int,cp_prop,loop_filter,ring,phase_buf,bias,prescaler,counters

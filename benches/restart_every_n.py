@@ -148,13 +148,14 @@ def table_main(out, corners):
         (out / "restart.json").write_text(json.dumps(
             dict(rows=[dict(r, shifted={f"{s:.3e}": c for s, c in r["shifted"].items()}) for r in table],
                  core_seconds=costs, failed=failed), indent=1) + "\n")
+    text = []
     if table:
-        print(markdown(table))
         far, slow = worst(table)
-        print(f"\nlargest offset {far['offset'] * 1e12:+.1f} ps ({far['corner']}, N {far['n']}); most relock "
-              f"cycles {shown(slow['cycles'])} ({slow['corner']}, N {slow['n']})")
-    print("core-seconds: " + ", ".join(f"{c} {s:.0f}" for c, s in costs.items())
-          + f", {sum(costs.values()):.0f} in all")
+        text += [markdown(table), "", f"largest offset {far['offset'] * 1e12:+.1f} ps ({far['corner']}, N "
+                 f"{far['n']}); most relock cycles {shown(slow['cycles'])} ({slow['corner']}, N {slow['n']})"]
+    text.append("core-seconds: " + ", ".join(f"{c} {s:.0f}" for c, s in costs.items())
+                + f", {sum(costs.values()):.0f} in all")
+    (out / "table.md").write_text("\n".join(text) + "\n")
     if failed:
         print(f"failed: {', '.join(failed)}", file=sys.stderr)
         return 1
@@ -210,7 +211,7 @@ def band_main(out, corner, n, points):
         run_ctx = dataclasses.replace(ctx, work=out / f"b{band}_v{vint * 1e3:.0f}")
         run_ctx.work.mkdir(parents=True, exist_ok=True)
         # a ring far from N f_ref fails restart_figures' checks on fdiv (band 31
-        # at vm, ss_cold, N = 6, run RB1); its own edges are still read
+        # at vm, ss_cold, N = 6, run RT1); its own edges are still read
         try:
             fig = blocks.restart_run(run_ctx, n, band, 3, vint, probes=PROBES)
         except blocks.BlockError as err:
@@ -234,13 +235,14 @@ def band_main(out, corner, n, points):
     cost = common.child_cpu_seconds() - cpu0
     (out / "band.json").write_text(json.dumps(dict(corner=corner, n=n, runs=found, a=a, b=b,
                                                    core_seconds=cost), indent=1) + "\n")
-    print("| Band | vint (V) | First edge (ps) | First periods (ps) | Steady period (ps) | First edge / period |")
-    print("|---|---|---|---|---|---|")
+    text = ["| Band | vint (V) | First edge (ps) | First periods (ps) | Steady period (ps) | First edge / period |",
+            "|---|---|---|---|---|---|"]
     for r in found:
-        print(f"| {r['band']} | {r['vint']:.3f} | {r['first'] * 1e12:.1f} | "
-              + ", ".join(f"{p * 1e12:.1f}" for p in r["periods"])
-              + f" | {r['steady'] * 1e12:.1f} | {r['first'] / r['steady']:.3f} |")
-    print(f"\nfirst edge = {a * 1e12:+.1f} ps + {b:.3f} T; {cost:.0f} core-seconds")
+        text.append(f"| {r['band']} | {r['vint']:.3f} | {r['first'] * 1e12:.1f} | "
+                    + ", ".join(f"{p * 1e12:.1f}" for p in r["periods"])
+                    + f" | {r['steady'] * 1e12:.1f} | {r['first'] / r['steady']:.3f} |")
+    text += ["", f"first edge = {a * 1e12:+.1f} ps + {b:.3f} T; {cost:.0f} core-seconds"]
+    (out / "band.md").write_text("\n".join(text) + "\n")
     return 0
 
 

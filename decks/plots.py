@@ -162,6 +162,7 @@ def restart_band(record, out, run=None, table=None):
     a1.grid(alpha=0.3)
     a1.legend(fontsize=7)
     a2.axhline(1, color="0.5", lw=0.5)
+    a2.set_xticks(range(1, len(rec["runs"][0]["periods"]) + 1))
     a2.set_xlabel("period after the first edge")
     a2.set_ylabel("period / steady period")
     a2.grid(alpha=0.3)

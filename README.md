@@ -120,6 +120,9 @@ five corners (`doc/model.md`, none of these in CI); `make loop-behav BEHAV=ring,
 closes the loop by hand with behavioural views (`behav/`) for the blocks named;
 `make logic-synth` synthesises the logic with Yosys and fails on a latch;
 `make crossings` runs the short benches at the crossings of the corners (not
+in CI). `make restart-every-n` runs the restart deck and the model's relock at
+every N and corner, and `make restart-band CORNER=ss_cold` the restart deck
+with the band and vint forced (`doc/model.md`, the restart at every N; not
 in CI).
 
 ## Layout of the project

@@ -1017,6 +1017,15 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    (`loop-start-step-ff_cold`). Where the distance comes from, and whether
    the model or the transistors' first cycles are off, is issue 29's (R46).
 
+19. **The band sweep stopped on the restart deck's own check** (run RT1,
+   `make restart-band CORNER=ss_cold`, 2026-12-26). With band 31 forced at
+   vm the ring ran at 5.1 GHz, so N = 6's first fdiv period was 1.170 ns,
+   under the half reference period that `restart_figures` accepts, and the
+   sweep stopped after five of its eight decks. The check is right for the
+   model bench, whose ring runs at N · 400 MHz. The sweep now reads the ring's
+   own edges from the deck's waveform whenever one of `restart_figures`'
+   checks on fdiv refuses it (run RT2).
+
 ## the loop rows: bandwidth and phase margin
 
 1. **Attempt 1** (run M1: the model bench at five corners, 2026-12-22; pumps at

@@ -264,6 +264,120 @@ from the target the faster band's target lies below vm, where the slope is
 steeper, so nearer vm. The RTL takes the same rule (`rtl/sequencer.sv`, the
 nearer band with `<=`), and `tests/test_model_calib.py` has the tie.
 
+## The restart at every N
+
+On a wake the logic raises ring_en, run, pfd_en and cpp_en together just after
+a reference edge (50 ps after it in the restart deck, through the bench's
+inverters). The ring's first rising edge on line 0 follows, the divider's
+first fdiv edge comes N ring periods and t_div after that, and the PFD
+compares it with the next reference edge. The plan budgeted this first error,
+the restart offset, at 50 ps (F2). CI's model bench measures it at N = 6, 8
+and 10 and starts the relock row from it. `make restart-every-n`
+(`benches/restart_every_n.py`, by hand, not in CI) runs the bench's
+calibration, pumps, PFD and droop runs and its restart deck at every N from 6
+to 10 (the `restart` stage of `run_blocks`), then the model's relock from
+each, at the five corners one after another. Run RN1:
+
+| Corner | Offset, N = 6 / 7 / 8 / 9 / 10 (ps) | Relock, N = 6 / 7 / 8 / 9 / 10 (cycles) |
+|---|---|---|
+| tt | −34.0 / −3.2 / +26.4 / +45.8 / +58.0 | 11 / 1 / 13 / 14 / 17 |
+| ss_hot | +35.0 / +58.9 / +85.3 / +99.7 / +113.4 | 14 / 16 / 15 / 18 / 17 |
+| ss_cold | +8.9 / +38.2 / +62.4 / +83.2 / +95.4 | 7 / 12 / 15 / 15 / 18 |
+| ff_cold | −75.3 / −39.3 / −12.1 / +7.4 / +21.8 | 16 / 13 / 5 / 7 / 12 |
+| ff_hot | −55.4 / −20.8 / +5.5 / +22.6 / +37.0 | 13 / 9 / 5 / 13 / 14 |
+
+The whole table, with bands, codes, the ring's start and t_div, is under RN1
+in `doc/runs.md`. At every corner the offset rises with N, by 78 to 97 ps
+from N = 6 to 10, and 10 of the 25 cases lie outside ±50 ps. Relock takes 1
+to 18 cycles in every case.
+
+### Why the offset moves with N
+
+With en low every core node of the ring sits at 0 V and line 0 is parked
+high. When ring_en rises, the holds of r0 to r3 let go, those of r4 to r7
+about 20 ps later, and the head's rail comes up within about 35 ps. The core
+nodes then rise from 0 V together, before any wave has formed: r3 to r7
+cross mid-rail within 0.2 T of each other, where a running ring spaces them
+T/8 apart. Line 0 falls with r3 to r5 (its buffers read p7, p0 and p1, and
+p0 is r3 to r5 inverted) and rises again when they fall, about a third of a
+period later, while the wave settles. So line 0's first rise comes a fixed
+delay (the release, the rail and the line's buffers) plus a fraction of the
+ring's own period after ring_en, 0.64 T at band 21 and 0.81 T at band 29 at
+ss_cold, not the whole period that the plan's latency assumed.
+
+`make restart-band` runs the restart deck at one corner and N = 6 with the
+band and vint forced and reads line 0's first edge after ring_en against the
+steady period. At ss_cold (run RT4) bands 21 to 31 at vm, and band 25 at
+0.25 and 0.42 V, give 99 ps + 0.40 T. The points moved by vint lie on the
+line of those moved by the band within 5 ps, so the fraction follows the
+period whatever sets it. At ff_hot (run RT5, bands 4 to 24 and band 12 at
+0.25 and 0.48 V) the line is 58 ps + 0.45 T. The first period is at most
+0.3 % longer than the steady one, so the ring runs at full speed from its
+first edge. The restart decks of RN1 give the same line at each corner,
+59 to 103 ps + 0.39 to 0.44 T.
+
+![line 0's first edge after the wake against the ring's period, ss_cold](img/restart_band_ss_cold.png)
+
+![the ring's nodes after the wake at bands 21 and 29, ss_cold](img/restart_nodes_ss_cold.png)
+
+The model takes the ring's start one period before that first edge, and fdiv
+N periods and t_div after the start, so its first fdiv edge lands where the
+transistors' did at each N that was measured. In the transistors the first
+fdiv edge lands t_c + a + b·T + (N − 1)·T + t_div after the wake's
+reference edge, t_c being the controls' delay, and the PFD compares it with
+the reference edge N·T later. The offset is therefore
+
+    offset = t_c + a + t_div − (1 − b) · T_ref / N,
+
+which is R11's L − T_ref/(2N) with 1 − b near 0.6 in place of one half.
+From N = 6 to 10 the last term falls by 0.6 × 167 ps, about 100 ps, less the
+few picoseconds by which t_div shortens on the faster bands (up to 11 ps at
+the slow corners): the 78 to 97 ps that RN1 shows. The corner sets where
+that span sits, through a and t_div. Its middle moves from −27 ps at ff_cold
+to +74 ps at ss_hot.
+
+### The budget, restated
+
+Every N within 50 ps would need the latency from the wake to fdiv to be a
+whole number of ring periods at every N and corner. A park state from which
+line 0's first rise comes a whole period after ring_en (b = 1) would remove
+the N term, but leave t_c + a + t_div, about 175 to 260 ps over the
+corners, which the logic cannot take back since it moves its levels only
+just after reference edges. A delay on ring_en set from N (R11's fallback),
+stepping over about 100 ps, would remove the span at each corner, but the
+spans' middles move by 101 ps over the corners, so the delay would also
+have to follow the corner to keep all five within ±50 ps. That is a new
+analog block, not a small change, and the row it would serve already holds
+with a wide margin, so we do not add it.
+
+The 50 ps was the plan's share for the first error that the loop removes
+after a wake, chosen so that row 6 holds. We restate it as the figure it
+serves: at every N and corner, the model started from that N's and corner's
+measured restart (offset, ring start, t_div, the controls' delay and the
+droop) must relock within 100 reference cycles. The offset stays a measured
+datasheet figure, not a limit. RN1 gives 1 to 18 cycles over all 25 cases,
+82 cycles inside the row. To see how far the offset could go, the same run
+moves each case's offset in the model by ±100, ±200 and ±400 ps. Within
+±200 ps of the measured offsets every case relocks within 65 cycles, and
+within ±400 ps (offsets of −475 to +513 ps) within 91 (ss_hot, N = 9,
++400 ps), so the row would still hold with offsets four times the largest
+measured one. Relock is not monotone in the offset, because the count ends
+where the error enters the ±5 ps band for good (tt N = 7 at −3.2 ps relocks
+in one cycle).
+
+![relock against the restart offset at every N and corner](img/restart_relock.png)
+
+CI's model bench runs the relock at N = 6, 8 and 10. Over every N the worst
+relock is 18 cycles, at ss_cold (N = 10, which CI runs) and at ss_hot (N = 9,
+one cycle over N = 10 there, which CI does not run), so the row's figure,
+the worst corner's, stays 18 cycles.
+
+RN1 cost 3,280 core-seconds of ngspice, 571 to 781 a corner (calibration
+180 to 414, the five restart decks 160 to 164, lock slopes 121 to 146,
+pumps 37 to 63, PFD 19 to 23, droop 10 to 13), and 44 minutes on two cores
+with the band runs beside it. A band run costs about 30 core-seconds a deck,
+214 to 261 for eight.
+
 ## Results on issue 28's ring and trim
 
 Runs M9 (`signoff sim signoff/hokku.toml model --corner

@@ -779,3 +779,122 @@ AC at x), `p1/p1w2.py` (the same, en rising at 5 ns, up and dn low),
   `build/margins/fck4` at `nice 15`, `-j 2`, from 20:53, on the present
   prescaler and divider: at ss_hot the prescaler divides to 8.5 GHz at 1×
   and 7 GHz at 2×, the divider to 8.5 and 7 GHz (`doc/margins.md`).
+
+## Issue 35: the restart at every N (R55, branch i35-restart, 2026-12-26)
+
+Hand runs on two cores (`taskset -c 6,7`) with other work on the other six,
+under `build/` (not kept); `doc/model.md`, the restart at every N.
+
+- **RN1**: `taskset -c 6,7 make restart-every-n` on commit 11814a8, 03:09 to
+  03:53: the model bench's calibration, pumps, PFD, droop and restart decks at
+  N = 6 to 10 and the model's relock from each, the five corners one after
+  another. 44 minutes, 3,280 core-seconds of ngspice (tt 577, ss_hot 571,
+  ss_cold 767, ff_cold 781, ff_hot 583) and 28 s of Python. The ss_cold and
+  ff_hot offsets and relock counts equal those that R55 quotes. The ring's
+  start is one period before line 0's first rising edge, from the wake's
+  reference edge, as the model takes it; the first edge is line 0's first
+  rise after the controls' edge (ring_en), which comes 50.2 to 51.6 ps after
+  the reference edge. The second table is the model's relock with each
+  offset moved by the amount at the head of its column.
+  `doc/img/restart_relock.png` is drawn from the run's `restart.json`
+  (`decks/plots.py restart`).
+
+| Corner | N | Band | Code | Offset (ps) | Ring start (ps) | First edge (ps) | Period (ps) | t_div (ps) | Relock (cycles) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 14 | 2 | −34.0 | −116.0 | 249.6 | 416.2 | 84.9 | 11 |
+| tt | 7 | 17 | 4 | −3.2 | −84.9 | 221.4 | 356.8 | 84.0 | 1 |
+| tt | 8 | 21 | 2 | +26.4 | −56.1 | 205.6 | 312.2 | 85.0 | 13 |
+| tt | 9 | 23 | 3 | +45.8 | −35.1 | 191.8 | 277.5 | 83.6 | 14 |
+| tt | 10 | 25 | 2 | +58.0 | −20.9 | 178.3 | 249.7 | 81.9 | 17 |
+| ss_hot | 6 | 23 | 1 | +35.0 | −75.0 | 289.5 | 416.0 | 113.8 | 14 |
+| ss_hot | 7 | 25 | 3 | +58.9 | −48.6 | 256.7 | 356.8 | 109.7 | 16 |
+| ss_hot | 8 | 27 | 2 | +85.3 | −18.4 | 242.0 | 311.9 | 108.2 | 15 |
+| ss_hot | 9 | 29 | 1 | +99.7 | +0.2 | 225.9 | 277.2 | 104.7 | 18 |
+| ss_hot | 10 | 30 | 2 | +113.4 | +16.0 | 213.8 | 249.4 | 103.5 | 17 |
+| ss_cold | 6 | 21 | 1 | +8.9 | −99.4 | 266.7 | 416.5 | 109.2 | 7 |
+| ss_cold | 7 | 24 | 1 | +38.2 | −66.8 | 239.8 | 357.0 | 105.8 | 12 |
+| ss_cold | 8 | 26 | 0 | +62.4 | −36.8 | 224.6 | 311.9 | 104.2 | 15 |
+| ss_cold | 9 | 27 | 1 | +83.2 | −15.3 | 211.7 | 277.5 | 100.6 | 15 |
+| ss_cold | 10 | 29 | 0 | +95.4 | +1.7 | 200.8 | 249.5 | 98.3 | 18 |
+| ff_cold | 6 | 0 | 2 | −75.3 | −137.0 | 228.9 | 416.1 | 65.4 | 16 |
+| ff_cold | 7 | 6 | 3 | −39.3 | −102.1 | 204.6 | 356.8 | 65.1 | 13 |
+| ff_cold | 8 | 11 | 3 | −12.1 | −75.4 | 186.5 | 312.2 | 65.8 | 5 |
+| ff_cold | 9 | 15 | 3 | +7.4 | −54.6 | 172.7 | 277.5 | 65.0 | 7 |
+| ff_cold | 10 | 18 | 3 | +21.8 | −39.1 | 160.3 | 249.6 | 64.8 | 12 |
+| ff_hot | 6 | 4 | 5 | −55.4 | −123.4 | 242.4 | 416.4 | 69.6 | 13 |
+| ff_hot | 7 | 10 | 4 | −20.8 | −89.2 | 217.1 | 356.9 | 70.3 | 9 |
+| ff_hot | 8 | 15 | 4 | +5.5 | −62.4 | 199.1 | 312.1 | 71.5 | 5 |
+| ff_hot | 9 | 18 | 4 | +22.6 | −44.5 | 182.4 | 277.5 | 70.1 | 13 |
+| ff_hot | 10 | 21 | 4 | +37.0 | −28.5 | 170.6 | 249.6 | 69.2 | 14 |
+
+| Corner | N | −400 ps | −200 ps | −100 ps | +100 ps | +200 ps | +400 ps |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | 65 | 48 | 17 | 16 | 19 | 65 |
+| tt | 7 | 65 | 43 | 16 | 18 | 43 | 70 |
+| tt | 8 | 64 | 41 | 15 | 19 | 53 | 73 |
+| tt | 9 | 54 | 17 | 13 | 18 | 47 | 66 |
+| tt | 10 | 69 | 43 | 14 | 48 | 65 | 82 |
+| ss_hot | 6 | 67 | 19 | 15 | 19 | 52 | 85 |
+| ss_hot | 7 | 61 | 18 | 13 | 19 | 55 | 83 |
+| ss_hot | 8 | 18 | 15 | 6 | 18 | 18 | 65 |
+| ss_hot | 9 | 57 | 17 | 2 | 20 | 65 | 91 |
+| ss_hot | 10 | 18 | 14 | 9 | 18 | 47 | 72 |
+| ss_cold | 6 | 74 | 39 | 17 | 19 | 50 | 84 |
+| ss_cold | 7 | 43 | 16 | 13 | 17 | 18 | 62 |
+| ss_cold | 8 | 35 | 16 | 11 | 18 | 19 | 66 |
+| ss_cold | 9 | 18 | 15 | 8 | 18 | 36 | 68 |
+| ss_cold | 10 | 54 | 17 | 1 | 20 | 60 | 87 |
+| ff_cold | 6 | 65 | 58 | 51 | 14 | 45 | 63 |
+| ff_cold | 7 | 66 | 57 | 47 | 17 | 51 | 65 |
+| ff_cold | 8 | 61 | 51 | 37 | 18 | 50 | 63 |
+| ff_cold | 9 | 60 | 49 | 16 | 18 | 52 | 64 |
+| ff_cold | 10 | 58 | 46 | 15 | 36 | 51 | 63 |
+| ff_hot | 6 | 56 | 47 | 36 | 14 | 17 | 54 |
+| ff_hot | 7 | 62 | 53 | 41 | 18 | 51 | 64 |
+| ff_hot | 8 | 53 | 41 | 15 | 16 | 43 | 56 |
+| ff_hot | 9 | 60 | 48 | 16 | 41 | 54 | 65 |
+| ff_hot | 10 | 57 | 43 | 14 | 40 | 52 | 63 |
+
+- **RT1**: `taskset -c 6,7 make restart-band CORNER=ss_cold` on 11814a8:
+  stopped after five of its eight decks, at band 31 (`doc/failures.md`, the
+  model bench, 19).
+- **RT2**: the same, the sweep reading the ring's edges past the fdiv check
+  (the change of dc1923e without its probes): line 0's first edge 98.9 ps +
+  0.403 T, 243 core-seconds.
+- **RT3**: `python3 benches/restart_every_n.py band build/restart-nodes/ss_cold
+  ss_cold 6 21:0.3325 29:0.3325` on dc1923e, the ring's nodes probed: first
+  edges as RT2; 66 core-seconds.
+- **RT4**: `taskset -c 6,7 make restart-band CORNER=ss_cold` on 2076230: every
+  first edge and period as RT2 to the printed digit, with the nodes; 261
+  core-seconds. The source of `doc/img/restart_band_ss_cold.png` and
+  `doc/img/restart_nodes_ss_cold.png`. N = 6, band and vint forced, code 3:
+
+| Band | vint (V) | First edge (ps) | First periods (ps) | Steady period (ps) | First edge / period |
+|---|---|---|---|---|---|
+| 21 | 0.333 | 266.7 | 417.4, 416.5, 416.5 | 416.6 | 0.640 |
+| 23 | 0.333 | 247.6 | 364.9, 364.2, 364.2 | 364.2 | 0.680 |
+| 25 | 0.333 | 228.1 | 325.9, 325.1, 325.2 | 325.1 | 0.701 |
+| 27 | 0.333 | 209.6 | 274.2, 273.6, 273.6 | 273.6 | 0.766 |
+| 29 | 0.333 | 197.4 | 243.8, 243.2, 243.3 | 243.3 | 0.812 |
+| 31 | 0.333 | 178.6 | 195.4, 195.1, 195.1 | 195.1 | 0.916 |
+| 25 | 0.250 | 245.1 | 359.6, 358.5, 358.5 | 358.5 | 0.684 |
+| 25 | 0.420 | 218.2 | 308.3, 307.7, 307.7 | 307.7 | 0.709 |
+
+Line 0's first edge 98.9 ps + 0.403 T.
+
+- **RT5**: `taskset -c 6,7 make restart-band CORNER=ff_hot
+  RESTART_POINTS="4:0.3675 8:0.3675 12:0.3675 16:0.3675 20:0.3675 24:0.3675
+  12:0.25 12:0.48"` on 2076230, 214 core-seconds:
+
+| Band | vint (V) | First edge (ps) | First periods (ps) | Steady period (ps) | First edge / period |
+|---|---|---|---|---|---|
+| 4 | 0.367 | 243.0 | 417.9, 417.2, 417.2 | 417.2 | 0.582 |
+| 8 | 0.367 | 224.8 | 376.8, 376.1, 376.1 | 376.2 | 0.598 |
+| 12 | 0.367 | 208.6 | 338.3, 337.8, 337.8 | 337.8 | 0.617 |
+| 16 | 0.367 | 190.0 | 296.9, 296.5, 296.5 | 296.5 | 0.641 |
+| 20 | 0.367 | 173.7 | 258.6, 258.3, 258.3 | 258.3 | 0.672 |
+| 24 | 0.367 | 155.1 | 217.5, 217.4, 217.3 | 217.3 | 0.714 |
+| 12 | 0.250 | 224.5 | 364.1, 363.0, 363.1 | 363.1 | 0.618 |
+| 12 | 0.480 | 201.7 | 328.1, 327.7, 327.6 | 327.7 | 0.616 |
+
+Line 0's first edge 58.4 ps + 0.445 T.
