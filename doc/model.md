@@ -312,7 +312,7 @@ steady period. At ss_cold (run RT4) bands 21 to 31 at vm, and band 25 at
 line of those moved by the band within 5 ps, so the fraction follows the
 period whatever sets it. At ff_hot (run RT5, bands 4 to 24 and band 12 at
 0.25 and 0.48 V) the line is 58 ps + 0.45 T. The first period is at most
-0.3 % longer than the steady one, so the ring runs at full speed from its
+0.31 % longer than the steady one, so the ring runs at full speed from its
 first edge. The restart decks of RN1 give the same line at each corner,
 59 to 103 ps + 0.39 to 0.44 T.
 
@@ -357,13 +357,13 @@ measured restart (offset, ring start, t_div, the controls' delay and the
 droop) must relock within 100 reference cycles. The offset stays a measured
 datasheet figure, not a limit. RN1 gives 1 to 18 cycles over all 25 cases,
 82 cycles inside the row. To see how far the offset could go, the same run
-moves each case's offset in the model by ±100, ±200 and ±400 ps. Within
-±200 ps of the measured offsets every case relocks within 65 cycles, and
-within ±400 ps (offsets of −475 to +513 ps) within 91 (ss_hot, N = 9,
-+400 ps), so the row would still hold with offsets four times the largest
-measured one. Relock is not monotone in the offset, because the count ends
-where the error enters the ±5 ps band for good (tt N = 7 at −3.2 ps relocks
-in one cycle).
+moves each case's offset in the model by ±100, ±200 and ±400 ps. Moved by
+±100 or ±200 ps every case relocks within 65 cycles, and moved by ±400 ps
+(offsets of −475 to +513 ps) within 91 (ss_hot, N = 9, +400 ps). So the row
+would still hold with offsets about four times the largest measured one,
+with 9 cycles left at the far end. Relock is not monotone in the offset,
+because the count ends where the error enters the ±5 ps band for good (tt,
+N = 7, at −3.2 ps relocks in one cycle).
 
 ![relock against the restart offset at every N and corner](img/restart_relock.png)
 

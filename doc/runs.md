@@ -898,3 +898,10 @@ Line 0's first edge 98.9 ps + 0.403 T.
 | 12 | 0.480 | 201.7 | 328.1, 327.7, 327.6 | 327.7 | 0.616 |
 
 Line 0's first edge 58.4 ps + 0.445 T.
+
+- **RN2**: `taskset -c 6,7 make restart-every-n STEP_CORNERS=tt` on 337ad45
+  (the tables written to files): every figure of RN1's tt rows to the printed
+  digit, 553 core-seconds.
+- **RT6**: `taskset -c 6,7 make restart-band CORNER=ss_cold
+  RESTART_POINTS="21:0.3325 29:0.3325"` on 337ad45, beside RN2: bands 21 and
+  29 as RT4, 68 core-seconds.
