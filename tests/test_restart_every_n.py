@@ -126,3 +126,46 @@ def test_node_edges_known_answer_and_order():
 def test_nodes_plot_reads_the_probes_in_their_order():
     from decks import plots
     assert plots.RESTART_WAVES == ["ref", "fdiv", "ring_en", "ph0"] + [p.split(".")[-1] for p in bench.PROBES]
+
+
+def stub_blocks(monkeypatch, tmp_path):
+    """run_blocks with every deck stubbed: which runs each stage asks for."""
+    from types import SimpleNamespace
+    calls = []
+    (tmp_path / "cells.spice").write_text(".subckt loop_filter icp vint hold pcp vprop vl vm vh vpb iso frc1 frc0 "
+                                          "vdd vss\nCi vint vss {5p*c_spread}\nRp vprop vpb {5k*r_spread}\n"
+                                          "Cp vprop vpb {0.4p*c_spread}\n.ends\n")
+    found = made_up_blocks()
+
+    def record(name, value):
+        def run(*args, **kwargs):
+            calls.append((name, args[1] if name == "restart" else None))
+            return value
+        return run
+    monkeypatch.setattr(blocks.calib, "calibrate", record("calibrate", found["cal"]))
+    monkeypatch.setattr(blocks, "ring_table", lambda ring, vdd, band: found["ring"][band])
+    for name, value in [("pfd_run", found["pfd"]), ("droop_run", found["droop"]), ("span_extremes", found["span"]),
+                        ("pumps_run", found["pumps"]), ("lock_slopes", found["lock"]), ("drift_run", found["drift"]),
+                        ("restart_run", dict(offset=0.0))]:
+        monkeypatch.setattr(blocks, name, record(name.replace("_run", ""), value))
+    monkeypatch.setattr(blocks.ring_noise, "ring_noise", record("ring_noise", {}))
+    monkeypatch.setattr(blocks.block_noise, "block_noise", record("block_noise", {}))
+    monkeypatch.setattr(blocks, "ring_terms", lambda found: {})
+    monkeypatch.setattr(blocks, "block_terms", lambda found: {})
+    ctx = SimpleNamespace(vdd=0.7, corner="tt", temp=27.0, r_spread=1.0, c_spread=1.0, wire_scale=1.0,
+                          netlist=tmp_path / "cells.spice", header=tmp_path / "h.spice", log=lambda s: None)
+    return ctx, calls
+
+
+@pytest.mark.parametrize("stage, restart_ns, extra", [
+    ("model", [6, 8, 10], {"droop", "span_extremes", "drift", "ring_noise", "block_noise"}),
+    ("loop", [8], set()),
+    ("restart", [6, 7, 8, 9, 10], {"droop"}),
+])
+def test_each_stage_runs_its_own_decks(monkeypatch, tmp_path, stage, restart_ns, extra):
+    ctx, calls = stub_blocks(monkeypatch, tmp_path)
+    found = blocks.run_blocks(ctx, stage)
+    names = {c[0] for c in calls}
+    assert names - {"calibrate", "pfd", "pumps", "lock_slopes", "restart"} == extra
+    assert sorted(c[1] for c in calls if c[0] == "restart") == restart_ns
+    assert sorted(found["restart"]) == restart_ns

@@ -166,6 +166,11 @@ ss_cold read 14.87 MHz (`doc/failures.md`, ring 26). The 2× figures are in
 | ff_cold | +0.008 / +0.106 / +0.420 | 0.168 | −51.0 / −5.8 / +18.0 | 61.6 |
 | ff_hot | +0.005 / +0.119 / +0.445 | 0.178 | −39.9 / +12.6 / +39.0 | 68.5 |
 
+On the present circuits the restart offset at every N from 6 to 10 reads
+−75.3 ps (ff_cold, N = 6) to +113.4 ps (ss_hot, N = 10), rising with N at
+every corner, and relock from it takes 1 to 18 cycles (run RN1, model on
+schematic restart decks; `doc/model.md`, the restart at every N).
+
 The droop is that of cp_int, loop_filter and bias together in standby, with
 no shunt on the held nodes, over 10 µs from three starting points of vint
 (the window's ends and its middle); the budget is 2 mV. The worst, 0.445 mV

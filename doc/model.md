@@ -367,7 +367,9 @@ N = 7, at −3.2 ps relocks in one cycle).
 
 ![relock against the restart offset at every N and corner](img/restart_relock.png)
 
-CI's model bench runs the relock at N = 6, 8 and 10. Over every N the worst
+CI's model bench runs the relock at N = 6, 8 and 10, and at those N RN1's
+counts give CI's figure at every corner (17, 17, 18, 16 and 14 cycles at
+tt, ss_hot, ss_cold, ff_cold and ff_hot, run C20). Over every N the worst
 relock is 18 cycles, at ss_cold (N = 10, which CI runs) and at ss_hot (N = 9,
 one cycle over N = 10 there, which CI does not run), so the row's figure,
 the worst corner's, stays 18 cycles.
