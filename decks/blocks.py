@@ -484,10 +484,11 @@ def restart_figures(ref_edges, fdiv_edges, ph_edges, t_ctrl, n):
                 start_delay=float(ph[0] - t_vco - before[-1]))
 
 
-def restart_run(ctx, n, band, code, vint):
+def restart_run(ctx, n, band, code, vint, probes=()):
     """The ring (held at vint, vprop at vdd/2), eight buffers on 40 fF lines,
     the pll's tap and dummy taps, the divider and the PFD with both pumps as its
-    load, all stopped; on one ref edge ring_en, run, pfd_en and cpp_en rise."""
+    load, all stopped; on one ref edge ring_en, run, pfd_en and cpp_en rise.
+    probes: more nodes written beside those the figures take (hand runs)."""
     vdd = ctx.vdd
     t_first = 0.5e-9
     t_launch = t_first + T_LOGIC
@@ -521,11 +522,12 @@ def restart_run(ctx, n, band, code, vint):
     def with_step(step):
         return lines + [f".tran {step:.3e} {span:.6e} 0 {step:.3e}",
                         ".control", "set num_threads=1", "run",
-                        "wrdata restart.dat v(refp) v(fdiv) v(ring_en) v(ph0)",
+                        "wrdata restart.dat v(refp) v(fdiv) v(ring_en) v(ph0)"
+                        + "".join(f" v({p})" for p in probes),
                         'echo "hokku-run-complete"', ".endc", ".end"]
     folder, _ = run_deck_steps(ctx, f"restart_n{n}", with_step, span, [tmax, tmax / 2],
                                expect=["restart.dat"], group="restart")
-    w = read_waves(folder / "restart.dat", ["ref", "fdiv", "ring_en", "ph0"])
+    w = read_waves(folder / "restart.dat", ["ref", "fdiv", "ring_en", "ph0"] + list(probes))
     try:
         half = vdd / 2
         ref = measure.crossings(w["time"], w["ref"], half)
@@ -625,12 +627,14 @@ def span_run(ctx, name, f_in):
 
 def run_blocks(ctx, stage):
     """Every block figure the stage needs, in one dict (SI units)."""
-    if stage not in ("model", "loop"):
+    if stage not in ("model", "loop", "restart"):
         raise BlockError(f"unknown stage {stage!r}")
     vdd = ctx.vdd
     design = design_values(Path(ctx.netlist).read_text())
-    ns = NS if stage == "model" else (8,)
-    restart_ns = RESTART_NS if stage == "model" else (8,)
+    # restart: the calibration, pumps, PFD, droop and restart of every N, what
+    # the relock row needs and no more (make restart-every-n, R55)
+    ns = (8,) if stage == "loop" else NS
+    restart_ns = {"model": RESTART_NS, "loop": (8,), "restart": NS}[stage]
     ring = Ring(ctx)
     blocks = dict(corner=ctx.corner, vdd=vdd, temp=ctx.temp, r_spread=ctx.r_spread,
                   c_spread=ctx.c_spread, wire_scale=ctx.wire_scale, design=design, stage=stage)
@@ -641,8 +645,9 @@ def run_blocks(ctx, stage):
     with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
         cal_job = pool.submit(calib.calibrate, ring, vdd, ns, table_points(vdd), ctx.log)
         side = {"pfd": pool.submit(pfd_run, ctx)}
-        if stage == "model":
+        if stage != "loop":
             side["droop"] = pool.submit(droop_run, ctx, design["c_i"])
+        if stage == "model":
             side["span"] = pool.submit(span_extremes, ctx)
         cal = cal_job.result()
         blocks["cal"] = cal
@@ -668,8 +673,9 @@ def run_blocks(ctx, stage):
     blocks["pumps"] = results["pumps"]
     blocks["lock"] = results["lock_slopes"]
     blocks["restart"] = {n: results[f"restart{n}"] for n in restart_ns}
-    if stage == "model":
+    if stage != "loop":
         blocks["droop"] = results["droop"]
+    if stage == "model":
         blocks["span"] = results["span"]
         blocks["drift"] = results["drift"]
         blocks["ring_noise"] = ring_terms(results["ring_noise"])
