@@ -410,6 +410,12 @@ are listed under the table.
      - Two starts 100 ps to either side of the restart, side by side at one step (both rerun when either stops); the odd half judged, the even half printed as the ring's offset in ps and ppm
      - pytest: a ring 1000 ppm off gives the odd half unmoved and the ppm back with its sign; hand runs at tt and ff_cold at 5, 2.5 and 1.25 ps (SA1 to SA6)
      - Done: the odd half moves 0.6 points or less from 5 to 2.5 ps (ff_cold 79.8, 80.4, 80.4 %; tt 82.95, 83.3, 83.4 %); `loop-start-step-ff_cold` off the list; the footer (R36) back in with it
+   * - R55
+     - The restart offset grows with N and leaves the plan's 50 ps (ss_cold +8.9 to +95.4 ps, ff_hot −55.4 to +37.0 ps over N = 6 to 10)
+     - medium
+     - The ring's first edge after the wake comes a fixed delay plus a fraction of its own period (99 ps + 0.40 T at ss_cold, 58 ps + 0.45 T at ff_hot), so the offset moves about 100 ps from N = 6 to 10; no small change removes the corners' spread, so the budget is restated as the relock figure it serves (doc/model.md, "The restart at every N")
+     - `make restart-every-n` at five corners (RN1, RN2); the band sweep (RT1 to RT6)
+     - Done: relock 1 to 18 cycles at every N and corner, 10 of 25 offsets outside ±50 ps; within 65 cycles with each offset moved ±200 ps in the model
    * - R53
      - A line latch sets crossing times, not vdd/2 crossings, and the duty's mean moves with temperature through the buffers
      - medium
@@ -437,3 +443,4 @@ Runs
 - **RB13**, **RX2**, **TR1**, **TR2**, **PF1**, **M8**, **M9**, **M10**, **RS2**, **KQ**, **LG1**, **LG2**, **C18**, **C19**, **X4**: issue 28's ring, trim-reach, pump, model, restart, kick and logic runs (R35, R40, R41, R48), 2026-12-25 (doc/runs.md).
 - **SB2** to **SB11**, **PK1** to **PK6**, **XH1** to **XH5**, **CS1** to **CS4**, **PF2**: the standby deck and the two standby fixes of issue 29 (R36, R37), 2026-12-25 (doc/runs.md).
 - **SA1** to **SA6**, **SF1** to **SF5**: part (a) on the deck's own schedule from two starts, at tt and ff_cold at three steps and at five corners with the prescaler's footer (R50, R51, R36), 2026-12-26 (doc/runs.md).
+- **RN1**, **RN2**, **RT1** to **RT6**: the restart and relock at every N and five corners, and the ring's first edge against the band (R55), 2026-12-26 (doc/runs.md).
