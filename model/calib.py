@@ -37,6 +37,7 @@ class Calibration:
     kvi: float               # (f_hi - f_lo) / (vh - vl), Hz/V: the secant
     search: list = field(default_factory=list)    # (band, 256-cycle count) probes
     tried: list = field(default_factory=list)     # (band, v_target) of each KVCO step
+    pair: tuple = ()         # the two bands around the target that the search ended between
 
     @property
     def dcount(self):
@@ -81,6 +82,25 @@ def extrapolated_vint(count_lo, count_hi, vl, vh):
     if count_hi <= count_lo:
         return None
     return vl + (loopplan.COUNT_CYCLES - count_lo) * (vh - vl) / (count_hi - count_lo)
+
+
+def kvco(n, band, f_lo, f_mid, f_hi, vdd, log=print):
+    """The logic's KVCO step on one band from its frequencies at vl, vm and vh:
+    its Calibration (None when the logic refuses the band), the target's vint
+    extrapolated from the vl and vh counts, and whether the neighbour to try
+    is the faster one."""
+    vl, _, vh = loopplan.levels(vdd)
+    c_lo, c_mid, c_hi = (loopplan.counts(f, n) for f in (f_lo, f_mid, f_hi))
+    v = extrapolated_vint(c_lo, c_hi, vl, vh)
+    accepted, faster = judge(c_lo, c_hi)
+    log(f"calibration N {n}: band {band}, counts {c_lo} at vl, {c_mid} at vm and {c_hi} at vh, "
+        f"target vint {'none' if v is None else f'{v:.4f} V'}, "
+        f"{'accepted' if accepted else 'refused'}")
+    if not accepted:
+        return None, v, faster
+    return Calibration(n=n, band=band, code=loopplan.trim_code(c_lo, c_mid, c_hi), count_lo=c_lo,
+                       count_mid=c_mid, count_hi=c_hi, v_target=v, f_lo=f_lo, f_mid=f_mid, f_hi=f_hi,
+                       kvi=(f_hi - f_lo) / (vh - vl)), v, faster
 
 
 def calibrate(ring, vdd, ns, extra=lambda band: (), log=print):
@@ -138,18 +158,11 @@ def calibrate(ring, vdd, ns, extra=lambda band: (), log=print):
         retry = {}
         for n, band in pending.items():
             f_lo, f_mid, f_hi = (freqs[(band, v, vprop)] for v in (vl, vm, vh))
-            c_lo, c_mid, c_hi = (loopplan.counts(f, n) for f in (f_lo, f_mid, f_hi))
-            v = extrapolated_vint(c_lo, c_hi, vl, vh)
-            accepted, faster = judge(c_lo, c_hi)
+            got, v, faster = kvco(n, band, f_lo, f_mid, f_hi, vdd, log)
             tried[n].append((band, v))
-            log(f"calibration N {n}: band {band}, counts {c_lo} at vl, {c_mid} at vm and {c_hi} at vh, "
-                f"target vint {'none' if v is None else f'{v:.4f} V'}, "
-                f"{'accepted' if accepted else 'refused'}")
-            if accepted:
-                result[n] = Calibration(
-                    n=n, band=band, code=loopplan.trim_code(c_lo, c_mid, c_hi), count_lo=c_lo,
-                    count_mid=c_mid, count_hi=c_hi, v_target=v, f_lo=f_lo, f_mid=f_mid, f_hi=f_hi,
-                    kvi=(f_hi - f_lo) / (vh - vl), search=probes[n], tried=tried[n])
+            if got is not None:
+                got.search, got.tried, got.pair = probes[n], tried[n], tuple(pairs[n])
+                result[n] = got
                 continue
             # the neighbour towards the target, once
             nxt = band + (1 if faster else -1)

@@ -86,7 +86,13 @@ def loop_params(blocks, n, r=None, c_i=None, c_p=None):
     scale = blocks["r_spread"] / r
     ii_up, ii_dn, ip_up, ip_dn = (x * scale for x in blocks["pumps"]["by_code"][n][cal.code])
     design = blocks["design"]
-    restart = {k: v["t_div"] for k, v in blocks["restart"].items()}
+    if blocks["stage"] == "pair":
+        # the band-pair bench runs no PFD or restart deck: the rows it takes
+        # (margins) read neither t_on nor t_div
+        t_on, t_div = 0.0, 0.0
+    else:
+        restart = {k: v["t_div"] for k, v in blocks["restart"].items()}
+        t_on, t_div = blocks["pfd"]["t_on"], per_n(restart, n)
     droop = blocks.get("droop")
     i_leak = 0.0
     if droop:
@@ -96,7 +102,7 @@ def loop_params(blocks, n, r=None, c_i=None, c_p=None):
         vpb=blocks["pumps"]["levels"]["vpb"],
         ii_up=ii_up, ii_dn=ii_dn, ip_up=ip_up, ip_dn=ip_dn,
         c_i=design["c_i"] * c_i, r_p=design["r_p"] * r, c_p=design["c_p"] * c_p,
-        t_on=blocks["pfd"]["t_on"], t_div=per_n(restart, n), i_leak=i_leak, f_ref=loopplan.F_REF)
+        t_on=t_on, t_div=t_div, i_leak=i_leak, f_ref=loopplan.F_REF)
     return p, v_lock
 
 
@@ -123,6 +129,27 @@ def bandwidth(blocks, ns):
                       worst_low=min(grid)[2], worst_high=max(grid)[2],
                       worst_pm=min(grid, key=lambda g: g[1])[2])
     return out
+
+
+def pair_extremes(cases):
+    """Row 5 over both bands around every N's target (R54): of the cases (dicts
+    with n, band, f_min, f_max, pm_min, Hz and degrees), the least and greatest
+    unity-gain frequency and the least margin, each with the (n, band) it came from."""
+    cases = list(cases)
+    if not cases:
+        raise RowError("no band to judge")
+    for c in cases:
+        for k in ("f_min", "f_max", "pm_min"):
+            v = c[k]
+            if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+                raise RowError(f"N {c['n']}, band {c['band']}: {k} is {v!r}")
+        if c["f_min"] > c["f_max"]:
+            raise RowError(f"N {c['n']}, band {c['band']}: f_min {c['f_min']} above f_max {c['f_max']}")
+    low = min(cases, key=lambda c: c["f_min"])
+    high = max(cases, key=lambda c: c["f_max"])
+    pm = min(cases, key=lambda c: c["pm_min"])
+    return dict(f_min=low["f_min"], f_max=high["f_max"], pm_min=pm["pm_min"],
+                at_min=(low["n"], low["band"]), at_max=(high["n"], high["band"]), at_pm=(pm["n"], pm["band"]))
 
 
 # ROW 6: RELOCK
