@@ -5,7 +5,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := ring prescaler divider pfdcp phases model loop logic
 
-.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge kvp-lock trim-reach loop-behav crossings margins noise logic-synth lock-copy clean
+.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge kvp-lock trim-reach band-pair loop-behav crossings margins noise logic-synth lock-copy clean
 
 # The README's test command: unit tests (with the logic's reset test), the
 # pending list, then the whole sign-off.
@@ -71,6 +71,15 @@ trim-reach:
 	  $(PYTHON) benches/trim_reach.py $$c $(WIRE_SCALE) build/trim-reach/x$(WIRE_SCALE)/$$c > build/trim-reach/x$(WIRE_SCALE)/$$c.log 2>&1 & \
 	done; for job in $$(jobs -p); do wait $$job || fail=1; done; \
 	grep -h "ideal codes of the accepted" build/trim-reach/x$(WIRE_SCALE)/*.log; exit $$fail
+
+# Row 5 on both bands around every N's target (R54), BAND_JOBS corners at a
+# time at WIRE_SCALE, by hand: build/band-pair/xS/CORNER/band_pair.log
+BAND_JOBS ?= 2
+band-pair:
+	mkdir -p build/band-pair/x$(WIRE_SCALE)
+	printf '%s\n' $(STEP_CORNERS) | xargs -P $(BAND_JOBS) -I{} sh -c \
+	  '$(PYTHON) benches/band_pair.py {} $(WIRE_SCALE) build/band-pair/x$(WIRE_SCALE)/{} > build/band-pair/x$(WIRE_SCALE)/{}.log 2>&1'; \
+	fail=$$?; grep -h "both bands" build/band-pair/x$(WIRE_SCALE)/*/band_pair.log; exit $$fail
 
 # The loop by hand, behavioural views for the blocks named: make loop-behav BEHAV=ring,pfd
 BEHAV ?= pfd,cp_int,cp_prop,loop_filter,ring,phase_buf,bias,prescaler,counters

@@ -24,7 +24,7 @@ mb = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(mb)
 from decks import blocks, common, spice  # noqa: E402
 from model import calib, loopplan, rows  # noqa: E402
-from model.ring_table import NS  # noqa: E402
+from model.ring_table import NS, RingTableError, lock_point  # noqa: E402
 
 LOW, HIGH = 8e6, 12e6
 MARGIN = 0.02            # the law stays unless a band comes within 2 % of a limit (R54)
@@ -36,7 +36,31 @@ def table(ring, vdd, band):
     f = ring([(band, v, vdd / 2) for v in vints])
     if any(b <= a for a, b in zip(f, f[1:])):
         raise common.BlockError(f"band {band}: frequency does not rise with vint: {f}")
-    return dict(vint=vints, f=f, vprop0=vdd / 2)
+    return dict(band=band, vint=vints, f=f, vprop0=vdd / 2)
+
+
+def reaching(ring, vdd, n, tab, extra=2, step=0.05):
+    """The band's table, with up to `extra` points `step` apart past its end on
+    the target's side where the band does not reach N f_ref within the model's
+    reach of the table (0.1 V past the window's edges); None when it still
+    does not. The logic accepts a band on the line through its vl and vh
+    counts, so a compressed top can put the lock point past the window."""
+    band = tab["band"]
+    for k in range(extra + 1):
+        try:
+            lock_point(tab, n, vdd)
+            return tab
+        except RingTableError:
+            if k == extra:
+                return None
+        up = n * loopplan.F_REF > tab["f"][-1]
+        v = tab["vint"][-1] + step if up else tab["vint"][0] - step
+        (f,) = ring([(band, v, vdd / 2)])
+        pts = sorted(zip(tab["vint"] + [v], tab["f"] + [f]))
+        if any(b[1] <= a[1] for a, b in zip(pts, pts[1:])):
+            return None
+        tab = dict(tab, vint=[x for x, _ in pts], f=[y for _, y in pts])
+    return None
 
 
 def cost(group):
@@ -76,14 +100,22 @@ def main():
     # CALIBRATION AND THE KEPT BANDS, as the model bench
     ring = blocks.Ring(ctx)
     cal = calib.calibrate(ring, vdd, NS, lambda b: [(b, v, vdd / 2) for v in blocks.table_vints(vdd)], log)
-    tables = {c.band: table(ring, vdd, c.band) for c in cal.values()}
+    calibrated = dict(cal)
+    tables, unreached = {}, []
+    for n, c in calibrated.items():
+        tab = reaching(ring, vdd, n, tables.get(c.band) or table(ring, vdd, c.band))
+        if tab is None:
+            unreached.append(dict(n=n, band=c.band, kept=True, v_target=c.v_target))
+            del cal[n]
+            continue
+        tables[c.band] = tab
     lock = blocks.lock_slopes(ctx, cal, tables)
     kept_cost = cost("calibration") + cost("lock slopes")
 
     # THE NEIGHBOUR BANDS: ring decks apart, the calibration's points reused
     pair_ring = blocks.Ring(ctx, tag="pair", group="neighbour bands")
     pair_ring.cache, pair_ring.ratio = dict(ring.cache), dict(ring.ratio)
-    others = [(n, b) for n, c in cal.items() for b in c.pair if b != c.band]
+    others = [(n, b) for n, c in calibrated.items() for b in c.pair if b != c.band]
     pts = [(b, v, vdd / 2) for b in sorted({b for _, b in others}) for v in blocks.table_vints(vdd)]
     f = dict(zip(pts, pair_ring(pts)))
     other_cal, refused = [], []
@@ -92,8 +124,12 @@ def main():
         if got is None:
             refused.append(dict(n=n, band=b, v_target=v))
             continue
+        tab = reaching(pair_ring, vdd, n, tables.get(b) or table(pair_ring, vdd, b))
+        if tab is None:
+            unreached.append(dict(n=n, band=b, kept=False, v_target=v))
+            continue
         other_cal.append(got)
-        tables.setdefault(b, table(pair_ring, vdd, b))
+        tables[b] = tab
     slopes_before = cost("lock slopes")
     other_lock = {}
     # lock_slopes takes one band a N: a N whose kept band came from a retry
@@ -124,13 +160,14 @@ def main():
     for c, at, kept in cases:
         by_code = {k: cur[f"n{c.n}b{c.band}c{k}"] for k in loopplan.CODES}
         law, codes = case_figures(base, c, tables[c.band], at, by_code)
+        w_lo, w_hi = calib.window(vdd)
         r = dict(n=c.n, band=c.band, kept=kept, code=c.code, slope=c.slope, v_target=c.v_target,
-                 v_lock=law["v_lock"], kvi=law["kvi"], kvp=law["kvp"], f_c=law["f_c"], f_min=law["f_min"],
+                 v_lock=law["v_lock"], inside=w_lo <= law["v_lock"] <= w_hi, kvi=law["kvi"], kvp=law["kvp"], f_c=law["f_c"], f_min=law["f_min"],
                  f_max=law["f_max"], pm_min=law["pm_min"], worst_low=law["worst_low"],
                  worst_high=law["worst_high"], codes=codes)
         results.append(r)
         log(f"N {c.n} band {c.band} ({'kept' if kept else 'neighbour'}): lock {r['v_lock']:.4f} V "
-            f"({r['v_lock'] - vm:+.4f}), S {c.slope:.0f}, code {c.code}, K_vi {r['kvi'] / 1e9:.3f} K_vp "
+            f"({r['v_lock'] - vm:+.4f}{'' if r['inside'] else ', outside the window'}), S {c.slope:.0f}, code {c.code}, K_vi {r['kvi'] / 1e9:.3f} K_vp "
             f"{r['kvp'] / 1e9:.3f} GHz/V; {r['f_c'] / 1e6:.3f} MHz at the corner's passives, "
             f"{r['f_min'] / 1e6:.3f} to {r['f_max'] / 1e6:.3f} MHz, margin {r['pm_min']:.2f} deg or more; "
             "by code " + ", ".join(f"{k} {v['f_min'] / 1e6:.2f}-{v['f_max'] / 1e6:.2f}" if v else f"{k} none"
@@ -138,14 +175,20 @@ def main():
     for r in refused:
         log(f"N {r['n']} band {r['band']} (neighbour): refused by the logic, target vint "
             f"{'none' if r['v_target'] is None else format(r['v_target'], '.4f')}")
+    for r in unreached:
+        log(f"N {r['n']} band {r['band']} ({'kept' if r['kept'] else 'neighbour'}): accepted by the logic "
+            f"(target vint {r['v_target']:.4f} V on its counts' line) but the ring does not reach "
+            f"{r['n'] * loopplan.F_REF / 1e9:.2f} GHz 0.1 V past the window")
 
     both = rows.pair_extremes(results)
     kept = rows.pair_extremes([r for r in results if r["kept"]])
+    outside = [r for r in results if not r["inside"]]
     figs = dict(bw_pair_min_mhz=both["f_min"] / 1e6, bw_pair_max_mhz=both["f_max"] / 1e6,
                 pm_pair_min_deg=both["pm_min"], bw_kept_min_mhz=kept["f_min"] / 1e6,
                 bw_kept_max_mhz=kept["f_max"] / 1e6, pm_kept_min_deg=kept["pm_min"],
                 top_margin_pct=100 * (HIGH / both["f_max"] - 1), low_margin_pct=100 * (both["f_min"] / LOW - 1),
-                neighbours=len(other_cal), neighbours_refused=len(refused),
+                neighbours=len(other_cal), neighbours_refused=len(refused), unreached=len(unreached),
+                lock_outside_window=len(outside),
                 kept_ring_core_seconds=kept_cost, neighbour_ring_core_seconds=pair_cost,
                 pump_core_seconds=pump_cost, pump_points=len(points),
                 core_seconds=common.child_cpu_seconds() - cpu0)
@@ -158,7 +201,8 @@ def main():
     log("core-seconds of ngspice by group: " + ", ".join(
         f"{k} {v:.0f}" for k, v in sorted(spice.COST.items(), key=lambda kv: -kv[1])))
     (out / "band_pair.json").write_text(json.dumps(dict(corner=corner, wire_scale=scale, figures=figs,
-                                                        bands=results, refused=refused), indent=1) + "\n")
+                                                        bands=results, refused=refused, unreached=unreached),
+                                                   indent=1) + "\n")
     for k, v in figs.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}", flush=True)
     bad = [k for k, v in figs.items() if not math.isfinite(v)]
