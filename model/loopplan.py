@@ -11,12 +11,16 @@ of the whole vl..vh step, is
 
 so the local K_vi / N = S f_ref / (COUNT_CYCLES 0.22 vdd). vint and vprop share
 the ring's tail, so K_vp follows the same local slope: at every corner's and
-N's lock point K_vp = RHO S and K_vi = KAPPA S in those units, within 5.4 %
-and 8 % (run KL, make kvp-lock; doc/failures.md, the loop rows, 4). The
-proportional gain K_vp I_p R_p / N = RHO (S-slope / N) G_P vdd R_TRIM**code
-then carries no vdd and no N: the code follows from S alone. The law picks
-the code whose sampled loop (model/loopsim.py) crosses unity nearest
-F_C_TARGET, the integral zero included (R5, R12).
+N's lock point K_vp = rho S and K_vi = kappa S in those units (run KL, make
+kvp-lock; doc/failures.md, the loop rows, 4). Where the target sits high in
+a band, its slope is flat and K_vp falls less than K_vi, so rho rises as S
+falls: over both bands around every N's target at five corners, 1x and 2x,
+rho = RHO (S / S_REF)^RHO_EXP and kappa = KAPPA (S / S_REF)^KAPPA_EXP (make
+band-pair and band-law; doc/model.md, R54). The proportional gain
+K_vp I_p R_p / N = rho (S-slope / N) G_P vdd R_TRIM**code then carries no
+vdd and no N: the code follows from S alone. The law picks the code whose
+sampled loop (model/loopsim.py) crosses unity nearest F_C_TARGET, the
+integral zero included (R5, R12).
 
 The logic takes S in integers without a division: for D > 0, S < T exactly
 when D^2 + 4 C (K - c_m) < T D, and the code is the number of the seven
@@ -47,8 +51,11 @@ V_WIN_HI_MARGIN = 0.20
 
 # Measured design constants the law holds (pfdcp and ring benches at tt)
 G_P = 0.5827            # I_p0 * R_p / vdd, proportional pump at code 0 (pfdcp, tt, run PF1)
-RHO = 0.324             # K_vp at lock over the counted slope S: 0.308 to 0.343, every corner and N (run KL)
-KAPPA = 0.961           # K_vi at lock over S: 0.888 to 1.031 (run KL)
+S_REF = 600             # counts: the slope at which RHO and KAPPA are given
+RHO = 0.3443            # K_vp at lock over the counted slope S, at S_REF
+RHO_EXP = -0.0605       # its power of S / S_REF
+KAPPA = 0.8967          # K_vi at lock over S, at S_REF
+KAPPA_EXP = 0.1097
 I_RATIO = 1 / 10.55      # I_i / I_p, both pumps at code 0 (pfdcp, tt, run PF1)
 C_I = 5e-12
 R_P = 5e3
@@ -97,15 +104,23 @@ def slope_hz_per_v(slope, n, vdd):
     return slope * n * F_REF / (COUNT_CYCLES * (LEVELS[2] - LEVELS[0]) * vdd)
 
 
-def crossover(slope, code):
-    """Unity-gain frequency (Hz) of the nominal loop for a counted slope S and a code."""
+def gains(slope):
+    """kappa and rho, K_vi and K_vp at the lock point over a counted slope S."""
+    x = slope / S_REF
+    return KAPPA * x ** KAPPA_EXP, RHO * x ** RHO_EXP
+
+
+def crossover(slope, code, rho=None):
+    """Unity-gain frequency (Hz) of the nominal loop for a counted slope S and a
+    code; rho, when given, in place of the law's."""
     if slope <= 0:
         raise ValueError(f"the counted slope must be positive, not {slope}")
     vdd, n = 1.0, 1                       # both cancel: K_vi / N comes from S
     s_hz_v = slope_hz_per_v(slope, n, vdd)
-    kvi = KAPPA * s_hz_v
+    kappa, law_rho = gains(slope)
+    rho = law_rho if rho is None else rho
     i_p = G_P * vdd / R_P * R_TRIM ** code
-    p = LoopParams(vdd=vdd, n=n, ring=lambda vi, vp: 0.0, kvi=kvi, kvp=RHO * s_hz_v, vpb=0.5,
+    p = LoopParams(vdd=vdd, n=n, ring=lambda vi, vp: 0.0, kvi=kappa * s_hz_v, kvp=rho * s_hz_v, vpb=0.5,
                    ii_up=I_RATIO * i_p, ii_dn=I_RATIO * i_p, ip_up=i_p, ip_dn=i_p,
                    c_i=C_I, r_p=R_P, c_p=C_P, f_ref=F_REF)
     return margins(p)[0]

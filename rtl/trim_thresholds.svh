@@ -2,4 +2,4 @@
 // The code is the number of thresholds T above the counted slope at the target,
 // S = D + 4 C (KVCO_CYCLES - count(vm)) / D (rtl/sequencer.sv, TRIM);
 // threshold i (0 to 6, falling) is bits 16 (6 - i) + 15 down to 16 (6 - i).
-localparam logic [111:0] TRIM_THRESHOLDS = {16'd1280, 16'd1041, 16'd846, 16'd688, 16'd559, 16'd455, 16'd370};
+localparam logic [111:0] TRIM_THRESHOLDS = {16'd1260, 16'd1013, 16'd814, 16'd655, 16'd526, 16'd423, 16'd340};

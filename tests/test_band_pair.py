@@ -20,15 +20,15 @@ def freqs_of(counts, n=8):
 
 
 def test_kvco_known_answer():
-    # counts 7928, 8414, 8900 (linear, D = 972): code 2 (thresholds 1280,
-    # 1041, 846, ...); target vint vl + 264 / 972 of vl..vh
+    # counts 7928, 8414, 8900 (linear, D = 972): code 2 (thresholds 1260,
+    # 1013, 814, ...); target vint vl + 264 / 972 of vl..vh
     vl, _, vh = loopplan.levels(VDD)
     got, v, _ = calib.kvco(8, 16, *freqs_of((7928, 8414, 8900)), VDD, log=lambda s: None)
     assert (got.band, got.code, got.count_lo, got.count_mid, got.count_hi) == (16, 2, 7928, 8414, 8900)
     assert v == got.v_target == pytest.approx(vl + 264 / 972 * (vh - vl))
     # a steeper band takes a lower code, a flatter one a higher
     steep, _, _ = calib.kvco(8, 16, *freqs_of((7766, 8414, 9062)), VDD, log=lambda s: None)
-    flat, _, _ = calib.kvco(8, 16, *freqs_of((8239, 8414, 8589)), VDD, log=lambda s: None)
+    flat, _, _ = calib.kvco(8, 16, *freqs_of((8252, 8414, 8576)), VDD, log=lambda s: None)
     assert (steep.code, flat.code) == (0, 7)
 
 

@@ -52,16 +52,16 @@ def test_known_answer_every_n():
 # band 16 (1.2 GHz 1.065^16 = 3.288 GHz at vm) whatever its K_vi/f; the ring is
 # linear, so C = 0 and the slope is D = count(vh) - count(vl) =
 # K_vi/f 3.288 GHz 0.154 V 8192 / 3.2 GHz, truncated by the count; the code
-# is the number of the RTL's thresholds 1280 1041 846 688 559 455 370 above D.
+# is the number of the RTL's thresholds 1260 1013 814 655 526 423 340 above D.
 @pytest.mark.parametrize("kvi_over_f,counts,code", [
     (1.00, (7766, 8414, 9062), 0),      # D = 1296: above every threshold
-    (0.85, (7863, 8414, 8964), 1),      # D = 1101: under 1280
-    (0.75, (7928, 8414, 8900), 2),      # D = 972: and under 1041
-    (0.55, (8057, 8414, 8770), 3),      # D = 713: and under 846
-    (0.47, (8109, 8414, 8718), 4),      # D = 609: and under 688
-    (0.40, (8155, 8414, 8673), 5),      # D = 518: and under 559
-    (0.33, (8200, 8414, 8628), 6),      # D = 428: and under 455
-    (0.27, (8239, 8414, 8589), 7),      # D = 350: under every threshold
+    (0.85, (7863, 8414, 8964), 1),      # D = 1101: under 1260
+    (0.75, (7928, 8414, 8900), 2),      # D = 972: and under 1013
+    (0.55, (8057, 8414, 8770), 3),      # D = 713: and under 814
+    (0.47, (8109, 8414, 8718), 4),      # D = 609: and under 655
+    (0.40, (8155, 8414, 8673), 5),      # D = 518: and under 526
+    (0.30, (8219, 8414, 8608), 6),      # D = 389: and under 423
+    (0.25, (8252, 8414, 8576), 7),      # D = 324: under every threshold
 ])
 def test_trim_code_known_answer(kvi_over_f, counts, code):
     c = calib.calibrate(ring_of(kvi_over_f=kvi_over_f), VDD, [8], log=lambda s: None)[8]
