@@ -5,7 +5,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := ring prescaler divider pfdcp phases model loop logic
 
-.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge kvp-lock trim-reach band-pair loop-behav crossings margins noise logic-synth lock-copy clean
+.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge kvp-lock trim-reach band-pair band-law loop-behav crossings margins noise logic-synth lock-copy clean
 
 # The README's test command: unit tests (with the logic's reset test), the
 # pending list, then the whole sign-off.
@@ -80,6 +80,10 @@ band-pair:
 	printf '%s\n' $(STEP_CORNERS) | xargs -P $(BAND_JOBS) -I{} sh -c \
 	  '$(PYTHON) benches/band_pair.py {} $(WIRE_SCALE) build/band-pair/x$(WIRE_SCALE)/{} > build/band-pair/x$(WIRE_SCALE)/{}.log 2>&1'; \
 	fail=$$?; grep -h "both bands" build/band-pair/x$(WIRE_SCALE)/*/band_pair.log; exit $$fail
+
+# Those runs judged under the tree's trim law, and the law's constants fitted over them
+band-law:
+	$(PYTHON) benches/band_law.py $(wildcard build/band-pair/x*/*/)
 
 # The loop by hand, behavioural views for the blocks named: make loop-behav BEHAV=ring,pfd
 BEHAV ?= pfd,cp_int,cp_prop,loop_filter,ring,phase_buf,bias,prescaler,counters

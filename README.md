@@ -39,7 +39,7 @@ tables are in `doc/datasheet.md`.
 | Divider over the ring's range | ≤ 0.02 | 0.00041 (ss_hot) | C23 | schematic | met, 5 corners |
 | Phase spacing, 3σ, 50 seeds | ±5 ps | 5.689 ps (ss_cold); 4.302 to 4.787 at tt, ff | C23 | schematic | missed at ss_hot, ss_cold (3 attempts) |
 | Duty cycle, 3σ, 50 seeds | 48 to 52 % | 46.53 (ss_hot) to 53.75 % (ss_cold) | C23 | schematic | missed (3 attempts) |
-| Bandwidth, every N, band and spread | 8 to 12 MHz | 8.805 (ff_cold) to 11.340 MHz (ss_hot) | C23 | model, K_vi and K_vp at each lock point; the trim reaches both bands around every target (`doc/model.md`) | met, 5 corners |
+| Bandwidth, every N, band and spread | 8 to 12 MHz | 8.805 (ff_cold) to 11.340 MHz (ss_hot) | C23 | model, K_vi and K_vp at each lock point; on the trim law aimed at each band's centre (R54, after C23) the kept bands read 8.525 to 11.135 MHz at five corners, 1× and 2×, and the faster neighbour at ss_cold judged past the tie up to 13.63 (`make band-pair`, BW2 to BW11, BL2; MB1 at ff_hot 2×; `doc/model.md`) | met, 5 corners; neighbour at ss_cold listed |
 | Phase margin | ≥ 55° | 65.93° (ff_cold) | C23 | model, as above | met, 5 corners |
 | Relock after 10 µs of standby | ≤ 100 cycles | 18 (ss_cold) | C23 | model | met, 5 corners |
 | Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.68 ps (ss_hot); 1.48 to 2.29 elsewhere | C23 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
@@ -116,7 +116,9 @@ and `make loop-converge` part (b) at tt at three largest steps and a tighter
 truncation tolerance, and `make kvp-lock` K_vi and K_vp at every corner's
 and N's lock point against the slopes the trim law could count, `make trim-reach
 WIRE_SCALE=1|2` the ideal trim code of both bands around every N's target at
-five corners (`doc/model.md`, none of these in CI); `make loop-behav BEHAV=ring,pfd`
+five corners, `make band-pair WIRE_SCALE=1|2` row 5 on both bands around
+every N's target at five corners and `make band-law` those runs under the
+tree's trim law (`doc/model.md`, none of these in CI); `make loop-behav BEHAV=ring,pfd`
 closes the loop by hand with behavioural views (`behav/`) for the blocks named;
 `make logic-synth` synthesises the logic with Yosys and fails on a latch;
 `make crossings` runs the short benches at the crossings of the corners (not

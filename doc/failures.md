@@ -1143,3 +1143,20 @@ ring's entries 18 to 26, their circuits are not in the tree yet (the loop,
    jitter 1.46 to 2.89 ps. The price is the step: the nearest code is within
    ±10.4 % of 9.8 MHz against ±7.2 %. On the committed 8-fin holds CI's
    model bench (run C20) read 8.805 to 11.340 MHz and 65.93° or more.
+8. **The law's constants came from the kept bands only** (R54, runs BW1 to
+   BW11, 2026-12-26). The law held K_vp over the counted slope S at 0.324,
+   measured by run KL on the bands the calibration kept. Row 5 on both bands
+   around every N's target (`make band-pair`) found K_vp over S from 0.302
+   to 0.447, highest where S is small and the target high in a flat band:
+   there the loop ran up to 13 % above the law's nominal loop on a kept band
+   (ff_hot 2×, N = 9, code 7, 11.854 MHz, 1.2 % under the limit) and up to
+   34 % on a neighbour. Fix: the law takes K_vp and K_vi over S as power laws
+   in S, fitted so that the nominal loop falls on each band's own centre
+   (`model/loopplan.py`, `make band-law`); only the seven thresholds move,
+   and the kept bands then stay 2 % inside both limits. Not fixed: at
+   ss_cold the faster neighbour of a pair judged past the tie wants a code
+   1.0 to 1.6 below code 0 (12.54 and 13.63 MHz), the trim's floor. The
+   first run (BW1) stopped on a neighbour whose lock point lies above the
+   window's top: the logic accepts it on the line through its vl and vh
+   counts while the ring compresses above vh; the bench now measures up to
+   two points past the window there.

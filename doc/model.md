@@ -257,12 +257,153 @@ codes reach −3.09 to +8.76 within half a step; at ff_hot 2×'s tie extreme
 (+9.16) code 7 is 0.40 old steps short, a bandwidth 5.5 % under 9.8 MHz.
 The price is the step: the nearest code is within ±10.4 % of the target
 bandwidth (±7.2 % on the 1.15 steps), which leaves 8.9 to 10.8 MHz before the
-passives' spread and the law's constants (ρ within −5 to +6 %).
+passives' spread and the law's constants (ρ within −5 to +6 %). The budget on
+measured terms, over both bands around every target, is in the next
+section.
 
 A tie in the search counts now keeps the faster band (R48): at equal counts
 from the target the faster band's target lies below vm, where the slope is
 steeper, so nearer vm. The RTL takes the same rule (`rtl/sequencer.sv`, the
 nearer band with `<=`), and `tests/test_model_calib.py` has the tie.
+
+## Row 5 on both bands around every target (R54)
+
+The model bench judges each N at the band the calibration keeps. At a tie in
+the search counts the other band of the pair can be kept instead, and its
+target lands elsewhere in the code step. `make band-pair WIRE_SCALE=1|2`
+(`benches/band_pair.py`, by hand, not in CI) calibrates as the model bench
+does, then takes for each N both bands of the pair that the search ended
+between. Each band gets the code the law sets from its own three counts,
+K_vi and K_vp at its own lock point (±25 mV central differences, as the
+model bench takes them) and the pumps at its target vint, at the law's code
+and at every other code. Row 5 is then computed over R_p, C_i and C_p at
+0.8, 1.0 and 1.2 as `rows.bandwidth` does. A band that the logic accepts on
+the line through its vl and vh counts but whose ring compresses above vh
+gets up to two table points 50 mV past the window's top. On the kept bands
+the bench gives the model bench's figures within 0.4 % (C20: tt 8.869 to
+11.051 MHz against BW3's 8.868 to 11.055).
+
+Runs BW2 to BW11 (`doc/runs.md`), on the law of commit f4fb0ff (codes
+from the thresholds 1280 down to 370):
+
+| Run | Corner | Wire loads | kept bands (MHz) | both bands (MHz) | least margin | neighbours judged + not reaching | lock points past the window | neighbours' ring core-seconds | core-seconds |
+|---|---|---|---|---|---|---|---|---|---|
+| BW3 | tt | 1× | 8.868 to 11.055 | 8.868 to 11.055 | 65.97° | 5 + 0 | 2 | 233 | 646 |
+| BW4 | ss_hot | 1× | 9.214 to 11.351 | 8.718 to 11.351 | 66.27° | 4 + 1 | 2 | 194 | 585 |
+| BW5 | ss_cold | 1× | 9.017 to 11.135 | 8.797 to **12.537** | 66.00° | 5 + 0 | 2 | 219 | 632 |
+| BW6 | ff_cold | 1× | 8.773 to 10.172 | 8.773 to 10.824 | 65.73° | 5 + 0 | 0 | 237 | 656 |
+| BW7 | ff_hot | 1× | 9.121 to 11.199 | 8.705 to 11.199 | 65.85° | 5 + 0 | 0 | 222 | 641 |
+| BW10 | tt | 2× | 9.376 to 11.067 | 9.376 to **12.208** | 66.36° | 5 + 0 | 1 | 197 | 600 |
+| BW8 | ss_hot | 2× | 9.647 to 11.348 | 9.133 to 11.348 | 66.68° | 5 + 0 | 1 | 223 | 613 |
+| BW9 | ss_cold | 2× | 8.749 to 10.983 | 8.749 to **13.628** | 65.95° | 5 + 0 | 0 | 223 | 608 |
+| BW11 | ff_cold | 2× | 9.175 to 11.111 | 8.392 to 11.111 | 66.19° | 5 + 0 | 1 | 229 | 620 |
+| BW2 | ff_hot | 2× | 9.026 to **11.854** | 8.816 to **11.854** | 65.93° | 5 + 0 | 0 | 214 | 596 |
+
+Figures within 2 % of a limit or past it are in bold. What they come from:
+
+- ff_hot 2×, N = 9, band 19 (kept): S = 357 takes code 7 and reads 11.39 to
+  11.85 MHz, where code 6 would read 9.44 to 9.85. The law predicts 10.46 MHz
+  at code 7; the loop runs 13 % above it, because K_vp over S is 0.357 there
+  against the law's 0.324, and the corner's pumps and passives add the rest.
+- tt 2×, N = 10, band 25 (neighbour): the same at S = 361, 11.79 to 12.21 MHz
+  at code 7, 9.71 to 10.07 at code 6.
+- ss_cold 1× and 2×, the faster neighbour of N = 6 (band 22) and N = 10
+  (band 30), S = 1649 and 1791: code 0 reads 12.10 to 12.54 and 13.18 to
+  13.63 MHz. The ideal codes lie 1.0 and 1.6 codes below 0, so no code
+  reaches them. N = 8's at 2× (band 27, S = 1584) reads 11.46 to 11.90 at
+  code 0.
+
+Every neighbour here is judged at the N's own target, so it lies further
+from the target in search counts than the kept band, past the tie (at a
+tie the target sits half a step from each band). ss_cold 2×, N = 10 counts
+251 in band 29 and 276 in band 30: the kept band is 5 counts from 256, the
+neighbour 20, the tie 12.5. So the figures above bound what a tie can give.
+
+Nine neighbour bands are accepted by the logic on the line through their
+counts but lock 8 to 57 mV past the window's top (0.5222 V at ss_hot 1×,
+N = 9, band 28, where the window ends at 0.465 V), and one (ss_hot 1×,
+N = 10, band 29) does not reach 4.0 GHz within 0.1 V past it. No kept band
+locks outside the window. The logic
+would keep such a band only at a tie, and the drift headroom (stretch)
+already shows the window's top as the weak side (R48).
+
+### The bandwidth budget on measured terms
+
+The plan's budget adds half a 1.24 step (±11.4 % of I_p·R_p), the law's
+constants (±5 %), the mirrors (±3.9 %), the count (0.5 %) and the
+proportional pole (2 %), about ±22.7 %, 7.6 to 12.0 MHz around 9.8 MHz.
+Measured on both bands under that law (BL1, every run above):
+
+| Term | Measured | Source |
+|---|---|---|
+| Code step, f_c at code k + 1 over k | 1.200 to 1.228, so half a step is +10.8 and −9.7 % at most | BW runs, f_c at every code; the pumps step 1.223 to 1.238 (PF1), the integral zero takes the rest |
+| Law, f_c measured over the law's nominal loop at the same S and code | kept bands −5.6 to +13.0 % (median +2.1 %), both bands −6.4 to +34.1 % (median +2.4 %) | BL1; the large values are lock points high in a band, where K_vp over S reaches 0.44 |
+| Mirrors, I_p0·R_p/vdd | −3.9 % (ss_cold) to +3.8 % (ff_hot) of tt | C19, C20 (`bias-ratiometric-drift`), inside the law term above |
+| Count | S from integer counts, ±1 count on S of 213 to 1791 | 0.1 to 0.5 % |
+| Passives, R_p, C_i, C_p at 0.8 to 1.2 with the pole | f_min −4.9 % and f_max +5.6 % of the figure at the corner's own passives | BL1 |
+
+The worst-case sum on the kept bands is +10.8 + 13.0 + 0.5 + 5.6 = +30 %
+and −9.7 − 5.6 − 0.5 − 4.9 = −21 %, 7.8 to 12.7 MHz around 9.8 MHz. The law
+term is the one that moved from the plan, and it is biased high. The runs
+stay inside because the worst terms do not meet in one band.
+
+### The law aims each band at its own centre
+
+The law held K_vp = 0.324 S and K_vi = 0.961 S from run KL, which saw the
+kept bands only. Over both bands K_vp over S runs 0.302 to 0.447 and rises
+where S is small (the target high in a flat band); K_vi over S runs 0.641 to
+1.044 and falls there. So we fitted, over BW2 to BW5 and BW8 to BW10 (BL0),
+the K_vp over S that puts the law's nominal loop at each band's own centre,
+the geometric mean of its least and greatest figure over the passives, at
+the code it takes: ρ = 0.3443 (S/600)^−0.0605 (residual within 21.7 %), with
+κ = 0.8967 (S/600)^0.1097 fitted on K_vi over S directly. The 3-bit trim,
+its 1.23 step and the logic's integer test stay; only the seven thresholds
+move, to 1260, 1013, 814, 655, 526, 423 and 340 (`rtl/trim_thresholds.svh`
+regenerated; the logic bench on them, LB1: no failure, the 4 listed misses).
+
+Judged under the new thresholds from the same runs (`make band-law`, BL2;
+BW6 and BW11 were not in the fit):
+
+| Corner | Wire loads | kept bands (MHz) | both bands (MHz) | least margin | codes moved |
+|---|---|---|---|---|---|
+| ff_hot | 2× | 8.655 to 10.749 | 8.655 to 10.749 | 65.51° | 3 of 10 |
+| tt | 1× | 8.591 to 10.446 | 8.591 to 10.869 | 65.40° | 1 of 10 |
+| ss_hot | 1× | 8.620 to 9.987 | 8.620 to 10.890 | 66.11° | 2 of 9 |
+| ss_cold | 1× | 9.017 to 11.135 | 8.401 to **12.537** | 66.00° | 1 of 10 |
+| ff_cold | 1× | 8.773 to 10.172 | 8.396 to 10.521 | 65.73° | 1 of 10 |
+| ff_hot | 1× | 8.687 to 10.251 | 8.687 to 10.269 | 65.55° | 2 of 10 |
+| ss_hot | 2× | 8.525 to 10.145 | 8.525 to 11.265 | 65.83° | 4 of 10 |
+| ss_cold | 2× | 8.749 to 10.983 | 8.253 to **13.628** | 65.95° | 1 of 10 |
+| tt | 2× | 9.376 to 11.067 | 8.529 to 11.067 | 66.36° | 2 of 10 |
+| ff_cold | 2× | 8.654 to 10.667 | 8.392 to 10.667 | 65.95° | 2 of 10 |
+
+The law term on the kept bands becomes −8.5 to +5.8 % (median −1.3 %), and
+every kept band stays inside 8.16 to 11.76 MHz, 2 % inside both limits:
+8.525 MHz (ss_hot 2×) to 11.135 MHz (ss_cold 1×). Over both bands the only figures past 11.76 MHz are the three
+faster neighbours at ss_cold at code 0, which no code reaches. The least
+figure falls to 8.253 MHz (ss_cold 2×, N = 6, band 21, neighbour), 3.2 %
+over 8 MHz.
+
+The model bench at ff_hot 2× on the new law (MB1) reads 8.654 to 10.750 MHz
+and 65.51° or more, as BL2 has it for that run's kept bands (8.655 to
+10.749), where the old law read 9.026 to 11.854 (BW2; X5 11.863). Relock
+took 17 cycles and the jitter is 1.922 ps there; the bench took 816
+core-seconds. The worst-case sum under the new law is +10.8 + 5.8 + 0.5 +
+5.7 = +23 % and −9.7 − 8.5 − 0.5 − 5.1 = −24 %: the law term is centred but
+hardly narrower, since K_vp over S also moves with corner (0.31 at ff_hot,
+0.33 to 0.34 at ss_hot for the same S), which the counts cannot see.
+
+What the neighbour bands would cost the model bench: their ring decks (table
+points past the calibration's and the lock-point slopes) took 194 to 237
+core-seconds a corner, and their pump points about 1 s each. That is about
+four times the 60 core-seconds a corner that CI can take, and the cp_prop
+fault runs the model bench again at five corners, so about 2,000 to 2,400
+core-seconds in all. The pair stays a make target outside CI, and its
+results are recorded here.
+
+Open: the faster neighbour's code 0 at ss_cold (the trim's floor, listed as
+`bandwidth-neighbour-bands`), and the neighbours accepted on their counts'
+line that lock past the window's top.
 
 ## Results on issue 28's ring and trim
 

@@ -779,3 +779,46 @@ AC at x), `p1/p1w2.py` (the same, en rising at 5 ns, up and dn low),
   `build/margins/fck4` at `nice 15`, `-j 2`, from 20:53, on the present
   prescaler and divider: at ss_hot the prescaler divides to 8.5 GHz at 1×
   and 7 GHz at 2×, the divider to 8.5 and 7 GHz (`doc/margins.md`).
+
+## Issue 35, R54: row 5 on both bands around every N's target (2026-12-26)
+
+Every run below was made by hand on two cores (`taskset -c 4,5`), one ngspice
+a thread, into `/work/runs/bands/ID` (outside the tree). `band_pair.py` is
+`make band-pair`'s script for one corner and wire scale.
+
+- **BW1**: `python3 benches/band_pair.py tt 1 OUT` on commit 7836b8d:
+  stopped after 433 s at N = 10's neighbour band 24 ("the band does not reach
+  4.0000 GHz between 0.100 and 0.600 V"). The logic accepts the band on the
+  line through its vl and vh counts (target 0.4645 V), but the ring
+  compresses above vh and the five table points end at 0.50 V. The bench now
+  adds up to two points 50 mV apart past the table's end (commit f4fb0ff).
+- **BW2**: `python3 benches/band_pair.py ff_hot 2 OUT` on commit 7836b8d
+  (every band reached, so as on f4fb0ff): kept bands 9.026 to 11.854 MHz,
+  both bands 8.816 to 11.854 MHz, margin 65.93° or more; 596 core-seconds,
+  214 of them the neighbour bands' ring decks.
+- **BW3** to **BW7**: the same at tt, ss_hot, ss_cold, ff_cold and ff_hot at
+  1×, and **BW8** to **BW11** at ss_hot, ss_cold, tt and ff_cold at 2×, on
+  commit f4fb0ff (a copy of its tree), two at a time: over both bands 8.392
+  (ff_cold 2×) to 13.628 MHz (ss_cold 2×, a faster neighbour at code 0),
+  margin 65.73° or more; kept bands alone 8.749 to 11.854 MHz (ff_hot 2×);
+  the neighbour bands' ring decks 194 to 237 core-seconds a corner, each run
+  585 to 656 core-seconds. Per run in `doc/model.md` (row 5 on both bands).
+- **LB1**: `signoff sim signoff/hokku.toml logic --out OUT` on the tree of
+  commit d9094a3 (the law aimed at each band's centre, thresholds 1260 down
+  to 340): failures 0, the 4 listed calibration misses; 520 s, 375 s of CPU.
+- **BL0**: `python3 benches/band_law.py` on BW2 to BW5 and BW8 to BW10, on
+  commit d9094a3: K_vp over S at each band's centre 0.3443 (S/600)^−0.0605,
+  residual within 21.7 %; K_vi over S 0.8967 (S/600)^0.1097, the constants
+  the law holds (the fit is a fixed point of the law it is made under).
+- **BL1**: the same on BW2 to BW6 and BW8 to BW11 with the law of commit
+  f4fb0ff (a copy of d9094a3 with RHO 0.324, KAPPA 0.961 and both powers 0,
+  which gives its thresholds 1280 down to 370): the budget's terms in
+  `doc/model.md`.
+- **BL2**: the same on commit d9094a3 on BW2 to BW11: under the new law the
+  kept bands read 8.525 (ss_hot 2×) to 11.135 MHz (ss_cold 1×), both bands
+  8.253 to 13.628 MHz, margin 65.40° or more.
+- **MB1**: `signoff sim signoff/hokku.toml model --corner ff_hot --at
+  wire_scale=2 --out OUT` on the tree of commit d9094a3: bandwidth 8.654 to
+  10.750 MHz, margin 65.51°, relock 17 cycles, jitter 1.922 ps, drift
+  headroom −4.48 % (stretch); 816 core-seconds, 726 s on two cores shared
+  with BW7.
