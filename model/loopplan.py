@@ -51,10 +51,14 @@ V_WIN_HI_MARGIN = 0.20
 
 # Measured design constants the law holds (pfdcp and ring benches at tt)
 G_P = 0.5827            # I_p0 * R_p / vdd, proportional pump at code 0 (pfdcp, tt, run PF1)
-S_REF = 600             # counts: the slope at which RHO and KAPPA are given
-RHO = 0.3443            # K_vp at lock over the counted slope S, at S_REF
-RHO_EXP = -0.0605       # its power of S / S_REF
-KAPPA = 0.8967          # K_vi at lock over S, at S_REF
+# K_vp and K_vi at the lock point over the counted slope S, as powers of S / S_REF:
+# rho at the centre of each band's figures, kappa by least squares, over both bands
+# around every N's target at five corners, 1x and 2x (runs BW2 to BW5, BW8 to BW10,
+# fit BL0; K_vp over S 0.302 to 0.447, R54)
+S_REF = 600             # counts
+RHO = 0.3443
+RHO_EXP = -0.0605
+KAPPA = 0.8967
 KAPPA_EXP = 0.1097
 I_RATIO = 1 / 10.55      # I_i / I_p, both pumps at code 0 (pfdcp, tt, run PF1)
 C_I = 5e-12

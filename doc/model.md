@@ -303,8 +303,9 @@ Figures within 2 % of a limit or past it are in bold. What they come from:
 
 - ff_hot 2×, N = 9, band 19 (kept): S = 357 takes code 7 and reads 11.39 to
   11.85 MHz, where code 6 would read 9.44 to 9.85. The law predicts 10.46 MHz
-  at code 7; the loop runs 13 % above it, because K_vp over S is 0.357 there
-  against the law's 0.324, and the corner's pumps and passives add the rest.
+  at code 7, and the loop runs 13 % above that, because K_vp over S is 0.357
+  there against the law's 0.324 and the corner's pumps and passives add the
+  rest.
 - tt 2×, N = 10, band 25 (neighbour): the same at S = 361, 11.79 to 12.21 MHz
   at code 7, 9.71 to 10.07 at code 6.
 - ss_cold 1× and 2×, the faster neighbour of N = 6 (band 22) and N = 10
@@ -323,9 +324,9 @@ Nine neighbour bands are accepted by the logic on the line through their
 counts but lock 8 to 57 mV past the window's top (0.5222 V at ss_hot 1×,
 N = 9, band 28, where the window ends at 0.465 V), and one (ss_hot 1×,
 N = 10, band 29) does not reach 4.0 GHz within 0.1 V past it. No kept band
-locks outside the window. The logic
-would keep such a band only at a tie, and the drift headroom (stretch)
-already shows the window's top as the weak side (R48).
+locks outside the window. The logic would keep such a band only at a tie,
+and the drift headroom (stretch) already shows the window's top as the weak
+side (R48).
 
 ### The bandwidth budget on measured terms
 
@@ -339,7 +340,7 @@ Measured on both bands under that law (BL1, every run above):
 | Code step, f_c at code k + 1 over k | 1.200 to 1.228, so half a step is +10.8 and −9.7 % at most | BW runs, f_c at every code; the pumps step 1.223 to 1.238 (PF1), the integral zero takes the rest |
 | Law, f_c measured over the law's nominal loop at the same S and code | kept bands −5.6 to +13.0 % (median +2.1 %), both bands −6.4 to +34.1 % (median +2.4 %) | BL1; the large values are lock points high in a band, where K_vp over S reaches 0.44 |
 | Mirrors, I_p0·R_p/vdd | −3.9 % (ss_cold) to +3.8 % (ff_hot) of tt | C19, C20 (`bias-ratiometric-drift`), inside the law term above |
-| Count | S from integer counts, ±1 count on S of 213 to 1791 | 0.1 to 0.5 % |
+| Count | ±1 count on S of 213 to 1791, 0.1 to 0.5 % | the counts' quantisation |
 | Passives, R_p, C_i, C_p at 0.8 to 1.2 with the pole | f_min −4.9 % and f_max +5.6 % of the figure at the corner's own passives | BL1 |
 
 The worst-case sum on the kept bands is +10.8 + 13.0 + 0.5 + 5.6 = +30 %
@@ -379,8 +380,9 @@ BW6 and BW11 were not in the fit):
 
 The law term on the kept bands becomes −8.5 to +5.8 % (median −1.3 %), and
 every kept band stays inside 8.16 to 11.76 MHz, 2 % inside both limits:
-8.525 MHz (ss_hot 2×) to 11.135 MHz (ss_cold 1×). Over both bands the only figures past 11.76 MHz are the three
-faster neighbours at ss_cold at code 0, which no code reaches. The least
+8.525 MHz (ss_hot 2×) to 11.135 MHz (ss_cold 1×). Over both bands the
+only figures past 11.76 MHz are the three faster neighbours at ss_cold at
+code 0, which no code reaches. The least
 figure falls to 8.253 MHz (ss_cold 2×, N = 6, band 21, neighbour), 3.2 %
 over 8 MHz.
 
@@ -389,9 +391,10 @@ and 65.51° or more, as BL2 has it for that run's kept bands (8.655 to
 10.749), where the old law read 9.026 to 11.854 (BW2; X5 11.863). Relock
 took 17 cycles and the jitter is 1.922 ps there; the bench took 816
 core-seconds. The worst-case sum under the new law is +10.8 + 5.8 + 0.5 +
-5.7 = +23 % and −9.7 − 8.5 − 0.5 − 5.1 = −24 %: the law term is centred but
-hardly narrower, since K_vp over S also moves with corner (0.31 at ff_hot,
-0.33 to 0.34 at ss_hot for the same S), which the counts cannot see.
+5.7 = +23 % and −9.7 − 8.5 − 0.5 − 5.1 = −24 %. The law term is centred
+but hardly narrower, since K_vp over S also moves with corner (0.31 at
+ff_hot, 0.33 to 0.34 at ss_hot at similar S), which the counts cannot
+see.
 
 What the neighbour bands would cost the model bench: their ring decks (table
 points past the calibration's and the lock-point slopes) took 194 to 237
