@@ -806,6 +806,9 @@ a thread, into `/work/runs/bands/ID` (outside the tree). `band_pair.py` is
 - **LB1**: `signoff sim signoff/hokku.toml logic --out OUT` on the tree of
   commit d9094a3 (the law aimed at each band's centre, thresholds 1260 down
   to 340): failures 0, the 4 listed calibration misses; 520 s, 375 s of CPU.
+- **FL1**: `signoff sim signoff/hokku.toml flow --out OUT` on the tree of
+  commit d9094a3 (the new thresholds in the logic): setup +338.1 ps, hold
+  +18.4 ps, no DRC violation; 595 s, 1,018 s of CPU.
 - **BL0**: `python3 benches/band_law.py` on BW2 to BW5 and BW8 to BW10, on
   commit d9094a3: K_vp over S at each band's centre 0.3443 (S/600)^−0.0605,
   residual within 21.7 %; K_vi over S 0.8967 (S/600)^0.1097, the constants
