@@ -402,7 +402,7 @@ are listed under the table.
      - The trim's 1.24 step widens the bandwidth budget to about ±22.7 %, and the model bench judges only the band each N keeps (ff_hot 2× at 11.863 MHz)
      - moderate
      - Row 5 on both bands around every N's target (make band-pair); the budget restated on measured terms; the law's K_vp and K_vi over S as power laws in S, aimed at each band's own centre, only the thresholds moved (doc/model.md, row 5 on both bands)
-     - make band-pair at five corners, 1× and 2× (BW2 to BW11), make band-law (BL0 to BL2), logic bench (LB1), model bench at ff_hot 2× (MB1)
+     - make band-pair at five corners, 1× and 2× (BW2 to BW11), make band-law (BL0 to BL2), logic bench (LB1), flow (FL1), model bench at ff_hot 2×, ss_cold 1× and ss_hot 2× (MB1 to MB3)
      - Done for the kept bands (2 % inside both limits); open for the faster neighbour at ss_cold past the tie, below the trim's floor (bandwidth-neighbour-bands)
 
 Runs
@@ -423,5 +423,5 @@ Runs
 - **N6**, **LP4**, **LP5**, **LP6**, **PT**, **SPN**, **PC**, **PC2**, **MA**: the loop bench and its parts on issue 16 and 21's changes, 2026-12-24 (doc/runs.md, doc/loop.md).
 - **FL3**, **FLF2**, **Y2**, **L10** to **L16**: the flow, the reset test's structural check and the logic bench on issue 22's changes (R28 to R34), 2026-12-25 (doc/logic.md).
 - **RB13**, **RX2**, **TR1**, **TR2**, **PF1**, **M8**, **M9**, **M10**, **RS2**, **KQ**, **LG1**, **LG2**, **C18**, **C19**, **X4**: issue 28's ring, trim-reach, pump, model, restart, kick and logic runs (R35, R40, R41, R48), 2026-12-25 (doc/runs.md).
-- **BW1** to **BW11**, **BL0** to **BL2**, **LB1**, **MB1**: row 5 on both bands around every N's target and the law aimed at each band's centre (R54), 2026-12-26 (doc/runs.md).
+- **BW1** to **BW11**, **BL0** to **BL2**, **LB1**, **FL1**, **MB1** to **MB3**: row 5 on both bands around every N's target and the law aimed at each band's centre (R54), 2026-12-26 (doc/runs.md).
 - **SB2** to **SB11**, **PK1** to **PK6**, **XH1** to **XH5**, **CS1** to **CS4**, **PF2**: the standby deck and the two standby fixes of issue 29 (R36, R37), 2026-12-25 (doc/runs.md).

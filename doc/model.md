@@ -389,8 +389,13 @@ over 8 MHz.
 The model bench at ff_hot 2× on the new law (MB1) reads 8.654 to 10.750 MHz
 and 65.51° or more, as BL2 has it for that run's kept bands (8.655 to
 10.749), where the old law read 9.026 to 11.854 (BW2; X5 11.863). Relock
-took 17 cycles and the jitter is 1.922 ps there; the bench took 816
-core-seconds. The worst-case sum under the new law is +10.8 + 5.8 + 0.5 +
+took 17 cycles and the jitter is 1.922 ps there. At ss_cold 1× (MB2) it
+reads 9.017 to 11.155 MHz against BL2's 9.017 to 11.135, and at ss_hot 2×
+(MB3) 8.451 to 10.144 against 8.525 to 10.145. MB3's N = 9 is 0.9 % lower
+because its K_vp at the same lock point came out 0.656 GHz/V against BW8's
+0.667: the ±25 mV slopes move by about 2 % between ring decks, a term of
+its own. Every binding row of the three runs is met, and the drift
+headroom (stretch) misses at ff_hot 2× and ss_cold as before. The worst-case sum under the new law is +10.8 + 5.8 + 0.5 +
 5.7 = +23 % and −9.7 − 8.5 − 0.5 − 5.1 = −24 %. The law term is centred
 but hardly narrower, since K_vp over S also moves with corner (0.31 at
 ff_hot, 0.33 to 0.34 at ss_hot at similar S), which the counts cannot

@@ -825,3 +825,8 @@ a thread, into `/work/runs/bands/ID` (outside the tree). `band_pair.py` is
   10.750 MHz, margin 65.51°, relock 17 cycles, jitter 1.922 ps, drift
   headroom −4.48 % (stretch); 816 core-seconds, 726 s on two cores shared
   with BW7.
+- **MB2**, **MB3**: the same at ss_cold (1×) and at ss_hot with `--at
+  wire_scale=2`, side by side on the tree of commit a821f3e (the law as
+  d9094a3's): ss_cold 9.017 to 11.155 MHz, margin 66.23°, relock 18, jitter
+  2.294 ps, 1,176 core-seconds; ss_hot 2× 8.451 to 10.144 MHz, margin
+  65.31°, relock 21, jitter 2.950 ps, 908 core-seconds.
