@@ -5,7 +5,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := ring prescaler divider pfdcp phases model loop logic
 
-.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge kvp-lock trim-reach restart-every-n restart-band loop-behav crossings margins noise logic-synth lock-copy clean
+.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge kvp-lock trim-reach restart-every-n restart-band band-pair band-law loop-behav crossings margins noise logic-synth lock-copy clean
 
 # The README's test command: unit tests (with the logic's reset test), the
 # pending list, then the whole sign-off.
@@ -87,6 +87,19 @@ restart-band:
 	mkdir -p build/restart-band
 	$(PYTHON) benches/restart_every_n.py band build/restart-band/$(CORNER) $(CORNER) 6 $(RESTART_POINTS) \
 	  > build/restart-band/$(CORNER).log; status=$$?; cat build/restart-band/$(CORNER)/band.md; exit $$status
+
+# Row 5 on both bands around every N's target (R54), BAND_JOBS corners at a
+# time at WIRE_SCALE, by hand: build/band-pair/xS/CORNER/band_pair.log
+BAND_JOBS ?= 2
+band-pair:
+	mkdir -p build/band-pair/x$(WIRE_SCALE)
+	printf '%s\n' $(STEP_CORNERS) | xargs -P $(BAND_JOBS) -I{} sh -c \
+	  '$(PYTHON) benches/band_pair.py {} $(WIRE_SCALE) build/band-pair/x$(WIRE_SCALE)/{} > build/band-pair/x$(WIRE_SCALE)/{}.log 2>&1'; \
+	fail=$$?; grep -h "both bands" build/band-pair/x$(WIRE_SCALE)/*/band_pair.log; exit $$fail
+
+# Those runs judged under the tree's trim law, and the law's constants fitted over them
+band-law:
+	$(PYTHON) benches/band_law.py $(wildcard build/band-pair/x*/*/)
 
 # The loop by hand, behavioural views for the blocks named: make loop-behav BEHAV=ring,pfd
 BEHAV ?= pfd,cp_int,cp_prop,loop_filter,ring,phase_buf,bias,prescaler,counters
