@@ -5,7 +5,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 BENCHES := ring prescaler divider pfdcp phases model loop logic
 
-.PHONY: test pytest pending signoff $(BENCHES) loop-steps loop-converge kvp-lock trim-reach loop-behav crossings margins noise logic-synth lock-copy clean
+.PHONY: test pytest pending signoff $(BENCHES) loop-steps ring-replay loop-converge kvp-lock trim-reach loop-behav crossings margins noise logic-synth lock-copy clean
 
 # The README's test command: unit tests (with the logic's reset test), the
 # pending list, then the whole sign-off.
@@ -37,6 +37,16 @@ loop-steps:
 	done; for job in $$(jobs -p); do wait $$job || fail=1; done; \
 	grep -H -E "^(lock_ns|power_mw|phase_step_err_pct|freq_step_err_pct|sim_seconds) =" build/loop-steps/*.log; \
 	exit $$fail
+
+# A part (c) run's ring and divider against the view's static surface and
+# fixed latency (R52), by hand: the divider's latency and the ring's lag from
+# the run's own waveforms, then the ring and divider alone replayed under the
+# run's vint and vprop (one ngspice, about 800 core-seconds at 5 ps):
+# make ring-replay RUN=build/loop-steps/ff_hot (REPLAY=--no-replay: no ngspice)
+RUN ?= build/loop-steps/ff_hot
+REPLAY ?=
+ring-replay:
+	nice -n 5 $(PYTHON) benches/ring_replay.py $(RUN) $(REPLAY)
 
 # Convergence in time step at tt (doc/loop.md): part (b) at four largest
 # steps and once with a tighter truncation tolerance, and part (a) at 3.5 ps,

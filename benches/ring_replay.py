@@ -1,0 +1,640 @@
+#!/usr/bin/env python3
+"""The ring and divider of a part (c) run against the view's static surface and fixed latency (R52)."""
+
+import argparse
+import math
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from decks import guard, spice  # noqa: E402
+from decks import loopdeck as ld  # noqa: E402
+from model import loopsim, measure  # noqa: E402
+
+N_DIV = ld.N_DIV
+PRE_CYCLES = 16         # reference cycles before each step: the settled state and the ring's offset
+WINDOWS = {             # window: (first stepped edge, last compared edge)
+    "phase": (ld.K_PHASE, ld.K_FREQ - 1),
+    "freq": (ld.K_FREQ, ld.K_FREQ + ld.STEP_CYCLES - 1),
+}
+PWL_TOL = {"vint": 20e-6, "vprop": 50e-6}   # V: the replay's PWL within this of every recorded sample
+PREROLL = 4e-9          # the replayed ring runs this long (less up to N of its cycles) before the window
+EN_START = 0.4e-9       # the replay's ring stopped until then, its drivers and bias settled
+EN_DELAY = 11e-12       # ring_en's half swing after its INVx1's input's (10.7 ps at ff_hot, run RP0); the
+                        # replay logs its phase error at the window's first edge, which holds the rest
+SURFACE_AGREE = 2e-4    # the refitted surface within this share of the logged one at its points
+FB_LOAD = 0.4e-15       # fdiv's load in the pll besides its wire: the PFD's fb clock gate (NAND2, 2 + 2
+                        # fins at 0.042 fF, Miller) and its wire, about
+# Recorded cost a time point (run RP0, the replay deck at ff_hot with its inputs held, 5 ps:
+# 7.4 ms): the guard on a hung replay allows guard.MULTIPLE times a little more.
+POINT_COST_S = 0.012
+
+
+class ReplayError(RuntimeError):
+    """The run folder cannot give the figure asked for."""
+
+
+# THE RUN FOLDER
+
+def deck_facts(text):
+    """Corner, band, trim, supply and largest step of a part (c) deck (loop.sp)."""
+    title = re.search(r"whole transistor pll at (\S+), N = (\d+), band (\d+), trim (\d+)", text)
+    vdd = re.search(r"(?m)^Vddpll vddpll 0 (\S+)\s*$", text)
+    tran = re.search(r"(?m)^\.tran (\S+) (\S+) 0 (\S+)\s*$", text)
+    if not (title and vdd and tran):
+        raise ReplayError("not a part (c) deck: no title with corner, N, band and trim, "
+                          "no Vddpll or no .tran line")
+    if int(title.group(2)) != N_DIV:
+        raise ReplayError(f"a deck at N = {title.group(2)}, the replay is for N = {N_DIV}")
+    return dict(corner=title.group(1).rstrip(","), band=int(title.group(3)), code=int(title.group(4)),
+                vdd=float(vdd.group(1)), t_max=float(tran.group(3)), t_stop=float(tran.group(2)))
+
+
+_NUM = r"([-+]?[0-9.]+)"
+
+
+def view_from_log(text):
+    """The view of a steps bench log: its surface refitted from the logged
+    ring points as the bench fits it (decks/loopdeck.fit_surface), checked
+    against the logged coefficients, and the restart's figures behind its
+    latency (t_div, the ring's start and the control edge, lat)."""
+    lines = text.splitlines()
+    start = next((k for k, ln in enumerate(lines) if "view span from the model" in ln), None)
+    end = next((k for k, ln in enumerate(lines) if re.search(r"\] view: f ", ln)), None)
+    restart = [ln for ln in lines if re.search(r"\] restart N 8, ", ln)]
+    if start is None or end is None or end < start or len(restart) != 1:
+        raise ReplayError("the log has no view span, no view line after it or not one N 8 restart line")
+    points, freqs = [], []
+    for ln in lines[start:end]:
+        m = re.search(rf"ring band +\d+ vint {_NUM} V vprop {_NUM} V: {_NUM} GHz", ln)
+        if m:
+            points.append((float(m.group(1)), float(m.group(2))))
+            freqs.append(float(m.group(3)) * 1e9)
+    v = re.search(rf"view: f {_NUM} GHz at vint {_NUM} V, vprop {_NUM} V; K_vi {_NUM} GHz/V "
+                  rf"\({_NUM} GHz/V2, {_NUM} GHz/V3\), K_vp {_NUM} GHz/V \({_NUM} GHz/V2, {_NUM} GHz/V3\), "
+                  rf"cross {_NUM} GHz/V2; .* latency {_NUM} ps", lines[end])
+    r = re.search(rf"t_div {_NUM} ps, ring start {_NUM} ps and controls {_NUM} ps", restart[0])
+    if not (v and r):
+        raise ReplayError("the view or restart line does not read as the bench writes it")
+    logged = dict(zip(("f0", "vi0", "vp0", "ki1", "ki2", "ki3", "kp1", "kp2", "kp3", "kx", "lat"),
+                      (float(x) for x in v.groups())))
+    try:
+        fit, resid = ld.fit_surface(points, freqs, logged["vi0"], logged["vp0"])
+    except ld.LoopDeckError as err:
+        raise ReplayError(f"the logged surface points: {err}") from None
+    # the refit from 4-digit frequencies against the surface of the logged 3- and 4-digit coefficients
+    coef = {k: logged[k] * 1e9 for k in ("f0", "ki1", "ki2", "ki3", "kp1", "kp2", "kp3", "kx")}
+    a, _ = loopsim.surface_ring(vi0=logged["vi0"], vp0=logged["vp0"], **coef)
+    b, _ = loopsim.surface_ring(vi0=logged["vi0"], vp0=logged["vp0"], **fit)
+    apart = max(abs(a(x, y) - b(x, y)) / b(x, y) for x, y in points)
+    if apart > SURFACE_AGREE:
+        raise ReplayError(f"the refitted surface lies {apart * 1e6:.0f} ppm from the logged one")
+    t_div, start_delay, ctrl_delay = (float(x) * 1e-12 for x in r.groups())
+    return dict(fit=fit, resid=resid, vi0=logged["vi0"], vp0=logged["vp0"], lat=logged["lat"] * 1e-12,
+                t_div=t_div, start_delay=start_delay, ctrl_delay=ctrl_delay,
+                points=len(points), apart=apart)
+
+
+def surface(view):
+    """The view's f(vint, vprop), for arrays."""
+    ring, _ = loopsim.surface_ring(vi0=view["vi0"], vp0=view["vp0"], **view["fit"])
+    return ring
+
+
+def run_edges(w, vdd):
+    """Reference edges at the pll's pin (paired with the deck's schedule),
+    fdiv's and phase line 0's rising edges."""
+    t = w["time"]
+    half = vdd / 2
+    ref, _ = ld.match_ref_edges(measure.crossings(t, w["ref"], half), ld.ref_edges_ideal()[0])
+    return ref, measure.crossings(t, w["fdiv"], half), measure.crossings(t, w["ph0"], half)
+
+
+# THE DIVIDER'S LATENCY
+
+def clocking_edges(ph, fdiv, n=N_DIV):
+    """For each fdiv rising edge, the index of the ph0 rising edge that
+    clocked it (the last one before it) and the time from that edge to fdiv's.
+    Consecutive clocking edges must lie n ph0 edges apart, and each latency
+    within its ring period, or the pairing is not the divider's."""
+    ph = np.asarray(ph, dtype=float)
+    fdiv = np.asarray(fdiv, dtype=float)
+    if ph.ndim != 1 or fdiv.ndim != 1 or ph.size < n + 1 or fdiv.size < 2:
+        raise measure.MeasureError(f"{ph.size} ph0 and {fdiv.size} fdiv edges: too few to pair")
+    if not (np.all(np.isfinite(ph)) and np.all(np.isfinite(fdiv))):
+        raise measure.MeasureError("non-finite edge time")
+    if np.any(np.diff(ph) <= 0) or np.any(np.diff(fdiv) <= 0):
+        raise measure.MeasureError("edge times do not increase")
+    idx = np.searchsorted(ph, fdiv) - 1
+    if idx[0] < 0 or idx[-1] + 1 >= ph.size:
+        raise measure.MeasureError("an fdiv edge without a ph0 edge before it and one after it")
+    lat = fdiv - ph[idx]
+    period = ph[idx + 1] - ph[idx]
+    if np.any(lat >= period):
+        raise measure.MeasureError("an fdiv edge a whole ring period or more after its ph0 edge")
+    steps = np.diff(idx)
+    if np.any(steps != n):
+        k = int(np.argmax(steps != n))
+        raise measure.MeasureError(f"fdiv edges {k} and {k + 1} lie {steps[k]} ph0 edges apart, not {n}")
+    return idx, lat
+
+
+def paired(ref_edges, fdiv, values):
+    """values of the fdiv edges nearest each reference edge, within half a
+    reference period (NaN where none)."""
+    fdiv = np.asarray(fdiv, dtype=float)
+    out = np.full(len(ref_edges), np.nan)
+    for j, r in enumerate(ref_edges):
+        k = int(np.argmin(np.abs(fdiv - r)))
+        if abs(fdiv[k] - r) <= 0.5 * ld.T_REF:
+            out[j] = values[k]
+    return out
+
+
+def window_stats(lat_by_cycle, k_step, k_last, pre=PRE_CYCLES):
+    """The latency settled before a step (the mean of `pre` cycles), and its
+    least, largest and furthest from settled over the cycles k_step..k_last."""
+    lat = np.asarray(lat_by_cycle, dtype=float)
+    before = lat[k_step - pre:k_step]
+    during = lat[k_step:k_last + 1]
+    if before.size != pre or during.size != k_last + 1 - k_step:
+        raise measure.MeasureError(f"{lat.size} cycles: no {pre} before edge {k_step} and all to {k_last}")
+    if not (np.all(np.isfinite(before)) and np.all(np.isfinite(during))):
+        raise measure.MeasureError("a cycle without its fdiv edge in the window")
+    settled = float(np.mean(before))
+    dev = during - settled
+    k = int(np.argmax(np.abs(dev)))
+    return dict(settled=settled, low=float(np.min(during)), high=float(np.max(during)),
+                peak=float(dev[k]), peak_cycle=k + 1, dev=dev)
+
+
+# THE RING AGAINST ITS STATIC SURFACE
+
+def _surface_cycles(t, vint, vprop, ring, t_first):
+    t = np.asarray(t, dtype=float)
+    if not t[0] <= t_first < t[-1]:
+        raise measure.MeasureError("the first edge lies outside the recorded inputs")
+    tt = np.concatenate([[t_first], t[t > t_first]])
+    f = np.asarray(ring(np.interp(tt, t, vint), np.interp(tt, t, vprop)), dtype=float)
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise measure.MeasureError("the surface gives no positive frequency on the inputs")
+    return tt, f, np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(tt))])
+
+
+def surface_edges(t, vint, vprop, ring, t_first, count):
+    """Times of the 1st to count-th rising edge after one at t_first of a ring
+    whose frequency is ring(vint, vprop) at every recorded sample (trapezoids
+    between samples, the inputs linear between them)."""
+    tt, _, cycles = _surface_cycles(t, vint, vprop, ring, t_first)
+    if cycles[-1] < count:
+        raise measure.MeasureError(f"the inputs span {cycles[-1]:.1f} of the ring's {count} cycles")
+    return np.interp(np.arange(1, count + 1), cycles, tt)
+
+
+def surface_phase(t, vint, vprop, ring, edges):
+    """The static surface's cycles from edges[0] to each of the edges, and
+    its frequency there."""
+    tt, f, cycles = _surface_cycles(t, vint, vprop, ring, float(edges[0]))
+    if edges[-1] > tt[-1]:
+        raise measure.MeasureError("an edge lies after the recorded inputs")
+    return np.interp(edges, tt, cycles), np.interp(edges, tt, f)
+
+
+def ring_residual(edges, cycles, freq, t_step):
+    """The ring's lag behind the static surface at each of its edges: the
+    surface's cycles from the first edge less the ring's, over the surface's
+    frequency there (s). Raw, and with the ring's offset taken out: a
+    constant share of its cycles (the ring a little off its surface at the
+    run's step, which the loop takes up in vint), fitted by least squares
+    over the edges before t_step. Returns (raw, offset out, the offset in
+    ppm, positive when the ring runs slow)."""
+    e = np.asarray(edges, dtype=float)
+    c = np.asarray(cycles, dtype=float)
+    f = np.asarray(freq, dtype=float)
+    if not (e.shape == c.shape == f.shape) or e.ndim != 1:
+        raise measure.MeasureError(f"{e.size} ring edges against {c.size} and {f.size} of the surface")
+    if not (np.all(np.isfinite(c)) and np.all(np.isfinite(f)) and np.all(f > 0)):
+        raise measure.MeasureError("non-finite or non-positive surface phase or frequency")
+    m = np.arange(e.size, dtype=float)
+    lead = c - m
+    pre = e < t_step
+    if np.count_nonzero(pre) < 3:
+        raise measure.MeasureError("fewer than three ring edges before the step to fit its offset")
+    share = float(m[pre] @ lead[pre]) / float(m[pre] @ m[pre])
+    return lead / f, (lead - share * m) / f, share * 1e6
+
+
+def per_reference_cycle(values, ref_edges, edges):
+    """values at the ring edges nearest each reference edge's cycle start (the
+    last ring edge at or before it)."""
+    edges = np.asarray(edges, dtype=float)
+    k = np.searchsorted(edges, np.asarray(ref_edges, dtype=float), side="right") - 1
+    if np.any(k < 0):
+        raise measure.MeasureError("a reference edge before the first ring edge")
+    return np.asarray(values, dtype=float)[k]
+
+
+# THE LOOP AROUND A DISTURBANCE
+
+def loop_response(delta, unit):
+    """The phase error that a disturbance of the feedback edge (delta, s, each
+    reference cycle from the step's, relative to the cycle before it) leaves
+    in the closed loop: each change of delta enters as a step whose response
+    is `unit`, the model's phase-error response to a 1 s feedback step (its
+    50 ps phase step response over -50 ps: 1 at the first edge)."""
+    d = np.asarray(delta, dtype=float)
+    u = np.asarray(unit, dtype=float)
+    if d.ndim != 1 or u.ndim != 1 or d.size > u.size or d.size < 1:
+        raise measure.MeasureError(f"a disturbance of {d.size} cycles against a response of {u.size}")
+    if not (np.all(np.isfinite(d)) and np.all(np.isfinite(u))):
+        raise measure.MeasureError("non-finite disturbance or response")
+    jumps = np.diff(np.concatenate([[0.0], d]))
+    return np.convolve(jumps, u)[:d.size]
+
+
+def unit_response(phi_model_phase_step, step=ld.PHASE_STEP):
+    """The model's response to a 1 s feedback delay from its phase step
+    response (the reference `step` later: -step at the first edge)."""
+    u = np.asarray(phi_model_phase_step, dtype=float) / -step
+    if u.size < 2 or not np.all(np.isfinite(u)) or abs(u[0] - 1.0) > 0.05:
+        raise measure.MeasureError("the model's phase step response does not start at the step "
+                                   f"({u[0] if u.size else 'none'} of it)")
+    return u
+
+
+def read_step_csv(path):
+    """cycle, t_ref_s, phi_transistor_s, phi_model_s of a step's csv."""
+    a = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if a.shape[1] != 4 or a.shape[0] != ld.STEP_CYCLES or not np.all(np.isfinite(a)):
+        raise ReplayError(f"{path}: {a.shape} values, {ld.STEP_CYCLES} finite rows of 4 expected")
+    if not np.array_equal(a[:, 0], np.arange(1, ld.STEP_CYCLES + 1)):
+        raise ReplayError(f"{path}: cycles not 1 to {ld.STEP_CYCLES}")
+    return a[:, 1], a[:, 2], a[:, 3]
+
+
+# THE REPLAY DECK
+
+def pwl_points(t, v, tol):
+    """The fewest of the samples (t, v) whose linear interpolation stays
+    within tol of every sample: greedy, each segment as long as it holds,
+    checked over the whole trace."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or tol <= 0:
+        raise measure.MeasureError("no trace to sample")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise measure.MeasureError("non-finite sample or time that does not increase")
+
+    def holds(a, b):
+        line = v[a] + (v[b] - v[a]) * (t[a:b + 1] - t[a]) / (t[b] - t[a])
+        return np.max(np.abs(line - v[a:b + 1])) <= tol
+
+    keep = [0]
+    a = 0
+    last = t.size - 1
+    while a < last:
+        step = 1
+        while a + 2 * step <= last and holds(a, a + 2 * step):
+            step *= 2
+        lo, hi = a + step, min(a + 2 * step, last)
+        if hi > lo and holds(a, hi):
+            lo = hi
+        else:
+            while hi - lo > 1:
+                mid = (lo + hi) // 2
+                if holds(a, mid):
+                    lo = mid
+                else:
+                    hi = mid
+        keep.append(lo)
+        a = lo
+    k = np.asarray(keep)
+    err = float(np.max(np.abs(np.interp(t, t[k], v[k]) - v)))
+    if err > tol * (1 + 1e-9):
+        raise measure.MeasureError(f"the sampled trace misses a sample by {err:.3g}")
+    return t[k], v[k], err
+
+
+def _pwl_text(t, v):
+    pairs = [f"{a:.9e} {b:.7g}" for a, b in zip(t, v)]
+    rows = [" ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+    return "PWL(\n+ " + "\n+ ".join(rows) + ")"
+
+
+def replay_deck(facts, header, cells, t_span, vint_pwl, vprop_pwl, t_en,
+                pll_sp=ROOT / "analog" / "pll.sp", divider_sp=ROOT / "analog" / "divider.sp"):
+    """The pll's phase_out (ring, buffers, lines, taps) and divider as the
+    pll has them, at the run's corner, band, word and largest step, vint and
+    vprop from the run's traces, ring_en and run rising at t_en through the
+    loop deck's INVx1 drivers."""
+    vdd = facts["vdd"]
+    sched = ld.static_levels(facts["band"], facts["code"])
+    sched = {k: v for k, v in sched.items() if not k.startswith("trim") and k != "bias_en"}
+    sched["ring_en"] = sched["run"] = [(0.0, 0), (t_en, 1)]
+    L = [f"* hokku-clock ring replay: phase_out and divider of the pll at {facts['corner']}, band "
+         f"{facts['band']}, vint and vprop from a part (c) run (benches/ring_replay.py)",
+         f".include {header}", f".include {cells}", f".include {divider_sp}", f".include {pll_sp}",
+         ".param sigvt=0", "",
+         "* SUPPLIES",
+         f"Vddpll vddpll 0 {vdd:.6g}",
+         f"Vdddrv vdddrv 0 {vdd:.6g}", "",
+         "* LOGIC LEVELS: each through an INVx1, as in the loop deck"]
+    for name in sorted(sched):
+        pts = []
+        for t, bit in sched[name]:
+            level = vdd * (1 - bit)
+            pts += [(0.0, level)] if t == 0.0 else [(t, pts[-1][1]), (t + ld.T_SRC_EDGE, level)]
+        src = f"{pts[0][1]:.6g}" if len(pts) == 1 else \
+            "PWL(" + " ".join(f"{t:.7e} {v:.6g}" for t, v in pts) + ")"
+        L.append(f"V{name}_in {name}_in 0 {src}")
+        L += ld._inverter(name, name, f"{name}_in", ld.LEVEL_FINS, "vdddrv", "INVx1")
+    L += ["", "* THE RUN'S INTEGRAL AND PROPORTIONAL NODES",
+          f"Vvint vint 0 {_pwl_text(*vint_pwl)}",
+          f"Vvprop vprop 0 {_pwl_text(*vprop_pwl)}", "",
+          "* THE PLL'S RING, LINES AND DIVIDER",
+          "Xout vint vprop ring_en b4 b3 b2 b1 b0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 dck vddpll 0 phase_out",
+          "Xdiv dck nc3 a1 a0 run fdiv vddpll 0 divider",
+          "Cw_dck dck 0 {0.15f*wire_scale}",
+          "Cw_fdiv fdiv 0 {0.15f*wire_scale}",
+          f"Cfb fdiv 0 {FB_LOAD:.3g} $ the PFD's fb clock gate",
+          "",
+          ".options method=trap klu pivrel=0.1",
+          ".option rshunt=1e9",
+          f".tran {facts['t_max']:.4e} {t_span:.7e} 0 {facts['t_max']:.4e}",
+          ".save v(ph0) v(fdiv) v(ring_en) v(vint) v(vprop)",
+          ".control",
+          "set num_threads=1",
+          "run",
+          "wrdata replay.dat v(ph0) v(fdiv) v(ring_en) v(vint) v(vprop)",
+          "echo hokku-run-complete",
+          ".endc",
+          ".end"]
+    return "\n".join(L) + "\n"
+
+
+def replay_plan(w, ring, t_first, n=N_DIV, preroll=PREROLL, origin=0.0):
+    """Where the replay starts in the run's time (t0), so that the ring's
+    phase origin (origin after ring_en's half swing: the restart's start
+    less its control delay), with ring_en's source edge at EN_START, lies a
+    whole multiple of n cycles of the static surface before the run's ph0
+    edge at t_first. Returns t0 and that count of cycles."""
+    t = w["time"]
+    t_guess = t_first - preroll
+    if t_guess < t[0] or t_first > t[-1]:
+        raise measure.MeasureError("the replay's preroll lies outside the recorded traces")
+    tt = np.concatenate([[t_guess], t[(t > t_guess) & (t < t_first)], [t_first]])
+    f = ring(np.interp(tt, t, w["vint"]), np.interp(tt, t, w["vprop"]))
+    step = 0.5 * (f[1:] + f[:-1]) * np.diff(tt)
+    back = np.concatenate([np.cumsum(step[::-1])[::-1], [0.0]])   # cycles from each time to t_first
+    cycles = n * math.floor(back[0] / n)
+    if cycles < n:
+        raise measure.MeasureError(f"a preroll of {preroll * 1e9:.2f} ns holds under {n} ring cycles")
+    t_origin = float(np.interp(-cycles, -back, tt))
+    return t_origin - origin - EN_DELAY - ld.T_SRC_EDGE / 2 - EN_START, cycles
+
+
+def compare_replay(ph_run, ph_replay, t_first, t_last):
+    """The replay's ph0 edges against the run's from the edge at t_first to
+    the one at t_last: each replay edge less its run edge after the replay
+    is moved onto the run's first edge; and that move (the replay's phase
+    error at the window's start)."""
+    a = np.asarray(ph_run, dtype=float)
+    b = np.asarray(ph_replay, dtype=float)
+    i0 = int(np.argmin(np.abs(a - t_first)))
+    i1 = int(np.argmin(np.abs(a - t_last)))
+    j0 = int(np.argmin(np.abs(b - a[i0])))
+    count = i1 - i0 + 1
+    if j0 + count > b.size or count < 2:
+        raise measure.MeasureError(f"the replay has {b.size - j0} edges from the window's start, "
+                                   f"{count} needed")
+    move = float(b[j0] - a[i0])
+    period = float(np.median(np.diff(a[i0:i1 + 1])))
+    if abs(move) > 0.5 * period:
+        raise measure.MeasureError(f"the replay's edge lies {move * 1e12:.1f} ps from the run's: "
+                                   "no edge to align to")
+    diff = b[j0:j0 + count] - move - a[i0:i1 + 1]
+    if np.max(np.abs(diff)) > 0.5 * period:
+        raise measure.MeasureError("the replay slipped a ring cycle against the run")
+    return diff, move
+
+
+# FIGURES
+
+def ps(x):
+    return f"{x * 1e12:+.2f} ps"
+
+
+class Log:
+    def __init__(self, path):
+        self.file = open(path, "w")
+        self.t0 = time.time()
+
+    def __call__(self, text):
+        line = f"ring_replay: [{time.time() - self.t0:7.1f} s] {text}"
+        print(line, flush=True)
+        self.file.write(line + "\n")
+        self.file.flush()
+
+
+def ring_against_surface(w, ph, ring, t_first, t_last, t_step):
+    """The run's ph0 edges from t_first to t_last against the surface's from
+    the same first edge: the edges, the residual raw and with the ring's
+    offset before t_step taken out, and that offset (ppm)."""
+    i0, i1 = (int(np.argmin(np.abs(ph - x))) for x in (t_first, t_last))
+    edges = ph[i0:i1 + 1]
+    cycles, freq = surface_phase(w["time"], w["vint"], w["vprop"], ring, edges)
+    raw, dyn, ppm = ring_residual(edges, cycles, freq, t_step)
+    return edges, raw, dyn, ppm
+
+
+def step_disturbance(values, clock_edges, edges, pre=PRE_CYCLES):
+    """values (one a ring edge) at each reference cycle's clocking ph0 edge,
+    less their mean over the first `pre` cycles: the disturbance of each
+    fdiv edge from the step on."""
+    v = per_reference_cycle(values, clock_edges, edges)
+    return v[pre:] - np.mean(v[:pre])
+
+
+def analyse(folder, w, facts, view, log, replay=None):
+    """The latency, ring and loop figures of the run's steps; with `replay`
+    (its waves and its time 0 in the run's time) the replayed ring's too."""
+    vdd = facts["vdd"]
+    ring = surface(view)
+    ref, fdiv, ph = run_edges(w, vdd)
+    fdiv_on = fdiv[(fdiv > float(ref[ld.K_WAKE]) + ld.T_REF) & (fdiv < ph[-1])]
+    idx, lat = clocking_edges(ph, fdiv_on)
+    lat_cycle = paired(ref, fdiv_on, lat)
+    clock_ph = paired(ref, fdiv_on, ph[idx])
+    settle = lat_cycle[ld.K_WAKE + 1:ld.K_PHASE]
+    settle = settle[np.isfinite(settle)]
+    log(f"divider latency, ph0 to fdiv, {lat.size} fdiv edges from the wake: {settle.min() * 1e12:.2f} "
+        f"to {settle.max() * 1e12:.2f} ps over the settle; the view's t_div {view['t_div'] * 1e12:.1f} ps "
+        f"(its lat {view['lat'] * 1e12:.1f} ps is t_div and the ring's start "
+        f"{(view['start_delay'] - view['ctrl_delay']) * 1e12:+.1f} ps from the control edge)")
+    figs = {"lat_settle_low_ps": settle.min() * 1e12, "lat_settle_high_ps": settle.max() * 1e12}
+
+    steps = {}
+    for name, (k_step, _) in WINDOWS.items():
+        csv = Path(folder) / f"{name}_step.csv"
+        t_ref, phi_t, phi_m = read_step_csv(csv)
+        if not np.allclose(t_ref, ref[k_step:k_step + ld.STEP_CYCLES], rtol=0, atol=1e-15):
+            raise ReplayError(f"{csv}: its reference edges are not loop.dat's")
+        steps[name] = (phi_t, phi_m)
+    unit = unit_response(steps["phase"][1])
+
+    for name, (k_step, k_last) in WINDOWS.items():
+        phi_t, phi_m = steps[name]
+        st = window_stats(lat_cycle, k_step, k_last)
+        log(f"{name} step: latency settled {st['settled'] * 1e12:.2f} ps ({(st['settled'] - view['t_div']) * 1e12:+.2f} "
+            f"from the view's t_div), {st['low'] * 1e12:.2f} to {st['high'] * 1e12:.2f} ps over the "
+            f"{k_last + 1 - k_step} cycles, furthest {ps(st['peak'])} at cycle {st['peak_cycle']}")
+        figs[f"lat_{name}_settled_ps"] = st["settled"] * 1e12
+        figs[f"lat_{name}_peak_ps"] = st["peak"] * 1e12
+
+        k_first = k_step - PRE_CYCLES
+        t_first, t_last, t_step = (float(clock_ph[k]) for k in (k_first, k_last, k_step))
+        edges, raw, dyn, ppm = ring_against_surface(w, ph, ring, t_first, t_last, t_step)
+        clocks = clock_ph[k_first:k_last + 1]
+        ring_delta = step_disturbance(dyn, clocks, edges)
+        log(f"{name} step: ring on ph0 against the surface over {edges.size - 1} cycles from "
+            f"{t_first * 1e9:.3f} ns, offset {ppm:+.0f} ppm of its period before the step (slow where "
+            f"positive), {ps(raw[-1])} at the last edge before the offset is taken out")
+        log(f"{name} step: the ring's clocking edges less the surface's, offset out, from the settled "
+            f"{PRE_CYCLES} cycles: {ps(ring_delta.min())} to {ps(ring_delta.max())}, {ps(ring_delta[-1])} "
+            f"at the last compared cycle")
+        figs[f"ring_{name}_offset_ppm"] = ppm
+        figs[f"ring_{name}_peak_ps"] = ring_delta[np.argmax(np.abs(ring_delta))] * 1e12
+        np.savetxt(Path(log.file.name).with_name(f"{name}_ring.csv"),
+                   np.column_stack([edges, raw, dyn]), delimiter=",", comments="",
+                   header="t_ph0_s,ring_less_surface_s,offset_out_s")
+
+        base = ld.step_error_pct(phi_t, phi_m)
+        figs[f"{name}_step_err_pct"] = base
+        log(f"{name} step: {base:.2f} %, peak transistor {np.max(np.abs(phi_t)) * 1e12:.1f} ps, model "
+            f"{np.max(np.abs(phi_m)) * 1e12:.1f} ps")
+        parts = {"ring": ring_delta, "divider": st["dev"], "both": ring_delta + st["dev"]}
+        for part, delta in parts.items():
+            closed = loop_response(delta, unit)
+            pct = ld.step_error_pct(phi_t, phi_m + closed)
+            log(f"{name} step: the model with the {part}'s disturbance through the loop: "
+                f"{pct:.2f} %, peak {np.max(np.abs(phi_m + closed)) * 1e12:.1f} ps (the disturbance's "
+                f"share {ps(closed[np.argmax(np.abs(closed))])} at most)")
+            figs[f"{name}_step_with_{part}_pct"] = pct
+
+        if replay is None:
+            continue
+        rw, t0 = replay
+        rph = measure.crossings(rw["time"], rw["ph0"], vdd / 2) + t0
+        diff, move = compare_replay(ph, rph, t_first, t_last)
+        r_delta = step_disturbance(dyn + diff, clocks, edges)
+        log(f"{name} step: the replay's ph0 {ps(move)} from the run's at the window's first edge; "
+            f"moved onto it, within {ps(diff.min())} to {ps(diff.max())} of the run's edges over the "
+            f"window; its clocking edges less the surface's as above: {ps(r_delta.min())} to "
+            f"{ps(r_delta.max())}")
+        figs[f"replay_{name}_move_ps"] = move * 1e12
+        figs[f"replay_{name}_apart_ps"] = diff[np.argmax(np.abs(diff))] * 1e12
+        figs[f"replay_{name}_ring_peak_ps"] = r_delta[np.argmax(np.abs(r_delta))] * 1e12
+        rfd = measure.crossings(rw["time"], rw["fdiv"], vdd / 2) + t0
+        rfd = rfd[rfd > rph[ld.N_DIV]]
+        ridx, rlat = clocking_edges(rph, rfd)
+        sel = (rph[ridx] >= t_first) & (rph[ridx] <= t_last)
+        if np.any(sel):
+            log(f"{name} step: the replay's divider latency {rlat[sel].min() * 1e12:.2f} to "
+                f"{rlat[sel].max() * 1e12:.2f} ps over the window")
+    return figs
+
+
+def run_replay(folder, out, w, facts, view, log, window):
+    """Write and run the replay deck over the window; returns its waves and
+    its time 0 in the run's time."""
+    vdd = facts["vdd"]
+    ring = surface(view)
+    ref, fdiv, ph = run_edges(w, vdd)
+    fdiv_on = fdiv[(fdiv > float(ref[ld.K_WAKE]) + ld.T_REF) & (fdiv < ph[-1])]
+    idx, _ = clocking_edges(ph, fdiv_on)
+    clock_ph = paired(ref, fdiv_on, ph[idx])
+    k_first = (ld.K_PHASE if window == "both" else ld.K_FREQ) - PRE_CYCLES
+    t_first = float(clock_ph[k_first])
+    t_end = float(ref[ld.K_LAST]) + ld.T_REF / 2
+    t0, cycles = replay_plan(w, ring, t_first, origin=view["start_delay"] - view["ctrl_delay"])
+    t = w["time"]
+    tt = np.concatenate([[t0], t[(t > t0) & (t < t_end)], [t_end]])
+    pwl = {}
+    for name in ("vint", "vprop"):
+        vv = np.interp(tt, t, w[name])
+        pt, pv, err = pwl_points(tt - t0, vv, PWL_TOL[name])
+        pwl[name] = (pt, pv)
+        log(f"{name}: {pt.size} PWL points of the run's {tt.size} samples, within {err * 1e6:.1f} uV of "
+            "every one")
+        # what that costs the surface's phase over the span
+        full = surface_edges(tt, vv if name == "vint" else np.interp(tt, t, w["vint"]),
+                             np.interp(tt, t, w["vprop"]) if name == "vint" else vv, ring, tt[0], 100)
+        cut_v = np.interp(tt - t0, pt, pv)
+        cut = surface_edges(tt, cut_v if name == "vint" else np.interp(tt, t, w["vint"]),
+                            np.interp(tt, t, w["vprop"]) if name == "vint" else cut_v, ring, tt[0], 100)
+        log(f"{name}: the surface's 100th edge moves {ps(cut[-1] - full[-1])} with the PWL")
+    span = t_end - t0
+    deck = out / "replay.sp"
+    deck.write_text(replay_deck(facts, Path(folder) / "header.spice", Path(folder) / "cells.spice", span,
+                                pwl["vint"], pwl["vprop"], EN_START))
+    points = math.ceil(span / facts["t_max"])
+    log(f"deck {deck}: {span * 1e9:.1f} ns from {t0 * 1e9:.3f} ns of the run, ring_en's source edge at "
+        f"{EN_START * 1e9:.2f} ns, {cycles} surface cycles to the ph0 edge at {t_first * 1e9:.3f} ns; at "
+        f"least {points} time points")
+    usage = {}
+    _, wall = spice.run(deck, expect=["replay.dat"], cpu_s=guard.allowance(points, POINT_COST_S),
+                        usage=usage, group="replay")
+    rw = spice.read_wrdata(out / "replay.dat", ["ph0", "fdiv", "ring_en", "vint", "vprop"])
+    if rw["time"][-1] < span * (1 - 1e-6):
+        raise ReplayError(f"the replay stopped at {rw['time'][-1] * 1e9:.2f} ns")
+    cpu = usage.get("cpu", math.nan)
+    log(f"replay done: {rw['time'].size} time points, {wall:.0f} s wall, {cpu:.0f} s ngspice CPU, "
+        f"{cpu / rw['time'].size * 1e3:.1f} ms a point")
+    for name in ("vint", "vprop"):
+        miss = np.max(np.abs(np.interp(rw["time"] + t0, t, w[name]) - rw[name]))
+        log(f"{name} in the replay within {miss * 1e6:.1f} uV of the run's")
+    en = measure.crossings(rw["time"], rw["ring_en"], vdd / 2)
+    log(f"ring_en at half swing {(en[0] - EN_START) * 1e12:.1f} ps after its source edge began")
+    return rw, t0
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("run", help="a part (c) run's folder (benches/model.py --stage steps --out)")
+    ap.add_argument("--out", help="the replay's folder (default build/ring-replay/<run>)")
+    ap.add_argument("--no-replay", action="store_true", help="the run's own waveforms only, no ngspice")
+    ap.add_argument("--window", choices=["freq", "both"], default="both",
+                    help="the replay's span: from before the frequency step, or from before the phase step")
+    a = ap.parse_args()
+    folder = Path(a.run).resolve()
+    out = Path(a.out or ROOT / "build" / "ring-replay" / folder.name).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    log = Log(out / "ring_replay.log")
+    try:
+        facts = deck_facts((folder / "loop.sp").read_text())
+        view = view_from_log((folder / "steps_bench.log").read_text())
+        log(f"run {folder}: {facts['corner']}, band {facts['band']}, trim {facts['code']}, vdd "
+            f"{facts['vdd']} V, largest step {facts['t_max'] * 1e12:.2f} ps; the view's surface refitted "
+            f"from {view['points']} logged ring points (misfit {view['resid'] * 100:.3f} %, "
+            f"{view['apart'] * 1e6:.0f} ppm from the logged coefficients' at most)")
+        w = spice.read_wrdata(folder / "loop.dat", ld.WAVES)
+        if w["time"][-1] < facts["t_stop"] * (1 - 1e-6):
+            raise ReplayError(f"loop.dat stops at {w['time'][-1] * 1e9:.2f} ns")
+        replay = None if a.no_replay else run_replay(folder, out, w, facts, view, log, a.window)
+        figs = analyse(folder, w, facts, view, log, replay)
+    except (ReplayError, measure.MeasureError, spice.SimError, ld.LoopDeckError, OSError, ValueError) as err:
+        log(f"FAILED, no figure: {type(err).__name__}: {err}")
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
