@@ -36,6 +36,10 @@ FB_LOAD = 0.4e-15       # fdiv's load in the pll besides its wire: the PFD's fb 
 POINT_COST_S = 0.012
 
 
+LABELS = {"ring": "the ring's", "plant": "the fitted plant's", "divider": "the divider's",
+          "both": "the ring's and the divider's"}
+
+
 class ReplayError(RuntimeError):
     """The run folder cannot give the figure asked for."""
 
@@ -228,6 +232,41 @@ def ring_residual(edges, cycles, freq, t_step):
         raise measure.MeasureError("fewer than three ring edges before the step to fit its offset")
     share = float(m[pre] @ lead[pre]) / float(m[pre] @ m[pre])
     return lead / f, (lead - share * m) / f, share * 1e6
+
+
+def plant_fit(edges, lead, t, vint, vprop, t_step):
+    """The ring's departure from its surface read as a plant: the surface's
+    lead over the ring (cycles at the ring's edges) fitted by least squares as
+    L0 - d0 (t - t0) - a I_vint(t) - b I_vprop(t) + c dvprop(t), where I is
+    the integral from the first edge of the input less its mean before
+    t_step and dvprop that difference itself. d0 is a constant frequency
+    error (Hz), a and b the ring's K_vi and K_vp less the surface's (Hz/V),
+    c = K_vp tau for a lag tau of the ring's frequency behind vprop (Hz s/V).
+    Returns them, the fit's RMS residual (cycles) and the lead that the
+    fitted a, b and c make (cycles, at the edges)."""
+    e = np.asarray(edges, dtype=float)
+    y = np.asarray(lead, dtype=float)
+    t = np.asarray(t, dtype=float)
+    if e.shape != y.shape or e.size < 8 or not np.all(np.isfinite(y)):
+        raise measure.MeasureError(f"{e.size} edges and {y.size} leads: no plant to fit")
+    if e[0] < t[0] or e[-1] > t[-1] or not e[0] < t_step < e[-1]:
+        raise measure.MeasureError("the edges or the step lie outside the recorded inputs")
+    tt = np.concatenate([[e[0]], t[(t > e[0]) & (t < e[-1])], [e[-1]]])
+    areas, jumps = [], []
+    for v in (vint, vprop):
+        x = np.interp(tt, t, v)
+        area = np.concatenate([[0.0], np.cumsum(0.5 * (x[1:] + x[:-1]) * np.diff(tt))])
+        mean = float(np.interp(t_step, tt, area)) / (t_step - e[0])
+        areas.append(np.interp(e, tt, area) - mean * (e - e[0]))
+        jumps.append(np.interp(e, t, v) - mean)
+    a = np.column_stack([np.ones_like(e), -(e - e[0]), -areas[0], -areas[1], jumps[1]])
+    if np.linalg.matrix_rank(a) < a.shape[1]:
+        raise measure.MeasureError("the inputs do not move enough to tell the plant's terms apart")
+    coef, *_ = np.linalg.lstsq(a, y, rcond=None)
+    rms = float(np.sqrt(np.mean((a @ coef - y) ** 2)))
+    plant = a[:, 2:] @ coef[2:]
+    return dict(d0=float(coef[1]), a=float(coef[2]), b=float(coef[3]), c=float(coef[4]), rms=rms,
+                lead=plant)
 
 
 def per_reference_cycle(values, ref_edges, edges):
@@ -445,12 +484,13 @@ class Log:
 def ring_against_surface(w, ph, ring, t_first, t_last, t_step):
     """The run's ph0 edges from t_first to t_last against the surface's from
     the same first edge: the edges, the residual raw and with the ring's
-    offset before t_step taken out, and that offset (ppm)."""
+    offset before t_step taken out, that offset (ppm), the surface's lead
+    (cycles) and its frequency at the edges."""
     i0, i1 = (int(np.argmin(np.abs(ph - x))) for x in (t_first, t_last))
     edges = ph[i0:i1 + 1]
     cycles, freq = surface_phase(w["time"], w["vint"], w["vprop"], ring, edges)
     raw, dyn, ppm = ring_residual(edges, cycles, freq, t_step)
-    return edges, raw, dyn, ppm
+    return edges, raw, dyn, ppm, cycles - np.arange(edges.size), freq
 
 
 def step_disturbance(values, clock_edges, edges, pre=PRE_CYCLES):
@@ -466,6 +506,7 @@ def analyse(folder, w, facts, view, log, replay=None):
     (its waves and its time 0 in the run's time) the replayed ring's too."""
     vdd = facts["vdd"]
     ring = surface(view)
+    _, slopes = loopsim.surface_ring(vi0=view["vi0"], vp0=view["vp0"], **view["fit"])
     ref, fdiv, ph = run_edges(w, vdd)
     fdiv_on = fdiv[(fdiv > float(ref[ld.K_WAKE]) + ld.T_REF) & (fdiv < ph[-1])]
     idx, lat = clocking_edges(ph, fdiv_on)
@@ -499,7 +540,7 @@ def analyse(folder, w, facts, view, log, replay=None):
 
         k_first = k_step - PRE_CYCLES
         t_first, t_last, t_step = (float(clock_ph[k]) for k in (k_first, k_last, k_step))
-        edges, raw, dyn, ppm = ring_against_surface(w, ph, ring, t_first, t_last, t_step)
+        edges, raw, dyn, ppm, lead, freq = ring_against_surface(w, ph, ring, t_first, t_last, t_step)
         clocks = clock_ph[k_first:k_last + 1]
         ring_delta = step_disturbance(dyn, clocks, edges)
         log(f"{name} step: ring on ph0 against the surface over {edges.size - 1} cycles from "
@@ -514,15 +555,36 @@ def analyse(folder, w, facts, view, log, replay=None):
                    np.column_stack([edges, raw, dyn]), delimiter=",", comments="",
                    header="t_ph0_s,ring_less_surface_s,offset_out_s")
 
+        parts = {"ring": ring_delta}
+        try:
+            fit = plant_fit(edges, lead, w["time"], w["vint"], w["vprop"], t_step)
+        except measure.MeasureError as err:
+            log(f"{name} step: no plant fit ({err})")
+            fit = None
+        if fit is not None:
+            pre = (w["time"] >= t_first) & (w["time"] < t_step)
+            vi_s, vp_s = (float(np.mean(w[x][pre])) for x in ("vint", "vprop"))
+            kvi, kvp = slopes(vi_s, vp_s)
+            log(f"{name} step: the ring as a plant over the window, from vint {vi_s:.4f} V and vprop "
+                f"{vp_s:.4f} V before the step (the surface's K_vi {kvi / 1e9:.3f}, K_vp {kvp / 1e9:.3f} "
+                f"GHz/V there): K_vi {(kvi + fit['a']) / 1e9:.3f} GHz/V ({fit['a'] / kvi * 100:+.1f} %), "
+                f"K_vp {(kvp + fit['b']) / 1e9:.3f} GHz/V ({fit['b'] / kvp * 100:+.1f} %), its frequency "
+                f"{fit['c'] / (kvp + fit['b']) * 1e12:+.1f} ps behind vprop; residual "
+                f"{fit['rms'] / np.mean(freq) * 1e12:.2f} ps RMS")
+            figs[f"ring_{name}_kvi_pct"] = fit["a"] / kvi * 100
+            figs[f"ring_{name}_kvp_pct"] = fit["b"] / kvp * 100
+            figs[f"ring_{name}_lag_ps"] = fit["c"] / (kvp + fit["b"]) * 1e12
+            parts["plant"] = step_disturbance(fit["lead"] / freq, clocks, edges)
+
         base = ld.step_error_pct(phi_t, phi_m)
         figs[f"{name}_step_err_pct"] = base
         log(f"{name} step: {base:.2f} %, peak transistor {np.max(np.abs(phi_t)) * 1e12:.1f} ps, model "
             f"{np.max(np.abs(phi_m)) * 1e12:.1f} ps")
-        parts = {"ring": ring_delta, "divider": st["dev"], "both": ring_delta + st["dev"]}
+        parts.update(divider=st["dev"], both=ring_delta + st["dev"])
         for part, delta in parts.items():
             closed = loop_response(delta, unit)
             pct = ld.step_error_pct(phi_t, phi_m + closed)
-            log(f"{name} step: the model with the {part}'s disturbance through the loop: "
+            log(f"{name} step: the model with {LABELS[part]} disturbance through the loop: "
                 f"{pct:.2f} %, peak {np.max(np.abs(phi_m + closed)) * 1e12:.1f} ps (the disturbance's "
                 f"share {ps(closed[np.argmax(np.abs(closed))])} at most)")
             figs[f"{name}_step_with_{part}_pct"] = pct

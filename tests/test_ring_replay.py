@@ -162,6 +162,37 @@ def test_ring_residual_refuses_unequal_counts_and_no_edges_before_the_step():
         rr.ring_residual(e, c, -f, e[20])
 
 
+@pytest.mark.parametrize("da,db,tau", [(-50e6, -30e6, 40e-12), (30e6, 20e6, -25e-12)])
+def test_plant_fit_known_answer(da, db, tau):
+    # inputs that move as a step does: vint ramps, vprop jumps and decays, with pulses
+    t = np.linspace(0, 60e-9, 30001)
+    t_step = 10e-9
+    after = np.maximum(t - t_step, 0)
+    vint = 0.34 + 0.02 * (1 - np.exp(-after / 15e-9))
+    vprop = 0.37 + 0.05 * np.exp(-after / 8e-9) * (t > t_step) + 0.01 * np.sin(2 * np.pi * t / 2.5e-9) ** 8
+    kvp, d0 = 0.54e9, 20e3
+    dvp = np.gradient(vprop, t)
+    dev = d0 + da * (vint - 0.34) + db * (vprop - np.mean(vprop[t < t_step])) - kvp * tau * dvp
+    lead_t = -np.concatenate([[0.0], np.cumsum(0.5 * (dev[1:] + dev[:-1]) * np.diff(t))])
+    edges = np.linspace(1e-9, 59e-9, 2000)
+    lead = np.interp(edges, t, lead_t)
+    fit = rr.plant_fit(edges, lead, t, vint, vprop, t_step)
+    assert fit["a"] == pytest.approx(da, rel=0.02)
+    assert fit["b"] == pytest.approx(db, rel=0.02)
+    assert fit["c"] / kvp == pytest.approx(tau, rel=0.05)
+    assert fit["rms"] < 1e-4
+
+
+def test_plant_fit_refuses_still_inputs_and_short_series():
+    t = np.linspace(0, 60e-9, 3001)
+    still = np.full(t.size, 0.34)
+    edges = np.linspace(1e-9, 59e-9, 200)
+    with pytest.raises(measure.MeasureError):
+        rr.plant_fit(edges, np.zeros(200), t, still, still, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        rr.plant_fit(edges[:5], np.zeros(5), t, still, still + t * 1e6, 10e-9)
+
+
 def test_disturbance_at_the_clocking_edges_from_the_settled_mean():
     edges = ring_edges(N * 40)
     values = np.zeros(edges.size)
@@ -382,8 +413,9 @@ def synthetic_run(tmp_path, ring_bump=3e-12, div_step=2e-12, phase_bump=-1e-12):
     t_end = ideal[-1] + ld.T_REF / 2
     grid = np.arange(0.0, t_end, 20e-12)
     ramp = lambda t0, tau: 1 - np.exp(-np.maximum(grid - t0, 0) / tau)   # noqa: E731
-    vint = 0.3397 + 0.02 * ramp(t_freq, 5e-9)
-    vprop = 0.3675 + 0.004 * ramp(t_freq, 1e-9) * np.exp(-np.maximum(grid - t_freq, 0) / 20e-9)
+    vint = 0.3397 + 0.02 * ramp(t_freq, 5e-9) - 0.001 * ramp(t_phase, 30e-9) * (grid < t_freq - 60e-9)
+    vprop = 0.3675 + 0.004 * ramp(t_freq, 1e-9) * np.exp(-np.maximum(grid - t_freq, 0) / 20e-9) \
+        - 0.003 * ramp(t_phase, 1e-9) * np.exp(-np.maximum(grid - t_phase, 0) / 10e-9)
     f = rr.surface(VIEW)(vint, vprop)
     phase = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(grid))]) * (1 - SLOW_PPM * 1e-6)
     offset = np.interp(ref[1] - 70e-12, grid, phase) - 7
