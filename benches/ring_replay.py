@@ -28,6 +28,11 @@ PREROLL = 4e-9          # the replayed ring runs this long (less up to N of its 
 EN_START = 0.4e-9       # the replay's ring stopped until then, its drivers and bias settled
 EN_DELAY = 11e-12       # ring_en's half swing after its INVx1's input's (10.7 ps at ff_hot, run RP0); the
                         # replay logs its phase error at the window's first edge, which holds the rest
+STATIC_LEVELS = (7, 9)  # vint and vprop levels of the static ring's table, evenly over the view's span
+STATIC_HOLD = 3.5e-9    # each table point held this long ...
+STATIC_SETTLE = 1.0e-9  # ... and timed after this (the period settles within one after a 20 mV step, RP0)
+STATIC_DEGREE = 5       # the table's polynomial: at degree 5 its residual is the points' own scatter, about
+                        # 30 ppm (run RP1); the view's cubic leaves 300 ppm RMS there
 SURFACE_AGREE = 2e-4    # the refitted surface within this share of the logged one at its points
 FB_LOAD = 0.4e-15       # fdiv's load in the pll besides its wire: the PFD's fb clock gate (NAND2, 2 + 2
                         # fins at 0.042 fF, Miller) and its wire, about
@@ -36,8 +41,11 @@ FB_LOAD = 0.4e-15       # fdiv's load in the pll besides its wire: the PFD's fb 
 POINT_COST_S = 0.012
 
 
-LABELS = {"ring": "the ring's", "plant": "the fitted plant's", "divider": "the divider's",
-          "both": "the ring's and the divider's"}
+LABELS = {"ring": "the ring's (against the surface)", "plant": "the fitted plant's (against the surface)",
+          "both": "the ring's (against the surface) and the divider's", "divider": "the divider's",
+          "static_ring": "the ring's (against its static table)",
+          "static_plant": "the fitted plant's (against the static table)",
+          "static_both": "the ring's (against its static table) and the divider's"}
 
 
 class ReplayError(RuntimeError):
@@ -84,7 +92,8 @@ def view_from_log(text):
                   rf"\({_NUM} GHz/V2, {_NUM} GHz/V3\), K_vp {_NUM} GHz/V \({_NUM} GHz/V2, {_NUM} GHz/V3\), "
                   rf"cross {_NUM} GHz/V2; .* latency {_NUM} ps", lines[end])
     r = re.search(rf"t_div {_NUM} ps, ring start {_NUM} ps and controls {_NUM} ps", restart[0])
-    if not (v and r):
+    sp = re.search(rf"vint {_NUM} to {_NUM} V, vprop {_NUM} to {_NUM} V", lines[start])
+    if not (v and r and sp):
         raise ReplayError("the view or restart line does not read as the bench writes it")
     logged = dict(zip(("f0", "vi0", "vp0", "ki1", "ki2", "ki3", "kp1", "kp2", "kp3", "kx", "lat"),
                       (float(x) for x in v.groups())))
@@ -102,7 +111,7 @@ def view_from_log(text):
     t_div, start_delay, ctrl_delay = (float(x) * 1e-12 for x in r.groups())
     return dict(fit=fit, resid=resid, vi0=logged["vi0"], vp0=logged["vp0"], lat=logged["lat"] * 1e-12,
                 t_div=t_div, start_delay=start_delay, ctrl_delay=ctrl_delay,
-                points=len(points), apart=apart)
+                points=len(points), apart=apart, span=tuple(float(x) for x in sp.groups()))
 
 
 def surface(view):
@@ -277,6 +286,80 @@ def per_reference_cycle(values, ref_edges, edges):
     if np.any(k < 0):
         raise measure.MeasureError("a reference edge before the first ring edge")
     return np.asarray(values, dtype=float)[k]
+
+
+# THE STATIC RING
+
+def static_points(span, levels=STATIC_LEVELS):
+    """(vint, vprop) on an even grid over span = (vint_lo, vint_hi, vprop_lo,
+    vprop_hi), vint the outer loop."""
+    return ld.surface_points(span, levels)
+
+
+def static_inputs(points, t_start, hold=STATIC_HOLD, ramp=20e-12):
+    """PWL (t, v) of vint and vprop holding each point for `hold` from
+    t_start, with ramps of `ramp` between points; and each point's start."""
+    starts = t_start + hold * np.arange(len(points))
+    out = []
+    for j in range(2):
+        t, v = [0.0], [points[0][j]]
+        for k in range(1, len(points)):
+            t += [starts[k] - ramp, starts[k]]
+            v += [points[k - 1][j], points[k][j]]
+        t.append(starts[-1] + hold)
+        v.append(points[-1][j])
+        out.append((np.array(t), np.array(v)))
+    return out[0], out[1], starts
+
+
+def static_frequencies(edges, starts, hold=STATIC_HOLD, settle=STATIC_SETTLE, least=6):
+    """The ring's frequency in each held segment over the most rising edges
+    after the segment's first `settle` that make an even count of periods;
+    each needs `least` periods."""
+    e = np.asarray(edges, dtype=float)
+    out = []
+    for k, t0 in enumerate(starts):
+        seg = e[(e >= t0 + settle) & (e < t0 + hold)]
+        if seg.size < least + 1:
+            raise measure.MeasureError(f"table point {k}: {seg.size} edges after its settle, "
+                                       f"{least + 1} needed")
+        # an even count of periods: at the deck's step successive periods alternate by
+        # about 0.24 ps (RP0), which an odd count leaves in the mean
+        out.append(measure.frequency(seg[:seg.size - (seg.size - 1) % 2]))
+    return np.array(out)
+
+
+def static_ring(points, freqs, levels=STATIC_LEVELS, degree=STATIC_DEGREE):
+    """The ring's static frequency from the table: a least-squares polynomial
+    of total degree `degree` in vint and vprop about the table's centre.
+    Returns f(vint, vprop) and its partial derivatives, for arrays, and the
+    fit's RMS residual over f."""
+    pts = np.asarray(points, dtype=float)
+    f = np.asarray(freqs, dtype=float)
+    nvi, nvp = levels
+    if pts.shape != (nvi * nvp, 2) or f.shape != (nvi * nvp,) or not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise measure.MeasureError(f"a static table of {pts.shape} points and {f.shape} frequencies, "
+                                   f"{nvi} x {nvp} expected")
+    vi = pts[::nvp, 0]
+    vp = pts[:nvp, 1]
+    if not (np.allclose(pts[:, 0], np.repeat(vi, nvp)) and np.allclose(pts[:, 1], np.tile(vp, nvi))
+            and np.all(np.diff(vi) > 0) and np.all(np.diff(vp) > 0)):
+        raise measure.MeasureError("the static table is not a rising grid with vint outermost")
+    x0, y0 = float(np.mean(vi)), float(np.mean(vp))
+    powers = [(i, j) for i in range(degree + 1) for j in range(degree + 1 - i)]
+    x, y = pts[:, 0] - x0, pts[:, 1] - y0
+    coef, *_ = np.linalg.lstsq(np.column_stack([x ** i * y ** j for i, j in powers]), f, rcond=None)
+
+    def ring(vint, vprop):
+        x, y = np.asarray(vint) - x0, np.asarray(vprop) - y0
+        return sum(c * x ** i * y ** j for c, (i, j) in zip(coef, powers))
+
+    def slopes(vint, vprop):
+        x, y = vint - x0, vprop - y0
+        return (float(sum(c * i * x ** (i - 1) * y ** j for c, (i, j) in zip(coef, powers) if i)),
+                float(sum(c * j * x ** i * y ** (j - 1) for c, (i, j) in zip(coef, powers) if j)))
+    rms = float(np.sqrt(np.mean(((ring(pts[:, 0], pts[:, 1]) - f) / f) ** 2)))
+    return ring, slopes, rms
 
 
 # THE LOOP AROUND A DISTURBANCE
@@ -501,12 +584,52 @@ def step_disturbance(values, clock_edges, edges, pre=PRE_CYCLES):
     return v[pre:] - np.mean(v[:pre])
 
 
-def analyse(folder, w, facts, view, log, replay=None):
-    """The latency, ring and loop figures of the run's steps; with `replay`
-    (its waves and its time 0 in the run's time) the replayed ring's too."""
+def against(name, label, prefix, w, ph, ring, slopes, window, log):
+    """The ring's lag behind one static reference (ring, slopes) over a
+    step's window (t_first, t_last, t_step, clocks): its figures under
+    prefix, and the lag at each compared cycle's clocking edge, raw and as
+    the fitted plant makes it."""
+    t_first, t_last, t_step, clocks = window
+    edges, raw, dyn, ppm, lead, freq = ring_against_surface(w, ph, ring, t_first, t_last, t_step)
+    delta = step_disturbance(dyn, clocks, edges)
+    log(f"{name} step, {label}: over {edges.size - 1} ring cycles from {t_first * 1e9:.3f} ns the ring runs "
+        f"{ppm:+.0f} ppm of its period slow before the step ({ps(raw[-1])} at the last edge with it); with "
+        f"that taken out, its clocking edges lag by {ps(delta.min())} to {ps(delta.max())} from the settled "
+        f"{PRE_CYCLES} cycles, {ps(delta[-1])} at the last compared cycle")
+    figs = {f"{prefix}_{name}_offset_ppm": ppm, f"{prefix}_{name}_peak_ps": delta[np.argmax(np.abs(delta))] * 1e12}
+    plant = None
+    try:
+        fit = plant_fit(edges, lead, w["time"], w["vint"], w["vprop"], t_step)
+    except measure.MeasureError as err:
+        log(f"{name} step, {label}: no plant fit ({err})")
+        fit = None
+    if fit is not None:
+        pre = (w["time"] >= t_first) & (w["time"] < t_step)
+        vi_s, vp_s = (float(np.mean(w[x][pre])) for x in ("vint", "vprop"))
+        kvi, kvp = slopes(vi_s, vp_s)
+        log(f"{name} step, {label}: the ring as a plant, from vint {vi_s:.4f} V and vprop {vp_s:.4f} V "
+            f"before the step (K_vi {kvi / 1e9:.3f}, K_vp {kvp / 1e9:.3f} GHz/V there): K_vi "
+            f"{(kvi + fit['a']) / 1e9:.3f} GHz/V ({fit['a'] / kvi * 100:+.1f} %), K_vp "
+            f"{(kvp + fit['b']) / 1e9:.3f} GHz/V ({fit['b'] / kvp * 100:+.1f} %), its frequency "
+            f"{fit['c'] / (kvp + fit['b']) * 1e12:+.1f} ps behind vprop; residual "
+            f"{fit['rms'] / np.mean(freq) * 1e12:.2f} ps RMS")
+        figs.update({f"{prefix}_{name}_kvi_pct": fit["a"] / kvi * 100,
+                     f"{prefix}_{name}_kvp_pct": fit["b"] / kvp * 100,
+                     f"{prefix}_{name}_lag_ps": fit["c"] / (kvp + fit["b"]) * 1e12})
+        plant = step_disturbance(fit["lead"] / freq, clocks, edges)
+    return figs, delta, plant, (edges, raw, dyn)
+
+
+def analyse(folder, w, facts, view, log, replay=None, table=None):
+    """The latency, ring and loop figures of the run's steps, the ring against
+    the view's surface and, with `table` (the static ring's ring and slopes),
+    against the ring's own static table; with `replay` (its waves and its
+    time 0 in the run's time) the replayed ring's too."""
     vdd = facts["vdd"]
-    ring = surface(view)
-    _, slopes = loopsim.surface_ring(vi0=view["vi0"], vp0=view["vp0"], **view["fit"])
+    refs = {"ring": ("the view's surface", surface(view),
+                     loopsim.surface_ring(vi0=view["vi0"], vp0=view["vp0"], **view["fit"])[1])}
+    if table is not None:
+        refs["static"] = ("the static table", *table)
     ref, fdiv, ph = run_edges(w, vdd)
     fdiv_on = fdiv[(fdiv > float(ref[ld.K_WAKE]) + ld.T_REF) & (fdiv < ph[-1])]
     idx, lat = clocking_edges(ph, fdiv_on)
@@ -531,6 +654,10 @@ def analyse(folder, w, facts, view, log, replay=None):
 
     for name, (k_step, k_last) in WINDOWS.items():
         phi_t, phi_m = steps[name]
+        base = ld.step_error_pct(phi_t, phi_m)
+        figs[f"{name}_step_err_pct"] = base
+        log(f"{name} step: {base:.2f} %, peak transistor {np.max(np.abs(phi_t)) * 1e12:.1f} ps, model "
+            f"{np.max(np.abs(phi_m)) * 1e12:.1f} ps")
         st = window_stats(lat_cycle, k_step, k_last)
         log(f"{name} step: latency settled {st['settled'] * 1e12:.2f} ps ({(st['settled'] - view['t_div']) * 1e12:+.2f} "
             f"from the view's t_div), {st['low'] * 1e12:.2f} to {st['high'] * 1e12:.2f} ps over the "
@@ -540,47 +667,21 @@ def analyse(folder, w, facts, view, log, replay=None):
 
         k_first = k_step - PRE_CYCLES
         t_first, t_last, t_step = (float(clock_ph[k]) for k in (k_first, k_last, k_step))
-        edges, raw, dyn, ppm, lead, freq = ring_against_surface(w, ph, ring, t_first, t_last, t_step)
-        clocks = clock_ph[k_first:k_last + 1]
-        ring_delta = step_disturbance(dyn, clocks, edges)
-        log(f"{name} step: ring on ph0 against the surface over {edges.size - 1} cycles from "
-            f"{t_first * 1e9:.3f} ns, offset {ppm:+.0f} ppm of its period before the step (slow where "
-            f"positive), {ps(raw[-1])} at the last edge before the offset is taken out")
-        log(f"{name} step: the ring's clocking edges less the surface's, offset out, from the settled "
-            f"{PRE_CYCLES} cycles: {ps(ring_delta.min())} to {ps(ring_delta.max())}, {ps(ring_delta[-1])} "
-            f"at the last compared cycle")
-        figs[f"ring_{name}_offset_ppm"] = ppm
-        figs[f"ring_{name}_peak_ps"] = ring_delta[np.argmax(np.abs(ring_delta))] * 1e12
+        window = (t_first, t_last, t_step, clock_ph[k_first:k_last + 1])
+        parts = {"divider": st["dev"]}
+        kept = {}
+        for prefix, (label, ring, slopes) in refs.items():
+            got, delta, plant, kept[prefix] = against(name, label, prefix, w, ph, ring, slopes, window, log)
+            figs.update(got)
+            head = "" if prefix == "ring" else "static_"
+            parts[f"{head}ring"] = delta
+            parts[f"{head}both"] = delta + st["dev"]
+            if plant is not None:
+                parts[f"{head}plant"] = plant
+        edges, raw, dyn = kept["ring"]
         np.savetxt(Path(log.file.name).with_name(f"{name}_ring.csv"),
                    np.column_stack([edges, raw, dyn]), delimiter=",", comments="",
                    header="t_ph0_s,ring_less_surface_s,offset_out_s")
-
-        parts = {"ring": ring_delta}
-        try:
-            fit = plant_fit(edges, lead, w["time"], w["vint"], w["vprop"], t_step)
-        except measure.MeasureError as err:
-            log(f"{name} step: no plant fit ({err})")
-            fit = None
-        if fit is not None:
-            pre = (w["time"] >= t_first) & (w["time"] < t_step)
-            vi_s, vp_s = (float(np.mean(w[x][pre])) for x in ("vint", "vprop"))
-            kvi, kvp = slopes(vi_s, vp_s)
-            log(f"{name} step: the ring as a plant over the window, from vint {vi_s:.4f} V and vprop "
-                f"{vp_s:.4f} V before the step (the surface's K_vi {kvi / 1e9:.3f}, K_vp {kvp / 1e9:.3f} "
-                f"GHz/V there): K_vi {(kvi + fit['a']) / 1e9:.3f} GHz/V ({fit['a'] / kvi * 100:+.1f} %), "
-                f"K_vp {(kvp + fit['b']) / 1e9:.3f} GHz/V ({fit['b'] / kvp * 100:+.1f} %), its frequency "
-                f"{fit['c'] / (kvp + fit['b']) * 1e12:+.1f} ps behind vprop; residual "
-                f"{fit['rms'] / np.mean(freq) * 1e12:.2f} ps RMS")
-            figs[f"ring_{name}_kvi_pct"] = fit["a"] / kvi * 100
-            figs[f"ring_{name}_kvp_pct"] = fit["b"] / kvp * 100
-            figs[f"ring_{name}_lag_ps"] = fit["c"] / (kvp + fit["b"]) * 1e12
-            parts["plant"] = step_disturbance(fit["lead"] / freq, clocks, edges)
-
-        base = ld.step_error_pct(phi_t, phi_m)
-        figs[f"{name}_step_err_pct"] = base
-        log(f"{name} step: {base:.2f} %, peak transistor {np.max(np.abs(phi_t)) * 1e12:.1f} ps, model "
-            f"{np.max(np.abs(phi_m)) * 1e12:.1f} ps")
-        parts.update(divider=st["dev"], both=ring_delta + st["dev"])
         for part, delta in parts.items():
             closed = loop_response(delta, unit)
             pct = ld.step_error_pct(phi_t, phi_m + closed)
@@ -594,22 +695,76 @@ def analyse(folder, w, facts, view, log, replay=None):
         rw, t0 = replay
         rph = measure.crossings(rw["time"], rw["ph0"], vdd / 2) + t0
         diff, move = compare_replay(ph, rph, t_first, t_last)
-        r_delta = step_disturbance(dyn + diff, clocks, edges)
+        r_delta = step_disturbance(dyn + diff, window[3], edges)
         log(f"{name} step: the replay's ph0 {ps(move)} from the run's at the window's first edge; "
             f"moved onto it, within {ps(diff.min())} to {ps(diff.max())} of the run's edges over the "
-            f"window; its clocking edges less the surface's as above: {ps(r_delta.min())} to "
+            f"window; its clocking edges less the view's surface's as above: {ps(r_delta.min())} to "
             f"{ps(r_delta.max())}")
         figs[f"replay_{name}_move_ps"] = move * 1e12
         figs[f"replay_{name}_apart_ps"] = diff[np.argmax(np.abs(diff))] * 1e12
         figs[f"replay_{name}_ring_peak_ps"] = r_delta[np.argmax(np.abs(r_delta))] * 1e12
+        closed = loop_response(r_delta, unit)
+        figs[f"{name}_step_with_replay_pct"] = ld.step_error_pct(phi_t, phi_m + closed)
+        log(f"{name} step: the model with the replayed ring's disturbance through the loop: "
+            f"{figs[f'{name}_step_with_replay_pct']:.2f} %")
         rfd = measure.crossings(rw["time"], rw["fdiv"], vdd / 2) + t0
-        rfd = rfd[rfd > rph[ld.N_DIV]]
+        rfd = rfd[(rfd > rph[ld.N_DIV]) & (rfd < rph[-1])]
         ridx, rlat = clocking_edges(rph, rfd)
         sel = (rph[ridx] >= t_first) & (rph[ridx] <= t_last)
         if np.any(sel):
             log(f"{name} step: the replay's divider latency {rlat[sel].min() * 1e12:.2f} to "
                 f"{rlat[sel].max() * 1e12:.2f} ps over the window")
     return figs
+
+
+def run_static(folder, out, facts, view, log):
+    """The ring and divider alone with their inputs held at each point of the
+    static table over the view's span, at the run's corner, band and step;
+    returns the table's ring and slopes (reads out/static.csv where it is)."""
+    csv = out / "static.csv"
+    points = static_points(view["span"])
+    if csv.is_file():
+        a = np.loadtxt(csv, delimiter=",", skiprows=1, ndmin=2)
+        if a.shape != (len(points), 3) or not np.allclose(a[:, :2], points, atol=1e-7):
+            raise ReplayError(f"{csv} is not the table of this run's span")
+        log(f"the static table from {csv} (no simulation)")
+        return table_ring(points, a[:, 2], log)
+    t_start = EN_START + 2e-9
+    vint_pwl, vprop_pwl, starts = static_inputs(points, t_start)
+    span = starts[-1] + STATIC_HOLD
+    deck = out / "static.sp"
+    text = replay_deck(facts, Path(folder) / "header.spice", Path(folder) / "cells.spice", span,
+                       vint_pwl, vprop_pwl, EN_START).replace("replay.dat", "static.dat")
+    points_min = math.ceil(span / facts["t_max"])
+    log(f"static table: {len(points)} points over vint {view['span'][0]:.4f} to {view['span'][1]:.4f} V and "
+        f"vprop {view['span'][2]:.4f} to {view['span'][3]:.4f} V, each held {STATIC_HOLD * 1e9:g} ns, in "
+        f"{deck} ({span * 1e9:.1f} ns, at least {points_min} time points)")
+    if deck.is_file() and deck.read_text() == text and (out / "static.dat").is_file():
+        log("the static deck's waveforms are there for this very deck: no simulation")
+    else:
+        deck.write_text(text)
+        run_static_deck(deck, points_min, log)
+    rw = spice.read_wrdata(out / "static.dat", ["ph0", "fdiv", "ring_en", "vint", "vprop"])
+    freqs = static_frequencies(measure.crossings(rw["time"], rw["ph0"], facts["vdd"] / 2), starts)
+    np.savetxt(csv, np.column_stack([np.asarray(points), freqs]), delimiter=",", comments="",
+               header="vint_v,vprop_v,f_hz")
+    ring = surface(view)
+    ppm = [(f / ring(vi, vp) - 1) * 1e6 for (vi, vp), f in zip(points, freqs)]
+    log(f"static table against the view's surface: {min(ppm):+.0f} to {max(ppm):+.0f} ppm")
+    return table_ring(points, freqs, log)
+
+
+def table_ring(points, freqs, log):
+    ring, slopes, rms = static_ring(points, freqs)
+    log(f"the static table as a polynomial of degree {STATIC_DEGREE}: {rms * 1e6:.0f} ppm RMS from its points")
+    return ring, slopes
+
+
+def run_static_deck(deck, points_min, log):
+    usage = {}
+    _, wall = spice.run(deck, expect=["static.dat"], cpu_s=guard.allowance(points_min, POINT_COST_S),
+                        usage=usage, group="static")
+    log(f"static table done: {wall:.0f} s wall, {usage.get('cpu', math.nan):.0f} s ngspice CPU")
 
 
 def run_replay(folder, out, w, facts, view, log, window):
@@ -671,6 +826,8 @@ def main():
     ap.add_argument("run", help="a part (c) run's folder (benches/model.py --stage steps --out)")
     ap.add_argument("--out", help="the replay's folder (default build/ring-replay/<run>)")
     ap.add_argument("--no-replay", action="store_true", help="the run's own waveforms only, no ngspice")
+    ap.add_argument("--static", action="store_true", help="also the ring's static table over the view's "
+                    "span (one ngspice), and the ring against it")
     ap.add_argument("--window", choices=["freq", "both"], default="both",
                     help="the replay's span: from before the frequency step, or from before the phase step")
     a = ap.parse_args()
@@ -685,11 +842,14 @@ def main():
             f"{facts['vdd']} V, largest step {facts['t_max'] * 1e12:.2f} ps; the view's surface refitted "
             f"from {view['points']} logged ring points (misfit {view['resid'] * 100:.3f} %, "
             f"{view['apart'] * 1e6:.0f} ppm from the logged coefficients' at most)")
+        table = run_static(folder, out, facts, view, log) if a.static else None
+        if not (folder / "loop.dat").is_file():
+            raise ReplayError(f"no loop.dat in {folder} yet: the run has not finished")
         w = spice.read_wrdata(folder / "loop.dat", ld.WAVES)
         if w["time"][-1] < facts["t_stop"] * (1 - 1e-6):
             raise ReplayError(f"loop.dat stops at {w['time'][-1] * 1e9:.2f} ns")
         replay = None if a.no_replay else run_replay(folder, out, w, facts, view, log, a.window)
-        figs = analyse(folder, w, facts, view, log, replay)
+        figs = analyse(folder, w, facts, view, log, replay, table)
     except (ReplayError, measure.MeasureError, spice.SimError, ld.LoopDeckError, OSError, ValueError) as err:
         log(f"FAILED, no figure: {type(err).__name__}: {err}")
         return 1

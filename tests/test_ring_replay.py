@@ -203,6 +203,67 @@ def test_disturbance_at_the_clocking_edges_from_the_settled_mean():
     assert np.allclose(d[:4], 0.0) and np.allclose(d[4:], 3e-12)    # cycle 20, the 5th after the pre
 
 
+# THE STATIC TABLE
+
+SPAN = (0.32, 0.38, 0.20, 0.50)
+
+
+def test_static_points_grid_vint_outermost():
+    pts = rr.static_points(SPAN, (3, 4))
+    assert pts[0] == (0.32, 0.20) and pts[3] == (0.32, 0.50) and pts[4] == (0.35, 0.20) and pts[-1] == (0.38, 0.50)
+
+
+def test_static_inputs_hold_each_point():
+    pts = rr.static_points(SPAN, (2, 2))
+    (ti, vi), (tp, vp), starts = rr.static_inputs(pts, 1e-9, hold=2e-9)
+    assert np.allclose(starts, 1e-9 + 2e-9 * np.arange(4))
+    for k, (a, b) in enumerate(pts):
+        mid = starts[k] + 1e-9
+        assert np.interp(mid, ti, vi) == pytest.approx(a) and np.interp(mid, tp, vp) == pytest.approx(b)
+    assert np.all(np.diff(ti) > 0) and ti[-1] == pytest.approx(starts[-1] + 2e-9)
+
+
+def test_static_frequencies_known_answer_and_short_segment():
+    starts = np.array([0.0, 3.5e-9])
+    edges = np.concatenate([0.2e-9 + np.arange(11) / 3.2e9, 3.7e-9 + np.arange(11) / 3.1e9])
+    f = rr.static_frequencies(edges, starts, hold=3.5e-9, settle=1e-9)
+    assert np.allclose(f, [3.2e9, 3.1e9], rtol=1e-12)
+    with pytest.raises(measure.MeasureError):
+        rr.static_frequencies(edges[:14], starts, hold=3.5e-9, settle=1e-9)
+
+
+def test_static_frequencies_take_an_even_count_of_alternating_periods():
+    periods = np.tile([312.4e-12, 312.6e-12], 6)[:11]              # 11 periods, mean of pairs 312.5 ps
+    edges = np.concatenate([[0.2e-9], 0.2e-9 + np.cumsum(periods)])
+    f = rr.static_frequencies(edges, np.array([0.0]), hold=3.5e-9, settle=0.1e-9)
+    assert f[0] == pytest.approx(1 / 312.5e-12, rel=1e-9)
+
+
+def test_static_ring_through_the_table_and_its_slopes():
+    pts = rr.static_points(SPAN, rr.STATIC_LEVELS)
+    true = lambda x, y: 3.2e9 + 1.6e9 * (x - 0.34) + 0.5e9 * (y - 0.37) - 2e9 * (x - 0.34) * (y - 0.37) \
+        - 3e9 * (y - 0.37) ** 3   # noqa: E731
+    f = [true(x, y) for x, y in pts]
+    ring, slopes, rms = rr.static_ring(pts, f)
+    assert rms < 1e-12
+    assert float(ring(0.3411, 0.3333)) == pytest.approx(true(0.3411, 0.3333), rel=1e-9)
+    kvi, kvp = slopes(0.34, 0.40)
+    assert kvi == pytest.approx(1.6e9 - 2e9 * 0.03, rel=1e-6)
+    assert kvp == pytest.approx(0.5e9 - 9e9 * 0.03 ** 2, rel=1e-6)     # not the x slope, not twice
+
+
+def test_static_ring_refuses_a_table_that_is_no_grid():
+    pts = rr.static_points(SPAN, rr.STATIC_LEVELS)
+    f = np.full(len(pts), 3.2e9)
+    with pytest.raises(measure.MeasureError):
+        rr.static_ring(pts[:-1], f[:-1])
+    with pytest.raises(measure.MeasureError):
+        rr.static_ring(pts[::-1], f)
+    f[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        rr.static_ring(pts, f)
+
+
 # THE LOOP AROUND A DISTURBANCE
 
 def test_loop_response_known_answer():
