@@ -33,6 +33,11 @@ STATIC_HOLD = 3.5e-9    # each table point held this long ...
 STATIC_SETTLE = 1.0e-9  # ... and timed after this (the period settles within one after a 20 mV step, RP0)
 STATIC_DEGREE = 5       # the table's polynomial: at degree 5 its residual is the points' own scatter, about
                         # 30 ppm (run RP1); the view's cubic leaves 300 ppm RMS there
+PULSE_KICKS = (0.0, 0.03, 0.06, 0.10, -0.06)   # V: the proportional node's kick each reference cycle
+PULSE_SEGMENT = 25e-9   # each kick's train held this long, timed over its last PULSE_TIMED
+PULSE_TIMED = 15e-9
+PULSE_RISE = 50e-12     # a kick's rise, as a pump pulse of that width charges C_p
+PULSE_TAU = 1.28e-9     # its decay: R_p C_p at the fast corners (4 kOhm, 0.32 pF)
 SURFACE_AGREE = 2e-4    # the refitted surface within this share of the logged one at its points
 FB_LOAD = 0.4e-15       # fdiv's load in the pll besides its wire: the PFD's fb clock gate (NAND2, 2 + 2
                         # fins at 0.042 fF, Miller) and its wire, about
@@ -362,6 +367,45 @@ def static_ring(points, freqs, levels=STATIC_LEVELS, degree=STATIC_DEGREE):
     return ring, slopes, rms
 
 
+def pulse_inputs(vint, vprop, kicks=PULSE_KICKS, t_start=2e-9, segment=PULSE_SEGMENT, period=ld.T_REF,
+                 rise=PULSE_RISE, tau=PULSE_TAU, dt=5e-12):
+    """vint held and vprop kicked each reference period by each of `kicks` in
+    turn for `segment`: a ramp of `rise`, then a decay of tau back to vprop,
+    as the proportional pump leaves R_p || C_p. Returns the samples (t,
+    vint, vprop) every dt and each segment's start."""
+    starts = t_start + segment * np.arange(len(kicks))
+    t = np.arange(0.0, starts[-1] + segment + dt / 2, dt)
+    v = np.full(t.size, float(vprop))
+    for t0, kick in zip(starts, kicks):
+        for edge in np.arange(t0, t0 + segment - 1e-15, period):
+            s = t - edge
+            shape = np.where(s < 0, 0.0, np.where(s < rise, s / rise, np.exp(-(s - rise) / tau)))
+            inside = (t < t0 + segment)
+            v += kick * shape * inside
+    return t, np.full(t.size, float(vint)), v, starts
+
+
+def pulse_figures(edges, t, vint, vprop, refs, starts, segment=PULSE_SEGMENT, timed=PULSE_TIMED):
+    """For each segment, the ring's mean frequency over its last `timed`
+    (an even count of periods) against each reference's (ring functions in
+    refs) over the same span on the same inputs, in ppm; and the mean vprop."""
+    e = np.asarray(edges, dtype=float)
+    rows = []
+    for t0 in starts:
+        seg = e[(e >= t0 + segment - timed) & (e < t0 + segment)]
+        seg = seg[:seg.size - (seg.size - 1) % 2]
+        if seg.size < 9:
+            raise measure.MeasureError(f"{seg.size} ring edges in a pulse segment: too few")
+        f_ring = measure.frequency(seg)
+        sel = (t >= seg[0]) & (t <= seg[-1])
+        row = {"vprop_mean": float(np.trapezoid(vprop[sel], t[sel]) / (t[sel][-1] - t[sel][0]))}
+        for name, ring in refs.items():
+            cycles, _ = surface_phase(t, vint, vprop, ring, seg)
+            row[name] = (f_ring * (seg[-1] - seg[0]) / cycles[-1] - 1) * 1e6
+        rows.append(row)
+    return rows
+
+
 # THE LOOP AROUND A DISTURBANCE
 
 def loop_response(delta, unit):
@@ -546,6 +590,81 @@ def compare_replay(ph_run, ph_replay, t_first, t_last):
     return diff, move
 
 
+# THE MODEL ON EITHER RING
+
+def params_from_log(text, design, spread, ring, slopes, code, vdd, v_lock):
+    """The step comparison's model (benches/model.py on_surface) rebuilt from
+    a steps bench log: the pumps at the calibrated code and the proportional
+    pump over vprop, vpb, t_on (the mean lagging PFD pulse) and t_div, the
+    loop filter's design values times the corner's spreads, and the given
+    ring and its slopes (K_vi and K_vp theirs at v_lock and vpb)."""
+    def one(pattern, what):
+        hits = re.findall(pattern, text)
+        if len(hits) != 1:
+            raise ReplayError(f"the log has {len(hits)} lines of {what}, one expected")
+        return hits[0]
+    pumps = one(rf"pumps at N 8's vint {_NUM} V, code {code}: integral up {_NUM} dn {_NUM} uA, "
+                rf"proportional up {_NUM} dn {_NUM} uA", f"the pumps at code {code}")
+    ii_up, ii_dn, ip_up, ip_dn = (float(x) * 1e-6 for x in pumps[1:])
+    vpb = float(one(rf"; vpb {_NUM} V", "vpb"))
+    curve = one(r"proportional pump at N 8's code \d over vprop: (.*)", "the proportional pump over vprop")
+    points = [(float(v), float(u) * 1e-6, float(d) * 1e-6)
+              for v, u, d in re.findall(rf"{_NUM} V up {_NUM} dn {_NUM} uA", curve)]
+    lag = [min(float(u), float(d)) * 1e-12 for u, d in re.findall(rf"PFD offset \S+ ps: up {_NUM} ps, dn {_NUM} ps", text)]
+    t_div = float(one(rf"restart N 8, .* t_div {_NUM} ps", "the N 8 restart")) * 1e-12
+    if len(points) < 2 or len(lag) < 3:
+        raise ReplayError("the log lacks the proportional pump's curve or the PFD's pulses")
+    kvi, kvp = slopes(v_lock, vpb)
+    return loopsim.LoopParams(
+        vdd=vdd, n=N_DIV, ring=ring, kvi=kvi, kvp=kvp, vpb=vpb, ii_up=ii_up, ii_dn=ii_dn, ip_up=ip_up,
+        ip_dn=ip_dn, c_i=design["c_i"] * spread["c"], r_p=design["r_p"] * spread["r"],
+        c_p=design["c_p"] * spread["c"], t_on=float(np.mean(lag)), t_div=t_div, f_ref=ld.F_REF,
+        ring_slopes=slopes, prop_pump=loopsim.pump_over_vprop(points))
+
+
+def model_steps(params, v_lock):
+    """The model's 50 ps phase step and 1 % frequency step on the deck's
+    schedule, each from its own settled state (as measure_run starts it when
+    the transistors sit settled): its phase errors over the compared cycles,
+    less the settled error."""
+    ref, _ = ld.ref_edges_ideal()
+    out = {}
+    t0 = float(ref[ld.K_PHASE - 1]) - ld.T_REF / 2
+    e_m, vint_m, vprop_m = ld.model_settled(params, v_lock, params.vpb, 0.0, t0, float(ref[ld.K_PHASE - 1]))
+    for name, (k, _) in WINDOWS.items():
+        edges = ref[k - 1:k + ld.STEP_CYCLES]
+        e = ld.model_response(params, vint_m, vprop_m, e_m, float(ref[k - 1]) - ld.T_REF / 2, edges)
+        out[name] = e[1:] - e_m
+    return out, vint_m
+
+
+def run_model(folder, facts, view, table, log):
+    """The step comparison's model on the view's cubic and on the static
+    table: how far apart the two make each step."""
+    text = (Path(folder) / "steps_bench.log").read_text()
+    header = (Path(folder) / "header.spice").read_text()
+    spread = {k: float(re.search(rf"(?m)^\.param {k}_spread=(\S+)", header).group(1)) for k in ("r", "c")}
+    from decks import common
+    design = common.design_values((Path(folder) / "cells.spice").read_text())
+    cubic = (surface(view), loopsim.surface_ring(vi0=view["vi0"], vp0=view["vp0"], **view["fit"])[1])
+    runs = {}
+    for name, (ring, slopes) in (("cubic", cubic), ("table", table)):
+        p = params_from_log(text, design, spread, ring, slopes, facts["code"], facts["vdd"], view["vi0"])
+        runs[name], v = model_steps(p, view["vi0"])
+        log(f"the model on the {'view' + chr(39) + 's cubic' if name == 'cubic' else 'static table'}: settled "
+            f"at vint {v:.4f} V, K_vi {p.kvi / 1e9:.3f} and K_vp {p.kvp / 1e9:.3f} GHz/V at the view's lock "
+            f"point; peaks {np.max(np.abs(runs[name]['phase'])) * 1e12:.1f} ps (phase step) and "
+            f"{np.max(np.abs(runs[name]['freq'])) * 1e12:.1f} ps (frequency step)")
+    figs = {}
+    for name in WINDOWS:
+        pct = ld.step_error_pct(runs["table"][name], runs["cubic"][name])
+        log(f"{name} step: the model on the static table reads {pct:.2f} % from the model on the cubic")
+        figs[f"model_table_{name}_pct"] = pct
+        figs[f"model_table_{name}_peak_ps"] = float(np.max(np.abs(runs["table"][name]))) * 1e12
+        figs[f"model_cubic_{name}_peak_ps"] = float(np.max(np.abs(runs["cubic"][name]))) * 1e12
+    return figs, runs
+
+
 # FIGURES
 
 def ps(x):
@@ -620,11 +739,13 @@ def against(name, label, prefix, w, ph, ring, slopes, window, log):
     return figs, delta, plant, (edges, raw, dyn)
 
 
-def analyse(folder, w, facts, view, log, replay=None, table=None):
+def analyse(folder, w, facts, view, log, replay=None, table=None, models=None):
     """The latency, ring and loop figures of the run's steps, the ring against
     the view's surface and, with `table` (the static ring's ring and slopes),
     against the ring's own static table; with `replay` (its waves and its
-    time 0 in the run's time) the replayed ring's too."""
+    time 0 in the run's time) the replayed ring's too; with `models` (the
+    model's steps on the cubic and on the table, run_model) the step figures
+    with the model on the table."""
     vdd = facts["vdd"]
     refs = {"ring": ("the view's surface", surface(view),
                      loopsim.surface_ring(vi0=view["vi0"], vp0=view["vp0"], **view["fit"])[1])}
@@ -668,6 +789,15 @@ def analyse(folder, w, facts, view, log, replay=None, table=None):
         k_first = k_step - PRE_CYCLES
         t_first, t_last, t_step = (float(clock_ph[k]) for k in (k_first, k_last, k_step))
         window = (t_first, t_last, t_step, clock_ph[k_first:k_last + 1])
+        if models is not None:
+            cubic, on_table = models["cubic"][name], models["table"][name]
+            log(f"{name} step: the model rebuilt from the log on the view's cubic reads "
+                f"{ld.step_error_pct(cubic, phi_m):.2f} % from the bench's model (its start is the settled "
+                f"state, the bench's the transistors'); the transistors read "
+                f"{ld.step_error_pct(phi_t, on_table):.2f} % from the rebuilt model on the static table, and "
+                f"{ld.step_error_pct(phi_t, phi_m + on_table - cubic):.2f} % from the bench's model moved by "
+                f"the table's difference")
+            figs[f"{name}_step_on_table_pct"] = ld.step_error_pct(phi_t, phi_m + on_table - cubic)
         parts = {"divider": st["dev"]}
         kept = {}
         for prefix, (label, ring, slopes) in refs.items():
@@ -767,6 +897,41 @@ def run_static_deck(deck, points_min, log):
     log(f"static table done: {wall:.0f} s wall, {usage.get('cpu', math.nan):.0f} s ngspice CPU")
 
 
+def run_pulses(folder, out, facts, view, table, log, vint, vprop):
+    """The ring and divider alone under trains of vprop kicks (pulse_inputs)
+    about (vint, vprop), against the view's surface and the static table."""
+    t, vi, vp, starts = pulse_inputs(vint, vprop)
+    pwl = {}
+    for name, v in (("vint", vi), ("vprop", vp)):
+        pt, pv, err = pwl_points(t, v, PWL_TOL[name])
+        pwl[name] = (pt, pv)
+    span = float(t[-1])
+    deck = out / "pulses.sp"
+    text = replay_deck(facts, Path(folder) / "header.spice", Path(folder) / "cells.spice", span,
+                       pwl["vint"], pwl["vprop"], EN_START).replace("replay.dat", "pulses.dat")
+    points_min = math.ceil(span / facts["t_max"])
+    log(f"pulse trains about vint {vint:.4f} V, vprop {vprop:.4f} V: kicks "
+        f"{', '.join(f'{k * 1e3:+.0f}' for k in PULSE_KICKS)} mV, rise {PULSE_RISE * 1e12:.0f} ps, decay "
+        f"{PULSE_TAU * 1e9:.2f} ns, {PULSE_SEGMENT * 1e9:.0f} ns each, in {deck} ({pwl['vprop'][0].size} PWL points)")
+    if not (deck.is_file() and deck.read_text() == text and (out / "pulses.dat").is_file()):
+        deck.write_text(text)
+        usage = {}
+        _, wall = spice.run(deck, expect=["pulses.dat"], cpu_s=guard.allowance(points_min, POINT_COST_S),
+                            usage=usage, group="pulses")
+        log(f"pulse trains done: {wall:.0f} s wall, {usage.get('cpu', math.nan):.0f} s ngspice CPU")
+    rw = spice.read_wrdata(out / "pulses.dat", ["ph0", "fdiv", "ring_en", "vint", "vprop"])
+    edges = measure.crossings(rw["time"], rw["ph0"], facts["vdd"] / 2)
+    rows = pulse_figures(edges, t, vi, vp, {"surface": surface(view), "table": table[0]}, starts)
+    figs = {}
+    for kick, row in zip(PULSE_KICKS, rows):
+        log(f"kicks of {kick * 1e3:+.0f} mV (vprop {row['vprop_mean']:.4f} V on average): the ring "
+            f"{row['surface']:+.0f} ppm from the view's surface, {row['table']:+.0f} ppm from the static table")
+        tag = f"{kick * 1e3:+.0f}".replace("+", "p").replace("-", "m")
+        figs[f"pulses_{tag}_surface_ppm"] = row["surface"]
+        figs[f"pulses_{tag}_table_ppm"] = row["table"]
+    return figs
+
+
 def run_replay(folder, out, w, facts, view, log, window):
     """Write and run the replay deck over the window; returns its waves and
     its time 0 in the run's time."""
@@ -828,6 +993,10 @@ def main():
     ap.add_argument("--no-replay", action="store_true", help="the run's own waveforms only, no ngspice")
     ap.add_argument("--static", action="store_true", help="also the ring's static table over the view's "
                     "span (one ngspice), and the ring against it")
+    ap.add_argument("--pulses", action="store_true", help="with --static: also the ring under trains of "
+                    "vprop kicks about the view's lock point (one ngspice)")
+    ap.add_argument("--model", action="store_true", help="with --static: the model's steps on the view's "
+                    "cubic and on the static table")
     ap.add_argument("--window", choices=["freq", "both"], default="both",
                     help="the replay's span: from before the frequency step, or from before the phase step")
     a = ap.parse_args()
@@ -843,13 +1012,23 @@ def main():
             f"from {view['points']} logged ring points (misfit {view['resid'] * 100:.3f} %, "
             f"{view['apart'] * 1e6:.0f} ppm from the logged coefficients' at most)")
         table = run_static(folder, out, facts, view, log) if a.static else None
+        early, models = {}, None
+        if a.pulses:
+            if table is None:
+                raise ReplayError("--pulses needs --static: the trains are judged against the static table")
+            early = run_pulses(folder, out, facts, view, table, log, view["vi0"], view["vp0"])
+        if a.model:
+            if table is None:
+                raise ReplayError("--model needs --static: the model runs on the static table")
+            got, models = run_model(folder, facts, view, table, log)
+            early.update(got)
         if not (folder / "loop.dat").is_file():
             raise ReplayError(f"no loop.dat in {folder} yet: the run has not finished")
         w = spice.read_wrdata(folder / "loop.dat", ld.WAVES)
         if w["time"][-1] < facts["t_stop"] * (1 - 1e-6):
             raise ReplayError(f"loop.dat stops at {w['time'][-1] * 1e9:.2f} ns")
         replay = None if a.no_replay else run_replay(folder, out, w, facts, view, log, a.window)
-        figs = analyse(folder, w, facts, view, log, replay, table)
+        figs = dict(early, **analyse(folder, w, facts, view, log, replay, table, models))
     except (ReplayError, measure.MeasureError, spice.SimError, ld.LoopDeckError, OSError, ValueError) as err:
         log(f"FAILED, no figure: {type(err).__name__}: {err}")
         return 1

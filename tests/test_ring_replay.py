@@ -264,6 +264,51 @@ def test_static_ring_refuses_a_table_that_is_no_grid():
         rr.static_ring(pts, f)
 
 
+def test_pulse_inputs_kick_and_decay():
+    t, vi, vp, starts = rr.pulse_inputs(0.34, 0.37, kicks=(0.0, 0.05), t_start=1e-9, segment=10e-9)
+    assert np.allclose(vi, 0.34) and np.allclose(starts, [1e-9, 11e-9])
+    assert np.allclose(vp[t < 11e-9], 0.37)
+    k = np.argmin(np.abs(t - (11e-9 + rr.PULSE_RISE)))
+    assert vp[k] == pytest.approx(0.37 + 0.05, abs=1e-3)                # the first kick's top, not half or twice
+    k = np.argmin(np.abs(t - (11e-9 + rr.PULSE_RISE + rr.PULSE_TAU)))
+    assert vp[k] == pytest.approx(0.37 + 0.05 / np.e, abs=1e-3)         # one decay later
+
+
+def test_pulse_figures_known_answer():
+    t, vi, vp, starts = rr.pulse_inputs(0.34, 0.37, kicks=(0.0, 0.05), t_start=1e-9, segment=25e-9)
+    ring = linear()
+    # a ring 100 ppm fast on the surface: its phase integrated on the same inputs
+    f = ring(vi, vp) * (1 + 100e-6)
+    cycles = np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    edges = np.interp(np.arange(1, int(cycles[-1])), cycles, t)
+    rows = rr.pulse_figures(edges, t, vi, vp, {"surface": ring}, starts)
+    assert [r["surface"] for r in rows] == pytest.approx([100, 100], abs=2)
+    assert rows[1]["vprop_mean"] > 0.37 + 0.05 * rr.PULSE_TAU / ld.T_REF * 0.8
+    with pytest.raises(measure.MeasureError):
+        rr.pulse_figures(edges[:5], t, vi, vp, {"surface": ring}, starts)
+
+
+def test_params_from_the_logs_lines():
+    text = "\n".join([
+        "pumps at N 8's vint 0.3598 V, code 4: integral up 24.619 dn 24.634 uA, proportional up 252.025 dn 258.664 uA",
+        "pump mismatch over the window at codes [0, 4, 7]: integral 1.486 %, proportional 6.345 %; vpb 0.3674 V",
+        "proportional pump at N 8's code 4 over vprop: 0.3274 V up 255.86 dn 255.18 uA, 0.3674 V up 252.03 dn 258.66 uA",
+        "PFD offset -4.00 ps: up 36.90 ps, dn 40.84 ps", "PFD offset +0.01 ps: up 37.95 ps, dn 37.66 ps",
+        "PFD offset +4.01 ps: up 40.89 ps, dn 35.69 ps",
+        "restart N 8, band 15, vint 0.3397 V: first fdiv edge +5.5 ps, t_div 71.5 ps, ring start"])
+    ring = linear()
+    p = rr.params_from_log(text, dict(c_i=5e-12, r_p=5e3, c_p=0.4e-12), dict(r=0.8, c=0.8), ring,
+                           lambda a, b: (1.6e9, 0.5e9), 4, 0.735, 0.34)
+    assert (p.ii_up, p.ip_dn) == pytest.approx((24.619e-6, 258.664e-6))
+    assert (p.c_i, p.r_p, p.c_p) == pytest.approx((4e-12, 4e3, 0.32e-12))
+    assert p.t_on == pytest.approx((36.90 + 37.66 + 35.69) / 3 * 1e-12)
+    assert p.t_div == pytest.approx(71.5e-12) and p.vpb == pytest.approx(0.3674)
+    assert p.prop_pump(0.3274) == pytest.approx((255.86e-6, 255.18e-6))
+    with pytest.raises(rr.ReplayError):
+        rr.params_from_log(text, dict(c_i=5e-12, r_p=5e3, c_p=0.4e-12), dict(r=0.8, c=0.8), ring,
+                           lambda a, b: (1.6e9, 0.5e9), 3, 0.735, 0.34)
+
+
 # THE LOOP AROUND A DISTURBANCE
 
 def test_loop_response_known_answer():
