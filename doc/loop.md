@@ -219,6 +219,59 @@ commit 64e6217 (lock 295.0 ns, phase step 9.71 %, frequency step 11.15 %),
 and PC on the lock-point start on commit 58c902e (phase step 7.43 to
 9.70 %, frequency step 10.42 to 15.54 % at tt, ff_cold and ff_hot).
 
+## The frequency step on the whole transistor pll (R52)
+
+Part (c) read 19.42 % for the frequency step at ff_hot against part (b)'s
+11.00 % (PC7), with the transistors' peak 8 to 16 % above the model's at
+every corner. Part (b) differs from part (c) only in the ring and divider,
+which it replaces by the view: the cubic surface f(vint, vprop) fitted to
+20 static ring points and a fixed latency. So we ran the ring and divider
+apart from the loop, at ff_hot on commit db1cda1's circuits
+(`benches/ring_replay.py`, `make ring-replay RUN=folder`, not in CI):
+
+- a static table: the pll's own phase_out and divider, band 15, with vint
+  and vprop held at each of 63 points (7 × 9) over the view's span, at the
+  run's largest step, each held 3.5 ns and timed over an even count of
+  periods after its first nanosecond;
+- trains of vprop kicks: vint held at the view's lock point, vprop kicked
+  each reference period by +30, +60, +100 and −60 mV (a 50 ps ramp, then
+  R_p C_p's 1.28 ns decay, as the proportional pump leaves it);
+- the step comparison's model rebuilt from the bench's log (pumps, vpb, t_on,
+  t_div, the loop filter times the spreads), run through both steps on the
+  view's cubic and on the table;
+- on the part (c) run's own waveforms: the divider's latency at every fdiv
+  edge, and the ring's lag behind the cubic and behind the table along the
+  run's own vint and vprop, each fed back through the model's phase step
+  response to recompute the step figures;
+- the ring and divider replayed under the run's recorded vint and vprop.
+
+The table is the ring's static truth to its scatter, 31 ppm RMS at 5 ps and
+15 ppm at 2.5 ps from a polynomial of total degree 5 through it (RP1, RP2);
+at 5 ps its points agree with the bench's own ring points within 54 ppm RMS.
+The view's cubic misses it by 375 ppm RMS and 1,058 ppm at most over the
+span, and the cubic's form cannot do better: fitted to all 63 points it
+still misses one by 0.099 %. The misfit matters through its slope. At the
+lock point (vint 0.3397 V, vprop 0.3675 V) the ring's K_vi and K_vp are
+1.604 and 0.519 GHz/V, the cubic's 1.659 and 0.538, 3.3 and 3.5 % higher;
+the bench's own ±25 mV differences read 1.612 and 0.516. Away from the lock
+point the gap grows (K_vp 0.415 against 0.454 GHz/V at vprop 0.42 V, 9 %).
+
+Under the kicks the ring follows its table: at 2.5 ps within +11 to +18 ppm
+for every train (RP2), at 5 ps within +56 to +94 ppm against +11 ppm with
+none (RP1), which is the table's scatter and the time step's own error
+near the kicks' breakpoints, not a lag. Against the cubic the same trains
+read +1,517 ppm with no kick and +1,009 ppm with +100 mV kicks at 2.5 ps, so
+the cubic overstates the ring's rise with vprop, as the table says. The
+static surface, not the ring's dynamics, leaves the gap here.
+
+On the table the rebuilt model's frequency step peaks at 115.4 ps against
+109.0 ps on the cubic (5 ps table, RP1; 113.7 at 2.5 ps, RP2), and the two
+models read 6.59 % apart (5.18 % at 2.5 ps); the phase step moves 2.66 %
+(1.31 %). The lower gain makes the model's peak higher, towards the
+transistors'.
+
+RUN_RESULTS
+
 ## What each row's figure comes from
 
 - **lock, lock_typical**: part (b), from the wake after the logic's PRESET,

@@ -779,3 +779,28 @@ AC at x), `p1/p1w2.py` (the same, en rising at 5 ns, up and dn low),
   `build/margins/fck4` at `nice 15`, `-j 2`, from 20:53, on the present
   prescaler and divider: at ss_hot the prescaler divides to 8.5 GHz at 1×
   and 7 GHz at 2×, the divider to 8.5 and 7 GHz (`doc/margins.md`).
+
+## Issue 35 item 3: the ring and divider apart from the loop (R52, branch i35-replay, 2026-12-26)
+
+All at ff_hot, band 15, trim 4, on the corner header, cells netlist and view
+of the two part (c) hand runs of commit db1cda1 (`/work/runs/pc/ffhot_500`
+at 5 ps and `/work/runs/pc/ffhot_1000` at 2.5 ps, started by hand at 03:10),
+each deck one ngspice at `nice 5`. Waveforms under `build/ring-replay/`
+(not kept).
+
+- **RP0**: hand calls of `benches/ring_replay.py`'s deck writer with both
+  inputs held (vint 0.3431 V, vprop 0.3491 V, 12 ns at 5 ps): 2,414 points,
+  17.8 s of ngspice (7.4 ms a point); ring_en's half swing 10.7 ps after its
+  source's, the ring's phase origin 113.6 ps before it (the bench's restart:
+  113.0 ps); 3.19720 GHz against the bench's 3.1971 GHz at that point
+  (+31 ppm); successive periods alternate by 0.24 ps; the divider's latency
+  72.6 to 73.1 ps. The same with vprop stepped by +20 mV at the lock point
+  (30 ns, 48 s): the period settles within one period, the ring gains 9.8 MHz
+  where the cubic gives 10.5. The bench's ring deck at 13 points about the
+  lock point (89 s): the ring −600 to +849 ppm from the cubic.
+- **RP1**: `nice -n 5 python3 benches/ring_replay.py /work/runs/pc/ffhot_500
+  --static --pulses --model --no-replay` (commit 00b1b46): the static table,
+  44,968 points in 349 s of ngspice; the kick trains, 208 s; the model on the
+  cubic and on the table. Figures in `doc/loop.md` (R52).
+- **RP2**: the same on `/work/runs/pc/ffhot_1000` (2.5 ps): the table in
+  576 s, the trains in 332 s.
