@@ -38,15 +38,16 @@ loop-steps:
 	grep -H -E "^(lock_ns|power_mw|phase_step_err_pct|freq_step_err_pct|sim_seconds) =" build/loop-steps/*.log; \
 	exit $$fail
 
-# A part (c) run's ring and divider against the view's static surface and
-# fixed latency (R52), by hand: the divider's latency and the ring's lag from
-# the run's own waveforms, then the ring and divider alone replayed under the
-# run's vint and vprop (one ngspice, about 800 core-seconds at 5 ps):
-# make ring-replay RUN=build/loop-steps/ff_hot (REPLAY=--no-replay: no ngspice)
+# A part (c) run's ring and divider apart from the loop (R52), by hand: the
+# divider's latency and the ring's lag behind the view's surface from the
+# run's own waveforms, then the ring and divider alone replayed under the
+# run's vint and vprop (one ngspice, about 800 core-seconds at 5 ps).
+# FLAGS: --static the ring's static table (350 s), --pulses trains of vprop
+# kicks (210 s), --model the model on either, --no-replay no replay deck
 RUN ?= build/loop-steps/ff_hot
-REPLAY ?=
+FLAGS ?=
 ring-replay:
-	nice -n 5 $(PYTHON) benches/ring_replay.py $(RUN) $(REPLAY)
+	nice -n 5 $(PYTHON) benches/ring_replay.py $(RUN) $(FLAGS)
 
 # Convergence in time step at tt (doc/loop.md): part (b) at four largest
 # steps and once with a tighter truncation tolerance, and part (a) at 3.5 ps,

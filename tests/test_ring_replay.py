@@ -606,3 +606,19 @@ def test_analysis_refuses_step_csvs_of_another_run(tmp_path):
                comments="")
     with pytest.raises(rr.ReplayError):
         rr.analyse(tmp_path, w, dict(vdd=VDD), VIEW, Quiet(tmp_path / "log"))
+
+
+def test_analysis_moves_the_model_by_the_tables_difference(tmp_path):
+    w = synthetic_run(tmp_path)
+    cubic, table = {}, {}
+    for name in rr.WINDOWS:
+        _, _, phi_t, phi_m = np.loadtxt(tmp_path / f"{name}_step.csv", delimiter=",", skiprows=1).T
+        cubic[name] = 0.9 * phi_m                           # the rebuilt model need not be the bench's
+        table[name] = cubic[name] + (phi_t - phi_m)         # the table's difference is the whole gap
+    figs = rr.analyse(tmp_path, w, dict(vdd=VDD), VIEW, Quiet(tmp_path / "log"),
+                      models={"cubic": cubic, "table": table})
+    assert figs["freq_step_on_table_pct"] < 1e-9 < figs["freq_step_err_pct"]
+    table = {name: cubic[name] - 0.1 * cubic[name] for name in rr.WINDOWS}
+    figs = rr.analyse(tmp_path, w, dict(vdd=VDD), VIEW, Quiet(tmp_path / "log"),
+                      models={"cubic": cubic, "table": table})
+    assert figs["freq_step_on_table_pct"] > figs["freq_step_err_pct"]

@@ -118,6 +118,10 @@ and N's lock point against the slopes the trim law could count, `make trim-reach
 WIRE_SCALE=1|2` the ideal trim code of both bands around every N's target at
 five corners (`doc/model.md`, none of these in CI); `make loop-behav BEHAV=ring,pfd`
 closes the loop by hand with behavioural views (`behav/`) for the blocks named;
+`make ring-replay RUN=folder FLAGS=...` takes a part (c) run's ring and divider apart
+from the loop (the divider's latency and the ring's lag behind the view's
+surface from the run's waveforms, the ring's static table, the ring replayed
+under the run's vint and vprop; `doc/loop.md`, R52);
 `make logic-synth` synthesises the logic with Yosys and fails on a latch;
 `make crossings` runs the short benches at the crossings of the corners (not
 in CI).

@@ -227,7 +227,7 @@ every corner. Part (b) differs from part (c) only in the ring and divider,
 which it replaces by the view: the cubic surface f(vint, vprop) fitted to
 20 static ring points and a fixed latency. So we ran the ring and divider
 apart from the loop, at ff_hot on commit db1cda1's circuits
-(`benches/ring_replay.py`, `make ring-replay RUN=folder`, not in CI):
+(`benches/ring_replay.py`, `make ring-replay RUN=folder FLAGS=...`, not in CI):
 
 - a static table: the pll's own phase_out and divider, band 15, with vint
   and vprop held at each of 63 points (7 × 9) over the view's span, at the
@@ -270,7 +270,8 @@ models read 6.59 % apart (5.18 % at 2.5 ps); the phase step moves 2.66 %
 (1.31 %). The lower gain makes the model's peak higher, towards the
 transistors'.
 
-RUN_RESULTS
+The part (c) runs' own waveforms (the latency and the ring's lag along
+the run) follow below once the runs are in.
 
 ## What each row's figure comes from
 
