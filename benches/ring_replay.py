@@ -23,8 +23,8 @@ WINDOWS = {             # window: (first stepped edge, last compared edge)
     "phase": (ld.K_PHASE, ld.K_FREQ - 1),
     "freq": (ld.K_FREQ, ld.K_FREQ + ld.STEP_CYCLES - 1),
 }
-PWL_TOL = {"vint": 20e-6, "vprop": 50e-6}   # V: the replay's PWL within this of every recorded sample
-PREROLL = 4e-9          # the replayed ring runs this long (less up to N of its cycles) before the window
+PWL_TOL = {"vint": 2e-6, "vprop": 10e-6}    # V: the replay's PWL within this of every recorded sample
+PREROLL = 6e-9          # the replayed ring runs this long (less up to N of its cycles) before the window
 EN_START = 0.4e-9       # the replay's ring stopped until then, its drivers and bias settled
 EN_DELAY = 11e-12       # ring_en's half swing after its INVx1's input's (10.7 ps at ff_hot, run RP0); the
                         # replay logs its phase error at the window's first edge, which holds the rest
@@ -954,13 +954,13 @@ def run_replay(folder, out, w, facts, view, log, window):
         pwl[name] = (pt, pv)
         log(f"{name}: {pt.size} PWL points of the run's {tt.size} samples, within {err * 1e6:.1f} uV of "
             "every one")
-        # what that costs the surface's phase over the span
-        full = surface_edges(tt, vv if name == "vint" else np.interp(tt, t, w["vint"]),
-                             np.interp(tt, t, w["vprop"]) if name == "vint" else vv, ring, tt[0], 100)
-        cut_v = np.interp(tt - t0, pt, pv)
-        cut = surface_edges(tt, cut_v if name == "vint" else np.interp(tt, t, w["vint"]),
-                            np.interp(tt, t, w["vprop"]) if name == "vint" else cut_v, ring, tt[0], 100)
-        log(f"{name}: the surface's 100th edge moves {ps(cut[-1] - full[-1])} with the PWL")
+    # what the PWL costs the surface's phase over the span
+    run_vint, run_vprop = np.interp(tt, t, w["vint"]), np.interp(tt, t, w["vprop"])
+    count = int(0.98 * (t_end - t0) * float(np.mean(ring(run_vint, run_vprop))))
+    full = surface_edges(tt, run_vint, run_vprop, ring, tt[0], count)
+    cut = surface_edges(tt, np.interp(tt - t0, *pwl["vint"]), np.interp(tt - t0, *pwl["vprop"]), ring, tt[0], count)
+    log(f"the surface's edges on the PWL within {ps(np.max(np.abs(cut - full)))} of those on the run's "
+        f"samples over {count} cycles")
     span = t_end - t0
     deck = out / "replay.sp"
     deck.write_text(replay_deck(facts, Path(folder) / "header.spice", Path(folder) / "cells.spice", span,
