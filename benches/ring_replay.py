@@ -812,6 +812,12 @@ def analyse(folder, w, facts, view, log, replay=None, table=None, models=None):
         np.savetxt(Path(log.file.name).with_name(f"{name}_ring.csv"),
                    np.column_stack([edges, raw, dyn]), delimiter=",", comments="",
                    header="t_ph0_s,ring_less_surface_s,offset_out_s")
+        cols = {"cycle": np.arange(1, ld.STEP_CYCLES + 1), "phi_transistor_s": phi_t, "phi_model_s": phi_m}
+        if models is not None:
+            cols["phi_model_on_table_s"] = phi_m + models["table"][name] - models["cubic"][name]
+        cols.update({f"{part}_s": delta for part, delta in parts.items()})
+        np.savetxt(Path(log.file.name).with_name(f"{name}_cycles.csv"), np.column_stack(list(cols.values())),
+                   delimiter=",", comments="", header=",".join(cols))
         for part, delta in parts.items():
             closed = loop_response(delta, unit)
             pct = ld.step_error_pct(phi_t, phi_m + closed)

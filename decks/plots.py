@@ -97,5 +97,36 @@ def noise_sources(record, out, run=None):
     fig.savefig(out)
 
 
+def replay(folder, out, run=None):
+    """A ring replay's folder (benches/ring_replay.py): per step, the
+    transistors' and the model's phase errors, the model moved by the static
+    table, and the ring's lag and the divider's latency change at each cycle."""
+    folder = Path(folder)
+    fig, axes = plt.subplots(2, 2, figsize=(8, 5.5), dpi=100, sharex=True)
+    for col, name, title in zip((0, 1), ("phase", "freq"), ("50 ps phase step", "1 % frequency step")):
+        r = np.genfromtxt(folder / f"{name}_cycles.csv", delimiter=",", names=True)
+        top, bottom = axes[0, col], axes[1, col]
+        top.plot(r["cycle"], r["phi_transistor_s"] * 1e12, ".", ms=3, label="whole transistor pll")
+        top.plot(r["cycle"], r["phi_model_s"] * 1e12, lw=1, label="model, the view's cubic")
+        if "phi_model_on_table_s" in r.dtype.names:
+            top.plot(r["cycle"], r["phi_model_on_table_s"] * 1e12, lw=1, label="model, the static table")
+        for key, label in (("ring_s", "ring behind the cubic"), ("static_ring_s", "ring behind its table"),
+                           ("divider_s", "divider latency")):
+            if key in r.dtype.names:
+                bottom.plot(r["cycle"], r[key] * 1e12, lw=1, label=label)
+        top.set_title(title, fontsize=9)
+        bottom.set_xlabel("reference cycles after the step")
+        for ax in (top, bottom):
+            ax.grid(alpha=0.3)
+    axes[0, 0].set_ylabel("phase error less settled (ps)")
+    axes[1, 0].set_ylabel("change from settled (ps)")
+    axes[0, 0].legend(fontsize=7)
+    axes[1, 0].legend(fontsize=7)
+    fig.suptitle(f"ring and divider apart from the loop (R52)\n{run or folder}", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 if __name__ == "__main__":
-    {"tuning": tuning, "lock": lock, "steps": steps, "noise": noise_sources}[sys.argv[1]](*sys.argv[2:5])
+    {"tuning": tuning, "lock": lock, "steps": steps, "noise": noise_sources,
+     "replay": replay}[sys.argv[1]](*sys.argv[2:5])
