@@ -64,8 +64,10 @@ Every figure in the table names its run; the runs are listed in `doc/runs.md`.
 
 Set up and run the main job, the transistor loop at typical (calibrates band
 and trim as the logic does; runs the whole transistor `pll` at N = 8 for ten
-and more cycles from the calibrated state, printing the count, the sign of
-the correction, agreement with the model and power_mw; and, beside it,
+and more cycles from the calibrated state, 100 ps to either side of its
+restart, printing the count, the sign of the correction, the odd half's
+agreement with the model on the deck's own schedule, the ring's offset from
+the even half, and power_mw; and, beside it,
 starts the loop from the logic's PRESET with a phase-domain ring and divider,
 settles it and steps the reference, printing lock_ns and the step agreement
 with the model):

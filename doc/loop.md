@@ -145,27 +145,30 @@ recover from a Newton step that fails at a logic edge (the loop 13).
 
 ## Present runs
 
-Run C20 (`.ci/run` on commit 9b2d774, 2026-12-25, issue 28's gated bank,
-8-fin holds, the 1.23 trim and the 440-cycle settle), the loop bench at five
-corners. Limits as below: all met.
+Run C24 (`.ci/run` on commit ac5e68d, 2026-12-26: part (a) on the deck's
+schedule from two starts, the prescaler's footer back, the trim law aimed at
+each band's centre), the loop bench at five corners. Part (a)'s columns are
+the odd half's; ff_cold's start decks stopped at 5 ps and both ran at
+2.5 ps. Limits as below: all met.
 
-| Corner | band, trim | vint at lock | (a) first error | (a) corrected, transistors / model | (a) apart | power (a) | lock (b) | settled (b) | phase step | frequency step |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 21, 2 | 0.3302 V | +115.23 ps | 80.23 / 88.34 % | 8.76 % | 2.755 mW | 352.5 ns | −0.29 ps | 8.09 % | 4.32 % |
-| ss_hot | 27, 2 | 0.2955 | +172.21 | 92.37 / 91.16 | 2.76 | 1.956 | 670.0 | +0.53 | 11.63 | 4.91 |
-| ss_cold | 26, 0 | 0.2975 | +148.59 | 97.11 / 89.20 | 14.14 | 1.978 | 655.0 | −0.75 | 9.64 | 3.87 |
-| ff_cold | 11, 3 | 0.3606 | −121.78 | 84.23 / 96.19 | 14.10 | 4.010 | 147.5 | −1.60 | 6.57 | 11.21 |
-| ff_hot | 15, 4 | 0.3397 | +95.49 | 84.64 / 96.98 | 17.77 | 3.900 | 217.5 | −0.25 | 9.30 | 12.81 |
+| Corner | band, trim | vint at lock | (a) plus deck's first error | (a) odd half corrected, transistors / model | (a) apart | ring's offset | power (a) | lock (b) | settled (b) | phase step | frequency step |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 21, 2 | 0.3302 V | +115.17 ps | 82.9 / 81.1 % | 4.24 % | −32 ppm | 2.753 mW | 352.5 ns | −0.30 ps | 8.09 % | 4.32 % |
+| ss_hot | 27, 1 | 0.2955 | +172.15 | 81.5 / 77.8 | 4.42 | +898 | 1.942 | 672.5 | +0.08 | 11.79 | 3.97 |
+| ss_cold | 26, 0 | 0.2975 | +148.55 | 89.0 / 85.4 | 5.41 | +1365 | 1.977 | 655.0 | −0.76 | 9.64 | 3.87 |
+| ff_cold | 11, 3 | 0.3606 | +74.05 | 80.4 / 80.1 | 2.15 | +822 | 4.014 | 147.5 | −1.60 | 6.57 | 11.23 |
+| ff_hot | 15, 3 | 0.3397 | +95.43 | 76.9 / 77.2 | 1.00 | +254 | 3.858 | 190.0 | −0.27 | 9.21 | 10.94 |
 
-The lock figures at ss_hot and ss_cold grew from 535.0 and 272.5 ns (C17) to
-670.0 and 655.0 ns: the gated bank's top bands are up to 10 % apart, so their
-lock points sit 35 to 37 mV under vpb (16 mV before), and the integral path
-carries vint that far from PRESET. Part (a) reads 14 to 18 % from the model at
-the fast corners, where the transistors correct 84 % in ten cycles against the
-model's 96 to 97 %; with the holds at 6 fins ff_hot's first error turned
-negative and read 21.25 % (run C18, `doc/failures.md`, ring 29). Why the
-transistors correct the first cycles more slowly than the model at the fast
-corners was not run apart; it is the margin to watch on part (a).
+On the same circuits before R50 and R51 (C23, one start, the model closed
+from the first edge) part (a) read 2.97 to 17.81 % from the model, 14.07 %
+at ff_cold and 17.81 % at ff_hot; now 1.00 to 5.41 %. At tt and ff_cold the
+odd half moves by 0.6 points or less from 5 to 2.5 ps and 0.1 from 2.5 to
+1.25 ps (runs SA1 to SA6). The ring's offset, the even half less the
+model's, is the ring's frequency at the deck's step against the ring
+table's (`doc/model.md`). ss_hot and ff_hot take one code lower than in C23
+under the new law (R54). The lock figures at ss_hot and ss_cold stay near
+670 and 655 ns: the gated bank's top bands put their lock points 35 to 37 mV
+under vpb, and the integral path carries vint that far from PRESET.
 
 ## Earlier runs
 
