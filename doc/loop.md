@@ -270,8 +270,65 @@ models read 6.59 % apart (5.18 % at 2.5 ps); the phase step moves 2.66 %
 (1.31 %). The lower gain makes the model's peak higher, towards the
 transistors'.
 
-The part (c) runs' own waveforms (the latency and the ring's lag along
-the run) follow below once the runs are in.
+The part (c) run at 5 ps (PC8, commit db1cda1, the deck of PC7 on today's
+circuits) read again lock 215.0 ns, power 3.898 mW, phase step 7.87 % and
+frequency step 19.42 %, peak 126.8 ps against the model's 109.0 ps. On its
+own waveforms (RP3):
+
+- **The divider's latency** from the clocking ph0 edge to fdiv sits at 71.95
+  to 72.94 ps over the settle and 72.13 ps before each step, 0.63 ps over the
+  restart's t_div of 71.5 ps that the view's lat holds. It moves by +0.77 ps
+  at most in the phase step and +0.76 ps in the frequency step. Fed back
+  through the loop it moves the step figures by under 0.1 point (19.46 and
+  7.81 %). The fixed latency is right.
+- **The ring against its static table** along the run's own vint and vprop:
+  14 ppm off before the step, and over the frequency step its clocking edges
+  stay within −0.17 to +3.18 ps of the table's over 100 cycles, open loop.
+  Read as a plant, its K_vi and K_vp are the table's within 0.2 %. Through the
+  loop this moves the frequency step from 19.42 to 19.30 %. The ring has no
+  dynamic response that a static table leaves out.
+- **The ring against the view's cubic**: 437 ppm fast before the step, and
+  over the frequency step its edges fall up to 88.4 ps behind the cubic's,
+  open loop; read as a plant, its K_vi is 2.4 % and its K_vp 6.5 % under the
+  cubic's over the step's excursion. Fed back through the loop this lag makes
+  the model's peak 114.3 ps and the frequency step 13.53 %. The model rebuilt
+  on the table (RP1) gives 115.4 ps, and with the bench's model moved by its
+  difference the frequency step reads 12.26 % (the phase step 8.60 %).
+
+So the gap R52 names is the view's cubic surface: it overstates the ring's
+gains by 2 to 7 % where the frequency step takes vint and vprop, and the
+model, which shares it, corrects the step faster than the ring can. With
+the ring's own table the transistors stand 12.26 % from the model, at part
+(b)'s level at ff_hot (11.00 % in PC7, 12.83 % in C23), and the rest is what
+part (b) already measures (the PFD, pumps and filter against the model).
+The replay of the ring and divider alone under the run's recorded vint and
+vprop (RP4) checks that nothing else in the pll moves the ring:
+REPLAY_RESULT
+
+![ring and divider apart from the loop](img/replay_ff_hot.png)
+
+What should go into the model's plant (the lead's change; neither
+`model/loopsim.py` nor `decks/loopdeck.py` is edited here):
+
+- The ring's frequency as a least-squares polynomial of total degree 5 in
+  x = vint − vi_c and y = vprop − vp_c, f = Σ_{i+j≤5} c_ij x^i y^j (21
+  terms), through a 7 × 9 grid of ring points over the view's span at the
+  loop deck's own largest step, in place of the 8-term cubic. Its residual
+  is the points' scatter (31 ppm RMS at 5 ps) where the cubic's is 375 ppm,
+  and its slopes at the lock point are the plant's K_vi and K_vp (1.604 and
+  0.519 GHz/V at ff_hot against the cubic's 1.659 and 0.538). The view
+  (`behav/vco_div.sp`) takes the same polynomial, so that part (b) stays the
+  model's twin (R26); a degree-4 fit leaves 55 ppm RMS and 1.616 and 0.524
+  GHz/V.
+- The latency stays fixed: 72.1 ps in lock against 71.5 ps from the restart
+  run, within 1 ps through both steps.
+- Nothing dynamic for the ring: under vprop kicks and along the run it
+  follows its static table within 20 ppm (2.5 ps) and 100 ppm (5 ps).
+
+Not run: part (c) at 2.5 ps (PC9) had reached 1,063 ns of its 1,737.6 ns
+when this was written, so its figures, the 5 against 2.5 ps comparison of
+the step figures and the replay at 2.5 ps stay open; its static table and
+kick trains (RP2) are in above. The other corners were not run apart.
 
 ## What each row's figure comes from
 

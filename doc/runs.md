@@ -804,3 +804,19 @@ each deck one ngspice at `nice 5`. Waveforms under `build/ring-replay/`
   cubic and on the table. Figures in `doc/loop.md` (R52).
 - **RP2**: the same on `/work/runs/pc/ffhot_1000` (2.5 ps): the table in
   576 s, the trains in 332 s.
+- **PC8**: part (c) from PRESET at ff_hot, 5 ps, `python3 benches/model.py
+  --stage steps --corner ff_hot --steps-per-ref 500 --out
+  /work/runs/pc/ffhot_500` on a clone of commit db1cda1, started by hand
+  at 03:10 beside PC9, part (a) runs and other hand runs, done at 05:52:
+  lock 215.0 ns, settled +1.89 ps, power 3.898 mW, phase step 7.87 %,
+  frequency step 19.42 % (peak 126.8 ps, the model's 109.0 ps), 356,163
+  points and 5,617 s of ngspice (5,907 core-seconds in all).
+- **PC9**: the same at 2.5 ps (`--steps-per-ref 1000`, `/work/runs/pc/ffhot_1000`):
+  at 1,063 ns of its 1,737.6 ns at 05:54, not in by the end of this work, so
+  the 5 against 2.5 ps comparison of the step figures is open.
+- **RP3**: `nice -n 5 python3 benches/ring_replay.py /work/runs/pc/ffhot_500
+  --static --model --no-replay` (commit cff6601) on PC8's waveforms and RP1's
+  table, 4 s: the divider's latency, the ring against the cubic and the
+  table, the step figures with each fed back and with the model on the table
+  (`doc/loop.md`, R52; `doc/img/replay_ff_hot.png`).
+
