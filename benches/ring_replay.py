@@ -830,14 +830,23 @@ def analyse(folder, w, facts, view, log, replay=None, table=None, models=None):
             continue
         rw, t0 = replay
         rph = measure.crossings(rw["time"], rw["ph0"], vdd / 2) + t0
+        if rph[0] > t_first - PREROLL / 2 or rph[-1] < t_last:
+            log(f"{name} step: the replay does not span this step's window")
+            continue
         diff, move = compare_replay(ph, rph, t_first, t_last)
-        r_delta = step_disturbance(dyn + diff, window[3], edges)
-        log(f"{name} step: the replay's ph0 {ps(move)} from the run's at the window's first edge; "
-            f"moved onto it, within {ps(diff.min())} to {ps(diff.max())} of the run's edges over the "
-            f"window; its clocking edges less the view's surface's as above: {ps(r_delta.min())} to "
-            f"{ps(r_delta.max())}")
+        x = edges - edges[0]
+        pre = edges < t_step
+        drift = float(x[pre] @ diff[pre]) / float(x[pre] @ x[pre])
+        apart = diff - drift * x
+        r_delta = step_disturbance(dyn + apart, window[3], edges)
+        log(f"{name} step: the replay's ph0 {ps(move)} from the run's at the window's first edge and "
+            f"{drift * 1e6:+.0f} ppm of its period off it before the step; with both taken out, within "
+            f"{ps(apart.min())} to {ps(apart.max())} of the run's edges over the window ({ps(diff[-1])} at "
+            f"the last edge with the offset); its clocking edges less the view's surface's as above: "
+            f"{ps(r_delta.min())} to {ps(r_delta.max())}")
         figs[f"replay_{name}_move_ps"] = move * 1e12
-        figs[f"replay_{name}_apart_ps"] = diff[np.argmax(np.abs(diff))] * 1e12
+        figs[f"replay_{name}_offset_ppm"] = drift * 1e6
+        figs[f"replay_{name}_apart_ps"] = apart[np.argmax(np.abs(apart))] * 1e12
         figs[f"replay_{name}_ring_peak_ps"] = r_delta[np.argmax(np.abs(r_delta))] * 1e12
         closed = loop_response(r_delta, unit)
         figs[f"{name}_step_with_replay_pct"] = ld.step_error_pct(phi_t, phi_m + closed)
@@ -969,20 +978,25 @@ def run_replay(folder, out, w, facts, view, log, window):
         f"samples over {count} cycles")
     span = t_end - t0
     deck = out / "replay.sp"
-    deck.write_text(replay_deck(facts, Path(folder) / "header.spice", Path(folder) / "cells.spice", span,
-                                pwl["vint"], pwl["vprop"], EN_START))
+    text = replay_deck(facts, Path(folder) / "header.spice", Path(folder) / "cells.spice", span,
+                       pwl["vint"], pwl["vprop"], EN_START)
     points = math.ceil(span / facts["t_max"])
     log(f"deck {deck}: {span * 1e9:.1f} ns from {t0 * 1e9:.3f} ns of the run, ring_en's source edge at "
         f"{EN_START * 1e9:.2f} ns, {cycles} surface cycles to the ph0 edge at {t_first * 1e9:.3f} ns; at "
         f"least {points} time points")
-    usage = {}
-    _, wall = spice.run(deck, expect=["replay.dat"], cpu_s=guard.allowance(points, POINT_COST_S),
-                        usage=usage, group="replay")
+    if deck.is_file() and deck.read_text() == text and (out / "replay.dat").is_file():
+        log("the replay's waveforms are there for this very deck: no simulation")
+        usage, wall = {}, math.nan
+    else:
+        deck.write_text(text)
+        usage = {}
+        _, wall = spice.run(deck, expect=["replay.dat"], cpu_s=guard.allowance(points, POINT_COST_S),
+                            usage=usage, group="replay")
     rw = spice.read_wrdata(out / "replay.dat", ["ph0", "fdiv", "ring_en", "vint", "vprop"])
     if rw["time"][-1] < span * (1 - 1e-6):
         raise ReplayError(f"the replay stopped at {rw['time'][-1] * 1e9:.2f} ns")
     cpu = usage.get("cpu", math.nan)
-    log(f"replay done: {rw['time'].size} time points, {wall:.0f} s wall, {cpu:.0f} s ngspice CPU, "
+    log(f"replay: {rw['time'].size} time points, {wall:.0f} s wall, {cpu:.0f} s ngspice CPU, "
         f"{cpu / rw['time'].size * 1e3:.1f} ms a point")
     for name in ("vint", "vprop"):
         miss = np.max(np.abs(np.interp(rw["time"] + t0, t, w[name]) - rw[name]))
@@ -1003,6 +1017,8 @@ def main():
                     "vprop kicks about the view's lock point (one ngspice)")
     ap.add_argument("--model", action="store_true", help="with --static: the model's steps on the view's "
                     "cubic and on the static table")
+    ap.add_argument("--replay-step", type=float, help="the replay deck's largest step in ps, where not "
+                    "the run's (a check of the replay's own time step)")
     ap.add_argument("--window", choices=["freq", "both"], default="both",
                     help="the replay's span: from before the frequency step, or from before the phase step")
     a = ap.parse_args()
@@ -1033,7 +1049,8 @@ def main():
         w = spice.read_wrdata(folder / "loop.dat", ld.WAVES)
         if w["time"][-1] < facts["t_stop"] * (1 - 1e-6):
             raise ReplayError(f"loop.dat stops at {w['time'][-1] * 1e9:.2f} ns")
-        replay = None if a.no_replay else run_replay(folder, out, w, facts, view, log, a.window)
+        at = dict(facts, t_max=a.replay_step * 1e-12) if a.replay_step else facts
+        replay = None if a.no_replay else run_replay(folder, out, w, at, view, log, a.window)
         figs = dict(early, **analyse(folder, w, facts, view, log, replay, table, models))
     except (ReplayError, measure.MeasureError, spice.SimError, ld.LoopDeckError, OSError, ValueError) as err:
         log(f"FAILED, no figure: {type(err).__name__}: {err}")

@@ -254,7 +254,7 @@ still misses one by 0.099 %. The misfit matters through its slope. At the
 lock point (vint 0.3397 V, vprop 0.3675 V) the ring's K_vi and K_vp are
 1.604 and 0.519 GHz/V, the cubic's 1.659 and 0.538, 3.3 and 3.5 % higher;
 the bench's own ±25 mV differences read 1.612 and 0.516. Away from the lock
-point the gap grows (K_vp 0.415 against 0.454 GHz/V at vprop 0.42 V, 9 %).
+point the gap grows (K_vp 0.415 against 0.454 GHz/V at vprop 0.42 V, 8.5 %).
 
 Under the kicks the ring follows its table: at 2.5 ps within +11 to +18 ppm
 for every train (RP2), at 5 ps within +56 to +94 ppm against +11 ppm with
@@ -301,9 +301,21 @@ model, which shares it, corrects the step faster than the ring can. With
 the ring's own table the transistors stand 12.26 % from the model, at part
 (b)'s level at ff_hot (11.00 % in PC7, 12.83 % in C23), and the rest is what
 part (b) already measures (the PFD, pumps and filter against the model).
-The replay of the ring and divider alone under the run's recorded vint and
-vprop (RP4) checks that nothing else in the pll moves the ring:
-REPLAY_RESULT
+The ring and divider alone, replayed under the run's recorded vint and
+vprop from 16 cycles before the frequency step to 100 after it (RP4), check
+that nothing else in the pll moves the ring. The run's traces go in as PWL
+sources within 2 µV (vint) and 10 µV (vprop) of every recorded sample (861
+and 4,082 points of 60,503), which moves the cubic's edges by 0.07 ps over
+the window; the ring starts 16 of its cycles early and lands 3.16 ps from
+the run's ph0 edge at the window's start. It then runs 56 ppm faster than
+the pll's ring before the step and, with that offset out, leads it by up to
+14.4 ps over the 100 cycles. Its lag behind the cubic reaches 76.8 ps
+against the pll's 88.4 ps, and fed back it gives 15.26 % (13.53 % from the
+pll's own ring). So the replay bears out the finding to about 15 % of the
+lag. The rest is of the size that the 5 ps step moves a ring under vprop
+kicks (+56 to +94 ppm at 5 ps against +11 to +18 ppm at 2.5 ps, RP1 and
+RP2), and the replay's breakpoints are not the pll's; the divider's latency
+in the replay reads 71.30 to 73.08 ps, as in the pll.
 
 ![ring and divider apart from the loop](img/replay_ff_hot.png)
 
@@ -328,7 +340,11 @@ What should go into the model's plant (the lead's change; neither
 Not run: part (c) at 2.5 ps (PC9) had reached 1,063 ns of its 1,737.6 ns
 when this was written, so its figures, the 5 against 2.5 ps comparison of
 the step figures and the replay at 2.5 ps stay open; its static table and
-kick trains (RP2) are in above. The other corners were not run apart.
+kick trains (RP2) are in above. At 2.5 ps the ring runs −22 to +1,822 ppm
+from the cubic, which the ring decks fit at 5 ps (the step error of R51),
+but its slopes at the lock point move little (1.615 and 0.520 GHz/V), so
+the table's finding should hold there. The other corners were not run
+apart.
 
 ## What each row's figure comes from
 

@@ -819,4 +819,10 @@ each deck one ngspice at `nice 5`. Waveforms under `build/ring-replay/`
   table, 4 s: the divider's latency, the ring against the cubic and the
   table, the step figures with each fed back and with the model on the table
   (`doc/loop.md`, R52; `doc/img/replay_ff_hot.png`).
+- **RP4**: `nice -n 5 python3 benches/ring_replay.py /work/runs/pc/ffhot_500
+  --static --model --window freq --out build/ring-replay/ffhot_500_replay`
+  (the replay deck of commit cff6601, measured again by the next commit): the
+  pll's phase_out and divider under PC8's vint and vprop from 1,443.4 ns to
+  the end, 294.2 ns at 5 ps, 72,857 points and 573 s of ngspice (7.9 ms a
+  point).
 
