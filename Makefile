@@ -41,9 +41,11 @@ loop-steps:
 # A part (c) run's ring and divider apart from the loop (R52), by hand: the
 # divider's latency and the ring's lag behind the view's surface from the
 # run's own waveforms, then the ring and divider alone replayed under the
-# run's vint and vprop (one ngspice, about 800 core-seconds at 5 ps).
+# run's vint and vprop (one ngspice: 573 core-seconds at 5 ps over the
+# frequency step, run RP4, about twice that from before the phase step).
 # FLAGS: --static the ring's static table (350 s), --pulses trains of vprop
-# kicks (210 s), --model the model on either, --no-replay no replay deck
+# kicks (210 s), --model the model on either, --window freq the frequency
+# step only, --no-replay no replay deck
 RUN ?= build/loop-steps/ff_hot
 FLAGS ?=
 ring-replay:
