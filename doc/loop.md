@@ -270,10 +270,10 @@ models read 6.59 % apart (5.18 % at 2.5 ps); the phase step moves 2.66 %
 (1.31 %). The lower gain makes the model's peak higher, towards the
 transistors'.
 
-The part (c) run at 5 ps (PC8, commit db1cda1, the deck of PC7 on today's
-circuits) read again lock 215.0 ns, power 3.898 mW, phase step 7.87 % and
-frequency step 19.42 %, peak 126.8 ps against the model's 109.0 ps. On its
-own waveforms (RP3):
+The part (c) run at 5 ps (PC8, the deck of PC7 on commit db1cda1's
+circuits) read lock 215.0 ns, power 3.898 mW, phase step 7.87 % and
+frequency step 19.42 % (PC7's figure to the digit), peak 126.8 ps against
+the model's 109.0 ps. On its own waveforms (RP3):
 
 - **The divider's latency** from the clocking ph0 edge to fdiv sits at 71.95
   to 72.94 ps over the settle and 72.13 ps before each step, 0.63 ps over the
