@@ -585,7 +585,9 @@ def compare_replay(ph_run, ph_replay, t_first, t_last):
         raise measure.MeasureError(f"the replay's edge lies {move * 1e12:.1f} ps from the run's: "
                                    "no edge to align to")
     diff = b[j0:j0 + count] - move - a[i0:i1 + 1]
-    if np.max(np.abs(diff)) > 0.5 * period:
+    # a constant frequency offset (the replay at another step) is no slip
+    x = a[i0:i1 + 1] - a[i0]
+    if np.max(np.abs(diff - np.polyval(np.polyfit(x, diff, 1), x))) > 0.25 * period:
         raise measure.MeasureError("the replay slipped a ring cycle against the run")
     return diff, move
 

@@ -389,6 +389,13 @@ def test_replay_compare_known_answer():
     assert np.allclose(diff, drift[10:61] - drift[10], atol=1e-18)
 
 
+def test_replay_compare_takes_a_steady_offset_of_a_cycle():
+    run = ring_edges(400)
+    replay = run[0] + (run - run[0]) * (1 - 0.005)           # 0.5 % fast: two cycles over the window
+    diff, move = rr.compare_replay(run, replay, run[0], run[-1])
+    assert diff[-1] == pytest.approx(-0.005 * (run[-1] - run[0]), rel=1e-9)
+
+
 def test_replay_compare_refuses_a_slip_or_a_short_replay():
     run = ring_edges(100)
     slipped = run.copy()

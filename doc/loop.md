@@ -315,7 +315,12 @@ pll's own ring). So the replay bears out the finding to about 15 % of the
 lag. The rest is of the size that the 5 ps step moves a ring under vprop
 kicks (+56 to +94 ppm at 5 ps against +11 to +18 ppm at 2.5 ps, RP1 and
 RP2), and the replay's breakpoints are not the pll's; the divider's latency
-in the replay reads 71.30 to 73.08 ps, as in the pll.
+in the replay reads 71.30 to 73.08 ps, as in the pll. The same replay at a
+2.5 ps step (RP5) runs 1,104 ppm faster than the pll's ring (R51's step
+error), and with that out it stays within 6.95 ps of the pll's edges; its
+lag behind the cubic reaches 81.6 ps and fed back gives 14.03 %. Halving
+the replay's step halves its distance from the pll's ring, so that distance
+is the time step's, not the circuit's.
 
 ![ring and divider apart from the loop](img/replay_ff_hot.png)
 

@@ -825,4 +825,8 @@ each deck one ngspice at `nice 5`. Waveforms under `build/ring-replay/`
   pll's phase_out and divider under PC8's vint and vprop from 1,443.4 ns to
   the end, 294.2 ns at 5 ps, 72,857 points and 573 s of ngspice (7.9 ms a
   point).
+- **RP5**: RP4 with the replay deck at a 2.5 ps largest step (`--replay-step
+  2.5 --out build/ring-replay/ffhot_500_replay25`, commit baa9eb1 and the
+  next commit's slip check): 130,505 points and 846 s of ngspice (6.5 ms a
+  point).
 
