@@ -342,7 +342,7 @@ What should go into the model's plant (the lead's change; neither
 - Nothing dynamic for the ring: under vprop kicks and along the run it
   follows its static table within 20 ppm (2.5 ps) and 100 ppm (5 ps).
 
-Not run: part (c) at 2.5 ps (PC9) had reached 1,063 ns of its 1,737.6 ns
+Not run: part (c) at 2.5 ps (PC9) had reached 1,307 ns of its 1,737.6 ns
 when this was written, so its figures, the 5 against 2.5 ps comparison of
 the step figures and the replay at 2.5 ps stay open; its static table and
 kick trains (RP2) are in above. At 2.5 ps the ring runs −22 to +1,822 ppm

@@ -812,7 +812,7 @@ each deck one ngspice at `nice 5`. Waveforms under `build/ring-replay/`
   frequency step 19.42 % (peak 126.8 ps, the model's 109.0 ps), 356,163
   points and 5,617 s of ngspice (5,907 core-seconds in all).
 - **PC9**: the same at 2.5 ps (`--steps-per-ref 1000`, `/work/runs/pc/ffhot_1000`):
-  at 1,063 ns of its 1,737.6 ns at 05:54, not in by the end of this work, so
+  at 1,307 ns of its 1,737.6 ns at 06:20, not in by the end of this work, so
   the 5 against 2.5 ps comparison of the step figures is open.
 - **RP3**: `nice -n 5 python3 benches/ring_replay.py /work/runs/pc/ffhot_500
   --static --model --no-replay` (commit cff6601) on PC8's waveforms and RP1's
