@@ -276,7 +276,7 @@ still misses one by 0.099 %. The misfit matters through its slope. At the
 lock point (vint 0.3397 V, vprop 0.3675 V) the ring's K_vi and K_vp are
 1.604 and 0.519 GHz/V, the cubic's 1.659 and 0.538, 3.3 and 3.5 % higher;
 the bench's own ±25 mV differences read 1.612 and 0.516. Away from the lock
-point the gap grows (K_vp 0.415 against 0.454 GHz/V at vprop 0.42 V, 9 %).
+point the gap grows (K_vp 0.415 against 0.454 GHz/V at vprop 0.42 V, 8.5 %).
 
 Under the kicks the ring follows its table: at 2.5 ps within +11 to +18 ppm
 for every train (RP2), at 5 ps within +56 to +94 ppm against +11 ppm with
@@ -292,8 +292,86 @@ models read 6.59 % apart (5.18 % at 2.5 ps); the phase step moves 2.66 %
 (1.31 %). The lower gain makes the model's peak higher, towards the
 transistors'.
 
-The part (c) runs' own waveforms (the latency and the ring's lag along
-the run) follow below once the runs are in.
+The part (c) run at 5 ps (PC8, the deck of PC7 on commit db1cda1's
+circuits) read lock 215.0 ns, power 3.898 mW, phase step 7.87 % and
+frequency step 19.42 % (PC7's figure to the digit), peak 126.8 ps against
+the model's 109.0 ps. On its own waveforms (RP3):
+
+- **The divider's latency** from the clocking ph0 edge to fdiv sits at 71.95
+  to 72.94 ps over the settle and 72.13 ps before each step, 0.63 ps over the
+  restart's t_div of 71.5 ps that the view's lat holds. It moves by +0.77 ps
+  at most in the phase step and +0.76 ps in the frequency step. Fed back
+  through the loop it moves the step figures by under 0.1 point (19.46 and
+  7.81 %). The fixed latency is right.
+- **The ring against its static table** along the run's own vint and vprop:
+  14 ppm off before the step, and over the frequency step its clocking edges
+  stay within −0.17 to +3.18 ps of the table's over 100 cycles, open loop.
+  Read as a plant, its K_vi and K_vp are the table's within 0.2 %. Through the
+  loop this moves the frequency step from 19.42 to 19.30 %. The ring has no
+  dynamic response that a static table leaves out.
+- **The ring against the view's cubic**: 437 ppm fast before the step, and
+  over the frequency step its edges fall up to 88.4 ps behind the cubic's,
+  open loop; read as a plant, its K_vi is 2.4 % and its K_vp 6.5 % under the
+  cubic's over the step's excursion. Fed back through the loop this lag makes
+  the model's peak 114.3 ps and the frequency step 13.53 %. The model rebuilt
+  on the table (RP1) gives 115.4 ps, and with the bench's model moved by its
+  difference the frequency step reads 12.26 % (the phase step 8.60 %).
+
+So the gap R52 names is the view's cubic surface: it overstates the ring's
+gains by 2 to 7 % where the frequency step takes vint and vprop, and the
+model, which shares it, corrects the step faster than the ring can. With
+the ring's own table the transistors stand 12.26 % from the model, at part
+(b)'s level at ff_hot (11.00 % in PC7, 12.83 % in C23), and the rest is what
+part (b) already measures (the PFD, pumps and filter against the model).
+The ring and divider alone, replayed under the run's recorded vint and
+vprop from 16 cycles before the frequency step to 100 after it (RP4), check
+that nothing else in the pll moves the ring. The run's traces go in as PWL
+sources within 2 µV (vint) and 10 µV (vprop) of every recorded sample (861
+and 4,082 points of 60,503), which moves the cubic's edges by 0.07 ps over
+the window; the ring starts 16 of its cycles early and lands 3.16 ps from
+the run's ph0 edge at the window's start. It then runs 56 ppm faster than
+the pll's ring before the step and, with that offset out, leads it by up to
+14.4 ps over the 100 cycles. Its lag behind the cubic reaches 76.8 ps
+against the pll's 88.4 ps, and fed back it gives 15.26 % (13.53 % from the
+pll's own ring). So the replay bears out the finding to about 15 % of the
+lag. The rest is of the size that the 5 ps step moves a ring under vprop
+kicks (+56 to +94 ppm at 5 ps against +11 to +18 ppm at 2.5 ps, RP1 and
+RP2), and the replay's breakpoints are not the pll's; the divider's latency
+in the replay reads 71.30 to 73.08 ps, as in the pll. The same replay at a
+2.5 ps step (RP5) runs 1,104 ppm faster than the pll's ring (R51's step
+error), and with that out it stays within 6.95 ps of the pll's edges; its
+lag behind the cubic reaches 81.6 ps and fed back gives 14.03 %. Halving
+the replay's step halves its distance from the pll's ring, so that distance
+is the time step's, not the circuit's.
+
+![ring and divider apart from the loop](img/replay_ff_hot.png)
+
+What should go into the model's plant (the lead's change; neither
+`model/loopsim.py` nor `decks/loopdeck.py` is edited here):
+
+- The ring's frequency as a least-squares polynomial of total degree 5 in
+  x = vint − vi_c and y = vprop − vp_c, f = Σ_{i+j≤5} c_ij x^i y^j (21
+  terms), through a 7 × 9 grid of ring points over the view's span at the
+  loop deck's own largest step, in place of the 8-term cubic. Its residual
+  is the points' scatter (31 ppm RMS at 5 ps) where the cubic's is 375 ppm,
+  and its slopes at the lock point are the plant's K_vi and K_vp (1.604 and
+  0.519 GHz/V at ff_hot against the cubic's 1.659 and 0.538). The view
+  (`behav/vco_div.sp`) takes the same polynomial, so that part (b) stays the
+  model's twin (R26); a degree-4 fit leaves 55 ppm RMS and 1.616 and 0.524
+  GHz/V.
+- The latency stays fixed: 72.1 ps in lock against 71.5 ps from the restart
+  run, within 1 ps through both steps.
+- Nothing dynamic for the ring: under vprop kicks and along the run it
+  follows its static table within 20 ppm (2.5 ps) and 100 ppm (5 ps).
+
+Not run: part (c) at 2.5 ps (PC9) had reached 1,307 ns of its 1,737.6 ns
+when this was written, so its figures, the 5 against 2.5 ps comparison of
+the step figures and the replay at 2.5 ps stay open; its static table and
+kick trains (RP2) are in above. At 2.5 ps the ring runs −22 to +1,822 ppm
+from the cubic, which the ring decks fit at 5 ps (the step error of R51),
+but its slopes at the lock point move little (1.615 and 0.520 GHz/V), so
+the table's finding should hold there. The other corners were not run
+apart.
 
 ## What each row's figure comes from
 

@@ -1017,3 +1017,29 @@ each deck one ngspice at `nice 5`. Waveforms under `build/ring-replay/`
   cubic and on the table. Figures in `doc/loop.md` (R52).
 - **RP2**: the same on `/work/runs/pc/ffhot_1000` (2.5 ps): the table in
   576 s, the trains in 332 s.
+- **PC8**: part (c) from PRESET at ff_hot, 5 ps, `python3 benches/model.py
+  --stage steps --corner ff_hot --steps-per-ref 500 --out
+  /work/runs/pc/ffhot_500` on a clone of commit db1cda1, started by hand
+  at 03:10 beside PC9, part (a) runs and other hand runs, done at 05:52:
+  lock 215.0 ns, settled +1.89 ps, power 3.898 mW, phase step 7.87 %,
+  frequency step 19.42 % (peak 126.8 ps, the model's 109.0 ps), 356,163
+  points and 5,617 s of ngspice (5,907 core-seconds in all).
+- **PC9**: the same at 2.5 ps (`--steps-per-ref 1000`, `/work/runs/pc/ffhot_1000`):
+  at 1,307 ns of its 1,737.6 ns at 06:20, not in by the end of this work, so
+  the 5 against 2.5 ps comparison of the step figures is open.
+- **RP3**: `nice -n 5 python3 benches/ring_replay.py /work/runs/pc/ffhot_500
+  --static --model --no-replay` (commit cff6601) on PC8's waveforms and RP1's
+  table, 4 s: the divider's latency, the ring against the cubic and the
+  table, the step figures with each fed back and with the model on the table
+  (`doc/loop.md`, R52; `doc/img/replay_ff_hot.png`).
+- **RP4**: `nice -n 5 python3 benches/ring_replay.py /work/runs/pc/ffhot_500
+  --static --model --window freq --out build/ring-replay/ffhot_500_replay`
+  (the replay deck of commit cff6601, measured again by the next commit): the
+  pll's phase_out and divider under PC8's vint and vprop from 1,443.4 ns to
+  the end, 294.2 ns at 5 ps, 72,857 points and 573 s of ngspice (7.9 ms a
+  point).
+- **RP5**: RP4 with the replay deck at a 2.5 ps largest step (`--replay-step
+  2.5 --out build/ring-replay/ffhot_500_replay25`, commit baa9eb1 and the
+  next commit's slip check): 130,505 points and 846 s of ngspice (6.5 ms a
+  point).
+
