@@ -410,6 +410,12 @@ are listed under the table.
      - Two starts 100 ps to either side of the restart, side by side at one step (both rerun when either stops); the odd half judged, the even half printed as the ring's offset in ps and ppm
      - pytest: a ring 1000 ppm off gives the odd half unmoved and the ppm back with its sign; hand runs at tt and ff_cold at 5, 2.5 and 1.25 ps (SA1 to SA6)
      - Done: the odd half moves 0.6 points or less from 5 to 2.5 ps (ff_cold 79.8, 80.4, 80.4 %; tt 82.95, 83.3, 83.4 %); `loop-start-step-ff_cold` off the list; the footer (R36) back in with it
+   * - R52
+     - Part (c)'s frequency step on the whole transistor pll stands above part (b) (19.42 % against 11.00 % at ff_hot), the transistors' peak 8 to 16 % above the model's
+     - medium
+     - Not built yet: the ring apart from the loop shows the gap in the view's cubic surface, which overstates K_vi and K_vp by 2 to 7 % over the step's span; the divider's latency holds within 1 ps and the ring follows its static table under the kicks. The fix is a degree-5 surface through a 7 × 9 table in the model and the view alike
+     - part (c) at ff_hot at 5 ps (PC8) and 2.5 ps (PC9, not finished at the stop); `make ring-replay` (RP0 to RP5)
+     - Open: with the ring's own table the frequency step reads 12.26 % against 19.42 % (RP3); listed as `loop-steps-surface`
    * - R55
      - The restart offset grows with N and leaves the plan's 50 ps (ss_cold +8.9 to +95.4 ps, ff_hot −55.4 to +37.0 ps over N = 6 to 10)
      - medium
@@ -451,3 +457,5 @@ Runs
 - **SB2** to **SB11**, **PK1** to **PK6**, **XH1** to **XH5**, **CS1** to **CS4**, **PF2**: the standby deck and the two standby fixes of issue 29 (R36, R37), 2026-12-25 (doc/runs.md).
 - **SA1** to **SA6**, **SF1** to **SF5**: part (a) on the deck's own schedule from two starts, at tt and ff_cold at three steps and at five corners with the prescaler's footer (R50, R51, R36), 2026-12-26 (doc/runs.md).
 - **RN1**, **RN2**, **RT1** to **RT6**: the restart and relock at every N and five corners, and the ring's first edge against the band (R55), 2026-12-26 (doc/runs.md).
+- **PC8**, **PC9**, **RP0** to **RP5**: part (c) at ff_hot at 5 and 2.5 ps, and the ring and divider apart from the loop (R52), 2026-12-26 (doc/runs.md, doc/loop.md).
+- **C24**: `bash .ci/run` on a clean clone of commit ac5e68d with an empty HOME, 2026-12-26 (README, doc/runs.md).
