@@ -31,29 +31,29 @@ tables are in `doc/datasheet.md`.
 
 | Row | Limit | Result (worst corner) | Run | Source | State |
 |---|---|---|---|---|---|
-| Output range, low end | ≤ 2.4 GHz | 2.152 GHz (ff_cold); 2.077 at 2× wire loads | C23, X5 | schematic | met, 5 corners, 1× and 2× |
-| Output range, high end | ≥ 4.0 GHz | 4.831 GHz (ss_hot); 4.469 at 2× wire loads | C23, X5 | schematic | met, 5 corners, 1× and 2× |
-| Band overlap | ≥ 10 % | 32.9 % (ss_hot); 42.3 % at 2× | C23, X5 | schematic | met, 5 corners, 1× and 2× |
-| Prescaler ÷3 / ÷4 at 4.4 GHz | ≤ 0.02 | 0.0029 / 0.0028 (ss_hot) | C23 | schematic | met, 5 corners |
-| Divider, N = 6 to 10 at 4.4 GHz | ≤ 0.02 | 5.2e-5 (ff_hot) | C23 | schematic | met, 5 corners |
-| Divider over the ring's range | ≤ 0.02 | 0.00041 (ss_hot) | C23 | schematic | met, 5 corners |
-| Phase spacing, 3σ, 50 seeds | ±5 ps | 5.689 ps (ss_cold); 4.302 to 4.787 at tt, ff | C23 | schematic | missed at ss_hot, ss_cold (3 attempts) |
-| Duty cycle, 3σ, 50 seeds | 48 to 52 % | 46.53 (ss_hot) to 53.75 % (ss_cold) | C23 | schematic | missed (3 attempts) |
-| Bandwidth, every N, band and spread | 8 to 12 MHz | 8.805 (ff_cold) to 11.340 MHz (ss_hot) | C23 | model, K_vi and K_vp at each lock point; on the trim law aimed at each band's centre (R54, after C23) the kept bands read 8.525 to 11.135 MHz at five corners, 1× and 2×, and the faster neighbour at ss_cold judged past the tie up to 13.63 (`make band-pair`, BW2 to BW11, BL2; MB1 at ff_hot 2×; `doc/model.md`) | met, 5 corners; neighbour at ss_cold listed |
-| Phase margin | ≥ 55° | 65.93° (ff_cold) | C23 | model, as above | met, 5 corners |
-| Relock after 10 µs of standby | ≤ 100 cycles | 18 (ss_cold) | C23 | model | met, 5 corners |
-| Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.68 ps (ss_hot); 1.48 to 2.29 elsewhere | C23 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
-| Lock at tt (lock_typical) | ≤ 1000 ns | 352.5 ns | C23 | loop part (b): from the logic's PRESET (vint at vpb), the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
-| Lock, every corner | ≤ 1000 ns | 670.0 ns (ss_hot); 147.5 to 655.0 elsewhere, from the logic's PRESET | C23 | loop part (b), as above; at ff_cold part (a)'s first cycles, which gate the figure, read 14.1 % from the model at CI's 5 ps step but 31.7 % at 2.5 ps and about 70 % corrected against the model's 96 % at 1.25 ps (DG-D to DG-F; `loop-start-step-ff_cold`) | met at 5 ps, 5 corners; ff_cold not confirmed at a finer step |
-| Phase-step agreement | ≤ 20 % | 11.62 % (ss_hot); 6.57 to 9.64 elsewhere | C23 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the same fitted surface; part (c) on the whole transistor pll is the transistor check, last run before issue 28: 7.23 to 12.86 % at tt, ff_cold and ff_hot (PC5 to PC7, `doc/loop.md`) | met, 5 corners |
-| Frequency-step agreement | ≤ 20 % | 12.83 % (ff_hot); 3.87 to 11.23 elsewhere | C23 | loop part (b), as above; part (c) on transistors read 11.42 to 19.42 % (ff_hot) before issue 28, 1.8 to 8.4 points above part (b) (PC5 to PC7) | met, 5 corners |
-| Logic bench | 0 failures | 0 failures, 4 listed calibration misses (`tests/cases/logic_misses.txt`) | C23 | model and RTL | met |
-| Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +333.3 ps (slow), +14.7 ps (fast), 0 violations, fdiv at 818 ps | C23 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
-| Ring stopped (project row) | ≤ 10 µW | 5.619 µW (ff_hot) | C23 | schematic, ring and line buffers, en low | met, 5 corners |
-| The stopped pll without its bias (project row) | ≤ 21 µW | 82.1 µW (ff_hot, trim 7); 37.9 to 78.3 elsewhere | C23 | schematic, every block of the pll on its own supply, the reference running (`doc/datasheet.md`) | missed: the divider's parked fight (R36) and cp_int's sources (issue 29) |
-| Static phase error (stretch) | ±5 ps | +2.16 ps (ss_hot); +0.99 to +1.52 elsewhere | C23 | schematic, each pump on the real loop filter | met, 5 corners |
+| Output range, low end | ≤ 2.4 GHz | 2.152 GHz (ff_cold); 2.077 at 2× wire loads | C24, X5 | schematic | met, 5 corners, 1× and 2× |
+| Output range, high end | ≥ 4.0 GHz | 4.831 GHz (ss_hot); 4.469 at 2× wire loads | C24, X5 | schematic | met, 5 corners, 1× and 2× |
+| Band overlap | ≥ 10 % | 32.9 % (ss_hot); 42.3 % at 2× | C24, X5 | schematic | met, 5 corners, 1× and 2× |
+| Prescaler ÷3 / ÷4 at 4.4 GHz | ≤ 0.02 | 0.0029 / 0.0028 (ss_hot) | C24 | schematic | met, 5 corners |
+| Divider, N = 6 to 10 at 4.4 GHz | ≤ 0.02 | 5.2e-5 (ff_hot) | C24 | schematic | met, 5 corners |
+| Divider over the ring's range | ≤ 0.02 | 0.00042 (ss_hot) | C24 | schematic | met, 5 corners |
+| Phase spacing, 3σ, 50 seeds | ±5 ps | 5.689 ps (ss_cold); 4.279 at best | C24 | schematic | missed at ss_hot, ss_cold (3 attempts) |
+| Duty cycle, 3σ, 50 seeds | 48 to 52 % | 46.53 (ss_hot) to 53.75 % (ss_cold) | C24 | schematic | missed (3 attempts) |
+| Bandwidth, every N, band and spread | 8 to 12 MHz | 8.588 (tt) to 11.155 MHz (ss_cold) | C24 | model, K_vi and K_vp at each lock point, on the trim law aimed at each band's centre (R54); over both bands around every target the kept bands read 8.525 to 11.135 MHz at five corners, 1× and 2×, and the faster neighbour at ss_cold judged past the tie up to 13.63 (`make band-pair`, BW2 to BW11, BL2; `doc/model.md`) | met, 5 corners; neighbour at ss_cold listed |
+| Phase margin | ≥ 55° | 65.40° (tt) | C24 | model, as above | met, 5 corners |
+| Relock after 10 µs of standby | ≤ 100 cycles | 20 (ss_hot); 1 to 18 at every N and corner by hand (RN1) | C24, RN1 | model | met, 5 corners |
+| Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.95 ps (ss_hot); 1.48 to 2.29 elsewhere | C24 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
+| Lock at tt (lock_typical) | ≤ 1000 ns | 352.5 ns | C24 | loop part (b): from the logic's PRESET (vint at vpb), the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
+| Lock, every corner | ≤ 1000 ns | 672.5 ns (ss_hot); 147.5 to 655.0 elsewhere, from the logic's PRESET | C24 | loop part (b), as above; part (a)'s first cycles, which gate the figure, read 1.00 to 5.41 % from the model on the odd half of two starts, and at tt and ff_cold move by 0.6 points or less from 5 to 2.5 ps (SA1 to SA6) | met, 5 corners |
+| Phase-step agreement | ≤ 20 % | 11.79 % (ss_hot); 6.57 to 9.64 elsewhere | C24 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the same fitted surface; part (c) on the whole transistor pll at ff_hot read 7.87 % (PC8) | met, 5 corners |
+| Frequency-step agreement | ≤ 20 % | 11.23 % (ff_cold); 3.87 to 10.94 elsewhere | C24 | loop part (b), as above; part (c) on transistors read 19.42 % at ff_hot (PC8), a gap that the view's and the model's cubic surface makes (12.26 % on the ring's own table, RP3; `loop-steps-surface`) | met, 5 corners |
+| Logic bench | 0 failures | 0 failures, 4 listed calibration misses (`tests/cases/logic_misses.txt`) | C24 | model and RTL | met |
+| Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +338.1 ps (slow), +18.4 ps (fast), 0 violations, fdiv at 818 ps | C24 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
+| Ring stopped (project row) | ≤ 10 µW | 5.619 µW (ff_hot) | C24 | schematic, ring and line buffers, en low | met, 5 corners |
+| The stopped pll without its bias (project row) | ≤ 21 µW | 47.3 µW (ff_hot, trim 7); 21.2 to 40.4 elsewhere | C24 | schematic, every block of the pll on its own supply, the reference running (`doc/datasheet.md`) | missed: cp_int's sources (issue 29); the divider's parked fight is mended (R36) |
+| Static phase error (stretch) | ±5 ps | +2.16 ps (ss_hot); +0.99 to +1.52 elsewhere | C24 | schematic, each pump on the real loop filter | met, 5 corners |
 | Reference spur (stretch) | ≤ −35 dBc | not built | — | — | pending |
-| Drift headroom (stretch) | ≥ 0 % | −34.1 % (ff_cold) | C23 | model | missed (stretch) |
+| Drift headroom (stretch) | ≥ 0 % | −34.1 % (ff_cold) | C24 | model | missed (stretch) |
 
 Every row's margin with the wire loads at 1× and doubled (the layout stage of
 this IP) is in `doc/margins.md`.
@@ -86,14 +86,22 @@ SIGNOFF OPEN, spec 22 of 25 in 9,453 s with the three listed phase and duty
 rows open, faults 5 of 5 in 3,513 s). That is past CI's 7,200 s on a
 two-core machine and over the 14,400 core-seconds that would fit it; on
 eight cores with two part (c) runs beside it the tree before took 5,791 s
-(run C16), within CI's limit but over its 30-minute aim. This tree (run
-C23, commit 9e19162, eight cores, two hand runs at `nice` beside it for part
-of the time) took 5,326 s and 28,100 core-seconds (27,892 s user and 208 s
-system): SIGNOFF OPEN, spec 22 of 26 in 3,132 s with the three phase and
-duty rows and `pll_standby` open, faults 5 of 5 in 2,148 s. `ci-cpu-budget`
-stays listed with each bench's cost (`doc/runs.md`, `doc/failures.md`, the
-loop 16). The loop bench takes about 1,500 core-seconds a corner, three
-quarters of it part (b)'s view deck,
+(run C16), within CI's limit but over its 30-minute aim. Run C23 (commit
+9e19162, eight cores, two hand runs at `nice` beside it for part of the
+time) took 5,326 s and 28,100 core-seconds. This tree's code (run C24,
+commit ac5e68d, a clean clone with an empty HOME on eight cores, with a
+part (c) run and the ring replays of R52 beside it for the whole run) took
+6,267 s and 32,401 core-seconds (32,176 s user and 225 s system): SIGNOFF
+OPEN, spec 22 of 26 in 3,648 s with the three phase and duty rows and
+`pll_standby` open, faults 5 of 5 in 2,564 s. That is over the 6,000 s that a
+change may take on eight cores. Part (a)'s second start deck adds about 130
+to 190 core-seconds a corner, and at ff_cold both decks run at 2.5 ps (598
+against about 230 core-seconds); the faults stage, which runs no loop deck,
+took 416 s longer than in C23 with the same fault benches, which we read as
+the load beside the run; no unloaded run of this tree was made. `ci-cpu-budget` stays listed with each bench's cost
+(`doc/runs.md`, `doc/failures.md`, the
+loop 16). The loop bench took 2,072 to 2,527 core-seconds a corner in C24, about
+three fifths of it part (b)'s view deck,
 which keeps a 5 ps step: ngspice's OSDI devices cannot recover from a failed
 Newton step, and three longer steps and a step limiter failed or did not
 converge (`doc/failures.md`, the loop 13 to 16).

@@ -1043,3 +1043,24 @@ each deck one ngspice at `nice 5`. Waveforms under `build/ring-replay/`
   next commit's slip check): 130,505 points and 846 s of ngspice (6.5 ms a
   point).
 
+
+## Issue 35 closed out in CI (2026-12-26)
+
+- **C24**: `bash .ci/run` on a clean clone of commit ac5e68d (part (a) on
+  the deck's schedule from two starts, the prescaler's footer, the trim law
+  aimed at each band's centre, the restart and replay tools) with an empty
+  HOME and `CI=true`, from 05:03, with part (c)'s 2.5 ps run (PC9) and the
+  ring replays RP4 and RP5 beside it: **SIGNOFF OPEN**, exit 0; "make test
+  took 6266.878 s; CPU 32176.013 s user + 225.097 s system"; pytest 477
+  passed; spec 22 of 26 in 3,648 s (open: phase_spacing, duty_low,
+  duty_high, pll_standby, all listed); faults 5 of 5 in 2,564 s (the
+  cp_prop fault read bandwidth_high 14.10 to 18.09 MHz at four corners).
+  Row 5 on the new law: 8.588 (tt) to 11.155 MHz (ss_cold), 65.40° or more;
+  relock 15 to 20 cycles; jitter 1.475 to 2.946 ps (ss_hot). The loop bench
+  (`doc/loop.md`): part (a)'s odd half 1.00 to 5.41 % from the model, ring's
+  offset −32 to +1365 ppm, lock 147.5 to 672.5 ns, phase step 6.57 to
+  11.79 %, frequency step 3.87 to 11.23 %, power 2.753 mW at tt; the stopped
+  pll without its bias 21.173 (ss_cold) to 47.319 µW (ff_hot) at trim 7, the
+  divider 0.006 µW at ff_cold. The loop bench cost 2,072 to 2,527
+  core-seconds a corner (start decks 337 to 368, ff_cold 598 at 2.5 ps), the
+  model bench 950 to 1,278.
