@@ -178,36 +178,34 @@ at ff_hot from the top of the window, leaves 78 % of the budget. It is about
 twice run M3's (0.244 mV): the 24-fin T-switches of the vm force from vpb
 leak more into the held C_i (`doc/failures.md`, the loop 8).
 
-## Transistor loop at N = 8, 3.2 GHz (loop bench, schematic)
+## Transistor loop at N = 8, 3.2 GHz (loop bench, run C24, schematic)
 
 Band and trim come from the logic's calibration at the corner. The loop bench
 has three parts (`doc/loop.md`): (a) the whole transistor `pll` from preset
-codes and vint at the corner's lock point with the reference 100 ps off its
-restart, whose first ten cycles show the count, the sign of the correction
-and agreement with the model from the same state, and its power 15 to 24
-cycles after the wake; (b) from the logic's PRESET (vh, then vpb forced
-through the loop filter's own switches, CLOSE's stop, the wake), the settling
-run, 360 cycles, then the 50 ps phase step and the 1 % frequency step, on
-transistor PFD, pumps, filter and bias with a phase-domain view of the ring
-and divider fitted at the corner over the span the run crosses; (c) (b) on
-the whole transistor `pll`, outside CI. Lock is part (b)'s, from the wake,
-given only when part (a)'s first cycles are right.
+codes and vint at the corner's lock point, in two decks whose reference sits
+100 ps earlier and later than its restart; their first ten cycles show the
+count, and the odd half of the two starts shows the correction and its
+agreement with the model from the same state on the deck's own schedule,
+with the plus deck's power 15 to 24 cycles after the wake; (b) from the
+logic's PRESET (vh, then vpb forced through the loop filter's own switches,
+CLOSE's stop, the wake), the settling run, 440 cycles, then the 50 ps phase
+step and the 1 % frequency step, on transistor PFD, pumps, filter and bias
+with a phase-domain view of the ring and divider fitted at the corner over
+the span the run crosses; (c) (b) on the whole transistor `pll`, outside CI.
+Lock is part (b)'s, from the wake, given only when part (a)'s first cycles
+are right. Run C24 (2026-12-26):
 
-| Corner | band | trim | first ten cycles (a) | power (a) | lock (b), from PRESET | settled phase error (b) | phase step (b) | frequency step (b) |
+| Corner | band | trim | first ten cycles (a), odd half | power (a) | lock (b), from PRESET | settled phase error (b) | phase step (b) | frequency step (b) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 22 | 4 | 8 ring cycles a period, 79.77 % corrected (the model 88.87 %, 11.48 % apart) | 2.846 mW | 297.5 ns | −1.06 ps | 10.40 % | 7.17 % |
-| ss_hot | 28 | 1 | 8, 80.59 % (86.61 %, 7.48 % apart) | 1.978 | 535.0 | −0.23 | 12.11 | 4.05 |
-| ss_cold | 27 | 0 | 8, 80.63 % (88.90 %, 10.38 % apart) | 2.028 | 285.0 | −1.47 | 10.24 | 4.04 |
-| ff_cold | 13 | 2 | 8, 82.60 % (96.56 %, 16.75 % apart) | 3.993 | 165.0 | −1.73 | 6.12 | 10.90 |
-| ff_hot | 16 | 2 | 8, 86.60 % (92.20 %, 6.04 % apart) | 3.849 | 210.0 | −0.50 | 9.46 | 11.01 |
+| tt | 21 | 2 | 8 ring cycles a period, 82.9 % corrected (the model 81.1 %, 4.24 % apart) | 2.753 mW | 352.5 ns | −0.30 ps | 8.09 % | 4.32 % |
+| ss_hot | 27 | 1 | 8, 81.5 % (77.8 %, 4.42 % apart) | 1.942 | 672.5 | +0.08 | 11.79 | 3.97 |
+| ss_cold | 26 | 0 | 8, 89.0 % (85.4 %, 5.41 % apart) | 1.977 | 655.0 | −0.76 | 9.64 | 3.87 |
+| ff_cold | 11 | 3 | 8, 80.4 % (80.1 %, 2.15 % apart; 2.5 ps) | 4.014 | 147.5 | −1.60 | 6.57 | 11.23 |
+| ff_hot | 15 | 3 | 8, 76.9 % (77.2 %, 1.00 % apart) | 3.858 | 190.0 | −0.27 | 9.21 | 10.94 |
 
-Run LP6 (`signoff sim signoff/hokku.toml loop --corner
-tt,ss_hot,ss_cold,ff_cold,ff_hot -j 5`, 2026-12-24, on commit 23d4465:
-cp_int's hold loop with Cff and the ring's stop, before phase_buf's lvt
-pair). Limits: lock within 1000 ns, power 12 mW at tt, step agreement within
+Limits: lock within 1000 ns, power 12 mW at tt, step agreement within
 20 %, part (a) within 20 % of the model from the same state: all met at
-every corner. From the lock point with the reference 100 ps off (run N6, the
-same circuits) lock read 44.9 to 142.4 ns.
+every corner.
 
 The step figures compare with the model on the ring's measured surface and the
 proportional pump's current over vprop, both from the corner's own runs.
@@ -326,31 +324,31 @@ block of `pll.sp` on its own supply, and reads each supply's mean over the
 last two reference periods (checked against the two before). Two held
 states: band 0, trim 0, vint 0.20 V, and band 31, trim 7, vint vdd − 0.20 V.
 Only cp_int differs between them by more than 0.01 µW. The table gives the
-band 31, trim 7 state, hand runs SB7 (tt) and SB10 (the other corners),
-2026-12-25, on cp_prop's gated holder (R37), the circuits of this tree; µW:
+band 31, trim 7 state from run C24 (2026-12-26, the prescaler's footer back,
+R36, and cp_prop's gated holder, R37); µW:
 
 | Corner | ring and lines | divider | cp_int | cp_prop | loop_filter | pfd | without the bias | bias |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.294 | 24.805 | 28.912 | 0.004 | 0.002 | 0.006 | 54.023 | 84.809 |
-| ss_hot | 2.198 | 15.690 | 21.849 | 0.043 | 0.004 | 0.019 | 39.803 | 63.436 |
-| ss_cold | 0.063 | 16.704 | 21.097 | 0.003 | 0.001 | 0.004 | 37.873 | 61.253 |
-| ff_cold | 0.177 | 37.830 | 40.248 | 0.004 | 0.002 | 0.006 | 78.266 | 118.203 |
-| ff_hot | 5.612 | 34.901 | 41.468 | 0.079 | 0.009 | 0.039 | 82.107 | 120.181 |
+| tt | 0.294 | 0.008 | 28.912 | 0.004 | 0.002 | 0.006 | 29.226 | 84.809 |
+| ss_hot | 2.198 | 0.053 | 21.849 | 0.043 | 0.004 | 0.019 | 24.165 | 63.436 |
+| ss_cold | 0.063 | 0.005 | 21.097 | 0.003 | 0.001 | 0.004 | 21.173 | 61.253 |
+| ff_cold | 0.177 | 0.006 | 40.248 | 0.004 | 0.002 | 0.006 | 40.442 | 118.203 |
+| ff_hot | 5.612 | 0.113 | 41.468 | 0.079 | 0.009 | 0.039 | 47.319 | 120.181 |
 
+Without the footer (hand runs SB7 and SB10, 2026-12-25) the divider read
+15.690 to 37.830 µW and the stopped pll 37.873 to 82.107 µW.
 At trim 0 cp_int reads 6.702 (ss_cold) to 12.924 µW (ff_hot). Before R37
 (runs SB2, SB3) cp_prop read 3.488 to 28.098 µW, its dump-node holder two
 diodes from vdd to vss.
 
 The architecture's budget without the bias is 21 µW at ff_hot (project row
-`pll_standby`, listed in `signoff/pending`), missed at every corner by two
-blocks:
-- The divider's parked prescaler fights itself (R36): the lines park at vdd,
-  so ck parks high and M6 is on against M5 and the T3 park device. A footer
-  under M6 takes it to 0.005 to 0.113 µW with the prescaler's rows unchanged
-  (runs PK1 to PK6, SB11). With it part (a)'s deck at ff_cold stopped at 5
-  ps and read 31.7 % from the model at 2.5 ps (run C22), as it reads at 2.5
-  ps without the footer (run DG-D), so the footer waits until that figure
-  is settled (`doc/failures.md`, prescaler 9 and the loop 18).
+`pll_standby`, listed in `signoff/pending`), missed at every corner:
+- The divider's parked prescaler fought itself (R36): the lines park at vdd,
+  so ck parks high and M6 was on against M5 and the T3 park device. The
+  footer under M6 takes it to 0.005 to 0.113 µW with the prescaler's rows
+  unchanged (runs PK1 to PK6, SB11, C24). It was out of the tree while part
+  (a) read the ring's step error at ff_cold (R50, R51); on the odd half of
+  two starts part (a) reads 2.15 % from the model there with it (C24).
 - cp_int's main sources run on into its hold node with en low. Its op-amp
   and replica stay on by the architecture, but the sources' dump does not
   appear in its budget. Of cp_int's 41.468 µW at ff_hot, trim 7, the dump is
