@@ -414,7 +414,7 @@ are listed under the table.
      - Part (c)'s frequency step on the whole transistor pll stands above part (b) (19.42 % against 11.00 % at ff_hot), the transistors' peak 8 to 16 % above the model's
      - medium
      - Not built yet: the ring apart from the loop shows the gap in the view's cubic surface, which overstates K_vi and K_vp by 2 to 7 % over the step's span; the divider's latency holds within 1 ps and the ring follows its static table under the kicks. The fix is a degree-5 surface through a 7 × 9 table in the model and the view alike
-     - part (c) at ff_hot at 5 ps (PC8) and 2.5 ps (PC9, not finished at the stop); `make ring-replay` (RP0 to RP5)
+     - part (c) at ff_hot at 5 ps (PC8) and 2.5 ps (PC9: 17.65 % against 19.42 %, under 2 points apart); `make ring-replay` (RP0 to RP5)
      - Open: with the ring's own table the frequency step reads 12.26 % against 19.42 % (RP3); listed as `loop-steps-surface`
    * - R55
      - The restart offset grows with N and leaves the plan's 50 ps (ss_cold +8.9 to +95.4 ps, ff_hot −55.4 to +37.0 ps over N = 6 to 10)

@@ -364,14 +364,15 @@ What should go into the model's plant (the lead's change; neither
 - Nothing dynamic for the ring: under vprop kicks and along the run it
   follows its static table within 20 ppm (2.5 ps) and 100 ppm (5 ps).
 
-Not run: part (c) at 2.5 ps (PC9) had reached 1,307 ns of its 1,737.6 ns
-when this was written, so its figures, the 5 against 2.5 ps comparison of
-the step figures and the replay at 2.5 ps stay open; its static table and
-kick trains (RP2) are in above. At 2.5 ps the ring runs −22 to +1,822 ppm
-from the cubic, which the ring decks fit at 5 ps (the step error of R51),
-but its slopes at the lock point move little (1.615 and 0.520 GHz/V), so
-the table's finding should hold there. The other corners were not run
-apart.
+Part (c) at 2.5 ps (PC9) reads the frequency step at 17.65 % against 19.42 %
+at 5 ps (PC8), and the phase step at 7.91 % against 7.87 %, so the gap moves
+by under 2 points with the step and is the surface's, not the time step's.
+Its settled vint sits 2.2 mV lower than at 5 ps, the ring's step error of
+R51 (`doc/model.md`). At 2.5 ps the ring runs −22 to +1,822 ppm from the
+cubic, which the ring decks fit at 5 ps, but its slopes at the lock point
+move little (1.615 and 0.520 GHz/V, RP2), so the table's finding holds
+there. The replay of PC9's own waveforms was not run, and the other corners
+were not run apart.
 
 ## What each row's figure comes from
 

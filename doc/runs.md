@@ -1024,9 +1024,13 @@ each deck one ngspice at `nice 5`. Waveforms under `build/ring-replay/`
   lock 215.0 ns, settled +1.89 ps, power 3.898 mW, phase step 7.87 %,
   frequency step 19.42 % (peak 126.8 ps, the model's 109.0 ps), 356,163
   points and 5,617 s of ngspice (5,907 core-seconds in all).
-- **PC9**: the same at 2.5 ps (`--steps-per-ref 1000`, `/work/runs/pc/ffhot_1000`):
-  at 1,307 ns of its 1,737.6 ns at 06:20, not in by the end of this work, so
-  the 5 against 2.5 ps comparison of the step figures is open.
+- **PC9**: the same at 2.5 ps (`--steps-per-ref 1000`, `/work/runs/pc/ffhot_1000`),
+  done at 07:00 beside C24 for most of its span: lock 207.5 ns, settled
+  +2.28 ps at vint 0.3367 V (0.3389 V at 5 ps), power 3.899 mW, phase step
+  7.91 %, frequency step 17.65 % (peak 124.8 ps, the model's 109.0 ps),
+  703,402 points and 9,337 s of ngspice. Against PC8 the frequency step
+  moves 1.77 points and the phase step 0.04, so the gap of R52 is not the
+  step's.
 - **RP3**: `nice -n 5 python3 benches/ring_replay.py /work/runs/pc/ffhot_500
   --static --model --no-replay` (commit cff6601) on PC8's waveforms and RP1's
   table, 4 s: the divider's latency, the ring against the cubic and the
