@@ -46,7 +46,7 @@ tables are in `doc/datasheet.md`.
 | Lock at tt (lock_typical) | ≤ 1000 ns | 352.5 ns | C24 | loop part (b): from the logic's PRESET (vint at vpb), the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
 | Lock, every corner | ≤ 1000 ns | 672.5 ns (ss_hot); 147.5 to 655.0 elsewhere, from the logic's PRESET | C24 | loop part (b), as above; part (a)'s first cycles, which gate the figure, read 1.00 to 5.41 % from the model on the odd half of two starts, and at tt and ff_cold move by 0.6 points or less from 5 to 2.5 ps (SA1 to SA6) | met, 5 corners |
 | Phase-step agreement | ≤ 20 % | 11.79 % (ss_hot); 6.57 to 9.64 elsewhere | C24 | loop part (b): schematic PFD, pumps, filter and bias with the phase-domain view, against the model on the same fitted surface; part (c) on the whole transistor pll at ff_hot read 7.87 % (PC8) | met, 5 corners |
-| Frequency-step agreement | ≤ 20 % | 11.23 % (ff_cold); 3.87 to 10.94 elsewhere | C24 | loop part (b), as above; part (c) on transistors read 19.42 % at ff_hot (PC8), a gap that the view's and the model's cubic surface makes (12.26 % on the ring's own table, RP3; `loop-steps-surface`) | met, 5 corners |
+| Frequency-step agreement | ≤ 20 % | 11.23 % (ff_cold); 3.87 to 10.94 elsewhere | C24 | loop part (b), as above; part (c) on transistors read 19.42 % at ff_hot at 5 ps (PC8) and 17.65 % at 2.5 ps (PC9), a gap that the view's and the model's cubic surface makes (12.26 % on the ring's own table, RP3; `loop-steps-surface`) | met, 5 corners |
 | Logic bench | 0 failures | 0 failures, 4 listed calibration misses (`tests/cases/logic_misses.txt`) | C24 | model and RTL | met |
 | Logic flow: setup, hold, DRC | ≥ 0, ≥ 0, 0 | +338.1 ps (slow), +18.4 ps (fast), 0 violations, fdiv at 818 ps | C24 | the kit's stock OpenROAD flow on asap7, routed, OpenSTA on its extracted parasitics | met |
 | Ring stopped (project row) | ≤ 10 µW | 5.619 µW (ff_hot) | C24 | schematic, ring and line buffers, en low | met, 5 corners |
