@@ -886,11 +886,10 @@ def run_static(folder, out, facts, view, log):
     log(f"static table: {len(points)} points over vint {view['span'][0]:.4f} to {view['span'][1]:.4f} V and "
         f"vprop {view['span'][2]:.4f} to {view['span'][3]:.4f} V, each held {STATIC_HOLD * 1e9:g} ns, in "
         f"{deck} ({span * 1e9:.1f} ns, at least {points_min} time points)")
-    if deck.is_file() and deck.read_text() == text and (out / "static.dat").is_file():
-        log("the static deck's waveforms are there for this very deck: no simulation")
-    else:
-        deck.write_text(text)
+    if deck_to_run(deck, text, out / "static.dat"):
         run_static_deck(deck, points_min, log)
+    else:
+        log("the static deck's waveforms are there for this very deck: no simulation")
     rw = spice.read_wrdata(out / "static.dat", ["ph0", "fdiv", "ring_en", "vint", "vprop"])
     freqs = static_frequencies(measure.crossings(rw["time"], rw["ph0"], facts["vdd"] / 2), starts)
     np.savetxt(csv, np.column_stack([np.asarray(points), freqs]), delimiter=",", comments="",
@@ -905,6 +904,15 @@ def table_ring(points, freqs, log):
     ring, slopes, rms = static_ring(points, freqs)
     log(f"the static table as a polynomial of degree {STATIC_DEGREE}: {rms * 1e6:.0f} ppm RMS from its points")
     return ring, slopes
+
+
+def deck_to_run(deck, text, data):
+    """Write `text` to `deck` and return True, unless the deck already holds
+    exactly that text and its waveforms `data` are there (a hand rerun)."""
+    if deck.is_file() and deck.read_text() == text and data.is_file():
+        return False
+    deck.write_text(text)
+    return True
 
 
 def run_static_deck(deck, points_min, log):
@@ -930,8 +938,7 @@ def run_pulses(folder, out, facts, view, table, log, vint, vprop):
     log(f"pulse trains about vint {vint:.4f} V, vprop {vprop:.4f} V: kicks "
         f"{', '.join(f'{k * 1e3:+.0f}' for k in PULSE_KICKS)} mV, rise {PULSE_RISE * 1e12:.0f} ps, decay "
         f"{PULSE_TAU * 1e9:.2f} ns, {PULSE_SEGMENT * 1e9:.0f} ns each, in {deck} ({pwl['vprop'][0].size} PWL points)")
-    if not (deck.is_file() and deck.read_text() == text and (out / "pulses.dat").is_file()):
-        deck.write_text(text)
+    if deck_to_run(deck, text, out / "pulses.dat"):
         usage = {}
         _, wall = spice.run(deck, expect=["pulses.dat"], cpu_s=guard.allowance(points_min, POINT_COST_S),
                             usage=usage, group="pulses")
@@ -986,14 +993,12 @@ def run_replay(folder, out, w, facts, view, log, window):
     log(f"deck {deck}: {span * 1e9:.1f} ns from {t0 * 1e9:.3f} ns of the run, ring_en's source edge at "
         f"{EN_START * 1e9:.2f} ns, {cycles} surface cycles to the ph0 edge at {t_first * 1e9:.3f} ns; at "
         f"least {points} time points")
-    if deck.is_file() and deck.read_text() == text and (out / "replay.dat").is_file():
-        log("the replay's waveforms are there for this very deck: no simulation")
-        usage, wall = {}, math.nan
-    else:
-        deck.write_text(text)
-        usage = {}
+    usage, wall = {}, math.nan
+    if deck_to_run(deck, text, out / "replay.dat"):
         _, wall = spice.run(deck, expect=["replay.dat"], cpu_s=guard.allowance(points, POINT_COST_S),
                             usage=usage, group="replay")
+    else:
+        log("the replay's waveforms are there for this very deck: no simulation")
     rw = spice.read_wrdata(out / "replay.dat", ["ph0", "fdiv", "ring_en", "vint", "vprop"])
     if rw["time"][-1] < span * (1 - 1e-6):
         raise ReplayError(f"the replay stopped at {rw['time'][-1] * 1e9:.2f} ns")

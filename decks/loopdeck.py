@@ -887,10 +887,7 @@ def ring_offset_ppm(offset, per_ppm):
     """The ring's frequency error (ppm) whose even response per_ppm (s a ppm)
     fits the even half's offset from the model best, by least squares over
     the compared edges after the first."""
-    r = np.asarray(offset, dtype=float)[1:]
-    g = np.asarray(per_ppm, dtype=float)[1:]
-    if r.shape != g.shape or r.size < 1 or not (np.all(np.isfinite(r)) and np.all(np.isfinite(g))):
-        raise measure.MeasureError("no even half to fit the ring's offset to")
+    r, g = (x[1:] for x in paired(offset, per_ppm, "even half"))
     norm = float(g @ g)
     if norm == 0.0:
         raise measure.MeasureError("the model's phase does not move with the ring's frequency")
