@@ -15,6 +15,13 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[e
 # then the rest in the limits file's order.
 FIRST = ("prescaler_div3", "prescaler_div4", "divider_ratios", "divider_span")
 LOG_NAMES = ("run.log", "command.log")
+# What a row's figures leave out, printed beside the row's name: the first
+# text in the worst-corner table, the second in the by-corner table.
+ROW_NOTES = {
+    "relock": ("on the droop of cp_int, loop_filter and bias alone. The ring's vint leak, "
+               "left out, makes the relock longer and its margin smaller",
+               "on the droop of cp_int, loop_filter and bias alone"),
+}
 
 
 class MarginError(ValueError):
@@ -179,7 +186,8 @@ def row_table(rows, one, two):
         if not_run:
             note += f"; not run at 2×: {', '.join(not_run)}"
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines.append(f"| {row['name']}{stretch} (`{row['figure']}`) | {limit_text(row)} | {fmt(w1)} | {c1 or '–'} | "
+        beside = f", {ROW_NOTES[row['name']][0]}" if row["name"] in ROW_NOTES else ""
+        lines.append(f"| {row['name']}{stretch} (`{row['figure']}`){beside} | {limit_text(row)} | {fmt(w1)} | {c1 or '–'} | "
                      f"{fmt_margin(row, w1)} | {fmt(w2)} | {c2 or '–'} | {fmt_margin(row, w2)} | {note} |")
     return lines
 
@@ -192,7 +200,8 @@ def corner_table(rows, one, two):
         for c in CORNERS:
             cells.append(fmt(v1[c]) if c in v1 else "–")
             cells.append(fmt(v2[c]) if c in v2 else "–")
-        lines.append(f"| {row['name']} | " + " | ".join(cells) + " |")
+        beside = f" ({ROW_NOTES[row['name']][1]})" if row["name"] in ROW_NOTES else ""
+        lines.append(f"| {row['name']}{beside} | " + " | ".join(cells) + " |")
     return lines
 
 

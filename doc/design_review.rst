@@ -3,7 +3,7 @@ Design review record
 
 One table for every finding of the design reviews: the plan's review (F1 to
 F9), the second review of the plan (cases 1 to 5) and the review of the first
-transistor loop (R1 to R11), and the review of the built design (R12 to R55
+transistor loop (R1 to R11), and the review of the built design (R12 to R56
 so far). Severity is *high* where a binding row fails
 without the fix, *medium* where a row's margin or a test's reach suffers, and
 *low* for the record and the documents. The runs named in the last two columns
@@ -36,7 +36,7 @@ are listed under the table.
      - high
      - iso and frc are T-switches whose middle nodes sit on hold, driven to vint by cp_int's op-amp, which stays on in standby; rvt at 2 L_min
      - model bench: droop of cp_int, loop_filter and bias together over 10 µs at every corner (no shunt on the held nodes, R4)
-     - Closed: 0.45 mV in 10 µs at most (ff_hot, from the top of the window, C5), against the 2 mV budget; 0.24 mV before the vm force's larger switches (M1)
+     - Closed for cp_int, loop_filter and bias alone: 0.45 mV in 10 µs at most (ff_hot, from the top of the window, C5), against the 2 mV budget; 0.24 mV before the vm force's larger switches (M1); the ring's vint input is R56
    * - F4
      - 256-cycle Kvco counts set the trim up to ±17 % wrong
      - high
@@ -421,7 +421,7 @@ are listed under the table.
      - medium
      - The ring's first edge after the wake comes a fixed delay plus a fraction of its own period (99 ps + 0.40 T at ss_cold, 58 ps + 0.45 T at ff_hot), so the offset moves about 100 ps from N = 6 to 10; no small change removes the corners' spread, so the budget is restated as the relock figure it serves (doc/model.md, "The restart at every N")
      - `make restart-every-n` at five corners (RN1, RN2); the band sweep (RT1 to RT6)
-     - Done: relock 1 to 18 cycles at every N and corner, 10 of 25 offsets outside ±50 ps; within 65 cycles with each offset moved ±200 ps in the model
+     - Done: relock 1 to 18 cycles at every N and corner, 10 of 25 offsets outside ±50 ps; within 65 cycles with each offset moved ±200 ps in the model; on the droop of cp_int, loop_filter and bias alone (R56)
    * - R53
      - A line latch sets crossing times, not vdd/2 crossings, and the duty's mean moves with temperature through the buffers
      - medium
@@ -434,6 +434,12 @@ are listed under the table.
      - Row 5 on both bands around every N's target (make band-pair); the budget restated on measured terms; the law's K_vp and K_vi over S as power laws in S, aimed at each band's own centre, only the thresholds moved (doc/model.md, row 5 on both bands)
      - make band-pair at five corners, 1× and 2× (BW2 to BW11), make band-law (BL0 to BL2), logic bench (LB1), flow (FL1), model bench at ff_hot 2×, ss_cold 1× and ss_hot 2× (MB1 to MB3)
      - Done for the kept bands (2 % inside both limits); open for the faster neighbour at ss_cold past the tie, below the trim's floor (bandwidth-neighbour-bands)
+   * - R56
+     - The droop deck leaves out the ring's vint input, whose pass gate leaks to Ngio in standby
+     - medium
+     - None yet; the documents say so beside each droop and relock figure
+     - none: no bench holds the whole pll in standby
+     - Open (`standby-droop-ring`)
 
 Runs
 ----

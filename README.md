@@ -41,7 +41,7 @@ tables are in `doc/datasheet.md`.
 | Duty cycle, 3σ, 50 seeds | 48 to 52 % | 46.53 (ss_hot) to 53.75 % (ss_cold) | C24 | schematic | missed (3 attempts) |
 | Bandwidth, every N, band and spread | 8 to 12 MHz | 8.588 (tt) to 11.155 MHz (ss_cold) | C24 | model, K_vi and K_vp at each lock point, on the trim law aimed at each band's centre (R54); over both bands around every target the kept bands read 8.525 to 11.135 MHz at five corners, 1× and 2×, and the faster neighbour at ss_cold judged past the tie up to 13.63 (`make band-pair`, BW2 to BW11, BL2; `doc/model.md`) | met, 5 corners; neighbour at ss_cold listed |
 | Phase margin | ≥ 55° | 65.40° (tt) | C24 | model, as above | met, 5 corners |
-| Relock after 10 µs of standby | ≤ 100 cycles | 20 (ss_hot); 1 to 18 at every N and corner by hand (RN1) | C24, RN1 | model | met, 5 corners |
+| Relock after 10 µs of standby | ≤ 100 cycles | 20 (ss_hot); 1 to 18 at every N and corner by hand (RN1); on the droop of cp_int, loop_filter and bias alone. The ring's vint leak, left out, makes the relock longer and its margin smaller | C24, RN1 | model | met, 5 corners |
 | Integrated jitter, 100 kHz to 200 MHz | ≤ 5 ps | 2.95 ps (ss_hot); 1.48 to 2.29 elsewhere | C24 | model, from schematic `.noise` and ISF (an estimate) | met, 5 corners |
 | Lock at tt (lock_typical) | ≤ 1000 ns | 352.5 ns | C24 | loop part (b): from the logic's PRESET (vint at vpb), the settling run on schematic PFD, pumps, filter and bias with the phase-domain view; part (a)'s ten transistor cycles right | met |
 | Lock, every corner | ≤ 1000 ns | 672.5 ns (ss_hot); 147.5 to 655.0 elsewhere, from the logic's PRESET | C24 | loop part (b), as above; part (a)'s first cycles, which gate the figure, read 1.00 to 5.41 % from the model on the odd half of two starts, and at tt and ff_cold move by 0.6 points or less from 5 to 2.5 ps (SA1 to SA6) | met, 5 corners |

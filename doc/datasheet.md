@@ -136,7 +136,7 @@ At 2× the shortest pulse grows to 77.5 ps at ss_hot and 72.2 ps at ss_cold
 
 ## Loop dynamics (rows 5 and 6, model bench, run C20, model)
 
-| Corner | bandwidth, least | bandwidth, greatest | phase margin, least | relock after 10 µs | drift headroom (stretch) | trim codes, N = 6 to 10 |
+| Corner | bandwidth, least | bandwidth, greatest | phase margin, least | relock after 10 µs, on the droop of cp_int, loop_filter and bias alone | drift headroom (stretch) | trim codes, N = 6 to 10 |
 |---|---|---|---|---|---|---|
 | tt | 8.869 MHz | 11.051 MHz | 65.97° | 17 cycles | −3.7 % | 2, 4, 2, 3, 2 |
 | ss_hot | 9.214 | 11.340 | 66.27 | 17 | +3.5 | 1, 3, 2, 1, 2 |
@@ -146,6 +146,10 @@ At 2× the shortest pulse grows to 77.5 ps at ss_hot and 72.2 ps at ss_cold
 
 Over every N from 6 to 10 and band used, with R_p, C_p and C_i each at 0.8, 1.0
 and 1.2, after trim. Limits: 8 to 12 MHz, 55° at least, 100 cycles at most.
+The ring's vint leak, left out of the relock column, makes the relock longer
+and its margin smaller (standby droop, below). A band kept from calibration
+at one end of 0 to 110 °C may not reach the target at the other, so the loop
+loses lock. The logic flags the loss and, in auto mode, calibrates again.
 The model takes K_vi and K_vp at each N's lock point as ±25 mV central
 differences of the ring's f(vint, vprop) (R12, R13). Run C20 is the model
 bench of `.ci/run` on commit 9b2d774, 2026-12-25: issue 28's gated bank and
@@ -158,7 +162,7 @@ ss_cold read 14.87 MHz (`doc/failures.md`, ring 26). The 2× figures are in
 
 ## Standby droop and wake versus corner (model bench, run C5, schematic)
 
-| Corner | droop of vint in 10 µs from 0.20 V / mid-window / vdd − 0.20 V | leak on C_i at the top | restart offset, N = 6 / 8 / 10 | PFD reset pulse |
+| Corner | droop of vint in 10 µs, cp_int, loop_filter and bias alone, from 0.20 V / mid-window / vdd − 0.20 V | leak on C_i at the top | restart offset, N = 6 / 8 / 10 | PFD reset pulse |
 |---|---|---|---|---|
 | tt | +0.005 / +0.051 / +0.190 mV | 0.095 nA | −22.2 / +21.4 / +44.4 ps | 79.3 ps |
 | ss_hot | +0.003 / +0.030 / +0.101 | 0.061 | +59.4 / +95.9 / +111.3 | 109.9 |
@@ -169,14 +173,20 @@ ss_cold read 14.87 MHz (`doc/failures.md`, ring 26). The 2× figures are in
 On the present circuits the restart offset at every N from 6 to 10 reads
 −75.3 ps (ff_cold, N = 6) to +113.4 ps (ss_hot, N = 10), rising with N at
 every corner, and relock from it takes 1 to 18 cycles (run RN1, model on
-schematic restart decks; `doc/model.md`, the restart at every N).
+schematic restart decks; `doc/model.md`, the restart at every N), on the
+droop of cp_int, loop_filter and bias alone. The ring's vint leak, left out,
+makes the relock longer and its margin smaller.
 
 The droop is that of cp_int, loop_filter and bias together in standby, with
 no shunt on the held nodes, over 10 µs from three starting points of vint
-(the window's ends and its middle); the budget is 2 mV. The worst, 0.445 mV
-at ff_hot from the top of the window, leaves 78 % of the budget. It is about
-twice run M3's (0.244 mV): the 24-fin T-switches of the vm force from vpb
-leak more into the held C_i (`doc/failures.md`, the loop 8).
+(the window's ends and its middle); the budget is 2 mV. It leaves out the
+ring's vint input. In standby the ring's pass gate to its replica gate
+(Ngin, Ngip) is off against Ngio, which holds that gate at 0 V, and it leaks
+more than these blocks. The pll's droop is therefore larger, and it is over
+the 2 mV budget at ss_hot and ff_hot. The droop of these blocks at ff_hot
+from the top of the window, 0.445 mV, is about twice run M3's (0.244 mV): the
+24-fin T-switches of the vm force from vpb leak more into the held C_i
+(`doc/failures.md`, the loop 8).
 
 ## Transistor loop at N = 8, 3.2 GHz (loop bench, run C24, schematic)
 

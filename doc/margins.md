@@ -21,7 +21,7 @@ The 1× figures are the whole sign-off's (run C23, the whole sign-off of commit 
 | bandwidth_low (`model.bw_min_mhz`) | ≥ 8 MHz | 8.805 | ff_cold | +10.1 % | 8.735 | ss_cold | +9.2 % | none |
 | bandwidth_high (`model.bw_max_mhz`) | ≤ 12 MHz | 11.34 | ss_hot | +5.5 % | 11.86 | ff_hot | +1.1 % | none |
 | phase_margin (`model.pm_min_deg`) | ≥ 55 deg | 65.93 | ff_cold | +19.9 % | 65.9 | ss_cold | +19.8 % | none |
-| relock (`model.relock_cycles`) | ≤ 100 cycles | 18 | ss_cold | +82.0 % | 20 | ss_cold | +80.0 % | none |
+| relock (`model.relock_cycles`), on the droop of cp_int, loop_filter and bias alone. The ring's vint leak, left out, makes the relock longer and its margin smaller | ≤ 100 cycles | 18 | ss_cold | +82.0 % | 20 | ss_cold | +80.0 % | none |
 | jitter (`model.jitter_ps`) | ≤ 5 ps | 2.679 | ss_hot | +46.4 % | 2.684 | ss_hot | +46.3 % | none |
 | power (`loop.power_mw`) | ≤ 12 mW | 2.754 | tt | +77.1 % | no figure | – | – | tt |
 | lock_typical (`loop.lock_ns`) | ≤ 1000 ns | 352.5 | tt | +64.8 % | no figure | – | – | tt |
@@ -53,7 +53,7 @@ The 1× figures are the whole sign-off's (run C23, the whole sign-off of commit 
 | bandwidth_low | 8.869 | 9.376 | 9.213 | 9.646 | 9.017 | 8.735 | 8.805 | 9.175 | 9.122 | 9.026 |
 | bandwidth_high | 11.05 | 11.07 | 11.34 | 11.35 | 11.16 | 10.99 | 10.17 | 11.11 | 11.2 | 11.86 |
 | phase_margin | 65.97 | 66.36 | 66.27 | 66.67 | 66.23 | 65.9 | 65.93 | 66.39 | 66.13 | 66.03 |
-| relock | 17 | 17 | 17 | 18 | 18 | 20 | 16 | 14 | 14 | 17 |
+| relock (on the droop of cp_int, loop_filter and bias alone) | 17 | 17 | 17 | 18 | 18 | 20 | 16 | 14 | 14 | 17 |
 | jitter | 1.915 | 1.875 | 2.679 | 2.684 | 2.294 | 2.25 | 1.475 | 1.459 | 1.721 | 1.744 |
 | power | 2.754 | no figure | – | – | – | – | – | – | – | – |
 | lock_typical | 352.5 | no figure | – | – | – | – | – | – | – | – |

@@ -209,7 +209,9 @@ it). I_p · R_p is then the same in every case.
   1.2 of nominal (27 cases a N). The log gives each N's bandwidth at the
   corner's own passives, its error from 9.8 MHz and the case of each extreme.
 - `relock_cycles`: for N = 6, 8 and 10 the cycle model (`LoopSim`) is locked
-  for 400 reference cycles, put in standby for 10 µs (vint droops by i_leak/C_i),
+  for 400 reference cycles, put in standby for 10 µs (vint droops by i_leak/C_i,
+  the droop of cp_int, loop_filter and bias alone; the ring's vint leak, left
+  out, makes the relock longer and its margin smaller),
   and woken on a reference edge. The ring restarts from phase 0 at the
   measured start, one of its periods before its first rising edge on phase line
   0, and fdiv follows its N-th rising edge by the measured t_div, so the
@@ -319,7 +321,9 @@ each, at the five corners one after another. Run RN1:
 The whole table, with bands, codes, the ring's start and t_div, is under RN1
 in `doc/runs.md`. At every corner the offset rises with N, by 78 to 97 ps
 from N = 6 to 10, and 10 of the 25 cases lie outside ±50 ps. Relock takes 1
-to 18 cycles in every case.
+to 18 cycles in every case, on the droop of cp_int, loop_filter and bias
+alone. The ring's vint leak, left out, makes the relock longer and its margin
+smaller, here and in the offsets moved below.
 
 ### Why the offset moves with N
 
@@ -389,11 +393,11 @@ datasheet figure, not a limit. RN1 gives 1 to 18 cycles over all 25 cases,
 82 cycles inside the row. To see how far the offset could go, the same run
 moves each case's offset in the model by ±100, ±200 and ±400 ps. Moved by
 ±100 or ±200 ps every case relocks within 65 cycles, and moved by ±400 ps
-(offsets of −475 to +513 ps) within 91 (ss_hot, N = 9, +400 ps). So the row
-would still hold with offsets about four times the largest measured one,
-with 9 cycles left at the far end. Relock is not monotone in the offset,
-because the count ends where the error enters the ±5 ps band for good (tt,
-N = 7, at −3.2 ps relocks in one cycle).
+(offsets of −475 to +513 ps) within 91 (ss_hot, N = 9, +400 ps). So on
+that droop the row would still hold with offsets about four times the
+largest measured one, with 9 cycles left at the far end. Relock is not
+monotone in the offset, because the count ends where the error enters the
+±5 ps band for good (tt, N = 7, at −3.2 ps relocks in one cycle).
 
 ![relock against the restart offset at every N and corner](img/restart_relock.png)
 
