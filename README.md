@@ -98,7 +98,12 @@ change may take on eight cores. Part (a)'s second start deck adds about 130
 to 190 core-seconds a corner, and at ff_cold both decks run at 2.5 ps (598
 against about 230 core-seconds); the faults stage, which runs no loop deck,
 took 416 s longer than in C23 with the same fault benches, which we read as
-the load beside the run; no unloaded run of this tree was made. `ci-cpu-budget` stays listed with each bench's cost
+the load beside the run. Run C25 (commit 327fa21, the same code with
+documents changed, a clean clone with an empty HOME on eight cores with
+nothing beside it) took 5,937 s and 32,151 core-seconds (31,891 s user and
+261 s system): SIGNOFF OPEN, spec 22 of 26 in 3,466 s, faults 5 of 5 in
+2,410 s, every figure as in C24. That is within the 6,000 s and still over
+the 14,400 core-seconds. `ci-cpu-budget` stays listed with each bench's cost
 (`doc/runs.md`, `doc/failures.md`, the
 loop 16). The loop bench took 2,072 to 2,527 core-seconds a corner in C24, about
 three fifths of it part (b)'s view deck,

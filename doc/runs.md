@@ -1068,3 +1068,15 @@ each deck one ngspice at `nice 5`. Waveforms under `build/ring-replay/`
   divider 0.006 µW at ff_cold. The loop bench cost 2,072 to 2,527
   core-seconds a corner (start decks 337 to 368, ff_cold 598 at 2.5 ps), the
   model bench 950 to 1,278.
+
+## Issue 42: the documents on the droop and the relock, in CI (2026-12-26)
+
+- **C25**: `bash .ci/run` on a clean clone of commit 327fa21 (C24's code;
+  documents, the margins generator's text and the pending list changed)
+  with an empty HOME and `CI=true`, from 15:20, nothing else running:
+  **SIGNOFF OPEN**, exit 0; "make test took 5936.747 s; CPU 31890.713 s
+  user + 260.716 s system"; pytest 478 passed; spec 22 of 26 in 3,466 s
+  (open: phase_spacing, duty_low, duty_high, pll_standby, all listed);
+  faults 5 of 5 in 2,410 s. The rows' figures are C24's (row 5 8.588 to
+  11.155 MHz, relock 15 to 20 cycles, jitter 1.475 to 2.946 ps, power
+  2.753 mW, the stopped pll 21.173 to 47.319 µW).
